@@ -1,0 +1,54 @@
+# WANDL build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+BUILD    := build
+
+CELLS := bias idac ring_core replica_bias prop_path d2s prescaler counters bbpd ref_buffer out_buffer
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists logic test test-measure test-logic test-netlists loop step clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell as a subcircuit; xschem wants its own HOME folder
+$(BUILD)/netlist/%.spice: analog/%.sch analog/%.sym
+	@mkdir -p $(BUILD)/netlist $(BUILD)/xhome/.xschem
+	HOME=$(abspath $(BUILD)/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/netlist $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+logic: $(BUILD)/logic/wandl_cosim.vvp
+
+$(BUILD)/logic/wandl_cosim.vvp: $(RTL) bench/loop/wandl_cosim.sv
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -Wall -o $@ $(RTL) bench/loop/wandl_cosim.sv
+
+test: test-measure test-logic test-netlists
+
+test-measure:
+	$(PYTHON) -m pytest -q tests/test_measure.py
+
+test-logic:
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -Wall -o $(BUILD)/logic/tb_two_point.vvp $(RTL) tests/logic/tb_two_point.sv
+	vvp -n $(BUILD)/logic/tb_two_point.vvp | tee $(BUILD)/logic/tb_two_point.log
+	@grep -q ' 0 failed' $(BUILD)/logic/tb_two_point.log
+
+test-netlists: netlists
+	$(PYTHON) -m pytest -q tests/test_netlists.py
+
+# Typical closed-loop run on transistors
+loop: all
+	signoff sim signoff/wandl.toml loop --corner tt
+
+# Step of N from 20 to 19 on transistors
+step: all
+	$(PYTHON) bench/step/run.py
+
+clean:
+	rm -rf $(BUILD)

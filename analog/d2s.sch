@@ -1,0 +1,202 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Ring swing to CMOS clock} -400 -260 0 0 0.5 0.5 {}
+C {ipin.sym} -300 -160 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -120 0 0 {name=p2 lab=inn}
+C {opin.sym} -300 -80 0 0 {name=p3 lab=out}
+C {iopin.sym} -300 -40 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 0 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 W=3.0 L=3.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l1 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 200 30 0 0 {name=l2 sig_type=std_logic lab=inp}
+T {3x3 MIM ~20 fF, bottom plate on the ring side} 230 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C2 W=3.0 L=3.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 460 -30 0 0 {name=l3 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 460 30 0 0 {name=l4 sig_type=std_logic lab=inn}
+T {matches C1} 490 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 0 0 0 {name=R1 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 -30 0 0 {name=l5 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 720 30 0 0 {name=l6 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 700 0 0 0 {name=l7 sig_type=std_logic lab=vss}
+T {0.35x100 xhigh_po, ~570 kOhm, biases M1/M2 at their trip point} 750 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 0 0 0 {name=R2 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 980 -30 0 0 {name=l8 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 980 30 0 0 {name=l9 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 960 0 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {matches R1} 1010 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l11 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1260 30 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 0 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {min size, small load on C1} 1270 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M2 W=0.84 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 0 0 0 {name=l16 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 30 0 0 {name=l17 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 1520 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
+T {2x for mid-rail trip} 1530 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 190 0 0 {name=l19 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 180 220 0 0 {name=l20 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 220 250 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 220 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {matches M1} 230 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 220 0 0 {name=M4 W=0.84 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 190 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 220 0 0 {name=l24 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 480 250 0 0 {name=l25 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 480 220 0 0 {name=l26 sig_type=std_logic lab=vdd}
+T {matches M2} 490 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 190 0 0 {name=l27 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 700 220 0 0 {name=l28 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 740 250 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 220 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {same ratio as M1/M2, same trip} 750 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 220 0 0 {name=M6 W=0.84 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 190 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 220 0 0 {name=l32 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 1000 250 0 0 {name=l33 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 1000 220 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {same ratio as M1/M2} 1010 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 220 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 190 0 0 {name=l35 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 1220 220 0 0 {name=l36 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 1260 250 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 220 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {matches M5} 1270 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 220 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 190 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 220 0 0 {name=l40 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 1520 250 0 0 {name=l41 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 1520 220 0 0 {name=l42 sig_type=std_logic lab=vdd}
+T {matches M6} 1530 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 410 0 0 {name=l43 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 180 440 0 0 {name=l44 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 220 470 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 440 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {weak cross pair, keeps kp and kn complementary} 230 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 440 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 410 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 440 0 0 {name=l48 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 480 470 0 0 {name=l49 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 480 440 0 0 {name=l50 sig_type=std_logic lab=vdd}
+T {weak cross pair} 490 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 410 0 0 {name=l51 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 700 440 0 0 {name=l52 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 740 470 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 440 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {weak cross pair} 750 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 440 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 410 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 440 0 0 {name=l56 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 1000 470 0 0 {name=l57 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 1000 440 0 0 {name=l58 sig_type=std_logic lab=vdd}
+T {weak cross pair} 1010 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 440 0 0 {name=M13 W=1.0 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 410 0 0 {name=l59 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1220 440 0 0 {name=l60 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 1260 470 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 440 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {1.0/1.68 driver, 10 fF prescaler load; wider n trims ss duty} 1270 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 440 0 0 {name=M14 W=1.68 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 410 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 440 0 0 {name=l64 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 1520 470 0 0 {name=l65 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1520 440 0 0 {name=l66 sig_type=std_logic lab=vdd}
+T {driver} 1530 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=M15 W=1.0 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 630 0 0 {name=l67 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 180 660 0 0 {name=l68 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 220 690 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 660 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {dummy driver, loads kp like kn} 230 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 660 0 0 {name=M16 W=1.68 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 630 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 660 0 0 {name=l72 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 480 690 0 0 {name=l73 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 480 660 0 0 {name=l74 sig_type=std_logic lab=vdd}
+T {dummy driver} 490 580 0 0 0.15 0.15 {}
+C {capa.sym} 720 660 0 0 {name=C3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 630 0 0 {name=l75 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 720 690 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {wire-load estimate} 750 580 0 0 0.15 0.15 {}
+C {capa.sym} 980 660 0 0 {name=C4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 980 630 0 0 {name=l77 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 980 690 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {wire-load estimate} 1010 580 0 0 0.15 0.15 {}
+C {capa.sym} 1240 660 0 0 {name=C5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1240 630 0 0 {name=l79 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 1240 690 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {wire-load estimate} 1270 580 0 0 0.15 0.15 {}
+C {capa.sym} 1500 660 0 0 {name=C6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 630 0 0 {name=l81 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 1500 690 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {wire-load estimate} 1530 580 0 0 0.15 0.15 {}
+C {capa.sym} 200 880 0 0 {name=C7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 850 0 0 {name=l83 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 200 910 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {wire-load estimate} 230 800 0 0 0.15 0.15 {}
+C {capa.sym} 460 880 0 0 {name=C8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 460 850 0 0 {name=l85 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 460 910 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {wire-load estimate} 490 800 0 0 0.15 0.15 {}
+C {capa.sym} 720 880 0 0 {name=C9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 850 0 0 {name=l87 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 720 910 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {wire-load estimate, same as the out route} 750 800 0 0 0.15 0.15 {}

@@ -1,0 +1,63 @@
+replica_bias settling from en
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../../build/netlist/ring_core.spice
+.include ../../../build/netlist/replica_bias.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Series MIM stacks leave nodes with no DC path, and without rshunt the
+* operating point takes minutes of gmin stepping.
+.option method=trap rshunt=1e9
+.param supply=1.8 iref=290u ifast=20u band=16
+
+* supplies and idac, prop_path and bias stand-ins
+vdd vdd 0 {supply}
+vss vss 0 0
+iitail itail vss {iref}
+ifast fast vss {ifast}
+iibias vdd ibias 10u
+
+* band code through 1 k
+vb0 bs0 0 {supply*(floor(band/1)-2*floor(band/2))}
+vb1 bs1 0 {supply*(floor(band/2)-2*floor(band/4))}
+vb2 bs2 0 {supply*(floor(band/4)-2*floor(band/8))}
+vb3 bs3 0 {supply*(floor(band/8)-2*floor(band/16))}
+vb4 bs4 0 {supply*(floor(band/16)-2*floor(band/32))}
+rb0 bs0 band0 1k
+rb1 bs1 band1 1k
+rb2 bs2 band2 1k
+rb3 bs3 band3 1k
+rb4 bs4 band4 1k
+
+* enable and run
+ven ens 0 pulse(0 {supply} 2n 80p 80p 100n 200n)
+xenbuf ens vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+vrun runs 0 pulse(0 {supply} 1n 80p 80p 100n 200n)
+xrunbuf runs vss vss vdd vdd run sky130_fd_sc_hd__buf_2
+
+* device under test
+xrep itail en ibias vbp vdd vss replica_bias
+xring itail fast vbp band0 band1 band2 band3 band4 run op0 op1 op2 on0 on1 on2 vdd vss ring_core
+
+* two d2s inputs and their route on stage 2
+cd2sp op2 vss 16f
+cd2sn on2 vss 16f
+cwp op2 vss 5f
+cwn on2 vss 5f
+
+.control
+set num_threads=1
+alterparam band=23
+reset
+tran 5p 30n 0 5p
+
+* settle vbp to 10 mV after en rises
+meas tran ten when v(en)=0.9 rise=1
+meas tran vfinal avg v(vbp) from=24n to=30n
+meas tran routfinal avg v(xrep.rout) from=24n to=30n
+meas tran vmin min v(vbp) from=2n to=30n
+let error = abs(v(vbp)-vfinal)
+meas tran tlast when error=0.01 fall=last
+let tsettle = tlast-ten
+echo "vbp $&vfinal replica low level $&routfinal undershoot to $&vmin settled in $&tsettle s"
+.endc
+.end

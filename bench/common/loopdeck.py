@@ -1,0 +1,201 @@
+"""Closed-loop decks: the analog assembly with the logic in Icarus through d_cosim."""
+
+from pathlib import Path
+
+from common.spice import BenchError, note, read_values, run_ngspice
+
+ROOT = Path(__file__).resolve().parents[2]
+VVP = ROOT / "build" / "logic" / "wandl_cosim.vvp"
+FREF = 50e6
+TREF_NS = 1e9 / FREF
+REF_EDGE_NS = 0.2
+FIRST_REF_NS = 5.0
+
+PORTS = ("ref_clk clk_out clk_ref_l div_clk_l early_l "
+         "code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 "
+         "band0 band1 band2 band3 band4 p0 p1 p2 p3 s kp0 kp1 "
+         "analog_en stby wake run div_rst oe vdd 0")
+
+COMMON = """\
+* WANDL {title} at {corner}
+.include {header}
+.include {netlist}
+.include {root}/analog/wandl_analog.spice
+.option method=trap rshunt=1e9 klu
+
+vdd vdd 0 {vdd}
+vref refsrc 0 {ref}
+rref refsrc ref_clk 50
+xana {ports} wandl_analog
+cload clk_out 0 150f
+"""
+
+# Static logic levels for the search: the ring runs and the divider is held
+SEARCH = """\
+{sources}
+vwake wake 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+vrun run 0 pwl(0 0 10n 0 10.1n {vdd})
+
+.control
+set num_threads=1
+tran 10p {stop}n 0 10p
+meas tran tfirst when v(clk_out)={half} rise=1 td={measure_from}n
+meas tran tlast when v(clk_out)={half} rise={last} td={measure_from}n
+let freq = {periods} / (tlast - tfirst)
+echo "search_freq $&freq"
+.endc
+.end
+"""
+
+LOGIC = """\
+abridge [clk_ref_l div_clk_l early_l] [lclk_ref ldiv_clk learly] threshold
+.model threshold adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
+alogic [lclk_ref ldiv_clk learly]
++ [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 lp0 ls lk1 lk0
++  len lstby lwake lrun ldivrst loe] wandl
+.model wandl d_cosim simulation="ivlng" sim_args=[{args}]
+adrive [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 lp0 ls lk1 lk0
++  len lstby lwake lrun ldivrst loe]
++ [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 band4 band3 band2 band1 band0
++  p3 p2 p1 p0 s kp1 kp0 analog_en stby wake run div_rst oe] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+* Time points: 50 a ring period once the ring runs, 200 in the measured window
+vgrid grid 0 pulse(0 1 {coarse_from}n 20p 20p 20p 80p)
+rgrid grid 0 1k
+vfine fine 0 pulse(0 1 {fine_from}n 5p 5p 5p 20p)
+rfine fine 0 1k
+
+.control
+set num_threads=1
+save v(xana.clk_ref) v(xana.div_clk) v(clk_out) v(xana.early)
+tran 20p {stop}n 0 200p
+set wr_singlescale
+set wr_vecnames
+wrdata {wave} v(xana.clk_ref) v(xana.div_clk) v(clk_out) v(xana.early)
+.endc
+.end
+"""
+
+
+def reference(edges_ns, stop_ns):
+    """Points of the 50 MHz reference with 200 ps edges, rising at the given times."""
+    points = [(0.0, 0.0)]
+    for rise in edges_ns:
+        fall = rise + TREF_NS / 2
+        for time, level in ((rise, 0.0), (rise + REF_EDGE_NS, 1.0), (fall, 1.0),
+                            (fall + REF_EDGE_NS, 0.0)):
+            if points[-1][0] < time < stop_ns:
+                points.append((time, level))
+    return points
+
+
+def pwl(points, vdd):
+    return "pwl(" + " ".join(f"{t:.4f}n {level * vdd:g}" for t, level in points) + ")"
+
+
+def release_edge(log):
+    """Index of the first reference edge after the logic released the divider."""
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if "divider released at" in line:
+            picoseconds = float(line.split("divider released at")[1].split()[0])
+            return int((picoseconds / 1e3 - FIRST_REF_NS) // TREF_NS) + 1
+    raise BenchError(f"{log}: the logic never released the divider")
+
+
+def data_rows(log):
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if line.startswith("No. of Data Rows"):
+            return int(line.split(":")[1])
+    raise BenchError(f"{log}: ngspice reported no data rows")
+
+
+class LoopDeck:
+    def __init__(self, env):
+        if not VVP.exists():
+            raise BenchError(f"{VVP} is missing: run make first")
+        self.env = env
+        self.cpu = 0.0
+        self.coarse_from_ns = FIRST_REF_NS
+
+    def deck(self, name, title, ref_edges, stop_ns, body):
+        env = self.env
+        text = COMMON.format(title=title, corner=env["corner"], header=env["header"],
+                             netlist=env["netlist"], root=ROOT, vdd=env["vdd"],
+                             ref=pwl(reference(ref_edges, stop_ns), env["vdd"]), ports=PORTS)
+        path = env["dir"] / f"{name}.sp"
+        path.write_text(text + body)
+        return path
+
+    def run(self, path):
+        log = path.with_suffix(".log")
+        cpu = run_ngspice(path, log)
+        self.cpu += cpu
+        return log, cpu
+
+    def frequency(self, band, code):
+        """clk_out with static codes, the divider held and the reference running."""
+        vdd = self.env["vdd"]
+        levels = {f"code{i}": (code >> i) & 1 for i in range(10)}
+        levels.update({f"band{i}": (band >> i) & 1 for i in range(5)})
+        levels.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0, "kp0": 0, "kp1": 0,
+                       "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
+        sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
+        periods = 16
+        body = SEARCH.format(sources=sources, vdd=vdd, half=vdd / 2, stop=48, measure_from=22,
+                             periods=periods, last=periods + 1)
+        edges = [FIRST_REF_NS + k * TREF_NS for k in range(3)]
+        log, _ = self.run(self.deck(f"search_b{band:02d}_c{code:04d}", "band search", edges, 48, body))
+        values = read_values(log, "search_freq")
+        if () not in values:
+            raise BenchError(f"no frequency in {log}")
+        note(f"search: band {band:2d} code {code:4d}: {values[()] / 1e6:.4f} MHz")
+        return values[()]
+
+    def search(self, target_hz):
+        """Band nearest the target at mid-code, then the code by secant steps."""
+        low, high = 0, 31
+        measured = {}
+        while high - low > 1:
+            middle = (low + high) // 2
+            measured[middle] = self.frequency(middle, 512)
+            if measured[middle] < target_hz:
+                low = middle
+            else:
+                high = middle
+        for band in (low, high):
+            if band not in measured:
+                measured[band] = self.frequency(band, 512)
+        band = min((low, high), key=lambda b: abs(measured[b] - target_hz))
+
+        points = {0: self.frequency(band, 0), 1023: self.frequency(band, 1023)}
+        if not points[0] <= target_hz <= points[1023]:
+            raise BenchError(f"band {band} spans {points[0] / 1e6:.2f} to {points[1023] / 1e6:.2f} MHz, "
+                             f"which misses {target_hz / 1e6:.0f} MHz")
+        for _ in range(5):
+            below = max(c for c, f in points.items() if f <= target_hz)
+            above = min(c for c, f in points.items() if f > target_hz)
+            if above - below <= 1:
+                break
+            slope = (points[above] - points[below]) / (above - below)
+            guess = below + round((target_hz - points[below]) / slope)
+            guess = min(max(guess, below + 1), above - 1)
+            points[guess] = self.frequency(band, guess)
+        code = min(points, key=lambda c: abs(points[c] - target_hz))
+        return band, code, points[code]
+
+    def closed_loop(self, name, plusargs, cycles, fine_cycles, shift_from=None, offset_ns=0.0):
+        """Run the loop; reference edges from index shift_from on move by offset_ns."""
+        stop_ns = FIRST_REF_NS + cycles * TREF_NS
+        edges = []
+        for k in range(int(stop_ns / TREF_NS) + 2):
+            moved = shift_from is not None and k >= shift_from
+            edges.append(FIRST_REF_NS + k * TREF_NS + (offset_ns if moved else 0.0))
+        wave = self.env["dir"] / f"{name}.txt"
+        args = " ".join(f'"{item}"' for item in [str(VVP)] + [f"+{k}={v}" for k, v in plusargs.items()])
+        fine_from = stop_ns - fine_cycles * TREF_NS if fine_cycles else stop_ns + 100
+        body = LOGIC.format(half=self.env["vdd"] / 2, vdd=self.env["vdd"], args=args,
+                            coarse_from=self.coarse_from_ns, fine_from=fine_from, stop=stop_ns,
+                            wave=wave)
+        log, cpu = self.run(self.deck(name, "closed loop", edges, stop_ns, body))
+        return log, wave, cpu

@@ -1,0 +1,88 @@
+"""Deck writing and ngspice runs shared by the project's command benches."""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Return the corner settings that signoff passes to a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "root": Path(__file__).resolve().parents[2],
+    }
+
+
+def note(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+FATAL = ("Error", "error:", "could not find", "singular matrix", "Timestep too small")
+
+
+def check_log(deck, log, returncode):
+    text = Path(log).read_text(errors="replace")
+    if returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited {returncode}, see {log}")
+    for bad in FATAL:
+        if bad in text:
+            line = next(l for l in text.splitlines() if bad in l)
+            raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
+
+
+def run_ngspice(deck, log, timeout_s=3600):
+    """Run one deck in batch mode; return the CPU seconds it took."""
+    return run_parallel([(deck, log)], timeout_s)
+
+
+def run_parallel(jobs, timeout_s=3600):
+    """Run (deck, log) pairs side by side, one ngspice each; return their CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    running = []
+    for deck, log in jobs:
+        handle = open(log, "w")
+        running.append((deck, log, handle, subprocess.Popen(
+            ["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=deck.parent)))
+    try:
+        for deck, log, handle, process in running:
+            try:
+                process.wait(timeout=timeout_s)
+            except subprocess.TimeoutExpired as error:
+                raise BenchError(f"{deck.name}: ngspice timed out after {timeout_s} s") from error
+            handle.close()
+    finally:
+        for _, _, handle, process in running:
+            if process.poll() is None:
+                process.kill()
+            handle.close()
+    for deck, log, _, process in running:
+        check_log(deck, log, process.returncode)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def read_values(log, prefix):
+    """Collect 'prefix name value' lines that a deck echoed."""
+    values = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0] == prefix:
+            try:
+                values[tuple(fields[1:-1])] = float(fields[-1])
+            except ValueError as error:
+                raise BenchError(f"{log}: unreadable value in '{line}'") from error
+    return values

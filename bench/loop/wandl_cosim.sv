@@ -1,0 +1,88 @@
+// Loop-bench wrapper around the logic for ngspice d_cosim
+
+`timescale 1ps/1ps
+
+module wandl_cosim (
+    input  logic       clk_ref,
+    input  logic       div_clk,
+    input  logic       early,
+    output logic [9:0] code,
+    output logic [4:0] band,
+    output logic [3:0] p,
+    output logic       s,
+    output logic [1:0] kp,
+    output logic       analog_en,
+    output logic       stby,
+    output logic       wake,
+    output logic       run,
+    output logic       div_rst,
+    output logic       oe
+);
+
+    logic        rst_n = 1'b1;
+    logic [2:0]  addr  = '0;
+    logic [15:0] wdata = '0;
+    logic        we    = 1'b0;
+    logic [15:0] rdata;
+
+    int n_preset, band_preset, code_preset, kp_preset, ki_preset, lms_preset;
+    int step_at, n_step, band_step, code_step;
+
+    wandl_logic logic_inst (.*);
+
+    task automatic write(input logic [2:0] a, input logic [15:0] d);
+        @(negedge clk_ref);
+        addr  = a;
+        wdata = d;
+        we    = 1'b1;
+        @(negedge clk_ref);
+        we    = 1'b0;
+    endtask
+
+    // Read the preset from the bench, then write it through the register port
+    initial begin
+        if (!$value$plusargs("n=%d", n_preset))       n_preset = 20;
+        if (!$value$plusargs("band=%d", band_preset)) band_preset = 16;
+        if (!$value$plusargs("code=%d", code_preset)) code_preset = 512;
+        if (!$value$plusargs("kp=%d", kp_preset))     kp_preset = 0;
+        if (!$value$plusargs("ki=%d", ki_preset))     ki_preset = 5;
+        if (!$value$plusargs("lms=%d", lms_preset))   lms_preset = 0;
+        $display("wandl_cosim: N %0d band %0d code %0d kp %0d ki %0d lms %0d",
+                 n_preset, band_preset, code_preset, kp_preset, ki_preset, lms_preset);
+
+        #1 rst_n = 1'b0;
+        #1000 rst_n = 1'b1;
+
+        if (!$value$plusargs("step_at=%d", step_at))     step_at = 0;
+        if (!$value$plusargs("n_step=%d", n_step))       n_step = n_preset;
+        if (!$value$plusargs("band_step=%d", band_step)) band_step = band_preset;
+        if (!$value$plusargs("code_step=%d", code_step)) code_step = code_preset;
+
+        // Train the entry of a later step first
+        if (step_at > 0) begin
+            write(3'd6, 16'(n_step - 12));
+            write(3'd7, {1'b1, 5'(band_step), 10'(code_step)});
+        end
+
+        write(3'd6, 16'(n_preset - 12));
+        write(3'd7, {1'b1, 5'(band_preset), 10'(code_preset)});
+        write(3'd3, {11'd0, 3'(ki_preset), 2'(kp_preset)});
+        write(3'd1, 16'(n_preset));
+
+        // Cold enable; the logic releases the ring once the bias has started
+        write(3'd0, {13'd0, 1'(lms_preset), 2'b01});
+        $display("wandl_cosim: enabled at %0t ps", $time);
+
+        // Step to the second N with its table entry
+        if (step_at > 0) begin
+            repeat (step_at) @(negedge clk_ref);
+            write(3'd1, 16'(n_step));
+            $display("wandl_cosim: step to N %0d written at %0t ps", n_step, $time);
+        end
+    end
+
+    // Report each release and step for the bench log
+    always @(negedge div_rst)
+        $display("wandl_cosim: divider released at %0t ps", $time);
+
+endmodule

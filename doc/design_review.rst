@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through the plan and reported only faults that
+they could show. The table keeps each finding, the fix taken and the test or
+run that covers it. "Pending" means that the part which covers it is not built
+in this release. Each pending item is a row of ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 44
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - R1
+     - blocker
+     - A lock run started 300 ps and 8 LSB off needs 550 to 680 reference
+       cycles, far beyond the CPU budget of one corner. The ``loop`` bench
+       presets the band and code that its own search finds at that corner
+       and starts 100 ps off.
+     - ``loop`` bench: its search, its 100 ps start and the CPU time it
+       prints (``cpu_s``, ``ms_per_point``), recorded per corner in the README.
+   * - R2
+     - blocker
+     - Wake cannot reach phase lock in 30 cycles when the ring restarts
+       from an undefined state. ``ring_core`` clamps one node while
+       stopped, and one flop releases the clamp and the divider reset
+       together.
+     - Clamp: ``ring_core`` (``run``), exercised by every ``osc`` and ``loop``
+       run. Release flop: logic test ``tb_two_point``. Divider preload and
+       the wake runs: pending.
+   * - R3
+     - blocker
+     - Standby keeps the logic clocked and exceeds 50 uW. One clock gate at
+       the root of the logic clock, low-power modes for the bias core and
+       the reference receiver.
+     - ``bias`` and ``ref_buffer`` standby modes exist. Clock gate and the
+       ``power`` bench: pending.
+   * - R4
+     - major
+     - Band overlap falls below 10% at ss_hot because the DAC span does not
+       move with the MIM capacitance. Band step at most 5.3% at tt, DAC span
+       at least 1.35 times the largest step, MIM units at least 5 um on a
+       side.
+     - ``osc`` bench at all three corners (``band_step_max_pct``,
+       ``dac_span_to_step``, the overlap of every adjacent pair).
+   * - R5
+     - major
+     - A calibration that cannot succeed repeats forever and can run on the
+       live clock. Refuse an N whose calibration failed, hop bands near a DAC
+       end, bound the reruns, enable ``clk_out`` only in lock.
+     - ``err_n`` for N outside 12 to 20: logic test ``tb_two_point``. The
+       rest: pending (sequencer and logic bench).
+   * - R6
+     - major
+     - The injection lag biases the LMS. Band and code are staged on the
+       falling edge of ``clk_ref`` and clocked by the divided clock at the
+       reload, with P and S. The LMS sums 256 decisions and moves the entry
+       only past 32.
+     - Logic test ``tb_two_point`` (staging, reload, LMS window); ``make step``
+       on transistors. The 50-step model run: pending.
+   * - R7
+     - major
+     - The step agreement cannot see loop gain or sign. A 150 ps phase step
+       in lock is compared as well.
+     - Pending (``agree`` bench).
+   * - R8
+     - major
+     - The detector offset was sampled at the typical corner only. Thirty
+       samples at every corner, buffers sized at ss_hot.
+     - Pending (``pd`` bench).
+   * - R9
+     - major
+     - The wake budget left out the filtered base current. The filter
+       resistor of ``idac`` is shorted while waking.
+     - ``idac`` has the switch (``wake``); the logic drives ``wake`` from the
+       analog enable until the ring is released (``tb_two_point``). The
+       ``wake`` bench: pending.
+   * - R10
+     - minor
+     - The bandwidth and jitter arithmetic was off. The model solves the
+       detector's sigma and the bandwidth together.
+     - Pending (model).

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures come from the
+schematic netlists at tt unless a corner is named.
+
+Threshold bridges into the logic
+--------------------------------
+The first co-simulation clocked every register twice per reference edge.
+The ``adc_bridge`` had ``in_low`` below ``in_high``, so each edge passed
+through an unknown state and Icarus saw 0 to X and X to 1 as two rising
+edges. The bridges into the logic now use one threshold at VDD/2.
+
+Registers on the divided clock came out unknown
+-----------------------------------------------
+In the logic test the DAC and band registers stayed unknown after reset.
+The reset was low from time zero, so Icarus saw no falling edge of
+``rst_n`` and the registers on ``div_clk``, which had no clock edge yet,
+were never reset. Benches now raise reset and then drop it, as a real
+power-on reset does.
+
+Ring released before the bias had started
+-----------------------------------------
+``bias`` needs about 185 ns from ``en`` to reach 1% of its current, and the
+DAC follows it, while the logic released the ring one reference cycle after
+the analog enable. A cold enable now waits 15 reference cycles before it
+releases the clamp and the divider. A wake from standby, with the bias core
+running, still waits one cycle.
+
+Oscillator bench too slow
+-------------------------
+The first ``osc`` bench took 50 s a band (about 7 ms a time point) with
+``reltol=1e-4``. The benches now use the default ``reltol`` with KLU, which
+halved the time a point, size each run to the band's period and run the
+bands in two ngspice processes. Against ``reltol=1e-4`` the frequency moved
+by 4e-5, about half a DAC LSB.
+
+d2s with a PMOS input pair could not switch at 1 GHz
+-----------------------------------------------------
+With the ring's swing near VDD a PMOS pair sees about 0.6 V of gate drive
+and gave 800 ps of delay. ``d2s`` is now AC-coupled into inverters held at
+their switching point by a high-value poly resistor.
+
+Ring clamp to ground would draw 1 mA in standby
+-----------------------------------------------
+Clamping ``op0`` to ground puts the diode load of that node across the
+supply whenever the ring is stopped. The clamp instead steers the stage-0
+tail into ``op0``, which stops the ring with no extra current. Its margin is
+10 mV as sized, so it is to be widened.
+
+Proportional step five times too small
+--------------------------------------
+The proportional current was first sized from the tail mirror ratio of 1:1.
+The measured gain of the ``fast`` port is 104 Hz/nA, 1/28 of the ``itail``
+port's gain, because the replica does not see the ``fast`` current and the
+swing falls as the tail rises. The unit current was rescaled from the
+measured gain.
+
+Nodes with no DC path under the band capacitors
+-----------------------------------------------
+The small band weights are MIM units in series, which leaves nodes between
+them with no DC path, and the operating point then took minutes of gmin
+stepping. Every deck sets ``rshunt=1e9``.

@@ -1,0 +1,248 @@
+// WANDL loop logic
+
+`timescale 1ns/1ps
+
+module wandl_logic (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        div_clk,
+    input  logic        early,
+
+    input  logic [2:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+
+    output logic [9:0]  code,
+    output logic [4:0]  band,
+    output logic [3:0]  p,
+    output logic        s,
+    output logic [1:0]  kp,
+    output logic        analog_en,
+    output logic        stby,
+    output logic        wake,
+    output logic        run,
+    output logic        div_rst,
+    output logic        oe
+);
+
+    localparam logic [2:0] CTRL   = 3'd0;
+    localparam logic [2:0] NDIV   = 3'd1;
+    localparam logic [2:0] STATUS = 3'd2;
+    localparam logic [2:0] GAIN   = 3'd3;
+    localparam logic [2:0] BAND   = 3'd4;
+    localparam logic [2:0] CODE   = 3'd5;
+    localparam logic [2:0] INDEX  = 3'd6;
+    localparam logic [2:0] TABLE  = 3'd7;
+
+    localparam logic [4:0] N_MIN = 5'd12;
+    localparam logic [4:0] N_MAX = 5'd20;
+
+    logic        enable, standby, lms_en;
+    logic [4:0]  n_div;
+    logic        err_n;
+    logic [1:0]  kp_reg;
+    logic [2:0]  ki_shift;
+    logic [4:0]  band_reg;
+    logic [3:0]  table_index;
+
+    logic        write_ndiv, n_valid, step;
+    logic [3:0]  step_index, read_index, lms_index;
+    logic [15:0] read_entry;
+    logic        load_acc;
+    logic [15:0] load_value;
+    logic [15:0] acc;
+    logic        acc_enable;
+    logic [1:0]  lms_delay;
+    logic        lms_start, lms_update, lms_up;
+
+    logic [3:0]  staged_p;
+    logic        staged_s;
+    logic [4:0]  staged_band;
+    logic [9:0]  staged_code;
+    logic [9:0]  code_reg;
+    logic [4:0]  band_out;
+
+    // Decode a write of N
+    assign write_ndiv = we && addr == NDIV;
+    assign n_valid    = wdata[4:0] >= N_MIN && wdata[4:0] <= N_MAX;
+    assign step       = write_ndiv && n_valid;
+    assign step_index = 4'(wdata[4:0] - N_MIN);
+
+    // Read the table at the new N during its write, else at the register index
+    assign read_index = step ? step_index : table_index;
+
+    wandl_table table_inst (
+        .clk         (clk_ref),
+        .rst_n       (rst_n),
+        .read_index  (read_index),
+        .read_entry  (read_entry),
+        .write       (we && addr == TABLE),
+        .write_index (table_index),
+        .write_entry (wdata),
+        .nudge       (lms_update),
+        .nudge_up    (lms_up),
+        .nudge_index (lms_index)
+    );
+
+    // Registers
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            enable      <= 1'b0;
+            standby     <= 1'b0;
+            lms_en      <= 1'b0;
+            n_div       <= N_MAX;
+            err_n       <= 1'b0;
+            kp_reg      <= 2'd0;
+            ki_shift    <= 3'd5;
+            band_reg    <= 5'd16;
+            table_index <= 4'd0;
+            lms_index   <= 4'd0;
+        end else if (we) begin
+            case (addr)
+                CTRL: begin
+                    enable  <= wdata[0];
+                    standby <= wdata[1];
+                    lms_en  <= wdata[2];
+                end
+                NDIV: begin
+                    err_n <= !n_valid;
+                    if (n_valid) begin
+                        n_div     <= wdata[4:0];
+                        lms_index <= step_index;
+                        if (read_entry[15])
+                            band_reg <= read_entry[14:10];
+                    end
+                end
+                GAIN: begin
+                    kp_reg   <= wdata[1:0];
+                    ki_shift <= wdata[4:2];
+                end
+                BAND:  band_reg    <= wdata[4:0];
+                INDEX: table_index <= wdata[3:0];
+                default: ;
+            endcase
+        end
+    end
+
+    // Load the accumulator with the entry of a step, or with a written code
+    assign load_acc   = (step && read_entry[15]) || (we && addr == CODE);
+    assign load_value = (we && addr == CODE) ? {wdata[9:0], 6'b100000}
+                                             : {read_entry[9:0], 6'b100000};
+    assign acc_enable = run;
+
+    wandl_accumulator accumulator_inst (
+        .clk        (clk_ref),
+        .rst_n      (rst_n),
+        .enable     (acc_enable),
+        .early      (early),
+        .ki_shift   (ki_shift),
+        .load       (load_acc),
+        .load_value (load_value),
+        .acc        (acc)
+    );
+
+    // Start the LMS window once the step has reached the divider
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            lms_delay <= 2'b00;
+        else
+            lms_delay <= {lms_delay[0], step && read_entry[15]};
+    end
+    assign lms_start = lms_delay[1];
+
+    wandl_lms lms_inst (
+        .clk       (clk_ref),
+        .rst_n     (rst_n),
+        .enable    (lms_en && run),
+        .start     (lms_start),
+        .early     (early),
+        .update    (lms_update),
+        .update_up (lms_up)
+    );
+
+    // Enable the analog blocks, then release clamp and divider together. A
+    // cold enable waits COLD_SETTLE cycles for the bias to start; a wake from
+    // standby, with the bias core running, waits one cycle.
+    localparam logic [3:0] COLD_SETTLE = 4'd15;
+
+    logic       active;
+    logic [3:0] settle;
+
+    assign active = enable && !standby;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            analog_en <= 1'b0;
+            run       <= 1'b0;
+            settle    <= COLD_SETTLE;
+        end else begin
+            analog_en <= active;
+            if (!active) begin
+                run    <= 1'b0;
+                settle <= enable ? 4'd0 : COLD_SETTLE;
+            end else if (analog_en) begin
+                if (settle != 4'd0)
+                    settle <= settle - 4'd1;
+                else
+                    run <= 1'b1;
+            end
+        end
+    end
+
+    assign stby    = standby;
+    assign wake    = analog_en && !run;
+    assign div_rst = !run;
+    assign kp      = kp_reg;
+
+    // The next ratio, band and code settle on the falling reference edge,
+    // half a cycle before the divider's reload at the next rising edge.
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            staged_p    <= 4'(N_MAX >> 1);
+            staged_s    <= 1'b0;
+            staged_band <= 5'd16;
+            staged_code <= 10'h200;
+        end else begin
+            staged_p    <= n_div[4:1];
+            staged_s    <= n_div[0];
+            staged_band <= band_reg;
+            staged_code <= acc[15:6];
+        end
+    end
+
+    assign p = staged_p;
+    assign s = staged_s;
+
+    // DAC and band take the staged values at the reload; they follow the
+    // staged values directly while the divider is held, since it gives no edge.
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_reg <= 10'h200;
+            band_out <= 5'd16;
+        end else begin
+            code_reg <= staged_code;
+            band_out <= staged_band;
+        end
+    end
+
+    assign code = div_rst ? staged_code : code_reg;
+    assign band = div_rst ? staged_band : band_out;
+    assign oe   = run;
+
+    // Read back
+    always_comb begin
+        case (addr)
+            CTRL:    rdata = {13'd0, lms_en, standby, enable};
+            NDIV:    rdata = {11'd0, n_div};
+            STATUS:  rdata = {11'd0, err_n, 4'd0};
+            GAIN:    rdata = {11'd0, ki_shift, kp_reg};
+            BAND:    rdata = {11'd0, band};
+            CODE:    rdata = {6'd0, code};
+            INDEX:   rdata = {12'd0, table_index};
+            TABLE:   rdata = read_entry;
+            default: rdata = 16'h0000;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,65 @@
+"""Leaf-cell netlists against the port lists that the assembly wires."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+ASSEMBLY = ROOT / "analog" / "wandl_analog.spice"
+NETLISTS = ROOT / "build" / "netlist"
+
+PORTS = {
+    "bias": "en stby ibias_dac ibias_rep ibias_prop vdd vss",
+    "idac": "code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 en wake ibias itail vdd vss",
+    "ring_core": "itail fast vbp band0 band1 band2 band3 band4 run op0 op1 op2 on0 on1 on2 vdd vss",
+    "replica_bias": "itail en ibias vbp vdd vss",
+    "prop_path": "early late kp0 kp1 ibias fast vdd vss",
+    "d2s": "inp inn out vdd vss",
+    "prescaler": "clk mc out vdd vss",
+    "counters": "clk p0 p1 p2 p3 s rst mc div vdd vss",
+    "bbpd": "clk d early late vdd vss",
+    "ref_buffer": "in stby out vdd vss",
+    "out_buffer": "in oe out vdd vss",
+}
+
+
+def subckt_ports(text, name):
+    """Port list of one .subckt, joining continuation lines."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", joined, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise AssertionError(f"no .subckt {name}")
+    return match.group(1).split()
+
+
+def instances(text, cell):
+    """Node lists of every instance of a cell in the assembly."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in joined.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] == cell:
+            found.append(fields[1:-1])
+    return found
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_leaf_ports(cell):
+    print(f"checking {cell}")
+    netlist = NETLISTS / f"{cell}.spice"
+    assert netlist.exists(), f"{netlist} is not built"
+    assert subckt_ports(netlist.read_text(), cell) == PORTS[cell].split()
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_assembly_wires_every_port(cell):
+    placed = instances(ASSEMBLY.read_text(), cell)
+    assert placed, f"the assembly does not place {cell}"
+    for nodes in placed:
+        assert len(nodes) == len(PORTS[cell].split())
+
+
+def test_port_reader_rejects_missing_cell():
+    with pytest.raises(AssertionError):
+        subckt_ports(".subckt other a b\n.ends\n", "bias")

@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Loop measurements from ngspice wrdata files."""
+
+import argparse
+import math
+import sys
+from typing import NamedTuple
+
+import numpy as np
+
+SPUR_FLOOR_DBC = -200.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class Waveform(NamedTuple):
+    path: str
+    time: np.ndarray
+    signals: list
+
+
+class PhaseSeries(NamedTuple):
+    ref_edges: np.ndarray
+    errors_ps: np.ndarray
+
+    def error_at(self, index):
+        """Phase error in ps at reference edge `index`, or None where no divided edge is near."""
+        if not 0 <= index < self.errors_ps.size or np.isnan(self.errors_ps[index]):
+            return None
+        return float(self.errors_ps[index])
+
+
+def note(message):
+    print(f"measure: {message}", file=sys.stderr)
+
+
+def read_waveform(path):
+    """Return the time column and a dict of every named column."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not a text file") from None
+
+    # Check header
+    lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0][1]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated name in header {' '.join(names)}")
+    if len(lines) < 2:
+        raise MeasureError(f"{path} has a header and no data")
+
+    # Parse rows
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value in data")
+
+    # Check time order
+    time = data[:, 0]
+    backwards = np.flatnonzero(np.diff(time) <= 0)
+    if backwards.size:
+        raise MeasureError(f"{path}: time does not increase after t = {time[backwards[0]]:.6g} s")
+
+    return time, {name: data[:, index] for index, name in enumerate(names)}
+
+
+def pick(columns, name, path=""):
+    if name not in columns:
+        raise MeasureError(f"{path}: no column {name} (have {' '.join(columns)})")
+    return columns[name]
+
+
+def crossings(time, values, vdd, falling=False, hysteresis=0.1):
+    """Times where the signal crosses vdd/2, counting full swings only."""
+    if falling:
+        values = vdd - values
+    middle = 0.5 * vdd
+    low, high = middle - hysteresis * vdd, middle + hysteresis * vdd
+
+    # Track the last rail band visited
+    band = np.select([values < low, values > high], [-1, 1], 0)
+    visited = np.flatnonzero(band)
+    if visited.size < 2:
+        return np.empty(0)
+    state = band[visited]
+    arrivals = visited[1:][(state[:-1] < 0) & (state[1:] > 0)]
+
+    # Take the last mid crossing before each high arrival
+    # A glitch on the edge can cross the middle several times, and only the
+    # crossing that completes the swing is kept.
+    upward = np.flatnonzero((values[:-1] < middle) & (values[1:] >= middle))
+    start = upward[np.searchsorted(upward, arrivals) - 1]
+    slope = (values[start + 1] - values[start]) / (time[start + 1] - time[start])
+    return time[start] + (middle - values[start]) / slope
+
+
+def check_reference(ref_edges, fref):
+    if ref_edges.size < 2:
+        raise MeasureError(f"too few edges: {ref_edges.size} reference edges")
+    period = np.median(np.diff(ref_edges))
+    if abs(period * fref - 1) > 0.01:
+        raise MeasureError(f"reference period {period:.6g} s does not match fref = {fref:.6g} Hz")
+
+
+def reference_window(ref_edges, fref, window, start, stop):
+    """The last `window` reference edges that can be judged."""
+    if window < 2:
+        raise MeasureError(f"window of {window} reference edges, need at least 2")
+    check_reference(ref_edges, fref)
+
+    # Keep half a period of data each side
+    # An edge closer to the end of the run has no later divided edge to pair
+    # with, so it is left out and the window slides back by one cycle.
+    margin = 0.5 / fref
+    usable = ref_edges[(ref_edges - start >= margin) & (stop - ref_edges >= margin)]
+    if usable.size < window:
+        raise MeasureError(f"too few reference edges: {usable.size} usable, window needs {window}")
+    return usable[-window:]
+
+
+def nearest_errors(ref_edges, div_edges):
+    """t_div - t_ref for the divided edge nearest each reference edge."""
+    padded = np.concatenate(([-np.inf], div_edges, [np.inf]))
+    index = np.searchsorted(div_edges, ref_edges)
+    earlier, later = padded[index], padded[index + 1]
+    return np.where(ref_edges - earlier <= later - ref_edges, earlier, later) - ref_edges
+
+
+def phase_error_ps(ref_window, div_edges, fref):
+    """Largest |t_div - t_ref| and the signed series, in ps."""
+    if div_edges.size == 0:
+        raise MeasureError("too few edges: no divided clock edge")
+    errors = nearest_errors(ref_window, div_edges)
+
+    # Reject a divided clock that misses a cycle
+    worst = np.max(np.abs(errors))
+    if worst > 0.5 / fref:
+        raise MeasureError("no divided edge within half a reference period of every reference edge")
+
+    return worst * 1e12, errors * 1e12
+
+
+def time_interval_error(out_edges, ref_window):
+    """TIE of output edges between the first and last window edges, and the fitted period."""
+    inside = out_edges[(out_edges >= ref_window[0]) & (out_edges < ref_window[-1])]
+    if inside.size < 3:
+        raise MeasureError(f"too few edges: {inside.size} output edges in the window")
+
+    # Fit a straight line to edge number
+    count = np.arange(inside.size)
+    period, offset = np.polyfit(count, inside, 1)
+    return inside - (offset + period * count), period, offset
+
+
+def dj_pp_ps(tie):
+    return (np.max(tie) - np.min(tie)) * 1e12
+
+
+def spur_dbc(tie, period, fref):
+    """Reference spur from the TIE component at fref, as narrow-band phase modulation."""
+    # Trim to whole reference periods
+    edges_per_cycle = 1.0 / (period * fref)
+    cycles = math.floor(tie.size / edges_per_cycle + 1e-6)
+    if cycles < 1:
+        raise MeasureError("too few edges: the window is shorter than one reference period")
+    length = int(round(cycles * edges_per_cycle))
+    tie = tie[:length]
+
+    # Take the amplitude at fref on the ideal edge times
+    ideal = np.arange(length) * period
+    amplitude = 2.0 / length * abs(np.sum(tie * np.exp(-2j * np.pi * fref * ideal)))
+    phase = 2 * np.pi * amplitude / period
+    if phase <= 0:
+        return SPUR_FLOOR_DBC
+    return max(20 * math.log10(phase / 2), SPUR_FLOOR_DBC)
+
+
+def frequency_series(ref_edges, out_edges):
+    """Mean output frequency over each reference cycle, with the edge that opens it."""
+    # Count output periods, with fractions
+    if out_edges.size < 2:
+        raise MeasureError(f"too few edges: {out_edges.size} output edges")
+    covered = ref_edges[(ref_edges >= out_edges[0]) & (ref_edges <= out_edges[-1])]
+    if covered.size < 2:
+        raise MeasureError("too few edges: need two reference edges inside the output clock's run")
+    phase = np.interp(covered, out_edges, np.arange(out_edges.size))
+    return covered[:-1], np.diff(phase) / np.diff(covered)
+
+
+def load(path, names):
+    """Read a wrdata file and keep the named columns, in the order given."""
+    time, columns = read_waveform(path)
+    note(f"{path}: {time.size} points from {time[0]:.6g} to {time[-1]:.6g} s")
+    return Waveform(str(path), time, [pick(columns, name, path) for name in names])
+
+
+def edges(data, vdd):
+    return [crossings(data.time, values, vdd) for values in data.signals]
+
+
+def phase_errors(data, vdd):
+    """Phase error at every reference edge of a (ref, div) waveform, for runs not yet in lock."""
+    ref_edges, div_edges = edges(data, vdd)[:2]
+    errors = np.full(ref_edges.size, np.nan)
+    if ref_edges.size >= 2 and div_edges.size:
+        errors = nearest_errors(ref_edges, div_edges)
+        errors[np.abs(errors) > 0.5 * np.median(np.diff(ref_edges))] = np.nan
+    return PhaseSeries(ref_edges, errors * 1e12)
+
+
+def loop_figures(data, vdd, fref, window):
+    """Phase error, deterministic jitter and reference spur of a (ref, div, out) waveform."""
+    ref_edges, div_edges, out_edges = edges(data, vdd)
+    ref_window = reference_window(ref_edges, fref, window, data.time[0], data.time[-1])
+    note(f"window of {window} reference edges from {ref_window[0]:.6g} to {ref_window[-1]:.6g} s")
+
+    worst, errors = phase_error_ps(ref_window, div_edges, fref)
+    tie, period, _ = time_interval_error(out_edges, ref_window)
+    note(f"{tie.size} output edges, fitted frequency {1 / period / 1e6:.4f} MHz")
+    return {
+        "phase_error_ps": float(worst),
+        "dj_pp_ps": float(dj_pp_ps(tie)),
+        "spur_dbc": spur_dbc(tie, period, fref),
+        "phase_errors_ps": errors,
+        "tie_s": tie,
+    }
+
+
+def cycle_frequencies(data, vdd, fref):
+    """Output frequency per reference cycle of a (ref, out) waveform."""
+    ref_edges, out_edges = edges(data, vdd)
+    check_reference(ref_edges, fref)
+    return frequency_series(ref_edges, out_edges)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the WANDL loop from an ngspice wrdata file.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    loop = commands.add_parser("loop", help="phase error, deterministic jitter and reference spur")
+    freq = commands.add_parser("freq", help="output frequency per reference cycle (cycle time_s freq_hz)")
+    for command in (loop, freq):
+        command.add_argument("file")
+        command.add_argument("--fref", type=float, required=True, help="reference frequency, Hz")
+        command.add_argument("--vdd", type=float, default=1.8)
+        command.add_argument("--ref", default="v(clk_ref)")
+        command.add_argument("--out", default="v(clk_out)")
+    loop.add_argument("--window", type=int, required=True, help="reference edges judged at the end of the run")
+    loop.add_argument("--div", default="v(div_clk)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "loop":
+            data = load(args.file, [args.ref, args.div, args.out])
+            figures = loop_figures(data, args.vdd, args.fref, args.window)
+            lines = [f"phase_error_ps = {figures['phase_error_ps']:.3f}",
+                     f"dj_pp_ps = {figures['dj_pp_ps']:.3f}",
+                     f"spur_dbc = {figures['spur_dbc']:.2f}"]
+        else:
+            data = load(args.file, [args.ref, args.out])
+            starts, frequencies = cycle_frequencies(data, args.vdd, args.fref)
+            lines = [f"{cycle} {start:.9e} {frequency:.6e}"
+                     for cycle, (start, frequency) in enumerate(zip(starts, frequencies))]
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print only after every figure is known
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
