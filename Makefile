@@ -9,7 +9,7 @@ CELLS := bias idac ring_core replica_bias prop_path d2s prescaler counters bbpd 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic test test-measure test-logic test-netlists loop step clean
+.PHONY: all netlists logic test test-measure test-logic test-netlists loop step plots clean
 
 all: netlists logic
 
@@ -46,9 +46,17 @@ test-netlists: netlists
 loop: all
 	signoff sim signoff/wandl.toml loop --corner tt
 
-# Step of N from 20 to 19 on transistors
+# Step of N from 20 to 19 on transistors, with the N = 19 entry from the osc bench
 step: all
+	signoff sim signoff/wandl.toml osc --corner tt
 	$(PYTHON) bench/step/run.py
+
+# Tuning curves and lock transient at tt for the documents
+plots: all
+	signoff sim signoff/wandl.toml osc --corner tt
+	$(PYTHON) bench/osc/plot.py $(BUILD)/signoff/wandl.sim.osc/spec/osc/tt doc/tuning_tt.png
+	signoff sim signoff/wandl.toml loop --corner tt
+	$(PYTHON) bench/loop/plot.py $(BUILD)/signoff/wandl.sim.loop/spec/loop/tt doc/lock_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -87,3 +87,71 @@ Findings of the first review
      - The bandwidth and jitter arithmetic was off. The model solves the
        detector's sigma and the bandwidth together.
      - Pending (model).
+
+Findings of the second review
+-----------------------------
+
+A second reading of the plan found six more cases. Each held for the plan
+as written. The rules they add are part of the descriptions of the parts
+that are not built yet, and those parts are rows of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 44
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - S1
+     - major
+     - With a DAC span of 1.2 band steps, a target midway between two
+       mid-code frequencies locks within 1/8 of the span from an end in
+       either band, so the hop rule sends the loop back and forth forever.
+       Hop only within 1/32 of the span from an end, never past band 0 or
+       31.
+     - Pending (band hop in the logic).
+   * - S2
+     - major
+     - The divider preload moves the first divided edge in whole ring
+       periods, so after wake it can land up to half a period (500 ps at
+       1000 MHz, 833 ps at 600 MHz) from the reference edge. Release the
+       clamp through a tapped delay and choose tap and preload per part by
+       trial wakes at cold start.
+     - Pending (divider preload and wake). Today the first divided edge
+       comes two prescaler edges after reset, not a fixed count of ring
+       cycles.
+   * - S3
+     - major
+     - A hop while locked loads the neighbouring band's entry, which cold
+       start never calibrated, and throws the frequency 2.6% off. Calibrate
+       the neighbouring bands that reach the same N and hop only to an
+       entry marked valid.
+     - Pending (band hop). The table already refuses to load an entry
+       whose valid bit is clear (``tb_two_point``).
+   * - S4
+     - major
+     - A held code 0.15% to 1% off after wake neither locks within the
+       plan's time nor counts as loss of lock. Rerun the counter-based
+       frequency loop from the present code when lock is not reached within
+       a set number of cycles, and update the entry.
+     - Pending (lock detect and relock).
+   * - S5
+     - major
+     - A ratio register on the divided clock would load the counters one
+       count after the DAC and band change. The counters take the staged P
+       and S directly at their reload, and the logic stages P and S on the
+       falling edge of ``clk_ref``, half a cycle before it.
+     - Fixed in this release. Logic test ``tb_two_point`` checks P and S
+       staged before the reload; the divider's block bench shows a change of
+       P and S taking effect at the next count start; ``make step`` shows
+       the first count after the step on transistors.
+   * - S6
+     - major
+     - Standby clamps the ring that the output enable's retiming flop
+       needs, so ``clk_out`` can show a runt on entry and early edges on
+       wake. Drop ``oe`` first, clamp the ring two reference cycles later,
+       and hold the retiming flop in reset while the ring is clamped.
+     - Pending (standby machine and ``out_buffer`` reset). ``out_buffer``
+       already retimes ``oe`` glitch-free while the ring runs (its block
+       bench).

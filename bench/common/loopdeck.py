@@ -1,5 +1,6 @@
 """Closed-loop decks: the analog assembly with the logic in Icarus through d_cosim."""
 
+import math
 from pathlib import Path
 
 from common.spice import BenchError, note, read_values, run_ngspice
@@ -10,6 +11,10 @@ FREF = 50e6
 TREF_NS = 1e9 / FREF
 REF_EDGE_NS = 0.2
 FIRST_REF_NS = 5.0
+SEARCH_FROM_NS = 22
+BAND_PERIODS = 6
+BAND_RATIO = 1.03
+DAC_STEP_GUESS_HZ = 80e3
 
 PORTS = ("ref_clk clk_out clk_ref_l div_clk_l early_l "
          "code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 "
@@ -60,19 +65,19 @@ adrive [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 
 +  p3 p2 p1 p0 s kp1 kp0 analog_en stby wake run div_rst oe] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
-* Time points: 50 a ring period once the ring runs, 200 in the measured window
-vgrid grid 0 pulse(0 1 {coarse_from}n 20p 20p 20p 80p)
-rgrid grid 0 1k
-vfine fine 0 pulse(0 1 {fine_from}n 5p 5p 5p 20p)
+* Breakpoints every 20 ps in the measured window: ngspice restarts at a tenth
+* of the interval after each one, which gives about 200 points a ring period
+vfine fine 0 pulse(0 1 {fine_from}n 20p 20p 20p 80p)
 rfine fine 0 1k
 
 .control
 set num_threads=1
 save v(xana.clk_ref) v(xana.div_clk) v(clk_out) v(xana.early)
-tran 20p {stop}n 0 200p
+tran 20p {stop}n 0 {max_step}p
 set wr_singlescale
 set wr_vecnames
 wrdata {wave} v(xana.clk_ref) v(xana.div_clk) v(clk_out) v(xana.early)
+rusage totiter accept
 .endc
 .end
 """
@@ -116,7 +121,6 @@ class LoopDeck:
             raise BenchError(f"{VVP} is missing: run make first")
         self.env = env
         self.cpu = 0.0
-        self.coarse_from_ns = FIRST_REF_NS
 
     def deck(self, name, title, ref_edges, stop_ns, body):
         env = self.env
@@ -133,7 +137,7 @@ class LoopDeck:
         self.cpu += cpu
         return log, cpu
 
-    def frequency(self, band, code):
+    def frequency(self, band, code, periods=16, longest_period_ns=1.3):
         """clk_out with static codes, the divider held and the reference running."""
         vdd = self.env["vdd"]
         levels = {f"code{i}": (code >> i) & 1 for i in range(10)}
@@ -141,11 +145,12 @@ class LoopDeck:
         levels.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0, "kp0": 0, "kp1": 0,
                        "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
         sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
-        periods = 16
-        body = SEARCH.format(sources=sources, vdd=vdd, half=vdd / 2, stop=48, measure_from=22,
-                             periods=periods, last=periods + 1)
+        stop = SEARCH_FROM_NS + longest_period_ns * (periods + 2)
+        body = SEARCH.format(sources=sources, vdd=vdd, half=vdd / 2, stop=f"{stop:.1f}",
+                             measure_from=SEARCH_FROM_NS, periods=periods, last=periods + 1)
         edges = [FIRST_REF_NS + k * TREF_NS for k in range(3)]
-        log, _ = self.run(self.deck(f"search_b{band:02d}_c{code:04d}", "band search", edges, 48, body))
+        name = f"search_b{band:02d}_c{code:04d}_p{periods}"
+        log, _ = self.run(self.deck(name, "band search", edges, stop, body))
         values = read_values(log, "search_freq")
         if () not in values:
             raise BenchError(f"no frequency in {log}")
@@ -153,38 +158,72 @@ class LoopDeck:
         return values[()]
 
     def search(self, target_hz):
-        """Band nearest the target at mid-code, then the code by secant steps."""
-        low, high = 0, 31
-        measured = {}
-        while high - low > 1:
-            middle = (low + high) // 2
-            measured[middle] = self.frequency(middle, 512)
-            if measured[middle] < target_hz:
-                low = middle
-            else:
-                high = middle
-        for band in (low, high):
-            if band not in measured:
-                measured[band] = self.frequency(band, 512)
-        band = min((low, high), key=lambda b: abs(measured[b] - target_hz))
+        """Band nearest the target at mid-code, then the code, by secant steps.
 
-        points = {0: self.frequency(band, 0), 1023: self.frequency(band, 1023)}
-        if not points[0] <= target_hz <= points[1023]:
-            raise BenchError(f"band {band} spans {points[0] / 1e6:.2f} to {points[1023] / 1e6:.2f} MHz, "
-                             f"which misses {target_hz / 1e6:.0f} MHz")
-        for _ in range(5):
-            below = max(c for c, f in points.items() if f <= target_hz)
-            above = min(c for c, f in points.items() if f > target_hz)
-            if above - below <= 1:
+        Band frequencies grow roughly geometrically with the band code, and
+        the DAC roughly linearly with its code, so each guess interpolates
+        the last two measurements and the search ends on a bracketing pair.
+        """
+        measured = {16: self.frequency(16, 512, BAND_PERIODS, 2.3)}
+        band = 16 + round(math.log(target_hz / measured[16]) / math.log(BAND_RATIO))
+        band = min(max(band, 0), 31)
+        for _ in range(6):
+            if band in measured:
                 break
-            slope = (points[above] - points[below]) / (above - below)
-            guess = below + round((target_hz - points[below]) / slope)
-            guess = min(max(guess, below + 1), above - 1)
-            points[guess] = self.frequency(band, guess)
+            measured[band] = self.frequency(band, 512, BAND_PERIODS, 2.3)
+            below = [b for b, f in measured.items() if f <= target_hz]
+            above = [b for b, f in measured.items() if f > target_hz]
+            if below and above and min(above) - max(below) == 1:
+                break
+            if below and above:
+                low, high = max(below), min(above)
+                ratio = (measured[high] / measured[low]) ** (1 / (high - low))
+                band = low + round(math.log(target_hz / measured[low]) / math.log(ratio))
+                band = min(max(band, low + 1), high - 1)
+            else:
+                nearest = max(below) if below else min(above)
+                band = nearest + (1 if below else -1)
+                if not 0 <= band <= 31:
+                    raise BenchError(f"no band reaches {target_hz / 1e6:.0f} MHz")
+        below = [b for b, f in measured.items() if f <= target_hz]
+        above = [b for b, f in measured.items() if f > target_hz]
+        if not below or not above or min(above) - max(below) != 1:
+            raise BenchError(f"band search did not bracket {target_hz / 1e6:.0f} MHz: {measured}")
+        band = min((max(below), min(above)), key=lambda b: abs(measured[b] - target_hz))
+
+        points = {512: self.frequency(band, 512)}
+        code = 512 + round((target_hz - points[512]) / DAC_STEP_GUESS_HZ)
+        for _ in range(6):
+            code = min(max(code, 0), 1023)
+            if code in points:
+                break
+            points[code] = self.frequency(band, code)
+            below = [c for c, f in points.items() if f <= target_hz]
+            above = [c for c, f in points.items() if f > target_hz]
+            if below and above:
+                low, high = max(below), min(above)
+                if high - low <= 1:
+                    break
+                slope = (points[high] - points[low]) / (high - low)
+                code = min(max(low + round((target_hz - points[low]) / slope), low + 1), high - 1)
+            else:
+                ends = sorted(points)
+                slope = (points[ends[-1]] - points[ends[0]]) / max(ends[-1] - ends[0], 1)
+                slope = slope if slope > 0 else DAC_STEP_GUESS_HZ
+                nearest = min(points, key=lambda c: abs(points[c] - target_hz))
+                code = nearest + round((target_hz - points[nearest]) / slope)
+                code = max(code, max(below) + 1) if below else min(code, min(above) - 1)
+                if not 0 <= code <= 1023:
+                    raise BenchError(f"band {band} does not reach {target_hz / 1e6:.0f} MHz within the DAC")
+        below = [c for c, f in points.items() if f <= target_hz]
+        above = [c for c, f in points.items() if f > target_hz]
+        if not below or not above or min(above) - max(below) != 1:
+            raise BenchError(f"code search in band {band} did not end on adjacent codes: {points}")
         code = min(points, key=lambda c: abs(points[c] - target_hz))
         return band, code, points[code]
 
-    def closed_loop(self, name, plusargs, cycles, fine_cycles, shift_from=None, offset_ns=0.0):
+    def closed_loop(self, name, plusargs, cycles, fine_cycles, shift_from=None, offset_ns=0.0,
+                    max_step_ps=20):
         """Run the loop; reference edges from index shift_from on move by offset_ns."""
         stop_ns = FIRST_REF_NS + cycles * TREF_NS
         edges = []
@@ -195,7 +234,6 @@ class LoopDeck:
         args = " ".join(f'"{item}"' for item in [str(VVP)] + [f"+{k}={v}" for k, v in plusargs.items()])
         fine_from = stop_ns - fine_cycles * TREF_NS if fine_cycles else stop_ns + 100
         body = LOGIC.format(half=self.env["vdd"] / 2, vdd=self.env["vdd"], args=args,
-                            coarse_from=self.coarse_from_ns, fine_from=fine_from, stop=stop_ns,
-                            wave=wave)
+                            fine_from=fine_from, stop=stop_ns, max_step=max_step_ps, wave=wave)
         log, cpu = self.run(self.deck(name, "closed loop", edges, stop_ns, body))
         return log, wave, cpu

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import FIRST_REF_NS, FREF, TREF_NS, LoopDeck, data_rows, release_edge  # noqa: E402
+from common.loopdeck import FREF, LoopDeck, data_rows, release_edge  # noqa: E402
 from common.spice import BenchError, environment, note  # noqa: E402
 import measure  # noqa: E402
 
@@ -16,8 +16,7 @@ N_DIV = 20
 START_OFFSET_PS = 100.0
 CYCLES = 100
 WINDOW = 20
-PRERUN_CYCLES = 34
-GRID_FROM_CYCLE = 20
+PRERUN_CYCLES = 12
 
 
 def main():
@@ -28,10 +27,9 @@ def main():
     preset = {"n": N_DIV, "band": band, "code": code, "kp": 0, "ki": 5, "lms": 0}
 
     # Find where the first divided edge lands after release
-    deck.coarse_from_ns = FIRST_REF_NS + GRID_FROM_CYCLE * TREF_NS
+    # Locate the first compared edge with a short run
     log, wave, _ = deck.closed_loop("prerun", preset, PRERUN_CYCLES, 0)
     first = release_edge(log) + 1
-    deck.coarse_from_ns = FIRST_REF_NS + (first - 2) * TREF_NS
     series = measure.phase_errors(measure.load(wave, ["v(xana.clk_ref)", "v(xana.div_clk)"]),
                                   env["vdd"])
     offset_ps = series.error_at(first)

@@ -24,14 +24,45 @@ module wandl_cosim (
     logic [15:0] wdata = '0;
     logic        we    = 1'b0;
     logic [15:0] rdata;
+    logic        logic_analog_en, logic_stby;
+
+    // The bench starts with bias and DAC already running, as preset voltages,
+    // and holds them on until the logic takes over at its wake.
+    logic        preset_on = 1'b1;
 
     int n_preset, band_preset, code_preset, kp_preset, ki_preset, lms_preset;
     int step_at, n_step, band_step, code_step;
 
-    wandl_logic logic_inst (.*);
+    wandl_logic logic_inst (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_n),
+        .div_clk   (div_clk),
+        .early     (early),
+        .addr      (addr),
+        .wdata     (wdata),
+        .we        (we),
+        .rdata     (rdata),
+        .code      (code),
+        .band      (band),
+        .p         (p),
+        .s         (s),
+        .kp        (kp),
+        .analog_en (logic_analog_en),
+        .stby      (logic_stby),
+        .wake      (wake),
+        .run       (run),
+        .div_rst   (div_rst),
+        .oe        (oe)
+    );
 
+    assign analog_en = logic_analog_en || preset_on;
+    assign stby      = logic_stby && !preset_on;
+
+    always @(posedge run)
+        preset_on <= 1'b0;
+
+    // One register write a reference cycle, set up on the falling edge
     task automatic write(input logic [2:0] a, input logic [15:0] d);
-        @(negedge clk_ref);
         addr  = a;
         wdata = d;
         we    = 1'b1;
@@ -41,22 +72,22 @@ module wandl_cosim (
 
     // Read the preset from the bench, then write it through the register port
     initial begin
-        if (!$value$plusargs("n=%d", n_preset))       n_preset = 20;
-        if (!$value$plusargs("band=%d", band_preset)) band_preset = 16;
-        if (!$value$plusargs("code=%d", code_preset)) code_preset = 512;
-        if (!$value$plusargs("kp=%d", kp_preset))     kp_preset = 0;
-        if (!$value$plusargs("ki=%d", ki_preset))     ki_preset = 5;
-        if (!$value$plusargs("lms=%d", lms_preset))   lms_preset = 0;
+        if (!$value$plusargs("n=%d", n_preset))          n_preset = 20;
+        if (!$value$plusargs("band=%d", band_preset))    band_preset = 16;
+        if (!$value$plusargs("code=%d", code_preset))    code_preset = 512;
+        if (!$value$plusargs("kp=%d", kp_preset))        kp_preset = 0;
+        if (!$value$plusargs("ki=%d", ki_preset))        ki_preset = 5;
+        if (!$value$plusargs("lms=%d", lms_preset))      lms_preset = 0;
+        if (!$value$plusargs("step_at=%d", step_at))     step_at = 0;
+        if (!$value$plusargs("n_step=%d", n_step))       n_step = n_preset;
+        if (!$value$plusargs("band_step=%d", band_step)) band_step = band_preset;
+        if (!$value$plusargs("code_step=%d", code_step)) code_step = code_preset;
         $display("wandl_cosim: N %0d band %0d code %0d kp %0d ki %0d lms %0d",
                  n_preset, band_preset, code_preset, kp_preset, ki_preset, lms_preset);
 
         #1 rst_n = 1'b0;
         #1000 rst_n = 1'b1;
-
-        if (!$value$plusargs("step_at=%d", step_at))     step_at = 0;
-        if (!$value$plusargs("n_step=%d", n_step))       n_step = n_preset;
-        if (!$value$plusargs("band_step=%d", band_step)) band_step = band_preset;
-        if (!$value$plusargs("code_step=%d", code_step)) code_step = code_preset;
+        @(negedge clk_ref);
 
         // Train the entry of a later step first
         if (step_at > 0) begin
@@ -69,9 +100,10 @@ module wandl_cosim (
         write(3'd3, {11'd0, 3'(ki_preset), 2'(kp_preset)});
         write(3'd1, 16'(n_preset));
 
-        // Cold enable; the logic releases the ring once the bias has started
+        // Enter standby with the codes loaded, then wake
+        write(3'd0, {13'd0, 1'(lms_preset), 2'b11});
         write(3'd0, {13'd0, 1'(lms_preset), 2'b01});
-        $display("wandl_cosim: enabled at %0t ps", $time);
+        $display("wandl_cosim: woken at %0t ps", $time);
 
         // Step to the second N with its table entry
         if (step_at > 0) begin
@@ -81,7 +113,7 @@ module wandl_cosim (
         end
     end
 
-    // Report each release and step for the bench log
+    // Report each release for the bench log
     always @(negedge div_rst)
         $display("wandl_cosim: divider released at %0t ps", $time);
 

@@ -20,7 +20,7 @@ START_HZ = 1000e6
 STEP_HZ = 950e6
 STEP_AFTER = 30
 AFTER_STEP = 70
-RELEASE_GUESS = 27
+RELEASE_GUESS = 8
 
 
 def osc_table():
@@ -83,7 +83,6 @@ def main():
 
     plusargs = {"n": 20, "band": band_20, "code": code_20, "kp": 0, "ki": 5, "lms": 0,
                 "step_at": STEP_AFTER + 1, "n_step": 19, "band_step": band_19, "code_step": code_19}
-    deck.coarse_from_ns = FIRST_REF_NS + (RELEASE_GUESS - 5) * TREF_NS
     cycles = RELEASE_GUESS + 2 + STEP_AFTER + AFTER_STEP
     log, wave, cpu = deck.closed_loop("step", plusargs, cycles, 0)
     first = release_edge(log) + 1
