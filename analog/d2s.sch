@@ -18,12 +18,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C2 W=3.0 L=3.0 MF=1 model=cap_
 C {lab_pin.sym} 460 -30 0 0 {name=l3 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 460 30 0 0 {name=l4 sig_type=std_logic lab=inn}
 T {matches C1} 490 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 0 0 0 {name=R1 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 0 0 0 {name=R1 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l5 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 720 30 0 0 {name=l6 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 700 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {0.35x100 xhigh_po, ~570 kOhm, biases M1/M2 at their trip point} 750 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 0 0 0 {name=R2 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {0.35x35 xhigh_po, ~200 kOhm, biases M1/M2 at their trip point; 4 ns with C1 so the ring's start step settles fast} 750 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 0 0 0 {name=R2 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 980 -30 0 0 {name=l8 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 980 30 0 0 {name=l9 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 960 0 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1480 220 0 0 {name=l40 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1520 250 0 0 {name=l41 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 1520 220 0 0 {name=l42 sig_type=std_logic lab=vdd}
 T {matches M6} 1530 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=M9 W=0.42 L=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -108,8 +108,8 @@ C {lab_pin.sym} 220 410 0 0 {name=l43 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 180 440 0 0 {name=l44 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 220 470 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 440 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {weak cross pair, keeps kp and kn complementary} 230 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 440 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1
+T {0.42/1.0 weak cross pair, keeps kp and kn complementary; L=1 so a 0.2 V ring swing at ss_hot still flips it} 230 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 440 0 0 {name=M10 W=0.42 L=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 440 440 0 0 {name=l48 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 480 470 0 0 {name=l49 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 480 440 0 0 {name=l50 sig_type=std_logic lab=vdd}
 T {weak cross pair} 490 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=M11 W=0.42 L=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 700 440 0 0 {name=l52 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 740 470 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 440 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {weak cross pair} 750 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 440 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 980 440 0 0 {name=M12 W=0.42 L=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

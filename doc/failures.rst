@@ -61,3 +61,26 @@ Nodes with no DC path under the band capacitors
 The small band weights are MIM units in series, which leaves nodes between
 them with no DC path, and the operating point then took minutes of gmin
 stepping. Every deck sets ``rshunt=1e9``.
+
+Lowest band above 600 MHz at ff_cold
+------------------------------------
+With 6.6 um MIM units the lowest band at DAC code 0 ran at 617 MHz at
+ff_cold, because the resistor-defined bias gives more current at low
+resistance and the capacitors are low there. The units are now 7.3 um on a
+side, which moved it to 552 MHz (``osc`` bench, schematic).
+
+d2s stuck at ss_hot
+-------------------
+At ss_hot in band 17 the ring swung only 0.18 V a side and ``d2s`` held
+its output high. Its cross-coupled pair, meant to be weak, had the same
+size as the inverters it keeps complementary and latched them. The pair is
+now 0.42/1.0. The bias resistors went from 570 to 200 kOhm, so the step in
+the ring's common mode at release settles in about 4 ns instead of 11.
+
+Band step of 9.8% at ss_hot
+---------------------------
+After the larger MIM units, the step from band 15 to band 16 reached 9.8%
+at ss_hot and the two bands no longer overlapped, while tt stayed at 4.9%.
+The band switches had been sized with the unit, and at ss_hot their on
+resistance left the largest weights partly switched. Every band switch is
+now twice as wide.

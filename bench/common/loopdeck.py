@@ -59,8 +59,14 @@ alogic [lclk_ref ldiv_clk learly]
 + [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 lp0 ls lk1 lk0
 +  len lstby lwake lrun ldivrst loe] wandl
 .model wandl d_cosim simulation="ivlng" sim_args=[{args}]
+* Bias, DAC and replica run from the start, as preset voltages: the bench
+* holds the analog enable on and the logic's own enable is ORed in
+vpreset preset 0 {vdd}
+apreset [preset] [lpreset] threshold
+aenable [len lpreset] lenable enable_or
+.model enable_or d_or(rise_delay=1p fall_delay=1p)
 adrive [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 lp0 ls lk1 lk0
-+  len lstby lwake lrun ldivrst loe]
++  lenable lstby lwake lrun ldivrst loe]
 + [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 band4 band3 band2 band1 band0
 +  p3 p2 p1 p0 s kp1 kp0 analog_en stby wake run div_rst oe] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)

@@ -24,10 +24,18 @@ module wandl_cosim (
     logic [15:0] wdata = '0;
     logic        we    = 1'b0;
     logic [15:0] rdata;
-    logic        logic_analog_en, logic_stby;
+    logic [9:0]  logic_code;
+    logic [4:0]  logic_band;
+    logic [3:0]  logic_p;
+    logic [1:0]  logic_kp;
+    logic        logic_s, logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe;
 
-    // The bench starts with bias and DAC already running, as preset voltages,
-    // and holds them on until the logic takes over at its wake.
+    // d_cosim reports an output only when it changes, so every output is
+    // held at zero until the first reference edge and then released.
+    logic        started = 1'b0;
+
+    // The deck holds the analog enable on from the start, so the bias keeps
+    // running through the standby that precedes the wake.
     logic        preset_on = 1'b1;
 
     int n_preset, band_preset, code_preset, kp_preset, ki_preset, lms_preset;
@@ -42,24 +50,36 @@ module wandl_cosim (
         .wdata     (wdata),
         .we        (we),
         .rdata     (rdata),
-        .code      (code),
-        .band      (band),
-        .p         (p),
-        .s         (s),
-        .kp        (kp),
+        .code      (logic_code),
+        .band      (logic_band),
+        .p         (logic_p),
+        .s         (logic_s),
+        .kp        (logic_kp),
         .analog_en (logic_analog_en),
         .stby      (logic_stby),
-        .wake      (wake),
-        .run       (run),
-        .div_rst   (div_rst),
-        .oe        (oe)
+        .wake      (logic_wake),
+        .run       (logic_run),
+        .div_rst   (logic_div_rst),
+        .oe        (logic_oe)
     );
 
-    assign analog_en = logic_analog_en || preset_on;
-    assign stby      = logic_stby && !preset_on;
+    always @(posedge clk_ref)
+        started <= 1'b1;
 
-    always @(posedge run)
+    always @(posedge logic_run)
         preset_on <= 1'b0;
+
+    assign code      = started ? logic_code : '0;
+    assign band      = started ? logic_band : '0;
+    assign p         = started ? logic_p : '0;
+    assign s         = started && logic_s;
+    assign kp        = started ? logic_kp : '0;
+    assign analog_en = started && logic_analog_en;
+    assign stby      = started && logic_stby && !preset_on;
+    assign wake      = started && logic_wake;
+    assign run       = started && logic_run;
+    assign div_rst   = started && logic_div_rst;
+    assign oe        = started && logic_oe;
 
     // One register write a reference cycle, set up on the falling edge
     task automatic write(input logic [2:0] a, input logic [15:0] d);

@@ -10,7 +10,7 @@ from common.spice import BenchError, environment, note, read_values, run_paralle
 BANDS = 32
 CODES = (0, 1023)
 RUN_AT_NS = 2
-SETTLE_NS = 10
+SETTLE_NS = 14
 PERIODS = 8
 PROCESSES = 2
 

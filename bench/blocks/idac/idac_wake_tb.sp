@@ -4,7 +4,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vsup=1.8 lead=0
+.param vsup=1.8 advance=0
 .csparam vsup={vsup}
 .temp 27
 * trapezoidal rings on the ammeter currents, so gear is used
@@ -43,7 +43,7 @@ xbuf9 c9_in 0 0 vdd vdd code9 sky130_fd_sc_hd__buf_2
 ven en_in 0 pwl(0 0 1u 0 1.00005u {vsup})
 vwake wake_in 0 pwl(0 0 1u 0 1.00005u {vsup} 2u {vsup} 2.00005u 0)
 vbias_en bias_en 0 {vsup}
-vbias_stby bias_stby_in 0 pwl(0 {vsup} {1u - lead} {vsup} {1.00005u - lead} 0)
+vbias_stby bias_stby_in 0 pwl(0 {vsup} {1u - advance} {vsup} {1.00005u - advance} 0)
 xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbuf_wake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 xbuf_stby bias_stby_in 0 0 vdd vdd bias_stby sky130_fd_sc_hd__buf_2
@@ -66,7 +66,7 @@ let shift_at_wake_fall = (i_final - i_wake) / i_final
 print i_wake i_final shift_at_wake_fall i_standby
 wrdata idac_wake_together.dat i(vm_tail)
 echo "idac_wake_tb: run 2, bias left standby 0.9 us earlier"
-alterparam lead=0.9u
+alterparam advance=0.9u
 reset
 tran 0.1n 4u 0 0.5n
 meas tran i_wake_lead avg i(vm_tail) from=1.9u to=1.99u
