@@ -190,8 +190,20 @@ module wandl_logic (
         end
     end
 
+    // Hold the DAC filter short one cycle past the release, so the step that
+    // the starting ring couples into the filter node is absorbed before the
+    // filter opens.
+    logic run_delayed;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            run_delayed <= 1'b0;
+        else
+            run_delayed <= run;
+    end
+
     assign stby    = standby;
-    assign wake    = analog_en && !run;
+    assign wake    = analog_en && !run_delayed;
     assign div_rst = !run;
     assign kp      = kp_reg;
 

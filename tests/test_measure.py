@@ -207,6 +207,17 @@ def test_frequency_series(tmp_path):
     assert frequencies[11:] == pytest.approx(810e6, abs=1e3)
 
 
+def test_repeated_time_point(tmp_path):
+    path = tmp_path / "repeated.txt"
+    loop_file(path, div_errors=30e-12)
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    lines.insert(middle, lines[middle])
+    path.write_text("\n".join(lines) + "\n")
+    print("one time point written twice, as ngspice does at a breakpoint")
+    assert loop(path)["phase_error_ps"] == pytest.approx(30.0, abs=0.5)
+
+
 # Bad input
 
 FAILURES = [

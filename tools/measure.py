@@ -69,11 +69,15 @@ def read_waveform(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value in data")
 
-    # Check time order
+    # Check time order. ngspice can write a breakpoint twice at one time, so
+    # a repeated time keeps its last row; a step back in time is an error.
     time = data[:, 0]
-    backwards = np.flatnonzero(np.diff(time) <= 0)
+    backwards = np.flatnonzero(np.diff(time) < 0)
     if backwards.size:
         raise MeasureError(f"{path}: time does not increase after t = {time[backwards[0]]:.6g} s")
+    keep = np.append(np.diff(time) > 0, True)
+    data = data[keep]
+    time = data[:, 0]
 
     return time, {name: data[:, index] for index, name in enumerate(names)}
 

@@ -11,7 +11,7 @@ FREF = 50e6
 TREF_NS = 1e9 / FREF
 REF_EDGE_NS = 0.2
 FIRST_REF_NS = 5.0
-SEARCH_FROM_NS = 22
+SEARCH_FROM_NS = 34
 BAND_PERIODS = 6
 BAND_RATIO = 1.03
 DAC_STEP_GUESS_HZ = 80e3
@@ -35,10 +35,11 @@ xana {ports} wandl_analog
 cload clk_out 0 150f
 """
 
-# Static logic levels for the search: the ring runs and the divider is held
+# Static logic levels for the search: the ring runs, the divider is held,
+# and the DAC filter opens 20 ns after the release, as the logic does
 SEARCH = """\
 {sources}
-vwake wake 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+vwake wake 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 vrun run 0 pwl(0 0 10n 0 10.1n {vdd})
 
 .control

@@ -16,6 +16,7 @@ N_DIV = 20
 START_OFFSET_PS = 100.0
 CYCLES = 100
 WINDOW = 20
+LOCK_PS = 50.0
 PRERUN_CYCLES = 12
 
 
@@ -45,9 +46,13 @@ def main():
     figures = measure.loop_figures(data, env["vdd"], FREF, WINDOW)
     start = measure.phase_errors(data, env["vdd"]).error_at(first)
 
+    # Jitter and spur are figures of a locked loop only
     print(f"phase_error_ps = {figures['phase_error_ps']:.3f}")
-    print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
-    print(f"spur_dbc = {figures['spur_dbc']:.3f}")
+    if figures["phase_error_ps"] <= LOCK_PS:
+        print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
+        print(f"spur_dbc = {figures['spur_dbc']:.3f}")
+    else:
+        note(f"loop: not in lock over the last {WINDOW} cycles, so jitter and spur are not measured")
     print(f"start_error_ps = {start:.3f}")
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")

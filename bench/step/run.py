@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Two-point step of N from 20 to 19 on the transistor loop, typical corner."""
 
-import os
-import subprocess
+import argparse
 import sys
 from pathlib import Path
 
@@ -23,13 +22,13 @@ AFTER_STEP = 70
 RELEASE_GUESS = 8
 
 
-def osc_table():
+def osc_table(folder):
     """Band table at tt from the osc bench's own logs."""
     values = {}
-    for log in sorted(OSC_DIR.glob("osc*.log")):
+    for log in sorted(folder.glob("osc*.log")):
         values.update(read_values(log, "osc_freq"))
     if not values:
-        raise BenchError(f"no osc logs in {OSC_DIR}: run the osc bench at tt first")
+        raise BenchError(f"no osc logs in {folder}: run the osc bench at tt first")
     table = {}
     for band in range(32):
         try:
@@ -70,12 +69,16 @@ def plot(cycles, freqs, errors, step_cycle, path):
 
 
 def main():
-    table = osc_table()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--osc", type=Path, default=OSC_DIR, help="folder of an osc run at tt")
+    args = parser.parse_args()
+    args.osc = args.osc.resolve()
+    table = osc_table(args.osc)
     band_19, code_19 = table_entry(table, STEP_HZ)
     note(f"step: N = 19 entry from the osc bench: band {band_19} code {code_19}")
 
     RUN_DIR.mkdir(parents=True, exist_ok=True)
-    env = {"header": OSC_DIR / "header.spice", "netlist": OSC_DIR / "cells.spice", "dir": RUN_DIR,
+    env = {"header": args.osc / "header.spice", "netlist": args.osc / "cells.spice", "dir": RUN_DIR,
            "vdd": 1.8, "corner": "tt", "root": ROOT}
     deck = LoopDeck(env)
     band_20, code_20, _ = deck.search(START_HZ)

@@ -79,7 +79,9 @@ module tb_two_point;
         end
         check("cycles from cold enable to run", cycles, 17);
         check("divider released with the ring", div_rst, 0);
-        check("filter short ends at release", wake, 0);
+        check("filter short held through the release cycle", wake, 1);
+        @(posedge clk_ref);
+        #1 check("filter short ends a cycle after release", wake, 0);
 
         // Step to N = 20: staged on the falling edge, applied at the reload
         write(3'd1, 16'd20);
@@ -167,6 +169,7 @@ module tb_two_point;
         check("filter shorted while waking", wake, 1);
         @(posedge clk_ref);
         #1 check("ring released at the second edge", run, 1);
+        check("filter still shorted at release", wake, 1);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
