@@ -60,7 +60,7 @@ Nodes with no DC path under the band capacitors
 -----------------------------------------------
 The small band weights are MIM units in series, which leaves nodes between
 them with no DC path, and the operating point then took minutes of gmin
-stepping. Every deck sets ``rshunt=1e9``.
+stepping. Every deck sets ``rshunt=1e12``.
 
 Lowest band above 600 MHz at ff_cold
 ------------------------------------
@@ -84,3 +84,14 @@ at ss_hot and the two bands no longer overlapped, while tt stayed at 4.9%.
 The band switches had been sized with the unit, and at ss_hot their on
 resistance left the largest weights partly switched. Every band switch is
 now twice as wide.
+
+Ring frequency drifting 1% after start
+--------------------------------------
+In the first closed-loop runs the ring started at the searched frequency and
+then fell by about 1% over some 500 ns, at tt and at ss_hot, so the loop
+never locked. The drift followed the RC of the DAC's base-current filter and
+vanished while the filter resistor was shorted. Its cause was the
+simulator's shunt on every node, then 1 GOhm: the few nA it drew from the
+filter node dropped a millivolt across the 369 kOhm filter resistor. The
+shunt is now 1 TOhm, which still gives the series MIM nodes a DC path, and
+the frequency then holds within 0.01% from 20 ns to 200 ns after start.

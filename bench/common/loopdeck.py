@@ -26,7 +26,7 @@ COMMON = """\
 .include {header}
 .include {netlist}
 .include {root}/analog/wandl_analog.spice
-.option method=trap rshunt=1e9 klu
+.option method=trap rshunt=1e12 klu
 
 vdd vdd 0 {vdd}
 vref refsrc 0 {ref}

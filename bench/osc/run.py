@@ -18,7 +18,7 @@ DECK = """\
 * WANDL oscillator bench at {corner}
 .include {header}
 .include {netlist}
-.option method=trap rshunt=1e9 klu
+.option method=trap rshunt=1e12 klu
 
 * supplies and static controls through kit buffers
 vdd vdd 0 {vdd}
