@@ -122,6 +122,22 @@ def data_rows(log):
     raise BenchError(f"{log}: ngspice reported no data rows")
 
 
+def bracket(points, target_hz):
+    """Settings measured below the target and above it."""
+    below = [key for key, freq in points.items() if freq <= target_hz]
+    above = [key for key, freq in points.items() if freq > target_hz]
+    return below, above
+
+
+def adjacent(points, target_hz, what):
+    """The nearest setting, once two adjacent settings bracket the target."""
+    below, above = bracket(points, target_hz)
+    if not below or not above or min(above) - max(below) != 1:
+        raise BenchError(f"{what} did not end on adjacent settings around "
+                         f"{target_hz / 1e6:.0f} MHz: {points}")
+    return min((max(below), min(above)), key=lambda key: abs(points[key] - target_hz))
+
+
 class LoopDeck:
     def __init__(self, env):
         if not VVP.exists():
@@ -178,8 +194,7 @@ class LoopDeck:
             if band in measured:
                 break
             measured[band] = self.frequency(band, 512, BAND_PERIODS, 2.3)
-            below = [b for b, f in measured.items() if f <= target_hz]
-            above = [b for b, f in measured.items() if f > target_hz]
+            below, above = bracket(measured, target_hz)
             if below and above and min(above) - max(below) == 1:
                 break
             if below and above:
@@ -192,11 +207,7 @@ class LoopDeck:
                 band = nearest + (1 if below else -1)
                 if not 0 <= band <= 31:
                     raise BenchError(f"no band reaches {target_hz / 1e6:.0f} MHz")
-        below = [b for b, f in measured.items() if f <= target_hz]
-        above = [b for b, f in measured.items() if f > target_hz]
-        if not below or not above or min(above) - max(below) != 1:
-            raise BenchError(f"band search did not bracket {target_hz / 1e6:.0f} MHz: {measured}")
-        band = min((max(below), min(above)), key=lambda b: abs(measured[b] - target_hz))
+        band = adjacent(measured, target_hz, "band search")
 
         points = {512: self.frequency(band, 512)}
         code = 512 + round((target_hz - points[512]) / DAC_STEP_GUESS_HZ)
@@ -205,8 +216,7 @@ class LoopDeck:
             if code in points:
                 break
             points[code] = self.frequency(band, code)
-            below = [c for c, f in points.items() if f <= target_hz]
-            above = [c for c, f in points.items() if f > target_hz]
+            below, above = bracket(points, target_hz)
             if below and above:
                 low, high = max(below), min(above)
                 if high - low <= 1:
@@ -222,11 +232,7 @@ class LoopDeck:
                 code = max(code, max(below) + 1) if below else min(code, min(above) - 1)
                 if not 0 <= code <= 1023:
                     raise BenchError(f"band {band} does not reach {target_hz / 1e6:.0f} MHz within the DAC")
-        below = [c for c, f in points.items() if f <= target_hz]
-        above = [c for c, f in points.items() if f > target_hz]
-        if not below or not above or min(above) - max(below) != 1:
-            raise BenchError(f"code search in band {band} did not end on adjacent codes: {points}")
-        code = min(points, key=lambda c: abs(points[c] - target_hz))
+        code = adjacent(points, target_hz, f"code search in band {band}")
         return band, code, points[code]
 
     def closed_loop(self, name, plusargs, cycles, fine_cycles, shift_from=None, offset_ns=0.0,
