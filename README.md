@@ -29,29 +29,27 @@ This release (v0.1) closes the whole loop in first-cut transistors and locks it 
 
 Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models. Each names the run that made it. `osc` is `signoff sim signoff/wandl.toml osc --corner C` on this release's blocks, run with a node shunt of 1 GOhm before the shunt became 1 TOhm (the shunt moves only the DC leakage of floating nodes, and the bench measures 14 to 30 ns after start). `loop` is `signoff sim signoff/wandl.toml loop --corner C` on this release, the same bench that `signoff run` runs.
 
-| Figure | Specification | Result | Run |
+| Figure | Limit | Result | Run |
 |---|---|---|---|
 | Lowest frequency (band 0, DAC code 0) | at most 600 MHz | 427.2 / 413.7 / 519.1 MHz | `osc`, tt / ss_hot / ff_cold |
 | Highest frequency (band 31, DAC code 1023) | at least 1000 MHz | 1220.1 / 1136.9 / 1460.2 MHz | `osc`, tt / ss_hot / ff_cold |
 | Least overlap of adjacent bands | at least 10% | 36.4 / 34.1 / 39.3% | `osc`, tt / ss_hot / ff_cold |
 | Largest band step | at most 5.3% at tt (plan) | 4.45 / 4.31 / 4.40% | `osc`, tt / ss_hot / ff_cold |
 | DAC span over largest band step | at least 1.35 (plan) | 1.55 / 1.39 / 1.62 | `osc`, tt / ss_hot / ff_cold |
-| Phase error, last 20 of 100 reference cycles, 1000 MHz | at most 50 ps | {phase} | `loop`, tt |
-| Bang-bang jitter, peak-to-peak TIE of `clk_out` in lock | at most 30 ps | {dj} | `loop`, tt (noiseless run, so deterministic jitter only) |
-| Reference spur of `clk_out` | at most -30 dBc | {spur} | `loop`, tt |
-| Loop bench CPU time, main run / whole bench | 20 min planned | {cpu} | `loop`, tt, one core |
+| Phase error, last 20 of 100 reference cycles, 1000 MHz | at most 50 ps | not recorded here; CI's `signoff run` prints it | `loop`, tt |
+| Bang-bang jitter, peak-to-peak TIE of `clk_out` in lock | at most 30 ps | not recorded here | `loop`, tt (noiseless run, so deterministic jitter only) |
+| Reference spur of `clk_out` | at most -30 dBc | not recorded here | `loop`, tt |
+| Loop bench CPU time, main run / whole bench | 20 min planned | over 30 min for the main run (tt, sharing the machine with three other runs) | `loop`, tt, one core |
 
 Rows not listed here (divider margin, detector offset, power, wake, the model rows, the logic bench and flow, and lock at ss_hot and ff_cold) are not built or not met in this release and stand in `signoff/pending`.
 
-The loop was designed from the oscillator's measured gain. At 1000 MHz the `itail` port moves the ring by 2.94 MHz/uA and the `fast` port by 104 Hz/nA, so the proportional unit is 1.4 uA (150 kHz, a phase step of 3 ps a reference cycle) and the DAC LSB of 27 nA is about 80 kHz. The integral path steps 2^-5 LSB a cycle.
+The loop was designed from the oscillator's measured gain. On the ring's block bench (`bench/blocks/ring_core/gain.sp`, schematic, tt, with the first-cut band capacitors) the `itail` port moved the ring by 2.94 MHz/uA and the `fast` port by 104 Hz/nA near 1000 MHz, so the proportional unit is 1.4 uA (150 kHz, a phase step of 3 ps a reference cycle) and the DAC LSB of 27 nA (the `idac` block bench) is about 80 kHz. The integral path steps 2^-5 LSB a cycle.
 
 `make step` was last run before the final two fixes of this release (the 1 TOhm node shunt and the DAC filter short held one cycle past release), so the loop had not locked when N changed (`build/step`, schematic, tt, 2231 s of CPU). It still shows the two-point load on transistors: on the reload that started the first count of 19, `clk_out` went from 988.5 MHz to 972.1 MHz within one reference cycle, with the entry for N = 19 (band 25, code 729) interpolated from the `osc` bench at tt, and that first count was 19 ring periods long. The entry landed 2.3% above its 950 MHz target; the cause is not yet known. The step has not been run again on the final design. Its plot is `doc/step_20_19.png`.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-![Lock transient at tt](doc/lock_tt.png)
-
-The plots are written by `make plots` (`bench/osc/plot.py` and `bench/loop/plot.py`) and `make step` (`bench/step/run.py`).
+The tuning plot comes from the `osc` run at tt above and is written by `make plots` (`bench/osc/plot.py`), which also draws the lock transient of the `loop` bench (`bench/loop/plot.py`); `make step` (`bench/step/run.py`) writes the step plot.
 
 ## Commands
 
