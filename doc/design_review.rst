@@ -25,7 +25,9 @@ Findings of the first review
        presets the band and code that its own search finds at that corner
        and starts 100 ps off.
      - ``loop`` bench: its search, its 100 ps start and the CPU time it
-       prints (``cpu_s``, ``ms_per_point``), recorded per corner in the README.
+       prints (``cpu_s``, ``ms_per_point``). The main run takes over 30
+       minutes a corner in this release, so the two-run form is pending
+       (``loop-cpu-time``).
    * - R2
      - blocker
      - Wake cannot reach phase lock in 30 cycles when the ring restarts
