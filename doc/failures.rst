@@ -95,3 +95,11 @@ simulator's shunt on every node, then 1 GOhm: the few nA it drew from the
 filter node dropped a millivolt across the 369 kOhm filter resistor. The
 shunt is now 1 TOhm, which still gives the series MIM nodes a DC path, and
 the frequency then holds within 0.01% from 20 ns to 200 ns after start.
+
+Loop preset about ten codes slow
+--------------------------------
+With the drift removed, a 45-cycle run of the tt loop deck, started 100 ps
+off, still lost about 15 ps a cycle. The ring ran about 0.08% slower in the
+closed loop than in the search that chose its band and code, where the
+divider is held and the detector static. The cause is not found yet, and
+the loop does not lock at tt in this release.

@@ -2,7 +2,7 @@
 
 WANDL is a clock generator for the per-tile clock of a many-core SoC on SKY130 at 1.8 V. It is a bang-bang digital PLL that multiplies a 50 MHz reference by an integer N from 12 to 20 (600 to 1000 MHz). A step between operating points needs no relock: the new divider ratio and a learned integral code take effect on the same divided edge (two-point injection), and a sign-sign LMS keeps the table of codes, one entry per N, matched to the ring's nonlinear tuning curve (adaptive piecewise-linear predistortion).
 
-This release (v0.1) closes the whole loop in first-cut transistors and locks it at the typical corner. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus.
+This release (v0.1) closes the whole loop in first-cut transistors at the typical corner; it does not lock yet (see Results). Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus.
 
 ## Block diagram
 
@@ -36,12 +36,12 @@ Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 
 | Least overlap of adjacent bands | at least 10% | 36.4 / 34.1 / 39.3% | `osc`, tt / ss_hot / ff_cold |
 | Largest band step | at most 5.3% at tt (plan) | 4.45 / 4.31 / 4.40% | `osc`, tt / ss_hot / ff_cold |
 | DAC span over largest band step | at least 1.35 (plan) | 1.55 / 1.39 / 1.62 | `osc`, tt / ss_hot / ff_cold |
-| Phase error, last 20 of 100 reference cycles, 1000 MHz | at most 50 ps | not recorded here; CI's `signoff run` prints it | `loop`, tt |
-| Bang-bang jitter, peak-to-peak TIE of `clk_out` in lock | at most 30 ps | not recorded here | `loop`, tt (noiseless run, so deterministic jitter only) |
-| Reference spur of `clk_out` | at most -30 dBc | not recorded here | `loop`, tt |
+| Phase error, last 20 of 100 reference cycles, 1000 MHz | at most 50 ps | not met: in a 45-cycle run of the loop deck started 100 ps off, the error grew by about 15 ps a cycle to 781 ps | loop deck at tt, 45 cycles after release, band 26 code 817 |
+| Bang-bang jitter, peak-to-peak TIE of `clk_out` in lock | at most 30 ps | not measured, the loop is not in lock | `loop`, tt |
+| Reference spur of `clk_out` | at most -30 dBc | not measured, the loop is not in lock | `loop`, tt |
 | Loop bench CPU time, main run / whole bench | 20 min planned | over 30 min for the main run (tt, sharing the machine with three other runs) | `loop`, tt, one core |
 
-Rows not listed here (divider margin, detector offset, power, wake, the model rows, the logic bench and flow, and lock at ss_hot and ff_cold) are not built or not met in this release and stand in `signoff/pending`.
+The loop does not lock yet because the ring runs about 0.08% (10 DAC codes) slower in the closed loop than in the bench's own search, which holds the divider and the detector static; the proportional step of 3 ps a cycle cannot follow a drift of 15 ps a cycle, and the integral path needs some 300 cycles. Rows not listed here (divider margin, detector offset, power, wake, the model rows, the logic bench and flow, and lock at ss_hot and ff_cold) are not built or not met in this release and stand in `signoff/pending`.
 
 The loop was designed from the oscillator's measured gain. On the ring's block bench (`bench/blocks/ring_core/gain.sp`, schematic, tt, with the first-cut band capacitors) the `itail` port moved the ring by 2.94 MHz/uA and the `fast` port by 104 Hz/nA near 1000 MHz, so the proportional unit is 1.4 uA (150 kHz, a phase step of 3 ps a reference cycle) and the DAC LSB of 27 nA (the `idac` block bench) is about 80 kHz. The integral path steps 2^-5 LSB a cycle.
 
