@@ -73,7 +73,7 @@ adrive [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * Breakpoints every 20 ps in the measured window: ngspice restarts at a tenth
-* of the interval after each one, which gives about 200 points a ring period
+* of the interval after each one, which gives 200 or more points a ring period
 vfine fine 0 pulse(0 1 {fine_from}n 20p 20p 20p 80p)
 rfine fine 0 1k
 

@@ -36,7 +36,7 @@ Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 
 | Least overlap of adjacent bands | at least 10% | 36.4 / 34.1 / 39.3% | `osc`, tt / ss_hot / ff_cold |
 | Largest band step | at most 5.3% at tt (plan) | 4.45 / 4.31 / 4.40% | `osc`, tt / ss_hot / ff_cold |
 | DAC span over largest band step | at least 1.35 (plan) | 1.55 / 1.39 / 1.62 | `osc`, tt / ss_hot / ff_cold |
-| Phase error, last 20 of 100 reference cycles, 1000 MHz | at most 50 ps | not met: in a 45-cycle run of the loop deck started 100 ps off, the error grew by about 15 ps a cycle to 781 ps | loop deck at tt, 45 cycles after release, band 26 code 817 |
+| Phase error, last 20 of 100 reference cycles, 1000 MHz | at most 50 ps | not met: in a 45-cycle run of the loop deck started 100 ps off, the error grew by about 15 ps a cycle to 781 ps | loop deck at tt, schematic, 45 cycles after release, band 26 code 817 |
 | Bang-bang jitter, peak-to-peak TIE of `clk_out` in lock | at most 30 ps | not measured, the loop is not in lock | `loop`, tt |
 | Reference spur of `clk_out` | at most -30 dBc | not measured, the loop is not in lock | `loop`, tt |
 | Loop bench CPU time, main run / whole bench | 20 min planned | over 30 min for the main run (tt, sharing the machine with three other runs) | `loop`, tt, one core |
