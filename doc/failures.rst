@@ -94,7 +94,8 @@ vanished while the filter resistor was shorted. Its cause was the
 simulator's shunt on every node, then 1 GOhm: the few nA it drew from the
 filter node dropped a millivolt across the 369 kOhm filter resistor. The
 shunt is now 1 TOhm, which still gives the series MIM nodes a DC path, and
-the frequency then holds within 0.01% from 20 ns to 200 ns after start.
+the frequency then holds within 0.01% from 20 ns to 180 ns after start (ss_hot,
+the only corner run).
 
 Loop preset about ten codes slow
 --------------------------------
