@@ -226,8 +226,7 @@ module wandl_logic (
     assign p = staged_p;
     assign s = staged_s;
 
-    // DAC and band take the staged values at the reload; they follow the
-    // staged values directly while the divider is held, since it gives no edge.
+    // DAC and band take the staged values at the reload
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
             code_reg <= 10'h200;
@@ -238,8 +237,19 @@ module wandl_logic (
         end
     end
 
-    assign code = div_rst ? staged_code : code_reg;
-    assign band = div_rst ? staged_band : band_out;
+    // Present the staged values while the divider is held and until its
+    // first edge after release, so the release itself changes no code.
+    logic reload_pending;
+
+    always_ff @(posedge div_clk or posedge div_rst) begin
+        if (div_rst)
+            reload_pending <= 1'b1;
+        else
+            reload_pending <= 1'b0;
+    end
+
+    assign code = reload_pending ? staged_code : code_reg;
+    assign band = reload_pending ? staged_band : band_out;
     assign oe   = run;
 
     // Read back

@@ -82,6 +82,8 @@ module tb_two_point;
         check("filter short held through the release cycle", wake, 1);
         @(posedge clk_ref);
         #1 check("filter short ends a cycle after release", wake, 0);
+        divided_edge();
+        check("code after the first divided edge at release", code, 512);
 
         // Step to N = 20: staged on the falling edge, applied at the reload
         write(3'd1, 16'd20);
@@ -170,6 +172,15 @@ module tb_two_point;
         @(posedge clk_ref);
         #1 check("ring released at the second edge", run, 1);
         check("filter still shorted at release", wake, 1);
+
+        // The release keeps the staged code and band until the first divided edge
+        check("code at release is the staged code", code, dut.acc[15:6]);
+        check("band at release is the staged band", band, 17);
+        @(negedge clk_ref);
+        #1 check("staged code held before the first divided edge", code, dut.acc[15:6]);
+        divided_edge();
+        check("code after the first divided edge", code, 0);
+        check("band after the first divided edge", band, 17);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
