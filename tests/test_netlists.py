@@ -63,3 +63,13 @@ def test_assembly_wires_every_port(cell):
 def test_port_reader_rejects_missing_cell():
     with pytest.raises(AssertionError):
         subckt_ports(".subckt other a b\n.ends\n", "bias")
+
+
+@pytest.mark.parametrize("half", ["wandl_control", "wandl_clock"])
+def test_assembly_halves_wired(half):
+    text = ASSEMBLY.read_text()
+    ports = subckt_ports(text, half)
+    placed = instances(text, half)
+    assert len(placed) == 1, f"wandl_analog places {half} {len(placed)} times"
+    assert len(placed[0]) == len(ports)
+    assert len(set(ports)) == len(ports), f"{half} repeats a port"
