@@ -9,7 +9,7 @@ CELLS := bias idac ring_core replica_bias prop_path d2s prescaler counters bbpd 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic test test-measure test-logic test-netlists loop step plots clean
+.PHONY: all netlists logic test test-measure test-logic test-netlists loop lock step plots clean
 
 all: netlists logic
 
@@ -42,14 +42,19 @@ test-logic:
 test-netlists: netlists
 	$(PYTHON) -m pytest -q tests/test_netlists.py
 
-# Typical closed-loop run on transistors
+# Typical closed loop: settling run, then the transistor loop in lock
 loop: all
 	signoff sim signoff/wandl.toml loop --corner tt
+
+# Whole transistor loop from its preset to lock, typical corner
+lock: all
+	signoff sim signoff/wandl.toml lock --corner tt
 
 # Step of N from 20 to 19 on transistors, with the N = 19 entry from the osc bench
 step: all
 	signoff sim signoff/wandl.toml osc --corner tt
-	$(PYTHON) bench/step/run.py
+	signoff sim signoff/wandl.toml step --corner tt
+	$(PYTHON) bench/step/plot.py $(BUILD)/signoff/wandl.sim.step/spec/step/tt/step.csv doc/step_20_19.png
 
 # Tuning curves and lock transient at tt for the documents
 plots: all

@@ -245,3 +245,43 @@ def test_bad_input(tmp_path, label, name, cause):
     lines = result.stderr.splitlines()
     assert lines[-1].startswith("measure: error: ") and cause in lines[-1]
     assert all(line.startswith("measure: ") and "error" not in line for line in lines[:-1])
+
+
+def test_periods_per_division_counts_each_period():
+    div = np.array([0.0, 20e-9, 40e-9, 59e-9])
+    out = np.concatenate([0.5e-9 + 1e-9 * np.arange(40), 40.5e-9 + 0.95e-9 * np.arange(19)])
+    assert measure.periods_per_division(div, out, 0.0) == [20, 20, 19]
+    assert measure.periods_per_division(div, out, 10e-9) == [20, 19]
+    with pytest.raises(measure.MeasureError, match="too few edges"):
+        measure.periods_per_division(div, out, 50e-9)
+
+
+def decisions(levels):
+    """Reference edges every 20 ns, a decision held over each cycle, and a ring
+    that runs 1 GHz plus 150 kHz after a late decision and less after an early one."""
+    ref = 20e-9 * np.arange(len(levels) + 1)
+    time, level, out = [], [], []
+    for k, early in enumerate(levels):
+        time += [ref[k] + 0.1e-9, ref[k + 1]]
+        level += [VDD * early] * 2
+        period = 1 / (1e9 + (-150e3 if early else 150e3))
+        out += list(ref[k] + 0.3e-9 + period * np.arange(20))
+    return ref, np.array(out), np.array(time), np.array(level)
+
+
+def test_decision_frequencies_split_by_decision():
+    ref, out, time, level = decisions([1, 0, 0, 1, 0])
+    early, late = measure.decision_frequencies(ref, out, time, level, VDD)
+    assert len(early) == 2 and len(late) == 3
+    assert np.mean(late) - np.mean(early) == pytest.approx(300e3, rel=1e-3)
+
+    # Swapped decisions swap the sign
+    ref, out, time, level = decisions([0, 1, 1, 0, 1])
+    early, late = measure.decision_frequencies(ref, out, time, 1.8 - level, VDD)
+    assert np.mean(late) - np.mean(early) == pytest.approx(-300e3, rel=1e-3)
+
+
+def test_decision_frequencies_need_output_edges():
+    ref, out, time, level = decisions([1, 0])
+    with pytest.raises(measure.MeasureError, match="too few edges"):
+        measure.decision_frequencies(ref, out[:5], time, level, VDD)

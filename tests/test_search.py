@@ -1,6 +1,5 @@
-"""Band and code search of the loop bench against a synthetic tuning curve."""
+"""Band search and ring fit of the loop bench against synthetic rings."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -12,28 +11,140 @@ from common.spice import BenchError  # noqa: E402
 
 
 class Ring(loopdeck.LoopDeck):
-    """Bands 3% apart and 8.5% of DAC span, with a small ripple."""
+    """Bands 3.1% apart at mid-code."""
 
     def __init__(self, scale):
         self.scale = scale
         self.runs = 0
 
-    def frequency(self, band, code, periods=16, longest_period_ns=1.3):
-        self.runs += 1
-        return self.scale * 515e6 * 1.031 ** band * (1 + 0.085 * code / 1023 + 2e-5 * math.sin(code))
+    def mid(self, band):
+        return self.scale * 515e6 * 1.031 ** band * 1.0425
+
+    def band_frequencies(self, bands):
+        self.runs += len(bands)
+        return {band: self.mid(band) for band in bands}
 
 
-@pytest.mark.parametrize("scale", [0.9, 0.95, 1.0, 1.08, 1.2])
-def test_search_lands_within_one_code(scale):
+@pytest.mark.parametrize("scale", [0.8, 0.95, 1.0, 1.08, 1.2, 1.6])
+def test_search_band_takes_the_nearest_of_the_bracket(scale):
     ring = Ring(scale)
-    band, code, freq = ring.search(1000e6)
-    print(f"scale {scale}: band {band} code {code} in {ring.runs} runs")
-    step = ring.frequency(band, code + 1) - ring.frequency(band, code)
-    assert abs(freq - 1000e6) <= step
-    assert ring.runs <= 12
+    band, freq = ring.search_band(1000e6)
+    print(f"scale {scale}: band {band} at {freq / 1e6:.2f} MHz in {ring.runs} runs")
+    assert freq == ring.mid(band)
+    neighbours = [b for b in (band - 1, band + 1) if 0 <= b <= 31]
+    other = min(neighbours, key=lambda b: abs(ring.mid(b) - 1000e6))
+    assert (ring.mid(band) - 1000e6) * (ring.mid(other) - 1000e6) <= 0 or band in (0, 31)
+    assert abs(ring.mid(band) - 1000e6) <= abs(ring.mid(other) - 1000e6)
+    assert ring.runs <= 9
 
 
-def test_search_fails_when_no_band_reaches():
-    ring = Ring(0.5)
-    with pytest.raises(BenchError, match="reaches"):
-        ring.search(1000e6)
+@pytest.mark.parametrize("scale", [0.5, 0.7, 3.0])
+def test_search_band_fails_when_no_band_reaches(scale):
+    with pytest.raises(BenchError, match="reaches|adjacent"):
+        Ring(scale).search_band(1000e6)
+
+
+# A ring at 2.94 MHz/uA of tail current, whose fast port weighs 0.2 of it,
+# and a DAC of 25 nA a code: 1000 MHz sits at code 310 halfway between decisions
+SLOPE = 2.94e6
+WEIGHT = 0.2
+UA_PER_CODE = 0.025
+FAST = {"early": 10.0, "late": 11.4}
+
+
+def synthetic(code, decision, slope=SLOPE, weight=WEIGHT, ua_per_code=UA_PER_CODE):
+    tail = 300.0 + ua_per_code * (code - 310)
+    fast = FAST[decision]
+    control = tail + weight * fast - (300.0 + weight * 10.7)
+    return {"code": code, "decision": decision, "itail_ua": tail, "ifast_ua": fast,
+            "freq_hz": 1000e6 + slope * control, "first_div_ns": 150.0 + 0.001 * code,
+            "ref_edges_ns": [5.2 + 20 * k for k in range(12)]}
+
+
+def fit_of(**ring):
+    return loopdeck.RingFit(synthetic(290, "early", **ring), synthetic(330, "early", **ring),
+                            synthetic(330, "late", **ring))
+
+
+def test_fit_recovers_slope_weight_and_code():
+    fit = fit_of()
+    assert fit.slope == pytest.approx(SLOPE, rel=1e-9)
+    assert fit.fast_weight == pytest.approx(WEIGHT, rel=1e-9)
+    assert fit.code_for(1000e6) == pytest.approx(310, abs=1e-6)
+    step = SLOPE * UA_PER_CODE
+    assert fit.code_for(1000e6 + 7 * step) == pytest.approx(317, abs=1e-6)
+
+
+def test_fit_tells_a_doubled_gain():
+    single, double = fit_of(), fit_of(slope=2 * SLOPE)
+    target = 1000e6 + 20 * SLOPE * UA_PER_CODE
+    assert single.code_for(target) == pytest.approx(330, abs=1e-6)
+    assert double.code_for(target) == pytest.approx(320, abs=1e-6)
+
+
+def test_fit_weight_follows_the_sign_of_the_fast_port():
+    assert fit_of(weight=-0.2).fast_weight == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_fit_table_is_the_fitted_line():
+    fit = fit_of()
+    controls, freqs = fit.table()
+    assert controls[0] < controls[1] < controls[2]
+    for control, freq in zip(controls, freqs):
+        assert freq == pytest.approx(fit.frequency(control), rel=1e-12)
+    assert freqs[1] == pytest.approx(fit.frequency(fit.control(fit.reference)), rel=1e-12)
+
+
+def test_fit_first_edge_between_codes():
+    fit = fit_of()
+    assert fit.first_edge_ns(310) == pytest.approx(150.31, abs=1e-9)
+    assert fit.ref_edge_ns(3) == pytest.approx(65.2)
+    with pytest.raises(BenchError, match="no reference edge"):
+        fit.ref_edge_ns(12)
+
+
+def test_fit_rejects_a_ring_that_slows_with_the_code():
+    with pytest.raises(BenchError, match="does not speed up"):
+        fit_of(slope=-SLOPE)
+
+
+def test_fit_rejects_equal_tail_currents():
+    with pytest.raises(BenchError, match="same tail current"):
+        fit_of(ua_per_code=0.0)
+
+
+def test_fit_rejects_equal_fast_currents():
+    low, high = synthetic(290, "early"), synthetic(330, "early")
+    with pytest.raises(BenchError, match="same fast-port current"):
+        loopdeck.RingFit(low, high, dict(high))
+
+
+def test_last_code_reads_the_final_cycle(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("wandl_cosim: code 815 band 26 at 1000 ps\nother\n"
+                   "wandl_cosim: code 817 band 26 at 21000 ps\n")
+    assert loopdeck.last_code(log) == (817, 26)
+    log.write_text("wandl_cosim: code x band 26 at 1000 ps\n")
+    with pytest.raises(BenchError, match="unreadable"):
+        loopdeck.last_code(log)
+    log.write_text("nothing\n")
+    with pytest.raises(BenchError, match="no code"):
+        loopdeck.last_code(log)
+
+
+def test_release_needs_the_logic_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("wandl_cosim: divider released at 125151 ps\n")
+    assert loopdeck.release_ns(log) == pytest.approx(125.151)
+    assert loopdeck.release_edge(log) == 7
+    log.write_text("wandl_cosim: woken at 95151 ps\n")
+    with pytest.raises(BenchError, match="never released"):
+        loopdeck.release_ns(log)
+
+
+def test_fit_compared_edge_counts_whole_periods():
+    fit = fit_of()
+    # first divided edge at 150.31 ns; reference edge 9 at 185.2 ns is two periods on
+    assert fit.compared_edge_ns(310, 9) == pytest.approx(190.31, abs=1e-9)
+    with pytest.raises(BenchError, match="after reference edge"):
+        fit.compared_edge_ns(310, 1)

@@ -205,6 +205,31 @@ def frequency_series(ref_edges, out_edges):
     return covered[:-1], np.diff(phase) / np.diff(covered)
 
 
+def periods_per_division(div_edges, out_edges, start):
+    """Output periods in every divided period that begins at or after `start`."""
+    pairs = [(a, b) for a, b in zip(div_edges[:-1], div_edges[1:]) if a >= start]
+    if not pairs:
+        raise MeasureError("too few edges: no whole divided period")
+    return [int(np.count_nonzero((out_edges >= a) & (out_edges < b))) for a, b in pairs]
+
+
+def decision_frequencies(ref_edges, out_edges, decision_time, decision, vdd, settle=2e-9):
+    """Mean output frequency over the reference cycles after early and after late decisions.
+
+    The decision of each cycle is read a quarter period after its reference
+    edge, and the output is timed from `settle` after that edge.
+    """
+    early, late = [], []
+    for start, stop in zip(ref_edges[:-1], ref_edges[1:]):
+        level = np.interp(start + 0.25 * (stop - start), decision_time, decision)
+        inside = out_edges[(out_edges > start + settle) & (out_edges <= stop)]
+        if inside.size < 3:
+            raise MeasureError(f"too few edges: {inside.size} output edges in the cycle from {start:.6g} s")
+        frequency = (inside.size - 1) / (inside[-1] - inside[0])
+        (early if level > vdd / 2 else late).append(frequency)
+    return early, late
+
+
 def load(path, names):
     """Read a wrdata file and keep the named columns, in the order given."""
     time, columns = read_waveform(path)

@@ -1,9 +1,11 @@
-"""Closed-loop decks: the analog assembly with the logic in Icarus through d_cosim."""
+"""Closed-loop decks: the analog blocks with the logic in Icarus through d_cosim."""
 
 import math
 from pathlib import Path
 
-from common.spice import BenchError, note, read_values, run_ngspice
+import numpy as np
+
+from common.spice import BenchError, note, read_values, run_parallel
 
 ROOT = Path(__file__).resolve().parents[2]
 VVP = ROOT / "build" / "logic" / "wandl_cosim.vvp"
@@ -14,12 +16,31 @@ FIRST_REF_NS = 5.0
 SEARCH_FROM_NS = 34
 BAND_PERIODS = 6
 BAND_RATIO = 1.03
-DAC_STEP_GUESS_HZ = 80e3
+DAC_STEP_GUESS_HZ = 66e3
 
-PORTS = ("ref_clk clk_out clk_ref_l div_clk_l early_l "
-         "code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 "
-         "band0 band1 band2 band3 band4 p0 p1 p2 p3 s kp0 kp1 "
-         "analog_en stby wake run div_rst oe vdd 0")
+# One step control for every run whose frequency or phase is compared:
+# 200 points a period at 1000 MHz
+MAX_STEP_PS = 5
+
+# The settling run's ring and divider are events, so its step follows the
+# transistor blocks alone
+MODEL_STEP_PS = 100
+
+# Clock-to-output of a logic flop plus its output buffer, so a code changes
+# this long after the clock edge that the logic saw
+LOGIC_DELAY_NS = 0.4
+
+# Fit runs measure the ring once the DAC filter has opened, a cycle after release
+FIT_FROM_NS = 25
+FIT_PERIODS = 40
+FIT_HALF_SPAN = 12
+
+LOGIC_PORTS = ("ref_clk clk_ref_l div_clk_l early_l "
+               "code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 "
+               "band0 band1 band2 band3 band4 p0 p1 p2 p3 s kp0 kp1 "
+               "analog_en stby wake run div_rst oe")
+LINKS = ("itail fast vbp dband0 dband1 dband2 dband3 dband4 drun "
+         "dp0 dp1 dp2 dp3 ds ddiv_rst doe")
 
 COMMON = """\
 * WANDL {title} at {corner}
@@ -31,13 +52,54 @@ COMMON = """\
 vdd vdd 0 {vdd}
 vref refsrc 0 {ref}
 rref refsrc ref_clk 50
-xana {ports} wandl_analog
+"""
+
+# Whole transistor loop: the assembly as it is
+TRANSISTORS = """\
+xana ref_clk clk_out {logic_rest} vdd 0 wandl_analog
 cload clk_out 0 150f
 """
 
-# Static logic levels for the search: the ring runs, the divider is held,
+# The two halves of the assembly with the ring's ports sensed, and the
+# detector fed a fixed level, so the proportional path holds one state
+FIT = """\
+xcontrol {logic} itail fast {links_rest} divin vdd 0 wandl_control
+xclock itail_ring fast_ring {links_rest} div_clk clk_out vdd 0 wandl_clock
+vsense_itail itail_ring itail 0
+vsense_fast fast_ring fast 0
+vdivlevel divlevel 0 {div_level}
+xdivlevel divlevel 0 0 vdd vdd divin sky130_fd_sc_hd__buf_2
+* detector input of the divider's output, with its wire
+cdivload div_clk 0 12f
+"""
+
+# Behavioural oscillator and divider for the settling run. The ring's own
+# input devices stay as the DAC's and the proportional path's load, with its
+# stages held off (vbp low, clamp on) so that they do not oscillate.
+MODEL = """\
+xcontrol {logic} itail fast {links_rest} div_clk vdd 0 wandl_control
+xring itail_ring fast_ring 0 dband0 dband1 dband2 dband3 dband4 0
++ rop0 rop1 rop2 ron0 ron1 ron2 vdd 0 ring_core
+vsense_itail itail_ring itail 0
+vsense_fast fast_ring fast 0
+bcontrol ring_control 0 v = 1e6 * (i(vsense_itail) + {fast_weight:.6f} * i(vsense_fast))
+aring ring_control ring_clock ring_model
+.model ring_model d_osc(cntl_array=[{controls}] freq_array=[{freqs}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+ahold [ddiv_rst] [hold] threshold
+agate [ring_clock ~hold] gated gate_model
+.model gate_model d_and(rise_delay=1p fall_delay=1p)
+adivider gated divided divider_model
+.model divider_model d_fdiv(div_factor={n} high_cycles={half_n} i_count=0 rise_delay=100p fall_delay=100p)
+adivided [divided] [divided_a] drive
+xdivided divided_a 0 0 vdd vdd div_clk sky130_fd_sc_hd__buf_2
+"""
+
+# Static logic levels for the band search: the ring runs, the divider is held,
 # and the DAC filter opens 20 ns after the release, as the logic does
 SEARCH = """\
+xana ref_clk clk_out {logic_rest} vdd 0 wandl_analog
+cload clk_out 0 150f
 {sources}
 vwake wake 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 vrun run 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -53,14 +115,18 @@ echo "search_freq $&freq"
 .end
 """
 
-LOGIC = """\
-abridge [clk_ref_l div_clk_l early_l] [lclk_ref ldiv_clk learly] threshold
+# The logic in Icarus, fed through threshold bridges
+COSIM = """\
 .model threshold adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 alogic [lclk_ref ldiv_clk learly]
 + [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 lp0 ls lk1 lk0
 +  len lstby lwake lrun ldivrst loe] wandl
-.model wandl d_cosim simulation="ivlng" sim_args=[{args}]
-* Bias, DAC and replica run from the start, as preset voltages: the bench
+.model wandl d_cosim(simulation="ivlng" delay={logic_delay}n sim_args=[{args}])
+"""
+
+LOGIC = """\
+abridge [clk_ref_l div_clk_l early_l] [lclk_ref ldiv_clk learly] threshold
+{cosim}* Bias, DAC and replica run from the start, as preset voltages: the bench
 * holds the analog enable on and the logic's own enable is ORed in
 vpreset preset 0 {vdd}
 apreset [preset] [lpreset] threshold
@@ -71,23 +137,45 @@ adrive [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 
 + [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 band4 band3 band2 band1 band0
 +  p3 p2 p1 p0 s kp1 kp0 analog_en stby wake run div_rst oe] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-
-* Breakpoints every 20 ps in the measured window: ngspice restarts at a tenth
-* of the interval after each one, which gives 200 or more points a ring period
-vfine fine 0 pulse(0 1 {fine_from}n 20p 20p 20p 80p)
-rfine fine 0 1k
-
 .control
 set num_threads=1
-save v(xana.clk_ref) v(xana.div_clk) v(clk_out) v(xana.early)
-tran 20p {stop}n 0 {max_step}p
+save {saved}
+tran {max_step}p {stop}n 0 {max_step}p
 set wr_singlescale
 set wr_vecnames
-wrdata {wave} v(xana.clk_ref) v(xana.div_clk) v(clk_out) v(xana.early)
+wrdata {wave} {saved}
 rusage totiter accept
 .endc
 .end
 """
+
+# The logic alone on the reference, to learn when it releases the divider
+LOGIC_ONLY = """\
+* WANDL logic release at {corner}
+vref ref_clk 0 {ref}
+vlow low 0 0
+abridge [ref_clk low low] [lclk_ref ldiv_clk learly] threshold
+{cosim}.control
+set num_threads=1
+tran 100p {stop}n
+.endc
+.end
+"""
+
+
+class Probes:
+    """Node names of one deck form, as wrdata writes them."""
+
+    def __init__(self, control, div, out=None, early=None):
+        self.ref = f"v({control}.clk_ref)"
+        self.div = f"v({div})"
+        self.out = f"v({out})" if out else None
+        self.early = f"v({control}.early)" if early is None else early
+
+
+TRANSISTOR_PROBES = Probes("xana.xcontrol", "xana.div_clk", "clk_out")
+FIT_PROBES = Probes("xcontrol", "div_clk", "clk_out")
+MODEL_PROBES = Probes("xcontrol", "div_clk")
 
 
 def reference(edges_ns, stop_ns):
@@ -106,13 +194,32 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(f"{t:.4f}n {level * vdd:g}" for t, level in points) + ")"
 
 
-def release_edge(log):
-    """Index of the first reference edge after the logic released the divider."""
+def release_ns(log):
+    """When the logic released the divider, in ns."""
     for line in Path(log).read_text(errors="replace").splitlines():
         if "divider released at" in line:
-            picoseconds = float(line.split("divider released at")[1].split()[0])
-            return int((picoseconds / 1e3 - FIRST_REF_NS) // TREF_NS) + 1
+            return float(line.split("divider released at")[1].split()[0]) / 1e3
     raise BenchError(f"{log}: the logic never released the divider")
+
+
+def release_edge(log):
+    """Index of the first reference edge after the logic released the divider."""
+    return int((release_ns(log) - FIRST_REF_NS) // TREF_NS) + 1
+
+
+def last_code(log):
+    """The DAC code and band that the logic held at its last falling reference edge."""
+    found = None
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if line.startswith("wandl_cosim: code "):
+            fields = line.split()
+            try:
+                found = (int(fields[2]), int(fields[4]))
+            except (IndexError, ValueError) as error:
+                raise BenchError(f"{log}: unreadable code line '{line}'") from error
+    if found is None:
+        raise BenchError(f"{log}: the logic reported no code")
+    return found
 
 
 def data_rows(log):
@@ -138,30 +245,100 @@ def adjacent(points, target_hz, what):
     return min((max(below), min(above)), key=lambda key: abs(points[key] - target_hz))
 
 
+class RingFit:
+    """Ring frequency as a straight line in the tail and fast-port currents.
+
+    Two runs at one decision and two codes give the slope in the tail current,
+    and a third run at the other decision gives the fast port's weight.
+    """
+
+    def __init__(self, low, high, other):
+        self.runs = (low, high, other)
+        d_tail = high["itail_ua"] - low["itail_ua"]
+        if abs(d_tail) < 1e-3:
+            raise BenchError("fit: the two codes gave the same tail current")
+        self.slope = (high["freq_hz"] - low["freq_hz"]) / d_tail
+        d_fast = other["ifast_ua"] - high["ifast_ua"]
+        if abs(d_fast) < 1e-4:
+            raise BenchError("fit: the two decisions gave the same fast-port current")
+        self.fast_weight = (other["freq_hz"] - high["freq_hz"]) / (self.slope * d_fast)
+        self.reference = high
+        self.code_slope = d_tail / (high["code"] - low["code"])
+        if self.slope <= 0 or self.code_slope <= 0:
+            raise BenchError(f"fit: the ring does not speed up with the DAC code "
+                             f"({self.slope:.4g} Hz/uA, {self.code_slope:.4g} uA/LSB)")
+
+    def control(self, run):
+        return run["itail_ua"] + self.fast_weight * run["ifast_ua"]
+
+    def frequency(self, control):
+        return self.reference["freq_hz"] + self.slope * (control - self.control(self.reference))
+
+    def code_for(self, target_hz):
+        """The code whose frequency, halfway between the two decisions, is the target."""
+        fast = 0.5 * (self.runs[1]["ifast_ua"] + self.runs[2]["ifast_ua"])
+        control = self.control(self.reference) + (target_hz - self.reference["freq_hz"]) / self.slope
+        tail = control - self.fast_weight * fast
+        return self.reference["code"] + (tail - self.reference["itail_ua"]) / self.code_slope
+
+    def table(self, span=0.3):
+        """d_osc points over the fitted line, wide enough for any code the loop reaches."""
+        middle = self.control(self.reference)
+        controls = [middle * (1 - span), middle, middle * (1 + span)]
+        return controls, [self.frequency(c) for c in controls]
+
+    def first_edge_ns(self, code):
+        """First divided edge after release at this code, between the two codes' runs."""
+        low, high = self.runs[0], self.runs[1]
+        share = (code - low["code"]) / (high["code"] - low["code"])
+        return low["first_div_ns"] + share * (high["first_div_ns"] - low["first_div_ns"])
+
+    def compared_edge_ns(self, code, index):
+        """The divided edge nearest reference edge `index`, with the ring at the
+        target from its first divided edge on."""
+        first = self.first_edge_ns(code)
+        periods = round((self.ref_edge_ns(index) - first) / TREF_NS)
+        if periods < 0:
+            raise BenchError(f"fit: the first divided edge comes after reference edge {index}")
+        return first + periods * TREF_NS
+
+    def ref_edge_ns(self, index):
+        """A rising edge of clk_ref in the fit runs, whose reference was not moved."""
+        edges = self.reference["ref_edges_ns"]
+        if not 0 <= index < len(edges):
+            raise BenchError(f"fit: the runs have no reference edge {index}")
+        return edges[index]
+
+
 class LoopDeck:
-    def __init__(self, env):
+    def __init__(self, env, processes=3):
         if not VVP.exists():
             raise BenchError(f"{VVP} is missing: run make first")
         self.env = env
         self.cpu = 0.0
+        self.processes = processes
 
     def deck(self, name, title, ref_edges, stop_ns, body):
         env = self.env
         text = COMMON.format(title=title, corner=env["corner"], header=env["header"],
                              netlist=env["netlist"], root=ROOT, vdd=env["vdd"],
-                             ref=pwl(reference(ref_edges, stop_ns), env["vdd"]), ports=PORTS)
+                             ref=pwl(reference(ref_edges, stop_ns), env["vdd"]))
         path = env["dir"] / f"{name}.sp"
         path.write_text(text + body)
         return path
 
-    def run(self, path):
-        log = path.with_suffix(".log")
-        cpu = run_ngspice(path, log)
-        self.cpu += cpu
-        return log, cpu
+    def run(self, paths):
+        """Run decks side by side, a few at a time; return their logs."""
+        logs = []
+        for start in range(0, len(paths), self.processes):
+            batch = [(path, path.with_suffix(".log")) for path in paths[start:start + self.processes]]
+            self.cpu += run_parallel(batch)
+            logs += [log for _, log in batch]
+        return logs
 
-    def frequency(self, band, code, periods=16, longest_period_ns=1.3):
-        """clk_out with static codes, the divider held and the reference running."""
+    # Band search on static levels
+
+    def search_deck(self, band, code, periods=BAND_PERIODS, longest_period_ns=2.3):
         vdd = self.env["vdd"]
         levels = {f"code{i}": (code >> i) & 1 for i in range(10)}
         levels.update({f"band{i}": (band >> i) & 1 for i in range(5)})
@@ -169,84 +346,207 @@ class LoopDeck:
                        "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
         sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
         stop = SEARCH_FROM_NS + longest_period_ns * (periods + 2)
-        body = SEARCH.format(sources=sources, vdd=vdd, half=vdd / 2, stop=f"{stop:.1f}",
-                             measure_from=SEARCH_FROM_NS, periods=periods, last=periods + 1)
+        body = SEARCH.format(logic_rest=LOGIC_PORTS.split(None, 1)[1], sources=sources, vdd=vdd, half=vdd / 2,
+                             stop=f"{stop:.1f}", measure_from=SEARCH_FROM_NS, periods=periods,
+                             last=periods + 1)
         edges = [FIRST_REF_NS + k * TREF_NS for k in range(3)]
-        name = f"search_b{band:02d}_c{code:04d}_p{periods}"
-        log, _ = self.run(self.deck(name, "band search", edges, stop, body))
-        values = read_values(log, "search_freq")
-        if () not in values:
-            raise BenchError(f"no frequency in {log}")
-        note(f"search: band {band:2d} code {code:4d}: {values[()] / 1e6:.4f} MHz")
-        return values[()]
+        return self.deck(f"search_b{band:02d}_c{code:04d}", "band search", edges, stop, body)
 
-    def search(self, target_hz):
-        """Band nearest the target at mid-code, then the code, by secant steps.
+    def band_frequencies(self, bands):
+        logs = self.run([self.search_deck(band, 512) for band in bands])
+        found = {}
+        for band, log in zip(bands, logs):
+            values = read_values(log, "search_freq")
+            if () not in values:
+                raise BenchError(f"no frequency in {log}")
+            found[band] = values[()]
+            note(f"search: band {band:2d} at mid-code: {found[band] / 1e6:.3f} MHz")
+        return found
 
-        Band frequencies grow roughly geometrically with the band code, and
-        the DAC roughly linearly with its code, so each guess interpolates
-        the last two measurements and the search ends on a bracketing pair.
+    def search_band(self, target_hz):
+        """Band whose mid-code frequency is nearest the target, bracketed by its neighbour.
+
+        Band frequencies grow roughly geometrically with the band code, so the
+        second round measures the band that three spread bands point to and
+        its two neighbours.
         """
-        measured = {16: self.frequency(16, 512, BAND_PERIODS, 2.3)}
-        band = 16 + round(math.log(target_hz / measured[16]) / math.log(BAND_RATIO))
-        band = min(max(band, 0), 31)
-        for _ in range(6):
-            if band in measured:
-                break
-            measured[band] = self.frequency(band, 512, BAND_PERIODS, 2.3)
+        measured = self.band_frequencies([8, 16, 24])
+        for _ in range(4):
             below, above = bracket(measured, target_hz)
             if below and above and min(above) - max(below) == 1:
                 break
             if below and above:
                 low, high = max(below), min(above)
+            else:
+                low, high = (max(below), max(below)) if below else (min(above), min(above))
+            if low != high:
                 ratio = (measured[high] / measured[low]) ** (1 / (high - low))
-                band = low + round(math.log(target_hz / measured[low]) / math.log(ratio))
-                band = min(max(band, low + 1), high - 1)
             else:
-                nearest = max(below) if below else min(above)
-                band = nearest + (1 if below else -1)
-                if not 0 <= band <= 31:
-                    raise BenchError(f"no band reaches {target_hz / 1e6:.0f} MHz")
+                ratio = BAND_RATIO
+            guess = low + round(math.log(target_hz / measured[low]) / math.log(ratio))
+            wanted = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31 and b not in measured]
+            if not wanted:
+                raise BenchError(f"no band reaches {target_hz / 1e6:.0f} MHz: {measured}")
+            measured.update(self.band_frequencies(wanted))
         band = adjacent(measured, target_hz, "band search")
+        return band, measured[band]
 
-        points = {512: self.frequency(band, 512)}
-        code = 512 + round((target_hz - points[512]) / DAC_STEP_GUESS_HZ)
-        for _ in range(6):
-            code = min(max(code, 0), 1023)
-            if code in points:
-                break
-            points[code] = self.frequency(band, code)
-            below, above = bracket(points, target_hz)
-            if below and above:
-                low, high = max(below), min(above)
-                if high - low <= 1:
-                    break
-                slope = (points[high] - points[low]) / (high - low)
-                code = min(max(low + round((target_hz - points[low]) / slope), low + 1), high - 1)
-            else:
-                ends = sorted(points)
-                slope = (points[ends[-1]] - points[ends[0]]) / max(ends[-1] - ends[0], 1)
-                slope = slope if slope > 0 else DAC_STEP_GUESS_HZ
-                nearest = min(points, key=lambda c: abs(points[c] - target_hz))
-                code = nearest + round((target_hz - points[nearest]) / slope)
-                code = max(code, max(below) + 1) if below else min(code, min(above) - 1)
-                if not 0 <= code <= 1023:
-                    raise BenchError(f"band {band} does not reach {target_hz / 1e6:.0f} MHz within the DAC")
-        code = adjacent(points, target_hz, f"code search in band {band}")
-        return band, code, points[code]
+    # Closed-loop decks with the logic
 
-    def closed_loop(self, name, plusargs, cycles, fine_cycles, shift_from=None, offset_ns=0.0,
-                    max_step_ps=20):
-        """Run the loop; reference edges from index shift_from on move by offset_ns."""
-        stop_ns = FIRST_REF_NS + cycles * TREF_NS
+    def cosim(self, plusargs):
+        args = " ".join(f'"{item}"' for item in [str(VVP)] + [f"+{k}={v}" for k, v in plusargs.items()])
+        return COSIM.format(half=self.env["vdd"] / 2, logic_delay=LOGIC_DELAY_NS, args=args)
+
+    def release_time(self, plusargs, stop_ns=400):
+        """When the logic releases the divider, in ns, from the logic alone."""
+        path = self.env["dir"] / "release.sp"
+        path.write_text(LOGIC_ONLY.format(
+            corner=self.env["corner"], cosim=self.cosim(plusargs), stop=stop_ns,
+            ref=pwl(reference(self.ref_edges(stop_ns), stop_ns), self.env["vdd"])))
+        log, = self.run([path])
+        return release_ns(log)
+
+    def logic_body(self, plusargs, stop_ns, saved, wave, max_step_ps):
+        return LOGIC.format(vdd=self.env["vdd"], cosim=self.cosim(plusargs), saved=" ".join(saved),
+                            stop=f"{stop_ns:.3f}", max_step=max_step_ps, wave=wave)
+
+    def ref_edges(self, stop_ns, shift_from=None, offset_ns=0.0):
         edges = []
         for k in range(int(stop_ns / TREF_NS) + 2):
             moved = shift_from is not None and k >= shift_from
             edges.append(FIRST_REF_NS + k * TREF_NS + (offset_ns if moved else 0.0))
+        return edges
+
+    def fit_deck(self, name, preset, decision, stop_ns):
+        """Transistor ring and divider with the logic, the detector held at one decision."""
+        level = self.env["vdd"] if decision == "early" else 0
         wave = self.env["dir"] / f"{name}.txt"
-        args = " ".join(f'"{item}"' for item in [str(VVP)] + [f"+{k}={v}" for k, v in plusargs.items()])
-        fine_from = stop_ns - fine_cycles * TREF_NS if fine_cycles else stop_ns + 100
-        body = LOGIC.format(half=self.env["vdd"] / 2, vdd=self.env["vdd"], args=args,
-                            fine_from=fine_from, stop=stop_ns, max_step=max_step_ps, wave=wave)
-        log, cpu = self.run(self.deck(name, "closed loop", edges, stop_ns, body))
-        return log, wave, cpu
+        saved = [FIT_PROBES.ref, FIT_PROBES.div, FIT_PROBES.out, FIT_PROBES.early,
+                 "v(div_rst)", "i(vsense_itail)", "i(vsense_fast)"]
+        body = FIT.format(logic=LOGIC_PORTS, links_rest=LINKS.split(None, 2)[2], div_level=level)
+        body += "cload clk_out 0 150f\n"
+        body += self.logic_body(preset, stop_ns, saved, wave, MAX_STEP_PS)
+        return self.deck(name, "ring fit", self.ref_edges(stop_ns), stop_ns, body), wave
+
+    def fit(self, band, codes, release_guess_ns):
+        """Transistor runs at two codes early and one late, measured after release."""
+        stop = release_guess_ns + FIT_FROM_NS + (FIT_PERIODS + 4) * 1.05
+        jobs = [(codes[0], "early"), (codes[1], "early"), (codes[1], "late")]
+        decks = []
+        for code, decision in jobs:
+            preset = {"n": 20, "band": band, "code": code, "kp": 0, "ki": 5, "lms": 0}
+            decks.append(self.fit_deck(f"fit_b{band:02d}_c{code:04d}_{decision}", preset, decision, stop))
+        logs = self.run([deck for deck, _ in decks])
+        runs = []
+        for (code, decision), (_, wave), log in zip(jobs, decks, logs):
+            run = fit_figures(wave, log, self.env["vdd"])
+            run.update(code=code, decision=decision, log=log)
+            note(f"fit: band {band} code {code} {decision}: {run['freq_hz'] / 1e6:.4f} MHz, "
+                 f"itail {run['itail_ua']:.3f} uA, fast {run['ifast_ua']:.4f} uA, "
+                 f"detector early {run['early']:.2f}, first divided edge {run['first_div_ns']:.4f} ns")
+            if (run["early"] > 0.5) != (decision == "early"):
+                raise BenchError(f"fit: the detector did not hold '{decision}' in {log}")
+            runs.append(run)
+        return RingFit(*runs)
+
+    def preset(self, target_hz, n_div):
+        """Band, code and ring fit for the target, from transistor runs at this corner.
+
+        The fit is refitted once around its own answer when that lands
+        beyond twice the fitted span.
+        """
+        band, mid_hz = self.search_band(target_hz)
+        preset = {"n": n_div, "band": band, "code": 512, "kp": 0, "ki": 5, "lms": 0}
+        release = self.release_time(preset)
+        guess = 512 + round((target_hz - mid_hz) / DAC_STEP_GUESS_HZ)
+        for _ in range(2):
+            guess = min(max(guess, FIT_HALF_SPAN), 1023 - FIT_HALF_SPAN)
+            fit = self.fit(band, (guess - FIT_HALF_SPAN, guess + FIT_HALF_SPAN), release)
+            code = round(fit.code_for(target_hz))
+            note(f"fit: {fit.slope / 1e3:.2f} kHz/uA, fast-port weight {fit.fast_weight:.4f}, "
+                 f"{fit.code_slope * 1e3:.2f} nA/LSB, {target_hz / 1e6:.0f} MHz at code {code}")
+            if abs(code - guess) <= 2 * FIT_HALF_SPAN:
+                break
+            guess = code
+        else:
+            raise BenchError(f"the fitted code {code} stays far from the fitted range")
+        if not 0 <= code <= 1023:
+            raise BenchError(f"band {band} does not reach {target_hz / 1e6:.0f} MHz within the DAC")
+        preset["code"] = code
+        return preset, fit
+
+    def model_deck(self, name, plusargs, fit, cycles, shift_from=None, offset_ns=0.0):
+        """The settling run: behavioural ring and divider, every other block as transistors."""
+        stop_ns = FIRST_REF_NS + cycles * TREF_NS
+        controls, freqs = fit.table()
+        body = MODEL.format(logic=LOGIC_PORTS, links_rest=LINKS.split(None, 2)[2],
+                            fast_weight=fit.fast_weight, n=plusargs["n"], half_n=plusargs["n"] // 2,
+                            controls=" ".join(f"{c:.6f}" for c in controls),
+                            freqs=" ".join(f"{f:.6e}" for f in freqs))
+        wave = self.env["dir"] / f"{name}.txt"
+        saved = [MODEL_PROBES.ref, MODEL_PROBES.div, MODEL_PROBES.early]
+        body += self.logic_body(plusargs, stop_ns, saved, wave, MODEL_STEP_PS)
+        path = self.deck(name, "settling run", self.ref_edges(stop_ns, shift_from, offset_ns), stop_ns, body)
+        return path, wave
+
+    def model_loop(self, *args, **kwargs):
+        path, wave = self.model_deck(*args, **kwargs)
+        log, = self.run([path])
+        return log, wave
+
+    def transistor_deck(self, name, plusargs, stop_ns, shift_from=None, offset_ns=0.0):
+        """The whole transistor loop, one step control throughout."""
+        wave = self.env["dir"] / f"{name}.txt"
+        probes = TRANSISTOR_PROBES
+        saved = [probes.ref, probes.div, probes.out, probes.early]
+        body = TRANSISTORS.format(logic_rest=LOGIC_PORTS.split(None, 1)[1])
+        body += self.logic_body(plusargs, stop_ns, saved, wave, MAX_STEP_PS)
+        path = self.deck(name, "transistor loop", self.ref_edges(stop_ns, shift_from, offset_ns),
+                         stop_ns, body)
+        return path, wave
+
+    def transistor_loop(self, *args, **kwargs):
+        path, wave = self.transistor_deck(*args, **kwargs)
+        before = self.cpu
+        log, = self.run([path])
+        return log, wave, self.cpu - before
+
+
+def fit_figures(wave, log, vdd):
+    """Frequency, mean port currents and first divided edge of one fit run."""
+    import measure
+
+    time, columns = measure.read_waveform(wave)
+    release = release_ns(log) * 1e-9
+    ref = measure.crossings(time, measure.pick(columns, FIT_PROBES.ref, wave), vdd)
+    out = measure.crossings(time, measure.pick(columns, FIT_PROBES.out, wave), vdd)
+    div = measure.crossings(time, measure.pick(columns, FIT_PROBES.div, wave), vdd)
+    start = release + FIT_FROM_NS * 1e-9
+    edges = out[out >= start]
+    if edges.size < FIT_PERIODS + 1:
+        raise BenchError(f"{wave}: {edges.size} output edges after {start * 1e9:.1f} ns, "
+                         f"need {FIT_PERIODS + 1}")
+    edges = edges[:FIT_PERIODS + 1]
+    after = div[div > release]
+    if after.size == 0:
+        raise BenchError(f"{wave}: no divided edge after release")
+
+    # Currents averaged over the same whole periods
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    span = time[inside][-1] - time[inside][0]
+
+    def mean(name):
+        values = measure.pick(columns, name, wave)[inside]
+        steps = np.diff(time[inside])
+        return float(np.sum(steps * 0.5 * (values[1:] + values[:-1])) / span)
+
+    early = measure.pick(columns, FIT_PROBES.early, wave)[inside]
+    return {
+        "freq_hz": FIT_PERIODS / (edges[-1] - edges[0]),
+        "itail_ua": 1e6 * mean("i(vsense_itail)"),
+        "ifast_ua": 1e6 * mean("i(vsense_fast)"),
+        "early": float(np.mean(early > vdd / 2)),
+        "first_div_ns": float(after[0] * 1e9),
+        "release_ns": release * 1e9,
+        "ref_edges_ns": [float(edge * 1e9) for edge in ref],
+    }

@@ -44,13 +44,17 @@ def check_log(deck, log, returncode):
             raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
 
 
-def run_ngspice(deck, log, timeout_s=3600):
+def run_ngspice(deck, log):
     """Run one deck in batch mode; return the CPU seconds it took."""
-    return run_parallel([(deck, log)], timeout_s)
+    return run_parallel([(deck, log)])
 
 
-def run_parallel(jobs, timeout_s=3600):
-    """Run (deck, log) pairs side by side, one ngspice each; return their CPU seconds."""
+def run_parallel(jobs):
+    """Run (deck, log) pairs side by side, one ngspice each; return their CPU seconds.
+
+    Each run is bounded by its own stop time; signoff's limit on the bench
+    bounds the whole.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     running = []
     for deck, log in jobs:
@@ -59,10 +63,7 @@ def run_parallel(jobs, timeout_s=3600):
             ["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=deck.parent)))
     try:
         for deck, log, handle, process in running:
-            try:
-                process.wait(timeout=timeout_s)
-            except subprocess.TimeoutExpired as error:
-                raise BenchError(f"{deck.name}: ngspice timed out after {timeout_s} s") from error
+            process.wait()
             handle.close()
     finally:
         for _, _, handle, process in running:

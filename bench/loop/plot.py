@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient from the loop bench's waveform: phase error per reference cycle."""
+"""Lock transient from the loop bench: phase error per reference cycle of both runs."""
 
 import sys
 from pathlib import Path
@@ -7,9 +7,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import release_edge  # noqa: E402
+from common.loopdeck import MODEL_PROBES, TRANSISTOR_PROBES, release_edge  # noqa: E402
 from common.spice import BenchError  # noqa: E402
 import measure  # noqa: E402
+
+
+def errors(folder, name, probes):
+    """(cycle from the first compared edge, phase error in ps) of one run."""
+    first = release_edge(folder / f"{name}.log") + 1
+    data = measure.load(folder / f"{name}.txt", [probes.ref, probes.div])
+    series = measure.phase_errors(data, 1.8)
+    points = [(index - first, series.error_at(index)) for index in range(first, series.errors_ps.size)]
+    return [(cycle, error) for cycle, error in points if error is not None]
 
 
 def main():
@@ -17,23 +26,24 @@ def main():
         print("usage: plot.py LOOP_RUN_FOLDER OUTPUT.png", file=sys.stderr)
         return 2
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
-    first = release_edge(folder / "loop.log") + 1
-    data = measure.load(folder / "loop.txt", ["v(xana.clk_ref)", "v(xana.div_clk)"])
-    series = measure.phase_errors(data, 1.8)
-    points = [(index - first, series.error_at(index)) for index in range(first, series.errors_ps.size)]
-    points = [(cycle, error) for cycle, error in points if error is not None]
+    settling = errors(folder, "settle", MODEL_PROBES)
+    transistors = errors(folder, "loop", TRANSISTOR_PROBES)
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=90)
-    axes.plot([c for c, _ in points], [e for _, e in points], ".-", markersize=3)
-    axes.axhspan(-50, 50, color="grey", alpha=0.15)
-    axes.set_xlabel("reference cycle after release")
-    axes.set_ylabel("phase error at the detector (ps)")
-    axes.set_title(f"Lock at 1000 MHz, transistor loop ({folder.name}, schematic)")
-    axes.grid(True, linewidth=0.3)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.5), dpi=90, sharey=True,
+                                         gridspec_kw={"width_ratios": [3, 1]})
+    for axes, points, title in ((left, settling, "settling run: ring and divider fitted"),
+                                (right, transistors, "transistor run, in lock")):
+        axes.plot([c for c, _ in points], [e for _, e in points], ".-", markersize=3)
+        axes.axhspan(-50, 50, color="grey", alpha=0.15)
+        axes.set_xlabel("reference cycle")
+        axes.set_title(title, fontsize=9)
+        axes.grid(True, linewidth=0.3)
+    left.set_ylabel("phase error at the detector (ps)")
+    figure.suptitle(f"Lock at 1000 MHz ({folder.name}, schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot: {output}")

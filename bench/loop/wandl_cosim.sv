@@ -115,10 +115,13 @@ module wandl_cosim (
             write(3'd7, {1'b1, 5'(band_step), 10'(code_step)});
         end
 
-        write(3'd6, 16'(n_preset - 12));
-        write(3'd7, {1'b1, 5'(band_preset), 10'(code_preset)});
-        write(3'd3, {11'd0, 3'(ki_preset), 2'(kp_preset)});
-        write(3'd1, 16'(n_preset));
+        // N resets to 20 and the gains to kp 0, ki 5, so only other values are written
+        if (n_preset != 20)
+            write(3'd1, 16'(n_preset));
+        if (kp_preset != 0 || ki_preset != 5)
+            write(3'd3, {11'd0, 3'(ki_preset), 2'(kp_preset)});
+        write(3'd4, 16'(band_preset));
+        write(3'd5, 16'(code_preset));
 
         // Enter standby with the codes loaded, then wake
         write(3'd0, {13'd0, 1'(lms_preset), 2'b11});
@@ -133,8 +136,13 @@ module wandl_cosim (
         end
     end
 
-    // Report each release for the bench log
+    // Report each release and the code of every cycle for the bench log
     always @(negedge div_rst)
         $display("wandl_cosim: divider released at %0t ps", $time);
+
+    always @(negedge clk_ref)
+        if (logic_run)
+            $display("wandl_cosim: code %0d band %0d at %0t ps",
+                     logic_inst.acc[15:6], logic_inst.band_reg, $time);
 
 endmodule

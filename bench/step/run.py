@@ -1,25 +1,22 @@
 #!/usr/bin/env python3
 """Two-point step of N from 20 to 19 on the transistor loop, typical corner."""
 
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import FIRST_REF_NS, FREF, TREF_NS, LoopDeck, release_edge  # noqa: E402
-from common.spice import BenchError, note, read_values  # noqa: E402
+from common.loopdeck import (FIRST_REF_NS, TRANSISTOR_PROBES, TREF_NS, LoopDeck,  # noqa: E402
+                             release_edge)
+from common.spice import BenchError, environment, note, read_values  # noqa: E402
 import measure  # noqa: E402
 
 OSC_DIR = ROOT / "build" / "signoff" / "wandl.sim.osc" / "spec" / "osc" / "tt"
-RUN_DIR = ROOT / "build" / "step"
-PLOT = ROOT / "doc" / "step_20_19.png"
 START_HZ = 1000e6
 STEP_HZ = 950e6
-STEP_AFTER = 30
-AFTER_STEP = 70
-RELEASE_GUESS = 8
+BEFORE_STEP = 15
+AFTER_STEP = 30
 
 
 def osc_table(folder):
@@ -48,51 +45,31 @@ def table_entry(table, target_hz):
     return band, code
 
 
-def plot(cycles, freqs, errors, step_cycle, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=90)
-    top.plot(cycles, [f / 1e6 for f in freqs], ".-", markersize=3)
-    top.axvline(step_cycle, color="grey", linewidth=0.8)
-    top.set_ylabel("clk_out (MHz)")
-    top.grid(True, linewidth=0.3)
-    bottom.plot(cycles, errors, ".-", markersize=3)
-    bottom.axvline(step_cycle, color="grey", linewidth=0.8)
-    bottom.set_ylabel("phase error (ps)")
-    bottom.set_xlabel("reference cycle")
-    bottom.grid(True, linewidth=0.3)
-    top.set_title("Step of N from 20 to 19, transistor loop at tt (schematic)")
-    figure.tight_layout()
-    figure.savefig(path)
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--osc", type=Path, default=OSC_DIR, help="folder of an osc run at tt")
-    args = parser.parse_args()
-    args.osc = args.osc.resolve()
-    table = osc_table(args.osc)
-    band_19, code_19 = table_entry(table, STEP_HZ)
-    note(f"step: N = 19 entry from the osc bench: band {band_19} code {code_19}")
+    env = environment()
+    if env["corner"] != "tt":
+        raise BenchError(f"the step run is made at tt, not {env['corner']}")
+    vdd = env["vdd"]
+    band_19, code_19 = table_entry(osc_table(OSC_DIR), STEP_HZ)
+    note(f"step: N = 19 entry from the osc bench at tt: band {band_19} code {code_19}")
 
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    env = {"header": args.osc / "header.spice", "netlist": args.osc / "cells.spice", "dir": RUN_DIR,
-           "vdd": 1.8, "corner": "tt", "root": ROOT}
+    # N = 20 from its own fit, started in lock
     deck = LoopDeck(env)
-    band_20, code_20, _ = deck.search(START_HZ)
-    note(f"step: N = 20 preset from the search: band {band_20} code {code_20}")
+    preset, fit = deck.preset(START_HZ, 20)
+    first = int((fit.reference["release_ns"] - FIRST_REF_NS) // TREF_NS) + 2
+    shift_ns = fit.compared_edge_ns(preset["code"], first) - fit.ref_edge_ns(first)
+    note(f"step: N = 20 preset band {preset['band']} code {preset['code']}, reference moved by {shift_ns:.3f} ns")
+    plusargs = dict(preset, step_at=BEFORE_STEP + 2, n_step=19, band_step=band_19, code_step=code_19)
+    stop_ns = FIRST_REF_NS + (first + BEFORE_STEP + AFTER_STEP) * TREF_NS + shift_ns + 1.0
+    log, wave, cpu = deck.transistor_loop("step", plusargs, stop_ns, first, shift_ns)
+    if release_edge(log) + 1 != first:
+        raise BenchError(f"{log}: the divider was released at another edge than the fit runs'")
 
-    plusargs = {"n": 20, "band": band_20, "code": code_20, "kp": 0, "ki": 5, "lms": 0,
-                "step_at": STEP_AFTER + 1, "n_step": 19, "band_step": band_19, "code_step": code_19}
-    cycles = RELEASE_GUESS + 2 + STEP_AFTER + AFTER_STEP
-    log, wave, cpu = deck.closed_loop("step", plusargs, cycles, 0)
-    first = release_edge(log) + 1
-
-    data = measure.load(wave, ["v(xana.clk_ref)", "v(xana.div_clk)", "v(clk_out)"])
-    series = measure.phase_errors(data, 1.8)
-    ref_edges, _, out_edges = measure.edges(data, 1.8)
+    # Frequency and phase error per reference cycle
+    probes = TRANSISTOR_PROBES
+    data = measure.load(wave, [probes.ref, probes.div, probes.out])
+    series = measure.phase_errors(data, vdd)
+    ref_edges, _, out_edges = measure.edges(data, vdd)
     starts, freqs = measure.frequency_series(ref_edges, out_edges)
     rows = []
     for start, freq in zip(starts, freqs):
@@ -100,18 +77,26 @@ def main():
         error = series.error_at(index)
         if index >= first and error is not None:
             rows.append((index - first, freq, error))
-    step_line = next(l for l in Path(log).read_text().splitlines() if "step to N" in l)
+    step_line = next((l for l in Path(log).read_text().splitlines() if "step to N" in l), None)
+    if step_line is None:
+        raise BenchError(f"{log}: the logic never wrote the step")
     step_cycle = int((float(step_line.split("written at")[1].split()[0]) / 1e3 - FIRST_REF_NS)
                      // TREF_NS) + 2 - first
 
-    plot([r[0] for r in rows], [r[1] for r in rows], [r[2] for r in rows], step_cycle, PLOT)
-    (RUN_DIR / "step.csv").write_text("cycle,freq_hz,phase_error_ps\n" +
-                                      "".join(f"{c},{f:.1f},{e:.2f}\n" for c, f, e in rows))
-    after = [r for r in rows if r[0] >= step_cycle]
-    print(f"step: N = 19 entry band {band_19} code {code_19}; CPU {cpu:.0f} s")
-    for cycle, freq, error in after[:12]:
-        print(f"step: cycle {cycle - step_cycle:3d} after the step: {freq / 1e6:9.3f} MHz, {error:8.1f} ps")
-    print(f"step: plot in {PLOT.relative_to(ROOT)}, table in {(RUN_DIR / 'step.csv').relative_to(ROOT)}")
+    table = env["dir"] / "step.csv"
+    table.write_text(f"# step at cycle {step_cycle}\ncycle,freq_hz,phase_error_ps\n" +
+                     "".join(f"{c},{f:.1f},{e:.2f}\n" for c, f, e in rows))
+    for cycle, freq, error in rows:
+        note(f"step: cycle {cycle - step_cycle:3d} from the step: {freq / 1e6:9.3f} MHz, {error:8.1f} ps")
+    after = [r for r in rows if r[0] > step_cycle]
+    if not after:
+        raise BenchError("step: no cycle after the step")
+    print(f"entry_band = {band_19}")
+    print(f"entry_code = {code_19}")
+    print(f"first_cycle_mhz = {after[0][1] / 1e6:.3f}")
+    print(f"last_cycle_mhz = {after[-1][1] / 1e6:.3f}")
+    print(f"last_error_ps = {after[-1][2]:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
