@@ -24,10 +24,10 @@ Findings of the first review
        cycles, far beyond the CPU budget of one corner. The ``loop`` bench
        presets the band and code that its own search finds at that corner
        and starts 100 ps off.
-     - ``loop`` bench: its search, its 100 ps start and the CPU time it
-       prints (``cpu_s``, ``ms_per_point``). The main run takes over 30
-       minutes a corner in this release, so the two-run form is pending
-       (``loop-cpu-time``).
+     - ``loop`` bench: its search and fit, its 100 ps start and the CPU
+       time it prints (``settle_cpu_s``, ``cpu_s``, ``ms_per_point``,
+       ``bench_cpu_s``). The one-run form took over 30 minutes a corner, so
+       the bench takes the two-run form at every corner (V5).
    * - R2
      - blocker
      - Wake cannot reach phase lock in 30 cycles when the ring restarts
@@ -157,3 +157,140 @@ that are not built yet, and those parts are rows of ``signoff/pending``.
      - Pending (standby machine and ``out_buffer`` reset). ``out_buffer``
        already retimes ``oe`` glitch-free while the ring runs (its block
        bench).
+
+Findings of the review of the first release
+-------------------------------------------
+
+The first release was read and simulated block by block, and the plan was
+changed to carry each fix. A further reading of the changed plan gave P1 to
+P5. "Pending" names the part of ``signoff/pending`` that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 44
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - V1
+     - blocker
+     - Flicker of the bias chain (262 pA/rtHz at 1 MHz on ``itail``) sets
+       random jitter near 140 ps. Large devices from the bias core to the
+       tails, mirrors near 1:1, gate nodes filtered at 20 kHz or lower.
+     - Pending (repair of ``bias``, ``idac`` and the tails; ``model``).
+   * - V2
+     - blocker
+     - The clamp leaves 10 to 16 mV between ``op0`` and ``on0`` and the
+       stopped ring breaks into oscillation. Force at least 300 mV, with
+       dummies.
+     - Pending (``ring-clamp-margin``).
+   * - V3
+     - blocker
+     - At ss, 1.71 V, -40 C the ring swings 0.2 V and gives no divided edge
+       above about 410 MHz. Hold the swing, and let ``d2s`` switch on the
+       smallest swing.
+     - Pending (``crossings``).
+   * - V4
+     - blocker
+     - At ff, 1.71 V, 125 C the lowest frequency is 730 MHz. A two-bit
+       coarse range of the tail current.
+     - Pending (``crossings``).
+   * - V5
+     - blocker
+     - The loop deck ran 12.6 codes slower than its search, because of the
+       simulator's step control, and the bench passed the 60-minute limit
+       in CI. The step run ran without signoff's settings.
+     - Fixed. One step control a run (5 ps), the ring fitted in runs of the
+       loop deck itself, the two-run form at every corner (``loop``), and
+       the step and whole-transistor lock as benches run through
+       ``signoff sim`` (``make step``, ``make lock``).
+   * - V6
+     - major
+     - A DAC update injects up to 9 fC into ``itail``. Dump node at the
+       ``itail`` voltage, make-before-break steering.
+     - Pending (repair of ``idac``).
+   * - V7
+     - major
+     - The DAC is not monotonic under mismatch at the major carry.
+       Thermometer-coded upper bits.
+     - Pending (``idac-carry-dnl``).
+   * - V8
+     - major
+     - ``d2s`` loses the stopped state and draws power in standby. Force
+       its output from ``run`` and cut its bias.
+     - Pending (``d2s-power-down``).
+   * - V9
+     - major
+     - A step down into P = 6 or 7 puts an extra edge on ``div_clk``.
+       Latch P and S at the reload for load and duty comparator.
+     - Pending (``div`` bench and repair of ``counters``).
+   * - V10
+     - major
+     - The detector fires in standby. Gate its clock with ``stby``.
+     - Pending (``power`` bench).
+   * - V11
+     - major
+     - Code and band cross into the divided clock without a synchroniser.
+       One bundle with one synchronised load strobe.
+     - Pending (``logic-sequencer`` and the logic bench).
+   * - V12
+     - major
+     - The decision is sampled on the edge that fires the detector.
+       Accumulator and LMS on the falling edge of ``clk_ref``.
+     - Pending (logic bench).
+   * - V13
+     - major
+     - At the divider's release the code and band jump to their reset
+       values until the first divided edge. Keep the staged values in use
+       until that edge.
+     - Fixed. Logic test ``tb_two_point`` (release from standby with a
+       staged code other than the reset value); every ``loop`` fit run,
+       whose logic sees no divided edge.
+   * - V14
+     - major
+     - Switched-off band plates float, so the frequency depends on the
+       order in which bands were set (about 5 codes). Hold each plate with
+       a weak device.
+     - Pending (repair of ``ring_core``). The ``loop`` fit runs set the
+       band in the same sequence as the loop runs, so they see the same
+       plates.
+   * - V15
+     - minor
+     - A write of N = 44 is taken as N = 12. Refuse every value outside 12
+       to 20 over the whole word.
+     - Pending (logic bench).
+   * - V16
+     - minor
+     - Time limits in seconds, stop times from guessed periods, a default
+       co-simulation delay of 1 ns. Limits by count, runs sized from
+       measured periods, the co-simulation delay set.
+     - The co-simulation delay is 0.4 ns (flop and output buffer) in every
+       loop deck. The rest: pending (benches at the crossings).
+   * - P1
+     - blocker
+     - The bias filters sit in the path of the range and of the wake. Range
+       steers drains of fingers that stay biased; standby scales the core
+       by width.
+     - Pending (repair of ``bias``; ``wake`` bench).
+   * - P2
+     - major
+     - A hop lands on an entry stale by the drift that caused it. Carry the
+       code offset across the hop.
+     - Pending (``logic-band-hop``).
+   * - P3
+     - major
+     - The sign-off does not fit its time. Budget each bench from its time
+       a point.
+     - ``loop`` prints its CPU time; the rest pending (``agree``, ``osc``
+       over ranges).
+   * - P4
+     - major
+     - A coarse range that only adds current cannot restore the top
+       frequency at ss, 1.71 V, -40 C. Keep the stage gain at least 2.5.
+     - Pending (``crossings``).
+   * - P5
+     - major
+     - Separate crossings would not apply ratio, band and code on one
+       reload. One bundle with one synchronised strobe.
+     - Pending (logic bench).

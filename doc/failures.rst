@@ -101,6 +101,60 @@ Loop preset about ten codes slow
 --------------------------------
 With the drift removed, a 45-cycle run of the tt loop deck, started 100 ps
 off, still lost about 15 ps a cycle. The ring ran about 0.08% slower in the
-closed loop than in the search that chose its band and code, where the
-divider is held and the detector static. The cause is not found yet, and
-the loop does not lock at tt in this release.
+closed loop than in the search that chose its band and code. The cause was
+the simulator, not a block. The search ran at a 10 ps maximum step and the
+loop at 20 ps, and the simulated ring runs 0.07% slower at 20 ps. The loop's
+breakpoints every 20 ps in its last 20 cycles moved it again, and band
+switches opened after the operating point added some 5 codes. Every run whose
+frequency or phase is compared now keeps one step control from start to end
+(5 ps), the ring is fitted in runs of the loop deck itself (the same logic and
+sequence, with the detector held at one decision), and the loop bench takes
+the two-run form.
+
+Release loaded the reset codes
+------------------------------
+With the divider held, the DAC and band followed the staged values, but at
+the release they switched to the registers on the divided clock, which still
+held their reset values (code 512, band 16) until the first divided edge. In
+the first fit runs, whose logic sees no divided edge, the ring ran at 689 MHz
+instead of about 1000 MHz for the whole run. A flop set by the divider reset
+and cleared by the first divided edge now keeps the staged values in use
+until that edge (``tb_two_point``).
+
+Step run outside the sign-off settings
+---------------------------------------
+The step run called ngspice directly, without the start-up file that signoff
+gives its benches (``ngbehavior=hsa``), and the same deck then ran 2.4% fast.
+Its N = 19 entry landed 2.3% above its target for this reason. The step and
+the whole-transistor lock are now benches of ``signoff/wandl.toml`` that no
+row uses, run through ``signoff sim`` by ``make step`` and ``make lock``.
+
+Transistor run started away from its prediction
+-----------------------------------------------
+The first transistor run placed its reference from the first divided edge of
+the fit runs and started 35 ps earlier than aimed (tt). The fit runs hold the
+detector's input at a fixed level and load the divider's output with a
+capacitor, so their divided edge is not timed exactly as in the loop. A short
+run of the whole transistor loop, beside the settling run and as far as the
+first compared edge, now gives the start. ``make lock`` still places its
+start from the fit runs, and its record says where it really started.
+
+Transistor run with every decision early
+----------------------------------------
+Started at the settling run's last error, the same transistor run made nine
+early decisions and no late one, so the sign of the correction could not be
+read. The transistor detector trips about 8 ps from where it trips in the
+settling run, whose divider edge comes through a kit buffer. The transistor
+run now starts 15 ps late of the settling run's mean error, so its first
+decisions are late and the error crosses the detector's threshold within the
+ten cycles.
+
+Settling run at ff_cold does not settle
+---------------------------------------
+At ff_cold the settling run, preset to the fitted code, gains about 1 ps a
+cycle even with late decisions for its first 25 cycles and ends 48 ps off
+after 100 cycles (88 ps at worst over the last 20). The fit runs measure the
+ring 25 to 65 ns after release, while the DAC's base current is still moving
+after its filter short opens (0.47% at ff on the ``idac`` block bench), so the
+code that the fit finds is about three codes low later in the run. This stays
+open with ``idac-wake-shift``.
