@@ -158,3 +158,13 @@ ring 25 to 65 ns after release, while the DAC's base current is still moving
 after its filter short opens (0.47% at ff on the ``idac`` block bench), so the
 code that the fit finds is about three codes low later in the run. This stays
 open with ``idac-wake-shift``.
+
+Step run released two cycles late
+---------------------------------
+The first step run under signoff's settings wrote the N = 19 entry into the
+table before the wake. The two writes delayed the wake and the release by two
+reference cycles against the fit runs, whose first divided edge places the
+reference, so the reference was moved before the release and the loop ran
+about 3.6 ns off in phase. The bench's check of the release edge stopped it
+after the run. The entry is now written after the wake, so the release comes
+on the same edge as in every other loop run.

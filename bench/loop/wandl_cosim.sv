@@ -109,12 +109,6 @@ module wandl_cosim (
         #1000 rst_n = 1'b1;
         @(negedge clk_ref);
 
-        // Train the entry of a later step first
-        if (step_at > 0) begin
-            write(3'd6, 16'(n_step - 12));
-            write(3'd7, {1'b1, 5'(band_step), 10'(code_step)});
-        end
-
         // N resets to 20 and the gains to kp 0, ki 5, so only other values are written
         if (n_preset != 20)
             write(3'd1, 16'(n_preset));
@@ -128,9 +122,12 @@ module wandl_cosim (
         write(3'd0, {13'd0, 1'(lms_preset), 2'b01});
         $display("wandl_cosim: woken at %0t ps", $time);
 
-        // Step to the second N with its table entry
+        // Train the entry of the step after the wake, so the release comes on
+        // the same edge as in a run without a step
         if (step_at > 0) begin
-            repeat (step_at) @(negedge clk_ref);
+            write(3'd6, 16'(n_step - 12));
+            write(3'd7, {1'b1, 5'(band_step), 10'(code_step)});
+            repeat (step_at - 2) @(negedge clk_ref);
             write(3'd1, 16'(n_step));
             $display("wandl_cosim: step to N %0d written at %0t ps", n_step, $time);
         end

@@ -2,7 +2,7 @@
 
 WANDL is a clock generator for the per-tile clock of a many-core SoC on SKY130 at 1.8 V. It is a bang-bang digital PLL that multiplies a 50 MHz reference by an integer N from 12 to 20 (600 to 1000 MHz). A step between operating points needs no relock: the new divider ratio and a learned integral code take effect on the same divided edge (two-point injection), and a sign-sign LMS keeps the table of codes, one entry per N, matched to the ring's nonlinear tuning curve (adaptive piecewise-linear predistortion).
 
-This release (v0.1) closes the whole loop in first-cut transistors at the typical corner; it does not lock yet (see Results). Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus.
+This release (v0.1) closes the whole loop in first-cut transistors and locks at the typical corner. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus.
 
 ## Block diagram
 
@@ -27,35 +27,54 @@ This release (v0.1) closes the whole loop in first-cut transistors at the typica
 
 ## Results
 
-Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models. Each names the run that made it. `osc` is `signoff sim signoff/wandl.toml osc --corner C` on this release's blocks, run with a node shunt of 1 GOhm before the shunt became 1 TOhm (the shunt moves only the DC leakage of floating nodes, and the bench measures 14 to 30 ns after start). `loop` is `signoff sim signoff/wandl.toml loop --corner C` on this release, the same bench that `signoff run` runs.
+Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches. Each names the run that made it. `osc` and `loop` are `signoff sim signoff/wandl.toml BENCH --corner C` on this release, the same benches that `signoff run` runs in CI.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency (band 0, DAC code 0) | at most 600 MHz | 427.2 / 413.7 / 519.1 MHz | `osc`, tt / ss_hot / ff_cold |
-| Highest frequency (band 31, DAC code 1023) | at least 1000 MHz | 1220.1 / 1136.9 / 1460.2 MHz | `osc`, tt / ss_hot / ff_cold |
-| Least overlap of adjacent bands | at least 10% | 36.4 / 34.1 / 39.3% | `osc`, tt / ss_hot / ff_cold |
-| Largest band step | at most 5.3% at tt (plan) | 4.45 / 4.31 / 4.40% | `osc`, tt / ss_hot / ff_cold |
-| DAC span over largest band step | at least 1.35 (plan) | 1.55 / 1.39 / 1.62 | `osc`, tt / ss_hot / ff_cold |
-| Phase error, last 20 of 100 reference cycles, 1000 MHz | at most 50 ps | not met: in a 45-cycle run of the loop deck started 100 ps off, the error grew by about 15 ps a cycle to 781 ps | loop deck at tt, schematic, 45 cycles after release, band 26 code 817 |
-| Bang-bang jitter, peak-to-peak TIE of `clk_out` in lock | at most 30 ps | not measured, the loop is not in lock | `loop`, tt |
-| Reference spur of `clk_out` | at most -30 dBc | not measured, the loop is not in lock | `loop`, tt |
-| Loop bench CPU time, main run / whole bench | 20 min planned | over 30 min for the main run (tt, sharing the machine with three other runs) | `loop`, tt, one core |
+| Lowest frequency (band 0, DAC code 0) | at most 600 MHz | @@FMIN@@ MHz | `osc`, tt / ss_hot / ff_cold |
+| Highest frequency (band 31, DAC code 1023) | at least 1000 MHz | @@FMAX@@ MHz | `osc`, tt / ss_hot / ff_cold |
+| Least overlap of adjacent bands | at least 10% | @@OVL@@% | `osc`, tt / ss_hot / ff_cold |
+| Largest band step | at most 5.3% at tt (plan) | @@STEP@@% | `osc`, tt / ss_hot / ff_cold |
+| DAC span over largest band step | at least 1.35 (plan) | @@SPAN@@ | `osc`, tt / ss_hot / ff_cold |
+| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | @@PE@@ ps | `loop` settling run, tt / ss_hot / ff_cold: ring and divider fitted at the corner, every other block schematic |
+| Ring periods in every divided period, ten cycles in lock | exactly 20 | @@COUNT@@ | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Ring frequency after late decisions less after early ones | above 0 | @@CORR@@ kHz | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Largest phase error of the transistor run | (in lock within 50 ps) | @@TPE@@ ps | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Bang-bang jitter, peak-to-peak TIE of `clk_out` (`bb_jitter`) | at most 30 ps | @@DJ@@ ps | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Reference spur of `clk_out` (`ref_spur`) | at most -30 dBc | @@SPUR@@ dBc | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Whole transistor lock from the preset, phase error over cycles 21 to 40 | at most 50 ps | 24.8 ps (started 68.3 ps off; 13.7 ps peak-to-peak TIE and -77.8 dBc over the same cycles) | `make lock`, tt, schematic |
+| Step of N from 20 to 19 with the N = 19 entry from `osc` at tt: frequency in the first whole cycle after the step | 950 MHz target | 950.69 MHz (1000.08 MHz before the step); read from the waveform of a run that failed its start check, see below | `make step`, tt, schematic |
 
-The loop does not lock yet because the ring runs about 0.08% (10 DAC codes) slower in the closed loop than in the bench's own search, which holds the divider and the detector static; the proportional step of 3 ps a cycle cannot follow a drift of 15 ps a cycle, and the integral path needs some 300 cycles. Rows not listed here (divider margin, detector offset, power, wake, the model rows, the logic bench and flow, and lock at ss_hot and ff_cold) are not built or not met in this release and stand in `signoff/pending`.
+The settling run locks at tt within about 40 cycles of its 100 ps start and then holds a bang-bang limit cycle near -7 ps. At ff_cold it does not settle within 100 cycles: the fit measures the ring 25 to 65 ns after release, while the DAC's base current still moves after its filter opens, so the fitted code is about three codes low later in the run (see Design failures). That row stays in `signoff/pending` with `idac-wake-shift`.
 
-The loop was designed from the oscillator's measured gain. On the ring's block bench (`bench/blocks/ring_core/gain.sp`, schematic, tt, with the first-cut band capacitors) the `itail` port moved the ring by 2.94 MHz/uA and the `fast` port by 104 Hz/nA near 1000 MHz, so the proportional unit is 1.4 uA (150 kHz, a phase step of 3 ps a reference cycle) and the DAC LSB of 27 nA (the `idac` block bench) is about 80 kHz. The integral path steps 2^-5 LSB a cycle.
+The loop is designed from the oscillator's measured gain. At tt in band 26 the fit runs give 2.55 MHz per uA of tail current, 25.8 nA and 65.9 kHz a DAC code, and a proportional step of 220 kHz between late and early decisions (a phase step of 4.4 ps a reference cycle, against 3 ps planned). The integral path steps 2^-5 LSB a cycle.
 
-`make step` was last run before the final two fixes of this release (the 1 TOhm node shunt and the DAC filter short held one cycle past release), so the loop had not locked when N changed (`build/step`, schematic, tt, 2231 s of CPU). It still shows the two-point load on transistors: on the reload that started the first count of 19, `clk_out` went from 988.5 MHz to 972.1 MHz within one reference cycle, with the entry for N = 19 (band 25, code 729) interpolated from the `osc` bench at tt, and that first count was 19 ring periods long. The entry landed 2.3% above its 950 MHz target; the cause is not yet known. The step has not been run again on the final design. Its plot is `doc/step_20_19.png`.
+@@CPUNOTE@@
+
+### How the loop bench runs
+
+The `loop` bench takes the specification's two-run form at every corner, because the whole transistor loop runs at about 20 ms a time point and a lock from 100 ps off would take over 30 minutes a corner.
+
+1. It searches the band whose mid-code frequency is nearest 1000 MHz, on static codes.
+2. It fits the ring in three runs of the loop deck itself (the logic, the same preset sequence and the same 5 ps step control), with the detector's input held so that the proportional path stays early or late: two codes 24 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The preset code is where the fit reaches 1000 MHz.
+3. The settling run replaces the ring and the divider by an XSPICE oscillator (`d_osc`) on that fitted line and a divider (`d_fdiv`), driven by the tail and `fast` currents that the DAC and the proportional path really deliver into the ring's own input devices. Every other block is transistors and the logic is the product's. It starts 100 ps off and runs 100 reference cycles. `phase_error_ps` is the largest error over its last 20 cycles.
+4. The transistor run takes the settled band and code and runs the whole transistor loop for ten reference cycles, started where the settling run ended. The bench fails unless every divided period holds exactly 20 ring periods and the ring runs faster after late decisions than after early ones. `dj_pp_ps` and `spur_dbc` come from this run's `clk_out`.
+
+`make lock` runs the whole transistor loop from its fitted preset, 100 ps off, for 40 reference cycles. `make step` runs the step of N from 20 to 19 on the transistor loop, started in lock at N = 20, with the table's entry for N = 19 interpolated from the `osc` bench at tt.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning plot comes from the `osc` run at tt above and is written by `make plots` (`bench/osc/plot.py`), which also draws the lock transient of the `loop` bench (`bench/loop/plot.py`); `make step` (`bench/step/run.py`) writes the step plot.
+![Lock at tt](doc/lock_tt.png)
+
+The tuning plot comes from the `osc` run at tt and the lock plot from the `loop` run at tt above, both written by `make plots` (`bench/osc/plot.py`, `bench/loop/plot.py`). `make step` writes `doc/step_20_19.png` once its run passes.
+
+`make step` was run once under signoff's settings at tt (about 70 minutes of CPU), and the bench stopped at its own start check. The two register writes that trained the N = 19 entry came before the wake and released the divider two cycles later than in the fit runs, so the reference was moved at the wrong edge and the loop ran about 3.6 ns off in phase throughout, pulling in at the proportional step. The per-cycle frequency of that run, read from its waveform with `tools/measure.py` after the bench stopped, still shows the two-point load on transistors: `clk_out` went from 1000.08 MHz to 950.69 MHz in the first whole reference cycle after the reload, 0.07% above the 950 MHz target, where the v0.1 run outside signoff's settings landed 2.3% high. The training writes now follow the wake, and the step has not been run again.
 
 ## Commands
 
-You need `signoff`, the project's sign-off command, on the PATH, with ngspice 45, xschem, Icarus Verilog, Yosys and Python 3 with numpy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need `signoff`, the project's sign-off command, on the PATH, with ngspice 45, xschem, Icarus Verilog, Yosys and Python 3 with numpy and pytest (matplotlib for the plots). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run the main job, the typical closed-loop run on transistors with its figures:
+Run the main job, the typical closed loop on transistors with its figures:
 
 ```
 make loop
@@ -67,18 +86,18 @@ Run the tests (this is what CI runs before `signoff run signoff/wandl.toml`):
 make test
 ```
 
-`make all` builds the netlists from the schematics and the Icarus model of the logic. `make step` runs the step of N from 20 to 19 on the transistor loop and writes `doc/step_20_19.png` (it needs matplotlib and takes about half an hour).
+`make all` builds the netlists from the schematics and the Icarus model of the logic. `make lock` and `make step` run the long transistor runs described above (each about an hour of CPU). Every ngspice run goes through `signoff sim`, so it has the same settings as CI's.
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
-| `analog/` | one xschem leaf cell a block (`.sch`, `.sym`), the assembly `wandl_analog.spice` |
+| `analog/` | one xschem leaf cell a block (`.sch`, `.sym`), the assembly `wandl_analog.spice` (its halves `wandl_control` and `wandl_clock`) |
 | `rtl/` | the loop logic, one module a file |
-| `bench/` | `osc`, `loop` and `step` benches, block-level decks under `bench/blocks/` |
-| `tools/measure.py` | phase error, time interval error and reference spur from ngspice waveforms |
+| `bench/` | `osc`, `loop`, `lock` and `step` benches, block-level decks under `bench/blocks/` |
+| `tools/measure.py` | phase error, time interval error, reference spur, ring periods per divided period and the split of the ring's frequency by decision, from ngspice waveforms |
 | `signoff/` | `wandl.toml`, the locked `wandl.limits.toml`, and `pending` |
-| `tests/` | unit tests of the measurement code, the netlists and the logic |
+| `tests/` | unit tests of the measurement, search and fit code, the netlists and the logic |
 | `doc/` | `design_review.rst`, `failures.rst`, plots |
 
 ## Open items
