@@ -168,3 +168,10 @@ reference, so the reference was moved before the release and the loop ran
 about 3.6 ns off in phase. The bench's check of the release edge stopped it
 after the run. The entry is now written after the wake, so the release comes
 on the same edge as in every other loop run.
+
+Oscillator bench timed out beside the loop bench
+-------------------------------------------------
+In the first whole sign-off with the two-run loop, the ``osc`` bench passed
+signoff's 30-minute limit at every corner with about half of its bands done.
+It needs some 31 minutes of CPU a corner in two processes, and it shared the
+eight cores with the loop bench's nine fit runs. The bench now has 90 minutes.

@@ -31,17 +31,17 @@ Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency (band 0, DAC code 0) | at most 600 MHz | @@FMIN@@ MHz | `osc`, tt / ss_hot / ff_cold |
-| Highest frequency (band 31, DAC code 1023) | at least 1000 MHz | @@FMAX@@ MHz | `osc`, tt / ss_hot / ff_cold |
-| Least overlap of adjacent bands | at least 10% | @@OVL@@% | `osc`, tt / ss_hot / ff_cold |
-| Largest band step | at most 5.3% at tt (plan) | @@STEP@@% | `osc`, tt / ss_hot / ff_cold |
-| DAC span over largest band step | at least 1.35 (plan) | @@SPAN@@ | `osc`, tt / ss_hot / ff_cold |
-| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | @@PE@@ ps | `loop` settling run, tt / ss_hot / ff_cold: ring and divider fitted at the corner, every other block schematic |
-| Ring periods in every divided period, ten cycles in lock | exactly 20 | @@COUNT@@ | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Ring frequency after late decisions less after early ones | above 0 | @@CORR@@ kHz | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Largest phase error of the transistor run | (in lock within 50 ps) | @@TPE@@ ps | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Bang-bang jitter, peak-to-peak TIE of `clk_out` (`bb_jitter`) | at most 30 ps | @@DJ@@ ps | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Reference spur of `clk_out` (`ref_spur`) | at most -30 dBc | @@SPUR@@ dBc | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Lowest frequency (band 0, DAC code 0) | at most 600 MHz | 433.0 MHz at tt; 413.7 / 519.1 MHz at ss_hot / ff_cold in v0.1 | `osc`, tt; ss_hot and ff_cold from the v0.1 runs (see below) |
+| Highest frequency (band 31, DAC code 1023) | at least 1000 MHz | 1231.9 MHz at tt; 1136.9 / 1460.2 MHz in v0.1 | `osc`, as above |
+| Least overlap of adjacent bands | at least 10% | 35.2% at tt; 34.1 / 39.3% in v0.1 | `osc`, as above |
+| Largest band step | at most 5.3% at tt (plan) | 4.43% at tt; 4.31 / 4.40% in v0.1 | `osc`, as above |
+| DAC span over largest band step | at least 1.35 (plan) | 1.52 at tt; 1.39 / 1.62 in v0.1 | `osc`, as above |
+| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 10.4 / 13.2 / @@PEFF@@ ps | `loop` settling run, tt / ss_hot / ff_cold: ring and divider fitted at the corner, every other block schematic |
+| Ring periods in every divided period, ten cycles in lock | exactly 20 | 20 / 20 / @@COUNTFF@@ | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Ring frequency after late decisions less after early ones | above 0 | 225.8 / 253.8 / @@CORRFF@@ kHz | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Largest phase error of the transistor run | (in lock within 50 ps) | 18.3 / 18.0 / @@TPEFF@@ ps (started 0.1 / 5.5 / @@TSFF@@ ps off) | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Bang-bang jitter, peak-to-peak TIE of `clk_out` (`bb_jitter`) | at most 30 ps | 8.8 / 12.1 / @@DJFF@@ ps | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Reference spur of `clk_out` (`ref_spur`) | at most -30 dBc | -71.1 / -77.7 / @@SPURFF@@ dBc | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
 | Whole transistor lock from the preset, phase error over cycles 21 to 40 | at most 50 ps | 24.8 ps (started 68.3 ps off; 13.7 ps peak-to-peak TIE and -77.8 dBc over the same cycles) | `make lock`, tt, schematic |
 | Step of N from 20 to 19 with the N = 19 entry from `osc` at tt: frequency in the first whole cycle after the step | 950 MHz target | 950.69 MHz (1000.08 MHz before the step); read from the waveform of a run that failed its start check, see below | `make step`, tt, schematic |
 
@@ -49,7 +49,9 @@ The settling run locks at tt within about 40 cycles of its 100 ps start and then
 
 The loop is designed from the oscillator's measured gain. At tt in band 26 the fit runs give 2.55 MHz per uA of tail current, 25.8 nA and 65.9 kHz a DAC code, and a proportional step of 220 kHz between late and early decisions (a phase step of 4.4 ps a reference cycle, against 3 ps planned). The integral path steps 2^-5 LSB a cycle.
 
-@@CPUNOTE@@
+The `loop` bench took 6107 s of CPU at tt and 5967 s at ss_hot in the whole sign-off run, of which the ten-cycle transistor run took 1465 s (19.7 ms a time point) and 1379 s (18.5 ms); the three fit runs and the transistor prerun are each some 35,000 points at the same step. @@CPUFF@@ The whole `.ci/run` took @@CIWALL@@ minutes on eight cores, above the plan's 30 to 45 minutes, so `loop-cpu-time` stays in `signoff/pending`.
+
+The `osc` figures at ss_hot and ff_cold are from the v0.1 runs, made with a 1 GOhm simulator node shunt before it became 1 TOhm (the shunt moves only the DC leakage of floating nodes, and it moved the tt figures by under 1.5%). In this release's sign-off run the `osc` bench passed its 30-minute limit at every corner while it shared the machine with the loop bench, so it gave no figure there. It now has 90 minutes; it was not run again at ss_hot and ff_cold.
 
 ### How the loop bench runs
 
