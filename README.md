@@ -27,7 +27,7 @@ This release (v0.1) closes the whole loop in first-cut transistors and locks at 
 
 ## Results
 
-Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches. Each names the run that made it. `osc` and `loop` are `signoff sim signoff/wandl.toml BENCH --corner C` on this release, the same benches that `signoff run` runs in CI.
+Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches. Each names the run that made it. The `loop` figures come from the whole sign-off run of `.ci/run` on a clean clone of this release (`signoff run signoff/wandl.toml`), and the `osc` figures at tt from `signoff sim signoff/wandl.toml osc --corner tt`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -36,20 +36,20 @@ Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 
 | Least overlap of adjacent bands | at least 10% | 35.2% at tt; 34.1 / 39.3% in v0.1 | `osc`, as above |
 | Largest band step | at most 5.3% at tt (plan) | 4.43% at tt; 4.31 / 4.40% in v0.1 | `osc`, as above |
 | DAC span over largest band step | at least 1.35 (plan) | 1.52 at tt; 1.39 / 1.62 in v0.1 | `osc`, as above |
-| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 10.4 / 13.2 / @@PEFF@@ ps | `loop` settling run, tt / ss_hot / ff_cold: ring and divider fitted at the corner, every other block schematic |
-| Ring periods in every divided period, ten cycles in lock | exactly 20 | 20 / 20 / @@COUNTFF@@ | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Ring frequency after late decisions less after early ones | above 0 | 225.8 / 253.8 / @@CORRFF@@ kHz | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Largest phase error of the transistor run | (in lock within 50 ps) | 18.3 / 18.0 / @@TPEFF@@ ps (started 0.1 / 5.5 / @@TSFF@@ ps off) | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Bang-bang jitter, peak-to-peak TIE of `clk_out` (`bb_jitter`) | at most 30 ps | 8.8 / 12.1 / @@DJFF@@ ps | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Reference spur of `clk_out` (`ref_spur`) | at most -30 dBc | -71.1 / -77.7 / @@SPURFF@@ dBc | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 10.4 / 13.2 / 88.0 ps | `loop` settling run, tt / ss_hot / ff_cold: ring and divider fitted at the corner, every other block schematic |
+| Ring periods in every divided period, ten cycles in lock | exactly 20 | 20 / 20 / 20 | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Ring frequency after late decisions less after early ones | above 0 | 225.8 / 253.8 kHz / not shown, every decision late | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Largest phase error of the transistor run | (in lock within 50 ps) | 18.3 / 18.0 / 59.0 ps (started 0.1 / 5.5 / 59.0 ps off) | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Bang-bang jitter, peak-to-peak TIE of `clk_out` (`bb_jitter`) | at most 30 ps | 8.8 / 12.1 ps / not measured | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
+| Reference spur of `clk_out` (`ref_spur`) | at most -30 dBc | -71.1 / -77.7 dBc / not measured | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
 | Whole transistor lock from the preset, phase error over cycles 21 to 40 | at most 50 ps | 24.8 ps (started 68.3 ps off; 13.7 ps peak-to-peak TIE and -77.8 dBc over the same cycles) | `make lock`, tt, schematic |
 | Step of N from 20 to 19 with the N = 19 entry from `osc` at tt: frequency in the first whole cycle after the step | 950 MHz target | 950.69 MHz (1000.08 MHz before the step); read from the waveform of a run that failed its start check, see below | `make step`, tt, schematic |
 
-The settling run locks at tt within about 40 cycles of its 100 ps start and then holds a bang-bang limit cycle near -7 ps. At ff_cold it does not settle within 100 cycles: the fit measures the ring 25 to 65 ns after release, while the DAC's base current still moves after its filter opens, so the fitted code is about three codes low later in the run (see Design failures). That row stays in `signoff/pending` with `idac-wake-shift`.
+The settling run locks at tt within about 40 cycles of its 100 ps start and then holds a bang-bang limit cycle near -7 ps, and it locks at ss_hot too. At ff_cold it does not settle within 100 cycles: the fit measures the ring 25 to 65 ns after release, while the DAC's base current still moves after its filter opens, so the fitted code is about three codes low later in the run (see Design failures). That row stays in `signoff/pending` with `idac-wake-shift`.
 
 The loop is designed from the oscillator's measured gain. At tt in band 26 the fit runs give 2.55 MHz per uA of tail current, 25.8 nA and 65.9 kHz a DAC code, and a proportional step of 220 kHz between late and early decisions (a phase step of 4.4 ps a reference cycle, against 3 ps planned). The integral path steps 2^-5 LSB a cycle.
 
-The `loop` bench took 6107 s of CPU at tt and 5967 s at ss_hot in the whole sign-off run, of which the ten-cycle transistor run took 1465 s (19.7 ms a time point) and 1379 s (18.5 ms); the three fit runs and the transistor prerun are each some 35,000 points at the same step. @@CPUFF@@ The whole `.ci/run` took @@CIWALL@@ minutes on eight cores, above the plan's 30 to 45 minutes, so `loop-cpu-time` stays in `signoff/pending`.
+The `loop` bench took 6107 s of CPU at tt and 5967 s at ss_hot in the whole sign-off run, of which the ten-cycle transistor run took 1465 s (19.7 ms a time point) and 1379 s (18.5 ms); the three fit runs and the transistor prerun are each some 35,000 points at the same step. At ff_cold the bench stopped after its transistor run, which started 59 ps off from the unsettled codes and made only late decisions (its error fell from 59.0 to 16.8 ps over the ten cycles), so it gave no figure there. The whole `.ci/run` took 87 minutes on eight cores and ended in SIGNOFF FAIL on the `osc` time-outs below, above the plan's 30 to 45 minutes, so `loop-cpu-time` stays in `signoff/pending`.
 
 The `osc` figures at ss_hot and ff_cold are from the v0.1 runs, made with a 1 GOhm simulator node shunt before it became 1 TOhm (the shunt moves only the DC leakage of floating nodes, and it moved the tt figures by under 1.5%). In this release's sign-off run the `osc` bench passed its 30-minute limit at every corner while it shared the machine with the loop bench, so it gave no figure there. It now has 90 minutes; it was not run again at ss_hot and ff_cold.
 
@@ -62,7 +62,7 @@ The `loop` bench takes the specification's two-run form at every corner, because
 3. The settling run replaces the ring and the divider by an XSPICE oscillator (`d_osc`) on that fitted line and a divider (`d_fdiv`), driven by the tail and `fast` currents that the DAC and the proportional path really deliver into the ring's own input devices. Every other block is transistors and the logic is the product's. It starts 100 ps off and runs 100 reference cycles. `phase_error_ps` is the largest error over its last 20 cycles.
 4. The transistor run takes the settled band and code and runs the whole transistor loop for ten reference cycles, started where the settling run ended. The bench fails unless every divided period holds exactly 20 ring periods and the ring runs faster after late decisions than after early ones. `dj_pp_ps` and `spur_dbc` come from this run's `clk_out`.
 
-`make lock` runs the whole transistor loop from its fitted preset, 100 ps off, for 40 reference cycles. `make step` runs the step of N from 20 to 19 on the transistor loop, started in lock at N = 20, with the table's entry for N = 19 interpolated from the `osc` bench at tt.
+`make lock` runs the whole transistor loop from its fitted preset for 40 reference cycles, with its start aimed 100 ps off from the fit runs' first divided edge. `make step` runs the step of N from 20 to 19 on the transistor loop, started in lock at N = 20, with the table's entry for N = 19 interpolated from the `osc` bench at tt.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
