@@ -27,15 +27,15 @@ This release (v0.1) closes the whole loop in first-cut transistors and locks at 
 
 ## Results
 
-Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches. Each names the run that made it. The `loop` figures come from the whole sign-off run of `.ci/run` on a clean clone of this release (`signoff run signoff/wandl.toml`), and the `osc` figures at tt from `signoff sim signoff/wandl.toml osc --corner tt`.
+Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches. Each names the run that made it. The `loop` figures come from the whole sign-off run of `.ci/run` on a clean clone of this release (`signoff run signoff/wandl.toml`), and the `osc` figures from `signoff sim signoff/wandl.toml osc --corner C` at each corner.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency (band 0, DAC code 0) | at most 600 MHz | 433.0 MHz at tt; 413.7 / 519.1 MHz at ss_hot / ff_cold in v0.1 | `osc`, tt; ss_hot and ff_cold from the v0.1 runs (see below) |
-| Highest frequency (band 31, DAC code 1023) | at least 1000 MHz | 1231.9 MHz at tt; 1136.9 / 1460.2 MHz in v0.1 | `osc`, as above |
-| Least overlap of adjacent bands | at least 10% | 35.2% at tt; 34.1 / 39.3% in v0.1 | `osc`, as above |
-| Largest band step | at most 5.3% at tt (plan) | 4.43% at tt; 4.31 / 4.40% in v0.1 | `osc`, as above |
-| DAC span over largest band step | at least 1.35 (plan) | 1.52 at tt; 1.39 / 1.62 in v0.1 | `osc`, as above |
+| Lowest frequency (band 0, DAC code 0) | at most 600 MHz | 433.0 / 418.1 / 528.8 MHz | `osc`, tt / ss_hot / ff_cold |
+| Highest frequency (band 31, DAC code 1023) | at least 1000 MHz | 1231.9 / 1144.9 / 1480.4 MHz | `osc`, tt / ss_hot / ff_cold |
+| Least overlap of adjacent bands | at least 10% | 35.2 / 32.5 / 38.2% | `osc`, tt / ss_hot / ff_cold |
+| Largest band step | at most 5.3% at tt (plan) | 4.43 / 4.30 / 4.37% | `osc`, tt / ss_hot / ff_cold |
+| DAC span over largest band step | at least 1.35 (plan) | 1.52 / 1.347 (not met) / 1.60 | `osc`, tt / ss_hot / ff_cold |
 | Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 10.4 / 13.2 / 88.0 ps | `loop` settling run, tt / ss_hot / ff_cold: ring and divider fitted at the corner, every other block schematic |
 | Ring periods in every divided period, ten cycles in lock | exactly 20 | 20 / 20 / 20 | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
 | Ring frequency after late decisions less after early ones | above 0 | 225.8 / 253.8 kHz / not shown, every decision late | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
@@ -51,7 +51,7 @@ The loop is designed from the oscillator's measured gain. At tt in band 26 the f
 
 The `loop` bench took 6107 s of CPU at tt and 5967 s at ss_hot in the whole sign-off run, of which the ten-cycle transistor run took 1465 s (19.7 ms a time point) and 1379 s (18.5 ms); the three fit runs and the transistor prerun are each some 35,000 points at the same step. At ff_cold the bench stopped after its transistor run, which started 59 ps off from the unsettled codes and made only late decisions (its error fell from 59.0 to 16.8 ps over the ten cycles), so it gave no figure there. The whole `.ci/run` took 87 minutes on eight cores and ended in SIGNOFF FAIL on the `osc` time-outs below, above the plan's 30 to 45 minutes, so `loop-cpu-time` stays in `signoff/pending`.
 
-The `osc` figures at ss_hot and ff_cold are from the v0.1 runs, made with a 1 GOhm simulator node shunt before it became 1 TOhm (the shunt moves only the DC leakage of floating nodes, and it moved the tt figures by under 1.5%). In this release's sign-off run the `osc` bench passed its 30-minute limit at every corner while it shared the machine with the loop bench, so it gave no figure there. It now has 90 minutes; it was not run again at ss_hot and ff_cold.
+In this release's sign-off run the `osc` bench passed its 30-minute limit at every corner while it shared the machine with the loop bench, so it gave no figure there. It now has 90 minutes. Run alone through `signoff sim`, it took 1877, 1994 and 2210 s of CPU at tt, ss_hot and ff_cold. Its DAC span at ss_hot is 1.347 times the largest band step, just under the plan's 1.35, and stays in `signoff/pending`.
 
 ### How the loop bench runs
 
