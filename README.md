@@ -60,7 +60,7 @@ The `loop` bench takes the specification's two-run form at every corner, because
 1. It searches the band whose mid-code frequency is nearest 1000 MHz, on static codes.
 2. It fits the ring in three runs of the loop deck itself (the logic, the same preset sequence and the same 5 ps step control), with the detector's input held so that the proportional path stays early or late: two codes 24 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The preset code is where the fit reaches 1000 MHz.
 3. The settling run replaces the ring and the divider by an XSPICE oscillator (`d_osc`) on that fitted line and a divider (`d_fdiv`), driven by the tail and `fast` currents that the DAC and the proportional path really deliver into the ring's own input devices. Every other block is transistors and the logic is the product's. It starts 100 ps off and runs 100 reference cycles. `phase_error_ps` is the largest error over its last 20 cycles.
-4. The transistor run takes the settled band and code and runs the whole transistor loop for ten reference cycles, started where the settling run ended. The bench fails unless every divided period holds exactly 20 ring periods and the ring runs faster after late decisions than after early ones. `dj_pp_ps` and `spur_dbc` come from this run's `clk_out`.
+4. The transistor run takes the settled band and code and runs the whole transistor loop for ten reference cycles. A transistor run of the same preset, made beside the settling run as far as the first compared edge, places the reference so that the run starts 15 ps late of the settling run's mean error, which makes its first decisions late. The bench fails unless every divided period holds exactly 20 ring periods and the ring runs faster after late decisions than after early ones. `dj_pp_ps` and `spur_dbc` come from this run's `clk_out`.
 
 `make lock` runs the whole transistor loop from its fitted preset for 40 reference cycles, with its start aimed 100 ps off from the fit runs' first divided edge. `make step` runs the step of N from 20 to 19 on the transistor loop, started in lock at N = 20, with the table's entry for N = 19 interpolated from the `osc` bench at tt.
 
