@@ -2,28 +2,42 @@
 
 * Logic buffers, bias, DAC, replica, proportional path, reference and detector
 .subckt wandl_control ref_clk clk_ref_l div_clk_l early_l
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ band0 band1 band2 band3 band4 p0 p1 p2 p3 s kp0 kp1
++ unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
++ fine0 fine1 fine2 fine3 fine4 fine5
++ band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1
 + analog_en stby wake run div_rst oe
-+ itail fast vbp dband0 dband1 dband2 dband3 dband4 drun dp0 dp1 dp2 dp3 ds ddiv_rst doe
++ itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun dp0 dp1 dp2 dp3 ds ddiv_rst doe
 + div_clk vdd vss
 
 * logic outputs into the analog blocks, each through a kit cell
-xlc0 code0 vss vss vdd vdd dcode0 sky130_fd_sc_hd__buf_1
-xlc1 code1 vss vss vdd vdd dcode1 sky130_fd_sc_hd__buf_1
-xlc2 code2 vss vss vdd vdd dcode2 sky130_fd_sc_hd__buf_1
-xlc3 code3 vss vss vdd vdd dcode3 sky130_fd_sc_hd__buf_1
-xlc4 code4 vss vss vdd vdd dcode4 sky130_fd_sc_hd__buf_1
-xlc5 code5 vss vss vdd vdd dcode5 sky130_fd_sc_hd__buf_1
-xlc6 code6 vss vss vdd vdd dcode6 sky130_fd_sc_hd__buf_1
-xlc7 code7 vss vss vdd vdd dcode7 sky130_fd_sc_hd__buf_1
-xlc8 code8 vss vss vdd vdd dcode8 sky130_fd_sc_hd__buf_1
-xlc9 code9 vss vss vdd vdd dcode9 sky130_fd_sc_hd__buf_1
+xlu0 unit0 vss vss vdd vdd dunit0 sky130_fd_sc_hd__buf_1
+xlu1 unit1 vss vss vdd vdd dunit1 sky130_fd_sc_hd__buf_1
+xlu2 unit2 vss vss vdd vdd dunit2 sky130_fd_sc_hd__buf_1
+xlu3 unit3 vss vss vdd vdd dunit3 sky130_fd_sc_hd__buf_1
+xlu4 unit4 vss vss vdd vdd dunit4 sky130_fd_sc_hd__buf_1
+xlu5 unit5 vss vss vdd vdd dunit5 sky130_fd_sc_hd__buf_1
+xlu6 unit6 vss vss vdd vdd dunit6 sky130_fd_sc_hd__buf_1
+xlu7 unit7 vss vss vdd vdd dunit7 sky130_fd_sc_hd__buf_1
+xlu8 unit8 vss vss vdd vdd dunit8 sky130_fd_sc_hd__buf_1
+xlu9 unit9 vss vss vdd vdd dunit9 sky130_fd_sc_hd__buf_1
+xlu10 unit10 vss vss vdd vdd dunit10 sky130_fd_sc_hd__buf_1
+xlu11 unit11 vss vss vdd vdd dunit11 sky130_fd_sc_hd__buf_1
+xlu12 unit12 vss vss vdd vdd dunit12 sky130_fd_sc_hd__buf_1
+xlu13 unit13 vss vss vdd vdd dunit13 sky130_fd_sc_hd__buf_1
+xlu14 unit14 vss vss vdd vdd dunit14 sky130_fd_sc_hd__buf_1
+xlf0 fine0 vss vss vdd vdd dfine0 sky130_fd_sc_hd__buf_1
+xlf1 fine1 vss vss vdd vdd dfine1 sky130_fd_sc_hd__buf_1
+xlf2 fine2 vss vss vdd vdd dfine2 sky130_fd_sc_hd__buf_1
+xlf3 fine3 vss vss vdd vdd dfine3 sky130_fd_sc_hd__buf_1
+xlf4 fine4 vss vss vdd vdd dfine4 sky130_fd_sc_hd__buf_1
+xlf5 fine5 vss vss vdd vdd dfine5 sky130_fd_sc_hd__buf_1
 xlb0 band0 vss vss vdd vdd dband0 sky130_fd_sc_hd__buf_1
 xlb1 band1 vss vss vdd vdd dband1 sky130_fd_sc_hd__buf_1
 xlb2 band2 vss vss vdd vdd dband2 sky130_fd_sc_hd__buf_1
 xlb3 band3 vss vss vdd vdd dband3 sky130_fd_sc_hd__buf_1
 xlb4 band4 vss vss vdd vdd dband4 sky130_fd_sc_hd__buf_1
+xlr0 range0 vss vss vdd vdd drange0 sky130_fd_sc_hd__buf_1
+xlr1 range1 vss vss vdd vdd drange1 sky130_fd_sc_hd__buf_1
 xlp0 p0 vss vss vdd vdd dp0 sky130_fd_sc_hd__buf_1
 xlp1 p1 vss vss vdd vdd dp1 sky130_fd_sc_hd__buf_1
 xlp2 p2 vss vss vdd vdd dp2 sky130_fd_sc_hd__buf_1
@@ -40,14 +54,14 @@ xloe oe vss vss vdd vdd doe sky130_fd_sc_hd__buf_1
 
 * bias, DAC, replica and proportional path
 xbias den dstby ibias_dac ibias_rep ibias_prop vdd vss bias
-xdac dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9
-+ den dwake ibias_dac itail vdd vss idac
-xrep itail den ibias_rep vbp vdd vss replica_bias
+xdac dunit0 dunit1 dunit2 dunit3 dunit4 dunit5 dunit6 dunit7 dunit8 dunit9 dunit10 dunit11 dunit12 dunit13 dunit14
++ dfine0 dfine1 dfine2 dfine3 dfine4 dfine5 den dwake ibias_dac itail vdd vss idac
+xrep itail den drange0 drange1 ibias_rep vbp vdd vss replica_bias
 xprop early late dkp0 dkp1 ibias_prop fast vdd vss prop_path
 
 * reference and detector
 xref ref_clk dstby clk_ref vdd vss ref_buffer
-xpd clk_ref div_clk early late vdd vss bbpd
+xpd clk_ref div_clk dstby early late vdd vss bbpd
 
 * detector and clock nets back to the logic
 xlr clk_ref vss vss vdd vdd clk_ref_l sky130_fd_sc_hd__buf_2
@@ -65,12 +79,12 @@ cw_late late vss 5f
 .ends wandl_control
 
 * Ring, converters, divider and output buffer
-.subckt wandl_clock itail fast vbp dband0 dband1 dband2 dband3 dband4 drun
+.subckt wandl_clock itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun
 + dp0 dp1 dp2 dp3 ds ddiv_rst doe div_clk clk_out vdd vss
-xring itail fast vbp dband0 dband1 dband2 dband3 dband4 drun
+xring itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun
 + op0 op1 op2 on0 on1 on2 vdd vss ring_core
-xd2sdiv op2 on2 ckdiv vdd vss d2s
-xd2sout op2 on2 ckout vdd vss d2s
+xd2sdiv op2 on2 drun ckdiv vdd vss d2s
+xd2sout op2 on2 drun ckout vdd vss d2s
 xpre ckdiv mc prescaled vdd vss prescaler
 xcnt prescaled dp0 dp1 dp2 dp3 ds ddiv_rst mc div_clk vdd vss counters
 xout ckout doe clk_out vdd vss out_buffer
@@ -80,15 +94,17 @@ cw_ckout ckout vss 5f
 
 * Whole analog assembly
 .subckt wandl_analog ref_clk clk_out clk_ref_l div_clk_l early_l
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ band0 band1 band2 band3 band4 p0 p1 p2 p3 s kp0 kp1
++ unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
++ fine0 fine1 fine2 fine3 fine4 fine5
++ band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1
 + analog_en stby wake run div_rst oe vdd vss
 xcontrol ref_clk clk_ref_l div_clk_l early_l
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ band0 band1 band2 band3 band4 p0 p1 p2 p3 s kp0 kp1
++ unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
++ fine0 fine1 fine2 fine3 fine4 fine5
++ band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1
 + analog_en stby wake run div_rst oe
-+ itail fast vbp dband0 dband1 dband2 dband3 dband4 drun dp0 dp1 dp2 dp3 ds ddiv_rst doe
++ itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun dp0 dp1 dp2 dp3 ds ddiv_rst doe
 + div_clk vdd vss wandl_control
-xclock itail fast vbp dband0 dband1 dband2 dband3 dband4 drun
+xclock itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun
 + dp0 dp1 dp2 dp3 ds ddiv_rst doe div_clk clk_out vdd vss wandl_clock
 .ends wandl_analog

@@ -14,7 +14,10 @@ module wandl_logic (
     output logic [15:0] rdata,
 
     output logic [9:0]  code,
+    output logic [14:0] dac_unit,
+    output logic [5:0]  dac_fine,
     output logic [4:0]  band,
+    output logic [1:0]  range,
     output logic [3:0]  p,
     output logic        s,
     output logic [1:0]  kp,
@@ -35,6 +38,8 @@ module wandl_logic (
     localparam logic [2:0] INDEX  = 3'd6;
     localparam logic [2:0] TABLE  = 3'd7;
 
+    localparam logic [1:0] RANGE_DEFAULT = 2'd1;
+
     localparam logic [4:0] N_MIN = 5'd12;
     localparam logic [4:0] N_MAX = 5'd20;
 
@@ -44,6 +49,7 @@ module wandl_logic (
     logic [1:0]  kp_reg;
     logic [2:0]  ki_shift;
     logic [4:0]  band_reg;
+    logic [1:0]  range_reg;
     logic [3:0]  table_index;
 
     logic        write_ndiv, n_valid, step;
@@ -60,8 +66,12 @@ module wandl_logic (
     logic        staged_s;
     logic [4:0]  staged_band;
     logic [9:0]  staged_code;
+    logic [14:0] staged_unit;
+    logic [1:0]  staged_range;
     logic [9:0]  code_reg;
+    logic [14:0] unit_reg;
     logic [4:0]  band_out;
+    logic [1:0]  range_out;
 
     // Decode a write of N
     assign write_ndiv = we && addr == NDIV;
@@ -96,6 +106,7 @@ module wandl_logic (
             kp_reg      <= 2'd0;
             ki_shift    <= 3'd5;
             band_reg    <= 5'd16;
+            range_reg   <= RANGE_DEFAULT;
             table_index <= 4'd0;
             lms_index   <= 4'd0;
         end else if (we) begin
@@ -118,7 +129,10 @@ module wandl_logic (
                     kp_reg   <= wdata[1:0];
                     ki_shift <= wdata[4:2];
                 end
-                BAND:  band_reg    <= wdata[4:0];
+                BAND: begin
+                    band_reg  <= wdata[4:0];
+                    range_reg <= wdata[6:5];
+                end
                 INDEX: table_index <= wdata[3:0];
                 default: ;
             endcase
@@ -207,33 +221,47 @@ module wandl_logic (
     assign div_rst = !run;
     assign kp      = kp_reg;
 
-    // The next ratio, band and code settle on the falling reference edge,
-    // half a cycle before the divider's reload at the next rising edge.
+    // Decode the upper code bits into thermometer units of 64 LSB
+    function automatic logic [14:0] units(input logic [3:0] upper);
+        for (int k = 0; k < 15; k++)
+            units[k] = upper > 4'(k);
+    endfunction
+
+    // The next ratio, band, range and code settle on the falling reference
+    // edge, half a cycle before the divider's reload at the next rising edge.
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            staged_p    <= 4'(N_MAX >> 1);
-            staged_s    <= 1'b0;
-            staged_band <= 5'd16;
-            staged_code <= 10'h200;
+            staged_p     <= 4'(N_MAX >> 1);
+            staged_s     <= 1'b0;
+            staged_band  <= 5'd16;
+            staged_range <= RANGE_DEFAULT;
+            staged_code  <= 10'h200;
+            staged_unit  <= units(4'h8);
         end else begin
-            staged_p    <= n_div[4:1];
-            staged_s    <= n_div[0];
-            staged_band <= band_reg;
-            staged_code <= acc[15:6];
+            staged_p     <= n_div[4:1];
+            staged_s     <= n_div[0];
+            staged_band  <= band_reg;
+            staged_range <= range_reg;
+            staged_code  <= acc[15:6];
+            staged_unit  <= units(acc[15:12]);
         end
     end
 
     assign p = staged_p;
     assign s = staged_s;
 
-    // DAC and band take the staged values at the reload
+    // DAC, band and range take the staged values at the reload
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
-            code_reg <= 10'h200;
-            band_out <= 5'd16;
+            code_reg  <= 10'h200;
+            unit_reg  <= units(4'h8);
+            band_out  <= 5'd16;
+            range_out <= RANGE_DEFAULT;
         end else begin
-            code_reg <= staged_code;
-            band_out <= staged_band;
+            code_reg  <= staged_code;
+            unit_reg  <= staged_unit;
+            band_out  <= staged_band;
+            range_out <= staged_range;
         end
     end
 
@@ -248,8 +276,11 @@ module wandl_logic (
             reload_pending <= 1'b0;
     end
 
-    assign code = reload_pending ? staged_code : code_reg;
-    assign band = reload_pending ? staged_band : band_out;
+    assign code     = reload_pending ? staged_code : code_reg;
+    assign dac_unit = reload_pending ? staged_unit : unit_reg;
+    assign dac_fine = code[5:0];
+    assign band     = reload_pending ? staged_band : band_out;
+    assign range    = reload_pending ? staged_range : range_out;
     assign oe   = run;
 
     // Read back
@@ -259,7 +290,7 @@ module wandl_logic (
             NDIV:    rdata = {11'd0, n_div};
             STATUS:  rdata = {11'd0, err_n, 4'd0};
             GAIN:    rdata = {11'd0, ki_shift, kp_reg};
-            BAND:    rdata = {11'd0, band};
+            BAND:    rdata = {9'd0, range, band};
             CODE:    rdata = {6'd0, code};
             INDEX:   rdata = {12'd0, table_index};
             TABLE:   rdata = read_entry;

@@ -11,14 +11,15 @@ NETLISTS = ROOT / "build" / "netlist"
 
 PORTS = {
     "bias": "en stby ibias_dac ibias_rep ibias_prop vdd vss",
-    "idac": "code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 en wake ibias itail vdd vss",
-    "ring_core": "itail fast vbp band0 band1 band2 band3 band4 run op0 op1 op2 on0 on1 on2 vdd vss",
-    "replica_bias": "itail en ibias vbp vdd vss",
+    "idac": "t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 en wake ibias itail vdd vss",
+    "ring_core": ("itail fast vbp band0 band1 band2 band3 band4 range0 range1 run "
+                  "op0 op1 op2 on0 on1 on2 vdd vss"),
+    "replica_bias": "itail en range0 range1 ibias vbp vdd vss",
     "prop_path": "early late kp0 kp1 ibias fast vdd vss",
-    "d2s": "inp inn out vdd vss",
+    "d2s": "inp inn run out vdd vss",
     "prescaler": "clk mc out vdd vss",
     "counters": "clk p0 p1 p2 p3 s rst mc div vdd vss",
-    "bbpd": "clk d early late vdd vss",
+    "bbpd": "clk d stby early late vdd vss",
     "ref_buffer": "in stby out vdd vss",
     "out_buffer": "in oe out vdd vss",
 }

@@ -148,3 +148,26 @@ def test_fit_compared_edge_counts_whole_periods():
     assert fit.compared_edge_ns(310, 9) == pytest.approx(190.31, abs=1e-9)
     with pytest.raises(BenchError, match="after reference edge"):
         fit.compared_edge_ns(310, 1)
+
+
+def test_dac_levels_of_a_code():
+    levels = loopdeck.dac_levels(600)
+    assert [levels[f"unit{i}"] for i in range(15)] == [1] * 9 + [0] * 6
+    assert [levels[f"fine{i}"] for i in range(6)] == [0, 0, 0, 1, 1, 0]
+
+
+def test_dac_levels_at_the_ends():
+    assert set(loopdeck.dac_levels(0).values()) == {0}
+    assert set(loopdeck.dac_levels(1023).values()) == {1}
+    top = loopdeck.dac_levels(64)
+    assert top["unit0"] == 1 and top["unit1"] == 0 and top["fine5"] == 0
+
+
+@pytest.mark.parametrize("code", [-1, 1024])
+def test_dac_levels_outside_the_code_range_fail(code):
+    with pytest.raises(BenchError):
+        loopdeck.dac_levels(code)
+
+
+def test_logic_vector_is_most_significant_first():
+    assert loopdeck.logic_vector("lu", 3) == "lu2 lu1 lu0"

@@ -35,11 +35,18 @@ FIT_FROM_NS = 25
 FIT_PERIODS = 40
 FIT_HALF_SPAN = 12
 
-LOGIC_PORTS = ("ref_clk clk_ref_l div_clk_l early_l "
-               "code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 "
-               "band0 band1 band2 band3 band4 p0 p1 p2 p3 s kp0 kp1 "
+# DAC inputs: 15 thermometer units of 64 LSB, then the six fine bits
+UNITS = 15
+FINE_BITS = 6
+DAC_PORTS = " ".join([f"unit{i}" for i in range(UNITS)] + [f"fine{i}" for i in range(FINE_BITS)])
+
+# Coarse tail-current range that the logic resets to
+DEFAULT_RANGE = 1
+
+LOGIC_PORTS = ("ref_clk clk_ref_l div_clk_l early_l " + DAC_PORTS + " "
+               "band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 "
                "analog_en stby wake run div_rst oe")
-LINKS = ("itail fast vbp dband0 dband1 dband2 dband3 dband4 drun "
+LINKS = ("itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun "
          "dp0 dp1 dp2 dp3 ds ddiv_rst doe")
 
 COMMON = """\
@@ -78,7 +85,7 @@ cdivload div_clk 0 12f
 # stages held off (vbp low, clamp on) so that they do not oscillate.
 MODEL = """\
 xcontrol {logic} itail fast {links_rest} div_clk vdd 0 wandl_control
-xring itail_ring fast_ring 0 dband0 dband1 dband2 dband3 dband4 0
+xring itail_ring fast_ring 0 dband0 dband1 dband2 dband3 dband4 drange0 drange1 0
 + rop0 rop1 rop2 ron0 ron1 ron2 vdd 0 ring_core
 vsense_itail itail_ring itail 0
 vsense_fast fast_ring fast 0
@@ -119,7 +126,7 @@ echo "search_freq $&freq"
 COSIM = """\
 .model threshold adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 alogic [lclk_ref ldiv_clk learly]
-+ [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 lp0 ls lk1 lk0
++ [{logic_dac} lb4 lb3 lb2 lb1 lb0 lr1 lr0 lp3 lp2 lp1 lp0 ls lk1 lk0
 +  len lstby lwake lrun ldivrst loe] wandl
 .model wandl d_cosim(simulation="ivlng" delay={logic_delay}n sim_args=[{args}])
 """
@@ -132,10 +139,10 @@ vpreset preset 0 {vdd}
 apreset [preset] [lpreset] threshold
 aenable [len lpreset] lenable enable_or
 .model enable_or d_or(rise_delay=1p fall_delay=1p)
-adrive [lc9 lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 lb4 lb3 lb2 lb1 lb0 lp3 lp2 lp1 lp0 ls lk1 lk0
+adrive [{logic_dac} lb4 lb3 lb2 lb1 lb0 lr1 lr0 lp3 lp2 lp1 lp0 ls lk1 lk0
 +  lenable lstby lwake lrun ldivrst loe]
-+ [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 band4 band3 band2 band1 band0
-+  p3 p2 p1 p0 s kp1 kp0 analog_en stby wake run div_rst oe] drive
++ [{dac} band4 band3 band2 band1 band0
++  range1 range0 p3 p2 p1 p0 s kp1 kp0 analog_en stby wake run div_rst oe] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .control
 set num_threads=1
@@ -188,6 +195,25 @@ def reference(edges_ns, stop_ns):
             if points[-1][0] < time < stop_ns:
                 points.append((time, level))
     return points
+
+
+def dac_levels(code):
+    """Logic levels of the DAC inputs for a 10-bit code."""
+    if not 0 <= code <= 1023:
+        raise BenchError(f"DAC code {code} is outside 0 to 1023")
+    levels = {f"unit{i}": int((code >> FINE_BITS) > i) for i in range(UNITS)}
+    levels.update({f"fine{i}": (code >> i) & 1 for i in range(FINE_BITS)})
+    return levels
+
+
+def logic_vector(prefix, count):
+    """Bridge nodes of one output vector, most significant first, as d_cosim orders them."""
+    return " ".join(f"{prefix}{i}" for i in reversed(range(count)))
+
+
+# The wrapper's DAC outputs, units then fine bits, each most significant first
+LOGIC_DAC = logic_vector("lu", UNITS) + " " + logic_vector("lf", FINE_BITS)
+DAC_DRIVEN = logic_vector("unit", UNITS) + " " + logic_vector("fine", FINE_BITS)
 
 
 def pwl(points, vdd):
@@ -340,8 +366,9 @@ class LoopDeck:
 
     def search_deck(self, band, code, periods=BAND_PERIODS, longest_period_ns=2.3):
         vdd = self.env["vdd"]
-        levels = {f"code{i}": (code >> i) & 1 for i in range(10)}
+        levels = dac_levels(code)
         levels.update({f"band{i}": (band >> i) & 1 for i in range(5)})
+        levels.update({f"range{i}": (DEFAULT_RANGE >> i) & 1 for i in range(2)})
         levels.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0, "kp0": 0, "kp1": 0,
                        "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
         sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
@@ -395,7 +422,8 @@ class LoopDeck:
 
     def cosim(self, plusargs):
         args = " ".join(f'"{item}"' for item in [str(VVP)] + [f"+{k}={v}" for k, v in plusargs.items()])
-        return COSIM.format(half=self.env["vdd"] / 2, logic_delay=LOGIC_DELAY_NS, args=args)
+        return COSIM.format(half=self.env["vdd"] / 2, logic_delay=LOGIC_DELAY_NS, args=args,
+                            logic_dac=LOGIC_DAC)
 
     def release_time(self, plusargs, stop_ns=400):
         """When the logic releases the divider, in ns, from the logic alone."""
@@ -408,6 +436,7 @@ class LoopDeck:
 
     def logic_body(self, plusargs, stop_ns, saved, wave, max_step_ps):
         return LOGIC.format(vdd=self.env["vdd"], cosim=self.cosim(plusargs), saved=" ".join(saved),
+                            logic_dac=LOGIC_DAC, dac=DAC_DRIVEN,
                             stop=f"{stop_ns:.3f}", max_step=max_step_ps, wave=wave)
 
     def ref_edges(self, stop_ns, shift_from=None, offset_ns=0.0):
@@ -434,7 +463,7 @@ class LoopDeck:
         jobs = [(codes[0], "early"), (codes[1], "early"), (codes[1], "late")]
         decks = []
         for code, decision in jobs:
-            preset = {"n": 20, "band": band, "code": code, "kp": 0, "ki": 5, "lms": 0}
+            preset = {"n": 20, "range": DEFAULT_RANGE, "band": band, "code": code, "kp": 0, "ki": 5, "lms": 0}
             decks.append(self.fit_deck(f"fit_b{band:02d}_c{code:04d}_{decision}", preset, decision, stop))
         logs = self.run([deck for deck, _ in decks])
         runs = []
@@ -456,7 +485,7 @@ class LoopDeck:
         beyond twice the fitted span.
         """
         band, mid_hz = self.search_band(target_hz)
-        preset = {"n": n_div, "band": band, "code": 512, "kp": 0, "ki": 5, "lms": 0}
+        preset = {"n": n_div, "range": DEFAULT_RANGE, "band": band, "code": 512, "kp": 0, "ki": 5, "lms": 0}
         release = self.release_time(preset)
         guess = 512 + round((target_hz - mid_hz) / DAC_STEP_GUESS_HZ)
         for _ in range(2):

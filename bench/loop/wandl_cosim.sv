@@ -6,8 +6,10 @@ module wandl_cosim (
     input  logic       clk_ref,
     input  logic       div_clk,
     input  logic       early,
-    output logic [9:0] code,
+    output logic [14:0] unit,
+    output logic [5:0] fine,
     output logic [4:0] band,
+    output logic [1:0] range,
     output logic [3:0] p,
     output logic       s,
     output logic [1:0] kp,
@@ -25,7 +27,10 @@ module wandl_cosim (
     logic        we    = 1'b0;
     logic [15:0] rdata;
     logic [9:0]  logic_code;
+    logic [14:0] logic_unit;
+    logic [5:0]  logic_fine;
     logic [4:0]  logic_band;
+    logic [1:0]  logic_range;
     logic [3:0]  logic_p;
     logic [1:0]  logic_kp;
     logic        logic_s, logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe;
@@ -38,7 +43,7 @@ module wandl_cosim (
     // running through the standby that precedes the wake.
     logic        preset_on = 1'b1;
 
-    int n_preset, band_preset, code_preset, kp_preset, ki_preset, lms_preset;
+    int n_preset, band_preset, range_preset, code_preset, kp_preset, ki_preset, lms_preset;
     int step_at, n_step, band_step, code_step;
 
     wandl_logic logic_inst (
@@ -51,7 +56,10 @@ module wandl_cosim (
         .we        (we),
         .rdata     (rdata),
         .code      (logic_code),
+        .dac_unit  (logic_unit),
+        .dac_fine  (logic_fine),
         .band      (logic_band),
+        .range     (logic_range),
         .p         (logic_p),
         .s         (logic_s),
         .kp        (logic_kp),
@@ -69,8 +77,10 @@ module wandl_cosim (
     always @(posedge logic_run)
         preset_on <= 1'b0;
 
-    assign code      = started ? logic_code : '0;
+    assign unit      = started ? logic_unit : '0;
+    assign fine      = started ? logic_fine : '0;
     assign band      = started ? logic_band : '0;
+    assign range     = started ? logic_range : '0;
     assign p         = started ? logic_p : '0;
     assign s         = started && logic_s;
     assign kp        = started ? logic_kp : '0;
@@ -94,6 +104,7 @@ module wandl_cosim (
     initial begin
         if (!$value$plusargs("n=%d", n_preset))          n_preset = 20;
         if (!$value$plusargs("band=%d", band_preset))    band_preset = 16;
+        if (!$value$plusargs("range=%d", range_preset))  range_preset = 1;
         if (!$value$plusargs("code=%d", code_preset))    code_preset = 512;
         if (!$value$plusargs("kp=%d", kp_preset))        kp_preset = 0;
         if (!$value$plusargs("ki=%d", ki_preset))        ki_preset = 5;
@@ -102,8 +113,9 @@ module wandl_cosim (
         if (!$value$plusargs("n_step=%d", n_step))       n_step = n_preset;
         if (!$value$plusargs("band_step=%d", band_step)) band_step = band_preset;
         if (!$value$plusargs("code_step=%d", code_step)) code_step = code_preset;
-        $display("wandl_cosim: N %0d band %0d code %0d kp %0d ki %0d lms %0d",
-                 n_preset, band_preset, code_preset, kp_preset, ki_preset, lms_preset);
+        $display("wandl_cosim: N %0d range %0d band %0d code %0d kp %0d ki %0d lms %0d",
+                 n_preset, range_preset, band_preset, code_preset, kp_preset, ki_preset,
+                 lms_preset);
 
         #1 rst_n = 1'b0;
         #1000 rst_n = 1'b1;
@@ -114,7 +126,7 @@ module wandl_cosim (
             write(3'd1, 16'(n_preset));
         if (kp_preset != 0 || ki_preset != 5)
             write(3'd3, {11'd0, 3'(ki_preset), 2'(kp_preset)});
-        write(3'd4, 16'(band_preset));
+        write(3'd4, {9'd0, 2'(range_preset), 5'(band_preset)});
         write(3'd5, 16'(code_preset));
 
         // Enter standby with the codes loaded, then wake

@@ -1,18 +1,37 @@
 #!/usr/bin/env python3
-"""Oscillator bench: every band at both DAC ends, on the transistor netlists."""
+"""Oscillator bench: extreme settings of every range, then every band at both
+DAC ends in each range that calibration can pick, on the transistor netlists."""
 
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from common.spice import BenchError, environment, note, read_values, run_parallel  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "tools"))
+from common.spice import BenchError, environment, note, run_parallel  # noqa: E402
+from measure import MeasureError, crossings, read_waveform  # noqa: E402
+from osc.coverage import (TABLE_NAME, Setting, calibration_ranges, covered_span,  # noqa: E402
+                          overlaps, write_table)
 
 BANDS = 32
+RANGES = 4
 CODES = (0, 1023)
+DAC_INPUTS = 21
 RUN_AT_NS = 2
 SETTLE_NS = 14
 PERIODS = 8
 PROCESSES = 2
+STEP_PS = 10
+
+# First window for a setting with no measured neighbour: three periods of a
+# 330 MHz ring after the settling time
+FIRST_PERIOD_NS = 3.0
+
+# Each rerun widens the window from what the last run saw; a setting still
+# without PERIODS + 1 edges after this many runs is reported as stopped
+MAX_RUNS = 3
+
+TARGETS_MHZ = [50.0 * n for n in range(12, 21)]
 
 DECK = """\
 * WANDL oscillator bench at {corner}
@@ -27,6 +46,8 @@ vband1 sb1 0 0
 vband2 sb2 0 0
 vband3 sb3 0 0
 vband4 sb4 0 0
+vrange0 sr0 0 0
+vrange1 sr1 0 0
 vcode scode 0 0
 ven sen 0 {vdd}
 vlow slow 0 0
@@ -36,118 +57,216 @@ xbb1 sb1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_1
 xbb2 sb2 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_1
 xbb3 sb3 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_1
 xbb4 sb4 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_1
+xbr0 sr0 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_1
+xbr1 sr1 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_1
 xbc scode 0 0 vdd vdd code sky130_fd_sc_hd__buf_4
 xben sen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xblo slow 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xbhi sen 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xbrun srun 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
 
-* oscillator with its bias, DAC, replica and proportional path
-xbias en low ibias_dac ibias_rep ibias_prop vdd 0 bias
-xdac code code code code code code code code code code en low ibias_dac itail vdd 0 idac
-xring itail fast vbp band0 band1 band2 band3 band4 run op0 op1 op2 on0 on1 on2 vdd 0 ring_core
-xrep itail en ibias_rep vbp vdd 0 replica_bias
-xprop high low low low ibias_prop fast vdd 0 prop_path
-
-* converters with their real loads
-xd2sdiv op2 on2 ckdiv vdd 0 d2s
-xd2sout op2 on2 ckout vdd 0 d2s
-xpre ckdiv low prescaled vdd 0 prescaler
-xout ckout high clk_out vdd 0 out_buffer
-cload clk_out 0 150f
-
+{blocks}
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 {runs}
 .endc
 .end
 """
 
+# Oscillator with its bias, DAC, replica and proportional path, and the
+# converters with their real loads
+BLOCKS = """\
+xbias en low ibias_dac ibias_rep ibias_prop vdd 0 bias
+xdac {dac_inputs} en low ibias_dac itail vdd 0 idac
+xring itail fast vbp band0 band1 band2 band3 band4 range0 range1 run
++ op0 op1 op2 on0 on1 on2 vdd 0 ring_core
+xrep itail en range0 range1 ibias_rep vbp vdd 0 replica_bias
+xprop high low low low ibias_prop fast vdd 0 prop_path
+cw_itail itail 0 20f
+cw_fast fast 0 10f
+cw_vbp vbp 0 20f
+xd2sdiv op2 on2 run ckdiv vdd 0 d2s
+xd2sout op2 on2 run ckout vdd 0 d2s
+xpre ckdiv low prescaled vdd 0 prescaler
+xout ckout high clk_out vdd 0 out_buffer
+cw_ckdiv ckdiv 0 5f
+cw_ckout ckout 0 5f
+cload clk_out 0 150f
+"""
+
 RUN = """\
+alter vrange0 dc = {r0}
+alter vrange1 dc = {r1}
 alter vband0 dc = {b0}
 alter vband1 dc = {b1}
 alter vband2 dc = {b2}
 alter vband3 dc = {b3}
 alter vband4 dc = {b4}
 alter vcode dc = {level}
-tran 10p {stop}n 0 10p
-meas tran tfirst when v(ckdiv)={half} rise=1 td={settle}n
-meas tran tlast when v(ckdiv)={half} rise={last} td={settle}n
-let freq = {periods} / (tlast - tfirst) / 1e6
-echo "osc_freq {band} {index} $&freq"
+tran {step}p {stop}n 0 {step}p
+wrdata {wave} v(ckdiv)
 destroy all
 """
 
 
-def expected_period_ns(band):
-    """A generous guess of the period, only to size each run."""
-    return 2.2 / 1.03 ** band
+def blocks():
+    return BLOCKS.format(dac_inputs=" ".join(["code"] * DAC_INPUTS))
 
 
-def runs(bands, vdd):
-    text = []
-    for band in bands:
-        stop = SETTLE_NS + (PERIODS + 3) * expected_period_ns(band)
-        for index, code in enumerate(CODES):
-            bits = {f"b{i}": vdd * ((band >> i) & 1) for i in range(5)}
-            text.append(RUN.format(band=band, index=index, level=vdd * (code > 0), stop=f"{stop:.2f}",
-                                   half=vdd / 2, settle=SETTLE_NS, periods=PERIODS,
-                                   last=PERIODS + 1, **bits))
-    return "\n".join(text)
+class Runner:
+    """Runs settings in batches and keeps each one's measured frequency."""
+
+    def __init__(self, env):
+        self.env = env
+        self.cpu = 0.0
+        self.batch = 0
+        self.freq = {}
+        self.stopped = []
+
+    def tag(self, setting):
+        return f"r{setting.range}_b{setting.band:02d}_c{setting.code:04d}"
+
+    def window_ns(self, period_ns):
+        return SETTLE_NS + (PERIODS + 3) * period_ns
+
+    def run_text(self, setting, stop_ns):
+        vdd = self.env["vdd"]
+        bits = {f"b{i}": vdd * ((setting.band >> i) & 1) for i in range(5)}
+        return RUN.format(r0=vdd * (setting.range & 1), r1=vdd * (setting.range >> 1),
+                          level=vdd * (setting.code > 0), step=STEP_PS, stop=f"{stop_ns:.2f}",
+                          wave=self.wave(setting), **bits)
+
+    def wave(self, setting):
+        return self.env["dir"] / f"osc_{self.tag(setting)}.txt"
+
+    def measure(self, setting):
+        """Frequency in MHz from the divider input, or the period seen if too few edges."""
+        time, columns = read_waveform(self.wave(setting))
+        if "v(ckdiv)" not in columns:
+            raise BenchError(f"{self.wave(setting)}: no v(ckdiv) column")
+        rises = crossings(time, columns["v(ckdiv)"], self.env["vdd"])
+        rises = rises[rises > SETTLE_NS * 1e-9]
+        if rises.size >= PERIODS + 1:
+            return 1e-6 * PERIODS / (rises[PERIODS] - rises[0]), None
+        if rises.size >= 2:
+            return None, 1e9 * (rises[-1] - rises[0]) / (rises.size - 1)
+        return None, None
+
+    def run(self, guesses):
+        """Measure each setting, sizing its run from a period; rerun those that need more time."""
+        pending = dict(guesses)
+        for attempt in range(MAX_RUNS):
+            if not pending:
+                return
+            jobs = []
+            settings = sorted(pending)
+            for part in range(PROCESSES):
+                share = settings[part::PROCESSES]
+                if not share:
+                    continue
+                text = "\n".join(self.run_text(s, self.window_ns(pending[s])) for s in share)
+                deck = self.env["dir"] / f"osc_{self.batch}_{part}.sp"
+                deck.write_text(DECK.format(corner=self.env["corner"], header=self.env["header"],
+                                            netlist=self.env["netlist"], vdd=self.env["vdd"],
+                                            run_at=RUN_AT_NS, run_edge=RUN_AT_NS + 0.1,
+                                            blocks=blocks(), runs=text))
+                jobs.append((deck, deck.with_suffix(".log")))
+            self.batch += 1
+            note(f"osc: {len(settings)} settings, run {attempt + 1}")
+            self.cpu += run_parallel(jobs)
+
+            # Keep what was measured, widen the rest from the period seen
+            again = {}
+            for setting in settings:
+                try:
+                    freq, period = self.measure(setting)
+                except MeasureError as error:
+                    raise BenchError(str(error)) from None
+                if freq is not None:
+                    self.freq[setting] = freq
+                elif period is not None:
+                    again[setting] = 1.5 * period
+                else:
+                    again[setting] = 3 * pending[setting]
+            pending = again
+        for setting in sorted(pending):
+            note(f"osc: {self.tag(setting)} gave fewer than {PERIODS + 1} divided edges in "
+                 f"{MAX_RUNS} runs; counted as stopped")
+            self.stopped.append(setting)
+            self.freq[setting] = 0.0
 
 
-def overlaps(table):
-    """Overlap of every pair of bands adjacent in frequency, in % of the narrower span."""
-    ranges = sorted((low, high, band) for band, (low, high) in table.items())
-    pairs = []
-    for (low_a, high_a, band_a), (low_b, high_b, band_b) in zip(ranges, ranges[1:]):
-        narrower = min(high_a - low_a, high_b - low_b)
-        if narrower <= 0:
-            raise BenchError(f"band {band_a} or {band_b} does not tune upwards with the DAC code")
-        pairs.append((band_a, band_b, 100.0 * (high_a - low_b) / narrower))
-    return pairs
+def band_guess_ns(extremes, setting):
+    """Period of a band setting, interpolated between its range's measured extremes."""
+    low = extremes[Setting(setting.range, 0, CODES[0])]
+    high = extremes[Setting(setting.range, BANDS - 1, CODES[1])]
+    if low <= 0 or high <= 0:
+        return FIRST_PERIOD_NS
+    share = (setting.band + (setting.code > 0)) / BANDS
+    freq = low * (high / low) ** share
+    return 1.4e3 / freq
 
 
 def main():
     env = environment()
-    jobs = []
-    for part in range(PROCESSES):
-        bands = range(part, BANDS, PROCESSES)
-        deck = env["dir"] / f"osc{part}.sp"
-        deck.write_text(DECK.format(corner=env["corner"], header=env["header"], netlist=env["netlist"],
-                                    vdd=env["vdd"], run_at=RUN_AT_NS, run_edge=RUN_AT_NS + 0.1,
-                                    runs=runs(bands, env["vdd"])))
-        jobs.append((deck, env["dir"] / f"osc{part}.log"))
-    note(f"osc: {BANDS} bands x {len(CODES)} DAC ends at {env['corner']}, {PROCESSES} processes")
-    cpu = run_parallel(jobs)
+    runner = Runner(env)
 
-    values = {}
-    for _, log in jobs:
-        values.update(read_values(log, "osc_freq"))
-    table = {}
-    for band in range(BANDS):
-        ends = []
-        for level, code in enumerate(CODES):
-            key = (str(band), str(level))
-            if key not in values:
-                raise BenchError(f"no frequency for band {band} at code {code}")
-            ends.append(values[key])
-        table[band] = tuple(ends)
-        note(f"band {band:2d}: {ends[0]:8.2f} .. {ends[1]:8.2f} MHz")
+    # Measure the extremes of every range
+    extremes = [Setting(r, 0, CODES[0]) for r in range(RANGES)]
+    extremes += [Setting(r, BANDS - 1, CODES[1]) for r in range(RANGES)]
+    runner.run({setting: FIRST_PERIOD_NS for setting in extremes})
+    ends = {setting: runner.freq[setting] for setting in extremes}
+    for r in range(RANGES):
+        note(f"range {r}: {ends[Setting(r, 0, CODES[0])]:8.2f} .. "
+             f"{ends[Setting(r, BANDS - 1, CODES[1])]:8.2f} MHz")
 
-    steps = [100.0 * (table[b + 1][0] - table[b][0]) / table[b][0] for b in range(BANDS - 1)]
-    spans = [100.0 * (high - low) / low for low, high in table.values()]
-    pairs = overlaps(table)
+    # Measure every band in the ranges that calibration can pick
+    spans = {r: (ends[Setting(r, 0, CODES[0])], ends[Setting(r, BANDS - 1, CODES[1])])
+             for r in range(RANGES)}
+    picked = calibration_ranges(spans, TARGETS_MHZ)
+    note(f"osc: calibration can pick range {', '.join(str(r) for r in picked)} at {env['corner']}")
+    sweep = [Setting(r, band, code) for r in picked for band in range(BANDS) for code in CODES]
+    runner.run({s: band_guess_ns(ends, s) for s in sweep if s not in runner.freq})
 
-    print(f"fmin_mhz = {min(low for low, _ in table.values()):.3f}")
-    print(f"fmax_mhz = {max(high for _, high in table.values()):.3f}")
-    print(f"overlap_pct = {min(p[2] for p in pairs):.3f}")
-    for band_a, band_b, value in pairs:
-        print(f"overlap_b{band_a:02d}_b{band_b:02d}_pct = {value:.3f}")
+    tables = {}
+    for r in picked:
+        table = {}
+        for band in range(BANDS):
+            table[band] = tuple(runner.freq[Setting(r, band, code)] for code in CODES)
+            note(f"range {r} band {band:2d}: {table[band][0]:8.2f} .. {table[band][1]:8.2f} MHz")
+        tables[r] = table
+
+    write_table(env["dir"] / TABLE_NAME, runner.freq)
+
+    # Figures of the extremes, then of the picked ranges
+    print(f"fmin_mhz = {min(spans[r][0] for r in range(RANGES)):.3f}")
+    print(f"fmax_mhz = {max(spans[r][1] for r in range(RANGES)):.3f}")
+    for r in range(RANGES):
+        print(f"range{r}_low_mhz = {spans[r][0]:.3f}")
+        print(f"range{r}_high_mhz = {spans[r][1]:.3f}")
+    print(f"ranges_picked = {len(picked)}")
+    least = None
+    steps, dac_spans = [], []
+    for r, table in tables.items():
+        pairs = overlaps(table)
+        for band_a, band_b, value in pairs:
+            print(f"overlap_r{r}_b{band_a:02d}_b{band_b:02d}_pct = {value:.3f}")
+        worst = min(value for _, _, value in pairs)
+        least = worst if least is None else min(least, worst)
+        steps += [100.0 * (table[b + 1][0] - table[b][0]) / table[b][0] for b in range(BANDS - 1)]
+        dac_spans += [100.0 * (high - low) / low for low, high in table.values()]
+    print(f"overlap_pct = {least:.3f}")
+    low, high = covered_span(tables)
+    print(f"cover_low_mhz = {low:.3f}")
+    print(f"cover_high_mhz = {high:.3f}")
     print(f"band_step_max_pct = {max(steps):.3f}")
-    print(f"dac_span_min_pct = {min(spans):.3f}")
-    print(f"dac_span_to_step = {min(spans) / max(steps):.3f}")
-    print(f"osc_cpu_s = {cpu:.1f}")
+    print(f"dac_span_min_pct = {min(dac_spans):.3f}")
+    print(f"dac_span_to_step = {min(dac_spans) / max(steps):.3f}")
+    print(f"stopped_settings = {len(runner.stopped)}")
+    print(f"osc_runs = {len(runner.freq)}")
+    print(f"osc_cpu_s = {runner.cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,9 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 from common.loopdeck import (FIRST_REF_NS, TRANSISTOR_PROBES, TREF_NS, LoopDeck,  # noqa: E402
                              release_edge)
-from common.spice import BenchError, environment, note, read_values  # noqa: E402
+from common.loopdeck import DEFAULT_RANGE  # noqa: E402
+from common.spice import BenchError, environment, note  # noqa: E402
+from osc.coverage import TABLE_NAME, read_table  # noqa: E402
 import measure  # noqa: E402
 
 OSC_DIR = ROOT / "build" / "signoff" / "wandl.sim.osc" / "spec" / "osc" / "tt"
@@ -20,19 +22,11 @@ AFTER_STEP = 30
 
 
 def osc_table(folder):
-    """Band table at tt from the osc bench's own logs."""
-    values = {}
-    for log in sorted(folder.glob("osc*.log")):
-        values.update(read_values(log, "osc_freq"))
-    if not values:
-        raise BenchError(f"no osc logs in {folder}: run the osc bench at tt first")
-    table = {}
-    for band in range(32):
-        try:
-            table[band] = (values[(str(band), "0")] * 1e6, values[(str(band), "1")] * 1e6)
-        except KeyError:
-            raise BenchError(f"the osc logs have no band {band}") from None
-    return table
+    """Band table at tt in the default range, from the osc bench's own table."""
+    tables = read_table(folder / TABLE_NAME)
+    if DEFAULT_RANGE not in tables:
+        raise BenchError(f"the osc table has no range {DEFAULT_RANGE}")
+    return {band: (low * 1e6, high * 1e6) for band, (low, high) in tables[DEFAULT_RANGE].items()}
 
 
 def table_entry(table, target_hz):

@@ -13,7 +13,10 @@ module tb_two_point;
     logic        we      = 1'b0;
     logic [15:0] rdata;
     logic [9:0]  code;
+    logic [14:0] dac_unit;
+    logic [5:0]  dac_fine;
     logic [4:0]  band;
+    logic [1:0]  range;
     logic [3:0]  p;
     logic        s;
     logic [1:0]  kp;
@@ -97,6 +100,9 @@ module tb_two_point;
         divided_edge();
         check("code at the reload", code, 600);
         check("band at the reload", band, 17);
+        check("DAC units at the reload (code 600)", dac_unit, 15'h01FF);
+        check("DAC fine bits at the reload", dac_fine, 600 % 64);
+        check("default range", range, 1);
 
         // Step to untrained N = 19: new ratio, code and band kept
         write(3'd1, 16'd19);
@@ -164,6 +170,13 @@ module tb_two_point;
         write(3'd0, 16'h0003);
         repeat (2) @(posedge clk_ref);
         #1 check("ring clamped in standby", run, 0);
+
+        // Choose range 3 in standby; it reads back and arrives with the release
+        write(3'd4, {9'd0, 2'd3, 5'd17});
+        addr = 3'd4;
+        @(negedge clk_ref);
+        #1 check("BAND reads back range and band in use", rdata, {2'd3, 5'd17});
+        check("range held while the divider is held", range, 3);
         write(3'd0, 16'h0001);
         #1 check("analog off before the wake edge", analog_en, 0);
         @(posedge clk_ref);
@@ -181,6 +194,8 @@ module tb_two_point;
         divided_edge();
         check("code after the first divided edge", code, 0);
         check("band after the first divided edge", band, 17);
+        check("range after the first divided edge", range, 3);
+        check("DAC units follow the code", dac_unit, 15'h0000);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -1,0 +1,99 @@
+"""Range choice, band overlap and coverage of the oscillator's settings."""
+
+from collections import namedtuple
+
+from common.spice import BenchError
+
+Setting = namedtuple("Setting", "range band code")
+
+
+def calibration_ranges(spans, targets):
+    """Ranges that calibration picks: for each target, the lowest range that spans it.
+
+    spans maps a range to its (lowest, highest) frequency. A target that no
+    range spans takes the range whose span ends nearest to it, where
+    calibration would fail, so that range is measured too.
+    """
+    if not spans:
+        raise BenchError("no range was measured")
+    picked = set()
+    for target in targets:
+        inside = [r for r, (low, high) in sorted(spans.items()) if low <= target <= high]
+        if inside:
+            picked.add(inside[0])
+        else:
+            picked.add(min(spans, key=lambda r: min(abs(spans[r][0] - target),
+                                                    abs(spans[r][1] - target))))
+    return sorted(picked)
+
+
+def overlaps(table):
+    """Overlap of every pair of bands adjacent in frequency, in % of the narrower span.
+
+    Bands with a stopped end (frequency zero) are left out; the bench counts them.
+    """
+    running = {band: ends for band, ends in table.items() if min(ends) > 0}
+    ranges = sorted((low, high, band) for band, (low, high) in running.items())
+    if len(ranges) < 2:
+        raise BenchError("fewer than two bands oscillate at both DAC ends")
+    pairs = []
+    for (low_a, high_a, band_a), (low_b, high_b, band_b) in zip(ranges, ranges[1:]):
+        narrower = min(high_a - low_a, high_b - low_b)
+        if narrower <= 0:
+            raise BenchError(f"band {band_a} or {band_b} does not tune upwards with the DAC code")
+        pairs.append((band_a, band_b, 100.0 * (high_a - low_b) / narrower))
+    return pairs
+
+
+def covered_span(tables):
+    """Longest continuous frequency span covered by the bands of all tables."""
+    spans = sorted(ends for table in tables.values() for ends in table.values() if min(ends) > 0)
+    if not spans:
+        raise BenchError("no band oscillates at both DAC ends")
+    merged = [list(spans[0])]
+    for low, high in spans[1:]:
+        if low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    low, high = max(merged, key=lambda span: span[1] - span[0])
+    return low, high
+
+
+TABLE_NAME = "osc_table.txt"
+TABLE_HEADER = "range band code mhz"
+
+
+def write_table(path, freq):
+    """Write every measured setting as 'range band code mhz' lines."""
+    lines = [TABLE_HEADER] + [f"{s.range} {s.band} {s.code} {mhz:.4f}" for s, mhz in sorted(freq.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    """Read the osc bench's table back into {range: {band: (low, high) MHz}}."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}; run the osc bench first") from None
+    if not lines or lines[0].strip() != TABLE_HEADER:
+        raise BenchError(f"{path}: not an osc table")
+    points = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            r, band, code = (int(field) for field in fields[:3])
+            mhz = float(fields[3])
+        except (ValueError, IndexError):
+            raise BenchError(f"{path}:{number}: unreadable line '{line}'") from None
+        if len(fields) != 4:
+            raise BenchError(f"{path}:{number}: unreadable line '{line}'")
+        points[Setting(r, band, code)] = mhz
+    tables = {}
+    for setting in points:
+        low, high = Setting(setting.range, setting.band, 0), Setting(setting.range, setting.band, 1023)
+        if low in points and high in points:
+            tables.setdefault(setting.range, {})[setting.band] = (points[low], points[high])
+    if not tables:
+        raise BenchError(f"{path}: no band with both DAC ends")
+    return tables
