@@ -17,6 +17,11 @@ def test_one_range_spans_every_target():
     assert calibration_ranges(spans, TARGETS) == [1]
 
 
+def test_lowest_range_that_spans_every_target_is_kept_for_the_part():
+    spans = {0: (260, 860), 1: (390, 1150), 2: (550, 1470), 3: (660, 1630)}
+    assert calibration_ranges(spans, TARGETS) == [1]
+
+
 def test_lowest_range_that_spans_each_target():
     spans = {0: (560, 880), 1: (700, 1100), 2: (900, 1400), 3: (1000, 1700)}
     assert calibration_ranges(spans, TARGETS) == [0, 1]

@@ -8,14 +8,20 @@ Setting = namedtuple("Setting", "range band code")
 
 
 def calibration_ranges(spans, targets):
-    """Ranges that calibration picks: for each target, the lowest range that spans it.
+    """Ranges that calibration picks for the targets.
 
-    spans maps a range to its (lowest, highest) frequency. A target that no
-    range spans takes the range whose span ends nearest to it, where
-    calibration would fail, so that range is measured too.
+    spans maps a range to its (lowest, highest) frequency. Calibration keeps
+    one range for the part, the lowest that spans every target. Where none
+    does, each target takes the lowest range that spans it, or else the range
+    whose span ends nearest to it (where calibration would fail), so every
+    range that can be picked is measured.
     """
     if not spans:
         raise BenchError("no range was measured")
+    whole = [r for r, (low, high) in sorted(spans.items())
+             if low <= min(targets) and max(targets) <= high]
+    if whole:
+        return [whole[0]]
     picked = set()
     for target in targets:
         inside = [r for r, (low, high) in sorted(spans.items()) if low <= target <= high]
