@@ -1,4 +1,5 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,21 +8,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -70 60 70 {}
-T {@symname} -50 -95 0 0 0.25 0.25 {}
-T {@name} -50 75 0 0 0.2 0.2 {}
-L 7 -80 -40 -60 -40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=inp dir=in}
-T {inp} -55 -47 0 0 0.2 0.2 {}
-L 7 -80 -20 -60 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=inn dir=in}
-T {inn} -55 -27 0 0 0.2 0.2 {}
-L 7 80 -40 60 -40 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out}
-T {out} 55 -47 0 1 0.2 0.2 {}
-L 7 -20 -90 -20 -70 {}
-B 5 -22.5 -92.5 -17.5 -87.5 {name=vdd dir=inout}
-T {vdd} -17 -68 0 0 0.2 0.2 {}
-L 7 20 90 20 70 {}
-B 5 17.5 87.5 22.5 92.5 {name=vss dir=inout}
-T {vss} 23 54 0 0 0.2 0.2 {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=in}
+L 4 -80 0 -60 0 {}
+T {inp} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
+L 4 -80 20 -60 20 {}
+T {inn} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=run dir=in}
+L 4 -80 40 -60 40 {}
+T {run} -55 34 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+L 4 80 0 60 0 {}
+T {out} 55 -6 0 1 0.2 0.2 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+L 4 0 -40 0 -20 {}
+T {vdd} 4 -36 0 0 0.2 0.2 {}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+L 4 0 100 0 80 {}
+T {vss} 4 86 0 0 0.2 0.2 {}
+T {@symname} -50 64 0 0 0.2 0.2 {}
+T {@name} -50 -36 0 0 0.2 0.2 {}

@@ -16,7 +16,8 @@ vn sn 0 sin({supply-swing} {-swing} {freq} 0 0 0)
 rp sp inp 1k
 rn sn inn 1k
 
-x1 inp inn out vdd vss d2s
+* run held high
+x1 inp inn vdd out vdd vss d2s
 
 * prescaler clock input (TSPC gates)
 cload out 0 10f
