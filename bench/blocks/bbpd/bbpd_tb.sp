@@ -26,7 +26,8 @@ vd d_src 0 pwl(0 0 1n 0 1.1n {supply} 15n {supply} 15.1n 0 {24.95n + skew} 0 {25
 + 35n {supply} 35.1n 0 {64.95n + skew} 0 {65.05n + skew} {supply} 75n {supply} 75.1n 0)
 xbd d_src vss vss vdd vdd d sky130_fd_sc_hd__buf_2
 
-xdut clk d early late vdd_pd vss bbpd
+* stby held low
+xdut clk d vss early late vdd_pd vss bbpd
 
 * loads: prop_path switch gates and one buf_1 each
 ibias vdd ibias 10u
