@@ -39,7 +39,7 @@ C {lab_pin.sym} 720 -230 0 0 {name=l9 lab=clk_b}
 C {lab_pin.sym} 680 -200 0 1 {name=l10 lab=clk}
 C {lab_pin.sym} 720 -170 0 0 {name=l11 lab=cg}
 C {lab_pin.sym} 720 -200 0 0 {name=l12 lab=vss}
-T {1/0.15: nand with stby_b, 2x the old 0.5 inverter so the stack keeps its drive and mismatch} 740 -190 0 0 0.15 0.15 {}
+T {1/0.15: nand with stby_b, twice the 0.5 of a plain inverter for the two-device stack} 740 -190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MCG W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l13 lab=cg}
 C {lab_pin.sym} 980 -200 0 1 {name=l14 lab=stby_b}
 C {lab_pin.sym} 1020 -170 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1020 -200 0 0 {name=l16 lab=vss}
-T {1/0.15: gate, below MCN1 so clk sees the same node as d} 1040 -190 0 0 0.15 0.15 {}
+T {1/0.15: clock gate, at the bottom of the stack} 1040 -190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MCP1 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -57,7 +57,7 @@ C {lab_pin.sym} 1320 -230 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1280 -200 0 1 {name=l18 lab=clk}
 C {lab_pin.sym} 1320 -170 0 0 {name=l19 lab=clk_b}
 C {lab_pin.sym} 1320 -200 0 0 {name=l20 lab=vdd}
-T {1/0.15: nand, as the old clock buffer 1} 1340 -190 0 0 0.15 0.15 {}
+T {1/0.15: nand} 1340 -190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MCGP W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1620 -230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1580 -200 0 1 {name=l22 lab=stby_b}
 C {lab_pin.sym} 1620 -170 0 0 {name=l23 lab=clk_b}
 C {lab_pin.sym} 1620 -200 0 0 {name=l24 lab=vdd}
-T {1/0.15: holds clk_b high in standby, so clk_sa stays low and the flop precharged} 1640 -190 0 0 0.15 0.15 {}
+T {1/0.15: holds clk_b high in standby, so the flop stays precharged} 1640 -190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -40 0 0 {name=MCN2 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

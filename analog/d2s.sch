@@ -65,7 +65,7 @@ C {lab_pin.sym} 420 -70 0 0 {name=l23 lab=rp}
 C {lab_pin.sym} 380 -40 0 1 {name=l24 lab=run_b}
 C {lab_pin.sym} 420 -10 0 0 {name=l25 lab=hp}
 C {lab_pin.sym} 420 -40 0 0 {name=l26 lab=vdd}
-T {0.42/0.15 pass gate, the nfet alone fails near mid-rail at ss, -40 C} 440 -30 0 0 0.15 0.15 {}
+T {0.42/0.15: pfet half of the pass gate, the nfet alone is weak at mid-rail} 440 -30 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=MT3 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

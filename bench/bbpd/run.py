@@ -13,7 +13,7 @@ COARSE_FROM_PS = -40
 COARSE_POINTS = 9
 BISECTIONS = 9
 STANDBY_FROM_NS = 300
-STANDBY_TO_NS = 600
+STANDBY_TO_NS = 500
 
 COMMON = """\
 .option method=trap
@@ -88,7 +88,7 @@ while index < coarse + fine
 
   * keep the time step off the 5 ps grid of the source corners, where a step
   * that lands on a corner stalls the run
-  tran 4.7p 40n
+  tran 9.7p 40n
   meas tran tc2 when v(clk)=half rise=1 from=10n
   meas tran td2 when v(d)=half rise=1 from=10n
   meas tran tc4 when v(clk)=half rise=1 from=30n
@@ -162,7 +162,7 @@ xdut clk d stby early late vdd_pd vss bbpd
 
 .control
 set num_threads=1
-tran 10p {stop}n 0 10p
+tran 20p {stop}n 0 20p
 meas tran active avg i(vvdd_pd) from=100n to=200n
 meas tran standby avg i(vvdd_pd) from={start}n to={stop}n
 meas tran early_max max v(early) from={start}n to={stop}n
