@@ -7,7 +7,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from common.spice import BenchError, environment, note, read_values, run_parallel  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
 COARSE_PS = 10
 COARSE_FROM_PS = -40
 COARSE_POINTS = 9
@@ -183,9 +182,7 @@ def main():
     vdd = env["vdd"]
     common = COMMON.format(vdd=vdd)
     decks = []
-    for design, extra, dut in [
-            ("gated", "", "xdut clk d stby early late vdd_pd vss bbpd"),
-            ("first", f".include {HERE / 'bbpd_first.spice'}", "xdut clk d early late vdd_pd vss bbpd_first")]:
+    for design, extra, dut in [("gated", "", "xdut clk d stby early late vdd_pd vss bbpd")]:
         deck = env["dir"] / f"bbpd_sweep_{design}.sp"
         deck.write_text(SWEEP.format(design=design, corner=env["corner"], header=env["header"],
                                      netlist=env["netlist"], extra=extra, common=common, vdd=vdd, dut=dut,
@@ -196,8 +193,8 @@ def main():
                                       common=common, vdd=vdd, start=STANDBY_FROM_NS, stop=STANDBY_TO_NS))
     standby_log = env["dir"] / "bbpd_standby.log"
 
-    # Run both sweeps side by side, then standby
-    note(f"bbpd: skew sweeps of the gated and first-release detector at {env['corner']}")
+    # Run the sweep, then standby
+    note(f"bbpd: skew sweep of the detector at {env['corner']}")
     cpu = run_parallel([(deck, log) for _, deck, log in decks])
     note("bbpd: standby with clk_ref running")
     cpu += run_parallel([(standby, standby_log)])
@@ -214,11 +211,9 @@ def main():
         early = values[("early",)] * 1e12
         late = values[("late",)] * 1e12
         offsets[design] = (early + late) / 2
-        suffix = "" if design == "gated" else "_first"
-        print(f"flip_after_early{suffix}_ps = {early:.3f}")
-        print(f"flip_after_late{suffix}_ps = {late:.3f}")
-        print(f"offset{suffix}_ps = {offsets[design]:.3f}")
-    print(f"offset_change_ps = {offsets['gated'] - offsets['first']:.3f}")
+        print(f"flip_after_early_ps = {early:.3f}")
+        print(f"flip_after_late_ps = {late:.3f}")
+        print(f"offset_ps = {offsets[design]:.3f}")
 
     # Report standby
     figures = {key[0]: value for key, value in read_values(standby_log, "figure").items()}
