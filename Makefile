@@ -31,7 +31,7 @@ $(BUILD)/logic/wandl_cosim.vvp: $(RTL) bench/loop/wandl_cosim.sv
 test: test-measure test-logic test-netlists
 
 test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_search.py tests/test_coverage.py tests/test_d2s_figures.py
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_netlists.py
 
 test-logic:
 	@mkdir -p $(BUILD)/logic
