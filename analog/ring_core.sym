@@ -19,7 +19,9 @@ B 5 -142.5 47.5 -137.5 52.5 {name=band1 dir=in}
 B 5 -142.5 67.5 -137.5 72.5 {name=band2 dir=in}
 B 5 -142.5 87.5 -137.5 92.5 {name=band3 dir=in}
 B 5 -142.5 107.5 -137.5 112.5 {name=band4 dir=in}
-B 5 -142.5 127.5 -137.5 132.5 {name=run dir=in}
+B 5 -142.5 127.5 -137.5 132.5 {name=range0 dir=in}
+B 5 -142.5 147.5 -137.5 152.5 {name=range1 dir=in}
+B 5 -142.5 167.5 -137.5 172.5 {name=run dir=in}
 B 5 137.5 47.5 142.5 52.5 {name=op0 dir=out}
 B 5 137.5 67.5 142.5 72.5 {name=op1 dir=out}
 B 5 137.5 87.5 142.5 92.5 {name=op2 dir=out}
@@ -45,7 +47,11 @@ T {band3} -115 84 0 0 0.2 0.2 {}
 L 7 -140 110 -120 110 {}
 T {band4} -115 104 0 0 0.2 0.2 {}
 L 7 -140 130 -120 130 {}
-T {run} -115 124 0 0 0.2 0.2 {}
+T {range0} -115 124 0 0 0.2 0.2 {}
+L 7 -140 150 -120 150 {}
+T {range1} -115 144 0 0 0.2 0.2 {}
+L 7 -140 170 -120 170 {}
+T {run} -115 164 0 0 0.2 0.2 {}
 L 7 120 50 140 50 {}
 T {op0} 115 44 0 1 0.2 0.2 {}
 L 7 120 70 140 70 {}
