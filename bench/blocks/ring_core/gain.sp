@@ -35,8 +35,8 @@ vrun runs 0 pulse(0 {supply} 1n 80p 80p 100n 200n)
 xrunbuf runs vss vss vdd vdd run sky130_fd_sc_hd__buf_2
 
 * device under test
-xrep itail en ibias vbp vdd vss replica_bias
-xring itail fast vbp band0 band1 band2 band3 band4 run op0 op1 op2 on0 on1 on2 vdd vss ring_core
+xrep itail en vdd vss ibias vbp vdd vss replica_bias
+xring itail fast vbp band0 band1 band2 band3 band4 vdd vss run op0 op1 op2 on0 on1 on2 vdd vss ring_core
 
 * two d2s inputs and their route on stage 2
 cd2sp op2 vss 16f
