@@ -12,7 +12,7 @@ C {iopin.sym} -200 -320 0 0 {name=p5 lab=ibias}
 C {opin.sym} -200 -300 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -200 -280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 -260 0 0 {name=p8 lab=vss}
-T {replica_bias: quarter-size replica half stage, amplifier holds its low level at 2/3 VDD} 100 -500 0 0 0.2 0.2 {}
+T {replica_bias: quarter-size replica half stage, amplifier holds its low level at 3/5 VDD} 100 -500 0 0 0.2 0.2 {}
 T {Replica tail} 100 110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MRM W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -200,7 +200,7 @@ C {lab_pin.sym} 480 770 0 0 {name=l86 sig_type=std_logic lab=atail}
 C {lab_pin.sym} 440 800 0 0 {name=l87 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 480 830 0 0 {name=l88 sig_type=std_logic lab=aen}
 C {lab_pin.sym} 480 800 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {8 units of the ibias diode} 470 740 0 0 0.15 0.15 {}
+T {8 units of the ibias diode, slews vbp within 5 ns of en} 470 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MAEN W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
