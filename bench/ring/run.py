@@ -60,6 +60,10 @@ xd2sout op2 on2 ckout vdd 0 d2s
 cdiv ckdiv 0 5f
 cout ckout 0 5f
 {extra}
+* Guide the operating point: at ff, 1.71 V, 125 C it can otherwise settle with
+* the DAC output near 1.2 V and vbp high, and the transient then stalls.
+.nodeset v(itail)={half} v(vbp)={half} v(xring.nref)={half}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -80,7 +84,7 @@ def deck_text(env, title, runs, run_source, extra="", band_sources=None, replica
     if range_sources is None:
         range_sources = f"vrange0 sr0 0 {env['vdd']}\nvrange1 sr1 0 0\n"
     return f"* {title} at {env['corner']}\n" + BODY.format(
-        header=env["header"], netlist=env["netlist"], vdd=env["vdd"], run_source=run_source,
+        header=env["header"], netlist=env["netlist"], vdd=env["vdd"], half=env["vdd"] / 2, run_source=run_source,
         extra=extra, runs=runs, band_sources=band_sources, replica_enable=replica_enable,
         range_sources=range_sources)
 
