@@ -121,7 +121,7 @@ def slow_period_ns(band):
 
 def step_ps(band):
     """Largest step that keeps 60 points in a period at the fastest corner and range."""
-    fastest_period_ps = 1e6 / (2100 * 1.035 ** (band - 31))
+    fastest_period_ps = 1e6 / (2300 / 2.2 ** ((31 - band) / 31))
     return max(5, min(25, int(fastest_period_ps / POINTS_PER_PERIOD)))
 
 
