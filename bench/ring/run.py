@@ -60,9 +60,9 @@ xd2sout op2 on2 ckout vdd 0 d2s
 cdiv ckdiv 0 5f
 cout ckout 0 5f
 {extra}
-* Guide the operating point: at ff, 1.71 V, 125 C it can otherwise settle with
-* the DAC output near 1.2 V and vbp high, and the transient then stalls.
-.nodeset v(itail)={half} v(vbp)={half} v(xring.nref)={half}
+* Guide the operating point: at ff, 1.71 V, 125 C it can otherwise end with the
+* DAC's filter node near 2 kV and its output near 1.3 V, and the transient stalls.
+.nodeset v(itail)={half} v(vbp)={half} v(xring.nref)={half} v(xdac.vfilt)={half} v(xdac.vbr)={half}
 
 .control
 set num_threads=1
@@ -245,6 +245,16 @@ def gain(env):
             if not found:
                 raise BenchError(f"gain: no operating point for range {range_code}")
             values.append([float(v) for v in found[-1]])
+        biases = []
+        for tag in ("p", "n"):
+            found = [line.split()[2:] for line in log.read_text().splitlines()
+                     if line.startswith(f"gain_bias {range_code}{tag} ")]
+            if not found:
+                raise BenchError(f"gain: no bias point for range {range_code}")
+            biases.append([float(v) for v in found[-1]])
+        if abs(biases[0][0] - biases[1][0]) > 5e-3 or biases[0][0] > env["vdd"] - 0.3:
+            raise BenchError(f"gain: unsound operating point at range {range_code} "
+                             f"(vbp {biases[0][0]:.3f} and {biases[1][0]:.3f} V)")
         d0, d1, d2 = (values[0][i] - values[1][i] for i in range(3))
         if abs(d0) < 1e-6 or abs(d1) < 1e-6:
             raise BenchError(f"gain: no differential response at range {range_code}")
