@@ -298,6 +298,7 @@ def span():
         steps.append(100 * (low_b - low_a) / low_a)
         overlaps.append(100 * (high_a - low_b) / min(high_a - low_a, high_b - low_b))
     print(f"band_step_max_pct = {max(steps):.3f}")
+    print(f"band_step_min_pct = {min(steps):.3f}")
     print(f"overlap_min_pct = {min(overlaps):.3f}")
     print(f"dac_span_min_pct = {min(100 * (h - l) / l for l, h in ends.values()):.3f}")
 
@@ -465,54 +466,56 @@ def replica_settling():
     print(f"ring_replica_cpu_s = {cpu:.1f}")
 
 
-RANGE_UP_NS = 12.0
-RANGE_BACK_NS = 30.0
+RANGE_UP_NS = 16.0
+RANGE_BACK_NS = 28.0
+RANGE_MEASURE_NS = 36.0
 RANGE_STOP_NS = 48.0
 
 
 def range_toggle():
-    """Range 1 to 2 and back while running: tail reference and frequency before and after."""
+    """Range 1 to 2 and back while running, against a run that stays in range 1."""
     env = environment()
     vdd = env["vdd"]
     edge = 0.1
-    sources = (f"vrange0 sr0 0 pwl(0 {vdd} {RANGE_UP_NS}n {vdd} {RANGE_UP_NS + edge}n 0 "
-               f"{RANGE_BACK_NS}n 0 {RANGE_BACK_NS + edge}n {vdd})\n"
-               f"vrange1 sr1 0 pwl(0 0 {RANGE_UP_NS}n 0 {RANGE_UP_NS + edge}n {vdd} "
-               f"{RANGE_BACK_NS}n {vdd} {RANGE_BACK_NS + edge}n 0)\n")
-    wave = env["dir"] / "range.txt"
-    runs = "\n".join([
-        "\n".join(f"alter vband{i} dc = {vdd * ((16 >> i) & 1)}" for i in range(5)),
-        f"alter vcodehi dc = {vdd}",
-        f"tran {STEP_PS}p {RANGE_STOP_NS}n 0 {STEP_PS}p",
-        f"wrdata {wave} v(op2) v(on2) v(xring.nref) i(vitail) v(itail)"])
-    deck = env["dir"] / "range.sp"
-    deck.write_text(deck_text(env, "WANDL ring range toggle", runs,
-                              RUN_EDGE.format(at=RUN_AT_NS, edge=RUN_AT_NS + 0.1, vdd=vdd),
-                              range_sources=sources))
+    jobs = []
+    for case in ("steady", "toggle"):
+        sources = None
+        if case == "toggle":
+            sources = (f"vrange0 sr0 0 pwl(0 {vdd} {RANGE_UP_NS}n {vdd} {RANGE_UP_NS + edge}n 0 "
+                       f"{RANGE_BACK_NS}n 0 {RANGE_BACK_NS + edge}n {vdd})\n"
+                       f"vrange1 sr1 0 pwl(0 0 {RANGE_UP_NS}n 0 {RANGE_UP_NS + edge}n {vdd} "
+                       f"{RANGE_BACK_NS}n {vdd} {RANGE_BACK_NS + edge}n 0)\n")
+        runs = "\n".join([
+            "\n".join(f"alter vband{i} dc = {vdd * ((16 >> i) & 1)}" for i in range(5)),
+            f"alter vcodehi dc = {vdd}",
+            f"tran {STEP_PS}p {RANGE_STOP_NS}n 0 {STEP_PS}p",
+            f"wrdata {env['dir'] / f'range_{case}.txt'} v(op2) v(on2) v(xring.nref) i(vitail)"])
+        deck = env["dir"] / f"range_{case}.sp"
+        deck.write_text(deck_text(env, f"WANDL ring range, {case}", runs,
+                                  RUN_EDGE.format(at=RUN_AT_NS, edge=RUN_AT_NS + 0.1, vdd=vdd),
+                                  range_sources=sources))
+        jobs.append((deck, env["dir"] / f"range_{case}.log"))
     note(f"ring_range: range 1 to 2 at {RANGE_UP_NS} ns and back at {RANGE_BACK_NS} ns, band 16, code 512")
-    cpu = run_parallel([(deck, env["dir"] / "range.log")])
-    time, (op2, on2, nref, itail, node) = waves.load(wave, ["v(op2)", "v(on2)", "v(xring.nref)", "i(vitail)",
-                                                           "v(itail)"])
-    before = {name: waves.level_at(time, values, RANGE_UP_NS * 1e-9 - 0.5e-9)
-              for name, values in (("nref", nref), ("itail", itail), ("node", node))}
-    window = time > RANGE_UP_NS * 1e-9
-    nref_move = np.max(np.abs(nref[window] - before["nref"]))
-    node_move = np.max(np.abs(node[window] - before["node"]))
-    itail_move = np.max(np.abs(itail[window] - before["itail"])) / abs(before["itail"])
-    periods = {}
-    for name, start, stop in (("r1_before", 6.0, RANGE_UP_NS), ("r2", RANGE_UP_NS + 6, RANGE_BACK_NS),
-                              ("r1_after", RANGE_BACK_NS + 6, RANGE_STOP_NS)):
-        keep = (time >= start * 1e-9) & (time <= stop * 1e-9)
-        rises = waves.differential_rises(time[keep], op2[keep], on2[keep])
-        if rises.size < 3:
-            raise BenchError(f"ring_range: {rises.size} rises in the {name} window")
-        periods[name] = (rises[-1] - rises[0]) / (rises.size - 1)
-    print(f"freq_r1_mhz = {1e-6 / periods['r1_before']:.3f}")
-    print(f"freq_r2_mhz = {1e-6 / periods['r2']:.3f}")
-    shift = abs(periods["r1_after"] / periods["r1_before"] - 1) / LSB_FRACTION
-    print(f"range_return_codes = {shift:.3f}")
+    cpu = run_parallel(jobs)
+
+    data = {}
+    for case in ("steady", "toggle"):
+        data[case] = waves.load(env["dir"] / f"range_{case}.txt", ["v(op2)", "v(on2)", "v(xring.nref)", "i(vitail)"])
+    time, (op2, on2, nref, itail) = data["toggle"]
+    steady_time, (steady_op2, steady_on2, steady_nref, steady_itail) = data["steady"]
+    after = time >= RANGE_UP_NS * 1e-9
+    nref_move = np.max(np.abs(nref[after] - np.interp(time[after], steady_time, steady_nref)))
+    itail_move = np.max(np.abs(itail[after] - np.interp(time[after], steady_time, steady_itail)))
+    itail_move /= abs(waves.level_at(steady_time, steady_itail, RANGE_UP_NS * 1e-9))
+    periods = 4
+    steady = waves.period(steady_time, steady_op2, steady_on2, RANGE_MEASURE_NS * 1e-9, periods)
+    returned = waves.period(time, op2, on2, RANGE_MEASURE_NS * 1e-9, periods)
+    keep = (time >= (RANGE_UP_NS + 4) * 1e-9) & (time <= RANGE_BACK_NS * 1e-9)
+    high = waves.period(time[keep], op2[keep], on2[keep], (RANGE_UP_NS + 4) * 1e-9, periods)
+    print(f"freq_r1_mhz = {1e-6 / steady:.3f}")
+    print(f"freq_r2_mhz = {1e-6 / high:.3f}")
+    print(f"range_return_codes = {abs(returned / steady - 1) / LSB_FRACTION:.3f}")
     print(f"nref_move_mv = {1e3 * nref_move:.3f}")
-    print(f"itail_node_move_mv = {1e3 * node_move:.3f}")
     print(f"itail_move_ppm = {1e6 * itail_move:.1f}")
     print(f"ring_range_cpu_s = {cpu:.1f}")
 
