@@ -23,7 +23,7 @@ signoff sim bench/crossings/crossings.toml ring_span --corner ss_cold
 | `ring_clamp` | run low, a 5 fC kick into every node against its stopped level, ranges 0 and 3 | `swing_left_mv`, `stopped_diff_mv` |
 | `band_order` | band 21 set before the operating point, and band 21 switched in from band 10 at 3 ns | `band_order_codes` |
 | `ring_replica` | the replica enabled on its own with the ring clamped, ranges 1 and 3 | `replica_settle_ns`, `vbp_rN_v` |
-| `ring_range` | range 1 to 2 at 12 ns and back at 30 ns while running | `nref_move_mv`, `itail_move_ppm`, `range_return_codes` |
+| `ring_range` | range 1 to 2 at 16 ns and back at 28 ns while running, beside a run that stays in range 1 | `nref_move_mv`, `itail_move_ppm`, `range_return_codes` |
 
 Each `ring_span` setting is first run for five periods of a slow estimate from its band. A setting that turns out slower is run again, sized from its own measured period, so a slow crossing is measured rather than failed. The time step of each setting keeps at least 60 points in a period at the fastest corner, and the bench fails if a measured period holds fewer than 50.
 
