@@ -200,7 +200,7 @@ C {lab_pin.sym} 480 770 0 0 {name=l86 sig_type=std_logic lab=atail}
 C {lab_pin.sym} 440 800 0 0 {name=l87 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 480 830 0 0 {name=l88 sig_type=std_logic lab=aen}
 C {lab_pin.sym} 480 800 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {12 units of the ibias diode, slews vbp within 5 ns of en} 470 740 0 0 0.15 0.15 {}
+T {12 units of the ibias diode, 120 uA to slew vbp after en} 470 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MAEN W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
