@@ -1,0 +1,676 @@
+#!/usr/bin/env python3
+"""Random-jitter estimate at 1000 MHz."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "bench" / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+from common.spice import BenchError, environment, note, read_values, run_parallel  # noqa: E402
+import cells  # noqa: E402
+import jitter  # noqa: E402
+import measure  # noqa: E402
+
+TARGET_HZ = 1000e6
+FREF = 50e6
+N_DIV = 20
+BANDWIDTH_TARGET_HZ = 2e6
+KP_STEPS = (1, 2, 4, 8)
+INTEGRAL_SHARE = 2.0 ** -5
+BAND_LIMITS_HZ = (10e3, 25e6)
+
+# A phase error of a whole ring period at the detector is a lost lock
+SIGMA_LIMIT_S = 1 / TARGET_HZ
+
+# Ring runs: the ring starts at 2 ns and is measured from 12 ns, once the
+# replica has settled
+RUN_AT_NS = 2.0
+MEASURE_FROM_NS = 12.0
+SEARCH_STEP_PS = 20
+SEARCH_PERIODS = 4
+SEARCH_BANDS = (12, 20, 28)
+DAC_STEP_GUESS_HZ = 66e3
+STEP_PS = 5
+FIT_PERIODS = 8
+FIT_HALF_SPAN = 32
+NUDGE_UA = 5.0
+
+# Kicks: 20 in one run, alternately on op0 and on0, each settling for two
+# periods and fitted over three before and three after
+KICKS = 20
+KICK_CHARGE = 0.4e-15
+KICK_WIDTH_PS = 20
+KICK_SPACING_PERIODS = 5
+SETTLE_PERIODS = 2
+WINDOW_PERIODS = 3
+ISF_HARMONICS = 3
+KICK_SHARE_LIMIT = 0.01
+
+# Noise: the ring frozen at 12 phases, spectra from 1 kHz to 100 MHz
+PHASES = 12
+NOISE_SWEEP = "dec 10 1k 100meg"
+STAGES = 3
+PROCESSES = 2
+
+HEADER = """\
+* WANDL model bench: {title} at {corner}
+.include {header}
+.include {netlist}
+.option method=trap rshunt=1e12{solver}
+
+vdd vdd 0 {vdd}
+"""
+
+CONTROL = """\
+.control
+set num_threads=1
+{body}
+.endc
+.end
+"""
+
+
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.vdd = env["vdd"]
+        self.cpu = 0.0
+
+    def run(self, decks):
+        """Run decks at most two at a time; return their logs."""
+        logs = []
+        for start in range(0, len(decks), PROCESSES):
+            batch = [(deck, deck.with_suffix(".log")) for deck in decks[start:start + PROCESSES]]
+            self.cpu += run_parallel(batch)
+            logs += [log for _, log in batch]
+        return logs
+
+    def write(self, name, title, body, control, klu=True):
+        env = self.env
+        text = HEADER.format(title=title, corner=env["corner"], header=env["header"], netlist=env["netlist"],
+                             vdd=self.vdd, solver=" klu" if klu else "")
+        path = env["dir"] / f"{name}.sp"
+        path.write_text(text + body + "\n" + CONTROL.format(body=control))
+        return path
+
+    def logic(self, levels, run_pwl=True):
+        """Static logic levels, each from a source through a kit buffer."""
+        lines = []
+        for net, level in levels.items():
+            if net == "run" and run_pwl:
+                lines.append(f"vs_run s_run 0 pwl(0 0 {RUN_AT_NS}n 0 {RUN_AT_NS + 0.1}n {self.vdd})")
+            else:
+                lines.append(f"vs_{net} s_{net} 0 {self.vdd * level:g}")
+            lines.append(cells.kit_buffer(f"b_{net}", f"s_{net}", net))
+        return "\n".join(lines)
+
+    # Oscillator
+
+    def oscillator(self):
+        """Ring with its bias, DAC, replica, proportional path and both d2s copies.
+
+        The d2s outputs drive kit buffers in place of the prescaler and
+        out_buffer, whose switching would cost 40% more CPU and does not reach
+        the ring through the d2s input capacitors.
+        """
+        return "\n".join([
+            cells.bias("en", "stby", "ibias_dac", "ibias_rep", "ibias_prop"),
+            cells.idac("en", "wake", "ibias_dac", "itail_dac"),
+            "vsense_itail itail itail_dac 0",
+            cells.ring_core("itail", "fast", "vbp", "run"),
+            cells.replica_bias("itail", "en", "ibias_rep", "vbp"),
+            cells.prop_path("early", "late", "kp0", "kp1", "ibias_prop", "fast_prop"),
+            "vsense_fast fast fast_prop 0",
+            "cw_itail itail 0 20f",
+            "cw_fast fast 0 10f",
+            "cw_vbp vbp 0 20f",
+            cells.d2s("d2sdiv", "ckdiv"),
+            cells.d2s("d2sout", "ckout"),
+            "cw_ckdiv ckdiv 0 5f",
+            "cw_ckout ckout 0 5f",
+            cells.kit_buffer("loaddiv", "ckdiv", "ckdiv_next"),
+            cells.kit_buffer("loadout", "ckout", "ckout_next"),
+            "inudge vbp 0 dc 0",
+        ])
+
+    def levels(self, band, code, decision):
+        levels = dict(cells.dac_levels(code))
+        levels.update(cells.band_levels(band))
+        levels.update({"en": 1, "stby": 0, "wake": 0, "run": 1, "kp0": 0, "kp1": 0,
+                       "early": int(decision == "early"), "late": int(decision == "late")})
+        return levels
+
+    def ring_runs(self, name, title, runs, step_ps, stop_ns, extra=""):
+        """One deck of ring runs; each run is (tag, band, code, decision, nudge in uA)."""
+        first = runs[0]
+        body = self.logic(self.levels(*first[1:4])) + "\n" + self.oscillator() + "\n" + extra
+        saved = "v(op0) v(on0) i(vsense_itail) i(vsense_fast) v(vbp)"
+        control = []
+        waves = []
+        for tag, band, code, decision, nudge in runs:
+            for net, level in self.levels(band, code, decision).items():
+                if net != "run":
+                    control.append(f"alter vs_{net} dc = {self.vdd * level:g}")
+            control.append(f"alter inudge dc = {nudge * 1e-6:g}")
+            wave = self.env["dir"] / f"{name}_{tag}.txt"
+            control += [f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p", "set wr_singlescale", "set wr_vecnames",
+                        f"wrdata {wave} {saved}", "destroy all"]
+            waves.append(wave)
+        return self.write(name, title, body, "\n".join(control)), waves
+
+    def ring_figures(self, wave):
+        time, columns = measure.read_waveform(wave)
+        difference = measure.pick(columns, "v(op0)", wave) - measure.pick(columns, "v(on0)", wave)
+        freq, start, stop = jitter.frequency_after(time, difference, MEASURE_FROM_NS * 1e-9)
+        figures = {"freq": freq}
+        for key, name in (("itail", "i(vsense_itail)"), ("ifast", "i(vsense_fast)"), ("vbp", "v(vbp)")):
+            figures[key] = jitter.mean_between(time, measure.pick(columns, name, wave), start, stop)
+        return figures
+
+    def search(self):
+        """Band and code near the target, from the ring's frequency at mid-code."""
+        stop = MEASURE_FROM_NS + 2.4 * (SEARCH_PERIODS + 2)
+        measured = {}
+
+        def measure_bands(bands):
+            decks = []
+            for part in range(PROCESSES):
+                chosen = bands[part::PROCESSES]
+                if chosen:
+                    runs = [(f"b{band:02d}", band, 512, "early", 0.0) for band in chosen]
+                    decks.append((chosen, *self.ring_runs(f"search{len(measured)}_{part}", "band search", runs,
+                                                          SEARCH_STEP_PS, stop)))
+            self.run([deck for _, deck, _ in decks])
+            for chosen, _, waves in decks:
+                for band, wave in zip(chosen, waves):
+                    measured[band] = self.ring_figures(wave)["freq"]
+                    note(f"model: band {band:2d} at code 512: {measured[band] / 1e6:.2f} MHz")
+
+        measure_bands(list(SEARCH_BANDS))
+        for _ in range(3):
+            below = [b for b, f in measured.items() if f <= TARGET_HZ]
+            above = [b for b, f in measured.items() if f > TARGET_HZ]
+            if below and above and min(above) - max(below) == 1:
+                break
+            low = max(below) if below else min(above)
+            high = min(above) if above else max(below)
+            if low != high:
+                ratio = (measured[high] / measured[low]) ** (1 / (high - low))
+            else:
+                ratio = 1.03
+            guess = low + round(math.log(TARGET_HZ / measured[low]) / math.log(ratio))
+            wanted = [b for b in (guess - 1, guess, guess + 1) if 0 <= b < cells.BANDS and b not in measured]
+            if not wanted:
+                break
+            measure_bands(wanted)
+        band = min(measured, key=lambda b: abs(measured[b] - TARGET_HZ))
+        code = 512 + round((TARGET_HZ - measured[band]) / DAC_STEP_GUESS_HZ)
+        code = min(max(code, FIT_HALF_SPAN), (1 << cells.DAC_BITS) - 1 - FIT_HALF_SPAN)
+        note(f"model: band {band} chosen, code guess {code}")
+        return band, code
+
+    def tuning(self, band, code):
+        """Tuning gains from four short runs: two codes, both decisions, vbp nudged."""
+        low, high = code - FIT_HALF_SPAN, code + FIT_HALF_SPAN
+        runs = [("low", band, low, "early", 0.0), ("high", band, high, "early", 0.0),
+                ("late", band, high, "late", 0.0), ("nudge", band, high, "early", NUDGE_UA)]
+        stop = MEASURE_FROM_NS + 1.1 * (FIT_PERIODS + 2)
+        decks = [self.ring_runs("tuning0", "tuning gain", runs[:2], STEP_PS, stop),
+                 self.ring_runs("tuning1", "tuning gain", runs[2:], STEP_PS, stop)]
+        self.run([deck for deck, _ in decks])
+        waves = decks[0][1] + decks[1][1]
+        figures = {tag: self.ring_figures(wave) for (tag, *_), wave in zip(runs, waves)}
+        for tag, run in figures.items():
+            note(f"model: {tag}: {run['freq'] / 1e6:.4f} MHz, itail {run['itail'] * 1e6:.3f} uA, "
+                 f"fast {run['ifast'] * 1e6:.4f} uA, vbp {run['vbp']:.5f} V")
+
+        gain = {}
+        gain["lsb_hz"] = (figures["high"]["freq"] - figures["low"]["freq"]) / (high - low)
+        gain["hz_per_a"] = ((figures["high"]["freq"] - figures["low"]["freq"])
+                            / (figures["high"]["itail"] - figures["low"]["itail"]))
+        gain["fast_hz_per_a"] = ((figures["late"]["freq"] - figures["high"]["freq"])
+                                 / (figures["late"]["ifast"] - figures["high"]["ifast"]))
+        gain["vbp_hz_per_v"] = ((figures["nudge"]["freq"] - figures["high"]["freq"])
+                                / (figures["nudge"]["vbp"] - figures["high"]["vbp"]))
+        step = figures["late"]["freq"] - figures["high"]["freq"]
+        if gain["lsb_hz"] <= 0 or gain["hz_per_a"] <= 0:
+            raise BenchError(f"the ring does not speed up with the DAC code ({gain['lsb_hz']:.4g} Hz a code)")
+        if step <= 0:
+            raise BenchError(f"the ring runs {-step / 1e3:.1f} kHz slower after late than after early")
+        if abs(figures["nudge"]["vbp"] - figures["high"]["vbp"]) < 1e-3:
+            raise BenchError("the vbp nudge moved vbp by less than 1 mV")
+
+        # Proportional step of one decision about the middle of early and late
+        gain["beta_s"] = 0.5 * step / figures["high"]["freq"] / FREF
+        gain["code"] = high + round((TARGET_HZ - figures["high"]["freq"] - 0.5 * step) / gain["lsb_hz"])
+        gain["code"] = min(max(gain["code"], 0), (1 << cells.DAC_BITS) - 1)
+        gain["expected_hz"] = figures["high"]["freq"] + gain["lsb_hz"] * (gain["code"] - high)
+        return gain
+
+    # Impulse sensitivity
+
+    def kicks(self, period):
+        kicks = []
+        spacing = (KICK_SPACING_PERIODS + 1.0 / KICKS) * period
+        first = MEASURE_FROM_NS * 1e-9 + (WINDOW_PERIODS + 1) * period
+        for index in range(KICKS):
+            node = "op0" if index % 2 == 0 else "on0"
+            kicks.append(jitter.Kick(first + index * spacing, KICK_CHARGE, node))
+        return kicks
+
+    def kick_sources(self, kicks):
+        width = KICK_WIDTH_PS * 1e-12
+        peak = 2 * KICK_CHARGE / width
+        lines = []
+        for node in ("op0", "on0"):
+            points = ["0 0"]
+            for kick in kicks:
+                if kick.node == node:
+                    start = kick.center - width / 2
+                    points += [f"{start:.6e} 0", f"{kick.center:.6e} {peak:.6e}", f"{start + width:.6e} 0"]
+            lines.append(f"ikick_{node} 0 {node} pwl({' '.join(points)})")
+        return "\n".join(lines)
+
+    def isf_run(self, band, code, period):
+        kicks = self.kicks(period)
+        stop = (kicks[-1].center + (SETTLE_PERIODS + WINDOW_PERIODS + 1) * period) * 1e9
+        saved = " ".join(f"v({node})" for node in cells.RING_OUTPUTS)
+        saved += " " + " ".join(f"v({node})" for node in cells.RING_INNER.values()) + " v(vbp) v(itail) v(fast)"
+        wave = self.env["dir"] / "isf.txt"
+        body = (self.logic(self.levels(band, code, "early")) + "\n" + self.oscillator() + "\n"
+                + self.kick_sources(kicks))
+        control = f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p\nset wr_singlescale\nset wr_vecnames\nwrdata {wave} {saved}"
+        return self.write("isf", "impulse sensitivity", body, control), wave, kicks
+
+    # Noise
+
+    def holds(self, nodes):
+        return "\n".join(f"vh_{name} {node} 0 dc 0" for name, node in nodes)
+
+    def noise_control(self, steps):
+        """Control lines for (alters, output, source, wave, spectrum) steps, one noise run each."""
+        lines = []
+        for index, (alters, output, source, wave, spectrum) in enumerate(steps):
+            lines += [f"alter {target} = {value:.6g}" for target, value in alters]
+            lines += [f"noise {output} {source} {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} {spectrum}"]
+        return "\n".join(lines)
+
+    def noise_decks(self, band, code, states, means):
+        """Frozen ring at every phase, the tail chain, the fast port and the replica."""
+        outputs = [(node, node) for node in cells.RING_OUTPUTS]
+        base = self.logic(self.levels(band, code, "early"), run_pwl=False) + "\n" + self.oscillator() + "\n"
+
+        # Hold the ring's outputs and its bias nodes, so only its own devices are seen
+        held = outputs + [(name, node) for name, node in cells.RING_INNER.items()] + [("vbp", "vbp")]
+        body = base + self.holds(held) + "\n"
+        body += "hs_op0 s_op0 0 vh_op0 1\nhs_on0 s_on0 0 vh_on0 1\niprobe 0 itail dc 0 ac 1\n"
+        steps, waves = [], []
+        for index, state in enumerate(states):
+            alters = [(f"vh_{name} dc", state[name]) for name, _ in outputs]
+            alters += [(f"vh_{name} dc", means[name]) for name in list(cells.RING_INNER) + ["vbp"]]
+            for node in ("op0", "on0"):
+                wave = self.env["dir"] / f"noise_ring_{index:02d}_{node}.txt"
+                steps.append((alters if node == "op0" else [], f"v(s_{node})", "iprobe", wave,
+                              "onoise_spectrum"))
+                waves.append((index, node, wave))
+        ring = self.write("noise_ring", "ring device noise", body, self.noise_control(steps), klu=False)
+
+        # Tail chain and fast port referred to the ring's pins, the ring held at phase 0
+        body = base + self.holds(outputs + [("vbp", "vbp")]) + "\n"
+        body += "iprobe_itail 0 itail dc 0 ac 1\niprobe_fast 0 fast dc 0 ac 1\n"
+        alters = [(f"vh_{name} dc", states[0][name]) for name, _ in outputs] + [("vh_vbp dc", means["vbp"])]
+        chain_waves = {"itail": self.env["dir"] / "noise_itail.txt", "fast": self.env["dir"] / "noise_fast.txt"}
+        steps = [(alters + [("iprobe_fast acmag", 0)], f"v({cells.RING_INNER['nref']})", "iprobe_itail",
+                  chain_waves["itail"], "inoise_spectrum"),
+                 ([("iprobe_fast acmag", 1), ("iprobe_itail acmag", 0)], f"v({cells.RING_INNER['fref']})",
+                  "iprobe_fast", chain_waves["fast"], "inoise_spectrum")]
+        chain = self.write("noise_chain", "tail chain noise", body, self.noise_control(steps), klu=False)
+
+        # Replica's own noise on vbp, with itail held so the chain stays out
+        body = base + self.holds(outputs + [("itail", "itail")]) + "\n" + "iprobe 0 vbp dc 0 ac 1\n"
+        alters = [(f"vh_{name} dc", states[0][name]) for name, _ in outputs] + [("vh_itail dc", means["itail"])]
+        chain_waves["vbp"] = self.env["dir"] / "noise_vbp.txt"
+        steps = [(alters, "v(vbp)", "iprobe", chain_waves["vbp"], "onoise_spectrum")]
+        replica = self.write("noise_replica", "replica noise", body, self.noise_control(steps), klu=False)
+        return [ring, chain, replica], waves, chain_waves
+
+    # Reference and detector
+
+    def detector_body(self):
+        return "\n".join([
+            self.logic({"stby": 0, "low": 0}, run_pwl=False),
+            cells.ref_buffer("in_ref", "stby", "clk_ref"),
+            "cw_ref clk_ref 0 8f",
+            cells.kit_buffer("logicref", "clk_ref", "clk_ref_l", 2),
+            cells.kit_buffer("divdrive", "in_div", "div_clk", 2),
+            "cw_div div_clk 0 8f",
+            cells.kit_buffer("logicdiv", "div_clk", "div_clk_l", 2),
+            cells.bbpd("clk_ref", "div_clk", "early", "late"),
+            "cw_early early 0 5f",
+            "cw_late late 0 5f",
+            cells.kit_buffer("logicearly", "early", "early_l"),
+            # second detector whose clock input is driven alone, for its DC sweep
+            cells.bbpd("in_clk", "low", "early_b", "late_b", name="pdclk"),
+            "cw_early_b early_b 0 5f",
+            "cw_late_b late_b 0 5f",
+        ])
+
+    def edge_deck(self):
+        """Reference through 50 Ohm and the divided clock from a kit buffer, 200 ps edges."""
+        vdd = self.vdd
+
+        def clock(delay_ns):
+            points = ["0 0"]
+            for cycle in range(3):
+                rise = 1.0 + delay_ns + cycle * 1e9 / FREF
+                fall = rise + 0.5e9 / FREF
+                points += [f"{rise:.3f}n 0", f"{rise + 0.2:.3f}n {vdd}", f"{fall:.3f}n {vdd}", f"{fall + 0.2:.3f}n 0"]
+            return "pwl(" + " ".join(points) + ")"
+
+        body = (f"vref src_ref 0 {clock(0.0)}\nrref src_ref in_ref 50\nvdiv in_div 0 {clock(0.05)}\n"
+                f"vclk in_clk 0 0\n" + self.detector_body())
+        low, high = 0.1 * vdd, 0.9 * vdd
+        control = ["tran 5p 23n 0 5p"]
+        for key, net in (("ref", "in_ref"), ("clk", "clk_ref"), ("data", "in_div")):
+            control += [f"meas tran rise_{key} trig v({net}) val={low} rise=2 targ v({net}) val={high} rise=2",
+                        f'echo "edge rise {key} $&rise_{key}"']
+        return self.write("edges", "detector edges", body, "\n".join(control))
+
+    def sweep_deck(self):
+        """DC sweeps that find where each input stage switches."""
+        body = "vref in_ref 0 dc 0 ac 1\nvdiv in_div 0 dc 0 ac 1\nvclk in_clk 0 dc 0 ac 1\n" + self.detector_body()
+        control = ["set wr_singlescale", "set wr_vecnames"]
+        for key, source, output in self.stages():
+            control += [f"dc {source} 0 {self.vdd} 2m",
+                        f"wrdata {self.env['dir'] / f'sweep_{key}.txt'} {output}", "destroy all"]
+        return self.write("sweeps", "detector sweeps", body, "\n".join(control), klu=False)
+
+    @staticmethod
+    def stages():
+        return [("ref", "vref", "v(xref.trig)"), ("clk", "vclk", "v(xpdclk.clk_b)"), ("data", "vdiv", "v(xpd.d_b)")]
+
+    def detector_noise_deck(self, trips, rises):
+        body = "vref in_ref 0 dc 0 ac 1\nvdiv in_div 0 dc 0 ac 1\nvclk in_clk 0 dc 0 ac 1\n" + self.detector_body()
+        steps, waves = [], {}
+        for key, source, output in self.stages():
+            waves[key] = self.env["dir"] / f"noise_{key}.txt"
+            alters = [(f"{other} dc", trips[k] if k == key else 0.0) for k, other, _ in self.stages()]
+            sweep = f"dec 20 1k {0.35 / rises[key]:.4e}"
+            steps.append((alters, output, source, waves[key], "inoise_spectrum", sweep))
+        lines = []
+        for index, (alters, output, source, wave, spectrum, sweep) in enumerate(steps):
+            lines += [f"alter {target} = {value:.6g}" for target, value in alters]
+            lines += [f"noise {output} {source} {sweep}", f"setplot noise{2 * index + 1}",
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} {spectrum}"]
+        return self.write("noise_detector", "detector noise", body, "\n".join(lines), klu=False), waves
+
+
+def spectrum_file(path, name):
+    """Frequency and density (squared from ngspice's root density) of one noise spectrum."""
+    freq, columns = measure.read_waveform(path)
+    return freq, measure.pick(columns, name, path) ** 2
+
+
+def cycle_states(wave, kicks, period):
+    """Ring node voltages at evenly spaced phases of the cycle before the first kick."""
+    time, columns = measure.read_waveform(wave)
+    difference = measure.pick(columns, "v(op0)", wave) - measure.pick(columns, "v(on0)", wave)
+    rising = jitter.zero_crossings(time, difference)
+    rising = rising[rising < kicks[0].center - period]
+    if rising.size < 2:
+        raise BenchError(f"{wave}: no whole cycle before the first kick")
+    start = rising[-2]
+    phases = 2 * math.pi * np.arange(PHASES) / PHASES
+    states = []
+    for phase in phases:
+        at = start + phase / (2 * math.pi) * period
+        states.append({node: float(np.interp(at, time, measure.pick(columns, f"v({node})", wave)))
+                       for node in cells.RING_OUTPUTS})
+    means = {}
+    for name, node in list(cells.RING_INNER.items()) + [("vbp", "vbp"), ("itail", "itail")]:
+        means[name] = jitter.mean_between(time, measure.pick(columns, f"v({node})", wave), start, start + period)
+    return phases, states, means
+
+
+def impulse_sensitivity(wave, kicks):
+    """Ring frequency, fitted sensitivity of op0 and on0 and the node charge, from the kicked run."""
+    time, columns = measure.read_waveform(wave)
+    op0 = measure.pick(columns, "v(op0)", wave)
+    difference = op0 - measure.pick(columns, "v(on0)", wave)
+    freq, _, _ = jitter.frequency_after(time, difference, MEASURE_FROM_NS * 1e-9)
+    shifts = jitter.kick_shifts(time, difference, kicks, SETTLE_PERIODS, WINDOW_PERIODS)
+    isf = {}
+    for node in ("op0", "on0"):
+        chosen = [s for s in shifts if s.kick.node == node]
+        isf[node] = jitter.Isf([s.phase for s in chosen], [s.sensitivity for s in chosen], ISF_HARMONICS)
+
+    # Check kick size against the node's charge swing
+    capacitance = float(np.median([jitter.node_capacitance(time, op0, s.kick, KICK_WIDTH_PS * 1e-12, s.period)
+                                   for s in shifts if s.kick.node == "op0"]))
+    running = op0[time > MEASURE_FROM_NS * 1e-9]
+    charge_max = capacitance * (running.max() - running.min())
+    if KICK_CHARGE > KICK_SHARE_LIMIT * charge_max:
+        raise BenchError(f"kicks of {KICK_CHARGE * 1e15:.2f} fC exceed 1% of the node charge "
+                         f"({charge_max * 1e15:.1f} fC)")
+    note(f"model: ring at {freq / 1e6:.3f} MHz, node {capacitance * 1e15:.1f} fF, swing "
+         f"{running.max() - running.min():.3f} V, qmax {charge_max * 1e15:.1f} fC, kicks "
+         f"{100 * KICK_CHARGE / charge_max:.2f}% of it")
+    for node in ("op0", "on0"):
+        note(f"model: ISF of {node} (normalised to qmax): rms {isf[node].rms * charge_max:.4f}, "
+             f"dc {isf[node].dc * charge_max:.4f}, fit residual {isf[node].residual * charge_max:.4f}")
+    return freq, isf, charge_max
+
+
+def trip_points(env, edge_log):
+    """Rise time, slew and switching level of every detector input."""
+    edges = read_values(edge_log, "edge")
+    rises = {}
+    for key in ("ref", "clk", "data"):
+        if ("rise", key) not in edges:
+            raise BenchError(f"{edge_log}: no rise time of the {key} input")
+        rises[key] = edges[("rise", key)]
+    slews = {key: 0.8 * env["vdd"] / rise for key, rise in rises.items()}
+    trips = {}
+    for key, _, output in Bench.stages():
+        path = env["dir"] / f"sweep_{key}.txt"
+        sweep, columns = measure.read_waveform(path)
+        trips[key] = jitter.first_crossing(sweep, measure.pick(columns, output, path), env["vdd"] / 2)
+    return rises, slews, trips
+
+
+def ring_noise(ring_waves, isf, phases):
+    """Phase-slope noise of the ring's own devices: white level and flicker coefficient."""
+    white = {node: np.zeros(PHASES) for node in ("op0", "on0")}
+    flicker = {node: np.zeros(PHASES) for node in ("op0", "on0")}
+    for index, node, wave in ring_waves:
+        white[node][index], flicker[node][index] = jitter.white_and_flicker(*spectrum_file(wave, "onoise_spectrum"))
+    thermal_total = flicker_total = 0.0
+    for node in ("op0", "on0"):
+        # Every stage sees the same cycle a third of a period on, so the two
+        # measured nodes stand for their copies in the other stages
+        thermal, flick = jitter.ring_coefficients(isf[node], phases, white[node], flicker[node])
+        thermal_total += STAGES * thermal
+        flicker_total += STAGES * flick
+        note(f"model: {node} noise current {math.sqrt(white[node].mean()) * 1e12:.2f} pA/rtHz white, "
+             f"{math.sqrt(flicker[node].mean() / 1e6) * 1e12:.2f} pA/rtHz flicker at 1 MHz (cycle mean)")
+    return thermal_total, flicker_total
+
+
+def detector_jitter(waves, slews, trips):
+    """Rms time jitter of the reference buffer and both detector inputs together."""
+    total = 0.0
+    for key, wave in waves.items():
+        freq, density = spectrum_file(wave, "inoise_spectrum")
+        volts = math.sqrt(jitter.integrate(freq, density, freq[0], freq[-1]))
+        seconds = volts / slews[key]
+        total += seconds ** 2
+        note(f"model: {key} input switches at {trips[key]:.3f} V, {volts * 1e6:.1f} uV rms to "
+             f"{freq[-1] / 1e9:.2f} GHz, slew {slews[key] / 1e9:.2f} V/ns, {seconds * 1e15:.1f} fs")
+    return math.sqrt(total)
+
+
+def loop_solution(gain, freq, free_running, reference):
+    """Sigma and bandwidth solved together at every trim; the trim nearest 2 MHz."""
+    integral = INTEGRAL_SHARE * gain["lsb_hz"] / freq / FREF
+    options = []
+    for kp in KP_STEPS:
+        loop = jitter.BangBangLoop(kp * gain["beta_s"], integral, FREF)
+        try:
+            sigma, detector_gain = jitter.solve_sigma(loop, free_running, reference, start=5e-12,
+                                                      limit=SIGMA_LIMIT_S)
+        except jitter.JitterError as error:
+            note(f"model: kp x{kp}: {error}")
+            continue
+        bandwidth = loop.bandwidth(detector_gain)
+        options.append({"kp": kp, "loop": loop, "sigma": sigma, "needed": sigma, "gain": detector_gain,
+                        "bandwidth": bandwidth})
+        note(f"model: kp x{kp}: sigma {sigma * 1e12:.2f} ps, bandwidth {bandwidth / 1e6:.3f} MHz")
+    if options:
+        return jitter.nearest_bandwidth(options, BANDWIDTH_TARGET_HZ), True
+
+    # No trim holds a linear solution, so the largest step is held at the
+    # gain of a 2 MHz bandwidth. The error that this gives exceeds the one
+    # that the gain needs, so the figure is a lower bound.
+    kp = max(KP_STEPS)
+    loop = jitter.BangBangLoop(kp * gain["beta_s"], integral, FREF)
+    detector_gain = jitter.gain_for_bandwidth(loop, BANDWIDTH_TARGET_HZ)
+    sigma = jitter.error_sigma(loop, detector_gain, free_running, reference)
+    chosen = {"kp": kp, "loop": loop, "sigma": sigma, "gain": detector_gain,
+              "bandwidth": loop.bandwidth(detector_gain), "needed": math.sqrt(2 / math.pi) / detector_gain}
+    note(f"model: no linear solution at any kp; kp x{kp} held at {BANDWIDTH_TARGET_HZ / 1e6:.0f} MHz, where "
+         f"the detector gain needs sigma {chosen['needed'] * 1e12:.1f} ps and the loop gives "
+         f"{sigma * 1e12:.1f} ps, so rj_ps is a lower bound")
+    return chosen, False
+
+
+def main():
+    env = environment()
+    bench = Bench(env)
+    note(f"model: random-jitter estimate at {env['corner']} from simulated sensitivities and device noise, "
+         f"on the schematic netlists in {env['netlist']}")
+
+    # Band, code and tuning gains near the target
+    band, code = bench.search()
+    gain = bench.tuning(band, code)
+    code = gain["code"]
+    note(f"model: band {band} code {code}, {gain['lsb_hz'] / 1e3:.2f} kHz a code, "
+         f"{gain['hz_per_a'] / 1e12:.4f} MHz/uA on itail, beta {gain['beta_s'] * 1e12:.3f} ps")
+
+    # Impulse sensitivity, with the detector's edges and sweeps beside it
+    isf_deck, isf_wave, kicks = bench.isf_run(band, code, 1 / gain["expected_hz"])
+    _, edge_log = bench.run([isf_deck, bench.edge_deck()])
+    bench.run([bench.sweep_deck()])
+    freq, isf, charge_max = impulse_sensitivity(isf_wave, kicks)
+    rises, slews, trips = trip_points(env, edge_log)
+
+    # Device noise of the frozen ring, the chain, the replica and the detector
+    phases, states, means = cycle_states(isf_wave, kicks, 1 / freq)
+    noise_decks, ring_waves, chain_waves = bench.noise_decks(band, code, states, means)
+    detector_deck, detector_waves = bench.detector_noise_deck(trips, rises)
+    bench.run(noise_decks + [detector_deck])
+    thermal, flicker = ring_noise(ring_waves, isf, phases)
+    chain = {key: jitter.Spectrum(*spectrum_file(wave, "onoise_spectrum" if key == "vbp" else "inoise_spectrum"),
+                                  what=key) for key, wave in chain_waves.items()}
+    note(f"model: itail chain {math.sqrt(chain['itail'](1e6)) * 1e12:.1f} pA/rtHz at 1 MHz, "
+         f"fast port {math.sqrt(chain['fast'](1e6)) * 1e12:.1f} pA/rtHz, "
+         f"vbp {math.sqrt(chain['vbp'](1e6)) * 1e9:.2f} nV/rtHz")
+    reference_rms = detector_jitter(detector_waves, slews, trips)
+
+    # Output phase densities in s^2/Hz
+    radian = (2 * math.pi * freq) ** 2
+
+    def ring_thermal(f):
+        return thermal / (2 * math.pi * f) ** 2 / radian
+
+    def ring_flicker(f):
+        return flicker / f / (2 * math.pi * f) ** 2 / radian
+
+    def tail_chain(f):
+        frequency_noise = (gain["hz_per_a"] ** 2 * chain["itail"](f) + gain["fast_hz_per_a"] ** 2 * chain["fast"](f)
+                           + gain["vbp_hz_per_v"] ** 2 * chain["vbp"](f))
+        return frequency_noise / f ** 2 / radian
+
+    def reference(f):
+        return np.full_like(np.asarray(f, dtype=float), 2 * reference_rms ** 2 / FREF)
+
+    oscillator = {"ring_thermal": ring_thermal, "ring_flicker": ring_flicker, "tail_chain": tail_chain}
+
+    def free_running(f):
+        return sum(source(f) for source in oscillator.values())
+
+    # Loop, then the output jitter in the band
+    chosen, solved = loop_solution(gain, freq, free_running, reference)
+    grid = jitter.log_grid(*BAND_LIMITS_HZ)
+    densities = jitter.output_densities(chosen["loop"], chosen["gain"], grid, oscillator,
+                                        {"reference_detector": reference})
+    parts = jitter.shares(grid, densities, *BAND_LIMITS_HZ)
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    if env["corner"] == "tt":
+        write_plot(grid, densities, freq, env["dir"], ROOT / "doc" / "phase_noise_tt.png")
+
+    print("Random-jitter estimate from simulated sensitivities and device noise (no transient noise)")
+    print(f"rj_ps = {total * 1e12:.3f}")
+    for name in ("ring_thermal", "ring_flicker", "tail_chain", "reference_detector", "quantisation"):
+        print(f"rj_{name}_ps = {parts[name] * 1e12:.3f}")
+    print(f"loop_solved = {int(solved)}")
+    print(f"sigma_ps = {chosen['sigma'] * 1e12:.3f}")
+    print(f"sigma_gain_ps = {chosen['needed'] * 1e12:.3f}")
+    print(f"bandwidth_mhz = {chosen['bandwidth'] / 1e6:.4f}")
+    print(f"kp = {chosen['kp']}")
+    print(f"beta_ps = {gain['beta_s'] * 1e12:.4f}")
+    print(f"dac_lsb_khz = {gain['lsb_hz'] / 1e3:.3f}")
+    print(f"tuning_mhz_per_ua = {gain['hz_per_a'] / 1e12:.5f}")
+    print(f"isf_rms = {isf['op0'].rms * charge_max:.4f}")
+    print(f"isf_dc = {isf['op0'].dc * charge_max:.4f}")
+    print(f"ring_freq_mhz = {freq / 1e6:.3f}")
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"itail_noise_pa_1mhz = {math.sqrt(chain['itail'](1e6)) * 1e12:.2f}")
+    print(f"reference_detector_fs = {reference_rms * 1e15:.1f}")
+    print(f"model_cpu_s = {bench.cpu:.1f}")
+
+
+def write_plot(grid, densities, carrier, folder, picture):
+    """Phase noise by source and total; the data always go to a CSV beside the run."""
+    total = sum(densities.values())
+    names = list(densities)
+    with open(folder / "phase_noise.csv", "w") as handle:
+        handle.write("offset_hz," + ",".join(names) + ",total\n")
+        for index, f in enumerate(grid):
+            row = [jitter.dbc_per_hz(densities[name][index], carrier) for name in names]
+            row.append(jitter.dbc_per_hz(total[index], carrier))
+            handle.write(f"{f:.6e}," + ",".join(f"{value:.3f}" for value in row) + "\n")
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        note(f"model: matplotlib is missing, so only {folder / 'phase_noise.csv'} is written")
+        return
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for name in names:
+        axes.semilogx(grid, jitter.dbc_per_hz(densities[name], carrier), label=name.replace("_", " "))
+    axes.semilogx(grid, jitter.dbc_per_hz(total, carrier), "k", linewidth=2, label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Estimated phase noise at {carrier / 1e6:.0f} MHz, tt (simulated sensitivities)", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+    note(f"model: wrote {picture}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, jitter.JitterError, measure.MeasureError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

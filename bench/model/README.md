@@ -1,0 +1,41 @@
+# Random-jitter estimate
+
+The `model` bench estimates the random jitter of `clk_out` at 1000 MHz from 10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are silent in a transient, so the figure is built from simulated sensitivities and device noise on the schematic netlists, and never from the jitter of a noiseless run. You run it at one corner with
+
+    signoff sim signoff/wandl.toml model --corner tt
+
+It prints `rj_ps` and the share of every source, and at tt it writes `doc/phase_noise_tt.png`.
+
+## How the estimate is made
+
+The oscillator deck contains `bias`, `idac`, `ring_core`, `replica_bias` and `prop_path` wired as in the assembly, with its wire loads and both `d2s` copies on `op2`/`on2`. The `d2s` outputs drive kit buffers instead of the prescaler and `out_buffer`, because those do not load the ring and would cost 40% more CPU time. Logic levels come from sources through kit buffers.
+
+1. Search. The ring's frequency at code 512 is measured in a few bands, and the band nearest 1000 MHz is chosen.
+2. Tuning gains. Four short runs give the DAC step (codes 32 either side of the guess), the gain in the `itail` current, the proportional step between early and late, and the gain in `vbp` (5 µA pulled from `vbp`). The proportional step β is half the frequency difference between late and early, as a phase step per reference cycle.
+3. Impulse sensitivity. One transient at the chosen code receives 20 triangular kicks of 0.4 fC (20 ps wide), alternately on `op0` and `on0`, at phases spread over one period. The phase shift of each kick comes from the crossings of `op0 - on0` three periods before it and three periods after a two-period settling time. A Fourier series with three harmonics is fitted to each node. The bench stops if a kick exceeds 1% of the node charge (node capacitance from the kick's own voltage step, times the swing).
+4. Ring device noise. The ring is frozen at 12 phases of the cycle from that run: its six outputs are held by voltage sources at the cycle's voltages, and `nref`, `fref` and `vbp` at their means, so that only the ring's own devices are seen. The noise current into `op0` and `on0` is sensed through the holding sources and split into white and flicker parts. The white part is weighted by the square of the sensitivity over the cycle, and the flicker part by the cycle mean of the sensitivity (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC 1998). The three stages count alike.
+5. Tail chain. With the ring held, `.noise` refers the noise at `nref` to a current into `itail` (bias, DAC and the ring's own mirror), the noise at `fref` to a current into `fast` (proportional path and fast mirror), and gives the replica's own noise on `vbp` with `itail` held. Each is turned into frequency noise by its measured gain. The three are added as independent sources.
+6. Reference and detector. DC sweeps find where the input stages of `ref_buffer` and `bbpd` (clock and data) switch. `.noise` there gives each stage's input-referred noise up to 0.35 over its input's 10 to 90% rise time, and that voltage over the input's slew is its jitter.
+7. Loop. The detector gain is √(2/π)/σ. The loop has the proportional step and an integral path of 2⁻⁵ of the measured DAC step a cycle, one cycle late, at 50 MHz. σ, the rms phase error at the detector from every source and from the detector's own quantisation, is solved together with the gain. The proportional trim (×1, ×2, ×4, ×8) whose bandwidth is nearest 2 MHz is used for the estimate.
+
+Every `.noise` run uses ngspice's default sparse solver, because KLU gives wrong noise results.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `rj_ps` | rms output jitter from 10 kHz to 25 MHz (estimate) |
+| `rj_ring_thermal_ps`, `rj_ring_flicker_ps` | share of the ring's own devices |
+| `rj_tail_chain_ps` | share of bias, DAC, replica, proportional path and the ring's mirrors |
+| `rj_reference_detector_ps` | share of `ref_buffer` and `bbpd` |
+| `rj_quantisation_ps` | share of the detector's quantisation |
+| `sigma_ps`, `bandwidth_mhz`, `kp` | solved phase error, bandwidth and proportional trim |
+| `beta_ps`, `dac_lsb_khz`, `tuning_mhz_per_ua` | measured loop gains |
+| `isf_rms`, `isf_dc` | impulse sensitivity of `op0`, normalised to its charge swing |
+| `model_cpu_s` | CPU time of every ngspice run of the bench |
+
+The squares of the five shares add up to the square of `rj_ps`.
+
+## Limits of the estimate
+
+The divider (`prescaler`, `counters`), `d2s` and `out_buffer` add no jitter of their own to the estimate. The three tail-chain sources share the bias core, but they are added as if independent. Ring flicker is treated as one slow process per node whose amplitude follows the cycle.
