@@ -296,18 +296,28 @@ def test_mean_between_limits():
 
 
 @pytest.mark.parametrize("falling", [False, True])
-def test_first_crossing_either_way(falling):
+def test_before_crossing_either_way(falling):
     sweep = np.linspace(0.0, 1.8, 901)
-    response = 1.8 / (1 + np.exp((sweep - 0.83) / 0.01))
+    response = 1.8 / (1 + np.exp((sweep - 0.8301) / 0.01))
     if not falling:
         response = 1.8 - response
-    assert jitter.first_crossing(sweep, response, 0.9) == pytest.approx(0.83, abs=1e-4)
+    found, level = jitter.before_crossing(sweep, response, 0.9)
+    assert found == pytest.approx(0.830, abs=1e-9)
+    assert (level > 0.9) == falling
 
 
-def test_first_crossing_needs_a_crossing():
+def test_before_crossing_keeps_the_branch_before_a_jump():
+    sweep = np.linspace(0.0, 1.8, 901)
+    response = np.where(sweep < 1.1, 1.8 - 0.2 * sweep, 0.0)
+    found, level = jitter.before_crossing(sweep, response, 0.9)
+    assert found == pytest.approx(1.098, abs=1e-9)
+    assert level == pytest.approx(1.8 - 0.2 * 1.098)
+
+
+def test_before_crossing_needs_a_crossing():
     sweep = np.linspace(0.0, 1.8, 10)
     with pytest.raises(jitter.JitterError):
-        jitter.first_crossing(sweep, np.zeros(10), 0.9)
+        jitter.before_crossing(sweep, np.zeros(10), 0.9)
 
 
 def test_ring_coefficients_of_constant_noise():
@@ -371,3 +381,14 @@ def test_error_sigma_of_white_frequency_noise():
     expected = math.sqrt(level * math.pi / (2 * corner) + jitter.QUANTISATION_SHARE * 2 / fref / gain ** 2
                          * corner * math.pi / 2)
     assert found == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_transition_gain_of_a_ramp(falling):
+    sweep = np.linspace(0.0, 1.8, 1801)
+    response = np.clip(0.9 + 12.0 * (sweep - 0.85), 0.0, 1.8)
+    if falling:
+        response = 1.8 - response
+    assert jitter.transition_gain(sweep, response, 0.54, 1.26) == pytest.approx(12.0, rel=1e-6)
+    with pytest.raises(jitter.JitterError):
+        jitter.transition_gain(sweep, np.zeros_like(sweep), 0.54, 1.26)

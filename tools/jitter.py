@@ -377,16 +377,18 @@ def mean_between(time, values, start, stop):
     return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid)) / (stop - start))
 
 
-def first_crossing(sweep, values, level):
-    """First sweep value where the response crosses a level, linearly interpolated."""
+def before_crossing(sweep, values, level):
+    """The last sweep point before the response first crosses a level, and the response there.
+
+    A stage with hysteresis jumps at its trip, so the point before the jump
+    is the one still on the branch that switches.
+    """
     sweep, values = check_series(sweep, values, "sweep")
     above = values >= level
     change = np.flatnonzero(above[1:] != above[:-1])
     if change.size == 0:
         raise JitterError(f"the response never crosses {level:.4g}")
-    index = change[0]
-    share = (level - values[index]) / (values[index + 1] - values[index])
-    return float(sweep[index] + share * (sweep[index + 1] - sweep[index]))
+    return float(sweep[change[0]]), float(values[change[0]])
 
 
 def ring_coefficients(sensitivity, phases, white, flicker):
@@ -412,3 +414,20 @@ def ring_coefficients(sensitivity, phases, white, flicker):
         raise JitterError("ring coefficients: phases are not evenly spread over one period")
     gain = sensitivity(phases)
     return float(np.mean(gain ** 2 * white)), float(np.mean(gain * np.sqrt(flicker)) ** 2)
+
+
+def transition_gain(sweep, values, low, high):
+    """Large-signal gain of a switching stage: output change over input change between two levels."""
+    sweep, values = check_series(sweep, values, "sweep")
+    points = []
+    for level in (low, high):
+        above = values >= level
+        change = np.flatnonzero(above[1:] != above[:-1])
+        if change.size == 0:
+            raise JitterError(f"the response never crosses {level:.4g}")
+        index = change[0]
+        share = (level - values[index]) / (values[index + 1] - values[index])
+        points.append(sweep[index] + share * (sweep[index + 1] - sweep[index]))
+    if points[1] == points[0]:
+        return float("inf")
+    return abs((high - low) / (points[1] - points[0]))

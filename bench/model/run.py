@@ -18,7 +18,6 @@ import measure  # noqa: E402
 
 TARGET_HZ = 1000e6
 FREF = 50e6
-N_DIV = 20
 BANDWIDTH_TARGET_HZ = 2e6
 KP_STEPS = (1, 2, 4, 8)
 INTEGRAL_SHARE = 2.0 ** -5
@@ -53,6 +52,10 @@ KICK_SHARE_LIMIT = 0.01
 
 # Noise: the ring frozen at 12 phases, spectra from 1 kHz to 100 MHz
 PHASES = 12
+
+# Detector input ramps for the switching points, 200 ns each
+SWEEP_RAMP_NS = 200
+SWEEP_STEP_PS = 100
 NOISE_SWEEP = "dec 10 1k 100meg"
 STAGES = 3
 PROCESSES = 2
@@ -145,10 +148,10 @@ class Bench:
                        "early": int(decision == "early"), "late": int(decision == "late")})
         return levels
 
-    def ring_runs(self, name, title, runs, step_ps, stop_ns, extra=""):
+    def ring_runs(self, name, title, runs, step_ps, stop_ns):
         """One deck of ring runs; each run is (tag, band, code, decision, nudge in uA)."""
         first = runs[0]
-        body = self.logic(self.levels(*first[1:4])) + "\n" + self.oscillator() + "\n" + extra
+        body = self.logic(self.levels(*first[1:4])) + "\n" + self.oscillator()
         saved = "v(op0) v(on0) i(vsense_itail) i(vsense_fast) v(vbp)"
         control = []
         waves = []
@@ -355,7 +358,7 @@ class Bench:
             "cw_early early 0 5f",
             "cw_late late 0 5f",
             cells.kit_buffer("logicearly", "early", "early_l"),
-            # second detector whose clock input is driven alone, for its DC sweep
+            # second detector whose clock input is ramped alone
             cells.bbpd("in_clk", "low", "early_b", "late_b", name="pdclk"),
             "cw_early_b early_b 0 5f",
             "cw_late_b late_b 0 5f",
@@ -383,26 +386,48 @@ class Bench:
         return self.write("edges", "detector edges", body, "\n".join(control))
 
     def sweep_deck(self):
-        """DC sweeps that find where each input stage switches."""
-        body = "vref in_ref 0 dc 0 ac 1\nvdiv in_div 0 dc 0 ac 1\nvclk in_clk 0 dc 0 ac 1\n" + self.detector_body()
-        control = ["set wr_singlescale", "set wr_vecnames"]
-        for key, source, output in self.stages():
-            control += [f"dc {source} 0 {self.vdd} 2m",
-                        f"wrdata {self.env['dir'] / f'sweep_{key}.txt'} {output}", "destroy all"]
-        return self.write("sweeps", "detector sweeps", body, "\n".join(control), klu=False)
+        """Slow ramps, one input at a time, that find where each input stage switches.
+
+        A DC sweep needs gmin stepping at every point at ff_cold because the
+        detector's latches hold no unique DC state, so each input is ramped
+        over 200 ns instead, slowly against every stage delay.
+        """
+        vdd, ramp = self.vdd, SWEEP_RAMP_NS
+        sources = []
+        for index, (key, source, _) in enumerate(self.stages()):
+            start = 1 + index * (ramp + 1)
+            net = {"ref": "in_ref", "clk": "in_clk", "data": "in_div"}[key]
+            sources.append(f"{source} {net} 0 pwl(0 0 {start}n 0 {start + ramp}n {vdd})")
+        body = "\n".join(sources) + "\n" + self.detector_body()
+        stop = 1 + len(self.stages()) * (ramp + 1)
+        saved = " ".join(f"v({net}) {output}" for net, (_, _, output) in
+                         zip(("in_ref", "in_clk", "in_div"), self.stages()))
+        wave = self.env["dir"] / "sweeps.txt"
+        control = [f"tran {SWEEP_STEP_PS}p {stop}n 0 {SWEEP_STEP_PS}p", "set wr_singlescale", "set wr_vecnames",
+                   f"wrdata {wave} {saved}"]
+        return self.write("sweeps", "detector sweeps", body, "\n".join(control)), wave
 
     @staticmethod
     def stages():
         return [("ref", "vref", "v(xref.trig)"), ("clk", "vclk", "v(xpdclk.clk_b)"), ("data", "vdiv", "v(xpd.d_b)")]
 
     def detector_noise_deck(self, trips, rises):
+        """Output noise of each input stage at the ramp point before it switches.
+
+        Each stage's output is node-set to its level there, so that a stage
+        with hysteresis starts on the branch that is about to switch. The
+        noise is referred to the input by the stage's large-signal gain from
+        the ramp, because the small-signal gain of a bistable stage at that
+        point depends on which branch the operating point finds.
+        """
         body = "vref in_ref 0 dc 0 ac 1\nvdiv in_div 0 dc 0 ac 1\nvclk in_clk 0 dc 0 ac 1\n" + self.detector_body()
+        body += "\n.nodeset " + " ".join(f"{output}={trips[key][1]:.6f}" for key, _, output in self.stages())
         steps, waves = [], {}
         for key, source, output in self.stages():
             waves[key] = self.env["dir"] / f"noise_{key}.txt"
-            alters = [(f"{other} dc", trips[k] if k == key else 0.0) for k, other, _ in self.stages()]
+            alters = [(f"{other} dc", trips[k][0] if k == key else 0.0) for k, other, _ in self.stages()]
             sweep = f"dec 20 1k {0.35 / rises[key]:.4e}"
-            steps.append((alters, output, source, waves[key], "inoise_spectrum", sweep))
+            steps.append((alters, output, source, waves[key], "onoise_spectrum", sweep))
         lines = []
         for index, (alters, output, source, wave, spectrum, sweep) in enumerate(steps):
             lines += [f"alter {target} = {value:.6g}" for target, value in alters]
@@ -477,10 +502,15 @@ def trip_points(env, edge_log):
         rises[key] = edges[("rise", key)]
     slews = {key: 0.8 * env["vdd"] / rise for key, rise in rises.items()}
     trips = {}
-    for key, _, output in Bench.stages():
-        path = env["dir"] / f"sweep_{key}.txt"
-        sweep, columns = measure.read_waveform(path)
-        trips[key] = jitter.first_crossing(sweep, measure.pick(columns, output, path), env["vdd"] / 2)
+    path = env["dir"] / "sweeps.txt"
+    time, columns = measure.read_waveform(path)
+    for index, ((key, _, output), net) in enumerate(zip(Bench.stages(), ("in_ref", "in_clk", "in_div"))):
+        start = (1 + index * (SWEEP_RAMP_NS + 1)) * 1e-9
+        inside = (time > start) & (time < start + SWEEP_RAMP_NS * 1e-9)
+        swept = measure.pick(columns, f"v({net})", path)[inside]
+        response = measure.pick(columns, output, path)[inside]
+        trips[key] = jitter.before_crossing(swept, response, env["vdd"] / 2) + (
+            jitter.transition_gain(swept, response, 0.3 * env["vdd"], 0.7 * env["vdd"]),)
     return rises, slews, trips
 
 
@@ -506,11 +536,11 @@ def detector_jitter(waves, slews, trips):
     """Rms time jitter of the reference buffer and both detector inputs together."""
     total = 0.0
     for key, wave in waves.items():
-        freq, density = spectrum_file(wave, "inoise_spectrum")
-        volts = math.sqrt(jitter.integrate(freq, density, freq[0], freq[-1]))
+        freq, density = spectrum_file(wave, "onoise_spectrum")
+        volts = math.sqrt(jitter.integrate(freq, density, freq[0], freq[-1])) / trips[key][2]
         seconds = volts / slews[key]
         total += seconds ** 2
-        note(f"model: {key} input switches at {trips[key]:.3f} V, {volts * 1e6:.1f} uV rms to "
+        note(f"model: {key} input switches at {trips[key][0]:.3f} V, {volts * 1e6:.1f} uV rms to "
              f"{freq[-1] / 1e9:.2f} GHz, slew {slews[key] / 1e9:.2f} V/ns, {seconds * 1e15:.1f} fs")
     return math.sqrt(total)
 
@@ -565,7 +595,7 @@ def main():
     # Impulse sensitivity, with the detector's edges and sweeps beside it
     isf_deck, isf_wave, kicks = bench.isf_run(band, code, 1 / gain["expected_hz"])
     _, edge_log = bench.run([isf_deck, bench.edge_deck()])
-    bench.run([bench.sweep_deck()])
+    bench.run([bench.sweep_deck()[0]])
     freq, isf, charge_max = impulse_sensitivity(isf_wave, kicks)
     rises, slews, trips = trip_points(env, edge_log)
 

@@ -15,8 +15,8 @@ The oscillator deck contains `bias`, `idac`, `ring_core`, `replica_bias` and `pr
 3. Impulse sensitivity. One transient at the chosen code receives 20 triangular kicks of 0.4 fC (20 ps wide), alternately on `op0` and `on0`, at phases spread over one period. The phase shift of each kick comes from the crossings of `op0 - on0` three periods before it and three periods after a two-period settling time. A Fourier series with three harmonics is fitted to each node. The bench stops if a kick exceeds 1% of the node charge (node capacitance from the kick's own voltage step, times the swing).
 4. Ring device noise. The ring is frozen at 12 phases of the cycle from that run: its six outputs are held by voltage sources at the cycle's voltages, and `nref`, `fref` and `vbp` at their means, so that only the ring's own devices are seen. The noise current into `op0` and `on0` is sensed through the holding sources and split into white and flicker parts. The white part is weighted by the square of the sensitivity over the cycle, and the flicker part by the cycle mean of the sensitivity (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC 1998). The three stages count alike.
 5. Tail chain. With the ring held, `.noise` refers the noise at `nref` to a current into `itail` (bias, DAC and the ring's own mirror), the noise at `fref` to a current into `fast` (proportional path and fast mirror), and gives the replica's own noise on `vbp` with `itail` held. Each is turned into frequency noise by its measured gain. The three are added as independent sources.
-6. Reference and detector. DC sweeps find where the input stages of `ref_buffer` and `bbpd` (clock and data) switch. `.noise` there gives each stage's input-referred noise up to 0.35 over its input's 10 to 90% rise time, and that voltage over the input's slew is its jitter.
-7. Loop. The detector gain is √(2/π)/σ. The loop has the proportional step and an integral path of 2⁻⁵ of the measured DAC step a cycle, one cycle late, at 50 MHz. σ, the rms phase error at the detector from every source and from the detector's own quantisation, is solved together with the gain. The proportional trim (×1, ×2, ×4, ×8) whose bandwidth is nearest 2 MHz is used for the estimate.
+6. Reference and detector. Slow ramps (200 ns each) find the last point before each input stage of `ref_buffer` and `bbpd` (clock and data) switches, and the stage's large-signal gain between 30% and 70% of its output swing. A DC sweep is not used, because the detector's latches hold no unique DC state and ngspice then needs gmin stepping at every point at ff_cold. `.noise` at that point gives the stage's output noise up to 0.35 over its input's 10 to 90% rise time. That voltage over the gain and over the input's slew is the stage's jitter. The stage outputs are node-set to their ramp levels, because the Schmitt trigger of `ref_buffer` is bistable there.
+7. Loop. The detector gain is √(2/π)/σ. The loop has the proportional step and an integral path of 2⁻⁵ of the measured DAC step a cycle, one cycle late, at 50 MHz. σ, the rms phase error at the detector from every source and from the detector's own quantisation, is solved together with the gain. Of the proportional trims (×1, ×2, ×4, ×8) that hold a solution, the one whose bandwidth is nearest 2 MHz is used for the estimate. A trim holds no solution when σ grows past one ring period, because the detector's gain then falls faster than the error it must correct. When no trim holds one, the ×8 trim is held at the gain of a 2 MHz bandwidth and `loop_solved` is 0. The σ that this gives exceeds the σ that the gain implies (`sigma_gain_ps`), so `rj_ps` is then a lower bound.
 
 Every `.noise` run uses ngspice's default sparse solver, because KLU gives wrong noise results.
 
@@ -30,6 +30,8 @@ Every `.noise` run uses ngspice's default sparse solver, because KLU gives wrong
 | `rj_reference_detector_ps` | share of `ref_buffer` and `bbpd` |
 | `rj_quantisation_ps` | share of the detector's quantisation |
 | `sigma_ps`, `bandwidth_mhz`, `kp` | solved phase error, bandwidth and proportional trim |
+| `loop_solved`, `sigma_gain_ps` | 1 when σ and the gain agree, and the σ that the detector gain implies |
+| `itail_noise_pa_1mhz` | tail-chain noise referred to the `itail` pin at 1 MHz |
 | `beta_ps`, `dac_lsb_khz`, `tuning_mhz_per_ua` | measured loop gains |
 | `isf_rms`, `isf_dc` | impulse sensitivity of `op0`, normalised to its charge swing |
 | `model_cpu_s` | CPU time of every ngspice run of the bench |
@@ -37,5 +39,7 @@ Every `.noise` run uses ngspice's default sparse solver, because KLU gives wrong
 The squares of the five shares add up to the square of `rj_ps`.
 
 ## Limits of the estimate
+
+The reference and detector share is a rough figure. Where the operating point of a bistable stage settles on the saturated branch, its output noise is low, and the share then reads low. The data path is referred through the kit buffer that stands in for the divider's output, and the sense amplifier's own input noise is left out.
 
 The divider (`prescaler`, `counters`), `d2s` and `out_buffer` add no jitter of their own to the estimate. The three tail-chain sources share the bias core, but they are added as if independent. Ring flicker is treated as one slow process per node whose amplitude follows the cycle.
