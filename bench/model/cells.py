@@ -5,20 +5,28 @@ RING_OUTPUTS = ("op0", "op1", "op2", "on0", "on1", "on2")
 RING_INNER = {"nref": "xring.nref", "fref": "xring.fref"}
 
 DAC_BITS = 10
+UNITS = 15
+FINE_BITS = 6
 BANDS = 32
+RANGE = 1
 
 
 def dac_levels(code):
-    """Logic level of every DAC input for one code."""
+    """Logic level of every DAC input for one code: thermometer units, then fine bits."""
     if not 0 <= code < 1 << DAC_BITS:
         raise ValueError(f"DAC code {code} out of range")
-    return {f"code{i}": (code >> i) & 1 for i in range(DAC_BITS)}
+    levels = {f"t{i}": int((code >> FINE_BITS) > i) for i in range(UNITS)}
+    levels.update({f"b{i}": (code >> i) & 1 for i in range(FINE_BITS)})
+    return levels
 
 
 def band_levels(band):
+    """Band bits, with the coarse range at its default."""
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} out of range")
-    return {f"band{i}": (band >> i) & 1 for i in range(5)}
+    levels = {f"band{i}": (band >> i) & 1 for i in range(5)}
+    levels.update({f"range{i}": (RANGE >> i) & 1 for i in range(2)})
+    return levels
 
 
 def bias(enable, standby, dac, replica, prop):
@@ -37,23 +45,23 @@ def ring_core(itail, fast, vbp, run):
 
 
 def replica_bias(itail, enable, ibias, vbp):
-    return f"xrep {itail} {enable} {ibias} {vbp} vdd 0 replica_bias"
+    return f"xrep {itail} {enable} range0 range1 {ibias} {vbp} vdd 0 replica_bias"
 
 
 def prop_path(early, late, kp0, kp1, ibias, fast):
     return f"xprop {early} {late} {kp0} {kp1} {ibias} {fast} vdd 0 prop_path"
 
 
-def d2s(name, out):
-    return f"x{name} op2 on2 {out} vdd 0 d2s"
+def d2s(name, out, run="run"):
+    return f"x{name} op2 on2 {run} {out} vdd 0 d2s"
 
 
 def ref_buffer(inp, standby, out, name="ref"):
     return f"x{name} {inp} {standby} {out} vdd 0 ref_buffer"
 
 
-def bbpd(clock, data, early, late, name="pd"):
-    return f"x{name} {clock} {data} {early} {late} vdd 0 bbpd"
+def bbpd(clock, data, early, late, name="pd", standby="low"):
+    return f"x{name} {clock} {data} {standby} {early} {late} vdd 0 bbpd"
 
 
 def kit_buffer(name, inp, out, size=1):

@@ -354,7 +354,7 @@ class Bench:
             cells.kit_buffer("divdrive", "in_div", "div_clk", 2),
             "cw_div div_clk 0 8f",
             cells.kit_buffer("logicdiv", "div_clk", "div_clk_l", 2),
-            cells.bbpd("clk_ref", "div_clk", "early", "late"),
+            cells.bbpd("clk_ref", "div_clk", "early", "late", standby="stby"),
             "cw_early early 0 5f",
             "cw_late late 0 5f",
             cells.kit_buffer("logicearly", "early", "early_l"),
