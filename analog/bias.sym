@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 80 {}
+B 4 -80 -20 80 60 {}
 T {@symname} -40 20.0 0 0 0.3 0.3 {}
 T {@name} 85 -35 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=en dir=in}
@@ -28,6 +28,6 @@ T {ibias_prop} 75 34 0 1 0.15 0.15 {}
 B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
 L 4 0 -40 0 -20 {}
 T {vdd} 5 -38 0 0 0.15 0.15 {}
-B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
-L 4 0 80 0 100 {}
-T {vss} 5 88 0 0 0.15 0.15 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 0 60 0 80 {}
+T {vss} 5 68 0 0 0.15 0.15 {}

@@ -111,9 +111,139 @@ def static(env):
     print(f"cpu_s = {cpu:.1f}")
 
 
+GLITCH_CODES = (511, 512, 511, 543, 544, 543)
+GLITCH_EDGES = (1, 2, 4, 5)
+SEGMENT_NS = 60
+EDGE_PS = 50
+STEP_PS = 10
+
+
+def stepped_bits(codes, vdd):
+    """Bit sources that step through the codes, one segment each, with the logic's real edges."""
+    lines = []
+    for index, name in enumerate(PORTS.split()):
+        points = [(0.0, vdd * levels(codes[0])[index])]
+        for segment in range(1, len(codes)):
+            edge = segment * SEGMENT_NS * 1e-9
+            points += [(edge, points[-1][1]), (edge + EDGE_PS * 1e-12, vdd * levels(codes[segment])[index])]
+        pwl = " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
+        lines.append(f"v{name} s{name} 0 pwl({pwl})")
+        lines.append(f"xb{name} s{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1")
+    return "\n".join(lines)
+
+
+def glitch(env):
+    """Charge into itail at a major and a minor carry, both ways."""
+    stop = SEGMENT_NS * len(GLITCH_CODES)
+    wave = env["dir"] / "idac_glitch.dat"
+    body = f"save i(vsense)\ntran {STEP_PS}p {stop}n 0 {STEP_PS}p\nwrdata {wave} i(vsense)"
+    note(f"idac_glitch: codes {' '.join(map(str, GLITCH_CODES))}, {SEGMENT_NS} ns each, at {env['corner']}")
+    log, cpu = run(env, "idac_glitch", deck(env, "update charge", stepped_bits(GLITCH_CODES, env["vdd"]), body))
+    if not wave.exists():
+        raise BenchError(f"no waveform from {log}")
+    data = np.loadtxt(wave)
+    time, current = data[:, 0], data[:, 1]
+    charges = []
+    for segment in GLITCH_EDGES:
+        edge = segment * SEGMENT_NS * 1e-9
+        before = (edge - 20e-9, edge - 1e-9)
+        after = (edge + (SEGMENT_NS - 21) * 1e-9, edge + (SEGMENT_NS - 1) * 1e-9)
+        charge = dac_measure.update_charge(time, current, edge, before, after)
+        charges.append(charge)
+        note(f"  {GLITCH_CODES[segment - 1]:4d} -> {GLITCH_CODES[segment]:4d}: {charge * 1e15:+.3f} fC")
+    print(f"glitch_fc = {max(abs(charge) for charge in charges) * 1e15:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+NOISE_POINTS = (1e4, 1e5, 1e6, 1e7)
+NOISE_BAND = (1e4, 25e6)
+
+
+def noise(env):
+    """Noise of the current into the ring diode at mid code, bias included."""
+    spectrum = env["dir"] / "idac_noise.dat"
+    body = "\n".join([
+        "op",
+        "let current = i(vsense)",
+        "echo dac_current mid $&current",
+        "noise v(sense_out) vdd dec 20 1k 100Meg",
+        "setplot noise1",
+        f"wrdata {spectrum} onoise_spectrum",
+    ])
+    # the H source only turns the sensed current into a voltage for .noise
+    sense = "hsense sense_out 0 vsense 1\nrsense sense_out 0 1e9\n"
+    text = deck(env, "output noise", static_bits(MID, env["vdd"]), body).replace(".control", sense + ".control", 1)
+    text = text.replace(" klu", "")
+    note(f"idac_noise: code {MID} at {env['corner']}, sparse solver")
+    log, cpu = run(env, "idac_noise", text)
+    current = read_values(log, "dac_current")[("mid",)]
+    if not spectrum.exists():
+        raise BenchError(f"no spectrum from {log}")
+    data = np.loadtxt(spectrum)
+    frequency, density = data[:, 0], data[:, 1]
+    for point in NOISE_POINTS:
+        label = {1e4: "10k", 1e5: "100k", 1e6: "1m", 1e7: "10m"}[point]
+        print(f"noise_{label}_pa = {dac_measure.at(frequency, density, point) * 1e12:.3f}")
+    total = dac_measure.band_rms(frequency, density, *NOISE_BAND)
+    print(f"current_ua = {current * 1e6:.3f}")
+    print(f"noise_rms_na = {total * 1e9:.4f}")
+    print(f"noise_rel_ppm = {total / abs(current) * 1e6:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+STANDBY_NODES = ("xbias.vp", "xbias.vpf", "xbias.vn", "xdac.vnf", "itail")
+
+
+def standby(env):
+    """Bias and DAC through standby and wake, with the filtered gates before and after."""
+    vdd = env["vdd"]
+    body = [f"tran 1n 150u 0 20n"]
+    for name in STANDBY_NODES:
+        body.append(f"meas tran {name.replace('.', '_')}_active avg v({name}) from=35u to=40u")
+        body.append(f"meas tran {name.replace('.', '_')}_standby avg v({name}) from=95u to=100u")
+        body.append(f"meas tran {name.replace('.', '_')}_back avg v({name}) from=145u to=150u")
+    body += ["meas tran itail_active avg i(vsense) from=35u to=40u",
+             "meas tran itail_back avg i(vsense) from=145u to=150u",
+             "meas tran itail_wake avg i(vsense) from=101.5u to=102u",
+             "meas tran supply_standby avg i(vdd) from=95u to=100u",
+             "meas tran core_standby avg i(vcore) from=95u to=100u",
+             "meas tran core_active avg i(vcore) from=35u to=40u"]
+    text = deck(env, "standby and wake", static_bits(MID, vdd), "\n".join(body), stby="pwl(0 0 50u 0 50.05u {v} 100u {v} 100.05u 0)".format(v=vdd),
+                en="pwl(0 {v} 50.2u {v} 50.25u 0 100u 0 100.05u {v})".format(v=vdd),
+                wake="pwl(0 0 100u 0 100.05u {v} 101u {v} 101.05u 0)".format(v=vdd))
+    text = text.replace("xbias bias_en stby ibias_dac ibias_rep ibias_prop vdd 0 bias",
+                        "vcore vdd vdd_core 0\nxbias bias_en stby ibias_dac ibias_rep ibias_prop vdd_core 0 bias")
+    note(f"idac_standby: active to 50 us, standby to 100 us, wake for 1 us, at {env['corner']}")
+    log, cpu = run(env, "idac_standby", text)
+    values = {}
+    for line in log.read_text(errors="replace").splitlines():
+        fields = line.replace("=", " = ").split()
+        if len(fields) >= 3 and fields[1] == "=":
+            try:
+                values[fields[0]] = float(fields[2])
+            except ValueError:
+                pass
+    for name in STANDBY_NODES:
+        key = name.replace(".", "_")
+        for phase in ("active", "standby", "back"):
+            if f"{key}_{phase}" not in values:
+                raise BenchError(f"no {key}_{phase} in {log}")
+        print(f"{key}_standby_mv = {(values[key + '_standby'] - values[key + '_active']) * 1e3:.3f}")
+        print(f"{key}_back_mv = {(values[key + '_back'] - values[key + '_active']) * 1e3:.3f}")
+    for name in ("itail_active", "itail_back", "itail_wake", "supply_standby", "core_standby", "core_active"):
+        if name not in values:
+            raise BenchError(f"no {name} in {log}")
+    print(f"itail_active_ua = {values['itail_active'] * 1e6:.3f}")
+    print(f"itail_wake_ua = {values['itail_wake'] * 1e6:.3f}")
+    print(f"itail_back_ua = {values['itail_back'] * 1e6:.3f}")
+    print(f"core_standby_uw = {abs(values['core_standby']) * vdd * 1e6:.3f}")
+    print(f"core_active_uw = {abs(values['core_active']) * vdd * 1e6:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
 def main():
     env = environment()
-    modes = {"static": static}
+    modes = {"static": static, "glitch": glitch, "noise": noise, "standby": standby}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
         raise BenchError("usage: run.py " + "|".join(modes))
     modes[sys.argv[1]](env)

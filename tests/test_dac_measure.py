@@ -1,0 +1,124 @@
+"""DAC measurement tests."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import dac_measure  # noqa: E402
+
+STEP = 25e-9
+BASE = 290e-6
+
+
+def ideal(codes=range(1024)):
+    return {code: BASE + code * STEP for code in codes}
+
+
+def test_carries_cover_units_and_bits():
+    pairs = dac_measure.carries()
+    assert pairs[0] == (63, 64)
+    assert pairs[14] == (959, 960)
+    assert pairs[15:] == [(512, 513), (513, 514), (515, 516), (519, 520), (527, 528), (543, 544)]
+
+
+def test_lsb_of_a_straight_line():
+    assert dac_measure.lsb(ideal()) == pytest.approx(STEP, rel=1e-9)
+
+
+def test_lsb_refuses_a_falling_line():
+    currents = {0: BASE + 1023 * STEP, 1023: BASE}
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.lsb(currents)
+
+
+def test_missing_code_fails():
+    currents = ideal()
+    del currents[512]
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.dnl(currents, [(511, 512)])
+
+
+def test_dnl_of_a_short_and_a_long_step():
+    currents = ideal()
+    # shift everything above 512 down by half an LSB and above 64 up by a quarter
+    for code in currents:
+        currents[code] += (-0.5 * STEP if code >= 512 else 0) + (0.25 * STEP if code >= 64 else 0)
+    size = (currents[1023] - currents[0]) / 1023
+    table = dac_measure.dnl(currents, [(63, 64), (511, 512)])
+    assert table[(511, 512)] == pytest.approx(STEP * 0.5 / size - 1, abs=1e-9)
+    assert table[(63, 64)] == pytest.approx(STEP * 1.25 / size - 1, abs=1e-9)
+    assert table[(511, 512)] < 0 < table[(63, 64)]
+
+
+def test_worst_picks_the_most_negative_in_either_order():
+    assert dac_measure.worst({"a": -0.3, "b": 0.2}) == ("a", -0.3)
+    assert dac_measure.worst({"b": 0.2, "a": -0.3}) == ("a", -0.3)
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.worst({})
+
+
+def step_record(charge, sign=1.0):
+    """A 1 uA step at 10 ns with a 50 ps pulse that carries the given extra charge."""
+    time = np.linspace(0, 40e-9, 40001)
+    current = np.where(time >= 10e-9, 1e-6 * sign, 0.0)
+    pulse = (time >= 10.1e-9) & (time < 10.15e-9)
+    current = current + np.where(pulse, charge / 50e-12, 0.0)
+    return time, current
+
+
+@pytest.mark.parametrize("charge", [2e-15, -0.7e-15])
+def test_update_charge_finds_the_pulse(charge):
+    time, current = step_record(charge)
+    result = dac_measure.update_charge(time, current, 10e-9, (2e-9, 9e-9), (30e-9, 39e-9))
+    assert result == pytest.approx(charge, rel=0.01)
+
+
+def test_update_charge_ignores_a_clean_step_of_either_sign():
+    for sign in (1.0, -1.0):
+        time, current = step_record(0.0, sign)
+        result = dac_measure.update_charge(time, current, 10e-9, (2e-9, 9e-9), (30e-9, 39e-9))
+        assert abs(result) < 1e-18
+
+
+def test_update_charge_refuses_bad_windows_and_records():
+    time, current = step_record(1e-15)
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.update_charge(time, current, 10e-9, (12e-9, 9e-9), (30e-9, 39e-9))
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.update_charge(time[::-1], current, 10e-9, (2e-9, 9e-9), (30e-9, 39e-9))
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.update_charge(time, current[:-1], 10e-9, (2e-9, 9e-9), (30e-9, 39e-9))
+
+
+def test_band_rms_of_white_and_flicker_noise():
+    frequency = np.logspace(3, 8, 201)
+    white = np.full_like(frequency, 1e-12)
+    assert dac_measure.band_rms(frequency, white, 1e4, 1e6) == pytest.approx(1e-12 * math.sqrt(0.99e6), rel=1e-3)
+    flicker = 1e-9 / np.sqrt(frequency)
+    assert dac_measure.band_rms(frequency, flicker, 1e4, 1e6) == pytest.approx(1e-9 * math.sqrt(math.log(100)),
+                                                                              rel=1e-3)
+
+
+def test_density_at_a_point_and_outside_the_sweep():
+    frequency = np.logspace(3, 8, 51)
+    density = 1e-9 / np.sqrt(frequency)
+    assert dac_measure.at(frequency, density, 1e6) == pytest.approx(1e-12, rel=1e-6)
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.at(frequency, density, 1e9)
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.band_rms(frequency, density, 1e2, 1e6)
+
+
+def test_band_rms_refuses_garbled_spectra():
+    frequency = np.logspace(3, 8, 51)
+    density = np.full_like(frequency, 1e-12)
+    density[5] = np.nan
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.band_rms(frequency, density, 1e4, 1e6)
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.band_rms(frequency[::-1], np.full_like(frequency, 1e-12), 1e4, 1e6)
