@@ -246,140 +246,131 @@ C {lab_pin.sym} 2460 930 0 0 {name=l117 lab=vn}
 C {lab_pin.sym} 2420 960 0 1 {name=l118 lab=en_b}
 C {lab_pin.sym} 2460 990 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2460 960 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1180 0 0 {name=MPOFFF W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 1180 0 0 {name=MSPU1 W=0.42 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1150 0 0 {name=l121 lab=vpf}
-C {lab_pin.sym} 180 1180 0 1 {name=l122 lab=en}
+C {lab_pin.sym} 220 1150 0 0 {name=l121 lab=start_mid}
+C {lab_pin.sym} 180 1180 0 1 {name=l122 lab=en_b}
 C {lab_pin.sym} 220 1210 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 220 1180 0 0 {name=l124 lab=vdd}
-T {en low also clears the filtered gate} 240 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1180 0 0 {name=MSPU1 W=0.42 L=8 nf=1 mult=1
+T {weak start-up pull-up, 2 x L=8} 240 1120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1180 0 0 {name=MSPU2 W=0.42 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1150 0 0 {name=l125 lab=start_mid}
+C {lab_pin.sym} 540 1150 0 0 {name=l125 lab=start}
 C {lab_pin.sym} 500 1180 0 1 {name=l126 lab=en_b}
-C {lab_pin.sym} 540 1210 0 0 {name=l127 lab=vdd}
+C {lab_pin.sym} 540 1210 0 0 {name=l127 lab=start_mid}
 C {lab_pin.sym} 540 1180 0 0 {name=l128 lab=vdd}
-T {weak start-up pull-up, 2 x L=8} 560 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1180 0 0 {name=MSPU2 W=0.42 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 840 1180 0 0 {name=MSPD W=8 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1150 0 0 {name=l129 lab=start}
-C {lab_pin.sym} 820 1180 0 1 {name=l130 lab=en_b}
-C {lab_pin.sym} 860 1210 0 0 {name=l131 lab=start_mid}
-C {lab_pin.sym} 860 1180 0 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1180 0 0 {name=MSPD W=8 L=0.5 nf=1 mult=1
+C {lab_pin.sym} 820 1180 0 1 {name=l130 lab=vn}
+C {lab_pin.sym} 860 1210 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 860 1180 0 0 {name=l132 lab=vss}
+T {8/0.5: holds start low once vn is up, so MSINJ leaves the core alone} 880 1120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1180 0 0 {name=MSOFF W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1150 0 0 {name=l133 lab=start}
-C {lab_pin.sym} 1140 1180 0 1 {name=l134 lab=vn}
+C {lab_pin.sym} 1140 1180 0 1 {name=l134 lab=en_b}
 C {lab_pin.sym} 1180 1210 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1180 1180 0 0 {name=l136 lab=vss}
-T {8/0.5: holds start low once vn is up, so MSINJ leaves the core alone} 1200 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1180 0 0 {name=MSOFF W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1180 0 0 {name=MSINJ W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 1150 0 0 {name=l137 lab=start}
-C {lab_pin.sym} 1460 1180 0 1 {name=l138 lab=en_b}
+C {lab_pin.sym} 1500 1150 0 0 {name=l137 lab=vp}
+C {lab_pin.sym} 1460 1180 0 1 {name=l138 lab=start}
 C {lab_pin.sym} 1500 1210 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1500 1180 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1180 0 0 {name=MSINJ W=0.42 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1150 0 0 {name=l141 lab=vp}
-C {lab_pin.sym} 1780 1180 0 1 {name=l142 lab=start}
-C {lab_pin.sym} 1820 1210 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 1820 1180 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2120 1180 0 0 {name=RP L=250 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2120 1150 0 0 {name=l145 lab=vp}
-C {lab_pin.sym} 2120 1210 0 0 {name=l146 lab=vpf}
-C {lab_pin.sym} 2100 1180 0 1 {name=l147 lab=vss}
-T {xhigh_po L=250: about 1.4 MOhm} 2150 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 1180 0 0 {name=CP W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2440 1150 0 0 {name=l148 lab=vpf}
-C {lab_pin.sym} 2440 1210 0 0 {name=l149 lab=vdd}
-T {40x40 MIM, 3.2 pF to vdd: below 20 kHz with RP, gates add 1.5 pF} 2470 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MPO0 W=2 L=4 nf=1 mult=8
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 1180 0 0 {name=RP L=250 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1150 0 0 {name=l141 lab=vp}
+C {lab_pin.sym} 1800 1210 0 0 {name=l142 lab=vpf}
+C {lab_pin.sym} 1780 1180 0 1 {name=l143 lab=vss}
+T {xhigh_po L=250: about 1.4 MOhm} 1830 1120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1180 0 0 {name=CP W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2120 1150 0 0 {name=l144 lab=vpf}
+C {lab_pin.sym} 2120 1210 0 0 {name=l145 lab=vdd}
+T {40x40 MIM, 3.2 pF to vdd: below 20 kHz with RP, gates add 1.5 pF} 2150 1120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 1180 0 0 {name=MPO0 W=2 L=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1370 0 0 {name=l150 lab=src0}
-C {lab_pin.sym} 180 1400 0 1 {name=l151 lab=vpf}
-C {lab_pin.sym} 220 1430 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 2460 1150 0 0 {name=l146 lab=src0}
+C {lab_pin.sym} 2420 1180 0 1 {name=l147 lab=vpf}
+C {lab_pin.sym} 2460 1210 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 2460 1180 0 0 {name=l149 lab=vdd}
+T {8 fingers of MP2: 10 uA, 1:1 with the active core} 2480 1120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MPS0 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 0 {name=l150 lab=ibias_dac}
+C {lab_pin.sym} 180 1400 0 1 {name=l151 lab=out_off}
+C {lab_pin.sym} 220 1430 0 0 {name=l152 lab=src0}
 C {lab_pin.sym} 220 1400 0 0 {name=l153 lab=vdd}
-T {8 fingers of MP2: 10 uA, 1:1 with the active core} 240 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1400 0 0 {name=MPS0 W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 520 1400 0 0 {name=MPO1 W=2 L=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1370 0 0 {name=l154 lab=ibias_dac}
-C {lab_pin.sym} 500 1400 0 1 {name=l155 lab=out_off}
-C {lab_pin.sym} 540 1430 0 0 {name=l156 lab=src0}
+C {lab_pin.sym} 540 1370 0 0 {name=l154 lab=src1}
+C {lab_pin.sym} 500 1400 0 1 {name=l155 lab=vpf}
+C {lab_pin.sym} 540 1430 0 0 {name=l156 lab=vdd}
 C {lab_pin.sym} 540 1400 0 0 {name=l157 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1400 0 0 {name=MPO1 W=2 L=4 nf=1 mult=8
+C {sky130_fd_pr/pfet_01v8.sym} 840 1400 0 0 {name=MPS1 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1370 0 0 {name=l158 lab=src1}
-C {lab_pin.sym} 820 1400 0 1 {name=l159 lab=vpf}
-C {lab_pin.sym} 860 1430 0 0 {name=l160 lab=vdd}
+C {lab_pin.sym} 860 1370 0 0 {name=l158 lab=ibias_rep}
+C {lab_pin.sym} 820 1400 0 1 {name=l159 lab=out_off}
+C {lab_pin.sym} 860 1430 0 0 {name=l160 lab=src1}
 C {lab_pin.sym} 860 1400 0 0 {name=l161 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 1400 0 0 {name=MPS1 W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1160 1400 0 0 {name=MPO2 W=2 L=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 1370 0 0 {name=l162 lab=ibias_rep}
-C {lab_pin.sym} 1140 1400 0 1 {name=l163 lab=out_off}
-C {lab_pin.sym} 1180 1430 0 0 {name=l164 lab=src1}
+C {lab_pin.sym} 1180 1370 0 0 {name=l162 lab=src2}
+C {lab_pin.sym} 1140 1400 0 1 {name=l163 lab=vpf}
+C {lab_pin.sym} 1180 1430 0 0 {name=l164 lab=vdd}
 C {lab_pin.sym} 1180 1400 0 0 {name=l165 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 1400 0 0 {name=MPO2 W=2 L=4 nf=1 mult=8
+C {sky130_fd_pr/pfet_01v8.sym} 1480 1400 0 0 {name=MPS2 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 1370 0 0 {name=l166 lab=src2}
-C {lab_pin.sym} 1460 1400 0 1 {name=l167 lab=vpf}
-C {lab_pin.sym} 1500 1430 0 0 {name=l168 lab=vdd}
+C {lab_pin.sym} 1500 1370 0 0 {name=l166 lab=ibias_prop}
+C {lab_pin.sym} 1460 1400 0 1 {name=l167 lab=out_off}
+C {lab_pin.sym} 1500 1430 0 0 {name=l168 lab=src2}
 C {lab_pin.sym} 1500 1400 0 0 {name=l169 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=MPS2 W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1370 0 0 {name=l170 lab=ibias_prop}
-C {lab_pin.sym} 1780 1400 0 1 {name=l171 lab=out_off}
-C {lab_pin.sym} 1820 1430 0 0 {name=l172 lab=src2}
-C {lab_pin.sym} 1820 1400 0 0 {name=l173 lab=vdd}
-C {capa.sym} 2120 1400 0 0 {name=CW_vp m=1 value=5f}
-C {lab_pin.sym} 2120 1370 0 0 {name=l174 lab=vp}
-C {lab_pin.sym} 2120 1430 0 0 {name=l175 lab=vss}
-T {wire-load estimate on vp} 2150 1340 0 0 0.15 0.15 {}
-C {capa.sym} 2440 1400 0 0 {name=CW_vn m=1 value=5f}
-C {lab_pin.sym} 2440 1370 0 0 {name=l176 lab=vn}
-C {lab_pin.sym} 2440 1430 0 0 {name=l177 lab=vss}
-T {wire-load estimate on vn} 2470 1340 0 0 0.15 0.15 {}
-C {capa.sym} 200 1620 0 0 {name=CW_vpf m=1 value=5f}
-C {lab_pin.sym} 200 1590 0 0 {name=l178 lab=vpf}
-C {lab_pin.sym} 200 1650 0 0 {name=l179 lab=vss}
-T {wire-load estimate on vpf} 230 1560 0 0 0.15 0.15 {}
-C {capa.sym} 520 1620 0 0 {name=CW_start m=1 value=5f}
-C {lab_pin.sym} 520 1590 0 0 {name=l180 lab=start}
-C {lab_pin.sym} 520 1650 0 0 {name=l181 lab=vss}
-T {wire-load estimate on start} 550 1560 0 0 0.15 0.15 {}
-C {capa.sym} 840 1620 0 0 {name=CW_out_off m=1 value=5f}
-C {lab_pin.sym} 840 1590 0 0 {name=l182 lab=out_off}
-C {lab_pin.sym} 840 1650 0 0 {name=l183 lab=vss}
-T {wire-load estimate on out_off} 870 1560 0 0 0.15 0.15 {}
-C {capa.sym} 1160 1620 0 0 {name=CW_vn_sw m=1 value=5f}
-C {lab_pin.sym} 1160 1590 0 0 {name=l184 lab=vn_sw}
-C {lab_pin.sym} 1160 1650 0 0 {name=l185 lab=vss}
-T {wire-load estimate on vn_sw} 1190 1560 0 0 0.15 0.15 {}
-C {capa.sym} 1480 1620 0 0 {name=CW_vp_sw m=1 value=5f}
-C {lab_pin.sym} 1480 1590 0 0 {name=l186 lab=vp_sw}
-C {lab_pin.sym} 1480 1650 0 0 {name=l187 lab=vss}
-T {wire-load estimate on vp_sw} 1510 1560 0 0 0.15 0.15 {}
+C {capa.sym} 1800 1400 0 0 {name=CW_vp m=1 value=5f}
+C {lab_pin.sym} 1800 1370 0 0 {name=l170 lab=vp}
+C {lab_pin.sym} 1800 1430 0 0 {name=l171 lab=vss}
+T {wire-load estimate on vp} 1830 1340 0 0 0.15 0.15 {}
+C {capa.sym} 2120 1400 0 0 {name=CW_vn m=1 value=5f}
+C {lab_pin.sym} 2120 1370 0 0 {name=l172 lab=vn}
+C {lab_pin.sym} 2120 1430 0 0 {name=l173 lab=vss}
+T {wire-load estimate on vn} 2150 1340 0 0 0.15 0.15 {}
+C {capa.sym} 2440 1400 0 0 {name=CW_vpf m=1 value=5f}
+C {lab_pin.sym} 2440 1370 0 0 {name=l174 lab=vpf}
+C {lab_pin.sym} 2440 1430 0 0 {name=l175 lab=vss}
+T {wire-load estimate on vpf} 2470 1340 0 0 0.15 0.15 {}
+C {capa.sym} 200 1620 0 0 {name=CW_start m=1 value=5f}
+C {lab_pin.sym} 200 1590 0 0 {name=l176 lab=start}
+C {lab_pin.sym} 200 1650 0 0 {name=l177 lab=vss}
+T {wire-load estimate on start} 230 1560 0 0 0.15 0.15 {}
+C {capa.sym} 520 1620 0 0 {name=CW_out_off m=1 value=5f}
+C {lab_pin.sym} 520 1590 0 0 {name=l178 lab=out_off}
+C {lab_pin.sym} 520 1650 0 0 {name=l179 lab=vss}
+T {wire-load estimate on out_off} 550 1560 0 0 0.15 0.15 {}
+C {capa.sym} 840 1620 0 0 {name=CW_vn_sw m=1 value=5f}
+C {lab_pin.sym} 840 1590 0 0 {name=l180 lab=vn_sw}
+C {lab_pin.sym} 840 1650 0 0 {name=l181 lab=vss}
+T {wire-load estimate on vn_sw} 870 1560 0 0 0.15 0.15 {}
+C {capa.sym} 1160 1620 0 0 {name=CW_vp_sw m=1 value=5f}
+C {lab_pin.sym} 1160 1590 0 0 {name=l182 lab=vp_sw}
+C {lab_pin.sym} 1160 1650 0 0 {name=l183 lab=vss}
+T {wire-load estimate on vp_sw} 1190 1560 0 0 0.15 0.15 {}

@@ -21,7 +21,7 @@ HEAD = """\
 * WANDL DAC {what} at {corner}
 .include {header}
 .include {netlist}
-.option method=trap rshunt=1e12 reltol=1e-6 abstol=1e-14 klu
+.option method=trap rshunt=1e12 reltol=1e-5
 
 * supply, bias and enables through kit buffers
 vdd vdd 0 {vdd}
@@ -47,6 +47,10 @@ xmpi tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd
 xmrm rref tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrd rref rref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_itail itail 0 20f
+
+* guide the operating point at the hot corner, where a plain start does not converge
+.nodeset v(itail)=0.95 v(xdac.dump)=0.95 v(xdac.vnf)=0.85 v(ibias_dac)=0.85 v(xdac.vsplit)=1.2 v(xdac.ncopy)=0.5
+.nodeset v(xbias.vp)=0.55 v(xbias.vpf)=0.55 v(xbias.vn)=0.65
 """
 
 PORTS = " ".join([f"t{k}" for k in range(UNITS)] + [f"b{j}" for j in range(BITS)])
@@ -113,9 +117,9 @@ def static(env):
 
 GLITCH_CODES = (511, 512, 511, 543, 544, 543)
 GLITCH_EDGES = (1, 2, 4, 5)
-SEGMENT_NS = 60
+SEGMENT_NS = 30
 EDGE_PS = 50
-STEP_PS = 10
+STEP_PS = 20
 
 
 def stepped_bits(codes, vdd):
@@ -146,8 +150,8 @@ def glitch(env):
     charges = []
     for segment in GLITCH_EDGES:
         edge = segment * SEGMENT_NS * 1e-9
-        before = (edge - 20e-9, edge - 1e-9)
-        after = (edge + (SEGMENT_NS - 21) * 1e-9, edge + (SEGMENT_NS - 1) * 1e-9)
+        before = (edge - 10e-9, edge - 1e-9)
+        after = (edge + (SEGMENT_NS - 11) * 1e-9, edge + (SEGMENT_NS - 1) * 1e-9)
         charge = dac_measure.update_charge(time, current, edge, before, after)
         charges.append(charge)
         note(f"  {GLITCH_CODES[segment - 1]:4d} -> {GLITCH_CODES[segment]:4d}: {charge * 1e15:+.3f} fC")
@@ -173,7 +177,7 @@ def noise(env):
     # the H source only turns the sensed current into a voltage for .noise
     sense = "hsense sense_out 0 vsense 1\nrsense sense_out 0 1e9\n"
     text = deck(env, "output noise", static_bits(MID, env["vdd"]), body).replace(".control", sense + ".control", 1)
-    text = text.replace(" klu", "")
+    text = text.replace(" klu", "").replace(f"vdd vdd 0 {env['vdd']}\n", f"vdd vdd 0 dc {env['vdd']} ac 1\n", 1)
     note(f"idac_noise: code {MID} at {env['corner']}, sparse solver")
     log, cpu = run(env, "idac_noise", text)
     current = read_values(log, "dac_current")[("mid",)]

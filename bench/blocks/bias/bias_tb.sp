@@ -3,9 +3,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vsup=1.8
+.param vsup={vdd}
 .csparam vsup={vsup}
-.temp 27
 .option method=trap
 
 * supply ramp from zero, then en low at 20 us, high at 25 us, standby from 60 us to 90 us
