@@ -288,15 +288,15 @@ C {lab_pin.sym} 1500 1150 0 0 {name=l137 lab=vp}
 C {lab_pin.sym} 1460 1180 0 1 {name=l138 lab=start}
 C {lab_pin.sym} 1500 1210 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1500 1180 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 1180 0 0 {name=RP L=250 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 1180 0 0 {name=RP L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1150 0 0 {name=l141 lab=vp}
 C {lab_pin.sym} 1800 1210 0 0 {name=l142 lab=vpf}
 C {lab_pin.sym} 1780 1180 0 1 {name=l143 lab=vss}
-T {xhigh_po L=250: about 1.4 MOhm} 1830 1120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1180 0 0 {name=CP W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {xhigh_po L=350: about 2 MOhm} 1830 1120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1180 0 0 {name=CP W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2120 1150 0 0 {name=l144 lab=vpf}
 C {lab_pin.sym} 2120 1210 0 0 {name=l145 lab=vdd}
-T {40x40 MIM, 3.2 pF to vdd: below 20 kHz with RP, gates add 1.5 pF} 2150 1120 0 0 0.15 0.15 {}
+T {50x50 MIM, 5 pF to vdd: 16 kHz with RP, the gates add 1 pF} 2150 1120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 1180 0 0 {name=MPO0 W=2 L=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
