@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+"""Divider command bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from common.spice import BenchError, environment, note, run_ngspice  # noqa: E402
+from div.counts import CountError, check, crossings, eulerian_sequence  # noqa: E402
+
+RATIOS = range(12, 21)
+FIN = 1.0e9
+POINTS_PER_CYCLE = 50
+RELEASE_CYCLES = 8
+FIRST_RISE_CYCLES = 3
+STAGE_CYCLES = 10
+TAIL_CYCLES = 3
+
+# Speed check at the limits that the counters reached before the P and S copy
+SPEED_MHZ = {"tt": 2750, "ss_hot": 2300, "ff_cold": 3480}
+SPEED_RATIOS = [20, 12, 20, 13, 19, 12, 16, 20, 14, 12, 18, 15, 20]
+SPEED_STAGE_CYCLES = 6
+
+DECK = """\
+* WANDL divider bench at {corner}
+.include {header}
+.include {netlist}
+.option method=trap rshunt=1e12 klu
+
+vdd vdd 0 {vdd}
+
+* ring at 0.6 V swing below VDD, 1 kOhm source impedance
+vringp ringp_src 0 sin({vmid} 0.3 {fin} 0 0 0)
+vringn ringn_src 0 sin({vmid} -0.3 {fin} 0 0 0)
+rringp ringp_src ringp 1k
+rringn ringn_src ringn 1k
+
+* reset through a kit buffer
+vrst rst_src 0 pwl(0 0 0.3n 0 0.4n {vdd} {release}n {vdd} {release_edge}n 0)
+xrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+
+* converter, prescaler and counters
+xd2s ringp ringn ckdiv vdd 0 d2s
+xpre ckdiv mc prescaled vdd 0 prescaler
+xcnt prescaled p0 p1 p2 p3 s rst mc div vdd 0 counters
+cw_ckdiv ckdiv 0 5f
+cw_div div 0 8f
+
+* divider loads: detector data input and the logic's buffer
+vref_lo ref_lo 0 0
+xrefb ref_lo 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
+xpd clk_ref div early late vdd 0 bbpd
+xdivl div 0 0 vdd vdd div_l sky130_fd_sc_hd__buf_2
+
+* staging clock: the divided clock delayed by ten ring cycles in an
+* event-driven shift register, so every write lands 10 ns after a rise at any N
+atick [ringp_src] [tick_d] tick
+adiv [div_l] [div_d] adc
+{shift}
+astage [stage_d] [stage] dac
+xstage stage rst 0 0 vdd vdd stage_clk sky130_fd_sc_hd__or2_1
+.model adc adc_bridge(in_low={vlow} in_high={vhigh} rise_delay=1p fall_delay=1p)
+.model tick adc_bridge(in_low={vmid} in_high={vmid} rise_delay=1p fall_delay=1p)
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vmid} t_rise=100p t_fall=100p)
+.model shift d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+
+* ratio registers
+{registers}
+.control
+set num_threads=1
+echo "div: transient at {corner}, {counts} counts to {stop} ns"
+save v(ringp) v(ringn) v(div) v(p0) v(p1) v(p2) v(p3) v(s)
+tran {step}p {stop}n 0 {step}p
+wrdata {waves} v(ringp) v(ringn) v(div) v(p0) v(p1) v(p2) v(p3) v(s)
+echo "div: waveforms written"
+quit
+.endc
+.end
+"""
+
+REGISTER = """\
+vd{name} d{name}_src 0 pwl({pwl})
+xd{name} d{name}_src 0 0 vdd vdd d{name} sky130_fd_sc_hd__buf_1
+xr{name} stage_clk d{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__dfxtp_1
+"""
+
+BITS = ("p0", "p1", "p2", "p3", "s")
+
+
+def level(ratio, name, vdd):
+    """Logic level of one register bit for N = 2P + S."""
+    value = ratio >> 1 if name != "s" else ratio & 1
+    shift = int(name[1]) if name != "s" else 0
+    return vdd * ((value >> shift) & 1)
+
+
+def data_changes(sequence, tin_ns, stage_cycles):
+    """Times at which the register inputs move to the next ratio.
+
+    The change for count k + 1 sits midway between the staging edges of
+    counts k - 1 and k, so a slip of a few ring cycles at the first rise
+    does not matter.
+    """
+    first_rise = (RELEASE_CYCLES + FIRST_RISE_CYCLES) * tin_ns
+    rises = first_rise + tin_ns * np.concatenate(([0], np.cumsum(sequence)))
+    times = [(RELEASE_CYCLES + 0.5) * tin_ns]
+    for k in range(1, len(sequence) - 1):
+        times.append(rises[k] + (stage_cycles - 0.5 * sequence[k - 1]) * tin_ns)
+    return times, rises[-1]
+
+
+def registers(sequence, vdd, tin_ns, stage_cycles):
+    times, _ = data_changes(sequence, tin_ns, stage_cycles)
+    text = []
+    for name in BITS:
+        points = [(0.0, level(sequence[0], name, vdd))]
+        for when, ratio in zip(times, sequence[1:]):
+            points.append((when, points[-1][1]))
+            points.append((when + 0.1, level(ratio, name, vdd)))
+        pwl = " ".join(f"{t:.3f}n {v:g}" for t, v in points)
+        text.append(REGISTER.format(name=name, pwl=pwl))
+    return "\n".join(text)
+
+
+def shift_register(stage_cycles):
+    """One d_dff stage a ring cycle from div_d to stage_d."""
+    nodes = ["div_d"] + [f"stage_d{k}" for k in range(1, stage_cycles)] + ["stage_d"]
+    return "\n".join(f"ashift{k} {a} tick_d NULL NULL {b} NULL shift"
+                     for k, (a, b) in enumerate(zip(nodes, nodes[1:])))
+
+
+def read_waves(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 16:
+        raise BenchError(f"{path}: expected 8 vectors, found {data.shape}")
+    t = data[:, 0]
+    ringp, ringn, div, *bits = (data[:, 2 * i + 1] for i in range(8))
+    return t, ringp - ringn, div, bits
+
+
+def write_times(t, div, bits, vdd):
+    """Delay from each divided rise to the first move of a ratio bit that follows it."""
+    rises = crossings(t, div, 0.5 * vdd)
+    moves = np.sort(np.concatenate([np.concatenate((crossings(t, b, 0.5 * vdd),
+                                                    crossings(t, b, 0.5 * vdd, rising=False)))
+                                    for b in bits]))
+    delays = []
+    for start, stop in zip(rises, rises[1:]):
+        inside = moves[(moves > start) & (moves < stop)]
+        if len(inside):
+            delays.append(inside[0] - start)
+    return delays
+
+
+def run_sequence(env, name, fin, sequence, stage_cycles):
+    """One transient through a ratio sequence; return the check, write delays and CPU time."""
+    vdd = env["vdd"]
+    tin_ns = 1e9 / fin
+    _, last_rise = data_changes(sequence, tin_ns, stage_cycles)
+    stop = last_rise + TAIL_CYCLES * tin_ns
+    deck = env["dir"] / f"{name}.sp"
+    waves = env["dir"] / f"{name}_waves.txt"
+    deck.write_text(DECK.format(
+        corner=env["corner"], header=env["header"], netlist=env["netlist"], vdd=vdd,
+        vmid=vdd - 0.3, fin=f"{fin:g}", release=RELEASE_CYCLES * tin_ns,
+        release_edge=RELEASE_CYCLES * tin_ns + 0.1, vlow=0.3 * vdd, vhigh=0.7 * vdd,
+        shift=shift_register(stage_cycles), registers=registers(sequence, vdd, tin_ns, stage_cycles),
+        counts=len(sequence), step=f"{1e3 * tin_ns / POINTS_PER_CYCLE:g}", stop=f"{stop:.1f}",
+        waves=waves.name))
+    note(f"{name}: {len(sequence)} counts at {fin / 1e6:.0f} MHz, {env['corner']}")
+    cpu = run_ngspice(deck, env["dir"] / f"{name}.log")
+
+    note(f"{name}: counting ring edges")
+    t, ring, div, bits = read_waves(waves)
+    result = check(t, ring, div, bits, vdd, sequence)
+    for start, ratio, counted in result["wrong"]:
+        note(f"  rise at {start * 1e9:8.3f} ns: N {ratio}, counted {counted}")
+    for start in result["runts"]:
+        note(f"  runt rise at {start * 1e9:8.3f} ns")
+    if result["missing"]:
+        note(f"  {result['missing']} counts missing")
+    if result["off_plan"]:
+        note(f"  {result['off_plan']} counts ran another N than planned")
+    delays = write_times(t, div, bits, vdd)
+    if not delays:
+        raise BenchError("no ratio write seen after a divided rise")
+    return result, delays, cpu
+
+
+def main():
+    env = environment()
+
+    # speed check only, on request
+    if "--speed" in sys.argv[1:]:
+        if env["corner"] not in SPEED_MHZ:
+            raise BenchError(f"no speed point for corner {env['corner']}")
+        fin = 1e6 * SPEED_MHZ[env["corner"]]
+        result, _, cpu = run_sequence(env, "div_speed", fin, SPEED_RATIOS, SPEED_STAGE_CYCLES)
+        print(f"speed_mhz = {fin / 1e6:.0f}")
+        print(f"speed_errors = {result['errors']}")
+        print(f"speed_cpu_s = {cpu:.1f}")
+        return
+
+    sequence = eulerian_sequence(RATIOS)
+    result, delays, cpu = run_sequence(env, "div", FIN, sequence, STAGE_CYCLES)
+    print(f"count_errors = {result['errors']}")
+    print(f"pairs = {result['pairs']}")
+    print(f"counts = {len(result['counts'])}")
+    print(f"write_min_ns = {1e9 * min(delays):.3f}")
+    print(f"write_max_ns = {1e9 * max(delays):.3f}")
+    print(f"div_cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, CountError) as error:
+        print(f"div: {error}", file=sys.stderr)
+        sys.exit(1)
