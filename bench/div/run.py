@@ -37,9 +37,11 @@ vringn ringn_src 0 sin({vmid} -0.3 {fin} 0 0 0)
 rringp ringp_src ringp 1k
 rringn ringn_src ringn 1k
 
-* reset through a kit buffer
-vrst rst_src 0 pwl(0 0 0.3n 0 0.4n {vdd} {release}n {vdd} {release_edge}n 0)
+* reset from the start, and a first load of the ratio registers
+vrst rst_src 0 pwl(0 {vdd} {release}n {vdd} {release_edge}n 0)
 xrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+vload load_src 0 pwl(0 0 0.3n 0 0.4n {vdd} {release}n {vdd} {release_edge}n 0)
+xload load_src 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
 
 * converter, prescaler and counters
 xd2s ringp ringn ckdiv vdd 0 d2s
@@ -54,16 +56,16 @@ xrefb ref_lo 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
 xpd clk_ref div early late vdd 0 bbpd
 xdivl div 0 0 vdd vdd div_l sky130_fd_sc_hd__buf_2
 
-* staging clock: the divided clock delayed by ten ring cycles in an
-* event-driven shift register, so every write lands 10 ns after a rise at any N
-atick [ringp_src] [tick_d] tick
-adiv [div_l] [div_d] adc
+* staging clock
+* Delay the divided clock by whole ring cycles in an event-driven shift
+* register, so that every write lands at the same point of the count at any N.
+vtick tick 0 pulse(0 {vdd} {tick_at}n 0.1n 0.1n {tick_high}n {tin}n)
+atick [tick div_l] [tick_d div_d] adc
 {shift}
 astage [stage_d] [stage] dac
-xstage stage rst 0 0 vdd vdd stage_clk sky130_fd_sc_hd__or2_1
+xstage stage load 0 0 vdd vdd stage_clk sky130_fd_sc_hd__or2_1
 .model adc adc_bridge(in_low={vlow} in_high={vhigh} rise_delay=1p fall_delay=1p)
-.model tick adc_bridge(in_low={vmid} in_high={vmid} rise_delay=1p fall_delay=1p)
-.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vmid} t_rise=100p t_fall=100p)
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
 .model shift d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 
 * ratio registers
@@ -165,7 +167,8 @@ def run_sequence(env, name, fin, sequence, stage_cycles):
     deck.write_text(DECK.format(
         corner=env["corner"], header=env["header"], netlist=env["netlist"], vdd=vdd,
         vmid=vdd - 0.3, fin=f"{fin:g}", release=RELEASE_CYCLES * tin_ns,
-        release_edge=RELEASE_CYCLES * tin_ns + 0.1, vlow=0.3 * vdd, vhigh=0.7 * vdd,
+        release_edge=RELEASE_CYCLES * tin_ns + 0.1, vlow=0.5 * vdd, vhigh=0.5 * vdd,
+        tin=tin_ns, tick_at=tin_ns - 0.05, tick_high=0.5 * tin_ns - 0.1,
         shift=shift_register(stage_cycles), registers=registers(sequence, vdd, tin_ns, stage_cycles),
         counts=len(sequence), step=f"{1e3 * tin_ns / POINTS_PER_CYCLE:g}", stop=f"{stop:.1f}",
         waves=waves.name))
