@@ -4,6 +4,8 @@ The divider takes the ring clock from a `d2s` and gives `div` to the phase detec
 
 The program counter is a 4-bit down counter in TSPC flops. It is loaded with P at the reload edge, counts down to 1 and reloads. The swallow counter is a single flop, because S is 0 or 1. It sets `mc` to S at the reload edge and clears it on the next prescaler edge. Both flops that face the ring rate (the prescaler pair and the `mc` flop) drive no logic in their path, so `mc` settles within one ring cycle of the prescaler edge. The rest of the counter logic is static CMOS and has a whole prescaler cycle (at least two ring cycles).
 
+P and S reach the counter logic only through a copy of five static latches. The copy is transparent while the counter is at its reload state (count 1) and the prescaler output is low, and it closes on the reload edge itself. The load of the program counter, the swallow flop and the duty comparator all read the copy, so the count in progress never sees a new ratio.
+
 ## Ports
 
 | Cell | Port | Direction | Function |
@@ -23,17 +25,35 @@ The program counter is a 4-bit down counter in TSPC flops. It is loaded with P a
 
 `div` rises on the prescaler edge that reloads the counter, about 420 ps after the ring edge at tt (530 ps at ss, 340 ps at ff). It stays high while the counter is above P/2, so the duty cycle is 50 % for even P and S = 0 and up to 60 % otherwise.
 
-P and S are sampled at the reload edge only. A new value that reaches the counters after `div` rises (for example from a register clocked by `div`) is used from the next count, and the period in progress is not changed. Mid-count changes of P can move the falling edge of `div` in that one count, but never its period. P and S must not change during the last prescaler cycle of a count (the two ring cycles before `div` rises).
+A new P and S can be written at any time in a count and takes effect exactly at the next count. The copy is open from the falling prescaler edge of the last prescaler cycle to the reload edge, about one ring cycle, so P and S must not change in that window. The logic stages them on the falling edge of `clk_ref`, half a reference period after a divided rise, which is well clear of it at every N.
 
 Note that P must stay within 6 to 10. P = 0 or 1 reloads on every prescaler edge and holds `div` high, so a register clocked by `div` would never be written again.
 
 ## Reset
 
-`rst` is asserted asynchronously. It forces the counter to its reload state (count 1), `mc` low and `div` low. The release is retimed to a falling edge of the prescaler output, and `div` rises on the next rising edge, which is also the reload. The first `div` edge therefore comes on the second prescaler edge after `rst` falls (falling, then rising), which is 1 to 3 ring cycles (2 and 3 were measured). The prescaler has no reset, so the count in ring cycles depends on the phase of `rst` against the prescaler output. The dynamic nodes hold their state for the short stops of a running loop but not through a long stop of the ring, so you must keep `rst` high whenever the ring clock is stopped.
+`rst` is asserted asynchronously. It forces the counter to its reload state (count 1), `mc` low and `div` low. The copy follows P and S on every low half of the prescaler output while `rst` is high, so the first count after the release uses the ratio present at that time. The release is retimed to a falling edge of the prescaler output, and `div` rises on the next rising edge, which is also the reload. The first `div` edge therefore comes on the second prescaler edge after `rst` falls (falling, then rising), which is 1 to 3 ring cycles (2 and 3 were measured). The prescaler has no reset, so the count in ring cycles depends on the phase of `rst` against the prescaler output. The dynamic nodes hold their state for the short stops of a running loop but not through a long stop of the ring, so you must keep `rst` high whenever the ring clock is stopped.
 
 ## Benches
 
-Run the benches from this folder after `build/netlist/` holds `prescaler.spice` and `counters.spice`.
+The command bench `div` runs the `d2s`, the prescaler and the counters at every corner, with the detector and a buf_2 of the logic on `div`:
+
+    signoff sim signoff/wandl.toml div --corner tt
+
+The ring is a pair of 1 GHz sine sources 0.6 V below VDD through 1 kOhm each. P and S come from kit flops (dfxtp_1), loaded once while `rst` is high and then clocked by `div` delayed by ten ring cycles in an event-driven shift register. Every write therefore lands about 10 ns after a divided rise at any N, as the logic stages it in lock. The ratio steps through an Eulerian sequence of N from 12 to 20 (82 counts), which holds every ordered pair of N once, repeats included. The check counts ring rising edges between consecutive `div` rises and compares each count with the N read from the flops at its start.
+
+| Figure | Meaning |
+|---|---|
+| `count_errors` | wrong counts, runt rises of `div` (past 20 % of VDD but not 80 %) and counts missing from the plan |
+| `pairs` | ordered pairs of N counted right in two consecutive periods |
+| `counts` | divided periods seen |
+| `write_min_ns`, `write_max_ns` | earliest and latest first move of a ratio bit after a divided rise |
+| `div_cpu_s` | CPU time of the transient |
+
+The bench `div_speed` clocks the prescaler from a kit buffer (buf_4) and runs a 13-count sequence of large steps (20 to 12 and back), with the writes three ring cycles after each divided rise. By default it runs at the highest input frequency that the counters reached on the bare decks before the copy was added (2750 MHz at tt, 2300 MHz at ss_hot, 3480 MHz at ff_cold). You can set another frequency in MHz with `DIV_SPEED_MHZ`. It prints `speed_errors` and has no row.
+
+    DIV_SPEED_MHZ=2000 signoff sim signoff/wandl.toml div_speed --corner ss_hot
+
+The decks in this folder run bare ngspice, without signoff's settings, and drive the prescaler from a kit buffer instead of a `d2s`. Their speed figures below were measured before the copy was added.
 
 | Bench | Command | Checks |
 |---|---|---|
@@ -41,9 +61,30 @@ Run the benches from this folder after `build/netlist/` holds `prescaler.spice` 
 | sweep | `./div_check.py --corner ss --search 1.4e9 2.6e9 0.3e9` | highest input frequency at which every N still counts right |
 | `div_reset.sp` | `./div_check.py --reset --corner tt` | `rst` release latency, `div` held low during `rst`, power at N = 20 |
 
-The count check counts ring-clock rising edges between consecutive `div` rising edges and compares the count with 2P + S read from the ratio inputs at the start of the period. A run fails if any period is wrong or any N is missing. Every ratio is held for 42 ring cycles, so each N is seen in at least one whole count.
-
 ## Results
+
+The `div` bench at 1000 MHz, with the copy in place:
+
+| Corner | `count_errors` | `pairs` | `counts` | Writes after a divided rise | CPU time |
+|---|---|---|---|---|---|
+| tt | 0 | 81 | 82 | 9.54 to 9.59 ns | 1318 s |
+| ss_hot | 0 | 81 | 82 | 10.42 to 10.48 ns | 1164 s |
+| ff_cold | 0 | 81 | 82 | 9.65 to 9.69 ns | 1509 s |
+
+The counters without the copy fail the same bench at ss_hot with 8 count errors and 73 pairs. Every count of 20 that is followed by 12, 13, 14 or 15 splits into 12 and 8 ring cycles, because the duty comparator reads the new P while the old count is still running (Review of the first release, V9).
+
+The `div_speed` bench at ss_hot shows that the copy costs speed:
+
+| Input frequency | Counters | `speed_errors` |
+|---|---|---|
+| 2300 MHz | without the copy | 8 |
+| 2300 MHz | with the copy | 12 |
+| 2000 MHz | with the copy | 11 |
+| 1600 MHz | with the copy | 8 |
+
+With the copy, the first error at every frequency is a ratio taken one count late. The copy opens on the falling prescaler edge, and its path to the load (enable, latch, next-state gate, first flop stage) must settle within half a prescaler cycle, one ring cycle. At ss_hot this path is slower than 625 ps. Without the copy, 2300 MHz fails by the extra rises of V9 in the same sequence. The bench was not run at tt or ff_cold, and the highest frequency that counts right at ss_hot was not searched.
+
+The figures below come from the bare decks in this folder, before the copy was added.
 
 | Corner | Highest input frequency, every N right | First failure seen | Target |
 |---|---|---|---|
