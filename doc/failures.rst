@@ -175,3 +175,54 @@ In the first whole sign-off with the two-run loop, the ``osc`` bench passed
 signoff's 30-minute limit at every corner with about half of its bands done.
 It needs some 31 minutes of CPU a corner in two processes, and it shared the
 eight cores with the loop bench's nine fit runs. The bench now has 90 minutes.
+
+d2s stopped working at ss, 1.71 V, -40 C
+----------------------------------------
+The v0.1 converter's standard-Vt inverters had a small-signal gain near 1 at
+ss, 1.71 V, -40 C, where the ring's swing fell to 0.2 V, so ``d2s`` held its
+output high and no divided edge came above about 410 MHz. The first two gain
+stages now use lvt devices, and the converter keeps a duty of 47.5 to 51.2% at
+0.15 V of differential swing at every corner and crossing (``d2s`` bench).
+Without standard-Vt stacks under the lvt stages the stopped converter leaked
+3.05 uA at ff, 1.71 V, 125 C; with them it draws 0.70 uA.
+
+First coarse ranges dumped a milliampere
+----------------------------------------
+The first choice of tail ranges (0.7, 1.0, 1.4 and 1.7 of the v0.1 current)
+kept every finger biased and steered the unused ones into a dump at VDD, so
+the default range threw away about 1 mA. The steps are now 0.8, 1.0, 1.2 and
+1.4, which still give every corner and crossing a range that spans 600 to
+1000 MHz (``ring_span`` bench).
+
+Binary splitter of the DAC did not converge at ss_hot
+-----------------------------------------------------
+The lower six bits of the DAC split a copy of the unit through devices of
+L = 20 um. At ss_hot the operating point did not converge. The splitter uses
+0.84/10 devices, and the DNL at the binary carries stays within the row.
+
+Standby collapses the DAC's filtered gate
+-----------------------------------------
+The repaired ``idac`` grounds its filtered unit gate in standby. The gate
+falls by 857 mV, and the 10 uA reference recharges the 36 pF of filter and
+gates so slowly that ``itail`` is 1.55 uA just after a wake and 50.7 uA of
+311 uA 49 us later (``idac_standby`` bench, tt). The unit and base sources
+must be cut at their drains in standby instead, so the gate holds its
+voltage. This is open as ``idac-standby-hold``.
+
+Bias filter outlasts the cold-start wait
+----------------------------------------
+The bias outputs are filtered at 16 kHz, so after ``en`` they settle with a
+time constant of about 12 us (60 us to settle), while the logic releases the
+ring 15 reference cycles (300 ns) after a cold enable. The loop benches start
+with the bias already running, so they do not see it. The start-up sequencer
+must wait for the bias, and this is open as ``bias-start-time``.
+
+Divider copy of P and S costs speed
+-----------------------------------
+Latching P and S into a copy at the reload removed the extra divided edge of
+a step down (V9), but the new path through the copy's enable and latch does
+not settle within one ring cycle at high input rates. At ss_hot the repaired
+divider takes the ratio one count late on large steps at 1600 MHz and above
+(``div_speed`` bench), where the v0.1 divider counted to 2300 MHz. It counts
+every pair of N right at 1000 MHz at every corner (``div`` bench). This is open
+as ``counters-speed``.
