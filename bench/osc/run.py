@@ -18,14 +18,21 @@ RANGES = 4
 CODES = (0, 1023)
 DAC_INPUTS = 21
 RUN_AT_NS = 2
-SETTLE_NS = 14
-PERIODS = 8
+SETTLE_NS = 9
+PERIODS = 5
 PROCESSES = 2
-STEP_PS = 10
 
-# First window for a setting with no measured neighbour: three periods of a
-# 330 MHz ring after the settling time
+# Each run's time step gives at least 50 points a period of the frequency
+# that its window allows for, within these bounds
+STEP_MIN_PS = 5
+STEP_MAX_PS = 40
+POINTS_PER_PERIOD = 50
+WINDOW_MARGIN = 1.4
+
+# First windows of the extreme settings, for a 330 MHz lowest and a 1.7 GHz
+# highest setting; a slower ring is measured again in a wider window
 FIRST_PERIOD_NS = 3.0
+FIRST_HIGH_PERIOD_NS = WINDOW_MARGIN * 0.6
 
 # Each rerun widens the window from what the last run saw; a setting still
 # without PERIODS + 1 edges after this many runs is reported as stopped
@@ -131,11 +138,18 @@ class Runner:
     def window_ns(self, period_ns):
         return SETTLE_NS + (PERIODS + 3) * period_ns
 
-    def run_text(self, setting, stop_ns):
+    def step_ps(self, period_ns):
+        """Time step for a run whose window allows a period this long."""
+        step = 1e3 * period_ns / WINDOW_MARGIN / POINTS_PER_PERIOD
+        return min(max(step, STEP_MIN_PS), STEP_MAX_PS)
+
+    def run_text(self, setting, period_ns):
         vdd = self.env["vdd"]
+        stop_ns = self.window_ns(period_ns)
         bits = {f"b{i}": vdd * ((setting.band >> i) & 1) for i in range(5)}
         return RUN.format(r0=vdd * (setting.range & 1), r1=vdd * (setting.range >> 1),
-                          level=vdd * (setting.code > 0), step=STEP_PS, stop=f"{stop_ns:.2f}",
+                          level=vdd * (setting.code > 0), step=f"{self.step_ps(period_ns):.1f}",
+                          stop=f"{stop_ns:.2f}",
                           wave=self.wave(setting), **bits)
 
     def wave(self, setting):
@@ -166,7 +180,7 @@ class Runner:
                 share = settings[part::PROCESSES]
                 if not share:
                     continue
-                text = "\n".join(self.run_text(s, self.window_ns(pending[s])) for s in share)
+                text = "\n".join(self.run_text(s, pending[s]) for s in share)
                 deck = self.env["dir"] / f"osc_{self.batch}_{part}.sp"
                 deck.write_text(DECK.format(corner=self.env["corner"], header=self.env["header"],
                                             netlist=self.env["netlist"], vdd=self.env["vdd"],
@@ -187,7 +201,7 @@ class Runner:
                 if freq is not None:
                     self.freq[setting] = freq
                 elif period is not None:
-                    again[setting] = 1.5 * period
+                    again[setting] = WINDOW_MARGIN * period
                 else:
                     again[setting] = 3 * pending[setting]
             pending = again
@@ -206,7 +220,7 @@ def band_guess_ns(extremes, setting):
         return FIRST_PERIOD_NS
     share = (setting.band + (setting.code > 0)) / BANDS
     freq = low * (high / low) ** share
-    return 1.4e3 / freq
+    return WINDOW_MARGIN * 1e3 / freq
 
 
 def main():
@@ -214,9 +228,12 @@ def main():
     runner = Runner(env)
 
     # Measure the extremes of every range
-    extremes = [Setting(r, 0, CODES[0]) for r in range(RANGES)]
-    extremes += [Setting(r, BANDS - 1, CODES[1]) for r in range(RANGES)]
-    runner.run({setting: FIRST_PERIOD_NS for setting in extremes})
+    lowest = [Setting(r, 0, CODES[0]) for r in range(RANGES)]
+    highest = [Setting(r, BANDS - 1, CODES[1]) for r in range(RANGES)]
+    extremes = lowest + highest
+    guesses = {setting: FIRST_PERIOD_NS for setting in lowest}
+    guesses.update({setting: FIRST_HIGH_PERIOD_NS for setting in highest})
+    runner.run(guesses)
     ends = {setting: runner.freq[setting] for setting in extremes}
     for r in range(RANGES):
         note(f"range {r}: {ends[Setting(r, 0, CODES[0])]:8.2f} .. "
