@@ -579,8 +579,16 @@ def loop_solution(gain, freq, free_running, reference):
     return chosen, False
 
 
+# The only row of this bench that is built, random_jitter, is held at tt
+ESTIMATE_CORNERS = ("tt",)
+
+
 def main():
     env = environment()
+    if env["corner"] not in ESTIMATE_CORNERS:
+        note(f"model: no estimate at {env['corner']}; the random-jitter row is held at tt, and the "
+             f"model's rows of every corner are not built yet")
+        return
     bench = Bench(env)
     note(f"model: random-jitter estimate at {env['corner']} from simulated sensitivities and device noise, "
          f"on the schematic netlists in {env['netlist']}")
