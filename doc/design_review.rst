@@ -178,24 +178,39 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - Flicker of the bias chain (262 pA/rtHz at 1 MHz on ``itail``) sets
        random jitter near 140 ps. Large devices from the bias core to the
        tails, mirrors near 1:1, gate nodes filtered at 20 kHz or lower.
-     - Pending (repair of ``bias``, ``idac`` and the tails; ``model``).
+     - Repaired. ``bias`` mirrors a sliced core 1:1 through a 16 kHz
+       filter, ``idac`` uses 5.5/20 units behind an 18 kHz filter, and the
+       ring mirrors ``itail`` 1:1 into its tails. ``idac_noise`` gives
+       9.3 pA/rtHz at 1 MHz at tt (262 before). The ``model`` bench's
+       random-jitter estimate: see ``random_jitter`` in ``signoff/pending``.
    * - V2
      - blocker
      - The clamp leaves 10 to 16 mV between ``op0`` and ``on0`` and the
        stopped ring breaks into oscillation. Force at least 300 mV, with
        dummies.
-     - Pending (``ring-clamp-margin``).
+     - Repaired. While stopped the whole stage-0 tail is sent into ``op0``,
+       with dummies on the other nodes. Rows ``ring_clamp`` (swing below
+       5 mV 10 ns after kicks) and ``ring_stopped_state`` (at least 300 mV)
+       at every corner.
    * - V3
      - blocker
      - At ss, 1.71 V, -40 C the ring swings 0.2 V and gives no divided edge
        above about 410 MHz. Hold the swing, and let ``d2s`` switch on the
        smallest swing.
-     - Pending (``crossings``).
+     - Repaired. Cross-coupled loads keep each stage's gain at least 2.5
+       (row ``ring_gain``), the swing is at least 0.32 V at ss, 1.71 V,
+       -40 C, and ``d2s`` switches on 0.15 V (row ``d2s_duty``, also at the
+       crossings). The ``osc`` bench at the crossings: pending
+       (``crossings``).
    * - V4
      - blocker
      - At ff, 1.71 V, 125 C the lowest frequency is 730 MHz. A two-bit
        coarse range of the tail current.
-     - Pending (``crossings``).
+     - Repaired. A two-bit range steers tail fingers (0.8, 1.0, 1.2 and 1.4
+       times), and every corner and crossing has a range that spans 600 to
+       1000 MHz (``ring_span``). The ``osc`` bench measures the extremes of
+       every range and the bands of the range that calibration picks. The
+       ``osc`` bench at the crossings: pending (``crossings``).
    * - V5
      - blocker
      - The loop deck ran 12.6 codes slower than its search, because of the
@@ -209,26 +224,37 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - major
      - A DAC update injects up to 9 fC into ``itail``. Dump node at the
        ``itail`` voltage, make-before-break steering.
-     - Pending (repair of ``idac``).
+     - Repaired. Every unit is steered make-before-break between ``itail``
+       and a dump diode at the ``itail`` voltage. Row ``idac_glitch`` (at
+       most 1 fC at a major and a minor carry, both ways) at every corner.
    * - V7
      - major
      - The DAC is not monotonic under mismatch at the major carry.
        Thermometer-coded upper bits.
-     - Pending (``idac-carry-dnl``).
+     - Repaired. Fifteen thermometer units and a binary split of a copy of
+       the unit. Row ``idac_dnl`` with 20 fixed mismatch seeds at every
+       corner; two seeds miss by under 0.005 LSB (``signoff/pending``).
    * - V8
      - major
      - ``d2s`` loses the stopped state and draws power in standby. Force
        its output from ``run`` and cut its bias.
-     - Pending (``d2s-power-down``).
+     - Repaired. ``run`` forces the output low and cuts the self-bias. Rows
+       ``d2s_stopped_current`` and ``d2s_stopped_level`` at every corner.
+       The wake bench after standby: pending.
    * - V9
      - major
      - A step down into P = 6 or 7 puts an extra edge on ``div_clk``.
        Latch P and S at the reload for load and duty comparator.
-     - Pending (``div`` bench and repair of ``counters``).
+     - Repaired. P and S are latched into a copy at the reload. Rows
+       ``div_count`` and ``div_pairs``: every ordered pair of N written 10 ns
+       after a divided rise, at every corner. The copy costs speed
+       (``counters-speed``).
    * - V10
      - major
      - The detector fires in standby. Gate its clock with ``stby``.
-     - Pending (``power`` bench).
+     - Repaired. The clock and data sides are gated alike. Rows
+       ``bbpd_standby_power``, ``bbpd_standby_early`` and
+       ``bbpd_standby_late`` at every corner. The ``power`` bench: pending.
    * - V11
      - major
      - Code and band cross into the divided clock without a synchroniser.
@@ -252,9 +278,9 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - Switched-off band plates float, so the frequency depends on the
        order in which bands were set (about 5 codes). Hold each plate with
        a weak device.
-     - Pending (repair of ``ring_core``). The ``loop`` fit runs set the
-       band in the same sequence as the loop runs, so they see the same
-       plates.
+     - Repaired. A weak device holds every switched-off plate. Row
+       ``band_order`` (within one code) at every corner. The middle nodes of
+       series MIM units are not held yet (``ring-series-nodes``).
    * - V15
      - minor
      - A write of N = 44 is taken as N = 12. Refuse every value outside 12
@@ -265,14 +291,20 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - Time limits in seconds, stop times from guessed periods, a default
        co-simulation delay of 1 ns. Limits by count, runs sized from
        measured periods, the co-simulation delay set.
-     - The co-simulation delay is 0.4 ns (flop and output buffer) in every
-       loop deck. The rest: pending (benches at the crossings).
+     - Repaired. The co-simulation delay is 0.4 ns. The ``osc`` bench sizes
+       every run's window and step from a measured or interpolated period
+       and measures a slow setting again in a wider window, and no bench
+       limits a run in seconds.
    * - P1
      - blocker
      - The bias filters sit in the path of the range and of the wake. Range
        steers drains of fingers that stay biased; standby scales the core
        by width.
-     - Pending (repair of ``bias``; ``wake`` bench).
+     - Repaired in ``bias`` (standby turns off seven of eight core slices,
+       the gates move by under 1.3 mV) and in ``ring_core`` (range fingers
+       stay biased). ``nref`` still kicks 22.8 mV on a range change
+       (``range-nref-kick``), and the DAC gate does not hold in standby
+       (``idac-standby-hold``).
    * - P2
      - major
      - A hop lands on an entry stale by the drift that caused it. Carry the
@@ -288,7 +320,8 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - major
      - A coarse range that only adds current cannot restore the top
        frequency at ss, 1.71 V, -40 C. Keep the stage gain at least 2.5.
-     - Pending (``crossings``).
+     - Repaired. The least stage gain over every range at band 31 and full
+       DAC is 3.45 to 7.04 at every corner and crossing (``ring_gain``).
    * - P5
      - major
      - Separate crossings would not apply ratio, band and code on one
