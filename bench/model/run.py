@@ -139,7 +139,15 @@ class Bench:
             cells.kit_buffer("loaddiv", "ckdiv", "ckdiv_next"),
             cells.kit_buffer("loadout", "ckout", "ckout_next"),
             "inudge vbp 0 dc 0",
+            self.d2s_nodeset(("d2sdiv", "d2sout")),
         ])
+
+    def d2s_nodeset(self, names):
+        # Start each d2s gate from its stopped level. The kit xhigh_po model loses its
+        # resistance near 370 V, and without this the operating point can settle with
+        # gn near 260 V, which leaves the d2s dead for the whole run.
+        nodes = [f"v(x{name}.{node})={self.vdd:g}" for name in names for node in ("gn", "rn")]
+        return ".nodeset " + " ".join(nodes)
 
     def levels(self, band, code, decision):
         levels = dict(cells.dac_levels(code))
@@ -152,7 +160,7 @@ class Bench:
         """One deck of ring runs; each run is (tag, band, code, decision, nudge in uA)."""
         first = runs[0]
         body = self.logic(self.levels(*first[1:4])) + "\n" + self.oscillator()
-        saved = "v(op0) v(on0) i(vsense_itail) i(vsense_fast) v(vbp)"
+        saved = "v(op0) v(on0) i(vsense_itail) i(vsense_fast) v(vbp) v(xd2sdiv.gn) v(xd2sout.gn)"
         control = []
         waves = []
         for tag, band, code, decision, nudge in runs:
@@ -168,6 +176,14 @@ class Bench:
 
     def ring_figures(self, wave):
         time, columns = measure.read_waveform(wave)
+
+        # Reject a run whose d2s started from a false operating point
+        for name in ("v(xd2sdiv.gn)", "v(xd2sout.gn)"):
+            level = measure.pick(columns, name, wave)
+            worst = level.max() if level.max() - self.vdd > -level.min() else level.min()
+            if worst > self.vdd + 0.5 or worst < -0.5:
+                raise BenchError(f"{wave.name}: {name} reaches {worst:.4g} V, outside the supply")
+
         difference = measure.pick(columns, "v(op0)", wave) - measure.pick(columns, "v(on0)", wave)
         freq, start, stop = jitter.frequency_after(time, difference, MEASURE_FROM_NS * 1e-9)
         figures = {"freq": freq}

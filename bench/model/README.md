@@ -10,6 +10,8 @@ It prints `rj_ps` and the share of every source, and at tt it writes `doc/phase_
 
 The oscillator deck contains `bias`, `idac`, `ring_core`, `replica_bias` and `prop_path` wired as in the assembly, with its wire loads and both `d2s` copies on `op2`/`on2`. The `d2s` outputs drive kit buffers instead of the prescaler and `out_buffer`, because those do not load the ring and would cost 40% more CPU time. Logic levels come from sources through kit buffers.
 
+The `gn` and `rn` nodes of each `d2s` are node-set to the supply, their level while the ring is stopped. The kit model of the xhigh_po resistor loses its resistance near 370 V across its body, and without the node-set the operating point of some runs settled with `gn` near 260 V. That `d2s` half then stays dead for the whole run and slows the ring by 1.5%, which made code 520 read slower than code 456 at tt. A ring run is rejected if `gn` of either copy leaves the range from -0.5 V to 0.5 V above the supply.
+
 1. Search. The ring's frequency at code 512 is measured in a few bands, and the band nearest 1000 MHz is chosen.
 2. Tuning gains. Four short runs give the DAC step (codes 32 either side of the guess), the gain in the `itail` current, the proportional step between early and late, and the gain in `vbp` (5 µA pulled from `vbp`). The proportional step β is half the frequency difference between late and early, as a phase step per reference cycle.
 3. Impulse sensitivity. One transient at the chosen code receives 20 triangular kicks of 0.4 fC (20 ps wide), alternately on `op0` and `on0`, at phases spread over one period. The phase shift of each kick comes from the crossings of `op0 - on0` three periods before it and three periods after a two-period settling time. A Fourier series with three harmonics is fitted to each node. The bench stops if a kick exceeds 1% of the node charge (node capacitance from the kick's own voltage step, times the swing).
