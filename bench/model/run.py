@@ -567,13 +567,14 @@ def loop_solution(gain, freq, free_running, reference):
     options = []
     for kp in KP_STEPS:
         loop = jitter.BangBangLoop(kp * gain["beta_s"], integral, FREF)
+        # Skip a trim whose loop has no linear solution or no half-power point
         try:
             sigma, detector_gain = jitter.solve_sigma(loop, free_running, reference, start=5e-12,
                                                       limit=SIGMA_LIMIT_S)
+            bandwidth = loop.bandwidth(detector_gain)
         except jitter.JitterError as error:
             note(f"model: kp x{kp}: {error}")
             continue
-        bandwidth = loop.bandwidth(detector_gain)
         options.append({"kp": kp, "loop": loop, "sigma": sigma, "needed": sigma, "gain": detector_gain,
                         "bandwidth": bandwidth})
         note(f"model: kp x{kp}: sigma {sigma * 1e12:.2f} ps, bandwidth {bandwidth / 1e6:.3f} MHz")
