@@ -61,6 +61,14 @@ vref refsrc 0 {ref}
 rref refsrc ref_clk 50
 """
 
+# The converters' inputs start at their stopped level. The resistor model of
+# res_xhigh_po lets Newton land on a false operating point with hundreds of
+# volts inside d2s, which loads the ring unevenly.
+def d2s_nodeset(path, vdd):
+    nodes = [f"v({path}.{copy}.{node})={vdd}" for copy in ("xd2sdiv", "xd2sout") for node in ("gn", "rn")]
+    return ".nodeset " + " ".join(nodes) + "\n"
+
+
 # Whole transistor loop: the assembly as it is
 TRANSISTORS = """\
 xana ref_clk clk_out {logic_rest} vdd 0 wandl_analog
@@ -373,7 +381,7 @@ class LoopDeck:
                        "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
         sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
         stop = SEARCH_FROM_NS + longest_period_ns * (periods + 2)
-        body = SEARCH.format(logic_rest=LOGIC_PORTS.split(None, 1)[1], sources=sources, vdd=vdd, half=vdd / 2,
+        body = d2s_nodeset("xana.xclock", vdd) + SEARCH.format(logic_rest=LOGIC_PORTS.split(None, 1)[1], sources=sources, vdd=vdd, half=vdd / 2,
                              stop=f"{stop:.1f}", measure_from=SEARCH_FROM_NS, periods=periods,
                              last=periods + 1)
         edges = [FIRST_REF_NS + k * TREF_NS for k in range(3)]
@@ -452,7 +460,8 @@ class LoopDeck:
         wave = self.env["dir"] / f"{name}.txt"
         saved = [FIT_PROBES.ref, FIT_PROBES.div, FIT_PROBES.out, FIT_PROBES.early,
                  "v(div_rst)", "i(vsense_itail)", "i(vsense_fast)"]
-        body = FIT.format(logic=LOGIC_PORTS, links_rest=LINKS.split(None, 2)[2], div_level=level)
+        body = d2s_nodeset("xclock", self.env["vdd"])
+        body += FIT.format(logic=LOGIC_PORTS, links_rest=LINKS.split(None, 2)[2], div_level=level)
         body += "cload clk_out 0 150f\n"
         body += self.logic_body(preset, stop_ns, saved, wave, MAX_STEP_PS)
         return self.deck(name, "ring fit", self.ref_edges(stop_ns), stop_ns, body), wave
@@ -528,7 +537,8 @@ class LoopDeck:
         wave = self.env["dir"] / f"{name}.txt"
         probes = TRANSISTOR_PROBES
         saved = [probes.ref, probes.div, probes.out, probes.early]
-        body = TRANSISTORS.format(logic_rest=LOGIC_PORTS.split(None, 1)[1])
+        body = d2s_nodeset("xana.xclock", self.env["vdd"])
+        body += TRANSISTORS.format(logic_rest=LOGIC_PORTS.split(None, 1)[1])
         body += self.logic_body(plusargs, stop_ns, saved, wave, MAX_STEP_PS)
         path = self.deck(name, "transistor loop", self.ref_edges(stop_ns, shift_from, offset_ns),
                          stop_ns, body)

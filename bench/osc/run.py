@@ -101,6 +101,9 @@ xout ckout high clk_out vdd 0 out_buffer
 cw_ckdiv ckdiv 0 5f
 cw_ckout ckout 0 5f
 cload clk_out 0 150f
+* converters start at their stopped level, away from a false operating point
+* that the resistor model of res_xhigh_po allows
+.nodeset v(xd2sdiv.gn)={vdd} v(xd2sdiv.rn)={vdd} v(xd2sout.gn)={vdd} v(xd2sout.rn)={vdd}
 """
 
 RUN = """\
@@ -118,8 +121,8 @@ destroy all
 """
 
 
-def blocks():
-    return BLOCKS.format(dac_inputs=" ".join(["code"] * DAC_INPUTS))
+def blocks(vdd):
+    return BLOCKS.format(dac_inputs=" ".join(["code"] * DAC_INPUTS), vdd=vdd)
 
 
 class Runner:
@@ -185,7 +188,7 @@ class Runner:
                 deck.write_text(DECK.format(corner=self.env["corner"], header=self.env["header"],
                                             netlist=self.env["netlist"], vdd=self.env["vdd"],
                                             run_at=RUN_AT_NS, run_edge=RUN_AT_NS + 0.1,
-                                            blocks=blocks(), runs=text))
+                                            blocks=blocks(self.env["vdd"]), runs=text))
                 jobs.append((deck, deck.with_suffix(".log")))
             self.batch += 1
             note(f"osc: {len(settings)} settings, run {attempt + 1}")
