@@ -2,7 +2,7 @@
 
 WANDL is a clock generator for the per-tile clock of a many-core SoC on SKY130 at 1.8 V. It is a bang-bang digital PLL that multiplies a 50 MHz reference by an integer N from 12 to 20 (600 to 1000 MHz). A step between operating points needs no relock: the new divider ratio and a learned integral code take effect on the same divided edge (two-point injection), and a sign-sign LMS keeps the table of codes, one entry per N, matched to the ring's nonlinear tuning curve (adaptive piecewise-linear predistortion).
 
-This release (v0.1) closes the whole loop in first-cut transistors and locks at the typical corner. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus.
+This release (v0.2a) repairs the analog blocks that the review of v0.1 found faulty. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
 
 ## Block diagram
 
@@ -12,46 +12,85 @@ This release (v0.1) closes the whole loop in first-cut transistors and locks at 
                   v                                                     |    | early
               +------+  early/late  +-----------+  +-Ip                 |    |
   div_clk --->| bbpd |------------->| prop_path |------+ fast           |    |
-     ^        +--+---+              +-----------+      v                |    |
+     ^        +--+---+  stby        +-----------+      v                |    |
      |           +-----------------------------------------------------+----+
-     |                        code[9:0]   +------+ itail +-----------+  |
-     |           logic ------------------>| idac |------>| ring_core |<-+ band[4:0], run
-     |           (accumulator, table,     +--^---+       | + replica |
-     |            LMS, registers)            | ibias     +-----+-----+
-     |                                    +--+---+             | op2/on2
-     |  p[3:0], s                         | bias |          +--v--+
-  +--+----------------------+             +------+          | d2s +--> out_buffer --> clk_out
-  | counters <-- prescaler <+---------------------------------+ d2s |
-  +-------------------------+                                 +-----+
+     |               unit[14:0], fine[5:0] +------+ itail +-----------+  |
+     |           logic ------------------->| idac |------>| ring_core |<-+ band[4:0], range[1:0], run
+     |           (accumulator, table,      +--^---+       | + replica |
+     |            LMS, registers)             | ibias     +-----+-----+
+     |                                     +--+---+             | op2/on2
+     |  p[3:0], s                          | bias |          +--v--+
+  +--+----------------------+              +------+          | d2s +--> out_buffer --> clk_out
+  | counters <-- prescaler <+----------------------------------+ d2s | run
+  +-------------------------+                                  +-----+
 ```
 
 ## Results
 
-Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches. Each names the run that made it. The `loop` figures come from the whole sign-off run of `.ci/run` on a clean clone of this release (`signoff run signoff/wandl.toml`), and the `osc` figures from `signoff sim signoff/wandl.toml osc --corner C` at each corner.
+Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches, and each names the run that made it. "Block run" means `signoff sim signoff/wandl.toml BENCH --corner C` of this release's cells; "sign-off" means the whole `signoff run signoff/wandl.toml` of `.ci/run` on a clean clone, whose log holds every figure by corner.
+
+### Oscillator
+
+The coarse range scales the tail current by 0.8, 1.0, 1.2 and 1.4 (range 0 to 3), and calibration keeps the lowest range that spans 600 to 1000 MHz. The `osc` bench measures the lowest and highest setting of every range, then every band at both DAC ends in the range that calibration picks.
+
+| Figure | Limit | tt | Run |
+|---|---|---|---|
+| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 273.0 MHz | `osc` block run |
+| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1522.5 MHz | `osc` block run |
+| Range 0 / 1 / 2 / 3 | | 273 to 993 / 344 to 1178 / 419 to 1360 / 499 to 1523 MHz | `osc` block run |
+| Range picked by calibration | | 1 | `osc` block run |
+| Least overlap of adjacent bands, range 1 | at least 10% | 35.0% | `osc` block run |
+| Largest band step, range 1 | at most 5.3% (plan) | 4.86% | `osc` block run |
+| DAC span over largest band step | at least 1.35 (plan) | 1.42 | `osc` block run |
+
+That `osc` run used a window of 14 ns and eight measured periods a setting at a 10 ps step, and took 7538 s of CPU for 70 runs. The bench now sizes each run's step to 50 points a period of the frequency it allows for, with 9 ns of settling and five periods, and its figures at every corner are those of the sign-off run.
+
+The ring's span per range at every corner and crossing, from the `ring_span` block run (band 0 at code 0 to band 31 at code 1023, driven from the v0.1 DAC):
+
+| Corner | Range 0 | Range 1 | Range 2 | Range 3 |
+|---|---|---|---|---|
+| tt | 266 to 980 | 333 to 1161 | 406 to 1341 | 485 to 1503 MHz |
+| ss_hot | 271 to 920 | 344 to 1088 | 415 to 1239 | 486 to 1370 MHz |
+| ff_cold | 344 to 1240 | 402 to 1411 | 481 to 1621 | 573 to 1823 MHz |
+| ss, 1.71 V, -40 C, passives high | 216 to 976 | 289 to 1157 | 355 to 1317 | 419 to 1455 MHz |
+| ff, 1.71 V, 125 C, passives low | 487 to 1306 | 597 to 1514 | 702 to 1703 | 809 to 1875 MHz |
+| tt, passives high | 219 to 897 | 268 to 1050 | 326 to 1214 | 389 to 1363 MHz |
+| tt, passives low | 354 to 1148 | 453 to 1365 | 550 to 1566 | 650 to 1743 MHz |
+
+Range 1 spans 600 to 1000 MHz at every corner and crossing, only just (597 MHz) at ff, 1.71 V, 125 C. The `osc` bench itself has not been run at the crossings yet (`crossings` in `signoff/pending`).
+
+### Blocks
+
+| Figure | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.001 | 0.002 mV | `ring_clamp` block run |
+| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 709 | 678 | 751 mV | `ring_clamp` block run |
+| Band set before and after the operating point (`band_order`) | within 1 code | 0.017 | 0.053 | 0.000 codes | `band_order` block run |
+| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 5.49 | 3.99 | 7.04 | `ring_gain` block run |
+| Replica settling from enable (`replica_settling`) | at most 5 ns | 4.28 | 5.89 (not met) | 3.71 ns | `ring_replica` block run |
+| Worst DAC DNL at any carry, 20 mismatch seeds (`idac_dnl`) | above -0.5 LSB | -0.426 | -0.5045 (not met) | -0.5033 LSB (not met) | `idac` block run |
+| Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.28 | 0.38 | 0.42 fC | `idac_glitch` block run |
+| DAC LSB, span and base current | | 26.4 nA, 27.0 uA, 297.5 uA | | | `idac` block run |
+| Noise of the DAC output with the bias and the ring's diode, 1 MHz | | 9.3 pA/rtHz (262 in v0.1) | | | `idac_noise` block run |
+| d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | `d2s` block run |
+| d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | `d2s` block run |
+| Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0079 | 0.086 | 0.0054 uW | `bbpd` block run |
+| Divided rises that miss their count, every ordered pair of N (`div_count`) | none | 0 | 0 | 0 | `div` block run |
+
+The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div` bench at ss_hot (8 miscounted periods).
+
+### Closed loop
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency (band 0, DAC code 0) | at most 600 MHz | 433.0 / 418.1 / 528.8 MHz | `osc`, tt / ss_hot / ff_cold |
-| Highest frequency (band 31, DAC code 1023) | at least 1000 MHz | 1231.9 / 1144.9 / 1480.4 MHz | `osc`, tt / ss_hot / ff_cold |
-| Least overlap of adjacent bands | at least 10% | 35.2 / 32.5 / 38.2% | `osc`, tt / ss_hot / ff_cold |
-| Largest band step | at most 5.3% at tt (plan) | 4.43 / 4.30 / 4.37% | `osc`, tt / ss_hot / ff_cold |
-| DAC span over largest band step | at least 1.35 (plan) | 1.52 / 1.347 (not met) / 1.60 | `osc`, tt / ss_hot / ff_cold |
-| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 10.4 / 13.2 / 88.0 ps | `loop` settling run, tt / ss_hot / ff_cold: ring and divider fitted at the corner, every other block schematic |
-| Ring periods in every divided period, ten cycles in lock | exactly 20 | 20 / 20 / 20 | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Ring frequency after late decisions less after early ones | above 0 | 225.8 / 253.8 kHz / not shown, every decision late | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Largest phase error of the transistor run | (in lock within 50 ps) | 18.3 / 18.0 / 59.0 ps (started 0.1 / 5.5 / 59.0 ps off) | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Bang-bang jitter, peak-to-peak TIE of `clk_out` (`bb_jitter`) | at most 30 ps | 8.8 / 12.1 ps / not measured | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Reference spur of `clk_out` (`ref_spur`) | at most -30 dBc | -71.1 / -77.7 dBc / not measured | `loop` transistor run, tt / ss_hot / ff_cold, schematic |
-| Whole transistor lock from the preset, phase error over cycles 21 to 40 | at most 50 ps | 24.8 ps (started 68.3 ps off; 13.7 ps peak-to-peak TIE and -77.8 dBc over the same cycles) | `make lock`, tt, schematic |
-| Step of N from 20 to 19 with the N = 19 entry from `osc` at tt: frequency in the first whole cycle after the step | 950 MHz target | 950.69 MHz (1000.08 MHz before the step); read from the waveform of a run that failed its start check, see below | `make step`, tt, schematic |
+| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`) | at most 50 ps | 15.4 ps (mean -8.5 ps), band 28, code 471 | `loop` block run at tt, settling run: ring and divider fitted at the corner, every other block schematic |
+| Ring fit at band 28 | | 2627 kHz/uA, 26.02 nA and 68 kHz a code, 320 kHz between late and early | `loop` block run at tt, fit runs |
 
-The settling run locks at tt within about 40 cycles of its 100 ps start and then holds a bang-bang limit cycle near -7 ps, and it locks at ss_hot too. At ff_cold it does not settle within 100 cycles: the fit measures the ring 25 to 65 ns after release, while the DAC's base current still moves after its filter opens, so the fitted code is about three codes low later in the run (see Design failures). That row stays in `signoff/pending` with `idac-wake-shift`.
+The figures of the transistor run (ring periods per divided period, correction sign, `bb_jitter`, `ref_spur`) and of ss_hot and ff_cold come from the sign-off run. The v0.1 figures of the whole transistor lock (`make lock`, 24.8 ps over cycles 21 to 40) and of the step of N from 20 to 19 (`make step`) were made with the v0.1 cells and have not been repeated.
 
-The loop is designed from the oscillator's measured gain. At tt in band 26 the fit runs give 2.55 MHz per uA of tail current, 25.8 nA and 65.9 kHz a DAC code, and a proportional step of 220 kHz between late and early decisions (a phase step of 4.4 ps a reference cycle, against 3 ps planned). The integral path steps 2^-5 LSB a cycle.
+### Random jitter
 
-The `loop` bench took 6107 s of CPU at tt and 5967 s at ss_hot in the whole sign-off run, of which the ten-cycle transistor run took 1465 s (19.7 ms a time point) and 1379 s (18.5 ms); the three fit runs and the transistor prerun are each some 35,000 points at the same step. At ff_cold the bench stopped after its transistor run, which started 59 ps off from the unsettled codes and made only late decisions (its error fell from 59.0 to 16.8 ps over the ten cycles), so it gave no figure there. The whole `.ci/run` took 87 minutes on eight cores and ended in SIGNOFF FAIL on the `osc` time-outs below, above the plan's 30 to 45 minutes, so `loop-cpu-time` stays in `signoff/pending`.
-
-In this release's sign-off run the `osc` bench passed its 30-minute limit at every corner while it shared the machine with the loop bench, so it gave no figure there. It now has 90 minutes. Run alone through `signoff sim`, it took 1877, 1994 and 2210 s of CPU at tt, ss_hot and ff_cold. Its DAC span at ss_hot is 1.347 times the largest band step, just under the plan's 1.35, and stays in `signoff/pending`.
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. With the v0.1 bias chain it gave 155 ps at tt (154 ps of it from the tail chain). With the repaired cells the tuning step gives 69.5 kHz a code, 2.636 MHz/uA and a proportional step of 3.16 ps at band 28 (`model` block run), and the estimate at tt is that of the sign-off run. `doc/phase_noise_tt.png` shows the phase noise by source from the run with the v0.1 bias chain; the `model` bench writes it again at tt.
 
 ### How the loop bench runs
 
@@ -68,9 +107,9 @@ The `loop` bench takes the specification's two-run form at every corner, because
 
 ![Lock at tt](doc/lock_tt.png)
 
-The tuning plot comes from the `osc` run at tt and the lock plot from the `loop` run at tt above, both written by `make plots` (`bench/osc/plot.py`, `bench/loop/plot.py`). `make step` writes `doc/step_20_19.png` once its run passes.
+The tuning and lock plots come from the v0.1 cells' `osc` and `loop` runs at tt, written by `make plots` (`bench/osc/plot.py`, `bench/loop/plot.py`). `make step` writes `doc/step_20_19.png` once its run passes.
 
-`make step` was run once under signoff's settings at tt (about 70 minutes of CPU), and the bench stopped at its own start check. The two register writes that trained the N = 19 entry came before the wake and released the divider two cycles later than in the fit runs, so the reference was moved at the wrong edge and the loop ran about 3.6 ns off in phase throughout, pulling in at the proportional step. The per-cycle frequency of that run, read from its waveform with `tools/measure.py` after the bench stopped, still shows the two-point load on transistors: `clk_out` went from 1000.08 MHz to 950.69 MHz in the first whole reference cycle after the reload, 0.07% above the 950 MHz target, where the v0.1 run outside signoff's settings landed 2.3% high. The training writes now follow the wake, and the step has not been run again.
+With the v0.1 cells, `make step` was run once under signoff's settings at tt (about 70 minutes of CPU), and the bench stopped at its own start check. The two register writes that trained the N = 19 entry came before the wake and released the divider two cycles later than in the fit runs, so the reference was moved at the wrong edge and the loop ran about 3.6 ns off in phase throughout, pulling in at the proportional step. The per-cycle frequency of that run, read from its waveform with `tools/measure.py` after the bench stopped, still shows the two-point load on transistors: `clk_out` went from 1000.08 MHz to 950.69 MHz in the first whole reference cycle after the reload, 0.07% above the 950 MHz target, where the v0.1 run outside signoff's settings landed 2.3% high. The training writes now follow the wake, and the step has not been run again.
 
 ## Commands
 
@@ -96,8 +135,8 @@ make test
 |---|---|
 | `analog/` | one xschem leaf cell a block (`.sch`, `.sym`), the assembly `wandl_analog.spice` (its halves `wandl_control` and `wandl_clock`) |
 | `rtl/` | the loop logic, one module a file |
-| `bench/` | `osc`, `loop`, `lock` and `step` benches, block-level decks under `bench/blocks/` |
-| `tools/measure.py` | phase error, time interval error, reference spur, ring periods per divided period and the split of the ring's frequency by decision, from ngspice waveforms |
+| `bench/` | `osc`, `loop`, `lock`, `step` and `model` benches, the block benches (`ring`, `idac`, `d2s`, `bbpd`, `div`), and the crossings configuration `bench/crossings/crossings.toml` |
+| `tools/` | measurement code: `measure.py` (phase error, time interval error, spur, periods per division), `jitter.py` (impulse sensitivity, noise integration, the bang-bang loop), `dac_measure.py` (DNL, injected charge) |
 | `signoff/` | `wandl.toml`, the locked `wandl.limits.toml`, and `pending` |
 | `tests/` | unit tests of the measurement, search and fit code, the netlists and the logic |
 | `doc/` | `design_review.rst`, `failures.rst`, plots |
