@@ -279,8 +279,7 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
        order in which bands were set (about 5 codes). Hold each plate with
        a weak device.
      - Repaired. A weak device holds every switched-off plate. Row
-       ``band_order`` (within one code) at every corner. The middle nodes of
-       series MIM units are not held yet (``ring-series-nodes``).
+       ``band_order`` (within one code) at every corner.
    * - V15
      - minor
      - A write of N = 44 is taken as N = 12. Refuse every value outside 12

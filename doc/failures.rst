@@ -226,3 +226,17 @@ divider takes the ratio one count late on large steps at 1600 MHz and above
 (``div_speed`` bench), where the v0.1 divider counted to 2300 MHz. It counts
 every pair of N right at 1000 MHz at every corner (``div`` bench). This is open
 as ``counters-speed``.
+
+False operating point inside d2s
+--------------------------------
+In one deck of the ``model`` bench the ring ran 1.5% slower at a higher DAC
+code, while the same cells in another deck tuned as expected. The operating
+point inside both ``d2s`` copies was false: ``gn`` sat near 259 V and ``rn``
+near -77 V. The body-resistance factor of the kit's ``res_xhigh_po`` model
+has a negative coefficient and reaches zero near 368 V across a 35 um
+resistor, so Newton can settle on a branch where the resistor is nearly a
+short. Nothing is reported, and the state lasts the whole transient, with the
+n half of each converter dead and the ring loaded unevenly. Every bench that
+places the converters now sets ``gn`` and ``rn`` to VDD as a nodeset, their
+level while the ring is stopped, and the ``model`` bench stops if ``gn``
+leaves the supply range. A fix in the cell is open as ``d2s-false-op``.
