@@ -19,7 +19,10 @@ FIRST_RISE_CYCLES = 3
 STAGE_CYCLES = 10
 TAIL_CYCLES = 3
 
-D2S = "xd2s ringp ringn ckdiv vdd 0 d2s"
+D2S = """vrun run_src 0 {vdd}
+xrun run_src 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
+xd2s ringp ringn run ckdiv vdd 0 d2s
+.nodeset v(xd2s.gn)={vdd} v(xd2s.rn)={vdd}"""
 
 # Speed check at the limits that the counters reached before the P and S copy,
 # clocked rail to rail from a kit buffer as those limits were measured
@@ -59,7 +62,8 @@ cw_div div 0 8f
 * divider loads: detector data input and the logic's buffer
 vref_lo ref_lo 0 0
 xrefb ref_lo 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
-xpd clk_ref div early late vdd 0 bbpd
+xstby ref_lo 0 0 vdd vdd stby sky130_fd_sc_hd__buf_1
+xpd clk_ref div stby early late vdd 0 bbpd
 xdivl div 0 0 vdd vdd div_l sky130_fd_sc_hd__buf_2
 
 * staging clock

@@ -48,21 +48,27 @@ xbrun srun 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
 
 * ring with its bias, DAC, replica and proportional path
 xbias en low ibias_dac ibias_rep ibias_prop vdd 0 bias
-xdac codelo codelo codelo codelo codelo codelo codelo codelo codelo codehi en low ibias_dac itail_dac vdd 0 idac
+* thermometer units 0 to 7 make bit 9, and units 8 to 14 with the fine bits
+* make bits 0 to 8, so the two levels give codes 0, 511, 512 and 1023
+xdac codehi codehi codehi codehi codehi codehi codehi codehi
++ codelo codelo codelo codelo codelo codelo codelo
++ codelo codelo codelo codelo codelo codelo en low ibias_dac itail_dac vdd 0 idac
 vitail itail_dac itail 0
 xring itail fast vbp band0 band1 band2 band3 band4 range0 range1 run op0 op1 op2 on0 on1 on2 vdd 0 ring_core
 xrep itail {replica_enable} range0 range1 ibias_rep vbp vdd 0 replica_bias
 xprop high low low low ibias_prop fast vdd 0 prop_path
 
 * both d2s copies on the last stage
-xd2sdiv op2 on2 ckdiv vdd 0 d2s
-xd2sout op2 on2 ckout vdd 0 d2s
+xd2sdiv op2 on2 run ckdiv vdd 0 d2s
+xd2sout op2 on2 run ckout vdd 0 d2s
 cdiv ckdiv 0 5f
 cout ckout 0 5f
 {extra}
 * Guide the operating point: at ff, 1.71 V, 125 C it can otherwise end with the
 * DAC's filter node near 2 kV and its output near 1.3 V, and the transient stalls.
-.nodeset v(itail)={half} v(vbp)={half} v(xring.nref)={half} v(xdac.vfilt)={half} v(xdac.vbr)={half}
+.nodeset v(itail)={half} v(vbp)={half} v(xring.nref)={half} v(xdac.vnf)=0.85 v(xdac.dump)=0.95
+* and keep the converters at their stopped level, away from a false operating point
+.nodeset v(xd2sdiv.gn)={vdd} v(xd2sdiv.rn)={vdd} v(xd2sout.gn)={vdd} v(xd2sout.rn)={vdd}
 
 .control
 set num_threads=1
