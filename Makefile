@@ -9,7 +9,7 @@ CELLS := bias idac ring_core replica_bias prop_path d2s prescaler counters bbpd 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic test test-measure test-logic test-netlists loop lock step plots clean
+.PHONY: all netlists logic test test-measure test-logic test-netlists loop lock step plots div idac-dnl clean
 
 all: netlists logic
 
@@ -55,6 +55,14 @@ step: all
 	signoff sim signoff/wandl.toml osc --corner tt
 	signoff sim signoff/wandl.toml step --corner tt
 	$(PYTHON) bench/step/plot.py $(BUILD)/signoff/wandl.sim.step/spec/step/tt/step.csv doc/step_20_19.png
+
+# Divider: every ordered pair of N at every corner (about 20 CPU minutes a corner)
+div: all
+	for corner in tt ss_hot ff_cold; do signoff sim signoff/wandl.toml div --corner $$corner || exit 1; done
+
+# DAC DNL at every carry with 20 fixed mismatch seeds at every corner
+idac-dnl: all
+	for corner in tt ss_hot ff_cold; do signoff sim signoff/wandl.toml idac --corner $$corner --samples 20 || exit 1; done
 
 # Tuning curves and lock transient at tt for the documents
 plots: all

@@ -232,8 +232,8 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - The DAC is not monotonic under mismatch at the major carry.
        Thermometer-coded upper bits.
      - Repaired. Fifteen thermometer units and a binary split of a copy of
-       the unit. Row ``idac_dnl`` with 20 fixed mismatch seeds at every
-       corner; two seeds miss by under 0.005 LSB (``signoff/pending``).
+       the unit. ``make idac-dnl`` runs 20 fixed mismatch seeds at every
+       corner; two seeds miss by under 0.005 LSB (``idac-dnl-seeds``).
    * - V8
      - major
      - ``d2s`` loses the stopped state and draws power in standby. Force
@@ -246,7 +246,7 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - A step down into P = 6 or 7 puts an extra edge on ``div_clk``.
        Latch P and S at the reload for load and duty comparator.
      - Repaired. P and S are latched into a copy at the reload. Rows
-       ``div_count`` and ``div_pairs``: every ordered pair of N written 10 ns
+       ``make div``: every ordered pair of N written 10 ns
        after a divided rise, at every corner. The copy costs speed
        (``counters-speed``).
    * - V10

@@ -68,16 +68,16 @@ Range 1 spans 600 to 1000 MHz at every corner and crossing, only just (597 MHz) 
 | Band set before and after the operating point (`band_order`) | within 1 code | 0.017 | 0.053 | 0.000 codes | `band_order` block run |
 | Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 5.49 | 3.99 | 7.04 | `ring_gain` block run |
 | Replica settling from enable (`replica_settling`) | at most 5 ns | 4.28 | 5.89 (not met) | 3.71 ns | `ring_replica` block run |
-| Worst DAC DNL at any carry, 20 mismatch seeds (`idac_dnl`) | above -0.5 LSB | -0.426 | -0.5045 (not met) | -0.5033 LSB (not met) | `idac` block run |
+| Worst DAC DNL at any carry, 20 mismatch seeds (`make idac-dnl`) | above -0.5 LSB (plan) | -0.426 | -0.5045 (not met) | -0.5033 LSB (not met) | `idac` block run |
 | Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.28 | 0.38 | 0.42 fC | `idac_glitch` block run |
 | DAC LSB, span and base current | | 26.4 nA, 27.0 uA, 297.5 uA | | | `idac` block run |
 | Noise of the DAC output with the bias and the ring's diode, 1 MHz | | 9.3 pA/rtHz (262 in v0.1) | | | `idac_noise` block run |
 | d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | `d2s` block run |
 | d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | `d2s` block run |
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0079 | 0.086 | 0.0054 uW | `bbpd` block run |
-| Divided rises that miss their count, every ordered pair of N (`div_count`) | none | 0 | 0 | 0 | `div` block run |
+| Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | `div` block run |
 
-The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div` bench at ss_hot (8 miscounted periods).
+The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div` bench at ss_hot (8 miscounted periods). The `div` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
 ### Closed loop
 
