@@ -245,9 +245,9 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - major
      - A step down into P = 6 or 7 puts an extra edge on ``div_clk``.
        Latch P and S at the reload for load and duty comparator.
-     - Repaired. P and S are latched into a copy at the reload. Rows
-       ``make div``: every ordered pair of N written 10 ns
-       after a divided rise, at every corner. The copy costs speed
+     - Repaired. P and S are latched into a copy at the reload.
+       ``make div`` writes every ordered pair of N 10 ns after a divided
+       rise, at every corner. The copy costs speed
        (``counters-speed``).
    * - V10
      - major
