@@ -18,9 +18,12 @@ RANGES = 4
 CODES = (0, 1023)
 DAC_INPUTS = 21
 RUN_AT_NS = 2
-SETTLE_NS = 9
-PERIODS = 5
 PROCESSES = 2
+
+# The ring and the converters settle for about 12 ns after release at ss_hot,
+# and a window that starts earlier reads several percent fast
+SETTLE_NS = 14
+PERIODS = 8
 
 # Each run's time step gives at least 50 points a period of the frequency
 # that its window allows for, within these bounds
