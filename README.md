@@ -90,7 +90,22 @@ The figures of the transistor run (ring periods per divided period, correction s
 
 ### Random jitter
 
-The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. With the v0.1 bias chain it gave 155 ps at tt (154 ps of it from the tail chain). With the repaired cells the tuning step gives 69.5 kHz a code, 2.636 MHz/uA and a proportional step of 3.16 ps at band 28 (`model` block run), and the estimate at tt is that of the sign-off run. `doc/phase_noise_tt.png` shows the phase noise by source from the run with the v0.1 bias chain; the `model` bench writes it again at tt.
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. In the `model` run of a whole sign-off on a clean clone (stopped before its end, see below) it gave 150.6 ps at tt against the 12 ps row, with the shares in the table. The tail chain still dominates, and the loop solution chosen (proportional trim x2) has a bandwidth of only 0.32 MHz, while trim x4 gives sigma 23.6 ps and 4.6 MHz. `random_jitter` stays in `signoff/pending`.
+
+| Source | Share of rj_ps at tt |
+|---|---|
+| Ring, thermal | 11.1 ps |
+| Ring, flicker | 2.9 ps |
+| Bias, DAC and ring tail chain | 149.3 ps |
+| Reference and detector | 0.003 ps |
+| Bang-bang quantisation | 16.1 ps |
+| Total (root sum square) | 150.6 ps |
+
+The same run's tuning step gives 69.5 kHz a code, 2.636 MHz/uA and a proportional step of 3.16 ps at band 28. `doc/phase_noise_tt.png` shows the phase noise by source from the run with the v0.1 bias chain (155 ps); the `model` bench writes it again at tt.
+
+### Sign-off run
+
+The whole `.ci/run` on a clean clone of this release was started and stopped after about 40 minutes, because three benches used the cells' old ports (the ring and divider benches, repaired since) and the `osc` bench read its frequencies before the ring had settled at ss_hot (its least overlap there read -9.2%, repaired since by measuring from 14 ns). The machine was loaded to about 19 processes on eight cores, and the loop bench had not finished its fit runs. The `d2s`, `bbpd` and `model` figures above come from that run. The cells' larger device count makes every transistor deck slower, so the whole sign-off is expected to take longer than the v0.1 run's 75 minutes (`loop-cpu-time`).
 
 ### How the loop bench runs
 
