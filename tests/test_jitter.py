@@ -267,6 +267,17 @@ def test_nearest_bandwidth_in_either_order(order):
     assert jitter.nearest_bandwidth(options, 3e6)["kp"] == 4
 
 
+def test_nearest_bandwidth_is_by_ratio():
+    options = [{"kp": 2, "bandwidth": 0.32e6}, {"kp": 4, "bandwidth": 4.59e6}]
+    assert jitter.nearest_bandwidth(options, 2e6)["kp"] == 4
+    assert jitter.nearest_bandwidth(options[::-1], 2e6)["kp"] == 4
+
+
+def test_nearest_bandwidth_needs_positive_bandwidths():
+    with pytest.raises(jitter.JitterError):
+        jitter.nearest_bandwidth([{"kp": 1, "bandwidth": 0.0}], 2e6)
+
+
 def test_nearest_bandwidth_needs_options():
     with pytest.raises(jitter.JitterError):
         jitter.nearest_bandwidth([], 2e6)

@@ -346,10 +346,12 @@ def shares(freq, densities, low, high):
 
 
 def nearest_bandwidth(options, target):
-    """The option whose bandwidth is nearest the target; the smaller gain on a tie."""
+    """The option whose bandwidth is nearest the target by ratio; the smaller gain on a tie."""
     if not options:
         raise JitterError("no loop options")
-    return min(options, key=lambda option: (abs(option["bandwidth"] - target), option["kp"]))
+    if target <= 0 or any(option["bandwidth"] <= 0 for option in options):
+        raise JitterError("bandwidths and target must be positive")
+    return min(options, key=lambda option: (abs(math.log(option["bandwidth"] / target)), option["kp"]))
 
 
 def dbc_per_hz(phase_density_s2, carrier):
