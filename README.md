@@ -75,7 +75,7 @@ Range 1 spans 600 to 1000 MHz at every corner and crossing, only just (597 MHz) 
 | d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | `d2s` block run |
 | d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | `d2s` block run |
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0079 | 0.086 | 0.0054 uW | `bbpd` block run |
-| Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | `div` block run |
+| Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | `div` block run (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
 The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div` bench at ss_hot (8 miscounted periods). The `div` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
@@ -90,22 +90,22 @@ The figures of the transistor run (ring periods per divided period, correction s
 
 ### Random jitter
 
-The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. In the `model` run of a whole sign-off on a clean clone (stopped before its end, see below) it gave 150.6 ps at tt against the 12 ps row, with the shares in the table. The tail chain still dominates, and the loop solution chosen (proportional trim x2) has a bandwidth of only 0.32 MHz, while trim x4 gives sigma 23.6 ps and 4.6 MHz. `random_jitter` stays in `signoff/pending`.
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. At tt it gives 23.5 ps against the 12 ps row (`model` block run), with the proportional trim at x4, whose bandwidth of 4.6 MHz is the nearest of the trims to 2 MHz by ratio and whose detector sigma is 23.6 ps. The tail chain still dominates, and `random_jitter` stays in `signoff/pending`.
 
 | Source | Share of rj_ps at tt |
 |---|---|
-| Ring, thermal | 11.1 ps |
-| Ring, flicker | 2.9 ps |
-| Bias, DAC and ring tail chain | 149.3 ps |
-| Reference and detector | 0.003 ps |
-| Bang-bang quantisation | 16.1 ps |
-| Total (root sum square) | 150.6 ps |
+| Ring, thermal | 3.3 ps |
+| Ring, flicker | 0.35 ps |
+| Bias, DAC and ring tail chain | 21.3 ps |
+| Reference and detector | 0.012 ps |
+| Bang-bang quantisation | 9.3 ps |
+| Total (root sum square) | 23.5 ps |
 
-The same run's tuning step gives 69.5 kHz a code, 2.636 MHz/uA and a proportional step of 3.16 ps at band 28. `doc/phase_noise_tt.png` shows the phase noise by source from the run with the v0.1 bias chain (155 ps); the `model` bench writes it again at tt.
+The same run's tuning step gives 69.5 kHz a code, 2.636 MHz/uA and a proportional step of 3.16 ps at band 28, and it took 1364 s of CPU. With the v0.1 bias chain the estimate was 155 ps, and the stopped sign-off run below, which chose trims by the nearest bandwidth in hertz, gave 150.6 ps with trim x2 (0.32 MHz). `doc/phase_noise_tt.png` shows the phase noise by source from the block run.
 
 ### Sign-off run
 
-The whole `.ci/run` on a clean clone of this release was started and stopped after about 40 minutes, because three benches used the cells' old ports (the ring and divider benches, repaired since) and the `osc` bench read its frequencies before the ring had settled at ss_hot (its least overlap there read -9.2%, repaired since by measuring from 14 ns). The machine was loaded to about 19 processes on eight cores, and the loop bench had not finished its fit runs. The `d2s`, `bbpd` and `model` figures above come from that run. The cells' larger device count makes every transistor deck slower, so the whole sign-off is expected to take longer than the v0.1 run's 75 minutes (`loop-cpu-time`).
+The whole `.ci/run` on a clean clone of this release was started and stopped after about 40 minutes, because three benches used the cells' old ports (the ring and divider benches, repaired since) and the `osc` bench read its frequencies before the ring had settled at ss_hot (its least overlap there read -9.2%, repaired since by measuring from 14 ns). The machine was loaded to about 19 processes on eight cores, and the loop bench had not finished its fit runs. The `d2s` and `bbpd` figures of that run agree with the block runs above. The cells' larger device count makes every transistor deck slower, so the whole sign-off is expected to take longer than the v0.1 run's 75 minutes (`loop-cpu-time`).
 
 ### How the loop bench runs
 
