@@ -105,7 +105,7 @@ The same run's tuning step gives 69.5 kHz a code, 2.636 MHz/uA and a proportiona
 
 ### Sign-off run
 
-The whole `.ci/run` on a clean clone of this release was started and stopped after about 40 minutes, because three benches used the cells' old ports (the ring and divider benches, repaired since) and the `osc` bench read its frequencies before the ring had settled at ss_hot (its least overlap there read -9.2%, repaired since by measuring from 14 ns). The machine was loaded to about 19 processes on eight cores, and the loop bench had not finished its fit runs. The `d2s` and `bbpd` figures of that run agree with the block runs above. The cells' larger device count makes every transistor deck slower, so the whole sign-off is expected to take longer than the v0.1 run's 75 minutes (`loop-cpu-time`).
+The whole `.ci/run` on a clean clone of an earlier commit of this release was started and stopped after about 40 minutes, because the ring and divider benches still used the cells' old ports (repaired since, and the ring rows rerun at every corner) and the `osc` bench read its frequencies before the ring had settled at ss_hot (its least overlap there read -9.2%, repaired since by measuring from 14 ns). The machine was loaded to about 19 processes on eight cores, and the loop bench had not finished its fit runs. The `d2s` and `bbpd` figures of that run agree with the block runs above. The cells' larger device count makes every transistor deck slower, so the whole sign-off is expected to take longer than the v0.1 run's 75 minutes (`loop-cpu-time`).
 
 ### How the loop bench runs
 
