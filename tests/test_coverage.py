@@ -17,9 +17,15 @@ def test_one_range_spans_every_target():
     assert calibration_ranges(spans, TARGETS) == [1]
 
 
-def test_lowest_range_that_spans_every_target_is_kept_for_the_part():
-    spans = {0: (260, 860), 1: (390, 1150), 2: (550, 1470), 3: (660, 1630)}
+def test_default_range_is_kept_when_it_spans_every_target():
+    spans = {0: (330, 1176), 1: (370, 1304), 2: (434, 1485), 3: (514, 1668)}
     assert calibration_ranges(spans, TARGETS) == [1]
+
+
+def test_lowest_range_that_spans_every_target_when_the_default_does_not():
+    spans = {0: (500, 1100), 1: (650, 1300), 2: (550, 1470), 3: (660, 1630)}
+    assert calibration_ranges(spans, TARGETS) == [0]
+    assert calibration_ranges(spans, TARGETS, default=2) == [2]
 
 
 def test_lowest_range_that_spans_each_target():

@@ -7,19 +7,21 @@ from common.spice import BenchError
 Setting = namedtuple("Setting", "range band code")
 
 
-def calibration_ranges(spans, targets):
+def calibration_ranges(spans, targets, default=1):
     """Ranges that calibration picks for the targets.
 
     spans maps a range to its (lowest, highest) frequency. Calibration keeps
-    one range for the part, the lowest that spans every target. Where none
-    does, each target takes the lowest range that spans it, or else the range
-    whose span ends nearest to it (where calibration would fail), so every
-    range that can be picked is measured.
+    one range for the part: the default range if it spans every target, else
+    the lowest that does. Where none does, each target takes the lowest range
+    that spans it, or else the range whose span ends nearest to it (where
+    calibration would fail), so every range that can be picked is measured.
     """
     if not spans:
         raise BenchError("no range was measured")
     whole = [r for r, (low, high) in sorted(spans.items())
              if low <= min(targets) and max(targets) <= high]
+    if default in whole:
+        return [default]
     if whole:
         return [whole[0]]
     picked = set()

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
+from common.loopdeck import DEFAULT_RANGE  # noqa: E402
 from common.spice import BenchError, environment, note, run_parallel  # noqa: E402
 from measure import MeasureError, crossings, read_waveform  # noqa: E402
 from osc.coverage import (TABLE_NAME, Setting, calibration_ranges, covered_span,  # noqa: E402
@@ -248,7 +249,7 @@ def main():
     # Measure every band in the ranges that calibration can pick
     spans = {r: (ends[Setting(r, 0, CODES[0])], ends[Setting(r, BANDS - 1, CODES[1])])
              for r in range(RANGES)}
-    picked = calibration_ranges(spans, TARGETS_MHZ)
+    picked = calibration_ranges(spans, TARGETS_MHZ, DEFAULT_RANGE)
     note(f"osc: calibration can pick range {', '.join(str(r) for r in picked)} at {env['corner']}")
     sweep = [Setting(r, band, code) for r in picked for band in range(BANDS) for code in CODES]
     runner.run({s: band_guess_ns(ends, s) for s in sweep if s not in runner.freq})

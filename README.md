@@ -31,19 +31,23 @@ Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 
 
 ### Oscillator
 
-The coarse range scales the tail current by 0.8, 1.0, 1.2 and 1.4 (range 0 to 3), and calibration keeps the lowest range that spans 600 to 1000 MHz. The `osc` bench measures the lowest and highest setting of every range, then every band at both DAC ends in the range that calibration picks.
+The coarse range scales the tail current by 0.8, 1.0, 1.2 and 1.4 (range 0 to 3), and calibration keeps the default range 1 where it spans 600 to 1000 MHz, else the lowest range that does. The `osc` bench measures the lowest and highest setting of every range, then every band at both DAC ends in the range that calibration picks.
 
-| Figure | Limit | tt | Run |
-|---|---|---|---|
-| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 273.0 MHz | `osc` block run |
-| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1522.5 MHz | `osc` block run |
-| Range 0 / 1 / 2 / 3 | | 273 to 993 / 344 to 1178 / 419 to 1360 / 499 to 1523 MHz | `osc` block run |
-| Range picked by calibration | | 1 | `osc` block run |
-| Least overlap of adjacent bands, range 1 | at least 10% | 35.0% | `osc` block run |
-| Largest band step, range 1 | at most 5.3% (plan) | 4.86% | `osc` block run |
-| DAC span over largest band step | at least 1.35 (plan) | 1.42 | `osc` block run |
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 272.9 | 284.7 | FFLOW MHz |
+| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1521.9 | 1392.8 | FFHIGH MHz |
+| Range 0 | | 273 to 992 | 285 to 944 | FFR0 MHz |
+| Range 1 | | 344 to 1178 | 360 to 1114 | FFR1 MHz |
+| Range 2 | | 419 to 1359 | 432 to 1265 | FFR2 MHz |
+| Range 3 | | 499 to 1522 | 504 to 1393 | FFR3 MHz |
+| Range picked by calibration | | 1 | 1 | FFPICK |
+| Least overlap of adjacent bands in that range | at least 10% | 35.0 | 35.3 | FFOVER% |
+| Largest band step in that range | at most 5.3% at tt (plan) | 4.86 | 4.48 | FFSTEP% |
+| DAC span over largest band step | at least 1.35 (plan) | 1.44 | 1.37 | FFSPAN |
+| CPU time of the bench | | 3061 | 2838 | FFCPU s |
 
-That `osc` run used a window of 14 ns and eight measured periods a setting at a 10 ps step, and took 7538 s of CPU for 70 runs. The bench now sizes each run's step to 50 points a period of the frequency it allows for, with 9 ns of settling and five periods, and its figures at every corner are those of the sign-off run.
+Every figure comes from an `osc` block run at its corner, 70 runs each, no setting stopped.
 
 The ring's span per range at every corner and crossing, from the `ring_span` block run (band 0 at code 0 to band 31 at code 1023, driven from the v0.1 DAC):
 
