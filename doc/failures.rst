@@ -240,3 +240,21 @@ n half of each converter dead and the ring loaded unevenly. Every bench that
 places the converters now sets ``gn`` and ``rn`` to VDD as a nodeset, their
 level while the ring is stopped, and the ``model`` bench stops if ``gn``
 leaves the supply range. A fix in the cell is open as ``d2s-false-op``.
+
+Oscillator bench read the ring before it settled
+------------------------------------------------
+To save CPU the ``osc`` bench was first cut to 9 ns of settling and five
+measured periods. The ring and the converters settle for about 12 ns after
+release at ss_hot, so several settings read up to 3.6% fast and the least
+overlap at ss_hot read -9.2%. The bench measures from 14 ns again, over eight
+periods, and keeps the step sized to 50 points a period, which halves its CPU
+against a fixed 10 ps step (35.3% least overlap at ss_hot).
+
+Range 0 has a narrow DAC span at ff_cold
+----------------------------------------
+With calibration keeping the lowest range that spans 600 to 1000 MHz, the
+``osc`` bench picked range 0 at ff_cold, where every band's DAC span is only
+about 2.7% of f against band steps of up to 8%, so adjacent bands did not
+overlap (-234.7%). Calibration now keeps the default range 1 wherever it
+spans every target. Why the span shrinks in range 0 at ff_cold is not
+explained yet (``range0-dac-span``).
