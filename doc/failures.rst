@@ -256,5 +256,8 @@ With calibration keeping the lowest range that spans 600 to 1000 MHz, the
 ``osc`` bench picked range 0 at ff_cold, where every band's DAC span is only
 about 2.7% of f against band steps of up to 8%, so adjacent bands did not
 overlap (-234.7%). Calibration now keeps the default range 1 wherever it
-spans every target. Why the span shrinks in range 0 at ff_cold is not
-explained yet (``range0-dac-span``).
+spans every target. In range 1 at ff_cold the span is still only 0.74 of the
+largest band step (7.2%), and the least overlap is -15.1%, so ``osc_overlap``
+is missed at ff_cold with the repaired cells. The cause, a DAC span that
+shrinks at ff_cold against the band steps, is not found yet
+(``range0-dac-span``).

@@ -35,19 +35,19 @@ The coarse range scales the tail current by 0.8, 1.0, 1.2 and 1.4 (range 0 to 3)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 272.9 | 284.7 | FFLOW MHz |
-| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1521.9 | 1392.8 | FFHIGH MHz |
-| Range 0 | | 273 to 992 | 285 to 944 | FFR0 MHz |
-| Range 1 | | 344 to 1178 | 360 to 1114 | FFR1 MHz |
-| Range 2 | | 419 to 1359 | 432 to 1265 | FFR2 MHz |
-| Range 3 | | 499 to 1522 | 504 to 1393 | FFR3 MHz |
-| Range picked by calibration | | 1 | 1 | FFPICK |
-| Least overlap of adjacent bands in that range | at least 10% | 35.0 | 35.3 | FFOVER% |
-| Largest band step in that range | at most 5.3% at tt (plan) | 4.86 | 4.48 | FFSTEP% |
-| DAC span over largest band step | at least 1.35 (plan) | 1.44 | 1.37 | FFSPAN |
-| CPU time of the bench | | 3061 | 2838 | FFCPU s |
+| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 272.9 | 284.7 | 330.2 MHz |
+| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1521.9 | 1392.8 | 1667.8 MHz |
+| Range 0 | | 273 to 992 | 285 to 944 | 330 to 1176 MHz |
+| Range 1 | | 344 to 1178 | 360 to 1114 | 370 to 1304 MHz |
+| Range 2 | | 419 to 1359 | 432 to 1265 | 434 to 1485 MHz |
+| Range 3 | | 499 to 1522 | 504 to 1393 | 514 to 1668 MHz |
+| Range picked by calibration | | 1 | 1 | 1 |
+| Least overlap of adjacent bands in that range | at least 10% | 35.0 | 35.3 | -15.1% (not met) |
+| Largest band step in that range | at most 5.3% at tt (plan) | 4.86 | 4.48 | 7.17% |
+| DAC span over largest band step | at least 1.35 (plan) | 1.44 | 1.37 | 0.74 (not met) |
+| CPU time of the bench | | 3061 | 2838 | 4328 s |
 
-Every figure comes from an `osc` block run at its corner, 70 runs each, no setting stopped.
+Every figure comes from an `osc` block run at its corner, 70 runs each, no setting stopped. At ff_cold the repaired DAC's span is too small for the band steps in range 1 (0.74 of the largest step) and smaller still in range 0, so adjacent bands leave gaps and `osc_overlap`, met in v0.1, is missed there. This is a regression of the repaired cells, and it fails the sign-off until it is mended.
 
 The ring's span per range at every corner and crossing, from the `ring_span` block run (band 0 at code 0 to band 31 at code 1023, driven from the v0.1 DAC):
 
