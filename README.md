@@ -67,11 +67,11 @@ Range 1 spans 600 to 1000 MHz at every corner and crossing, only just (597 MHz) 
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.001 | 0.002 mV | `ring_clamp` block run |
-| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 709 | 678 | 751 mV | `ring_clamp` block run |
-| Band set before and after the operating point (`band_order`) | within 1 code | 0.017 | 0.053 | 0.000 codes | `band_order` block run |
-| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 5.49 | 3.99 | 7.04 | `ring_gain` block run |
-| Replica settling from enable (`replica_settling`) | at most 5 ns | 4.28 | 5.89 (not met) | 3.71 ns | `ring_replica` block run |
+| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.001 | 0.003 mV | `ring_clamp` block run |
+| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 710 | 680 | 743 mV | `ring_clamp` block run |
+| Band set before and after the operating point (`band_order`) | within 1 code | 0.004 | 0.002 | 0.027 codes | `band_order` block run |
+| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 5.40 | 3.94 | 6.70 | `ring_gain` block run |
+| Replica settling from enable (`replica_settling`) | at most 5 ns | 4.18 | 5.82 (not met) | 4.25 ns | `ring_replica` block run |
 | Worst DAC DNL at any carry, 20 mismatch seeds (`make idac-dnl`) | above -0.5 LSB (plan) | -0.426 | -0.5045 (not met) | -0.5033 LSB (not met) | `idac` block run |
 | Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.28 | 0.38 | 0.42 fC | `idac_glitch` block run |
 | DAC LSB, span and base current | | 26.4 nA, 27.0 uA, 297.5 uA | | | `idac` block run |
@@ -81,7 +81,7 @@ Range 1 spans 600 to 1000 MHz at every corner and crossing, only just (597 MHz) 
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0079 | 0.086 | 0.0054 uW | `bbpd` block run |
 | Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | `div` block run (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
-The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div` bench at ss_hot (8 miscounted periods). The `div` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
+The ring rows above are block runs on the final ports and repaired DAC. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div` bench at ss_hot (8 miscounted periods). The `div` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
 ### Closed loop
 
