@@ -58,7 +58,7 @@ step: all
 
 # Divider: every ordered pair of N at every corner (about 20 CPU minutes a corner)
 div: all
-	for corner in tt ss_hot ff_cold; do signoff sim signoff/wandl.toml div --corner $$corner || exit 1; done
+	for corner in tt ss_hot ff_cold; do signoff sim signoff/wandl.toml div_pairs --corner $$corner || exit 1; done
 
 # DAC DNL at every carry with 20 fixed mismatch seeds at every corner
 idac-dnl: all

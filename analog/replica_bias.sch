@@ -32,7 +32,7 @@ C {lab_pin.sym} 440 200 0 0 {name=l6 sig_type=std_logic lab=rref}
 C {lab_pin.sym} 480 230 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 200 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {1.0/1: 2 quarter tail units, diode} 470 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MRT W=1.0 L=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MRT W=1.0 L=1 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 740 170 0 0 {name=l9 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 700 200 0 0 {name=l10 sig_type=std_logic lab=rref}
 C {lab_pin.sym} 740 230 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {8 units always on} 730 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 200 0 0 {name=MRTA W=1.0 L=1 nf=1 mult=2
+T {6 units always on, as the ring tail} 730 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 200 0 0 {name=MRTA W=1.0 L=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -49,8 +49,8 @@ C {lab_pin.sym} 1000 170 0 0 {name=l13 sig_type=std_logic lab=rra}
 C {lab_pin.sym} 960 200 0 0 {name=l14 sig_type=std_logic lab=rref}
 C {lab_pin.sym} 1000 230 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {2 units steered by range0} 990 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 0 {name=MRTB W=1.0 L=1 nf=1 mult=4
+T {4 units steered by range0} 990 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 0 {name=MRTB W=1.0 L=1 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -58,8 +58,8 @@ C {lab_pin.sym} 1260 170 0 0 {name=l17 sig_type=std_logic lab=rrb}
 C {lab_pin.sym} 1220 200 0 0 {name=l18 sig_type=std_logic lab=rref}
 C {lab_pin.sym} 1260 230 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {4 units steered by range1} 1250 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MRSA W=1 L=0.15 nf=1 mult=1
+T {6 units steered by range1} 1250 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MRSA W=1.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1480 200 0 0 {name=l22 sig_type=std_logic lab=r0}
 C {lab_pin.sym} 1520 230 0 0 {name=l23 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 1520 200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {steering as in the ring} 1510 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 200 0 0 {name=MRDA W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 200 0 0 {name=MRDA W=1.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1780 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1740 200 0 0 {name=l26 sig_type=std_logic lab=r0n}
 C {lab_pin.sym} 1780 230 0 0 {name=l27 sig_type=std_logic lab=rra}
 C {lab_pin.sym} 1780 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 200 0 0 {name=MRSB W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 200 0 0 {name=MRSB W=1.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 2040 170 0 0 {name=l29 sig_type=std_logic lab=rrb}
 C {lab_pin.sym} 2000 200 0 0 {name=l30 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 2040 230 0 0 {name=l31 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 2040 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 200 0 0 {name=MRDB W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 200 0 0 {name=MRDB W=1.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

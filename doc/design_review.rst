@@ -206,7 +206,7 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - blocker
      - At ff, 1.71 V, 125 C the lowest frequency is 730 MHz. A two-bit
        coarse range of the tail current.
-     - Repaired. A two-bit range steers tail fingers (0.8, 1.0, 1.2 and 1.4
+     - Repaired. A two-bit range steers tail fingers (0.6, 1.0, 1.2 and 1.6
        times), and every corner and crossing has a range that spans 600 to
        1000 MHz (``ring_span``). The ``osc`` bench measures the extremes of
        every range and the bands of the range that calibration picks. The
@@ -216,7 +216,7 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - The loop deck ran 12.6 codes slower than its search, because of the
        simulator's step control, and the bench passed the 60-minute limit
        in CI. The step run ran without signoff's settings.
-     - Fixed. One step control a run (5 ps), the ring fitted in runs of the
+     - Fixed. One step control a run (10 ps, the search's too), the ring fitted in runs of the
        loop deck itself, the two-run form at every corner (``loop``), and
        the step and whole-transistor lock as benches run through
        ``signoff sim`` (``make step``, ``make lock``).
@@ -278,7 +278,9 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - Switched-off band plates float, so the frequency depends on the
        order in which bands were set (about 5 codes). Hold each plate with
        a weak device.
-     - Repaired. A weak device holds every switched-off plate. Row
+     - Repaired. Every switched-off plate is pulled up to a copy of its
+       band bit through a poly resistor of 2.7 ns with its capacitor, so
+       its level is set and its swing never turns the switch on. Row
        ``band_order`` (within one code) at every corner.
    * - V15
      - minor

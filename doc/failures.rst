@@ -66,8 +66,9 @@ Lowest band above 600 MHz at ff_cold
 ------------------------------------
 With 6.6 um MIM units the lowest band at DAC code 0 ran at 617 MHz at
 ff_cold, because the resistor-defined bias gives more current at low
-resistance and the capacitors are low there. The units are now 7.3 um on a
-side, which moved it to 552 MHz (``osc`` bench, schematic).
+resistance and the capacitors are low there. The units were then made 7.3 um
+on a side, which moved it to 552 MHz (``osc`` bench, schematic). The coarse
+range has since taken over this job, and the units are 5 um (last note).
 
 d2s stuck at ss_hot
 -------------------
@@ -107,7 +108,7 @@ loop at 20 ps, and the simulated ring runs 0.07% slower at 20 ps. The loop's
 breakpoints every 20 ps in its last 20 cycles moved it again, and band
 switches opened after the operating point added some 5 codes. Every run whose
 frequency or phase is compared now keeps one step control from start to end
-(5 ps), the ring is fitted in runs of the loop deck itself (the same logic and
+(now 10 ps, the band search's too), the ring is fitted in runs of the loop deck itself (the same logic and
 sequence, with the detector held at one decision), and the loop bench takes
 the two-run form.
 
@@ -190,9 +191,9 @@ First coarse ranges dumped a milliampere
 ----------------------------------------
 The first choice of tail ranges (0.7, 1.0, 1.4 and 1.7 of the v0.1 current)
 kept every finger biased and steered the unused ones into a dump at VDD, so
-the default range threw away about 1 mA. The steps are now 0.8, 1.0, 1.2 and
-1.4, which still give every corner and crossing a range that spans 600 to
-1000 MHz (``ring_span`` bench).
+the default range threw away about 1 mA. The steps were then made 0.8, 1.0,
+1.2 and 1.4, and with the smaller band capacitors of the last note they are
+0.6, 1.0, 1.2 and 1.6.
 
 Binary splitter of the DAC did not converge at ss_hot
 -----------------------------------------------------
@@ -224,7 +225,7 @@ a step down (V9), but the new path through the copy's enable and latch does
 not settle within one ring cycle at high input rates. At ss_hot the repaired
 divider takes the ratio one count late on large steps at 1600 MHz and above
 (``div_speed`` bench), where the v0.1 divider counted to 2300 MHz. It counts
-every pair of N right at 1000 MHz at every corner (``div`` bench). This is open
+every pair of N right at 1000 MHz at every corner (``div_pairs`` bench). This is open
 as ``counters-speed``.
 
 False operating point inside d2s
@@ -253,11 +254,32 @@ against a fixed 10 ps step (35.3% least overlap at ss_hot).
 Range 0 has a narrow DAC span at ff_cold
 ----------------------------------------
 With calibration keeping the lowest range that spans 600 to 1000 MHz, the
-``osc`` bench picked range 0 at ff_cold, where every band's DAC span is only
-about 2.7% of f against band steps of up to 8%, so adjacent bands did not
+``osc`` bench picked range 0 at ff_cold, where adjacent bands did not
 overlap (-234.7%). Calibration now keeps the default range 1 wherever it
-spans every target. In range 1 at ff_cold the span is still only 0.74 of the
-largest band step (7.2%), and the least overlap is -15.1%, so ``osc_overlap``
-is missed at ff_cold with the repaired cells. The cause, a DAC span that
-shrinks at ff_cold against the band steps, is not found yet
-(``range0-dac-span``).
+spans every target. The narrow span came from the band plates' holds (next
+note).
+
+Band plates held to ground made the bands non-binary
+----------------------------------------------------
+With the repaired cells the ``osc`` bench missed the band overlap at ff_cold
+(-15.1% in range 1, and -234.7% in range 0). The DAC was not the cause: the
+``idac`` bench gave the same span at ff_cold as at tt (27.0 uA). The band
+steps were irregular instead, 1.5% for band 0 to 1 and 7.2% for band 3 to 4.
+Each switched-off plate was held to ground by a 0.42/2 device with its gate
+on the band bit, about 10 kOhm, which is close to the reactance of the 13 fF
+band 0 capacitor at 1 GHz. The small bands stayed partly switched in, by an
+amount that moved with the corner. A 200 kOhm hold to ground alone was no
+better, because the plate then swings below ground and the switch conducts
+on every cycle. The off plate is now pulled up to a copy of the band bit,
+taken from the switch's gate inverter so that the resistor never loads the
+band input, through a poly resistor sized for 2.7 ns with its capacitor. Its
+swing then stays above VDD minus the ring's swing, and the switch stays off.
+
+With binary bands the step grows towards the top band, where the fixed node
+capacitance is all that is left. At 7.3 um units the top step was about 9.6%
+of f at ff_cold, more than the DAC span there. The units are now 5 um on a
+side, the smallest that the plan allows.
+The smaller bands narrow each range, so at ff, 1.71 V, 125 C range 0 at 0.8
+of the default tail started at 729 MHz (``ring_span`` bench). Range 0 is now
+0.6 of the default tail and range 3 is 1.6, and every corner and crossing
+again has a range that spans 600 to 1000 MHz.

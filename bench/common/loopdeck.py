@@ -18,9 +18,10 @@ BAND_PERIODS = 6
 BAND_RATIO = 1.03
 DAC_STEP_GUESS_HZ = 66e3
 
-# One step control for every run whose frequency or phase is compared:
-# 200 points a period at 1000 MHz
-MAX_STEP_PS = 5
+# One step control for every run whose frequency or phase is compared, the
+# band search's too: 100 points a period at 1000 MHz. The fit and the loop
+# share it, so its small pull on the simulated frequency cancels
+MAX_STEP_PS = 10
 
 # The settling run's ring and divider are events, so its step follows the
 # transistor blocks alone
@@ -121,7 +122,7 @@ vrun run 0 pwl(0 0 10n 0 10.1n {vdd})
 
 .control
 set num_threads=1
-tran 10p {stop}n 0 10p
+tran {max_step}p {stop}n 0 {max_step}p
 meas tran tfirst when v(clk_out)={half} rise=1 td={measure_from}n
 meas tran tlast when v(clk_out)={half} rise={last} td={measure_from}n
 let freq = {periods} / (tlast - tfirst)
@@ -381,9 +382,10 @@ class LoopDeck:
                        "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
         sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
         stop = SEARCH_FROM_NS + longest_period_ns * (periods + 2)
-        body = d2s_nodeset("xana.xclock", vdd) + SEARCH.format(logic_rest=LOGIC_PORTS.split(None, 1)[1], sources=sources, vdd=vdd, half=vdd / 2,
-                             stop=f"{stop:.1f}", measure_from=SEARCH_FROM_NS, periods=periods,
-                             last=periods + 1)
+        body = d2s_nodeset("xana.xclock", vdd) + SEARCH.format(
+            logic_rest=LOGIC_PORTS.split(None, 1)[1], sources=sources, vdd=vdd, half=vdd / 2,
+            max_step=MAX_STEP_PS, stop=f"{stop:.1f}", measure_from=SEARCH_FROM_NS, periods=periods,
+            last=periods + 1)
         edges = [FIRST_REF_NS + k * TREF_NS for k in range(3)]
         return self.deck(f"search_b{band:02d}_c{code:04d}", "band search", edges, stop, body)
 
@@ -403,9 +405,10 @@ class LoopDeck:
 
         Band frequencies grow roughly geometrically with the band code, so the
         second round measures the band that three spread bands point to and
-        its two neighbours.
+        its two neighbours. The first three sit in the upper half, where the
+        bench's 1000 MHz lies at every corner.
         """
-        measured = self.band_frequencies([8, 16, 24])
+        measured = self.band_frequencies([16, 24, 30])
         for _ in range(4):
             below, above = bracket(measured, target_hz)
             if below and above and min(above) - max(below) == 1:

@@ -31,37 +31,34 @@ Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 
 
 ### Oscillator
 
-The coarse range scales the tail current by 0.8, 1.0, 1.2 and 1.4 (range 0 to 3), and calibration keeps the default range 1 where it spans 600 to 1000 MHz, else the lowest range that does. The `osc` bench measures the lowest and highest setting of every range, then every band at both DAC ends in the range that calibration picks.
+The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3), and calibration keeps the default range 1 where it spans 600 to 1000 MHz, else the lowest range that does. The `osc` bench measures the lowest and highest setting of every range, then every band at both DAC ends in the range that calibration picks.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 272.9 | 284.7 | 330.2 MHz |
-| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1521.9 | 1392.8 | 1667.8 MHz |
-| Range 0 | | 273 to 992 | 285 to 944 | 330 to 1176 MHz |
-| Range 1 | | 344 to 1178 | 360 to 1114 | 370 to 1304 MHz |
-| Range 2 | | 419 to 1359 | 432 to 1265 | 434 to 1485 MHz |
-| Range 3 | | 499 to 1522 | 504 to 1393 | 514 to 1668 MHz |
+| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 360.8 | 343.3 | 492.6 MHz |
+| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1721.1 | 1640.4 | 1832.4 MHz |
+| Range 0 | | 361 to 824 | 343 to 832 | 493 to 1017 MHz |
+| Range 1 | | 551 to 1202 | 555 to 1230 | 598 to 1256 MHz |
+| Range 2 | | 661 to 1393 | 652 to 1342 | 699 to 1456 MHz |
+| Range 3 | | 877 to 1721 | 822 to 1640 | 939 to 1832 MHz |
 | Range picked by calibration | | 1 | 1 | 1 |
-| Least overlap of adjacent bands in that range | at least 10% | 35.0 | 35.3 | -15.1% (not met) |
-| Largest band step in that range | at most 5.3% at tt (plan) | 4.86 | 4.48 | 7.17% |
-| DAC span over largest band step | at least 1.35 (plan) | 1.44 | 1.37 | 0.74 (not met) |
-| CPU time of the bench | | 3061 | 2838 | 4328 s |
+| Least overlap of adjacent bands in that range | at least 10% | 61.3 | 60.7 | 51.5% |
+| Largest band step in that range | at most 5.3% at tt (plan) | 2.93 | 3.11 | 3.13% |
+| DAC span over largest band step | at least 1.35 (plan) | 2.47 | 2.03 | 2.04 |
+| CPU time of the bench | | 4156 | 3786 | 5011 s |
 
-Every figure comes from an `osc` block run at its corner, 70 runs each, no setting stopped. At ff_cold the repaired DAC's span is too small for the band steps in range 1 (0.74 of the largest step) and smaller still in range 0, so adjacent bands leave gaps and `osc_overlap`, met in v0.1, is missed there. This is a regression of the repaired cells, and it fails the sign-off until it is mended.
+Every figure comes from an `osc` block run at its corner on the final cells, 70 runs each, no setting stopped, with the three corners run side by side on a loaded machine. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
 
-The ring's span per range at every corner and crossing, from the `ring_span` block run (band 0 at code 0 to band 31 at code 1023, driven from the v0.1 DAC):
+The ring's span per range at the crossings, from the `ring_span` block run of the final cells (band 0 at code 0 to band 31 at code 1023):
 
-| Corner | Range 0 | Range 1 | Range 2 | Range 3 |
+| Crossing | Range 0 | Range 1 | Range 2 | Range 3 |
 |---|---|---|---|---|
-| tt | 266 to 980 | 333 to 1161 | 406 to 1341 | 485 to 1503 MHz |
-| ss_hot | 271 to 920 | 344 to 1088 | 415 to 1239 | 486 to 1370 MHz |
-| ff_cold | 344 to 1240 | 402 to 1411 | 481 to 1621 | 573 to 1823 MHz |
-| ss, 1.71 V, -40 C, passives high | 216 to 976 | 289 to 1157 | 355 to 1317 | 419 to 1455 MHz |
-| ff, 1.71 V, 125 C, passives low | 487 to 1306 | 597 to 1514 | 702 to 1703 | 809 to 1875 MHz |
-| tt, passives high | 219 to 897 | 268 to 1050 | 326 to 1214 | 389 to 1363 MHz |
-| tt, passives low | 354 to 1148 | 453 to 1365 | 550 to 1566 | 650 to 1743 MHz |
+| ss, 1.71 V, -40 C, passives high | 235 to 700 | 464 to 1099 | 558 to 1264 | 730 to 1531 MHz |
+| ff, 1.71 V, 125 C, passives low | 590 to 1159 | 874 to 1603 | 1008 to 1802 | 1251 to 2119 MHz |
+| tt, passives high | 311 to 742 | 432 to 1026 | 517 to 1195 | 700 to 1495 MHz |
+| tt, passives low | 446 to 965 | 724 to 1438 | 861 to 1652 | 1113 to 2003 MHz |
 
-Range 1 spans 600 to 1000 MHz at every corner and crossing, only just (597 MHz) at ff, 1.71 V, 125 C. The `osc` bench itself has not been run at the crossings yet (`crossings` in `signoff/pending`).
+Every corner and crossing but one has a single range that spans 600 to 1000 MHz (range 1, or range 0 at ff, 1.71 V, 125 C). At tt with passives low, range 0 covers 600 to 965 MHz and range 1 covers 724 to 1438 MHz, so calibration must pick the range for each N there. The `osc` bench itself has not been run at the crossings yet (`crossings` in `signoff/pending`).
 
 ### Blocks
 
@@ -79,18 +76,23 @@ Range 1 spans 600 to 1000 MHz at every corner and crossing, only just (597 MHz) 
 | d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | `d2s` block run |
 | d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | `d2s` block run |
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0079 | 0.086 | 0.0054 uW | `bbpd` block run |
-| Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | `div` block run (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
+| Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | `div_pairs` block run (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
-The ring rows above are block runs on the final ports and repaired DAC. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div` bench at ss_hot (8 miscounted periods). The `div` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
+The ring rows above are block runs on the final ports and repaired DAC. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
 ### Closed loop
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`) | at most 50 ps | 15.4 ps (mean -8.5 ps), band 28, code 471 | `loop` block run at tt, settling run: ring and divider fitted at the corner, every other block schematic |
-| Ring fit at band 28 | | 2627 kHz/uA, 26.02 nA and 68 kHz a code, 320 kHz between late and early | `loop` block run at tt, fit runs |
+| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`) | at most 50 ps | 12.3 ps (mean -5.7 ps), band 29, code 622 | settling run |
+| Ring fit at band 29 | | 2799 kHz/uA, 26.14 nA a code, fast-port weight 0.071 | fit runs |
+| Transistor run: ring periods in every divided period | 20 | 20 | transistor run |
+| Transistor run: ring after late decisions against after early ones | faster | +312.5 kHz | transistor run |
+| Peak-to-peak time interval error of `clk_out` (`bb_jitter`) | at most 30 ps | 13.6 ps | transistor run |
+| Reference spur (`ref_spur`) | at most -30 dBc | -70.2 dBc | transistor run |
+| CPU time of the bench | | 8047 s (transistor run 1949 s, 50 ms a point) | |
 
-The figures of the transistor run (ring periods per divided period, correction sign, `bb_jitter`, `ref_spur`) and of ss_hot and ff_cold come from the sign-off run. The v0.1 figures of the whole transistor lock (`make lock`, 24.8 ps over cycles 21 to 40) and of the step of N from 20 to 19 (`make step`) were made with the v0.1 cells and have not been repeated.
+These come from one `loop` block run at tt with the 10 ps step control, on a ring between the two band-plate repairs (plates held to ground through poly, 7.3 um units, ranges 0.8 to 1.4), and with 100 settling cycles. The loop fits the ring afresh at every run, so the final cells change the band and code but not the steps of the bench. The figures of the final cells at every corner come from the sign-off run. The v0.1 figures of the whole transistor lock (`make lock`, 24.8 ps over cycles 21 to 40) and of the step of N from 20 to 19 (`make step`) were made with the v0.1 cells and have not been repeated.
 
 ### Random jitter
 
@@ -116,8 +118,8 @@ The whole `.ci/run` on a clean clone of an earlier commit of this release was st
 The `loop` bench takes the specification's two-run form at every corner, because the whole transistor loop runs at about 20 ms a time point and a lock from 100 ps off would take over 30 minutes a corner.
 
 1. It searches the band whose mid-code frequency is nearest 1000 MHz, on static codes.
-2. It fits the ring in three runs of the loop deck itself (the logic, the same preset sequence and the same 5 ps step control), with the detector's input held so that the proportional path stays early or late: two codes 24 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The preset code is where the fit reaches 1000 MHz.
-3. The settling run replaces the ring and the divider by an XSPICE oscillator (`d_osc`) on that fitted line and a divider (`d_fdiv`), driven by the tail and `fast` currents that the DAC and the proportional path really deliver into the ring's own input devices. Every other block is transistors and the logic is the product's. It starts 100 ps off and runs 100 reference cycles. `phase_error_ps` is the largest error over its last 20 cycles.
+2. It fits the ring in three runs of the loop deck itself (the logic, the same preset sequence and the same 10 ps step control as every transistor run of the bench), with the detector's input held so that the proportional path stays early or late: two codes 24 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The preset code is where the fit reaches 1000 MHz.
+3. The settling run replaces the ring and the divider by an XSPICE oscillator (`d_osc`) on that fitted line and a divider (`d_fdiv`), driven by the tail and `fast` currents that the DAC and the proportional path really deliver into the ring's own input devices. Every other block is transistors and the logic is the product's. It starts 100 ps off and runs 70 reference cycles (at tt it is within 10 ps after about 30). `phase_error_ps` is the largest error over its last 20 cycles.
 4. The transistor run takes the settled band and code and runs the whole transistor loop for ten reference cycles. A transistor run of the same preset, made beside the settling run as far as the first compared edge, places the reference so that the run starts 15 ps late of the settling run's mean error, which makes its first decisions late. The bench fails unless every divided period holds exactly 20 ring periods and the ring runs faster after late decisions than after early ones. `dj_pp_ps` and `spur_dbc` come from this run's `clk_out`.
 
 `make lock` runs the whole transistor loop from its fitted preset for 40 reference cycles, with its start aimed 100 ps off from the fit runs' first divided edge. `make step` runs the step of N from 20 to 19 on the transistor loop, started in lock at N = 20, with the table's entry for N = 19 interpolated from the `osc` bench at tt.
