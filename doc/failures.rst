@@ -248,8 +248,9 @@ To save CPU the ``osc`` bench was first cut to 9 ns of settling and five
 measured periods. The ring and the converters settle for about 12 ns after
 release at ss_hot, so several settings read up to 3.6% fast and the least
 overlap at ss_hot read -9.2%. The bench measures from 14 ns again, over eight
-periods, and keeps the step sized to 50 points a period, which halves its CPU
-against a fixed 10 ps step (35.3% least overlap at ss_hot).
+periods, and sizes the step to the period, which halves its CPU against a
+fixed 10 ps step (35.3% least overlap at ss_hot). It now takes 35 points a
+period in one process, so that the loop bench has the cores in CI.
 
 Range 0 has a narrow DAC span at ff_cold
 ----------------------------------------

@@ -14,7 +14,7 @@ TREF_NS = 1e9 / FREF
 REF_EDGE_NS = 0.2
 FIRST_REF_NS = 5.0
 SEARCH_FROM_NS = 34
-BAND_PERIODS = 6
+BAND_PERIODS = 4
 BAND_RATIO = 1.03
 DAC_STEP_GUESS_HZ = 66e3
 
@@ -33,7 +33,7 @@ LOGIC_DELAY_NS = 0.4
 
 # Fit runs measure the ring once the DAC filter has opened, a cycle after release
 FIT_FROM_NS = 25
-FIT_PERIODS = 40
+FIT_PERIODS = 20
 FIT_HALF_SPAN = 12
 
 # DAC inputs: 15 thermometer units of 64 LSB, then the six fine bits

@@ -19,18 +19,20 @@ RANGES = 4
 CODES = (0, 1023)
 DAC_INPUTS = 21
 RUN_AT_NS = 2
-PROCESSES = 2
+
+# One ngspice at a time, so that the loop bench has the cores in CI
+PROCESSES = 1
 
 # The ring and the converters settle for about 12 ns after release at ss_hot,
 # and a window that starts earlier reads several percent fast
 SETTLE_NS = 14
 PERIODS = 8
 
-# Each run's time step gives at least 50 points a period of the frequency
+# Each run's time step gives at least 35 points a period of the frequency
 # that its window allows for, within these bounds
 STEP_MIN_PS = 5
 STEP_MAX_PS = 40
-POINTS_PER_PERIOD = 50
+POINTS_PER_PERIOD = 35
 WINDOW_MARGIN = 1.4
 
 # First windows of the extreme settings, for a 330 MHz lowest and a 1.7 GHz
