@@ -64,11 +64,11 @@ Every corner and crossing but one has a single range that spans 600 to 1000 MHz 
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.001 | 0.003 mV | `ring_clamp` block run |
-| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 710 | 680 | 743 mV | `ring_clamp` block run |
-| Band set before and after the operating point (`band_order`) | within 1 code | 0.004 | 0.002 | 0.027 codes | `band_order` block run |
-| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 5.40 | 3.94 | 6.70 | `ring_gain` block run |
-| Replica settling from enable (`replica_settling`) | at most 5 ns | 4.18 | 5.82 (not met) | 4.25 ns | `ring_replica` block run |
+| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.002 | 0.001 mV | sign-off run |
+| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 701 | 670 | 726 mV | sign-off run |
+| Band set before and after the operating point (`band_order`) | within 1 code | 0.007 | 0.018 | 0.077 codes | sign-off run |
+| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 4.96 | 3.83 | 5.45 | sign-off run |
+| Replica settling from enable (`replica_settling`) | at most 5 ns | 4.17 | 5.81 (not met) | 4.23 ns | sign-off run |
 | Worst DAC DNL at any carry, 20 mismatch seeds (`make idac-dnl`) | above -0.5 LSB (plan) | -0.426 | -0.5045 (not met) | -0.5033 LSB (not met) | `idac` block run |
 | Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.28 | 0.38 | 0.42 fC | `idac_glitch` block run |
 | DAC LSB, span and base current | | 26.4 nA, 27.0 uA, 297.5 uA | | | `idac` block run |
@@ -78,7 +78,7 @@ Every corner and crossing but one has a single range that spans 600 to 1000 MHz 
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0079 | 0.086 | 0.0054 uW | `bbpd` block run |
 | Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | `div_pairs` block run (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
-The ring rows above are block runs on the final ports and repaired DAC. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
+The ring rows above come from the sign-off run of the final cells described below. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
 ### Closed loop
 
@@ -96,18 +96,18 @@ These come from one `loop` block run at tt with the 10 ps step control, on a rin
 
 ### Random jitter
 
-The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. At tt it gives 23.5 ps against the 12 ps row (`model` block run), with the proportional trim at x4, whose bandwidth of 4.6 MHz is the nearest of the trims to 2 MHz by ratio and whose detector sigma is 23.6 ps. The tail chain still dominates, and `random_jitter` stays in `signoff/pending`.
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. At tt it gives 23.7 ps against the 12 ps row (sign-off run of the final cells), with the proportional trim at x4, whose bandwidth of 4.68 MHz is the nearest of the trims to 2 MHz by ratio and whose detector sigma is 23.7 ps. The tail chain still dominates, and `random_jitter` stays in `signoff/pending`.
 
 | Source | Share of rj_ps at tt |
 |---|---|
-| Ring, thermal | 3.3 ps |
-| Ring, flicker | 0.35 ps |
-| Bias, DAC and ring tail chain | 21.3 ps |
+| Ring, thermal | 2.98 ps |
+| Ring, flicker | 0.31 ps |
+| Bias, DAC and ring tail chain | 21.5 ps |
 | Reference and detector | 0.012 ps |
-| Bang-bang quantisation | 9.3 ps |
-| Total (root sum square) | 23.5 ps |
+| Bang-bang quantisation | 9.45 ps |
+| Total (root sum square) | 23.7 ps |
 
-The same run's tuning step gives 69.5 kHz a code, 2.636 MHz/uA and a proportional step of 3.16 ps at band 28, and it took 1364 s of CPU. With the v0.1 bias chain the estimate was 155 ps, and the stopped sign-off run below, which chose trims by the nearest bandwidth in hertz, gave 150.6 ps with trim x2 (0.32 MHz). `doc/phase_noise_tt.png` shows the phase noise by source from the block run.
+The same run's tuning step gives 71.05 kHz a code, 2.694 MHz/uA and a proportional step of 3.22 ps at band 25, and it took 1765 s of CPU. With the v0.1 bias chain the estimate was 155 ps. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
 
 ### Sign-off run
 
