@@ -111,7 +111,7 @@ The same run's tuning step gives 71.05 kHz a code, 2.694 MHz/uA and a proportion
 
 ### Sign-off run
 
-The whole `.ci/run` on a clean clone of an earlier commit of this release was started and stopped after about 40 minutes, because the ring and divider benches still used the cells' old ports (repaired since, and the ring rows rerun at every corner) and the `osc` bench read its frequencies before the ring had settled at ss_hot (its least overlap there read -9.2%, repaired since by measuring from 14 ns). The machine was loaded to about 19 processes on eight cores, and the loop bench had not finished its fit runs. The `d2s` and `bbpd` figures of that run agree with the block runs above. The cells' larger device count makes every transistor deck slower, so the whole sign-off is expected to take longer than the v0.1 run's 75 minutes (`loop-cpu-time`).
+The whole `.ci/run` was run on a clean clone of this release's cells and benches, with nothing else on the machine's eight cores. Its build and tests passed, and the rows of `d2s`, `bbpd`, `ring_clamp`, `band_order`, `ring_gain`, `ring_replica` and `model` in the tables above come from it. Its `osc` and `loop` benches had not ended when this page was last written, so their figures above come from block runs. In that run the loop bench's fits ended after about 42 minutes and its settling runs after about 65, and the transistor runs of ten cycles take some 30 minutes of CPU each, so the whole sign-off is expected to take about 100 minutes (`loop-cpu-time`).
 
 ### How the loop bench runs
 
