@@ -269,16 +269,18 @@ steps were irregular instead, 1.5% for band 0 to 1 and 7.2% for band 3 to 4.
 Each switched-off plate was held to ground by a 0.42/2 device with its gate
 on the band bit, about 10 kOhm, which is close to the reactance of the 13 fF
 band 0 capacitor at 1 GHz. The small bands stayed partly switched in, by an
-amount that moved with the corner. A 200 kOhm hold to ground alone was no
-better, because the plate then swings below ground and the switch conducts
-on every cycle. The off plate is now pulled up to a copy of the band bit,
+amount that moved with the corner. A 200 kOhm poly hold to ground alone was
+no better: range 1, band 31 ran at 1070 MHz at ff_cold against 1239 MHz with
+the device hold and 1060 MHz with no hold. The likely cause, a plate that
+swings below ground and turns its switch on, was not probed. The off plate is now pulled up to a copy of the band bit,
 taken from the switch's gate inverter so that the resistor never loads the
 band input, through a poly resistor sized for 2.7 ns with its capacitor. Its
 swing then stays above VDD minus the ring's swing, and the switch stays off.
 
 With binary bands the step grows towards the top band, where the fixed node
-capacitance is all that is left. At 7.3 um units the top step was about 9.6%
-of f at ff_cold, more than the DAC span there. The units are now 5 um on a
+capacitance is all that is left. At 7.3 um units a band 0 step near the top
+band was estimated at about 9.6% of f at ff_cold from the periods of bands 1
+to 4, 15, 16 and 31, more than the DAC span there. The units are now 5 um on a
 side, the smallest that the plan allows.
 The smaller bands narrow each range, so at ff, 1.71 V, 125 C range 0 at 0.8
 of the default tail started at 729 MHz (``ring_span`` bench). Range 0 is now

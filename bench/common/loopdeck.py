@@ -20,7 +20,7 @@ DAC_STEP_GUESS_HZ = 66e3
 
 # One step control for every run whose frequency or phase is compared, the
 # band search's too: 100 points a period at 1000 MHz. The fit and the loop
-# share it, so its small pull on the simulated frequency cancels
+# share it, so its small pull on the simulated frequency is in both
 MAX_STEP_PS = 10
 
 # The settling run's ring and divider are events, so its step follows the

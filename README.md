@@ -47,7 +47,7 @@ The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3)
 | DAC span over largest band step | at least 1.35 (plan) | 2.47 | 2.03 | 2.04 |
 | CPU time of the bench | | 4156 | 3786 | 5011 s |
 
-Every figure comes from an `osc` block run at its corner on the final cells, 70 runs each, no setting stopped, with the three corners run side by side on a loaded machine. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
+Every figure comes from an `osc` block run of the schematic at its corner on the final cells, 70 runs each, no setting stopped, with the three corners run side by side on a loaded machine, at 50 points a period in two processes. The bench now takes 35 points a period in one process; in the sign-off run in that form the least overlap was 61.26% at tt and 60.72% at ss_hot (3483 and 3082 s of CPU). The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
 
 The ring's span per range at the crossings, from the `ring_span` block run of the final cells (band 0 at code 0 to band 31 at code 1023):
 
@@ -76,7 +76,7 @@ Every corner and crossing but one has a single range that spans 600 to 1000 MHz 
 | d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | `d2s` block run |
 | d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | `d2s` block run |
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0079 | 0.086 | 0.0054 uW | `bbpd` block run |
-| Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | `div_pairs` block run (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
+| Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | block run of the same bench, then named `div` (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
 The ring rows above come from the sign-off run of the final cells described below. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
