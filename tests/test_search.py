@@ -171,3 +171,28 @@ def test_dac_levels_outside_the_code_range_fail(code):
 
 def test_logic_vector_is_most_significant_first():
     assert loopdeck.logic_vector("lu", 3) == "lu2 lu1 lu0"
+
+
+def rising_edges(points, level=0.5):
+    """Times where the piecewise-linear reference rises through half level."""
+    times = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 < level <= v1:
+            times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return times
+
+
+@pytest.mark.parametrize("offset_ns", [-9.931, -5.0, 0.0, 7.6, 12.0])
+def test_a_moved_reference_keeps_every_edge(offset_ns):
+    # An edge moved 9.93 ns early once merged with the previous pulse and vanished
+    deck = loopdeck.LoopDeck.__new__(loopdeck.LoopDeck)
+    edges = deck.ref_edges(300, shift_from=8, offset_ns=offset_ns)
+    rises = rising_edges(loopdeck.reference(edges, 300))
+    expected = [t + loopdeck.REF_EDGE_NS / 2 for t in edges if t + loopdeck.REF_EDGE_NS < 300]
+    assert rises == pytest.approx(expected, abs=1e-9)
+    assert rises[8] - rises[7] == pytest.approx(20 + offset_ns, abs=1e-9)
+
+
+def test_a_reference_with_edges_too_close_is_refused():
+    with pytest.raises(BenchError, match="too close"):
+        loopdeck.reference([5.0, 25.0, 25.5, 45.0], 100)

@@ -195,13 +195,23 @@ MODEL_PROBES = Probes("xcontrol", "div_clk")
 
 
 def reference(edges_ns, stop_ns):
-    """Points of the 50 MHz reference with 200 ps edges, rising at the given times."""
+    """Points of the 50 MHz reference with 200 ps edges, rising at the given times.
+
+    Each pulse is high for half a period, or for half the gap to the next
+    rising edge where a moved edge comes sooner, so that no edge is lost.
+    """
+    gaps = [later - earlier for earlier, later in zip(edges_ns, edges_ns[1:])]
+    if any(gap < 4 * REF_EDGE_NS for gap in gaps):
+        raise BenchError(f"reference edges {min(gaps):.3f} ns apart, too close for {REF_EDGE_NS} ns edges")
     points = [(0.0, 0.0)]
-    for rise in edges_ns:
-        fall = rise + TREF_NS / 2
+    for k, rise in enumerate(edges_ns):
+        high = TREF_NS / 2 if k == len(gaps) else min(TREF_NS, gaps[k]) / 2
+        fall = rise + high
         for time, level in ((rise, 0.0), (rise + REF_EDGE_NS, 1.0), (fall, 1.0),
                             (fall + REF_EDGE_NS, 0.0)):
-            if points[-1][0] < time < stop_ns:
+            if time < stop_ns:
+                if time <= points[-1][0]:
+                    raise BenchError(f"reference point at {time:.3f} ns is not after {points[-1][0]:.3f} ns")
                 points.append((time, level))
     return points
 
