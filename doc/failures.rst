@@ -286,3 +286,51 @@ The smaller bands narrow each range, so at ff, 1.71 V, 125 C range 0 at 0.8
 of the default tail started at 729 MHz (``ring_span`` bench). Range 0 is now
 0.6 of the default tail and range 3 is 1.6, and every corner and crossing
 again has a range that spans 600 to 1000 MHz.
+
+Moved reference edge lost inside the pulse before it
+----------------------------------------------------
+In a sign-off run the ss_hot transistor run gave no jitter or spur figure.
+Its prerun put the first divided edge 9.92 ns before reference edge 8, so
+the bench moved the reference 9.93 ns early from that edge on. Each pulse of
+the reference was high for half a period after its rise, so edge 7's pulse
+ended 0.07 ns before the moved edge 8 rose, within one 200 ps edge; the deck
+writer dropped the points that did not come later than the last one, and
+edge 8 vanished. The window then paired the first divided edge with edge 7
+(-9891.6 ps), and the bench judged the run as out of lock, although the
+other nine errors ran from 12.9 to -13.9 ps with 20 ring periods in every
+divided period. A pulse now ends halfway to the next rising edge where that
+edge comes sooner than a period, and the writer refuses edges closer than
+four edge times instead of dropping points (``test_search.py``).
+
+Random jitter above 12 ps
+-------------------------
+The ``model`` bench's estimate at tt stays above the 12 ps row. The v0.1
+bias chain gave 155 ps; with the repaired bias and DAC it gave 23.5 ps, and
+23.7 ps on the final ring (kp x4, 4.68 MHz, tail chain 21.5 ps). Two more
+attempts were made on copies of the cells through ``signoff sim`` of the
+``model`` bench at tt (schematic), and neither was kept:
+
+- Larger tail mirror. Per-device ``.noise`` of the chain deck showed the
+  ring's ``nref`` diode (MNI, 4/1 x 6) as 77% of the 25.7 pA/rtHz at 1 MHz,
+  87% of it flicker. With MNI and every tail unit at 12/3 (same W/L, so the
+  tails still carry 305 uA against 307 uA in the diode; MNI alone at 12/3
+  gave only 228 uA) the chain fell to 17.0 pA/rtHz, but the estimate rose to
+  30.3 ps: the loop chose band 26, the proportional step fell from 3.22 to
+  2.88 ps, and x4 gave 2.92 MHz. The chain's current was not the main source.
+- Quieter replica. By the sensitivities of the same run, the replica's noise
+  on ``vbp`` (199 nV/rtHz at 1 MHz, at about 1.0 GHz/V) moves the ring three
+  times as much as the ``itail`` chain (202 against 69 Hz/rtHz). Its
+  quarter-size mirror diode MRD gave 52% of it and the amplifier pair 32%,
+  nearly all flicker. Mirror units at 3/3 brought ``vbp`` to 142 nV/rtHz
+  with the replica settling unchanged (4.14 ns at tt, 5.74 ns at ss_hot);
+  a larger amplifier pair slowed the settling to 7.9 ns at tt (4/1) and
+  14.8 ns at ss_hot (6/1.5) and was dropped. With the quieter replica, x4
+  gave sigma 15.4 ps at 8.49 MHz and x2 51.9 ps at 0.83 MHz; the plan's rule
+  takes the trim nearest 2 MHz, x2, and the estimate became 51.8 ps.
+
+Because sigma and the bandwidth are solved together, one factor of two in
+the proportional step moves the bandwidth by a factor of ten near 2 MHz,
+so the estimate depends as much on the trim steps as on the noise. The
+next attempt needs finer proportional steps in ``prop_path`` and the logic
+together with the quieter replica; ``random_jitter`` stays in
+``signoff/pending`` with 23.7 ps.

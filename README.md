@@ -82,17 +82,18 @@ The ring rows above come from the sign-off run of the final cells described belo
 
 ### Closed loop
 
-| Figure | Limit | Result | Run |
+| Figure | Limit | tt | ss_hot |
 |---|---|---|---|
-| Phase error, last 20 of 100 reference cycles, 1000 MHz (`lock_typical`) | at most 50 ps | 12.3 ps (mean -5.7 ps), band 29, code 622 | settling run |
-| Ring fit at band 29 | | 2799 kHz/uA, 26.14 nA a code, fast-port weight 0.071 | fit runs |
-| Transistor run: ring periods in every divided period | 20 | 20 | transistor run |
-| Transistor run: ring after late decisions against after early ones | faster | +312.5 kHz | transistor run |
-| Peak-to-peak time interval error of `clk_out` (`bb_jitter`) | at most 30 ps | 13.6 ps | transistor run |
-| Reference spur (`ref_spur`) | at most -30 dBc | -70.2 dBc | transistor run |
-| CPU time of the bench | | 8047 s (transistor run 1949 s, 50 ms a point) | |
+| Phase error, last 20 settling cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 12.3 ps (mean -5.7 ps), band 29, code 622 | 9.6 ps (mean -2.7 ps), band 25, code 516 |
+| Ring fit | | 2799 kHz/uA, 26.14 nA a code, fast-port weight 0.071 | 2087 kHz/uA, 27.72 nA a code, fast-port weight 0.068 |
+| Transistor run: start and worst error over ten cycles | | | 10.4 ps, 14.6 ps |
+| Transistor run: ring periods in every divided period | 20 | 20 | 20 |
+| Transistor run: ring after late decisions against after early ones | faster | +312.5 kHz | +261.2 kHz |
+| Peak-to-peak time interval error of `clk_out` (`bb_jitter`) | at most 30 ps | 13.6 ps | 4.7 ps |
+| Reference spur (`ref_spur`) | at most -30 dBc | -70.2 dBc | -75.3 dBc |
+| CPU time of the bench | | 8047 s (transistor run 1949 s, 50 ms a point) | 5691 s (transistor run 1444 s, 40 ms a point) |
 
-These come from one `loop` block run at tt with the 10 ps step control, on a ring between the two band-plate repairs (plates held to ground through poly, 7.3 um units, ranges 0.8 to 1.4), and with 100 settling cycles. The loop fits the ring afresh at every run, so the final cells change the band and code but not the steps of the bench. The figures of the final cells at every corner come from the sign-off run. The v0.1 figures of the whole transistor lock (`make lock`, 24.8 ps over cycles 21 to 40) and of the step of N from 20 to 19 (`make step`) were made with the v0.1 cells and have not been repeated.
+The tt column comes from one `loop` block run with the 10 ps step control on a ring between the two band-plate repairs (plates held to ground through poly, 7.3 um units, ranges 0.8 to 1.4), with 100 settling cycles. The ss_hot column comes from a `loop` block run of the final cells with 70 settling cycles, after the repair of the bench's reference waveform: in an earlier sign-off run the ss_hot transistor run moved the reference 9.93 ns early and lost one reference edge, so it gave no jitter or spur figure although its other nine cycles were in lock (`doc/failures.rst`). The loop fits the ring afresh at every run, so a change of cells changes the band and code but not the steps of the bench. In the sign-off run of the final cells before that repair, the settling runs met the phase error at every corner: 15.4 ps at tt (band 24, code 679), 7.1 ps at ss_hot (band 25, code 516) and 14.3 ps at ff_cold (band 22, code 462). The v0.1 figures of the whole transistor lock (`make lock`, 24.8 ps over cycles 21 to 40) and of the step of N from 20 to 19 (`make step`) were made with the v0.1 cells and have not been repeated.
 
 ### Random jitter
 
@@ -108,6 +109,8 @@ The `model` bench estimates random jitter at 1000 MHz from simulated sensitiviti
 | Total (root sum square) | 23.7 ps |
 
 The same run's tuning step gives 71.05 kHz a code, 2.694 MHz/uA and a proportional step of 3.22 ps at band 25, and it took 1765 s of CPU. With the v0.1 bias chain the estimate was 155 ps. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
+
+Two attempts to bring the estimate under 12 ps were run on copies of the cells and not kept (`model` block runs at tt, `doc/failures.rst`). Per-device `.noise` showed the ring's tail mirror diode as 77% of the `itail` chain's 25.7 pA/rtHz at 1 MHz, but the replica's noise on `vbp` (199 nV/rtHz at about 1.0 GHz/V) moves the ring three times as much. A tail mirror of 12/3 units cut the chain to 17.0 pA/rtHz and gave 30.3 ps, as the proportional step at the band chosen fell to 2.88 ps; a replica mirror of 3/3 units cut `vbp` to 142 nV/rtHz and gave sigma 15.4 ps at 8.49 MHz with x4, but x2 at 0.83 MHz is nearer the plan's 2 MHz, and with x2 the estimate is 51.8 ps. The steps of the proportional trim, a factor of two apart, are too coarse for the bandwidth to land near 2 MHz once the noise falls.
 
 ### Sign-off run
 
