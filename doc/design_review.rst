@@ -200,17 +200,21 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - Repaired. Cross-coupled loads keep each stage's gain at least 2.5
        (row ``ring_gain``), the swing is at least 0.32 V at ss, 1.71 V,
        -40 C, and ``d2s`` switches on 0.15 V (row ``d2s_duty``, also at the
-       crossings). The ``osc`` bench at the crossings: pending
-       (``crossings``).
+       crossings). The ``osc`` bench at the four crossings meets
+       osc_low, osc_high and osc_overlap with no setting stopped (block runs
+       through ``bench/crossings/crossings.toml``).
    * - V4
      - blocker
      - At ff, 1.71 V, 125 C the lowest frequency is 730 MHz. A two-bit
        coarse range of the tail current.
      - Repaired. A two-bit range steers tail fingers (0.6, 1.0, 1.2 and 1.6
-       times), and every corner and crossing has a range that spans 600 to
-       1000 MHz (``ring_span``). The ``osc`` bench measures the extremes of
+       times). Every corner and crossing but tt with passives low has one
+       range that spans 600 to 1000 MHz, and there ranges 0 and 1 together
+       span it (``ring_span``). The ``osc`` bench measures the extremes of
        every range and the bands of the range that calibration picks. The
-       ``osc`` bench at the crossings: pending (``crossings``).
+       ``osc`` bench at the crossings picks range 0 at ff, 1.71 V, 125 C
+       (588.8 MHz at its lowest) and ranges 0 and 1 at tt with passives
+       low (``range-per-n``).
    * - V5
      - blocker
      - The loop deck ran 12.6 codes slower than its search, because of the

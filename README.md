@@ -58,7 +58,18 @@ The ring's span per range at the crossings, from the `ring_span` block run of th
 | tt, passives high | 311 to 742 | 432 to 1026 | 517 to 1195 | 700 to 1495 MHz |
 | tt, passives low | 446 to 965 | 724 to 1438 | 861 to 1652 | 1113 to 2003 MHz |
 
-Every corner and crossing but one has a single range that spans 600 to 1000 MHz (range 1, or range 0 at ff, 1.71 V, 125 C). At tt with passives low, range 0 covers 600 to 965 MHz and range 1 covers 724 to 1438 MHz, so calibration must pick the range for each N there. The `osc` bench itself has not been run at the crossings yet (`crossings` in `signoff/pending`).
+Every corner and crossing but one has a single range that spans 600 to 1000 MHz (range 1, or range 0 at ff, 1.71 V, 125 C). At tt with passives low, range 0 covers 600 to 965 MHz and range 1 covers 724 to 1438 MHz, so calibration must pick the range for each N there.
+
+The `osc` bench at the crossings, one block run a crossing of the final cells through `bench/crossings/crossings.toml`, which includes `signoff/wandl.toml` and adds the four corners (`signoff sim bench/crossings/crossings.toml osc --corner C`, one process each, run side by side):
+
+| Crossing | Lowest, highest frequency | Ranges picked | Least overlap | Largest band step | DAC span over largest step | CPU |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, passives high | 235.2, 1526.8 MHz | 1 | 55.7% | 3.34% | 2.12 | 2940 s |
+| ff, 1.71 V, 125 C, passives low | 588.8, 2110.3 MHz | 0 | 45.9% | 2.60% | 1.76 | 2750 s |
+| tt, passives high | 312.4, 1491.4 MHz | 1 | 54.8% | 3.30% | 2.18 | 2915 s |
+| tt, passives low | 445.4, 1995.2 MHz | 0 and 1 | 53.4% | 2.93% | 2.07 | 5877 s |
+
+osc_low, osc_high and osc_overlap are met at all four, with no setting stopped. At tt with passives low the bench measured both ranges that calibration can pick there (132 runs).
 
 ### Blocks
 
