@@ -36,18 +36,18 @@ The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3)
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 360.8 | 343.3 | 492.6 MHz |
-| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1721.1 | 1640.4 | 1832.4 MHz |
-| Range 0 | | 361 to 824 | 343 to 832 | 493 to 1017 MHz |
-| Range 1 | | 551 to 1202 | 555 to 1230 | 598 to 1256 MHz |
-| Range 2 | | 661 to 1393 | 652 to 1342 | 699 to 1456 MHz |
-| Range 3 | | 877 to 1721 | 822 to 1640 | 939 to 1832 MHz |
+| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1718.0 | 1638.0 | 1828.4 MHz |
+| Range 0 | | 361 to 823 | 343 to 831 | 493 to 1016 MHz |
+| Range 1 | | 551 to 1201 | 555 to 1229 | 598 to 1254 MHz |
+| Range 2 | | 661 to 1392 | 652 to 1341 | 699 to 1453 MHz |
+| Range 3 | | 877 to 1718 | 822 to 1638 | 939 to 1828 MHz |
 | Range picked by calibration | | 1 | 1 | 1 |
-| Least overlap of adjacent bands in that range | at least 10% | 61.3 | 60.7 | 51.5% |
-| Largest band step in that range | at most 5.3% at tt (plan) | 2.93 | 3.11 | 3.13% |
-| DAC span over largest band step | at least 1.35 (plan) | 2.47 | 2.03 | 2.04 |
-| CPU time of the bench | | 4156 | 3786 | 5011 s |
+| Least overlap of adjacent bands in that range | at least 10% | 61.3 | 60.7 | 52.2% |
+| Largest band step in that range | at most 5.3% at tt (plan) | 2.94 | 3.10 | 3.07% |
+| DAC span over largest band step | at least 1.35 (plan) | 2.46 | 2.03 | 2.08 |
+| CPU time of the bench | | 3191 | 2885 | 4417 s |
 
-Every figure comes from an `osc` block run of the schematic at its corner on the final cells, 70 runs each, no setting stopped, with the three corners run side by side on a loaded machine, at 50 points a period in two processes. The bench now takes 35 points a period in one process; in the sign-off run in that form the least overlap was 61.26% at tt and 60.72% at ss_hot (3483 and 3082 s of CPU). The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
+Every figure comes from the `osc` bench of the sign-off run of the final cells, 70 runs a corner at 35 points a period in one process, no setting stopped. Block runs of the same cells at 50 points a period gave the same figures within 4 MHz at the ends and 0.7 points of overlap. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
 
 The ring's span per range at the crossings, from the `ring_span` block run of the final cells (band 0 at code 0 to band 31 at code 1023):
 
@@ -93,28 +93,29 @@ The ring rows above come from the sign-off run of the final cells described belo
 
 ### Closed loop
 
-| Figure | Limit | tt | ss_hot |
-|---|---|---|---|
-| Phase error, last 20 settling cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 12.3 ps (mean -5.7 ps), band 29, code 622 | 9.6 ps (mean -2.7 ps), band 25, code 516 |
-| Ring fit | | 2799 kHz/uA, 26.14 nA a code, fast-port weight 0.071 | 2087 kHz/uA, 27.72 nA a code, fast-port weight 0.068 |
-| Transistor run: start and worst error over ten cycles | | | 10.4 ps, 14.6 ps |
-| Transistor run: ring periods in every divided period | 20 | 20 | 20 |
-| Transistor run: ring after late decisions against after early ones | faster | +312.5 kHz | +261.2 kHz |
-| Peak-to-peak time interval error of `clk_out` (`bb_jitter`) | at most 30 ps | 13.6 ps | 4.7 ps |
-| Reference spur (`ref_spur`) | at most -30 dBc | -70.2 dBc | -75.3 dBc |
-| CPU time of the bench | | 8047 s (transistor run 1949 s, 50 ms a point) | 5691 s (transistor run 1444 s, 40 ms a point) |
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Phase error, last 20 of 70 settling cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 15.4 ps | 9.6 ps | 14.4 ps |
+| Settled band and code | | 24, 679 | 25, 516 | 22, 462 |
+| Ring fit | | 2624 kHz/uA, 26.00 nA a code, fast-port weight 0.071 | 2087 kHz/uA, 27.72 nA a code, fast-port weight 0.068 | 2295 kHz/uA, 26.12 nA a code, fast-port weight 0.144 |
+| Transistor run: start and worst error over ten cycles | | 5.7, 14.3 ps | 10.4, 14.6 ps | 5.8, 18.5 ps |
+| Transistor run: ring periods in every divided period | 20 | 20 | 20 | 20 |
+| Transistor run: ring after late decisions against after early ones | faster | +308.7 kHz | +261.2 kHz | +559.3 kHz |
+| Peak-to-peak time interval error of `clk_out` (`bb_jitter`) | at most 30 ps | 5.8 ps | 4.7 ps | 18.6 ps |
+| Reference spur (`ref_spur`) | at most -30 dBc | -73.7 dBc | -75.3 dBc | -67.2 dBc |
+| CPU time of the bench (transistor run, time a point) | | 6838 s (1644 s, 42 ms) | 6446 s (1427 s, 39 ms) | 7452 s (1745 s, 43 ms) |
 
-The tt column comes from one `loop` block run with the 10 ps step control on a ring between the two band-plate repairs (plates held to ground through poly, 7.3 um units, ranges 0.8 to 1.4), with 100 settling cycles. The ss_hot column comes from a `loop` block run of the final cells with 70 settling cycles, after the repair of the bench's reference waveform: in an earlier sign-off run the ss_hot transistor run moved the reference 9.93 ns early and lost one reference edge, so it gave no jitter or spur figure although its other nine cycles were in lock (`doc/failures.rst`). The loop fits the ring afresh at every run, so a change of cells changes the band and code but not the steps of the bench. In the sign-off run of the final cells before that repair, the settling runs met the phase error at every corner: 15.4 ps at tt (band 24, code 679), 7.1 ps at ss_hot (band 25, code 516) and 14.3 ps at ff_cold (band 22, code 462). The v0.1 figures of the whole transistor lock (`make lock`, 24.8 ps over cycles 21 to 40) and of the step of N from 20 to 19 (`make step`) were made with the v0.1 cells and have not been repeated.
+Every figure comes from the sign-off run of the final cells (below). An earlier sign-off run had given no jitter or spur figure at ss_hot: its transistor run moved the reference 9.93 ns early and lost one reference edge, although its other nine cycles were in lock (`doc/failures.rst`); the bench's reference waveform is repaired. The v0.1 figures of the whole transistor lock (`make lock`, 24.8 ps over cycles 21 to 40) and of the step of N from 20 to 19 (`make step`) were made with the v0.1 cells and have not been repeated.
 
 ### Random jitter
 
-The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. At tt it gives 23.7 ps against the 12 ps row (sign-off run of the final cells), with the proportional trim at x4, whose bandwidth of 4.68 MHz is the nearest of the trims to 2 MHz by ratio and whose detector sigma is 23.7 ps. The tail chain still dominates, and `random_jitter` stays in `signoff/pending`.
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. At tt it gives 23.7 ps against the 12 ps row (sign-off run of the final cells), with the proportional trim at x4, whose bandwidth of 4.68 MHz is the nearest of the trims to 2 MHz by ratio and whose detector sigma is 23.7 ps. The tail chain, which includes the replica's noise on `vbp`, still dominates, and `random_jitter` stays in `signoff/pending`.
 
 | Source | Share of rj_ps at tt |
 |---|---|
 | Ring, thermal | 2.98 ps |
 | Ring, flicker | 0.31 ps |
-| Bias, DAC and ring tail chain | 21.5 ps |
+| Bias, DAC, ring tail mirror, proportional port and replica (`vbp`) | 21.5 ps |
 | Reference and detector | 0.012 ps |
 | Bang-bang quantisation | 9.45 ps |
 | Total (root sum square) | 23.7 ps |
@@ -125,7 +126,7 @@ Two attempts to bring the estimate under 12 ps were run on copies of the cells a
 
 ### Sign-off run
 
-The whole `.ci/run` was run on a clean clone of this release's cells and benches, with nothing else on the machine's eight cores. Its build and tests passed, and the rows of `d2s`, `bbpd`, `ring_clamp`, `band_order`, `ring_gain`, `ring_replica` and `model` in the tables above come from it. Its `osc` and `loop` benches had not ended when this page was last written, so their figures above come from block runs. Its settling runs met the phase error at every corner (worst of the last 20 cycles 15.4 ps at tt, 7.1 ps at ss_hot and 14.3 ps at ff_cold, settled at band 24 code 679, band 25 code 516 and band 22 code 462), so `lock_corners`, `bb_jitter` and `ref_spur` are no longer listed as pending, although the ten-cycle transistor runs of that sign-off run had not ended either. In that run the loop bench's fits ended after about 42 minutes and its settling runs after about 65, and the transistor runs of ten cycles take some 30 minutes of CPU each, so the whole sign-off is expected to take about 100 minutes (`loop-cpu-time`).
+The whole `.ci/run` was run on a clean clone of this release, with nothing else on the machine's eight cores but one `osc` crossing run for its first hour. Build and tests passed (171 and 25 Python tests, 42 logic checks), and `signoff run` ended SIGNOFF OPEN: 18 of the 39 rows passed, and every row that failed is in `signoff/pending`. It took 101 minutes, of which the `spec` check took 6013 s; the `loop` bench sets that time (6446 to 7452 s of CPU a corner, three corners side by side), and the `osc` bench at ff_cold ended last (4417 s of CPU in one process). The rows of the Oscillator, Blocks, Closed loop and Random jitter tables marked as the sign-off run come from it; the plan's 30 to 45 minutes for the whole CI is not met (`loop-cpu-time`).
 
 ### How the loop bench runs
 
