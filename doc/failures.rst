@@ -334,3 +334,17 @@ so the estimate depends as much on the trim steps as on the noise. The
 next attempt needs finer proportional steps in ``prop_path`` and the logic
 together with the quieter replica; ``random_jitter`` stays in
 ``signoff/pending`` with 23.7 ps.
+
+Replica settling at ss_hot
+--------------------------
+The replica's ``vbp`` settles within 10 mV in 5.81 ns at ss_hot against
+5 ns (``ring_replica`` bench of the sign-off run; 4.17 ns at tt, 4.23 ns
+at ff_cold). Its waveform at range 1 rises from the 84 mV left by the
+enable pull-down to 226 mV within 0.5 ns, then closes the remaining error
+as one exponential with a time constant of about 1.3 ns (142 mV at
+2.5 ns, 20 mV at 5.0 ns, 3 mV at 7.0 ns), so the time is set by the
+amplifier's small-signal loop on the ``vbp`` load, not by slewing. The
+quieter replica mirror of the random-jitter attempts left it at 5.74 ns,
+and a larger amplifier pair slowed it (above). Not repaired yet: the row
+stays in ``signoff/pending``; the amplifier's transconductance, or a
+``vbp`` level in standby nearer its working level, is where the time is.
