@@ -346,5 +346,5 @@ as one exponential with a time constant of about 1.3 ns (142 mV at
 amplifier's small-signal loop on the ``vbp`` load, not by slewing. The
 quieter replica mirror of the random-jitter attempts left it at 5.74 ns,
 and a larger amplifier pair slowed it (above). Not repaired yet: the row
-stays in ``signoff/pending``; the amplifier's transconductance, or a
-``vbp`` level in standby nearer its working level, is where the time is.
+stays in ``signoff/pending``. The next attempt raises the amplifier's
+transconductance or starts ``vbp`` nearer its working level.
