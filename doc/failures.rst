@@ -319,12 +319,13 @@ attempts were made on copies of the cells through ``signoff sim`` of the
   2.88 ps, and x4 gave 2.92 MHz. The chain's current was not the main source.
 - Quieter replica. By the sensitivities of the same run, the replica's noise
   on ``vbp`` (199 nV/rtHz at 1 MHz, at about 1.0 GHz/V) moves the ring three
-  times as much as the ``itail`` chain (202 against 69 Hz/rtHz). Its
+  times as much as the ``itail`` chain (202 against 69 Hz/rtHz, worked by
+  hand from the densities and tuning gains that the run logs). Its
   quarter-size mirror diode MRD gave 52% of it and the amplifier pair 32%,
   nearly all flicker. Mirror units at 3/3 brought ``vbp`` to 142 nV/rtHz
   with the replica settling unchanged (4.14 ns at tt, 5.74 ns at ss_hot);
-  a larger amplifier pair slowed the settling to 7.9 ns at tt (4/1) and
-  14.8 ns at ss_hot (6/1.5) and was dropped. With the quieter replica, x4
+  a larger amplifier pair, with the same 3/3 mirror, slowed the settling to
+  7.9 ns at tt (4/1) and 14.8 ns at ss_hot (6/1.5) and was dropped. With the quieter replica, x4
   gave sigma 15.4 ps at 8.49 MHz and x2 51.9 ps at 0.83 MHz; the plan's rule
   takes the trim nearest 2 MHz, x2, and the estimate became 51.8 ps.
 
@@ -339,10 +340,11 @@ Replica settling at ss_hot
 --------------------------
 The replica's ``vbp`` settles within 10 mV in 5.81 ns at ss_hot against
 5 ns (``ring_replica`` bench of the sign-off run; 4.17 ns at tt, 4.23 ns
-at ff_cold). Its waveform at range 1 rises from the 84 mV left by the
-enable pull-down to 226 mV within 0.5 ns, then closes the remaining error
-as one exponential with a time constant of about 1.3 ns (142 mV at
-2.5 ns, 20 mV at 5.0 ns, 3 mV at 7.0 ns), so the time is set by the
+at ff_cold). Its waveform at range 1, read from the bench's saved wave
+after the run, rises from the 84 mV left by the enable pull-down to 226 mV
+within 0.5 ns, then closes the remaining error roughly as one exponential
+of about 1.3 ns, a hand fit (142 mV at 2.5 ns, 20 mV at 5.0 ns, 3 mV at
+7.0 ns), so the time appears to be set by the
 amplifier's small-signal loop on the ``vbp`` load, not by slewing. The
 quieter replica mirror of the random-jitter attempts left it at 5.74 ns,
 and a larger amplifier pair slowed it (above). Not repaired yet: the row

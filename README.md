@@ -122,11 +122,11 @@ The `model` bench estimates random jitter at 1000 MHz from simulated sensitiviti
 
 The same run's tuning step gives 71.05 kHz a code, 2.694 MHz/uA and a proportional step of 3.22 ps at band 25, and it took 1765 s of CPU. With the v0.1 bias chain the estimate was 155 ps. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
 
-Two attempts to bring the estimate under 12 ps were run on copies of the cells and not kept (`model` block runs at tt, `doc/failures.rst`). Per-device `.noise` showed the ring's tail mirror diode as 77% of the `itail` chain's 25.7 pA/rtHz at 1 MHz, but the replica's noise on `vbp` (199 nV/rtHz at about 1.0 GHz/V) moves the ring three times as much. A tail mirror of 12/3 units cut the chain to 17.0 pA/rtHz and gave 30.3 ps, as the proportional step at the band chosen fell to 2.88 ps; a replica mirror of 3/3 units cut `vbp` to 142 nV/rtHz and gave sigma 15.4 ps at 8.49 MHz with x4, but x2 at 0.83 MHz is nearer the plan's 2 MHz, and with x2 the estimate is 51.8 ps. The steps of the proportional trim, a factor of two apart, are too coarse for the bandwidth to land near 2 MHz once the noise falls.
+Two attempts to bring the estimate under 12 ps were run on copies of the cells and not kept (`model` block runs at tt, `doc/failures.rst`). Per-device `.noise` showed the ring's tail mirror diode as 77% of the `itail` chain's 25.7 pA/rtHz at 1 MHz, but the replica's noise on `vbp` (199 nV/rtHz at about 1.0 GHz/V) moves the ring about three times as much, by a hand calculation from the densities and tuning gains that the run logs. A tail mirror of 12/3 units cut the chain to 17.0 pA/rtHz and gave 30.3 ps, as the proportional step at the band chosen fell to 2.88 ps; a replica mirror of 3/3 units cut `vbp` to 142 nV/rtHz and gave sigma 15.4 ps at 8.49 MHz with x4, but x2 at 0.83 MHz is nearer the plan's 2 MHz, and with x2 the estimate is 51.8 ps. The steps of the proportional trim, a factor of two apart, are too coarse for the bandwidth to land near 2 MHz once the noise falls.
 
 ### Sign-off run
 
-The whole `.ci/run` was run on a clean clone of this release, with nothing else on the machine's eight cores but one `osc` crossing run for its first hour. Build and tests passed (171 and 25 Python tests, 42 logic checks), and `signoff run` ended SIGNOFF OPEN: 18 of the 39 rows passed, and every row that failed is in `signoff/pending`. It took 101 minutes, of which the `spec` check took 6013 s; the `loop` bench sets that time (6446 to 7452 s of CPU a corner, three corners side by side), and the `osc` bench at ff_cold ended last (4417 s of CPU in one process). The rows of the Oscillator, Blocks, Closed loop and Random jitter tables marked as the sign-off run come from it; the plan's 30 to 45 minutes for the whole CI is not met (`loop-cpu-time`).
+The whole `.ci/run` was run twice on clean clones of this release: once on the cells and benches as they stand, with one `osc` crossing run beside it for its first hour (101 minutes, `spec` check 6013 s), and once on the final commit, which changes only documents and the reasons in `signoff/pending`, with nothing else on the machine's eight cores (91 minutes, `spec` check 5455 s). Both times build and tests passed (171 and 25 Python tests, 42 logic checks) and `signoff run` ended SIGNOFF OPEN: 18 of the 39 rows passed, and every row that failed is in `signoff/pending`. The two runs gave the same loop, `osc`, ring and `model` figures. The `loop` bench sets the time (6446 to 7452 s of CPU a corner, three corners side by side), and the `osc` bench at ff_cold ends last (4417 s of CPU in one process). The rows of the Oscillator, Blocks, Closed loop and Random jitter tables marked as the sign-off run come from these runs; the plan's 30 to 45 minutes for the whole CI is not met (`loop-cpu-time`).
 
 ### How the loop bench runs
 
