@@ -148,7 +148,7 @@ C {lab_pin.sym} 1500 430 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {wire-load estimate} 1510 340 0 0 0.15 0.15 {}
 T {Reference 3/5 VDD} 100 510 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 600 0 0 {name=R1 L=5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 570 0 0 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 570 0 0 {name=l61 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 200 630 0 0 {name=l62 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 180 600 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {xhigh_po unit, L=5, short for a fast vref after en} 210 540 0 0 0.15 0.15 {}
@@ -167,23 +167,23 @@ C {lab_pin.sym} 980 630 0 0 {name=l71 sig_type=std_logic lab=rd4}
 C {lab_pin.sym} 960 600 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 600 0 0 {name=R5 L=5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 570 0 0 {name=l73 sig_type=std_logic lab=rd4}
-C {lab_pin.sym} 1240 630 0 0 {name=l74 sig_type=std_logic lab=rfoot}
+C {lab_pin.sym} 1240 630 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MREN W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MREN W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l76 sig_type=std_logic lab=rfoot}
-C {lab_pin.sym} 1480 600 0 0 {name=l77 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1520 630 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 600 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {divider off when en=0} 1510 540 0 0 0.15 0.15 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 600 0 0 {name=l77 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1520 630 0 0 {name=l78 sig_type=std_logic lab=rtop}
+C {lab_pin.sym} 1520 600 0 0 {name=l79 sig_type=std_logic lab=vdd}
+T {PMOS switch at the top, W=2 for a small drop: divider off when en=0, vref rests at vss so the amplifier first pushes vbp upward} 1510 540 0 0 0.15 0.15 {}
 C {capa.sym} 1760 600 0 0 {name=CWVREF m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1760 570 0 0 {name=l80 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1760 630 0 0 {name=l81 sig_type=std_logic lab=vss}
 T {wire-load estimate} 1770 540 0 0 0.15 0.15 {}
 T {Amplifier} 100 710 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MBD W=2 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MBD W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -191,38 +191,38 @@ C {lab_pin.sym} 220 770 0 0 {name=l82 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 180 800 0 0 {name=l83 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 830 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {2/1: ibias diode, 10 uA} 210 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 800 0 0 {name=MAT W=2 L=1 nf=1 mult=12
+T {2/0.5: ibias diode, 10 uA; L as MAT's for the mirror ratio} 210 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 800 0 0 {name=MAT W=2 L=0.5 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 770 0 0 {name=l86 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 480 770 0 0 {name=l86 sig_type=std_logic lab=aen}
 C {lab_pin.sym} 440 800 0 0 {name=l87 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 480 830 0 0 {name=l88 sig_type=std_logic lab=aen}
+C {lab_pin.sym} 480 830 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 800 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {12 units of the ibias diode, 120 uA to slew vbp after en} 470 740 0 0 0.15 0.15 {}
+T {12 units of the ibias diode, 120 uA to slew vbp after en; L=0.5 lowers Vdsat, atail is near 0.1 V at ss and 1.71 V} 470 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MAEN W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 770 0 0 {name=l90 sig_type=std_logic lab=aen}
+C {lab_pin.sym} 740 770 0 0 {name=l90 sig_type=std_logic lab=atail}
 C {lab_pin.sym} 700 800 0 0 {name=l91 sig_type=std_logic lab=en}
-C {lab_pin.sym} 740 830 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 830 0 0 {name=l92 sig_type=std_logic lab=aen}
 C {lab_pin.sym} 740 800 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {amplifier off when en=0} 730 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 800 0 0 {name=MA1 W=2 L=0.5 nf=1 mult=1
+T {amplifier off when en=0; above MAT, so the enable does not kick ibias through MAT's gate-source capacitance} 730 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 800 0 0 {name=MA1 W=3 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 0 {name=l94 sig_type=std_logic lab=amir}
 C {lab_pin.sym} 960 800 0 0 {name=l95 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 1000 830 0 0 {name=l96 sig_type=std_logic lab=atail}
 C {lab_pin.sym} 1000 800 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {standard Vt keeps atail low for vbp headroom} 990 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 800 0 0 {name=MA2 W=2 L=0.5 nf=1 mult=1
+T {lvt 3/0.5: lower Vgs leaves MAT headroom at an input near 1.0 V; wider pairs overshot in trials} 990 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 800 0 0 {name=MA2 W=3 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 770 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 800 0 0 {name=l99 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1260 830 0 0 {name=l100 sig_type=std_logic lab=atail}

@@ -338,15 +338,50 @@ together with the quieter replica; ``random_jitter`` stays in
 
 Replica settling at ss_hot
 --------------------------
-The replica's ``vbp`` settles within 10 mV in 5.81 ns at ss_hot against
+The replica's ``vbp`` settled within 10 mV in 5.81 ns at ss_hot against
 5 ns (``ring_replica`` bench of the sign-off run; 4.17 ns at tt, 4.23 ns
-at ff_cold). Its waveform at range 1, read from the bench's saved wave
-after the run, rises from the 84 mV left by the enable pull-down to 226 mV
-within 0.5 ns, then closes the remaining error roughly as one exponential
-of about 1.3 ns, a hand fit (142 mV at 2.5 ns, 20 mV at 5.0 ns, 3 mV at
-7.0 ns), so the time appears to be set by the
-amplifier's small-signal loop on the ``vbp`` load, not by slewing. The
-quieter replica mirror of the random-jitter attempts left it at 5.74 ns,
-and a larger amplifier pair slowed it (above). Not repaired yet: the row
-stays in ``signoff/pending``. The next attempt raises the amplifier's
-transconductance or starts ``vbp`` nearer its working level.
+at ff_cold), and in 6.48 ns at ff, 1.71 V, 125 C. Two attempts on copies
+of the cell were not kept: the quieter 3/3 mirror of the random-jitter
+work left it at 5.74 ns, and a larger amplifier pair slowed it.
+
+The node waveforms of a third set of block runs showed three causes, none
+of them the amplifier's small-signal gain alone. The enable switch sat
+under the tail device MAT, so at enable MAT's source fell by about 0.19 V
+and its gate-source capacitance pulled the ``ibias`` diode down by about
+90 mV, which recovered over some 10 ns and starved the tail. The divider
+that sets ``vref`` was switched at its foot, so ``vref`` started at VDD
+and for the first nanosecond the amplifier drove ``vbp`` the wrong way.
+And with a standard-Vt pair the tail node sat near 0.1 V at ss and 1.71 V,
+so MAT ran in triode. Doubling the tail current did not help (5.36 ns at
+ss_hot, 7.60 ns at ff_cold, where the larger kick on ``ibias`` left a slow
+tail), nor did wider pairs, which overshot, with or without a symmetric
+output stage (up to 10.4 ns).
+
+Fix: the enable switch moved above MAT, the divider's switch moved to its
+top as a PMOS so ``vref`` rests at ground, MAT and its diode went to
+L = 0.5, and the pair became nfet_01v8_lvt at 3/0.5. The block runs of
+the repaired cell (``signoff sim`` of ``ring_replica``) settle in 2.71,
+3.26 and 2.47 ns at tt, ss_hot and ff_cold, and in 3.07, 4.47, 3.12 and
+2.45 ns at the four crossings (ss 1.71 V -40 C, ff 1.71 V 125 C, tt with
+passives high and low), all without overshoot. The price is a larger
+static error at range 3 at 1.71 V and 125 C, where the low level sits at
+0.947 V at ss_hot and 0.951 V at ff against a ``vref`` of about 1.015 V
+(0.968 and 0.971 V before), because the pair's output device then runs
+near triode.
+Band switching settles slowly at the cold and high-passives crossings
+---------------------------------------------------------------------
+The ``band_order`` bench misses its one-code row at two crossings, run
+once each through ``bench/crossings/crossings.toml`` on the final cells:
+14.2 codes at ss, 1.71 V, -40 C and 1.41 codes at tt with passives high
+(12.6 and 1.09 codes with the replica before its repair, so the replica is
+not the cause). It is met at ff, 1.71 V, 125 C (0.004 codes) and at tt with
+passives low (0.017 codes). The periods of the ss, 1.71 V, -40 C run show
+no lasting dependence on the order of the bands but a slow transient: after
+band 10 is switched to band 21 at 3 ns the ring runs at 859 MHz at 7 ns and
+falls towards 817 MHz with a time constant of about 8 ns, still 0.04% fast
+at 43 ns, while the bench measures from 25 ns. The open plates are pulled up
+through poly sized for 2.7 ns at tt, and the resistor and the off switches
+are slower at cold with passives high. Not repaired yet: a band change at a
+step would leave a phase error of some hundreds of picoseconds there, so
+the pull-up needs a lower resistance, which changes ``ring_core``; the
+finding is listed under ``crossings`` in ``signoff/pending``.
