@@ -33,11 +33,16 @@ test: test-measure test-logic test-netlists
 test-measure:
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_netlists.py
 
-test-logic:
+LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/tb_*.sv)))
+
+test-logic: $(LOGIC_TESTS:%=test-logic-%)
+
+# A testbench passes only if it reports its count with no failure
+test-logic-%: tests/logic/%.sv $(RTL)
 	@mkdir -p $(BUILD)/logic
-	iverilog -g2012 -Wall -o $(BUILD)/logic/tb_two_point.vvp $(RTL) tests/logic/tb_two_point.sv
-	vvp -n $(BUILD)/logic/tb_two_point.vvp | tee $(BUILD)/logic/tb_two_point.log
-	@grep -q ' 0 failed' $(BUILD)/logic/tb_two_point.log
+	iverilog -g2012 -Wall -o $(BUILD)/logic/$*.vvp $(RTL) $<
+	vvp -n $(BUILD)/logic/$*.vvp | tee $(BUILD)/logic/$*.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(BUILD)/logic/$*.log
 
 test-netlists: netlists
 	$(PYTHON) -m pytest -q tests/test_netlists.py

@@ -3,14 +3,15 @@
 `timescale 1ns/1ps
 
 module wandl_accumulator (
-    input  logic        clk,
+    input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        enable,
     input  logic        early,
     input  logic [2:0]  ki_shift,
     input  logic        load,
     input  logic [15:0] load_value,
-    output logic [15:0] acc
+    output logic [15:0] acc,
+    output logic [15:0] acc_next
 );
 
     // The top 10 bits drive the DAC, so one DAC LSB is 2^6 accumulator units
@@ -23,18 +24,25 @@ module wandl_accumulator (
     assign shift = (ki_shift > 3'(FRACTION_BITS)) ? 3'(FRACTION_BITS) : ki_shift;
     assign step  = 16'd1 << (FRACTION_BITS - shift);
 
-    // Saturate at both ends
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Next value, saturating at both ends
+    always_comb begin
+        if (load)
+            acc_next = load_value;
+        else if (!enable)
+            acc_next = acc;
+        else if (early)
+            acc_next = (acc < step) ? 16'h0000 : acc - step;
+        else
+            acc_next = (acc > 16'hFFFF - step) ? 16'hFFFF : acc + step;
+    end
+
+    // The detector resolves within about 1 ns of the rising reference edge,
+    // so its decision is taken on the falling edge, half a period later.
+    always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n)
             acc <= 16'h8000;
-        else if (load)
-            acc <= load_value;
-        else if (enable) begin
-            if (early)
-                acc <= (acc < step) ? 16'h0000 : acc - step;
-            else
-                acc <= (acc > 16'hFFFF - step) ? 16'hFFFF : acc + step;
-        end
+        else
+            acc <= acc_next;
     end
 
 endmodule

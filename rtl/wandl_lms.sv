@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module wandl_lms (
-    input  logic clk,
+    input  logic clk_ref,
     input  logic rst_n,
     input  logic enable,
     input  logic start,
@@ -23,7 +23,8 @@ module wandl_lms (
 
     assign sum_next = early ? sum - 10'sd1 : sum + 10'sd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Decisions are taken on the falling edge, as in the accumulator
+    always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             active    <= 1'b0;
             cycles    <= '0;

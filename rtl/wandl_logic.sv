@@ -55,27 +55,16 @@ module wandl_logic (
     logic        write_ndiv, n_valid, step;
     logic [3:0]  step_index, read_index, lms_index;
     logic [15:0] read_entry;
-    logic        load_acc;
-    logic [15:0] load_value;
-    logic [15:0] acc;
+    logic        load_write, load_acc;
+    logic [15:0] load_value, load_held;
+    logic [15:0] acc, acc_next;
     logic        acc_enable;
-    logic [1:0]  lms_delay;
+    logic [3:0]  lms_delay;
     logic        lms_start, lms_update, lms_up;
-
-    logic [3:0]  staged_p;
-    logic        staged_s;
-    logic [4:0]  staged_band;
-    logic [9:0]  staged_code;
-    logic [14:0] staged_unit;
-    logic [1:0]  staged_range;
-    logic [9:0]  code_reg;
-    logic [14:0] unit_reg;
-    logic [4:0]  band_out;
-    logic [1:0]  range_out;
 
     // Decode a write of N
     assign write_ndiv = we && addr == NDIV;
-    assign n_valid    = wdata[4:0] >= N_MIN && wdata[4:0] <= N_MAX;
+    assign n_valid    = wdata >= 16'(N_MIN) && wdata <= 16'(N_MAX);
     assign step       = write_ndiv && n_valid;
     assign step_index = 4'(wdata[4:0] - N_MIN);
 
@@ -139,34 +128,47 @@ module wandl_logic (
         end
     end
 
-    // Load the accumulator with the entry of a step, or with a written code
-    assign load_acc   = (step && read_entry[15]) || (we && addr == CODE);
+    // Load the accumulator with the entry of a step, or with a written code.
+    // The write is held from its rising edge to the accumulator's falling edge.
+    assign load_write = (step && read_entry[15]) || (we && addr == CODE);
     assign load_value = (we && addr == CODE) ? {wdata[9:0], 6'b100000}
                                              : {read_entry[9:0], 6'b100000};
-    assign acc_enable = run;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            load_acc  <= 1'b0;
+            load_held <= 16'h8000;
+        end else begin
+            load_acc  <= load_write;
+            if (load_write)
+                load_held <= load_value;
+        end
+    end
 
     wandl_accumulator accumulator_inst (
-        .clk        (clk_ref),
+        .clk_ref    (clk_ref),
         .rst_n      (rst_n),
         .enable     (acc_enable),
         .early      (early),
         .ki_shift   (ki_shift),
         .load       (load_acc),
-        .load_value (load_value),
-        .acc        (acc)
+        .load_value (load_held),
+        .acc        (acc),
+        .acc_next   (acc_next)
     );
 
-    // Start the LMS window once the step has reached the divider
+    // Open the LMS window on the first decision of the step's new count: the
+    // crossing applies a step at reload k+3, whose count ends at edge k+4
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)
-            lms_delay <= 2'b00;
+            lms_delay <= '0;
         else
-            lms_delay <= {lms_delay[0], step && read_entry[15]};
+            lms_delay <= {lms_delay[2:0], step && read_entry[15]};
     end
-    assign lms_start = lms_delay[1];
+    assign lms_start = lms_delay[3];
 
     wandl_lms lms_inst (
-        .clk       (clk_ref),
+        .clk_ref   (clk_ref),
         .rst_n     (rst_n),
         .enable    (lms_en && run),
         .start     (lms_start),
@@ -216,6 +218,20 @@ module wandl_logic (
             run_delayed <= run;
     end
 
+    // Hold the integral path until the crossing shows its own bundle, so
+    // the codes seen at the release stay put
+    localparam int RELEASE_HOLD = 4;
+
+    logic [RELEASE_HOLD-1:0] run_history;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            run_history <= '0;
+        else
+            run_history <= {run_history[RELEASE_HOLD-2:0], run};
+    end
+    assign acc_enable = run_history[RELEASE_HOLD-1];
+
     assign stby    = standby;
     assign wake    = analog_en && !run_delayed;
     assign div_rst = !run;
@@ -227,60 +243,39 @@ module wandl_logic (
             units[k] = upper > 4'(k);
     endfunction
 
-    // The next ratio, band, range and code settle on the falling reference
-    // edge, half a cycle before the divider's reload at the next rising edge.
-    always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            staged_p     <= 4'(N_MAX >> 1);
-            staged_s     <= 1'b0;
-            staged_band  <= 5'd16;
-            staged_range <= RANGE_DEFAULT;
-            staged_code  <= 10'h200;
-            staged_unit  <= units(4'h8);
-        end else begin
-            staged_p     <= n_div[4:1];
-            staged_s     <= n_div[0];
-            staged_band  <= band_reg;
-            staged_range <= range_reg;
-            staged_code  <= acc[15:6];
-            staged_unit  <= units(acc[15:12]);
-        end
-    end
+    // Ratio, band, range and code cross as one bundle, staged on the
+    // falling reference edge. The counters latch P and S at the reload where
+    // the DAC and band registers take the same bundle.
+    localparam int BUNDLE = 37;
 
-    assign p = staged_p;
-    assign s = staged_s;
+    logic [BUNDLE-1:0] bundle_next, bundle_staged, bundle_reload, bundle_applied;
+    logic [9:0]        staged_code;
 
-    // DAC, band and range take the staged values at the reload
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            code_reg  <= 10'h200;
-            unit_reg  <= units(4'h8);
-            band_out  <= 5'd16;
-            range_out <= RANGE_DEFAULT;
-        end else begin
-            code_reg  <= staged_code;
-            unit_reg  <= staged_unit;
-            band_out  <= staged_band;
-            range_out <= staged_range;
-        end
-    end
+    assign staged_code = acc_next[15:6];
+    assign bundle_next = {n_div[4:1], n_div[0], band_reg, range_reg, staged_code,
+                          units(staged_code[9:6])};
 
-    // Present the staged values while the divider is held and until its
-    // first edge after release, so the release itself changes no code.
-    logic reload_pending;
+    wandl_crossing #(
+        .WIDTH       (BUNDLE),
+        .RESET_VALUE ({4'(N_MAX >> 1), 1'b0, 5'd16, RANGE_DEFAULT, 10'h200, units(4'h8)})
+    ) crossing_inst (
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .staged_next (bundle_next),
+        .div_clk     (div_clk),
+        .div_rst     (div_rst),
+        .staged      (bundle_staged),
+        .reload_next (bundle_reload),
+        .applied     (bundle_applied)
+    );
 
-    always_ff @(posedge div_clk or posedge div_rst) begin
-        if (div_rst)
-            reload_pending <= 1'b1;
-        else
-            reload_pending <= 1'b0;
-    end
-
-    assign code     = reload_pending ? staged_code : code_reg;
-    assign dac_unit = reload_pending ? staged_unit : unit_reg;
+    assign p        = bundle_reload[36:33];
+    assign s        = bundle_reload[32];
+    assign band     = bundle_applied[31:27];
+    assign range    = bundle_applied[26:25];
+    assign code     = bundle_applied[24:15];
+    assign dac_unit = bundle_applied[14:0];
     assign dac_fine = code[5:0];
-    assign band     = reload_pending ? staged_band : band_out;
-    assign range    = reload_pending ? staged_range : range_out;
     assign oe   = run;
 
     // Read back

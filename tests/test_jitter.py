@@ -403,3 +403,18 @@ def test_transition_gain_of_a_ramp(falling):
     assert jitter.transition_gain(sweep, response, 0.54, 1.26) == pytest.approx(12.0, rel=1e-6)
     with pytest.raises(jitter.JitterError):
         jitter.transition_gain(sweep, np.zeros_like(sweep), 0.54, 1.26)
+
+
+def test_integral_delay_turns_the_integral_term():
+    fref = 50e6
+    freq = np.array([1e6])
+    z = np.exp(-2j * math.pi * freq / fref)
+    short = jitter.BangBangLoop(beta=1e-12, integral=2e-15, fref=fref)
+    long = jitter.BangBangLoop(beta=1e-12, integral=2e-15, fref=fref, integral_delay=4)
+    proportional = 1e-12 * z / (1 - z)
+    # Hand form of each integral term: integral * z^-d / (1 - z^-1)^2
+    assert short.open_loop(freq, 1.0) == pytest.approx(proportional + 2e-15 * z ** 2 / (1 - z) ** 2)
+    assert long.open_loop(freq, 1.0) == pytest.approx(proportional + 2e-15 * z ** 4 / (1 - z) ** 2)
+    for bad in (0, 2.5, -1):
+        with pytest.raises(jitter.JitterError):
+            jitter.BangBangLoop(beta=1e-12, integral=2e-15, fref=fref, integral_delay=bad)

@@ -234,19 +234,24 @@ class BangBangLoop:
 
     `beta` is the proportional phase step in seconds per cycle for one
     decision, `integral` the phase slope in seconds per cycle that one
-    decision adds to the integral path, applied one cycle late.
+    decision adds to the integral path, and `integral_delay` the cycles from
+    a decision to the first phase that its integral step moves.
     """
 
-    def __init__(self, beta, integral, fref):
+    def __init__(self, beta, integral, fref, integral_delay=2):
         if not (beta > 0 and integral >= 0 and fref > 0):
             raise JitterError(f"loop: beta {beta!r}, integral {integral!r}, fref {fref!r} are not usable")
+        if integral_delay != int(integral_delay) or integral_delay < 1:
+            raise JitterError(f"loop: integral delay {integral_delay!r} is not a whole number of cycles")
         self.beta, self.integral, self.fref = beta, integral, fref
+        self.integral_delay = int(integral_delay)
 
     def open_loop(self, freq, gain):
         """Open-loop gain at these frequencies for a detector gain in 1/s."""
         delay = np.exp(-2j * math.pi * np.asarray(freq, dtype=float) / self.fref)
         accumulate = 1.0 / (1.0 - delay)
-        return gain * (self.beta * delay * accumulate + self.integral * delay ** 2 * accumulate ** 2)
+        return gain * (self.beta * delay * accumulate
+                       + self.integral * delay ** self.integral_delay * accumulate ** 2)
 
     def responses(self, freq, gain):
         """Closed-loop input-to-output (low pass) and oscillator-to-output (high pass)."""

@@ -20,6 +20,11 @@ TARGET_HZ = 1000e6
 FREF = 50e6
 BANDWIDTH_TARGET_HZ = 2e6
 KP_STEPS = (1, 2, 4, 8)
+
+# The accumulator takes a decision on the falling edge of its cycle, and the
+# crossing applies its code at the third reload after that, so the code's
+# first effect on the phase is four cycles after the decision
+INTEGRAL_DELAY = 4
 INTEGRAL_SHARE = 2.0 ** -5
 BAND_LIMITS_HZ = (10e3, 25e6)
 
@@ -566,7 +571,7 @@ def loop_solution(gain, freq, free_running, reference):
     integral = INTEGRAL_SHARE * gain["lsb_hz"] / freq / FREF
     options = []
     for kp in KP_STEPS:
-        loop = jitter.BangBangLoop(kp * gain["beta_s"], integral, FREF)
+        loop = jitter.BangBangLoop(kp * gain["beta_s"], integral, FREF, INTEGRAL_DELAY)
         # Skip a trim whose loop has no linear solution or no half-power point
         try:
             sigma, detector_gain = jitter.solve_sigma(loop, free_running, reference, start=5e-12,
@@ -585,7 +590,7 @@ def loop_solution(gain, freq, free_running, reference):
     # gain of a 2 MHz bandwidth. The error that this gives exceeds the one
     # that the gain needs, so the figure is a lower bound.
     kp = max(KP_STEPS)
-    loop = jitter.BangBangLoop(kp * gain["beta_s"], integral, FREF)
+    loop = jitter.BangBangLoop(kp * gain["beta_s"], integral, FREF, INTEGRAL_DELAY)
     detector_gain = jitter.gain_for_bandwidth(loop, BANDWIDTH_TARGET_HZ)
     sigma = jitter.error_sigma(loop, detector_gain, free_running, reference)
     chosen = {"kp": kp, "loop": loop, "sigma": sigma, "gain": detector_gain,

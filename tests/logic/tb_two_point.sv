@@ -30,6 +30,23 @@ module tb_two_point;
     // 50 MHz reference
     always #10 clk_ref = ~clk_ref;
 
+    // Divided clock in lock: 200 ps after each reference edge while released
+    always @(posedge clk_ref) begin
+        if (!div_rst) begin
+            #0.2 div_clk = 1'b1;
+            #10 div_clk = 1'b0;
+        end
+    end
+
+    // Counters' copy of the ratio, latched at the reload
+    logic [3:0] p_count;
+    logic       s_count;
+
+    always @(posedge div_clk) begin
+        p_count <= p;
+        s_count <= s;
+    end
+
     task automatic check(input string what, input int got, input int want);
         if (got == want) begin
             passed++;
@@ -54,11 +71,10 @@ module tb_two_point;
         #1 entry = rdata;
     endtask
 
-    // One divided edge 200 ps after the reference edge, as in lock
-    task automatic divided_edge();
+    // Just after the divided edge of the next reference edge
+    task automatic reload();
         @(posedge clk_ref);
-        #0.2 div_clk = 1'b1;
-        #10 div_clk = 1'b0;
+        #1;
     endtask
 
     logic [15:0] entry;
@@ -73,6 +89,7 @@ module tb_two_point;
         write(3'd6, 16'd8);
         write(3'd7, {1'b1, 5'd17, 10'd600});
         write(3'd3, {11'd0, 3'd5, 2'd0});
+
         // A cold enable releases the ring 17 cycles after the write
         write(3'd0, 16'h0005);
         cycles = 0;
@@ -85,42 +102,54 @@ module tb_two_point;
         check("filter short held through the release cycle", wake, 1);
         @(posedge clk_ref);
         #1 check("filter short ends a cycle after release", wake, 0);
-        divided_edge();
         check("code after the first divided edge at release", code, 512);
 
-        // Step to N = 20: staged on the falling edge, applied at the reload
+        // Step to N = 20 written at edge k: staged at its falling edge, then
+        // two synchroniser edges, applied with the ratio at reload k+3
         write(3'd1, 16'd20);
         check("code before the falling edge", code, 512);
-        @(negedge clk_ref);
-        #1;
-        check("P staged", p, 10);
-        check("S staged", s, 0);
-        check("code held until the reload", code, 512);
-        check("band held until the reload", band, 16);
-        divided_edge();
-        check("code at the reload", code, 600);
-        check("band at the reload", band, 17);
+        reload();
+        check("code held one reload after the write", code, 512);
+        reload();
+        check("code held two reloads after the write", code, 512);
+        check("band held two reloads after the write", band, 16);
+        check("P offered for the next reload", p, 10);
+        reload();
+        check("code at reload k+3", code, 600);
+        check("band at reload k+3", band, 17);
+        check("counters take P at the same reload", p_count, 10);
+        check("counters take S at the same reload", s_count, 0);
         check("DAC units at the reload (code 600)", dac_unit, 15'h01FF);
         check("DAC fine bits at the reload", dac_fine, 600 % 64);
         check("default range", range, 1);
 
         // Step to untrained N = 19: new ratio, code and band kept
         write(3'd1, 16'd19);
-        @(negedge clk_ref);
-        #1;
-        check("P for N = 19", p, 9);
-        check("S for N = 19", s, 1);
-        divided_edge();
+        repeat (3) reload();
+        check("P for N = 19", p_count, 9);
+        check("S for N = 19", s_count, 1);
         check("band kept on an untrained entry", band, 17);
 
-        // N = 21 is refused
+        // N = 21 and N = 44 are refused over the whole word
         write(3'd1, 16'd21);
         addr = 3'd2;
         #1 check("err_n on N = 21", rdata[4], 1);
         addr = 3'd1;
-        #1 check("N kept after N = 21", rdata[4:0], 19);
+        #1 check("N kept after N = 21", rdata, 19);
+        write(3'd1, 16'd44);
+        addr = 3'd2;
+        #1 check("err_n on N = 44", rdata[4], 1);
+        addr = 3'd1;
+        #1 check("N kept after N = 44", rdata, 19);
+        write(3'd1, 16'h0114);
+        addr = 3'd1;
+        #1 check("N kept after 0x114, whose low bits read 20", rdata, 19);
+        write(3'd1, 16'd12);
+        addr = 3'd2;
+        #1 check("err_n cleared by N = 12", rdata[4], 0);
+        write(3'd1, 16'd19);
 
-        // Late decisions: the window opens two cycles after the write, and
+        // Late decisions: the window opens with the new count, and
         // the entry moves up one LSB on the 32nd decision in the window.
         early = 1'b0;
         write(3'd1, 16'd20);
@@ -129,7 +158,7 @@ module tb_two_point;
             @(posedge clk_ref);
             #1 cycles++;
         end
-        check("cycles from write to LMS update", cycles, 34);
+        check("cycles from write to LMS update", cycles, 36);
         @(posedge clk_ref);
         read_entry(20, entry);
         check("entry after late window", entry[9:0], 601);
@@ -153,9 +182,8 @@ module tb_two_point;
         // Accumulator: 2^-5 LSB a cycle, so 32 late cycles move the code by one
         early = 1'b0;
         write(3'd5, 16'd700);
-        repeat (32) @(posedge clk_ref);
-        divided_edge();
-        check("code after 32 late cycles", code, 701);
+        repeat (35) reload();
+        check("code 32 late cycles after the load", code, 701);
 
         // Saturation at the top
         write(3'd5, 16'd1023);
@@ -171,12 +199,12 @@ module tb_two_point;
         repeat (2) @(posedge clk_ref);
         #1 check("ring clamped in standby", run, 0);
 
-        // Choose range 3 in standby; it reads back and arrives with the release
+        // Choose range 3 in standby; it arrives with the release
         write(3'd4, {9'd0, 2'd3, 5'd17});
-        addr = 3'd4;
+        write(3'd5, 16'd300);
         @(negedge clk_ref);
-        #1 check("BAND reads back range and band in use", rdata, {2'd3, 5'd17});
-        check("range held while the divider is held", range, 3);
+        #1 check("range offered while the divider is held", range, 3);
+        check("code offered while the divider is held", code, 300);
         write(3'd0, 16'h0001);
         #1 check("analog off before the wake edge", analog_en, 0);
         @(posedge clk_ref);
@@ -186,16 +214,17 @@ module tb_two_point;
         #1 check("ring released at the second edge", run, 1);
         check("filter still shorted at release", wake, 1);
 
-        // The release keeps the staged code and band until the first divided edge
-        check("code at release is the staged code", code, dut.acc[15:6]);
-        check("band at release is the staged band", band, 17);
-        @(negedge clk_ref);
-        #1 check("staged code held before the first divided edge", code, dut.acc[15:6]);
-        divided_edge();
-        check("code after the first divided edge", code, 0);
-        check("band after the first divided edge", band, 17);
-        check("range after the first divided edge", range, 3);
-        check("DAC units follow the code", dac_unit, 15'h0000);
+        // The release and the first reloads keep the staged code and band
+        for (int i = 1; i <= 5; i++) begin
+            reload();
+            check($sformatf("code at reload %0d after release", i), code, 300);
+            check($sformatf("band at reload %0d after release", i), band, 17);
+            check($sformatf("range at reload %0d after release", i), range, 3);
+        end
+        check("P taken by the counters after release", p_count, 10);
+        check("DAC units follow the code", dac_unit, 15'h000F);
+        addr = 3'd4;
+        #1 check("BAND reads back range and band in use", rdata, {2'd3, 5'd17});
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

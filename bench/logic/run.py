@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Logic bench: the self-checking testbench around the block models, and the reset test."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "bench"))
+from common.spice import BenchError, note  # noqa: E402
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+MODELS = sorted((ROOT / "model").glob("*.sv"))
+BENCH = ROOT / "bench" / "logic"
+
+CASE_LINE = re.compile(r"^case (\w+): (pass|FAIL)$")
+SUMMARY = re.compile(r"^(failures|cases|reset_unknowns) = (\d+)$")
+
+
+def parse_bench(text):
+    """Cases and failed checks of the logic bench's log, checked against its own summary."""
+    results = {}
+    summary = {}
+    for line in text.splitlines():
+        case = CASE_LINE.match(line)
+        if case:
+            if case[1] in results:
+                raise BenchError(f"logic bench: case {case[1]} reported twice")
+            results[case[1]] = case[2] == "pass"
+            continue
+        total = SUMMARY.match(line)
+        if total:
+            summary[total[1]] = int(total[2])
+        elif line.startswith(("failures", "cases")):
+            raise BenchError(f"logic bench: unreadable summary line '{line}'")
+    for key in ("failures", "cases"):
+        if key not in summary:
+            raise BenchError(f"logic bench: the log has no '{key} =' line")
+    if summary["cases"] != len(results):
+        raise BenchError(f"logic bench: {summary['cases']} cases counted, {len(results)} reported")
+    failed = [name for name, passed in results.items() if not passed]
+    if failed and summary["failures"] == 0:
+        raise BenchError(f"logic bench: cases {', '.join(failed)} failed with no failed check")
+    return summary["failures"], summary["cases"], failed
+
+
+def parse_reset(text):
+    """Unknown output bits that the reset test counted."""
+    found = [SUMMARY.match(line) for line in text.splitlines()]
+    found = [match for match in found if match and match[1] == "reset_unknowns"]
+    if len(found) != 1:
+        raise BenchError("reset test: the log has no single 'reset_unknowns =' line")
+    return int(found[0][2])
+
+
+def simulate(name, sources, folder):
+    """Compile with Icarus and run; the log is returned whatever the outcome."""
+    image = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+    note(f"logic: compiling {name}")
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)]
+                              + [str(path) for path in sources],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"{name}: iverilog failed:\n{compiled.stderr}")
+    note(f"logic: running {name}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    log.write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError(f"{name}: vvp exited with {ran.returncode}, see {log}")
+    return ran.stdout
+
+
+def main(arguments):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    text = simulate("tb_logic", RTL + MODELS + [BENCH / "tb_logic.sv"], folder)
+    failures, cases, failed = parse_bench(text)
+    for name in failed:
+        note(f"logic: case {name} failed")
+
+    # One case as a test of its own: exit 1 if it failed or did not run
+    if arguments[:1] == ["--case"] and len(arguments) == 2:
+        wanted = arguments[1]
+        if not re.search(rf"^case {re.escape(wanted)}: (pass|FAIL)$", text, re.M):
+            raise BenchError(f"case {wanted} did not run")
+        if wanted in failed:
+            print(f"case {wanted} failed")
+            sys.exit(1)
+        print(f"case {wanted} passed")
+        return
+    if arguments:
+        raise BenchError(f"usage: run.py [--case NAME], not {' '.join(arguments)}")
+
+    unknowns = parse_reset(simulate("tb_reset", RTL + [BENCH / "tb_reset.sv"], folder))
+
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except BenchError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,519 @@
+// Logic bench: the loop's logic closed around the block models
+
+`timescale 1ns/1fs
+
+module tb_logic;
+
+    // Reference and logic
+    logic        clk_ref = 1'b0;
+    logic        rst_n   = 1'b1;
+    logic        div_clk;
+    logic        early;
+    logic [2:0]  addr    = '0;
+    logic [15:0] wdata   = '0;
+    logic        we      = 1'b0;
+    logic [15:0] rdata;
+    logic [9:0]  code;
+    logic [14:0] dac_unit;
+    logic [5:0]  dac_fine;
+    logic [4:0]  band;
+    logic [1:0]  range;
+    logic [3:0]  p;
+    logic        s;
+    logic [1:0]  kp;
+    logic        analog_en, stby, wake, run, div_rst, oe;
+
+    always #10 clk_ref = ~clk_ref;
+
+    wandl_logic dut (.*);
+
+    // Block models
+    real  drift     = 1.0;
+    real  pd_offset = 0.0;
+    real  tail, fast;
+    logic ready, ring;
+
+    wandl_bias_model bias_model (
+        .en (analog_en), .stby (stby), .drift (drift), .ready (ready), .tail (tail));
+    wandl_ring_model ring_model (
+        .run (run), .ready (ready), .range (range), .band (band), .code (code),
+        .tail (tail), .fast (fast), .ring (ring));
+    wandl_divider_model divider_model (
+        .ring (ring), .rst (div_rst), .p (p), .s (s), .div (div_clk));
+    wandl_detector_model detector_model (
+        .clk_ref (clk_ref), .div (div_clk), .stby (stby), .offset_ns (pd_offset), .early (early));
+    wandl_prop_model prop_model (
+        .early (early), .kp (kp), .stby (stby), .fast (fast));
+
+    // Register addresses
+    localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, STATUS = 3'd2, GAIN = 3'd3;
+    localparam logic [2:0] BAND = 3'd4, CODE = 3'd5, INDEX = 3'd6, TABLE = 3'd7;
+    localparam real FREF_MHZ = 50.0;
+
+    // Results
+    int cases = 0;
+    int failures = 0;
+    int case_failures;
+    string case_name;
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_failures = 0;
+        cases++;
+        $display("case %s", name);
+    endtask
+
+    task automatic check(input string what, input bit ok, input string detail);
+        if (!ok) begin
+            failures++;
+            case_failures++;
+            $display("  FAIL %s: %s", what, detail);
+        end else begin
+            $display("  ok   %s: %s", what, detail);
+        end
+    endtask
+
+    task automatic end_case();
+        $display("case %s: %s", case_name, case_failures == 0 ? "pass" : "FAIL");
+    endtask
+
+    // Register port, one write a reference cycle
+    task automatic write(input logic [2:0] a, input logic [15:0] d);
+        @(negedge clk_ref);
+        addr = a;
+        wdata = d;
+        we = 1'b1;
+        @(posedge clk_ref);
+        #1 we = 1'b0;
+    endtask
+
+    task automatic read(input logic [2:0] a, output logic [15:0] d);
+        @(negedge clk_ref);
+        addr = a;
+        #1 d = rdata;
+    endtask
+
+    // Phase error at every reference edge, from the divided edge nearest it
+    real last_div_edge = -1.0e9;
+    real phase_error_ps = 0.0;
+    int  ref_cycles = 0;
+
+    always @(posedge div_clk)
+        last_div_edge = $realtime;
+
+    always @(posedge clk_ref) begin
+        ref_cycles++;
+        #5;
+        if (last_div_edge > $realtime - 15.0)
+            phase_error_ps = 1000.0 * (last_div_edge - ($realtime - 5.0));
+        else
+            phase_error_ps = 1.0e6;
+    end
+
+    // Largest phase error over the next cycles
+    task automatic worst_phase(input int cycles, output real worst_ps);
+        worst_ps = 0.0;
+        repeat (cycles) begin
+            @(posedge clk_ref);
+            #6;
+            if ((phase_error_ps < 0 ? -phase_error_ps : phase_error_ps) > worst_ps)
+                worst_ps = phase_error_ps < 0 ? -phase_error_ps : phase_error_ps;
+        end
+    endtask
+
+    // Band whose mid-code frequency is nearest f at range 1, as calibration picks it
+    function automatic int band_for(input real f_mhz);
+        real best, here;
+        band_for = 0;
+        best = 1.0e9;
+        for (int b = 0; b < 32; b++) begin
+            here = ring_model.freq_mhz(1, b, 512, 1.0, 0.0) / f_mhz - 1.0;
+            here = here < 0 ? -here : here;
+            if (here < best) begin
+                best = here;
+                band_for = b;
+            end
+        end
+    endfunction
+
+    function automatic int code_at(input int n);
+        return ring_model.code_for(n * FREF_MHZ, 1, band_for(n * FREF_MHZ));
+    endfunction
+
+    task automatic train(input int n, input int code_offset);
+        write(INDEX, 16'(n - 12));
+        write(TABLE, {1'b1, 5'(band_for(n * FREF_MHZ)), 10'(code_at(n) + code_offset)});
+    endtask
+
+    task automatic read_entry(input int n, output int entry_code);
+        logic [15:0] value;
+        write(INDEX, 16'(n - 12));
+        read(TABLE, value);
+        entry_code = value[9:0];
+    endtask
+
+    // Reset everything and wait for the models to stop
+    task automatic reset_all();
+        we = 1'b0;
+        drift = 1.0;
+        pd_offset = 0.0;
+        detector_model.resolve_ns = 0.5;
+        ring_model.start_ns = 0.3;
+        @(negedge clk_ref);
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk_ref);
+        rst_n = 1'b1;
+        repeat (2) @(negedge clk_ref);
+    endtask
+
+    // Enable the loop at N with its entry and wait for the release
+    task automatic start(input int n, input logic lms);
+        write(NDIV, 16'(n));
+        write(CTRL, {13'd0, lms, 2'b01});
+        wait (run);
+        @(posedge clk_ref);
+    endtask
+
+    // Frequency of each divided period and its ratio
+    real div_times [$];
+    int  div_ratios [$];
+
+    always @(posedge div_clk) begin
+        div_times.push_back($realtime);
+        div_ratios.push_back(divider_model.ratio);
+    end
+
+    // Crossing monitors: a capture reads a bank that stood still around the
+    // divided edge, and the writer's pointer moves one bit at a time
+    localparam realtime WINDOW = 0.15;
+
+    real        bank_changed [8];
+    int         unsafe_captures = 0;
+    int         gray_moves = 0;
+    logic [2:0] head_gray_last = '0;
+    logic [2:0] gray_change;
+    bit         staged_seen [1024];
+    int         unstaged = 0;
+    int         unit_mismatch = 0;
+    int         read_bank;
+    int         bundle_writes = 0;
+
+    initial
+        for (int i = 0; i < 8; i++)
+            bank_changed[i] = -1.0e9;
+
+    always @(negedge clk_ref) begin
+        #0.001;
+        staged_seen[dut.crossing_inst.staged[24:15]] = 1'b1;
+        if (dut.crossing_inst.head_gray != head_gray_last)
+            bank_changed[dut.crossing_inst.head] = $realtime;
+        gray_change = dut.crossing_inst.head_gray ^ head_gray_last;
+        if (int'(gray_change[0]) + int'(gray_change[1]) + int'(gray_change[2]) > 1 && rst_n)
+            gray_moves++;
+        if (dut.crossing_inst.head_gray != head_gray_last)
+            bundle_writes++;
+        head_gray_last = dut.crossing_inst.head_gray;
+    end
+
+    function automatic logic [2:0] from_gray(input logic [2:0] gray);
+        return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
+    endfunction
+
+    always @(posedge div_clk) begin
+        read_bank = from_gray(dut.crossing_inst.head_sync2);
+        if ($realtime - bank_changed[read_bank] < WINDOW)
+            unsafe_captures++;
+        #(WINDOW);
+        if ($realtime - bank_changed[read_bank] < 2 * WINDOW)
+            unsafe_captures++;
+        if (dut.crossing_inst.release_count == 2'd3) begin
+            if (!staged_seen[code])
+                unstaged++;
+            if (dac_unit != 15'((1 << code[9:6]) - 1))
+                unit_mismatch++;
+        end
+    end
+
+    // Decisions against the accumulator's moves on the falling edge
+    int   decision_moves = 0;
+    int   decision_wrong = 0;
+    logic [15:0] acc_before;
+    bit   watch_decisions = 1'b0;
+
+    always @(negedge clk_ref) begin
+        acc_before = dut.acc;
+        #0.01;
+        if (watch_decisions && dut.acc_enable && !dut.load_acc
+                && acc_before > 16'd64 && acc_before < 16'hFFBF) begin
+            decision_moves++;
+            if (dut.acc != (early ? acc_before - 16'd64 : acc_before + 16'd64))
+                decision_wrong++;
+        end
+    end
+
+    real worst;
+    int  entry;
+    int  target_band, target_code;
+    logic [15:0] value;
+
+    // Step between two trained N and report the divided periods after it
+    task automatic step_case(input string name, input int n_from, input int n_to);
+        real error_pct, worst_error, overshoot, f_target;
+        int  first;
+        begin_case(name);
+        reset_all();
+        train(n_from, 0);
+        train(n_to, 0);
+        start(n_from, 1'b0);
+        repeat (300) @(posedge clk_ref);
+        div_times.delete();
+        div_ratios.delete();
+        write(NDIV, 16'(n_to));
+        repeat (60) @(posedge clk_ref);
+        f_target = n_to * FREF_MHZ;
+        first = -1;
+        for (int i = 1; i < div_times.size(); i++)
+            if (first < 0 && div_ratios[i] == n_to)
+                first = i;
+        worst_error = 0.0;
+        overshoot = 0.0;
+        for (int i = first; i >= 1 && i < div_times.size(); i++) begin
+            error_pct = 100.0 * (div_ratios[i] / (div_times[i] - div_times[i - 1]) * 1000.0
+                                 / f_target - 1.0);
+            if (n_to < n_from)
+                error_pct = -error_pct;
+            if (error_pct > overshoot)
+                overshoot = error_pct;
+            if (i - first >= 9 && (error_pct < 0 ? -error_pct : error_pct) > worst_error)
+                worst_error = error_pct < 0 ? -error_pct : error_pct;
+        end
+        check("new ratio reached the divider", first > 0, $sformatf("first count %0d", first));
+        check("frequency within 0.5% from the 10th cycle", worst_error <= 0.5,
+              $sformatf("%.3f %%", worst_error));
+        check("overshoot under 1%", overshoot < 1.0, $sformatf("%.3f %%", overshoot));
+        worst_phase(100, worst);
+        check("phase error within 50 ps 60 to 160 cycles after the step", worst <= 50.0,
+              $sformatf("%.1f ps", worst));
+        end_case();
+    endtask
+
+    // Lock from an entry one LSB off, started where the release puts the
+    // ring. The first divided edge lands up to 1.4 ns early, which the x1
+    // proportional step takes some 450 cycles to slew.
+    task automatic lock_case(input int n);
+        begin_case($sformatf("lock_n%0d", n));
+        reset_all();
+        train(n, 1);
+        start(n, 1'b0);
+        repeat (700) @(posedge clk_ref);
+        worst_phase(100, worst);
+        check("phase error within 50 ps over cycles 700 to 800", worst <= 50.0,
+              $sformatf("%.1f ps", worst));
+        check("band from the entry", band == band_for(n * FREF_MHZ),
+              $sformatf("band %0d", band));
+        end_case();
+    endtask
+
+    int reload_code, reload_band, reload_ratio, edges;
+    int code_before, band_before, ratio_before;
+    int misaligned;
+    int bad;
+    real oe_fell, run_fell;
+    int last_unlocked;
+
+    initial begin
+        $display("logic bench: wandl_logic closed around the block models");
+        #1 rst_n = 1'b0;
+        #40 rst_n = 1'b1;
+
+        // Lock at each end of the range and in the middle
+        lock_case(20);
+        lock_case(16);
+        lock_case(12);
+
+        // Steps between trained entries
+        step_case("step_up", 16, 20);
+        step_case("step_down", 20, 16);
+
+        // The LMS learns an entry that starts six codes high
+        begin_case("lms_learns");
+        reset_all();
+        train(16, 0);
+        train(20, 6);
+        start(16, 1'b1);
+        for (int trip = 0; trip < 10; trip++) begin
+            write(NDIV, 16'd20);
+            repeat (300) @(posedge clk_ref);
+            write(NDIV, 16'd16);
+            repeat (300) @(posedge clk_ref);
+        end
+        read_entry(20, entry);
+        check("entry within one code of the model's code", entry - code_at(20) <= 1
+              && code_at(20) - entry <= 1, $sformatf("entry %0d, model %0d", entry, code_at(20)));
+        read_entry(16, entry);
+        check("the other entry stays", entry - code_at(16) <= 1 && code_at(16) - entry <= 1,
+              $sformatf("entry %0d, model %0d", entry, code_at(16)));
+        end_case();
+
+        // P5: a step from 16 to 20 with the divided edge across the staging
+        // edge in 50 ps steps; ratio, band and code change on one reload
+        begin_case("one_reload");
+        misaligned = 0;
+        for (int offset = -20; offset <= 20; offset++) begin
+            reset_all();
+            train(16, 0);
+            train(20, 0);
+            ring_model.start_ns = 9.7 + 0.05 * offset;
+            start(16, 1'b0);
+            repeat (8) @(posedge clk_ref);
+            @(posedge div_clk);
+            #0.5;
+            code_before  = code;
+            band_before  = band;
+            ratio_before = divider_model.ratio;
+            reload_code  = -1;
+            reload_band  = -1;
+            reload_ratio = -1;
+            write(NDIV, 16'd20);
+            for (edges = 1; edges <= 8; edges++) begin
+                @(posedge div_clk);
+                #0.5;
+                if (reload_code < 0 && code != code_before)                  reload_code = edges;
+                if (reload_band < 0 && band != band_before)                  reload_band = edges;
+                if (reload_ratio < 0 && divider_model.ratio != ratio_before) reload_ratio = edges;
+            end
+            if (reload_code != reload_ratio || reload_band != reload_ratio || reload_ratio < 0)
+                misaligned++;
+        end
+        check("steps with ratio, band and code on one reload", misaligned == 0,
+              $sformatf("%0d of 41 offsets misaligned", misaligned));
+        end_case();
+
+        // V11: the code counts every cycle while the divided edge sweeps
+        // through every phase, the ring unable to reach its target
+        begin_case("crossing_sweep");
+        reset_all();
+        unsafe_captures = 0;
+        gray_moves = 0;
+        unstaged = 0;
+        unit_mismatch = 0;
+        foreach (staged_seen[i])
+            staged_seen[i] = 1'b0;
+        staged_seen[512] = 1'b1;
+        write(BAND, {9'd0, 2'd0, 5'd0});
+        bundle_writes = 0;
+        write(GAIN, {11'd0, 3'd0, 2'd0});
+        write(CODE, 16'd100);
+        start(20, 1'b0);
+        repeat (600) @(posedge clk_ref);
+        check("no capture of a bank that moved within 150 ps", unsafe_captures == 0,
+              $sformatf("%0d", unsafe_captures));
+        check("pointer moves one bit at a time", gray_moves == 0, $sformatf("%0d", gray_moves));
+        check("every applied code was staged", unstaged == 0, $sformatf("%0d unstaged", unstaged));
+        check("DAC units match the applied code", unit_mismatch == 0,
+              $sformatf("%0d", unit_mismatch));
+        check("a bundle staged in most cycles", bundle_writes > 400,
+              $sformatf("%0d writes in 600 cycles", bundle_writes));
+        end_case();
+
+        // V12: with the detector resolving 1.1 ns after its clock, every
+        // falling edge moves the accumulator by that cycle's decision
+        begin_case("decision_timing");
+        reset_all();
+        detector_model.resolve_ns = 1.1;
+        train(20, 0);
+        write(GAIN, {11'd0, 3'd0, 2'd0});
+        start(20, 1'b0);
+        repeat (20) @(posedge clk_ref);
+        decision_moves = 0;
+        decision_wrong = 0;
+        watch_decisions = 1'b1;
+        repeat (100) @(posedge clk_ref);
+        watch_decisions = 1'b0;
+        check("accumulator steps with the cycle's own decision", decision_wrong == 0
+              && decision_moves > 90, $sformatf("%0d wrong of %0d", decision_wrong, decision_moves));
+        end_case();
+
+        // V13: the release changes no code or band
+        begin_case("release_keeps_codes");
+        reset_all();
+        train(20, 0);
+        write(NDIV, 16'd20);
+        write(CTRL, 16'h0001);
+        target_band = band_for(1000.0);
+        target_code = code_at(20);
+        misaligned = 0;
+        while (!run) begin
+            @(posedge clk_ref);
+            #1;
+            if (analog_en && (code != target_code || band != target_band))
+                misaligned++;
+        end
+        repeat (6) begin
+            @(posedge div_clk);
+            #0.5;
+            if (code != target_code || band != target_band)
+                misaligned++;
+        end
+        check("DAC code and band held through the release", misaligned == 0,
+              $sformatf("%0d cycles off", misaligned));
+        end_case();
+
+        // V15: refused writes of N change nothing
+        begin_case("bad_writes");
+        reset_all();
+        train(20, 0);
+        start(20, 1'b0);
+        repeat (700) @(posedge clk_ref);
+        for (int i = 0; i < 5; i++) begin
+            bad = (i == 0) ? 21 : (i == 1) ? 44 : (i == 2) ? 16'h0114 : (i == 3) ? 11 : 16'hFFFF;
+            write(NDIV, 16'(bad));
+            read(STATUS, value);
+            check($sformatf("err_n after N = %0d", bad), value[4] == 1'b1, $sformatf("STATUS %h", value));
+            read(NDIV, value);
+            check($sformatf("N kept after N = %0d", bad), value == 16'd20, $sformatf("NDIV %0d", value));
+            repeat (5) @(posedge clk_ref);
+            check($sformatf("ratio kept after N = %0d", bad), divider_model.ratio == 20,
+                  $sformatf("ratio %0d", divider_model.ratio));
+        end
+        worst_phase(50, worst);
+        check("still in lock", worst <= 50.0, $sformatf("%.1f ps", worst));
+        end_case();
+
+        // Standby with held codes, then wake
+        begin_case("standby_wake");
+        reset_all();
+        train(20, 0);
+        start(20, 1'b0);
+        repeat (700) @(posedge clk_ref);
+        write(CTRL, 16'h0003);
+        fork
+            begin @(negedge oe);  oe_fell  = $realtime; end
+            begin @(negedge run); run_fell = $realtime; end
+        join
+        check("ring clamped two reference cycles after oe drops", run_fell - oe_fell >= 39.0,
+              $sformatf("%.1f ns", run_fell - oe_fell));
+        @(negedge clk_ref);
+        #1 code_before = dut.acc[15:6];
+        repeat (50) @(posedge clk_ref);
+        check("code held in standby", dut.acc[15:6] == code_before,
+              $sformatf("%0d against %0d", dut.acc[15:6], code_before));
+        write(CTRL, 16'h0001);
+        wait (run);
+        last_unlocked = 0;
+        for (int cycle = 1; cycle <= 200; cycle++) begin
+            @(posedge clk_ref);
+            #6;
+            if (phase_error_ps > 50.0 || phase_error_ps < -50.0)
+                last_unlocked = cycle;
+        end
+        check("phase within 50 ps from cycle 30 after the wake", last_unlocked < 30,
+              $sformatf("last error over 50 ps at cycle %0d", last_unlocked));
+        end_case();
+
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+
+endmodule
