@@ -35,8 +35,10 @@ Findings of the first review
        stopped, and one flop releases the clamp and the divider reset
        together.
      - Clamp: ``ring_core`` (``run``), exercised by every ``osc`` and ``loop``
-       run. Release flop: logic test ``tb_two_point``. Divider preload and
-       the wake runs: pending.
+       run. Release flop: logic test ``tb_two_point``. The logic bench's
+       ``standby_wake`` case fails: without the divider preload and the x4
+       gain, the phase error stays over 50 ps until cycle 195 after a wake
+       (``divider-preload``, ``logic-kp-boost``).
    * - R3
      - blocker
      - Standby keeps the logic clocked and exceeds 50 uW. One clock gate at
@@ -57,8 +59,9 @@ Findings of the first review
      - A calibration that cannot succeed repeats forever and can run on the
        live clock. Refuse an N whose calibration failed, hop bands near a DAC
        end, bound the reruns, enable ``clk_out`` only in lock.
-     - ``err_n`` for N outside 12 to 20: logic test ``tb_two_point``. The
-       rest: pending (sequencer and logic bench).
+     - ``err_n`` for every N outside 12 to 20: the logic bench's
+       ``bad_writes`` case. The rest: pending (``logic-sequencer``,
+       ``logic-lock-detect``, ``logic-band-hop``).
    * - R6
      - major
      - The injection lag biases the LMS. Band and code are staged on the
@@ -144,10 +147,11 @@ that are not built yet, and those parts are rows of ``signoff/pending``.
        count after the DAC and band change. The counters take the staged P
        and S directly at their reload, and the logic stages P and S on the
        falling edge of ``clk_ref``, half a cycle before it.
-     - Fixed in this release. Logic test ``tb_two_point`` checks P and S
-       staged before the reload; the divider's block bench shows a change of
-       P and S taking effect at the next count start; ``make step`` shows
-       the first count after the step on transistors.
+     - Fixed. The counters latch P and S at their reload from the bank
+       that the DAC and band registers take at that same reload (V11, P5).
+       Logic test ``tb_two_point`` and the logic bench's ``one_reload``
+       case; the divider's block bench shows a change of P and S taking
+       effect at the next count start.
    * - S6
      - major
      - Standby clamps the ring that the output enable's retiming flop
@@ -156,7 +160,8 @@ that are not built yet, and those parts are rows of ``signoff/pending``.
        and hold the retiming flop in reset while the ring is clamped.
      - Pending (standby machine and ``out_buffer`` reset). ``out_buffer``
        already retimes ``oe`` glitch-free while the ring runs (its block
-       bench).
+       bench). The logic bench's ``standby_wake`` case fails on it today:
+       ``oe`` and the clamp drop on the same reference edge.
 
 Findings of the review of the first release
 -------------------------------------------
@@ -263,20 +268,34 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - major
      - Code and band cross into the divided clock without a synchroniser.
        One bundle with one synchronised load strobe.
-     - Pending (``logic-sequencer`` and the logic bench).
+     - Fixed. Ratio, band, range, code and the DAC units are written on the
+       falling edge of ``clk_ref`` into one of eight banks, and the
+       divided clock follows a Gray-coded pointer through two flops; the
+       writer never overwrites a bank that the reader may still hold. The
+       logic bench's ``crossing_sweep`` case (code moving every cycle, the
+       divided edge drifting through every phase: no capture of a bank that
+       moved within 150 ps, every applied code staged) and the logic test
+       ``tb_crossing`` (divided clock 0.1% fast).
    * - V12
      - major
      - The decision is sampled on the edge that fires the detector.
        Accumulator and LMS on the falling edge of ``clk_ref``.
-     - Pending (logic bench).
+     - Fixed. The logic bench's ``decision_timing`` case (detector resolving
+       1.1 ns after its clock: every falling edge moves the accumulator by
+       that cycle's decision) and ``tb_crossing`` (the code reaches the DAC
+       at the third reload after the falling edge). The flow's input delay:
+       pending (``logic-flow``).
    * - V13
      - major
      - At the divider's release the code and band jump to their reset
        values until the first divided edge. Keep the staged values in use
        until that edge.
-     - Fixed. Logic test ``tb_two_point`` (release from standby with a
-       staged code other than the reset value); every ``loop`` fit run,
-       whose logic sees no divided edge.
+     - Fixed. The crossing presents the staged bundle from the divider's
+       reset until its pointers have passed both synchroniser flops, and
+       the accumulator waits four cycles after the release. Logic test
+       ``tb_two_point`` (five reloads after a wake keep the staged code),
+       the logic bench's ``release_keeps_codes`` case, and every ``loop``
+       fit run, whose logic sees no divided edge.
    * - V14
      - major
      - Switched-off band plates float, so the frequency depends on the
@@ -290,7 +309,9 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - minor
      - A write of N = 44 is taken as N = 12. Refuse every value outside 12
        to 20 over the whole word.
-     - Pending (logic bench).
+     - Fixed. The logic bench's ``bad_writes`` case (N = 21, 44, 0x114,
+       11 and 0xFFFF: ``err_n`` set, N, ratio and lock kept) and
+       ``tb_two_point``.
    * - V16
      - minor
      - Time limits in seconds, stop times from guessed periods, a default
@@ -331,4 +352,10 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - major
      - Separate crossings would not apply ratio, band and code on one
        reload. One bundle with one synchronised strobe.
-     - Pending (logic bench).
+     - Fixed with V11. The counters latch P and S from the bank that the
+       divided clock will take at the same reload as band and code. The
+       logic bench's ``one_reload`` case (a step from 16 to 20 with the
+       divided edge swept across the staging edge in 50 ps steps over
+       +-1 ns: ratio, band and code change on one reload at all 41 offsets)
+       and ``tb_crossing``. The crossing's latency of three reloads is in
+       the random-jitter estimate's loop.

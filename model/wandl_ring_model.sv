@@ -16,26 +16,26 @@ module wandl_ring_model (
     // Fitted at a corner; the defaults are the typical schematic's
     real f_range_mhz [4];
     real f_read;
-    real band_step;
+    real band_cap;
     real dac_gain;
     real start_ns;
 
     initial begin
-        f_range_mhz[0] = $value$plusargs("ring_f0=%f", f_read) ? f_read : 916.0;
-        f_range_mhz[1] = $value$plusargs("ring_f1=%f", f_read) ? f_read : 1248.0;
-        f_range_mhz[2] = $value$plusargs("ring_f2=%f", f_read) ? f_read : 1393.0;
+        f_range_mhz[0] = $value$plusargs("ring_f0=%f", f_read) ? f_read : 794.0;
+        f_range_mhz[1] = $value$plusargs("ring_f1=%f", f_read) ? f_read : 1159.0;
+        f_range_mhz[2] = $value$plusargs("ring_f2=%f", f_read) ? f_read : 1344.0;
         f_range_mhz[3] = $value$plusargs("ring_f3=%f", f_read) ? f_read : 1658.0;
-        if (!$value$plusargs("ring_band_step=%f", band_step)) band_step = 0.0294;
-        if (!$value$plusargs("ring_dac_gain=%f", dac_gain))   dac_gain = 7.1e-5;
-        if (!$value$plusargs("ring_start_ns=%f", start_ns))   start_ns = 0.3;
+        if (!$value$plusargs("ring_band_cap=%f", band_cap)) band_cap = 0.0331;
+        if (!$value$plusargs("ring_dac_gain=%f", dac_gain)) dac_gain = 7.1e-5;
+        if (!$value$plusargs("ring_start_ns=%f", start_ns)) start_ns = 0.3;
     end
 
-    // f = f_range / (1 + band_step)^band * (1 + dac_gain (code - 512)) * tail^0.6 * (1 + fast)
+    // f = f_range / (1 + band_cap band) * (1 + dac_gain (code - 512)) * tail^0.6 * (1 + fast)
     localparam real TAIL_EXPONENT = 0.6;
 
     function automatic real freq_mhz(input int at_range, input int at_band, input int at_code,
                                      input real at_tail, input real at_fast);
-        return f_range_mhz[at_range] / ((1.0 + band_step) ** at_band)
+        return f_range_mhz[at_range] / (1.0 + band_cap * at_band)
                * (1.0 + dac_gain * (at_code - 512)) * (at_tail ** TAIL_EXPONENT) * (1.0 + at_fast);
     endfunction
 

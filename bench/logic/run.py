@@ -55,8 +55,8 @@ def parse_reset(text):
     return int(found[0][2])
 
 
-def simulate(name, sources, folder):
-    """Compile with Icarus and run; the log is returned whatever the outcome."""
+def simulate(name, sources, folder, plusargs=()):
+    """Compile with Icarus and run; a failed run raises, with its log kept."""
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
     note(f"logic: compiling {name}")
@@ -66,7 +66,7 @@ def simulate(name, sources, folder):
     if compiled.returncode != 0:
         raise BenchError(f"{name}: iverilog failed:\n{compiled.stderr}")
     note(f"logic: running {name}")
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    ran = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), capture_output=True, text=True)
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise BenchError(f"{name}: vvp exited with {ran.returncode}, see {log}")

@@ -256,11 +256,11 @@ module tb_logic;
     int  target_band, target_code;
     logic [15:0] value;
 
-    // Step between two trained N and report the divided periods after it
-    task automatic step_case(input string name, input int n_from, input int n_to);
-        real error_pct, worst_error, overshoot, f_target;
-        int  first;
-        begin_case(name);
+    // Step between two trained N: the largest error from the 10th divided
+    // period with the new ratio, and the overshoot in the step's direction
+    task automatic measure_step(input int n_from, input int n_to,
+                                output real worst_error, output real overshoot, output int first);
+        real error_pct, f_target;
         reset_all();
         train(n_from, 0);
         train(n_to, 0);
@@ -287,6 +287,13 @@ module tb_logic;
             if (i - first >= 9 && (error_pct < 0 ? -error_pct : error_pct) > worst_error)
                 worst_error = error_pct < 0 ? -error_pct : error_pct;
         end
+    endtask
+
+    task automatic step_case(input string name, input int n_from, input int n_to);
+        real worst_error, overshoot;
+        int  first;
+        begin_case(name);
+        measure_step(n_from, n_to, worst_error, overshoot, first);
         check("new ratio reached the divider", first > 0, $sformatf("first count %0d", first));
         check("frequency within 0.5% from the 10th cycle", worst_error <= 0.5,
               $sformatf("%.3f %%", worst_error));
@@ -295,6 +302,39 @@ module tb_logic;
         check("phase error within 50 ps 60 to 160 cycles after the step", worst <= 50.0,
               $sformatf("%.1f ps", worst));
         end_case();
+    endtask
+
+    // Lock at N, enter standby, wake with the ring starting release_ns after
+    // the release, and find the last cycle of the window with the phase over 50 ps
+    localparam int WAKE_WINDOW = 1000;
+
+    real oe_fell, run_fell;
+    int  held_before, held_after;
+
+    task automatic standby_and_wake(input int n, input real release_ns, output int last_unlocked);
+        reset_all();
+        train(n, 0);
+        start(n, 1'b0);
+        repeat (700) @(posedge clk_ref);
+        write(CTRL, 16'h0003);
+        fork
+            begin @(negedge oe);  oe_fell  = $realtime; end
+            begin @(negedge run); run_fell = $realtime; end
+        join
+        @(negedge clk_ref);
+        #1 held_before = dut.acc[15:6];
+        repeat (50) @(posedge clk_ref);
+        held_after = dut.acc[15:6];
+        ring_model.start_ns = release_ns;
+        write(CTRL, 16'h0001);
+        wait (run);
+        last_unlocked = 0;
+        for (int cycle = 1; cycle <= WAKE_WINDOW; cycle++) begin
+            @(posedge clk_ref);
+            #6;
+            if (phase_error_ps > 50.0 || phase_error_ps < -50.0)
+                last_unlocked = cycle;
+        end
     endtask
 
     // Lock from an entry one LSB off, started where the release puts the
@@ -318,13 +358,45 @@ module tb_logic;
     int code_before, band_before, ratio_before;
     int misaligned;
     int bad;
-    real oe_fell, run_fell;
     int last_unlocked;
 
+    // Figures of the model bench: the step and the worst wake over one ring
+    // period of release phase at N = 12 and 20
+    localparam int WAKE_PHASES = 8;
+
+    string bench_mode;
+    real   step_error, step_overshoot, ring_period_ns;
+    int    step_first, wake_worst;
+
+    task automatic model_figures();
+        measure_step(16, 20, step_error, step_overshoot, step_first);
+        if (step_first < 0)
+            $display("model: the new ratio never reached the divider");
+        $display("step_error_pct = %.4f", step_error);
+        $display("step_overshoot_pct = %.4f", step_overshoot);
+        wake_worst = 0;
+        for (int n = 12; n <= 20; n += 8) begin
+            ring_period_ns = 1000.0 / (n * FREF_MHZ);
+            for (int phase = 0; phase < WAKE_PHASES; phase++) begin
+                standby_and_wake(n, 0.3 + ring_period_ns * phase / WAKE_PHASES, last_unlocked);
+                $display("model: wake at N = %0d, release %.3f ns later: %0d cycles",
+                         n, ring_period_ns * phase / WAKE_PHASES, last_unlocked + 1);
+                if (last_unlocked + 1 > wake_worst)
+                    wake_worst = last_unlocked + 1;
+            end
+        end
+        $display("wake_lock_cycles = %0d", wake_worst);
+    endtask
+
     initial begin
-        $display("logic bench: wandl_logic closed around the block models");
         #1 rst_n = 1'b0;
         #40 rst_n = 1'b1;
+        if ($value$plusargs("bench=%s", bench_mode) && bench_mode == "model") begin
+            $display("model bench: wandl_logic closed around the fitted block models");
+            model_figures();
+            $finish;
+        end
+        $display("logic bench: wandl_logic closed around the block models");
 
         // Lock at each end of the range and in the middle
         lock_case(20);
@@ -482,31 +554,11 @@ module tb_logic;
 
         // Standby with held codes, then wake
         begin_case("standby_wake");
-        reset_all();
-        train(20, 0);
-        start(20, 1'b0);
-        repeat (700) @(posedge clk_ref);
-        write(CTRL, 16'h0003);
-        fork
-            begin @(negedge oe);  oe_fell  = $realtime; end
-            begin @(negedge run); run_fell = $realtime; end
-        join
+        standby_and_wake(20, 0.3, last_unlocked);
         check("ring clamped two reference cycles after oe drops", run_fell - oe_fell >= 39.0,
               $sformatf("%.1f ns", run_fell - oe_fell));
-        @(negedge clk_ref);
-        #1 code_before = dut.acc[15:6];
-        repeat (50) @(posedge clk_ref);
-        check("code held in standby", dut.acc[15:6] == code_before,
-              $sformatf("%0d against %0d", dut.acc[15:6], code_before));
-        write(CTRL, 16'h0001);
-        wait (run);
-        last_unlocked = 0;
-        for (int cycle = 1; cycle <= 200; cycle++) begin
-            @(posedge clk_ref);
-            #6;
-            if (phase_error_ps > 50.0 || phase_error_ps < -50.0)
-                last_unlocked = cycle;
-        end
+        check("code held in standby", held_after == held_before,
+              $sformatf("%0d against %0d", held_after, held_before));
         check("phase within 50 ps from cycle 30 after the wake", last_unlocked < 30,
               $sformatf("last error over 50 ps at cycle %0d", last_unlocked));
         end_case();

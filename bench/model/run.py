@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Random-jitter estimate at 1000 MHz."""
+"""Model bench: block models fitted at the corner, the model loop, and the random-jitter estimate."""
 
+import importlib.util
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +16,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 from common.spice import BenchError, environment, note, read_values, run_parallel  # noqa: E402
 import cells  # noqa: E402
 import jitter  # noqa: E402
+
+# The logic bench's Icarus runner, which also runs the model loop
+_SPEC = importlib.util.spec_from_file_location("logic_run", ROOT / "bench" / "logic" / "run.py")
+logic_run = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(logic_run)
 import measure  # noqa: E402
 
 TARGET_HZ = 1000e6
@@ -232,6 +239,7 @@ class Bench:
             if not wanted:
                 break
             measure_bands(wanted)
+        self.measured = dict(measured)
         band = min(measured, key=lambda b: abs(measured[b] - TARGET_HZ))
         code = 512 + round((TARGET_HZ - measured[band]) / DAC_STEP_GUESS_HZ)
         code = min(max(code, FIT_HALF_SPAN), (1 << cells.DAC_BITS) - 1 - FIT_HALF_SPAN)
@@ -604,23 +612,89 @@ def loop_solution(gain, freq, free_running, reference):
 # The only row of this bench that is built, random_jitter, is held at tt
 ESTIMATE_CORNERS = ("tt",)
 
+# A band of the search may lie this far off the fitted ring model
+MODEL_FIT_LIMIT = 0.02
+
+
+def fit_ring(measured, gain):
+    """Range 1 of the ring model, f = F / (1 + c band) (1 + g (code - 512)), from the
+    band search at code 512 (decision early) and the tuning runs."""
+    if len(measured) < 3:
+        raise BenchError(f"model fit: {len(measured)} bands measured, at least 3 needed")
+    beta = gain["beta_s"] * FREF
+    bands = np.array(sorted(measured), dtype=float)
+    inverse = np.array([(1 - beta) / measured[int(b)] for b in bands])
+    slope, intercept = np.polyfit(bands, inverse, 1)
+    if intercept <= 0 or slope <= 0:
+        raise BenchError(f"model fit: the ring does not slow down with the band ({slope:.4g} s a band)")
+    top = 1 / intercept
+    band_cap = slope / intercept
+    worst = max(abs(top / (1 + band_cap * b) * (1 - beta) / measured[int(b)] - 1) for b in bands)
+    if worst > MODEL_FIT_LIMIT:
+        raise BenchError(f"model fit: a band lies {100 * worst:.2f}% off the fitted curve")
+    mid = top / (1 + band_cap * gain["band"])
+    return {"ring_f1": top / 1e6, "ring_band_cap": band_cap, "ring_dac_gain": gain["lsb_hz"] / mid,
+            "prop_beta_ps": gain["beta_s"] * 1e12, "fit_worst_pct": 100 * worst}
+
+
+def parse_model_figures(text):
+    """The model loop's three figures, each printed once."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^(step_error_pct|step_overshoot_pct|wake_lock_cycles) = (\S+)$", line)
+        if match:
+            if match[1] in figures:
+                raise BenchError(f"model loop: {match[1]} printed twice")
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError as error:
+                raise BenchError(f"model loop: unreadable line '{line}'") from error
+    missing = {"step_error_pct", "step_overshoot_pct", "wake_lock_cycles"} - set(figures)
+    if missing:
+        raise BenchError(f"model loop: no {', '.join(sorted(missing))} in its log")
+    return figures
+
+
+def model_loop(env, parameters):
+    """The logic closed around the fitted models in Icarus: the step and the wakes."""
+    plusargs = ["+bench=model"] + [f"+{key}={value:.6g}" for key, value in parameters.items()
+                                   if not key.startswith("fit_")]
+    note("model: logic around the fitted models, " + " ".join(plusargs[1:]))
+    text = logic_run.simulate("tb_model", logic_run.RTL + logic_run.MODELS + [logic_run.BENCH / "tb_logic.sv"],
+                              env["dir"], plusargs)
+    for line in text.splitlines():
+        if line.startswith("model: "):
+            note(line)
+    return parse_model_figures(text)
+
 
 def main():
     env = environment()
-    if env["corner"] not in ESTIMATE_CORNERS:
-        note(f"model: no estimate at {env['corner']}; the random-jitter row is held at tt, and the "
-             f"model's rows of every corner are not built yet")
-        return
     bench = Bench(env)
-    note(f"model: random-jitter estimate at {env['corner']} from simulated sensitivities and device noise, "
-         f"on the schematic netlists in {env['netlist']}")
+    note(f"model: block models fitted at {env['corner']} on the schematic netlists in {env['netlist']}")
 
     # Band, code and tuning gains near the target
     band, code = bench.search()
     gain = bench.tuning(band, code)
+    gain["band"] = band
     code = gain["code"]
     note(f"model: band {band} code {code}, {gain['lsb_hz'] / 1e3:.2f} kHz a code, "
          f"{gain['hz_per_a'] / 1e12:.4f} MHz/uA on itail, beta {gain['beta_s'] * 1e12:.3f} ps")
+
+    # Block models at this corner, then the model loop
+    parameters = fit_ring(bench.measured, gain)
+    for key, value in parameters.items():
+        print(f"{key} = {value:.6g}")
+    figures = model_loop(env, parameters)
+    print(f"step_error_pct = {figures['step_error_pct']:.4f}")
+    print(f"step_overshoot_pct = {figures['step_overshoot_pct']:.4f}")
+    print(f"wake_lock_cycles = {figures['wake_lock_cycles']:.0f}")
+
+    if env["corner"] not in ESTIMATE_CORNERS:
+        note(f"model: no random-jitter estimate at {env['corner']}; its row is held at tt")
+        print(f"model_cpu_s = {bench.cpu:.1f}")
+        return
+    note(f"model: random-jitter estimate at {env['corner']} from simulated sensitivities and device noise")
 
     # Impulse sensitivity, with the detector's edges and sweeps beside it
     isf_deck, isf_wave, kicks = bench.isf_run(band, code, 1 / gain["expected_hz"])

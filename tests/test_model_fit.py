@@ -1,0 +1,75 @@
+"""Fit of the ring model and the model loop's figures."""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "bench" / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+SPEC = importlib.util.spec_from_file_location("model_run", ROOT / "bench" / "model" / "run.py")
+model_run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(model_run)
+BenchError = model_run.BenchError
+
+FREF = 50e6
+
+
+def ring(top, cap, beta_s, bands):
+    """Band search figures of a ring that follows the model, measured with early decisions."""
+    early = 1 - beta_s * FREF
+    return {band: top / (1 + cap * band) * early for band in bands}
+
+
+def test_fit_recovers_the_ring():
+    gain = {"beta_s": 3.2e-12, "lsb_hz": 70e3, "band": 9}
+    fitted = model_run.fit_ring(ring(1159e6, 0.0331, 3.2e-12, (12, 20, 28, 9)), gain)
+    assert fitted["ring_f1"] == pytest.approx(1159.0, rel=1e-9)
+    assert fitted["ring_band_cap"] == pytest.approx(0.0331, rel=1e-9)
+    assert fitted["ring_dac_gain"] == pytest.approx(70e3 / (1159e6 / (1 + 0.0331 * 9)), rel=1e-9)
+    assert fitted["prop_beta_ps"] == pytest.approx(3.2)
+    assert fitted["fit_worst_pct"] < 1e-9
+
+
+def test_fit_tells_a_steep_ring_from_a_shallow_one():
+    gain = {"beta_s": 3e-12, "lsb_hz": 70e3, "band": 10}
+    shallow = model_run.fit_ring(ring(1000e6, 0.02, 3e-12, (10, 20, 30)), gain)
+    steep = model_run.fit_ring(ring(1000e6, 0.04, 3e-12, (10, 20, 30)), gain)
+    assert steep["ring_band_cap"] == pytest.approx(2 * shallow["ring_band_cap"], rel=1e-9)
+
+
+@pytest.mark.parametrize("measured", [
+    {12: 900e6, 20: 800e6},
+    {12: 700e6, 20: 800e6, 28: 900e6},
+    {10: 1000e6 / 1.2, 20: 1000e6 / 1.4 * 1.05, 30: 1000e6 / 1.6},
+])
+def test_fit_refuses_a_ring_it_cannot_describe(measured):
+    with pytest.raises(BenchError):
+        model_run.fit_ring(measured, {"beta_s": 3e-12, "lsb_hz": 70e3, "band": 20})
+
+
+LOG = """model bench: wandl_logic closed around the fitted block models
+step_error_pct = 0.0232
+step_overshoot_pct = 0.0410
+model: wake at N = 12, release 0.000 ns later: 418 cycles
+wake_lock_cycles = 418
+"""
+
+
+def test_model_figures():
+    assert model_run.parse_model_figures(LOG) == {"step_error_pct": 0.0232, "step_overshoot_pct": 0.0410,
+                                                  "wake_lock_cycles": 418.0}
+
+
+@pytest.mark.parametrize("log", [
+    LOG.replace("wake_lock_cycles = 418\n", ""),
+    LOG.replace("0.0232", "x"),
+    LOG + "step_error_pct = 0.1\n",
+    "",
+])
+def test_model_figures_missing_or_garbled_fail(log):
+    with pytest.raises(BenchError):
+        model_run.parse_model_figures(log)

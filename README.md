@@ -107,6 +107,26 @@ The ring rows above come from the sign-off run of the final cells described belo
 
 Every figure comes from the sign-off run of the final cells (below). An earlier sign-off run had given no jitter or spur figure at ss_hot: its transistor run moved the reference 9.93 ns early and lost one reference edge, although its other nine cycles were in lock (`doc/failures.rst`); the bench's reference waveform is repaired. The v0.1 figures of the whole transistor lock (`make lock`, 24.8 ps over cycles 21 to 40) and of the step of N from 20 to 19 (`make step`) were made with the v0.1 cells and have not been repeated.
 
+### Logic
+
+The logic's settings cross into the divided clock as one bundle: on the falling edge of `clk_ref` the logic writes P, S, band, range, the DAC code and its thermometer units into one of eight banks, and the divided clock follows a Gray-coded pointer to the newest bank through two flops. The counters latch P and S from that bank at the same reload at which the DAC and band registers take it, three reloads after the falling edge, and the writer never overwrites a bank that the divided side may still hold. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing.
+
+The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes the logic around the block models in `model/` (ring with its ranges, bands and DAC, divider, detector with its offset and resolution time, proportional path and bias), each written as its equation reads. Its parameters are typed in from the typical schematic (band step 2.94%, 71 kHz a code at 1000 MHz, proportional step 3.22 ps, lowest and highest frequency 360.8 and 1718.0 MHz), and the model bench does not fit them at each corner yet. Its run in this release gave:
+
+| Case | Checks | Result |
+|---|---|---|
+| `lock_n20`, `lock_n16`, `lock_n12` | lock from an entry one code off, within 50 ps over cycles 700 to 800 | 3.7, 3.3, 3.5 ps |
+| `step_up`, `step_down` | 800 to 1000 MHz and back with the table trained: frequency within 0.5% from the 10th cycle, overshoot under 1%, phase within 50 ps | 0.021% and 0.025%, 4.0 and 3.3 ps |
+| `lms_learns` | an entry six codes high, ten round trips of 16 to 20 with the LMS on | 658 against the model's 657 |
+| `one_reload` | a step from 16 to 20 with the divided edge across the staging edge in 50 ps steps over +-1 ns | ratio, band and code on one reload at all 41 offsets |
+| `crossing_sweep` | the code moving in 599 of 600 cycles with the divided edge drifting through every phase | no capture of a bank that moved within 150 ps, every applied code staged |
+| `decision_timing` | the detector resolving 1.1 ns after its clock | every falling edge moves the accumulator by that cycle's decision |
+| `release_keeps_codes` | DAC code and band from the enable to six reloads after the release | unchanged |
+| `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
+| `standby_wake` | `oe` two cycles before the clamp, codes held, phase within 50 ps by cycle 30 after the wake | fails: `oe` and the clamp drop together, and the phase error stays over 50 ps until cycle 195 (no divider preload or x4 gain yet) |
+
+The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The cold-start sequencer, lock detect, band hop and standby machine are not built yet, nor their cases (`signoff/pending`).
+
 ### Random jitter
 
 The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. At tt it gives 23.7 ps against the 12 ps row (sign-off run of the final cells), with the proportional trim at x4, whose bandwidth of 4.68 MHz is the nearest of the trims to 2 MHz by ratio and whose detector sigma is 23.7 ps. The tail chain, which includes the replica's noise on `vbp`, still dominates, and `random_jitter` stays in `signoff/pending`.
@@ -171,7 +191,8 @@ make test
 |---|---|
 | `analog/` | one xschem leaf cell a block (`.sch`, `.sym`), the assembly `wandl_analog.spice` (its halves `wandl_control` and `wandl_clock`) |
 | `rtl/` | the loop logic, one module a file |
-| `bench/` | `osc`, `loop`, `lock`, `step` and `model` benches, the block benches (`ring`, `idac`, `d2s`, `bbpd`, `div`), and the crossings configuration `bench/crossings/crossings.toml` |
+| `model/` | real-number models of the analog blocks for the logic bench, one a file |
+| `bench/` | `osc`, `loop`, `lock`, `step`, `model` and `logic` benches, the block benches (`ring`, `idac`, `d2s`, `bbpd`, `div`), and the crossings configuration `bench/crossings/crossings.toml` |
 | `tools/` | measurement code: `measure.py` (phase error, time interval error, spur, periods per division), `jitter.py` (impulse sensitivity, noise integration, the bang-bang loop), `dac_measure.py` (DNL, injected charge) |
 | `signoff/` | `wandl.toml`, the locked `wandl.limits.toml`, and `pending` |
 | `tests/` | unit tests of the measurement, search and fit code, the netlists and the logic |
