@@ -38,9 +38,9 @@ LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/tb_*.sv)))
 test-logic: $(LOGIC_TESTS:%=test-logic-%)
 
 # A testbench passes only if it reports its count with no failure
-test-logic-%: tests/logic/%.sv $(RTL)
+test-logic-%: tests/logic/%.sv $(RTL) bench/logic/crossing_monitor.sv $(wildcard bench/logic/*.svh tests/logic/*.svh)
 	@mkdir -p $(BUILD)/logic
-	iverilog -g2012 -Wall -o $(BUILD)/logic/$*.vvp $(RTL) $<
+	iverilog -g2012 -Wall -I bench/logic -I tests/logic -o $(BUILD)/logic/$*.vvp $(RTL) bench/logic/crossing_monitor.sv $<
 	vvp -n $(BUILD)/logic/$*.vvp | tee $(BUILD)/logic/$*.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(BUILD)/logic/$*.log
 

@@ -14,6 +14,7 @@ from common.spice import BenchError, note  # noqa: E402
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODELS = sorted((ROOT / "model").glob("*.sv"))
 BENCH = ROOT / "bench" / "logic"
+LOOP_SOURCES = RTL + MODELS + [BENCH / "crossing_monitor.sv", BENCH / "tb_logic.sv"]
 
 CASE_LINE = re.compile(r"^case (\w+): (pass|FAIL)$")
 SUMMARY = re.compile(r"^(failures|cases|reset_unknowns) = (\d+)$")
@@ -60,7 +61,7 @@ def simulate(name, sources, folder, plusargs=()):
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
     note(f"logic: compiling {name}")
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)]
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(BENCH), "-o", str(image)]
                               + [str(path) for path in sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
@@ -77,7 +78,7 @@ def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    text = simulate("tb_logic", RTL + MODELS + [BENCH / "tb_logic.sv"], folder)
+    text = simulate("tb_logic", LOOP_SOURCES, folder)
     failures, cases, failed = parse_bench(text)
     for name in failed:
         note(f"logic: case {name} failed")

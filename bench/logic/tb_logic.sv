@@ -12,16 +12,7 @@ module tb_logic;
     logic [2:0]  addr    = '0;
     logic [15:0] wdata   = '0;
     logic        we      = 1'b0;
-    logic [15:0] rdata;
-    logic [9:0]  code;
-    logic [14:0] dac_unit;
-    logic [5:0]  dac_fine;
-    logic [4:0]  band;
-    logic [1:0]  range;
-    logic [3:0]  p;
-    logic        s;
-    logic [1:0]  kp;
-    logic        analog_en, stby, wake, run, div_rst, oe;
+    `include "logic_outputs.svh"
 
     always #10 clk_ref = ~clk_ref;
 
@@ -183,56 +174,12 @@ module tb_logic;
         div_ratios.push_back(divider_model.ratio);
     end
 
-    // Crossing monitors: a capture reads a bank that stood still around the
-    // divided edge, and the writer's pointer moves one bit at a time
-    localparam realtime WINDOW = 0.15;
-
-    real        bank_changed [8];
-    int         unsafe_captures = 0;
-    int         gray_moves = 0;
-    logic [2:0] head_gray_last = '0;
-    logic [2:0] gray_change;
-    bit         staged_seen [1024];
-    int         unstaged = 0;
-    int         unit_mismatch = 0;
-    int         read_bank;
-    int         bundle_writes = 0;
-
-    initial
-        for (int i = 0; i < 8; i++)
-            bank_changed[i] = -1.0e9;
-
-    always @(negedge clk_ref) begin
-        #0.001;
-        staged_seen[dut.crossing_inst.staged[24:15]] = 1'b1;
-        if (dut.crossing_inst.head_gray != head_gray_last)
-            bank_changed[dut.crossing_inst.head] = $realtime;
-        gray_change = dut.crossing_inst.head_gray ^ head_gray_last;
-        if (int'(gray_change[0]) + int'(gray_change[1]) + int'(gray_change[2]) > 1 && rst_n)
-            gray_moves++;
-        if (dut.crossing_inst.head_gray != head_gray_last)
-            bundle_writes++;
-        head_gray_last = dut.crossing_inst.head_gray;
-    end
-
-    function automatic logic [2:0] from_gray(input logic [2:0] gray);
-        return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
-    endfunction
-
-    always @(posedge div_clk) begin
-        read_bank = from_gray(dut.crossing_inst.head_sync2);
-        if ($realtime - bank_changed[read_bank] < WINDOW)
-            unsafe_captures++;
-        #(WINDOW);
-        if ($realtime - bank_changed[read_bank] < 2 * WINDOW)
-            unsafe_captures++;
-        if (dut.crossing_inst.release_count == 2'd3) begin
-            if (!staged_seen[code])
-                unstaged++;
-            if (dac_unit != 15'((1 << code[9:6]) - 1))
-                unit_mismatch++;
-        end
-    end
+    // Crossing monitor
+    crossing_monitor monitor (
+        .clk_ref (clk_ref), .rst_n (rst_n), .div_clk (div_clk),
+        .head (dut.crossing_inst.head), .head_gray (dut.crossing_inst.head_gray),
+        .head_sync2 (dut.crossing_inst.head_sync2), .release_count (dut.crossing_inst.release_count),
+        .staged_code (dut.crossing_inst.staged[24:15]), .code (code), .dac_unit (dac_unit));
 
     // Decisions against the accumulator's moves on the falling edge
     int   decision_moves = 0;
@@ -465,27 +412,20 @@ module tb_logic;
         // through every phase, the ring unable to reach its target
         begin_case("crossing_sweep");
         reset_all();
-        unsafe_captures = 0;
-        gray_moves = 0;
-        unstaged = 0;
-        unit_mismatch = 0;
-        foreach (staged_seen[i])
-            staged_seen[i] = 1'b0;
-        staged_seen[512] = 1'b1;
+        monitor.clear();
         write(BAND, {9'd0, 2'd0, 5'd0});
-        bundle_writes = 0;
         write(GAIN, {11'd0, 3'd0, 2'd0});
         write(CODE, 16'd100);
         start(20, 1'b0);
         repeat (600) @(posedge clk_ref);
-        check("no capture of a bank that moved within 150 ps", unsafe_captures == 0,
-              $sformatf("%0d", unsafe_captures));
-        check("pointer moves one bit at a time", gray_moves == 0, $sformatf("%0d", gray_moves));
-        check("every applied code was staged", unstaged == 0, $sformatf("%0d unstaged", unstaged));
-        check("DAC units match the applied code", unit_mismatch == 0,
-              $sformatf("%0d", unit_mismatch));
-        check("a bundle staged in most cycles", bundle_writes > 400,
-              $sformatf("%0d writes in 600 cycles", bundle_writes));
+        check("no capture of a bank that moved within 150 ps", monitor.unsafe_captures == 0,
+              $sformatf("%0d", monitor.unsafe_captures));
+        check("pointer moves one bit at a time", monitor.gray_moves == 0, $sformatf("%0d", monitor.gray_moves));
+        check("every applied code was staged", monitor.unstaged == 0, $sformatf("%0d unstaged", monitor.unstaged));
+        check("DAC units match the applied code", monitor.unit_mismatch == 0,
+              $sformatf("%0d", monitor.unit_mismatch));
+        check("a bundle staged in most cycles", monitor.bundle_writes > 400,
+              $sformatf("%0d writes in 600 cycles", monitor.bundle_writes));
         end_case();
 
         // V12: with the detector resolving 1.1 ns after its clock, every

@@ -660,8 +660,7 @@ def model_loop(env, parameters):
     plusargs = ["+bench=model"] + [f"+{key}={value:.6g}" for key, value in parameters.items()
                                    if not key.startswith("fit_")]
     note("model: logic around the fitted models, " + " ".join(plusargs[1:]))
-    text = logic_run.simulate("tb_model", logic_run.RTL + logic_run.MODELS + [logic_run.BENCH / "tb_logic.sv"],
-                              env["dir"], plusargs)
+    text = logic_run.simulate("tb_model", logic_run.LOOP_SOURCES, env["dir"], plusargs)
     for line in text.splitlines():
         if line.startswith("model: "):
             note(line)

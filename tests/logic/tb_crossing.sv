@@ -11,42 +11,14 @@ module tb_crossing;
     logic [2:0]  addr    = '0;
     logic [15:0] wdata   = '0;
     logic        we      = 1'b0;
-    logic [15:0] rdata;
-    logic [9:0]  code;
-    logic [14:0] dac_unit;
-    logic [5:0]  dac_fine;
-    logic [4:0]  band;
-    logic [1:0]  range;
-    logic [3:0]  p;
-    logic        s;
-    logic [1:0]  kp;
-    logic        analog_en, stby, wake, run, div_rst, oe;
-
-    int passed = 0;
-    int failed = 0;
+    `include "logic_outputs.svh"
 
     wandl_logic dut (.*);
 
     // 50 MHz reference
     always #10 clk_ref = ~clk_ref;
 
-    task automatic check(input string what, input int got, input int want);
-        if (got == want) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: got %0d, want %0d", what, got, want);
-        end
-    endtask
-
-    task automatic write(input logic [2:0] a, input logic [15:0] d);
-        @(negedge clk_ref);
-        addr = a;
-        wdata = d;
-        we = 1'b1;
-        @(posedge clk_ref);
-        #1 we = 1'b0;
-    endtask
+    `include "checks.svh"
 
     // Divided clock: free period, or locked to the reference at an offset
     real div_period = 20.0;
@@ -82,59 +54,17 @@ module tb_crossing;
         s_count <= s;
     end
 
-    // Setup and hold window of a capture flop, and when each bank last moved
-    localparam realtime WINDOW = 0.15;
-
-    realtime bank_changed [8];
-    int      unsafe_captures = 0;
-    int      gray_violations = 0;
-    int      unstaged = 0;
-    int      unit_mismatch = 0;
-    bit      staged_seen [1024];
-    logic [2:0] head_gray_last = '0;
-    logic [2:0] gray_change;
-
-    always @(negedge clk_ref) begin
-        #0.001;
-        staged_seen[dut.crossing_inst.staged[24:15]] = 1'b1;
-        bank_changed[dut.crossing_inst.head] = $realtime;
-        gray_change = dut.crossing_inst.head_gray ^ head_gray_last;
-        if (int'(gray_change[0]) + int'(gray_change[1]) + int'(gray_change[2]) > 1)
-            gray_violations++;
-        head_gray_last = dut.crossing_inst.head_gray;
-    end
-
-    function automatic logic [2:0] from_gray(input logic [2:0] gray);
-        return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
-    endfunction
-
-    // Every capture must read a bank that stood still around the edge
-    int read_bank;
-
-    always @(posedge div_clk) begin
-        read_bank = from_gray(dut.crossing_inst.head_sync2);
-        if ($realtime - bank_changed[read_bank] < WINDOW)
-            unsafe_captures++;
-        #(WINDOW);
-        if ($realtime - bank_changed[read_bank] < 2 * WINDOW)
-            unsafe_captures++;
-        if (dut.crossing_inst.release_count == 2'd3) begin
-            if (!staged_seen[code])
-                unstaged++;
-            if (dac_unit != 15'((1 << code[9:6]) - 1))
-                unit_mismatch++;
-        end
-    end
+    // Crossing monitor
+    crossing_monitor monitor (
+        .clk_ref (clk_ref), .rst_n (rst_n), .div_clk (div_clk),
+        .head (dut.crossing_inst.head), .head_gray (dut.crossing_inst.head_gray),
+        .head_sync2 (dut.crossing_inst.head_sync2), .release_count (dut.crossing_inst.release_count),
+        .staged_code (dut.crossing_inst.staged[24:15]), .code (code), .dac_unit (dac_unit));
 
     task automatic reset_logic();
         #1 rst_n = 1'b0;
         #1 rst_n = 1'b1;
-        foreach (staged_seen[i])
-            staged_seen[i] = 1'b0;
-        staged_seen[512] = 1'b1;
-        for (int i = 0; i < 8; i++)
-            bank_changed[i] = -100.0;
-        head_gray_last = '0;
+        monitor.clear();
     endtask
 
     // Enable the loop at N with the given entry, and wait for the release
@@ -166,10 +96,10 @@ module tb_crossing;
         repeat (1200) @(posedge clk_ref);
         early = 1'b1;
         repeat (1200) @(posedge clk_ref);
-        check("captures of a bank that moved within 150 ps", unsafe_captures, 0);
-        check("pointer changes of more than one bit", gray_violations, 0);
-        check("applied codes that were never staged", unstaged, 0);
-        check("DAC units that do not match the applied code", unit_mismatch, 0);
+        check("captures of a bank that moved within 150 ps", monitor.unsafe_captures, 0);
+        check("pointer changes of more than one bit", monitor.gray_moves, 0);
+        check("applied codes that were never staged", monitor.unstaged, 0);
+        check("DAC units that do not match the applied code", monitor.unit_mismatch, 0);
         write(3'd0, 16'h0000);
 
         // P5: a step from N = 16 to 20 with the divided edge 1 ns either side

@@ -11,19 +11,7 @@ module tb_two_point;
     logic [2:0]  addr    = '0;
     logic [15:0] wdata   = '0;
     logic        we      = 1'b0;
-    logic [15:0] rdata;
-    logic [9:0]  code;
-    logic [14:0] dac_unit;
-    logic [5:0]  dac_fine;
-    logic [4:0]  band;
-    logic [1:0]  range;
-    logic [3:0]  p;
-    logic        s;
-    logic [1:0]  kp;
-    logic        analog_en, stby, wake, run, div_rst, oe;
-
-    int passed = 0;
-    int failed = 0;
+    `include "logic_outputs.svh"
 
     wandl_logic dut (.*);
 
@@ -47,23 +35,7 @@ module tb_two_point;
         s_count <= s;
     end
 
-    task automatic check(input string what, input int got, input int want);
-        if (got == want) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s: got %0d, want %0d", what, got, want);
-        end
-    endtask
-
-    task automatic write(input logic [2:0] a, input logic [15:0] d);
-        @(negedge clk_ref);
-        addr = a;
-        wdata = d;
-        we = 1'b1;
-        @(posedge clk_ref);
-        #1 we = 1'b0;
-    endtask
+    `include "checks.svh"
 
     task automatic read_entry(input int n, output logic [15:0] entry);
         write(3'd6, 16'(n - 12));
