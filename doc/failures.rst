@@ -385,3 +385,24 @@ are slower at cold with passives high. Not repaired yet: a band change at a
 step would leave a phase error of some hundreds of picoseconds there, so
 the pull-up needs a lower resistance, which changes ``ring_core``; the
 finding is listed under ``crossings`` in ``signoff/pending``.
+
+DAC DNL past -0.5 LSB at two mismatch seeds
+-------------------------------------------
+With 20 fixed mismatch seeds (``make idac-dnl``) the DAC met DNL above
+-0.5 LSB at tt (worst -0.426 LSB) but missed at ss_hot (-0.5045 LSB, seed 19,
+959 to 960) and at ff_cold (-0.5033 LSB, seed 10, 543 to 544). Block runs
+without mismatch showed the cause at ss_hot: the units' cascodes (2.4/1.2, a
+W/L of 2) ran at a higher current density than the splitter of the lower
+bits (64 units of 0.84/10, a W/L of 5.4), so the units' source node sat
+below the copy's and ran short of headroom at ss_hot, where the DNL was
+already -0.20 to -0.31 LSB and fell with the code. At ff_cold the miss was
+the splitter's random mismatch (0.30 LSB standard deviation at that step).
+
+The cascodes went to 6.4/1.2, the W/L of the whole splitter, and the
+splitter units to 1.2/14, twice the area at about the same W/L. The 20
+seeds then give -0.336, -0.325 and -0.412 LSB at tt, ss_hot and ff_cold,
+each at the 63 to 64 carry, which is set by unit-to-copy mismatch at the
+kit's longest L. A first attempt with splitter units of 1.68/20 met the DNL
+as well but raised the update charge at ss_hot to 1.88 fC against 1 fC
+(``idac_glitch``), and was dropped; the kept sizes give 0.13, 0.78 and
+0.32 fC.

@@ -80,9 +80,9 @@ osc_low, osc_high and osc_overlap are met at all four, with no setting stopped. 
 | Band set before and after the operating point (`band_order`) | within 1 code | 0.007 | 0.018 | 0.077 codes | sign-off run |
 | Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 4.96 | 3.83 | 5.45 | sign-off run |
 | Replica settling from enable (`replica_settling`) | at most 5 ns | 4.17 | 5.81 (not met) | 4.23 ns | sign-off run |
-| Worst DAC DNL at any carry, 20 mismatch seeds (`make idac-dnl`) | above -0.5 LSB (plan) | -0.426 | -0.5045 (not met) | -0.5033 LSB (not met) | `idac` block run |
-| Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.28 | 0.38 | 0.42 fC | `idac_glitch` block run |
-| DAC LSB, span and base current | | 26.4 nA, 27.0 uA, 297.5 uA | | | `idac` block run |
+| Worst DAC DNL at any carry, 20 mismatch seeds (`make idac-dnl`) | above -0.5 LSB (plan) | -0.336 | -0.325 | -0.412 LSB | `idac` block run |
+| Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.13 | 0.78 | 0.32 fC | `idac_glitch` block run |
+| DAC LSB, span and base current | | 26.4 nA, 27.0 uA, 297.6 uA | | | `idac` block run |
 | Noise of the DAC output with the bias and the ring's diode, 1 MHz | | 9.3 pA/rtHz (262 in v0.1) | | | `idac_noise` block run |
 | d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | `d2s` block run |
 | d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | `d2s` block run |
