@@ -37,7 +37,7 @@ Findings of the first review
      - Clamp: ``ring_core`` (``run``), exercised by every ``osc`` and ``loop``
        run. Release flop: logic test ``tb_two_point``. The logic bench's
        ``standby_wake`` case fails: without the divider preload and the x4
-       gain, the phase error stays over 50 ps until cycle 195 after a wake
+       gain, the phase error stays over 50 ps until cycle 207 after a wake
        (``divider-preload``, ``logic-kp-boost``).
    * - R3
      - blocker

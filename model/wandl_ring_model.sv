@@ -30,12 +30,14 @@ module wandl_ring_model (
         if (!$value$plusargs("ring_start_ns=%f", start_ns)) start_ns = 0.3;
     end
 
-    // f = f_range / (1 + band_cap band) * (1 + dac_gain (code - 512)) * tail^0.6 * (1 + fast)
+    // Each band step switches one unit of capacitance off, so band 31 is the fastest:
+    // f = f_range / (1 + band_cap (31 - band)) * (1 + dac_gain (code - 512)) * tail^0.6 * (1 + fast)
     localparam real TAIL_EXPONENT = 0.6;
+    localparam int  TOP_BAND = 31;
 
     function automatic real freq_mhz(input int at_range, input int at_band, input int at_code,
                                      input real at_tail, input real at_fast);
-        return f_range_mhz[at_range] / (1.0 + band_cap * at_band)
+        return f_range_mhz[at_range] / (1.0 + band_cap * (TOP_BAND - at_band))
                * (1.0 + dac_gain * (at_code - 512)) * (at_tail ** TAIL_EXPONENT) * (1.0 + at_fast);
     endfunction
 

@@ -21,7 +21,7 @@ FREF = 50e6
 def ring(top, cap, beta_s, bands):
     """Band search figures of a ring that follows the model, measured with early decisions."""
     early = 1 - beta_s * FREF
-    return {band: top / (1 + cap * band) * early for band in bands}
+    return {band: top / (1 + cap * (31 - band)) * early for band in bands}
 
 
 def test_fit_recovers_the_ring():
@@ -29,7 +29,7 @@ def test_fit_recovers_the_ring():
     fitted = model_run.fit_ring(ring(1159e6, 0.0331, 3.2e-12, (12, 20, 28, 9)), gain)
     assert fitted["ring_f1"] == pytest.approx(1159.0, rel=1e-9)
     assert fitted["ring_band_cap"] == pytest.approx(0.0331, rel=1e-9)
-    assert fitted["ring_dac_gain"] == pytest.approx(70e3 / (1159e6 / (1 + 0.0331 * 9)), rel=1e-9)
+    assert fitted["ring_dac_gain"] == pytest.approx(70e3 / (1159e6 / (1 + 0.0331 * 22)), rel=1e-9)
     assert fitted["prop_beta_ps"] == pytest.approx(3.2)
     assert fitted["fit_worst_pct"] < 1e-9
 
@@ -43,8 +43,8 @@ def test_fit_tells_a_steep_ring_from_a_shallow_one():
 
 @pytest.mark.parametrize("measured", [
     {12: 900e6, 20: 800e6},
-    {12: 700e6, 20: 800e6, 28: 900e6},
-    {10: 1000e6 / 1.2, 20: 1000e6 / 1.4 * 1.05, 30: 1000e6 / 1.6},
+    {12: 900e6, 20: 800e6, 28: 700e6},
+    {10: 1000e6 / 1.6, 20: 1000e6 / 1.4 * 1.05, 30: 1000e6 / 1.2},
 ])
 def test_fit_refuses_a_ring_it_cannot_describe(measured):
     with pytest.raises(BenchError):

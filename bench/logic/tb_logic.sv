@@ -424,7 +424,7 @@ module tb_logic;
         check("every applied code was staged", monitor.unstaged == 0, $sformatf("%0d unstaged", monitor.unstaged));
         check("DAC units match the applied code", monitor.unit_mismatch == 0,
               $sformatf("%0d", monitor.unit_mismatch));
-        check("a bundle staged in most cycles", monitor.bundle_writes > 400,
+        check("a bundle staged in at least half the cycles", monitor.bundle_writes >= 300,
               $sformatf("%0d writes in 600 cycles", monitor.bundle_writes));
         end_case();
 

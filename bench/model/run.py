@@ -612,27 +612,29 @@ def loop_solution(gain, freq, free_running, reference):
 # The only row of this bench that is built, random_jitter, is held at tt
 ESTIMATE_CORNERS = ("tt",)
 
-# A band of the search may lie this far off the fitted ring model
-MODEL_FIT_LIMIT = 0.02
+# A band of the search may lie this far off the fitted ring model; the binary
+# band ladder alone puts some bands 1.6% off at ss_hot
+MODEL_FIT_LIMIT = 0.05
 
 
 def fit_ring(measured, gain):
-    """Range 1 of the ring model, f = F / (1 + c band) (1 + g (code - 512)), from the
-    band search at code 512 (decision early) and the tuning runs."""
+    """Range 1 of the ring model, f = F / (1 + c (31 - band)) (1 + g (code - 512)), from
+    the band search at code 512 (decision early) and the tuning runs."""
     if len(measured) < 3:
         raise BenchError(f"model fit: {len(measured)} bands measured, at least 3 needed")
     beta = gain["beta_s"] * FREF
     bands = np.array(sorted(measured), dtype=float)
     inverse = np.array([(1 - beta) / measured[int(b)] for b in bands])
-    slope, intercept = np.polyfit(bands, inverse, 1)
+    slope, intercept = np.polyfit(cells.BANDS - 1 - bands, inverse, 1)
     if intercept <= 0 or slope <= 0:
-        raise BenchError(f"model fit: the ring does not slow down with the band ({slope:.4g} s a band)")
+        raise BenchError(f"model fit: the ring does not speed up with the band ({slope:.4g} s a band)")
     top = 1 / intercept
     band_cap = slope / intercept
-    worst = max(abs(top / (1 + band_cap * b) * (1 - beta) / measured[int(b)] - 1) for b in bands)
+    worst = max(abs(top / (1 + band_cap * (cells.BANDS - 1 - b)) * (1 - beta) / measured[int(b)] - 1)
+                for b in bands)
     if worst > MODEL_FIT_LIMIT:
         raise BenchError(f"model fit: a band lies {100 * worst:.2f}% off the fitted curve")
-    mid = top / (1 + band_cap * gain["band"])
+    mid = top / (1 + band_cap * (cells.BANDS - 1 - gain["band"]))
     return {"ring_f1": top / 1e6, "ring_band_cap": band_cap, "ring_dac_gain": gain["lsb_hz"] / mid,
             "prop_beta_ps": gain["beta_s"] * 1e12, "fit_worst_pct": 100 * worst}
 

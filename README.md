@@ -2,7 +2,7 @@
 
 WANDL is a clock generator for the per-tile clock of a many-core SoC on SKY130 at 1.8 V. It is a bang-bang digital PLL that multiplies a 50 MHz reference by an integer N from 12 to 20 (600 to 1000 MHz). A step between operating points needs no relock: the new divider ratio and a learned integral code take effect on the same divided edge (two-point injection), and a sign-sign LMS keeps the table of codes, one entry per N, matched to the ring's nonlinear tuning curve (adaptive piecewise-linear predistortion).
 
-This release (v0.2a) repairs the analog blocks that the review of v0.1 found faulty. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
+This release repairs the analog blocks that the review of v0.1 found faulty (v0.2a) and begins the complete logic (v0.2b): the settings cross into the divided clock as one bundle, the decision is taken on the falling reference edge, and real-number models of the blocks close the logic's loops in a self-checking logic bench and in the model bench at every corner. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
 
 ## Block diagram
 
@@ -111,19 +111,19 @@ Every figure comes from the sign-off run of the final cells (below). An earlier 
 
 The logic's settings cross into the divided clock as one bundle: on the falling edge of `clk_ref` the logic writes P, S, band, range, the DAC code and its thermometer units into one of eight banks, and the divided clock follows a Gray-coded pointer to the newest bank through two flops. The counters latch P and S from that bank at the same reload at which the DAC and band registers take it, three reloads after the falling edge, and the writer never overwrites a bank that the divided side may still hold. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing.
 
-The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes the logic around the block models in `model/` (ring with its ranges, bands and DAC, divider, detector with its offset and resolution time, proportional path and bias), each written as its equation reads. The logic bench uses typical parameters typed in from the sign-off run before the replica's repair: range 1 at 1159 MHz in band 0 and code 512, 3.31% of band 0's capacitance a band, 71 kHz a code at 1000 MHz, a proportional step of 3.22 ps, and the other ranges from their measured spans. The `model` bench fits range 1, the band capacitance, the DAC gain and the proportional step at each corner from its own ring runs and runs the same step and wakes on that fit (below). The logic bench's run in this release gave:
+The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes the logic around the block models in `model/` (ring with its ranges, bands and DAC, divider, detector with its offset and resolution time, proportional path and bias), each written as its equation reads. The logic bench uses typical parameters typed in from the sign-off run before the replica's repair: range 1 at 1159 MHz in band 31 and code 512, one band adding 3.31% of band 31's capacitance, 71 kHz a code at 1000 MHz, a proportional step of 3.22 ps, and the other ranges from their measured spans. The `model` bench fits range 1, the band capacitance, the DAC gain and the proportional step at each corner from its own ring runs and runs the same step and wakes on that fit (below). The logic bench's run in this release gave:
 
 | Case | Checks | Result |
 |---|---|---|
-| `lock_n20`, `lock_n16`, `lock_n12` | lock from an entry one code off, within 50 ps over cycles 700 to 800 | 3.7, 3.3, 3.5 ps |
-| `step_up`, `step_down` | 800 to 1000 MHz and back with the table trained: frequency within 0.5% from the 10th cycle, overshoot under 1%, phase within 50 ps | 0.021% and 0.025%, 4.0 and 3.3 ps |
-| `lms_learns` | an entry six codes high, ten round trips of 16 to 20 with the LMS on | 658 against the model's 657 |
+| `lock_n20`, `lock_n16`, `lock_n12` | lock from an entry one code off, within 50 ps over cycles 700 to 800 | 3.2, 3.7, 3.8 ps |
+| `step_up`, `step_down` | 800 to 1000 MHz and back with the table trained: frequency within 0.5% from the 10th cycle, overshoot under 1%, phase within 50 ps | 0.023% and 0.026%, 4.2 and 3.6 ps |
+| `lms_learns` | an entry six codes high, ten round trips of 16 to 20 with the LMS on | 592 against the model's 591 |
 | `one_reload` | a step from 16 to 20 with the divided edge across the staging edge in 50 ps steps over +-1 ns | ratio, band and code on one reload at all 41 offsets |
-| `crossing_sweep` | the code moving in 599 of 600 cycles with the divided edge drifting through every phase | no capture of a bank that moved within 150 ps, every applied code staged |
+| `crossing_sweep` | the code moving in 437 of 600 cycles with the divided edge drifting through every phase, the ring unable to reach its target | no capture of a bank that moved within 150 ps, every applied code staged |
 | `decision_timing` | the detector resolving 1.1 ns after its clock | every falling edge moves the accumulator by that cycle's decision |
 | `release_keeps_codes` | DAC code and band from the enable to six reloads after the release | unchanged |
 | `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
-| `standby_wake` | `oe` two cycles before the clamp, codes held, phase within 50 ps by cycle 30 after the wake | fails: `oe` and the clamp drop together, and the phase error stays over 50 ps until cycle 195 (no divider preload or x4 gain yet) |
+| `standby_wake` | `oe` two cycles before the clamp, codes held, phase within 50 ps by cycle 30 after the wake | fails: `oe` and the clamp drop together, and the phase error stays over 50 ps until cycle 207 (no divider preload or x4 gain yet) |
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The cold-start sequencer, lock detect, band hop and standby machine are not built yet, nor their cases (`signoff/pending`).
 
