@@ -30,6 +30,9 @@ def test_fit_recovers_the_ring():
     assert fitted["ring_f1"] == pytest.approx(1159.0, rel=1e-9)
     assert fitted["ring_band_cap"] == pytest.approx(0.0331, rel=1e-9)
     assert fitted["ring_dac_gain"] == pytest.approx(70e3 / (1159e6 / (1 + 0.0331 * 22)), rel=1e-9)
+    assert fitted["ring_b12"] == pytest.approx(1159.0 / (1 + 0.0331 * 19), rel=1e-9)
+    assert set(key for key in fitted if key.startswith("ring_b") and key != "ring_band_cap") == {
+        "ring_b9", "ring_b12", "ring_b20", "ring_b28"}
     assert fitted["prop_beta_ps"] == pytest.approx(3.2)
     assert fitted["fit_worst_pct"] < 1e-9
 

@@ -316,6 +316,10 @@ module tb_logic;
     int    step_first, wake_worst;
 
     task automatic model_figures();
+        for (int n = 12; n <= 20; n += 4)
+            if (code_at(n) < 0 || code_at(n) > 1023)
+                $fatal(1, "model: N = %0d needs code %0d in band %0d, outside the DAC",
+                       n, code_at(n), band_for(n * FREF_MHZ));
         measure_step(16, 20, step_error, step_overshoot, step_first);
         if (step_first < 0)
             $display("model: the new ratio never reached the divider");

@@ -44,7 +44,8 @@ RUN_AT_NS = 2.0
 MEASURE_FROM_NS = 12.0
 SEARCH_STEP_PS = 20
 SEARCH_PERIODS = 4
-SEARCH_BANDS = (12, 20, 28)
+# Bands 0 and 4 anchor the ring model's fit near 600 MHz
+SEARCH_BANDS = (0, 4, 12, 20, 28)
 DAC_STEP_GUESS_HZ = 66e3
 STEP_PS = 5
 FIT_PERIODS = 8
@@ -634,9 +635,12 @@ def fit_ring(measured, gain):
                 for b in bands)
     if worst > MODEL_FIT_LIMIT:
         raise BenchError(f"model fit: a band lies {100 * worst:.2f}% off the fitted curve")
-    mid = top / (1 + band_cap * (cells.BANDS - 1 - gain["band"]))
-    return {"ring_f1": top / 1e6, "ring_band_cap": band_cap, "ring_dac_gain": gain["lsb_hz"] / mid,
-            "prop_beta_ps": gain["beta_s"] * 1e12, "fit_worst_pct": 100 * worst}
+    fitted = {"ring_f1": top / 1e6, "ring_band_cap": band_cap,
+              "ring_dac_gain": gain["lsb_hz"] * (1 - beta) / measured[gain["band"]],
+              "prop_beta_ps": gain["beta_s"] * 1e12, "fit_worst_pct": 100 * worst}
+    for band in sorted(measured):
+        fitted[f"ring_b{band}"] = measured[band] / (1 - beta) / 1e6
+    return fitted
 
 
 def parse_model_figures(text):
