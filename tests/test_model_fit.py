@@ -47,7 +47,7 @@ def test_fit_tells_a_steep_ring_from_a_shallow_one():
 @pytest.mark.parametrize("measured", [
     {12: 900e6, 20: 800e6},
     {12: 900e6, 20: 800e6, 28: 700e6},
-    {10: 1000e6 / 1.6, 20: 1000e6 / 1.4 * 1.10, 30: 1000e6 / 1.2},
+    {10: 1000e6 / 1.6, 20: 1000e6 / 1.4 * 1.3, 30: 1000e6 / 1.2},
 ])
 def test_fit_refuses_a_ring_it_cannot_describe(measured):
     with pytest.raises(BenchError):

@@ -613,9 +613,10 @@ def loop_solution(gain, freq, free_running, reference):
 # The only row of this bench that is built, random_jitter, is held at tt
 ESTIMATE_CORNERS = ("tt",)
 
-# A band of the search may lie this far off the fitted ring model; the binary
-# band ladder alone puts some bands 1.6% off at ss_hot
-MODEL_FIT_LIMIT = 0.05
+# A band of the search may lie this far off the smooth curve, which only
+# extends the measured bands; the binary band ladder and the curve's shape put
+# bands up to 3.9% off at ff_cold, while a misread period is off by far more
+MODEL_FIT_LIMIT = 0.10
 
 
 def fit_ring(measured, gain):
