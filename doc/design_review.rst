@@ -35,10 +35,12 @@ Findings of the first review
        stopped, and one flop releases the clamp and the divider reset
        together.
      - Clamp: ``ring_core`` (``run``), exercised by every ``osc`` and ``loop``
-       run. Release flop: logic test ``tb_two_point``. The logic bench's
-       ``standby_wake`` case fails: without the divider preload and the x4
-       gain, the phase error stays over 50 ps until cycle 207 after a wake
-       (``divider-preload``, ``logic-kp-boost``).
+       run. Release flop: logic test ``tb_two_point``. The model bench's
+       wake at N = 12 and 20 over eight release phases at every corner, and
+       the logic bench's ``standby_wake`` case, both fail: without the
+       divider preload and the x4 gain the phase error stays over 50 ps for
+       up to 512 cycles after a wake (``wake_lock``, ``divider-preload``,
+       ``logic-kp-boost``).
    * - R3
      - blocker
      - Standby keeps the logic clocked and exceeds 50 uW. One clock gate at

@@ -334,7 +334,13 @@ the proportional step moves the bandwidth by a factor of ten near 2 MHz,
 so the estimate depends as much on the trim steps as on the noise. The
 next attempt needs finer proportional steps in ``prop_path`` and the logic
 together with the quieter replica; ``random_jitter`` stays in
-``signoff/pending`` with 23.7 ps.
+``signoff/pending``.
+
+The replica's repair for its settling time (below) lowered its noise on
+``vbp`` to 168 nV/rtHz at 1 MHz, and as in the second attempt the estimate
+moved from x4 (9.95 MHz, sigma 15.7 ps) to x2 (0.83 MHz, sigma 56.2 ps): the
+``model`` bench's block run on the final cells gives 56.1 ps, against 23.7 ps
+with x4 before the repair.
 
 Replica settling at ss_hot
 --------------------------

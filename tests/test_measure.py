@@ -285,3 +285,22 @@ def test_decision_frequencies_need_output_edges():
     ref, out, time, level = decisions([1, 0])
     with pytest.raises(measure.MeasureError, match="too few edges"):
         measure.decision_frequencies(ref, out[:5], time, level, VDD)
+
+
+def test_correction_from_both_kinds_of_decision():
+    assert measure.correction([999.8e6, 999.9e6], [1000.2e6, 1000.1e6], 1000e6) == (
+        pytest.approx(0.3e6), "late less early")
+    assert measure.correction([1000.2e6], [999.8e6], 1000e6)[0] == pytest.approx(-0.4e6)
+
+
+def test_correction_from_one_kind_of_decision():
+    assert measure.correction([], [1000.15e6, 1000.25e6], 1000e6) == (pytest.approx(0.2e6), "late less target")
+    assert measure.correction([999.7e6], [], 1000e6) == (pytest.approx(0.3e6), "target less early")
+    # A ring slower than the target after late decisions corrects the wrong way
+    assert measure.correction([], [999.9e6], 1000e6)[0] == pytest.approx(-0.1e6)
+    assert measure.correction([1000.1e6], [], 1000e6)[0] == pytest.approx(-0.1e6)
+
+
+def test_correction_needs_a_decision():
+    with pytest.raises(measure.MeasureError):
+        measure.correction([], [], 1000e6)

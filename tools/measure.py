@@ -230,6 +230,24 @@ def decision_frequencies(ref_edges, out_edges, decision_time, decision, vdd, set
     return early, late
 
 
+def correction(early, late, target):
+    """The ring's correction in Hz, and how it was judged.
+
+    With both kinds of decision it is the mean frequency after late
+    decisions less that after early ones. With one kind only it is how far
+    the ring ran to the side of the target that pulls the phase back: above
+    the target after late decisions, below it after early ones. A positive
+    value is a correction of the right sign.
+    """
+    if early and late:
+        return float(np.mean(late) - np.mean(early)), "late less early"
+    if late:
+        return float(np.mean(late) - target), "late less target"
+    if early:
+        return float(target - np.mean(early)), "target less early"
+    raise MeasureError("no decision in the window")
+
+
 def load(path, names):
     """Read a wrdata file and keep the named columns, in the order given."""
     time, columns = read_waveform(path)

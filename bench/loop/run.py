@@ -70,7 +70,9 @@ def transistor_run(deck, preset, settled, vdd):
     """The whole transistor loop, from the settled codes, for ten cycles.
 
     It starts 15 ps late of the settling run's mean error, so the first
-    decisions are late and the correction shows within the ten cycles.
+    decisions are late. Where the transistor loop's own lock point lies far
+    enough from the settling run's that every decision stays late, the
+    correction is judged against the target instead.
     """
     first = settled["first"]
     target_ps = settled["mean_error_ps"] + LATE_START_PS
@@ -116,13 +118,12 @@ def main():
     # The settling run's lock stands only if the transistors count right and correct the right way
     if min(run["counts"]) != N_DIV or max(run["counts"]) != N_DIV:
         raise BenchError(f"transistor run: divided periods of {run['counts']} ring periods, not {N_DIV}")
-    if not run["early"] or not run["late"]:
-        raise BenchError(f"transistor run: decisions all one way ({len(run['early'])} early, "
-                         f"{len(run['late'])} late), so the correction's sign is not shown")
-    correction_khz = (np.mean(run["late"]) - np.mean(run["early"])) / 1e3
+    correction, judged = measure.correction(run["early"], run["late"], N_DIV * FREF)
+    correction_khz = correction / 1e3
+    note(f"loop: transistor run's correction {correction_khz:.1f} kHz ({judged})")
     if correction_khz <= 0:
-        raise BenchError(f"transistor run: the ring ran {-correction_khz:.1f} kHz slower after late "
-                         f"decisions than after early ones")
+        raise BenchError(f"transistor run: the ring corrects the wrong way ({correction_khz:.1f} kHz, "
+                         f"{judged}, {len(run['early'])} early and {len(run['late'])} late decisions)")
 
     print(f"phase_error_ps = {settled['phase_error_ps']:.3f}")
     print(f"start_error_ps = {settled['start_error_ps']:.3f}")
@@ -132,7 +133,10 @@ def main():
     print(f"transistor_start_error_ps = {run['errors'][0]:.3f}")
     print(f"transistor_phase_error_ps = {run['worst']:.3f}")
     print(f"transistor_ring_periods = {min(run['counts'])}")
-    print(f"transistor_correction_khz = {correction_khz:.3f}")
+    if run["early"] and run["late"]:
+        print(f"transistor_correction_khz = {correction_khz:.3f}")
+    else:
+        print(f"transistor_one_way_correction_khz = {correction_khz:.3f}")
     if run["worst"] <= LOCK_PS:
         print(f"dj_pp_ps = {run['dj_pp_ps']:.3f}")
         print(f"spur_dbc = {run['spur_dbc']:.3f}")

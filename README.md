@@ -127,22 +127,35 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The cold-start sequencer, lock detect, band hop and standby machine are not built yet, nor their cases (`signoff/pending`).
 
+### Model
+
+The `model` bench fits the ring model at each corner from its own ring runs on the schematic netlists: the frequency of range 1 at code 512 in bands 0, 4, 12, 20 and 28 and those near 1000 MHz, the DAC gain and the proportional step, each corrected for the detector's decision that the runs held. It then runs the logic around the fitted models in Icarus, as the logic bench does, and prints the step and wake figures with the fitted parameters. The DAC, replica and ring lags are not in the model yet (the `agree` bench will measure them), so the step's error is only the logic's and the table's.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Largest frequency error from the 10th cycle after an 800 to 1000 MHz step, table trained (`step_settling`) | at most 0.5% | 0.025 | 0.024 | 0.034% |
+| Overshoot of that step (`step_overshoot`) | under 1% | 0.025 | 0.024 | 0.034% |
+| Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | 408 (not met) | 512 (not met) | 157 (not met) |
+| Fitted band 31 (range 1, code 512), DAC gain, proportional step | | 1213.5 MHz, 6.97e-5 a code, 3.31 ps | 1228.5 MHz, 5.92e-5 a code, 2.50 ps | 1302.1 MHz, 5.52e-5 a code, 5.82 ps |
+
+The figures come from block runs of the `model` bench on the final cells (`signoff sim`; 769 and 777 s of CPU at ss_hot and ff_cold, 1254 s at tt with the random-jitter estimate). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the x1 proportional step slews it at 2.5 to 5.8 ps a cycle.
+
 ### Random jitter
 
-The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together. It is an estimate, not a measurement of a noisy transient. At tt it gives 23.7 ps against the 12 ps row (sign-off run of the final cells), with the proportional trim at x4, whose bandwidth of 4.68 MHz is the nearest of the trims to 2 MHz by ratio and whose detector sigma is 23.7 ps. The tail chain, which includes the replica's noise on `vbp`, still dominates, and `random_jitter` stays in `signoff/pending`.
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together, the integral path applied four cycles after its decision as the crossing gives it. It is an estimate, not a measurement of a noisy transient. At tt it gives 56.1 ps against the 12 ps row (block run of the `model` bench on the final cells, 1254 s of CPU). The repaired replica's noise on `vbp` fell to 168 nV/rtHz at 1 MHz, and the sigma and bandwidth solved together moved the trim nearest 2 MHz from x4 (9.95 MHz, sigma 15.7 ps) to x2 (0.83 MHz, sigma 56.2 ps), as the second of the earlier attempts had shown. `random_jitter` stays in `signoff/pending`.
 
 | Source | Share of rj_ps at tt |
 |---|---|
-| Ring, thermal | 2.98 ps |
-| Ring, flicker | 0.31 ps |
-| Bias, DAC, ring tail mirror, proportional port and replica (`vbp`) | 21.5 ps |
-| Reference and detector | 0.012 ps |
-| Bang-bang quantisation | 9.45 ps |
-| Total (root sum square) | 23.7 ps |
+| Ring, thermal | 5.99 ps |
+| Ring, flicker | 1.15 ps |
+| Bias, DAC, ring tail mirror, proportional port and replica (`vbp`) | 54.9 ps |
+| Reference and detector | 0.005 ps |
+| Bang-bang quantisation | 9.65 ps |
+| Total (root sum square) | 56.1 ps |
 
-The same run's tuning step gives 71.05 kHz a code, 2.694 MHz/uA and a proportional step of 3.22 ps at band 25, and it took 1765 s of CPU. With the v0.1 bias chain the estimate was 155 ps. `doc/phase_noise_tt.png` shows the phase noise by source from the same run.
+The same run's tuning step gives 69.4 kHz a code and a proportional step of 3.31 ps at band 25, and the `itail` chain 25.9 pA/rtHz at 1 MHz. Before the replica's repair the estimate was 23.7 ps with x4 at 4.68 MHz, and with the v0.1 bias chain 155 ps. `doc/phase_noise_tt.png` is written by the `model` bench at tt and was last committed from the run before the replica's repair.
 
-Two attempts to bring the estimate under 12 ps were run on copies of the cells and not kept (`model` block runs at tt, `doc/failures.rst`). Per-device `.noise` showed the ring's tail mirror diode as 77% of the `itail` chain's 25.7 pA/rtHz at 1 MHz, but the replica's noise on `vbp` (199 nV/rtHz at about 1.0 GHz/V) moves the ring about three times as much, by a hand calculation from the densities and tuning gains that the run logs. A tail mirror of 12/3 units cut the chain to 17.0 pA/rtHz and gave 30.3 ps, as the proportional step at the band chosen fell to 2.88 ps; a replica mirror of 3/3 units cut `vbp` to 142 nV/rtHz and gave sigma 15.4 ps at 8.49 MHz with x4, but x2 at 0.83 MHz is nearer the plan's 2 MHz, and with x2 the estimate is 51.8 ps. The steps of the proportional trim, a factor of two apart, are too coarse for the bandwidth to land near 2 MHz once the noise falls.
+Two attempts to bring the estimate under 12 ps were run on copies of the cells and not kept (`model` block runs at tt, `doc/failures.rst`). Per-device `.noise` showed the ring's tail mirror diode as 77% of the `itail` chain's 25.7 pA/rtHz at 1 MHz, but the replica's noise on `vbp` (199 nV/rtHz at about 1.0 GHz/V) moves the ring about three times as much, by a hand calculation from the densities and tuning gains that the run logs. A tail mirror of 12/3 units cut the chain to 17.0 pA/rtHz and gave 30.3 ps, as the proportional step at the band chosen fell to 2.88 ps; a replica mirror of 3/3 units cut `vbp` to 142 nV/rtHz and gave sigma 15.4 ps at 8.49 MHz with x4, but x2 at 0.83 MHz is nearer the plan's 2 MHz, and with x2 the estimate is 51.8 ps. The steps of the proportional trim, a factor of two apart, are too coarse for the bandwidth to land near 2 MHz once the noise falls, so the next attempt needs finer proportional steps in `prop_path` and the logic.
 
 ### Sign-off run
 
