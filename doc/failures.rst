@@ -412,3 +412,16 @@ kit's longest L. A first attempt with splitter units of 1.68/20 met the DNL
 as well but raised the update charge at ss_hot to 1.88 fC against 1 fC
 (``idac_glitch``), and was dropped; the kept sizes give 0.13, 0.78 and
 0.32 fC.
+
+Detector leakage in standby at ff, 1.71 V, 125 C
+------------------------------------------------
+The ``bbpd`` bench, run once at each crossing through
+``bench/crossings/crossings.toml`` on the final cells, meets its standby rows
+at ss, 1.71 V, -40 C and at tt with either passive corner (0.003 to 0.008 uW),
+but draws 1.98 uW in standby at ff, 1.71 V, 125 C against 1 uW. The
+sign-off corners do not reach it: ss_hot is hot but slow, and ff_cold fast
+but cold. The gated clock and data sides hold every device off, so the
+figure is subthreshold leakage of the minimum-length devices, which grows
+about tenfold from ss to ff at 125 C. Not repaired yet: longer gates on the
+gated paths, or a cut supply, would bring it back, and the finding is listed
+under ``crossings`` in ``signoff/pending``.
