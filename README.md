@@ -153,7 +153,7 @@ The `model` bench estimates random jitter at 1000 MHz from simulated sensitiviti
 | Bang-bang quantisation | 9.65 ps |
 | Total (root sum square) | 56.1 ps |
 
-The same run's tuning step gives 69.4 kHz a code and a proportional step of 3.31 ps at band 25, and the `itail` chain 25.9 pA/rtHz at 1 MHz. Before the replica's repair the estimate was 23.7 ps with x4 at 4.68 MHz, and with the v0.1 bias chain 155 ps. `doc/phase_noise_tt.png` is written by the `model` bench at tt and was last committed from the run before the replica's repair.
+The same run's tuning step gives 69.4 kHz a code and a proportional step of 3.31 ps at band 25, and the `itail` chain 25.9 pA/rtHz at 1 MHz. Before the replica's repair the estimate was 23.7 ps with x4 at 4.68 MHz, and with the v0.1 bias chain 155 ps. `doc/phase_noise_tt.png` shows the phase noise by source from the same block run, written by the `model` bench at tt.
 
 Two attempts to bring the estimate under 12 ps were run on copies of the cells and not kept (`model` block runs at tt, `doc/failures.rst`). Per-device `.noise` showed the ring's tail mirror diode as 77% of the `itail` chain's 25.7 pA/rtHz at 1 MHz, but the replica's noise on `vbp` (199 nV/rtHz at about 1.0 GHz/V) moves the ring about three times as much, by a hand calculation from the densities and tuning gains that the run logs. A tail mirror of 12/3 units cut the chain to 17.0 pA/rtHz and gave 30.3 ps, as the proportional step at the band chosen fell to 2.88 ps; a replica mirror of 3/3 units cut `vbp` to 142 nV/rtHz and gave sigma 15.4 ps at 8.49 MHz with x4, but x2 at 0.83 MHz is nearer the plan's 2 MHz, and with x2 the estimate is 51.8 ps. The steps of the proportional trim, a factor of two apart, are too coarse for the bandwidth to land near 2 MHz once the noise falls, so the next attempt needs finer proportional steps in `prop_path` and the logic.
 
