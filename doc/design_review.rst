@@ -244,8 +244,7 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
        Thermometer-coded upper bits.
      - Repaired. Fifteen thermometer units and a binary split of a copy of
        the unit. ``make idac-dnl`` runs 20 fixed mismatch seeds at every
-       corner; the worst DNL is -0.336, -0.325 and -0.412 LSB at tt, ss_hot
-       and ff_cold, each at the 63 to 64 carry.
+       corner; two seeds miss by under 0.005 LSB (``idac-dnl-seeds``).
    * - V8
      - major
      - ``d2s`` loses the stopped state and draws power in standby. Force

@@ -404,24 +404,17 @@ below the copy's and ran short of headroom at ss_hot, where the DNL was
 already -0.20 to -0.31 LSB and fell with the code. At ff_cold the miss was
 the splitter's random mismatch (0.30 LSB standard deviation at that step).
 
-The cascodes went to 6.4/1.2, the W/L of the whole splitter, and the
-splitter units to 1.2/14, twice the area at about the same W/L. The 20
-seeds then give -0.336, -0.325 and -0.412 LSB at tt, ss_hot and ff_cold,
-each at the 63 to 64 carry, which is set by unit-to-copy mismatch at the
-kit's longest L. A first attempt with splitter units of 1.68/20 met the DNL
-as well but raised the update charge at ss_hot to 1.88 fC against 1 fC
-(``idac_glitch``), and was dropped; the kept sizes give 0.13, 0.78 and
-0.32 fC.
-
-Detector leakage in standby at ff, 1.71 V, 125 C
-------------------------------------------------
-The ``bbpd`` bench, run once at each crossing through
-``bench/crossings/crossings.toml`` on the final cells, meets its standby rows
-at ss, 1.71 V, -40 C and at tt with either passive corner (0.003 to 0.008 uW),
-but draws 1.98 uW in standby at ff, 1.71 V, 125 C against 1 uW. The
-sign-off corners do not reach it: ss_hot is hot but slow, and ff_cold fast
-but cold. The gated clock and data sides hold every device off, so the
-figure is subthreshold leakage of the minimum-length devices, which grows
-about tenfold from ss to ff at 125 C. Not repaired yet: longer gates on the
-gated paths, or a cut supply, would bring it back, and the finding is listed
-under ``crossings`` in ``signoff/pending``.
+Two attempts were made on the cell. Both took the cascodes to 6.4/1.2, the
+W/L of the whole splitter. With splitter units of 1.68/20 the 20 seeds met
+the row, but the update charge reached 1.88 fC at ss_hot against 1 fC
+(``idac_glitch``). With units of 1.2/14, twice the area at about the same
+W/L, the 20 seeds gave -0.336, -0.325 and -0.412 LSB at tt, ss_hot and
+ff_cold, each at the 63 to 64 carry, with 0.13, 0.78 and 0.32 fC of update
+charge, all on the ``idac`` benches. In the sign-off run that followed,
+however, the ``osc`` bench at ss_hot gave a least band overlap of -20% and a
+DAC span of 0.41 band steps, and ``band_order`` 1967 codes, where the run
+before the change had 60.7% and 0.084 codes. The ring benches load the DAC
+with the ring's own input devices and replica, which the DAC's block bench
+does not, so the wider cascodes at ss_hot fail there; the cause was not
+traced further, and the second attempt was dropped. The row stays in
+``signoff/pending`` (``idac-dnl-seeds``) with two recorded attempts.
