@@ -253,10 +253,13 @@ class Bench:
         runs = [("low", band, low, "early", 0.0), ("high", band, high, "early", 0.0),
                 ("late", band, high, "late", 0.0), ("nudge", band, high, "early", NUDGE_UA)]
         stop = MEASURE_FROM_NS + 1.1 * (FIT_PERIODS + 2)
-        decks = [self.ring_runs("tuning0", "tuning gain", runs[:2], STEP_PS, stop),
-                 self.ring_runs("tuning1", "tuning gain", runs[2:], STEP_PS, stop)]
+
+        # One deck a run: a second run in one deck starts its operating point
+        # from the first, and at tt the code+32 run then found the DAC at
+        # 1.59 mA and the ring at 2.15 GHz
+        decks = [self.ring_runs(f"tuning_{run[0]}", "tuning gain", [run], STEP_PS, stop) for run in runs]
         self.run([deck for deck, _ in decks])
-        waves = decks[0][1] + decks[1][1]
+        waves = [wave for _, deck_waves in decks for wave in deck_waves]
         figures = {tag: self.ring_figures(wave) for (tag, *_), wave in zip(runs, waves)}
         for tag, run in figures.items():
             note(f"model: {tag}: {run['freq'] / 1e6:.4f} MHz, itail {run['itail'] * 1e6:.3f} uA, "
