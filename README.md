@@ -35,19 +35,19 @@ The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 360.8 | 343.3 | 492.6 MHz |
-| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1718.0 | 1638.0 | 1828.4 MHz |
-| Range 0 | | 361 to 823 | 343 to 831 | 493 to 1016 MHz |
-| Range 1 | | 551 to 1201 | 555 to 1229 | 598 to 1254 MHz |
-| Range 2 | | 661 to 1392 | 652 to 1341 | 699 to 1453 MHz |
-| Range 3 | | 877 to 1718 | 822 to 1638 | 939 to 1828 MHz |
+| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 364.3 | 344.4 | 502.3 MHz |
+| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1693.7 | 1539.1 | 1793.0 MHz |
+| Range 0 | | 364 to 823 | 344 to 805 | 502 to 1034 MHz |
+| Range 1 | | 543 to 1183 | 551 to 1174 | 597 to 1238 MHz |
+| Range 2 | | 650 to 1372 | 647 to 1329 | 688 to 1426 MHz |
+| Range 3 | | 863 to 1694 | 803 to 1539 | 918 to 1793 MHz |
 | Range picked by calibration | | 1 | 1 | 1 |
-| Least overlap of adjacent bands in that range | at least 10% | 61.3 | 60.7 | 52.2% |
-| Largest band step in that range | at most 5.3% at tt (plan) | 2.94 | 3.10 | 3.07% |
-| DAC span over largest band step | at least 1.35 (plan) | 2.46 | 2.03 | 2.08 |
-| CPU time of the bench | | 3191 | 2885 | 4417 s |
+| Least overlap of adjacent bands in that range | at least 10% | 60.9 | 50.7 | 45.1% |
+| Largest band step in that range | at most 5.3% at tt (plan) | 2.99 | 3.11 | 3.12% |
+| DAC span over largest band step | at least 1.35 (plan) | 2.41 | 1.92 | 1.79 |
+| CPU time of the bench | | 2423 | 2089 | 3222 s |
 
-Every figure comes from the `osc` bench of the sign-off run of the final cells, 70 runs a corner at 35 points a period in one process, no setting stopped. Block runs of the same cells at 50 points a period gave the same figures within 4 MHz at the ends and 0.7 points of overlap. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
+Every figure comes from the `osc` bench of a sign-off run of the final cells (`.ci/run` on a clean clone of the replica's repair, whose cells are the final ones), 70 runs a corner at 35 points a period in one process, no setting stopped. The repaired replica holds the low level of range 3 lower at 1.71 V and 125 C, so the highest frequency at ss_hot fell from 1638.0 to 1539.1 MHz and the least overlap from 60.7 to 50.7%. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
 
 The ring's span per range at the crossings, from the `ring_span` block run of the final cells (band 0 at code 0 to band 31 at code 1023):
 
@@ -75,11 +75,11 @@ osc_low, osc_high and osc_overlap are met at all four, with no setting stopped. 
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.002 | 0.001 mV | sign-off run |
-| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 701 | 670 | 726 mV | sign-off run |
-| Band set before and after the operating point (`band_order`) | within 1 code | 0.007 | 0.018 | 0.077 codes | sign-off run |
-| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 4.96 | 3.83 | 5.45 | sign-off run |
-| Replica settling from enable (`replica_settling`) | at most 5 ns | 4.17 | 5.81 (not met) | 4.23 ns | sign-off run |
+| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.002 | 0.002 mV | sign-off run |
+| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 707 | 668 | 733 mV | sign-off run |
+| Band set before and after the operating point (`band_order`) | within 1 code | 0.014 | 0.084 | 0.037 codes | sign-off run |
+| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 5.10 | 3.98 | 5.28 | sign-off run |
+| Replica settling from enable (`replica_settling`) | at most 5 ns | 2.71 | 3.26 | 2.47 ns | sign-off run |
 | Worst DAC DNL at any carry, 20 mismatch seeds (`make idac-dnl`) | above -0.5 LSB (plan) | -0.426 | -0.5045 (not met) | -0.5033 LSB (not met) | `idac` block run |
 | Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.28 | 0.38 | 0.42 fC | `idac_glitch` block run |
 | DAC LSB, span and base current | | 26.4 nA, 27.0 uA, 297.5 uA | | | `idac` block run |
@@ -89,7 +89,7 @@ osc_low, osc_high and osc_overlap are met at all four, with no setting stopped. 
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0079 | 0.086 | 0.0054 uW | `bbpd` block run |
 | Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | block run of the same bench, then named `div` (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
-The ring rows above come from the sign-off run of the final cells described below. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
+The ring rows above come from the sign-off run of the replica's repair, whose cells are the final ones (5.81 ns at ss_hot before the repair). The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
 ### Closed loop
 
