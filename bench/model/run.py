@@ -254,9 +254,7 @@ class Bench:
                 ("late", band, high, "late", 0.0), ("nudge", band, high, "early", NUDGE_UA)]
         stop = MEASURE_FROM_NS + 1.1 * (FIT_PERIODS + 2)
 
-        # One deck a run, so each run finds its operating point from the
-        # netlist alone: at tt the second run of a shared deck (code + 32)
-        # once settled with the DAC at 1.59 mA and the ring at 2.15 GHz
+        # One deck a run, each from its own operating point
         decks = [self.ring_runs(f"tuning_{run[0]}", "tuning gain", [run], STEP_PS, stop) for run in runs]
         self.run([deck for deck, _ in decks])
         waves = [wave for _, deck_waves in decks for wave in deck_waves]
