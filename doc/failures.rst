@@ -418,3 +418,19 @@ with the ring's own input devices and replica, which the DAC's block bench
 does not, so the wider cascodes at ss_hot fail there; the cause was not
 traced further, and the second attempt was dropped. The row stays in
 ``signoff/pending`` (``idac-dnl-seeds``) with two recorded attempts.
+False operating point in the model bench's tuning run at tt
+-----------------------------------------------------------
+On the final cells the ``model`` bench stops at tt: of its four tuning runs
+at band 25, the one at the chosen code + 32 with early decisions settles with
+the DAC at 1.59 mA, the ring at 2.15 GHz and ``vbp`` at 0.14 V, while the
+code - 32 run and the code + 32 run with late decisions settle at about
+313 uA and 1000 MHz. It does so alone in its deck as well as second in a
+deck shared with the code - 32 run, so it is a second solution of the
+operating point for that setting, not a state carried over from another
+run. The bench then finds the ring slower after late decisions than after
+early ones and stops, so ``step_settling``, ``step_overshoot``,
+``wake_lock`` and ``random_jitter`` have no figure at tt. The same setting
+settled normally with the replica before its repair, and with the DAC
+sizes of the dropped DNL attempt. Not repaired yet: the operating point
+needs a start that rules out the high state (a nodeset from the DAC's own
+bench, or a ramped enable), and the rows are listed in ``signoff/pending``.

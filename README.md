@@ -133,16 +133,16 @@ The `model` bench fits the ring model at each corner from its own ring runs on t
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Largest frequency error from the 10th cycle after an 800 to 1000 MHz step, table trained (`step_settling`) | at most 0.5% | 0.025 | 0.024 | 0.034% |
-| Overshoot of that step (`step_overshoot`) | under 1% | 0.025 | 0.024 | 0.034% |
-| Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | 408 (not met) | 512 (not met) | 157 (not met) |
-| Fitted band 31 (range 1, code 512), DAC gain, proportional step | | 1213.5 MHz, 6.97e-5 a code, 3.31 ps | 1228.5 MHz, 5.92e-5 a code, 2.50 ps | 1302.1 MHz, 5.52e-5 a code, 5.82 ps |
+| Largest frequency error from the 10th cycle after an 800 to 1000 MHz step, table trained (`step_settling`) | at most 0.5% | not measured | 0.026 | 0.037% |
+| Overshoot of that step (`step_overshoot`) | under 1% | not measured | 0.026 | 0.037% |
+| Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | not measured | 510 (not met) | 151 (not met) |
+| Fitted band 31 (range 1, code 512), DAC gain, proportional step | | | 1228.4 MHz, 5.90e-5 a code, 2.50 ps | 1302.1 MHz, 5.52e-5 a code, 5.82 ps |
 
-The figures come from block runs of the `model` bench on the final cells (`signoff sim`; 769 and 777 s of CPU at ss_hot and ff_cold, 1254 s at tt with the random-jitter estimate). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the x1 proportional step slews it at 2.5 to 5.8 ps a cycle.
+The figures come from the `model` bench of the final sign-off run (789 and 860 s of CPU at ss_hot and ff_cold). At tt the bench stops before its model loop: its tuning run at the chosen code + 32 with early decisions settles on a false operating point, with the DAC at 1.59 mA, the ring at 2.15 GHz and `vbp` at 0.14 V, both in a deck of its own and in a deck shared with the code - 32 run, while the same code with late decisions and the code - 32 run settle normally (`signoff/pending`). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the x1 proportional step slews it at 2.5 to 5.8 ps a cycle.
 
 ### Random jitter
 
-The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together, the integral path applied four cycles after its decision as the crossing gives it. It is an estimate, not a measurement of a noisy transient. At tt it gives 56.1 ps against the 12 ps row (block run of the `model` bench on the final cells, 1254 s of CPU). The repaired replica's noise on `vbp` fell to 168 nV/rtHz at 1 MHz, and the sigma and bandwidth solved together moved the trim nearest 2 MHz from x4 (9.95 MHz, sigma 15.7 ps) to x2 (0.83 MHz, sigma 56.2 ps), as the second of the earlier attempts had shown. `random_jitter` stays in `signoff/pending`.
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together, the integral path applied four cycles after its decision as the crossing gives it. It is an estimate, not a measurement of a noisy transient. On the final cells it gives no figure, because the bench stops at its tuning run at tt (above). The last estimate, 56.1 ps against the 12 ps row, comes from a block run of the `model` bench with the repaired replica and the DAC sizes of a DNL attempt that was later dropped (1254 s of CPU). The repaired replica's noise on `vbp` fell to 168 nV/rtHz at 1 MHz, and the sigma and bandwidth solved together moved the trim nearest 2 MHz from x4 (9.95 MHz, sigma 15.7 ps) to x2 (0.83 MHz, sigma 56.2 ps), as the second of the earlier attempts had shown. `random_jitter` stays in `signoff/pending`.
 
 | Source | Share of rj_ps at tt |
 |---|---|
@@ -153,7 +153,7 @@ The `model` bench estimates random jitter at 1000 MHz from simulated sensitiviti
 | Bang-bang quantisation | 9.65 ps |
 | Total (root sum square) | 56.1 ps |
 
-The same run's tuning step gives 69.4 kHz a code and a proportional step of 3.31 ps at band 25, and the `itail` chain 25.9 pA/rtHz at 1 MHz. Before the replica's repair the estimate was 23.7 ps with x4 at 4.68 MHz, and with the v0.1 bias chain 155 ps. `doc/phase_noise_tt.png` shows the phase noise by source from the same block run, written by the `model` bench at tt.
+That run's tuning step gives 69.4 kHz a code and a proportional step of 3.31 ps at band 25, and the `itail` chain 25.9 pA/rtHz at 1 MHz. Before the replica's repair the estimate was 23.7 ps with x4 at 4.68 MHz, and with the v0.1 bias chain 155 ps. `doc/phase_noise_tt.png` shows the phase noise by source from that block run, written by the `model` bench at tt.
 
 Two attempts to bring the estimate under 12 ps were run on copies of the cells and not kept (`model` block runs at tt, `doc/failures.rst`). Per-device `.noise` showed the ring's tail mirror diode as 77% of the `itail` chain's 25.7 pA/rtHz at 1 MHz, but the replica's noise on `vbp` (199 nV/rtHz at about 1.0 GHz/V) moves the ring about three times as much, by a hand calculation from the densities and tuning gains that the run logs. A tail mirror of 12/3 units cut the chain to 17.0 pA/rtHz and gave 30.3 ps, as the proportional step at the band chosen fell to 2.88 ps; a replica mirror of 3/3 units cut `vbp` to 142 nV/rtHz and gave sigma 15.4 ps at 8.49 MHz with x4, but x2 at 0.83 MHz is nearer the plan's 2 MHz, and with x2 the estimate is 51.8 ps. The steps of the proportional trim, a factor of two apart, are too coarse for the bandwidth to land near 2 MHz once the noise falls, so the next attempt needs finer proportional steps in `prop_path` and the logic.
 
