@@ -95,17 +95,17 @@ The ring rows above come from the sign-off run of the replica's repair, whose ce
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Phase error, last 20 of 70 settling cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 15.4 ps | 9.6 ps | 14.4 ps |
-| Settled band and code | | 24, 679 | 25, 516 | 22, 462 |
-| Ring fit | | 2624 kHz/uA, 26.00 nA a code, fast-port weight 0.071 | 2087 kHz/uA, 27.72 nA a code, fast-port weight 0.068 | 2295 kHz/uA, 26.12 nA a code, fast-port weight 0.144 |
-| Transistor run: start and worst error over ten cycles | | 5.7, 14.3 ps | 10.4, 14.6 ps | 5.8, 18.5 ps |
+| Phase error, last 20 of 70 settling cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 15.6 ps | 14.9 ps | 15.5 ps |
+| Settled band and code | | 25, 569 | 25, 613 | 22, 578 |
+| Ring fit | | 2623 kHz/uA, 26.11 nA a code, fast-port weight 0.077 | 2046 kHz/uA, 27.65 nA a code, fast-port weight 0.069 | 2062 kHz/uA, 26.35 nA a code, fast-port weight 0.169 |
+| Transistor run: start and worst error over ten cycles | | 2.9, 16.9 ps | 10.2, 15.6 ps | 6.0, 16.3 ps |
 | Transistor run: ring periods in every divided period | 20 | 20 | 20 | 20 |
-| Transistor run: ring after late decisions against after early ones | faster | +308.7 kHz | +261.2 kHz | +559.3 kHz |
-| Peak-to-peak time interval error of `clk_out` (`bb_jitter`) | at most 30 ps | 5.8 ps | 4.7 ps | 18.6 ps |
-| Reference spur (`ref_spur`) | at most -30 dBc | -73.7 dBc | -75.3 dBc | -67.2 dBc |
-| CPU time of the bench (transistor run, time a point) | | 6838 s (1644 s, 42 ms) | 6446 s (1427 s, 39 ms) | 7452 s (1745 s, 43 ms) |
+| Transistor run: ring after late decisions against after early ones | faster | +338.5 kHz | +147.5 kHz (late decisions only, against the target) | +590.8 kHz |
+| Peak-to-peak time interval error of `clk_out` (`bb_jitter`) | at most 30 ps | 10.4 ps | 0.3 ps | 15.5 ps |
+| Reference spur (`ref_spur`) | at most -30 dBc | -81.4 dBc | -101.9 dBc | -60.5 dBc |
+| CPU time of the bench (transistor run, time a point) | | 5662 s (1377 s, 35 ms) | 6934 s (1143 s, 31 ms) | 6200 s (1433 s, 35 ms) |
 
-Every figure comes from the sign-off run of the final cells (below). An earlier sign-off run had given no jitter or spur figure at ss_hot: its transistor run moved the reference 9.93 ns early and lost one reference edge, although its other nine cycles were in lock (`doc/failures.rst`); the bench's reference waveform is repaired. The v0.1 figures of the whole transistor lock (`make lock`, 24.8 ps over cycles 21 to 40) and of the step of N from 20 to 19 (`make step`) were made with the v0.1 cells and have not been repeated.
+Every figure comes from the final sign-off run (below), with the logic of this release. At ss_hot the transistor run's decisions all stayed late over its ten cycles, while its error fell by about 3 ps a cycle from 10.2 to -15.6 ps, so the transistor loop's own lock point lies more than 10 ps from the settling run's there; the bench then judges the correction by the ring's frequency after late decisions against the target (+147.5 kHz). Its `bb_jitter` of 0.3 ps and spur of -101.9 dBc describe that steady drift, because the time interval error is taken about the run's own mean period, and not a limit cycle in lock.
 
 ### Logic
 
@@ -159,7 +159,7 @@ Two attempts to bring the estimate under 12 ps were run on copies of the cells a
 
 ### Sign-off run
 
-The whole `.ci/run` was run twice on clean clones of this release: once on the cells and benches as they stand, with one `osc` crossing run beside it for its first hour (101 minutes, `spec` check 6013 s), and once on the final commit, which changes only documents and the reasons in `signoff/pending`, with nothing else on the machine's eight cores (91 minutes, `spec` check 5455 s). Both times build and tests passed (171 and 25 Python tests, 42 logic checks) and `signoff run` ended SIGNOFF OPEN: 18 of the 39 rows passed, and every row that failed is in `signoff/pending`. The two runs gave the same loop, `osc`, ring and `model` figures. The `loop` bench sets the time (6446 to 7452 s of CPU a corner, three corners side by side), and the `osc` bench at ff_cold ends last (4417 s of CPU in one process). The rows of the Oscillator, Blocks, Closed loop and Random jitter tables marked as the sign-off run come from these runs; the plan's 30 to 45 minutes for the whole CI is not met (`loop-cpu-time`).
+The final `.ci/run`, on a clean clone of the commit before the last documents, took 77 minutes (`spec` check 4628 s). Build and tests passed (199 and 25 Python tests, 59 and 171 logic checks), and `signoff run` ended SIGNOFF OPEN: 21 of the 39 rows passed, the `lms_sign` fault was caught, and every row that failed is in `signoff/pending`. Later commits change only this file, the failure notes, the reasons in `signoff/pending` and the phase-noise plot. Three earlier runs on clean clones did not end clean and led to the changes above: the run of the replica's repair alone ended SIGNOFF FAIL on the one-way transistor run at ss_hot and on the `model` bench's false operating point at tt, though every ring, oscillator and block row passed in it (the Oscillator and Blocks tables come from that run, whose cells are the final ones, and the final run gave the same figures); a run with the DAC of the second DNL attempt was stopped when its `osc` bench at ss_hot showed a least overlap of -20%; and a run with the tuning runs in decks of their own was stopped when its `model` bench at tt found the same false operating point. The plan's 30 to 45 minutes for the whole CI is not met (`loop-cpu-time`).
 
 ### How the loop bench runs
 
