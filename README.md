@@ -159,7 +159,7 @@ Two attempts to bring the estimate under 12 ps were run on copies of the cells a
 
 ### Sign-off run
 
-The final `.ci/run`, on a clean clone of the commit before the last documents, took 77 minutes (`spec` check 4628 s). Build and tests passed (199 and 25 Python tests, 59 and 171 logic checks), and `signoff run` ended SIGNOFF OPEN: 21 of the 39 rows passed, the `lms_sign` fault was caught, and every row that failed is in `signoff/pending`. Later commits change only this file, the failure notes, the reasons in `signoff/pending` and the phase-noise plot. Three earlier runs on clean clones did not end clean and led to the changes above: the run of the replica's repair alone ended SIGNOFF FAIL on the one-way transistor run at ss_hot and on the `model` bench's false operating point at tt, though every ring, oscillator and block row passed in it (the Oscillator and Blocks tables come from that run, whose cells are the final ones, and the final run gave the same figures); a run with the DAC of the second DNL attempt was stopped when its `osc` bench at ss_hot showed a least overlap of -20%; and a run with the tuning runs in decks of their own was stopped when its `model` bench at tt found the same false operating point. The plan's 30 to 45 minutes for the whole CI is not met (`loop-cpu-time`).
+The final `.ci/run`, on a clean clone of the commit before the last documents, took 77 minutes (`spec` check 4628 s). Build and tests passed (199 and 25 Python tests, 59 and 171 logic checks), and `signoff run` ended SIGNOFF OPEN: 21 of the 39 rows passed, the `lms_sign` fault was caught, and every row that failed is in `signoff/pending`. Later commits change only this file, the failure notes and the reasons in `signoff/pending`. Three earlier runs on clean clones did not end clean and led to the changes above: the run of the replica's repair alone ended SIGNOFF FAIL on the one-way transistor run at ss_hot and on the `model` bench's false operating point at tt, though every ring, oscillator and block row passed in it (the Oscillator and Blocks tables come from that run, whose cells are the final ones, and the final run gave the same figures); a run with the DAC of the second DNL attempt was stopped when its `osc` bench at ss_hot showed a least overlap of -20%; and a run with the tuning runs in decks of their own was stopped when its `model` bench at tt found the same false operating point. The plan's 30 to 45 minutes for the whole CI is not met (`loop-cpu-time`).
 
 ### How the loop bench runs
 
