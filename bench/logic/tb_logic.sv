@@ -285,8 +285,8 @@ module tb_logic;
     endtask
 
     // Lock from an entry one LSB off, started where the release puts the
-    // ring. The first divided edge lands up to 1.4 ns early, which the x1
-    // proportional step takes some 450 cycles to slew.
+    // ring. The first divided edge can land over a nanosecond early, which
+    // the x1 proportional step takes some hundreds of cycles to slew.
     task automatic lock_case(input int n);
         begin_case($sformatf("lock_n%0d", n));
         reset_all();
