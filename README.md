@@ -49,7 +49,7 @@ The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3)
 
 Every figure comes from the `osc` bench of a sign-off run of the final cells (`.ci/run` on a clean clone of the replica's repair, whose cells are the final ones), 70 runs a corner at 35 points a period in one process, no setting stopped. The repaired replica holds the low level of range 3 lower at 1.71 V and 125 C, so the highest frequency at ss_hot fell from 1638.0 to 1539.1 MHz and the least overlap from 60.7 to 50.7%. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
 
-The ring's span per range at the crossings, from the `ring_span` block run of the final cells (band 0 at code 0 to band 31 at code 1023):
+The ring's span per range at the crossings, from the `ring_span` block run (schematic) of the cells before the replica's repair (band 0 at code 0 to band 31 at code 1023):
 
 | Crossing | Range 0 | Range 1 | Range 2 | Range 3 |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The ring's span per range at the crossings, from the `ring_span` block run of th
 
 Every corner and crossing but one has a single range that spans 600 to 1000 MHz (range 1, or range 0 at ff, 1.71 V, 125 C). At tt with passives low, range 0 covers 600 to 965 MHz and range 1 covers 724 to 1438 MHz, so calibration must pick the range for each N there.
 
-The `osc` bench at the crossings, one block run a crossing of the final cells through `bench/crossings/crossings.toml`, which includes `signoff/wandl.toml` and adds the four corners (`signoff sim bench/crossings/crossings.toml osc --corner C`, one process each, run side by side):
+The `osc` bench at the crossings, one block run (schematic) a crossing of the cells before the replica's repair through `bench/crossings/crossings.toml`, which includes `signoff/wandl.toml` and adds the four corners (`signoff sim bench/crossings/crossings.toml osc --corner C`, one process each, run side by side):
 
 | Crossing | Lowest, highest frequency | Ranges picked | Least overlap | Largest band step | DAC span over largest step | CPU |
 |---|---|---|---|---|---|---|
