@@ -47,18 +47,18 @@ test-logic-%: tests/logic/%.sv $(RTL) bench/logic/crossing_monitor.sv $(wildcard
 test-netlists: netlists
 	$(PYTHON) -m pytest -q tests/test_netlists.py
 
-# Typical closed loop: settling run, then the transistor loop in lock
+# Typical closed loop: the whole transistor loop from its preset to lock
 loop: all
-	signoff sim signoff/wandl.toml loop --corner tt
+	$(PYTHON) bench/follow.py signoff/wandl.toml loop --corner tt
 
-# Whole transistor loop from its preset to lock, typical corner
+# The same loop from 100 ps off for 40 cycles, typical corner
 lock: all
-	signoff sim signoff/wandl.toml lock --corner tt
+	$(PYTHON) bench/follow.py signoff/wandl.toml lock --corner tt
 
 # Step of N from 20 to 19 on transistors, with the N = 19 entry from the osc bench
 step: all
-	signoff sim signoff/wandl.toml osc --corner tt
-	signoff sim signoff/wandl.toml step --corner tt
+	$(PYTHON) bench/follow.py signoff/wandl.toml osc --corner tt
+	$(PYTHON) bench/follow.py signoff/wandl.toml step --corner tt
 	$(PYTHON) bench/step/plot.py $(BUILD)/signoff/wandl.sim.step/spec/step/tt/step.csv doc/step_20_19.png
 
 # Divider: every ordered pair of N at every corner (about 20 CPU minutes a corner)

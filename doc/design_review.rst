@@ -24,10 +24,10 @@ Findings of the first review
        cycles, far beyond the CPU budget of one corner. The ``loop`` bench
        presets the band and code that its own search finds at that corner
        and starts 100 ps off.
-     - ``loop`` bench: its search and fit, its 100 ps start and the CPU
-       time it prints (``settle_cpu_s``, ``cpu_s``, ``ms_per_point``,
-       ``bench_cpu_s``). The one-run form took over 30 minutes a corner, so
-       the bench takes the two-run form at every corner (V5).
+     - ``loop`` bench: its search and fit, and the CPU time it prints
+       (``cpu_s``, ``ms_per_point``, ``bench_cpu_s``). From a preset of
+       the logic and 50 ps off, the whole transistor loop fits 30 minutes
+       a corner, so the bench runs it in one run at every corner (W8).
    * - R2
      - blocker
      - Wake cannot reach phase lock in 30 cycles when the ring restarts
@@ -227,10 +227,10 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - The loop deck ran 12.6 codes slower than its search, because of the
        simulator's step control, and the bench passed the 60-minute limit
        in CI. The step run ran without signoff's settings.
-     - Fixed. One step control a run (10 ps, the search's too), the ring fitted in runs of the
-       loop deck itself, the two-run form at every corner (``loop``), and
-       the step and whole-transistor lock as benches run through
-       ``signoff sim`` (``make step``, ``make lock``).
+     - Fixed. One step control a run (10 ps, the search's too), the ring
+       fitted and the start placed in runs of the loop deck itself
+       (``loop``), and the step and the longer lock as benches run
+       through ``signoff sim`` (``make step``, ``make lock``).
    * - V6
      - major
      - A DAC update injects up to 9 fC into ``itail``. Dump node at the
@@ -361,3 +361,100 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
        +-1 ns: ratio, band and code change on one reload at all 41 offsets)
        and ``tb_crossing``. The crossing's latency of three reloads is in
        the random-jitter estimate's loop.
+
+Findings of the review of the second release
+--------------------------------------------
+
+The cells, benches, logic and model of the release in progress were read
+and run by reviewers who had no part in them. The rows below are those that
+the closed-loop bench and its CPU time answer. The others (W1 to W4, W9 to
+W19, W22, W23, Q1 to Q3 and Q5) are repaired in later work and stand in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 44
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - W5
+     - major
+     - At ss_hot every decision of the ten-cycle transistor run was late
+       while the error fell 26 ps, yet the jitter read 0.3 ps, because the
+       time interval error was taken about a fitted line. A drift of
+       2.87 ps a cycle reads 0 ps that way. The spur took 8 of 9 cycles,
+       which is leakage. The time interval error is now taken against the
+       ideal period Tref/N from the first change of decision sign, with no
+       figure without one, and the spur over whole reference cycles beside
+       the spurs at fref/2 and fref/4.
+     - ``tests/test_measure.py``: a drift of 2.87 ps a cycle over nine
+       cycles reads 25.7 ps (51.4 ps at twice the drift, 25.7 ps with the
+       sign swapped), a limit cycle of late, late, early, early reads its
+       own 6 ps in both orders with its tone at fref/4, a one-way run gives
+       no figure, and a tone at fref reads -36.08 dBc with nothing at fref/2
+       and fref/4. The ``loop`` bench prints ``dj_pp_ps``, ``spur_dbc``,
+       ``spur_half_dbc`` and ``spur_quarter_dbc`` at every corner.
+   * - W6
+     - major
+     - The ten-cycle transistor run of the two-run form started outside
+       lock, and its one-way fallback judged the code's offset rather
+       than the correction's sign.
+     - The two-run form is gone: the ``loop`` bench runs the whole
+       transistor loop in one run at every corner, and fails unless every
+       divided period holds 20 ring periods, the decisions take both signs,
+       at least ten cycles follow the first change of sign, and the ring
+       runs faster after late decisions than after early ones. The
+       fallback is removed.
+   * - W7
+     - major
+     - The loop bench could not see a wrong integral sign, because it
+       started from a code that was already right. The run now starts one
+       code fast of its fit, and the bench reads the accumulator at every
+       falling reference edge and fails at the first move of the wrong sign
+       for the decision taken.
+     - ``[[fault]]`` ``integral_sign`` (the integral path inverted in a copy
+       of the logic) must fail ``lock_typical``. The bench stops the run at
+       the first wrong move, about 115 ns into the transistor run.
+       ``tests/test_search.py`` covers the accumulator check.
+   * - W8
+     - major
+     - A loop corner cost 5000 to 7000 CPU seconds, 40% of it clamped
+       through register writes and the wake, and CI took 55 to 77 minutes.
+       Every transistor run now starts from a preset of the logic loaded
+       before the first reference edge (codes on at the first edge with
+       the DAC's filter shorted, the clamp and divider released at the
+       next), the ring is fitted once over 96 codes, and a short run of the
+       same preset places the start.
+     - The CPU seconds that each bench prints, and the whole ``.ci/run``
+       with its wall and CPU time, in the README.
+   * - W20
+     - major
+     - The behavioural oscillator of the settling run took phase kicks of
+       up to 11.6 ps a cycle against fitted steps of 3.3 ps.
+     - The settling run is gone with the two-run form; no behavioural
+       oscillator stands in any loop bench.
+   * - W21
+     - minor
+     - The detector's zero was quoted behind kit buffers (-6.05 ps at tt)
+       rather than behind the loop's own drivers (-11.8 ps).
+     - The ``bbpd`` bench drives the detector's pins from ``ref_buffer``
+       and the counters' output stage with their loads, as the loop does.
+   * - W24
+     - major
+     - With different stages on ``clk_ref`` and ``div_clk`` the locked loop
+       sat near -14 ps, two to three times the 5 ps of systematic aperture
+       in the budget of pd_offset. Both detector inputs are driven through
+       matched stages.
+     - The ``bbpd`` bench's switching skew at every corner, and the locked
+       phase error's mean that the ``loop`` bench prints
+       (``locked_mean_error_ps``).
+   * - Q4
+     - major
+     - A change of step control moves the ring 0.07%, so writes clocked at
+       a coarser step would start a transistor run off lock, and the bench
+       budgets summed past the sign-off's time.
+     - Every transistor run keeps its one 10 ps step from time zero,
+       because the preset replaces the writes. The CPU time of each bench
+       and of the whole ``.ci/run``, in the README.

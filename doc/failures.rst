@@ -434,3 +434,23 @@ settled normally with the replica before its repair, and with the DAC
 sizes of the dropped DNL attempt. Not repaired yet: the operating point
 needs a start that rules out the high state (a nodeset from the DAC's own
 bench, or a ramped enable), and the rows are listed in ``signoff/pending``.
+
+Loop jitter and spur described a drift
+--------------------------------------
+At ss_hot every decision of the ten-cycle transistor run was late while the
+phase error fell from +10.2 to -15.6 ps, yet the bench printed 0.3 ps of
+jitter and a spur of -101.9 dBc. The time interval error was taken about a
+line fitted to the run's own edges, which removes any constant frequency
+error, and the spur was read over 8 of 9 cycles, which is leakage. The time
+interval error is now taken against the ideal period Tref/N from the first
+change of decision sign, a run without one gives no figure, and the spurs
+are read over whole cycles of each tone.
+
+Start placed one ring period off
+--------------------------------
+With the ring fitted once at codes 514 and 610 (tt, band 25), the first
+divided edge after release came at 32.15 and 33.08 ns: the ring's start
+from the clamp took one ring period more at code 610. The start of a run at
+code 569, interpolated between the two, then landed 559 ps early instead of
+50 ps late. A short run of the same preset, as far as the first compared
+edge, now places the reference for the loop run.

@@ -20,7 +20,8 @@ TREF = 1 / FREF
 SLEW = 40e-12
 REF_EDGES = 10e-9 + TREF * np.arange(25)
 STOP = REF_EDGES[-1] + 0.75 * TREF
-NAMES = ["v(clk_ref)", "v(div_clk)", "v(clk_out)"]
+NAMES = ["v(clk_ref)", "v(div_clk)", "v(clk_out)", "v(early)"]
+N_DIV = 20
 
 
 def clock(rises, high):
@@ -44,8 +45,20 @@ def write_wave(path, signals):
     return path
 
 
-def loop_file(path, div_errors=0.0, tie_peak=0.0, tie_phase=0.0, div_duty=0.5):
-    """A locked 1 GHz loop: ref at 50 MHz, div offset by div_errors, clk_out carrying a TIE tone."""
+def decision_wave(early):
+    """The detector's early output, held from 0.5 ns after each reference edge to the next."""
+    points = [(0.0, VDD * early[0])]
+    for edge, level in zip(REF_EDGES, early):
+        points += [(edge + 0.5e-9, points[-1][1]), (edge + 0.55e-9, VDD * level)]
+    return np.array(points)
+
+
+def loop_file(path, div_errors=0.0, tie_peak=0.0, tie_phase=0.0, div_duty=0.5, early=None):
+    """A locked 1 GHz loop: ref at 50 MHz, div offset by div_errors, clk_out carrying a TIE tone.
+
+    The decisions alternate from late at the first edge unless given.
+    """
+    early = np.arange(REF_EDGES.size) % 2 if early is None else np.asarray(early)
     count = np.arange(int((STOP - REF_EDGES[0]) / 1e-9))
     ideal = REF_EDGES[0] + count * 1e-9
     rises = ideal + tie_peak * np.cos(2 * np.pi * FREF * (ideal - REF_EDGES[0]) + tie_phase)
@@ -59,11 +72,12 @@ def loop_file(path, div_errors=0.0, tie_peak=0.0, tie_phase=0.0, div_duty=0.5):
         "v(clk_ref)": clock(REF_EDGES, TREF / 2),
         "v(div_clk)": clock(REF_EDGES + div_errors, div_duty * TREF),
         "v(clk_out)": out,
+        "v(early)": decision_wave(early),
     })
 
 
 def loop(path):
-    return measure.loop_figures(measure.load(path, NAMES), VDD, FREF, 20)
+    return measure.loop_figures(measure.load(path, NAMES), VDD, FREF, 20, N_DIV)
 
 
 def run_cli(*args):
@@ -85,16 +99,18 @@ def figures(stdout):
 def test_spur_and_jitter(tmp_path, tie_phase):
     path = loop_file(tmp_path / "tone.txt", tie_peak=5e-12, tie_phase=tie_phase)
     print(f"5 ps TIE tone at 50 MHz, phase {tie_phase:.2f} rad")
-    result = run_cli("loop", path, "--fref", FREF, "--window", 20)
+    result = run_cli("loop", path, "--fref", FREF, "--window", 20, "--n", N_DIV)
     assert result.returncode == 0
     values = figures(result.stdout)
-    assert list(values) == ["phase_error_ps", "dj_pp_ps", "spur_dbc"]
+    assert list(values) == ["phase_error_ps", "locked_mean_ps", "dj_pp_ps", "spur_dbc",
+                            "spur_half_dbc", "spur_quarter_dbc"]
 
-    # Expect 20*log10(pi * 1e9 * 5e-12) dBc
-    assert values["spur_dbc"] == pytest.approx(-36.08, abs=0.3)
-    # Allow for the line fit, which takes up about 0.07 ps of the cosine tone
+    # Expect 20*log10(pi * 1e9 * 5e-12) dBc, and nothing at half and a quarter of fref
+    assert values["spur_dbc"] == pytest.approx(-36.08, abs=0.05)
+    assert values["spur_half_dbc"] < -150
+    assert values["spur_quarter_dbc"] < -150
     if tie_phase == 0.0:
-        assert values["dj_pp_ps"] == pytest.approx(10.0, abs=0.2)
+        assert values["dj_pp_ps"] == pytest.approx(10.0, abs=0.01)
     assert values["phase_error_ps"] == pytest.approx(0.0, abs=0.01)
 
 
@@ -106,6 +122,74 @@ def test_spur_floor(tmp_path):
     assert values["spur_dbc"] < -150
 
 
+# Time interval error against the ideal period
+
+def ring_edges(shifts_ps, start=10.3e-9):
+    """Output edges whose phase moves by shifts_ps[k] over reference cycle k, evenly over its periods."""
+    edges = [start]
+    for shift in shifts_ps:
+        for _ in range(N_DIV):
+            edges.append(edges[-1] + TREF / N_DIV + shift * 1e-12 / N_DIV)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("drift_ps, expected_ps", [(2.87, 25.7), (5.74, 51.4), (-2.87, 25.7)])
+def test_a_drift_reads_as_jitter(drift_ps, expected_ps):
+    # A fitted line read this drift as 0 ps; against Tref/N it is 179 steps of 0.1435 ps
+    print(f"drift of {drift_ps:+.2f} ps a cycle over nine cycles")
+    tie, period = measure.ideal_tie(ring_edges([drift_ps] * 9), 10e-9, 9, N_DIV, FREF)
+    assert period == pytest.approx(1e-9)
+    assert tie.size == 180
+    assert measure.dj_pp_ps(tie) == pytest.approx(expected_ps, abs=0.05)
+    assert np.sign(tie[-1]) == np.sign(drift_ps)
+
+
+@pytest.mark.parametrize("pattern", [(-3.0, -3.0, 3.0, 3.0), (3.0, 3.0, -3.0, -3.0)],
+                         ids=["late-late-early-early", "early-early-late-late"])
+def test_a_limit_cycle_of_period_four(pattern):
+    print(f"limit cycle moving the phase by {pattern} ps, three periods")
+    tie, period = measure.ideal_tie(ring_edges(pattern * 3), 10e-9, 12, N_DIV, FREF)
+    assert measure.dj_pp_ps(tie) == pytest.approx(6.0, abs=0.01)
+
+    # A triangle of 6 ps peak to peak has a fundamental of 8/pi^2 x 3 ps at fref/4
+    expected = 20 * np.log10(np.pi * 8 / np.pi ** 2 * 3e-12 / period)
+    assert measure.spur_dbc(tie, period, FREF, 4) == pytest.approx(expected, abs=0.2)
+    assert measure.spur_dbc(tie, period, FREF, 2) < -150
+    assert measure.spur_dbc(tie, period, FREF) < -150
+
+
+def test_ideal_tie_needs_whole_cycles():
+    edges = ring_edges([1.0] * 5)
+    with pytest.raises(measure.MeasureError, match="too few edges"):
+        measure.ideal_tie(edges, 10e-9, 6, N_DIV, FREF)
+    with pytest.raises(measure.MeasureError, match="no whole reference cycle"):
+        measure.ideal_tie(edges, 10e-9, 0, N_DIV, FREF)
+    tie, period = measure.ideal_tie(edges, 10e-9, 3, N_DIV, FREF)
+    with pytest.raises(measure.MeasureError, match="shorter than one period"):
+        measure.spur_dbc(tie, period, FREF, 4)
+    with pytest.raises(measure.MeasureError, match="not a whole number"):
+        measure.spur_dbc(tie, period * 1.01, FREF)
+
+
+def test_jitter_counts_from_the_first_change_of_sign(tmp_path):
+    # Late for three cycles, then alternating
+    early = np.arange(REF_EDGES.size) % 2
+    early[:3] = 0
+    early[3] = 1
+    path = loop_file(tmp_path / "pullin.txt", early=early)
+    values = loop(path)
+    assert values["first_change"] == 3
+    assert values["locked_cycles"] == values["decisions"].size - 1 - 3
+    assert values["tie_s"].size == N_DIV * values["locked_cycles"]
+
+
+@pytest.mark.parametrize("level", [0, 1], ids=["late", "early"])
+def test_no_jitter_without_a_change_of_sign(tmp_path, level):
+    path = loop_file(tmp_path / "one_way.txt", early=np.full(REF_EDGES.size, level))
+    with pytest.raises(measure.MeasureError, match="no change of decision sign"):
+        loop(path)
+
+
 # Phase error sign and worst case
 
 @pytest.mark.parametrize("offset_ps", [30.0, -30.0])
@@ -115,6 +199,7 @@ def test_phase_offset_sign(tmp_path, offset_ps):
     values = loop(path)
     assert values["phase_errors_ps"] == pytest.approx(np.full(20, offset_ps), abs=0.01)
     assert values["phase_error_ps"] == pytest.approx(30.0, abs=0.01)
+    assert values["locked_mean_ps"] == pytest.approx(offset_ps, abs=0.01)
 
 
 @pytest.mark.parametrize("first_ps, last_ps", [(-45.0, 20.0), (20.0, -45.0)])
@@ -126,7 +211,7 @@ def test_phase_error_worst(tmp_path, first_ps, last_ps):
     path = loop_file(tmp_path / "worst.txt", div_errors=errors * 1e-12)
     print(f"window opens at {first_ps:+.0f} ps and closes at {last_ps:+.0f} ps")
 
-    result = run_cli("loop", path, "--fref", FREF, "--window", 20)
+    result = run_cli("loop", path, "--fref", FREF, "--window", 20, "--n", N_DIV)
     assert result.returncode == 0
     assert figures(result.stdout)["phase_error_ps"] == pytest.approx(45.0, abs=0.01)
 
@@ -239,7 +324,7 @@ def test_bad_input(tmp_path, label, name, cause):
         loop(path)
 
     # Expect no figure and a single error line
-    result = run_cli("loop", path, "--fref", FREF, "--window", 20)
+    result = run_cli("loop", path, "--fref", FREF, "--window", 20, "--n", N_DIV)
     assert result.returncode != 0
     assert result.stdout == ""
     lines = result.stderr.splitlines()

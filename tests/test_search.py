@@ -86,15 +86,6 @@ def test_fit_weight_follows_the_sign_of_the_fast_port():
     assert fit_of(weight=-0.2).fast_weight == pytest.approx(-0.2, rel=1e-9)
 
 
-def test_fit_table_is_the_fitted_line():
-    fit = fit_of()
-    controls, freqs = fit.table()
-    assert controls[0] < controls[1] < controls[2]
-    for control, freq in zip(controls, freqs):
-        assert freq == pytest.approx(fit.frequency(control), rel=1e-12)
-    assert freqs[1] == pytest.approx(fit.frequency(fit.control(fit.reference)), rel=1e-12)
-
-
 def test_fit_first_edge_between_codes():
     fit = fit_of()
     assert fit.first_edge_ns(310) == pytest.approx(150.31, abs=1e-9)
@@ -196,3 +187,49 @@ def test_a_moved_reference_keeps_every_edge(offset_ns):
 def test_a_reference_with_edges_too_close_is_refused():
     with pytest.raises(BenchError, match="too close"):
         loopdeck.reference([5.0, 25.0, 25.5, 45.0], 100)
+
+
+def accumulator_lines(reports):
+    """Log lines of the logic's accumulator report, one a falling reference edge."""
+    return [f"wandl_cosim: acc {acc} early {early} enable {enable} load {load} at {20000 * k + 15000} ps"
+            for k, (acc, early, enable, load) in enumerate(reports)]
+
+
+def integral(reports):
+    check = loopdeck.IntegralCheck("run.log")
+    for line in ["wandl_cosim: code 569 band 25 at 15000 ps", *accumulator_lines(reports)]:
+        check.read(line)
+    return check
+
+
+def test_integral_check_follows_the_decisions():
+    # Held, then down after early decisions and up after late ones
+    check = integral([(36448, 1, 0, 0), (36448, 1, 1, 0), (36446, 1, 1, 0), (36444, 0, 1, 0),
+                      (36446, 0, 1, 0), (36448, 1, 1, 0)])
+    moves, net = check.close()
+    assert moves == 4
+    assert net == pytest.approx(0.0)
+    moves, net = integral([(36448, 1, 1, 0), (36384, 1, 1, 0), (36320, 1, 1, 0)]).close()
+    assert (moves, net) == (2, pytest.approx(-2.0))
+
+
+@pytest.mark.parametrize("early, after", [(1, 36450), (0, 36446), (1, 36448)],
+                         ids=["up after early", "down after late", "still after early"])
+def test_integral_check_stops_at_a_wrong_move(early, after):
+    with pytest.raises(BenchError, match="moved the accumulator"):
+        integral([(36448, early, 1, 0), (after, 1, 1, 0)])
+
+
+def test_integral_check_skips_loads_and_ends():
+    # A load's jump is not judged, and an accumulator at zero stays there after an early decision
+    check = integral([(36448, 1, 1, 1), (40000, 1, 1, 0), (39998, 0, 1, 0), (40000, 1, 1, 0)])
+    assert check.right == 2
+    check = integral([(0, 1, 1, 0), (0, 0, 1, 0), (2, 1, 1, 0)])
+    assert check.close()[0] == 2
+
+
+def test_integral_check_needs_a_judged_move():
+    with pytest.raises(BenchError, match="no move"):
+        integral([(36448, 1, 0, 0), (36448, 0, 0, 0)]).close()
+    with pytest.raises(BenchError, match="unreadable"):
+        integral([]).read("wandl_cosim: acc 36x48 early 1 enable 1 load 0 at 15000 ps")

@@ -120,17 +120,21 @@ def check_reference(ref_edges, fref):
         raise MeasureError(f"reference period {period:.6g} s does not match fref = {fref:.6g} Hz")
 
 
+def usable_edges(ref_edges, fref, start, stop):
+    """Reference edges with half a period of data on each side."""
+    check_reference(ref_edges, fref)
+    margin = 0.5 / fref
+    return np.flatnonzero((ref_edges - start >= margin) & (stop - ref_edges >= margin))
+
+
 def reference_window(ref_edges, fref, window, start, stop):
     """The last `window` reference edges that can be judged."""
     if window < 2:
         raise MeasureError(f"window of {window} reference edges, need at least 2")
-    check_reference(ref_edges, fref)
 
-    # Keep half a period of data each side
     # An edge closer to the end of the run has no later divided edge to pair
     # with, so it is left out and the window slides back by one cycle.
-    margin = 0.5 / fref
-    usable = ref_edges[(ref_edges - start >= margin) & (stop - ref_edges >= margin)]
+    usable = ref_edges[usable_edges(ref_edges, fref, start, stop)]
     if usable.size < window:
         raise MeasureError(f"too few reference edges: {usable.size} usable, window needs {window}")
     return usable[-window:]
@@ -158,35 +162,59 @@ def phase_error_ps(ref_window, div_edges, fref):
     return worst * 1e12, errors * 1e12
 
 
-def time_interval_error(out_edges, ref_window):
-    """TIE of output edges between the first and last window edges, and the fitted period."""
-    inside = out_edges[(out_edges >= ref_window[0]) & (out_edges < ref_window[-1])]
-    if inside.size < 3:
-        raise MeasureError(f"too few edges: {inside.size} output edges in the window")
+def decision_series(ref_edges, decision_time, decision, vdd):
+    """True for each reference cycle whose decision is early, read a quarter period after its edge."""
+    if ref_edges.size < 2:
+        raise MeasureError(f"too few edges: {ref_edges.size} reference edges")
+    times = ref_edges + 0.25 * np.median(np.diff(ref_edges))
+    times = times[times <= decision_time[-1]]
+    return np.interp(times, decision_time, decision) > vdd / 2
 
-    # Fit a straight line to edge number
-    count = np.arange(inside.size)
-    period, offset = np.polyfit(count, inside, 1)
-    return inside - (offset + period * count), period, offset
+
+def first_sign_change(early):
+    """Index of the first cycle whose decision differs from the one before, or None."""
+    changes = np.flatnonzero(early[1:] != early[:-1])
+    return int(changes[0]) + 1 if changes.size else None
+
+
+def ideal_tie(out_edges, start, cycles, n_div, fref):
+    """Time interval error of the output against the ideal period Tref/N.
+
+    It takes exactly `cycles * n_div` output edges from the first one at or
+    after `start`, so the window holds whole reference cycles, and measures
+    each against the first edge plus whole ideal periods. A constant
+    frequency error therefore shows as a ramp.
+    """
+    if cycles < 1:
+        raise MeasureError("too few edges: no whole reference cycle to judge")
+    period = 1.0 / (fref * n_div)
+    count = cycles * n_div
+    edges = out_edges[np.searchsorted(out_edges, start):][:count]
+    if edges.size < count:
+        raise MeasureError(f"too few edges: {edges.size} output edges, {cycles} cycles need {count}")
+    return edges - edges[0] - period * np.arange(count), period
 
 
 def dj_pp_ps(tie):
     return (np.max(tie) - np.min(tie)) * 1e12
 
 
-def spur_dbc(tie, period, fref):
-    """Reference spur from the TIE component at fref, as narrow-band phase modulation."""
-    # Trim to whole reference periods
-    edges_per_cycle = 1.0 / (period * fref)
-    cycles = math.floor(tie.size / edges_per_cycle + 1e-6)
-    if cycles < 1:
-        raise MeasureError("too few edges: the window is shorter than one reference period")
-    length = int(round(cycles * edges_per_cycle))
-    tie = tie[:length]
+def spur_dbc(tie, period, fref, divisor=1):
+    """Spur at fref / divisor, as narrow-band phase modulation of the output.
 
-    # Take the amplitude at fref on the ideal edge times
-    ideal = np.arange(length) * period
-    amplitude = 2.0 / length * abs(np.sum(tie * np.exp(-2j * np.pi * fref * ideal)))
+    The TIE is cut to whole periods of that tone, so a steady error leaks
+    into no bin, and the tone's amplitude is read on the ideal edge times.
+    """
+    per_cycle = 1.0 / (period * fref)
+    if abs(per_cycle - round(per_cycle)) > 1e-6:
+        raise MeasureError(f"{per_cycle:.6f} output periods a reference cycle is not a whole number")
+    tone_edges = int(round(per_cycle)) * divisor
+    count = (tie.size // tone_edges) * tone_edges
+    if count == 0:
+        raise MeasureError(f"too few edges: {tie.size} output edges, shorter than one period of fref/{divisor}")
+    part = tie[:count] - np.mean(tie[:count])
+    ideal = np.arange(count) * period
+    amplitude = 2.0 / count * abs(np.sum(part * np.exp(-2j * np.pi * fref / divisor * ideal)))
     phase = 2 * np.pi * amplitude / period
     if phase <= 0:
         return SPUR_FLOOR_DBC
@@ -269,20 +297,46 @@ def phase_errors(data, vdd):
     return PhaseSeries(ref_edges, errors * 1e12)
 
 
-def loop_figures(data, vdd, fref, window):
-    """Phase error, deterministic jitter and reference spur of a (ref, div, out) waveform."""
-    ref_edges, div_edges, out_edges = edges(data, vdd)
+def loop_figures(data, vdd, fref, window, n_div, compared_from=None):
+    """Lock, jitter and spur of a (ref, div, out, early) waveform.
+
+    The phase error is judged over the last `window` reference edges. Jitter
+    and spur count from the first change of decision sign to the end of the
+    run, and there is no figure without such a change. Decisions before
+    `compared_from` (in s), where the divider was not yet counting, are left out.
+    """
+    ref_edges, div_edges, out_edges = edges(data, vdd)[:3]
     ref_window = reference_window(ref_edges, fref, window, data.time[0], data.time[-1])
     note(f"window of {window} reference edges from {ref_window[0]:.6g} to {ref_window[-1]:.6g} s")
-
     worst, errors = phase_error_ps(ref_window, div_edges, fref)
-    tie, period, _ = time_interval_error(out_edges, ref_window)
-    note(f"{tie.size} output edges, fitted frequency {1 / period / 1e6:.4f} MHz")
+
+    # Decisions per cycle, and the first change of sign
+    usable = usable_edges(ref_edges, fref, data.time[0], data.time[-1])
+    if compared_from is not None:
+        usable = usable[ref_edges[usable] >= compared_from]
+    early = decision_series(ref_edges[usable], data.time, data.signals[3], vdd)
+    first = first_sign_change(early)
+    if first is None:
+        raise MeasureError(f"no change of decision sign in {early.size} cycles "
+                           f"({'early' if early[0] else 'late'} throughout)")
+    locked = ref_edges[usable][first:]
+    cycles = locked.size - 1
+    _, locked_errors = phase_error_ps(locked, div_edges, fref)
+
+    tie, period = ideal_tie(out_edges, locked[0], cycles, n_div, fref)
+    note(f"first change of decision sign at usable edge {first}, {cycles} cycles and "
+         f"{tie.size} output edges judged")
     return {
         "phase_error_ps": float(worst),
+        "phase_errors_ps": errors,
+        "first_change": first,
+        "decisions": early,
+        "locked_cycles": cycles,
+        "locked_mean_ps": float(np.mean(locked_errors)),
         "dj_pp_ps": float(dj_pp_ps(tie)),
         "spur_dbc": spur_dbc(tie, period, fref),
-        "phase_errors_ps": errors,
+        "spur_half_dbc": spur_dbc(tie, period, fref, 2),
+        "spur_quarter_dbc": spur_dbc(tie, period, fref, 4),
         "tie_s": tie,
     }
 
@@ -306,16 +360,21 @@ def main(argv=None):
         command.add_argument("--ref", default="v(clk_ref)")
         command.add_argument("--out", default="v(clk_out)")
     loop.add_argument("--window", type=int, required=True, help="reference edges judged at the end of the run")
+    loop.add_argument("--n", type=int, required=True, help="division ratio N")
     loop.add_argument("--div", default="v(div_clk)")
+    loop.add_argument("--early", default="v(early)", help="the detector's early output")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "loop":
-            data = load(args.file, [args.ref, args.div, args.out])
-            figures = loop_figures(data, args.vdd, args.fref, args.window)
+            data = load(args.file, [args.ref, args.div, args.out, args.early])
+            figures = loop_figures(data, args.vdd, args.fref, args.window, args.n)
             lines = [f"phase_error_ps = {figures['phase_error_ps']:.3f}",
+                     f"locked_mean_ps = {figures['locked_mean_ps']:.3f}",
                      f"dj_pp_ps = {figures['dj_pp_ps']:.3f}",
-                     f"spur_dbc = {figures['spur_dbc']:.2f}"]
+                     f"spur_dbc = {figures['spur_dbc']:.2f}",
+                     f"spur_half_dbc = {figures['spur_half_dbc']:.2f}",
+                     f"spur_quarter_dbc = {figures['spur_quarter_dbc']:.2f}"]
         else:
             data = load(args.file, [args.ref, args.out])
             starts, frequencies = cycle_frequencies(data, args.vdd, args.fref)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common.spice import BenchError, note, read_values, run_parallel
+from common.spice import BenchError, note, read_values, run_parallel, run_watched
 
 ROOT = Path(__file__).resolve().parents[2]
 VVP = ROOT / "build" / "logic" / "wandl_cosim.vvp"
@@ -23,18 +23,16 @@ DAC_STEP_GUESS_HZ = 66e3
 # share it, so its small pull on the simulated frequency is in both
 MAX_STEP_PS = 10
 
-# The settling run's ring and divider are events, so its step follows the
-# transistor blocks alone
-MODEL_STEP_PS = 100
-
 # Clock-to-output of a logic flop plus its output buffer, so a code changes
 # this long after the clock edge that the logic saw
 LOGIC_DELAY_NS = 0.4
 
-# Fit runs measure the ring once the DAC filter has opened, a cycle after release
+# Fit runs measure the ring once the DAC filter has opened, a cycle after
+# release. Their two codes lie far enough apart that the fitted code falls
+# between them from the band search's guess, so one fit serves
 FIT_FROM_NS = 25
 FIT_PERIODS = 20
-FIT_HALF_SPAN = 12
+FIT_HALF_SPAN = 48
 
 # DAC inputs: 15 thermometer units of 64 LSB, then the six fine bits
 UNITS = 15
@@ -87,28 +85,6 @@ vdivlevel divlevel 0 {div_level}
 xdivlevel divlevel 0 0 vdd vdd divin sky130_fd_sc_hd__buf_2
 * detector input of the divider's output, with its wire
 cdivload div_clk 0 12f
-"""
-
-# Behavioural oscillator and divider for the settling run. The ring's own
-# input devices stay as the DAC's and the proportional path's load, with its
-# stages held off (vbp low, clamp on) so that they do not oscillate.
-MODEL = """\
-xcontrol {logic} itail fast {links_rest} div_clk vdd 0 wandl_control
-xring itail_ring fast_ring 0 dband0 dband1 dband2 dband3 dband4 drange0 drange1 0
-+ rop0 rop1 rop2 ron0 ron1 ron2 vdd 0 ring_core
-vsense_itail itail_ring itail 0
-vsense_fast fast_ring fast 0
-bcontrol ring_control 0 v = 1e6 * (i(vsense_itail) + {fast_weight:.6f} * i(vsense_fast))
-aring ring_control ring_clock ring_model
-.model ring_model d_osc(cntl_array=[{controls}] freq_array=[{freqs}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
-ahold [ddiv_rst] [hold] threshold
-agate [ring_clock ~hold] gated gate_model
-.model gate_model d_and(rise_delay=1p fall_delay=1p)
-adivider gated divided divider_model
-.model divider_model d_fdiv(div_factor={n} high_cycles={half_n} i_count=0 rise_delay=100p fall_delay=100p)
-adivided [divided] [divided_a] drive
-xdivided divided_a 0 0 vdd vdd div_clk sky130_fd_sc_hd__buf_2
 """
 
 # Static logic levels for the band search: the ring runs, the divider is held,
@@ -191,7 +167,6 @@ class Probes:
 
 TRANSISTOR_PROBES = Probes("xana.xcontrol", "xana.div_clk", "clk_out")
 FIT_PROBES = Probes("xcontrol", "div_clk", "clk_out")
-MODEL_PROBES = Probes("xcontrol", "div_clk")
 
 
 def reference(edges_ns, stop_ns):
@@ -267,6 +242,58 @@ def last_code(log):
     return found
 
 
+class IntegralCheck:
+    """Accumulator moves against the decisions that the logic took.
+
+    The logic reports its accumulator at every falling reference edge with
+    the decision that it takes there, so the next report shows where that
+    decision moved it: down after an early decision, up after a late one.
+    """
+
+    PREFIX = "wandl_cosim: acc "
+
+    def __init__(self, log):
+        self.log = log
+        self.reports = []
+        self.right = 0
+        self.wrong = []
+
+    def read(self, line):
+        """Take one log line; raise at the first move of the wrong sign."""
+        if not line.startswith(self.PREFIX):
+            return
+        fields = line.split()
+        try:
+            report = {key: int(fields[fields.index(key) + 1]) for key in ("acc", "early", "enable", "load")}
+            report["time_ns"] = float(fields[fields.index("at") + 1]) / 1e3
+        except (ValueError, IndexError) as error:
+            raise BenchError(f"{self.log}: unreadable accumulator line '{line.strip()}'") from error
+        if self.reports:
+            self.judge(self.reports[-1], report["acc"])
+        self.reports.append(report)
+
+    def judge(self, before, after):
+        if not before["enable"] or before["load"]:
+            return
+        move = after - before["acc"]
+        wanted = -1 if before["early"] else 1
+        at_end = before["acc"] in (0, 0xFFFF) and move == 0
+        if move * wanted > 0 or at_end:
+            self.right += 1
+            return
+        decision = "early" if before["early"] else "late"
+        self.wrong.append(before["time_ns"])
+        raise BenchError(f"{self.log}: the integral path moved the accumulator by {move:+d} after an "
+                         f"{decision} decision at {before['time_ns']:.1f} ns")
+
+    def close(self):
+        """Moves judged, and the net move in DAC codes; fail where none was judged."""
+        if self.right == 0:
+            raise BenchError(f"{self.log}: the integral path made no move that could be judged")
+        first = next(r for r in self.reports if r["enable"])
+        return self.right, (self.reports[-1]["acc"] - first["acc"]) / 64.0
+
+
 def data_rows(log):
     for line in Path(log).read_text(errors="replace").splitlines():
         if line.startswith("No. of Data Rows"):
@@ -325,12 +352,6 @@ class RingFit:
         control = self.control(self.reference) + (target_hz - self.reference["freq_hz"]) / self.slope
         tail = control - self.fast_weight * fast
         return self.reference["code"] + (tail - self.reference["itail_ua"]) / self.code_slope
-
-    def table(self, span=0.3):
-        """d_osc points over the fitted line, wide enough for any code the loop reaches."""
-        middle = self.control(self.reference)
-        controls = [middle * (1 - span), middle, middle * (1 + span)]
-        return controls, [self.frequency(c) for c in controls]
 
     def first_edge_ns(self, code):
         """First divided edge after release at this code, between the two codes' runs."""
@@ -501,49 +522,22 @@ class LoopDeck:
         return RingFit(*runs)
 
     def preset(self, target_hz, n_div):
-        """Band, code and ring fit for the target, from transistor runs at this corner.
-
-        The fit is refitted once around its own answer when that lands
-        beyond twice the fitted span.
-        """
+        """Band, code and ring fit for the target, from transistor runs at this corner."""
         band, mid_hz = self.search_band(target_hz)
         preset = {"n": n_div, "range": DEFAULT_RANGE, "band": band, "code": 512, "kp": 0, "ki": 5, "lms": 0}
         release = self.release_time(preset)
         guess = 512 + round((target_hz - mid_hz) / DAC_STEP_GUESS_HZ)
-        for _ in range(2):
-            guess = min(max(guess, FIT_HALF_SPAN), 1023 - FIT_HALF_SPAN)
-            fit = self.fit(band, (guess - FIT_HALF_SPAN, guess + FIT_HALF_SPAN), release)
-            code = round(fit.code_for(target_hz))
-            note(f"fit: {fit.slope / 1e3:.2f} kHz/uA, fast-port weight {fit.fast_weight:.4f}, "
-                 f"{fit.code_slope * 1e3:.2f} nA/LSB, {target_hz / 1e6:.0f} MHz at code {code}")
-            if abs(code - guess) <= 2 * FIT_HALF_SPAN:
-                break
-            guess = code
-        else:
-            raise BenchError(f"the fitted code {code} stays far from the fitted range")
+        guess = min(max(guess, FIT_HALF_SPAN), 1023 - FIT_HALF_SPAN)
+        fit = self.fit(band, (guess - FIT_HALF_SPAN, guess + FIT_HALF_SPAN), release)
+        code = round(fit.code_for(target_hz))
+        note(f"fit: {fit.slope / 1e3:.2f} kHz/uA, fast-port weight {fit.fast_weight:.4f}, "
+             f"{fit.code_slope * 1e3:.2f} nA/LSB, {target_hz / 1e6:.0f} MHz at code {code}")
+        if abs(code - guess) > 2 * FIT_HALF_SPAN:
+            raise BenchError(f"the fitted code {code} lies beyond twice the fitted span around {guess}")
         if not 0 <= code <= 1023:
             raise BenchError(f"band {band} does not reach {target_hz / 1e6:.0f} MHz within the DAC")
         preset["code"] = code
         return preset, fit
-
-    def model_deck(self, name, plusargs, fit, cycles, shift_from=None, offset_ns=0.0):
-        """The settling run: behavioural ring and divider, every other block as transistors."""
-        stop_ns = FIRST_REF_NS + cycles * TREF_NS
-        controls, freqs = fit.table()
-        body = MODEL.format(logic=LOGIC_PORTS, links_rest=LINKS.split(None, 2)[2],
-                            fast_weight=fit.fast_weight, n=plusargs["n"], half_n=plusargs["n"] // 2,
-                            controls=" ".join(f"{c:.6f}" for c in controls),
-                            freqs=" ".join(f"{f:.6e}" for f in freqs))
-        wave = self.env["dir"] / f"{name}.txt"
-        saved = [MODEL_PROBES.ref, MODEL_PROBES.div, MODEL_PROBES.early]
-        body += self.logic_body(plusargs, stop_ns, saved, wave, MODEL_STEP_PS)
-        path = self.deck(name, "settling run", self.ref_edges(stop_ns, shift_from, offset_ns), stop_ns, body)
-        return path, wave
-
-    def model_loop(self, *args, **kwargs):
-        path, wave = self.model_deck(*args, **kwargs)
-        log, = self.run([path])
-        return log, wave
 
     def transistor_deck(self, name, plusargs, stop_ns, shift_from=None, offset_ns=0.0):
         """The whole transistor loop, one step control throughout."""
@@ -557,11 +551,38 @@ class LoopDeck:
                          stop_ns, body)
         return path, wave
 
+    def place(self, preset, fit, start_ps):
+        """First compared reference edge, and how far to move the reference from it on.
+
+        A short run of the same preset goes as far as the first compared edge
+        and shows where the divided edge lands there. The fit runs cannot tell
+        it: the ring's start from the clamp can take one ring period more at
+        one code than at another.
+        """
+        first = int((fit.reference["release_ns"] - FIRST_REF_NS) // TREF_NS) + 2
+        stop_ns = FIRST_REF_NS + (first + 0.5) * TREF_NS
+        log, wave, _, _ = self.transistor_loop("place", preset, stop_ns)
+        if release_edge(log) + 1 != first:
+            raise BenchError(f"{log}: the divider was released at another edge than in the fit runs")
+        probes = TRANSISTOR_PROBES
+        import measure
+        series = measure.phase_errors(measure.load(wave, [probes.ref, probes.div]), self.env["vdd"])
+        offset_ps = series.error_at(first)
+        if offset_ps is None:
+            raise BenchError(f"{wave}: no divided edge near reference edge {first}")
+        shift_ns = (offset_ps - start_ps) / 1e3
+        note(f"place: divided edge {offset_ps:.1f} ps from reference edge {first}, "
+             f"reference moved by {shift_ns:.3f} ns from there")
+        return first, shift_ns
+
     def transistor_loop(self, *args, **kwargs):
+        """The whole transistor loop, stopped as soon as the integral path moves the wrong way."""
         path, wave = self.transistor_deck(*args, **kwargs)
-        before = self.cpu
-        log, = self.run([path])
-        return log, wave, self.cpu - before
+        log = path.with_suffix(".log")
+        check = IntegralCheck(log)
+        cpu = run_watched(path, log, check.read)
+        self.cpu += cpu
+        return log, wave, cpu, check
 
 
 def fit_figures(wave, log, vdd):

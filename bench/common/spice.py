@@ -1,9 +1,11 @@
 """Deck writing and ngspice runs shared by the project's command benches."""
 
 import os
+from contextlib import contextmanager
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 
@@ -29,6 +31,19 @@ def environment():
 
 def note(message):
     print(message, file=sys.stderr, flush=True)
+
+
+@contextmanager
+def stage(name, counter):
+    """Note a stage's start and end, with the CPU seconds that `counter.cpu` gained in it."""
+    before = counter.cpu
+    note(f"{name}: started")
+    try:
+        yield
+    except Exception:
+        note(f"{name}: failed after {counter.cpu - before:.0f} CPU s")
+        raise
+    note(f"{name}: done in {counter.cpu - before:.0f} CPU s")
 
 
 FATAL = ("Error", "error:", "could not find", "singular matrix", "Timestep too small")
@@ -72,6 +87,39 @@ def run_parallel(jobs):
             handle.close()
     for deck, log, _, process in running:
         check_log(deck, log, process.returncode)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def run_watched(deck, log, read, poll_s=2.0):
+    """Run one deck and hand each line of its log to `read` as it is written.
+
+    `read` raises BenchError to stop the run at once; the run is then killed
+    and the error passes on. Return the CPU seconds the run took.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle,
+                                   stderr=subprocess.STDOUT, cwd=deck.parent)
+    try:
+        with open(log, errors="replace") as reader:
+            pending = ""
+            while True:
+                finished = process.poll() is not None
+                pending += reader.read()
+                *lines, pending = pending.split("\n")
+                for line in lines:
+                    read(line)
+                if finished:
+                    break
+                time.sleep(poll_s)
+            if pending:
+                read(pending)
+    finally:
+        if process.poll() is None:
+            process.kill()
+        process.wait()
+    check_log(deck, log, process.returncode)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient from the loop bench: phase error per reference cycle of both runs."""
+"""Lock transient from the loop bench: phase error per reference cycle."""
 
 import sys
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import MODEL_PROBES, TRANSISTOR_PROBES, release_edge  # noqa: E402
+from common.loopdeck import TRANSISTOR_PROBES, release_edge  # noqa: E402
 from common.spice import BenchError  # noqa: E402
 import measure  # noqa: E402
 
@@ -26,24 +26,19 @@ def main():
         print("usage: plot.py LOOP_RUN_FOLDER OUTPUT.png", file=sys.stderr)
         return 2
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
-    settling = errors(folder, "settle", MODEL_PROBES)
-    transistors = errors(folder, "loop", TRANSISTOR_PROBES)
+    points = errors(folder, "loop", TRANSISTOR_PROBES)
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.5), dpi=90, sharey=True,
-                                         gridspec_kw={"width_ratios": [3, 1]})
-    for axes, points, title in ((left, settling, "settling run: ring and divider fitted"),
-                                (right, transistors, "transistor run, in lock")):
-        axes.plot([c for c, _ in points], [e for _, e in points], ".-", markersize=3)
-        axes.axhspan(-50, 50, color="grey", alpha=0.15)
-        axes.set_xlabel("reference cycle")
-        axes.set_title(title, fontsize=9)
-        axes.grid(True, linewidth=0.3)
-    left.set_ylabel("phase error at the detector (ps)")
-    figure.suptitle(f"Lock at 1000 MHz ({folder.name}, schematic)", fontsize=10)
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=90)
+    axes.plot([c for c, _ in points], [e for _, e in points], ".-", markersize=3)
+    axes.axhspan(-50, 50, color="grey", alpha=0.15)
+    axes.set_xlabel("reference cycle from the first compared edge")
+    axes.set_ylabel("phase error at the detector (ps)")
+    axes.grid(True, linewidth=0.3)
+    figure.suptitle(f"Whole transistor loop at 1000 MHz ({folder.name}, schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot: {output}")

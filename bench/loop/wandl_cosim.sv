@@ -100,7 +100,31 @@ module wandl_cosim (
         we    = 1'b0;
     endtask
 
-    // Read the preset from the bench, then write it through the register port
+    // Load the preset into the logic's own state, as the registers and the
+    // standby machine hold it at the reference edge that wakes the ring. The
+    // first reference edge then presents the codes with the DAC's filter
+    // shorted, and the next one releases the clamp and the divider together.
+    task automatic preset;
+        logic [36:0] bundle;
+
+        logic_inst.n_div                = 5'(n_preset);
+        logic_inst.kp_reg               = 2'(kp_preset);
+        logic_inst.ki_shift             = 3'(ki_preset);
+        logic_inst.band_reg             = 5'(band_preset);
+        logic_inst.range_reg            = 2'(range_preset);
+        logic_inst.enable               = 1'b1;
+        logic_inst.standby              = 1'b0;
+        logic_inst.lms_en               = 1'(lms_preset);
+        logic_inst.settle               = 4'd0;
+        logic_inst.accumulator_inst.acc = {10'(code_preset), 6'b100000};
+        #1;
+        bundle = logic_inst.bundle_next;
+        for (int i = 0; i < 8; i++)
+            logic_inst.crossing_inst.bank[i] = bundle;
+        logic_inst.crossing_inst.bundle = bundle;
+    endtask
+
+    // Read the preset from the bench and load it before the first reference edge
     initial begin
         if (!$value$plusargs("n=%d", n_preset))          n_preset = 20;
         if (!$value$plusargs("band=%d", band_preset))    band_preset = 16;
@@ -119,24 +143,12 @@ module wandl_cosim (
 
         #1 rst_n = 1'b0;
         #1000 rst_n = 1'b1;
-        @(negedge clk_ref);
+        #1000 preset();
+        $display("wandl_cosim: preset loaded at %0t ps", $time);
 
-        // N resets to 20 and the gains to kp 0, ki 5, so only other values are written
-        if (n_preset != 20)
-            write(3'd1, 16'(n_preset));
-        if (kp_preset != 0 || ki_preset != 5)
-            write(3'd3, {11'd0, 3'(ki_preset), 2'(kp_preset)});
-        write(3'd4, {9'd0, 2'(range_preset), 5'(band_preset)});
-        write(3'd5, 16'(code_preset));
-
-        // Enter standby with the codes loaded, then wake
-        write(3'd0, {13'd0, 1'(lms_preset), 2'b11});
-        write(3'd0, {13'd0, 1'(lms_preset), 2'b01});
-        $display("wandl_cosim: woken at %0t ps", $time);
-
-        // Train the entry of the step after the wake, so the release comes on
-        // the same edge as in a run without a step
+        // Train the entry of the step and write its N later in the run
         if (step_at > 0) begin
+            @(negedge clk_ref);
             write(3'd6, 16'(n_step - 12));
             write(3'd7, {1'b1, 5'(band_step), 10'(code_step)});
             repeat (step_at - 2) @(negedge clk_ref);
@@ -149,9 +161,15 @@ module wandl_cosim (
     always @(negedge div_rst)
         $display("wandl_cosim: divider released at %0t ps", $time);
 
+    // Report the accumulator with the decision it takes at this edge, so the
+    // bench can check that the integral path moves the right way
     always @(negedge clk_ref)
-        if (logic_run)
+        if (logic_run) begin
             $display("wandl_cosim: code %0d band %0d at %0t ps",
                      logic_inst.acc[15:6], logic_inst.band_reg, $time);
+            $display("wandl_cosim: acc %0d early %0d enable %0d load %0d at %0t ps",
+                     logic_inst.acc, early, logic_inst.acc_enable, logic_inst.load_acc, $time);
+            $fflush();
+        end
 
 endmodule

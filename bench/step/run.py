@@ -50,12 +50,11 @@ def main():
     # N = 20 from its own fit, started in lock
     deck = LoopDeck(env)
     preset, fit = deck.preset(START_HZ, 20)
-    first = int((fit.reference["release_ns"] - FIRST_REF_NS) // TREF_NS) + 2
-    shift_ns = fit.compared_edge_ns(preset["code"], first) - fit.ref_edge_ns(first)
+    first, shift_ns = deck.place(preset, fit, 0.0)
     note(f"step: N = 20 preset band {preset['band']} code {preset['code']}, reference moved by {shift_ns:.3f} ns")
     plusargs = dict(preset, step_at=BEFORE_STEP + 2, n_step=19, band_step=band_19, code_step=code_19)
     stop_ns = FIRST_REF_NS + (first + BEFORE_STEP + AFTER_STEP) * TREF_NS + shift_ns + 1.0
-    log, wave, cpu = deck.transistor_loop("step", plusargs, stop_ns, first, shift_ns)
+    log, wave, cpu, _ = deck.transistor_loop("step", plusargs, stop_ns, first, shift_ns)
     if release_edge(log) + 1 != first:
         raise BenchError(f"{log}: the divider was released at another edge than the fit runs'")
 

@@ -163,14 +163,17 @@ The final `.ci/run`, on a clean clone of the commit before the last documents, t
 
 ### How the loop bench runs
 
-The `loop` bench takes the specification's two-run form at every corner, because the whole transistor loop runs at about 20 ms a time point and a lock from 100 ps off would take over 30 minutes a corner.
+The `loop` bench runs the whole transistor loop, with the logic in Icarus through `d_cosim`, in one run at every corner. From a preset of the logic the run fits the specification's 30 minutes a corner, so the two-run form with a behavioural oscillator is not used.
 
 1. It searches the band whose mid-code frequency is nearest 1000 MHz, on static codes.
-2. It fits the ring in three runs of the loop deck itself (the logic, the same preset sequence and the same 10 ps step control as every transistor run of the bench), with the detector's input held so that the proportional path stays early or late: two codes 24 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The preset code is where the fit reaches 1000 MHz.
-3. The settling run replaces the ring and the divider by an XSPICE oscillator (`d_osc`) on that fitted line and a divider (`d_fdiv`), driven by the tail and `fast` currents that the DAC and the proportional path really deliver into the ring's own input devices. Every other block is transistors and the logic is the product's. It starts 100 ps off and runs 70 reference cycles (at tt it is within 10 ps after about 30). `phase_error_ps` is the largest error over its last 20 cycles.
-4. The transistor run takes the settled band and code and runs the whole transistor loop for ten reference cycles. A transistor run of the same preset, made beside the settling run as far as the first compared edge, places the reference so that the run starts 15 ps late of the settling run's mean error, which makes its first decisions late. The bench fails unless every divided period holds exactly 20 ring periods and the ring runs faster after late decisions than after early ones. `dj_pp_ps` and `spur_dbc` come from this run's `clk_out`.
+2. It fits the ring in three runs of the loop deck itself, with the detector's input held so that the proportional path stays early or late: two codes 96 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The fitted code is where the line reaches 1000 MHz halfway between the two decisions.
+3. Every transistor run starts from a preset of the logic. The wrapper loads N, band, range, gains and the accumulator into the logic before the first reference edge, so the first edge presents the codes with the DAC's filter shorted and the next one releases the clamp and the divider together, as a wake does. One 10 ps step control holds from time zero.
+4. A short run of the same preset goes as far as the first compared reference edge and shows where the divided edge lands there. The fit runs cannot tell this, because the ring's start from the clamp can take one ring period more at one code than at another.
+5. The lock run starts one code fast of the fit, with the divided edge 50 ps late at the first compared edge, and runs 30 reference cycles. The proportional path pulls the phase in while the integral path has to take the code back.
 
-`make lock` runs the whole transistor loop from its fitted preset for 40 reference cycles, with its start aimed 100 ps off from the fit runs' first divided edge. `make step` runs the step of N from 20 to 19 on the transistor loop, started in lock at N = 20, with the table's entry for N = 19 interpolated from the `osc` bench at tt.
+The bench fails unless every divided period holds exactly 20 ring periods, the decisions take both signs, at least ten cycles follow the first change of decision sign, the ring runs faster after late decisions than after early ones, and the accumulator moves down after every early decision and up after every late one (it stops the run at the first wrong move). `phase_error_ps` is the largest detector phase error over the last 20 cycles. `dj_pp_ps` is the peak-to-peak time interval error of `clk_out` against the ideal period Tref/N, counted from the first change of decision sign to the end of the run, and `spur_dbc`, `spur_half_dbc` and `spur_quarter_dbc` are the spurs at fref, fref/2 and fref/4 over whole cycles of each tone. `locked_mean_error_ps` is the mean detector phase error over the same cycles.
+
+`make lock` runs the same bench from 100 ps off for 40 cycles. `make step` runs the step of N from 20 to 19 on the transistor loop, started in lock at N = 20, with the table's entry for N = 19 interpolated from the `osc` bench at tt.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -190,13 +193,15 @@ Run the main job, the typical closed loop on transistors with its figures:
 make loop
 ```
 
+It shows each stage of the bench as it starts and ends, with its CPU seconds, then the figures and the run folder (`build/signoff/wandl.sim.loop/spec/loop/tt`), which holds every deck, log and waveform.
+
 Run the tests (this is what CI runs before `signoff run signoff/wandl.toml`):
 
 ```
 make test
 ```
 
-`make all` builds the netlists from the schematics and the Icarus model of the logic. `make lock` and `make step` run the long transistor runs described above (each about an hour of CPU). Every ngspice run goes through `signoff sim`, so it has the same settings as CI's.
+`make all` builds the netlists from the schematics and the Icarus model of the logic. `make lock` and `make step` run the longer transistor runs described above, and show their progress the same way. Every ngspice run goes through `signoff sim`, so it has the same settings as CI's.
 
 ## Where things are
 
