@@ -281,9 +281,9 @@ class IntegralCheck:
         if move * wanted > 0 or at_end:
             self.right += 1
             return
-        decision = "early" if before["early"] else "late"
+        decision = "an early" if before["early"] else "a late"
         self.wrong.append(before["time_ns"])
-        raise BenchError(f"{self.log}: the integral path moved the accumulator by {move:+d} after an "
+        raise BenchError(f"{self.log}: the integral path moved the accumulator by {move:+d} after "
                          f"{decision} decision at {before['time_ns']:.1f} ns")
 
     def close(self):

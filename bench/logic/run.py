@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -98,9 +99,11 @@ def main(arguments):
 
     unknowns = parse_reset(simulate("tb_reset", RTL + [BENCH / "tb_reset.sv"], folder))
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"logic_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -49,18 +49,18 @@ The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3)
 
 Every figure comes from the `osc` bench of a sign-off run of the final cells (`.ci/run` on a clean clone of the replica's repair, whose cells are the final ones), 70 runs a corner at 35 points a period in one process, no setting stopped. The repaired replica holds the low level of range 3 lower at 1.71 V and 125 C, so the highest frequency at ss_hot fell from 1638.0 to 1539.1 MHz and the least overlap from 60.7 to 50.7%. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
 
-The ring's span per range at the crossings, from the `ring_span` block run (schematic) of the cells before the replica's repair (band 0 at code 0 to band 31 at code 1023):
+The ring's span per range at the crossings, from one `ring_span` block run (schematic) a crossing of the present cells (`signoff sim bench/crossings/crossings.toml ring_span --corner C`, band 0 at code 0 to band 31 at code 1023, 189 to 241 s of CPU each):
 
 | Crossing | Range 0 | Range 1 | Range 2 | Range 3 |
 |---|---|---|---|---|
-| ss, 1.71 V, -40 C, passives high | 235 to 700 | 464 to 1099 | 558 to 1264 | 730 to 1531 MHz |
-| ff, 1.71 V, 125 C, passives low | 590 to 1159 | 874 to 1603 | 1008 to 1802 | 1251 to 2119 MHz |
-| tt, passives high | 311 to 742 | 432 to 1026 | 517 to 1195 | 700 to 1495 MHz |
-| tt, passives low | 446 to 965 | 724 to 1438 | 861 to 1652 | 1113 to 2003 MHz |
+| ss, 1.71 V, -40 C, passives high | 218 to 667 | 444 to 1070 | 540 to 1236 | 714 to 1503 MHz |
+| ff, 1.71 V, 125 C, passives low | 606 to 1181 | 877 to 1605 | 1007 to 1795 | 1228 to 2077 MHz |
+| tt, passives high | 318 to 749 | 427 to 1012 | 509 to 1178 | 689 to 1475 MHz |
+| tt, passives low | 445 to 958 | 712 to 1417 | 846 to 1629 | 1091 to 1959 MHz |
 
-Every corner and crossing but one has a single range that spans 600 to 1000 MHz (range 1, or range 0 at ff, 1.71 V, 125 C). At tt with passives low, range 0 covers 600 to 965 MHz and range 1 covers 724 to 1438 MHz, so calibration must pick the range for each N there.
+At ff, 1.71 V, 125 C with passives low the lowest setting is 605.63 MHz, so osc_low is missed at that crossing (`crossing-ff-hot-range0` in `signoff/pending`). At tt with passives low no single range spans 600 to 1000 MHz, so calibration must pick the range for each N there. The other two crossings have range 1 spanning the whole output range, at tt with passives high by only 11.8 MHz at the top.
 
-The `osc` bench at the crossings, one block run (schematic) a crossing of the cells before the replica's repair through `bench/crossings/crossings.toml`, which includes `signoff/wandl.toml` and adds the four corners (`signoff sim bench/crossings/crossings.toml osc --corner C`, one process each, run side by side):
+The `osc` bench at the crossings, one block run (schematic) a crossing of the cells before the replica's repair (not rerun on the present cells) through `bench/crossings/crossings.toml`, which includes `signoff/wandl.toml` and adds the four corners (`signoff sim bench/crossings/crossings.toml osc --corner C`, one process each, run side by side):
 
 | Crossing | Lowest, highest frequency | Ranges picked | Least overlap | Largest band step | DAC span over largest step | CPU |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The `osc` bench at the crossings, one block run (schematic) a crossing of the ce
 | tt, passives high | 312.4, 1491.4 MHz | 1 | 54.8% | 3.30% | 2.18 | 2915 s |
 | tt, passives low | 445.4, 1995.2 MHz | 0 and 1 | 53.4% | 2.93% | 2.07 | 5877 s |
 
-osc_low, osc_high and osc_overlap are met at all four, with no setting stopped. At tt with passives low the bench measured both ranges that calibration can pick there (132 runs).
+On those older cells osc_low, osc_high and osc_overlap were met at all four, with no setting stopped. At tt with passives low the bench measured both ranges that calibration can pick there (132 runs).
 
 ### Blocks
 
