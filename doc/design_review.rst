@@ -416,7 +416,8 @@ W19, W22, W23, Q1 to Q3 and Q5) are repaired in later work and stand in
        for the decision taken.
      - ``[[fault]]`` ``integral_sign`` (the integral path inverted in a copy
        of the logic) must fail ``lock_typical``. The bench stops the run at
-       the first wrong move, about 115 ns into the transistor run.
+       the first wrong move, at the first integral step 122 ns into the
+       transistor run at tt.
        ``tests/test_search.py`` covers the accumulator check.
    * - W8
      - major

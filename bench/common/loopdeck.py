@@ -118,17 +118,10 @@ alogic [lclk_ref ldiv_clk learly]
 
 LOGIC = """\
 abridge [clk_ref_l div_clk_l early_l] [lclk_ref ldiv_clk learly] threshold
-{cosim}* Bias, DAC and replica run from the start, as preset voltages: the bench
-* holds the analog enable on and the logic's own enable is ORed in
-vpreset preset 0 {vdd}
-apreset [preset] [lpreset] threshold
-aenable [len lpreset] lenable enable_or
-.model enable_or d_or(rise_delay=1p fall_delay=1p)
-adrive [{logic_dac} lb4 lb3 lb2 lb1 lb0 lr1 lr0 lp3 lp2 lp1 lp0 ls lk1 lk0
-+  lenable lstby lwake lrun ldivrst loe]
-+ [{dac} band4 band3 band2 band1 band0
-+  range1 range0 p3 p2 p1 p0 s kp1 kp0 analog_en stby wake run div_rst oe] drive
-.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+{cosim}* Logic outputs as changes from their preset levels: a bit that is high
+* in the preset goes through an inverted bridge
+{bridges}.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model drive_inverted dac_bridge(out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
 .control
 set num_threads=1
 save {saved}
@@ -207,7 +200,37 @@ def logic_vector(prefix, count):
 
 # The wrapper's DAC outputs, units then fine bits, each most significant first
 LOGIC_DAC = logic_vector("lu", UNITS) + " " + logic_vector("lf", FINE_BITS)
-DAC_DRIVEN = logic_vector("unit", UNITS) + " " + logic_vector("fine", FINE_BITS)
+
+
+def preset_outputs(preset):
+    """(logic node, analog node, level) of every logic output in the preset, in the wrapper's order.
+
+    The preset is the state one edge after a wake: codes applied, the DAC's
+    filter shorted, the clamp on and the divider held.
+    """
+    code, n = preset["code"], preset["n"]
+    levels = dac_levels(code)
+    outputs = [(f"lu{i}", f"unit{i}", levels[f"unit{i}"]) for i in reversed(range(UNITS))]
+    outputs += [(f"lf{i}", f"fine{i}", levels[f"fine{i}"]) for i in reversed(range(FINE_BITS))]
+    outputs += [(f"lb{i}", f"band{i}", (preset["band"] >> i) & 1) for i in reversed(range(5))]
+    outputs += [(f"lr{i}", f"range{i}", (preset["range"] >> i) & 1) for i in reversed(range(2))]
+    outputs += [(f"lp{i}", f"p{i}", ((n >> 1) >> i) & 1) for i in reversed(range(4))]
+    outputs += [("ls", "s", n & 1)]
+    outputs += [(f"lk{i}", f"kp{i}", (preset["kp"] >> i) & 1) for i in reversed(range(2))]
+    outputs += [("len", "analog_en", 1), ("lstby", "stby", 0), ("lwake", "wake", 1), ("lrun", "run", 0),
+                ("ldivrst", "div_rst", 1), ("loe", "oe", 0)]
+    return outputs
+
+
+def bridges(outputs):
+    """Two bridge lines: the bits low in the preset, then the inverted ones high in it."""
+    lines = ""
+    for name, level in (("adrive", 0), ("adrive_inverted", 1)):
+        chosen = [(digital, analog) for digital, analog, high in outputs if high == level]
+        if chosen:
+            lines += (f"{name} [{' '.join(d for d, _ in chosen)}]\n"
+                      f"+ [{' '.join(a for _, a in chosen)}] {'drive_inverted' if level else 'drive'}\n")
+    return lines
 
 
 def pwl(points, vdd):
@@ -463,7 +486,9 @@ class LoopDeck:
     # Closed-loop decks with the logic
 
     def cosim(self, plusargs):
-        args = " ".join(f'"{item}"' for item in [str(VVP)] + [f"+{k}={v}" for k, v in plusargs.items()])
+        levels = "".join(str(level) for _, _, level in preset_outputs(plusargs))
+        items = [str(VVP)] + [f"+{k}={v}" for k, v in plusargs.items()] + [f"+levels={levels}"]
+        args = " ".join(f'"{item}"' for item in items)
         return COSIM.format(half=self.env["vdd"] / 2, logic_delay=LOGIC_DELAY_NS, args=args,
                             logic_dac=LOGIC_DAC)
 
@@ -478,7 +503,7 @@ class LoopDeck:
 
     def logic_body(self, plusargs, stop_ns, saved, wave, max_step_ps):
         return LOGIC.format(vdd=self.env["vdd"], cosim=self.cosim(plusargs), saved=" ".join(saved),
-                            logic_dac=LOGIC_DAC, dac=DAC_DRIVEN,
+                            bridges=bridges(preset_outputs(plusargs)),
                             stop=f"{stop_ns:.3f}", max_step=max_step_ps, wave=wave)
 
     def ref_edges(self, stop_ns, shift_from=None, offset_ns=0.0):

@@ -35,13 +35,18 @@ module wandl_cosim (
     logic [1:0]  logic_kp;
     logic        logic_s, logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe;
 
-    // d_cosim reports an output only when it changes, so every output is
-    // held at zero until the first reference edge and then released.
-    logic        started = 1'b0;
+    // d_cosim reports an output only when it changes, and the deck's digital
+    // nodes start at zero, so the operating point at time zero would see every
+    // code at zero. The wrapper therefore sends each output as its change from
+    // the preset level that the bench gives in +levels, and the deck's bridge
+    // of every bit that is high in the preset is inverted. The operating point
+    // then holds the preset codes, and the outputs stay at zero until the
+    // preset is loaded.
+    localparam int OUTPUTS = 41;
 
-    // The deck holds the analog enable on from the start, so the bias keeps
-    // running through the standby that precedes the wake.
-    logic        preset_on = 1'b1;
+    logic                started = 1'b0;
+    logic [OUTPUTS-1:0]  levels = '0;
+    logic [OUTPUTS-1:0]  logic_outputs;
 
     int n_preset, band_preset, range_preset, code_preset, kp_preset, ki_preset, lms_preset;
     int step_at, n_step, band_step, code_step;
@@ -71,25 +76,10 @@ module wandl_cosim (
         .oe        (logic_oe)
     );
 
-    always @(posedge clk_ref)
-        started <= 1'b1;
-
-    always @(posedge logic_run)
-        preset_on <= 1'b0;
-
-    assign unit      = started ? logic_unit : '0;
-    assign fine      = started ? logic_fine : '0;
-    assign band      = started ? logic_band : '0;
-    assign range     = started ? logic_range : '0;
-    assign p         = started ? logic_p : '0;
-    assign s         = started && logic_s;
-    assign kp        = started ? logic_kp : '0;
-    assign analog_en = started && logic_analog_en;
-    assign stby      = started && logic_stby && !preset_on;
-    assign wake      = started && logic_wake;
-    assign run       = started && logic_run;
-    assign div_rst   = started && logic_div_rst;
-    assign oe        = started && logic_oe;
+    assign logic_outputs = {logic_unit, logic_fine, logic_band, logic_range, logic_p, logic_s, logic_kp,
+                            logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe};
+    assign {unit, fine, band, range, p, s, kp, analog_en, stby, wake, run, div_rst, oe} =
+        started ? logic_outputs ^ levels : '0;
 
     // One register write a reference cycle, set up on the falling edge
     task automatic write(input logic [2:0] a, input logic [15:0] d);
@@ -101,9 +91,10 @@ module wandl_cosim (
     endtask
 
     // Load the preset into the logic's own state, as the registers and the
-    // standby machine hold it at the reference edge that wakes the ring. The
-    // first reference edge then presents the codes with the DAC's filter
-    // shorted, and the next one releases the clamp and the divider together.
+    // standby machine hold it one edge after a wake: codes applied, the DAC's
+    // filter shorted and the clamp still on. The first reference edge then
+    // releases the clamp and the divider together, and the next one opens
+    // the filter.
     task automatic preset;
         logic [36:0] bundle;
 
@@ -116,12 +107,14 @@ module wandl_cosim (
         logic_inst.standby              = 1'b0;
         logic_inst.lms_en               = 1'(lms_preset);
         logic_inst.settle               = 4'd0;
+        logic_inst.analog_en            = 1'b1;
         logic_inst.accumulator_inst.acc = {10'(code_preset), 6'b100000};
-        #1;
+        #0;
         bundle = logic_inst.bundle_next;
         for (int i = 0; i < 8; i++)
             logic_inst.crossing_inst.bank[i] = bundle;
         logic_inst.crossing_inst.bundle = bundle;
+        #0;
     endtask
 
     // Read the preset from the bench and load it before the first reference edge
@@ -137,13 +130,19 @@ module wandl_cosim (
         if (!$value$plusargs("n_step=%d", n_step))       n_step = n_preset;
         if (!$value$plusargs("band_step=%d", band_step)) band_step = band_preset;
         if (!$value$plusargs("code_step=%d", code_step)) code_step = code_preset;
+        if (!$value$plusargs("levels=%b", levels))
+            $display("wandl_cosim: error: no +levels of the preset outputs");
         $display("wandl_cosim: N %0d range %0d band %0d code %0d kp %0d ki %0d lms %0d",
                  n_preset, range_preset, band_preset, code_preset, kp_preset, ki_preset,
                  lms_preset);
 
         #1 rst_n = 1'b0;
-        #1000 rst_n = 1'b1;
-        #1000 preset();
+        #1 rst_n = 1'b1;
+        preset();
+        if (logic_outputs !== levels)
+            $display("wandl_cosim: error: preset outputs %b differ from the deck's levels %b",
+                     logic_outputs, levels);
+        started = 1'b1;
         $display("wandl_cosim: preset loaded at %0t ps", $time);
 
         // Train the entry of the step and write its N later in the run
@@ -158,8 +157,9 @@ module wandl_cosim (
     end
 
     // Report each release and the code of every cycle for the bench log
-    always @(negedge div_rst)
-        $display("wandl_cosim: divider released at %0t ps", $time);
+    always @(negedge logic_div_rst)
+        if (started)
+            $display("wandl_cosim: divider released at %0t ps", $time);
 
     // Report the accumulator with the decision it takes at this edge, so the
     // bench can check that the integral path moves the right way
