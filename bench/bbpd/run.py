@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""bbpd bench: standby current and the switching skew before and after the stby gate."""
+"""bbpd bench: the detector's switching skew on the loop's own drivers, and its standby.
+
+Both detector inputs are driven as in wandl_control and wandl_clock: clk_ref
+by ref_buffer from a 50 ohm reference source with 200 ps edges, and div_clk
+by the counters behind the prescaler, clocked at 1000 MHz and set to N = 20,
+each pin with its wire estimate and the buf_2 back to the logic. The skew is
+the one between the detector's own clk and d pins.
+"""
 
 import sys
 from pathlib import Path
@@ -13,56 +20,124 @@ COARSE_POINTS = 9
 BISECTIONS = 9
 STANDBY_FROM_NS = 300
 STANDBY_TO_NS = 500
+REF_EDGE_PS = 200
+RING_MHZ = 1000
+FIGURES = ("active_power_uw", "standby_power_uw", "standby_early_v", "standby_late_v")
 
-COMMON = """\
+# The loop's drivers and loads of the two detector pins, as in wandl_control
+# and wandl_clock. The logic outputs are static levels through their buf_1.
+DRIVERS = """\
 .option method=trap
 
 * supplies, detector on its own
 vvdd vdd 0 {vdd}
 vvdd_pd vdd_pd vdd 0
+vvss vss 0 0
+
+* clk_ref: 50 ohm reference source into ref_buffer, as the loop benches drive ref_clk
+rref refsrc ref_clk 50
+xref ref_clk dstby clk_ref vdd vss ref_buffer
+xlr clk_ref vss vss vdd vdd clk_ref_l sky130_fd_sc_hd__buf_2
+cw_ref clk_ref vss 8f
+
+* div_clk: ring clock at {ring} MHz through a kit buffer into the prescaler and
+* the counters at N = 20 (P = 10, S = 0), as in lock at 1000 MHz
+vring ring_src 0 pulse(0 {vdd} 0.5n 60p 60p {ring_high}p {ring_period}p)
+xbring ring_src vss vss vdd vdd ckdiv sky130_fd_sc_hd__buf_4
+cw_ckdiv ckdiv vss 5f
+xpre ckdiv mc prescaled vdd vss prescaler
+xcnt prescaled dp0 dp1 dp2 dp3 ds ddiv_rst mc div_clk vdd vss counters
+xld div_clk vss vss vdd vdd div_clk_l sky130_fd_sc_hd__buf_2
+cw_div div_clk vss 8f
+vp0 p0 0 0
+vp1 p1 0 {vdd}
+vp2 p2 0 0
+vp3 p3 0 {vdd}
+vs s 0 0
+vrst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+xlp0 p0 vss vss vdd vdd dp0 sky130_fd_sc_hd__buf_1
+xlp1 p1 vss vss vdd vdd dp1 sky130_fd_sc_hd__buf_1
+xlp2 p2 vss vss vdd vdd dp2 sky130_fd_sc_hd__buf_1
+xlp3 p3 vss vss vdd vdd dp3 sky130_fd_sc_hd__buf_1
+xls s vss vss vdd vdd ds sky130_fd_sc_hd__buf_1
+xlrs div_rst vss vss vdd vdd ddiv_rst sky130_fd_sc_hd__buf_1
+
+* stby from the logic to the reference buffer and the detector
+xlsb stby vss vss vdd vdd dstby sky130_fd_sc_hd__buf_1
+
+xpd clk_ref div_clk dstby early late vdd_pd vss bbpd
 
 * prop_path switches and one buf_1 each as the load
 ibias vdd ibias 10u
 xfast fast fast vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
 xprop early late vss vss ibias fast vdd 0 prop_path
-xbe early 0 0 vdd vdd early_next sky130_fd_sc_hd__buf_1
-xbl late 0 0 vdd vdd late_next sky130_fd_sc_hd__buf_1
-vvss vss 0 0
-cwe early 0 5f
-cwl late 0 5f
+xle early vss vss vdd vdd early_l sky130_fd_sc_hd__buf_1
+xbl late vss vss vdd vdd late_next sky130_fd_sc_hd__buf_1
+cw_early early vss 5f
+cw_late late vss 5f
 """
 
 SWEEP = """\
-* bbpd skew sweep, {design}, at {corner}
+* bbpd skew sweep on the loop's drivers, at {corner}
 .include {header}
 .include {netlist}
-{extra}
-{common}
-.param skew=0
+{drivers}
 .csparam supply={vdd}
 
-* reference clock rising at 5, 15, 25 and 35 ns through a kit buffer
-vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
-xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+* stby held low
+vstby stby 0 0
 
-* divided clock high at the 5 ns edge and low at the 25 ns edge, so the
-* tests near 15 and 35 ns follow an early and a late decision
-* The skews are set through alterparam, because an altered pwl vector keeps
-* only six digits of absolute time.
-.param skew_early=0 skew_late=0
-vd d_src 0 pwl(0 0 1n 0 1.1n {vdd} 9.5n {vdd} 9.6n 0 {{14.95n + skew_early}} 0 {{15.05n + skew_early}} {vdd}
-+ 19.5n {vdd} 19.6n 0 {{34.95n + skew_late}} 0 {{35.05n + skew_late}} {vdd})
-xbd d_src 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
-
-* stby held low from the logic
-vstby sstby 0 0
-xbs sstby 0 0 vdd vdd stby sky130_fd_sc_hd__buf_1
-
-{dut}
+* Reference: one rising edge while div_clk is high (an early decision), the
+* test edge at the next divided rise, one edge while div_clk is low (a late
+* decision) and the test edge at the divided rise after that. The first run
+* finds the divided rises and places the test edges on them; the skews are
+* then set through alterparam, because an altered pwl vector keeps only six
+* digits of absolute time. A positive skew moves the reference edge earlier,
+* so that div_clk comes later against clk_ref at the pins.
+.param t_e=8n base2=25n t_l=39n base4=45n skew_early=0 skew_late=0
+.csparam guess2=25n
+.csparam guess4=45n
+vref refsrc 0 pwl(0 0 {{t_e}} 0 {{t_e + {edge}p}} {vdd} {{t_e + 3n}} {vdd} {{t_e + 3n + {edge}p}} 0
++ {{base2 - skew_early}} 0 {{base2 - skew_early + {edge}p}} {vdd}
++ {{base2 - skew_early + 3n}} {vdd} {{base2 - skew_early + 3n + {edge}p}} 0
++ {{t_l}} 0 {{t_l + {edge}p}} {vdd} {{t_l + 3n}} {vdd} {{t_l + 3n + {edge}p}} 0
++ {{base4 - skew_late}} 0 {{base4 - skew_late + {edge}p}} {vdd}
++ {{base4 - skew_late + 3n}} {vdd} {{base4 - skew_late + 3n + {edge}p}} 0)
 
 .control
 set num_threads=1
 let half = supply / 2
+
+* place the edges: the divided rises are the same in every run
+tran 9.7p 55n
+meas tran r1 when v(div_clk)=half rise=1 from=2n
+meas tran r2 when v(div_clk)=half rise=2 from=2n
+meas tran r3 when v(div_clk)=half rise=3 from=2n
+meas tran c2 when v(clk_ref)=half rise=2
+meas tran c4 when v(clk_ref)=half rise=4
+let place_e = r1 + 4n
+let place_l = r2 + 14n
+let place2 = guess2 + r2 - c2
+let place4 = guess4 + r3 - c4
+let place_read2 = r2 + 4n
+let place_read4 = r3 + 4n
+let place_stop = r3 + 5n
+echo "divided rises $&r1 $&r2 $&r3"
+
+* the sweep's vectors live in the constant plot, which every run can see
+setplot const
+let t_e = tran1.place_e
+let t_l = tran1.place_l
+let base2 = tran1.place2
+let base4 = tran1.place4
+let read2 = tran1.place_read2
+let read4 = tran1.place_read4
+let stop = tran1.place_stop
+alterparam t_e = $&t_e
+alterparam t_l = $&t_l
+alterparam base2 = $&base2
+alterparam base4 = $&base4
+
 let step = {coarse}p
 let coarse = {points}
 let fine = {fine}
@@ -87,13 +162,13 @@ while index < coarse + fine
 
   * keep the time step off the 5 ps grid of the source corners, where a step
   * that lands on a corner stalls the run
-  tran 9.7p 40n
-  meas tran tc2 when v(clk)=half rise=1 from=10n
-  meas tran td2 when v(d)=half rise=1 from=10n
-  meas tran tc4 when v(clk)=half rise=1 from=30n
-  meas tran td4 when v(d)=half rise=1 from=30n
-  meas tran early2 find v(early) at=19n
-  meas tran early4 find v(early) at=39n
+  tran 9.7p $&stop
+  meas tran tc2 when v(clk_ref)=half rise=2
+  meas tran td2 when v(div_clk)=half rise=2 from=2n
+  meas tran tc4 when v(clk_ref)=half rise=4
+  meas tran td4 when v(div_clk)=half rise=3 from=2n
+  meas tran early2 find v(early) at=$&read2
+  meas tran early4 find v(early) at=$&read4
   let pin_early = td2 - tc2 - skew_early
   let pin_late = td4 - tc4 - skew_late
   let decision2 = early2 / supply
@@ -141,23 +216,17 @@ echo "flip late $&flip_late"
 """
 
 STANDBY = """\
-* bbpd standby at {corner}
+* bbpd standby on the loop's drivers, at {corner}
 .include {header}
 .include {netlist}
-{common}
+{drivers}
 .csparam supply={vdd}
 
-* reference and divided clocks at 50 MHz through kit buffers, d 2 ns late
-vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 9.9n 20n)
-xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-vd d_src 0 pulse(0 {vdd} 6.95n 100p 100p 9.9n 20n)
-xbd d_src 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
+* 50 MHz reference with {edge} ps edges, running throughout
+vref refsrc 0 pulse(0 {vdd} 5n {edge}p {edge}p 9.8n 20n)
 
 * stby from the logic, asserted at 200 ns
-vstby sstby 0 pwl(0 0 200n 0 200.1n {vdd})
-xbs sstby 0 0 vdd vdd stby sky130_fd_sc_hd__buf_1
-
-xdut clk d stby early late vdd_pd vss bbpd
+vstby stby 0 pwl(0 0 200n 0 200.1n {vdd})
 
 .control
 set num_threads=1
@@ -177,47 +246,46 @@ echo "figure standby_late_v $&late_min"
 """
 
 
+def switching_skew(flips, found, log):
+    """The flips after an early and a late decision in ps, and their mean, from a sweep's echoes."""
+    if ("early",) not in flips or ("late",) not in flips:
+        raise BenchError(f"no flip in {log}")
+    if any(found.get((side,), 0) < 0.5 for side in ("early", "late")):
+        raise BenchError(f"the coarse sweep did not bracket both flips ({log})")
+    early = flips[("early",)] * 1e12
+    late = flips[("late",)] * 1e12
+    return early, late, (early + late) / 2
+
+
 def main():
     env = environment()
     vdd = env["vdd"]
-    common = COMMON.format(vdd=vdd)
-    decks = []
-    for design, extra, dut in [("gated", "", "xdut clk d stby early late vdd_pd vss bbpd")]:
-        deck = env["dir"] / f"bbpd_sweep_{design}.sp"
-        deck.write_text(SWEEP.format(design=design, corner=env["corner"], header=env["header"],
-                                     netlist=env["netlist"], extra=extra, common=common, vdd=vdd, dut=dut,
-                                     coarse=COARSE_PS, points=COARSE_POINTS, fine=BISECTIONS, start=COARSE_FROM_PS))
-        decks.append((design, deck, env["dir"] / f"bbpd_sweep_{design}.log"))
+    period_ps = 1e6 / RING_MHZ
+    drivers = DRIVERS.format(vdd=vdd, ring=RING_MHZ, ring_period=f"{period_ps:g}",
+                             ring_high=f"{period_ps / 2 - 60:g}")
+    sweep = env["dir"] / "bbpd_sweep.sp"
+    sweep.write_text(SWEEP.format(corner=env["corner"], header=env["header"], netlist=env["netlist"],
+                                  drivers=drivers, vdd=vdd, edge=REF_EDGE_PS, coarse=COARSE_PS,
+                                  points=COARSE_POINTS, fine=BISECTIONS, start=COARSE_FROM_PS))
+    sweep_log = env["dir"] / "bbpd_sweep.log"
     standby = env["dir"] / "bbpd_standby.sp"
     standby.write_text(STANDBY.format(corner=env["corner"], header=env["header"], netlist=env["netlist"],
-                                      common=common, vdd=vdd, start=STANDBY_FROM_NS, stop=STANDBY_TO_NS))
+                                      drivers=drivers, vdd=vdd, edge=REF_EDGE_PS,
+                                      start=STANDBY_FROM_NS, stop=STANDBY_TO_NS))
     standby_log = env["dir"] / "bbpd_standby.log"
 
-    # Run the sweep, then standby
-    note(f"bbpd: skew sweep of the detector at {env['corner']}")
-    cpu = run_parallel([(deck, log) for _, deck, log in decks])
-    note("bbpd: standby with clk_ref running")
-    cpu += run_parallel([(standby, standby_log)])
+    # The sweep and standby side by side
+    note(f"bbpd: skew sweep and standby of the detector on the loop's drivers at {env['corner']}")
+    cpu = run_parallel([(sweep, sweep_log), (standby, standby_log)])
 
-    # Report the switching skews
-    offsets = {}
-    for design, _, log in decks:
-        values = read_values(log, "flip")
-        if ("early",) not in values or ("late",) not in values:
-            raise BenchError(f"{design}: no flip in {log}")
-        brackets = read_values(log, "found")
-        if any(brackets.get((side,), 0) < 0.5 for side in ("early", "late")):
-            raise BenchError(f"{design}: the coarse sweep did not bracket both flips ({log})")
-        early = values[("early",)] * 1e12
-        late = values[("late",)] * 1e12
-        offsets[design] = (early + late) / 2
-        print(f"flip_after_early_ps = {early:.3f}")
-        print(f"flip_after_late_ps = {late:.3f}")
-        print(f"offset_ps = {offsets[design]:.3f}")
+    early, late, skew = switching_skew(read_values(sweep_log, "flip"), read_values(sweep_log, "found"),
+                                       sweep_log)
+    print(f"flip_after_early_ps = {early:.3f}")
+    print(f"flip_after_late_ps = {late:.3f}")
+    print(f"switching_skew_ps = {skew:.3f}")
 
-    # Report standby
     figures = {key[0]: value for key, value in read_values(standby_log, "figure").items()}
-    for name in ("active_power_uw", "standby_power_uw", "standby_early_v", "standby_late_v"):
+    for name in FIGURES:
         if name not in figures:
             raise BenchError(f"standby run printed no {name} ({standby_log})")
         print(f"{name} = {figures[name]:.4f}")
