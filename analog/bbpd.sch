@@ -523,3 +523,12 @@ C {capa.sym} 1300 1400 0 0 {name=C15 m=1 value=2f footprint=1206 device="ceramic
 C {lab_pin.sym} 1300 1370 0 0 {name=l229 lab=stby_b}
 C {lab_pin.sym} 1300 1430 0 0 {name=l230 lab=vss}
 T {wire-load estimate} 1340 1410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -40 0 0 {name=MCD W=1.26 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -70 0 0 {name=lMCD_1920_-70 lab=vss}
+C {lab_pin.sym} 1880 -40 0 0 {name=lMCD_1880_-40 lab=clk_sa}
+C {lab_pin.sym} 1920 -10 0 0 {name=lMCD_1920_-10 lab=vss}
+C {lab_pin.sym} 1920 -40 0 0 {name=lMCD_1920_-40 lab=vss}
+T {1.26/0.15: dummy gate on clk_sa, delays the tail clock against d_buf's heavier load so the detector switches at zero skew between equally driven pins (set by the bbpd bench to centre ss_hot and ff_cold)} 1930 -100 0 0 0.12 0.12 {}

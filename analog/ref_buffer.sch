@@ -250,3 +250,7 @@ C {capa.sym} 1500 880 0 0 {name=C6 m=1 value=1f footprint=1206 device="ceramic c
 C {lab_pin.sym} 1500 850 0 0 {name=l107 sig_type=std_logic lab=active}
 C {lab_pin.sym} 1500 910 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {wire-load estimate} 1530 800 0 0 0.15 0.15 {}
+C {capa.sym} 1730 830 0 0 {name=C7 m=1 value=3f}
+C {lab_pin.sym} 1730 800 0 0 {name=lC7a lab=out}
+C {lab_pin.sym} 1730 860 0 0 {name=lC7b lab=vss}
+T {3f: wire-load estimate on out equal to the counters' on div (CW10), so the detector's two inputs carry equal loads} 1750 770 0 0 0.15 0.15 {}

@@ -23,7 +23,7 @@ P and S reach the counter logic only through a copy of five static latches. The 
 
 ## Timing
 
-`div` rises on the prescaler edge that reloads the counter, about 420 ps after the ring edge at tt (530 ps at ss, 340 ps at ff). It stays high while the counter is above P/2, so the duty cycle is 50 % for even P and S = 0 and up to 60 % otherwise.
+`div` rises on the prescaler edge that reloads the counter, about 520 ps after the ring edge at tt (660 ps at ss, 420 ps at ff; `div_reset.sp` of the current cells). Its output stage is a copy of `ref_buffer`'s output stage (the mid inverter, the small always-on driver and the NAND/NOR-driven big driver, with the enable tied on), so that `div_clk` reaches the detector through the same stages as `clk_ref` and with the same edge; that stage added about 100 ps to the delay (420, 530 and 340 ps before). It stays high while the counter is above P/2, so the duty cycle is 50 % for even P and S = 0 and up to 60 % otherwise.
 
 A new P and S can be written at any time in a count and takes effect exactly at the next count. The copy is open from the falling prescaler edge of the last prescaler cycle to the reload edge, about one ring cycle, so P and S must not change in that window. The logic stages them on the falling edge of `clk_ref`, half a reference period after a divided rise, which is well clear of it at every N.
 
@@ -31,7 +31,7 @@ Note that P must stay within 6 to 10. P = 0 or 1 reloads on every prescaler edge
 
 ## Reset
 
-`rst` is asserted asynchronously. It forces the counter to its reload state (count 1), `mc` low and `div` low. The copy follows P and S on every low half of the prescaler output while `rst` is high, so the first count after the release uses the ratio present at that time. The release is retimed to a falling edge of the prescaler output, and `div` rises on the next rising edge, which is also the reload. The first `div` edge therefore comes on the second prescaler edge after `rst` falls (falling, then rising), which is 1 to 3 ring cycles (2 and 3 were measured). The prescaler has no reset, so the count in ring cycles depends on the phase of `rst` against the prescaler output. The dynamic nodes hold their state for the short stops of a running loop but not through a long stop of the ring, so you must keep `rst` high whenever the ring clock is stopped.
+`rst` is asserted asynchronously. It forces the counter to its reload state (count 1), `mc` low and `div` low. `div` falls below 10 % of VDD within 420 ps of `rst` at tt and 580 ps at ss (320 and 440 ps before the copied output stage). The copy follows P and S on every low half of the prescaler output while `rst` is high, so the first count after the release uses the ratio present at that time. The release is retimed to a falling edge of the prescaler output, and `div` rises on the next rising edge, which is also the reload. The first `div` edge therefore comes on the second prescaler edge after `rst` falls (falling, then rising), which is 1 to 3 ring cycles (2 and 3 were measured). The prescaler has no reset, so the count in ring cycles depends on the phase of `rst` against the prescaler output. The dynamic nodes hold their state for the short stops of a running loop but not through a long stop of the ring, so you must keep `rst` high whenever the ring clock is stopped.
 
 ## Benches
 
@@ -98,5 +98,7 @@ The sweep bisects in steps of 0.3 GHz or less, so the true limit lies between th
 |---|---|---|---|---|
 | `prescaler` | 142 µW | 131 µW | 153 µW | 800 µW |
 | `counters` | 93 µW | 88 µW | 100 µW | 700 µW |
+
+With the copied output stage, `div_count.sp` at 1 GHz counts every N right at tt, ss and ff (25 periods, none wrong) and gives 100, 94 and 108 µW for the counters.
 
 The prescaler figure includes the clock load of the counters. The counters figure includes the `div` load.
