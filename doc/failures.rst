@@ -454,3 +454,14 @@ from the clamp took one ring period more at code 610. The start of a run at
 code 569, interpolated between the two, then landed 559 ps early instead of
 50 ps late. A short run of the same preset, as far as the first compared
 edge, now places the reference for the loop run.
+
+Detector zero set by unmatched drivers
+--------------------------------------
+The ``bbpd`` bench drove both detector pins from kit buffers, but in the
+loop ``div_clk`` came from the counters' small output inverter (145 ps
+edges at tt) and ``clk_ref`` from ``ref_buffer`` (99 ps), so the detector
+switched at -14.2 ps and the loop locked there. The counters' output is now
+a copy of ``ref_buffer``'s output stage with an equal wire load, and the
+bench drives the pins through the loop's own drivers. A dummy gate on the
+detector's tail clock removes its own -6.9 ps offset, leaving -0.4, +4.5 and
+-3.0 ps at tt, ss_hot and ff_cold.

@@ -86,7 +86,8 @@ On those older cells osc_low, osc_high and osc_overlap were met at all four, wit
 | Noise of the DAC output with the bias and the ring's diode, 1 MHz | | 9.3 pA/rtHz (262 in v0.1) | | | `idac_noise` block run |
 | d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | `d2s` block run |
 | d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | `d2s` block run |
-| Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0079 | 0.086 | 0.0054 uW | `bbpd` block run |
+| Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0076 | 0.086 | 0.0032 uW | `bbpd` block run |
+| Detector switching skew on the loop's own drivers, no mismatch | within 5 ps (plan) | -0.38 | +4.53 | -2.98 ps | `bbpd` block run (-14.19, -13.01 and -14.07 ps before the matched stages) |
 | Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | block run of the same bench, then named `div` (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
 The ring rows above come from the sign-off run of the replica's repair, whose cells are the final ones (5.81 ns at ss_hot before the repair). The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
