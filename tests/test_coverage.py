@@ -3,11 +3,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from common.spice import BenchError  # noqa: E402
-from osc.coverage import calibration_ranges, covered_span, overlaps  # noqa: E402
+from osc.coverage import calibration_ranges, covered_span, overlaps, ring_frequency  # noqa: E402
 
 TARGETS = [50.0 * n for n in range(12, 21)]
 
@@ -107,3 +108,103 @@ def test_table_missing_or_garbled_fails(tmp_path):
     (tmp_path / "head.txt").write_text("1 3 0 700\n")
     with pytest.raises(BenchError):
         read_table(tmp_path / "head.txt")
+
+
+def ring(frequency, stop, points=35, offset=0.0, distortion=0.0, chirp=0.0, seed=1):
+    """Differential ring output on an uneven time grid, with a known phase."""
+    rng = np.random.default_rng(seed)
+    steps = (1 + 0.4 * rng.uniform(-1, 1, int(2 * stop * frequency * points))) / (frequency * points)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= stop]
+    phase = 2 * np.pi * (frequency * time + 0.5 * chirp * time ** 2)
+    wave = 0.2 * (np.sin(phase) + distortion * np.sin(2 * phase)) + 0.5 * offset
+    return time, 0.9 + wave, 0.9 - wave
+
+
+def test_ring_frequency_of_a_known_wave():
+    time, positive, negative = ring(1e9, 12e-9, offset=0.03, distortion=0.2)
+    reading = ring_frequency(time, positive, negative, 2e-9, 4)
+    assert reading.frequency == pytest.approx(1e9, rel=1e-4)
+    assert reading.period == pytest.approx(1e-9, rel=1e-4)
+    assert abs(reading.drift) < 0.01
+
+
+def test_swapped_outputs_read_the_same():
+    time, positive, negative = ring(620e6, 20e-9, distortion=0.3)
+    straight = ring_frequency(time, positive, negative, 3e-9, 4)
+    swapped = ring_frequency(time, negative, positive, 3e-9, 4)
+    assert straight.frequency == pytest.approx(620e6, rel=1e-4)
+    assert swapped.frequency == pytest.approx(620e6, rel=1e-4)
+
+
+def test_edges_before_the_start_are_left_out():
+    fast = ring(2e9, 5e-9)
+    slow = ring(800e6, 20e-9)
+    keep = slow[0] > 5e-9
+    time = np.concatenate([fast[0], slow[0][keep]])
+    positive = np.concatenate([fast[1], slow[1][keep]])
+    negative = np.concatenate([fast[2], slow[2][keep]])
+    assert ring_frequency(time, positive, negative, 6e-9, 4).frequency == pytest.approx(800e6, rel=1e-3)
+
+
+def test_drift_of_a_rising_frequency():
+    # Rising by 1 MHz a ns from 1 GHz, the crossings used span 1 to 5 ns
+    # rising and 0.5 to 4.5 ns falling, so the mean is taken at 2.75 ns
+    time, positive, negative = ring(1e9, 12e-9, chirp=1e6 / 1e-9)
+    reading = ring_frequency(time, positive, negative, 0.0, 4)
+    assert reading.drift == pytest.approx(0.2, rel=0.05)
+    assert reading.frequency == pytest.approx(1.00275e9, rel=1e-5)
+
+
+def test_glitch_at_a_crossing_counts_once():
+    time, positive, negative = ring(900e6, 15e-9, points=200)
+    glitch = 0.03 * np.exp(-((np.mod(time * 900e6, 1.0) - 0.51) / 0.004) ** 2)
+    reading = ring_frequency(time, positive + glitch, negative, 1e-9, 4)
+    assert reading.frequency == pytest.approx(900e6, rel=1e-3)
+
+
+def test_short_window_gives_the_period_seen():
+    time, positive, negative = ring(1e9, 4.2e-9)
+    reading = ring_frequency(time, positive, negative, 0.0, 4)
+    assert reading.frequency is None
+    assert reading.period == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_stopped_ring_gives_nothing():
+    time = np.linspace(0, 20e-9, 2001)
+    noise = 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    assert ring_frequency(time, 1.2 + noise, 0.8 - noise, 2e-9, 4) == (None, None, None)
+
+
+def test_garbled_ring_input_fails():
+    time, positive, negative = ring(1e9, 10e-9)
+    with pytest.raises(BenchError):
+        ring_frequency(time, positive[:-1], negative, 0.0, 4)
+    bad = positive.copy()
+    bad[10] = np.nan
+    with pytest.raises(BenchError):
+        ring_frequency(time, bad, negative, 0.0, 4)
+    with pytest.raises(BenchError):
+        ring_frequency(time[::-1], positive, negative, 0.0, 4)
+    with pytest.raises(BenchError):
+        ring_frequency(time, positive, negative, 0.0, 1)
+
+
+def test_run_usage_splits_the_running_totals(tmp_path):
+    from osc.run import run_usage
+    log = tmp_path / "osc.log"
+    log.write_text("No. of Data Rows : 700\nosc_run r1_b00_c0000\nTransient analysis time = 8.25\n\n"
+                   "Transient timepoints = 684\nosc_run r1_b00_c1023\n"
+                   "Transient analysis time = 16.5\nTransient timepoints = 1445\n")
+    usage = run_usage(log)
+    assert usage["r1_b00_c0000"] == [pytest.approx(8.25), 684]
+    assert usage["r1_b00_c1023"] == [pytest.approx(8.25), 761]
+
+
+def test_run_usage_that_falls_fails(tmp_path):
+    from osc.run import run_usage
+    log = tmp_path / "osc.log"
+    log.write_text("osc_run a\nTransient analysis time = 8\nTransient timepoints = 600\n"
+                   "osc_run b\nTransient analysis time = 5\nTransient timepoints = 900\n")
+    with pytest.raises(BenchError):
+        run_usage(log)

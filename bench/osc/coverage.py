@@ -1,10 +1,75 @@
-"""Range choice, band overlap and coverage of the oscillator's settings."""
+"""Frequency, range choice, band overlap and coverage of the oscillator's settings."""
 
 from collections import namedtuple
+
+import numpy as np
 
 from common.spice import BenchError
 
 Setting = namedtuple("Setting", "range band code")
+Reading = namedtuple("Reading", "frequency period drift")
+
+
+def zero_crossings(time, values, band):
+    """Upward zero crossings of values, each after a full swing from below -band to above band."""
+    level = np.select([values < -band, values > band], [-1, 1], 0)
+    visited = np.flatnonzero(level)
+    if visited.size < 2:
+        return np.empty(0)
+    state = level[visited]
+    arrivals = visited[1:][(state[:-1] < 0) & (state[1:] > 0)]
+
+    # Take the last zero crossing before each arrival above the band
+    upward = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    start = upward[np.searchsorted(upward, arrivals) - 1]
+    slope = (values[start + 1] - values[start]) / (time[start + 1] - time[start])
+    return time[start] - values[start] / slope
+
+
+def ring_frequency(time, positive, negative, start, periods, min_swing=0.05, hysteresis=0.25):
+    """Frequency in Hz of a differential output from its zero crossings after start.
+
+    Rising and falling crossings each give the time of exactly `periods`
+    periods, and the two are averaged, so an offset or an uneven duty cycle
+    cancels. drift is the frequency change in % from the first half of those
+    periods to the second. Without periods + 1 crossings of each kind,
+    frequency is None and period is the mean period seen (None if fewer than
+    two crossings).
+    """
+    time, positive, negative = (np.asarray(v, dtype=float) for v in (time, positive, negative))
+    if time.ndim != 1 or time.size < 2 or positive.shape != time.shape or negative.shape != time.shape:
+        raise BenchError("ring_frequency: time and both outputs must be equal-length vectors")
+    difference = positive - negative
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(difference)):
+        raise BenchError("ring_frequency: non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("ring_frequency: time does not increase")
+    if periods < 2:
+        raise BenchError(f"ring_frequency: {periods} periods are too few for a drift")
+
+    # Count only swings well clear of a stopped ring's offset
+    late = time >= start
+    if not late.any():
+        return Reading(None, None, None)
+    swing = 0.5 * (difference[late].max() - difference[late].min())
+    if swing < min_swing:
+        return Reading(None, None, None)
+    band = hysteresis * swing
+    rising = zero_crossings(time, difference, band)
+    falling = zero_crossings(time, -difference, band)
+    rising, falling = rising[rising >= start], falling[falling >= start]
+
+    # Measure both edges over the same number of periods
+    if min(rising.size, falling.size) < periods + 1:
+        if rising.size >= 2:
+            return Reading(None, (rising[-1] - rising[0]) / (rising.size - 1), None)
+        return Reading(None, None, None)
+    half = periods // 2
+    edges = [rising[:periods + 1], falling[:periods + 1]]
+    whole = sum(e[periods] - e[0] for e in edges) / (2 * periods)
+    first = sum(e[half] - e[0] for e in edges) / (2 * half)
+    second = sum(e[periods] - e[half] for e in edges) / (2 * (periods - half))
+    return Reading(1.0 / whole, whole, 100.0 * (first / second - 1.0))
 
 
 def calibration_ranges(spans, targets, default=1):

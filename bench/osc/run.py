@@ -3,6 +3,7 @@
 DAC ends in each range that calibration can pick, on the transistor netlists."""
 
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -10,30 +11,44 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 from common.loopdeck import DEFAULT_RANGE  # noqa: E402
 from common.spice import BenchError, environment, note, run_parallel  # noqa: E402
-from measure import MeasureError, crossings, read_waveform  # noqa: E402
+from measure import MeasureError, read_waveform  # noqa: E402
 from osc.coverage import (TABLE_NAME, Setting, calibration_ranges, covered_span,  # noqa: E402
-                          overlaps, write_table)
+                          overlaps, ring_frequency, write_table)
 
 BANDS = 32
 RANGES = 4
 CODES = (0, 1023)
 DAC_INPUTS = 21
-RUN_AT_NS = 2
+RUN_AT_NS = 0.5
 
-# One ngspice at a time, so that the loop bench has the cores in CI
+# One ngspice at a time, so that the loop bench keeps its cores while CI runs
+# three corners of this bench beside it. Two would give the same CPU time in
+# half the wall time, which CI does not need
 PROCESSES = 1
 
-# The ring and the converters settle for about 12 ns after release at ss_hot,
-# and a window that starts earlier reads several percent fast
-SETTLE_NS = 14
-PERIODS = 8
+# The frequency is read at the ring's last stage, two periods on both edges.
+# At ss_hot it reads within 0.05% of its final value 8 ns after release, and
+# 0.16% low after 6 ns at range 0. The d2s output needs 12 ns, because its
+# input is AC-coupled, so it is not used
+SETTLE_NS = 8
+PERIODS = 2
+
+# From any phase a window this many periods long holds PERIODS + 1 crossings
+# of each edge, each with its full swing after it
+WINDOW_PERIODS = PERIODS + 1.5
+
+# A setting whose frequency still moves by more than this from the first half
+# of its window to the second is run again with twice the settling time
+DRIFT_LIMIT_PCT = 0.1
 
 # Each run's time step gives at least 35 points a period of the frequency
-# that its window allows for, within these bounds
+# that its window allows for, within these bounds. The simulated ring runs
+# about 0.25% slower at 35 points a period than at 70, so keep the rule as
+# it is, or the figures move against the earlier runs
 STEP_MIN_PS = 5
 STEP_MAX_PS = 40
 POINTS_PER_PERIOD = 35
-WINDOW_MARGIN = 1.4
+WINDOW_MARGIN = 1.2
 
 # First windows of the extreme settings, for a 330 MHz lowest and a 1.7 GHz
 # highest setting; a slower ring is measured again in a wider window
@@ -41,7 +56,8 @@ FIRST_PERIOD_NS = 3.0
 FIRST_HIGH_PERIOD_NS = WINDOW_MARGIN * 0.6
 
 # Each rerun widens the window from what the last run saw; a setting still
-# without PERIODS + 1 edges after this many runs is reported as stopped
+# without PERIODS + 1 edges of each kind after this many runs is reported as
+# stopped
 MAX_RUNS = 3
 
 TARGETS_MHZ = [50.0 * n for n in range(12, 21)]
@@ -122,13 +138,39 @@ alter vband3 dc = {b3}
 alter vband4 dc = {b4}
 alter vcode dc = {level}
 tran {step}p {stop}n 0 {step}p
-wrdata {wave} v(ckdiv)
+wrdata {wave} v(op2) v(on2)
+echo osc_run {tag}
+rusage trantime tranpoints
 destroy all
 """
 
 
 def blocks(vdd):
     return BLOCKS.format(dac_inputs=" ".join(["code"] * DAC_INPUTS), vdd=vdd)
+
+
+Plan = namedtuple("Plan", "period settle")
+
+
+def run_usage(log):
+    """Transient CPU seconds and time points of each run in a deck's log, by tag."""
+    usage, tag, totals = {}, None, [0.0, 0]
+    for line in Path(log).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "osc_run":
+            tag = fields[1]
+        elif tag and line.startswith("Transient analysis time ="):
+            seconds = float(fields[-1])
+            if seconds < totals[0]:
+                raise BenchError(f"{log}: transient time of {tag} falls below the run before it")
+            usage[tag] = [seconds - totals[0], 0]
+            totals[0] = seconds
+        elif tag in usage and line.startswith("Transient timepoints ="):
+            points = int(fields[-1])
+            usage[tag][1] = points - totals[1]
+            totals[1] = points
+            tag = None
+    return usage
 
 
 class Runner:
@@ -139,47 +181,44 @@ class Runner:
         self.cpu = 0.0
         self.batch = 0
         self.freq = {}
+        self.drift = {}
         self.stopped = []
+        self.unsettled = []
 
     def tag(self, setting):
         return f"r{setting.range}_b{setting.band:02d}_c{setting.code:04d}"
 
-    def window_ns(self, period_ns):
-        return SETTLE_NS + (PERIODS + 3) * period_ns
+    def window_ns(self, plan):
+        return RUN_AT_NS + plan.settle + WINDOW_PERIODS * plan.period
 
     def step_ps(self, period_ns):
         """Time step for a run whose window allows a period this long."""
         step = 1e3 * period_ns / WINDOW_MARGIN / POINTS_PER_PERIOD
         return min(max(step, STEP_MIN_PS), STEP_MAX_PS)
 
-    def run_text(self, setting, period_ns):
+    def run_text(self, setting, plan):
         vdd = self.env["vdd"]
-        stop_ns = self.window_ns(period_ns)
         bits = {f"b{i}": vdd * ((setting.band >> i) & 1) for i in range(5)}
         return RUN.format(r0=vdd * (setting.range & 1), r1=vdd * (setting.range >> 1),
-                          level=vdd * (setting.code > 0), step=f"{self.step_ps(period_ns):.1f}",
-                          stop=f"{stop_ns:.2f}",
+                          level=vdd * (setting.code > 0), step=f"{self.step_ps(plan.period):.1f}",
+                          stop=f"{self.window_ns(plan):.2f}", tag=self.tag(setting),
                           wave=self.wave(setting), **bits)
 
     def wave(self, setting):
         return self.env["dir"] / f"osc_{self.tag(setting)}.txt"
 
-    def measure(self, setting):
-        """Frequency in MHz from the divider input, or the period seen if too few edges."""
+    def measure(self, setting, plan):
+        """Reading of the ring's last stage after the settling time."""
         time, columns = read_waveform(self.wave(setting))
-        if "v(ckdiv)" not in columns:
-            raise BenchError(f"{self.wave(setting)}: no v(ckdiv) column")
-        rises = crossings(time, columns["v(ckdiv)"], self.env["vdd"])
-        rises = rises[rises > SETTLE_NS * 1e-9]
-        if rises.size >= PERIODS + 1:
-            return 1e-6 * PERIODS / (rises[PERIODS] - rises[0]), None
-        if rises.size >= 2:
-            return None, 1e9 * (rises[-1] - rises[0]) / (rises.size - 1)
-        return None, None
+        for name in ("v(op2)", "v(on2)"):
+            if name not in columns:
+                raise BenchError(f"{self.wave(setting)}: no {name} column")
+        return ring_frequency(time, columns["v(op2)"], columns["v(on2)"],
+                              1e-9 * (RUN_AT_NS + plan.settle), PERIODS)
 
     def run(self, guesses):
         """Measure each setting, sizing its run from a period; rerun those that need more time."""
-        pending = dict(guesses)
+        pending = {setting: Plan(period, SETTLE_NS) for setting, period in guesses.items()}
         for attempt in range(MAX_RUNS):
             if not pending:
                 return
@@ -198,24 +237,48 @@ class Runner:
                 jobs.append((deck, deck.with_suffix(".log")))
             self.batch += 1
             note(f"osc: {len(settings)} settings, run {attempt + 1}")
-            self.cpu += run_parallel(jobs)
+            cpu = run_parallel(jobs)
+            self.cpu += cpu
+            usage = {}
+            for deck, log in jobs:
+                usage.update(run_usage(log))
+            note(f"osc: run {attempt + 1} took {cpu:.1f} s CPU, {sum(u[0] for u in usage.values()):.1f} s "
+                 f"of it in {sum(u[1] for u in usage.values())} transient points")
 
             # Keep what was measured, widen the rest from the period seen
             again = {}
             for setting in settings:
+                plan = pending[setting]
                 try:
-                    freq, period = self.measure(setting)
+                    reading = self.measure(setting, plan)
                 except MeasureError as error:
                     raise BenchError(str(error)) from None
-                if freq is not None:
-                    self.freq[setting] = freq
-                elif period is not None:
-                    again[setting] = WINDOW_MARGIN * period
+                if self.tag(setting) not in usage:
+                    raise BenchError(f"osc: no CPU time of {self.tag(setting)} in the ngspice log")
+                seconds, points = usage[self.tag(setting)]
+                cost = (f"step {self.step_ps(plan.period):.1f} ps, stop {self.window_ns(plan):.2f} ns, "
+                        f"{points} points, {seconds:.1f} s CPU")
+                if reading.frequency is not None:
+                    self.freq[setting] = 1e-6 * reading.frequency
+                    self.drift[setting] = reading.drift
+                    note(f"osc: {self.tag(setting)} {1e-6 * reading.frequency:9.3f} MHz, "
+                         f"drift {reading.drift:+.3f}%, {cost}")
+                    if abs(reading.drift) > DRIFT_LIMIT_PCT:
+                        again[setting] = Plan(plan.period, 2 * plan.settle)
+                    continue
+                note(f"osc: {self.tag(setting)} window too short, {cost}")
+                if reading.period is not None:
+                    again[setting] = Plan(WINDOW_MARGIN * 1e9 * reading.period, plan.settle)
                 else:
-                    again[setting] = 3 * pending[setting]
+                    again[setting] = Plan(3 * plan.period, plan.settle)
             pending = again
         for setting in sorted(pending):
-            note(f"osc: {self.tag(setting)} gave fewer than {PERIODS + 1} divided edges in "
+            if setting in self.freq:
+                note(f"osc: {self.tag(setting)} still drifts {self.drift[setting]:+.3f}% after "
+                     f"{MAX_RUNS} runs; its last frequency is kept")
+                self.unsettled.append(setting)
+                continue
+            note(f"osc: {self.tag(setting)} gave fewer than {PERIODS + 1} ring edges in "
                  f"{MAX_RUNS} runs; counted as stopped")
             self.stopped.append(setting)
             self.freq[setting] = 0.0
@@ -291,6 +354,8 @@ def main():
     print(f"dac_span_min_pct = {min(dac_spans):.3f}")
     print(f"dac_span_to_step = {min(dac_spans) / max(steps):.3f}")
     print(f"stopped_settings = {len(runner.stopped)}")
+    print(f"unsettled_settings = {len(runner.unsettled)}")
+    print(f"osc_drift_max_pct = {max(abs(value) for value in runner.drift.values()):.3f}")
     print(f"osc_runs = {len(runner.freq)}")
     print(f"osc_cpu_s = {runner.cpu:.1f}")
 
