@@ -33,6 +33,10 @@ PROCESSES = 1
 SETTLE_NS = 8
 PERIODS = 2
 
+# Range 0 at its highest setting settles slowest, and reads 0.09% low after
+# 8 ns at tt, so the extremes of every range get longer
+EXTREME_SETTLE_NS = 12
+
 # From any phase a window this many periods long holds PERIODS + 1 crossings
 # of each edge, each with its full swing after it
 WINDOW_PERIODS = PERIODS + 1.5
@@ -99,6 +103,7 @@ xbrun srun 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(op2) v(on2)
 {runs}
 .endc
 .end
@@ -216,9 +221,9 @@ class Runner:
         return ring_frequency(time, columns["v(op2)"], columns["v(on2)"],
                               1e-9 * (RUN_AT_NS + plan.settle), PERIODS)
 
-    def run(self, guesses):
+    def run(self, guesses, settle):
         """Measure each setting, sizing its run from a period; rerun those that need more time."""
-        pending = {setting: Plan(period, SETTLE_NS) for setting, period in guesses.items()}
+        pending = {setting: Plan(period, settle) for setting, period in guesses.items()}
         for attempt in range(MAX_RUNS):
             if not pending:
                 return
@@ -305,7 +310,7 @@ def main():
     extremes = lowest + highest
     guesses = {setting: FIRST_PERIOD_NS for setting in lowest}
     guesses.update({setting: FIRST_HIGH_PERIOD_NS for setting in highest})
-    runner.run(guesses)
+    runner.run(guesses, EXTREME_SETTLE_NS)
     ends = {setting: runner.freq[setting] for setting in extremes}
     for r in range(RANGES):
         note(f"range {r}: {ends[Setting(r, 0, CODES[0])]:8.2f} .. "
@@ -317,7 +322,7 @@ def main():
     picked = calibration_ranges(spans, TARGETS_MHZ, DEFAULT_RANGE)
     note(f"osc: calibration can pick range {', '.join(str(r) for r in picked)} at {env['corner']}")
     sweep = [Setting(r, band, code) for r in picked for band in range(BANDS) for code in CODES]
-    runner.run({s: band_guess_ns(ends, s) for s in sweep if s not in runner.freq})
+    runner.run({s: band_guess_ns(ends, s) for s in sweep if s not in runner.freq}, SETTLE_NS)
 
     tables = {}
     for r in picked:
