@@ -54,8 +54,9 @@ STEP_MAX_PS = 40
 POINTS_PER_PERIOD = 35
 WINDOW_MARGIN = 1.2
 
-# First windows of the extreme settings, for a 330 MHz lowest and a 1.7 GHz
-# highest setting; a slower ring is measured again in a wider window
+# First windows of the extreme settings. The lowest hold periods up to 3.2 ns
+# and the highest are stepped for 1.7 GHz, and a slower ring is measured
+# again in a wider window
 FIRST_PERIOD_NS = 3.0
 FIRST_HIGH_PERIOD_NS = WINDOW_MARGIN * 0.6
 
