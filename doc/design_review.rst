@@ -423,11 +423,12 @@ W19, W22, W23, Q1 to Q3 and Q5) are repaired in later work and stand in
      - major
      - A loop corner cost 5000 to 7000 CPU seconds, 40% of it clamped
        through register writes and the wake, and CI took 55 to 77 minutes.
-       Every transistor run now starts from a preset of the logic loaded
-       before the first reference edge (codes on at the first edge with
-       the DAC's filter shorted, the clamp and divider released at the
-       next), the ring is fitted once over 96 codes, and a short run of the
-       same preset places the start.
+       Every transistor run now starts from a preset of the logic: the
+       codes hold from the operating point at time zero with the DAC's
+       filter shorted, the first reference edge releases the clamp and the
+       divider together, and the next one opens the filter. The ring is
+       fitted once over 96 codes, and a short run of the same preset places
+       the start.
      - The CPU seconds that each bench prints, and the whole ``.ci/run``
        with its wall and CPU time, in the README.
    * - W20
@@ -441,16 +442,21 @@ W19, W22, W23, Q1 to Q3 and Q5) are repaired in later work and stand in
      - The detector's zero was quoted behind kit buffers (-6.05 ps at tt)
        rather than behind the loop's own drivers (-11.8 ps).
      - The ``bbpd`` bench drives the detector's pins from ``ref_buffer``
-       and the counters' output stage with their loads, as the loop does.
+       (through the 50 ohm reference source) and from the counters behind
+       the prescaler at 1000 MHz, each pin with its wire estimate and the
+       buffer back to the logic, as the loop does. On the old drivers it
+       read -14.19, -13.01 and -14.07 ps at tt, ss_hot and ff_cold.
    * - W24
      - major
      - With different stages on ``clk_ref`` and ``div_clk`` the locked loop
        sat near -14 ps, two to three times the 5 ps of systematic aperture
-       in the budget of pd_offset. Both detector inputs are driven through
-       matched stages.
-     - The ``bbpd`` bench's switching skew at every corner, and the locked
-       phase error's mean that the ``loop`` bench prints
-       (``locked_mean_error_ps``).
+       in the budget of pd_offset. ``div_clk`` now leaves the counters
+       through a copy of ``ref_buffer``'s output stage with an equal wire
+       load, and a dummy gate on the detector's tail clock takes out its
+       own -6.9 ps.
+     - The ``bbpd`` bench's switching skew, -0.38, +4.53 and -2.98 ps at
+       tt, ss_hot and ff_cold (block runs), and the locked phase error's
+       mean that the ``loop`` bench prints (``locked_mean_error_ps``).
    * - Q4
      - major
      - A change of step control moves the ring 0.07%, so writes clocked at

@@ -465,3 +465,18 @@ a copy of ``ref_buffer``'s output stage with an equal wire load, and the
 bench drives the pins through the loop's own drivers. A dummy gate on the
 detector's tail clock removes its own -6.9 ps offset, leaving -0.4, +4.5 and
 -3.0 ps at tt, ss_hot and ff_cold.
+
+Ring fit read a DAC that was still settling
+-------------------------------------------
+At ss_hot the first one-run lock never changed decision sign in 30 cycles:
+the ring, meant to start one code fast, ran 203 kHz (3.6 codes) slower than
+the fit had found. The deck's digital nodes start at zero, so the operating
+point at time zero held every code at zero, and the preset codes arrived at
+the first reference edge. ``itail`` then settled with a time constant of
+about 30 ns, through the whole fit window and into the loop run, and
+settled about 0.6 uA away from the operating point that the same code gives
+from time zero. The logic's outputs now cross into the deck as changes from
+their preset levels, with an inverted bridge for every bit that is high in
+the preset, so the operating point holds the preset codes. A 250 ns run at
+ss_hot then holds the ring within 2 kHz and ``itail`` within 0.1 nA from
+20 ns after the release.

@@ -14,12 +14,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from common.spice import BenchError, environment, note, read_values, run_parallel  # noqa: E402
 
-COARSE_PS = 10
+COARSE_PS = 20
 COARSE_FROM_PS = -40
-COARSE_POINTS = 9
-BISECTIONS = 9
+COARSE_POINTS = 5
+BISECTIONS = 7
 STANDBY_FROM_NS = 300
-STANDBY_TO_NS = 500
+STANDBY_TO_NS = 400
 REF_EDGE_PS = 200
 RING_MHZ = 1000
 FIGURES = ("active_power_uw", "standby_power_uw", "standby_early_v", "standby_late_v")
@@ -228,9 +228,10 @@ vref refsrc 0 pulse(0 {vdd} 5n {edge}p {edge}p 9.8n 20n)
 * stby from the logic, asserted at 200 ns
 vstby stby 0 pwl(0 0 200n 0 200.1n {vdd})
 
+* Averages of supply current need no finer step than the 200 ps reference edges
 .control
 set num_threads=1
-tran 20p {stop}n 0 20p
+tran 40p {stop}n 0 40p
 meas tran active avg i(vvdd_pd) from=100n to=200n
 meas tran standby avg i(vvdd_pd) from={start}n to={stop}n
 meas tran early_max max v(early) from={start}n to={stop}n

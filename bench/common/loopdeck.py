@@ -13,15 +13,18 @@ FREF = 50e6
 TREF_NS = 1e9 / FREF
 REF_EDGE_NS = 0.2
 FIRST_REF_NS = 5.0
-SEARCH_FROM_NS = 34
+SEARCH_FROM_NS = 26
 BAND_PERIODS = 4
 BAND_RATIO = 1.03
 DAC_STEP_GUESS_HZ = 66e3
 
-# One step control for every run whose frequency or phase is compared, the
-# band search's too: 100 points a period at 1000 MHz. The fit and the loop
-# share it, so its small pull on the simulated frequency is in both
+# One step control for every run whose frequency or phase is compared: 100
+# points a period at 1000 MHz. The fit and the loop share it, so its small
+# pull on the simulated frequency is in both. The band search only picks a
+# band, whose DAC span covers about twice a band step, so it runs at twice
+# the step
 MAX_STEP_PS = 10
+SEARCH_STEP_PS = 20
 
 # Clock-to-output of a logic flop plus its output buffer, so a code changes
 # this long after the clock edge that the logic saw
@@ -60,11 +63,18 @@ vref refsrc 0 {ref}
 rref refsrc ref_clk 50
 """
 
-# The converters' inputs start at their stopped level. The resistor model of
-# res_xhigh_po lets Newton land on a false operating point with hundreds of
-# volts inside d2s, which loads the ring unevenly.
-def d2s_nodeset(path, vdd):
-    nodes = [f"v({path}.{copy}.{node})={vdd}" for copy in ("xd2sdiv", "xd2sout") for node in ("gn", "rn")]
+# The resistor model of res_xhigh_po lets Newton land on false operating
+# points: hundreds of volts inside d2s, which loads the ring unevenly, and,
+# with the codes preset from time zero, the bias's filtered gate vpf near
+# 4e8 V with vp below ground, which runs the DAC at three times its current
+# (ss_hot, detector held early). The converters' inputs start at their
+# stopped level, and vp and vpf at a level inside their range at every corner.
+BIAS_GATE_V = 0.6
+
+
+def nodesets(control, clock, vdd):
+    nodes = [f"v({clock}.{copy}.{node})={vdd}" for copy in ("xd2sdiv", "xd2sout") for node in ("gn", "rn")]
+    nodes += [f"v({control}.xbias.{node})={BIAS_GATE_V}" for node in ("vp", "vpf")]
     return ".nodeset " + " ".join(nodes) + "\n"
 
 
@@ -88,13 +98,14 @@ cdivload div_clk 0 12f
 """
 
 # Static logic levels for the band search: the ring runs, the divider is held,
-# and the DAC filter opens 20 ns after the release, as the logic does
+# and the DAC filter opens 20 ns after the release, as the logic does. The
+# converters take about 12 ns after the release to settle.
 SEARCH = """\
 xana ref_clk clk_out {logic_rest} vdd 0 wandl_analog
 cload clk_out 0 150f
 {sources}
-vwake wake 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
-vrun run 0 pwl(0 0 10n 0 10.1n {vdd})
+vwake wake 0 pwl(0 {vdd} 22n {vdd} 22.1n 0)
+vrun run 0 pwl(0 0 2n 0 2.1n {vdd})
 
 .control
 set num_threads=1
@@ -436,9 +447,9 @@ class LoopDeck:
                        "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
         sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
         stop = SEARCH_FROM_NS + longest_period_ns * (periods + 2)
-        body = d2s_nodeset("xana.xclock", vdd) + SEARCH.format(
+        body = nodesets("xana.xcontrol", "xana.xclock", vdd) + SEARCH.format(
             logic_rest=LOGIC_PORTS.split(None, 1)[1], sources=sources, vdd=vdd, half=vdd / 2,
-            max_step=MAX_STEP_PS, stop=f"{stop:.1f}", measure_from=SEARCH_FROM_NS, periods=periods,
+            max_step=SEARCH_STEP_PS, stop=f"{stop:.1f}", measure_from=SEARCH_FROM_NS, periods=periods,
             last=periods + 1)
         edges = [FIRST_REF_NS + k * TREF_NS for k in range(3)]
         return self.deck(f"search_b{band:02d}_c{code:04d}", "band search", edges, stop, body)
@@ -519,7 +530,7 @@ class LoopDeck:
         wave = self.env["dir"] / f"{name}.txt"
         saved = [FIT_PROBES.ref, FIT_PROBES.div, FIT_PROBES.out, FIT_PROBES.early,
                  "v(div_rst)", "i(vsense_itail)", "i(vsense_fast)"]
-        body = d2s_nodeset("xclock", self.env["vdd"])
+        body = nodesets("xcontrol", "xclock", self.env["vdd"])
         body += FIT.format(logic=LOGIC_PORTS, links_rest=LINKS.split(None, 2)[2], div_level=level)
         body += "cload clk_out 0 150f\n"
         body += self.logic_body(preset, stop_ns, saved, wave, MAX_STEP_PS)
@@ -569,7 +580,7 @@ class LoopDeck:
         wave = self.env["dir"] / f"{name}.txt"
         probes = TRANSISTOR_PROBES
         saved = [probes.ref, probes.div, probes.out, probes.early]
-        body = d2s_nodeset("xana.xclock", self.env["vdd"])
+        body = nodesets("xana.xcontrol", "xana.xclock", self.env["vdd"])
         body += TRANSISTORS.format(logic_rest=LOGIC_PORTS.split(None, 1)[1])
         body += self.logic_body(plusargs, stop_ns, saved, wave, MAX_STEP_PS)
         path = self.deck(name, "transistor loop", self.ref_edges(stop_ns, shift_from, offset_ns),

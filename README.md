@@ -168,7 +168,7 @@ The `loop` bench runs the whole transistor loop, with the logic in Icarus throug
 
 1. It searches the band whose mid-code frequency is nearest 1000 MHz, on static codes.
 2. It fits the ring in three runs of the loop deck itself, with the detector's input held so that the proportional path stays early or late: two codes 96 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The fitted code is where the line reaches 1000 MHz halfway between the two decisions.
-3. Every transistor run starts from a preset of the logic. The wrapper loads N, band, range, gains and the accumulator into the logic before the first reference edge, so the first edge presents the codes with the DAC's filter shorted and the next one releases the clamp and the divider together, as a wake does. One 10 ps step control holds from time zero.
+3. Every transistor run starts from a preset of the logic. The wrapper (`bench/loop/wandl_cosim.sv`) loads N, band, range, gains and the accumulator into the logic's registers at time zero, in the state one edge after a wake. Each logic output crosses into the deck as its change from the preset level, through an inverted bridge where the preset level is high, so the operating point at time zero already holds the preset codes with the DAC's filter shorted and the ring clamped. The first reference edge releases the clamp and the divider together and the next one opens the filter, as a wake does. One 10 ps step control holds from time zero.
 4. A short run of the same preset goes as far as the first compared reference edge and shows where the divided edge lands there. The fit runs cannot tell this, because the ring's start from the clamp can take one ring period more at one code than at another.
 5. The lock run starts one code fast of the fit, with the divided edge 50 ps late at the first compared edge, and runs 30 reference cycles. The proportional path pulls the phase in while the integral path has to take the code back.
 
