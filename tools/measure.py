@@ -88,28 +88,29 @@ def pick(columns, name, path=""):
     return columns[name]
 
 
+def zero_crossings(time, values, band):
+    """Upward zero crossings of values, each completing a full swing from below -band to above band."""
+    level = np.select([values < -band, values > band], [-1, 1], 0)
+    visited = np.flatnonzero(level)
+    if visited.size < 2:
+        return np.empty(0)
+    state = level[visited]
+    arrivals = visited[1:][(state[:-1] < 0) & (state[1:] > 0)]
+
+    # Take the last zero crossing before each arrival above the band
+    # A glitch on the edge can cross zero several times, and only the
+    # crossing that completes the swing is kept.
+    upward = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    start = upward[np.searchsorted(upward, arrivals) - 1]
+    slope = (values[start + 1] - values[start]) / (time[start + 1] - time[start])
+    return time[start] - values[start] / slope
+
+
 def crossings(time, values, vdd, falling=False, hysteresis=0.1):
     """Times where the signal crosses vdd/2, counting full swings only."""
     if falling:
         values = vdd - values
-    middle = 0.5 * vdd
-    low, high = middle - hysteresis * vdd, middle + hysteresis * vdd
-
-    # Track the last rail band visited
-    band = np.select([values < low, values > high], [-1, 1], 0)
-    visited = np.flatnonzero(band)
-    if visited.size < 2:
-        return np.empty(0)
-    state = band[visited]
-    arrivals = visited[1:][(state[:-1] < 0) & (state[1:] > 0)]
-
-    # Take the last mid crossing before each high arrival
-    # A glitch on the edge can cross the middle several times, and only the
-    # crossing that completes the swing is kept.
-    upward = np.flatnonzero((values[:-1] < middle) & (values[1:] >= middle))
-    start = upward[np.searchsorted(upward, arrivals) - 1]
-    slope = (values[start + 1] - values[start]) / (time[start + 1] - time[start])
-    return time[start] + (middle - values[start]) / slope
+    return zero_crossings(time, values - 0.5 * vdd, hysteresis * vdd)
 
 
 def check_reference(ref_edges, fref):

@@ -1,29 +1,18 @@
 """Frequency, range choice, band overlap and coverage of the oscillator's settings."""
 
+import sys
 from collections import namedtuple
+from pathlib import Path
 
 import numpy as np
 
 from common.spice import BenchError
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+from measure import zero_crossings  # noqa: E402
+
 Setting = namedtuple("Setting", "range band code")
 Reading = namedtuple("Reading", "frequency period drift")
-
-
-def zero_crossings(time, values, band):
-    """Upward zero crossings of values, each after a full swing from below -band to above band."""
-    level = np.select([values < -band, values > band], [-1, 1], 0)
-    visited = np.flatnonzero(level)
-    if visited.size < 2:
-        return np.empty(0)
-    state = level[visited]
-    arrivals = visited[1:][(state[:-1] < 0) & (state[1:] > 0)]
-
-    # Take the last zero crossing before each arrival above the band
-    upward = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
-    start = upward[np.searchsorted(upward, arrivals) - 1]
-    slope = (values[start + 1] - values[start]) / (time[start + 1] - time[start])
-    return time[start] - values[start] / slope
 
 
 def ring_frequency(time, positive, negative, start, periods, min_swing=0.05, hysteresis=0.25):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
-from measure import MeasureError, pick, read_waveform  # noqa: E402,F401
+from measure import MeasureError, pick, read_waveform, zero_crossings  # noqa: E402,F401
 
 
 def differential_rises(time, plus, minus, hysteresis=0.02):
@@ -14,19 +14,7 @@ def differential_rises(time, plus, minus, hysteresis=0.02):
     time, plus, minus = np.asarray(time), np.asarray(plus), np.asarray(minus)
     if not time.size == plus.size == minus.size or time.size < 2:
         raise MeasureError("waveform too short or columns of unequal length")
-    diff = plus - minus
-
-    # Keep the last zero crossing before each arrival above +hysteresis
-    band = np.select([diff < -hysteresis, diff > hysteresis], [-1, 1], 0)
-    visited = np.flatnonzero(band)
-    if visited.size < 2:
-        return np.empty(0)
-    state = band[visited]
-    arrivals = visited[1:][(state[:-1] < 0) & (state[1:] > 0)]
-    upward = np.flatnonzero((diff[:-1] < 0) & (diff[1:] >= 0))
-    start = upward[np.searchsorted(upward, arrivals) - 1]
-    slope = (diff[start + 1] - diff[start]) / (time[start + 1] - time[start])
-    return time[start] - diff[start] / slope
+    return zero_crossings(time, plus - minus, hysteresis)
 
 
 def period(time, plus, minus, after, periods):
