@@ -465,3 +465,30 @@ W19, W22, W23, Q1 to Q3 and Q5) are repaired in later work and stand in
      - Every transistor run keeps its one 10 ps step from time zero,
        because the preset replaces the writes. The CPU time of each bench
        and of the whole ``.ci/run``, in the README.
+
+Planted faults
+--------------
+
+Each ``[[fault]]`` of ``signoff/wandl.toml`` is a patch under
+``tests/faults/`` that signoff applies to a copy of the project. The run
+must turn the named item from passing to failing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Fault
+     - Slip it plants
+     - Part it guards, and the check that must fail
+   * - ``lms_sign``
+     - The LMS moves a table entry up where its window's decisions were
+       early, and down where they were late.
+     - The LMS in the logic. The logic bench's ``lms_learns`` case.
+   * - ``integral_sign``
+     - The integral path moves the accumulator up after an early decision
+       and down after a late one.
+     - The integral path of the loop (findings W7). ``lock_typical``: the
+       ``loop`` bench stops its transistor run at the first wrong move.
+
+The faults in a circuit, in a circuit that moves a row of the model, and in
+the layout of ``ring_core`` are not built yet (``signoff/pending``).

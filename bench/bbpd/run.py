@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""bbpd bench: the detector's switching skew on the loop's own drivers, and its standby.
-
-Both detector inputs are driven as in wandl_control and wandl_clock: clk_ref
-by ref_buffer from a 50 ohm reference source with 200 ps edges, and div_clk
-by the counters behind the prescaler, clocked at 1000 MHz and set to N = 20,
-each pin with its wire estimate and the buf_2 back to the logic. The skew is
-the one between the detector's own clk and d pins.
-"""
+"""Detector bench: switching skew on the loop's own drivers, and standby."""
 
 import sys
 from pathlib import Path
