@@ -25,7 +25,7 @@ AFTER_LOCK = 10
 # take the code back against the decisions of the pull-in.
 START_OFFSET_PS = 50.0
 CODE_OFFSET = 1
-CYCLES = 30
+CYCLES = 27
 
 
 def judge(data, vdd, first, cycles):

@@ -170,7 +170,7 @@ The `loop` bench runs the whole transistor loop, with the logic in Icarus throug
 2. It fits the ring in three runs of the loop deck itself, with the detector's input held so that the proportional path stays early or late: two codes 96 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The fitted code is where the line reaches 1000 MHz halfway between the two decisions.
 3. Every transistor run starts from a preset of the logic. The wrapper (`bench/loop/wandl_cosim.sv`) loads N, band, range, gains and the accumulator into the logic's registers at time zero, in the state one edge after a wake. Each logic output crosses into the deck as its change from the preset level, through an inverted bridge where the preset level is high, so the operating point at time zero already holds the preset codes with the DAC's filter shorted and the ring clamped. The first reference edge releases the clamp and the divider together and the next one opens the filter, as a wake does. One 10 ps step control holds from time zero.
 4. A short run of the same preset goes as far as the first compared reference edge and shows where the divided edge lands there. The fit runs cannot tell this, because the ring's start from the clamp can take one ring period more at one code than at another.
-5. The lock run starts one code fast of the fit, with the divided edge 50 ps late at the first compared edge, and runs 30 reference cycles. The proportional path pulls the phase in while the integral path has to take the code back.
+5. The lock run starts one code fast of the fit, with the divided edge 50 ps late at the first compared edge, and runs 27 reference cycles. The proportional path pulls the phase in while the integral path has to take the code back.
 
 The bench fails unless every divided period holds exactly 20 ring periods, the decisions take both signs, at least ten cycles follow the first change of decision sign, the ring runs faster after late decisions than after early ones, and the accumulator moves down after every early decision and up after every late one (it stops the run at the first wrong move). `phase_error_ps` is the largest detector phase error over the last 20 cycles. `dj_pp_ps` is the peak-to-peak time interval error of `clk_out` against the ideal period Tref/N, counted from the first change of decision sign to the end of the run, and `spur_dbc`, `spur_half_dbc` and `spur_quarter_dbc` are the spurs at fref, fref/2 and fref/4 over whole cycles of each tone. `locked_mean_error_ps` is the mean detector phase error over the same cycles.
 
