@@ -414,10 +414,11 @@ W19, W22, W23, Q1 to Q3 and Q5) are repaired in later work and stand in
        code fast of its fit, and the bench reads the accumulator at every
        falling reference edge and fails at the first move of the wrong sign
        for the decision taken.
-     - ``[[fault]]`` ``integral_sign`` (the integral path inverted in a copy
-       of the logic) must fail ``lock_typical``. The bench stops the run at
-       the first wrong move, at the first integral step 122 ns into the
-       transistor run at tt.
+     - Row ``integral_sign`` (no wrong move, ``loop.integral_wrong_moves``).
+       ``[[fault]]`` ``integral_sign`` (the integral path inverted in a copy
+       of the logic) must fail it. The bench stops the run at the first
+       wrong move, at the first integral step about 100 ns into the
+       transistor run at tt, and prints that move as its one figure.
        ``tests/test_search.py`` covers the accumulator check.
    * - W8
      - major
@@ -487,8 +488,9 @@ must turn the named item from passing to failing.
    * - ``integral_sign``
      - The integral path moves the accumulator up after an early decision
        and down after a late one.
-     - The integral path of the loop (findings W7). ``lock_typical``: the
-       ``loop`` bench stops its transistor run at the first wrong move.
+     - The integral path of the loop (finding W7). Row ``integral_sign``:
+       the ``loop`` bench stops its transistor run at the first wrong move
+       and counts it.
 
 The faults in a circuit, in a circuit that moves a row of the model, and in
 the layout of ``ring_core`` are not built yet (``signoff/pending``).

@@ -480,3 +480,17 @@ their preset levels, with an inverted bridge for every bit that is high in
 the preset, so the operating point holds the preset codes. A 250 ns run at
 ss_hot then holds the ring within 2 kHz and ``itail`` within 0.1 nA from
 20 ns after the release.
+
+False operating point of the bias filter in the loop decks
+----------------------------------------------------------
+With the codes preset from time zero, the two fit runs held early at ss_hot
+started at 1.07 mA of ``itail`` and 1519 MHz, while the run held late at the
+same code started at 349 uA. Every node of both solutions was printed: in
+the false one the bias's filtered gate ``vpf`` sat at 4.07e8 V behind its
+``res_xhigh_po`` filter resistor and ``vp`` at -0.58 V, which no circuit can
+hold, so it is an artefact of the resistor model. The loop decks now set
+``vp`` and ``vpf`` by a nodeset at 0.6 V (0.53 V in the normal solution at
+ss_hot), with the reason beside it, and both runs then start at 349.36 uA.
+The ``model`` bench's false operating point at tt has the same signature
+(1.59 mA of ``itail``) but was not checked node by node, and the start-up
+of the bias from a supply ramp was not run.

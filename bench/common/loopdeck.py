@@ -276,6 +276,10 @@ def last_code(log):
     return found
 
 
+class WrongIntegralMove(BenchError):
+    """The integral path moved the accumulator against the decision taken."""
+
+
 class IntegralCheck:
     """Accumulator moves against the decisions that the logic took.
 
@@ -317,8 +321,8 @@ class IntegralCheck:
             return
         decision = "an early" if before["early"] else "a late"
         self.wrong.append(before["time_ns"])
-        raise BenchError(f"{self.log}: the integral path moved the accumulator by {move:+d} after "
-                         f"{decision} decision at {before['time_ns']:.1f} ns")
+        raise WrongIntegralMove(f"{self.log}: the integral path moved the accumulator by {move:+d} after "
+                                f"{decision} decision at {before['time_ns']:.1f} ns")
 
     def close(self):
         """Moves judged, and the net move in DAC codes; fail where none was judged."""

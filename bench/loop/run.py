@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 from common.loopdeck import (FIRST_REF_NS, FREF, TRANSISTOR_PROBES, TREF_NS, LoopDeck,  # noqa: E402
-                             data_rows, release_edge)
+                             WrongIntegralMove, data_rows, release_edge)
 from common.spice import BenchError, environment, note, stage  # noqa: E402
 import measure  # noqa: E402
 
@@ -81,9 +81,17 @@ def main(argv=None):
     stop_ns = FIRST_REF_NS + (first + args.cycles) * TREF_NS + shift_ns + 1.0
 
     # Whole transistor loop from the preset
-    with stage(f"loop: transistor run, band {preset['band']} code {preset['code']}, "
-               f"{args.cycles} cycles", deck):
-        log, wave, cpu, integral = deck.transistor_loop("loop", preset, stop_ns, first, shift_ns)
+    # A wrong integral move stops the run, and its count is the one figure
+    # printed, so the integral_sign row fails on a value and every other row
+    # of the bench has none
+    try:
+        with stage(f"loop: transistor run, band {preset['band']} code {preset['code']}, "
+                   f"{args.cycles} cycles", deck):
+            log, wave, cpu, integral = deck.transistor_loop("loop", preset, stop_ns, first, shift_ns)
+    except WrongIntegralMove as error:
+        note(f"loop: {error}")
+        print("integral_wrong_moves = 1")
+        return
     if release_edge(log) + 1 != first:
         raise BenchError(f"{log}: the divider was released at another edge than in the fit runs")
     moves, net_codes = integral.close()
@@ -107,6 +115,7 @@ def main(argv=None):
     print(f"late_decisions = {figures['late']}")
     print(f"correction_khz = {figures['correction_khz']:.3f}")
     print(f"integral_moves = {moves}")
+    print("integral_wrong_moves = 0")
     print(f"integral_net_codes = {net_codes:.3f}")
     print(f"preset_band = {preset['band']}")
     print(f"fitted_code = {preset['code'] - CODE_OFFSET}")

@@ -35,19 +35,20 @@ The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 364.3 | 344.4 | 502.3 MHz |
-| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1693.7 | 1539.1 | 1793.0 MHz |
-| Range 0 | | 364 to 823 | 344 to 805 | 502 to 1034 MHz |
+| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 364.3 | 344.2 | 502.3 MHz |
+| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1693.7 | 1539.6 | 1793.1 MHz |
+| Range 0 | | 364 to 823 | 344 to 805 | 502 to 1032 MHz |
 | Range 1 | | 543 to 1183 | 551 to 1174 | 597 to 1238 MHz |
-| Range 2 | | 650 to 1372 | 647 to 1329 | 688 to 1426 MHz |
-| Range 3 | | 863 to 1694 | 803 to 1539 | 918 to 1793 MHz |
+| Range 2 | | 650 to 1372 | 647 to 1329 | 689 to 1426 MHz |
+| Range 3 | | 863 to 1694 | 803 to 1540 | 918 to 1793 MHz |
 | Range picked by calibration | | 1 | 1 | 1 |
-| Least overlap of adjacent bands in that range | at least 10% | 60.9 | 50.7 | 45.1% |
-| Largest band step in that range | at most 5.3% at tt (plan) | 2.99 | 3.11 | 3.12% |
-| DAC span over largest band step | at least 1.35 (plan) | 2.41 | 1.92 | 1.79 |
-| CPU time of the bench | | 2423 | 2089 | 3222 s |
+| Least overlap of adjacent bands in that range | at least 10% | 61.0 | 50.8 | 45.1% |
+| Largest band step in that range | at most 5.3% at tt (plan) | 2.94 | 3.10 | 3.12% |
+| DAC span over largest band step | at least 1.35 (plan) | 2.45 | 1.93 | 1.81 |
+| Largest drift of a reading within its window | | 0.040 | 0.046 | 0.056% |
+| CPU time of the bench | at most 15 min (plan) | 616 | 534 | 868 s |
 
-Every figure comes from the `osc` bench of a sign-off run of the final cells (`.ci/run` on a clean clone of the replica's repair, whose cells are the final ones), 70 runs a corner at 35 points a period in one process, no setting stopped. The repaired replica holds the low level of range 3 lower at 1.71 V and 125 C, so the highest frequency at ss_hot fell from 1638.0 to 1539.1 MHz and the least overlap from 60.7 to 50.7%. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
+Every figure comes from the `osc` bench of the sign-off run below (schematic), 70 settings a corner in one process, none stopped. Each setting is read at the ring's last stage (`op2` against `on2`), two periods on both edges, 8 ns after the release (12 ns for the extremes of each range), with the converters, the prescaler and the output buffer as its loads. The converter is judged by its own bench (`d2s`, below), because its AC-coupled input needs about 12 ns to settle. A reading that moves by more than 0.1% from the first half of its window to the second is run again with twice the settling. In block runs at tt and ff_cold these frequencies agree with the earlier bench, which read the converter's output after 14 ns over 8 periods, within 0.043% at tt and 0.056% at ff_cold, but for range 0 at its highest setting at ff_cold (0.17%, measured before at a finer step). The repaired replica holds the low level of range 3 lower at 1.71 V and 125 C, so the highest frequency at ss_hot fell from 1638.0 to 1539.6 MHz and the least overlap from 60.7 to 50.8%. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
 
 The ring's span per range at the crossings, from one `ring_span` block run (schematic) a crossing of the present cells (`signoff sim bench/crossings/crossings.toml ring_span --corner C`, band 0 at code 0 to band 31 at code 1023, 189 to 241 s of CPU each):
 
@@ -86,27 +87,38 @@ On those older cells osc_low, osc_high and osc_overlap were met at all four, wit
 | Noise of the DAC output with the bias and the ring's diode, 1 MHz | | 9.3 pA/rtHz (262 in v0.1) | | | `idac_noise` block run |
 | d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | `d2s` block run |
 | d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | `d2s` block run |
-| Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0076 | 0.086 | 0.0032 uW | `bbpd` block run |
-| Detector switching skew on the loop's own drivers, no mismatch | within 5 ps (plan) | -0.38 | +4.53 | -2.98 ps | `bbpd` block run (-14.19, -13.01 and -14.07 ps before the matched stages) |
+| Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0083 | 0.087 | 0.0031 uW | sign-off run |
+| Detector switching skew on the loop's own drivers, no mismatch | within 5 ps (plan) | -0.38 | +4.59 | -2.97 ps | sign-off run (-14.19, -13.01 and -14.07 ps on the old drivers, `bbpd` block runs) |
 | Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | block run of the same bench, then named `div` (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
-The ring rows above come from the sign-off run of the replica's repair, whose cells are the final ones (5.81 ns at ss_hot before the repair). The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
+The ring rows above come from the sign-off run below, and equal those of the run of the replica's repair (5.81 ns at ss_hot before that repair). The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage, on the detector before its dummy gate and behind kit buffers, not rerun since), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
 ### Closed loop
 
+The `loop` bench runs the whole transistor loop, with the logic in Icarus, from a preset of the logic at every corner (see How the loop bench runs). It starts one code fast of its fit with the divided edge 50 ps late and runs 27 reference cycles.
+
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Phase error, last 20 of 70 settling cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 15.6 ps | 14.9 ps | 15.5 ps |
-| Settled band and code | | 25, 569 | 25, 613 | 22, 578 |
-| Ring fit | | 2623 kHz/uA, 26.11 nA a code, fast-port weight 0.077 | 2046 kHz/uA, 27.65 nA a code, fast-port weight 0.069 | 2062 kHz/uA, 26.35 nA a code, fast-port weight 0.169 |
-| Transistor run: start and worst error over ten cycles | | 2.9, 16.9 ps | 10.2, 15.6 ps | 6.0, 16.3 ps |
-| Transistor run: ring periods in every divided period | 20 | 20 | 20 | 20 |
-| Transistor run: ring after late decisions against after early ones | faster | +338.5 kHz | +147.5 kHz (late decisions only, against the target) | +590.8 kHz |
-| Peak-to-peak time interval error of `clk_out` (`bb_jitter`) | at most 30 ps | 10.4 ps | 0.3 ps | 15.5 ps |
-| Reference spur (`ref_spur`) | at most -30 dBc | -81.4 dBc | -101.9 dBc | -60.5 dBc |
-| CPU time of the bench (transistor run, time a point) | | 5662 s (1377 s, 35 ms) | 6934 s (1143 s, 31 ms) | 6200 s (1433 s, 35 ms) |
+| Largest detector phase error, last 20 of 27 cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 13.3 ps | 26.7 ps | 8.0 ps |
+| Error at the first compared edge | | 49.7 ps | 49.6 ps | 49.7 ps |
+| Cycle of the first change of decision sign, and cycles judged after it | at least 10 after | 10, 16 | 14, 12 | 8, 18 |
+| Mean detector phase error from the first change of sign | | -1.5 ps | +4.0 ps | -3.1 ps |
+| Peak-to-peak time interval error of `clk_out` against Tref/N from the first change of sign (`bb_jitter`) | at most 30 ps | 6.1 ps | 3.4 ps | 10.8 ps |
+| Spur at fref (`ref_spur`), and at fref/2 and fref/4 | at most -30 dBc | -74.3, -62.9, -47.8 dBc | -89.1, -92.9, -86.8 dBc | -81.8, -80.6, -51.8 dBc |
+| Ring periods in every divided period | 20 | 20 | 20 | 20 |
+| Ring after late decisions less after early ones | positive | +336.2 kHz | +258.4 kHz | +587.1 kHz |
+| Decisions early and late | both | 13, 13 | 8, 18 | 10, 16 |
+| Accumulator moves judged, all the right way, and net move (`integral_sign` at tt: no wrong move) | | 24, -0.06 codes | 24, +0.25 codes | 24, +0.13 codes |
+| Band, fitted code, start code | | 25, 562, 563 | 25, 589, 590 | 22, 574, 575 |
+| Ring fit | | 2620 kHz/uA, 26.38 nA a code, fast-port weight 0.077 | 2040 kHz/uA, 28.75 nA a code, fast-port weight 0.069 | 2060 kHz/uA, 26.42 nA a code, fast-port weight 0.169 |
+| CPU: search and fit, placement run, lock run (time a point) | | 859, 128, 1269 s (19.9 ms) | 811, 126, 1157 s (19.4 ms) | 1034, 147, 1391 s (20.8 ms) |
+| CPU of the bench | at most 45 min (plan) | 2257 s | 2095 s | 2572 s |
 
-Every figure comes from the final sign-off run (below), with the logic of this release. At ss_hot the transistor run's decisions all stayed late over its ten cycles, while its error fell by about 3 ps a cycle from 10.2 to -15.6 ps, so the transistor loop's own lock point lies more than 10 ps from the settling run's there; the bench then judges the correction by the ring's frequency after late decisions against the target (+147.5 kHz). Its `bb_jitter` of 0.3 ps and spur of -101.9 dBc describe that steady drift, because the time interval error is taken about the run's own mean period, and not a limit cycle in lock.
+Every figure comes from the transistor schematics in the sign-off run below. The mean phase error in lock follows the detector's switching skew on the loop's own drivers (-0.4, +4.5 and -3.0 ps); before the matched stages the loop locked near -14 ps. At ss_hot the first decisions of the pull-in take 14 cycles, so the 20-cycle window of `lock_typical` and `lock_corners` still holds the end of the pull-in (26.7 ps). The bench fits the plan's 45 CPU minutes at every corner but not its aim of 30. The `integral_sign` fault (the integral path inverted in a copy of the logic) stops the tt run at its first integral step, about 100 ns in, and the bench then prints one wrong move as its only figure, which fails the `integral_sign` row (`doc/design_review.rst`).
+
+![Lock at tt](doc/lock_tt.png)
+
+`doc/lock_tt.png` shows the phase error of the tt run above, drawn by `bench/loop/plot.py` from the sign-off run's folder.
 
 ### Logic
 
@@ -139,7 +151,7 @@ The `model` bench fits the ring model at each corner from its own ring runs on t
 | Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | not measured | 510 (not met) | 151 (not met) |
 | Fitted band 31 (range 1, code 512), DAC gain, proportional step | | | 1228.4 MHz, 5.90e-5 a code, 2.50 ps | 1302.1 MHz, 5.52e-5 a code, 5.82 ps |
 
-The figures come from the `model` bench of the final sign-off run (789 and 860 s of CPU at ss_hot and ff_cold). At tt the bench stops before its model loop: its tuning run at the chosen code + 32 with early decisions settles on a false operating point, with the DAC at 1.59 mA, the ring at 2.15 GHz and `vbp` at 0.14 V, both in a deck of its own and in a deck shared with the code - 32 run, while the same code with late decisions and the code - 32 run settle normally (`signoff/pending`). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the x1 proportional step slews it at 2.5 to 5.8 ps a cycle.
+The figures come from the `model` bench of the sign-off run below (528 and 395 s of CPU at ss_hot and ff_cold). At tt the bench stops before its model loop: its tuning run at the chosen code + 32 with early decisions settles on a false operating point, with the DAC at 1.59 mA, the ring at 2.15 GHz and `vbp` at 0.14 V, both in a deck of its own and in a deck shared with the code - 32 run, while the same code with late decisions and the code - 32 run settle normally (`signoff/pending`). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the x1 proportional step slews it at 2.5 to 5.8 ps a cycle.
 
 ### Random jitter
 
@@ -178,9 +190,7 @@ The bench fails unless every divided period holds exactly 20 ring periods, the d
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-![Lock at tt](doc/lock_tt.png)
-
-The tuning and lock plots come from the v0.1 cells' `osc` and `loop` runs at tt, written by `make plots` (`bench/osc/plot.py`, `bench/loop/plot.py`). `make step` writes `doc/step_20_19.png` once its run passes.
+The tuning plot comes from the v0.1 cells' `osc` run at tt, written by `make plots` (`bench/osc/plot.py`). `make step` writes `doc/step_20_19.png` once its run passes.
 
 With the v0.1 cells, `make step` was run once under signoff's settings at tt (about 70 minutes of CPU), and the bench stopped at its own start check. The two register writes that trained the N = 19 entry came before the wake and released the divider two cycles later than in the fit runs, so the reference was moved at the wrong edge and the loop ran about 3.6 ns off in phase throughout, pulling in at the proportional step. The per-cycle frequency of that run, read from its waveform with `tools/measure.py` after the bench stopped, still shows the two-point load on transistors: `clk_out` went from 1000.08 MHz to 950.69 MHz in the first whole reference cycle after the reload, 0.07% above the 950 MHz target, where the v0.1 run outside signoff's settings landed 2.3% high. The training writes now follow the wake, and the step has not been run again.
 
@@ -211,8 +221,8 @@ make test
 | `analog/` | one xschem leaf cell a block (`.sch`, `.sym`), the assembly `wandl_analog.spice` (its halves `wandl_control` and `wandl_clock`) |
 | `rtl/` | the loop logic, one module a file |
 | `model/` | real-number models of the analog blocks for the logic bench, one a file |
-| `bench/` | `osc`, `loop`, `lock`, `step`, `model` and `logic` benches, the block benches (`ring`, `idac`, `d2s`, `bbpd`, `div`), and the crossings configuration `bench/crossings/crossings.toml` |
-| `tools/` | measurement code: `measure.py` (phase error, time interval error, spur, periods per division), `jitter.py` (impulse sensitivity, noise integration, the bang-bang loop), `dac_measure.py` (DNL, injected charge) |
+| `bench/` | `osc`, `loop` (also behind `make lock`), `step`, `model` and `logic` benches, the block benches (`ring`, `idac`, `d2s`, `bbpd`, `div`), the crossings configuration `bench/crossings/crossings.toml`, and `follow.py`, which shows a bench's progress on the terminal |
+| `tools/` | measurement code: `measure.py` (phase error, time interval error against Tref/N, spurs over whole cycles, decisions, periods per division), `jitter.py` (impulse sensitivity, noise integration, the bang-bang loop), `dac_measure.py` (DNL, injected charge) |
 | `signoff/` | `wandl.toml`, the locked `wandl.limits.toml`, and `pending` |
 | `tests/` | unit tests of the measurement, search and fit code, the netlists and the logic |
 | `doc/` | `design_review.rst`, `failures.rst`, plots |
