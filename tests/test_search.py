@@ -233,3 +233,21 @@ def test_integral_check_needs_a_judged_move():
         integral([(36448, 1, 0, 0), (36448, 0, 0, 0)]).close()
     with pytest.raises(BenchError, match="unreadable"):
         integral([]).read("wandl_cosim: acc 36x48 early 1 enable 1 load 0 at 15000 ps")
+
+
+def test_preset_outputs_in_the_wrappers_order():
+    outputs = loopdeck.preset_outputs({"n": 19, "band": 25, "range": 1, "code": 569, "kp": 2})
+    assert len(outputs) == 41
+    levels = {analog: level for _, analog, level in outputs}
+    assert [levels[f"unit{i}"] for i in range(15)] == [1] * 8 + [0] * 7
+    assert [levels[f"band{i}"] for i in range(5)] == [1, 0, 0, 1, 1]
+    assert [levels[f"p{i}"] for i in range(4)] == [1, 0, 0, 1]
+    assert (levels["s"], levels["kp1"], levels["kp0"]) == (1, 1, 0)
+    assert (levels["wake"], levels["run"], levels["div_rst"]) == (1, 0, 1)
+    assert outputs[0][:2] == ("lu14", "unit14") and outputs[-1][:2] == ("loe", "oe")
+
+
+def test_bridges_invert_the_bits_high_in_the_preset():
+    text = loopdeck.bridges([("la", "a", 1), ("lb", "b", 0), ("lc", "c", 1)])
+    lines = text.splitlines()
+    assert lines == ["adrive [lb]", "+ [b] drive", "adrive_inverted [la lc]", "+ [a c] drive_inverted"]

@@ -2,7 +2,7 @@
 
 WANDL is a clock generator for the per-tile clock of a many-core SoC on SKY130 at 1.8 V. It is a bang-bang digital PLL that multiplies a 50 MHz reference by an integer N from 12 to 20 (600 to 1000 MHz). A step between operating points needs no relock: the new divider ratio and a learned integral code take effect on the same divided edge (two-point injection), and a sign-sign LMS keeps the table of codes, one entry per N, matched to the ring's nonlinear tuning curve (adaptive piecewise-linear predistortion).
 
-This release repairs the analog blocks that the review of v0.1 found faulty (v0.2a) and begins the complete logic (v0.2b): the settings cross into the divided clock as one bundle, the decision is taken on the falling reference edge, and real-number models of the blocks close the logic's loops in a self-checking logic bench and in the model bench at every corner. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
+This release repairs the analog blocks that the review of v0.1 found faulty (v0.2a) and begins the complete logic (v0.2b): the settings cross into the divided clock as one bundle, the decision is taken on the falling reference edge, and real-number models of the blocks close the logic's loops in a self-checking logic bench and in the model bench at every corner. The whole transistor loop locks in one run from a preset of the logic at tt, ss_hot and ff_cold, and both detector inputs are driven through matched stages, so the mean phase error in lock is -1.5, +4.0 and -3.1 ps at the three corners. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
 
 ## Block diagram
 
@@ -172,7 +172,9 @@ Two attempts to bring the estimate under 12 ps were run on copies of the cells a
 
 ### Sign-off run
 
-The final `.ci/run`, on a clean clone of the commit before the last documents, took 77 minutes (`spec` check 4628 s). Build and tests passed (199 and 25 Python tests, 59 and 171 logic checks), and `signoff run` ended SIGNOFF OPEN: 21 of the 39 rows passed, the `lms_sign` fault was caught, and every row that failed is in `signoff/pending`. Later commits change only this file, the failure notes and the reasons in `signoff/pending`. Three earlier runs on clean clones did not end clean and led to the changes above: the run of the replica's repair alone ended SIGNOFF FAIL on the one-way transistor run at ss_hot and on the `model` bench's false operating point at tt, though every ring, oscillator and block row passed in it (the Oscillator and Blocks tables come from that run, whose cells are the final ones, and the final run gave the same figures); a run with the DAC of the second DNL attempt was stopped when its `osc` bench at ss_hot showed a least overlap of -20%; and a run with the tuning runs in decks of their own was stopped when its `model` bench at tt found the same false operating point. The plan's 30 to 45 minutes for the whole CI is not met (`loop-cpu-time`).
+CI_SECOND_RUN
+
+A first `.ci/run` on a clean clone of 2475d21, the same cells and benches without the `integral_sign` row, took 47 minutes 16 seconds on eight cores and 224 CPU minutes (`time`: 222.1 minutes user, 1.8 system). Build and tests passed, every row that failed was on `signoff/pending` (21 of 39 rows passed), and every figure in the tables above comes from it, but the run ended SIGNOFF FAIL: the `integral_sign` fault, then aimed at `lock_typical`, made the bench stop with an error, which signoff does not count as a catch. The bench now counts the wrong move and prints it as the figure of its own row. In that run the `spec` check took 2262 s, with the three `loop` corners in parallel as its longest part (about 40 minutes each), and the faults 565 s after it.
 
 ### How the loop bench runs
 
