@@ -172,9 +172,9 @@ Two attempts to bring the estimate under 12 ps were run on copies of the cells a
 
 ### Sign-off run
 
-CI_SECOND_RUN
+The last `.ci/run`, on a clean clone of ac6882e (the cells and benches of this release; later commits add two tests and change only documents), took 51 minutes 46 seconds on eight cores and 227 CPU minutes (`time`: 225.3 minutes user, 1.8 system; 3106 s by the script's own clock). Build and tests passed (227 and 25 Python tests, 171 and 59 logic checks), and `signoff run` ended SIGNOFF OPEN with exit 0: 22 of the 40 rows passed, every row that failed is on `signoff/pending`, and both faults were caught (`lms_sign`, `integral_sign`). The `spec` check took 2418 s, its longest part the three `loop` corners in parallel (2296, 2078 and 2697 CPU s), and the faults 680 s after it. Its loop, oscillator and block figures equal those of the first run below to the last digit printed. The plan's 45 minutes for the whole `.ci/run` is not met (`ci-time` in `signoff/pending`).
 
-A first `.ci/run` on a clean clone of 2475d21, the same cells and benches without the `integral_sign` row, took 47 minutes 16 seconds on eight cores and 224 CPU minutes (`time`: 222.1 minutes user, 1.8 system). Build and tests passed, every row that failed was on `signoff/pending` (21 of 39 rows passed), and every figure in the tables above comes from it, but the run ended SIGNOFF FAIL: the `integral_sign` fault, then aimed at `lock_typical`, made the bench stop with an error, which signoff does not count as a catch. The bench now counts the wrong move and prints it as the figure of its own row. In that run the `spec` check took 2262 s, with the three `loop` corners in parallel as its longest part (about 40 minutes each), and the faults 565 s after it.
+A first `.ci/run` on a clean clone of 2475d21, the same cells and benches without the `integral_sign` row and its count, took 47 minutes 16 seconds on eight cores and 224 CPU minutes (`time`: 222.1 minutes user, 1.8 system). Build and tests passed, every row that failed was on `signoff/pending` (21 of 39 rows passed), and every figure in the tables above comes from it, but the run ended SIGNOFF FAIL: the `integral_sign` fault, then aimed at `lock_typical`, made the bench stop with an error, which signoff does not count as a catch. The bench now counts the wrong move and prints it as the figure of its own row. In that run the `spec` check took 2262 s, with the three `loop` corners in parallel as its longest part (about 40 minutes each), and the faults 565 s after it.
 
 ### How the loop bench runs
 
