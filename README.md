@@ -48,7 +48,7 @@ The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3)
 | Largest drift of a reading within its window | | 0.040 | 0.046 | 0.056% |
 | CPU time of the bench | at most 15 min (plan) | 616 | 534 | 868 s |
 
-Every figure comes from the `osc` bench of the sign-off run below (schematic), 70 settings a corner in one process, none stopped. Each setting is read at the ring's last stage (`op2` against `on2`), two periods on both edges, 8 ns after the release (12 ns for the extremes of each range), with the converters, the prescaler and the output buffer as its loads. The converter is judged by its own bench (`d2s`, below), because its AC-coupled input needs about 12 ns to settle. A reading that moves by more than 0.1% from the first half of its window to the second is run again with twice the settling. In block runs at tt and ff_cold these frequencies agree with the earlier bench, which read the converter's output after 14 ns over 8 periods, within 0.043% at tt and 0.056% at ff_cold, but for range 0 at its highest setting at ff_cold (0.17%, measured before at a finer step). The repaired replica holds the low level of range 3 lower at 1.71 V and 125 C, so the highest frequency at ss_hot fell from 1638.0 to 1539.6 MHz and the least overlap from 60.7 to 50.8%. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
+Every figure comes from the `osc` bench of the first of the two sign-off runs below (schematic), 70 settings a corner in one process, none stopped. Each setting is read at the ring's last stage (`op2` against `on2`), two periods on both edges, 8 ns after the release (12 ns for the extremes of each range), with the converters, the prescaler and the output buffer as its loads. The converter is judged by its own bench (`d2s`, below), because its AC-coupled input needs about 12 ns to settle. A reading that moves by more than 0.1% from the first half of its window to the second is run again with twice the settling. In block runs at tt and ff_cold these frequencies agree with the earlier bench, which read the converter's output after 14 ns over 8 periods, within 0.043% at tt and 0.056% at ff_cold, but for range 0 at its highest setting at ff_cold (0.17%, measured before at a finer step). The repaired replica holds the low level of range 3 lower at 1.71 V and 125 C, so the highest frequency at ss_hot fell from 1638.0 to 1539.6 MHz and the least overlap from 60.7 to 50.8%. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
 
 The ring's span per range at the crossings, from one `ring_span` block run (schematic) a crossing of the present cells (`signoff sim bench/crossings/crossings.toml ring_span --corner C`, band 0 at code 0 to band 31 at code 1023, 189 to 241 s of CPU each):
 
@@ -91,7 +91,7 @@ On those older cells osc_low, osc_high and osc_overlap were met at all four, wit
 | Detector switching skew on the loop's own drivers, no mismatch | within 5 ps (plan) | -0.38 | +4.59 | -2.97 ps | sign-off run (-14.19, -13.01 and -14.07 ps on the old drivers, `bbpd` block runs) |
 | Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | block run of the same bench, then named `div` (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
-The ring rows above come from the sign-off run below, and equal those of the run of the replica's repair (5.81 ns at ss_hot before that repair). The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage, on the detector before its dummy gate and behind kit buffers, not rerun since), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
+The ring rows above come from the first of the two sign-off runs below, and equal those of the run of the replica's repair (5.81 ns at ss_hot before that repair). The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage, on the detector before its dummy gate and behind kit buffers, not rerun since), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
 ### Closed loop
 
@@ -114,7 +114,7 @@ The `loop` bench runs the whole transistor loop, with the logic in Icarus, from 
 | CPU: search and fit, placement run, lock run (time a point) | | 859, 128, 1269 s (19.9 ms) | 811, 126, 1157 s (19.4 ms) | 1034, 147, 1391 s (20.8 ms) |
 | CPU of the bench | at most 45 min (plan) | 2257 s | 2095 s | 2572 s |
 
-Every figure comes from the transistor schematics in the sign-off run below. The mean phase error in lock follows the detector's switching skew on the loop's own drivers (-0.4, +4.5 and -3.0 ps); before the matched stages the loop locked near -14 ps. At ss_hot the first decisions of the pull-in take 14 cycles, so the 20-cycle window of `lock_typical` and `lock_corners` still holds the end of the pull-in (26.7 ps). The bench fits the plan's 45 CPU minutes at every corner but not its aim of 30. The `integral_sign` fault (the integral path inverted in a copy of the logic) stops the tt run at its first integral step, about 100 ns in, and the bench then prints one wrong move as its only figure, which fails the `integral_sign` row (`doc/design_review.rst`).
+Every figure comes from the transistor schematics in the first of the two sign-off runs below; the last one gave the same figures, with 2296, 2078 and 2697 CPU s for the bench. The mean phase error in lock follows the detector's switching skew on the loop's own drivers (-0.4, +4.5 and -3.0 ps); before the matched stages the loop locked near -14 ps. At ss_hot the first decisions of the pull-in take 14 cycles, so the 20-cycle window of `lock_typical` and `lock_corners` still holds the end of the pull-in (26.7 ps). The bench fits the plan's 45 CPU minutes at every corner but not its aim of 30. The `integral_sign` fault (the integral path inverted in a copy of the logic) stops the tt run at its first integral step, about 100 ns in, and the bench then prints one wrong move as its only figure, which fails the `integral_sign` row (`doc/design_review.rst`).
 
 ![Lock at tt](doc/lock_tt.png)
 
@@ -151,7 +151,7 @@ The `model` bench fits the ring model at each corner from its own ring runs on t
 | Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | not measured | 510 (not met) | 151 (not met) |
 | Fitted band 31 (range 1, code 512), DAC gain, proportional step | | | 1228.4 MHz, 5.90e-5 a code, 2.50 ps | 1302.1 MHz, 5.52e-5 a code, 5.82 ps |
 
-The figures come from the `model` bench of the sign-off run below (528 and 395 s of CPU at ss_hot and ff_cold). At tt the bench stops before its model loop: its tuning run at the chosen code + 32 with early decisions settles on a false operating point, with the DAC at 1.59 mA, the ring at 2.15 GHz and `vbp` at 0.14 V, both in a deck of its own and in a deck shared with the code - 32 run, while the same code with late decisions and the code - 32 run settle normally (`signoff/pending`). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the x1 proportional step slews it at 2.5 to 5.8 ps a cycle.
+The figures come from the `model` bench of the first of the two sign-off runs below (528 and 395 s of CPU at ss_hot and ff_cold). At tt the bench stops before its model loop: its tuning run at the chosen code + 32 with early decisions settles on a false operating point, with the DAC at 1.59 mA, the ring at 2.15 GHz and `vbp` at 0.14 V, both in a deck of its own and in a deck shared with the code - 32 run, while the same code with late decisions and the code - 32 run settle normally (`signoff/pending`). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the x1 proportional step slews it at 2.5 to 5.8 ps a cycle.
 
 ### Random jitter
 
