@@ -11,7 +11,7 @@ L 4 -120 -10 120 -10 {}
 L 4 -120 90 120 90 {}
 L 4 -120 -10 -120 90 {}
 L 4 120 -10 120 90 {}
-B 5 -142.5 7.5 -137.5 12.5 {name=itail dir=in}
+B 5 -142.5 7.5 -137.5 12.5 {name=short dir=in}
 B 5 -142.5 27.5 -137.5 32.5 {name=en dir=in}
 B 5 -142.5 47.5 -137.5 52.5 {name=range0 dir=in}
 B 5 -142.5 67.5 -137.5 72.5 {name=range1 dir=in}
@@ -20,7 +20,7 @@ B 5 137.5 27.5 142.5 32.5 {name=vbp dir=out}
 B 5 137.5 47.5 142.5 52.5 {name=vdd dir=inout}
 B 5 137.5 67.5 142.5 72.5 {name=vss dir=inout}
 L 7 -140 10 -120 10 {}
-T {itail} -115 4 0 0 0.2 0.2 {}
+T {short} -115 4 0 0 0.2 0.2 {}
 L 7 -140 30 -120 30 {}
 T {en} -115 24 0 0 0.2 0.2 {}
 L 7 -140 50 -120 50 {}

@@ -55,7 +55,7 @@ xdac codehi codehi codehi codehi codehi codehi codehi codehi
 + codelo codelo codelo codelo codelo codelo en low ibias_dac itail_dac vdd 0 idac
 vitail itail_dac itail 0
 xring itail fast vbp band0 band1 band2 band3 band4 range0 range1 run op0 op1 op2 on0 on1 on2 vdd 0 ring_core
-xrep itail {replica_enable} range0 range1 ibias_rep vbp vdd 0 replica_bias
+xrep {replica_short} {replica_enable} range0 range1 ibias_rep vbp vdd 0 replica_bias
 xprop high low low low ibias_prop fast vdd 0 prop_path
 
 * both d2s copies on the last stage
@@ -84,7 +84,8 @@ RUN_HIGH = "vrun srun 0 {vdd}"
 RUN_LOW = "vrun srun 0 0"
 
 
-def deck_text(env, title, runs, run_source, extra="", band_sources=None, replica_enable="en", range_sources=None):
+def deck_text(env, title, runs, run_source, extra="", band_sources=None, replica_enable="en", range_sources=None,
+              replica_short="low"):
     if band_sources is None:
         band_sources = "".join(f"vband{i} sb{i} 0 0\n" for i in range(5))
     if range_sources is None:
@@ -92,7 +93,7 @@ def deck_text(env, title, runs, run_source, extra="", band_sources=None, replica
     return f"* {title} at {env['corner']}\n" + BODY.format(
         header=env["header"], netlist=env["netlist"], vdd=env["vdd"], half=env["vdd"] / 2, run_source=run_source,
         extra=extra, runs=runs, band_sources=band_sources, replica_enable=replica_enable,
-        range_sources=range_sources)
+        replica_short=replica_short, range_sources=range_sources)
 
 
 def setting_lines(vdd, range_code, band, code):
@@ -452,11 +453,11 @@ def replica_settling():
         runs.append("\n".join([
             setting_lines(vdd, range_code, 16, 1023),
             f"tran {STEP_PS}p {REPLICA_STOP_NS}n 0 {STEP_PS}p",
-            f"wrdata {env['dir'] / f'replica_r{range_code}.txt'} v(vbp) v(enrep) v(xrep.rout)",
+            f"wrdata {env['dir'] / f'replica_r{range_code}.txt'} v(vbp) v(enrep) v(xrep.rout) v(xrep.vamp)",
             "destroy all"]))
     deck = env["dir"] / "replica.sp"
     deck.write_text(deck_text(env, "WANDL replica settling", "\n".join(runs), RUN_LOW, extra,
-                              replica_enable="enrep"))
+                              replica_enable="enrep", replica_short="enrep"))
     cpu = run_parallel([(deck, env["dir"] / "replica.log")])
     worst = 0.0
     for range_code in (1, 3):
@@ -499,7 +500,7 @@ def range_toggle():
         deck = env["dir"] / f"range_{case}.sp"
         deck.write_text(deck_text(env, f"WANDL ring range, {case}", runs,
                                   RUN_EDGE.format(at=RUN_AT_NS, edge=RUN_AT_NS + 0.1, vdd=vdd),
-                                  range_sources=sources))
+                                  range_sources=sources, replica_short="high"))
         jobs.append((deck, env["dir"] / f"range_{case}.log"))
     note(f"ring_range: range 1 to 2 at {RANGE_UP_NS} ns and back at {RANGE_BACK_NS} ns, band 16, code 512")
     cpu = run_parallel(jobs)
