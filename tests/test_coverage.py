@@ -1,4 +1,4 @@
-"""Range choice, overlap and coverage of the osc bench."""
+"""Range choice, overlap, coverage and supply sensitivity of the osc bench."""
 
 import sys
 from pathlib import Path
@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from common.spice import BenchError  # noqa: E402
-from osc.coverage import calibration_ranges, covered_span, overlaps, ring_frequency  # noqa: E402
+from osc.coverage import (calibration_ranges, covered_span, overlaps, ring_frequency,  # noqa: E402
+                          supply_sensitivity, worst_sensitivity)
 
 TARGETS = [50.0 * n for n in range(12, 21)]
 
@@ -208,3 +209,52 @@ def test_run_usage_that_falls_fails(tmp_path):
                    "osc_run b\nTransient analysis time = 5\nTransient timepoints = 900\n")
     with pytest.raises(BenchError):
         run_usage(log)
+
+
+def test_supply_sensitivity_of_a_known_pair():
+    assert supply_sensitivity((1.71, 1000.0), (1.89, 900.0)) == pytest.approx(-55.56, abs=0.01)
+    assert supply_sensitivity((1.71, 900.0), (1.89, 1000.0)) == pytest.approx(61.73, abs=0.01)
+
+
+def test_swapped_supplies_read_the_same():
+    straight = supply_sensitivity((1.6245, 1100.0), (1.7955, 1150.0))
+    assert supply_sensitivity((1.7955, 1150.0), (1.6245, 1100.0)) == pytest.approx(straight)
+    assert straight == pytest.approx(100.0 * 50 / (1100 * 0.171))
+
+
+def test_missing_or_zero_frequency_fails():
+    for bad in (0.0, -5.0, None, float("nan")):
+        with pytest.raises(BenchError):
+            supply_sensitivity((1.71, 1000.0), (1.89, bad))
+        with pytest.raises(BenchError):
+            supply_sensitivity((1.71, bad), (1.89, 900.0))
+    with pytest.raises(BenchError):
+        supply_sensitivity((1.8, 1000.0), (1.8, 900.0))
+    with pytest.raises(BenchError):
+        supply_sensitivity((1.71, 1000.0), (1.89,))
+
+
+def test_worst_sensitivity_in_both_orders():
+    assert worst_sensitivity([-55.6, 20.0]) == pytest.approx(55.6)
+    assert worst_sensitivity([20.0, -55.6]) == pytest.approx(55.6)
+    assert worst_sensitivity([30.0, -10.0]) == pytest.approx(30.0)
+    with pytest.raises(BenchError):
+        worst_sensitivity([])
+    with pytest.raises(BenchError):
+        worst_sensitivity([float("nan"), 1.0])
+
+
+def test_dac_wiring_of_the_ends_is_one_net():
+    from osc.run import dac_wiring
+    wiring = dac_wiring([1023, 0, 1023])
+    assert wiring.inputs == ["code"] * 21
+    assert wiring.nets == {"": {0: 0, 1023: 1}}
+
+
+def test_dac_wiring_of_a_mid_code_splits_the_units():
+    from osc.run import dac_wiring
+    wiring = dac_wiring([1023, 512])
+    assert wiring.inputs == ["code"] * 8 + ["code1"] * 13
+    assert wiring.nets == {"": {512: 1, 1023: 1}, "1": {512: 0, 1023: 1}}
+    with pytest.raises(BenchError):
+        dac_wiring([1024])

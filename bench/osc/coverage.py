@@ -1,5 +1,6 @@
-"""Frequency, range choice, band overlap and coverage of the oscillator's settings."""
+"""Frequency, range choice, band overlap, coverage and supply sensitivity of the oscillator's settings."""
 
+import math
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -120,6 +121,36 @@ def covered_span(tables):
             merged.append([low, high])
     low, high = max(merged, key=lambda span: span[1] - span[0])
     return low, high
+
+
+def supply_sensitivity(first, second):
+    """Frequency change per volt of supply, in % of the frequency at the lower supply.
+
+    first and second are (supply in V, frequency) pairs, in either order.
+    """
+    points = []
+    for pair in (first, second):
+        try:
+            vdd, freq = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise BenchError(f"supply_sensitivity: unreadable point {pair!r}") from None
+        if not (math.isfinite(vdd) and vdd > 0):
+            raise BenchError(f"supply_sensitivity: supply of {vdd} V")
+        if not (math.isfinite(freq) and freq > 0):
+            raise BenchError(f"supply_sensitivity: no frequency at {vdd:.4f} V (read {freq})")
+        points.append((vdd, freq))
+    (low_vdd, low_freq), (high_vdd, high_freq) = sorted(points)
+    if high_vdd - low_vdd < 1e-6:
+        raise BenchError(f"supply_sensitivity: both points at {low_vdd:.4f} V")
+    return 100.0 * (high_freq - low_freq) / (low_freq * (high_vdd - low_vdd))
+
+
+def worst_sensitivity(values):
+    """Largest magnitude among supply sensitivities."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"worst_sensitivity: no finite sensitivities in {values}")
+    return max(abs(value) for value in values)
 
 
 TABLE_NAME = "osc_table.txt"

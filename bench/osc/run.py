@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Oscillator bench: extreme settings of every range, then every band at both
-DAC ends in each range that calibration can pick, on the transistor netlists."""
+"""Oscillator bench: extreme settings of every range, every band at both DAC
+ends in each range that calibration can pick, and the supply sensitivity at
+two settings, on the transistor netlists."""
 
 import sys
 from collections import namedtuple
@@ -9,11 +10,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import DEFAULT_RANGE  # noqa: E402
+from common.loopdeck import DAC_PORTS, DEFAULT_RANGE, dac_levels  # noqa: E402
 from common.spice import BenchError, environment, note, run_parallel  # noqa: E402
 from measure import MeasureError, read_waveform  # noqa: E402
 from osc.coverage import (TABLE_NAME, Setting, calibration_ranges, covered_span,  # noqa: E402
-                          overlaps, ring_frequency, write_table)
+                          overlaps, ring_frequency, supply_sensitivity, worst_sensitivity,
+                          write_table)
 
 BANDS = 32
 RANGES = 4
@@ -67,6 +69,12 @@ MAX_RUNS = 3
 
 TARGETS_MHZ = [50.0 * n for n in range(12, 21)]
 
+# Supply sensitivity: the top of the picked range and one mid setting, each
+# at the corner's supply less and more this share of it
+SUPPLY_STEP = 0.05
+MID_BAND = 16
+MID_CODE = 512
+
 DECK = """\
 * WANDL oscillator bench at {corner}
 .include {header}
@@ -82,7 +90,7 @@ vband3 sb3 0 0
 vband4 sb4 0 0
 vrange0 sr0 0 0
 vrange1 sr1 0 0
-vcode scode 0 0
+{code_sources}
 ven sen 0 {vdd}
 vlow slow 0 0
 vrun srun 0 pwl(0 0 {run_at}n 0 {run_edge}n {vdd})
@@ -93,7 +101,7 @@ xbb3 sb3 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_1
 xbb4 sb4 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_1
 xbr0 sr0 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_1
 xbr1 sr1 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_1
-xbc scode 0 0 vdd vdd code sky130_fd_sc_hd__buf_4
+{code_buffers}
 xben sen 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xblo slow 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xbhi sen 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
@@ -142,7 +150,7 @@ alter vband1 dc = {b1}
 alter vband2 dc = {b2}
 alter vband3 dc = {b3}
 alter vband4 dc = {b4}
-alter vcode dc = {level}
+{code_levels}
 tran {step}p {stop}n 0 {step}p
 wrdata {wave} v(op2) v(on2)
 echo osc_run {tag}
@@ -151,11 +159,34 @@ destroy all
 """
 
 
-def blocks(vdd):
-    return BLOCKS.format(dac_inputs=" ".join(["code"] * DAC_INPUTS), vdd=vdd)
-
-
 Plan = namedtuple("Plan", "period settle")
+Wiring = namedtuple("Wiring", "inputs nets")
+
+
+def dac_wiring(codes):
+    """Net of each DAC input, for a deck that sets each of these codes in turn.
+
+    Inputs whose levels agree at every code share one buffered net, so a
+    deck of the two DAC ends drives every input from the net code. nets maps
+    each net's suffix to its level at each code.
+    """
+    codes = sorted(set(codes))
+    levels = {code: dac_levels(code) for code in codes}
+    ports = DAC_PORTS.split()
+    if len(ports) != DAC_INPUTS:
+        raise BenchError(f"osc: the DAC has {len(ports)} inputs, the bench expects {DAC_INPUTS}")
+    suffixes, inputs = {}, []
+    for port in ports:
+        pattern = tuple(levels[code][port] for code in codes)
+        if pattern not in suffixes:
+            suffixes[pattern] = str(len(suffixes)) if suffixes else ""
+        inputs.append(f"code{suffixes[pattern]}")
+    nets = {suffix: dict(zip(codes, pattern)) for pattern, suffix in suffixes.items()}
+    return Wiring(inputs, nets)
+
+
+def blocks(vdd, wiring):
+    return BLOCKS.format(dac_inputs=" ".join(wiring.inputs), vdd=vdd)
 
 
 def run_usage(log):
@@ -180,19 +211,27 @@ def run_usage(log):
 
 
 class Runner:
-    """Runs settings in batches and keeps each one's measured frequency."""
+    """Runs settings in batches and keeps each one's measured frequency.
 
-    def __init__(self, env):
+    Given a supply, the decks run there instead of at the corner's own, with
+    the corner's models and temperature, and the supply in mV ends every tag.
+    """
+
+    def __init__(self, env, vdd=None):
         self.env = env
+        self.vdd = env["vdd"] if vdd is None else vdd
+        self.suffix = "" if vdd is None else f"_{round(1e3 * vdd)}mv"
+        self.where = env["corner"] if vdd is None else f"{env['corner']}, supply {vdd:.4f} V"
         self.cpu = 0.0
         self.batch = 0
         self.freq = {}
         self.drift = {}
         self.stopped = []
         self.unsettled = []
+        self.steps = {}
 
     def tag(self, setting):
-        return f"r{setting.range}_b{setting.band:02d}_c{setting.code:04d}"
+        return f"r{setting.range}_b{setting.band:02d}_c{setting.code:04d}{self.suffix}"
 
     def window_ns(self, plan):
         return RUN_AT_NS + plan.settle + WINDOW_PERIODS * plan.period
@@ -202,13 +241,27 @@ class Runner:
         step = 1e3 * period_ns / WINDOW_MARGIN / POINTS_PER_PERIOD
         return min(max(step, STEP_MIN_PS), STEP_MAX_PS)
 
-    def run_text(self, setting, plan):
-        vdd = self.env["vdd"]
+    def run_text(self, setting, plan, wiring):
+        vdd = self.vdd
         bits = {f"b{i}": vdd * ((setting.band >> i) & 1) for i in range(5)}
+        levels = "\n".join(f"alter vcode{suffix} dc = {vdd * level[setting.code]}"
+                           for suffix, level in wiring.nets.items())
         return RUN.format(r0=vdd * (setting.range & 1), r1=vdd * (setting.range >> 1),
-                          level=vdd * (setting.code > 0), step=f"{self.step_ps(plan.period):.1f}",
+                          code_levels=levels, step=f"{self.step_ps(plan.period):.1f}",
                           stop=f"{self.window_ns(plan):.2f}", tag=self.tag(setting),
                           wave=self.wave(setting), **bits)
+
+    def deck_text(self, settings, plans):
+        """One deck that runs these settings in turn."""
+        wiring = dac_wiring(s.code for s in settings)
+        sources = "\n".join(f"vcode{suffix} scode{suffix} 0 0" for suffix in wiring.nets)
+        buffers = "\n".join(f"xbc{suffix} scode{suffix} 0 0 vdd vdd code{suffix} sky130_fd_sc_hd__buf_4"
+                            for suffix in wiring.nets)
+        runs = "\n".join(self.run_text(s, plans[s], wiring) for s in settings)
+        return DECK.format(corner=self.where, header=self.env["header"], netlist=self.env["netlist"],
+                           vdd=self.vdd, code_sources=sources, code_buffers=buffers,
+                           run_at=RUN_AT_NS, run_edge=RUN_AT_NS + 0.1,
+                           blocks=blocks(self.vdd, wiring), runs=runs)
 
     def wave(self, setting):
         return self.env["dir"] / f"osc_{self.tag(setting)}.txt"
@@ -224,7 +277,11 @@ class Runner:
 
     def run(self, guesses, settle):
         """Measure each setting, sizing its run from a period; rerun those that need more time."""
-        pending = {setting: Plan(period, settle) for setting, period in guesses.items()}
+        self.run_plans({setting: Plan(period, settle) for setting, period in guesses.items()})
+
+    def run_plans(self, plans):
+        """Measure each setting from its own first plan; rerun those that need more time."""
+        pending = dict(plans)
         for attempt in range(MAX_RUNS):
             if not pending:
                 return
@@ -234,15 +291,11 @@ class Runner:
                 share = settings[part::PROCESSES]
                 if not share:
                     continue
-                text = "\n".join(self.run_text(s, pending[s]) for s in share)
-                deck = self.env["dir"] / f"osc_{self.batch}_{part}.sp"
-                deck.write_text(DECK.format(corner=self.env["corner"], header=self.env["header"],
-                                            netlist=self.env["netlist"], vdd=self.env["vdd"],
-                                            run_at=RUN_AT_NS, run_edge=RUN_AT_NS + 0.1,
-                                            blocks=blocks(self.env["vdd"]), runs=text))
+                deck = self.env["dir"] / f"osc_{self.batch}_{part}{self.suffix}.sp"
+                deck.write_text(self.deck_text(share, pending))
                 jobs.append((deck, deck.with_suffix(".log")))
             self.batch += 1
-            note(f"osc: {len(settings)} settings, run {attempt + 1}")
+            note(f"osc: {len(settings)} settings at {self.vdd:.4f} V, run {attempt + 1}")
             cpu = run_parallel(jobs)
             self.cpu += cpu
             usage = {}
@@ -267,6 +320,7 @@ class Runner:
                 if reading.frequency is not None:
                     self.freq[setting] = 1e-6 * reading.frequency
                     self.drift[setting] = reading.drift
+                    self.steps[setting] = self.step_ps(plan.period)
                     note(f"osc: {self.tag(setting)} {1e-6 * reading.frequency:9.3f} MHz, "
                          f"drift {reading.drift:+.3f}%, {cost}")
                     if abs(reading.drift) > DRIFT_LIMIT_PCT:
@@ -299,6 +353,37 @@ def band_guess_ns(extremes, setting):
     share = (setting.band + (setting.code > 0)) / BANDS
     freq = low * (high / low) ** share
     return WINDOW_MARGIN * 1e3 / freq
+
+
+def period_guess_ns(mhz, fallback_ns):
+    """Window period for a ring last seen at this frequency, or the fallback where it stopped."""
+    return WINDOW_MARGIN * 1e3 / mhz if mhz > 0 else fallback_ns
+
+
+def supply_runs(env, runner, r):
+    """Top and mid settings of range r at both supply ends, as (V, MHz) pairs; and their CPU seconds."""
+    top = Setting(r, BANDS - 1, CODES[1])
+    mid = Setting(r, MID_BAND, MID_CODE)
+
+    # Size both supplies' runs from the corner's own, so that each pair shares a step
+    low, high = (runner.freq[Setting(r, MID_BAND, code)] for code in CODES)
+    mid_mhz = (low * high) ** 0.5 if min(low, high) > 0 else 0.0
+    plans = {top: Plan(period_guess_ns(runner.freq[top], FIRST_HIGH_PERIOD_NS), EXTREME_SETTLE_NS),
+             mid: Plan(period_guess_ns(mid_mhz, FIRST_PERIOD_NS), SETTLE_NS)}
+    supplies = [round(env["vdd"] * (1 + sign * SUPPLY_STEP), 4) for sign in (-1, 1)]
+    runners = [Runner(env, vdd) for vdd in supplies]
+    for each in runners:
+        each.run_plans(plans)
+
+    # Flag a pair that a rerun left with two step controls
+    for setting in plans:
+        steps = [each.steps.get(setting) for each in runners]
+        if steps[0] != steps[1]:
+            note(f"osc: {runner.tag(setting)} was measured with steps of {steps[0]:.1f} and "
+                 f"{steps[1]:.1f} ps at the two supplies")
+    pairs = {name: [(each.vdd, each.freq[setting]) for each in runners]
+             for name, setting in (("top", top), ("mid", mid))}
+    return pairs, sum(each.cpu for each in runners)
 
 
 def main():
@@ -363,7 +448,25 @@ def main():
     print(f"unsettled_settings = {len(runner.unsettled)}")
     print(f"osc_drift_max_pct = {max(abs(value) for value in runner.drift.values()):.3f}")
     print(f"osc_runs = {len(runner.freq)}")
-    print(f"osc_cpu_s = {runner.cpu:.1f}")
+
+    # Run the top and a mid setting at both supply ends
+    supply_range = max(picked)
+    if len(picked) > 1:
+        note(f"osc: supply runs take range {supply_range}, the highest of those picked")
+    pairs, supply_cpu = supply_runs(env, runner, supply_range)
+    print(f"supply_sens_range = {supply_range}")
+    (low_vdd, _), (high_vdd, _) = pairs["top"]
+    print(f"supply_low_v = {low_vdd:.4f}")
+    print(f"supply_high_v = {high_vdd:.4f}")
+    sensitivity = {}
+    for name, ((_, low_mhz), (_, high_mhz)) in pairs.items():
+        print(f"supply_{name}_low_vdd_mhz = {low_mhz:.3f}")
+        print(f"supply_{name}_high_vdd_mhz = {high_mhz:.3f}")
+        sensitivity[name] = supply_sensitivity(*pairs[name])
+        print(f"supply_sens_{name}_pct_per_v = {sensitivity[name]:.3f}")
+    print(f"supply_sens_max_pct_per_v = {worst_sensitivity(sensitivity.values()):.3f}")
+    print(f"supply_sens_cpu_s = {supply_cpu:.1f}")
+    print(f"osc_cpu_s = {runner.cpu + supply_cpu:.1f}")
 
 
 if __name__ == "__main__":
