@@ -138,7 +138,7 @@ C {lab_pin.sym} 180 600 0 0 {name=l54 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 220 630 0 0 {name=l55 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 220 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {4/0.15 switch, a 5 mV drop: en=0 opens the diode so vref can rest at vss} 210 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 600 0 0 {name=MRV W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 600 0 0 {name=MRV W=4.0 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 180 800 0 0 {name=l72 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 830 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {2/0.5: ibias diode, 10 uA; the replica tail and MRVS mirror it} 210 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 800 0 0 {name=MAT W=2 L=0.5 nf=1 mult=30
+C {sky130_fd_pr/nfet_01v8.sym} 460 800 0 0 {name=MAT W=2 L=0.5 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 480 770 0 0 {name=l75 sig_type=std_logic lab=aen}
 C {lab_pin.sym} 440 800 0 0 {name=l76 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 480 830 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 800 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {30 units of the ibias diode, 300 uA: the amplifier charges the loads, CF and CCMP through the short within the enable budget} 470 740 0 0 0.15 0.15 {}
+T {12 units of the ibias diode, 120 uA; L=0.5 lowers Vdsat, atail is near 0.1 V at ss and 1.71 V} 470 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MAEN W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -197,7 +197,7 @@ C {lab_pin.sym} 700 800 0 0 {name=l80 sig_type=std_logic lab=en}
 C {lab_pin.sym} 740 830 0 0 {name=l81 sig_type=std_logic lab=aen}
 C {lab_pin.sym} 740 800 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {amplifier off when en=0; above MAT, so the enable does not kick ibias through MAT's gate-source capacitance} 730 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 800 0 0 {name=MA1 W=30 L=0.5 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 800 0 0 {name=MA1 W=30.0 L=0.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 960 800 0 0 {name=l84 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 1000 830 0 0 {name=l85 sig_type=std_logic lab=atail}
 C {lab_pin.sym} 1000 800 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {lvt 30/0.5 near weak inversion for the most gm at its current} 990 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 800 0 0 {name=MA2 W=30 L=0.5 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 800 0 0 {name=MA2 W=30.0 L=0.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -240,10 +240,10 @@ C {lab_pin.sym} 2000 800 0 0 {name=l100 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2040 830 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2040 800 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {en=0 pulls vamp to vss; the tails carry no current then} 2030 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 800 0 0 {name=CCMP W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 800 0 0 {name=CCMP W=5.0 L=5.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2280 770 0 0 {name=l103 lab=vamp}
 C {lab_pin.sym} 2280 830 0 0 {name=l104 lab=vdd}
-T {15x15 MIM, 0.45 pF: the loop's dominant pole while the filter is open} 2290 740 0 0 0.15 0.15 {}
+T {5x5 MIM, 0.06 pF: with MRLB it damps the loop while the filter is open; more slows the enable} 2290 740 0 0 0.15 0.15 {}
 C {capa.sym} 2540 800 0 0 {name=CWAMIR m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2540 770 0 0 {name=l105 sig_type=std_logic lab=amir}
 C {lab_pin.sym} 2540 830 0 0 {name=l106 sig_type=std_logic lab=vss}
@@ -278,11 +278,11 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 1200 0 0 {name=RF6 L=1050 model=res_
 C {lab_pin.sym} 1500 1170 0 0 {name=l124 sig_type=std_logic lab=vf5}
 C {lab_pin.sym} 1500 1230 0 0 {name=l125 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1480 1200 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1200 0 0 {name=CF W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 1200 0 0 {name=CF W=17.0 L=17.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1760 1170 0 0 {name=l127 lab=vbp}
 C {lab_pin.sym} 1760 1230 0 0 {name=l128 lab=vdd}
 T {17x17 MIM to vdd, 0.6 pF: with the loads about 0.85 pF and 4 kHz; vdd side so the loads ride supply steps} 1770 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1200 0 0 {name=MSN W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1200 0 0 {name=MSN W=4.0 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -290,8 +290,8 @@ C {lab_pin.sym} 2040 1170 0 0 {name=l129 sig_type=std_logic lab=vamp}
 C {lab_pin.sym} 2000 1200 0 0 {name=l130 sig_type=std_logic lab=short}
 C {lab_pin.sym} 2040 1230 0 0 {name=l131 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2040 1200 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {lvt pair: short across the filter, closed at wake and range changes; regular devices barely turn on near 0.8 V} 2030 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 1200 0 0 {name=MSP W=4 L=0.35 nf=1 mult=1
+T {lvt pair, 4/0.15 and 8/0.35: short across the filter, closed at wake and range changes; regular devices barely turn on near 0.8 V} 2030 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 1200 0 0 {name=MSP W=8.0 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -299,7 +299,7 @@ C {lab_pin.sym} 2300 1170 0 0 {name=l133 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2260 1200 0 0 {name=l134 sig_type=std_logic lab=shortb}
 C {lab_pin.sym} 2300 1230 0 0 {name=l135 sig_type=std_logic lab=vamp}
 C {lab_pin.sym} 2300 1200 0 0 {name=l136 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 1200 0 0 {name=MSND W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 1200 0 0 {name=MSND W=2.0 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -308,7 +308,7 @@ C {lab_pin.sym} 2520 1200 0 0 {name=l138 sig_type=std_logic lab=shortb}
 C {lab_pin.sym} 2560 1230 0 0 {name=l139 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2560 1200 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {half-size dummies take back the charge the switch leaves on vbp when it opens} 2550 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MSPD W=2 L=0.35 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MSPD W=4.0 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -14,7 +14,7 @@ PORTS = {
     "idac": "t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 en wake ibias itail vdd vss",
     "ring_core": ("itail fast vbp band0 band1 band2 band3 band4 range0 range1 run "
                   "op0 op1 op2 on0 on1 on2 vdd vss"),
-    "replica_bias": "itail en range0 range1 ibias vbp vdd vss",
+    "replica_bias": "short en range0 range1 ibias vbp vdd vss",
     "prop_path": "early late kp0 kp1 ibias fast vdd vss",
     "d2s": "inp inn run out vdd vss",
     "prescaler": "clk mc out vdd vss",

@@ -125,7 +125,7 @@ xbias en low ibias_dac ibias_rep ibias_prop vdd 0 bias
 xdac {dac_inputs} en low ibias_dac itail vdd 0 idac
 xring itail fast vbp band0 band1 band2 band3 band4 range0 range1 run
 + op0 op1 op2 on0 on1 on2 vdd 0 ring_core
-xrep itail en range0 range1 ibias_rep vbp vdd 0 replica_bias
+xrep low en range0 range1 ibias_rep vbp vdd 0 replica_bias
 xprop high low low low ibias_prop fast vdd 0 prop_path
 cw_itail itail 0 20f
 cw_fast fast 0 10f
