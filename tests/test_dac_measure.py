@@ -1,5 +1,6 @@
 """DAC measurement tests."""
 
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -122,3 +123,69 @@ def test_band_rms_refuses_garbled_spectra():
         dac_measure.band_rms(frequency, density, 1e4, 1e6)
     with pytest.raises(dac_measure.MeasureError):
         dac_measure.band_rms(frequency[::-1], np.full_like(frequency, 1e-12), 1e4, 1e6)
+
+
+# idac bench: currents and headroom read from the static deck's echoes
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+spec = importlib.util.spec_from_file_location("idac_run", ROOT / "bench" / "idac" / "run.py")
+idac_run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(idac_run)
+
+from common.spice import BenchError  # noqa: E402
+
+
+def static_log(tmp_path, lines):
+    path = tmp_path / "idac_dnl.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def headroom_lines(margin=0.1, drop=0.01, skip=None):
+    lines = []
+    for code in idac_run.HEADROOM_CODES:
+        for device in idac_run.HEADROOM_DEVICES:
+            if (code, device) != skip:
+                lines.append(f"dac_margin {code} {device} {margin}")
+        lines.append(f"dac_drop {code} {drop}")
+    return lines
+
+
+def test_currents_get_the_offset_back(tmp_path):
+    log_lines = ["Note: Starting dynamic gmin stepping", "dac_current 0 4.72798E-05", "dac_current 1023 1.19148E-04"]
+    currents = idac_run.read_currents(static_log(tmp_path, log_lines))
+    assert currents[0] == pytest.approx(297.2798e-6, abs=1e-12)
+    assert currents[1023] == pytest.approx(369.148e-6, abs=1e-12)
+
+
+def test_no_current_or_an_unexpanded_one_fails(tmp_path):
+    with pytest.raises(BenchError):
+        idac_run.read_currents(static_log(tmp_path, ["op done"]))
+    with pytest.raises(BenchError):
+        idac_run.read_currents(static_log(tmp_path, ["dac_current 0 $current_0"]))
+
+
+def test_headroom_finds_the_least_margin_and_largest_drop(tmp_path):
+    lines = headroom_lines()
+    lines[lines.index("dac_margin 0 xmnuc0 0.1")] = "dac_margin 0 xmnuc0 -0.05"
+    lines[lines.index(f"dac_drop {idac_run.MID} 0.01")] = f"dac_drop {idac_run.MID} 0.017"
+    margins, drops = idac_run.headroom(static_log(tmp_path, lines))
+    assert min(margins.values()) == pytest.approx(-0.05)
+    assert min(margins, key=margins.get) == (0, "xmnuc0")
+    assert max(drops.values()) == pytest.approx(0.017)
+
+
+def test_headroom_with_a_probe_missing_fails(tmp_path):
+    with pytest.raises(BenchError):
+        idac_run.headroom(static_log(tmp_path, headroom_lines(skip=(idac_run.FULL, "xmnspl5"))))
+    lines = [line for line in headroom_lines() if not line.startswith("dac_drop 0 ")]
+    with pytest.raises(BenchError):
+        idac_run.headroom(static_log(tmp_path, lines))
+
+
+def test_switch_drop_is_taken_from_the_side_that_unit_zero_feeds():
+    dumped = "\n".join(idac_run.headroom_probes(0)[0])
+    steered = "\n".join(idac_run.headroom_probes(idac_run.FULL)[0])
+    assert "let drop = v(xdac.dump) - v(xdac.tcas0)" in dumped
+    assert "let drop = v(itail) - v(xdac.tcas0)" in steered

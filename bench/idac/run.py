@@ -41,15 +41,16 @@ xload_prop ibias_prop ibias_prop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=
 {bits}
 xdac {ports} en wake ibias_dac itail vdd 0 idac
 
-* ring input: its lvt diode XMPI, the replica's mirror XMRM and the wire
+* ring input as ring_core draws it: lvt diode XMPI, tail mirror XMPIM into XMNI, and the wire
 vsense tail itail 0
-xmpi tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmrm rref tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrd rref rref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpi tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.00604 nrs=0.00604
+xmpim nref tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.00604 nrs=0.00604
+xmni nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 mult=6 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+cw_nref nref 0 5f
 cw_itail itail 0 20f
 
 * guide the operating point at the hot corner, where a plain start does not converge
-.nodeset v(itail)=0.95 v(xdac.dump)=0.95 v(xdac.vnf)=0.85 v(ibias_dac)=0.85 v(xdac.vsplit)=1.2 v(xdac.ncopy)=0.5
+.nodeset v(itail)=0.95 v(xdac.dump)=0.95 v(xdac.vnf)=0.85 v(ibias_dac)=0.85 v(xdac.vsplit)=1.2 v(xdac.vspl)=1.13 v(xdac.ncopy)=0.5
 .nodeset v(xbias.vp)=0.55 v(xbias.vpf)=0.55 v(xbias.vn)=0.65
 """
 
@@ -91,16 +92,35 @@ def run(env, name, text):
     return log, cpu
 
 
+# echo prints six digits, so each current goes out less a fixed 250 uA to resolve 0.1 nA
+OFFSET = 250e-6
+
+
+def read_currents(log):
+    """Currents by code from the static deck's echoes, the offset added back."""
+    values = read_values(log, "dac_current")
+    if not values:
+        raise BenchError(f"no current in {log}")
+    return {int(code): value + OFFSET for (code,), value in values.items()}
+
+
 def static(env):
     """DC currents at code 0, full scale and both sides of every carry."""
     codes = sorted({0, FULL} | {c for pair in dac_measure.carries(UNITS, BITS, MID >> BITS) for c in pair})
-    body = []
+    body, report = [], []
     for code in codes:
-        body += [set_code(code, env["vdd"]), "op", "let current = i(vsense)", f"echo dac_current {code} $&current"]
+        body += [set_code(code, env["vdd"]), "op", f"let current = i(vsense) - {OFFSET}", f"set current_{code} = $&current"]
+        report.append(f"echo dac_current {code} $current_{code}")
+        if code in HEADROOM_CODES:
+            probes, echoes = headroom_probes(code)
+            body += probes
+            report += echoes
+    # echo only after the last op, so that no solver note lands inside a printed line
+    body += report
     note(f"idac: {len(codes)} codes at {env['corner']}")
     log, cpu = run(env, "idac_dnl", deck(env, "static currents", static_bits(0, env["vdd"]), "\n".join(body)))
-    values = read_values(log, "dac_current")
-    currents = {int(key[0]): value for key, value in values.items()}
+    currents = read_currents(log)
+    margins, drops = headroom(log)
     step = dac_measure.lsb(currents, FULL)
     table = dac_measure.dnl(currents, dac_measure.carries(UNITS, BITS, MID >> BITS), FULL)
     for (low, high), value in table.items():
@@ -112,7 +132,51 @@ def static(env):
     print(f"span_ua = {(currents[FULL] - currents[0]) * 1e6:.3f}")
     print(f"mid_ua = {currents[MID] * 1e6:.3f}")
     print(f"dnl_lsb = {least:.4f}")
+    print(f"headroom_mv = {min(margins.values()) * 1e3:.2f}")
+    print(f"switch_drop_mv = {max(drops.values()) * 1e3:.2f}")
     print(f"cpu_s = {cpu:.1f}")
+
+
+# unit 0 is dumped at code 0 and steered to itail from code 64
+HEADROOM_CODES = (0, MID, FULL)
+# the lower device of each series pair runs in triode by design, so the upper one stands for the pair
+HEADROOM_DEVICES = ("xmnu0", "xmnuc0", "xmnucopy", "xmnspl5", "xmnbase")
+HEADROOM_NODES = ("itail", "xdac.dump", "xdac.tcas0", "xdac.tsrc0", "xdac.ncopy", "xdac.vsplit", "xdac.vspl", "xdac.vnf")
+
+
+def headroom_probes(code):
+    """Control lines that keep Vds - Vdsat of the current sources, the drop of unit 0's switch and the
+    main nodes at one code, and the lines that echo them later."""
+    probes, echoes = [], []
+    for device in HEADROOM_DEVICES:
+        model = f"@m.xdac.{device}.msky130_fd_pr__nfet_01v8"
+        probes += [f"let margin = {model}[vds] - {model}[vdsat]", f"set margin_{code}_{device} = $&margin"]
+        echoes.append(f"echo dac_margin {code} {device} $margin_{code}_{device}")
+    far = "itail" if levels(code)[0] else "xdac.dump"
+    probes += [f"let drop = v({far}) - v(xdac.tcas0)", f"set drop_{code} = $&drop"]
+    echoes.append(f"echo dac_drop {code} $drop_{code}")
+    for node in HEADROOM_NODES:
+        label = node.replace(".", "_")
+        probes += [f"let level = v({node})", f"set node_{code}_{label} = $&level"]
+        echoes.append(f"echo dac_node {code} {node} $node_{code}_{label}")
+    return probes, echoes
+
+
+def headroom(log):
+    """Margins by (code, device) and switch drops by code, every probe present."""
+    margins = {(int(code), device): value for (code, device), value in read_values(log, "dac_margin").items()}
+    drops = {int(code): value for (code,), value in read_values(log, "dac_drop").items()}
+    for code in HEADROOM_CODES:
+        missing = [device for device in HEADROOM_DEVICES if (code, device) not in margins]
+        if missing or code not in drops:
+            raise BenchError(f"no headroom probe of {' '.join(missing) or 'the switch'} at code {code} in {log}")
+    for (code, device), value in sorted(margins.items()):
+        note(f"  code {code:4d} {device:9s} Vds - Vdsat {value * 1e3:7.1f} mV")
+    for code, value in sorted(drops.items()):
+        note(f"  code {code:4d} switch drop of unit 0 {value * 1e3:6.2f} mV")
+    for (code, node), value in sorted(read_values(log, "dac_node").items()):
+        note(f"  code {code:>4s} {node:11s} {value:.4f} V")
+    return margins, drops
 
 
 GLITCH_CODES = (511, 512, 511, 543, 544, 543)
