@@ -232,8 +232,30 @@ module wandl_logic (
     end
     assign acc_enable = run_history[RELEASE_HOLD-1];
 
+    // Hold the filter shorts for SHORT_HOLD cycles from an enable and from a
+    // range change, besides the release. The replica's filter resistor is a
+    // line with its own capacitance, which needs about 1.5 us to charge after
+    // a long standby before its short may open.
+    localparam logic [7:0] SHORT_HOLD = 8'd128;
+
+    logic [7:0] short_count;
+    logic [1:0] range_seen;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            short_count <= SHORT_HOLD;
+            range_seen  <= RANGE_DEFAULT;
+        end else begin
+            range_seen <= range_reg;
+            if (!analog_en || range_reg != range_seen)
+                short_count <= SHORT_HOLD;
+            else if (short_count != 8'd0)
+                short_count <= short_count - 8'd1;
+        end
+    end
+
     assign stby    = standby;
-    assign wake    = analog_en && !run_delayed;
+    assign wake    = analog_en && (!run_delayed || short_count != 8'd0);
     assign div_rst = !run;
     assign kp      = kp_reg;
 

@@ -91,10 +91,11 @@ module wandl_cosim (
     endtask
 
     // Load the preset into the logic's own state, as the registers and the
-    // standby machine hold it one edge after a wake: codes applied, the DAC's
-    // filter shorted and the clamp still on. The first reference edge then
-    // releases the clamp and the divider together, and the next one opens
-    // the filter.
+    // standby machine hold it one edge after a wake: codes applied, the
+    // filters shorted and the clamp still on. The short hold has run out,
+    // since the deck starts from the settled operating point. The first
+    // reference edge then releases the clamp and the divider together, and
+    // the next one opens the filters.
     task automatic preset;
         logic [36:0] bundle;
 
@@ -108,6 +109,8 @@ module wandl_cosim (
         logic_inst.lms_en               = 1'(lms_preset);
         logic_inst.settle               = 4'd0;
         logic_inst.analog_en            = 1'b1;
+        logic_inst.short_count          = 8'd0;
+        logic_inst.range_seen           = 2'(range_preset);
         logic_inst.accumulator_inst.acc = {10'(code_preset), 6'b100000};
         #0;
         bundle = logic_inst.bundle_next;

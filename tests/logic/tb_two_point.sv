@@ -198,6 +198,19 @@ module tb_two_point;
         addr = 3'd4;
         #1 check("BAND reads back range and band in use", rdata, {2'd3, 5'd17});
 
+        // The filters stay shorted 128 cycles from the wake's enable
+        cycles = 0;
+        while (wake && cycles < 400) begin
+            @(posedge clk_ref);
+            #1 cycles++;
+        end
+        check("filter short ends 128 cycles after the enable", cycles > 100 && cycles < 128, 1);
+
+        // A range change closes the short again for the same hold
+        write(3'd4, {9'd0, 2'd1, 5'd17});
+        repeat (2) @(posedge clk_ref);
+        #1 check("range change shorts the filters", wake, 1);
+
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
