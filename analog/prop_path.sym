@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 120 {}
-L 4 60 120 -60 120 {}
-L 4 -60 120 -60 -20 {}
+L 4 60 -20 60 140 {}
+L 4 60 140 -60 140 {}
+L 4 -60 140 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=early dir=in}
 L 4 -80 0 -60 0 {}
 T {early} -55 -6 0 0 0.2 0.2 {}
@@ -24,17 +24,20 @@ T {kp0} -55 34 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=kp1 dir=in}
 L 4 -80 60 -60 60 {}
 T {kp1} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=ibias dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=kp2 dir=in}
 L 4 -80 80 -60 80 {}
-T {ibias} -55 74 0 0 0.2 0.2 {}
+T {kp2} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ibias dir=in}
+L 4 -80 100 -60 100 {}
+T {ibias} -55 94 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=fast dir=inout}
 L 4 80 0 60 0 {}
 T {fast} 55 -6 0 1 0.2 0.2 {}
 B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
 L 4 0 -40 0 -20 {}
 T {vdd} 4 -36 0 0 0.2 0.2 {}
-B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
-L 4 0 140 0 120 {}
-T {vss} 4 126 0 0 0.2 0.2 {}
-T {@symname} -50 104 0 0 0.2 0.2 {}
+B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
+L 4 0 160 0 140 {}
+T {vss} 4 146 0 0 0.2 0.2 {}
+T {@symname} -50 124 0 0 0.2 0.2 {}
 T {@name} -50 -36 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@
 .subckt wandl_control ref_clk clk_ref_l div_clk_l early_l
 + unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
 + fine0 fine1 fine2 fine3 fine4 fine5
-+ band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1
++ band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 kp2
 + analog_en stby wake run div_rst oe
 + itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun dp0 dp1 dp2 dp3 ds ddiv_rst doe
 + div_clk vdd vss
@@ -45,6 +45,7 @@ xlp3 p3 vss vss vdd vdd dp3 sky130_fd_sc_hd__buf_1
 xls s vss vss vdd vdd ds sky130_fd_sc_hd__buf_1
 xlk0 kp0 vss vss vdd vdd dkp0 sky130_fd_sc_hd__buf_1
 xlk1 kp1 vss vss vdd vdd dkp1 sky130_fd_sc_hd__buf_1
+xlk2 kp2 vss vss vdd vdd dkp2 sky130_fd_sc_hd__buf_1
 xlen analog_en vss vss vdd vdd den sky130_fd_sc_hd__buf_2
 xlsb stby vss vss vdd vdd dstby sky130_fd_sc_hd__buf_1
 xlwk wake vss vss vdd vdd dwake sky130_fd_sc_hd__buf_1
@@ -57,7 +58,7 @@ xbias den dstby ibias_dac ibias_rep ibias_prop vdd vss bias
 xdac dunit0 dunit1 dunit2 dunit3 dunit4 dunit5 dunit6 dunit7 dunit8 dunit9 dunit10 dunit11 dunit12 dunit13 dunit14
 + dfine0 dfine1 dfine2 dfine3 dfine4 dfine5 den dwake ibias_dac itail vdd vss idac
 xrep itail den drange0 drange1 ibias_rep vbp vdd vss replica_bias
-xprop early late dkp0 dkp1 ibias_prop fast vdd vss prop_path
+xprop early late dkp0 dkp1 dkp2 ibias_prop fast vdd vss prop_path
 
 * reference and detector
 xref ref_clk dstby clk_ref vdd vss ref_buffer
@@ -96,12 +97,12 @@ cw_ckout ckout vss 5f
 .subckt wandl_analog ref_clk clk_out clk_ref_l div_clk_l early_l
 + unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
 + fine0 fine1 fine2 fine3 fine4 fine5
-+ band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1
++ band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 kp2
 + analog_en stby wake run div_rst oe vdd vss
 xcontrol ref_clk clk_ref_l div_clk_l early_l
 + unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
 + fine0 fine1 fine2 fine3 fine4 fine5
-+ band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1
++ band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 kp2
 + analog_en stby wake run div_rst oe
 + itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun dp0 dp1 dp2 dp3 ds ddiv_rst doe
 + div_clk vdd vss wandl_control

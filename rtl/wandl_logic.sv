@@ -20,7 +20,7 @@ module wandl_logic (
     output logic [1:0]  range,
     output logic [3:0]  p,
     output logic        s,
-    output logic [1:0]  kp,
+    output logic [2:0]  kp,
     output logic        analog_en,
     output logic        stby,
     output logic        wake,
@@ -39,6 +39,7 @@ module wandl_logic (
     localparam logic [2:0] TABLE  = 3'd7;
 
     localparam logic [1:0] RANGE_DEFAULT = 2'd1;
+    localparam logic [2:0] KP_DEFAULT    = 3'd1;
 
     localparam logic [4:0] N_MIN = 5'd12;
     localparam logic [4:0] N_MAX = 5'd20;
@@ -46,7 +47,7 @@ module wandl_logic (
     logic        enable, standby, lms_en;
     logic [4:0]  n_div;
     logic        err_n;
-    logic [1:0]  kp_reg;
+    logic [2:0]  kp_reg;
     logic [2:0]  ki_shift;
     logic [4:0]  band_reg;
     logic [1:0]  range_reg;
@@ -92,7 +93,7 @@ module wandl_logic (
             lms_en      <= 1'b0;
             n_div       <= N_MAX;
             err_n       <= 1'b0;
-            kp_reg      <= 2'd0;
+            kp_reg      <= KP_DEFAULT;
             ki_shift    <= 3'd5;
             band_reg    <= 5'd16;
             range_reg   <= RANGE_DEFAULT;
@@ -115,8 +116,8 @@ module wandl_logic (
                     end
                 end
                 GAIN: begin
-                    kp_reg   <= wdata[1:0];
-                    ki_shift <= wdata[4:2];
+                    kp_reg   <= wdata[2:0];
+                    ki_shift <= wdata[5:3];
                 end
                 BAND: begin
                     band_reg  <= wdata[4:0];
@@ -284,7 +285,7 @@ module wandl_logic (
             CTRL:    rdata = {13'd0, lms_en, standby, enable};
             NDIV:    rdata = {11'd0, n_div};
             STATUS:  rdata = {11'd0, err_n, 4'd0};
-            GAIN:    rdata = {11'd0, ki_shift, kp_reg};
+            GAIN:    rdata = {10'd0, ki_shift, kp_reg};
             BAND:    rdata = {9'd0, range, band};
             CODE:    rdata = {6'd0, code};
             INDEX:   rdata = {12'd0, table_index};

@@ -15,7 +15,7 @@ PORTS = {
     "ring_core": ("itail fast vbp band0 band1 band2 band3 band4 range0 range1 run "
                   "op0 op1 op2 on0 on1 on2 vdd vss"),
     "replica_bias": "itail en range0 range1 ibias vbp vdd vss",
-    "prop_path": "early late kp0 kp1 ibias fast vdd vss",
+    "prop_path": "early late kp0 kp1 kp2 ibias fast vdd vss",
     "d2s": "inp inn run out vdd vss",
     "prescaler": "clk mc out vdd vss",
     "counters": "clk p0 p1 p2 p3 s rst mc div vdd vss",

@@ -1,5 +1,6 @@
 """Band search and ring fit of the loop bench against synthetic rings."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -236,15 +237,31 @@ def test_integral_check_needs_a_judged_move():
 
 
 def test_preset_outputs_in_the_wrappers_order():
-    outputs = loopdeck.preset_outputs({"n": 19, "band": 25, "range": 1, "code": 569, "kp": 2})
-    assert len(outputs) == 41
+    outputs = loopdeck.preset_outputs({"n": 19, "band": 25, "range": 1, "code": 569, "kp": 6})
+    assert len(outputs) == 42
     levels = {analog: level for _, analog, level in outputs}
     assert [levels[f"unit{i}"] for i in range(15)] == [1] * 8 + [0] * 7
     assert [levels[f"band{i}"] for i in range(5)] == [1, 0, 0, 1, 1]
     assert [levels[f"p{i}"] for i in range(4)] == [1, 0, 0, 1]
-    assert (levels["s"], levels["kp1"], levels["kp0"]) == (1, 1, 0)
+    assert (levels["s"], levels["kp2"], levels["kp1"], levels["kp0"]) == (1, 1, 1, 0)
+    assert [digital for digital, _, _ in outputs if digital.startswith("lk")] == ["lk2", "lk1", "lk0"]
     assert (levels["wake"], levels["run"], levels["div_rst"]) == (1, 0, 1)
     assert outputs[0][:2] == ("lu14", "unit14") and outputs[-1][:2] == ("loe", "oe")
+
+
+def test_cosim_outputs_match_the_preset_bridges():
+    text = loopdeck.COSIM.format(half=0.9, logic_dac=loopdeck.LOGIC_DAC, logic_delay=0.4, args="")
+    vector = re.findall(r"\[([^\]]*)\]", text)[1].replace("+", " ").split()
+    outputs = loopdeck.preset_outputs({"n": 20, "band": 16, "range": 1, "code": 512, "kp": loopdeck.DEFAULT_KP})
+    assert vector == [digital for digital, _, _ in outputs]
+    wrapper = (Path(__file__).resolve().parents[1] / "bench" / "loop" / "wandl_cosim.sv").read_text()
+    assert f"localparam int OUTPUTS = {len(outputs)};" in wrapper
+
+
+def test_default_trim_in_every_preset():
+    outputs = loopdeck.preset_outputs({"n": 20, "band": 16, "range": 1, "code": 512, "kp": loopdeck.DEFAULT_KP})
+    levels = {analog: level for _, analog, level in outputs}
+    assert (levels["kp2"], levels["kp1"], levels["kp0"]) == (0, 0, 1)
 
 
 def test_bridges_invert_the_bits_high_in_the_preset():

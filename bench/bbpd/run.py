@@ -63,7 +63,7 @@ xpd clk_ref div_clk dstby early late vdd_pd vss bbpd
 * prop_path switches and one buf_1 each as the load
 ibias vdd ibias 10u
 xfast fast fast vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
-xprop early late vss vss ibias fast vdd 0 prop_path
+xprop early late vdd vss vss ibias fast vdd 0 prop_path
 xle early vss vss vdd vdd early_l sky130_fd_sc_hd__buf_1
 xbl late vss vss vdd vdd late_next sky130_fd_sc_hd__buf_1
 cw_early early vss 5f

@@ -42,11 +42,13 @@ UNITS = 15
 FINE_BITS = 6
 DAC_PORTS = " ".join([f"unit{i}" for i in range(UNITS)] + [f"fine{i}" for i in range(FINE_BITS)])
 
-# Coarse tail-current range that the logic resets to
+# Coarse tail-current range and proportional trim that the logic resets to
 DEFAULT_RANGE = 1
+DEFAULT_KP = 1
+KP_BITS = 3
 
 LOGIC_PORTS = ("ref_clk clk_ref_l div_clk_l early_l " + DAC_PORTS + " "
-               "band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 "
+               "band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 kp2 "
                "analog_en stby wake run div_rst oe")
 LINKS = ("itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun "
          "dp0 dp1 dp2 dp3 ds ddiv_rst doe")
@@ -122,7 +124,7 @@ echo "search_freq $&freq"
 COSIM = """\
 .model threshold adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 alogic [lclk_ref ldiv_clk learly]
-+ [{logic_dac} lb4 lb3 lb2 lb1 lb0 lr1 lr0 lp3 lp2 lp1 lp0 ls lk1 lk0
++ [{logic_dac} lb4 lb3 lb2 lb1 lb0 lr1 lr0 lp3 lp2 lp1 lp0 ls lk2 lk1 lk0
 +  len lstby lwake lrun ldivrst loe] wandl
 .model wandl d_cosim(simulation="ivlng" delay={logic_delay}n sim_args=[{args}])
 """
@@ -227,7 +229,7 @@ def preset_outputs(preset):
     outputs += [(f"lr{i}", f"range{i}", (preset["range"] >> i) & 1) for i in reversed(range(2))]
     outputs += [(f"lp{i}", f"p{i}", ((n >> 1) >> i) & 1) for i in reversed(range(4))]
     outputs += [("ls", "s", n & 1)]
-    outputs += [(f"lk{i}", f"kp{i}", (preset["kp"] >> i) & 1) for i in reversed(range(2))]
+    outputs += [(f"lk{i}", f"kp{i}", (preset["kp"] >> i) & 1) for i in reversed(range(KP_BITS))]
     outputs += [("len", "analog_en", 1), ("lstby", "stby", 0), ("lwake", "wake", 1), ("lrun", "run", 0),
                 ("ldivrst", "div_rst", 1), ("loe", "oe", 0)]
     return outputs
@@ -447,7 +449,8 @@ class LoopDeck:
         levels = dac_levels(code)
         levels.update({f"band{i}": (band >> i) & 1 for i in range(5)})
         levels.update({f"range{i}": (DEFAULT_RANGE >> i) & 1 for i in range(2)})
-        levels.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0, "kp0": 0, "kp1": 0,
+        levels.update({f"kp{i}": (DEFAULT_KP >> i) & 1 for i in range(KP_BITS)})
+        levels.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0,
                        "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
         sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
         stop = SEARCH_FROM_NS + longest_period_ns * (periods + 2)
@@ -546,7 +549,8 @@ class LoopDeck:
         jobs = [(codes[0], "early"), (codes[1], "early"), (codes[1], "late")]
         decks = []
         for code, decision in jobs:
-            preset = {"n": 20, "range": DEFAULT_RANGE, "band": band, "code": code, "kp": 0, "ki": 5, "lms": 0}
+            preset = {"n": 20, "range": DEFAULT_RANGE, "band": band, "code": code, "kp": DEFAULT_KP, "ki": 5,
+                      "lms": 0}
             decks.append(self.fit_deck(f"fit_b{band:02d}_c{code:04d}_{decision}", preset, decision, stop))
         logs = self.run([deck for deck, _ in decks])
         runs = []
@@ -564,7 +568,8 @@ class LoopDeck:
     def preset(self, target_hz, n_div):
         """Band, code and ring fit for the target, from transistor runs at this corner."""
         band, mid_hz = self.search_band(target_hz)
-        preset = {"n": n_div, "range": DEFAULT_RANGE, "band": band, "code": 512, "kp": 0, "ki": 5, "lms": 0}
+        preset = {"n": n_div, "range": DEFAULT_RANGE, "band": band, "code": 512, "kp": DEFAULT_KP, "ki": 5,
+                  "lms": 0}
         release = self.release_time(preset)
         guess = 512 + round((target_hz - mid_hz) / DAC_STEP_GUESS_HZ)
         guess = min(max(guess, FIT_HALF_SPAN), 1023 - FIT_HALF_SPAN)

@@ -8,5 +8,5 @@
     logic [1:0]  range;
     logic [3:0]  p;
     logic        s;
-    logic [1:0]  kp;
+    logic [2:0]  kp;
     logic        analog_en, stby, wake, run, div_rst, oe;

@@ -39,6 +39,7 @@ module tb_logic;
     // Register addresses
     localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, STATUS = 3'd2, GAIN = 3'd3;
     localparam logic [2:0] BAND = 3'd4, CODE = 3'd5, INDEX = 3'd6, TABLE = 3'd7;
+    localparam logic [2:0] KP_DEFAULT = 3'd1;
     localparam real FREF_MHZ = 50.0;
 
     // Results
@@ -286,7 +287,7 @@ module tb_logic;
 
     // Lock from an entry one LSB off, started where the release puts the
     // ring. The first divided edge can land over a nanosecond early, which
-    // the x1 proportional step takes some hundreds of cycles to slew.
+    // the default proportional step takes some hundreds of cycles to slew.
     task automatic lock_case(input int n);
         begin_case($sformatf("lock_n%0d", n));
         reset_all();
@@ -418,7 +419,7 @@ module tb_logic;
         reset_all();
         monitor.clear();
         write(BAND, {9'd0, 2'd0, 5'd0});
-        write(GAIN, {11'd0, 3'd0, 2'd0});
+        write(GAIN, {10'd0, 3'd0, KP_DEFAULT});
         write(CODE, 16'd100);
         start(20, 1'b0);
         repeat (600) @(posedge clk_ref);
@@ -438,7 +439,7 @@ module tb_logic;
         reset_all();
         detector_model.resolve_ns = 1.1;
         train(20, 0);
-        write(GAIN, {11'd0, 3'd0, 2'd0});
+        write(GAIN, {10'd0, 3'd0, KP_DEFAULT});
         start(20, 1'b0);
         repeat (20) @(posedge clk_ref);
         decision_moves = 0;

@@ -19,7 +19,7 @@ module tb_reset;
 
     // Every output bit, and the read-back of every address
     function automatic int unknown_bits();
-        logic [66:0] outputs;
+        logic [67:0] outputs;
         outputs = {rdata, code, dac_unit, dac_fine, band, range, p, s, kp,
                    analog_en, stby, wake, run, div_rst, oe};
         unknown_bits = 0;

@@ -12,7 +12,7 @@ module wandl_cosim (
     output logic [1:0] range,
     output logic [3:0] p,
     output logic       s,
-    output logic [1:0] kp,
+    output logic [2:0] kp,
     output logic       analog_en,
     output logic       stby,
     output logic       wake,
@@ -32,7 +32,7 @@ module wandl_cosim (
     logic [4:0]  logic_band;
     logic [1:0]  logic_range;
     logic [3:0]  logic_p;
-    logic [1:0]  logic_kp;
+    logic [2:0]  logic_kp;
     logic        logic_s, logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe;
 
     // d_cosim reports an output only when it changes, and the deck's digital
@@ -42,7 +42,7 @@ module wandl_cosim (
     // of every bit that is high in the preset is inverted. The operating point
     // then holds the preset codes, and the outputs stay at zero until the
     // preset is loaded.
-    localparam int OUTPUTS = 41;
+    localparam int OUTPUTS = 42;
 
     logic                started = 1'b0;
     logic [OUTPUTS-1:0]  levels = '0;
@@ -99,7 +99,7 @@ module wandl_cosim (
         logic [36:0] bundle;
 
         logic_inst.n_div                = 5'(n_preset);
-        logic_inst.kp_reg               = 2'(kp_preset);
+        logic_inst.kp_reg               = 3'(kp_preset);
         logic_inst.ki_shift             = 3'(ki_preset);
         logic_inst.band_reg             = 5'(band_preset);
         logic_inst.range_reg            = 2'(range_preset);
@@ -123,7 +123,7 @@ module wandl_cosim (
         if (!$value$plusargs("band=%d", band_preset))    band_preset = 16;
         if (!$value$plusargs("range=%d", range_preset))  range_preset = 1;
         if (!$value$plusargs("code=%d", code_preset))    code_preset = 512;
-        if (!$value$plusargs("kp=%d", kp_preset))        kp_preset = 0;
+        if (!$value$plusargs("kp=%d", kp_preset))        kp_preset = 1;
         if (!$value$plusargs("ki=%d", ki_preset))        ki_preset = 5;
         if (!$value$plusargs("lms=%d", lms_preset))      lms_preset = 0;
         if (!$value$plusargs("step_at=%d", step_at))     step_at = 0;

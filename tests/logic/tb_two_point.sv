@@ -60,7 +60,7 @@ module tb_two_point;
         // Train N = 20 as band 17, code 600; leave N = 19 untrained
         write(3'd6, 16'd8);
         write(3'd7, {1'b1, 5'd17, 10'd600});
-        write(3'd3, {11'd0, 3'd5, 2'd0});
+        write(3'd3, {10'd0, 3'd5, 3'd1});
 
         // A cold enable releases the ring 17 cycles after the write
         write(3'd0, 16'h0005);
