@@ -34,7 +34,7 @@ C {lab_pin.sym} 380 -200 0 1 {name=l_MI0_G lab=ibias}
 C {lab_pin.sym} 420 -170 0 0 {name=l_MI0_S lab=vss}
 C {lab_pin.sym} 420 -200 0 0 {name=l_MI0_B lab=vss}
 T {8/1 nf=2 x2: I0 = 20 uA, kept small for fast-node load} 440 -190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MA5 W=0.42 L=3.9 nf=1 mult=5
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MA5 W=2.12 L=4.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -42,8 +42,8 @@ C {lab_pin.sym} 720 -230 0 0 {name=l_MA5_D lab=steer}
 C {lab_pin.sym} 680 -200 0 1 {name=l_MA5_G lab=ibias}
 C {lab_pin.sym} 720 -170 0 0 {name=l_MA5_S lab=vss}
 C {lab_pin.sym} 720 -200 0 0 {name=l_MA5_B lab=vss}
-T {0.42/3.9 x5: kp = 0 step, 0.99 uA or 2 ps at tt; every weight uses this one device, so the ratios hold at every corner} 740 -190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MA2 W=0.42 L=3.9 nf=1 mult=2
+T {2.12/4.1: kp = 0 step of five units, 0.99 uA or 2.1 ps at tt; wide, so it tracks the diode over the corners} 740 -190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MA2 W=0.98 L=4.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -51,8 +51,8 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l_MA2_D lab=mant}
 C {lab_pin.sym} 980 -200 0 1 {name=l_MA2_G lab=ibias}
 C {lab_pin.sym} 1020 -170 0 0 {name=l_MA2_S lab=vss}
 C {lab_pin.sym} 1020 -200 0 0 {name=l_MA2_B lab=vss}
-T {0.42/3.9 x2: added by kp0, so an odd code is 7/5 of the one below} 1040 -190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MB5 W=0.42 L=3.9 nf=1 mult=5
+T {0.98/4.1: two units, wider than 2/5 of MA5 because a narrow device carries less per um; added by kp0, so an odd code is 7/5 of the one below} 1040 -190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MB5 W=2.12 L=4.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -60,8 +60,8 @@ C {lab_pin.sym} 1320 -230 0 0 {name=l_MB5_D lab=src1}
 C {lab_pin.sym} 1280 -200 0 1 {name=l_MB5_G lab=ibias}
 C {lab_pin.sym} 1320 -170 0 0 {name=l_MB5_S lab=vss}
 C {lab_pin.sym} 1320 -200 0 0 {name=l_MB5_B lab=vss}
-T {0.42/3.9 x5: doubles the step from kp = 2} 1340 -190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -40 0 0 {name=MB2 W=0.42 L=3.9 nf=1 mult=2
+T {2.12/4.1: doubles the step from kp = 2} 1340 -190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -40 0 0 {name=MB2 W=0.98 L=4.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -69,8 +69,8 @@ C {lab_pin.sym} 120 -70 0 0 {name=l_MB2_D lab=mnt1}
 C {lab_pin.sym} 80 -40 0 1 {name=l_MB2_G lab=ibias}
 C {lab_pin.sym} 120 -10 0 0 {name=l_MB2_S lab=vss}
 C {lab_pin.sym} 120 -40 0 0 {name=l_MB2_B lab=vss}
-T {0.42/3.9 x2: doubles the step from kp = 2} 140 -30 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MC5 W=0.42 L=3.9 nf=1 mult=10
+T {0.98/4.1: doubles the step from kp = 2} 140 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MC5 W=2.12 L=4.1 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -78,8 +78,8 @@ C {lab_pin.sym} 420 -70 0 0 {name=l_MC5_D lab=src2}
 C {lab_pin.sym} 380 -40 0 1 {name=l_MC5_G lab=ibias}
 C {lab_pin.sym} 420 -10 0 0 {name=l_MC5_S lab=vss}
 C {lab_pin.sym} 420 -40 0 0 {name=l_MC5_B lab=vss}
-T {0.42/3.9 x10: doubles it again from kp = 4} 440 -30 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=MC2 W=0.42 L=3.9 nf=1 mult=4
+T {2.12/4.1 x2: doubles it again from kp = 4} 440 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=MC2 W=0.98 L=4.1 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -87,8 +87,8 @@ C {lab_pin.sym} 720 -70 0 0 {name=l_MC2_D lab=mnt2}
 C {lab_pin.sym} 680 -40 0 1 {name=l_MC2_G lab=ibias}
 C {lab_pin.sym} 720 -10 0 0 {name=l_MC2_S lab=vss}
 C {lab_pin.sym} 720 -40 0 0 {name=l_MC2_B lab=vss}
-T {0.42/3.9 x4: doubles it again from kp = 4} 740 -30 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=MD5 W=0.42 L=3.9 nf=1 mult=20
+T {0.98/4.1 x2: doubles it again from kp = 4} 740 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=MD5 W=2.12 L=4.1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -96,8 +96,8 @@ C {lab_pin.sym} 1020 -70 0 0 {name=l_MD5_D lab=src3}
 C {lab_pin.sym} 980 -40 0 1 {name=l_MD5_G lab=ibias}
 C {lab_pin.sym} 1020 -10 0 0 {name=l_MD5_S lab=vss}
 C {lab_pin.sym} 1020 -40 0 0 {name=l_MD5_B lab=vss}
-T {0.42/3.9 x20: doubles it again from kp = 6} 1040 -30 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=MD2 W=0.42 L=3.9 nf=1 mult=8
+T {2.12/4.1 x4: doubles it again from kp = 6} 1040 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=MD2 W=0.98 L=4.1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1320 -70 0 0 {name=l_MD2_D lab=mnt3}
 C {lab_pin.sym} 1280 -40 0 1 {name=l_MD2_G lab=ibias}
 C {lab_pin.sym} 1320 -10 0 0 {name=l_MD2_S lab=vss}
 C {lab_pin.sym} 1320 -40 0 0 {name=l_MD2_B lab=vss}
-T {0.42/3.9 x8: doubles it again from kp = 6} 1340 -30 0 0 0.15 0.15 {}
+T {0.98/4.1 x4: doubles it again from kp = 6} 1340 -30 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 120 0 0 {name=ME1 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

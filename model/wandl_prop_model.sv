@@ -23,7 +23,7 @@ module wandl_prop_model (
 
     localparam real TREF_PS = 20000.0;
 
-    // Sources of each trim in units of prop_path's unit device
+    // Current of each trim in prop_path's units of about 0.2 uA
     function automatic real units(input logic [2:0] index);
         case (index)
             3'd0:    units = 5.0;
