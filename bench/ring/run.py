@@ -56,7 +56,7 @@ xdac codehi codehi codehi codehi codehi codehi codehi codehi
 vitail itail_dac itail 0
 xring itail fast vbp band0 band1 band2 band3 band4 range0 range1 run op0 op1 op2 on0 on1 on2 vdd 0 ring_core
 xrep {replica_short} {replica_enable} range0 range1 ibias_rep vbp vdd 0 replica_bias
-xprop high low low low ibias_prop fast vdd 0 prop_path
+xprop high low low low low ibias_prop fast vdd 0 prop_path
 
 * both d2s copies on the last stage
 xd2sdiv op2 on2 run ckdiv vdd 0 d2s
