@@ -4,6 +4,14 @@
 RING_OUTPUTS = ("op0", "op1", "op2", "on0", "on1", "on2")
 RING_INNER = {"nref": "xring.nref", "fref": "xring.fref"}
 
+# The bias and both converters sit one level down, under the assembly's
+# instance names, so that the loop decks' nodeset names reach them
+CONTROL = "xcontrol"
+CLOCK = "xclock"
+
+# Nodes where the resistor model's false operating points show
+START_NODES = (f"{CLOCK}.xd2sdiv.gn", f"{CLOCK}.xd2sout.gn", f"{CONTROL}.xbias.vp", f"{CONTROL}.xbias.vpf")
+
 DAC_BITS = 10
 UNITS = 15
 FINE_BITS = 6
@@ -30,7 +38,11 @@ def band_levels(band):
 
 
 def bias(enable, standby, dac, replica, prop):
-    return f"xbias {enable} {standby} {dac} {replica} {prop} vdd 0 bias"
+    return "\n".join([
+        ".subckt bench_control en stby ibias_dac ibias_rep ibias_prop vdd vss",
+        "xbias en stby ibias_dac ibias_rep ibias_prop vdd vss bias",
+        ".ends bench_control",
+        f"{CONTROL} {enable} {standby} {dac} {replica} {prop} vdd 0 bench_control"])
 
 
 def idac(enable, wake, ibias, out):
@@ -52,8 +64,14 @@ def prop_path(early, late, kp0, kp1, ibias, fast):
     return f"xprop {early} {late} {kp0} {kp1} {ibias} {fast} vdd 0 prop_path"
 
 
-def d2s(name, out, run="run"):
-    return f"x{name} op2 on2 {run} {out} vdd 0 d2s"
+def converters(div_out, clock_out, run="run"):
+    """Both d2s copies on op2/on2, the divider's and the output buffer's."""
+    return "\n".join([
+        ".subckt bench_clock op2 on2 run ckdiv ckout vdd vss",
+        "xd2sdiv op2 on2 run ckdiv vdd vss d2s",
+        "xd2sout op2 on2 run ckout vdd vss d2s",
+        ".ends bench_clock",
+        f"{CLOCK} op2 on2 {run} {div_out} {clock_out} vdd 0 bench_clock"])
 
 
 def ref_buffer(inp, standby, out, name="ref"):

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "bench" / "model"))
 sys.path.insert(0, str(ROOT / "tools"))
+from common.loopdeck import nodesets  # noqa: E402
 from common.spice import BenchError, environment, note, read_values, run_parallel  # noqa: E402
 import cells  # noqa: E402
 import jitter  # noqa: E402
@@ -145,22 +146,19 @@ class Bench:
             "cw_itail itail 0 20f",
             "cw_fast fast 0 10f",
             "cw_vbp vbp 0 20f",
-            cells.d2s("d2sdiv", "ckdiv"),
-            cells.d2s("d2sout", "ckout"),
+            cells.converters("ckdiv", "ckout"),
             "cw_ckdiv ckdiv 0 5f",
             "cw_ckout ckout 0 5f",
             cells.kit_buffer("loaddiv", "ckdiv", "ckdiv_next"),
             cells.kit_buffer("loadout", "ckout", "ckout_next"),
             "inudge vbp 0 dc 0",
-            self.d2s_nodeset(("d2sdiv", "d2sout")),
+            # Start the converters' inputs at their stopped level and the bias gates
+            # inside their range, as in the loop decks. The xhigh_po model's body
+            # resistance turns negative beyond 2.7 kV across the bias filter's 1000
+            # squares, so a tuning run at tt settled with vpf at 4.7e8 V, vp at -0.75 V
+            # and 1.59 mA in itail, the resistor's 0.94 mA leaving vpf through rshunt.
+            nodesets(cells.CONTROL, cells.CLOCK, self.vdd).rstrip(),
         ])
-
-    def d2s_nodeset(self, names):
-        # Start each d2s gate from its stopped level. The kit xhigh_po model loses its
-        # resistance near 370 V, and without this the operating point can settle with
-        # gn near 260 V, which leaves the d2s dead for the whole run.
-        nodes = [f"v(x{name}.{node})={self.vdd:g}" for name in names for node in ("gn", "rn")]
-        return ".nodeset " + " ".join(nodes)
 
     def levels(self, band, code, decision):
         levels = dict(cells.dac_levels(code))
@@ -173,7 +171,8 @@ class Bench:
         """One deck of ring runs; each run is (tag, band, code, decision, nudge in uA)."""
         first = runs[0]
         body = self.logic(self.levels(*first[1:4])) + "\n" + self.oscillator()
-        saved = "v(op0) v(on0) i(vsense_itail) i(vsense_fast) v(vbp) v(xd2sdiv.gn) v(xd2sout.gn)"
+        saved = "v(op0) v(on0) i(vsense_itail) i(vsense_fast) v(vbp) "
+        saved += " ".join(f"v({node})" for node in cells.START_NODES)
         control = []
         waves = []
         for tag, band, code, decision, nudge in runs:
@@ -189,14 +188,7 @@ class Bench:
 
     def ring_figures(self, wave):
         time, columns = measure.read_waveform(wave)
-
-        # Reject a run whose d2s started from a false operating point
-        for name in ("v(xd2sdiv.gn)", "v(xd2sout.gn)"):
-            level = measure.pick(columns, name, wave)
-            worst = level.max() if level.max() - self.vdd > -level.min() else level.min()
-            if worst > self.vdd + 0.5 or worst < -0.5:
-                raise BenchError(f"{wave.name}: {name} reaches {worst:.4g} V, outside the supply")
-
+        check_start(wave, columns, self.vdd)
         difference = measure.pick(columns, "v(op0)", wave) - measure.pick(columns, "v(on0)", wave)
         freq, start, stop = jitter.frequency_after(time, difference, MEASURE_FROM_NS * 1e-9)
         figures = {"freq": freq}
@@ -315,6 +307,7 @@ class Bench:
         stop = (kicks[-1].center + (SETTLE_PERIODS + WINDOW_PERIODS + 1) * period) * 1e9
         saved = " ".join(f"v({node})" for node in cells.RING_OUTPUTS)
         saved += " " + " ".join(f"v({node})" for node in cells.RING_INNER.values()) + " v(vbp) v(itail) v(fast)"
+        saved += " " + " ".join(f"v({node})" for node in cells.START_NODES)
         wave = self.env["dir"] / "isf.txt"
         body = (self.logic(self.levels(band, code, "early")) + "\n" + self.oscillator() + "\n"
                 + self.kick_sources(kicks))
@@ -465,6 +458,16 @@ class Bench:
             lines += [f"noise {output} {source} {sweep}", f"setplot noise{2 * index + 1}",
                       "set wr_singlescale", "set wr_vecnames", f"wrdata {wave} {spectrum}"]
         return self.write("noise_detector", "detector noise", body, "\n".join(lines), klu=False), waves
+
+
+def check_start(wave, columns, vdd):
+    """Reject a run whose bias or d2s started from a false operating point of the resistor model."""
+    for node in cells.START_NODES:
+        name = f"v({node})"
+        level = measure.pick(columns, name, wave)
+        worst = level.max() if level.max() - vdd > -level.min() else level.min()
+        if not -0.5 <= worst <= vdd + 0.5:
+            raise BenchError(f"{wave.name}: {name} reaches {worst:.4g} V, outside the supply")
 
 
 def spectrum_file(path, name):
@@ -707,6 +710,7 @@ def main():
     isf_deck, isf_wave, kicks = bench.isf_run(band, code, 1 / gain["expected_hz"])
     _, edge_log = bench.run([isf_deck, bench.edge_deck()])
     bench.run([bench.sweep_deck()[0]])
+    check_start(isf_wave, measure.read_waveform(isf_wave)[1], env["vdd"])
     freq, isf, charge_max = impulse_sensitivity(isf_wave, kicks)
     rises, slews, trips = trip_points(env, edge_log)
 

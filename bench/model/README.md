@@ -10,7 +10,9 @@ It prints `rj_ps` and the share of every source, and at tt it writes `doc/phase_
 
 The oscillator deck contains `bias`, `idac`, `ring_core`, `replica_bias` and `prop_path` wired as in the assembly, with its wire loads and both `d2s` copies on `op2`/`on2`. The `d2s` outputs drive kit buffers instead of the prescaler and `out_buffer`, because those do not load the ring and would cost 40% more CPU time. Logic levels come from sources through kit buffers.
 
-The `gn` and `rn` nodes of each `d2s` are node-set to the supply, their level while the ring is stopped. The kit model of the xhigh_po resistor loses its resistance near 370 V across its body, and without the node-set the operating point of some runs settled with `gn` near 260 V. That `d2s` half then stays dead for the whole run and slows the ring by 1.5%, which made code 520 read slower than code 456 at tt. A ring run is rejected if `gn` of either copy leaves the range from -0.5 V to 0.5 V above the supply.
+Every deck carries the loop decks' nodeset (`nodesets()` in `bench/common/loopdeck.py`), because the kit model of the xhigh_po resistor admits false operating points. Its body resistance falls through zero at high voltage across it (2.7 kV for the 1000 squares of the bias filter) and turns negative beyond, so the resistor can carry a nearly constant current while one end sits at an absurd voltage. The nodeset starts the `gn` and `rn` nodes of each `d2s` at the supply, their level while the ring is stopped, and the bias gates `vp` and `vpf` at 0.6 V. The bias and both `d2s` copies are placed one level down, under the assembly's instance names `xcontrol` and `xclock`, so that the same node names reach them.
+
+Two false points were seen without it. With only the `d2s` part, the tuning run at code 616 (band 25, early) settled at tt with `vpf` at 4.7e8 V and `vp` at -0.75 V. The bias filter resistor (1000 squares) then carried 0.94 mA, which left `vpf` through `rshunt`, and the ring ran at 2151 MHz with 1.59 mA in `itail`, 192 µA in the fast port and `vbp` at 0.136 V. Without any nodeset, `gn` of a `d2s` settled near 260 V, and that half stayed dead for the whole run, which slowed the ring by 1.5%. A ring run and the kicked run are rejected if `gn` of either copy, `vp` or `vpf` leaves the range from -0.5 V to 0.5 V above the supply. The `startup` bench shows that the circuit itself does not hold the state from a supply ramp.
 
 1. Search. The ring's frequency at code 512 is measured in a few bands, and the band nearest 1000 MHz is chosen.
 2. Tuning gains. Four short runs give the DAC step (codes 32 either side of the guess), the gain in the `itail` current, the proportional step between early and late, and the gain in `vbp` (5 µA pulled from `vbp`). The proportional step β is half the frequency difference between late and early, as a phase step per reference cycle.
