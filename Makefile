@@ -9,7 +9,7 @@ CELLS := bias idac ring_core replica_bias prop_path d2s prescaler counters bbpd 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic test test-measure test-logic test-netlists loop lock step plots div idac-dnl clean
+.PHONY: all netlists logic test test-measure test-logic test-netlists loop lock step plots div idac-dnl startup clean
 
 all: netlists logic
 
@@ -68,6 +68,11 @@ div: all
 # DAC DNL at every carry with 20 fixed mismatch seeds at every corner
 idac-dnl: all
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/wandl.toml idac --corner $$corner --samples 20 || exit 1; done
+
+# Start-up from supply ramps against the operating point, at every corner
+startup: all
+	$(PYTHON) -m pytest -q bench/startup
+	for corner in tt ss_hot ff_cold; do signoff sim signoff/wandl.toml startup --corner $$corner || exit 1; done
 
 # Tuning curves and lock transient at tt for the documents
 plots: all
