@@ -167,10 +167,10 @@ class Bench:
                        "early": int(decision == "early"), "late": int(decision == "late")})
         return levels
 
-    def ring_runs(self, name, title, runs, step_ps, stop_ns):
+    def ring_runs(self, name, title, runs, step_ps, stop_ns, extra=""):
         """One deck of ring runs; each run is (tag, band, code, decision, nudge in uA)."""
         first = runs[0]
-        body = self.logic(self.levels(*first[1:4])) + "\n" + self.oscillator()
+        body = self.logic(self.levels(*first[1:4])) + "\n" + self.oscillator() + "\n" + extra
         saved = "v(op0) v(on0) i(vsense_itail) i(vsense_fast) v(vbp) "
         saved += " ".join(f"v({node})" for node in cells.START_NODES)
         control = []
@@ -240,7 +240,8 @@ class Bench:
         return band, code
 
     def tuning(self, band, code):
-        """Tuning gains from four short runs: two codes, both decisions, vbp nudged."""
+        """Tuning gains from six short runs: two codes, both decisions, vbp nudged, and nref
+        nudged against the same run with vbp held in both."""
         low, high = code - FIT_HALF_SPAN, code + FIT_HALF_SPAN
         runs = [("low", band, low, "early", 0.0), ("high", band, high, "early", 0.0),
                 ("late", band, high, "late", 0.0), ("nudge", band, high, "early", NUDGE_UA)]
@@ -251,6 +252,18 @@ class Bench:
         self.run([deck for deck, _ in decks])
         waves = [wave for _, deck_waves in decks for wave in deck_waves]
         figures = {tag: self.ring_figures(wave) for (tag, *_), wave in zip(runs, waves)}
+
+        # The tail mirror's gain: vbp held at its level in the high run, so the
+        # replica, which sees only itail, stays out of it
+        held = []
+        for tag, nudge in (("held", 0.0), ("mirror", NUDGE_UA)):
+            extra = (f"vhold_vbp vbp 0 dc {figures['high']['vbp']:.6f}\n"
+                     f"inudge_nref 0 {cells.RING_INNER['nref']} dc {nudge * 1e-6:g}")
+            held.append((tag, self.ring_runs(f"tuning_{tag}", "tail mirror gain", [(tag, band, high, "early", 0.0)],
+                                             STEP_PS, stop, extra)))
+        self.run([deck for _, (deck, _) in held])
+        for tag, (_, (wave,)) in held:
+            figures[tag] = self.ring_figures(wave)
         for tag, run in figures.items():
             note(f"model: {tag}: {run['freq'] / 1e6:.4f} MHz, itail {run['itail'] * 1e6:.3f} uA, "
                  f"fast {run['ifast'] * 1e6:.4f} uA, vbp {run['vbp']:.5f} V")
@@ -263,6 +276,7 @@ class Bench:
                                  / (figures["late"]["ifast"] - figures["high"]["ifast"]))
         gain["vbp_hz_per_v"] = ((figures["nudge"]["freq"] - figures["high"]["freq"])
                                 / (figures["nudge"]["vbp"] - figures["high"]["vbp"]))
+        gain["mirror_hz_per_a"] = (figures["mirror"]["freq"] - figures["held"]["freq"]) / (NUDGE_UA * 1e-6)
         step = figures["late"]["freq"] - figures["high"]["freq"]
         if gain["lsb_hz"] <= 0 or gain["hz_per_a"] <= 0:
             raise BenchError(f"the ring does not speed up with the DAC code ({gain['lsb_hz']:.4g} Hz a code)")
@@ -270,6 +284,11 @@ class Bench:
             raise BenchError(f"the ring runs {-step / 1e3:.1f} kHz slower after late than after early")
         if abs(figures["nudge"]["vbp"] - figures["high"]["vbp"]) < 1e-3:
             raise BenchError("the vbp nudge moved vbp by less than 1 mV")
+        if gain["mirror_hz_per_a"] <= 0:
+            raise BenchError(f"the ring does not speed up with current into nref "
+                             f"({gain['mirror_hz_per_a'] / 1e12:.4g} MHz/uA)")
+        if abs(figures["mirror"]["itail"] - figures["held"]["itail"]) > 0.01 * NUDGE_UA * 1e-6:
+            raise BenchError("the nref nudge moved itail, so it does not reach the tail mirror alone")
 
         # Proportional step of one decision about the middle of early and late
         gain["beta_s"] = 0.5 * step / figures["high"]["freq"] / FREF
@@ -348,23 +367,28 @@ class Bench:
                 waves.append((index, node, wave))
         ring = self.write("noise_ring", "ring device noise", body, self.noise_control(steps), klu=False)
 
-        # Tail chain and fast port referred to the ring's pins, the ring held at phase 0
+        # Bias, DAC and the ring's input diode at itail, and the fast port at
+        # fref, each referred to a current at its pin, the ring held at phase 0
         body = base + self.holds(outputs + [("vbp", "vbp")]) + "\n"
         body += "iprobe_itail 0 itail dc 0 ac 1\niprobe_fast 0 fast dc 0 ac 1\n"
         alters = [(f"vh_{name} dc", states[0][name]) for name, _ in outputs] + [("vh_vbp dc", means["vbp"])]
-        chain_waves = {"itail": self.env["dir"] / "noise_itail.txt", "fast": self.env["dir"] / "noise_fast.txt"}
-        steps = [(alters + [("iprobe_fast acmag", 0)], f"v({cells.RING_INNER['nref']})", "iprobe_itail",
+        chain_waves = {key: self.env["dir"] / f"noise_{key}.txt" for key in ("itail", "fast", "vbp", "nref")}
+        steps = [(alters + [("iprobe_fast acmag", 0)], "v(itail)", "iprobe_itail",
                   chain_waves["itail"], "inoise_spectrum"),
                  ([("iprobe_fast acmag", 1), ("iprobe_itail acmag", 0)], f"v({cells.RING_INNER['fref']})",
                   "iprobe_fast", chain_waves["fast"], "inoise_spectrum")]
         chain = self.write("noise_chain", "tail chain noise", body, self.noise_control(steps), klu=False)
 
-        # Replica's own noise on vbp, with itail held so the chain stays out
+        # Replica's own noise on vbp, and the tail mirror's at nref referred to
+        # a current into its diode, with itail held so the chain stays out
         body = base + self.holds(outputs + [("itail", "itail")]) + "\n" + "iprobe 0 vbp dc 0 ac 1\n"
+        body += f"iprobe_nref 0 {cells.RING_INNER['nref']} dc 0 ac 0\n"
         alters = [(f"vh_{name} dc", states[0][name]) for name, _ in outputs] + [("vh_itail dc", means["itail"])]
-        chain_waves["vbp"] = self.env["dir"] / "noise_vbp.txt"
-        steps = [(alters, "v(vbp)", "iprobe", chain_waves["vbp"], "onoise_spectrum")]
-        replica = self.write("noise_replica", "replica noise", body, self.noise_control(steps), klu=False)
+        steps = [(alters, "v(vbp)", "iprobe", chain_waves["vbp"], "onoise_spectrum"),
+                 ([("iprobe acmag", 0), ("iprobe_nref acmag", 1)], f"v({cells.RING_INNER['nref']})", "iprobe_nref",
+                  chain_waves["nref"], "inoise_spectrum")]
+        replica = self.write("noise_replica", "replica and tail mirror noise", body, self.noise_control(steps),
+                             klu=False)
         return [ring, chain, replica], waves, chain_waves
 
     # Reference and detector
@@ -722,7 +746,8 @@ def main():
     thermal, flicker = ring_noise(ring_waves, isf, phases)
     chain = {key: jitter.Spectrum(*spectrum_file(wave, "onoise_spectrum" if key == "vbp" else "inoise_spectrum"),
                                   what=key) for key, wave in chain_waves.items()}
-    note(f"model: itail chain {math.sqrt(chain['itail'](1e6)) * 1e12:.1f} pA/rtHz at 1 MHz, "
+    note(f"model: at 1 MHz, itail {math.sqrt(chain['itail'](1e6)) * 1e12:.1f} pA/rtHz, "
+         f"tail mirror {math.sqrt(chain['nref'](1e6)) * 1e12:.1f} pA/rtHz, "
          f"fast port {math.sqrt(chain['fast'](1e6)) * 1e12:.1f} pA/rtHz, "
          f"vbp {math.sqrt(chain['vbp'](1e6)) * 1e9:.2f} nV/rtHz")
     reference_rms = detector_jitter(detector_waves, slews, trips)
@@ -736,15 +761,20 @@ def main():
     def ring_flicker(f):
         return flicker / f / (2 * math.pi * f) ** 2 / radian
 
-    def tail_chain(f):
-        frequency_noise = (gain["hz_per_a"] ** 2 * chain["itail"](f) + gain["fast_hz_per_a"] ** 2 * chain["fast"](f)
-                           + gain["vbp_hz_per_v"] ** 2 * chain["vbp"](f))
-        return frequency_noise / f ** 2 / radian
+    # Tail chain: each pin's noise through its own measured gain
+    def chain_source(key, hz_per_unit):
+        def density(f):
+            return hz_per_unit ** 2 * chain[key](f) / f ** 2 / radian
+        return density
 
     def reference(f):
         return np.full_like(np.asarray(f, dtype=float), 2 * reference_rms ** 2 / FREF)
 
-    oscillator = {"ring_thermal": ring_thermal, "ring_flicker": ring_flicker, "tail_chain": tail_chain}
+    oscillator = {"ring_thermal": ring_thermal, "ring_flicker": ring_flicker,
+                  "itail": chain_source("itail", gain["hz_per_a"]),
+                  "tail_mirror": chain_source("nref", gain["mirror_hz_per_a"]),
+                  "fast_port": chain_source("fast", gain["fast_hz_per_a"]),
+                  "vbp": chain_source("vbp", gain["vbp_hz_per_v"])}
 
     def free_running(f):
         return sum(source(f) for source in oscillator.values())
@@ -761,8 +791,11 @@ def main():
 
     print("Random-jitter estimate from simulated sensitivities and device noise (no transient noise)")
     print(f"rj_ps = {total * 1e12:.3f}")
-    for name in ("ring_thermal", "ring_flicker", "tail_chain", "reference_detector", "quantisation"):
+    for name in ("ring_thermal", "ring_flicker", "itail", "tail_mirror", "fast_port", "vbp",
+                 "reference_detector", "quantisation"):
         print(f"rj_{name}_ps = {parts[name] * 1e12:.3f}")
+    tail = math.sqrt(sum(parts[name] ** 2 for name in ("itail", "tail_mirror", "fast_port", "vbp")))
+    print(f"rj_tail_chain_ps = {tail * 1e12:.3f}")
     print(f"loop_solved = {int(solved)}")
     print(f"sigma_ps = {chosen['sigma'] * 1e12:.3f}")
     print(f"sigma_gain_ps = {chosen['needed'] * 1e12:.3f}")
@@ -771,12 +804,15 @@ def main():
     print(f"beta_ps = {gain['beta_s'] * 1e12:.4f}")
     print(f"dac_lsb_khz = {gain['lsb_hz'] / 1e3:.3f}")
     print(f"tuning_mhz_per_ua = {gain['hz_per_a'] / 1e12:.5f}")
+    print(f"mirror_mhz_per_ua = {gain['mirror_hz_per_a'] / 1e12:.5f}")
+    print(f"vbp_mhz_per_v = {gain['vbp_hz_per_v'] / 1e6:.3f}")
     print(f"isf_rms = {isf['op0'].rms * charge_max:.4f}")
     print(f"isf_dc = {isf['op0'].dc * charge_max:.4f}")
     print(f"ring_freq_mhz = {freq / 1e6:.3f}")
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"itail_noise_pa_1mhz = {math.sqrt(chain['itail'](1e6)) * 1e12:.2f}")
+    print(f"nref_noise_pa_1mhz = {math.sqrt(chain['nref'](1e6)) * 1e12:.2f}")
     print(f"reference_detector_fs = {reference_rms * 1e15:.1f}")
     print(f"model_cpu_s = {bench.cpu:.1f}")
 
