@@ -71,7 +71,7 @@ idac-dnl: all
 
 # Start-up from supply ramps against the operating point, at every corner
 startup: all
-	$(PYTHON) -m pytest -q bench/startup
+	$(PYTHON) -m pytest -q tests/test_startup.py
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/wandl.toml startup --corner $$corner || exit 1; done
 
 # Tuning curves and lock transient at tt for the documents

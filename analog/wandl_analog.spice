@@ -57,13 +57,8 @@ xloe oe vss vss vdd vdd doe sky130_fd_sc_hd__buf_1
 xbias den dstby ibias_dac ibias_rep ibias_prop vdd vss bias
 xdac dunit0 dunit1 dunit2 dunit3 dunit4 dunit5 dunit6 dunit7 dunit8 dunit9 dunit10 dunit11 dunit12 dunit13 dunit14
 + dfine0 dfine1 dfine2 dfine3 dfine4 dfine5 den dwake ibias_dac itail vdd vss idac
-<<<<<<< HEAD
 xrep dwake den drange0 drange1 ibias_rep vbp vdd vss replica_bias
-xprop early late dkp0 dkp1 ibias_prop fast vdd vss prop_path
-=======
-xrep itail den drange0 drange1 ibias_rep vbp vdd vss replica_bias
 xprop early late dkp0 dkp1 dkp2 ibias_prop fast vdd vss prop_path
->>>>>>> v02e-kp
 
 * reference and detector
 xref ref_clk dstby clk_ref vdd vss ref_buffer

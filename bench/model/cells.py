@@ -56,12 +56,12 @@ def ring_core(itail, fast, vbp, run):
     return f"xring {itail} {fast} {vbp} {bands} {run} {outputs} vdd 0 ring_core"
 
 
-def replica_bias(itail, enable, ibias, vbp):
-    return f"xrep {itail} {enable} range0 range1 {ibias} {vbp} vdd 0 replica_bias"
+def replica_bias(short, enable, ibias, vbp):
+    return f"xrep {short} {enable} range0 range1 {ibias} {vbp} vdd 0 replica_bias"
 
 
-def prop_path(early, late, kp0, kp1, ibias, fast):
-    return f"xprop {early} {late} {kp0} {kp1} {ibias} {fast} vdd 0 prop_path"
+def prop_path(early, late, kp0, kp1, kp2, ibias, fast):
+    return f"xprop {early} {late} {kp0} {kp1} {kp2} {ibias} {fast} vdd 0 prop_path"
 
 
 def converters(div_out, clock_out, run="run"):

@@ -27,7 +27,8 @@ import measure  # noqa: E402
 TARGET_HZ = 1000e6
 FREF = 50e6
 BANDWIDTH_TARGET_HZ = 2e6
-KP_STEPS = (1, 2, 4, 8)
+# prop_path's step at each kp, in units of its step at kp = 0
+KP_STEPS = tuple(weight / 5 for weight in (5, 7, 10, 14, 20, 28, 40, 56))
 
 # The accumulator takes a decision on the falling edge of its cycle, and the
 # crossing applies its code at the third reload after that, so the code's
@@ -140,8 +141,8 @@ class Bench:
             cells.idac("en", "wake", "ibias_dac", "itail_dac"),
             "vsense_itail itail itail_dac 0",
             cells.ring_core("itail", "fast", "vbp", "run"),
-            cells.replica_bias("itail", "en", "ibias_rep", "vbp"),
-            cells.prop_path("early", "late", "kp0", "kp1", "ibias_prop", "fast_prop"),
+            cells.replica_bias("wake", "en", "ibias_rep", "vbp"),
+            cells.prop_path("early", "late", "kp0", "kp1", "kp2", "ibias_prop", "fast_prop"),
             "vsense_fast fast fast_prop 0",
             "cw_itail itail 0 20f",
             "cw_fast fast 0 10f",
@@ -163,7 +164,7 @@ class Bench:
     def levels(self, band, code, decision):
         levels = dict(cells.dac_levels(code))
         levels.update(cells.band_levels(band))
-        levels.update({"en": 1, "stby": 0, "wake": 0, "run": 1, "kp0": 0, "kp1": 0,
+        levels.update({"en": 1, "stby": 0, "wake": 0, "run": 1, "kp0": 0, "kp1": 0, "kp2": 0,
                        "early": int(decision == "early"), "late": int(decision == "late")})
         return levels
 
@@ -607,32 +608,32 @@ def loop_solution(gain, freq, free_running, reference):
     """Sigma and bandwidth solved together at every trim; the trim nearest 2 MHz."""
     integral = INTEGRAL_SHARE * gain["lsb_hz"] / freq / FREF
     options = []
-    for kp in KP_STEPS:
-        loop = jitter.BangBangLoop(kp * gain["beta_s"], integral, FREF, INTEGRAL_DELAY)
+    for kp, scale in enumerate(KP_STEPS):
+        loop = jitter.BangBangLoop(scale * gain["beta_s"], integral, FREF, INTEGRAL_DELAY)
         # Skip a trim whose loop has no linear solution or no half-power point
         try:
             sigma, detector_gain = jitter.solve_sigma(loop, free_running, reference, start=5e-12,
                                                       limit=SIGMA_LIMIT_S)
             bandwidth = loop.bandwidth(detector_gain)
         except jitter.JitterError as error:
-            note(f"model: kp x{kp}: {error}")
+            note(f"model: kp {kp}: {error}")
             continue
         options.append({"kp": kp, "loop": loop, "sigma": sigma, "needed": sigma, "gain": detector_gain,
                         "bandwidth": bandwidth})
-        note(f"model: kp x{kp}: sigma {sigma * 1e12:.2f} ps, bandwidth {bandwidth / 1e6:.3f} MHz")
+        note(f"model: kp {kp}: sigma {sigma * 1e12:.2f} ps, bandwidth {bandwidth / 1e6:.3f} MHz")
     if options:
         return jitter.nearest_bandwidth(options, BANDWIDTH_TARGET_HZ), True
 
     # No trim holds a linear solution, so the largest step is held at the
     # gain of a 2 MHz bandwidth. The error that this gives exceeds the one
     # that the gain needs, so the figure is a lower bound.
-    kp = max(KP_STEPS)
-    loop = jitter.BangBangLoop(kp * gain["beta_s"], integral, FREF, INTEGRAL_DELAY)
+    kp = len(KP_STEPS) - 1
+    loop = jitter.BangBangLoop(KP_STEPS[kp] * gain["beta_s"], integral, FREF, INTEGRAL_DELAY)
     detector_gain = jitter.gain_for_bandwidth(loop, BANDWIDTH_TARGET_HZ)
     sigma = jitter.error_sigma(loop, detector_gain, free_running, reference)
     chosen = {"kp": kp, "loop": loop, "sigma": sigma, "gain": detector_gain,
               "bandwidth": loop.bandwidth(detector_gain), "needed": math.sqrt(2 / math.pi) / detector_gain}
-    note(f"model: no linear solution at any kp; kp x{kp} held at {BANDWIDTH_TARGET_HZ / 1e6:.0f} MHz, where "
+    note(f"model: no linear solution at any kp; kp {kp} held at {BANDWIDTH_TARGET_HZ / 1e6:.0f} MHz, where "
          f"the detector gain needs sigma {chosen['needed'] * 1e12:.1f} ps and the loop gives "
          f"{sigma * 1e12:.1f} ps, so rj_ps is a lower bound")
     return chosen, False

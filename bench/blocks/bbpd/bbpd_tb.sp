@@ -32,7 +32,7 @@ xdut clk d vss early late vdd_pd vss bbpd
 * loads: prop_path switch gates and one buf_1 each
 ibias vdd ibias 10u
 xfast fast fast vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
-xprop early late vss vss ibias fast vdd vss prop_path
+xprop early late vss vss vss ibias fast vdd vss prop_path
 xbe early vss vss vdd vdd early_next sky130_fd_sc_hd__buf_1
 xbl late vss vss vdd vdd late_next sky130_fd_sc_hd__buf_1
 

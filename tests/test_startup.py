@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("startup_run", ROOT / "bench" / "startup" / "run.py")
 startup = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(startup)
