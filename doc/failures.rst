@@ -494,3 +494,46 @@ ss_hot), with the reason beside it, and both runs then start at 349.36 uA.
 The ``model`` bench's false operating point at tt has the same signature
 (1.59 mA of ``itail``) but was not checked node by node, and the start-up
 of the bias from a supply ramp was not run.
+
+The model bench's false operating point at tt
+---------------------------------------------
+Printed node by node under signoff's settings, the tuning run at code 616
+had the bias's ``vpf`` at 4.68e8 V, ``vp`` at -0.75 V and ``vr`` at -0.72 V,
+so ``op`` lands on it too. The kit's ``res_xhigh_po`` body resistance passes
+through zero at about 2.7 kV across it, and the filter resistor ``XRP`` then
+carries a near-constant 0.94 mA. The model bench now uses the loop decks'
+nodeset for ``vp`` and ``vpf`` and rejects a run whose ``vp`` or ``vpf``
+leaves its range. The ``startup`` bench (``make startup``) ramps the supply
+in 1 us and 100 us at code 616 with no nodeset, and the bias, DAC, replica and
+ring reach the normal state at tt, ss_hot and ff_cold, so the circuit does
+not hold the false state.
+
+The replica's enable drew current through its amplifier
+-------------------------------------------------------
+With the amplifier's pair widened to 30/0.5, ``vamp`` sat at 0.29 V instead
+of ground with ``en`` low, because ``MA4`` and both halves of the pair ran
+about 0.5 mA into the pull-down ``MPD`` whenever ``vref`` was up. ``vref``'s
+diode is now switched off with ``en`` and ``vref`` held at ground, so ``MA2``
+is off and no path is left.
+
+The filter resistor is noiseless in .noise
+------------------------------------------
+A 7.7 MOhm ``res_xhigh_po`` unit gives 1.9 nV/rtHz in ngspice's ``.noise``,
+the noise of its head resistors alone, against 357 nV/rtHz for its body. The
+replica's 46.5 MOhm filter therefore adds no noise to ``vbp`` in ``.noise``,
+although its thermal noise is about 1.0 ps of the random-jitter estimate. It
+must be added from 4kTR and the filter's pole.
+
+Proportional sources at minimum width moved with the corner
+-----------------------------------------------------------
+Built from 0.42/3.9 unit devices, the eight proportional steps kept exact
+ratios but moved -12% at ss_hot and +21% at ff_cold against tt. The sources
+are now 2.12/4.1 and 0.98/4.1 devices, which move -3.6% at ss_hot.
+
+The DAC bench loaded the DAC with half the ring's input
+-------------------------------------------------------
+The ``idac`` benches loaded the DAC with a 24/0.5 copy of the ring's input
+diode, while the ring has a 48/1 diode and its tail mirror on ``itail``. With
+the real load the previous DAC moved 3.65 fC at one update, against 0.28 fC
+read before. The benches now load the DAC with both devices, and the dump
+diode was resized to track ``itail``.
