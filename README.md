@@ -29,6 +29,8 @@ This release repairs the analog blocks that the review of v0.1 found faulty (v0.
 
 Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches, and each names the run that made it. "Block run" means `signoff sim signoff/wandl.toml BENCH --corner C` of this release's cells; "sign-off" means the whole `signoff run signoff/wandl.toml` of `.ci/run` on a clean clone, whose log holds every figure by corner.
 
+The sign-off figures below come from commit ac6882e, before the replica was fed from a fixed current behind its 46.5 MOhm filter, the DAC's span was widened 2.56 times and the proportional path got eight steps. On the present cells only block runs at tt exist: the `osc` bench gives 384.1 to 1730.3 MHz with 62.9% least overlap and +24.3 %/V of supply sensitivity (the earlier cells gave -24.6 %/V), `ring_replica` 7.7 ns (the row asks 5 ns, listed in `signoff/pending`), `ring_gain` 5.08 and the `idac` benches the figures in `bench/idac/README.md`. The whole sign-off has not been run on the present cells.
+
 ### Oscillator
 
 The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3), and calibration keeps the default range 1 where it spans 600 to 1000 MHz, else the lowest range that does. The `osc` bench measures the lowest and highest setting of every range, then every band at both DAC ends in the range that calibration picks.
