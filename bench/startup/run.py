@@ -25,8 +25,9 @@ PROCESSES = 2
 # are read
 SETTLE_US = 150
 
-# As the logic does, the DAC filter is shorted (wake) until a reference cycle
-# after the release, and the ring is measured from a few ns after that
+# Open the filter shorts (wake) a reference cycle after the release and read
+# the ring a few ns later. The logic holds them 128 cycles from its enable;
+# this deck opens them early to read the open filters within a short run.
 RELEASE_NS = 32
 WAKE_AFTER_NS = 20
 MEASURE_AFTER_NS = 24

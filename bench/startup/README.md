@@ -16,7 +16,7 @@ or at one corner with
 
 1. Ramps. The supply and every logic input that is high rise together from 0 V over 1 µs in one deck and over 100 µs in another. Both decks run 150 µs past the end of the ramp, because the bias filter settles from a fast ramp with a time constant of about 15 µs.
 2. Detector. A single reference pulse 40 ns before the release sets the detector, because its latches hold no unique state without a clock edge. Both ramps and the nodeset run then carry the same decision, so the fast-port current can be compared.
-3. Release. `run` rises, `wake` falls 20 ns later, and the ring's frequency is measured over the whole periods from 24 ns to 32 ns after the release. From the release on, the `run` source has a vertex every 25 ps, so every deck resolves the ring's periods under the same step control.
+3. Release. `run` rises, `wake` falls 20 ns later (the logic holds it 128 reference cycles from its enable, so the deck opens the filters early to read them in a short run), and the ring's frequency is measured over the whole periods from 24 ns to 32 ns after the release. From the release on, the `run` source has a vertex every 25 ps, so every deck resolves the ring's periods under the same step control.
 4. Reference. A third deck applies the loop decks' nodeset (`nodesets()` in `bench/common/loopdeck.py`) to the steady supply, prints its `op`, and runs the same pulse and release from it.
 
 The levels are read 1 ns before the release and compared with the nodeset run at the same point. The bench exits non-zero if any of them lies outside its tolerance.
