@@ -508,6 +508,23 @@ in 1 us and 100 us at code 616 with no nodeset, and the bias, DAC, replica and
 ring reach the normal state at tt, ss_hot and ff_cold, so the circuit does
 not hold the false state.
 
+False operating point of the ring's open band plates
+----------------------------------------------------
+``band_order`` read 328 codes at ss_hot in a clean-clone sign-off run, with
+the band set from the start at 954.89 MHz and switched in at 932.96 MHz.
+Printed node by node, the operating point of the band-21 deck held the open
+plates of bit 2 (``bop0_2`` and its five copies) at 188.5 V and their hold
+level ``hb2``, an inverter output, at -9.4 V; the band-10 deck held bit 1 at
+269.9 V and -12.2 V. The plates reach ``hb`` through ``res_xhigh_po``, whose
+body resistance the kit's model turns negative at some hundreds of volts
+across a short unit, so this is the resistor model's artefact again, at the
+ring. The open bit's last capacitor then ran at 188 V and the ring 2.4% fast.
+Every deck with the ring now starts each plate and each ``hb`` at
+mid-supply, near both of its levels (``ring_nodesets`` in
+``bench/common/loopdeck.py``, used by the ``ring``, ``osc``, ``model``,
+``startup`` and loop decks). Both decks then run at 932.97 and 932.96 MHz,
+0.218 codes apart (``signoff sim ... band_order --corner ss_hot``, schematic).
+
 The replica's enable drew current through its amplifier
 -------------------------------------------------------
 With the amplifier's pair widened to 30/0.5, ``vamp`` sat at 0.29 V instead
@@ -521,8 +538,12 @@ The filter resistor is noiseless in .noise
 A 7.7 MOhm ``res_xhigh_po`` unit gives 1.9 nV/rtHz in ngspice's ``.noise``,
 the noise of its head resistors alone, against 357 nV/rtHz for its body. The
 replica's 46.5 MOhm filter therefore adds no noise to ``vbp`` in ``.noise``,
-although its thermal noise is about 1.0 ps of the random-jitter estimate. It
-must be added from 4kTR and the filter's pole.
+although its thermal noise is about 1.0 ps of the random-jitter estimate.
+The ``model`` bench now adds it as its own source, ``vbp_filter``: the
+``vbp`` noise run writes both the output noise and the noise referred to a
+current into ``vbp``, whose ratio is the impedance there; a one-pole fit of
+its lowest points gives the resistance R, and the density is 4kT|Z|^2/R at
+the deck's temperature.
 
 Proportional sources at minimum width moved with the corner
 -----------------------------------------------------------

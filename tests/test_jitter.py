@@ -418,3 +418,46 @@ def test_integral_delay_turns_the_integral_term():
     for bad in (0, 2.5, -1):
         with pytest.raises(jitter.JitterError):
             jitter.BangBangLoop(beta=1e-12, integral=2e-15, fref=fref, integral_delay=bad)
+
+
+def one_pole(resistance, capacitance, freq):
+    return resistance ** 2 / (1 + (2 * math.pi * freq * resistance * capacitance) ** 2)
+
+
+def test_filter_thermal_of_one_pole():
+    freq = np.logspace(3, 8, 51)
+    resistance, density = jitter.filter_thermal(freq, one_pole(46.5e6, 0.85e-12, freq), 300.15)
+    assert resistance == pytest.approx(46.5e6, rel=1e-6)
+    # 4kTR below the pole, and kT/C over all frequencies
+    assert density[0] == pytest.approx(4 * 1.380649e-23 * 300.15 * 46.5e6 / (1 + (2 * math.pi * 1e3 * 46.5e6 * 0.85e-12) ** 2))
+    fine = np.logspace(-3, 12, 3001)
+    _, wide = jitter.filter_thermal(fine, one_pole(46.5e6, 0.85e-12, fine), 300.15)
+    assert float(np.sum(0.5 * (wide[1:] + wide[:-1]) * np.diff(fine))) == pytest.approx(1.380649e-23 * 300.15 / 0.85e-12, rel=0.02)
+
+
+def test_filter_thermal_scales_with_temperature_and_resistance():
+    freq = np.logspace(3, 8, 51)
+    _, cold = jitter.filter_thermal(freq, one_pole(40e6, 0.85e-12, freq), 233.15)
+    _, hot = jitter.filter_thermal(freq, one_pole(80e6, 0.85e-12, freq), 466.3)
+    # above both poles the density goes as T / (R C^2 f^2): the hotter, larger R gives the same
+    assert hot[-1] == pytest.approx(cold[-1], rel=1e-3)
+    assert hot[0] > 2 * cold[0]
+
+
+@pytest.mark.parametrize("kelvin", [0, -10, float("nan")])
+def test_filter_thermal_refuses_a_bad_temperature(kelvin):
+    freq = np.logspace(3, 8, 51)
+    with pytest.raises(jitter.JitterError):
+        jitter.filter_thermal(freq, one_pole(46.5e6, 0.85e-12, freq), kelvin)
+
+
+def test_filter_thermal_refuses_a_node_without_one_pole():
+    freq = np.logspace(3, 8, 51)
+    # a resonance near the lowest points is not one resistor into a capacitor
+    bumpy = one_pole(46.5e6, 0.85e-12, freq) * (1 + 0.5 * np.sin(freq / 300.0))
+    with pytest.raises(jitter.JitterError):
+        jitter.filter_thermal(freq, bumpy, 300.15)
+    with pytest.raises(jitter.JitterError):
+        jitter.filter_thermal(freq[:2], one_pole(46.5e6, 0.85e-12, freq[:2]), 300.15)
+    with pytest.raises(jitter.JitterError):
+        jitter.filter_thermal(freq, np.full_like(freq, np.nan), 300.15)

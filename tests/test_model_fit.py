@@ -37,6 +37,21 @@ def test_fit_recovers_the_ring():
     assert fitted["fit_worst_pct"] < 1e-9
 
 
+def test_fit_scales_the_lower_range():
+    gain = {"beta_s": 3.2e-12, "lsb_hz": 70e3, "band": 9}
+    measured = ring(1159e6, 0.0331, 3.2e-12, (12, 20, 28, 9))
+    assert "ring_f0" not in model_run.fit_ring(measured, gain)
+    fitted = model_run.fit_ring(measured, gain, 0.685)
+    assert fitted["ring_f0"] == pytest.approx(1159.0 * 0.685, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.46, 0.0, -0.685])
+def test_fit_refuses_a_lower_range_that_is_not_slower(ratio):
+    gain = {"beta_s": 3.2e-12, "lsb_hz": 70e3, "band": 9}
+    with pytest.raises(BenchError):
+        model_run.fit_ring(ring(1159e6, 0.0331, 3.2e-12, (12, 20, 28, 9)), gain, ratio)
+
+
 def test_fit_tells_a_steep_ring_from_a_shallow_one():
     gain = {"beta_s": 3e-12, "lsb_hz": 70e3, "band": 10}
     shallow = model_run.fit_ring(ring(1000e6, 0.02, 3e-12, (10, 20, 30)), gain)
@@ -76,3 +91,24 @@ def test_model_figures():
 def test_model_figures_missing_or_garbled_fail(log):
     with pytest.raises(BenchError):
         model_run.parse_model_figures(log)
+
+
+def test_deck_kelvin_reads_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.option seed=1\n.temp 125\n.param vdd=1.71\n")
+    assert model_run.deck_kelvin(header) == pytest.approx(398.15)
+    header.write_text("* ff_cold\n.TEMP -40\n")
+    assert model_run.deck_kelvin(header) == pytest.approx(233.15)
+
+
+@pytest.mark.parametrize("text", ["* no temperature\n.param vdd=1.8\n", ".temp 27\n.temp 125\n", ".temp hot\n"])
+def test_deck_kelvin_refuses_a_bad_header(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(BenchError):
+        model_run.deck_kelvin(header)
+
+
+def test_deck_kelvin_refuses_a_missing_header(tmp_path):
+    with pytest.raises(BenchError):
+        model_run.deck_kelvin(tmp_path / "absent.spice")

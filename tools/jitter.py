@@ -438,3 +438,34 @@ def transition_gain(sweep, values, low, high):
     if points[1] == points[0]:
         return float("inf")
     return abs((high - low) / (points[1] - points[0]))
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def filter_thermal(freq, impedance_sq, kelvin, fit_points=4, fit_tolerance=0.05):
+    """Thermal noise at a node fed through a series resistor from a stiff source.
+
+    The resistor's noise current 4kT/R flows into the node's impedance Z(f), so
+    the node sees 4kT |Z|^2 / R. R is Z's low-frequency limit, from a fit of
+    1/|Z|^2 = 1/R^2 + (f / (R fp))^2 (one pole) over the lowest points; the
+    fit must hold there within fit_tolerance. Returns R and the density in V^2/Hz.
+    """
+    freq, impedance_sq = check_spectrum(freq, impedance_sq, "filter impedance")
+    if not kelvin > 0:
+        raise JitterError(f"filter thermal: temperature {kelvin} K is not positive")
+    if freq.size < fit_points or fit_points < 3:
+        raise JitterError(f"filter thermal: {freq.size} points, at least {max(fit_points, 3)} needed for the fit")
+    if np.any(impedance_sq == 0):
+        raise JitterError("filter thermal: zero impedance")
+    low_f, low_z = freq[:fit_points], impedance_sq[:fit_points]
+    matrix = np.column_stack([np.ones(fit_points), low_f ** 2])
+    (intercept, slope), *_ = np.linalg.lstsq(matrix, 1.0 / low_z, rcond=None)
+    if intercept <= 0 or slope < 0:
+        raise JitterError("filter thermal: the lowest points do not fit one pole")
+    fitted = 1.0 / (intercept + slope * low_f ** 2)
+    if np.max(np.abs(fitted / low_z - 1)) > fit_tolerance:
+        raise JitterError("filter thermal: the lowest points depart from one pole by more than "
+                          f"{fit_tolerance:.0%}")
+    resistance = 1.0 / math.sqrt(intercept)
+    return resistance, 4 * BOLTZMANN * kelvin * impedance_sq / resistance

@@ -74,9 +74,24 @@ rref refsrc ref_clk 50
 BIAS_GATE_V = 0.6
 
 
-def nodesets(control, clock, vdd):
+def nodesets(control, clock, vdd, ring=None):
     nodes = [f"v({clock}.{copy}.{node})={vdd}" for copy in ("xd2sdiv", "xd2sout") for node in ("gn", "rn")]
     nodes += [f"v({control}.xbias.{node})={BIAS_GATE_V}" for node in ("vp", "vpf")]
+    return ".nodeset " + " ".join(nodes) + "\n" + ring_nodesets(ring or f"{clock}.xring", vdd)
+
+
+# The same resistor model holds the ring's open band plates: each plate is
+# pulled to its bit's hold level hbN through xhigh_po, and at ss, 1.71 V,
+# 125 C Newton settled with a plate near 190 to 270 V and hbN near -10 V,
+# where the open bit's last capacitor runs 2.4% fast. Every plate and hold
+# node starts at mid-supply, which is near both of its levels.
+RING_STAGE_NODES = ("op0", "on0", "op1", "on1", "op2", "on2")
+RING_BAND_BITS = 5
+
+
+def ring_nodesets(ring, vdd):
+    nodes = [f"v({ring}.hb{bit})={vdd / 2:g}" for bit in range(RING_BAND_BITS)]
+    nodes += [f"v({ring}.b{stage}_{bit})={vdd / 2:g}" for bit in range(RING_BAND_BITS) for stage in RING_STAGE_NODES]
     return ".nodeset " + " ".join(nodes) + "\n"
 
 

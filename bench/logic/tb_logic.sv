@@ -113,26 +113,50 @@ module tb_logic;
         end
     endtask
 
-    // Band whose mid-code frequency is nearest f at range 1, as calibration picks it
-    function automatic int band_for(input real f_mhz);
+    // Band whose mid-code frequency is nearest f at one range
+    function automatic int band_in(input real f_mhz, input int at_range);
         real best, here;
-        band_for = 0;
+        band_in = 0;
         best = 1.0e9;
         for (int b = 0; b < 32; b++) begin
-            here = ring_model.freq_mhz(1, b, 512, 1.0, 0.0) / f_mhz - 1.0;
+            here = ring_model.freq_mhz(at_range, b, 512, 1.0, 0.0) / f_mhz - 1.0;
             here = here < 0 ? -here : here;
             if (here < best) begin
                 best = here;
-                band_for = b;
+                band_in = b;
             end
         end
     endfunction
 
-    function automatic int code_at(input int n);
-        return ring_model.code_for(n * FREF_MHZ, 1, band_for(n * FREF_MHZ));
+    function automatic bit in_dac(input real f_mhz, input int at_range);
+        int at_code;
+        at_code = ring_model.code_for(f_mhz, at_range, band_in(f_mhz, at_range));
+        return at_code >= 0 && at_code <= 1023;
     endfunction
 
+    // Range that calibration picks: the default range 1 wherever it reaches f
+    // inside the DAC, else the first range that does (range 0 below, 2 and 3
+    // above); range 1 if none does, so that the caller reports the code
+    function automatic int range_for(input real f_mhz);
+        range_for = 1;
+        if (!in_dac(f_mhz, 1))
+            for (int r = 3; r >= 0; r--)
+                if (r != 1 && in_dac(f_mhz, r))
+                    range_for = r;
+    endfunction
+
+    function automatic int band_for(input real f_mhz);
+        return band_in(f_mhz, range_for(f_mhz));
+    endfunction
+
+    function automatic int code_at(input int n);
+        return ring_model.code_for(n * FREF_MHZ, range_for(n * FREF_MHZ), band_for(n * FREF_MHZ));
+    endfunction
+
+    // The entry of N, and the range that reaches it when that is not the one set
     task automatic train(input int n, input int code_offset);
+        if (range_for(n * FREF_MHZ) != dut.range_reg)
+            write(BAND, {9'd0, 2'(range_for(n * FREF_MHZ)), 5'(band_for(n * FREF_MHZ))});
         write(INDEX, 16'(n - 12));
         write(TABLE, {1'b1, 5'(band_for(n * FREF_MHZ)), 10'(code_at(n) + code_offset)});
     endtask
@@ -319,8 +343,8 @@ module tb_logic;
     task automatic model_figures();
         for (int n = 12; n <= 20; n += 4)
             if (code_at(n) < 0 || code_at(n) > 1023)
-                $fatal(1, "model: N = %0d needs code %0d in band %0d, outside the DAC",
-                       n, code_at(n), band_for(n * FREF_MHZ));
+                $fatal(1, "model: N = %0d needs code %0d in band %0d of range %0d, outside the DAC",
+                       n, code_at(n), band_for(n * FREF_MHZ), range_for(n * FREF_MHZ));
         measure_step(16, 20, step_error, step_overshoot, step_first);
         if (step_first < 0)
             $display("model: the new ratio never reached the divider");

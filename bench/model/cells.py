@@ -8,6 +8,8 @@ RING_INNER = {"nref": "xring.nref", "fref": "xring.fref"}
 # instance names, so that the loop decks' nodeset names reach them
 CONTROL = "xcontrol"
 CLOCK = "xclock"
+# The ring sits at the top, where the bench holds and probes its nodes
+RING = "xring"
 
 # Nodes where the resistor model's false operating points show
 START_NODES = (f"{CLOCK}.xd2sdiv.gn", f"{CLOCK}.xd2sout.gn", f"{CONTROL}.xbias.vp", f"{CONTROL}.xbias.vpf")
@@ -28,12 +30,14 @@ def dac_levels(code):
     return levels
 
 
-def band_levels(band):
-    """Band bits, with the coarse range at its default."""
+def band_levels(band, range_code=RANGE):
+    """Band bits and the coarse range, by default range 1."""
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} out of range")
+    if not 0 <= range_code < 4:
+        raise ValueError(f"range {range_code} out of range")
     levels = {f"band{i}": (band >> i) & 1 for i in range(5)}
-    levels.update({f"range{i}": (RANGE >> i) & 1 for i in range(2)})
+    levels.update({f"range{i}": (range_code >> i) & 1 for i in range(2)})
     return levels
 
 
@@ -53,7 +57,7 @@ def idac(enable, wake, ibias, out):
 def ring_core(itail, fast, vbp, run):
     bands = " ".join(band_levels(0))
     outputs = " ".join(RING_OUTPUTS)
-    return f"xring {itail} {fast} {vbp} {bands} {run} {outputs} vdd 0 ring_core"
+    return f"{RING} {itail} {fast} {vbp} {bands} {run} {outputs} vdd 0 ring_core"
 
 
 def replica_bias(short, enable, ibias, vbp):

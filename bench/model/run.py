@@ -53,6 +53,14 @@ STEP_PS = 5
 FIT_PERIODS = 8
 FIT_HALF_SPAN = 32
 NUDGE_UA = 5.0
+# vbp is held at its level in the upper-code run and raised by this much; a
+# current pulled from vbp would meet the replica filter's 40 to 53 MOhm, and
+# 5 uA drove vbp to -0.43 V at ff_cold
+VBP_STEP_V = 0.01
+# Range 0 at band 0, against range 1 there, scales the ring model's lower
+# range for the Ns that range 1 does not reach inside the DAC (N = 12 at ff_cold)
+LOW_RANGE = 0
+LOW_RANGE_BAND = 0
 
 # Kicks: 20 in one run, alternately on op0 and on0, each settling for two
 # periods and fitted over three before and three after
@@ -152,35 +160,33 @@ class Bench:
             "cw_ckout ckout 0 5f",
             cells.kit_buffer("loaddiv", "ckdiv", "ckdiv_next"),
             cells.kit_buffer("loadout", "ckout", "ckout_next"),
-            "inudge vbp 0 dc 0",
             # Start the converters' inputs at their stopped level and the bias gates
             # inside their range, as in the loop decks. The xhigh_po model's body
             # resistance turns negative beyond 2.7 kV across the bias filter's 1000
             # squares, so a tuning run at tt settled with vpf at 4.7e8 V, vp at -0.75 V
             # and 1.59 mA in itail, the resistor's 0.94 mA leaving vpf through rshunt.
-            nodesets(cells.CONTROL, cells.CLOCK, self.vdd).rstrip(),
+            nodesets(cells.CONTROL, cells.CLOCK, self.vdd, ring=cells.RING).rstrip(),
         ])
 
-    def levels(self, band, code, decision):
+    def levels(self, band, code, decision, range_code=cells.RANGE):
         levels = dict(cells.dac_levels(code))
-        levels.update(cells.band_levels(band))
+        levels.update(cells.band_levels(band, range_code))
         levels.update({"en": 1, "stby": 0, "wake": 0, "run": 1, "kp0": 0, "kp1": 0, "kp2": 0,
                        "early": int(decision == "early"), "late": int(decision == "late")})
         return levels
 
     def ring_runs(self, name, title, runs, step_ps, stop_ns, extra=""):
-        """One deck of ring runs; each run is (tag, band, code, decision, nudge in uA)."""
+        """One deck of ring runs; each run is (tag, band, code, decision, range)."""
         first = runs[0]
         body = self.logic(self.levels(*first[1:4])) + "\n" + self.oscillator() + "\n" + extra
         saved = "v(op0) v(on0) i(vsense_itail) i(vsense_fast) v(vbp) "
         saved += " ".join(f"v({node})" for node in cells.START_NODES)
         control = []
         waves = []
-        for tag, band, code, decision, nudge in runs:
-            for net, level in self.levels(band, code, decision).items():
+        for tag, band, code, decision, range_code in runs:
+            for net, level in self.levels(band, code, decision, range_code).items():
                 if net != "run":
                     control.append(f"alter vs_{net} dc = {self.vdd * level:g}")
-            control.append(f"alter inudge dc = {nudge * 1e-6:g}")
             wave = self.env["dir"] / f"{name}_{tag}.txt"
             control += [f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p", "set wr_singlescale", "set wr_vecnames",
                         f"wrdata {wave} {saved}", "destroy all"]
@@ -207,7 +213,7 @@ class Bench:
             for part in range(PROCESSES):
                 chosen = bands[part::PROCESSES]
                 if chosen:
-                    runs = [(f"b{band:02d}", band, 512, "early", 0.0) for band in chosen]
+                    runs = [(f"b{band:02d}", band, 512, "early", cells.RANGE) for band in chosen]
                     decks.append((chosen, *self.ring_runs(f"search{len(measured)}_{part}", "band search", runs,
                                                           SEARCH_STEP_PS, stop)))
             self.run([deck for _, deck, _ in decks])
@@ -217,6 +223,12 @@ class Bench:
                     note(f"model: band {band:2d} at code 512: {measured[band] / 1e6:.2f} MHz")
 
         measure_bands(list(SEARCH_BANDS))
+        deck, (wave,) = self.ring_runs("search_low_range", "lower range", [
+            (f"r{LOW_RANGE}b{LOW_RANGE_BAND:02d}", LOW_RANGE_BAND, 512, "early", LOW_RANGE)], SEARCH_STEP_PS, stop)
+        self.run([deck])
+        self.low_range_ratio = self.ring_figures(wave)["freq"] / measured[LOW_RANGE_BAND]
+        note(f"model: band {LOW_RANGE_BAND} at code 512 in range {LOW_RANGE}: "
+             f"{self.low_range_ratio:.4f} of range {cells.RANGE}")
         for _ in range(3):
             below = [b for b, f in measured.items() if f <= TARGET_HZ]
             above = [b for b, f in measured.items() if f > TARGET_HZ]
@@ -241,11 +253,11 @@ class Bench:
         return band, code
 
     def tuning(self, band, code):
-        """Tuning gains from six short runs: two codes, both decisions, vbp nudged, and nref
-        nudged against the same run with vbp held in both."""
+        """Tuning gains from six short runs: two codes and both decisions, then vbp held at
+        the upper-code run's level, raised, and with current into nref."""
         low, high = code - FIT_HALF_SPAN, code + FIT_HALF_SPAN
-        runs = [("low", band, low, "early", 0.0), ("high", band, high, "early", 0.0),
-                ("late", band, high, "late", 0.0), ("nudge", band, high, "early", NUDGE_UA)]
+        runs = [("low", band, low, "early", cells.RANGE), ("high", band, high, "early", cells.RANGE),
+                ("late", band, high, "late", cells.RANGE)]
         stop = MEASURE_FROM_NS + 1.1 * (FIT_PERIODS + 2)
 
         # One deck a run, each from its own operating point
@@ -254,14 +266,15 @@ class Bench:
         waves = [wave for _, deck_waves in decks for wave in deck_waves]
         figures = {tag: self.ring_figures(wave) for (tag, *_), wave in zip(runs, waves)}
 
-        # The tail mirror's gain: vbp held at its level in the high run, so the
-        # replica, which sees only itail, stays out of it
+        # vbp held at its level in the high run: raised for its own gain, and
+        # with current into nref for the tail mirror's, where the replica, which
+        # sees only itail, must stay out
         held = []
-        for tag, nudge in (("held", 0.0), ("mirror", NUDGE_UA)):
-            extra = (f"vhold_vbp vbp 0 dc {figures['high']['vbp']:.6f}\n"
+        for tag, raise_v, nudge in (("held", 0.0, 0.0), ("raised", VBP_STEP_V, 0.0), ("mirror", 0.0, NUDGE_UA)):
+            extra = (f"vhold_vbp vbp 0 dc {figures['high']['vbp'] + raise_v:.6f}\n"
                      f"inudge_nref 0 {cells.RING_INNER['nref']} dc {nudge * 1e-6:g}")
-            held.append((tag, self.ring_runs(f"tuning_{tag}", "tail mirror gain", [(tag, band, high, "early", 0.0)],
-                                             STEP_PS, stop, extra)))
+            held.append((tag, self.ring_runs(f"tuning_{tag}", "held vbp gains",
+                                             [(tag, band, high, "early", cells.RANGE)], STEP_PS, stop, extra)))
         self.run([deck for _, (deck, _) in held])
         for tag, (_, (wave,)) in held:
             figures[tag] = self.ring_figures(wave)
@@ -275,16 +288,16 @@ class Bench:
                             / (figures["high"]["itail"] - figures["low"]["itail"]))
         gain["fast_hz_per_a"] = ((figures["late"]["freq"] - figures["high"]["freq"])
                                  / (figures["late"]["ifast"] - figures["high"]["ifast"]))
-        gain["vbp_hz_per_v"] = ((figures["nudge"]["freq"] - figures["high"]["freq"])
-                                / (figures["nudge"]["vbp"] - figures["high"]["vbp"]))
+        gain["vbp_hz_per_v"] = ((figures["raised"]["freq"] - figures["held"]["freq"])
+                                / (figures["raised"]["vbp"] - figures["held"]["vbp"]))
         gain["mirror_hz_per_a"] = (figures["mirror"]["freq"] - figures["held"]["freq"]) / (NUDGE_UA * 1e-6)
         step = figures["late"]["freq"] - figures["high"]["freq"]
         if gain["lsb_hz"] <= 0 or gain["hz_per_a"] <= 0:
             raise BenchError(f"the ring does not speed up with the DAC code ({gain['lsb_hz']:.4g} Hz a code)")
         if step <= 0:
             raise BenchError(f"the ring runs {-step / 1e3:.1f} kHz slower after late than after early")
-        if abs(figures["nudge"]["vbp"] - figures["high"]["vbp"]) < 1e-3:
-            raise BenchError("the vbp nudge moved vbp by less than 1 mV")
+        if abs(figures["raised"]["vbp"] - figures["held"]["vbp"] - VBP_STEP_V) > 0.01 * VBP_STEP_V:
+            raise BenchError("the held vbp did not rise by its step")
         if gain["mirror_hz_per_a"] <= 0:
             raise BenchError(f"the ring does not speed up with current into nref "
                              f"({gain['mirror_hz_per_a'] / 1e12:.4g} MHz/uA)")
@@ -385,7 +398,8 @@ class Bench:
         body = base + self.holds(outputs + [("itail", "itail")]) + "\n" + "iprobe 0 vbp dc 0 ac 1\n"
         body += f"iprobe_nref 0 {cells.RING_INNER['nref']} dc 0 ac 0\n"
         alters = [(f"vh_{name} dc", states[0][name]) for name, _ in outputs] + [("vh_itail dc", means["itail"])]
-        steps = [(alters, "v(vbp)", "iprobe", chain_waves["vbp"], "onoise_spectrum"),
+        # inoise is onoise over |Z| at vbp, so the two give the filter's impedance
+        steps = [(alters, "v(vbp)", "iprobe", chain_waves["vbp"], "onoise_spectrum inoise_spectrum"),
                  ([("iprobe acmag", 0), ("iprobe_nref acmag", 1)], f"v({cells.RING_INNER['nref']})", "iprobe_nref",
                   chain_waves["nref"], "inoise_spectrum")]
         replica = self.write("noise_replica", "replica and tail mirror noise", body, self.noise_control(steps),
@@ -493,6 +507,21 @@ def check_start(wave, columns, vdd):
         worst = level.max() if level.max() - vdd > -level.min() else level.min()
         if not -0.5 <= worst <= vdd + 0.5:
             raise BenchError(f"{wave.name}: {name} reaches {worst:.4g} V, outside the supply")
+
+
+def deck_kelvin(header):
+    """Temperature of the decks, from the .temp line of signoff's header."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise BenchError(f"{header}: cannot read the header ({error.strerror})") from error
+    found = re.findall(r"^\s*\.temp\s+(\S+)\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"{header}: {len(found)} .temp lines, one needed")
+    try:
+        return float(found[0]) + 273.15
+    except ValueError as error:
+        raise BenchError(f"{header}: unreadable temperature '{found[0]}'") from error
 
 
 def spectrum_file(path, name):
@@ -648,9 +677,13 @@ ESTIMATE_CORNERS = ("tt",)
 MODEL_FIT_LIMIT = 0.10
 
 
-def fit_ring(measured, gain):
+def fit_ring(measured, gain, low_range_ratio=None):
     """Range 1 of the ring model, f = F / (1 + c (31 - band)) (1 + g (code - 512)), from
-    the band search at code 512 (decision early) and the tuning runs."""
+    the band search at code 512 (decision early) and the tuning runs; range 0 scaled
+    from range 1 by the ratio of the two at one band, when it is given."""
+    if low_range_ratio is not None and not 0 < low_range_ratio < 1:
+        raise BenchError(f"model fit: range {LOW_RANGE} runs {low_range_ratio:.4g} times range {cells.RANGE}, "
+                         f"not slower")
     if len(measured) < 3:
         raise BenchError(f"model fit: {len(measured)} bands measured, at least 3 needed")
     beta = gain["beta_s"] * FREF
@@ -668,6 +701,8 @@ def fit_ring(measured, gain):
     fitted = {"ring_f1": top / 1e6, "ring_band_cap": band_cap,
               "ring_dac_gain": gain["lsb_hz"] * (1 - beta) / measured[gain["band"]],
               "prop_beta_ps": gain["beta_s"] * 1e12, "fit_worst_pct": 100 * worst}
+    if low_range_ratio is not None:
+        fitted[f"ring_f{LOW_RANGE}"] = top / 1e6 * low_range_ratio
     for band in sorted(measured):
         fitted[f"ring_b{band}"] = measured[band] / (1 - beta) / 1e6
     return fitted
@@ -717,7 +752,7 @@ def main():
          f"{gain['hz_per_a'] / 1e12:.4f} MHz/uA on itail, beta {gain['beta_s'] * 1e12:.3f} ps")
 
     # Block models at this corner, then the model loop
-    parameters = fit_ring(bench.measured, gain)
+    parameters = fit_ring(bench.measured, gain, bench.low_range_ratio)
     for key, value in parameters.items():
         print(f"{key} = {value:.6g}")
     figures = model_loop(env, parameters)
@@ -753,6 +788,16 @@ def main():
          f"vbp {math.sqrt(chain['vbp'](1e6)) * 1e9:.2f} nV/rtHz")
     reference_rms = detector_jitter(detector_waves, slews, trips)
 
+    # The filter resistor's own noise on vbp, which ngspice leaves out: the kit's
+    # xhigh_po body is noiseless in .noise, so 4kT|Z|^2/R is added from the
+    # impedance that the vbp run sees and the deck's temperature
+    vbp_freq, vbp_out = spectrum_file(chain_waves["vbp"], "onoise_spectrum")
+    _, vbp_in = spectrum_file(chain_waves["vbp"], "inoise_spectrum")
+    filter_ohm, filter_density = jitter.filter_thermal(vbp_freq, vbp_out / vbp_in, deck_kelvin(env["header"]))
+    chain["vbp_filter"] = jitter.Spectrum(vbp_freq, filter_density, what="vbp filter")
+    note(f"model: vbp filter {filter_ohm / 1e6:.2f} MOhm, {math.sqrt(chain['vbp_filter'](1e6)) * 1e9:.2f} nV/rtHz "
+         f"at 1 MHz")
+
     # Output phase densities in s^2/Hz
     radian = (2 * math.pi * freq) ** 2
 
@@ -775,7 +820,8 @@ def main():
                   "itail": chain_source("itail", gain["hz_per_a"]),
                   "tail_mirror": chain_source("nref", gain["mirror_hz_per_a"]),
                   "fast_port": chain_source("fast", gain["fast_hz_per_a"]),
-                  "vbp": chain_source("vbp", gain["vbp_hz_per_v"])}
+                  "vbp": chain_source("vbp", gain["vbp_hz_per_v"]),
+                  "vbp_filter": chain_source("vbp_filter", gain["vbp_hz_per_v"])}
 
     def free_running(f):
         return sum(source(f) for source in oscillator.values())
@@ -792,10 +838,10 @@ def main():
 
     print("Random-jitter estimate from simulated sensitivities and device noise (no transient noise)")
     print(f"rj_ps = {total * 1e12:.3f}")
-    for name in ("ring_thermal", "ring_flicker", "itail", "tail_mirror", "fast_port", "vbp",
+    for name in ("ring_thermal", "ring_flicker", "itail", "tail_mirror", "fast_port", "vbp", "vbp_filter",
                  "reference_detector", "quantisation"):
         print(f"rj_{name}_ps = {parts[name] * 1e12:.3f}")
-    tail = math.sqrt(sum(parts[name] ** 2 for name in ("itail", "tail_mirror", "fast_port", "vbp")))
+    tail = math.sqrt(sum(parts[name] ** 2 for name in ("itail", "tail_mirror", "fast_port", "vbp", "vbp_filter")))
     print(f"rj_tail_chain_ps = {tail * 1e12:.3f}")
     print(f"loop_solved = {int(solved)}")
     print(f"sigma_ps = {chosen['sigma'] * 1e12:.3f}")
@@ -807,6 +853,7 @@ def main():
     print(f"tuning_mhz_per_ua = {gain['hz_per_a'] / 1e12:.5f}")
     print(f"mirror_mhz_per_ua = {gain['mirror_hz_per_a'] / 1e12:.5f}")
     print(f"vbp_mhz_per_v = {gain['vbp_hz_per_v'] / 1e6:.3f}")
+    print(f"vbp_filter_mohm = {filter_ohm / 1e6:.3f}")
     print(f"isf_rms = {isf['op0'].rms * charge_max:.4f}")
     print(f"isf_dc = {isf['op0'].dc * charge_max:.4f}")
     print(f"ring_freq_mhz = {freq / 1e6:.3f}")
