@@ -367,9 +367,11 @@ Findings of the review of the second release
 
 The cells, benches, logic and model of the release in progress were read
 and run by reviewers who had no part in them. The rows below are those that
-the closed-loop bench and its CPU time answer. The others (W1 to W4, W9 to
-W19, W22, W23, Q1 to Q3 and Q5) are repaired in later work and stand in
-``signoff/pending`` until then.
+the closed-loop bench and its CPU time answer, and those that the quiet
+replica, the finer proportional steps and the random-jitter estimate answer
+(W1, W4, W15, Q2 and Q5). The others (W2, W3, W9 to W14, W16 to W19, W22,
+W23, Q1 and Q3) are repaired in later work and stand in ``signoff/pending``
+until then.
 
 .. list-table::
    :header-rows: 1
@@ -466,6 +468,69 @@ W19, W22, W23, Q1 to Q3 and Q5) are repaired in later work and stand in
      - Every transistor run keeps its one 10 ps step from time zero,
        because the preset replaces the writes. The CPU time of each bench
        and of the whole ``.ci/run``, in the README.
+
+   * - W1
+     - blocker
+     - The replica's input mirror set the random jitter: 169 nV/rtHz on
+       ``vbp`` at 1 MHz, 73% of it from that mirror, at about 0.94 GHz/V.
+       The replica is now fed from a fixed current of the bias, so ``vbp``
+       carries none of the DAC's tuning, and reaches the loads through a
+       filter of 46.4 MOhm and about 0.85 pF (near 4 kHz) whose short the
+       logic closes at range changes and wake only.
+     - The ``model`` bench's ``.noise`` run on ``vbp`` at the loads, 1 kHz
+       to 100 MHz, and its shares of ``rj_ps`` at tt: 0.363 ps from the
+       replica (0.12 nV/rtHz at 1 MHz) and 0.467 ps from the filter
+       resistor, against 3 ps (block run, schematic). ``vbp`` carries no
+       tuning, so no short closes at a step; ``step_settling`` and
+       ``step_overshoot`` come from the model loop at every corner
+       (0.0302% at tt, block run).
+   * - W4
+     - blocker
+     - The ``model`` bench's tuning run at tt settled on a second operating
+       point (1.589 mA of ``itail``, 2151 MHz). Printed node by node, the
+       bias's ``vpf`` sat at 4.7e8 V behind its ``res_xhigh_po`` filter,
+       whose modelled body resistance turns negative at some kilovolts: an
+       artefact of the resistor model. Every deck carries a nodeset with
+       its reason beside it (``nodesets()`` in
+       ``bench/common/loopdeck.py``), which now also starts the ring's open
+       band plates at mid-supply, where the same model held one at 188 V at
+       ss_hot.
+     - The ``startup`` bench (``make startup``): bias, DAC, replica and
+       ring from supply ramps of 1 us and 100 us at code 616 with no
+       nodeset reach the nodeset run's state at tt, ss_hot and ff_cold.
+       The ``model`` bench rejects a run whose ``gn``, ``vp`` or ``vpf``
+       leaves the supply range, and runs to its end at tt (4.951 ps,
+       block run, schematic). ``band_order`` at ss_hot: 0.218 codes with
+       the plates' nodeset, 328 codes without.
+   * - W15
+     - minor
+     - The swing's reference was 0.6 VDD, so range 1 lost 12.6% from 1.71
+       to 1.89 V at ss, -40 C. Its low level is now a PMOS lvt diode drop
+       below VDD, which does not scale with VDD.
+     - The ``osc`` bench prints the ring's supply sensitivity
+       (``supply_sens_*``) at every corner of the sign-off run; at tt,
+       +24.3 %/V in a block run (-24.6 %/V before the repair).
+   * - Q2
+     - major
+     - A proportional trim that stopped at 8 ps could not give the wake its
+       x4. ``prop_path`` and ``kp[2:0]`` give eight steps about 1.4 times
+       apart (weights 5 to 56, 2.08 to 23.2 ps at tt).
+     - ``tb_gain`` (the GAIN register and the eight weights) and the
+       ``model`` bench, which solves sigma and bandwidth at every step: at
+       tt the smallest step (2.14 ps) gives 3.33 MHz, above the plan's 1.5
+       to 2.7 MHz, and the wake with the x4 boost is not built; both stay
+       in ``signoff/pending`` (``review-q2-kp-steps``, ``logic-kp-boost``).
+   * - Q5
+     - major
+     - A spot limit at 1 MHz and a 50 kHz pole did not bound the replica's
+       share. ``vbp``'s share of the random jitter is now judged over the
+       band, with the filter's pole near 4 kHz, and the filter resistor's
+       thermal noise, which ngspice's ``.noise`` leaves out for the kit's
+       xhigh_po body, is added from 4kT|Z|^2/R.
+     - The ``model`` bench at tt: ``rj_vbp_ps`` 0.363 and
+       ``rj_vbp_filter_ps`` 0.467, together 0.59 ps against 3 ps (block
+       run, schematic). ``tests/test_jitter.py`` checks the added density
+       against the kT/C integral of a known one-pole filter.
 
 Planted faults
 --------------

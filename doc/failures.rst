@@ -342,6 +342,12 @@ moved from x4 (9.95 MHz, sigma 15.7 ps) to x2 (0.83 MHz, sigma 56.2 ps): the
 ``model`` bench's block run on the final cells gives 56.1 ps, against 23.7 ps
 with x4 before the repair.
 
+The third attempt fed the replica from a fixed current behind a filter near
+4 kHz, gave the proportional path eight steps 1.4 times apart, and added the
+filter resistor's thermal noise to the estimate: the ``model`` bench at tt
+gives 4.951 ps (block run, schematic), which meets the row. Each attempt's
+record is in ``doc/attempts/``.
+
 Replica settling at ss_hot
 --------------------------
 The replica's ``vbp`` settled within 10 mV in 5.81 ns at ss_hot against

@@ -2,7 +2,7 @@
 
 WANDL is a clock generator for the per-tile clock of a many-core SoC on SKY130 at 1.8 V. It is a bang-bang digital PLL that multiplies a 50 MHz reference by an integer N from 12 to 20 (600 to 1000 MHz). A step between operating points needs no relock: the new divider ratio and a learned integral code take effect on the same divided edge (two-point injection), and a sign-sign LMS keeps the table of codes, one entry per N, matched to the ring's nonlinear tuning curve (adaptive piecewise-linear predistortion).
 
-This release repairs the analog blocks that the review of v0.1 found faulty (v0.2a) and begins the complete logic (v0.2b): the settings cross into the divided clock as one bundle, the decision is taken on the falling reference edge, and real-number models of the blocks close the logic's loops in a self-checking logic bench and in the model bench at every corner. The whole transistor loop locks in one run from a preset of the logic at tt, ss_hot and ff_cold, and both detector inputs are driven through matched stages, so the mean phase error in lock is -1.5, +4.0 and -3.1 ps at the three corners. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
+This release repairs the analog blocks that the review of v0.1 found faulty (v0.2a) and begins the complete logic (v0.2b): the settings cross into the divided clock as one bundle, the decision is taken on the falling reference edge, and real-number models of the blocks close the logic's loops in a self-checking logic bench and in the model bench at every corner. The whole transistor loop locks in one run from a preset of the logic at tt, ss_hot and ff_cold, and both detector inputs are driven through matched stages, so the mean phase error in lock is -1.5, +4.0 and -3.1 ps at the three corners. The replica is fed from a fixed current behind a filter near 4 kHz, so `vbp` carries none of the loop's tuning, the proportional path has eight steps about 1.4 times apart, and the random-jitter estimate at tt is 4.95 ps against 12 ps. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ This release repairs the analog blocks that the review of v0.1 found faulty (v0.
 
 Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches, and each names the run that made it. "Block run" means `signoff sim signoff/wandl.toml BENCH --corner C` of this release's cells; "sign-off" means the whole `signoff run signoff/wandl.toml` of `.ci/run` on a clean clone, whose log holds every figure by corner.
 
-The sign-off figures below come from commit ac6882e, before the replica was fed from a fixed current behind its 46.5 MOhm filter, the DAC's span was widened 2.56 times and the proportional path got eight steps. On the present cells only block runs at tt exist: the `osc` bench gives 384.1 to 1730.3 MHz with 62.9% least overlap and +24.3 %/V of supply sensitivity (the earlier cells gave -24.6 %/V), `ring_replica` 7.7 ns (the row asks 5 ns, listed in `signoff/pending`), `ring_gain` 5.08 and the `idac` benches the figures in `bench/idac/README.md`. The whole sign-off has not been run on the present cells.
+The sign-off figures below come from commit ac6882e, before the replica was fed from a fixed current behind its 46.5 MOhm filter, the DAC's span was widened 2.56 times and the proportional path got eight steps. On the present cells block runs exist: the `osc` bench at tt gives 384.1 to 1730.3 MHz with 62.9% least overlap and +24.3 %/V of supply sensitivity (the earlier cells gave -24.6 %/V), `ring_replica` 7.7 ns (the row asks 5 ns, listed in `signoff/pending`), `ring_gain` 5.08, `band_order` at ss_hot 0.218 codes, the `idac` benches the figures in `bench/idac/README.md`, and the `model` bench at tt and ff_cold the figures under Model and Random jitter below.
 
 ### Oscillator
 
@@ -144,33 +144,40 @@ The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inpu
 
 ### Model
 
-The `model` bench fits the ring model at each corner from its own ring runs on the schematic netlists: the frequency of range 1 at code 512 in bands 0, 4, 12, 20 and 28 and those near 1000 MHz, the DAC gain and the proportional step, each corrected for the detector's decision that the runs held. It then runs the logic around the fitted models in Icarus, as the logic bench does, and prints the step and wake figures with the fitted parameters. The DAC, replica and ring lags are not in the model yet (the `agree` bench will measure them), so the step's error is only the logic's and the table's.
+The `model` bench fits the ring model at each corner from its own ring runs on the schematic netlists: the frequency of range 1 at code 512 in bands 0, 4, 12, 20 and 28 and those near 1000 MHz, range 0 at band 0, the DAC gain and the proportional step, each corrected for the detector's decision that the runs held. It then runs the logic around the fitted models in Icarus, as the logic bench does, each N trained in the range that calibration would pick, and prints the step and wake figures with the fitted parameters. The DAC, replica and ring lags are not in the model yet (the `agree` bench will measure them), so the step's error is only the logic's and the table's.
 
-| Figure | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Largest frequency error from the 10th cycle after an 800 to 1000 MHz step, table trained (`step_settling`) | at most 0.5% | not measured | 0.026 | 0.037% |
-| Overshoot of that step (`step_overshoot`) | under 1% | not measured | 0.026 | 0.037% |
-| Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | not measured | 510 (not met) | 151 (not met) |
-| Fitted band 31 (range 1, code 512), DAC gain, proportional step | | | 1228.4 MHz, 5.90e-5 a code, 2.50 ps | 1302.1 MHz, 5.52e-5 a code, 5.82 ps |
+| Figure | Limit | tt | ff_cold |
+|---|---|---|---|
+| Largest frequency error from the 10th cycle after an 800 to 1000 MHz step, table trained (`step_settling`) | at most 0.5% | 0.0302% | 0.0364% |
+| Overshoot of that step (`step_overshoot`) | under 1% | 0.0302% | 0.0364% |
+| Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | 449 (not met) | 291 (not met) |
+| Fitted band 31 (range 1, code 512), range 0 over range 1 at band 0, DAC gain, proportional step | | 1240.7 MHz, 0.716, 7.31e-5 a code, 2.14 ps | 1357.0 MHz, 0.852, 1.09e-4 a code, 3.45 ps |
+| CPU of the bench | 15 min (plan) | 972 s | 535 s |
 
-The figures come from the `model` bench of the first of the two sign-off runs below (528 and 395 s of CPU at ss_hot and ff_cold). At tt the bench stops before its model loop: its tuning run at the chosen code + 32 with early decisions settles on a false operating point, with the DAC at 1.59 mA, the ring at 2.15 GHz and `vbp` at 0.14 V, both in a deck of its own and in a deck shared with the code - 32 run, while the same code with late decisions and the code - 32 run settle normally (`signoff/pending`). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the x1 proportional step slews it at 2.5 to 5.8 ps a cycle.
+The figures come from block runs of the `model` bench at tt and ff_cold on the cells of commit 8a0ddf2 (schematic, model loop in Icarus). At ff_cold range 1 does not reach 600 MHz inside the DAC (band 0 runs at 643 MHz at mid-code), so the bench trains N = 12 in range 0. The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the smallest proportional step slews it at 2 to 3.5 ps a cycle.
 
 ### Random jitter
 
-The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, and the bang-bang loop with the detector's sigma and the bandwidth solved together, the integral path applied four cycles after its decision as the crossing gives it. It is an estimate, not a measurement of a noisy transient. On the final cells it gives no figure, because the bench stops at its tuning run at tt (above). The last estimate, 56.1 ps against the 12 ps row, comes from a block run of the `model` bench with the repaired replica and the DAC sizes of a DNL attempt that was later dropped (1254 s of CPU). The repaired replica's noise on `vbp` fell to 168 nV/rtHz at 1 MHz, and the sigma and bandwidth solved together moved the trim nearest 2 MHz from x4 (9.95 MHz, sigma 15.7 ps) to x2 (0.83 MHz, sigma 56.2 ps), as the second of the earlier attempts had shown. `random_jitter` stays in `signoff/pending`.
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, the filter resistor's thermal noise on `vbp` added from 4kT|Z|²/R (the kit's xhigh_po body is noiseless in ngspice's `.noise`), and the bang-bang loop with the detector's sigma and the bandwidth solved together, the integral path applied four cycles after its decision as the crossing gives it. It is an estimate, not a measurement of a noisy transient. A block run of the `model` bench at tt on the cells of commit 8a0ddf2 (schematic, 972 s of CPU) gives 4.951 ps against the 12 ps row (and the 9 ps stretch goal):
 
 | Source | Share of rj_ps at tt |
 |---|---|
-| Ring, thermal | 5.99 ps |
-| Ring, flicker | 1.15 ps |
-| Bias, DAC, ring tail mirror, proportional port and replica (`vbp`) | 54.9 ps |
-| Reference and detector | 0.005 ps |
-| Bang-bang quantisation | 9.65 ps |
-| Total (root sum square) | 56.1 ps |
+| Ring, thermal | 3.223 ps |
+| Ring, flicker | 0.359 ps |
+| Bias, DAC and the ring's input diode, at `itail` | 1.526 ps |
+| Ring tail mirror, at `nref` | 2.867 ps |
+| Proportional path and fast mirror, at `fast` | 0.338 ps |
+| Replica, on `vbp` | 0.363 ps |
+| Replica filter resistor, on `vbp` | 0.467 ps |
+| Reference and detector | 0.013 ps |
+| Bang-bang quantisation | 1.727 ps |
+| Total (root sum square) | 4.951 ps |
 
-That run's tuning step gives 69.4 kHz a code and a proportional step of 3.31 ps at band 25, and the `itail` chain 25.9 pA/rtHz at 1 MHz. Before the replica's repair the estimate was 23.7 ps with x4 at 4.68 MHz, and with the v0.1 bias chain 155 ps. `doc/phase_noise_tt.png` shows the phase noise by source from that block run, written by the `model` bench at tt.
+The loop solves at the smallest proportional step, kp 0 (2.14 ps at band 24, code 589): sigma 4.96 ps and a bandwidth of 3.33 MHz, above the plan's 1.5 to 2.7 MHz (`review-q2-kp-steps` in `signoff/pending`); kp 1 gives 7.48 MHz and the larger steps no half-power point below 25 MHz. The tuning runs give 72.64 kHz a code, 1.075 MHz/uA at `itail`, 1.096 MHz/uA at the tail mirror's diode and -726 MHz/V at `vbp`, and the fitted filter resistance is 46.41 MOhm. `doc/phase_noise_tt.png` shows the phase noise by source from that run, written by the `model` bench at tt.
 
-Two attempts to bring the estimate under 12 ps were run on copies of the cells and not kept (`model` block runs at tt, `doc/failures.rst`). Per-device `.noise` showed the ring's tail mirror diode as 77% of the `itail` chain's 25.7 pA/rtHz at 1 MHz, but the replica's noise on `vbp` (199 nV/rtHz at about 1.0 GHz/V) moves the ring about three times as much, by a hand calculation from the densities and tuning gains that the run logs. A tail mirror of 12/3 units cut the chain to 17.0 pA/rtHz and gave 30.3 ps, as the proportional step at the band chosen fell to 2.88 ps; a replica mirror of 3/3 units cut `vbp` to 142 nV/rtHz and gave sigma 15.4 ps at 8.49 MHz with x4, but x2 at 0.83 MHz is nearer the plan's 2 MHz, and with x2 the estimate is 51.8 ps. The steps of the proportional trim, a factor of two apart, are too coarse for the bandwidth to land near 2 MHz once the noise falls, so the next attempt needs finer proportional steps in `prop_path` and the logic.
+![Phase noise at tt](doc/phase_noise_tt.png)
+
+This is the third recorded attempt at the row; the records of all three are in `doc/attempts/`. The first two, on copies of the earlier cells, gave 30.3 ps (a larger tail mirror) and 51.8 ps (a quieter replica mirror, with proportional trims a factor of two apart that put the bandwidth far from 2 MHz). The third fed the replica from a fixed current behind a filter near 4 kHz, so that `vbp` carries no tuning and its noise stays out of the loop's band, and gave the proportional path eight steps about 1.4 times apart.
 
 ### Sign-off run
 
