@@ -531,6 +531,16 @@ mid-supply, near both of its levels (``ring_nodesets`` in
 ``startup`` and loop decks). Both decks then run at 932.97 and 932.96 MHz,
 0.218 codes apart (``signoff sim ... band_order --corner ss_hot``, schematic).
 
+The start-up bench left kp2 floating
+------------------------------------
+After the proportional path got its third trim bit, the ``startup`` bench
+still gave levels to ``kp0`` and ``kp1`` only. In its supply ramps the
+floating input of ``kp2``'s kit buffer drifted high, so the ramps ran at a
+larger proportional step than the operating point they were compared with,
+and at ss_hot the fast port read 27.06 uA against 23.90 uA. The bench now
+sets the logic's reset trim on all three bits and stops when any logic input
+of the control half has no level.
+
 The replica's enable drew current through its amplifier
 -------------------------------------------------------
 With the amplifier's pair widened to 30/0.5, ``vamp`` sat at 0.29 V instead

@@ -108,3 +108,12 @@ def test_operating_point_needs_every_value(tmp_path):
     log.write_text("op itail 3.135e-04\nop fast 2.1e-05\nop vbp 0.8715\nop vp 0.5295\n")
     with pytest.raises(startup.BenchError, match="vpf"):
         startup.operating_point(log)
+
+
+def test_every_logic_input_has_a_level():
+    values = startup.levels()
+    assert values["kp0"] == 1 and values["kp1"] == 0 and values["kp2"] == 0
+    for port in ("kp2", "band4", "unit14"):
+        partial = {key: value for key, value in values.items() if key != port}
+        with pytest.raises(startup.BenchError, match=port):
+            startup.check_driven(partial)

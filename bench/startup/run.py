@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import DEFAULT_RANGE, LINKS, LOGIC_PORTS, dac_levels, nodesets  # noqa: E402
+from common.loopdeck import DEFAULT_KP, DEFAULT_RANGE, KP_BITS, LINKS, LOGIC_PORTS, dac_levels, nodesets  # noqa: E402
 from common.spice import BenchError, environment, note, read_values, run_parallel  # noqa: E402
 import jitter  # noqa: E402
 import measure  # noqa: E402
@@ -95,9 +95,25 @@ def levels():
     values = dac_levels(CODE)
     values.update({f"band{i}": (BAND >> i) & 1 for i in range(5)})
     values.update({f"range{i}": (DEFAULT_RANGE >> i) & 1 for i in range(2)})
-    values.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0, "kp0": 0, "kp1": 0,
+    values.update({f"kp{i}": (DEFAULT_KP >> i) & 1 for i in range(KP_BITS)})
+    values.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0,
                    "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 0})
+    check_driven(values)
     return values
+
+
+# Ports of the control half that are its outputs, or that have sources of their own
+CONTROL_OUTPUTS = ("clk_ref_l", "div_clk_l", "early_l")
+OWN_SOURCES = ("ref_clk", "run", "wake")
+
+
+def check_driven(values):
+    """Every logic input of the control half needs a level: a floating kit buffer
+    input drifted high in a supply ramp and set kp2 there alone."""
+    missing = [port for port in LOGIC_PORTS.split()
+               if port not in values and port not in CONTROL_OUTPUTS + OWN_SOURCES]
+    if missing:
+        raise BenchError(f"no level for the logic input{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
 
 
 def release_sources(release_ns, vdd, ramp_us=None):
