@@ -36,18 +36,18 @@ Every figure is printed as `ramp_1us_*` and `ramp_100us_*` for the two ramps, `n
 
 ## Results
 
-These levels come from `signoff sim signoff/wandl.toml startup` at each corner, on the schematic netlists. Both ramps settle on the operating point at every corner, so the circuit itself does not hold the false state that the resistor model admits. After the 1 µs ramp, `vpf` first follows the supply through the filter capacitor (to 1.77 V at tt) and then decays to its level.
+These levels come from `signoff sim signoff/wandl.toml startup` at each corner on the cells of commit b2a49c6 (schematic), with the proportional trim at the logic's reset value (kp 1). Both ramps settle on the operating point at every corner, so the circuit itself does not hold the false state that the resistor model admits. After the 1 µs ramp, `vpf` first follows the supply through the filter capacitor (to 1.77 V at tt) and then decays to its level.
 
 | Corner | Run | `itail` (µA) | fast port (µA) | `vbp` (V) | `vpf` (V) | `vp` (V) | ring (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 µs ramp | 313.38 | 22.622 | 0.8718 | 0.5296 | 0.5296 | 812.17 |
-| tt | 100 µs ramp | 313.55 | 22.634 | 0.8715 | 0.5296 | 0.5296 | 812.55 |
-| tt | nodeset | 313.56 | 22.635 | 0.8714 | 0.5295 | 0.5296 | 812.58 |
-| ss_hot | 1 µs ramp | 347.61 | 24.607 | 0.6545 | 0.5284 | 0.5279 | 808.99 |
-| ss_hot | 100 µs ramp | 348.88 | 24.672 | 0.6522 | 0.5279 | 0.5279 | 811.27 |
-| ss_hot | nodeset | 349.04 | 24.680 | 0.6519 | 0.5279 | 0.5279 | 811.54 |
-| ff_cold | 1 µs ramp | 309.93 | 23.129 | 1.1077 | 0.5570 | 0.5570 | 879.25 |
-| ff_cold | 100 µs ramp | 309.94 | 23.133 | 1.1077 | 0.5570 | 0.5570 | 879.26 |
-| ff_cold | nodeset | 309.94 | 23.133 | 1.1077 | 0.5569 | 0.5570 | 879.27 |
+| tt | 1 µs ramp | 338.75 | 22.414 | 0.8888 | 0.5296 | 0.5296 | 825.18 |
+| tt | 100 µs ramp | 338.94 | 22.426 | 0.8886 | 0.5296 | 0.5296 | 825.49 |
+| tt | nodeset | 338.96 | 22.426 | 0.8886 | 0.5295 | 0.5296 | 825.52 |
+| ss_hot | 1 µs ramp | 374.82 | 24.303 | 0.6497 | 0.5284 | 0.5279 | 828.95 |
+| ss_hot | 100 µs ramp | 376.74 | 24.367 | 0.6484 | 0.5279 | 0.5279 | 830.88 |
+| ss_hot | nodeset | 376.99 | 24.375 | 0.6482 | 0.5279 | 0.5279 | 831.12 |
+| ff_cold | 1 µs ramp | 335.17 | 22.986 | 1.0944 | 0.5570 | 0.5570 | 920.48 |
+| ff_cold | 100 µs ramp | 335.18 | 22.988 | 1.0944 | 0.5570 | 0.5570 | 920.52 |
+| ff_cold | nodeset | 335.18 | 22.988 | 1.0944 | 0.5569 | 0.5570 | 920.50 |
 
-The largest deviation is that of the 1 µs ramp at ss_hot (0.41% in `itail`, 0.32% in frequency), whose filter is still settling. The bench takes 350 to 410 CPU seconds a corner.
+The largest deviation is that of the 1 µs ramp at ss_hot (0.58% in `itail`, 0.26% in frequency), whose filter is still settling. The bench takes 456 to 570 CPU seconds a corner.
