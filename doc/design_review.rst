@@ -480,10 +480,12 @@ until then.
      - The ``model`` bench's ``.noise`` run on ``vbp`` at the loads, 1 kHz
        to 100 MHz, and its shares of ``rj_ps`` at tt: 0.363 ps from the
        replica (0.12 nV/rtHz at 1 MHz) and 0.467 ps from the filter
-       resistor, against 3 ps (block run, schematic). ``vbp`` carries no
+       resistor, against 3 ps (block run and sign-off run of b2a49c6,
+       schematic; ``rj_ps`` 4.951 ps in both). ``vbp`` carries no
        tuning, so no short closes at a step; ``step_settling`` and
        ``step_overshoot`` come from the model loop at every corner
-       (0.0302% at tt, block run).
+       (0.0302 and 0.0202% at tt and ss_hot in the sign-off run of
+       b2a49c6, 0.0360% at ff_cold in a block run with the part's range).
    * - W4
      - blocker
      - The ``model`` bench's tuning run at tt settled on a second operating
@@ -508,8 +510,10 @@ until then.
        to 1.89 V at ss, -40 C. Its low level is now a PMOS lvt diode drop
        below VDD, which does not scale with VDD.
      - The ``osc`` bench prints the ring's supply sensitivity
-       (``supply_sens_*``) at every corner of the sign-off run; at tt,
-       +24.3 %/V in a block run (-24.6 %/V before the repair).
+       (``supply_sens_*``) at every corner: +24.7, +28.5 and +21.1 %/V in
+       range 1 at tt, ss_hot and ff_cold (sign-off run of b2a49c6,
+       schematic), so range 1 gains rather than loses speed from 1.71 to
+       1.89 V. The crossings have not been run on these cells.
    * - Q2
      - major
      - A proportional trim that stopped at 8 ps could not give the wake its

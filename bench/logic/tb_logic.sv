@@ -134,15 +134,27 @@ module tb_logic;
         return at_code >= 0 && at_code <= 1023;
     endfunction
 
-    // Range that calibration picks: the default range 1 wherever it reaches f
-    // inside the DAC, else the first range that does (range 0 below, 2 and 3
-    // above); range 1 if none does, so that the caller reports the code
+    // Range that calibration picks, one for the part as the osc bench has it:
+    // range 1 if it reaches every N inside the DAC, else the lowest range that
+    // does; with none, each N takes the first range that reaches it, and range
+    // 1 where none does, so that the caller reports the code
+    function automatic bit whole_range(input int at_range);
+        whole_range = 1'b1;
+        for (int n = 12; n <= 20; n++)
+            if (!in_dac(n * FREF_MHZ, at_range))
+                whole_range = 1'b0;
+    endfunction
+
     function automatic int range_for(input real f_mhz);
+        if (whole_range(1))
+            return 1;
+        for (int r = 0; r < 4; r++)
+            if (whole_range(r))
+                return r;
         range_for = 1;
-        if (!in_dac(f_mhz, 1))
-            for (int r = 3; r >= 0; r--)
-                if (r != 1 && in_dac(f_mhz, r))
-                    range_for = r;
+        for (int r = 3; r >= 0; r--)
+            if (in_dac(f_mhz, r))
+                range_for = r;
     endfunction
 
     function automatic int band_for(input real f_mhz);

@@ -29,7 +29,7 @@ This release repairs the analog blocks that the review of v0.1 found faulty (v0.
 
 Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches, and each names the run that made it. "Block run" means `signoff sim signoff/wandl.toml BENCH --corner C` of this release's cells; "sign-off" means the whole `signoff run signoff/wandl.toml` of `.ci/run` on a clean clone, whose log holds every figure by corner.
 
-The sign-off figures below come from commit ac6882e, before the replica was fed from a fixed current behind its 46.5 MOhm filter, the DAC's span was widened 2.56 times and the proportional path got eight steps. On the present cells block runs exist: the `osc` bench at tt gives 384.1 to 1730.3 MHz with 62.9% least overlap and +24.3 %/V of supply sensitivity (the earlier cells gave -24.6 %/V), `ring_replica` 7.7 ns (the row asks 5 ns, listed in `signoff/pending`), `ring_gain` 5.08, `band_order` at ss_hot 0.218 codes, the `idac` benches the figures in `bench/idac/README.md`, and the `model` bench at tt and ff_cold the figures under Model and Random jitter below.
+The sign-off figures below come from the `.ci/run` of commit b2a49c6 on a clean clone (Sign-off run, below), unless a row names another run.
 
 ### Oscillator
 
@@ -37,22 +37,23 @@ The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3)
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 364.3 | 344.2 | 502.3 MHz |
-| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1693.7 | 1539.6 | 1793.1 MHz |
-| Range 0 | | 364 to 823 | 344 to 805 | 502 to 1032 MHz |
-| Range 1 | | 543 to 1183 | 551 to 1174 | 597 to 1238 MHz |
-| Range 2 | | 650 to 1372 | 647 to 1329 | 689 to 1426 MHz |
-| Range 3 | | 863 to 1694 | 803 to 1540 | 918 to 1793 MHz |
-| Range picked by calibration | | 1 | 1 | 1 |
-| Least overlap of adjacent bands in that range | at least 10% | 61.0 | 50.8 | 45.1% |
-| Largest band step in that range | at most 5.3% at tt (plan) | 2.94 | 3.10 | 3.12% |
-| DAC span over largest band step | at least 1.35 (plan) | 2.45 | 1.93 | 1.81 |
-| Largest drift of a reading within its window | | 0.040 | 0.046 | 0.056% |
-| CPU time of the bench | at most 15 min (plan) | 616 | 534 | 868 s |
+| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 384.1 | 339.1 | 512.7 MHz |
+| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1730.3 | 1567.3 | 1882.7 MHz |
+| Range 0 | | 384 to 914 | 339 to 819 | 513 to 1130 MHz |
+| Range 1 | | 554 to 1204 | 575 to 1203 | 602 to 1314 MHz |
+| Range 2 | | 678 to 1395 | 682 to 1368 | 724 to 1505 MHz |
+| Range 3 | | 917 to 1730 | 827 to 1567 | 1006 to 1883 MHz |
+| Range picked by calibration | | 1 | 1 | 0 |
+| Least overlap of adjacent bands in that range | at least 10% | 62.9 | 42.2 | 75.7% |
+| Largest band step in that range | at most 5.3% at tt (plan) | 2.92 | 3.08 | 2.96% |
+| DAC span over largest band step | at least 1.35 (plan) | 2.44 | 1.58 | 3.77 |
+| Largest drift of a reading within its window | | 0.037 | 0.034 | 0.095% |
+| Supply sensitivity in range 1, 1.71 to 1.89 V, worst of top and middle | | +24.7 | +28.5 | +21.1 %/V |
+| CPU time of the bench | at most 15 min (plan) | 815 | 696 | 1105 s |
 
-Every figure comes from the `osc` bench of the first of the two sign-off runs below (schematic), 70 settings a corner in one process, none stopped. Each setting is read at the ring's last stage (`op2` against `on2`), two periods on both edges, 8 ns after the release (12 ns for the extremes of each range), with the converters, the prescaler and the output buffer as its loads. The converter is judged by its own bench (`d2s`, below), because its AC-coupled input needs about 12 ns to settle. A reading that moves by more than 0.1% from the first half of its window to the second is run again with twice the settling. In block runs at tt and ff_cold these frequencies agree with the earlier bench, which read the converter's output after 14 ns over 8 periods, within 0.043% at tt and 0.056% at ff_cold, but for range 0 at its highest setting at ff_cold (0.17%, measured before at a finer step). The repaired replica holds the low level of range 3 lower at 1.71 V and 125 C, so the highest frequency at ss_hot fell from 1638.0 to 1539.6 MHz and the least overlap from 60.7 to 50.8%. The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`).
+Every figure comes from the `osc` bench of the sign-off run of commit b2a49c6 below (schematic), 70 settings a corner in one process, none stopped. Each setting is read at the ring's last stage (`op2` against `on2`), two periods on both edges, 8 ns after the release (12 ns for the extremes of each range), with the converters, the prescaler and the output buffer as its loads. The converter is judged by its own bench (`d2s`, below), because its AC-coupled input needs about 12 ns to settle. A reading that moves by more than 0.1% from the first half of its window to the second is run again with twice the settling. At ff_cold range 1 starts at 601.8 MHz, just above N = 12, so calibration picks range 0 for the part there. The swing's low level is a PMOS lvt diode drop below VDD, so the ring speeds up with the supply by 21 to 29 %/V in range 1 (the 0.6 VDD reference before it lost 12.6% from 1.71 to 1.89 V at ss, -40 C). The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`). Every deck starts those plates at mid-supply, because the resistor model otherwise lets the operating point hold one near 190 V at ss_hot.
 
-The ring's span per range at the crossings, from one `ring_span` block run (schematic) a crossing of the present cells (`signoff sim bench/crossings/crossings.toml ring_span --corner C`, band 0 at code 0 to band 31 at code 1023, 189 to 241 s of CPU each):
+The ring's span per range at the crossings, from one `ring_span` block run (schematic) a crossing of the cells before the replica's fixed current and the plates' nodeset (commit 1aea307, not rerun since) (`signoff sim bench/crossings/crossings.toml ring_span --corner C`, band 0 at code 0 to band 31 at code 1023, 189 to 241 s of CPU each):
 
 | Crossing | Range 0 | Range 1 | Range 2 | Range 3 |
 |---|---|---|---|---|
@@ -78,22 +79,22 @@ On those older cells osc_low, osc_high and osc_overlap were met at all four, wit
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.002 | 0.002 mV | sign-off run |
-| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 707 | 668 | 733 mV | sign-off run |
-| Band set before and after the operating point (`band_order`) | within 1 code | 0.014 | 0.084 | 0.037 codes | sign-off run |
-| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 5.10 | 3.98 | 5.28 | sign-off run |
-| Replica settling from enable (`replica_settling`) | at most 5 ns | 2.71 | 3.26 | 2.47 ns | sign-off run |
-| Worst DAC DNL at any carry, 20 mismatch seeds (`make idac-dnl`) | above -0.5 LSB (plan) | -0.426 | -0.5045 (not met) | -0.5033 LSB (not met) | `idac` block run |
-| Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.28 | 0.38 | 0.42 fC | `idac_glitch` block run |
-| DAC LSB, span and base current | | 26.4 nA, 27.0 uA, 297.5 uA | | | `idac` block run |
-| Noise of the DAC output with the bias and the ring's diode, 1 MHz | | 9.3 pA/rtHz (262 in v0.1) | | | `idac_noise` block run |
-| d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | `d2s` block run |
-| d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | `d2s` block run |
+| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.003 | 0.002 mV | sign-off run |
+| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 753 | 714 | 758 mV | sign-off run |
+| Band set before and after the operating point (`band_order`) | within 1 code | 0.170 | 0.218 | 0.038 codes | sign-off run |
+| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 5.33 | 4.14 | 5.08 | sign-off run |
+| Replica settling from enable, worst of ranges 1 and 3 (`replica_settling`) | at most 5 ns | 7.69 (not met) | 9.08 (not met) | 8.90 ns (not met) | sign-off run |
+| Worst DAC DNL at any carry, 20 mismatch seeds (`make idac-dnl`) | above -0.5 LSB (plan) | -0.253 | -0.209 | -0.293 LSB | `idac` block runs (`bench/idac/README.md`) |
+| Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.46 | 0.61 | 0.49 fC | sign-off run |
+| DAC LSB, span and base current | | 67.6 nA, 69.1 uA, 297.3 uA | 74.1 nA, 75.8 uA, 331.2 uA | 67.4 nA, 68.9 uA, 293.6 uA | `idac` block runs (`bench/idac/README.md`) |
+| Noise of the DAC output with the bias and the ring's diode, 1 MHz | | 9.4 pA/rtHz (262 in v0.1) | | | `idac_noise` block run |
+| d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.51 / 50.06 | 51.04 / 49.98 | 51.21 / 50.43% | sign-off run |
+| d2s current while stopped (`d2s_stopped_current`) | at most 1 uA | 0.0013 | 0.023 | 0.0003 uA | sign-off run |
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0083 | 0.087 | 0.0031 uW | sign-off run |
-| Detector switching skew on the loop's own drivers, no mismatch | within 5 ps (plan) | -0.38 | +4.59 | -2.97 ps | sign-off run (-14.19, -13.01 and -14.07 ps on the old drivers, `bbpd` block runs) |
+| Detector switching skew on the loop's own drivers, no mismatch | within 5 ps (plan) | -0.35 | +4.58 | -2.97 ps | sign-off run (-14.19, -13.01 and -14.07 ps on the old drivers, `bbpd` block runs) |
 | Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | block run of the same bench, then named `div` (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
 
-The ring rows above come from the first of the two sign-off runs below, and equal those of the run of the replica's repair (5.81 ns at ss_hot before that repair). The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage, on the detector before its dummy gate and behind kit buffers, not rerun since), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
+The ring, DAC-glitch, converter and detector rows above come from the sign-off run of commit b2a49c6 below. The replica now settles in 7.3 to 9.1 ns, because its short must charge the filter's 0.6 pF and the loads through the amplifier (`replica_settling` in `signoff/pending`); before the fixed-current replica it settled in 2.47 to 3.26 ns. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage, on the detector before its dummy gate and behind kit buffers, not rerun since), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
 
 ### Closed loop
 
@@ -101,22 +102,22 @@ The `loop` bench runs the whole transistor loop, with the logic in Icarus, from 
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Largest detector phase error, last 20 of 27 cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 13.3 ps | 26.7 ps | 8.0 ps |
-| Error at the first compared edge | | 49.7 ps | 49.6 ps | 49.7 ps |
-| Cycle of the first change of decision sign, and cycles judged after it | at least 10 after | 10, 16 | 14, 12 | 8, 18 |
-| Mean detector phase error from the first change of sign | | -1.5 ps | +4.0 ps | -3.1 ps |
-| Peak-to-peak time interval error of `clk_out` against Tref/N from the first change of sign (`bb_jitter`) | at most 30 ps | 6.1 ps | 3.4 ps | 10.8 ps |
-| Spur at fref (`ref_spur`), and at fref/2 and fref/4 | at most -30 dBc | -74.3, -62.9, -47.8 dBc | -89.1, -92.9, -86.8 dBc | -81.8, -80.6, -51.8 dBc |
+| Largest detector phase error, last 20 of 27 cycles, 1000 MHz (`lock_typical`, `lock_corners`) | at most 50 ps | 21.8 ps | 28.0 ps | 9.4 ps |
+| Error at the first compared edge | | 49.8 ps | 49.6 ps | 49.6 ps |
+| Cycle of the first change of decision sign, and cycles judged after it | at least 10 after | 13, 13 | 14, 12 | 8, 18 |
+| Mean detector phase error from the first change of sign | | -1.3 ps | +3.7 ps | -5.3 ps |
+| Peak-to-peak time interval error of `clk_out` against Tref/N from the first change of sign (`bb_jitter`) | at most 30 ps | 5.8 ps | 4.0 ps | 9.2 ps |
+| Spur at fref (`ref_spur`), and at fref/2 and fref/4 | at most -30 dBc | -76.2, -53.8, -44.7 dBc | -74.6, -66.3, -55.1 dBc | -68.1, -55.0, -42.7 dBc |
 | Ring periods in every divided period | 20 | 20 | 20 | 20 |
-| Ring after late decisions less after early ones | positive | +336.2 kHz | +258.4 kHz | +587.1 kHz |
-| Decisions early and late | both | 13, 13 | 8, 18 | 10, 16 |
-| Accumulator moves judged, all the right way, and net move (`integral_sign` at tt: no wrong move) | | 24, -0.06 codes | 24, +0.25 codes | 24, +0.13 codes |
-| Band, fitted code, start code | | 25, 562, 563 | 25, 589, 590 | 22, 574, 575 |
-| Ring fit | | 2620 kHz/uA, 26.38 nA a code, fast-port weight 0.077 | 2040 kHz/uA, 28.75 nA a code, fast-port weight 0.069 | 2060 kHz/uA, 26.42 nA a code, fast-port weight 0.169 |
-| CPU: search and fit, placement run, lock run (time a point) | | 859, 128, 1269 s (19.9 ms) | 811, 126, 1157 s (19.4 ms) | 1034, 147, 1391 s (20.8 ms) |
-| CPU of the bench | at most 45 min (plan) | 2257 s | 2095 s | 2572 s |
+| Ring after late decisions less after early ones | positive | +294.4 kHz | +180.9 kHz | +497.4 kHz |
+| Decisions early and late | both | 10, 16 | 11, 15 | 14, 12 |
+| Accumulator moves judged, all the right way, and net move (`integral_sign` at tt: no wrong move) | | 24, +0.13 codes | 24, +0.06 codes | 24, -0.13 codes |
+| Band, fitted code, start code | | 25, 378, 379 | 24, 578, 579 | 20, 578, 579 |
+| Ring fit | | 1106 kHz/uA, 67.61 nA a code, fast-port weight 0.195 | 675 kHz/uA, 74.07 nA a code, fast-port weight 0.199 | 1625 kHz/uA, 67.37 nA a code, fast-port weight 0.197 |
+| CPU: search and fit, placement run, lock run (time a point) | | 845, 161, 1584 s (24.8 ms) | 774, 150, 1411 s (23.6 ms) | 1034, 181, 1755 s (26.3 ms) |
+| CPU of the bench | at most 45 min (plan) | 2590 s | 2336 s | 2970 s (not met) |
 
-Every figure comes from the transistor schematics in the first of the two sign-off runs below; the last one gave the same figures, with 2296, 2078 and 2697 CPU s for the bench. The mean phase error in lock follows the detector's switching skew on the loop's own drivers (-0.4, +4.5 and -3.0 ps); before the matched stages the loop locked near -14 ps. At ss_hot the first decisions of the pull-in take 14 cycles, so the 20-cycle window of `lock_typical` and `lock_corners` still holds the end of the pull-in (26.7 ps). The bench fits the plan's 45 CPU minutes at every corner but not its aim of 30. The `integral_sign` fault (the integral path inverted in a copy of the logic) stops the tt run at its first integral step, about 100 ns in, and the bench then prints one wrong move as its only figure, which fails the `integral_sign` row (`doc/design_review.rst`).
+Every figure comes from the transistor schematics in the sign-off run of commit b2a49c6 below, which shared the machine with other simulations for most of its length, so its CPU times are 10 to 15% above those of the run before (2296, 2078 and 2697 s for the bench at the DAC's earlier span). The mean phase error in lock follows the detector's switching skew on the loop's own drivers (-0.3, +4.6 and -3.0 ps); before the matched stages the loop locked near -14 ps. The pull-in takes 8 to 14 cycles, so the 20-cycle window of `lock_typical` and `lock_corners` still holds its end at tt and ss_hot (21.8 and 28.0 ps). The bench misses the plan's 45 CPU minutes at ff_cold in this run (`loop-cpu-time` in `signoff/pending`). The `integral_sign` fault (the integral path inverted in a copy of the logic) stops the tt run at its first integral step, about 100 ns in, and the bench then prints one wrong move as its only figure, which fails the `integral_sign` row (`doc/design_review.rst`).
 
 ![Lock at tt](doc/lock_tt.png)
 
@@ -146,19 +147,20 @@ The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inpu
 
 The `model` bench fits the ring model at each corner from its own ring runs on the schematic netlists: the frequency of range 1 at code 512 in bands 0, 4, 12, 20 and 28 and those near 1000 MHz, range 0 at band 0, the DAC gain and the proportional step, each corrected for the detector's decision that the runs held. It then runs the logic around the fitted models in Icarus, as the logic bench does, each N trained in the range that calibration would pick, and prints the step and wake figures with the fitted parameters. The DAC, replica and ring lags are not in the model yet (the `agree` bench will measure them), so the step's error is only the logic's and the table's.
 
-| Figure | Limit | tt | ff_cold |
-|---|---|---|---|
-| Largest frequency error from the 10th cycle after an 800 to 1000 MHz step, table trained (`step_settling`) | at most 0.5% | 0.0302% | 0.0364% |
-| Overshoot of that step (`step_overshoot`) | under 1% | 0.0302% | 0.0364% |
-| Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | 449 (not met) | 291 (not met) |
-| Fitted band 31 (range 1, code 512), range 0 over range 1 at band 0, DAC gain, proportional step | | 1240.7 MHz, 0.716, 7.31e-5 a code, 2.14 ps | 1357.0 MHz, 0.852, 1.09e-4 a code, 3.45 ps |
-| CPU of the bench | 15 min (plan) | 972 s | 535 s |
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Largest frequency error from the 10th cycle after an 800 to 1000 MHz step, table trained (`step_settling`) | at most 0.5% | 0.0302% | 0.0202% | 0.0360% |
+| Overshoot of that step (`step_overshoot`) | under 1% | 0.0302% | 0.0202% | 0.0360% |
+| Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | 449 (not met) | 665 (not met) | 291 (not met) |
+| Range trained | | 1 | 1 | 0 |
+| Fitted band 31 (range 1, code 512), range 0 over range 1 at band 0, DAC gain, proportional step | | 1240.7 MHz, 0.716, 7.31e-5 a code, 2.14 ps | 1244.2 MHz, 0.606, 5.13e-5 a code, 1.45 ps | 1357.0 MHz, 0.852, 1.09e-4 a code, 3.45 ps |
+| CPU of the bench | 15 min (plan) | 1076 s | 646 s | 495 s |
 
-The figures come from block runs of the `model` bench at tt and ff_cold on the cells of commit 8a0ddf2 (schematic, model loop in Icarus). At ff_cold range 1 does not reach 600 MHz inside the DAC (band 0 runs at 643 MHz at mid-code), so the bench trains N = 12 in range 0. The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the smallest proportional step slews it at 2 to 3.5 ps a cycle.
+The tt and ss_hot figures come from the `model` bench of the sign-off run of commit b2a49c6 (schematic, model loop in Icarus). At ff_cold range 1 does not reach 600 MHz inside the DAC (band 0 runs at 643 MHz at mid-code), so calibration picks range 0 for the part there, as the `osc` bench does; the ff_cold column comes from a block run of the `model` bench that trains every N in range 0 (the sign-off run trained N = 12 alone in range 0, with 0.0364% and 291 cycles). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the smallest proportional step slews it at 1.5 to 3.5 ps a cycle.
 
 ### Random jitter
 
-The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, the filter resistor's thermal noise on `vbp` added from 4kT|Z|²/R (the kit's xhigh_po body is noiseless in ngspice's `.noise`), and the bang-bang loop with the detector's sigma and the bandwidth solved together, the integral path applied four cycles after its decision as the crossing gives it. It is an estimate, not a measurement of a noisy transient. A block run of the `model` bench at tt on the cells of commit 8a0ddf2 (schematic, 972 s of CPU) gives 4.951 ps against the 12 ps row (and the 9 ps stretch goal):
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, the filter resistor's thermal noise on `vbp` added from 4kT|Z|²/R (the kit's xhigh_po body is noiseless in ngspice's `.noise`), and the bang-bang loop with the detector's sigma and the bandwidth solved together, the integral path applied four cycles after its decision as the crossing gives it. It is an estimate, not a measurement of a noisy transient. The `model` bench at tt in the sign-off run of commit b2a49c6 (schematic) gives 4.951 ps against the 12 ps row (and the 9 ps stretch goal), as a block run on the cells of commit 8a0ddf2 did:
 
 | Source | Share of rj_ps at tt |
 |---|---|
@@ -181,9 +183,9 @@ This is the third recorded attempt at the row; the records of all three are in `
 
 ### Sign-off run
 
-The last `.ci/run`, on a clean clone of ac6882e (the cells and benches of this release; later commits add two tests and change only documents), took 51 minutes 46 seconds on eight cores and 227 CPU minutes (`time`: 225.3 minutes user, 1.8 system; 3106 s by the script's own clock). Build and tests passed (227 and 25 Python tests, 171 and 59 logic checks), and `signoff run` ended SIGNOFF OPEN with exit 0: 22 of the 40 rows passed, every row that failed is on `signoff/pending`, and both faults were caught (`lms_sign`, `integral_sign`). The `spec` check took 2418 s, its longest part the three `loop` corners in parallel (2296, 2078 and 2697 CPU s), and the faults 680 s after it. Its loop, oscillator and block figures equal those of the first run below to the last digit printed. The plan's 45 minutes for the whole `.ci/run` is not met (`ci-time` in `signoff/pending`).
+The last `.ci/run`, on a clean clone of b2a49c6 with an empty `HOME` (the cells and benches of this release; later commits change documents and the model bench's choice of range, see Model), took 74 minutes 24 seconds and 279 CPU minutes (`time`: 277.0 minutes user, 2.3 system; 4464 s by the script's own clock). It shared the eight cores with other simulations for most of its length, so its wall time says little about the plan's 45 minutes (`ci-time` in `signoff/pending`). Build and tests passed (275 and 25 Python tests, 171, 31 and 61 logic checks), and `signoff run` ended SIGNOFF OPEN with exit 0: 24 of the 40 rows passed, every row that failed is on `signoff/pending`, and both faults were caught (`lms_sign`, `integral_sign`). The `spec` check took 3622 s, its longest part the three `loop` corners in parallel (2590, 2336 and 2970 CPU s), and the faults 829 s after it.
 
-A first `.ci/run` on a clean clone of 2475d21, the same cells and benches without the `integral_sign` row and its count, took 47 minutes 16 seconds on eight cores and 224 CPU minutes (`time`: 222.1 minutes user, 1.8 system). Build and tests passed, every row that failed was on `signoff/pending` (21 of 39 rows passed), and every figure in the tables above comes from it, but the run ended SIGNOFF FAIL: the `integral_sign` fault, then aimed at `lock_typical`, made the bench stop with an error, which signoff does not count as a catch. The bench now counts the wrong move and prints it as the figure of its own row. In that run the `spec` check took 2262 s, with the three `loop` corners in parallel as its longest part (about 40 minutes each), and the faults 565 s after it.
+The run before, on a clean clone of ac6882e (the cells before the fixed-current replica, the 2.56 times DAC span and the eight proportional steps), took 51 minutes 46 seconds on eight cores and 227 CPU minutes with nothing else running, and ended SIGNOFF OPEN with 22 of 40 rows passed.
 
 ### How the loop bench runs
 

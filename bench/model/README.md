@@ -22,7 +22,7 @@ Two false points were seen without it. With only the `d2s` part, the tuning run 
 6. Reference and detector. Slow ramps (200 ns each) find the last point before each input stage of `ref_buffer` and `bbpd` (clock and data) switches, and the stage's large-signal gain between 30% and 70% of its output swing. A DC sweep is not used, because the detector's latches hold no unique DC state and ngspice then needs gmin stepping at every point at ff_cold. `.noise` at that point gives the stage's output noise up to 0.35 over its input's 10 to 90% rise time. That voltage over the gain and over the input's slew is the stage's jitter. The stage outputs are node-set to their ramp levels, because the Schmitt trigger of `ref_buffer` is bistable there.
 7. Loop. The detector gain is √(2/π)/σ. The loop has the proportional step and an integral path of 2⁻⁵ of the measured DAC step a cycle, one cycle late, at 50 MHz. σ, the rms phase error at the detector from every source and from the detector's own quantisation, is solved together with the gain. Of the proportional trims (×1, ×2, ×4, ×8) that hold a solution, the one whose bandwidth is nearest 2 MHz is used for the estimate. A trim holds no solution when σ grows past one ring period, because the detector's gain then falls faster than the error it must correct. When no trim holds one, the ×8 trim is held at the gain of a 2 MHz bandwidth and `loop_solved` is 0. The σ that this gives exceeds the σ that the gain implies (`sigma_gain_ps`), so `rj_ps` is then a lower bound.
 
-The step and wake figures come from the logic closed around the fitted models in Icarus (`tb_logic.sv` with `+bench=model`), at every corner: the ring model takes range 1's curve from the search and the tuning runs, and range 0 scaled by the measured ratio. Each N is trained in the range that calibration would pick, range 1 where it reaches N × 50 MHz inside the DAC and otherwise the first range that does; the bench stops if none does. The step runs from N = 16 to 20, and the wake at N = 12 and 20 over eight release phases.
+The step and wake figures come from the logic closed around the fitted models in Icarus (`tb_logic.sv` with `+bench=model`), at every corner: the ring model takes range 1's curve from the search and the tuning runs, and range 0 scaled by the measured ratio. Every N is trained in the range that calibration picks for the part, as the `osc` bench has it: range 1 if it reaches every N from 12 to 20 inside the DAC, else the lowest range that does (range 0 at ff_cold); with no such range each N takes the lowest range that reaches it, and the bench stops if none does. The step runs from N = 16 to 20, and the wake at N = 12 and 20 over eight release phases.
 
 Every `.noise` run uses ngspice's default sparse solver, because KLU gives wrong noise results.
 
