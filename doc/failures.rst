@@ -203,12 +203,39 @@ L = 20 um. At ss_hot the operating point did not converge. The splitter uses
 
 Standby collapses the DAC's filtered gate
 -----------------------------------------
-The repaired ``idac`` grounds its filtered unit gate in standby. The gate
-falls by 857 mV, and the 10 uA reference recharges the 36 pF of filter and
-gates so slowly that ``itail`` is 1.55 uA just after a wake and 50.7 uA of
-311 uA 49 us later (``idac_standby`` bench, tt). The unit and base sources
-must be cut at their drains in standby instead, so the gate holds its
-voltage. This is open as ``idac-standby-hold``.
+The repaired ``idac`` grounded its filtered unit gate in standby, and the
+bias cut the DAC's reference with it. The gate fell by 857 mV, and the 10 uA
+reference recharged the filter and the gates so slowly that ``itail`` was
+1.55 uA just after a wake and 50.7 uA of 311 uA 49 us later (``idac_standby``
+bench, tt). No gate is grounded now. Standby cuts every DAC branch at its
+drain and its source, leg 0 of the input diode keeps 1.25 uA from its own
+bias finger, and RF is opened, so ``vnf`` keeps its charge and returns to its
+running voltage when the branches come back.
+
+A drain cut alone moves the filtered gate
+-----------------------------------------
+A saturated mirror that is cut only at its drain ends with zero drain
+voltage, and its channel draws charge from its gate. The bias cut its three
+outputs that way, which moved ``vpf`` at standby entry and back at the wake,
+so the DAC's reference came back high after every wake. An extra cut at the
+source alone left part of the error, because the cut nodes themselves swing
+and their junctions take charge. Every output is now cut at both ends, and
+RP is opened in standby, so ``vpf`` keeps its charge.
+
+The bias core was off in standby in the assembly
+------------------------------------------------
+The assembly drives the bias's ``en`` from ``analog_en``, which the logic
+drops in standby, so the core that the plan keeps on in standby was turned
+off with everything else. The core now runs while ``en`` or ``stby`` is
+high.
+
+Narrower input legs raised the DAC's gain
+-----------------------------------------
+Splitting the DAC's input diode into eight legs of 4.125 um, a third of a
+unit, raised the base current and the LSB by about 2.5% at tt (``idac``
+bench), because the narrower devices carry less current at the same gate
+voltage. The legs are 4.23 um wide, which gives the ratio of the six 5.5 um
+legs they replace.
 
 Bias filter outlasts the cold-start wait
 ----------------------------------------

@@ -125,6 +125,58 @@ def test_band_rms_refuses_garbled_spectra():
         dac_measure.band_rms(frequency[::-1], np.full_like(frequency, 1e-12), 1e4, 1e6)
 
 
+def standby_record(wake_level, ripple=10e-6):
+    """300 uA to 5 us, nothing in standby to 60 us, then wake_level with a 1 GHz ripple."""
+    time = np.concatenate([np.linspace(0, 5e-6, 501), np.linspace(5.001e-6, 60e-6, 200),
+                           np.linspace(60.001e-6, 60.1e-6, 20000)])
+    current = np.where(time <= 5e-6, 300e-6, 0.0)
+    awake = time > 60e-6
+    current[awake] = wake_level + ripple * np.sin(2 * math.pi * 1e9 * time[awake])
+    return time, current
+
+
+def test_hold_error_finds_the_wake_level_through_the_ripple():
+    time, current = standby_record(295e-6)
+    held, after, error = dac_measure.hold_error(time, current, (4e-6, 4.9e-6), (60.05e-6, 60.055e-6))
+    assert held == pytest.approx(300e-6, rel=1e-6)
+    assert after == pytest.approx(295e-6, abs=0.1e-6)
+    assert error == pytest.approx(-5e-6, abs=0.1e-6)
+    time, current = standby_record(310e-6)
+    assert dac_measure.hold_error(time, current, (4e-6, 4.9e-6), (60.05e-6, 60.055e-6))[2] == pytest.approx(
+        10e-6, abs=0.1e-6)
+
+
+def test_hold_error_refuses_windows_out_of_order_or_outside_the_record():
+    time, current = standby_record(295e-6)
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.hold_error(time, current, (60.05e-6, 60.055e-6), (4e-6, 4.9e-6))
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.hold_error(time, current, (4e-6, 4.9e-6), (60.09e-6, 60.2e-6))
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.window_mean(time, current, 30e-6, 30.01e-6)
+
+
+def test_window_mean_refuses_garbled_records():
+    time, current = standby_record(295e-6)
+    broken = current.copy()
+    broken[100] = np.nan
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.window_mean(time, broken, 4e-6, 4.9e-6)
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.window_mean(time[::-1], current, 4e-6, 4.9e-6)
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.window_mean(time, current[:-1], 4e-6, 4.9e-6)
+
+
+def test_largest_picks_the_largest_magnitude_in_either_order():
+    assert dac_measure.largest({"50us": -0.5e-6, "1000us": 2e-6}) == ("1000us", 2e-6)
+    assert dac_measure.largest({"1000us": 2e-6, "50us": -0.5e-6}) == ("1000us", 2e-6)
+    assert dac_measure.largest({"50us": -3e-6, "1000us": 2e-6}) == ("50us", -3e-6)
+    assert dac_measure.largest({"1000us": 2e-6, "50us": -3e-6}) == ("50us", -3e-6)
+    with pytest.raises(dac_measure.MeasureError):
+        dac_measure.largest({})
+
+
 # idac bench: currents and headroom read from the static deck's echoes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -189,3 +241,17 @@ def test_switch_drop_is_taken_from_the_side_that_unit_zero_feeds():
     steered = "\n".join(idac_run.headroom_probes(idac_run.FULL)[0])
     assert "let drop = v(xdac.dump) - v(xdac.tcas0)" in dumped
     assert "let drop = v(itail) - v(xdac.tcas0)" in steered
+
+
+def test_standby_deck_times_the_wake_as_the_logic_does(tmp_path):
+    env = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path,
+           "vdd": 1.8, "corner": "tt"}
+    text, waves, times = idac_run.standby_deck(env, 1000.0)
+    assert "xring tail fast vbp" in text and "xload_rep" not in text
+    assert "rshunt=1e15" in text and "rshunt=1e12" not in text
+    assert times["wake"] == pytest.approx(1005e-6)
+    assert times["release"] - times["wake"] == pytest.approx(40e-9)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith(("vstby ", "ven ", "vwake ", "vrun "))}
+    assert "1005000n 1.8 1005000.05n 0" in lines["vstby"]
+    assert "1005020n 0 1005020.05n 1.8" in lines["ven"]
+    assert "1005040n 0 1005040.05n 1.8" in lines["vrun"]

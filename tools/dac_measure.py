@@ -96,3 +96,39 @@ def at(frequency, density, point):
     if not frequency[0] <= point <= frequency[-1]:
         raise MeasureError(f"{point} Hz is outside the sweep")
     return float(math.exp(np.interp(math.log(point), np.log(frequency), np.log(density))))
+
+
+def window_mean(time, values, start, stop):
+    """Time average of values from start to stop."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasureError("time and values must be equal, one-dimensional and hold two points or more")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(values)):
+        raise MeasureError("time must rise and the values be finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds fewer than two points")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def hold_error(time, current, held, wake):
+    """Level before standby, level after the wake and their difference (after minus before).
+
+    held and wake are (start, stop) windows, the first ending before the second starts.
+    """
+    if not held[1] <= wake[0]:
+        raise MeasureError("the held window must end before the wake window starts")
+    before = window_mean(time, current, *held)
+    after = window_mean(time, current, *wake)
+    return before, after, after - before
+
+
+def largest(values):
+    """Key and value of the entry of largest magnitude."""
+    if not values:
+        raise MeasureError("nothing to judge")
+    key = max(values, key=lambda name: abs(values[name]))
+    return key, values[key]

@@ -9,8 +9,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
+from common.loopdeck import ring_nodesets  # noqa: E402
 from common.spice import BenchError, environment, note, read_values, run_ngspice  # noqa: E402
 import dac_measure  # noqa: E402
+from measure import MeasureError, read_waveform  # noqa: E402
 
 UNITS = 15
 BITS = 6
@@ -259,54 +261,129 @@ def noise(env):
     print(f"cpu_s = {cpu:.1f}")
 
 
-STANDBY_NODES = ("xbias.vp", "xbias.vpf", "xbias.vn", "xdac.vnf", "itail")
+# ring core, replica and proportional path as the DAC's load, clamped until run rises
+RING_LOAD = """\
+* ring core as the DAC's load, with its replica and proportional path
+vsense tail itail 0
+vband0 sband0 0 0
+vband1 sband1 0 0
+vband2 sband2 0 0
+vband3 sband3 0 0
+vband4 sband4 0 {vdd}
+vrange0 srange0 0 {vdd}
+vrange1 srange1 0 0
+vlow slow 0 0
+vhigh shigh 0 {vdd}
+vrun srun 0 {run}
+xbband0 sband0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_1
+xbband1 sband1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_1
+xbband2 sband2 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_1
+xbband3 sband3 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_1
+xbband4 sband4 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_1
+xbrange0 srange0 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_1
+xbrange1 srange1 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_1
+xblow slow 0 0 vdd vdd low sky130_fd_sc_hd__buf_1
+xbhigh shigh 0 0 vdd vdd high sky130_fd_sc_hd__buf_1
+xbrun srun 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
+xring tail fast vbp band0 band1 band2 band3 band4 range0 range1 run op0 op1 op2 on0 on1 on2 vdd 0 ring_core
+xrep wake en range0 range1 ibias_rep vbp vdd 0 replica_bias
+xprop high low low low low ibias_prop fast vdd 0 prop_path
+cw_itail itail 0 20f
+.nodeset v(tail)={half} v(vbp)={half} v(xring.nref)={half}
+{ring_nodes}"""
+
+# standby and wake as the logic drives them: stby first, en one reference cycle later; at the wake
+# stby falls, en and the short rise one cycle later and the ring is released one cycle after that
+ENTRY_US = 5.0
+CYCLE_NS = 20.0
+EDGE_NS = 0.05
+HELD_WINDOW_US = (4.0, 4.9)
+AFTER_RELEASE_NS = 20.0
+WAKE_WINDOW_NS = 5.0
+STANDBY_US = (50.0, 1000.0)
+STANDBY_STEP_NS = 100
+STANDBY_WAVES = ("i(vsense)", "v(xdac.vnf)", "v(xbias.vpf)", "v(ibias_dac)", "v(xdac.vsplit)", "v(xdac.vspl)")
+
+
+def pulse(vdd, rise_ns, fall_ns, high_first=False):
+    """PWL of a level that changes at rise_ns and back at fall_ns, with the logic's edges."""
+    low, high = (vdd, 0) if high_first else (0, vdd)
+    points = [(0, low), (rise_ns, low), (rise_ns + EDGE_NS, high), (fall_ns, high), (fall_ns + EDGE_NS, low)]
+    return "pwl(" + " ".join(f"{time:.12g}n {level:.4g}" for time, level in points) + ")"
+
+
+def standby_deck(env, standby_us):
+    """Deck of one standby of the given length, with the ring as the load."""
+    vdd = env["vdd"]
+    entry = ENTRY_US * 1e3
+    wake = entry + standby_us * 1e3
+    release = wake + 2 * CYCLE_NS
+    stop = release + AFTER_RELEASE_NS + WAKE_WINDOW_NS
+    sources = {
+        "stby": pulse(vdd, entry, wake),
+        "en": pulse(vdd, entry + CYCLE_NS, wake + CYCLE_NS, high_first=True),
+        "wake": pulse(vdd, wake + CYCLE_NS, stop + 10),
+        "run": pulse(vdd, release, stop + 10),
+    }
+    waves = env["dir"] / f"standby_{standby_us:g}us.txt"
+    body = "\n".join([
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1n {stop:.12g}n 0 {STANDBY_STEP_NS}n",
+        f"wrdata {waves} {' '.join(STANDBY_WAVES)} i(vcore) i(vdac)",
+    ])
+    text = deck(env, f"standby of {standby_us:g} us and wake", static_bits(MID, vdd), body,
+                stby=sources["stby"], en=sources["en"], wake=sources["wake"])
+    # Raise rshunt here, because 1 TOhm to ground would drain the filter nodes that standby isolates
+    # by about 1 pA, more than the kit's junctions leak at tt; the ring's open nodes still need one.
+    text = text.replace(" rshunt=1e12", " rshunt=1e15", 1)
+    ring = RING_LOAD.format(vdd=vdd, half=vdd / 2, run=sources["run"], ring_nodes=ring_nodesets("xring", vdd))
+    head, tail = text.split("* ring input as ring_core draws it", 1)
+    tail = tail[tail.index("cw_itail itail 0 20f\n") + len("cw_itail itail 0 20f\n"):]
+    text = head + ring + tail
+    for line in ("xload_rep ibias_rep", "xload_prop ibias_prop"):
+        text = "\n".join(row for row in text.split("\n") if not row.startswith(line))
+    text = text.replace("xbias bias_en stby ibias_dac ibias_rep ibias_prop vdd 0 bias",
+                        "vcore vdd vdd_core 0\nxbias bias_en stby ibias_dac ibias_rep ibias_prop vdd_core 0 bias")
+    text = text.replace(" en wake ibias_dac itail vdd 0 idac", " en wake ibias_dac itail vdd_dac 0 idac\nvdac vdd vdd_dac 0")
+    return text, waves, {"entry": entry * 1e-9, "wake": wake * 1e-9, "release": release * 1e-9}
 
 
 def standby(env):
-    """Bias and DAC through standby and wake, with the filtered gates before and after."""
+    """itail 20 ns after the ring's release, against its level before a standby of 50 us and of 1 ms."""
     vdd = env["vdd"]
-    body = [f"tran 1n 150u 0 20n"]
-    for name in STANDBY_NODES:
-        body.append(f"meas tran {name.replace('.', '_')}_active avg v({name}) from=35u to=40u")
-        body.append(f"meas tran {name.replace('.', '_')}_standby avg v({name}) from=95u to=100u")
-        body.append(f"meas tran {name.replace('.', '_')}_back avg v({name}) from=145u to=150u")
-    body += ["meas tran itail_active avg i(vsense) from=35u to=40u",
-             "meas tran itail_back avg i(vsense) from=145u to=150u",
-             "meas tran itail_wake avg i(vsense) from=101.5u to=102u",
-             "meas tran supply_standby avg i(vdd) from=95u to=100u",
-             "meas tran core_standby avg i(vcore) from=95u to=100u",
-             "meas tran core_active avg i(vcore) from=35u to=40u"]
-    text = deck(env, "standby and wake", static_bits(MID, vdd), "\n".join(body), stby="pwl(0 0 50u 0 50.05u {v} 100u {v} 100.05u 0)".format(v=vdd),
-                en="pwl(0 {v} 50.2u {v} 50.25u 0 100u 0 100.05u {v})".format(v=vdd),
-                wake="pwl(0 0 100u 0 100.05u {v} 101u {v} 101.05u 0)".format(v=vdd))
-    text = text.replace("xbias bias_en stby ibias_dac ibias_rep ibias_prop vdd 0 bias",
-                        "vcore vdd vdd_core 0\nxbias bias_en stby ibias_dac ibias_rep ibias_prop vdd_core 0 bias")
-    note(f"idac_standby: active to 50 us, standby to 100 us, wake for 1 us, at {env['corner']}")
-    log, cpu = run(env, "idac_standby", text)
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        fields = line.replace("=", " = ").split()
-        if len(fields) >= 3 and fields[1] == "=":
-            try:
-                values[fields[0]] = float(fields[2])
-            except ValueError:
-                pass
-    for name in STANDBY_NODES:
-        key = name.replace(".", "_")
-        for phase in ("active", "standby", "back"):
-            if f"{key}_{phase}" not in values:
-                raise BenchError(f"no {key}_{phase} in {log}")
-        print(f"{key}_standby_mv = {(values[key + '_standby'] - values[key + '_active']) * 1e3:.3f}")
-        print(f"{key}_back_mv = {(values[key + '_back'] - values[key + '_active']) * 1e3:.3f}")
-    for name in ("itail_active", "itail_back", "itail_wake", "supply_standby", "core_standby", "core_active"):
-        if name not in values:
-            raise BenchError(f"no {name} in {log}")
-    print(f"itail_active_ua = {values['itail_active'] * 1e6:.3f}")
-    print(f"itail_wake_ua = {values['itail_wake'] * 1e6:.3f}")
-    print(f"itail_back_ua = {values['itail_back'] * 1e6:.3f}")
-    print(f"core_standby_uw = {abs(values['core_standby']) * vdd * 1e6:.3f}")
-    print(f"core_active_uw = {abs(values['core_active']) * vdd * 1e6:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
+    errors, cpu_total = {}, 0.0
+    for standby_us in STANDBY_US:
+        name = f"idac_standby_{standby_us:g}us"
+        text, waves, times = standby_deck(env, standby_us)
+        note(f"{name}: active to {ENTRY_US:g} us, standby for {standby_us:g} us, release two cycles after, "
+             f"at {env['corner']}")
+        log, cpu = run(env, name, text)
+        cpu_total += cpu
+        time, columns = read_waveform(waves)
+        held = tuple(value * 1e-6 for value in HELD_WINDOW_US)
+        middle = times["release"] + AFTER_RELEASE_NS * 1e-9
+        window = (middle - WAKE_WINDOW_NS * 0.5e-9, middle + WAKE_WINDOW_NS * 0.5e-9)
+        before, after, error = dac_measure.hold_error(time, columns["i(vsense)"], held, window)
+        tag = f"{standby_us:g}us"
+        errors[tag] = error
+        print(f"itail_held_{tag}_ua = {before * 1e6:.3f}")
+        print(f"itail_wake_{tag}_ua = {after * 1e6:.3f}")
+        print(f"wake_error_{tag}_ua = {error * 1e6:.3f}")
+        late = (times["wake"] - 2e-6, times["wake"] - 0.2e-6)
+        for node in STANDBY_WAVES[1:]:
+            label = node[2:-1].replace(".", "_")
+            start = dac_measure.window_mean(time, columns[node], *held)
+            print(f"{label}_standby_{tag}_mv = {(dac_measure.window_mean(time, columns[node], *late) - start) * 1e3:.3f}")
+            print(f"{label}_wake_{tag}_mv = {(dac_measure.window_mean(time, columns[node], *window) - start) * 1e3:.3f}")
+        for supply, label in (("i(vcore)", "core"), ("i(vdac)", "dac")):
+            print(f"{label}_standby_{tag}_uw = {abs(dac_measure.window_mean(time, columns[supply], *late)) * vdd * 1e6:.3f}")
+            print(f"{label}_active_{tag}_uw = {abs(dac_measure.window_mean(time, columns[supply], *held)) * vdd * 1e6:.3f}")
+        print(f"cpu_{tag}_s = {cpu:.1f}")
+    worst, value = dac_measure.largest(errors)
+    note(f"idac_standby: largest error after the {worst} standby")
+    print(f"wake_error_ua = {abs(value) * 1e6:.3f}")
+    print(f"cpu_s = {cpu_total:.1f}")
 
 
 def main():
@@ -320,6 +397,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, dac_measure.MeasureError) as error:
+    except (BenchError, dac_measure.MeasureError, MeasureError) as error:
         print(f"idac bench: {error}", file=sys.stderr)
         sys.exit(1)
