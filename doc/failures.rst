@@ -227,7 +227,9 @@ The bias core was off in standby in the assembly
 The assembly drives the bias's ``en`` from ``analog_en``, which the logic
 drops in standby, so the core that the plan keeps on in standby was turned
 off with everything else. The core now runs while ``en`` or ``stby`` is
-high.
+high. At a wake the logic still lets ``stby`` fall one reference cycle
+before ``analog_en`` rises, which leaves the core off for that cycle. This is
+open as ``bias-wake-gap``.
 
 Narrower input legs raised the DAC's gain
 -----------------------------------------

@@ -56,7 +56,10 @@ Figures are from the schematic netlists. The nominal rows come from `idac`, `ida
 | DNL, least over the carries (LSB) | -0.016 | -0.028 | -0.013 | `idac` |
 | Least Vds - Vdsat of the sources (mV) | 166.4 | 40.8 | 239.6 | `idac` |
 | Largest drop of a switch (mV) | 10.8 | 16.8 | 7.7 | `idac` |
-SAMPLE_ROWS
+| Base current over 20 samples (uA) | 284.9 to 310.3 | 318.0 to 342.1 | 280.6 to 308.9 | `idac --samples 20` |
+| Span over 20 samples (uA) | 66.3 to 72.4 | 72.7 to 78.3 | 65.9 to 72.7 | `idac --samples 20` |
+| Least DNL over 20 samples (LSB) | -0.247 | -0.207 | -0.306 | `idac --samples 20` |
+| Least Vds - Vdsat over 20 samples (mV) | 160.9 | 24.6 | 235.1 | `idac --samples 20` |
 | Largest update charge (fC) | 0.46 | 0.60 | 0.49 | `idac_glitch` |
 | Noise at 10 kHz, 100 kHz, 1 MHz, 10 MHz (pA/rtHz) | 39.9, 10.8, 9.2, 8.9 | | | `idac_noise` |
 | Noise from 10 kHz to 25 MHz | 44.8 nA rms, 135 ppm of 331.5 uA | | | `idac_noise` |
@@ -69,7 +72,7 @@ SAMPLE_ROWS
 | DAC power in standby (uW) | 0.003 | 0.069 | 0.001 | `idac_standby` |
 | CPU time of the two standby runs (s) | 205 | 167 | 176 | `idac_standby` |
 
-The least DNL of every corner is at the binary carry 543 to 544 (sample 10 at each corner). The least headroom is the cascode of unit 0 at code 0 at ss_hot, where the dump node carries the most current. The update charges at ss_hot are +0.29, -0.20, -0.60 and -0.57 fC for 511 to 512, 512 to 511, 543 to 544 and 544 to 543.
+The least nominal DNL is at the binary carry 543 to 544 at tt and ff_cold, and at the major carry 63 to 64 at ss_hot. Over the samples it is sample 19 at 543 to 544 at tt and ss_hot, and sample 12 at the major carry 511 to 512 at ff_cold. The least headroom is the cascode of unit 0 at code 0 at ss_hot, where the dump node carries the most current. The update charges at ss_hot are +0.29, -0.20, -0.60 and -0.57 fC for 511 to 512, 512 to 511, 543 to 544 and 544 to 543.
 
 The update charge grows with the distance from mid code, because `dump` and `itail` then differ (by -70 mV at code 0 and +71 mV at code 1023 at tt). The `idac_glitch` deck with the codes 63, 64, 63, 959, 960, 959 gives +0.69, +8.14, -0.27 and -8.23 fC at tt. The charge comes from the binary groups' nodes, which must move by that difference when they enter `itail`. A dump node held at the `itail` voltage by an amplifier, rather than by a diode, is needed to meet 1 fC at every code.
 
