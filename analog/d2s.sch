@@ -20,12 +20,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=C2 W=3.0 L=3.0 MF=1 model=c
 C {lab_pin.sym} 400 -230 0 0 {name=l3 lab=gn}
 C {lab_pin.sym} 400 -170 0 0 {name=l4 lab=inn}
 T {matches C1} 440 -190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 -200 0 0 {name=R1 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 -200 0 0 {name=R1 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -230 0 0 {name=l5 lab=rp}
 C {lab_pin.sym} 700 -170 0 0 {name=l6 lab=gp}
 C {lab_pin.sym} 680 -200 0 0 {name=l7 lab=vss}
-T {0.35x35 xhigh_po ~200 kOhm, self-bias at the trip point, 4 ns with C1} 740 -190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -200 0 0 {name=R2 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {0.35x17.5 xhigh_po ~100 kOhm: self-bias at the trip point, 2 ns with C1, so it settles within the ring's clamp delay} 740 -190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -200 0 0 {name=R2 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -230 0 0 {name=l8 lab=rn}
 C {lab_pin.sym} 1000 -170 0 0 {name=l9 lab=gn}
 C {lab_pin.sym} 980 -200 0 0 {name=l10 lab=vss}
@@ -336,7 +336,7 @@ C {lab_pin.sym} 380 760 0 1 {name=l144 lab=mn}
 C {lab_pin.sym} 420 790 0 0 {name=l145 lab=mp}
 C {lab_pin.sym} 420 760 0 0 {name=l146 lab=vdd}
 T {matches MX2} 440 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 760 0 0 {name=M13 W=1.5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 760 0 0 {name=M13 W=1.1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -344,17 +344,17 @@ C {lab_pin.sym} 720 730 0 0 {name=l147 lab=out}
 C {lab_pin.sym} 680 760 0 1 {name=l148 lab=mp}
 C {lab_pin.sym} 720 790 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 720 760 0 0 {name=l150 lab=vss}
-T {1.5/0.15 driver: prescaler and 5 fF} 740 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 760 0 0 {name=M14 W=3.5 L=0.15 nf=1 mult=1
+T {1.1/0.15 driver: prescaler and 5 fF, narrowed to match the hvt pull-up} 740 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 760 0 0 {name=M14 W=4.0 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1020 730 0 0 {name=l151 lab=vdd}
 C {lab_pin.sym} 980 760 0 1 {name=l152 lab=mp}
 C {lab_pin.sym} 1020 790 0 0 {name=l153 lab=out}
 C {lab_pin.sym} 1020 760 0 0 {name=l154 lab=vdd}
-T {3.5/0.15: equal edges at the out load} 1040 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 760 0 0 {name=M15 W=1.5 L=0.15 nf=1 mult=1
+T {4.0/0.15 hvt: off while stopped, and with standard Vt the cell drew 0.70 uA stopped at ff, 1.71 V, 125 C} 1040 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 760 0 0 {name=M15 W=1.1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -362,16 +362,16 @@ C {lab_pin.sym} 1320 730 0 0 {name=l155 lab=dummy}
 C {lab_pin.sym} 1280 760 0 1 {name=l156 lab=mn}
 C {lab_pin.sym} 1320 790 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 1320 760 0 0 {name=l158 lab=vss}
-T {dummy driver, loads mn like mp} 1340 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 760 0 0 {name=M16 W=3.5 L=0.15 nf=1 mult=1
+T {dummy driver, matches M13 and loads mn like mp} 1340 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 760 0 0 {name=M16 W=4.0 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1620 730 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 1580 760 0 1 {name=l160 lab=mn}
 C {lab_pin.sym} 1620 790 0 0 {name=l161 lab=dummy}
 C {lab_pin.sym} 1620 760 0 0 {name=l162 lab=vdd}
-T {dummy driver} 1640 770 0 0 0.15 0.15 {}
+T {dummy driver, matches M14} 1640 770 0 0 0.15 0.15 {}
 C {capa.sym} 100 920 0 0 {name=C3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 100 890 0 0 {name=l163 lab=gp}
 C {lab_pin.sym} 100 950 0 0 {name=l164 lab=vss}

@@ -79,11 +79,26 @@ cw_early early vss 5f
 cw_late late vss 5f
 .ends wandl_control
 
+* Ring clamp release behind the converters' hold
+* The converters' self-bias takes a few ns to reach its trip point, so the
+* clamp follows drun through a copy of their self-bias resistor and input
+* capacitor, then two kit delay cells. The RC tracks the converters' settling
+* over the passives' corners and the cells track it over process and
+* temperature.
+.subckt clamp_delay drun ring_run vdd vss
+xr drun rc vss sky130_fd_pr__res_xhigh_po_0p35 L=17.5 mult=1 m=1
+xc rc vss sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 m=1
+xd1 rc vss vss vdd vdd d1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xd2 d1 vss vss vdd vdd ring_run sky130_fd_sc_hd__clkdlybuf4s50_1
+cw_ring_run ring_run vss 5f
+.ends clamp_delay
+
 * Ring, converters, divider and output buffer
 .subckt wandl_clock itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun
 + dp0 dp1 dp2 dp3 ds ddiv_rst doe div_clk clk_out vdd vss
-xring itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun
+xring itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 ring_run
 + op0 op1 op2 on0 on1 on2 vdd vss ring_core
+xclamp drun ring_run vdd vss clamp_delay
 xd2sdiv op2 on2 drun ckdiv vdd vss d2s
 xd2sout op2 on2 drun ckout vdd vss d2s
 xpre ckdiv mc prescaled vdd vss prescaler

@@ -574,3 +574,54 @@ diode, while the ring has a 48/1 diode and its tail mirror on ``itail``. With
 the real load the previous DAC moved 3.65 fC at one update, against 0.28 fC
 read before. The benches now load the DAC with both devices, and the dump
 diode was resized to track ``itail``.
+
+Stopped converter leaked through its output driver
+--------------------------------------------------
+With ``run`` low the converter holds its output low, so its 3.5/0.15 PMOS
+driver and the PMOS devices of the third stage and the cross pair on the
+``mn`` side are off with the whole supply across them. At ff, 1.71 V, 125 C
+the stopped converter drew 0.70 uA (``d2s`` bench, schematic), against the
+0.5 uA of its budget. Making every PMOS of the third stage and the cross pair
+high-Vt as well removed more of the leak, but the weaker pull-ups moved the
+duty at 1500 MHz and ss_hot to 70.6%, and wider ones lost edges there. Only
+the driver and its dummy are now ``pfet_01v8_hvt`` (4.0/0.15), and the NMOS
+driver and its dummy were narrowed to 1.1/0.15 to keep the duty centred. The
+stopped current at ff, 1.71 V, 125 C is now 0.356 uA.
+
+Converter lost ring edges after a wake
+--------------------------------------
+The converter's hold and the ring's clamp were both released by ``drun``.
+The self-bias then needs several nanoseconds to pull ``gp`` up from ground
+and ``gn`` down from VDD to the trip point, so the first ring edges after the
+release gave no output edge: 3 at ff_cold, 4 at tt and at ff, 1.71 V, 125 C,
+and 7 at ss_hot (``d2s`` bench, schematic). A divider preload chosen by trial
+wakes would then be a ring period off when the temperature moves.
+
+The ring's clamp now follows ``drun`` through ``clamp_delay`` in the
+assembly: a copy of the converter's self-bias resistor and input capacitor,
+then two ``clkdlybuf4s50_1`` cells. The self-bias resistors were halved to
+0.35x17.5, so the converter settles within that lead. The RC follows the
+converter over the passives' corners and the cells follow it over process and
+temperature, and the lead runs from 2.1 ns at ff_cold to 4.6 ns at ss,
+1.71 V, -40 C.
+
+The lead must end inside a window. If the ring starts early, the converter's
+inputs are still far from the trip point and edges are lost: nine delay cells
+with the full resistors lost one edge at tt and two at ss_hot. If it starts
+late, the settling of the self-bias overshoots the trip point, which gives an
+output edge before the ring's first edge: with the halved resistors, nine
+cells alone (3.4 ns) did this at tt with passives low, where the converter
+settles faster, and the RC with five cells (4.2 ns) did it at tt. A lead much
+longer than the settling lets the balanced converter settle high or low by
+corner. A small offset between the first and second stages held the settled
+output low, but it moved the duty at 0.15 V and tt to 47.6%, so it was
+dropped.
+
+Edge count of the converter bench depended on rounding
+------------------------------------------------------
+The ``d2s`` bench counted input and output edges from the same start time,
+and that time fell exactly on an input edge of the model ring. At ss, 1.71 V,
+-40 C and 600 MHz, with about 0.6 ns of delay, rounding left the input edge
+out and kept its output edge, and the bench reported -1 missed edges. Output
+edges are now counted between the first and the last input edge after the
+start.

@@ -67,9 +67,79 @@ def test_delay_fails_without_output_edges(time):
 
 
 def test_missed_edges(time):
+    print("checking missed edges of a clean and a stuck output")
     vdiff = sine(time, 0.075)
     assert figures.missed_edges(time, vdiff, square(time, 0.5, delay=0.3e-9), VDD, 2 * PERIOD, 0.025) == 0
-    assert figures.missed_edges(time, vdiff, np.zeros_like(time), VDD, 2 * PERIOD, 0.025) == 18
+    assert figures.missed_edges(time, vdiff, np.zeros_like(time), VDD, 1.5 * PERIOD, 0.025) == 17
+
+
+def test_missed_edges_on_an_input_edge_at_the_start(time):
+    vdiff = sine(time, 0.075)
+    out = square(time, 0.5, delay=0.6e-9)
+    for start in (2 * PERIOD - 1e-15, 2 * PERIOD + 1e-15):
+        assert figures.missed_edges(time, vdiff, out, VDD, start, 0.025) == 0
+
+
+def test_missed_edges_needs_input_edges(time):
+    with pytest.raises(figures.MeasureError):
+        figures.missed_edges(time, sine(time, 0.02), np.zeros_like(time), VDD, 0.0, 0.025)
+
+
+def wake(time, lost, early=0, release=5 * PERIOD):
+    """Ring stopped until `release`, and an output that skips its first `lost` edges after it."""
+    started = time >= release
+    vdiff = np.where(started, -0.3 * np.cos(2 * np.pi * (time - release) / PERIOD), -0.15)
+    first = release + PERIOD / 4 + lost * PERIOD + 0.3e-9
+    out = np.where(time >= first - 0.01e-9, square(time, 0.5, delay=first - PERIOD), 0.0)
+    for index in range(early):
+        out = np.where((time >= release - (index + 1) * PERIOD) & (time < release - (index + 0.5) * PERIOD), VDD, out)
+    return vdiff, out
+
+
+def test_lost_edges_known_answers(time):
+    print("checking 0, 2 and 3 lost edges after a wake")
+    for lost in (0, 2, 3):
+        vdiff, out = wake(time, lost)
+        assert figures.lost_edges(time, vdiff, out, VDD, 2 * PERIOD, 5 * PERIOD, 0.05) == (lost, 0)
+
+
+def test_early_output_edges_count_against_the_loss(time):
+    print("checking an output edge before the ring starts")
+    vdiff, out = wake(time, 2, early=1)
+    assert figures.lost_edges(time, vdiff, out, VDD, 2 * PERIOD, 5 * PERIOD, 0.05) == (1, 1)
+    assert figures.lost_edges(time, vdiff, out, VDD, 4.8 * PERIOD, 5 * PERIOD, 0.05) == (2, 0)
+
+
+def test_lost_edges_with_releases_swapped_fails(time):
+    vdiff, out = wake(time, 1)
+    with pytest.raises(figures.MeasureError):
+        figures.lost_edges(time, vdiff, out, VDD, 5 * PERIOD, 2 * PERIOD, 0.05)
+
+
+def test_lost_edges_without_a_ring_fails(time):
+    with pytest.raises(figures.MeasureError):
+        figures.lost_edges(time, np.full_like(time, -0.15), np.zeros_like(time), VDD, 2 * PERIOD, 5 * PERIOD, 0.05)
+
+
+def step(time, at):
+    return np.where(time >= at, VDD, 0.0)
+
+
+def test_release_times_in_order(time):
+    print("checking a lead of 3.4 ns")
+    hold, clamp = figures.release_times(time, step(time, 4e-9), step(time, 7.4e-9), VDD, 1e-9)
+    assert hold == pytest.approx(4e-9, abs=1e-11)
+    assert clamp - hold == pytest.approx(3.4e-9, abs=2e-11)
+
+
+def test_release_times_with_the_clamp_first_fails(time):
+    with pytest.raises(figures.MeasureError):
+        figures.release_times(time, step(time, 7.4e-9), step(time, 4e-9), VDD, 1e-9)
+
+
+def test_release_times_without_a_rise_fails(time):
+    with pytest.raises(figures.MeasureError):
+        figures.release_times(time, np.zeros_like(time), step(time, 4e-9), VDD, 1e-9)
 
 
 def test_input_below_band_counts_no_edge(time):

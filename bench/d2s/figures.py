@@ -64,10 +64,18 @@ def delay_s(time, vdiff, out, vdd, start, band):
 
 
 def missed_edges(time, vdiff, out, vdd, start, band):
-    """Input rising crossings after start less output rising edges after start."""
+    """Input rising crossings after start, less the output rising edges that follow them.
+
+    An output edge is counted between the first and the last input edge, so an
+    input edge that falls on the start cannot lose its output edge.
+    """
     inputs = zero_crossings(time, vdiff, band)
+    inputs = inputs[inputs >= start]
+    if inputs.size < 2:
+        raise MeasureError(f"{inputs.size} input edges after {start:.4g} s, need 2")
     outputs = crossings(time, out, vdd)
-    return int(np.count_nonzero(inputs >= start)) - int(np.count_nonzero(outputs >= start))
+    outputs = outputs[(outputs > inputs[0]) & (outputs < inputs[-1])]
+    return inputs.size - 1 - outputs.size
 
 
 def worst_deviation(time, values, level, start, stop=None):
@@ -83,3 +91,34 @@ def mean_value(time, values, start, stop=None):
     if span.size < 2:
         raise MeasureError("fewer than two points in the window")
     return float(np.trapezoid(np.asarray(values)[inside], span) / (span[-1] - span[0]))
+
+
+def release_times(time, hold, clamp, vdd, after):
+    """First rise of the converters' run after `after`, then the first rise of the ring's run after it."""
+    holds = crossings(time, hold, vdd)
+    holds = holds[holds >= after]
+    if holds.size == 0:
+        raise MeasureError(f"run does not rise after {after:.4g} s")
+    clamps = crossings(time, clamp, vdd)
+    clamps = clamps[clamps >= holds[0]]
+    if clamps.size == 0:
+        raise MeasureError(f"the ring's run does not rise after the converters' run at {holds[0]:.4g} s")
+    return float(holds[0]), float(clamps[0])
+
+
+def lost_edges(time, vdiff, out, vdd, hold_release, clamp_release, band):
+    """Ring rising edges after the clamp release less output rising edges after the hold release.
+
+    Both are counted up to the ring's last rising edge. Output edges that come
+    before the ring's first edge count against the loss and are returned too.
+    """
+    if clamp_release < hold_release:
+        raise MeasureError(f"clamp released at {clamp_release:.4g} s, before the hold at {hold_release:.4g} s")
+    ring = zero_crossings(time, vdiff, band)
+    ring = ring[ring > clamp_release]
+    if ring.size < 2:
+        raise MeasureError(f"{ring.size} ring edges after the clamp release, need 2")
+    outputs = crossings(time, out, vdd)
+    outputs = outputs[(outputs > hold_release) & (outputs < ring[-1])]
+    early = int(np.count_nonzero(outputs < ring[0]))
+    return ring.size - 1 - outputs.size, early

@@ -6,7 +6,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import numpy as np  # noqa: E402
 from common.spice import BenchError, environment, note, run_parallel  # noqa: E402
 import figures  # noqa: E402
 
@@ -18,7 +17,7 @@ CYCLES = 40
 SETTLE_CYCLES = 20
 STOP_CYCLES = 20
 STOPPED_NS = 1000
-WAKE_CYCLES = 20
+WAKE_CYCLES = 30
 HOLD_FROM_NS = 5
 CURRENT_FROM_NS = 500
 BAND = 0.05
@@ -32,6 +31,7 @@ DECK = """\
 * d2s bench {name} at {corner}
 .include {header}
 .include {netlist}
+.include {assembly}
 .option method=trap
 
 * supplies, d2s on its own for the current
@@ -39,9 +39,14 @@ vdd vdd 0 {vdd}
 vdd_d2s vdd_d2s vdd 0
 
 * ring outputs through the ring's output resistance
+* The ring restarts when the assembly's clamp delay releases it after the
+* wake, so its phase is counted in cycles from that edge.
 .param stop={stop} wake={wake}
-.func running(t) {{(t < stop) * sin(6.283185307 * {freq} * t) - (t >= wake) * cos(6.283185307 * {freq} * (t - wake))}}
-.func clamped(t) {{(t < wake) * min(1, max(0, (t - stop) / 500p))}}
+bphase 0 phase i = {freq} * u(time - wake) * u(v(ring_run) - {half_vdd})
+cphase phase 0 1
+rphase phase 0 1e12
+.func running(t) {{(t < stop) * sin(6.283185307 * {freq} * t) - u(v(phase) - 1u) * cos(6.283185307 * v(phase))}}
+.func clamped(t) {{(1 - u(v(phase) - 1u)) * min(1, max(0, (t - stop) / 500p))}}
 bp sp 0 v = {top} - {half} + {half} * running(time) - {clamp} * clamped(time)
 bn sn 0 v = {top} - {half} - {half} * running(time) + {clamp} * clamped(time)
 rp sp inp {ohms}
@@ -54,6 +59,7 @@ xbrun srun 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
 xblow slow 0 0 vdd vdd low sky130_fd_sc_hd__buf_1
 
 xdut inp inn run out vdd_d2s 0 d2s
+xclamp run ring_run vdd 0 clamp_delay
 
 * prescaler and wire as the load
 xpre out low prescaled vdd 0 prescaler
@@ -65,7 +71,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {step} {tstop} 0 {step}
-wrdata {wave} v(inp) v(inn) v(out) v(run) i(vdd_d2s)
+wrdata {wave} v(inp) v(inn) v(out) v(run) v(ring_run) i(vdd_d2s)
 .endc
 .end
 """
@@ -82,7 +88,8 @@ def build(env, name, freq_mhz, swing, stopped):
         tstop = CYCLES * period
     deck = env["dir"] / f"d2s_{name}.sp"
     deck.write_text(DECK.format(
-        name=name, corner=env["corner"], header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
+        name=name, corner=env["corner"], header=env["header"], netlist=env["netlist"],
+        assembly=env["root"] / "analog" / "wandl_analog.spice", vdd=env["vdd"], half_vdd=env["vdd"] / 2,
         top=env["vdd"] - TOP_DROP, half=swing / 2, freq=freq_mhz * 1e6, stop=stop, stop_edge=stop + 50e-12, wake=wake, wake_edge=wake + 50e-12,
         clamp=CLAMP_SPLIT / 2 if stopped else 0, ohms=SOURCE_OHMS, step=period / STEPS_PER_CYCLE,
         tstop=tstop, wave=f"d2s_{name}.txt"))
@@ -91,7 +98,7 @@ def build(env, name, freq_mhz, swing, stopped):
 
 def load(path):
     time, columns = figures.read_waveform(str(path))
-    names = ["v(inp)", "v(inn)", "v(out)", "v(run)", "i(vdd_d2s)"]
+    names = ["v(inp)", "v(inn)", "v(out)", "v(run)", "v(ring_run)", "i(vdd_d2s)"]
     return time, [figures.pick(columns, name, str(path)) for name in names]
 
 
@@ -116,7 +123,7 @@ def main():
     failed = []
     for name, freq_mhz, swing, stopped in runs:
         _, _, wave, period, _, _ = built[name]
-        time, (inp, inn, out, run, current) = load(wave)
+        time, (inp, inn, out, run, ring_run, current) = load(wave)
         vdiff = inp - inn
         if stopped:
             continue
@@ -138,21 +145,19 @@ def main():
 
     # Measure the stopped state
     _, _, wave, period, stop, wake = built["stopped"]
-    time, (inp, inn, out, run, current) = load(wave)
+    time, (inp, inn, out, run, ring_run, current) = load(wave)
     stopped_current = -figures.mean_value(time, current, stop + CURRENT_FROM_NS * 1e-9, wake)
     deviation = figures.worst_deviation(time, out, 0.0, stop + HOLD_FROM_NS * 1e-9, wake)
     print(f"stopped_current_ua = {stopped_current * 1e6:.4f}")
     print(f"stopped_deviation_v = {deviation:.6f}")
 
-    # Count edges after the release
-    vdiff = inp - inn
-    first = figures.zero_crossings(time, vdiff, BAND * STOPPED[1] / 0.15)
-    first = first[first > wake]
-    if first.size == 0:
-        raise BenchError("the ring model gave no edge after the release")
-    rises = figures.crossings(time, out, vdd)
-    print(f"wake_early_edges = {int(np.count_nonzero((rises > wake) & (rises < first[0])))}")
-    print(f"wake_missed_edges = {figures.missed_edges(time, vdiff, out, vdd, wake, BAND * STOPPED[1] / 0.15)}")
+    # Count ring edges lost after the wake
+    hold_release, clamp_release = figures.release_times(time, run, ring_run, vdd, wake)
+    lost, early = figures.lost_edges(time, inp - inn, out, vdd, hold_release, clamp_release,
+                                     BAND * STOPPED[1] / 0.15)
+    print(f"wake_lead_ns = {(clamp_release - hold_release) * 1e9:.2f}")
+    print(f"wake_early_edges = {early}")
+    print(f"wake_lost_edges = {lost}")
     print(f"d2s_cpu_s = {cpu:.1f}")
     if failed:
         raise BenchError("no clean clock at " + ", ".join(failed))
