@@ -12,11 +12,13 @@ module wandl_divider_model (
 
     int count;
     int ratio;
+    int next_ratio;
     int length;
     bit fresh;
 
-    // P and S are latched where a count starts, with the output's rising
-    // edge; the first count after reset takes them at the first ring edge
+    // P and S are copied two ring cycles (one prescaler cycle) before the
+    // reload, and the copy is loaded where a count starts, with the output's
+    // rising edge; the first count after reset takes them at the first ring edge
     always @(posedge ring or posedge rst) begin
         if (rst) begin
             count = 0;
@@ -27,9 +29,11 @@ module wandl_divider_model (
                 ratio = 2 * p + s;
             fresh  = 1'b0;
             length = ratio;
+            if (count == length - 3)
+                next_ratio = 2 * p + s;
             if (count == length - 1) begin
                 count = 0;
-                ratio = 2 * p + s;
+                ratio = next_ratio;
                 div   = 1'b1;
             end else begin
                 count = count + 1;

@@ -267,8 +267,9 @@ module wandl_logic (
     endfunction
 
     // Ratio, band, range and code cross as one bundle, staged on the
-    // falling reference edge. The counters latch P and S at the reload where
-    // the DAC and band registers take the same bundle.
+    // falling reference edge. P and S for the next reload change just after a
+    // divided edge, and the counters copy them one prescaler cycle before
+    // that reload, where the DAC and band registers take the same bundle.
     localparam int BUNDLE = 37;
 
     logic [BUNDLE-1:0] bundle_next, bundle_staged, bundle_reload, bundle_applied;

@@ -8,15 +8,24 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 from common.spice import BenchError, environment, note, run_ngspice  # noqa: E402
 from div.counts import CountError, check, crossings, eulerian_sequence  # noqa: E402
+from div.sweep import margin_pct, next_ratio  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from osc.coverage import Setting  # noqa: E402
+from osc.run import EXTREME_SETTLE_NS, FIRST_HIGH_PERIOD_NS, Runner  # noqa: E402
 
 RATIOS = range(12, 21)
 FIN = 1.0e9
 POINTS_PER_CYCLE = 50
 RELEASE_CYCLES = 8
 FIRST_RISE_CYCLES = 3
-STAGE_CYCLES = 10
+# P and S move six ring cycles after each divided rise, where the falling
+# reference edge falls in lock at N = 12 (600 MHz). The copy in the counters
+# shuts one prescaler cycle before the reload, so a write later than N - 2
+# ring cycles would count from the count after next.
+STAGE_CYCLES = 6
 TAIL_CYCLES = 3
 
 D2S = """vrun run_src 0 {vdd}
@@ -24,13 +33,21 @@ xrun run_src 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
 xd2s ringp ringn run ckdiv vdd 0 d2s
 .nodeset v(xd2s.gn)={vdd} v(xd2s.rn)={vdd}"""
 
-# Speed check at the limits that the counters reached before the P and S copy,
-# clocked rail to rail from a kit buffer as those limits were measured
+# Speed check of the counters alone, clocked rail to rail from a kit buffer
+# at the margin row's point above the ring's measured top frequency
 KIT_CLOCK = """vclk clk_src 0 pulse(0 {vdd} {start}n 20p 20p {high}n {tin}n)
 xclk clk_src 0 0 vdd vdd ckdiv sky130_fd_sc_hd__buf_4"""
-SPEED_MHZ = {"tt": 2750, "ss_hot": 2300, "ff_cold": 3480}
+SPEED_OVER_TOP = 1.10
 SPEED_RATIOS = [20, 12, 20, 13, 19, 12, 16, 20, 14, 12, 18, 15, 20]
 SPEED_STAGE_CYCLES = 3
+
+# Margin sweep: every N, a new N at every count, with the steps from 20 to 12
+# and from 20 to 14 that once put a runt on div_clk. P and S move four ring
+# cycles and the staging delay after each divided rise, near the middle of
+# the shortest count, as the falling reference edge does in lock at N = 12.
+MARGIN_RATIOS = [14, 20, 12, 19, 13, 18, 15, 17, 16, 20, 14]
+MARGIN_STAGE_CYCLES = 4
+TOP_SETTING = Setting(3, 31, 1023)
 
 DECK = """\
 * WANDL divider bench at {corner}
@@ -204,18 +221,76 @@ def run_sequence(env, name, fin, sequence, stage_cycles, converter=D2S):
     return result, delays, cpu
 
 
+def ring_top(env):
+    """The ring's highest frequency at this corner in MHz, and the CPU seconds of its run."""
+    runner = Runner(env)
+    try:
+        runner.run({TOP_SETTING: FIRST_HIGH_PERIOD_NS}, EXTREME_SETTLE_NS)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    mhz = runner.freq.get(TOP_SETTING, 0.0)
+    if not mhz > 0:
+        raise BenchError(f"the ring gave no frequency at {runner.tag(TOP_SETTING)}")
+    if runner.unsettled:
+        raise BenchError(f"the ring's top frequency still drifts {runner.drift[TOP_SETTING]:+.3f}%")
+    note(f"div: ring top {mhz:.2f} MHz at {env['corner']} ({runner.tag(TOP_SETTING)})")
+    return mhz, runner.cpu
+
+
+def speed(env):
+    """Counters from a kit buffer at the row's point above the ring's top frequency."""
+    if os.environ.get("DIV_SPEED_MHZ"):
+        top_cpu = 0.0
+        fin = 1e6 * float(os.environ["DIV_SPEED_MHZ"])
+    else:
+        top_mhz, top_cpu = ring_top(env)
+        fin = 1e6 * SPEED_OVER_TOP * top_mhz
+        print(f"speed_top_mhz = {top_mhz:.2f}")
+    result, _, cpu = run_sequence(env, "div_speed", fin, SPEED_RATIOS, SPEED_STAGE_CYCLES, KIT_CLOCK)
+    print(f"speed_mhz = {fin / 1e6:.0f}")
+    print(f"speed_errors = {result['errors']}")
+    print(f"speed_cpu_s = {cpu + top_cpu:.1f}")
+
+
+def margin(env):
+    """Sweep the divider's input upward from the ring's top frequency to its first miscount."""
+    top_mhz, cpu = ring_top(env)
+    print(f"top_mhz = {top_mhz:.2f}")
+
+    # Run one sequence a point until a pass and a failure are close
+    results, moves = {}, []
+    while (ratio := next_ratio(results)) is not None:
+        fin = 1e6 * ratio * top_mhz
+        name = f"div_margin_{round(1000 * ratio):04d}"
+        result, delays, run_cpu = run_sequence(env, name, fin, MARGIN_RATIOS, MARGIN_STAGE_CYCLES)
+        cpu += run_cpu
+        results[ratio] = result["errors"] == 0
+        cycles = [fin * d for d in delays]
+        moves += cycles
+        note(f"{name}: {fin / 1e6:.1f} MHz, {result['errors']} errors, {result['pairs']} of "
+             f"{len(MARGIN_RATIOS) - 1} steps right, P and S moved {min(cycles):.1f} to "
+             f"{max(cycles):.1f} ring cycles after a divided rise, {run_cpu:.1f} s CPU")
+        print(f"errors_{round(1000 * ratio):04d} = {result['errors']}")
+
+    print(f"write_min_cycles = {min(moves):.2f}")
+    print(f"write_max_cycles = {max(moves):.2f}")
+    print(f"margin_pct = {margin_pct(results):.1f}")
+    failing = min(r for r, ok in results.items() if not ok)
+    print(f"fail_mhz = {failing * top_mhz:.1f}")
+    print(f"fail_pct = {100.0 * (failing - 1.0):.1f}")
+    print(f"margin_points = {len(results)}")
+    print(f"div_cpu_s = {cpu:.1f}")
+
+
 def main():
     env = environment()
 
-    # speed check only, on request
+    # speed check or margin sweep, on request
     if "--speed" in sys.argv[1:]:
-        if env["corner"] not in SPEED_MHZ:
-            raise BenchError(f"no speed point for corner {env['corner']}")
-        fin = 1e6 * float(os.environ.get("DIV_SPEED_MHZ", SPEED_MHZ[env["corner"]]))
-        result, _, cpu = run_sequence(env, "div_speed", fin, SPEED_RATIOS, SPEED_STAGE_CYCLES, KIT_CLOCK)
-        print(f"speed_mhz = {fin / 1e6:.0f}")
-        print(f"speed_errors = {result['errors']}")
-        print(f"speed_cpu_s = {cpu:.1f}")
+        speed(env)
+        return
+    if "--margin" in sys.argv[1:]:
+        margin(env)
         return
 
     sequence = eulerian_sequence(RATIOS)

@@ -45,13 +45,17 @@ module tb_crossing;
         end
     end
 
-    // Counters' copy of the ratio, latched at the reload
-    logic [3:0] p_count;
-    logic       s_count;
+    // Counters' copy of the ratio: P and S as they were one prescaler cycle
+    // (2 ns) before the reload, loaded at the reload
+    logic [3:0] p_count, p_early;
+    logic       s_count, s_early;
+
+    always @(p) p_early <= #2 p;
+    always @(s) s_early <= #2 s;
 
     always @(posedge div_clk) begin
-        p_count <= p;
-        s_count <= s;
+        p_count <= p_early;
+        s_count <= s_early;
     end
 
     // Crossing monitor

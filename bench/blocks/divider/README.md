@@ -2,9 +2,9 @@
 
 The divider takes the ring clock from a `d2s` and gives `div` to the phase detector. A TSPC 2/3 prescaler divides the ring clock by 3 while `mc` is high and by 2 otherwise. Its output clocks the counters, which count P prescaler cycles per output period and hold `mc` high for the first S of them, so one period of `div` is N = 2P + S ring cycles.
 
-The program counter is a 4-bit down counter in TSPC flops. It is loaded with P at the reload edge, counts down to 1 and reloads. The swallow counter is a single flop, because S is 0 or 1. It sets `mc` to S at the reload edge and clears it on the next prescaler edge. Both flops that face the ring rate (the prescaler pair and the `mc` flop) drive no logic in their path, so `mc` settles within one ring cycle of the prescaler edge. The rest of the counter logic is static CMOS and has a whole prescaler cycle (at least two ring cycles).
+The program counter is a 4-bit down counter in TSPC flops. It is loaded with P at the reload edge, counts down to 1 and reloads. The swallow counter is a single flop, because S is 0 or 1. It takes S at the reload edge (`mcr`), and a second flop on the falling prescaler edge passes it on as `mc` half a prescaler cycle later. `mc` is therefore high for the second prescaler cycle of a count with S = 1, and it moves about one ring cycle away from the ring edges at which the prescaler samples it, on both sides. The rest of the counter logic is static CMOS and has a whole prescaler cycle (at least two ring cycles).
 
-P and S reach the counter logic only through a copy of five static latches. The copy is transparent while the counter is at its reload state (count 1) and the prescaler output is low, and it closes on the reload edge itself. The load of the program counter, the swallow flop and the duty comparator all read the copy, so the count in progress never sees a new ratio.
+P and S reach the counter logic only through a copy of five static latches. The copy is transparent in the low halves of the prescaler output while the counter is at 3 or 2, and while `rst` is high. It shuts on the rising edge that brings the counter to 1, one prescaler cycle before the reload, so the load of the program counter, the swallow flop and the duty comparator read a copy that has settled for a whole prescaler cycle. The state decode can glitch only while the prescaler output is high, when the copy is shut anyway. The duty comparator does not depend on the copy at 3 or 2, so the count in progress never sees a new ratio.
 
 ## Ports
 
@@ -25,7 +25,7 @@ P and S reach the counter logic only through a copy of five static latches. The 
 
 `div` rises on the prescaler edge that reloads the counter, about 520 ps after the ring edge at tt (660 ps at ss, 420 ps at ff; `div_reset.sp` of the current cells). Its output stage is a copy of `ref_buffer`'s output stage (the mid inverter, the small always-on driver and the NAND/NOR-driven big driver, with the enable tied on), so that `div_clk` reaches the detector through the same stages as `clk_ref` and with the same edge; that stage added about 100 ps to the delay (420, 530 and 340 ps before). It stays high while the counter is above P/2, so the duty cycle is 50 % for even P and S = 0 and up to 60 % otherwise.
 
-A new P and S can be written at any time in a count and takes effect exactly at the next count. The copy is open from the falling prescaler edge of the last prescaler cycle to the reload edge, about one ring cycle, so P and S must not change in that window. The logic stages them on the falling edge of `clk_ref`, half a reference period after a divided rise, which is well clear of it at every N.
+A new P and S takes effect at the next count if it has settled before the copy shuts, two ring cycles before the reload edge. A later write is taken one count later. The logic moves P and S from its crossing just after a divided rise, together with the bundle that the DAC and band registers take at the next reload, so at every N the write lies at least N − 4 ring cycles ahead of that edge.
 
 Note that P must stay within 6 to 10. P = 0 or 1 reloads on every prescaler edge and holds `div` high, so a register clocked by `div` would never be written again.
 
@@ -35,21 +35,24 @@ Note that P must stay within 6 to 10. P = 0 or 1 reloads on every prescaler edge
 
 ## Benches
 
-The command bench `div` runs the `d2s`, the prescaler and the counters at every corner, with the detector and a buf_2 of the logic on `div`:
+The command bench `div` finds how far above the ring's highest frequency the divider still counts every N right. It first measures that frequency at the corner with one short run of the oscillator bench's deck (range 3, band 31, code 1023, read at the ring's last stage), so it runs at any corner or crossing. It then drives the `d2s`, the prescaler and the counters, with the detector and a buf_2 of the logic on `div`, from a pair of sine sources 0.6 V below VDD through 1 kOhm each, at a multiple of that frequency:
 
-    signoff sim signoff/wandl.toml div --corner tt
+    signoff sim signoff/wandl.toml div --corner ss_hot
 
-The ring is a pair of 1 GHz sine sources 0.6 V below VDD through 1 kOhm each. P and S come from kit flops (dfxtp_1), loaded once while `rst` is high and then clocked by `div` delayed by ten ring cycles in an event-driven shift register. Every write therefore lands about 10 ns after a divided rise at any N, as the logic stages it in lock. The ratio steps through an Eulerian sequence of N from 12 to 20 (82 counts), which holds every ordered pair of N once, repeats included. The check counts ring rising edges between consecutive `div` rises and compares each count with the N read from the flops at its start.
+Each point runs 11 counts that hold every N from 12 to 20 and a new N at every count, with the steps from 20 to 12 and from 20 to 14 (Review of the first release, V9). P and S come from kit flops (dfxtp_1), loaded once while `rst` is high and then clocked by `div` delayed by four ring cycles in an event-driven shift register, so with the staging delay they move about five ring cycles after a divided rise, near the middle of the shortest count. The sweep starts at 1.10 times the top frequency, steps by 0.20 up to the first failure (or down to the first pass), then halves the bracket until it is 0.05 wide. The check counts ring rising edges between consecutive `div` rises and compares each count with the N read from the flops at its start. The margin assumes that every frequency below a passing point also passes. Every point is printed.
 
 | Figure | Meaning |
 |---|---|
-| `count_errors` | wrong counts, runt rises of `div` (past 20 % of VDD but not 80 %) and counts missing from the plan |
-| `pairs` | ordered pairs of N counted right in two consecutive periods |
-| `counts` | divided periods seen |
-| `write_min_ns`, `write_max_ns` | earliest and latest first move of a ratio bit after a divided rise |
-| `div_cpu_s` | CPU time of the transient |
+| `top_mhz` | ring's highest frequency at the corner |
+| `errors_XXXX` | wrong counts, runt rises of `div` and missing counts at XXXX/1000 times `top_mhz` |
+| `margin_pct` | highest passing point below the first failure, in % above `top_mhz` (row `div_margin`) |
+| `fail_mhz`, `fail_pct` | first failing point |
+| `write_min_cycles`, `write_max_cycles` | first move of a ratio bit after a divided rise, in ring cycles |
+| `div_cpu_s` | CPU time of the ring run and every transient |
 
-The bench `div_speed` clocks the prescaler from a kit buffer (buf_4) and runs a 13-count sequence of large steps (20 to 12 and back), with the writes three ring cycles after each divided rise. By default it runs at the highest input frequency that the counters reached on the bare decks before the copy was added (2750 MHz at tt, 2300 MHz at ss_hot, 3480 MHz at ff_cold). You can set another frequency in MHz with `DIV_SPEED_MHZ`. It prints `speed_errors` and has no row.
+The bench `div_pairs` (`make div`, no row) runs the same deck at 1000 MHz through an Eulerian sequence of N from 12 to 20 (82 counts), which holds every ordered pair of N once, repeats included. Its writes land six ring cycles after a divided rise, where the falling reference edge falls in lock at N = 12. It prints `count_errors`, `pairs` (ordered pairs counted right in two consecutive periods), `counts`, `write_min_ns` and `write_max_ns`.
+
+The bench `div_speed` (no row) clocks the prescaler rail to rail from a kit buffer (buf_4) at 1.10 times the ring's measured top frequency and runs a 13-count sequence of large steps (20 to 12 and back), with the writes three ring cycles after each divided rise. It tests the counters without the converter. You can set another frequency in MHz with `DIV_SPEED_MHZ`, and then the ring is not run.
 
     DIV_SPEED_MHZ=2000 signoff sim signoff/wandl.toml div_speed --corner ss_hot
 
