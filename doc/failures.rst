@@ -574,3 +574,32 @@ diode, while the ring has a 48/1 diode and its tail mirror on ``itail``. With
 the real load the previous DAC moved 3.65 fC at one update, against 0.28 fC
 read before. The benches now load the DAC with both devices, and the dump
 diode was resized to track ``itail``.
+
+Divider copy of P and S shut at the reload edge
+-----------------------------------------------
+The copy of P and S was open only in the last low half of the prescaler
+output before the reload, so the path from its enable through the latch to
+the load had to settle within one ring cycle. At ss_hot every count at 1600
+MHz and above took the previous N (``div_speed`` bench, Review of the second
+release, W13). The copy is now open in the low halves of the prescaler
+output while the counter is at 3 or 2, and throughout reset, and it shuts one
+prescaler cycle before the reload. The logic moves P and S from its crossing
+just after a divided rise, so they have settled long before. With this change
+alone the same bench counted every N right at 2300 MHz at ss_hot, against 12
+errors before (schematic).
+
+Swallow control moved next to the prescaler's sampling edge
+------------------------------------------------------------
+The first run of the ``div`` bench, with the ring clock through a ``d2s``,
+miscounted at 1724 MHz at ss_hot (1.1 times the ring's top frequency there,
+1567 MHz), and every odd N after a step counted one ring cycle long. The
+swallow flop set ``mc`` 0.21 ns and cleared it 0.12 ns after the rising
+prescaler output, only 44 ps and 136 ps before the ring edge at which the
+prescaler samples ``mc``, and the prescaler's NAND missed the clear through
+its two-high PMOS stack. The highest passing point was 5% above the top
+frequency (schematic). A second flop on the falling prescaler edge now passes
+the swallow on half a prescaler cycle later, so ``mc`` moves about one ring
+cycle away from the sampling edges on both sides, and the divide by 3 comes
+in the second prescaler cycle of a count. Clocking the single swallow flop on
+the falling edge instead left too little time for the terminal count to reach
+it, and odd N then counted one ring cycle short at the same rate.

@@ -87,3 +87,38 @@ def test_search_gives_up_at_its_ends():
 def test_first_step_follows_the_first_result():
     assert next_ratio({FIRST: True}) == pytest.approx(1.30)
     assert next_ratio({FIRST: False}) == pytest.approx(0.90)
+
+
+class StubRunner:
+    """Stands in for the oscillator bench's runner with a made-up reading."""
+
+    reading = {}
+    unsettled = []
+
+    def __init__(self, env):
+        self.freq, self.drift, self.cpu = {}, {}, 12.5
+
+    def run(self, guesses, settle):
+        self.freq.update({setting: StubRunner.reading.get("mhz", 0.0) for setting in guesses})
+        self.drift.update({setting: 0.2 for setting in guesses})
+        self.unsettled = list(guesses) if StubRunner.reading.get("drifts") else []
+
+    def tag(self, setting):
+        return "top"
+
+
+@pytest.mark.parametrize("reading, expected", [({"mhz": 1567.26}, 1567.26), ({"mhz": 0.0}, None),
+                                               ({}, None), ({"mhz": 1567.26, "drifts": True}, None)])
+def test_ring_top_reading(monkeypatch, reading, expected):
+    import div.run as bench
+    from common.spice import BenchError
+    monkeypatch.setattr(bench, "Runner", StubRunner)
+    monkeypatch.setattr(StubRunner, "reading", reading)
+    env = {"corner": "tt"}
+    if expected is None:
+        with pytest.raises(BenchError):
+            bench.ring_top(env)
+    else:
+        mhz, cpu = bench.ring_top(env)
+        assert mhz == pytest.approx(expected)
+        assert cpu == pytest.approx(12.5)

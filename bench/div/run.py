@@ -26,7 +26,9 @@ FIRST_RISE_CYCLES = 3
 # shuts one prescaler cycle before the reload, so a write later than N - 2
 # ring cycles would count from the count after next.
 STAGE_CYCLES = 6
-TAIL_CYCLES = 3
+# The first rise after the release comes up to about four ring cycles later
+# than planned at high rates, so the run goes on past the last planned rise
+TAIL_CYCLES = 8
 
 D2S = """vrun run_src 0 {vdd}
 xrun run_src 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
