@@ -21,11 +21,13 @@ FIN = 1.0e9
 POINTS_PER_CYCLE = 50
 RELEASE_CYCLES = 8
 FIRST_RISE_CYCLES = 3
+
 # P and S move six ring cycles after each divided rise, where the falling
 # reference edge falls in lock at N = 12 (600 MHz). The copy in the counters
-# shuts one prescaler cycle before the reload, so a write later than N - 2
-# ring cycles would count from the count after next.
+# shuts one prescaler cycle before the reload, so a write more than N - 2
+# ring cycles after the rise would take effect one count late.
 STAGE_CYCLES = 6
+
 # The first rise after the release comes up to about four ring cycles later
 # than planned at high rates, so the run goes on past the last planned rise
 TAIL_CYCLES = 8
