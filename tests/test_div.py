@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-from div.counts import CountError, check, crossings, decode, eulerian_sequence, pairs_of, runt_pulses  # noqa: E402
+from div.counts import (CountError, NoDivisionError, check, crossings, decode,  # noqa: E402
+                        eulerian_sequence, pairs_of, runt_pulses)
 from div.run import write_times  # noqa: E402
 
 VDD = 1.8
@@ -133,8 +134,16 @@ def test_no_divided_edge_fails():
     t = np.arange(0, 20e-9, STEP)
     ring = np.sin(2 * np.pi * t / TIN)
     flat = np.zeros_like(t)
-    with pytest.raises(CountError):
+    with pytest.raises(NoDivisionError):
         check(t, ring, flat, [flat] * 5, VDD, [12, 13])
+
+
+def test_no_ring_is_not_a_stopped_divider():
+    planned = [14, 15]
+    t, _, div, bits = waves(planned)
+    with pytest.raises(CountError) as caught:
+        check(t, np.zeros_like(t), div, bits, VDD, planned)
+    assert not isinstance(caught.value, NoDivisionError)
 
 
 @pytest.mark.parametrize("order", [(9.6e-9, 11.2e-9), (11.2e-9, 9.6e-9)])

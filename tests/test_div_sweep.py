@@ -122,3 +122,24 @@ def test_ring_top_reading(monkeypatch, reading, expected):
         mhz, cpu = bench.ring_top(env)
         assert mhz == pytest.approx(expected)
         assert cpu == pytest.approx(12.5)
+
+
+def test_margin_sweep_counts_a_stopped_divider_as_a_failure(monkeypatch, capsys):
+    import div.run as bench
+    from div.counts import NoDivisionError
+
+    def fake_sequence(env, name, fin, sequence, stage_cycles):
+        if fin > 1.42e9:
+            raise NoDivisionError("too few edges to count (197 ring, 0 divided)")
+        errors = 0 if fin <= 1.36e9 else 2
+        return {"errors": errors, "pairs": 10 - errors}, [5e-9 / 1.4], 50.0
+
+    monkeypatch.setattr(bench, "ring_top", lambda env: (1000.0, 10.0))
+    monkeypatch.setattr(bench, "run_sequence", fake_sequence)
+    bench.margin({"corner": "tt"})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(printed)
+    assert float(printed["margin_pct"]) == pytest.approx(35.0)
+    assert float(printed["fail_mhz"]) == pytest.approx(1400.0)
+    assert printed["errors_1500"] == str(len(bench.MARGIN_RATIOS))
+    assert printed["errors_1400"] == "2"

@@ -7,6 +7,10 @@ class CountError(RuntimeError):
     pass
 
 
+class NoDivisionError(CountError):
+    """The ring runs but the divided clock gives fewer than two rises."""
+
+
 def eulerian_sequence(values):
     """Ratios that step through every ordered pair of values, repeats included, once each."""
     values = list(values)
@@ -79,8 +83,10 @@ def check(t, ring, div, ratio_bits, vdd, planned):
         raise CountError("need p0, p1, p2, p3 and s")
     ring_edges = crossings(t, ring, 0.0)
     rises = crossings(t, div, 0.5 * vdd)
-    if len(ring_edges) < 2 or len(rises) < 2:
-        raise CountError(f"too few edges to count ({len(ring_edges)} ring, {len(rises)} divided)")
+    if len(ring_edges) < 2:
+        raise CountError(f"too few ring edges to count ({len(ring_edges)})")
+    if len(rises) < 2:
+        raise NoDivisionError(f"too few edges to count ({len(ring_edges)} ring, {len(rises)} divided)")
     counts = []
     for start, stop in zip(rises, rises[1:]):
         bits = [np.interp(start, t, bit) > 0.5 * vdd for bit in ratio_bits]

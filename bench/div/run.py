@@ -2,6 +2,7 @@
 """Divider command bench"""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 from common.spice import BenchError, environment, note, run_ngspice  # noqa: E402
-from div.counts import CountError, check, crossings, eulerian_sequence  # noqa: E402
+from div.counts import CountError, NoDivisionError, check, crossings, eulerian_sequence  # noqa: E402
 from div.sweep import margin_pct, next_ratio  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from osc.coverage import Setting  # noqa: E402
@@ -266,7 +267,18 @@ def margin(env):
     while (ratio := next_ratio(results)) is not None:
         fin = 1e6 * ratio * top_mhz
         name = f"div_margin_{round(1000 * ratio):04d}"
-        result, delays, run_cpu = run_sequence(env, name, fin, MARGIN_RATIOS, MARGIN_STAGE_CYCLES)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+        # A divider that stops fails its point, with every count missing
+        try:
+            result, delays, run_cpu = run_sequence(env, name, fin, MARGIN_RATIOS, MARGIN_STAGE_CYCLES)
+        except NoDivisionError as error:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            results[ratio] = False
+            note(f"{name}: {fin / 1e6:.1f} MHz, {error}")
+            print(f"errors_{round(1000 * ratio):04d} = {len(MARGIN_RATIOS)}")
+            continue
         cpu += run_cpu
         results[ratio] = result["errors"] == 0
         cycles = [fin * d for d in delays]
@@ -276,6 +288,8 @@ def margin(env):
              f"{max(cycles):.1f} ring cycles after a divided rise, {run_cpu:.1f} s CPU")
         print(f"errors_{round(1000 * ratio):04d} = {result['errors']}")
 
+    if not moves:
+        raise BenchError("no ratio write seen at any point of the sweep")
     print(f"write_min_cycles = {min(moves):.2f}")
     print(f"write_max_cycles = {max(moves):.2f}")
     print(f"margin_pct = {margin_pct(results):.1f}")

@@ -39,7 +39,7 @@ The command bench `div` finds how far above the ring's highest frequency the div
 
     signoff sim signoff/wandl.toml div --corner ss_hot
 
-Each point runs 11 counts that hold every N from 12 to 20 and a new N at every count, with the steps from 20 to 12 and from 20 to 14 (Review of the first release, V9). P and S come from kit flops (dfxtp_1), loaded once while `rst` is high and then clocked by `div` delayed by four ring cycles in an event-driven shift register, so with the staging delay they move about five ring cycles after a divided rise, near the middle of the shortest count. The sweep starts at 1.10 times the top frequency, steps by 0.20 up to the first failure (or down to the first pass), then halves the bracket until it is 0.05 wide. The check counts ring rising edges between consecutive `div` rises and compares each count with the N read from the flops at its start. The margin assumes that every frequency below a passing point also passes. Every point is printed.
+Each point runs 11 counts that hold every N from 12 to 20 and a new N at every count, with the steps from 20 to 12 and from 20 to 14 (Review of the first release, V9). P and S come from kit flops (dfxtp_1), loaded once while `rst` is high and then clocked by `div` delayed by four ring cycles in an event-driven shift register, so with the staging delay they move four to five ring cycles after a divided rise, near the middle of the shortest count. The sweep starts at 1.10 times the top frequency, steps by 0.20 up to the first failure (or down to the first pass), then halves the bracket until it is 0.05 wide. The check counts ring rising edges between consecutive `div` rises and compares each count with the N read from the flops at its start. The margin assumes that every frequency below a passing point also passes. Every point is printed.
 
 | Figure | Meaning |
 |---|---|
@@ -70,7 +70,7 @@ The `div` bench on the present cells (schematic, `signoff sim signoff/wandl.toml
 
 | Corner | Ring's top frequency | Highest passing point | First failure | `margin_pct` | Points | CPU time |
 |---|---|---|---|---|---|---|
-| tt | TT_TOP MHz | TT_PASS | TT_FAIL | TT_MARGIN | TT_POINTS | TT_CPU s |
+| tt | 1730.35 MHz | 2768.6 MHz (1.60) | 2855.1 MHz (1.65) | 60.0 | 6 | 388 s |
 | ss_hot | 1567.26 MHz | 2272.5 MHz (1.45) | 2350.9 MHz (1.50) | 45.0 | 5 | 288 s |
 | ff_cold | 1882.71 MHz | 3483.0 MHz (1.85) | 3577.1 MHz (1.90) | 85.0 | 7 | 447 s |
 
