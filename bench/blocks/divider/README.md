@@ -74,9 +74,18 @@ The `div` bench on the present cells (schematic, `signoff sim signoff/wandl.toml
 | ss_hot | 1567.26 MHz | 2272.5 MHz (1.45) | 2350.9 MHz (1.50) | 45.0 | 5 | 288 s |
 | ff_cold | 1882.71 MHz | 3483.0 MHz (1.85) | 3577.1 MHz (1.90) | 85.0 | 7 | 447 s |
 
-P and S moved 4.0 to 5.0 ring cycles after a divided rise in these runs. At every first failure the count right after the release runs two ring cycles long (14 counted as 16), and at ss_hot and ff_cold later counts also split in two. The bench takes 5 to 7 points a corner at about 55 to 65 s each, so it needs more than 5 CPU minutes where the margin is large.
+At the four crossings (`signoff sim bench/crossings/crossings.toml div --corner C`, same cells, schematic):
 
-On the present cells `div_speed` counts every N right at ss_hot at 1724 MHz (1.1 times the measured top frequency) and at 2300 MHz (`DIV_SPEED_MHZ=2300`), with 75 and 81 s of CPU.
+| Crossing | Ring's top frequency | Highest passing point | First failure | `margin_pct` | Points | CPU time |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, −40 °C, passives high | 1143.25 MHz | 1829.2 MHz (1.60) | 1886.4 MHz (1.65) | 60.0 | 6 | 424 s |
+| ff, 1.71 V, 125 °C, passives low | 2129.64 MHz | 3300.9 MHz (1.55) | 3407.4 MHz (1.60) | 55.0 | 6 | 388 s |
+| tt, passives high | 1532.14 MHz | 2834.5 MHz (1.85) | 2911.1 MHz (1.90) | 85.0 | 7 | 469 s |
+| tt, passives low | 1971.15 MHz | 2759.6 MHz (1.40) | 2858.2 MHz (1.45) | 40.0 | 5 | 337 s |
+
+P and S moved 3.9 to 5.0 ring cycles after a divided rise in these runs. At 1.70 times the top frequency at ff, 1.71 V, 125 °C (3620 MHz) the converter gave no divided edge at all, which the sweep counts as a failing point. At every first failure the count right after the release runs two ring cycles long (14 counted as 16), and at ss_hot and ff_cold later counts also split in two. The bench takes 5 to 7 points a corner at about 55 to 65 s each, so it needs more than 5 CPU minutes where the margin is large.
+
+On the present cells `div_speed` counts every N right at ss_hot at 1724 MHz (1.1 times the measured top frequency) and at 2300 MHz (`DIV_SPEED_MHZ=2300`), with 75 and 81 s of CPU, and at the crossing ss, 1.71 V, −40 °C at 1258 MHz (108 s), where the bench once stopped for want of a frequency.
 
 The earlier cells and benches below are kept for reference. The `div_pairs` bench (then named `div`) at 1000 MHz, with the copy shut at the reload edge and the writes ten ring cycles after a divided rise:
 
