@@ -1,6 +1,6 @@
 # Divider
 
-The divider takes the ring clock from a `d2s` and gives `div` to the phase detector. A TSPC 2/3 prescaler divides the ring clock by 3 while `mc` is high and by 2 otherwise. Its output clocks the counters, which count P prescaler cycles per output period and hold `mc` high for the first S of them, so one period of `div` is N = 2P + S ring cycles.
+The divider takes the ring clock from a `d2s` and gives `div` to the phase detector. A TSPC 2/3 prescaler divides the ring clock by 3 while `mc` is high and by 2 otherwise. Its output clocks the counters, which count P prescaler cycles per output period and hold `mc` high for S of them, so one period of `div` is N = 2P + S ring cycles.
 
 The program counter is a 4-bit down counter in TSPC flops. It is loaded with P at the reload edge, counts down to 1 and reloads. The swallow counter is a single flop, because S is 0 or 1. It takes S at the reload edge (`mcr`), and a second flop on the falling prescaler edge passes it on as `mc` half a prescaler cycle later. `mc` is therefore high for the second prescaler cycle of a count with S = 1, and it moves about one ring cycle away from the ring edges at which the prescaler samples it, on both sides. The rest of the counter logic is static CMOS and has a whole prescaler cycle (at least two ring cycles).
 
@@ -83,9 +83,9 @@ At the four crossings (`signoff sim bench/crossings/crossings.toml div --corner 
 | tt, passives high | 1532.14 MHz | 2834.5 MHz (1.85) | 2911.1 MHz (1.90) | 85.0 | 7 | 469 s |
 | tt, passives low | 1971.15 MHz | 2759.6 MHz (1.40) | 2858.2 MHz (1.45) | 40.0 | 5 | 337 s |
 
-P and S moved 3.9 to 5.0 ring cycles after a divided rise in these runs. At 1.70 times the top frequency at ff, 1.71 V, 125 °C (3620 MHz) the converter gave no divided edge at all, which the sweep counts as a failing point. At every first failure the count right after the release runs two ring cycles long (14 counted as 16), and at ss_hot and ff_cold later counts also split in two. The bench takes 5 to 7 points a corner at about 55 to 65 s each, so it needs more than 5 CPU minutes where the margin is large.
+P and S moved 3.9 to 5.0 ring cycles after a divided rise in these runs. At 1.70 times the top frequency at ff, 1.71 V, 125 °C (3620 MHz) the converter gave no divided edge at all, which the sweep counts as a failing point. At the first failing point the count right after the release runs two ring cycles long (14 counted as 16) everywhere but at ss, 1.71 V, −40 °C, and at ss_hot, ff_cold and three of the crossings later counts split in two (a count of 16 as 6 and 10, for example). The bench takes 5 to 7 points a corner at about 55 to 65 s each, so it needs more than 5 CPU minutes where the margin is large.
 
-On the present cells `div_speed` counts every N right at ss_hot at 1724 MHz (1.1 times the measured top frequency) and at 2300 MHz (`DIV_SPEED_MHZ=2300`), with 75 and 81 s of CPU, and at the crossing ss, 1.71 V, −40 °C at 1258 MHz (108 s), where the bench once stopped for want of a frequency.
+On the present cells `div_speed` counts every N right at 1.1 times the measured top frequency at tt (1903 MHz, 93 s of CPU), ss_hot (1724 MHz, 75 s) and ff_cold (2071 MHz, 93 s), at 2300 MHz at ss_hot (`DIV_SPEED_MHZ=2300`, 81 s), and at the crossing ss, 1.71 V, −40 °C at 1258 MHz (108 s), where the bench once stopped for want of a frequency.
 
 The earlier cells and benches below are kept for reference. The `div_pairs` bench (then named `div`) at 1000 MHz, with the copy shut at the reload edge and the writes ten ring cycles after a divided rise:
 
