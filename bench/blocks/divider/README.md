@@ -87,6 +87,14 @@ P and S moved 3.9 to 5.0 ring cycles after a divided rise in these runs. At 1.70
 
 On the present cells `div_speed` counts every N right at 1.1 times the measured top frequency at tt (1903 MHz, 93 s of CPU), ss_hot (1724 MHz, 75 s) and ff_cold (2071 MHz, 93 s), at 2300 MHz at ss_hot (`DIV_SPEED_MHZ=2300`, 81 s), and at the crossing ss, 1.71 V, −40 °C at 1258 MHz (108 s), where the bench once stopped for want of a frequency.
 
+The `div_pairs` bench on the present cells (`signoff sim signoff/wandl.toml div_pairs --corner C`, schematic, writes six ring cycles after a divided rise):
+
+| Corner | `count_errors` | `pairs` | `counts` | Writes after a divided rise | CPU time |
+|---|---|---|---|---|---|
+| tt | 0 | 81 | 82 | 5.43 to 5.46 ns | 479 s |
+| ss_hot | 0 | 81 | 82 | 6.27 to 6.31 ns | 487 s |
+| ff_cold | 0 | 81 | 82 | 5.56 to 5.59 ns | 573 s |
+
 The earlier cells and benches below are kept for reference. The `div_pairs` bench (then named `div`) at 1000 MHz, with the copy shut at the reload edge and the writes ten ring cycles after a divided rise:
 
 | Corner | `count_errors` | `pairs` | `counts` | Writes after a divided rise | CPU time |
