@@ -61,7 +61,7 @@ step: all
 	$(PYTHON) bench/follow.py signoff/wandl.toml step --corner tt
 	$(PYTHON) bench/step/plot.py $(BUILD)/signoff/wandl.sim.step/spec/step/tt/step.csv doc/step_20_19.png
 
-# Divider: every ordered pair of N at every corner (about 20 CPU minutes a corner)
+# Divider: every ordered pair of N at every corner (8 to 10 CPU minutes a corner)
 div: all
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/wandl.toml div_pairs --corner $$corner || exit 1; done
 
