@@ -369,9 +369,10 @@ The cells, benches, logic and model of the release in progress were read
 and run by reviewers who had no part in them. The rows below are those that
 the closed-loop bench and its CPU time answer, and those that the quiet
 replica, the finer proportional steps and the random-jitter estimate answer
-(W1, W4, W15, Q2 and Q5). The others (W2, W3, W9 to W14, W16 to W19, W22,
-W23, Q1 and Q3) are repaired in later work and stand in ``signoff/pending``
-until then.
+(W1, W4, W15, Q2 and Q5), and those of the held standby, the divider's
+capture and the converter (W2, W13, W14 and W22). The others (W3, W9 to W12,
+W16 to W19, W23, Q1 and Q3) are repaired in later work and stand in
+``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -535,6 +536,54 @@ until then.
        ``rj_vbp_filter_ps`` 0.467, together 0.59 ps against 3 ps (block
        run, schematic). ``tests/test_jitter.py`` checks the added density
        against the kT/C integral of a known one-pole filter.
+
+   * - W2
+     - major
+     - Standby grounded the DAC's filtered gate and cut its reference, so
+       ``itail`` was 1.55 uA just after a wake. Every branch of the DAC and
+       of the bias's DAC and replica outputs is now cut at both ends, and
+       the filter resistors RF and RP are opened in standby, so ``vnf`` and
+       ``vpf`` keep their charge; one bias finger keeps the DAC's first
+       input leg on.
+     - The ``idac_standby`` bench drives the real ring through 50 us and
+       1 ms of standby at tt, ss_hot and ff_cold: ``itail`` 20 ns after the
+       release lies within 0.60, 1.20 and 1.81 uA of its held value after
+       50 us and 0.80, 4.50 and 1.99 uA after 1 ms, against 7.7 uA (block
+       runs, schematic). The stand-in for the first divided edge, a
+       standby beyond about 2 ms at ss_hot, the one-cycle gap in the bias's
+       enable at a wake and the ``wake`` bench stay in ``signoff/pending``
+       (``idac-standby-length``, ``bias-wake-gap``, ``wake_frequency``).
+   * - W13
+     - major
+     - The counters copied P and S only in the last half prescaler cycle
+       before the reload, and at 1.1 times the ring's top at a slow corner
+       every count took the previous N. The copy now shuts one prescaler
+       cycle before the reload, and a second swallow flop on the falling
+       prescaler edge moves ``mc`` away from the prescaler's sampling edge.
+     - The ``div`` bench (row ``div_margin``): the divider from a ``d2s``
+       at every N, V9's steps included, swept up from 1.1 times the ring's
+       top measured at the corner: 60, 45 and 85% of margin at tt, ss_hot
+       and ff_cold, 40 to 85% at the four crossings (block runs,
+       schematic). ``div_speed`` counts right at 1.1 times the top at every
+       corner and at 2300 MHz at ss_hot.
+   * - W14
+     - minor
+     - Three off PMOS devices of ``d2s`` leaked 0.955 uA at ff, 125 C. The
+       output driver and its dummy are now ``pfet_01v8_hvt``.
+     - ``d2s_stopped_current``, its bar tightened to the plan's 0.5 uA: at
+       most 0.356 uA at ff, 1.71 V, 125 C, passives low, and 0.015 uA at
+       the three corners (``d2s`` block runs at every corner and crossing,
+       schematic).
+   * - W22
+     - major
+     - The converter lost 3 to 7 ring edges after a wake, depending on the
+       corner. The ring's clamp is now released through ``clamp_delay`` (a
+       copy of the converter's self-bias RC and two kit delay cells), 2.1 to
+       4.6 ns after the converters' hold.
+     - The ``d2s`` bench's stopped case prints ``wake_lost_edges``: 0 at
+       every corner and crossing (block runs, schematic), on a behavioural
+       ring. The window's margin and a wake of the real ring stay in
+       ``signoff/pending`` (``review-w22-d2s-lost-edges``).
 
 Planted faults
 --------------
