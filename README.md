@@ -95,9 +95,9 @@ On those older cells osc_low, osc_high and osc_overlap were met at all four, wit
 | Divider margin above the ring's top frequency, every N (`div_margin`) | at least 10% | 60 | 45 | 85% | `div` block run |
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0083 | 0.087 | 0.0031 uW | sign-off run |
 | Detector switching skew on the loop's own drivers, no mismatch | within 5 ps (plan) | -0.35 | +4.58 | -2.97 ps | sign-off run (-14.19, -13.01 and -14.07 ps on the old drivers, `bbpd` block runs) |
-| Divided periods that miss their count, every ordered pair of N (`make div`) | none | 0 | 0 | 0 | block run of the same bench, then named `div` (tt also rerun on the repaired converter and detector ports, 1590 s of CPU) |
+| Divided periods that miss their count, every ordered pair of N (`div_pairs`, `make div`) | none | 0 | 0 | 0 | `div_pairs` block run (479 to 573 s of CPU a corner) |
 
-The ring, DAC-glitch and detector rows above come from the sign-off run of commit b2a49c6 below. The converter, standby and divider rows come from block runs (`signoff sim signoff/wandl.toml BENCH --corner C`, schematic) of the cells that followed it: the converter's output driver is a high-threshold PMOS and the ring's clamp is released through `clamp_delay` 2.1 to 4.6 ns after the converters' hold, the DAC and the bias cut their branches at both ends and open their filter resistors in standby, and the counters copy P and S one prescaler cycle before the reload. The `div` bench drives the divider from a converter at every N, with the steps from 20 to 12 and 14, and sweeps its clock up from 1.1 times the ring's top frequency measured at the corner; it also meets the row at the four crossings (40 to 85%). A write of P and S must now come at least two ring cycles before the reload, which the logic's crossing, writing just after a divided rise, always does. The replica now settles in 7.3 to 9.1 ns, because its short must charge the filter's 0.6 pF and the loads through the amplifier (`replica_settling` in `signoff/pending`); before the fixed-current replica it settled in 2.47 to 3.26 ns. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.5 to 51.0% and the stopped current within 0.70 uA. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage, on the detector before its dummy gate and behind kit buffers, not rerun since), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 20 and 10 CPU minutes a corner, so they are make targets outside CI (`make div`, `make idac-dnl`); their figures above come from block runs of the cells as first repaired, before the assembly's port change.
+The ring, DAC-glitch and detector rows above come from the sign-off run of commit b2a49c6 below. The converter, standby and divider rows come from block runs (`signoff sim signoff/wandl.toml BENCH --corner C`, schematic) of the cells that followed it: the converter's output driver is a high-threshold PMOS and the ring's clamp is released through `clamp_delay` 2.1 to 4.6 ns after the converters' hold, the DAC and the bias cut their branches at both ends and open their filter resistors in standby, and the counters copy P and S one prescaler cycle before the reload. The `div` bench drives the divider from a converter at every N, with the steps from 20 to 12 and 14, and sweeps its clock up from 1.1 times the ring's top frequency measured at the corner; it also meets the row at the four crossings (40 to 85%). A write of P and S must now come at least two ring cycles before the reload, which the logic's crossing, writing just after a divided rise, always does. The replica now settles in 7.3 to 9.1 ns, because its short must charge the filter's 0.6 pF and the loads through the amplifier (`replica_settling` in `signoff/pending`); before the fixed-current replica it settled in 2.47 to 3.26 ns. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.56 to 50.73%, the stopped current within 0.356 uA and no ring edge is lost after a wake. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage, on the detector before its dummy gate and behind kit buffers, not rerun since), see `doc/failures.rst`. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 8 to 10 CPU minutes a corner each, so they are make targets outside CI (`make div`, `make idac-dnl`); the `div` bench of the `div_margin` row runs in CI.
 
 ### Closed loop
 
