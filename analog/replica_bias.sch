@@ -14,66 +14,83 @@ C {iopin.sym} -200 -280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 -260 0 0 {name=p8 lab=vss}
 T {replica_bias: quarter-size replica half stage at a fixed current, low level held a PMOS drop below VDD, vbp filtered to the loads} 100 110 0 0 0.3 0.3 {}
 T {Replica tail} 100 110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MRT W=2.75 L=0.5 nf=1 mult=6
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MRT W=2.75 L=0.5 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=rtail}
-C {lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {2.75/0.5 x6: 6 quarter units of 13.8 uA, the ring tail at mid code over 4} 210 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MRTA W=2.75 L=0.5 nf=1 mult=4
+C {lab_pin.sym} 220 170 0 0 {name=l3109 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 180 200 0 0 {name=l3110 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 220 230 0 0 {name=l3111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 200 0 0 {name=l3112 sig_type=std_logic lab=vss}
+T {2.75/0.5 x5: 5 quarter units of 13.8 uA; the ranges give 5, 10, 12 and 16 as in the ring} 210 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MRTA W=2.75 L=0.5 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 170 0 0 {name=l5 sig_type=std_logic lab=rra}
-C {lab_pin.sym} 440 200 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 480 230 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {4 units steered by range0} 470 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MRTB W=2.75 L=0.5 nf=1 mult=6
+C {lab_pin.sym} 480 170 0 0 {name=l3113 sig_type=std_logic lab=rra}
+C {lab_pin.sym} 440 200 0 0 {name=l3114 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 480 230 0 0 {name=l3115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 200 0 0 {name=l3116 sig_type=std_logic lab=vss}
+T {5 units on from range 1} 470 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MRTB W=2.75 L=0.5 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 170 0 0 {name=l9 sig_type=std_logic lab=rrb}
-C {lab_pin.sym} 700 200 0 0 {name=l10 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 740 230 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {6 units steered by range1} 730 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=MRSA W=1.5 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 740 170 0 0 {name=l3117 sig_type=std_logic lab=rrb}
+C {lab_pin.sym} 700 200 0 0 {name=l3118 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 740 230 0 0 {name=l3119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 200 0 0 {name=l3120 sig_type=std_logic lab=vss}
+T {2 units on from range 2} 730 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 200 0 0 {name=MRTC W=2.75 L=0.5 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 0 {name=l3121 sig_type=std_logic lab=rrc}
+C {lab_pin.sym} 960 200 0 0 {name=l3122 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1000 230 0 0 {name=l3123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 200 0 0 {name=l3124 sig_type=std_logic lab=vss}
+T {4 units on in range 3} 990 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=MRSAL W=1.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l13 sig_type=std_logic lab=rra}
-C {lab_pin.sym} 960 200 0 0 {name=l14 sig_type=std_logic lab=r0}
-C {lab_pin.sym} 1000 230 0 0 {name=l15 sig_type=std_logic lab=rtail}
-C {lab_pin.sym} 1000 200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {steering as in the ring} 990 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=MRDA W=1.5 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 1260 170 0 0 {name=l3125 sig_type=std_logic lab=rra}
+C {lab_pin.sym} 1220 200 0 0 {name=l3126 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 1260 230 0 0 {name=l3127 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1260 200 0 0 {name=l3128 sig_type=std_logic lab=vss}
+T {switches as in the ring, drains cut when off} 1250 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MRSAH W=1.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1260 170 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 200 0 0 {name=l18 sig_type=std_logic lab=r0n}
-C {lab_pin.sym} 1260 230 0 0 {name=l19 sig_type=std_logic lab=rra}
-C {lab_pin.sym} 1260 200 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MRSB W=1.5 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 1520 170 0 0 {name=l3129 sig_type=std_logic lab=rra}
+C {lab_pin.sym} 1480 200 0 0 {name=l3130 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1520 230 0 0 {name=l3131 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1520 200 0 0 {name=l3132 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 200 0 0 {name=MRSB W=0.84 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 0 {name=l21 sig_type=std_logic lab=rrb}
-C {lab_pin.sym} 1480 200 0 0 {name=l22 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1520 230 0 0 {name=l23 sig_type=std_logic lab=rtail}
-C {lab_pin.sym} 1520 200 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 200 0 0 {name=MRDB W=1.5 L=0.15 nf=1 mult=1
+C {lab_pin.sym} 1780 170 0 0 {name=l3133 sig_type=std_logic lab=rrb}
+C {lab_pin.sym} 1740 200 0 0 {name=l3134 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1780 230 0 0 {name=l3135 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1780 200 0 0 {name=l3136 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 200 0 0 {name=MRSCL W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1780 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 200 0 0 {name=l26 sig_type=std_logic lab=r1n}
-C {lab_pin.sym} 1780 230 0 0 {name=l27 sig_type=std_logic lab=rrb}
-C {lab_pin.sym} 1780 200 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2300 170 0 0 {name=l3137 sig_type=std_logic lab=rrc}
+C {lab_pin.sym} 2260 200 0 0 {name=l3138 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 2300 230 0 0 {name=l3139 sig_type=std_logic lab=rrm}
+C {lab_pin.sym} 2300 200 0 0 {name=l3140 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 200 0 0 {name=MRSCH W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2560 170 0 0 {name=l3141 sig_type=std_logic lab=rrm}
+C {lab_pin.sym} 2520 200 0 0 {name=l3142 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 2560 230 0 0 {name=l3143 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 2560 200 0 0 {name=l3144 sig_type=std_logic lab=vss}
 C {capa.sym} 2020 200 0 0 {name=CWRTAIL m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2020 170 0 0 {name=l29 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 2020 230 0 0 {name=l30 sig_type=std_logic lab=vss}
@@ -97,7 +114,7 @@ C {lab_pin.sym} 440 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 430 0 0 {name=l37 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 480 400 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {1/4 of the run switch} 470 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=MRLD W=5.0 L=0.35 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=MRLD W=3.125 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -105,7 +122,7 @@ C {lab_pin.sym} 740 370 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 400 0 0 {name=l40 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 740 430 0 0 {name=l41 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 740 400 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {1/4 of the diode load} 730 340 0 0 0.15 0.15 {}
+T {1/4 of the diode part that is always on} 730 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 400 0 0 {name=MRLB W=2.5 L=0.35 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -128,6 +145,24 @@ C {capa.sym} 1500 400 0 0 {name=CWROUT m=1 value=2f footprint=1206 device="ceram
 C {lab_pin.sym} 1500 370 0 0 {name=l51 sig_type=std_logic lab=rout}
 C {lab_pin.sym} 1500 430 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {wire-load estimate} 1510 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 400 0 0 {name=MRLS W=1.875 L=0.35 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1780 370 0 0 {name=l4065 sig_type=std_logic lab=rls}
+C {lab_pin.sym} 1740 400 0 0 {name=l4066 sig_type=std_logic lab=rout}
+C {lab_pin.sym} 1780 430 0 0 {name=l4067 sig_type=std_logic lab=rout}
+C {lab_pin.sym} 1780 400 0 0 {name=l4068 sig_type=std_logic lab=vdd}
+T {1/4 of the switched part of the diode load} 1770 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 400 0 0 {name=MRPL W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 370 0 0 {name=l4069 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 400 0 0 {name=l4070 sig_type=std_logic lab=rz}
+C {lab_pin.sym} 2040 430 0 0 {name=l4071 sig_type=std_logic lab=rls}
+C {lab_pin.sym} 2040 400 0 0 {name=l4072 sig_type=std_logic lab=vdd}
+T {1/4 of its switch} 2030 340 0 0 0.15 0.15 {}
 T {Swing reference} 100 510 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MRVEN W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -418,3 +453,36 @@ C {lab_pin.sym} 480 1770 0 0 {name=l191 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 440 1800 0 0 {name=l192 sig_type=std_logic lab=r1n}
 C {lab_pin.sym} 480 1830 0 0 {name=l193 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 1800 0 0 {name=l194 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=MPZA W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1770 0 0 {name=l4073 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1800 0 0 {name=l4074 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 740 1830 0 0 {name=l4075 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 740 1800 0 0 {name=l4076 sig_type=std_logic lab=vdd}
+T {rz = range0 nor range1, as in the ring} 730 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1800 0 0 {name=MPZB W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 1770 0 0 {name=l4077 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 960 1800 0 0 {name=l4078 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1000 1830 0 0 {name=l4079 sig_type=std_logic lab=rz}
+C {lab_pin.sym} 1000 1800 0 0 {name=l4080 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1800 0 0 {name=MNZA W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 1770 0 0 {name=l4081 sig_type=std_logic lab=rz}
+C {lab_pin.sym} 1220 1800 0 0 {name=l4082 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 1260 1830 0 0 {name=l4083 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 1800 0 0 {name=l4084 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=MNZB W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1770 0 0 {name=l4085 sig_type=std_logic lab=rz}
+C {lab_pin.sym} 1480 1800 0 0 {name=l4086 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1520 1830 0 0 {name=l4087 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1800 0 0 {name=l4088 sig_type=std_logic lab=vss}

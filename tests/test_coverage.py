@@ -258,3 +258,118 @@ def test_dac_wiring_of_a_mid_code_splits_the_units():
     assert wiring.nets == {"": {512: 1, 1023: 1}, "1": {512: 0, 1023: 1}}
     with pytest.raises(BenchError):
         dac_wiring([1024])
+
+
+def ripple(mean_ma, ripple_ma, period, stop, step=1e-12):
+    """A supply current with a sine ripple at the ring's period, in A."""
+    time = np.arange(0.0, stop + step / 2, step)
+    return time, 1e-3 * (mean_ma + ripple_ma * np.sin(2 * np.pi * time / period + 0.7))
+
+
+def test_mean_current_cancels_the_ripple_over_whole_periods():
+    from osc.coverage import mean_current
+    print("mean current: 2.2 mA with 1.5 mA of ripple over 3.7 periods after the start")
+    time, current = ripple(2.2, 1.5, 1e-9, 12.3e-9)
+    assert 1e3 * mean_current(time, current, 8.6e-9, 1e-9) == pytest.approx(2.2, abs=1e-4)
+
+
+def test_mean_current_without_a_period_takes_the_whole_window():
+    from osc.coverage import mean_current
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(time < 4e-9, 1e-3, 3e-3)
+    print("mean current of a stopped ring: 1 mA to 4 ns, then 3 mA, read from 2 ns")
+    assert 1e3 * mean_current(time, current, 2e-9) == pytest.approx((2 * 1 + 6 * 3) / 8, abs=5e-3)
+
+
+def test_mean_current_keeps_its_sign_and_scale():
+    from osc.coverage import mean_current
+    time, current = ripple(-1.1, 0.2, 1e-9, 10e-9)
+    assert 1e3 * mean_current(time, current, 5e-9, 1e-9) == pytest.approx(-1.1, abs=1e-4)
+    time, current = ripple(2.2, 0.0, 1e-9, 10e-9)
+    assert 1e3 * mean_current(time, 2 * current, 5e-9, 1e-9) == pytest.approx(4.4, abs=1e-4)
+
+
+def test_mean_current_of_garbled_input_fails():
+    from osc.coverage import mean_current
+    time, current = ripple(2.2, 0.5, 1e-9, 10e-9)
+    print("mean current: short, unequal, non-finite, reversed and out-of-window inputs")
+    with pytest.raises(BenchError):
+        mean_current(time, current, 9.5e-9, 1e-9)
+    with pytest.raises(BenchError):
+        mean_current(time, current[:-1], 5e-9, 1e-9)
+    with pytest.raises(BenchError):
+        mean_current(time, np.where(time > 6e-9, np.nan, current), 5e-9, 1e-9)
+    with pytest.raises(BenchError):
+        mean_current(time[::-1], current, 5e-9, 1e-9)
+    with pytest.raises(BenchError):
+        mean_current(time, current, 5e-9, 0.0)
+    with pytest.raises(BenchError):
+        mean_current(time, current, -1e-9, 1e-9)
+    with pytest.raises(BenchError):
+        mean_current(time, current, 11e-9)
+
+
+def test_largest_current_in_both_orders():
+    from osc.coverage import Setting, largest_current
+    low, high = Setting(0, 0, 0), Setting(3, 31, 1023)
+    print("largest current: 2.46 mA at range 3 over 1.37 mA at range 0, both orders")
+    assert largest_current({low: 1.37, high: 2.46}) == (high, 2.46)
+    assert largest_current({high: 2.46, low: 1.37}) == (high, 2.46)
+    assert largest_current({low: 3.1, high: 2.46}) == (low, 3.1)
+
+
+def test_largest_current_of_garbled_input_fails():
+    from osc.coverage import Setting, largest_current
+    with pytest.raises(BenchError):
+        largest_current({})
+    for value in (float("nan"), -1.2, 0.0, "2.4", None):
+        with pytest.raises(BenchError):
+            largest_current({Setting(1, 0, 0): 2.0, Setting(1, 31, 1023): value})
+
+
+def test_osc_deck_senses_the_ring_supply(tmp_path):
+    from osc.coverage import Setting
+    from osc.run import Plan, Runner
+    env = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "dir": tmp_path, "vdd": 1.8,
+           "corner": "tt"}
+    setting = Setting(1, 16, 1023)
+    deck = Runner(env).deck_text([setting], {setting: Plan(1.0, 8)})
+    print("osc deck: the ring core alone on a sensed supply, its current written with the outputs")
+    assert "vring vdd vdd_ring 0" in deck
+    assert "+ op0 op1 op2 on0 on1 on2 vdd_ring 0 ring_core" in deck
+    assert "wrdata" in deck and "v(op2) v(on2) i(vring)" in deck
+    assert deck.count("vdd_ring") == 2
+
+
+def write_osc_wave(path, freq, current_ma, columns=("v(op2)", "v(on2)", "i(vring)")):
+    time = np.arange(0.0, 20e-9, 5e-12)
+    phase = 2 * np.pi * freq * time
+    values = {"v(op2)": 1.5 + 0.2 * np.sin(phase), "v(on2)": 1.5 - 0.2 * np.sin(phase),
+              "i(vring)": 1e-3 * current_ma * (1 + 0.3 * np.sin(phase))}
+    rows = [" time " + " ".join(columns)]
+    rows += [" ".join(f"{value:.10e}" for value in (t, *(values[c][i] for c in columns))) for i, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_osc_measure_reads_frequency_and_ring_current(tmp_path):
+    from osc.coverage import Setting
+    from osc.run import Plan, Runner
+    env = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "dir": tmp_path, "vdd": 1.8,
+           "corner": "tt"}
+    runner, setting = Runner(env), Setting(2, 31, 1023)
+    print("osc measure: 900 MHz and 2.46 mA read back from one wave file")
+    write_osc_wave(runner.wave(setting), 900e6, 2.46)
+    reading, current = runner.measure(setting, Plan(1.2, 8))
+    assert reading.frequency == pytest.approx(900e6, rel=1e-3)
+    assert current == pytest.approx(2.46, rel=1e-3)
+
+
+def test_osc_measure_without_the_current_column_fails(tmp_path):
+    from osc.coverage import Setting
+    from osc.run import Plan, Runner
+    env = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "dir": tmp_path, "vdd": 1.8,
+           "corner": "tt"}
+    runner, setting = Runner(env), Setting(0, 0, 0)
+    write_osc_wave(runner.wave(setting), 600e6, 1.4, columns=("v(op2)", "v(on2)"))
+    with pytest.raises(BenchError):
+        runner.measure(setting, Plan(2.0, 8))

@@ -153,6 +153,50 @@ def worst_sensitivity(values):
     return max(abs(value) for value in values)
 
 
+def mean_current(time, current, start, period=None):
+    """Time average of a supply current after start, in the sample's unit.
+
+    With a period, the average runs over the last whole number of periods
+    before the end, so the ring's own ripple cancels; without one (a stopped
+    ring) it runs over everything after start.
+    """
+    time, current = (np.asarray(v, dtype=float) for v in (time, current))
+    if time.ndim != 1 or time.size < 2 or current.shape != time.shape:
+        raise BenchError("mean_current: time and current must be equal-length vectors")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(current)):
+        raise BenchError("mean_current: non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("mean_current: time does not increase")
+    end = time[-1]
+    if start < time[0]:
+        raise BenchError(f"mean_current: start {start:.4g} s is before the first sample")
+    if period is not None:
+        if not (math.isfinite(period) and period > 0):
+            raise BenchError(f"mean_current: period of {period} s")
+        whole = math.floor((end - start) / period + 1e-9)
+        if whole < 1:
+            raise BenchError(f"mean_current: less than one period after {start:.4g} s")
+        start = end - whole * period
+    elif end - start <= 0:
+        raise BenchError(f"mean_current: no samples after {start:.4g} s")
+
+    # Integrate the trapezoids inside the window, the first one cut at start
+    grid = np.concatenate(([start], time[time > start]))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (end - start))
+
+
+def largest_current(currents):
+    """Largest of {setting: mA}, with its setting; every value must be a positive finite current."""
+    if not currents:
+        raise BenchError("largest_current: no current measured")
+    for setting, value in currents.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BenchError(f"largest_current: {value!r} mA at {setting}")
+    setting = max(currents, key=lambda key: currents[key])
+    return setting, currents[setting]
+
+
 TABLE_NAME = "osc_table.txt"
 TABLE_HEADER = "range band code mhz"
 

@@ -14,8 +14,8 @@ from common.loopdeck import DAC_PORTS, DEFAULT_RANGE, dac_levels, ring_nodesets 
 from common.spice import BenchError, environment, note, run_parallel  # noqa: E402
 from measure import MeasureError, read_waveform  # noqa: E402
 from osc.coverage import (TABLE_NAME, Setting, calibration_ranges, covered_span,  # noqa: E402
-                          overlaps, ring_frequency, supply_sensitivity, worst_sensitivity,
-                          write_table)
+                          largest_current, mean_current, overlaps, ring_frequency,
+                          supply_sensitivity, worst_sensitivity, write_table)
 
 BANDS = 32
 RANGES = 4
@@ -112,7 +112,7 @@ xbrun srun 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(op2) v(on2)
+save v(op2) v(on2) i(vring)
 {runs}
 .endc
 .end
@@ -123,8 +123,10 @@ save v(op2) v(on2)
 BLOCKS = """\
 xbias en low ibias_dac ibias_rep ibias_prop vdd 0 bias
 xdac {dac_inputs} en low ibias_dac itail vdd 0 idac
+* the ring core's own supply, sensed
+vring vdd vdd_ring 0
 xring itail fast vbp band0 band1 band2 band3 band4 range0 range1 run
-+ op0 op1 op2 on0 on1 on2 vdd 0 ring_core
++ op0 op1 op2 on0 on1 on2 vdd_ring 0 ring_core
 xrep low en range0 range1 ibias_rep vbp vdd 0 replica_bias
 xprop high low low low low ibias_prop fast vdd 0 prop_path
 cw_itail itail 0 20f
@@ -153,7 +155,7 @@ alter vband3 dc = {b3}
 alter vband4 dc = {b4}
 {code_levels}
 tran {step}p {stop}n 0 {step}p
-wrdata {wave} v(op2) v(on2)
+wrdata {wave} v(op2) v(on2) i(vring)
 echo osc_run {tag}
 rusage trantime tranpoints
 destroy all
@@ -226,6 +228,7 @@ class Runner:
         self.cpu = 0.0
         self.batch = 0
         self.freq = {}
+        self.current = {}
         self.drift = {}
         self.stopped = []
         self.unsettled = []
@@ -268,13 +271,15 @@ class Runner:
         return self.env["dir"] / f"osc_{self.tag(setting)}.txt"
 
     def measure(self, setting, plan):
-        """Reading of the ring's last stage after the settling time."""
+        """Reading of the ring's last stage after the settling time, and the ring core's supply current in mA."""
         time, columns = read_waveform(self.wave(setting))
-        for name in ("v(op2)", "v(on2)"):
+        for name in ("v(op2)", "v(on2)", "i(vring)"):
             if name not in columns:
                 raise BenchError(f"{self.wave(setting)}: no {name} column")
-        return ring_frequency(time, columns["v(op2)"], columns["v(on2)"],
-                              1e-9 * (RUN_AT_NS + plan.settle), PERIODS)
+        start = 1e-9 * (RUN_AT_NS + plan.settle)
+        reading = ring_frequency(time, columns["v(op2)"], columns["v(on2)"], start, PERIODS)
+        period = reading.period if reading.frequency is not None else None
+        return reading, 1e3 * mean_current(time, columns["i(vring)"], start, period)
 
     def run(self, guesses, settle):
         """Measure each setting, sizing its run from a period; rerun those that need more time."""
@@ -310,9 +315,10 @@ class Runner:
             for setting in settings:
                 plan = pending[setting]
                 try:
-                    reading = self.measure(setting, plan)
+                    reading, current = self.measure(setting, plan)
                 except MeasureError as error:
                     raise BenchError(str(error)) from None
+                self.current[setting] = current
                 if self.tag(setting) not in usage:
                     raise BenchError(f"osc: no CPU time of {self.tag(setting)} in the ngspice log")
                 seconds, points = usage[self.tag(setting)]
@@ -323,7 +329,7 @@ class Runner:
                     self.drift[setting] = reading.drift
                     self.steps[setting] = self.step_ps(plan.period)
                     note(f"osc: {self.tag(setting)} {1e-6 * reading.frequency:9.3f} MHz, "
-                         f"drift {reading.drift:+.3f}%, {cost}")
+                         f"drift {reading.drift:+.3f}%, ring {current:.3f} mA, {cost}")
                     if abs(reading.drift) > DRIFT_LIMIT_PCT:
                         again[setting] = Plan(plan.period, 2 * plan.settle)
                     continue
@@ -428,6 +434,14 @@ def main():
         print(f"range{r}_low_mhz = {spans[r][0]:.3f}")
         print(f"range{r}_high_mhz = {spans[r][1]:.3f}")
     print(f"ranges_picked = {len(picked)}")
+
+    # Ring core supply current at the ends of every range
+    for r in range(RANGES):
+        print(f"ring_supply_r{r}_low_ma = {runner.current[Setting(r, 0, CODES[0])]:.4f}")
+        print(f"ring_supply_r{r}_high_ma = {runner.current[Setting(r, BANDS - 1, CODES[1])]:.4f}")
+    largest, value = largest_current(runner.current)
+    note(f"osc: the ring core draws most at {runner.tag(largest)}")
+    print(f"ring_supply_max_ma = {value:.4f}")
     least = None
     steps, dac_spans = [], []
     for r, table in tables.items():
