@@ -574,3 +574,48 @@ diode, while the ring has a 48/1 diode and its tail mirror on ``itail``. With
 the real load the previous DAC moved 3.65 fC at one update, against 0.28 fC
 read before. The benches now load the DAC with both devices, and the dump
 diode was resized to track ``itail``.
+
+Range 0 missed 600 MHz when fast, hot and at low supply
+-------------------------------------------------------
+With its tail at 0.6 of range 1, range 0's lowest setting (band 0, code 0)
+ran at 605.63 MHz at ff, 1.71 V, 125 C with passives low (``ring_span``),
+above the 600 MHz of osc_low. Range 0 now runs at half of range 1. The tail
+of each stage is built from fingers of 5, 5, 2 and 4 units, so the four
+ranges give 5, 10, 12 and 16 units, and the replica's tail copies them at a
+quarter of the size. Ranges 1 to 3 keep their currents. On the schematic
+the lowest setting at that crossing is now 538.96 MHz and the highest
+2103.00 MHz (``signoff sim bench/crossings/crossings.toml osc --corner
+ff_hot_lv``), and range 0 alone spans 600 to 1000 MHz there.
+
+The replica lost the swing at range 0 when fast and cold
+--------------------------------------------------------
+At half of range 1's current the load's 20/0.35 diode alone dropped less
+than the swing reference at ff_cold. The amplifier drove ``vbp`` to
+1.768 V, 0.12 V below the supply, the low level rose from 1.110 to
+1.163 V, and ``ring_gain`` stopped on an unsound operating point. A larger
+share for the biased load (a 16/0.35 diode and a 14/0.35 biased device)
+kept the replica regulating, but a scratch run at ff, 1.71 V, 125 C put
+the bottom of range 1 about 5% and the top of range 3 about 10% higher,
+which would have moved every range, the loop's range 1 and the divider's
+top frequency. Instead 7.5 of the 20 um of each diode are cut at their source in
+range 0 only, in the ring and in the replica, so ranges 1 to 3 keep their
+loads. ``vbp`` in range 0 at ff_cold is now 1.329 V (``ring_gain``).
+
+Unused range fingers dumped their current to the supply
+-------------------------------------------------------
+Each range finger was steered either into its stage's tail or, through a
+second switch, into ``vdd``. At tt in range 1 ``ring_core`` drew 3.155 mA,
+of which 0.92 mA went straight to ``vdd``. The dump switches are gone. An
+unused finger's drain is cut and falls to ground while its gate stays on
+``nref``. The 5-unit finger of ranges 1 to 3 has two parallel switches,
+driven by the two range bits, the 2-unit finger of ranges 2 and 3 one
+switch on ``range1``, and the 4-unit finger of range 3 two switches in
+series. A change between ranges 1 and 2 therefore holds the 5-unit finger
+through the overlap of its two switches and only adds or removes 2 units.
+On the schematic at tt the ring core now draws 2.120 mA at band 0, code 0
+and 2.573 mA at band 31, code 1023 in range 1 (``osc``, through a sense
+source on its supply). A change from range 1 to 2 moves ``nref`` by 23.4 mV
+at tt, 20.2 mV at ss_hot and 23.3 mV at ff_cold, against 35.0, 39.3 and
+33.0 mV with the dumped fingers (``ring_range``). Note that the cut fingers'
+gate charge still moves when they switch, so the ring comes back 2.68 codes
+off 8 ns after the return to range 1 at ss_hot, against 1.12 codes before.
