@@ -370,9 +370,9 @@ and run by reviewers who had no part in them. The rows below are those that
 the closed-loop bench and its CPU time answer, and those that the quiet
 replica, the finer proportional steps and the random-jitter estimate answer
 (W1, W4, W15, Q2 and Q5), and those of the held standby, the divider's
-capture and the converter (W2, W13, W14 and W22). The others (W3, W9 to W12,
-W16 to W19, W23, Q1 and Q3) are repaired in later work and stand in
-``signoff/pending`` until then.
+capture, the converter and the ring's ranges (W2, W3, W13, W14, W22 and
+W23). The others (W9 to W12, W16 to W19, Q1 and Q3) are repaired in later
+work and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -553,6 +553,21 @@ W16 to W19, W23, Q1 and Q3) are repaired in later work and stand in
        standby beyond about 2 ms at ss_hot, the one-cycle gap in the bias's
        enable at a wake and the ``wake`` bench stay in ``signoff/pending``
        (``idac-standby-length``, ``bias-wake-gap``, ``wake_frequency``).
+   * - W3
+     - major
+     - The lowest setting ran at 605.6 MHz at ff, 1.71 V, 125 C, passives
+       low. Range 0 now runs at half of range 1 (tail fingers of 5, 5, 2
+       and 4 units give 5, 10, 12 and 16), with 7.5 of the 20 um of each
+       load diode cut in range 0 only, so the replica keeps regulating at
+       half current when fast and cold.
+     - ``ring_span`` at every corner and crossing: lowest setting 264.7,
+       291.7 and 295.1 MHz at tt, ss_hot and ff_cold and at most 539.6 MHz
+       at the crossings, highest 1702.6, 1545.9 and 1842.9 MHz and at least
+       1128.5 MHz, ``ring_gain`` at least 3.50 (block runs, schematic).
+       ``osc`` at tt, ss_hot, ff_cold and ff, 1.71 V, 125 C, passives low
+       meets osc_low, osc_high and osc_overlap (block runs); ``osc`` at the
+       other three crossings has not been run on these cells
+       (``crossings`` in ``signoff/pending``).
    * - W13
      - major
      - The counters copied P and S only in the last half prescaler cycle
@@ -584,6 +599,20 @@ W16 to W19, W23, Q1 and Q3) are repaired in later work and stand in
        every corner and crossing (block runs, schematic), on a behavioural
        ring. The window's margin and a wake of the real ring stay in
        ``signoff/pending`` (``review-w22-d2s-lost-edges``).
+
+   * - W23
+     - major
+     - The unused range fingers dumped 0.92 mA of the ring core's 3.155 mA
+       to ``vdd`` at tt. Their drains are now cut, their gates stay on
+       ``nref``, and a change between ranges 1 and 2 holds the shared
+       finger through the overlap of its two switches.
+     - The ``osc`` bench prints the ring core's supply current in each
+       range through a sense source: 2.120 to 2.573 mA in range 1 at tt
+       (block run, schematic). ``ring_range``: ``nref`` moves 23.4, 20.2
+       and 23.3 mV at a change from range 1 to 2 (35.0, 39.3 and 33.0 mV
+       before). The ring's power is still above the plan's 2.7 mW and the
+       ``power`` bench is not built (``ring-power``,
+       ``review-w23-ring-current``).
 
 Planted faults
 --------------

@@ -33,7 +33,7 @@ The sign-off figures below come from the `.ci/run` of commit b2a49c6 on a clean 
 
 ### Oscillator
 
-The coarse range scales the tail current by 0.6, 1.0, 1.2 and 1.6 (range 0 to 3), and calibration keeps the default range 1 where it spans 600 to 1000 MHz, else the lowest range that does. The `osc` bench measures the lowest and highest setting of every range, then every band at both DAC ends in the range that calibration picks.
+The coarse range scales the tail current by 0.5, 1.0, 1.2 and 1.6 (range 0 to 3, tail fingers of 5, 5, 2 and 4 units whose unused drains are cut), and calibration keeps the default range 1 where it spans 600 to 1000 MHz, else the lowest range that does. The `osc` bench measures the lowest and highest setting of every range, then every band at both DAC ends in the range that calibration picks.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
