@@ -560,6 +560,16 @@ mid-supply, near both of its levels (``ring_nodesets`` in
 ``startup`` and loop decks). Both decks then run at 932.97 and 932.96 MHz,
 0.218 codes apart (``signoff sim ... band_order --corner ss_hot``, schematic).
 
+False operating point of the replica's filter
+---------------------------------------------
+With range 0 at half of range 1, the ``model`` bench's range-0 run at ss_hot
+started with ``vbp`` at -0.69 V behind the replica's six ``res_xhigh_po``
+filter units, every load fully on and the ring stopped, so the bench found
+no ring period. Every deck with the replica now starts the filter's nodes
+(``vamp`` and ``vf1`` to ``vf5``) at mid-supply (``replica_nodesets`` in
+``bench/common/loopdeck.py``); the same deck then runs with ``vbp`` at
+0.944 V.
+
 The start-up bench left kp2 floating
 ------------------------------------
 After the proportional path got its third trim bit, the ``startup`` bench

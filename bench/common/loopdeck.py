@@ -74,10 +74,22 @@ rref refsrc ref_clk 50
 BIAS_GATE_V = 0.6
 
 
-def nodesets(control, clock, vdd, ring=None):
+def nodesets(control, clock, vdd, ring=None, replica=None):
     nodes = [f"v({clock}.{copy}.{node})={vdd}" for copy in ("xd2sdiv", "xd2sout") for node in ("gn", "rn")]
     nodes += [f"v({control}.xbias.{node})={BIAS_GATE_V}" for node in ("vp", "vpf")]
-    return ".nodeset " + " ".join(nodes) + "\n" + ring_nodesets(ring or f"{clock}.xring", vdd)
+    return (".nodeset " + " ".join(nodes) + "\n" + ring_nodesets(ring or f"{clock}.xring", vdd)
+            + replica_nodesets(replica or f"{control}.xrep", vdd))
+
+
+# The replica's filter is six xhigh_po units in series, and in range 0 at ss,
+# 1.71 V, 125 C Newton settled with vbp at -0.69 V behind it, every load fully
+# on and the ring stopped. The filter's nodes start at mid-supply.
+REPLICA_FILTER_NODES = ("vamp", "vf1", "vf2", "vf3", "vf4", "vf5")
+
+
+def replica_nodesets(replica, vdd):
+    nodes = [f"v({replica}.{node})={vdd / 2:g}" for node in REPLICA_FILTER_NODES]
+    return ".nodeset " + " ".join(nodes) + "\n"
 
 
 # The same resistor model holds the ring's open band plates: each plate is

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import ring_nodesets  # noqa: E402
+from common.loopdeck import replica_nodesets, ring_nodesets  # noqa: E402
 from common.spice import BenchError, environment, note, read_values, run_ngspice  # noqa: E402
 import dac_measure  # noqa: E402
 from measure import MeasureError, read_waveform  # noqa: E402
@@ -337,7 +337,7 @@ def standby_deck(env, standby_us):
     # Raise rshunt here, because 1 TOhm to ground would drain the filter nodes that standby isolates
     # by about 1 pA, more than the kit's junctions leak at tt; the ring's open nodes still need one.
     text = text.replace(" rshunt=1e12", " rshunt=1e15", 1)
-    ring = RING_LOAD.format(vdd=vdd, half=vdd / 2, run=sources["run"], ring_nodes=ring_nodesets("xring", vdd))
+    ring = RING_LOAD.format(vdd=vdd, half=vdd / 2, run=sources["run"], ring_nodes=ring_nodesets("xring", vdd) + replica_nodesets("xrep", vdd))
     head, tail = text.split("* ring input as ring_core draws it", 1)
     tail = tail[tail.index("cw_itail itail 0 20f\n") + len("cw_itail itail 0 20f\n"):]
     text = head + ring + tail

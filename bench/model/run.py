@@ -165,7 +165,7 @@ class Bench:
             # resistance turns negative beyond 2.7 kV across the bias filter's 1000
             # squares, so a tuning run at tt settled with vpf at 4.7e8 V, vp at -0.75 V
             # and 1.59 mA in itail, the resistor's 0.94 mA leaving vpf through rshunt.
-            nodesets(cells.CONTROL, cells.CLOCK, self.vdd, ring=cells.RING).rstrip(),
+            nodesets(cells.CONTROL, cells.CLOCK, self.vdd, ring=cells.RING, replica="xrep").rstrip(),
         ])
 
     def levels(self, band, code, decision, range_code=cells.RANGE):

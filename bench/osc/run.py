@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import DAC_PORTS, DEFAULT_RANGE, dac_levels, ring_nodesets  # noqa: E402
+from common.loopdeck import DAC_PORTS, DEFAULT_RANGE, dac_levels, replica_nodesets, ring_nodesets  # noqa: E402
 from common.spice import BenchError, environment, note, run_parallel  # noqa: E402
 from measure import MeasureError, read_waveform  # noqa: E402
 from osc.coverage import (TABLE_NAME, Setting, calibration_ranges, covered_span,  # noqa: E402
@@ -142,7 +142,7 @@ cload clk_out 0 150f
 * converters start at their stopped level, away from a false operating point
 * that the resistor model of res_xhigh_po allows
 .nodeset v(xd2sdiv.gn)={vdd} v(xd2sdiv.rn)={vdd} v(xd2sout.gn)={vdd} v(xd2sout.rn)={vdd}
-* and the ring's open band plates and their hold levels at mid-supply (ring_nodesets)
+* and the ring's open band plates, their hold levels and the replica's filter at mid-supply
 {ring_nodes}"""
 
 RUN = """\
@@ -189,7 +189,7 @@ def dac_wiring(codes):
 
 
 def blocks(vdd, wiring):
-    return BLOCKS.format(dac_inputs=" ".join(wiring.inputs), vdd=vdd, ring_nodes=ring_nodesets("xring", vdd))
+    return BLOCKS.format(dac_inputs=" ".join(wiring.inputs), vdd=vdd, ring_nodes=ring_nodesets("xring", vdd) + replica_nodesets("xrep", vdd))
 
 
 def run_usage(log):

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "bench" / "ring"))
-from common.loopdeck import ring_nodesets  # noqa: E402
+from common.loopdeck import replica_nodesets, ring_nodesets  # noqa: E402
 from common.spice import BenchError, environment, note, read_values, run_parallel  # noqa: E402
 import waves  # noqa: E402
 
@@ -70,7 +70,7 @@ cout ckout 0 5f
 .nodeset v(itail)={half} v(vbp)={half} v(xring.nref)={half} v(xdac.vnf)=0.85 v(xdac.dump)=0.95
 * and keep the converters at their stopped level, away from a false operating point
 .nodeset v(xd2sdiv.gn)={vdd} v(xd2sdiv.rn)={vdd} v(xd2sout.gn)={vdd} v(xd2sout.rn)={vdd}
-* and the open band plates and their hold levels at mid-supply (ring_nodesets)
+* and the open band plates, their hold levels and the replica's filter at mid-supply
 {ring_nodes}
 .control
 set num_threads=1
@@ -96,7 +96,7 @@ def deck_text(env, title, runs, run_source, extra="", band_sources=None, replica
         header=env["header"], netlist=env["netlist"], vdd=env["vdd"], half=env["vdd"] / 2, run_source=run_source,
         extra=extra, runs=runs, band_sources=band_sources, replica_enable=replica_enable,
         replica_short=replica_short, range_sources=range_sources,
-        ring_nodes=ring_nodesets("xring", env["vdd"]))
+        ring_nodes=ring_nodesets("xring", env["vdd"]) + replica_nodesets("xrep", env["vdd"]))
 
 
 def setting_lines(vdd, range_code, band, code):
