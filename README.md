@@ -53,27 +53,25 @@ The coarse range scales the tail current by 0.5, 1.0, 1.2 and 1.6 (range 0 to 3,
 
 Every figure comes from the `osc` bench of the sign-off run of commit b2a49c6 below (schematic), 70 settings a corner in one process, none stopped. Each setting is read at the ring's last stage (`op2` against `on2`), two periods on both edges, 8 ns after the release (12 ns for the extremes of each range), with the converters, the prescaler and the output buffer as its loads. The converter is judged by its own bench (`d2s`, below), because its AC-coupled input needs about 12 ns to settle. A reading that moves by more than 0.1% from the first half of its window to the second is run again with twice the settling. At ff_cold range 1 starts at 601.8 MHz, just above N = 12, so calibration picks range 0 for the part there. The swing's low level is a PMOS lvt diode drop below VDD, so the ring speeds up with the supply by 21 to 29 %/V in range 1 (the 0.6 VDD reference before it lost 12.6% from 1.71 to 1.89 V at ss, -40 C). The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see `doc/failures.rst`). Every deck starts those plates at mid-supply, because the resistor model otherwise lets the operating point hold one near 190 V at ss_hot.
 
-The ring's span per range at the crossings, from one `ring_span` block run (schematic) a crossing of the cells before the replica's fixed current and the plates' nodeset (commit 1aea307, not rerun since) (`signoff sim bench/crossings/crossings.toml ring_span --corner C`, band 0 at code 0 to band 31 at code 1023, 189 to 241 s of CPU each):
+The ring's span at the crossings, from one `ring_span` block run (schematic) a crossing of the cells of commit 03fecd3, with range 0 at half of range 1 (`signoff sim bench/crossings/crossings.toml ring_span --corner C`, band 0 at code 0 to band 31 at code 1023):
 
-| Crossing | Range 0 | Range 1 | Range 2 | Range 3 |
+| Crossing | Lowest setting | Highest setting | Range 1 | `ring_gain` |
 |---|---|---|---|---|
-| ss, 1.71 V, -40 C, passives high | 218 to 667 | 444 to 1070 | 540 to 1236 | 714 to 1503 MHz |
-| ff, 1.71 V, 125 C, passives low | 606 to 1181 | 877 to 1605 | 1007 to 1795 | 1228 to 2077 MHz |
-| tt, passives high | 318 to 749 | 427 to 1012 | 509 to 1178 | 689 to 1475 MHz |
-| tt, passives low | 445 to 958 | 712 to 1417 | 846 to 1629 | 1091 to 1959 MHz |
+| ss, 1.71 V, -40 C, passives high | 150.68 MHz | 1128.48 MHz | 285.67 to 764.14 MHz | 7.90 |
+| ff, 1.71 V, 125 C, passives low | 539.59 MHz | 2111.54 MHz | 979.24 to 1736.80 MHz | 3.50 |
+| tt, passives high | 209.87 MHz | 1505.40 MHz | 446.83 to 1054.20 MHz | 5.73 |
+| tt, passives low | 343.03 MHz | 1941.40 MHz | 716.32 to 1393.50 MHz | 5.02 |
 
-At ff, 1.71 V, 125 C with passives low the lowest setting is 605.63 MHz, so osc_low is missed at that crossing (`crossing-ff-hot-range0` in `signoff/pending`). At tt with passives low no single range spans 600 to 1000 MHz, so calibration must pick the range for each N there. The other two crossings have range 1 spanning the whole output range, at tt with passives high by only 11.8 MHz at the top.
+The `osc` bench at the crossings, one block run (schematic) a crossing of the same cells (`signoff sim bench/crossings/crossings.toml osc --corner C`):
 
-The `osc` bench at the crossings, one block run (schematic) a crossing of the cells before the replica's repair (not rerun on the present cells) through `bench/crossings/crossings.toml`, which includes `signoff/wandl.toml` and adds the four corners (`signoff sim bench/crossings/crossings.toml osc --corner C`, one process each, run side by side):
-
-| Crossing | Lowest, highest frequency | Ranges picked | Least overlap | Largest band step | DAC span over largest step | CPU |
+| Crossing | Lowest, highest frequency | Range picked | Least overlap | Largest band step | DAC span over largest step | CPU |
 |---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C, passives high | 235.2, 1526.8 MHz | 1 | 55.7% | 3.34% | 2.12 | 2940 s |
-| ff, 1.71 V, 125 C, passives low | 588.8, 2110.3 MHz | 0 | 45.9% | 2.60% | 1.76 | 2750 s |
-| tt, passives high | 312.4, 1491.4 MHz | 1 | 54.8% | 3.30% | 2.18 | 2915 s |
-| tt, passives low | 445.4, 1995.2 MHz | 0 and 1 | 53.4% | 2.93% | 2.07 | 5877 s |
+| ss, 1.71 V, -40 C, passives high | 148.99, 1131.31 MHz | 3 | -75.2% (not met) | 2.98% | 0.50 | 770 s |
+| ff, 1.71 V, 125 C, passives low | 538.96, 2103.00 MHz | 0 | 49.8% | | 1.86 | 621 s |
+| tt, passives high | 208.72, 1505.03 MHz | 1 | 60.5% | 3.23% | 2.26 | 716 s |
+| tt, passives low | not run to its end | | | | | |
 
-On those older cells osc_low, osc_high and osc_overlap were met at all four, with no setting stopped. At tt with passives low the bench measured both ranges that calibration can pick there (132 runs).
+At ss, 1.71 V, -40 C range 1 ends at 771 MHz (1070 MHz on the cells before the fixed-current replica), so only range 3 spans 600 to 1000 MHz there, and in range 3 the DAC moves the ring by only 1.5%, half a band step, so adjacent bands leave gaps and osc_overlap is missed at that crossing (`crossing-ss-cold-overlap` in `signoff/pending`). At tt with passives low no single range spans 600 to 1000 MHz, so calibration picks the range for each N there.
 
 ### Blocks
 
