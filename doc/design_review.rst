@@ -564,10 +564,12 @@ work and stand in ``signoff/pending`` until then.
        291.7 and 295.1 MHz at tt, ss_hot and ff_cold and at most 539.6 MHz
        at the crossings, highest 1702.6, 1545.9 and 1842.9 MHz and at least
        1128.5 MHz, ``ring_gain`` at least 3.50 (block runs, schematic).
-       ``osc`` at tt, ss_hot, ff_cold and ff, 1.71 V, 125 C, passives low
-       meets osc_low, osc_high and osc_overlap (block runs); ``osc`` at the
-       other three crossings has not been run on these cells
-       (``crossings`` in ``signoff/pending``).
+       ``osc`` meets osc_low, osc_high and osc_overlap at tt, ss_hot,
+       ff_cold, ff, 1.71 V, 125 C, passives low and tt, passives high
+       (block runs), but misses osc_overlap at ss, 1.71 V, -40 C, passives
+       high, where only range 3 spans 600 to 1000 MHz and the DAC moves
+       the ring by half a band step there (``crossing-ss-cold-overlap`` in
+       ``signoff/pending``).
    * - W13
      - major
      - The counters copied P and S only in the last half prescaler cycle
