@@ -560,6 +560,18 @@ mid-supply, near both of its levels (``ring_nodesets`` in
 ``startup`` and loop decks). Both decks then run at 932.97 and 932.96 MHz,
 0.218 codes apart (``signoff sim ... band_order --corner ss_hot``, schematic).
 
+Bands leave gaps at ss, 1.71 V, -40 C
+-------------------------------------
+The ``osc`` bench at the crossing ss, 1.71 V, -40 C, passives high (block
+run of commit 03fecd3, schematic) finds range 1 ending at 771.2 MHz, against
+1070 MHz on the cells before the replica was fed from a fixed current, so
+only range 3 spans 600 to 1000 MHz there. In range 3 the DAC's whole span
+moves the ring by 1.5%, while a band step is up to 2.98%, so adjacent bands
+leave gaps (least overlap -75.2%). The replica now holds the loads' gate
+for a fixed current while the tail current follows the DAC and the range,
+which points at the swing growing with the tail current at that crossing.
+Not repaired yet; listed as ``crossing-ss-cold-overlap``.
+
 False operating point of the replica's filter
 ---------------------------------------------
 With range 0 at half of range 1, the ``model`` bench's range-0 run at ss_hot
