@@ -565,8 +565,7 @@ work and stand in ``signoff/pending`` until then.
        at the crossings, highest 1702.6, 1545.9 and 1842.9 MHz and at least
        1128.5 MHz, ``ring_gain`` at least 3.50 (block runs, schematic).
        ``osc`` meets osc_low, osc_high and osc_overlap at tt, ss_hot,
-       ff_cold, ff, 1.71 V, 125 C, passives low and tt, passives high
-       (block runs), but misses osc_overlap at ss, 1.71 V, -40 C, passives
+       ff_cold and at three crossings (block runs), but misses osc_overlap at ss, 1.71 V, -40 C, passives
        high, where only range 3 spans 600 to 1000 MHz and the DAC moves
        the ring by half a band step there (``crossing-ss-cold-overlap`` in
        ``signoff/pending``).

@@ -69,7 +69,7 @@ The `osc` bench at the crossings, one block run (schematic) a crossing of the sa
 | ss, 1.71 V, -40 C, passives high | 148.99, 1131.31 MHz | 3 | -75.2% (not met) | 2.98% | 0.50 | 770 s |
 | ff, 1.71 V, 125 C, passives low | 538.96, 2103.00 MHz | 0 | 49.8% | | 1.86 | 621 s |
 | tt, passives high | 208.72, 1505.03 MHz | 1 | 60.5% | 3.23% | 2.26 | 716 s |
-| tt, passives low | not run to its end | | | | | |
+| tt, passives low | 341.75, 1936.85 MHz | 0 and 1 | 57.4% | 3.30% | 1.62 | 1337 s |
 
 At ss, 1.71 V, -40 C range 1 ends at 771 MHz (1070 MHz on the cells before the fixed-current replica), so only range 3 spans 600 to 1000 MHz there, and in range 3 the DAC moves the ring by only 1.5%, half a band step, so adjacent bands leave gaps and osc_overlap is missed at that crossing (`crossing-ss-cold-overlap` in `signoff/pending`). At tt with passives low no single range spans 600 to 1000 MHz, so calibration picks the range for each N there.
 
