@@ -547,9 +547,9 @@ work and stand in ``signoff/pending`` until then.
        input leg on.
      - The ``idac_standby`` bench drives the real ring through 50 us and
        1 ms of standby at tt, ss_hot and ff_cold: ``itail`` 20 ns after the
-       release lies within 0.60, 1.20 and 1.81 uA of its held value after
-       50 us and 0.80, 4.50 and 1.99 uA after 1 ms, against 7.7 uA (block
-       runs, schematic). The stand-in for the first divided edge, a
+       release lies within 0.61, 1.20 and 1.81 uA of its held value after
+       50 us and 0.84, 4.49 and 1.99 uA after 1 ms, against 7.7 uA (block
+       runs, schematic; ff_cold on the ring before its range change). The stand-in for the first divided edge, a
        standby beyond about 2 ms at ss_hot, the one-cycle gap in the bias's
        enable at a wake and the ``wake`` bench stay in ``signoff/pending``
        (``idac-standby-length``, ``bias-wake-gap``, ``wake_frequency``).

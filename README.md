@@ -89,7 +89,7 @@ At ss, 1.71 V, -40 C range 1 ends at 771 MHz (1070 MHz on the cells before the f
 | d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.68 / 50.33 | 51.62 / 50.65 | 49.22 / 48.54% | `d2s` block run |
 | d2s current while stopped (`d2s_stopped_current`) | at most 0.5 uA | 0.0008 | 0.0147 | 0.0002 uA | `d2s` block run |
 | Ring edges lost by the converter after a wake (`d2s`, behavioural ring) | same at every corner (plan) | 0 | 0 | 0 | `d2s` block run |
-| DAC `itail` 20 ns after the release, against its held value, after 50 us and 1 ms of standby (`idac_standby`) | within 7.7 uA (plan) | -0.60, -0.80 | -1.20, -4.50 | -1.81, -1.99 uA | `idac_standby` block run |
+| DAC `itail` 20 ns after the release, against its held value, after 50 us and 1 ms of standby (`idac_standby`) | within 7.7 uA (plan) | -0.61, -0.84 | -1.20, -4.49 | -1.81, -1.99 uA | `idac_standby` block runs (ff_cold before the ring's range change) |
 | Divider margin above the ring's top frequency, every N (`div_margin`) | at least 10% | 60 | 45 | 85% | `div` block run |
 | Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0083 | 0.087 | 0.0031 uW | sign-off run |
 | Detector switching skew on the loop's own drivers, no mismatch | within 5 ps (plan) | -0.35 | +4.58 | -2.97 ps | sign-off run (-14.19, -13.01 and -14.07 ps on the old drivers, `bbpd` block runs) |
