@@ -9,7 +9,7 @@ CELLS := bias idac ring_core replica_bias prop_path d2s prescaler counters bbpd 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic test test-measure test-logic test-netlists loop lock step plots div idac-dnl startup clean
+.PHONY: all netlists logic synth test test-measure test-logic test-netlists loop lock step plots div idac-dnl startup clean
 
 all: netlists logic
 
@@ -27,6 +27,10 @@ logic: $(BUILD)/logic/wandl_cosim.vvp
 $(BUILD)/logic/wandl_cosim.vvp: $(RTL) bench/loop/wandl_cosim.sv
 	@mkdir -p $(BUILD)/logic
 	iverilog -g2012 -Wall -o $@ $(RTL) bench/loop/wandl_cosim.sv
+
+# Cells, flops and area of the logic on sky130_fd_sc_hd at tt
+synth: $(RTL)
+	$(PYTHON) tools/synth.py
 
 test: test-measure test-logic test-netlists
 

@@ -3,97 +3,85 @@
 `timescale 1ns/1ps
 
 module wandl_crossing #(
-    parameter int          WIDTH = 37,
+    parameter int               WIDTH = 37,
     parameter logic [WIDTH-1:0] RESET_VALUE = '0
 ) (
     input  logic             clk_ref,
     input  logic             rst_n,
     input  logic [WIDTH-1:0] staged_next,
+    output logic [WIDTH-1:0] staged,
+    output logic [WIDTH-1:0] shown,
 
     input  logic             div_clk,
     input  logic             div_rst,
-    output logic [WIDTH-1:0] staged,
     output logic [WIDTH-1:0] reload_next,
     output logic [WIDTH-1:0] applied
 );
 
-    // Eight banks in a ring. The writer never overwrites the bank that the
-    // reader may still be reading, and the reader only follows a pointer that
-    // changes one bit a write, so a capture is always one whole bundle.
-    localparam int BANKS = 8;
+    logic             request, ack_sync1, ack_sync2, idle;
+    logic             request_sync1, request_sync2, taken, started, pending;
+    logic [WIDTH-1:0] held;
 
-    logic [WIDTH-1:0] bank [BANKS];
-    logic [2:0]       head, head_gray;
-    logic [2:0]       read_gray, read_sync1, read_sync2;
-    logic [2:0]       head_sync1, head_sync2;
-    logic [2:0]       next_head;
-    logic             blocked, changed;
-    logic [1:0]       release_count;
-    logic [WIDTH-1:0] bundle;
+    // Writer on the falling reference edge
+    assign idle = ack_sync2 == request;
 
-    function automatic logic [2:0] to_gray(input logic [2:0] value);
-        return value ^ (value >> 1);
-    endfunction
-
-    // Write a changed bundle on the falling reference edge
-    assign next_head = head + 3'd1;
-    assign blocked   = to_gray(next_head) == read_sync2;
-    assign changed   = staged_next != bank[head];
-    assign staged    = bank[head];
-
+    // While the divider is held, take every change and leave one request
+    // open, which the divided side's synchroniser already holds. The divided
+    // side shows the staged bundle and takes it at its first edge after the
+    // release, so the release changes nothing.
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            for (int i = 0; i < BANKS; i++)
-                bank[i] <= RESET_VALUE;
-            head      <= '0;
-            head_gray <= '0;
-        end else if (changed && !blocked) begin
-            bank[next_head] <= staged_next;
-            head            <= next_head;
-            head_gray       <= to_gray(next_head);
-        end
-    end
-
-    // Bring the reader's pointer back for the writer
-    always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            read_sync1 <= '0;
-            read_sync2 <= '0;
+            staged    <= RESET_VALUE;
+            shown     <= RESET_VALUE;
+            request   <= 1'b1;
+            ack_sync1 <= 1'b0;
+            ack_sync2 <= 1'b0;
+        end else if (div_rst) begin
+            staged    <= staged_next;
+            shown     <= staged_next;
+            request   <= 1'b1;
+            ack_sync1 <= 1'b0;
+            ack_sync2 <= 1'b0;
         end else begin
-            read_sync1 <= read_gray;
-            read_sync2 <= read_sync1;
+            ack_sync1 <= taken;
+            ack_sync2 <= ack_sync1;
+            if (idle) begin
+                shown <= staged;
+                if (staged_next != staged) begin
+                    staged  <= staged_next;
+                    request <= !request;
+                end
+            end
         end
     end
 
-    // Follow the writer's pointer through two flops, then take that bank
-    function automatic logic [2:0] from_gray(input logic [2:0] gray);
-        return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
-    endfunction
+    // Reader: follow the request through two flops, then take the bundle,
+    // which stands still from the request until the acknowledge returns
+    assign pending = request_sync2 != taken;
 
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            head_sync1 <= '0;
-            head_sync2 <= '0;
-            read_gray  <= '0;
-            bundle     <= RESET_VALUE;
-        end else begin
-            head_sync1 <= head_gray;
-            head_sync2 <= head_sync1;
-            read_gray  <= head_sync2;
-            bundle     <= bank[from_gray(head_sync2)];
-        end
-    end
-
-    // Show the staged bundle from the divider's reset until the pointers have
-    // passed both synchroniser flops, so the release itself changes nothing.
     always_ff @(posedge div_clk or posedge div_rst) begin
-        if (div_rst)
-            release_count <= '0;
-        else if (release_count != 2'd3)
-            release_count <= release_count + 2'd1;
+        if (div_rst) begin
+            request_sync1 <= 1'b1;
+            request_sync2 <= 1'b1;
+            taken         <= 1'b0;
+            started       <= 1'b0;
+        end else begin
+            request_sync1 <= request;
+            request_sync2 <= request_sync1;
+            if (pending) begin
+                taken   <= request_sync2;
+                started <= 1'b1;
+            end
+        end
     end
 
-    assign applied     = (release_count == 2'd3) ? bundle : staged;
-    assign reload_next = (release_count >= 2'd2) ? bank[from_gray(head_sync2)] : staged;
+    always_ff @(posedge div_clk)
+        if (pending)
+            held <= staged;
+
+    // The counters copy P and S one prescaler cycle before the reload that
+    // takes the same bundle into the DAC and band registers
+    assign applied     = started ? held : staged;
+    assign reload_next = (pending || !started) ? staged : held;
 
 endmodule

@@ -63,6 +63,23 @@ module wandl_logic (
     logic [3:0]  lms_delay;
     logic        lms_start, lms_update, lms_up;
 
+    // Standby machine and the clock gate at the root of the logic clock
+    logic clk_logic, asleep, keep_running, leaving;
+
+    wandl_standby standby_inst (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .enable       (enable),
+        .standby      (standby),
+        .we           (we),
+        .run          (run),
+        .clk_logic    (clk_logic),
+        .asleep       (asleep),
+        .keep_running (keep_running),
+        .leaving      (leaving),
+        .stby         (stby)
+    );
+
     // Decode a write of N
     assign write_ndiv = we && addr == NDIV;
     assign n_valid    = wdata >= 16'(N_MIN) && wdata <= 16'(N_MAX);
@@ -73,7 +90,7 @@ module wandl_logic (
     assign read_index = step ? step_index : table_index;
 
     wandl_table table_inst (
-        .clk         (clk_ref),
+        .clk         (clk_logic),
         .rst_n       (rst_n),
         .read_index  (read_index),
         .read_entry  (read_entry),
@@ -86,7 +103,7 @@ module wandl_logic (
     );
 
     // Registers
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
             enable      <= 1'b0;
             standby     <= 1'b0;
@@ -135,7 +152,7 @@ module wandl_logic (
     assign load_value = (we && addr == CODE) ? {wdata[9:0], 6'b100000}
                                              : {read_entry[9:0], 6'b100000};
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
             load_acc  <= 1'b0;
             load_held <= 16'h8000;
@@ -147,7 +164,7 @@ module wandl_logic (
     end
 
     wandl_accumulator accumulator_inst (
-        .clk_ref    (clk_ref),
+        .clk_ref    (clk_logic),
         .rst_n      (rst_n),
         .enable     (acc_enable),
         .early      (early),
@@ -160,7 +177,7 @@ module wandl_logic (
 
     // Open the LMS window on the first decision of the step's new count: the
     // crossing applies a step at reload k+3, whose count ends at edge k+4
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n)
             lms_delay <= '0;
         else
@@ -169,7 +186,7 @@ module wandl_logic (
     assign lms_start = lms_delay[3];
 
     wandl_lms lms_inst (
-        .clk_ref   (clk_ref),
+        .clk_ref   (clk_logic),
         .rst_n     (rst_n),
         .enable    (lms_en && run),
         .start     (lms_start),
@@ -186,9 +203,9 @@ module wandl_logic (
     logic       active;
     logic [3:0] settle;
 
-    assign active = enable && !standby;
+    assign active = enable && (!asleep || keep_running) && !stby;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
             analog_en <= 1'b0;
             run       <= 1'b0;
@@ -212,7 +229,7 @@ module wandl_logic (
     // filter opens.
     logic run_delayed;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n)
             run_delayed <= 1'b0;
         else
@@ -225,13 +242,13 @@ module wandl_logic (
 
     logic [RELEASE_HOLD-1:0] run_history;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n)
             run_history <= '0;
         else
             run_history <= {run_history[RELEASE_HOLD-2:0], run};
     end
-    assign acc_enable = run_history[RELEASE_HOLD-1];
+    assign acc_enable = run_history[RELEASE_HOLD-1] && run && !leaving;
 
     // Hold the filter shorts for SHORT_HOLD cycles from an enable and from a
     // range change, besides the release. The replica's filter resistor is a
@@ -242,7 +259,7 @@ module wandl_logic (
     logic [7:0] short_count;
     logic [1:0] range_seen;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
             short_count <= SHORT_HOLD;
             range_seen  <= RANGE_DEFAULT;
@@ -255,7 +272,6 @@ module wandl_logic (
         end
     end
 
-    assign stby    = standby;
     assign wake    = analog_en && (!run_delayed || short_count != 8'd0);
     assign div_rst = !run;
     assign kp      = kp_reg;
@@ -272,7 +288,7 @@ module wandl_logic (
     // that reload, where the DAC and band registers take the same bundle.
     localparam int BUNDLE = 37;
 
-    logic [BUNDLE-1:0] bundle_next, bundle_staged, bundle_reload, bundle_applied;
+    logic [BUNDLE-1:0] bundle_next, bundle_staged, bundle_shown, bundle_reload, bundle_applied;
     logic [9:0]        staged_code;
 
     assign staged_code = acc_next[15:6];
@@ -283,12 +299,13 @@ module wandl_logic (
         .WIDTH       (BUNDLE),
         .RESET_VALUE ({4'(N_MAX >> 1), 1'b0, 5'd16, RANGE_DEFAULT, 10'h200, units(4'h8)})
     ) crossing_inst (
-        .clk_ref     (clk_ref),
+        .clk_ref     (clk_logic),
         .rst_n       (rst_n),
         .staged_next (bundle_next),
+        .staged      (bundle_staged),
+        .shown       (bundle_shown),
         .div_clk     (div_clk),
         .div_rst     (div_rst),
-        .staged      (bundle_staged),
         .reload_next (bundle_reload),
         .applied     (bundle_applied)
     );
@@ -300,17 +317,25 @@ module wandl_logic (
     assign code     = bundle_applied[24:15];
     assign dac_unit = bundle_applied[14:0];
     assign dac_fine = code[5:0];
-    assign oe   = run;
+    assign oe   = run && !leaving;
 
-    // Read back
+    // Read back, the code and band in use from the crossing's copy in clk_ref
+    logic [9:0] shown_code;
+    logic [4:0] shown_band;
+    logic [1:0] shown_range;
+
+    assign shown_band  = bundle_shown[31:27];
+    assign shown_range = bundle_shown[26:25];
+    assign shown_code  = bundle_shown[24:15];
+
     always_comb begin
         case (addr)
             CTRL:    rdata = {13'd0, lms_en, standby, enable};
             NDIV:    rdata = {11'd0, n_div};
             STATUS:  rdata = {11'd0, err_n, 4'd0};
             GAIN:    rdata = {10'd0, ki_shift, kp_reg};
-            BAND:    rdata = {9'd0, range, band};
-            CODE:    rdata = {6'd0, code};
+            BAND:    rdata = {9'd0, shown_range, shown_band};
+            CODE:    rdata = {6'd0, shown_code};
             INDEX:   rdata = {12'd0, table_index};
             TABLE:   rdata = read_entry;
             default: rdata = 16'h0000;

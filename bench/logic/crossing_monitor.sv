@@ -2,80 +2,98 @@
 
 `timescale 1ns/1fs
 
-module crossing_monitor (
-    input logic        clk_ref,
-    input logic        rst_n,
-    input logic        div_clk,
-    input logic [2:0]  head,
-    input logic [2:0]  head_gray,
-    input logic [2:0]  head_sync2,
-    input logic [1:0]  release_count,
-    input logic [9:0]  staged_code,
-    input logic [9:0]  code,
-    input logic [14:0] dac_unit
+module crossing_monitor #(
+    parameter int WIDTH = 37
+) (
+    input logic             div_clk,
+    input logic             div_rst,
+    input logic [WIDTH-1:0] staged,
+    input logic             request,
+    input logic             pending,
+    input logic             started,
+    input logic [WIDTH-1:0] applied,
+    input logic [9:0]       code,
+    input logic [14:0]      dac_unit
 );
 
     // Setup and hold window of a capture flop
     localparam realtime WINDOW = 0.15;
 
-    real        bank_changed [8];
-    int         unsafe_captures;
-    int         gray_moves;
-    int         unstaged;
-    int         unit_mismatch;
-    int         bundle_writes;
-    logic [2:0] head_gray_last = '0;
-    logic [2:0] gray_change;
-    bit         staged_seen [1024];
-    int         read_bank;
+    real staged_changed = -1.0e9;
+    int  unsafe_captures;
+    int  unstaged;
+    int  unit_mismatch;
+    int  bundle_writes;
+    int  captures;
+    int  divided_edges;
+    real first_edge, last_edge;
+    int  recent_count;
 
-    // Forget what was seen so far; the reset code counts as staged
+    // The last RECENT staged bundles; a capture is always one of them
+    localparam int RECENT = 64;
+
+    logic [WIDTH-1:0] recent [RECENT];
+
+    function automatic bit was_staged(input logic [WIDTH-1:0] bundle);
+        for (int i = 0; i < RECENT && i < recent_count; i++)
+            if (recent[i] === bundle)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    task automatic note_staged(input logic [WIDTH-1:0] bundle);
+        recent[recent_count % RECENT] = bundle;
+        recent_count++;
+    endtask
+
+    // Forget what was seen so far, except the bundle staged now
     task automatic clear();
         unsafe_captures = 0;
-        gray_moves = 0;
         unstaged = 0;
         unit_mismatch = 0;
         bundle_writes = 0;
-        foreach (staged_seen[i])
-            staged_seen[i] = 1'b0;
-        staged_seen[512] = 1'b1;
+        captures = 0;
+        divided_edges = 0;
+        recent_count = 0;
+        note_staged(staged);
     endtask
 
-    initial begin
-        clear();
-        for (int i = 0; i < 8; i++)
-            bank_changed[i] = -1.0e9;
+    initial clear();
+
+    // Note every staged bundle and each request sent with the divider running
+    always @(staged) begin
+        staged_changed = $realtime;
+        note_staged(staged);
     end
 
-    // Note each written bank and check that the pointer moves one bit
-    always @(negedge clk_ref) begin
-        #0.001;
-        staged_seen[staged_code] = 1'b1;
-        gray_change = head_gray ^ head_gray_last;
-        if (gray_change != '0) begin
-            bank_changed[head] = $realtime;
+    always @(request)
+        if (!div_rst)
             bundle_writes++;
-        end
-        if (int'(gray_change[0]) + int'(gray_change[1]) + int'(gray_change[2]) > 1 && rst_n)
-            gray_moves++;
-        head_gray_last = head_gray;
-    end
 
-    function automatic logic [2:0] from_gray(input logic [2:0] gray);
-        return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
+    // Every capture takes a bundle that stood still around the divided edge,
+    // and every applied bundle is whole, with its own units
+    // Mean divided period since the last clear
+    function automatic real divided_period();
+        return divided_edges > 1 ? (last_edge - first_edge) / (divided_edges - 1) : 0.0;
     endfunction
 
-    // Every capture reads a bank that stood still around the divided edge,
-    // and every applied code was staged with its own units
     always @(posedge div_clk) begin
-        read_bank = from_gray(head_sync2);
-        if ($realtime - bank_changed[read_bank] < WINDOW)
-            unsafe_captures++;
-        #(WINDOW);
-        if ($realtime - bank_changed[read_bank] < 2 * WINDOW)
-            unsafe_captures++;
-        if (release_count == 2'd3) begin
-            if (!staged_seen[code])
+        if (divided_edges == 0)
+            first_edge = $realtime;
+        last_edge = $realtime;
+        divided_edges++;
+        if (pending) begin
+            captures++;
+            if ($realtime - staged_changed < WINDOW)
+                unsafe_captures++;
+            #(WINDOW);
+            if ($realtime - staged_changed < 2 * WINDOW)
+                unsafe_captures++;
+        end else begin
+            #(WINDOW);
+        end
+        if (started) begin
+            if (!was_staged(applied))
                 unstaged++;
             if (dac_unit != 15'((1 << code[9:6]) - 1))
                 unit_mismatch++;

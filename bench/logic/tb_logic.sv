@@ -213,10 +213,10 @@ module tb_logic;
 
     // Crossing monitor
     crossing_monitor monitor (
-        .clk_ref (clk_ref), .rst_n (rst_n), .div_clk (div_clk),
-        .head (dut.crossing_inst.head), .head_gray (dut.crossing_inst.head_gray),
-        .head_sync2 (dut.crossing_inst.head_sync2), .release_count (dut.crossing_inst.release_count),
-        .staged_code (dut.crossing_inst.staged[24:15]), .code (code), .dac_unit (dac_unit));
+        .div_clk (div_clk), .div_rst (div_rst),
+        .staged (dut.crossing_inst.staged), .request (dut.crossing_inst.request),
+        .pending (dut.crossing_inst.pending), .started (dut.crossing_inst.started),
+        .applied (dut.crossing_inst.applied), .code (code), .dac_unit (dac_unit));
 
     // Decisions against the accumulator's moves on the falling edge
     int   decision_moves = 0;
@@ -294,6 +294,7 @@ module tb_logic;
 
     real oe_fell, run_fell;
     int  held_before, held_after;
+    logic [15:0] acc_at_oe, acc_asleep, code_read [2], band_read [2], code_asleep, band_asleep;
 
     task automatic standby_and_wake(input int n, input real release_ns, output int last_unlocked);
         reset_all();
@@ -302,13 +303,20 @@ module tb_logic;
         repeat (700) @(posedge clk_ref);
         write(CTRL, 16'h0003);
         fork
-            begin @(negedge oe);  oe_fell  = $realtime; end
+            begin @(negedge oe);  oe_fell  = $realtime; acc_at_oe = dut.acc; end
             begin @(negedge run); run_fell = $realtime; end
         join
         @(negedge clk_ref);
         #1 held_before = dut.acc[15:6];
+        read(CODE, code_read[0]);
+        read(BAND, band_read[0]);
         repeat (50) @(posedge clk_ref);
         held_after = dut.acc[15:6];
+        acc_asleep = dut.acc;
+        read(CODE, code_read[1]);
+        read(BAND, band_read[1]);
+        code_asleep = {6'd0, code};
+        band_asleep = {9'd0, range, band};
         ring_model.start_ns = release_ns;
         write(CTRL, 16'h0001);
         wait (run);
@@ -339,6 +347,7 @@ module tb_logic;
     endtask
 
     int reload_code, reload_band, reload_ratio, edges;
+    real round_trip;
     int code_before, band_before, ratio_before;
     int misaligned;
     int bad;
@@ -375,6 +384,8 @@ module tb_logic;
         end
         $display("wake_lock_cycles = %0d", wake_worst);
     endtask
+
+    `include "cases_crossing.svh"
 
     initial begin
         #1 rst_n = 1'b0;
@@ -459,15 +470,23 @@ module tb_logic;
         write(CODE, 16'd100);
         start(20, 1'b0);
         repeat (600) @(posedge clk_ref);
-        check("no capture of a bank that moved within 150 ps", monitor.unsafe_captures == 0,
+        check("no capture of a bundle that moved within 150 ps", monitor.unsafe_captures == 0,
               $sformatf("%0d", monitor.unsafe_captures));
-        check("pointer moves one bit at a time", monitor.gray_moves == 0, $sformatf("%0d", monitor.gray_moves));
-        check("every applied code was staged", monitor.unstaged == 0, $sformatf("%0d unstaged", monitor.unstaged));
+        check("every applied bundle was staged whole", monitor.unstaged == 0,
+              $sformatf("%0d unstaged", monitor.unstaged));
         check("DAC units match the applied code", monitor.unit_mismatch == 0,
               $sformatf("%0d", monitor.unit_mismatch));
-        check("a bundle staged in at least half the cycles", monitor.bundle_writes >= 300,
-              $sformatf("%0d writes in 600 cycles", monitor.bundle_writes));
+        // One round trip: up to three divided edges there and three
+        // reference edges back
+        round_trip = 3 * monitor.divided_period() + 3 * 20.0;
+        check("a bundle sent every round trip of the handshake",
+              monitor.bundle_writes >= int'($floor(600 * 20.0 / round_trip)),
+              $sformatf("%0d in 600 cycles, divided period %.1f ns", monitor.bundle_writes,
+                        monitor.divided_period()));
         end_case();
+
+        slow_divided_mix_case();
+        standby_writes_case();
 
         // V12: with the detector resolving 1.1 ns after its clock, every
         // falling edge moves the accumulator by that cycle's decision
@@ -540,6 +559,13 @@ module tb_logic;
               $sformatf("%.1f ns", run_fell - oe_fell));
         check("code held in standby", held_after == held_before,
               $sformatf("%0d against %0d", held_after, held_before));
+        check("no accumulator move after oe drops", acc_asleep == acc_at_oe,
+              $sformatf("%0d against %0d at oe", acc_asleep, acc_at_oe));
+        check("CODE and BAND read back the applied code and band through standby",
+              code_read[0] == code_read[1] && band_read[0] == band_read[1]
+              && code_read[1] == code_asleep && band_read[1] == band_asleep,
+              $sformatf("CODE %0d, %0d, BAND %h, %h, applied %0d, %h", code_read[0], code_read[1],
+                        band_read[0], band_read[1], code_asleep, band_asleep));
         check("phase within 50 ps from cycle 30 after the wake", last_unlocked < 30,
               $sformatf("last error over 50 ps at cycle %0d", last_unlocked));
         end_case();

@@ -114,9 +114,8 @@ module wandl_cosim (
         logic_inst.accumulator_inst.acc = {10'(code_preset), 6'b100000};
         #0;
         bundle = logic_inst.bundle_next;
-        for (int i = 0; i < 8; i++)
-            logic_inst.crossing_inst.bank[i] = bundle;
-        logic_inst.crossing_inst.bundle = bundle;
+        logic_inst.crossing_inst.staged = bundle;
+        logic_inst.crossing_inst.shown  = bundle;
         #0;
     endtask
 

@@ -60,10 +60,10 @@ module tb_crossing;
 
     // Crossing monitor
     crossing_monitor monitor (
-        .clk_ref (clk_ref), .rst_n (rst_n), .div_clk (div_clk),
-        .head (dut.crossing_inst.head), .head_gray (dut.crossing_inst.head_gray),
-        .head_sync2 (dut.crossing_inst.head_sync2), .release_count (dut.crossing_inst.release_count),
-        .staged_code (dut.crossing_inst.staged[24:15]), .code (code), .dac_unit (dac_unit));
+        .div_clk (div_clk), .div_rst (div_rst),
+        .staged (dut.crossing_inst.staged), .request (dut.crossing_inst.request),
+        .pending (dut.crossing_inst.pending), .started (dut.crossing_inst.started),
+        .applied (dut.crossing_inst.applied), .code (code), .dac_unit (dac_unit));
 
     task automatic reset_logic();
         #1 rst_n = 1'b0;
@@ -100,8 +100,7 @@ module tb_crossing;
         repeat (1200) @(posedge clk_ref);
         early = 1'b1;
         repeat (1200) @(posedge clk_ref);
-        check("captures of a bank that moved within 150 ps", monitor.unsafe_captures, 0);
-        check("pointer changes of more than one bit", monitor.gray_moves, 0);
+        check("captures of a bundle that moved within 150 ps", monitor.unsafe_captures, 0);
         check("applied codes that were never staged", monitor.unstaged, 0);
         check("DAC units that do not match the applied code", monitor.unit_mismatch, 0);
         write(3'd0, 16'h0000);

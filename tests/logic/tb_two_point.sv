@@ -80,6 +80,11 @@ module tb_two_point;
         #1 check("filter short held past the release", wake, 1);
         check("code after the first divided edge at release", code, 512);
 
+        // The crossing takes its preset at the first divided edge after the
+        // release and is free again from the third cycle
+        repeat (2) @(posedge clk_ref);
+        #1 check("code held while the preset is acknowledged", code, 512);
+
         // Step to N = 20 written at edge k: staged at its falling edge, then
         // two synchroniser edges, applied with the ratio at reload k+3
         write(3'd1, 16'd20);
@@ -99,9 +104,13 @@ module tb_two_point;
         check("DAC fine bits at the reload", dac_fine, 600 % 64);
         check("default range", range, 1);
 
-        // Step to untrained N = 19: new ratio, code and band kept
+        // Step to untrained N = 19: new ratio, code and band kept. It is
+        // written while the last bundle's acknowledge is on its way back, so
+        // it leaves one falling edge later and arrives at reload k+4.
         write(3'd1, 16'd19);
         repeat (3) reload();
+        check("P for N = 20 until the acknowledge", p_count, 10);
+        reload();
         check("P for N = 19", p_count, 9);
         check("S for N = 19", s_count, 1);
         check("band kept on an untrained entry", band, 17);
@@ -170,10 +179,21 @@ module tb_two_point;
         repeat (64) @(posedge clk_ref);
         check("accumulator saturates low", dut.acc, 0);
 
-        // Wake from standby releases the ring one cycle after the analog enable
+        // Standby passes the two-flop synchroniser, drops oe, raises stby a
+        // cycle later and clamps the ring two cycles after oe
         write(3'd0, 16'h0003);
         repeat (2) @(posedge clk_ref);
+        #1 check("oe held through the synchroniser", oe, 1);
+        @(posedge clk_ref);
+        #1 check("oe dropped", oe, 0);
+        check("ring running while oe drops", run, 1);
+        check("stby low while oe drops", stby, 0);
+        @(posedge clk_ref);
+        #1 check("stby a cycle after oe", stby, 1);
+        check("analog on until the clamp", analog_en, 1);
+        @(posedge clk_ref);
         #1 check("ring clamped in standby", run, 0);
+        check("analog off with the clamp", analog_en, 0);
 
         // Choose range 3 in standby; it arrives with the release
         write(3'd4, {9'd0, 2'd3, 5'd17});
@@ -181,13 +201,18 @@ module tb_two_point;
         @(negedge clk_ref);
         #1 check("range offered while the divider is held", range, 3);
         check("code offered while the divider is held", code, 300);
+
+        // The wake passes the synchroniser and drops stby, then enables the
+        // analog blocks and releases the ring a cycle apart
         write(3'd0, 16'h0001);
-        #1 check("analog off before the wake edge", analog_en, 0);
+        repeat (3) @(posedge clk_ref);
+        #1 check("stby dropped at the third edge", stby, 0);
+        check("analog off before the wake edge", analog_en, 0);
         @(posedge clk_ref);
-        #1 check("analog on at the first edge", analog_en, 1);
+        #1 check("analog on at the fourth edge", analog_en, 1);
         check("filter shorted while waking", wake, 1);
         @(posedge clk_ref);
-        #1 check("ring released at the second edge", run, 1);
+        #1 check("ring released at the fifth edge", run, 1);
         check("filter still shorted at release", wake, 1);
 
         // The release and the first reloads keep the staged code and band
