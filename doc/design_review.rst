@@ -46,8 +46,11 @@ Findings of the first review
      - Standby keeps the logic clocked and exceeds 50 uW. One clock gate at
        the root of the logic clock, low-power modes for the bias core and
        the reference receiver.
-     - ``bias`` and ``ref_buffer`` standby modes exist. Clock gate and the
-       ``power`` bench: pending.
+     - ``bias`` and ``ref_buffer`` standby modes exist. One clock gate at
+       the root of the logic clock (the kit's ``dlclkp`` in synthesis) keeps
+       only the standby bit's synchroniser clocked in standby, and a
+       register write opens it for its own cycle (W19). The ``power``
+       bench: pending.
    * - R4
      - major
      - Band overlap falls below 10% at ss_hot because the DAC span does not
@@ -149,7 +152,7 @@ that are not built yet, and those parts are rows of ``signoff/pending``.
        count after the DAC and band change. The counters take the staged P
        and S directly at their reload, and the logic stages P and S on the
        falling edge of ``clk_ref``, half a cycle before it.
-     - Fixed. The counters latch P and S at their reload from the bank
+     - Fixed. The counters latch P and S at their reload from the bundle
        that the DAC and band registers take at that same reload (V11, P5).
        Logic test ``tb_two_point`` and the logic bench's ``one_reload``
        case; the divider's block bench shows a change of P and S taking
@@ -160,10 +163,11 @@ that are not built yet, and those parts are rows of ``signoff/pending``.
        needs, so ``clk_out`` can show a runt on entry and early edges on
        wake. Drop ``oe`` first, clamp the ring two reference cycles later,
        and hold the retiming flop in reset while the ring is clamped.
-     - Pending (standby machine and ``out_buffer`` reset). ``out_buffer``
-       already retimes ``oe`` glitch-free while the ring runs (its block
-       bench). The logic bench's ``standby_wake`` case fails on it today:
-       ``oe`` and the clamp drop on the same reference edge.
+     - The standby machine drops ``oe`` two reference cycles ahead of the
+       clamp (W19, the logic bench's ``standby_wake`` case and
+       ``tb_two_point``). ``out_buffer`` retimes ``oe`` glitch-free while
+       the ring runs (its block bench). Its reset while the ring is clamped:
+       pending (``out-buffer-reset``).
 
 Findings of the review of the first release
 -------------------------------------------
@@ -270,14 +274,13 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - major
      - Code and band cross into the divided clock without a synchroniser.
        One bundle with one synchronised load strobe.
-     - Fixed. Ratio, band, range, code and the DAC units are written on the
-       falling edge of ``clk_ref`` into one of eight banks, and the
-       divided clock follows a Gray-coded pointer through two flops; the
-       writer never overwrites a bank that the reader may still hold. The
-       logic bench's ``crossing_sweep`` case (code moving every cycle, the
-       divided edge drifting through every phase: no capture of a bank that
-       moved within 150 ps, every applied code staged) and the logic test
-       ``tb_crossing`` (divided clock 0.1% fast).
+     - Fixed. Ratio, band, range, code and the DAC units are staged on the
+       falling edge of ``clk_ref`` as one bundle, which crosses with a
+       toggle handshake (W17; eight banks and a Gray-coded pointer before).
+       The logic bench's ``crossing_sweep`` case (code moving every cycle,
+       the divided edge drifting through every phase: no capture of a
+       bundle that moved within 150 ps, every applied bundle staged whole)
+       and the logic test ``tb_crossing`` (divided clock 0.1% fast).
    * - V12
      - major
      - The decision is sampled on the edge that fires the detector.
@@ -293,8 +296,8 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
        values until the first divided edge. Keep the staged values in use
        until that edge.
      - Fixed. The crossing presents the staged bundle from the divider's
-       reset until its pointers have passed both synchroniser flops, and
-       the accumulator waits four cycles after the release. Logic test
+       reset until it takes that bundle at its first divided edge, and the
+       accumulator waits four cycles after the release. Logic test
        ``tb_two_point`` (five reloads after a wake keep the staged code),
        the logic bench's ``release_keeps_codes`` case, and every ``loop``
        fit run, whose logic sees no divided edge.
@@ -354,7 +357,7 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - major
      - Separate crossings would not apply ratio, band and code on one
        reload. One bundle with one synchronised strobe.
-     - Fixed with V11. The counters latch P and S from the bank that the
+     - Fixed with V11. The counters latch P and S from the bundle that the
        divided clock will take at the same reload as band and code. The
        logic bench's ``one_reload`` case (a step from 16 to 20 with the
        divided edge swept across the staging edge in 50 ps steps over
@@ -371,8 +374,9 @@ the closed-loop bench and its CPU time answer, and those that the quiet
 replica, the finer proportional steps and the random-jitter estimate answer
 (W1, W4, W15, Q2 and Q5), and those of the held standby, the divider's
 capture, the converter and the ring's ranges (W2, W3, W13, W14, W22 and
-W23). The others (W9 to W12, W16 to W19, Q1 and Q3) are repaired in later
-work and stand in ``signoff/pending`` until then.
+W23), and those of the logic's crossing and standby entry (W12, W16, W17
+and W19). The others (W9 to W11, W18, Q1 and Q3) are repaired in later work
+and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -614,6 +618,63 @@ work and stand in ``signoff/pending`` until then.
        before). The ring's power is still above the plan's 2.7 mW and the
        ``power`` bench is not built (``ring-power``,
        ``review-w23-ring-current``).
+
+   * - W12
+     - major
+     - Writes made in standby were stale at the wake. The crossing's writer
+       waited on the divided side, which is frozen in standby, so after
+       eight writes of N the last ones never left the writer. While the
+       divider is held the writer now takes every change, and the divided
+       side shows that bundle and takes it at its first edge after the
+       release.
+     - The logic bench's ``standby_writes`` case: eight writes of N in
+       standby ending at 16, each N trained, then a wake. N = 16's ratio,
+       band and code are offered while the divider is held and apply at
+       each of the first eight reloads after the release.
+   * - W16
+     - minor
+     - The read pointer that the eight-bank crossing returned to its writer
+       was not Gray-safe when several banks were written in one divided
+       period. The banks and both pointers are gone (W17).
+     - The logic bench's ``slow_divided_mix`` case: a copy of the crossing
+       with its divided clock at 51.2 ns (edges moved by up to 1 ns) takes
+       a new random bundle in two of three reference cycles for 2000
+       cycles, and every synchroniser flop whose input moved within 2 ns
+       of its edge resolves to the old value (43 times). No bundle is
+       captured while it moves, every applied bundle is whole and staged,
+       and the ratio offered before each reload is the one applied at it.
+       A mix planted in the copy's divided register is seen by the same
+       check.
+   * - W17
+     - minor
+     - The crossing was larger than the rest of the logic: eight banks made
+       1400 of 2856 cells and 59% of the area. One staged bundle with a
+       toggle handshake replaces them. The writer holds the bundle from its
+       request until the acknowledge returns, and the divided side follows
+       the request through two flops and takes the bundle at its next
+       edge, after the counters have copied P and S from it.
+     - ``make synth`` (Yosys onto sky130_fd_sc_hd at tt): 1769 cells, 347
+       flops and 17661 um2 for the whole logic with the standby machine,
+       against 2817 cells, 588 flops and 30262 um2 for the eight-bank
+       logic (the same script on commit 01a34a8). A bundle now crosses every five reference cycles in lock, so
+       a change that comes while one is in flight waits for the
+       acknowledge (``crossing-latency``). The ``power`` bench: pending.
+   * - W19
+     - minor
+     - Standby entry was loose: the accumulator kept adding the held
+       decision for four cycles after the clamp, ``oe`` dropped with the
+       clamp, and CODE and BAND read back divided-clock registers. A
+       two-flop synchroniser now carries the standby bit, and the standby
+       machine drops ``oe`` and freezes the accumulator, raises ``stby`` a
+       cycle later and clamps the ring a cycle after that, then stops the
+       logic clock at its root. CODE and BAND read back the crossing's copy
+       of the bundle in use, kept in ``clk_ref``.
+     - The logic bench's ``standby_wake`` case: the clamp 40 ns after
+       ``oe``, no accumulator move from the fall of ``oe`` to the end of
+       standby, and CODE and BAND equal to the applied code and band at
+       both ends of standby. ``tb_two_point`` checks each edge of entry and
+       wake. The case's phase check after the wake still fails
+       (``divider-preload``, ``logic-kp-boost``).
 
 Planted faults
 --------------

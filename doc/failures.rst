@@ -27,6 +27,16 @@ the analog enable. A cold enable now waits 15 reference cycles before it
 releases the clamp and the divider. A wake from standby, with the bias core
 running, still waits one cycle.
 
+Writes made in standby stale at the wake
+----------------------------------------
+The eight-bank crossing wrote a bank only when the divided side's pointer
+left room, and that pointer stands still while the divider is held. After
+eight writes of N in standby the last bundles never left the writer, and
+the wake applied an older N's ratio, band and code for seven reloads. The
+crossing is now one bundle with a handshake whose writer takes every change
+while the divider is held, and the divided side takes that bundle at its
+first edge after the release (logic bench, ``standby_writes``).
+
 Oscillator bench too slow
 -------------------------
 The first ``osc`` bench took 50 s a band (about 7 ms a time point) with

@@ -126,7 +126,16 @@ Every figure comes from the transistor schematics in the sign-off run of commit 
 
 ### Logic
 
-The logic's settings cross into the divided clock as one bundle: on the falling edge of `clk_ref` the logic writes P, S, band, range, the DAC code and its thermometer units into one of eight banks, and the divided clock follows a Gray-coded pointer to the newest bank through two flops. The counters latch P and S from that bank at the same reload at which the DAC and band registers take it, three reloads after the falling edge, and the writer never overwrites a bank that the divided side may still hold. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing.
+The logic's settings cross into the divided clock as one bundle with a toggle handshake. On the falling edge of `clk_ref` the logic stages P, S, band, range, the DAC code and its thermometer units in one register and toggles a request, and holds that bundle until the acknowledge has come back through two flops. The divided side follows the request through two flops and takes the bundle at its next edge, three reloads after the falling edge, and the counters copy P and S from the same bundle one prescaler cycle before that reload. A bundle crosses every five reference cycles in lock, so a code change that comes while one is in flight waits for the acknowledge (`crossing-latency` in `signoff/pending`). While the divider is held the writer takes every change and the divided side shows the newest bundle, which it takes at its first edge after the release, so writes made in standby apply from the first reload. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing.
+
+Standby passes through a two-flop synchroniser of the standby bit. The standby machine then drops `oe` and freezes the accumulator, raises `stby` a cycle later, clamps the ring and turns the analog blocks off two cycles after `oe`, and stops the logic clock at one clock gate at its root (the kit's `sky130_fd_sc_hd__dlclkp` in synthesis). A register write opens the gate for its own cycle. A wake drops `stby` on the first edge after the synchroniser, enables the analog blocks on the next and releases the clamp and the divider together one cycle later. CODE and BAND read back the crossing's copy of the bundle in use, kept in `clk_ref`.
+
+`make synth` maps the logic onto sky130_fd_sc_hd at tt with Yosys and ABC and prints its cell count, flops and area. The first row comes from the same script on commit 01a34a8, before the handshake:
+
+| Logic | Cells | Flops | Area |
+|---|---|---|---|
+| Eight-bank crossing, no standby machine | 2817 | 588 | 30262 um2 |
+| Handshake crossing and standby machine | 1769 | 347 | 17661 um2 |
 
 The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes the logic around the block models in `model/` (ring with its ranges, bands and DAC, divider, detector with its offset and resolution time, proportional path and bias), each written as its equation reads. The logic bench uses typical parameters typed in from the sign-off run before the replica's repair: range 1 at 1159 MHz in band 31 and code 512, one band adding 3.31% of band 31's capacitance, 71 kHz a code at 1000 MHz, a proportional step of 3.22 ps, and the other ranges from their measured spans. The `model` bench fits range 1, the band capacitance, the DAC gain and the proportional step at each corner from its own ring runs and runs the same step and wakes on that fit (below). The logic bench in the final sign-off run (Icarus, logic RTL around the block models with typical parameters, so model figures) gave:
 
@@ -136,13 +145,17 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `step_up`, `step_down` | 800 to 1000 MHz and back with the table trained: frequency within 0.5% from the 10th cycle, overshoot under 1%, phase within 50 ps | 0.023% and 0.026%, 4.2 and 3.6 ps |
 | `lms_learns` | an entry six codes high, ten round trips of 16 to 20 with the LMS on | 592 against the model's 591 |
 | `one_reload` | a step from 16 to 20 with the divided edge across the staging edge in 50 ps steps over +-1 ns | ratio, band and code on one reload at all 41 offsets |
-| `crossing_sweep` | the code moving in 437 of 600 cycles with the divided edge drifting through every phase, the ring unable to reach its target | no capture of a bank that moved within 150 ps, every applied code staged |
+| `crossing_sweep` | the code moving every cycle with the divided edge drifting through every phase, the ring unable to reach its target | no capture of a bundle that moved within 150 ps, every applied bundle staged whole, 68 bundles in 600 cycles at a 51.9 ns divided period |
+| `slow_divided_mix` | a copy of the crossing with its divided clock at 51.2 ns and a new random bundle in two of three cycles for 2000 cycles, every synchroniser flop whose input moved within 2 ns of its edge resolving to the old value | 43 such flops, no mixed bundle in 219 captures, the ratio offered before each reload applied at it, a planted mix seen |
+| `standby_writes` | eight writes of N in standby ending at 16, then a wake | N = 16's ratio, band and code from the first reload |
 | `decision_timing` | the detector resolving 1.1 ns after its clock | every falling edge moves the accumulator by that cycle's decision |
 | `release_keeps_codes` | DAC code and band from the enable to six reloads after the release | unchanged |
 | `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
-| `standby_wake` | `oe` two cycles before the clamp, codes held, phase within 50 ps by cycle 30 after the wake | fails: `oe` and the clamp drop together, and the phase error stays over 50 ps until cycle 207 (no divider preload or x4 gain yet) |
+| `standby_wake` | `oe` two cycles before the clamp, no accumulator move after `oe` drops, CODE and BAND stable in standby, phase within 50 ps by cycle 30 after the wake | fails: the clamp comes 40 ns after `oe` and the codes and read-back hold, but the phase error stays over 50 ps until cycle 239 (no divider preload or x4 gain yet) |
 
-The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The cold-start sequencer, lock detect, band hop and standby machine are not built yet, nor their cases (`signoff/pending`).
+The rows of `crossing_sweep`, `slow_divided_mix`, `standby_writes` and `standby_wake` come from `python3 bench/logic/run.py` on the handshake crossing and the standby machine, where the other cases pass as well.
+
+The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The cold-start sequencer, lock detect and band hop are not built yet, nor their cases (`signoff/pending`).
 
 ### Model
 
