@@ -1,5 +1,4 @@
-// Logic-bench cases of the crossing: writes in standby, and a slow divided
-// clock with captures resolved the wrong way in a copy of the crossing
+// Logic-bench cases of the crossing
 
     // Copy of the crossing, fed with random bundles
     localparam int COPY_WIDTH = 37;
@@ -34,7 +33,7 @@
         end
 
     // A new random bundle in two of three reference cycles, with units that
-    // match its code; the idle cycles move the requests through every phase
+    // match its code
     int unsigned copy_seed = 20261;
     logic [9:0]  copy_code;
 
@@ -49,7 +48,7 @@
     // aperture before its edge resolves to the old value, and a data flop
     // takes each bit from either bundle
     real  request_moved = -1.0e9, taken_moved = -1.0e9, copy_staged_moved = -1.0e9;
-    logic request_before, taken_before, pending_before;
+    logic request_before, ack_before, pending_before;
     logic [COPY_WIDTH-1:0] staged_now = '0, staged_last = '0;
     int   wrong_request = 0, wrong_ack = 0, mid_change = 0;
     int   ratio_apart = 0;
@@ -86,10 +85,11 @@
     end
 
     always @(negedge clk_ref) begin
-        taken_before = crossing_copy.ack_sync1;
+        ack_before = crossing_copy.ack_sync1;
         #0.01;
-        if (copy_running && $realtime - taken_moved < APERTURE && crossing_copy.ack_sync1 != taken_before) begin
-            crossing_copy.ack_sync1 = taken_before;
+        if (copy_running && $realtime - taken_moved < APERTURE
+                && crossing_copy.ack_sync1 != ack_before) begin
+            crossing_copy.ack_sync1 = ack_before;
             wrong_ack++;
         end
     end
