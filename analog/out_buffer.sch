@@ -7,6 +7,7 @@ E {}
 T {Tile clock driver} -400 -260 0 0 0.5 0.5 {}
 C {ipin.sym} -300 -160 0 0 {name=p1 lab=in}
 C {ipin.sym} -300 -120 0 0 {name=p2 lab=oe}
+C {ipin.sym} -300 40 0 0 {name=p6 lab=run}
 C {opin.sym} -300 -80 0 0 {name=p3 lab=out}
 C {iopin.sym} -300 -40 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 0 0 0 {name=p5 lab=vss}
@@ -70,9 +71,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l25 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 180 220 0 0 {name=l26 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 220 250 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 250 0 0 {name=l27 sig_type=std_logic lab=mstack}
 C {lab_pin.sym} 220 220 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {master inverter} 230 140 0 0 0.15 0.15 {}
+T {master NAND with run, which holds m2 high in reset} 230 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 220 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,7 +82,7 @@ C {lab_pin.sym} 480 190 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 220 0 0 {name=l30 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 480 250 0 0 {name=l31 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 480 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {master inverter} 490 140 0 0 0.15 0.15 {}
+T {master NAND} 490 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=M9 W=0.42 L=0.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -304,3 +305,34 @@ C {capa.sym} 1500 1100 0 0 {name=C6 m=1 value=3f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1500 1070 0 0 {name=l131 sig_type=std_logic lab=drive2}
 C {lab_pin.sym} 1500 1130 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {wire-load estimate} 1530 1020 0 0 0.15 0.15 {}
+C {capa.sym} 1760 1100 0 0 {name=C7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1760 1070 0 0 {name=l145 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1760 1130 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {wire-load estimate} 1790 1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1320 0 0 {name=M31 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1290 0 0 {name=l133 sig_type=std_logic lab=mstack}
+C {lab_pin.sym} 180 1320 0 0 {name=l134 sig_type=std_logic lab=run}
+C {lab_pin.sym} 220 1350 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1320 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {master NAND stack, min size since m2 drives only the slave and a keeper} 230 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1320 0 0 {name=M32 W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 1290 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1320 0 0 {name=l138 sig_type=std_logic lab=run}
+C {lab_pin.sym} 480 1350 0 0 {name=l139 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 480 1320 0 0 {name=l140 sig_type=std_logic lab=vdd}
+T {master NAND, min size} 490 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1320 0 0 {name=M33 W=0.84 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1290 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1320 0 0 {name=l142 sig_type=std_logic lab=run}
+C {lab_pin.sym} 740 1350 0 0 {name=l143 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 740 1320 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {slave reset, 0.84/0.15 to outdrive the long-L keeper, so en is low with clk at either level} 750 1240 0 0 0.15 0.15 {}

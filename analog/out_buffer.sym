@@ -16,6 +16,9 @@ T {in} -55 -47 0 0 0.2 0.2 {}
 L 7 -80 -20 -60 -20 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=oe dir=in}
 T {oe} -55 -27 0 0 0.2 0.2 {}
+L 7 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=run dir=in}
+T {run} -55 -7 0 0 0.2 0.2 {}
 L 7 80 -40 60 -40 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out}
 T {out} 55 -47 0 1 0.2 0.2 {}

@@ -5,7 +5,7 @@
 + unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
 + fine0 fine1 fine2 fine3 fine4 fine5
 + band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 kp2
-+ analog_en stby wake run div_rst oe
++ bias_en analog_en stby wake run div_rst oe
 + itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun dp0 dp1 dp2 dp3 ds ddiv_rst doe
 + div_clk vdd vss
 
@@ -46,6 +46,7 @@ xls s vss vss vdd vdd ds sky130_fd_sc_hd__buf_1
 xlk0 kp0 vss vss vdd vdd dkp0 sky130_fd_sc_hd__buf_1
 xlk1 kp1 vss vss vdd vdd dkp1 sky130_fd_sc_hd__buf_1
 xlk2 kp2 vss vss vdd vdd dkp2 sky130_fd_sc_hd__buf_1
+xlbe bias_en vss vss vdd vdd dbias_en sky130_fd_sc_hd__buf_1
 xlen analog_en vss vss vdd vdd den sky130_fd_sc_hd__buf_2
 xlsb stby vss vss vdd vdd dstby sky130_fd_sc_hd__buf_1
 xlwk wake vss vss vdd vdd dwake sky130_fd_sc_hd__buf_1
@@ -54,7 +55,7 @@ xlrs div_rst vss vss vdd vdd ddiv_rst sky130_fd_sc_hd__buf_1
 xloe oe vss vss vdd vdd doe sky130_fd_sc_hd__buf_1
 
 * bias, DAC, replica and proportional path
-xbias den dstby ibias_dac ibias_rep ibias_prop vdd vss bias
+xbias dbias_en dstby ibias_dac ibias_rep ibias_prop vdd vss bias
 xdac dunit0 dunit1 dunit2 dunit3 dunit4 dunit5 dunit6 dunit7 dunit8 dunit9 dunit10 dunit11 dunit12 dunit13 dunit14
 + dfine0 dfine1 dfine2 dfine3 dfine4 dfine5 den dwake ibias_dac itail vdd vss idac
 xrep dwake den drange0 drange1 ibias_rep vbp vdd vss replica_bias
@@ -103,9 +104,10 @@ xd2sdiv op2 on2 drun ckdiv vdd vss d2s
 xd2sout op2 on2 drun ckout vdd vss d2s
 xpre ckdiv mc prescaled vdd vss prescaler
 xcnt prescaled dp0 dp1 dp2 dp3 ds ddiv_rst mc div_clk vdd vss counters
-xout ckout doe clk_out vdd vss out_buffer
+xout ckout doe ring_run clk_out vdd vss out_buffer
 cw_ckdiv ckdiv vss 5f
 cw_ckout ckout vss 5f
+cw_out_run ring_run vss 5f
 .ends wandl_clock
 
 * Whole analog assembly
@@ -113,12 +115,12 @@ cw_ckout ckout vss 5f
 + unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
 + fine0 fine1 fine2 fine3 fine4 fine5
 + band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 kp2
-+ analog_en stby wake run div_rst oe vdd vss
++ bias_en analog_en stby wake run div_rst oe vdd vss
 xcontrol ref_clk clk_ref_l div_clk_l early_l
 + unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14
 + fine0 fine1 fine2 fine3 fine4 fine5
 + band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 kp2
-+ analog_en stby wake run div_rst oe
++ bias_en analog_en stby wake run div_rst oe
 + itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun dp0 dp1 dp2 dp3 ds ddiv_rst doe
 + div_clk vdd vss wandl_control
 xclock itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun

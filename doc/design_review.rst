@@ -163,11 +163,15 @@ that are not built yet, and those parts are rows of ``signoff/pending``.
        needs, so ``clk_out`` can show a runt on entry and early edges on
        wake. Drop ``oe`` first, clamp the ring two reference cycles later,
        and hold the retiming flop in reset while the ring is clamped.
-     - The standby machine drops ``oe`` two reference cycles ahead of the
-       clamp (W19, the logic bench's ``standby_wake`` case and
-       ``tb_two_point``). ``out_buffer`` retimes ``oe`` glitch-free while
-       the ring runs (its block bench). Its reset while the ring is clamped:
-       pending (``out-buffer-reset``).
+     - Fixed. The standby machine drops ``oe`` two reference cycles ahead
+       of the clamp (W19, the logic bench's ``standby_wake`` case and
+       ``tb_two_point``). ``out_buffer`` retimes ``oe`` glitch-free, and the
+       ring's clamp (``ring_run``) holds its retiming flop in reset. Its
+       block bench (``signoff sim signoff/wandl.toml out_buffer``, tt,
+       schematic) walks ``oe`` through the clock phase, then clamps the
+       ring with ``oe`` rising and two converter edges inside the clamp:
+       no runt in 46 pulses, no pulse during the clamp, and ``clk_out``
+       starts with the second ring cycle after the release.
 
 Findings of the review of the first release
 -------------------------------------------
@@ -553,10 +557,14 @@ and stand in ``signoff/pending`` until then.
        1 ms of standby at tt, ss_hot and ff_cold: ``itail`` 20 ns after the
        release lies within 0.61, 1.20 and 1.81 uA of its held value after
        50 us and 0.84, 4.49 and 1.99 uA after 1 ms, against 7.7 uA (block
-       runs, schematic; ff_cold on the ring before its range change). The stand-in for the first divided edge, a
-       standby beyond about 2 ms at ss_hot, the one-cycle gap in the bias's
-       enable at a wake and the ``wake`` bench stay in ``signoff/pending``
-       (``idac-standby-length``, ``bias-wake-gap``, ``wake_frequency``).
+       runs, schematic; ff_cold on the ring before its range change). The
+       assembly now gives the bias the enable that the bench assumes, the
+       logic's ``bias_en``, which stays high through standby and its wake.
+       The bench repeated at tt gives 0.61 and 0.84 uA (block run,
+       schematic). The stand-in for the first divided edge, a standby
+       beyond about 2 ms at ss_hot and the ``wake`` bench stay in
+       ``signoff/pending``
+       (``idac-standby-length``, ``wake_frequency``).
    * - W3
      - major
      - The lowest setting ran at 605.6 MHz at ff, 1.71 V, 125 C, passives

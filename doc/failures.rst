@@ -237,9 +237,12 @@ The bias core was off in standby in the assembly
 The assembly drives the bias's ``en`` from ``analog_en``, which the logic
 drops in standby, so the core that the plan keeps on in standby was turned
 off with everything else. The core now runs while ``en`` or ``stby`` is
-high. At a wake the logic still lets ``stby`` fall one reference cycle
-before ``analog_en`` rises, which leaves the core off for that cycle. This is
-open as ``bias-wake-gap``.
+high. At a wake the logic lets ``stby`` fall one reference cycle before
+``analog_en`` rises, which still left the core off for that cycle. The logic
+now has a ``bias_en`` output, high while the IP is enabled or ``analog_en`` is
+high, and the assembly drives the bias's ``en`` from it, so the core runs
+through standby and its wake. The order of ``stby``, ``analog_en`` and the
+clamp is unchanged.
 
 Narrower input legs raised the DAC's gain
 -----------------------------------------

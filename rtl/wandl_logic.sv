@@ -21,6 +21,7 @@ module wandl_logic (
     output logic [3:0]  p,
     output logic        s,
     output logic [2:0]  kp,
+    output logic        bias_en,
     output logic        analog_en,
     output logic        stby,
     output logic        wake,
@@ -271,6 +272,10 @@ module wandl_logic (
                 short_count <= short_count - 8'd1;
         end
     end
+
+    // Keep the bias core on through standby and its wake, where stby falls a
+    // cycle before analog_en rises, and until the DAC is off at a disable
+    assign bias_en = enable || analog_en;
 
     assign wake    = analog_en && (!run_delayed || short_count != 8'd0);
     assign div_rst = !run;

@@ -50,8 +50,9 @@ module wandl_standby (
 `endif
 
     // Entry drops oe and freezes the accumulator, raises stby a cycle later
-    // and clamps the ring LEAD cycles later. The DAC and the bias expect stby
-    // a cycle ahead of their enable on entry, and a cycle behind it on wake.
+    // and clamps the ring LEAD cycles later. The bias cuts its outputs on
+    // stby a cycle ahead of the DAC's enable at both ends of standby, and
+    // its core has an enable of its own that stays high throughout.
     assign keep_running = asleep && enable && run && lead != LEAD;
 
     always_ff @(posedge clk_logic or negedge rst_n) begin

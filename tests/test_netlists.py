@@ -21,7 +21,7 @@ PORTS = {
     "counters": "clk p0 p1 p2 p3 s rst mc div vdd vss",
     "bbpd": "clk d stby early late vdd vss",
     "ref_buffer": "in stby out vdd vss",
-    "out_buffer": "in oe out vdd vss",
+    "out_buffer": "in oe run out vdd vss",
 }
 
 
@@ -74,3 +74,15 @@ def test_assembly_halves_wired(half):
     assert len(placed) == 1, f"wandl_analog places {half} {len(placed)} times"
     assert len(placed[0]) == len(ports)
     assert len(set(ports)) == len(ports), f"{half} repeats a port"
+
+
+def test_standby_wiring():
+    """The bias runs from its own enable, and the output flop is reset by the ring's clamp."""
+    text = re.sub(r"\n\+", " ", ASSEMBLY.read_text())
+    bias, = instances(text, "bias")
+    assert bias[:2] == ["dbias_en", "dstby"]
+    buffer, = instances(text, "out_buffer")
+    assert buffer[:3] == ["ckout", "doe", "ring_run"]
+    clamp, = instances(text, "clamp_delay")
+    ring, = instances(text, "ring_core")
+    assert clamp[1] == ring[PORTS["ring_core"].split().index("run")] == "ring_run"

@@ -238,14 +238,14 @@ def test_integral_check_needs_a_judged_move():
 
 def test_preset_outputs_in_the_wrappers_order():
     outputs = loopdeck.preset_outputs({"n": 19, "band": 25, "range": 1, "code": 569, "kp": 6})
-    assert len(outputs) == 42
+    assert len(outputs) == 43
     levels = {analog: level for _, analog, level in outputs}
     assert [levels[f"unit{i}"] for i in range(15)] == [1] * 8 + [0] * 7
     assert [levels[f"band{i}"] for i in range(5)] == [1, 0, 0, 1, 1]
     assert [levels[f"p{i}"] for i in range(4)] == [1, 0, 0, 1]
     assert (levels["s"], levels["kp2"], levels["kp1"], levels["kp0"]) == (1, 1, 1, 0)
     assert [digital for digital, _, _ in outputs if digital.startswith("lk")] == ["lk2", "lk1", "lk0"]
-    assert (levels["wake"], levels["run"], levels["div_rst"]) == (1, 0, 1)
+    assert (levels["bias_en"], levels["wake"], levels["run"], levels["div_rst"]) == (1, 1, 0, 1)
     assert outputs[0][:2] == ("lu14", "unit14") and outputs[-1][:2] == ("loe", "oe")
 
 

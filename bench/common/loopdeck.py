@@ -49,7 +49,7 @@ KP_BITS = 3
 
 LOGIC_PORTS = ("ref_clk clk_ref_l div_clk_l early_l " + DAC_PORTS + " "
                "band0 band1 band2 band3 band4 range0 range1 p0 p1 p2 p3 s kp0 kp1 kp2 "
-               "analog_en stby wake run div_rst oe")
+               "bias_en analog_en stby wake run div_rst oe")
 LINKS = ("itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun "
          "dp0 dp1 dp2 dp3 ds ddiv_rst doe")
 
@@ -152,7 +152,7 @@ COSIM = """\
 .model threshold adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 alogic [lclk_ref ldiv_clk learly]
 + [{logic_dac} lb4 lb3 lb2 lb1 lb0 lr1 lr0 lp3 lp2 lp1 lp0 ls lk2 lk1 lk0
-+  len lstby lwake lrun ldivrst loe] wandl
++  lbias len lstby lwake lrun ldivrst loe] wandl
 .model wandl d_cosim(simulation="ivlng" delay={logic_delay}n sim_args=[{args}])
 """
 
@@ -257,8 +257,8 @@ def preset_outputs(preset):
     outputs += [(f"lp{i}", f"p{i}", ((n >> 1) >> i) & 1) for i in reversed(range(4))]
     outputs += [("ls", "s", n & 1)]
     outputs += [(f"lk{i}", f"kp{i}", (preset["kp"] >> i) & 1) for i in reversed(range(KP_BITS))]
-    outputs += [("len", "analog_en", 1), ("lstby", "stby", 0), ("lwake", "wake", 1), ("lrun", "run", 0),
-                ("ldivrst", "div_rst", 1), ("loe", "oe", 0)]
+    outputs += [("lbias", "bias_en", 1), ("len", "analog_en", 1), ("lstby", "stby", 0), ("lwake", "wake", 1),
+                ("lrun", "run", 0), ("ldivrst", "div_rst", 1), ("loe", "oe", 0)]
     return outputs
 
 
@@ -478,7 +478,7 @@ class LoopDeck:
         levels.update({f"range{i}": (DEFAULT_RANGE >> i) & 1 for i in range(2)})
         levels.update({f"kp{i}": (DEFAULT_KP >> i) & 1 for i in range(KP_BITS)})
         levels.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0,
-                       "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
+                       "bias_en": 1, "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
         sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
         stop = SEARCH_FROM_NS + longest_period_ns * (periods + 2)
         body = nodesets("xana.xcontrol", "xana.xclock", vdd) + SEARCH.format(

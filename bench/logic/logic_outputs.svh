@@ -9,4 +9,4 @@
     logic [3:0]  p;
     logic        s;
     logic [2:0]  kp;
-    logic        analog_en, stby, wake, run, div_rst, oe;
+    logic        bias_en, analog_en, stby, wake, run, div_rst, oe;

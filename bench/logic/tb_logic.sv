@@ -25,7 +25,7 @@ module tb_logic;
     logic ready, ring;
 
     wandl_bias_model bias_model (
-        .en (analog_en), .stby (stby), .drift (drift), .ready (ready), .tail (tail));
+        .en (bias_en), .stby (stby), .drift (drift), .ready (ready), .tail (tail));
     wandl_ring_model ring_model (
         .run (run), .ready (ready), .range (range), .band (band), .code (code),
         .tail (tail), .fast (fast), .ring (ring));

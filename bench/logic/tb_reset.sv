@@ -19,9 +19,9 @@ module tb_reset;
 
     // Every output bit, and the read-back of every address
     function automatic int unknown_bits();
-        logic [67:0] outputs;
+        logic [68:0] outputs;
         outputs = {rdata, code, dac_unit, dac_fine, band, range, p, s, kp,
-                   analog_en, stby, wake, run, div_rst, oe};
+                   bias_en, analog_en, stby, wake, run, div_rst, oe};
         unknown_bits = 0;
         for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)

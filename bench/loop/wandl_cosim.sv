@@ -13,6 +13,7 @@ module wandl_cosim (
     output logic [3:0] p,
     output logic       s,
     output logic [2:0] kp,
+    output logic       bias_en,
     output logic       analog_en,
     output logic       stby,
     output logic       wake,
@@ -33,7 +34,7 @@ module wandl_cosim (
     logic [1:0]  logic_range;
     logic [3:0]  logic_p;
     logic [2:0]  logic_kp;
-    logic        logic_s, logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe;
+    logic        logic_s, logic_bias_en, logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe;
 
     // d_cosim reports an output only when it changes, and the deck's digital
     // nodes start at zero, so the operating point at time zero would see every
@@ -42,7 +43,7 @@ module wandl_cosim (
     // of every bit that is high in the preset is inverted. The operating point
     // then holds the preset codes, and the outputs stay at zero until the
     // preset is loaded.
-    localparam int OUTPUTS = 42;
+    localparam int OUTPUTS = 43;
 
     logic                started = 1'b0;
     logic [OUTPUTS-1:0]  levels = '0;
@@ -68,6 +69,7 @@ module wandl_cosim (
         .p         (logic_p),
         .s         (logic_s),
         .kp        (logic_kp),
+        .bias_en   (logic_bias_en),
         .analog_en (logic_analog_en),
         .stby      (logic_stby),
         .wake      (logic_wake),
@@ -77,8 +79,8 @@ module wandl_cosim (
     );
 
     assign logic_outputs = {logic_unit, logic_fine, logic_band, logic_range, logic_p, logic_s, logic_kp,
-                            logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe};
-    assign {unit, fine, band, range, p, s, kp, analog_en, stby, wake, run, div_rst, oe} =
+                            logic_bias_en, logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe};
+    assign {unit, fine, band, range, p, s, kp, bias_en, analog_en, stby, wake, run, div_rst, oe} =
         started ? logic_outputs ^ levels : '0;
 
     // One register write a reference cycle, set up on the falling edge

@@ -135,7 +135,7 @@ cw_vbp vbp 0 20f
 xd2sdiv op2 on2 run ckdiv vdd 0 d2s
 xd2sout op2 on2 run ckout vdd 0 d2s
 xpre ckdiv low prescaled vdd 0 prescaler
-xout ckout high clk_out vdd 0 out_buffer
+xout ckout high high clk_out vdd 0 out_buffer
 cw_ckdiv ckdiv 0 5f
 cw_ckout ckout 0 5f
 cload clk_out 0 150f

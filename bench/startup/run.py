@@ -97,7 +97,7 @@ def levels():
     values.update({f"range{i}": (DEFAULT_RANGE >> i) & 1 for i in range(2)})
     values.update({f"kp{i}": (DEFAULT_KP >> i) & 1 for i in range(KP_BITS)})
     values.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0,
-                   "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 0})
+                   "bias_en": 1, "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 0})
     check_driven(values)
     return values
 

@@ -194,6 +194,7 @@ module tb_two_point;
         @(posedge clk_ref);
         #1 check("ring clamped in standby", run, 0);
         check("analog off with the clamp", analog_en, 0);
+        check("bias on in standby", bias_en, 1);
 
         // Choose range 3 in standby; it arrives with the release
         write(3'd4, {9'd0, 2'd3, 5'd17});
@@ -208,6 +209,7 @@ module tb_two_point;
         repeat (3) @(posedge clk_ref);
         #1 check("stby dropped at the third edge", stby, 0);
         check("analog off before the wake edge", analog_en, 0);
+        check("bias on while stby drops", bias_en, 1);
         @(posedge clk_ref);
         #1 check("analog on at the fourth edge", analog_en, 1);
         check("filter shorted while waking", wake, 1);

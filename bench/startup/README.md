@@ -2,7 +2,7 @@
 
 The `startup` bench powers up the bias, DAC, replica and ring from a supply ramp with no nodeset, and checks that they settle on the same operating point that an `op` with the loop decks' nodeset finds. The kit's `res_xhigh_po` model admits false operating points (the bias filter's `vpf` near 4e8 V with `vp` below ground), which only a nodeset keeps out of the other benches. The bench shows whether the circuit itself can reach such a state from power-up, or whether it is an artefact of the simulator's operating-point search.
 
-The deck is built from the assembly in `analog/wandl_analog.spice`, so it follows any change of the cells' pins there. `wandl_control` and `wandl_clock` are placed as in the loop bench's fit decks, with `itail` and the fast port sensed between them. The code is 616, band 16 and range 1. `analog_en` is high, `stby` low, the divider is held (`div_rst`) and the output buffer disabled (`oe` low). The ring is clamped (`run` low) and the DAC filter shorted (`wake` high) while the circuit settles, as the logic holds them before a release.
+The deck is built from the assembly in `analog/wandl_analog.spice`, so it follows any change of the cells' pins there. `wandl_control` and `wandl_clock` are placed as in the loop bench's fit decks, with `itail` and the fast port sensed between them. The code is 616, band 16 and range 1. `bias_en` and `analog_en` are high, `stby` low, the divider is held (`div_rst`) and the output buffer disabled (`oe` low). The ring is clamped (`run` low) and the DAC filter shorted (`wake` high) while the circuit settles, as the logic holds them before a release.
 
 You run it at every corner with
 
