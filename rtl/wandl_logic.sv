@@ -53,7 +53,7 @@ module wandl_logic (
     logic [1:0]  range_reg;
     logic [3:0]  table_index;
 
-    logic        write_ndiv, n_valid, step;
+    logic        write_ndiv, n_valid, n_accepted, step;
     logic [3:0]  step_index, read_index, lms_index;
     logic [15:0] read_entry;
     logic        load_write, load_acc;
@@ -62,24 +62,38 @@ module wandl_logic (
     logic        acc_enable;
     logic [3:0]  lms_delay;
     logic        lms_start, lms_update, lms_up;
+    logic        seq_busy, seq_n_override, seq_band_set, seq_code_load, seq_integral_hold;
+    logic [4:0]  seq_n, seq_band;
+    logic [1:0]  seq_range, seq_step_range;
+    logic [9:0]  seq_code;
+    logic [2:0]  seq_kp;
+    logic        seq_table_read, seq_table_write, seq_step_range_known, seq_neighbour_selected;
+    logic [3:0]  seq_table_read_index, seq_table_write_index;
+    logic [15:0] seq_table_write_entry, seq_neighbour_entry;
+    logic [8:0]  seq_failed;
+    logic        seq_locked, seq_lol, seq_cal_done, seq_cal_fail;
+    logic        code_write, table_write;
+    logic [3:0]  table_write_index;
+    logic [15:0] table_write_entry;
 
     // Decode a write of N
     assign write_ndiv = we && addr == NDIV;
     assign n_valid    = wdata >= 16'(N_MIN) && wdata <= 16'(N_MAX);
-    assign step       = write_ndiv && n_valid;
+    assign n_accepted = n_valid && !seq_failed[step_index];
+    assign step       = write_ndiv && n_accepted && !seq_busy;
     assign step_index = 4'(wdata[4:0] - N_MIN);
 
     // Read the table at the new N during its write, else at the register index
-    assign read_index = step ? step_index : table_index;
+    assign read_index = seq_table_read ? seq_table_read_index : step ? step_index : table_index;
 
     wandl_table table_inst (
         .clk         (clk_ref),
         .rst_n       (rst_n),
         .read_index  (read_index),
         .read_entry  (read_entry),
-        .write       (we && addr == TABLE),
-        .write_index (table_index),
-        .write_entry (wdata),
+        .write       (table_write),
+        .write_index (table_write_index),
+        .write_entry (table_write_entry),
         .nudge       (lms_update),
         .nudge_up    (lms_up),
         .nudge_index (lms_index)
@@ -107,12 +121,15 @@ module wandl_logic (
                     lms_en  <= wdata[2];
                 end
                 NDIV: begin
-                    err_n <= !n_valid;
-                    if (n_valid) begin
-                        n_div     <= wdata[4:0];
+                    err_n <= !n_accepted;
+                    if (n_accepted)
+                        n_div <= wdata[4:0];
+                    if (step) begin
                         lms_index <= step_index;
                         if (read_entry[15])
                             band_reg <= read_entry[14:10];
+                        if (read_entry[15] && seq_step_range_known)
+                            range_reg <= seq_step_range;
                     end
                 end
                 GAIN: begin
@@ -120,20 +137,26 @@ module wandl_logic (
                     ki_shift <= wdata[5:3];
                 end
                 BAND: begin
-                    band_reg  <= wdata[4:0];
-                    range_reg <= wdata[6:5];
+                    if (!seq_busy) begin
+                        band_reg  <= wdata[4:0];
+                        range_reg <= wdata[6:5];
+                    end
                 end
                 INDEX: table_index <= wdata[3:0];
                 default: ;
             endcase
+        end else if (seq_band_set) begin
+            band_reg  <= seq_band;
+            range_reg <= seq_range;
         end
     end
 
     // Load the accumulator with the entry of a step, or with a written code.
     // The write is held from its rising edge to the accumulator's falling edge.
-    assign load_write = (step && read_entry[15]) || (we && addr == CODE);
-    assign load_value = (we && addr == CODE) ? {wdata[9:0], 6'b100000}
-                                             : {read_entry[9:0], 6'b100000};
+    assign load_write = (step && read_entry[15]) || code_write || seq_code_load;
+    assign load_value = seq_code_load ? {seq_code, 6'b100000}
+                      : code_write    ? {wdata[9:0], 6'b100000}
+                                      : {read_entry[9:0], 6'b100000};
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -231,7 +254,62 @@ module wandl_logic (
         else
             run_history <= {run_history[RELEASE_HOLD-2:0], run};
     end
-    assign acc_enable = run_history[RELEASE_HOLD-1];
+    assign acc_enable = run_history[RELEASE_HOLD-1] && !seq_integral_hold;
+
+    // Sequencer
+    // Host writes of the table and code are refused while the sequencer calibrates
+    assign code_write        = we && addr == CODE && !seq_busy;
+    assign table_write       = seq_table_write || (we && addr == TABLE && !seq_busy && !seq_neighbour_selected);
+    assign table_write_index = seq_table_write ? seq_table_write_index : table_index;
+    assign table_write_entry = seq_table_write ? seq_table_write_entry : wdata;
+
+    wandl_sequencer sequencer_inst (
+        .clk_ref            (clk_ref),
+        .rst_n              (rst_n),
+        .div_clk            (div_clk),
+        .early              (early),
+        .addr               (addr),
+        .wdata              (wdata),
+        .we                 (we),
+        .enable             (enable),
+        .standby            (standby),
+        .n_host             (n_div),
+        .step               (step),
+        .step_index         (step_index),
+        .table_index        (table_index),
+        .kp_reg             (kp_reg),
+        .run                (run),
+        .short_active       (wake),
+        .loop_closed        (run_history[RELEASE_HOLD-1]),
+        .code_now           (acc[15:6]),
+        .band_now           (band_reg),
+        .range_now          (range_reg),
+        .table_entry        (read_entry),
+        .busy               (seq_busy),
+        .n_override         (seq_n_override),
+        .n_cal              (seq_n),
+        .band_set           (seq_band_set),
+        .band_value         (seq_band),
+        .range_value        (seq_range),
+        .code_load          (seq_code_load),
+        .code_value         (seq_code),
+        .integral_hold      (seq_integral_hold),
+        .kp                 (seq_kp),
+        .table_read         (seq_table_read),
+        .table_read_index   (seq_table_read_index),
+        .table_write        (seq_table_write),
+        .table_write_index  (seq_table_write_index),
+        .table_write_entry  (seq_table_write_entry),
+        .failed             (seq_failed),
+        .step_range_known   (seq_step_range_known),
+        .step_range         (seq_step_range),
+        .neighbour_selected (seq_neighbour_selected),
+        .neighbour_entry    (seq_neighbour_entry),
+        .locked             (seq_locked),
+        .lol                (seq_lol),
+        .cal_done           (seq_cal_done),
+        .cal_fail           (seq_cal_fail)
+    );
 
     // Hold the filter shorts for SHORT_HOLD cycles from an enable and from a
     // range change, besides the release. The replica's filter resistor is a
@@ -258,7 +336,7 @@ module wandl_logic (
     assign stby    = standby;
     assign wake    = analog_en && (!run_delayed || short_count != 8'd0);
     assign div_rst = !run;
-    assign kp      = kp_reg;
+    assign kp      = seq_kp;
 
     // Decode the upper code bits into thermometer units of 64 LSB
     function automatic logic [14:0] units(input logic [3:0] upper);
@@ -274,9 +352,11 @@ module wandl_logic (
 
     logic [BUNDLE-1:0] bundle_next, bundle_staged, bundle_reload, bundle_applied;
     logic [9:0]        staged_code;
+    logic [4:0]        n_applied;
 
     assign staged_code = acc_next[15:6];
-    assign bundle_next = {n_div[4:1], n_div[0], band_reg, range_reg, staged_code,
+    assign n_applied   = seq_n_override ? seq_n : n_div;
+    assign bundle_next = {n_applied[4:1], n_applied[0], band_reg, range_reg, staged_code,
                           units(staged_code[9:6])};
 
     wandl_crossing #(
@@ -300,19 +380,19 @@ module wandl_logic (
     assign code     = bundle_applied[24:15];
     assign dac_unit = bundle_applied[14:0];
     assign dac_fine = code[5:0];
-    assign oe   = run;
+    assign oe   = run && seq_locked;
 
     // Read back
     always_comb begin
         case (addr)
             CTRL:    rdata = {13'd0, lms_en, standby, enable};
             NDIV:    rdata = {11'd0, n_div};
-            STATUS:  rdata = {11'd0, err_n, 4'd0};
+            STATUS:  rdata = {11'd0, err_n, seq_lol, seq_cal_fail, seq_cal_done, seq_locked};
             GAIN:    rdata = {10'd0, ki_shift, kp_reg};
             BAND:    rdata = {9'd0, range, band};
             CODE:    rdata = {6'd0, code};
             INDEX:   rdata = {12'd0, table_index};
-            TABLE:   rdata = read_entry;
+            TABLE:   rdata = seq_neighbour_selected ? seq_neighbour_entry : read_entry;
             default: rdata = 16'h0000;
         endcase
     end

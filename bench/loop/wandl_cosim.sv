@@ -95,7 +95,9 @@ module wandl_cosim (
     // filters shorted and the clamp still on. The short hold has run out,
     // since the deck starts from the settled operating point. The first
     // reference edge then releases the clamp and the divider together, and
-    // the next one opens the filters.
+    // the next one opens the filters. The sequencer starts in lock under
+    // host control, so clk_out runs from the release and the run keeps the
+    // running gain without the wake's x4.
     task automatic preset;
         logic [36:0] bundle;
 
@@ -112,6 +114,10 @@ module wandl_cosim (
         logic_inst.short_count          = 8'd0;
         logic_inst.range_seen           = 2'(range_preset);
         logic_inst.accumulator_inst.acc = {10'(code_preset), 6'b100000};
+        logic_inst.sequencer_inst.state        = logic_inst.sequencer_inst.LOCKED;
+        logic_inst.sequencer_inst.locked       = 1'b1;
+        logic_inst.sequencer_inst.manual       = 1'b1;
+        logic_inst.sequencer_inst.cold_pending = 1'b0;
         #0;
         bundle = logic_inst.bundle_next;
         for (int i = 0; i < 8; i++)

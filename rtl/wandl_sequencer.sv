@@ -1,0 +1,770 @@
+// Calibration and lock sequencer
+
+`timescale 1ns/1ps
+
+module wandl_sequencer (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        div_clk,
+    input  logic        early,
+
+    // Register port and register state
+    input  logic [2:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    input  logic        enable,
+    input  logic        standby,
+    input  logic [4:0]  n_host,
+    input  logic        step,
+    input  logic [3:0]  step_index,
+    input  logic [3:0]  table_index,
+    input  logic [2:0]  kp_reg,
+
+    // Loop state
+    input  logic        run,
+    input  logic        short_active,
+    input  logic        loop_closed,
+    input  logic [9:0]  code_now,
+    input  logic [4:0]  band_now,
+    input  logic [1:0]  range_now,
+    input  logic [15:0] table_entry,
+
+    // Loop control
+    output logic        busy,
+    output logic        n_override,
+    output logic [4:0]  n_cal,
+    output logic        band_set,
+    output logic [4:0]  band_value,
+    output logic [1:0]  range_value,
+    output logic        code_load,
+    output logic [9:0]  code_value,
+    output logic        integral_hold,
+    output logic [2:0]  kp,
+    output logic        table_read,
+    output logic [3:0]  table_read_index,
+    output logic        table_write,
+    output logic [3:0]  table_write_index,
+    output logic [15:0] table_write_entry,
+
+    // Results for each N
+    output logic [8:0]  failed,
+    output logic        step_range_known,
+    output logic [1:0]  step_range,
+    output logic        neighbour_selected,
+    output logic [15:0] neighbour_entry,
+
+    // Status
+    output logic        locked,
+    output logic        lol,
+    output logic        cal_done,
+    output logic        cal_fail
+);
+
+    localparam logic [2:0] CODE_ADDR  = 3'd5;
+    localparam logic [2:0] BAND_ADDR  = 3'd4;
+    localparam logic [2:0] INDEX_ADDR = 3'd6;
+    localparam logic [2:0] TABLE_ADDR = 3'd7;
+
+    localparam int ENTRIES = 9;
+    localparam logic [4:0] N_FIRST = 5'd12;
+    localparam logic [4:0] N_PROBE = 5'd16;
+
+    // The bias filter settles with a time constant of about 12 us, so the
+    // first count waits 82 us for it
+    localparam logic [12:0] BIAS_SETTLE    = 13'd4095;
+    localparam logic [12:0] SETTLE         = 13'd8;
+    localparam logic [12:0] ACQUIRE_LIMIT  = 13'd4095;
+    localparam logic [12:0] RELOCK_LIMIT   = 13'd512;
+    localparam logic [1:0]  RETRIES        = 2'd3;
+    localparam logic [3:0]  FLL_ITERATIONS = 4'd12;
+
+    // Window lengths of the counter: 256, 512 and 2048 cycles
+    localparam logic [1:0] PROBE_WINDOW   = 2'd0;
+    localparam logic [1:0] SEARCH_WINDOW  = 2'd1;
+    localparam logic [1:0] FINE_WINDOW    = 2'd2;
+    localparam logic [1:0] MONITOR_WINDOW = 2'd1;
+
+    // Loss of lock above 1%: six counts in 512
+    localparam logic [13:0] MONITOR_LIMIT = 14'd6;
+
+    localparam logic [4:0] OFF          = 5'd0;
+    localparam logic [4:0] BIAS         = 5'd1;
+    localparam logic [4:0] PROBE        = 5'd2;
+    localparam logic [4:0] PROBE_STORE  = 5'd3;
+    localparam logic [4:0] N_BEGIN      = 5'd4;
+    localparam logic [4:0] SEARCH       = 5'd5;
+    localparam logic [4:0] SEARCH_JUDGE = 5'd6;
+    localparam logic [4:0] PICK         = 5'd7;
+    localparam logic [4:0] PICK_JUDGE   = 5'd8;
+    localparam logic [4:0] FLL_BEGIN    = 5'd9;
+    localparam logic [4:0] FLL_JUDGE    = 5'd10;
+    localparam logic [4:0] FLL_END      = 5'd11;
+    localparam logic [4:0] ACQUIRE      = 5'd12;
+    localparam logic [4:0] N_END        = 5'd13;
+    localparam logic [4:0] APPLY        = 5'd14;
+    localparam logic [4:0] LOCKED       = 5'd15;
+    localparam logic [4:0] HOLD         = 5'd16;
+    localparam logic [4:0] MEASURE      = 5'd17;
+    localparam logic [4:0] COUNT        = 5'd18;
+    localparam logic [4:0] LOSS         = 5'd19;
+    localparam logic [4:0] PLAN         = 5'd20;
+
+    // What a frequency loop is for, and what an acquisition ends in
+    localparam logic [1:0] FOR_BELOW  = 2'd0;
+    localparam logic [1:0] FOR_ABOVE  = 2'd1;
+    localparam logic [1:0] FOR_MAIN   = 2'd2;
+    localparam logic [1:0] FOR_RELOCK = 2'd3;
+
+    localparam logic [1:0] AFTER_CAL    = 2'd0;
+    localparam logic [1:0] AFTER_APPLY  = 2'd1;
+    localparam logic [1:0] AFTER_RELOCK = 2'd2;
+    localparam logic [1:0] AFTER_MANUAL = 2'd3;
+
+    logic [4:0]  state, resume;
+    logic        cold_pending, host_loaded, manual, all_n;
+    logic [1:0]  retries;
+    logic [12:0] timer, relock_timer;
+    logic        wake_armed;
+
+    logic [3:0]  cal_index;
+    logic [1:0]  probe_range;
+    logic        probe_high;
+    logic [9:0]  probe_low_count [4];
+    logic [9:0]  probe_high_count [4];
+    logic [1:0]  cal_range;
+
+    logic [4:0]  sar_result;
+    logic [2:0]  sar_bit;
+    logic [4:0]  main_band;
+    logic        pick_second;
+    logic [13:0] pick_first_error;
+
+    logic [1:0]  fll_for;
+    logic [4:0]  fll_band;
+    logic [9:0]  fll_code;
+    logic        fll_fine, fll_ok;
+    logic [3:0]  fll_count;
+    logic [1:0]  acquire_for;
+
+    logic [1:0]  range_of [ENTRIES];
+    logic [8:0]  range_known;
+    logic [15:0] below_entry [ENTRIES];
+    logic [15:0] above_entry [ENTRIES];
+    logic [1:0]  table_side;
+
+    logic              counter_start, counter_active, counter_done;
+    logic [1:0]        counter_length, measure_length;
+    logic signed [13:0] counter_error, measured;
+
+    logic detector_clear, phase_locked, sign_changed, boost;
+
+    wandl_frequency_counter counter_inst (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_n),
+        .div_clk (div_clk),
+        .start   (counter_start),
+        .stop    (!run),
+        .length  (counter_length),
+        .active  (counter_active),
+        .done    (counter_done),
+        .error   (counter_error)
+    );
+
+    wandl_lock_detect detect_inst (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .clear        (detector_clear),
+        .enable       (loop_closed && !integral_hold),
+        .early        (early),
+        .phase_locked (phase_locked),
+        .sign_changed (sign_changed)
+    );
+
+    // Range for the part, or for each N where no range reaches them all.
+    // Counts are taken over 256 cycles at N = 16, so a setting reaches
+    // N x 50 MHz when its count passes 16 N.
+    function automatic logic reaches(input logic [1:0] r, input logic [4:0] n);
+        return probe_low_count[r] <= {n, 4'd0} && probe_high_count[r] >= {n, 4'd0};
+    endfunction
+
+    function automatic logic whole(input logic [1:0] r);
+        return reaches(r, 5'd12) && reaches(r, 5'd20);
+    endfunction
+
+    logic       range_found;
+    logic [1:0] range_chosen;
+
+    always_comb begin
+        range_found  = 1'b1;
+        range_chosen = 2'd1;
+        if (whole(2'd1))      range_chosen = 2'd1;
+        else if (whole(2'd0)) range_chosen = 2'd0;
+        else if (whole(2'd2)) range_chosen = 2'd2;
+        else if (whole(2'd3)) range_chosen = 2'd3;
+        else begin
+            range_found = 1'b0;
+            for (int r = 3; r >= 0; r--)
+                if (reaches(2'(r), n_cal)) begin
+                    range_found  = 1'b1;
+                    range_chosen = 2'(r);
+                end
+        end
+    end
+
+    // Step along a frequency loop. A count high means the ring is fast, so
+    // the code moves down by the error times 16 codes (512-cycle window) or
+    // 4 codes (2048), about 0.6 of the typical DAC gain.
+    logic signed [19:0] fll_next;
+    logic               fll_at_end;
+
+    assign fll_next = $signed({10'd0, fll_code}) - (fll_fine ? (20'(measured) <<< 2) : (20'(measured) <<< 4));
+    assign fll_at_end = (fll_next < 0 && fll_code == 10'd0) || (fll_next > 1023 && fll_code == 10'd1023);
+
+    function automatic logic [13:0] magnitude(input logic signed [13:0] value);
+        return value < 0 ? 14'(-value) : 14'(value);
+    endfunction
+
+    // Host writes, and the entries of the neighbouring bands
+    logic host_write;
+    assign host_write = we && (addr == TABLE_ADDR || addr == BAND_ADDR || addr == CODE_ADDR);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            table_side <= 2'd0;
+        else if (we && addr == INDEX_ADDR)
+            table_side <= wdata[5:4];
+    end
+
+    assign neighbour_selected = table_side != 2'd0;
+    assign neighbour_entry    = table_index >= 4'(ENTRIES) ? 16'h0000
+                              : table_side == 2'd1 ? below_entry[table_index] : above_entry[table_index];
+    assign step_range_known   = step_index < 4'(ENTRIES) && range_known[step_index];
+    assign step_range         = step_index < 4'(ENTRIES) ? range_of[step_index] : 2'd1;
+
+    // Proportional gain x4 (four steps of the trim) until the first change of sign
+    assign kp = !boost ? kp_reg : (kp_reg > 3'd3) ? 3'd7 : kp_reg + 3'd4;
+
+    assign busy = !(state == OFF || state == LOCKED || state == HOLD
+                    || (state == ACQUIRE && (acquire_for == AFTER_APPLY || acquire_for == AFTER_MANUAL)));
+    assign n_override    = busy && state != APPLY;
+    assign integral_hold = !(state == OFF || state == LOCKED || state == ACQUIRE);
+    assign table_read_index = 4'(n_host - N_FIRST);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state             <= OFF;
+            resume            <= OFF;
+            cold_pending      <= 1'b1;
+            host_loaded       <= 1'b0;
+            manual            <= 1'b0;
+            all_n             <= 1'b0;
+            retries           <= '0;
+            timer             <= '0;
+            relock_timer      <= '0;
+            wake_armed        <= 1'b0;
+            cal_index         <= '0;
+            probe_range       <= '0;
+            probe_high        <= 1'b0;
+            cal_range         <= 2'd1;
+            sar_result        <= '0;
+            sar_bit           <= '0;
+            main_band         <= '0;
+            pick_second       <= 1'b0;
+            pick_first_error  <= '0;
+            fll_for           <= FOR_MAIN;
+            fll_band          <= '0;
+            fll_code          <= 10'd512;
+            fll_fine          <= 1'b0;
+            fll_ok            <= 1'b0;
+            fll_count         <= '0;
+            acquire_for       <= AFTER_MANUAL;
+            measure_length    <= '0;
+            measured          <= '0;
+            n_cal             <= N_PROBE;
+            band_set          <= 1'b0;
+            band_value        <= 5'd16;
+            range_value       <= 2'd1;
+            code_load         <= 1'b0;
+            code_value        <= 10'd512;
+            table_read        <= 1'b0;
+            table_write       <= 1'b0;
+            table_write_index <= '0;
+            table_write_entry <= '0;
+            counter_start     <= 1'b0;
+            counter_length    <= '0;
+            detector_clear    <= 1'b0;
+            boost             <= 1'b0;
+            failed            <= '0;
+            range_known       <= '0;
+            locked            <= 1'b0;
+            lol               <= 1'b0;
+            cal_done          <= 1'b0;
+            cal_fail          <= 1'b0;
+            for (int i = 0; i < 4; i++) begin
+                probe_low_count[i]  <= '0;
+                probe_high_count[i] <= '0;
+            end
+            for (int i = 0; i < ENTRIES; i++) begin
+                range_of[i]    <= 2'd1;
+                below_entry[i] <= 16'h0200;
+                above_entry[i] <= 16'h0200;
+            end
+        end else begin
+            band_set       <= 1'b0;
+            code_load      <= 1'b0;
+            table_write    <= 1'b0;
+            counter_start  <= 1'b0;
+            detector_clear <= 1'b0;
+
+            if (boost && sign_changed && !detector_clear)
+                boost <= 1'b0;
+
+            // Writes of the table, band or code before a cold enable hand
+            // the loop to the host
+            if (host_write && state == OFF && cold_pending)
+                host_loaded <= 1'b1;
+
+            // A host write of a neighbouring entry
+            if (we && addr == TABLE_ADDR && neighbour_selected && !busy && table_index < 4'(ENTRIES)) begin
+                if (table_side == 2'd1)
+                    below_entry[table_index] <= wdata;
+                else
+                    above_entry[table_index] <= wdata;
+            end
+
+            if (enable && standby)
+                wake_armed <= 1'b1;
+
+            if (!enable) begin
+                state        <= OFF;
+                cold_pending <= 1'b1;
+                locked       <= 1'b0;
+                boost        <= 1'b0;
+                wake_armed   <= 1'b0;
+                if (!cold_pending)
+                    host_loaded <= 1'b0;
+            end else if (!run) begin
+                // Standby stops a calibration; the wake starts it again
+                if (busy)
+                    state <= OFF;
+            end else begin
+                case (state)
+                    OFF: begin
+                        wake_armed <= 1'b0;
+                        if (cold_pending && host_loaded) begin
+                            cold_pending   <= 1'b0;
+                            manual         <= 1'b1;
+                            boost          <= 1'b1;
+                            detector_clear <= 1'b1;
+                            acquire_for    <= AFTER_MANUAL;
+                            state          <= ACQUIRE;
+                        end else if (cold_pending) begin
+                            manual      <= 1'b0;
+                            all_n       <= 1'b1;
+                            cal_index   <= '0;
+                            retries     <= '0;
+                            failed      <= '0;
+                            range_known <= '0;
+                            cal_done    <= 1'b0;
+                            cal_fail    <= 1'b0;
+                            lol         <= 1'b0;
+                            code_value  <= 10'd512;
+                            code_load   <= 1'b1;
+                            timer       <= BIAS_SETTLE;
+                            state       <= BIAS;
+                        end else begin
+                            state <= APPLY;
+                        end
+                    end
+
+                    // Bias settle
+                    BIAS: begin
+                        if (timer != 0)
+                            timer <= timer - 13'd1;
+                        else begin
+                            probe_range <= 2'd0;
+                            probe_high  <= 1'b0;
+                            state       <= PROBE;
+                        end
+                    end
+
+                    // Lowest and highest setting of each range at N = 16
+                    PROBE: begin
+                        n_cal          <= N_PROBE;
+                        range_value    <= probe_range;
+                        band_value     <= probe_high ? 5'd31 : 5'd0;
+                        band_set       <= 1'b1;
+                        code_value     <= probe_high ? 10'd1023 : 10'd0;
+                        code_load      <= 1'b1;
+                        measure_length <= PROBE_WINDOW;
+                        resume         <= PROBE_STORE;
+                        timer          <= SETTLE;
+                        state          <= MEASURE;
+                    end
+
+                    PROBE_STORE: begin
+                        if (probe_high)
+                            probe_high_count[probe_range] <= 10'(measured + 14'sd256);
+                        else
+                            probe_low_count[probe_range] <= 10'(measured + 14'sd256);
+                        probe_high <= !probe_high;
+                        if (probe_high)
+                            probe_range <= probe_range + 2'd1;
+                        if (probe_high && probe_range == 2'd3) begin
+                            n_cal <= N_FIRST + 5'(cal_index);
+                            state <= N_BEGIN;
+                        end else begin
+                            state <= PROBE;
+                        end
+                    end
+
+                    // Pick the range, then search the bands from the top bit
+                    N_BEGIN: begin
+                        if (!range_found) begin
+                            failed[cal_index] <= 1'b1;
+                            cal_fail          <= 1'b1;
+                            state             <= N_END;
+                        end else begin
+                            cal_range              <= range_chosen;
+                            range_of[cal_index]    <= range_chosen;
+                            range_known[cal_index] <= 1'b1;
+                            sar_result             <= '0;
+                            sar_bit                <= 3'd4;
+                            state                  <= SEARCH;
+                        end
+                    end
+
+                    SEARCH: begin
+                        range_value    <= cal_range;
+                        band_value     <= sar_result | (5'd1 << sar_bit);
+                        band_set       <= 1'b1;
+                        code_value     <= 10'd512;
+                        code_load      <= 1'b1;
+                        measure_length <= SEARCH_WINDOW;
+                        resume         <= SEARCH_JUDGE;
+                        timer          <= SETTLE;
+                        state          <= MEASURE;
+                    end
+
+                    // Keep the bit while the ring is not faster than the target
+                    SEARCH_JUDGE: begin
+                        if (measured <= 0)
+                            sar_result <= band_value;
+                        if (sar_bit == 3'd0) begin
+                            pick_second <= 1'b0;
+                            state       <= PICK;
+                        end else begin
+                            sar_bit <= sar_bit - 3'd1;
+                            state   <= SEARCH;
+                        end
+                    end
+
+                    // The nearer of the last band below the target and the one above
+                    PICK: begin
+                        band_value     <= (pick_second && sar_result != 5'd31) ? sar_result + 5'd1 : sar_result;
+                        band_set       <= 1'b1;
+                        code_value     <= 10'd512;
+                        code_load      <= 1'b1;
+                        measure_length <= SEARCH_WINDOW;
+                        resume         <= PICK_JUDGE;
+                        timer          <= SETTLE;
+                        state          <= MEASURE;
+                    end
+
+                    PICK_JUDGE: begin
+                        if (!pick_second) begin
+                            pick_first_error <= measured;
+                            pick_second      <= 1'b1;
+                            state            <= PICK;
+                        end else begin
+                            main_band <= magnitude(measured) < magnitude(pick_first_error) ? band_value : sar_result;
+                            fll_for   <= FOR_BELOW;
+                            state     <= PLAN;
+                        end
+                    end
+
+                    // Neighbour below, neighbour above, then the band itself
+                    PLAN: begin
+                        fll_code <= 10'd512;
+                        fll_band <= fll_for == FOR_BELOW ? main_band - 5'd1
+                                  : fll_for == FOR_ABOVE ? main_band + 5'd1 : main_band;
+                        if (fll_for == FOR_BELOW && main_band == 5'd0) begin
+                            below_entry[cal_index] <= 16'h0200;
+                            fll_for                <= FOR_ABOVE;
+                        end else if (fll_for == FOR_ABOVE && main_band == 5'd31) begin
+                            above_entry[cal_index] <= 16'h0200;
+                            fll_for                <= FOR_MAIN;
+                        end else begin
+                            state <= FLL_BEGIN;
+                        end
+                    end
+
+                    // Counter-based frequency loop
+                    FLL_BEGIN: begin
+                        band_value     <= fll_band;
+                        range_value    <= fll_for == FOR_RELOCK ? range_now : cal_range;
+                        band_set       <= 1'b1;
+                        code_value     <= fll_code;
+                        code_load      <= 1'b1;
+                        fll_fine       <= 1'b0;
+                        fll_count      <= '0;
+                        measure_length <= SEARCH_WINDOW;
+                        resume         <= FLL_JUDGE;
+                        timer          <= SETTLE;
+                        state          <= MEASURE;
+                    end
+
+                    FLL_JUDGE: begin
+                        if (fll_fine && magnitude(measured) <= 14'd2) begin
+                            fll_ok <= 1'b1;
+                            state  <= FLL_END;
+                        end else if (!fll_fine && magnitude(measured) <= 14'd1) begin
+                            fll_fine       <= 1'b1;
+                            measure_length <= FINE_WINDOW;
+                            timer          <= SETTLE;
+                            state          <= MEASURE;
+                        end else if (fll_at_end || fll_count == FLL_ITERATIONS) begin
+                            fll_ok <= 1'b0;
+                            state  <= FLL_END;
+                        end else begin
+                            fll_count  <= fll_count + 4'd1;
+                            fll_code   <= fll_next < 0 ? 10'd0 : fll_next > 1023 ? 10'd1023 : 10'(fll_next);
+                            code_value <= fll_next < 0 ? 10'd0 : fll_next > 1023 ? 10'd1023 : 10'(fll_next);
+                            code_load  <= 1'b1;
+                            timer      <= SETTLE;
+                            state      <= MEASURE;
+                        end
+                    end
+
+                    // Store a neighbour and go on to the next band, or hand the
+                    // main band to the bang-bang loop
+                    FLL_END: begin
+                        case (fll_for)
+                            FOR_BELOW: begin
+                                below_entry[cal_index] <= {fll_ok, fll_band, fll_code};
+                                fll_for                <= FOR_ABOVE;
+                                state                  <= PLAN;
+                            end
+                            FOR_ABOVE: begin
+                                above_entry[cal_index] <= {fll_ok, fll_band, fll_code};
+                                fll_for                <= FOR_MAIN;
+                                state                  <= PLAN;
+                            end
+                            default: begin
+                                if (fll_ok) begin
+                                    boost          <= 1'b1;
+                                    detector_clear <= 1'b1;
+                                    timer          <= ACQUIRE_LIMIT;
+                                    acquire_for    <= fll_for == FOR_RELOCK ? AFTER_RELOCK : AFTER_CAL;
+                                    state          <= ACQUIRE;
+                                end else if (fll_for == FOR_RELOCK) begin
+                                    state <= LOSS;
+                                end else begin
+                                    failed[cal_index] <= 1'b1;
+                                    cal_fail          <= 1'b1;
+                                    state             <= N_END;
+                                end
+                            end
+                        endcase
+                    end
+
+                    // Bang-bang loop until the phase is locked
+                    ACQUIRE: begin
+                        if (wake_armed && !detector_clear) begin
+                            wake_armed     <= 1'b0;
+                            boost          <= 1'b1;
+                            detector_clear <= 1'b1;
+                        end else if (step && !detector_clear) begin
+                            boost          <= 1'b1;
+                            detector_clear <= 1'b1;
+                            retries        <= '0;
+                            timer          <= ACQUIRE_LIMIT;
+                        end else if (phase_locked && !detector_clear) begin
+                            case (acquire_for)
+                                AFTER_CAL: begin
+                                    table_write       <= 1'b1;
+                                    table_write_index <= cal_index;
+                                    table_write_entry <= {1'b1, band_now, code_now};
+                                    failed[cal_index] <= 1'b0;
+                                    state             <= N_END;
+                                end
+                                AFTER_RELOCK: begin
+                                    table_write       <= 1'b1;
+                                    table_write_index <= 4'(n_cal - N_FIRST);
+                                    table_write_entry <= {1'b1, band_now, code_now};
+                                    state             <= n_cal == n_host ? LOCKED : APPLY;
+                                    locked            <= n_cal == n_host;
+                                    lol               <= lol && n_cal != n_host;
+                                end
+                                default: begin
+                                    locked <= 1'b1;
+                                    lol    <= 1'b0;
+                                    state  <= LOCKED;
+                                end
+                            endcase
+                        end else if (acquire_for != AFTER_MANUAL) begin
+                            if (timer != 0)
+                                timer <= timer - 13'd1;
+                            else if (acquire_for == AFTER_CAL) begin
+                                failed[cal_index] <= 1'b1;
+                                cal_fail          <= 1'b1;
+                                state             <= N_END;
+                            end else if (acquire_for == AFTER_APPLY) begin
+                                locked   <= 1'b0;
+                                n_cal    <= n_host;
+                                fll_for  <= FOR_RELOCK;
+                                fll_band <= band_now;
+                                fll_code <= code_now;
+                                state    <= FLL_BEGIN;
+                            end else begin
+                                state <= LOSS;
+                            end
+                        end
+                    end
+
+                    // Next N of a cold start, or the end of one calibration
+                    N_END: begin
+                        if (all_n && cal_index != 4'(ENTRIES - 1)) begin
+                            cal_index <= cal_index + 4'd1;
+                            n_cal     <= n_cal + 5'd1;
+                            state     <= N_BEGIN;
+                        end else begin
+                            if (all_n) begin
+                                cal_done     <= 1'b1;
+                                cold_pending <= 1'b0;
+                            end
+                            all_n <= 1'b0;
+                            if (n_cal == n_host && !failed[cal_index]) begin
+                                locked <= 1'b1;
+                                lol    <= 1'b0;
+                                state  <= LOCKED;
+                            end else begin
+                                state <= APPLY;
+                            end
+                        end
+                    end
+
+                    // Load the entry of the host's N
+                    APPLY: begin
+                        if (table_read) begin
+                            table_read <= 1'b0;
+                            if (failed[table_read_index] || !table_entry[15]) begin
+                                if (retries == RETRIES) begin
+                                    locked <= 1'b0;
+                                    lol    <= 1'b1;
+                                    state  <= HOLD;
+                                end else begin
+                                    retries     <= retries + 2'd1;
+                                    cal_index   <= table_read_index;
+                                    probe_range <= 2'd0;
+                                    probe_high  <= 1'b0;
+                                    state       <= PROBE;
+                                end
+                            end else begin
+                                range_value    <= range_of[table_read_index];
+                                band_value     <= table_entry[14:10];
+                                band_set       <= 1'b1;
+                                code_value     <= table_entry[9:0];
+                                code_load      <= 1'b1;
+                                boost          <= 1'b1;
+                                detector_clear <= 1'b1;
+                                timer          <= ACQUIRE_LIMIT;
+                                acquire_for    <= AFTER_APPLY;
+                                state          <= ACQUIRE;
+                            end
+                        end else begin
+                            table_read <= 1'b1;
+                        end
+                    end
+
+                    // In lock: watch the count, and the lock after a step or a wake
+                    LOCKED: begin
+                        if ((wake_armed || step) && !detector_clear) begin
+                            wake_armed     <= 1'b0;
+                            boost          <= wake_armed;
+                            detector_clear <= 1'b1;
+                            relock_timer   <= RELOCK_LIMIT;
+                            if (step)
+                                retries <= '0;
+                        end else if (relock_timer != 0 && !detector_clear) begin
+                            if (phase_locked)
+                                relock_timer <= '0;
+                            else if (relock_timer == 13'd1 && !manual) begin
+                                locked       <= 1'b0;
+                                relock_timer <= '0;
+                                n_cal        <= n_host;
+                                fll_for      <= FOR_RELOCK;
+                                fll_band     <= band_now;
+                                fll_code     <= code_now;
+                                state        <= FLL_BEGIN;
+                            end else
+                                relock_timer <= relock_timer - 13'd1;
+                        end
+
+                        // Count over 512 cycles at a time, restarted by a step
+                        if (loop_closed && (step || (!counter_active && !counter_start && !counter_done))) begin
+                            counter_length <= MONITOR_WINDOW;
+                            counter_start  <= 1'b1;
+                        end
+                        if (counter_done && !counter_start && (magnitude(counter_error) >= MONITOR_LIMIT
+                                                               || code_now == 10'd0 || code_now == 10'd1023))
+                            state <= LOSS;
+                    end
+
+                    // Loss of lock: rerun the calibration of this N at most three times
+                    LOSS: begin
+                        locked <= 1'b0;
+                        lol    <= 1'b1;
+                        if (manual) begin
+                            boost          <= 1'b1;
+                            detector_clear <= 1'b1;
+                            acquire_for    <= AFTER_MANUAL;
+                            state          <= ACQUIRE;
+                        end else if (retries == RETRIES) begin
+                            state <= HOLD;
+                        end else begin
+                            retries     <= retries + 2'd1;
+                            cal_index   <= 4'(n_host - N_FIRST);
+                            probe_range <= 2'd0;
+                            probe_high  <= 1'b0;
+                            state       <= PROBE;
+                        end
+                    end
+
+                    // Code held until the host writes another N
+                    HOLD: begin
+                        if (step) begin
+                            retries        <= '0;
+                            boost          <= 1'b1;
+                            detector_clear <= 1'b1;
+                            timer          <= ACQUIRE_LIMIT;
+                            acquire_for    <= AFTER_APPLY;
+                            state          <= ACQUIRE;
+                        end
+                    end
+
+                    // Wait for the settings to arrive, then count
+                    MEASURE: begin
+                        if (timer != 0)
+                            timer <= timer - 13'd1;
+                        else if (!short_active) begin
+                            counter_length <= measure_length;
+                            counter_start  <= 1'b1;
+                            state          <= COUNT;
+                        end
+                    end
+
+                    COUNT: begin
+                        if (counter_done && !counter_start) begin
+                            measured <= counter_error;
+                            state    <= resume;
+                        end
+                    end
+
+                    default: state <= OFF;
+                endcase
+            end
+        end
+    end
+
+endmodule
