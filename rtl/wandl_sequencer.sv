@@ -144,6 +144,7 @@ module wandl_sequencer (
     logic [9:0]  fll_code;
     logic        fll_fine, fll_ok;
     logic [3:0]  fll_count;
+    logic [1:0]  fll_passes;
     logic [1:0]  acquire_for;
 
     logic [1:0]  range_of [ENTRIES];
@@ -277,6 +278,7 @@ module wandl_sequencer (
             fll_fine          <= 1'b0;
             fll_ok            <= 1'b0;
             fll_count         <= '0;
+            fll_passes        <= '0;
             acquire_for       <= AFTER_MANUAL;
             measure_length    <= '0;
             measured          <= '0;
@@ -316,7 +318,7 @@ module wandl_sequencer (
             counter_start  <= 1'b0;
             detector_clear <= 1'b0;
 
-            if (boost && sign_changed && !detector_clear)
+            if (sign_changed && !detector_clear)
                 boost <= 1'b0;
 
             // Writes of the table, band or code before a cold enable hand
@@ -495,7 +497,8 @@ module wandl_sequencer (
                             above_entry[cal_index] <= 16'h0200;
                             fll_for                <= FOR_MAIN;
                         end else begin
-                            state <= FLL_BEGIN;
+                            fll_passes <= '0;
+                            state      <= FLL_BEGIN;
                         end
                     end
 
@@ -515,7 +518,7 @@ module wandl_sequencer (
                     end
 
                     FLL_JUDGE: begin
-                        if (fll_fine && magnitude(measured) <= 14'd2) begin
+                        if (fll_fine && magnitude(measured) <= 14'd1) begin
                             fll_ok <= 1'b1;
                             state  <= FLL_END;
                         end else if (!fll_fine && magnitude(measured) <= 14'd1) begin
@@ -605,13 +608,18 @@ module wandl_sequencer (
                         end else if (acquire_for != AFTER_MANUAL) begin
                             if (timer != 0)
                                 timer <= timer - 13'd1;
-                            else if (acquire_for == AFTER_CAL) begin
+                            else if (acquire_for != AFTER_APPLY && fll_passes != 2'd2) begin
+                                fll_passes <= fll_passes + 2'd1;
+                                fll_code   <= code_now;
+                                state      <= FLL_BEGIN;
+                            end else if (acquire_for == AFTER_CAL) begin
                                 failed[cal_index] <= 1'b1;
                                 cal_fail          <= 1'b1;
                                 state             <= N_END;
                             end else if (acquire_for == AFTER_APPLY) begin
-                                locked   <= 1'b0;
-                                n_cal    <= n_host;
+                                locked     <= 1'b0;
+                                fll_passes <= '0;
+                                n_cal      <= n_host;
                                 fll_for  <= FOR_RELOCK;
                                 fll_band <= band_now;
                                 fll_code <= code_now;
@@ -692,6 +700,7 @@ module wandl_sequencer (
                             else if (relock_timer == 13'd1 && !manual) begin
                                 locked       <= 1'b0;
                                 relock_timer <= '0;
+                                fll_passes   <= '0;
                                 n_cal        <= n_host;
                                 fll_for      <= FOR_RELOCK;
                                 fll_band     <= band_now;

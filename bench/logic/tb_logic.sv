@@ -544,6 +544,8 @@ module tb_logic;
               $sformatf("last error over 50 ps at cycle %0d", last_unlocked));
         end_case();
 
+        `include "cases_sequencer.svh"
+
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
         $finish;
