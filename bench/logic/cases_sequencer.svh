@@ -254,6 +254,21 @@
             write(INDEX, 16'd8);
             read(TABLE, entry_value);
             check("entry of N = 20 not valid", entry_value[15] == 1'b0, $sformatf("entry %h", entry_value));
+
+            // No range reaches every N, so each N has the lowest range that reaches it
+            neighbour_bad = 0;
+            for (int m = 12; m <= 19; m++) begin
+                write(INDEX, 16'(m - 12));
+                read(TABLE, entry_value);
+                if (!entry_value[15] || entry_value[14:10] != band_for(m * FREF_MHZ)
+                        || dut.sequencer_inst.range_of[m - 12] != range_for(m * FREF_MHZ)) begin
+                    neighbour_bad++;
+                    $display("  entry of N = %0d: %h in range %0d, model band %0d in range %0d", m, entry_value,
+                             dut.sequencer_inst.range_of[m - 12], band_for(m * FREF_MHZ), range_for(m * FREF_MHZ));
+                end
+            end
+            check("N = 12 to 19 calibrated, each in its own range", neighbour_bad == 0,
+                  $sformatf("%0d entries off", neighbour_bad));
             held_code = dut.acc[15:6];
             attempts  = 0;
             repeat (20000) begin
