@@ -38,9 +38,10 @@ Findings of the first review
        run. Release flop: logic test ``tb_two_point``. The model bench's
        wake at N = 12 and 20 over eight release phases at every corner, and
        the logic bench's ``standby_wake`` case, both fail: without the
-       divider preload and the x4 gain the phase error stays over 50 ps for
-       up to 512 cycles after a wake (``wake_lock``, ``divider-preload``,
-       ``logic-kp-boost``).
+       divider preload the phase error stays over 50 ps for up to 512
+       cycles after a wake (``wake_lock``, ``divider-preload``). The x4
+       gain until the first change of sign is built, and brings the
+       ``standby_wake`` case from cycle 207 to cycle 51.
    * - R3
      - blocker
      - Standby keeps the logic clocked and exceeds 50 uW. One clock gate at
@@ -61,9 +62,19 @@ Findings of the first review
      - A calibration that cannot succeed repeats forever and can run on the
        live clock. Refuse an N whose calibration failed, hop bands near a DAC
        end, bound the reruns, enable ``clk_out`` only in lock.
-     - ``err_n`` for every N outside 12 to 20: the logic bench's
-       ``bad_writes`` case. The rest: pending (``logic-sequencer``,
-       ``logic-lock-detect``, ``logic-band-hop``).
+     - Fixed in the sequencer, but for the band hop (``logic-band-hop``).
+       ``oe`` follows ``locked``, so ``clk_out`` is off through every
+       calibration. A loss of lock reruns the calibration of that N at most
+       three times, then holds the code with ``lol`` set, and a write of an
+       N whose calibration failed is refused with ``err_n``. The logic
+       bench's ``unreachable_target`` case scales the model ring to top out
+       at 990 MHz: N = 20 fails with ``cal_fail``, is calibrated once and
+       rerun three times, then held for 20 000 cycles with ``lol`` set and
+       ``oe`` low, a write of 20 is refused with ``err_n`` both held and in
+       lock at N = 19, and ``oe`` is never high off its target by 1%. The
+       ``loss_of_lock_relock`` case raises the ring 5.9% in lock, and
+       ``lol`` and one rerun follow. ``bad_writes`` covers every N outside
+       12 to 20.
    * - R6
      - major
      - The injection lag biases the LMS. Band and code are staged on the
@@ -142,7 +153,13 @@ that are not built yet, and those parts are rows of ``signoff/pending``.
        plan's time nor counts as loss of lock. Rerun the counter-based
        frequency loop from the present code when lock is not reached within
        a set number of cycles, and update the entry.
-     - Pending (lock detect and relock).
+     - Fixed. After a wake or a step the loop must lock within 512
+       cycles, otherwise the frequency loop runs again from the present
+       code with ``oe`` low, and the entry is rewritten once the phase
+       locks. The logic bench's ``relock_after_wake`` case moves the held
+       ring 0.5% during standby: no loss of lock is seen, the relock starts
+       512 cycles after the release, and the entry ends within four codes
+       of the model's code.
    * - S5
      - major
      - A ratio register on the divided clock would load the counters one
@@ -221,7 +238,9 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
        every range and the bands of the range that calibration picks. The
        ``osc`` bench at the crossings picks range 0 at ff, 1.71 V, 125 C
        (588.8 MHz at its lowest) and ranges 0 and 1 at tt with passives
-       low (``range-per-n``).
+       low. Where no range reaches every N, the sequencer gives each N the
+       lowest range that reaches it (the logic bench's
+       ``unreachable_target`` case).
    * - V5
      - blocker
      - The loop deck ran 12.6 codes slower than its search, because of the
@@ -523,8 +542,9 @@ work and stand in ``signoff/pending`` until then.
      - ``tb_gain`` (the GAIN register and the eight weights) and the
        ``model`` bench, which solves sigma and bandwidth at every step: at
        tt the smallest step (2.14 ps) gives 3.33 MHz, above the plan's 1.5
-       to 2.7 MHz, and the wake with the x4 boost is not built; both stay
-       in ``signoff/pending`` (``review-q2-kp-steps``, ``logic-kp-boost``).
+       to 2.7 MHz, which stays in ``signoff/pending``
+       (``review-q2-kp-steps``). The x4 boost is built in the sequencer,
+       and the model bench has not run the wake with it.
    * - Q5
      - major
      - A spot limit at 1 MHz and a 50 kHz pole did not bound the replica's

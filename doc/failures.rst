@@ -750,3 +750,16 @@ at tt, 20.2 mV at ss_hot and 23.3 mV at ff_cold, against 35.0, 39.3 and
 33.0 mV with the dumped fingers (``ring_range``). Note that the cut fingers'
 gate charge still moves when they switch, so the ring comes back 2.68 codes
 off 8 ns after the return to range 1 at ss_hot, against 1.12 codes before.
+
+Frequency loop left the bang-bang loop slipping
+-----------------------------------------------
+The first sequencer ended its frequency loop at two edges in 2048 (up to
+0.15%). In the logic bench's ``relock_after_wake`` case the bang-bang loop
+then slipped cycles for more than 4096 cycles, because the integral path
+at 1/32 LSB a cycle pulls in only about 0.1% before the phase wraps. A
+faster integral step until phase lock was tried, and the lock detector then
+saw runs of one sign longer than 16 cycles, so N = 14, 16, 17 and 19 never
+locked at cold start. The frequency loop now stops at one edge in 2048, the
+integral step is left alone, and an acquisition that has not locked after
+4096 cycles runs the frequency loop again from its code, up to three
+passes, before the N fails.

@@ -85,6 +85,45 @@
                 end_case();
             end
 
+            // A step onto an entry 40 codes high: no lock within 512 cycles,
+            // so the frequency loop runs from that code and the entry moves
+            begin_case("relock_after_step");
+            write(INDEX, 16'd4);
+            write(TABLE, {1'b1, 5'(band_for(16 * FREF_MHZ)), 10'(code_at(16) + 40)});
+            write(NDIV, 16'd16);
+            cycles = 0;
+            while (dut.seq_locked && cycles < 2000) begin
+                @(posedge clk_ref);
+                #1 cycles++;
+            end
+            check("relock started 512 cycles after the step", !dut.seq_locked && cycles >= 500 && cycles <= 520,
+                  $sformatf("%0d cycles", cycles));
+            cycles           = 0;
+            oe_low_in_relock = 1'b1;
+            lol_seen         = 1'b0;
+            while (!dut.seq_locked && cycles < 50000) begin
+                if (oe)
+                    oe_low_in_relock = 1'b0;
+                if (dut.seq_lol)
+                    lol_seen = 1'b1;
+                @(posedge clk_ref);
+                #1 cycles++;
+            end
+            $display("  locked again %0d cycles after the relock started", cycles);
+            check("locked after the frequency loop", dut.seq_locked, $sformatf("%0d cycles", cycles));
+            check("oe low through the relock, and no loss of lock", oe_low_in_relock && !lol_seen,
+                  $sformatf("oe low %b, lol %b", oe_low_in_relock, lol_seen));
+            write(INDEX, 16'd4);
+            read(TABLE, entry_value);
+            check("entry updated within four codes of the model", entry_value[15]
+                  && entry_value[9:0] <= code_at(16) + 4 && entry_value[9:0] + 4 >= code_at(16),
+                  $sformatf("entry %h, model code %0d", entry_value, code_at(16)));
+            write(NDIV, 16'd20);
+            repeat (1000) @(posedge clk_ref);
+            worst_phase(100, worst);
+            check("back at N = 20 in lock", dut.seq_locked && worst <= 50.0, $sformatf("%.1f ps", worst));
+            end_case();
+
             // Loss of lock: the ring 5.9% fast in lock at N = 20 (tail 10% up),
             // found by the count, and the calibration of N = 20 run again
             begin_case("loss_of_lock_relock");

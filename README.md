@@ -128,6 +128,25 @@ Every figure comes from the transistor schematics in the sign-off run of commit 
 
 The logic's settings cross into the divided clock as one bundle: on the falling edge of `clk_ref` the logic writes P, S, band, range, the DAC code and its thermometer units into one of eight banks, and the divided clock follows a Gray-coded pointer to the newest bank through two flops. The counters latch P and S from that bank at the same reload at which the DAC and band registers take it, three reloads after the falling edge, and the writer never overwrites a bank that the divided side may still hold. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing.
 
+A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). The part keeps range 1 if that range reaches both 600 and 1000 MHz, else the first of ranges 0, 2 and 3 that does. Where no range reaches every N, each N takes the lowest range that reaches it, and a step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries are kept beside the table for the band hop. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 220 000 reference cycles (4.4 ms) in the logic bench.
+
+The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six edges off (above 1%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. After three such reruns the code is held with `lol` set until you write another N. The count of reruns starts again at a cold enable and at every accepted write of N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
+
+While the sequencer calibrates, writes of BAND, CODE and TABLE are refused and change nothing. A write of N is checked as always (`err_n`), kept in NDIV and applied when the calibration ends. Standby stops a calibration, and the wake starts it again.
+
+If you write TABLE, BAND or CODE between reset (or a disable) and the cold enable, you run the loop by hand. The enable then skips the calibration and goes straight to the bang-bang loop with the x4 gain. `locked`, `oe` and `lol` work as above, but no recalibration or relock is started. The logic bench's cases that train their entries through the register port, and the model bench, run this way, and the loop bench's wrapper presets the sequencer in lock under host control.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable, 1 standby, 2 lms_en |
+| 1 | NDIV | 4:0 N, 12 to 20 over the whole word, else `err_n` and no change |
+| 2 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 err_n |
+| 3 | GAIN | 2:0 kp, 5:3 ki_shift |
+| 4 | BAND | 4:0 band, 6:5 range |
+| 5 | CODE | 9:0 integral code |
+| 6 | INDEX | 3:0 entry (N - 12), 5:4 which entry of that N: 0 the one a step reads, 1 the band below, 2 the band above |
+| 7 | TABLE | 15 valid, 14:10 band, 9:0 code of the entry that INDEX selects |
+
 The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes the logic around the block models in `model/` (ring with its ranges, bands and DAC, divider, detector with its offset and resolution time, proportional path and bias), each written as its equation reads. The logic bench uses typical parameters typed in from the sign-off run before the replica's repair: range 1 at 1159 MHz in band 31 and code 512, one band adding 3.31% of band 31's capacitance, 71 kHz a code at 1000 MHz, a proportional step of 3.22 ps, and the other ranges from their measured spans. The `model` bench fits range 1, the band capacitance, the DAC gain and the proportional step at each corner from its own ring runs and runs the same step and wakes on that fit (below). The logic bench in the final sign-off run (Icarus, logic RTL around the block models with typical parameters, so model figures) gave:
 
 | Case | Checks | Result |
@@ -142,7 +161,7 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
 | `standby_wake` | `oe` two cycles before the clamp, codes held, phase within 50 ps by cycle 30 after the wake | fails: `oe` and the clamp drop together, and the phase error stays over 50 ps until cycle 207 (no divider preload or x4 gain yet) |
 
-The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The cold-start sequencer, lock detect, band hop and standby machine are not built yet, nor their cases (`signoff/pending`).
+The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The band hop and the standby machine are not built yet, nor their cases (`signoff/pending`).
 
 ### Model
 
