@@ -35,7 +35,7 @@ module wandl_frequency_counter (
     endfunction
 
     // Count divided edges in Gray code, so a sample taken at any moment is
-    // one of two neighbouring counts
+    // one of two neighbouring counts.
     logic [BITS-1:0] edges, edges_gray;
 
     always_ff @(posedge div_clk or negedge rst_n) begin
@@ -48,7 +48,7 @@ module wandl_frequency_counter (
         end
     end
 
-    // Bring the count over through two flops
+    // Synchronise the count
     logic [BITS-1:0] sync1, sync2, seen, base;
     logic [11:0]     remaining, window;
     logic [BITS-1:0] counted;
@@ -66,8 +66,7 @@ module wandl_frequency_counter (
     assign seen    = from_gray(sync2);
     assign counted = seen - base;
 
-    // Take the count at both ends of the window; the synchroniser's delay
-    // is the same at each end
+    // Difference the count across the window
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             active    <= 1'b0;

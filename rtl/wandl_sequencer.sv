@@ -60,6 +60,7 @@ module wandl_sequencer (
     output logic        cal_fail
 );
 
+    localparam logic [2:0] CTRL_ADDR  = 3'd0;
     localparam logic [2:0] CODE_ADDR  = 3'd5;
     localparam logic [2:0] BAND_ADDR  = 3'd4;
     localparam logic [2:0] INDEX_ADDR = 3'd6;
@@ -124,7 +125,7 @@ module wandl_sequencer (
     logic        cold_pending, host_loaded, manual, all_n;
     logic [1:0]  retries;
     logic [12:0] timer, relock_timer;
-    logic        wake_armed;
+    logic        wake_armed, run_seen, woken;
 
     logic [3:0]  cal_index;
     logic [1:0]  probe_range;
@@ -137,7 +138,7 @@ module wandl_sequencer (
     logic [2:0]  sar_bit;
     logic [4:0]  main_band;
     logic        pick_second;
-    logic [13:0] pick_first_error;
+    logic signed [13:0] pick_first_error;
 
     logic [1:0]  fll_for;
     logic [4:0]  fll_band;
@@ -181,9 +182,9 @@ module wandl_sequencer (
         .sign_changed (sign_changed)
     );
 
-    // Range for the part, or for each N where no range reaches them all.
-    // Counts are taken over 256 cycles at N = 16, so a setting reaches
-    // N x 50 MHz when its count passes 16 N.
+    // Pick one range for the part, else one for each N. The counts are
+    // taken over 256 cycles at N = 16, so a setting reaches N x 50 MHz
+    // where its count passes 16 N.
     function automatic logic reaches(input logic [1:0] r, input logic [4:0] n);
         return probe_low_count[r] <= {n, 4'd0} && probe_high_count[r] >= {n, 4'd0};
     endfunction
@@ -212,9 +213,9 @@ module wandl_sequencer (
         end
     end
 
-    // Step along a frequency loop. A count high means the ring is fast, so
-    // the code moves down by the error times 16 codes (512-cycle window) or
-    // 4 codes (2048), about 0.6 of the typical DAC gain.
+    // Move the code by 16 codes an edge of error over 512 cycles, or 4 over
+    // 2048. That is about 0.6 of the typical DAC gain, so a steeper band
+    // still converges without overshoot.
     logic signed [19:0] fll_next;
     logic               fll_at_end;
 
@@ -225,7 +226,7 @@ module wandl_sequencer (
         return value < 0 ? 14'(-value) : 14'(value);
     endfunction
 
-    // Host writes, and the entries of the neighbouring bands
+    // Select the neighbouring entries through INDEX
     logic host_write;
     assign host_write = we && (addr == TABLE_ADDR || addr == BAND_ADDR || addr == CODE_ADDR);
 
@@ -242,7 +243,7 @@ module wandl_sequencer (
     assign step_range_known   = step_index < 4'(ENTRIES) && range_known[step_index];
     assign step_range         = step_index < 4'(ENTRIES) ? range_of[step_index] : 2'd1;
 
-    // Proportional gain x4 (four steps of the trim) until the first change of sign
+    // Raise kp four steps (x4) until the first change of sign
     assign kp = !boost ? kp_reg : (kp_reg > 3'd3) ? 3'd7 : kp_reg + 3'd4;
 
     assign busy = !(state == OFF || state == LOCKED || state == HOLD
@@ -250,6 +251,7 @@ module wandl_sequencer (
     assign n_override    = busy && state != APPLY;
     assign integral_hold = !(state == OFF || state == LOCKED || state == ACQUIRE);
     assign table_read_index = 4'(n_host - N_FIRST);
+    assign woken            = wake_armed && run && !run_seen;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -263,6 +265,7 @@ module wandl_sequencer (
             timer             <= '0;
             relock_timer      <= '0;
             wake_armed        <= 1'b0;
+            run_seen          <= 1'b0;
             cal_index         <= '0;
             probe_range       <= '0;
             probe_high        <= 1'b0;
@@ -317,16 +320,17 @@ module wandl_sequencer (
             table_write    <= 1'b0;
             counter_start  <= 1'b0;
             detector_clear <= 1'b0;
+            run_seen       <= run;
 
             if (sign_changed && !detector_clear)
                 boost <= 1'b0;
 
-            // Writes of the table, band or code before a cold enable hand
-            // the loop to the host
+            // Hand the loop to a host that loads table, band or code before
+            // the cold enable
             if (host_write && state == OFF && cold_pending)
                 host_loaded <= 1'b1;
 
-            // A host write of a neighbouring entry
+            // Write a neighbouring entry
             if (we && addr == TABLE_ADDR && neighbour_selected && !busy && table_index < 4'(ENTRIES)) begin
                 if (table_side == 2'd1)
                     below_entry[table_index] <= wdata;
@@ -334,7 +338,9 @@ module wandl_sequencer (
                     above_entry[table_index] <= wdata;
             end
 
-            if (enable && standby)
+            // Arm the wake on the write that enters standby, since the
+            // logic clock may stop for the rest of the standby
+            if ((we && addr == CTRL_ADDR && wdata[1:0] == 2'b11) || (enable && standby))
                 wake_armed <= 1'b1;
 
             if (!enable) begin
@@ -346,7 +352,7 @@ module wandl_sequencer (
                 if (!cold_pending)
                     host_loaded <= 1'b0;
             end else if (!run) begin
-                // Standby stops a calibration; the wake starts it again
+                // Stop a calibration in standby
                 if (busy)
                     state <= OFF;
             end else begin
@@ -379,7 +385,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Bias settle
+                    // Wait for the bias
                     BIAS: begin
                         if (timer != 0)
                             timer <= timer - 13'd1;
@@ -390,7 +396,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Lowest and highest setting of each range at N = 16
+                    // Count each range at its lowest and highest setting
                     PROBE: begin
                         n_cal          <= N_PROBE;
                         range_value    <= probe_range;
@@ -420,7 +426,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Pick the range, then search the bands from the top bit
+                    // Pick the range and start the band search
                     N_BEGIN: begin
                         if (!range_found) begin
                             failed[cal_index] <= 1'b1;
@@ -448,7 +454,7 @@ module wandl_sequencer (
                         state          <= MEASURE;
                     end
 
-                    // Keep the bit while the ring is not faster than the target
+                    // Keep the bit unless the ring is fast
                     SEARCH_JUDGE: begin
                         if (measured <= 0)
                             sar_result <= band_value;
@@ -461,7 +467,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // The nearer of the last band below the target and the one above
+                    // Measure the bands on either side of the target
                     PICK: begin
                         band_value     <= (pick_second && sar_result != 5'd31) ? sar_result + 5'd1 : sar_result;
                         band_set       <= 1'b1;
@@ -485,7 +491,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Neighbour below, neighbour above, then the band itself
+                    // Calibrate both neighbours, then the band itself
                     PLAN: begin
                         fll_code <= 10'd512;
                         fll_band <= fll_for == FOR_BELOW ? main_band - 5'd1
@@ -502,7 +508,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Counter-based frequency loop
+                    // Run the frequency loop
                     FLL_BEGIN: begin
                         band_value     <= fll_band;
                         range_value    <= fll_for == FOR_RELOCK ? range_now : cal_range;
@@ -539,8 +545,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Store a neighbour and go on to the next band, or hand the
-                    // main band to the bang-bang loop
+                    // Store a neighbour, or hand the band to the bang-bang loop
                     FLL_END: begin
                         case (fll_for)
                             FOR_BELOW: begin
@@ -571,9 +576,9 @@ module wandl_sequencer (
                         endcase
                     end
 
-                    // Bang-bang loop until the phase is locked
+                    // Wait for phase lock
                     ACQUIRE: begin
-                        if (wake_armed && !detector_clear) begin
+                        if (woken) begin
                             wake_armed     <= 1'b0;
                             boost          <= 1'b1;
                             detector_clear <= 1'b1;
@@ -630,7 +635,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Next N of a cold start, or the end of one calibration
+                    // Go to the next N, or lock at the host's N
                     N_END: begin
                         if (all_n && cal_index != 4'(ENTRIES - 1)) begin
                             cal_index <= cal_index + 4'd1;
@@ -685,11 +690,11 @@ module wandl_sequencer (
                         end
                     end
 
-                    // In lock: watch the count, and the lock after a step or a wake
+                    // Watch the count, and the lock after a step or a wake
                     LOCKED: begin
-                        if ((wake_armed || step) && !detector_clear) begin
+                        if (woken || (step && !detector_clear)) begin
                             wake_armed     <= 1'b0;
-                            boost          <= wake_armed;
+                            boost          <= woken;
                             detector_clear <= 1'b1;
                             relock_timer   <= RELOCK_LIMIT;
                             if (step)
@@ -710,7 +715,7 @@ module wandl_sequencer (
                                 relock_timer <= relock_timer - 13'd1;
                         end
 
-                        // Count over 512 cycles at a time, restarted by a step
+                        // Count 512-cycle windows
                         if (loop_closed && (step || (!counter_active && !counter_start && !counter_done))) begin
                             counter_length <= MONITOR_WINDOW;
                             counter_start  <= 1'b1;
@@ -720,7 +725,7 @@ module wandl_sequencer (
                             state <= LOSS;
                     end
 
-                    // Loss of lock: rerun the calibration of this N at most three times
+                    // Rerun the calibration at most three times
                     LOSS: begin
                         locked <= 1'b0;
                         lol    <= 1'b1;
@@ -740,7 +745,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Code held until the host writes another N
+                    // Hold the code until another N
                     HOLD: begin
                         if (step) begin
                             retries        <= '0;
@@ -752,7 +757,7 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Wait for the settings to arrive, then count
+                    // Let the settings arrive, then count
                     MEASURE: begin
                         if (timer != 0)
                             timer <= timer - 13'd1;
