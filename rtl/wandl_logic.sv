@@ -64,7 +64,7 @@ module wandl_logic (
     logic        lms_start, lms_update, lms_up;
     logic        seq_busy, seq_n_override, seq_band_set, seq_code_load, seq_integral_hold;
     logic [4:0]  seq_n, seq_band;
-    logic [1:0]  seq_range, seq_step_range;
+    logic [1:0]  seq_range, seq_step_range, seq_table_side;
     logic [9:0]  seq_code;
     logic [2:0]  seq_kp;
     logic        seq_table_read, seq_table_write, seq_step_range_known, seq_neighbour_selected;
@@ -256,8 +256,7 @@ module wandl_logic (
     end
     assign acc_enable = run_history[RELEASE_HOLD-1] && !seq_integral_hold;
 
-    // Sequencer
-    // Host writes of the table and code are refused while the sequencer calibrates
+    // Refuse host writes of the table and code while the sequencer calibrates
     assign code_write        = we && addr == CODE && !seq_busy;
     assign table_write       = seq_table_write || (we && addr == TABLE && !seq_busy && !seq_neighbour_selected);
     assign table_write_index = seq_table_write ? seq_table_write_index : table_index;
@@ -303,6 +302,7 @@ module wandl_logic (
         .failed             (seq_failed),
         .step_range_known   (seq_step_range_known),
         .step_range         (seq_step_range),
+        .table_side         (seq_table_side),
         .neighbour_selected (seq_neighbour_selected),
         .neighbour_entry    (seq_neighbour_entry),
         .locked             (seq_locked),
@@ -391,7 +391,7 @@ module wandl_logic (
             GAIN:    rdata = {10'd0, ki_shift, kp_reg};
             BAND:    rdata = {9'd0, range, band};
             CODE:    rdata = {6'd0, code};
-            INDEX:   rdata = {12'd0, table_index};
+            INDEX:   rdata = {10'd0, seq_table_side, table_index};
             TABLE:   rdata = seq_neighbour_selected ? seq_neighbour_entry : read_entry;
             default: rdata = 16'h0000;
         endcase

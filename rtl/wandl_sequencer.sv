@@ -50,6 +50,7 @@ module wandl_sequencer (
     output logic [8:0]  failed,
     output logic        step_range_known,
     output logic [1:0]  step_range,
+    output logic [1:0]  table_side,
     output logic        neighbour_selected,
     output logic [15:0] neighbour_entry,
 
@@ -152,7 +153,6 @@ module wandl_sequencer (
     logic [8:0]  range_known;
     logic [15:0] below_entry [ENTRIES];
     logic [15:0] above_entry [ENTRIES];
-    logic [1:0]  table_side;
 
     logic              counter_start, counter_active, counter_done;
     logic [1:0]        counter_length, measure_length;

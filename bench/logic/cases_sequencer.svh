@@ -79,6 +79,9 @@
                     if ((neighbour_code < -16 || neighbour_code > 1039) && entry_value[15])
                         neighbour_bad++;
                 end
+                read(INDEX, status);
+                check("INDEX reads back the band above", status == {10'd0, 2'd2, 4'(n - 12)},
+                      $sformatf("INDEX %h", status));
                 write(INDEX, 16'(n - 12));
                 check("neighbouring bands calibrated where they reach N", neighbour_bad == 0,
                       $sformatf("%0d wrong", neighbour_bad));
