@@ -158,8 +158,9 @@ that are not built yet, and those parts are rows of ``signoff/pending``.
        code with ``oe`` low, and the entry is rewritten once the phase
        locks. The logic bench's ``relock_after_wake`` case moves the held
        ring 0.5% during standby: no loss of lock is seen, the relock starts
-       512 cycles after the release, and the entry ends within four codes
-       of the model's code.
+       514 cycles after the release, and the entry lands on the model's
+       code. The ``relock_after_step`` case does the same for a step onto
+       an entry 40 codes high.
    * - S5
      - major
      - A ratio register on the divided clock would load the counters one

@@ -161,13 +161,13 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
 | `standby_wake` | `oe` two cycles before the clamp, codes held, phase within 50 ps by cycle 30 after the wake | fails: `oe` and the clamp drop together, and the phase error stays over 50 ps until cycle 51 with the x4 gain (no divider preload yet) |
 | `cold_start_n12`, `cold_start_n16`, `cold_start_n20` | cold enable at each N with nothing written to the table: range and band of the model, every entry valid within four codes of the model, the neighbouring bands valid where the DAC reaches N, `oe` low until lock | locked 223 528, 222 144 and 222 665 cycles after the enable in bands 3, 17 and 26 of range 1, 3.5, 3.5 and 2.9 ps |
-| `relock_after_step` | a step onto an entry 40 codes high, continuing from `cold_start_n20` | relock 513 cycles after the step, locked 7133 cycles later with `oe` low and no `lol`, entry at the model's 654 |
-| `loss_of_lock_relock` | tail current 10% up in lock at N = 20, ring 5.9% fast | `lol` and `oe` low after 445 cycles, one rerun, locked 26 755 cycles after the loss in band 24 (the model's), 3.6 ps |
+| `relock_after_step` | a step onto an entry 40 codes high, continuing from `cold_start_n20` | relock 513 cycles after the step, locked 8895 cycles later with `oe` low and no `lol`, entry at the model's 654 |
+| `loss_of_lock_relock` | tail current 10% up in lock at N = 20, ring 5.9% fast | `lol` and `oe` low after 445 cycles, one rerun, locked 26 739 cycles after the loss in band 24 (the model's), 3.6 ps |
 | `relock_after_wake` | ring 0.5% fast after a standby, no loss of lock | relock 514 cycles after the release, locked 8781 cycles later, entry at the model's 493, 2.7 ps |
 | `writes_while_calibrating` | BAND, CODE and TABLE written during calibration, then N = 16 and N = 21 | writes of BAND, CODE and TABLE refused, N = 16 kept without `err_n` and locked at the end in band 17, N = 21 refused with `err_n` |
 | `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 in their own ranges, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
 
-The `standby_wake` figure and the rows from `cold_start_n12` on come from a logic block run of this release (`signoff sim signoff/wandl.toml logic`, 20 cases, 2 failed checks, 154.8 CPU s, most of it in the five cold starts).
+The `standby_wake` figure and the rows from `cold_start_n12` on come from a logic block run of this release (`signoff sim signoff/wandl.toml logic`, 20 cases, 2 failed checks, 151.1 CPU s, most of it in the five cold starts).
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The band hop and the standby machine are not built yet, nor their cases (`signoff/pending`).
 
