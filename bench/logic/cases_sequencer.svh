@@ -122,9 +122,16 @@
                   && entry_value[9:0] <= code_at(16) + 4 && entry_value[9:0] + 4 >= code_at(16),
                   $sformatf("entry %h, model code %0d", entry_value, code_at(16)));
             write(NDIV, 16'd20);
-            repeat (1000) @(posedge clk_ref);
+            attempts = 0;
+            repeat (1000) begin
+                @(posedge clk_ref);
+                #1;
+                if (!dut.seq_locked)
+                    attempts++;
+            end
             worst_phase(100, worst);
-            check("back at N = 20 in lock", dut.seq_locked && worst <= 50.0, $sformatf("%.1f ps", worst));
+            check("step back to N = 20 stays in lock", attempts == 0 && dut.seq_locked && worst <= 50.0,
+                  $sformatf("%0d cycles unlocked, %.1f ps", attempts, worst));
             end_case();
 
             // Loss of lock: the ring 5.9% fast in lock at N = 20 (tail 10% up),
