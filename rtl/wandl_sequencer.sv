@@ -86,7 +86,7 @@ module wandl_sequencer (
     localparam logic [1:0] FINE_WINDOW    = 2'd2;
     localparam logic [1:0] MONITOR_WINDOW = 2'd1;
 
-    // Loss of lock above 1%: six counts in 512
+    // Call a loss of lock at six counts in 512 (1.2%)
     localparam logic [13:0] MONITOR_LIMIT = 14'd6;
 
     localparam logic [4:0] OFF          = 5'd0;

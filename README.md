@@ -130,7 +130,7 @@ The logic's settings cross into the divided clock as one bundle: on the falling 
 
 A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). The part keeps range 1 if that range reaches both 600 and 1000 MHz, else the first of ranges 0, 2 and 3 that does. Where no range reaches every N, each N takes the lowest range that reaches it, and a step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries are kept beside the table for the band hop. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 220 000 reference cycles (4.4 ms) in the logic bench.
 
-The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six edges off (above 1%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. After three such reruns the code is held with `lol` set until you write another N. The count of reruns starts again at a cold enable and at every accepted write of N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
+The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six or more edges off (1.2%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. After three such reruns the code is held with `lol` set until you write another N. The count of reruns starts again at a cold enable and at every accepted write of N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
 
 While the sequencer calibrates, writes of BAND, CODE and TABLE are refused and change nothing. A write of N is checked as always (`err_n`), kept in NDIV and applied when the calibration ends. Standby stops a calibration, and the wake starts it again.
 
@@ -167,7 +167,7 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `writes_while_calibrating` | BAND, CODE and TABLE written during calibration, then N = 16 and N = 21 | writes of BAND, CODE and TABLE refused, N = 16 kept without `err_n` and locked at the end in band 17, N = 21 refused with `err_n` |
 | `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 in their own ranges, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
 
-The `standby_wake` figure and the rows from `cold_start_n12` on come from a logic block run of this release (`signoff sim signoff/wandl.toml logic`, 20 cases, 2 failed checks, 151.1 CPU s, most of it in the five cold starts).
+The `standby_wake` figure and the rows from `cold_start_n12` on come from a logic block run of this release (`signoff sim signoff/wandl.toml logic`, 20 cases, 2 failed checks, 173.2 CPU s, most of it in the five cold starts).
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The band hop and the standby machine are not built yet, nor their cases (`signoff/pending`).
 
