@@ -51,32 +51,45 @@ module wandl_logic (
     logic [2:0]  ki_shift;
     logic [4:0]  band_reg;
     logic [1:0]  range_reg;
-    logic [3:0]  table_index;
+    logic [5:0]  table_index;
+    logic [1:0]  slot_reg;
 
-    logic        write_ndiv, n_valid, step;
-    logic [3:0]  step_index, read_index, lms_index;
+    logic        write_ndiv, n_valid, step, hop, load_step;
+    logic [3:0]  step_index, bands_index;
+    logic [5:0]  lms_index;
     logic [15:0] read_entry;
+    logic [2:0][15:0] bands_entry;
     logic        load_write, load_acc;
-    logic [15:0] load_value, load_held;
+    logic [15:0] load_value, load_held, step_value;
+    logic [1:0]  step_slot;
+    logic [4:0]  step_band, step_n;
     logic [15:0] acc, acc_next;
     logic        acc_enable;
     logic [3:0]  lms_delay;
+    logic [3:0][5:0] lms_delay_index;
     logic        lms_start, lms_update, lms_up;
+    logic [4:0]  lms_run;
+    logic        drift_hold;
+    logic signed [21:0] drift;
+    logic [2:0][23:0]   carry_offset;
 
-    // Decode a write of N
+    // Decode a write of N. An N whose entry is not valid is refused, as
+    // one outside 12 to 20 is.
     assign write_ndiv = we && addr == NDIV;
     assign n_valid    = wdata >= 16'(N_MIN) && wdata <= 16'(N_MAX);
-    assign step       = write_ndiv && n_valid;
     assign step_index = 4'(wdata[4:0] - N_MIN);
 
-    // Read the table at the new N during its write, else at the register index
-    assign read_index = step ? step_index : table_index;
+    // Read every band of the new N during its write, else of the present N
+    assign bands_index = write_ndiv && n_valid ? step_index : 4'(n_div - N_MIN);
+    assign step_n      = write_ndiv && n_valid ? wdata[4:0] : n_div;
 
     wandl_table table_inst (
         .clk         (clk_ref),
         .rst_n       (rst_n),
-        .read_index  (read_index),
+        .read_index  (table_index),
         .read_entry  (read_entry),
+        .bands_index (bands_index),
+        .bands_entry (bands_entry),
         .write       (we && addr == TABLE),
         .write_index (table_index),
         .write_entry (wdata),
@@ -84,6 +97,43 @@ module wandl_logic (
         .nudge_up    (lms_up),
         .nudge_index (lms_index)
     );
+
+    // Carry the drift to every band of that N
+    wandl_drift drift_inst (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .clear        (we && addr == TABLE),
+        .step         (load_step),
+        .load_acc     (load_acc),
+        .running      (acc_enable),
+        .load_n       (load_step ? step_n : n_div),
+        .load_band    (load_step ? step_band : band_reg),
+        .acc          (acc),
+        .excursion    (lms_run >= 5'd16),
+        .hold         (drift_hold),
+        .drift        (drift),
+        .carry_n      (step_n),
+        .carry_band   ({bands_entry[2][14:10], bands_entry[1][14:10], bands_entry[0][14:10]}),
+        .carry_offset (carry_offset)
+    );
+
+    // Step to a written N, or hop to a neighbouring band near a DAC end
+    wandl_step step_inst (
+        .write_step  (write_ndiv && n_valid),
+        .hop_allowed (acc_enable && !drift_hold && !we),
+        .slot        (slot_reg),
+        .band_now    (band_reg),
+        .code_now    (acc[15:6]),
+        .entries     (bands_entry),
+        .offsets     (carry_offset),
+        .accept      (step),
+        .hop         (hop),
+        .load_slot   (step_slot),
+        .load_band   (step_band),
+        .load_value  (step_value)
+    );
+
+    assign load_step = step || hop;
 
     // Registers
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -97,43 +147,44 @@ module wandl_logic (
             ki_shift    <= 3'd5;
             band_reg    <= 5'd16;
             range_reg   <= RANGE_DEFAULT;
-            table_index <= 4'd0;
-            lms_index   <= 4'd0;
-        end else if (we) begin
-            case (addr)
-                CTRL: begin
-                    enable  <= wdata[0];
-                    standby <= wdata[1];
-                    lms_en  <= wdata[2];
-                end
-                NDIV: begin
-                    err_n <= !n_valid;
-                    if (n_valid) begin
-                        n_div     <= wdata[4:0];
-                        lms_index <= step_index;
-                        if (read_entry[15])
-                            band_reg <= read_entry[14:10];
+            table_index <= 6'd0;
+            slot_reg    <= 2'd0;
+        end else begin
+            if (load_step) begin
+                band_reg <= step_band;
+                slot_reg <= step_slot;
+            end
+            if (we) begin
+                case (addr)
+                    CTRL: begin
+                        enable  <= wdata[0];
+                        standby <= wdata[1];
+                        lms_en  <= wdata[2];
                     end
-                end
-                GAIN: begin
-                    kp_reg   <= wdata[2:0];
-                    ki_shift <= wdata[5:3];
-                end
-                BAND: begin
-                    band_reg  <= wdata[4:0];
-                    range_reg <= wdata[6:5];
-                end
-                INDEX: table_index <= wdata[3:0];
-                default: ;
-            endcase
+                    NDIV: begin
+                        err_n <= !step;
+                        if (step)
+                            n_div <= wdata[4:0];
+                    end
+                    GAIN: begin
+                        kp_reg   <= wdata[2:0];
+                        ki_shift <= wdata[5:3];
+                    end
+                    BAND: begin
+                        band_reg  <= wdata[4:0];
+                        range_reg <= wdata[6:5];
+                    end
+                    INDEX: table_index <= wdata[5:0];
+                    default: ;
+                endcase
+            end
         end
     end
 
     // Load the accumulator with the entry of a step, or with a written code.
     // The write is held from its rising edge to the accumulator's falling edge.
-    assign load_write = (step && read_entry[15]) || (we && addr == CODE);
-    assign load_value = (we && addr == CODE) ? {wdata[9:0], 6'b100000}
-                                             : {read_entry[9:0], 6'b100000};
+    assign load_write = load_step || (we && addr == CODE);
+    assign load_value = (we && addr == CODE) ? {wdata[9:0], 6'b100000} : step_value;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -159,23 +210,30 @@ module wandl_logic (
     );
 
     // Open the LMS window on the first decision of the step's new count: the
-    // crossing applies a step at reload k+3, whose count ends at edge k+4
+    // crossing applies a step at reload k+3, whose count ends at edge k+4.
+    // The entry's index travels with it.
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            lms_delay <= '0;
-        else
-            lms_delay <= {lms_delay[2:0], step && read_entry[15]};
+        if (!rst_n) begin
+            lms_delay       <= '0;
+            lms_delay_index <= '0;
+        end else begin
+            lms_delay       <= {lms_delay[2:0], load_step};
+            lms_delay_index <= {lms_delay_index[2:0], {step_slot, 4'(step_n - N_MIN)}};
+        end
     end
     assign lms_start = lms_delay[3];
 
     wandl_lms lms_inst (
-        .clk_ref   (clk_ref),
-        .rst_n     (rst_n),
-        .enable    (lms_en && run),
-        .start     (lms_start),
-        .early     (early),
-        .update    (lms_update),
-        .update_up (lms_up)
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .enable       (lms_en && run),
+        .start        (lms_start),
+        .start_index  (lms_delay_index[3]),
+        .early        (early),
+        .update       (lms_update),
+        .update_up    (lms_up),
+        .update_index (lms_index),
+        .run_length   (lms_run)
     );
 
     // Enable the analog blocks, then release clamp and divider together. A
@@ -311,7 +369,7 @@ module wandl_logic (
             GAIN:    rdata = {10'd0, ki_shift, kp_reg};
             BAND:    rdata = {9'd0, range, band};
             CODE:    rdata = {6'd0, code};
-            INDEX:   rdata = {12'd0, table_index};
+            INDEX:   rdata = {10'd0, table_index};
             TABLE:   rdata = read_entry;
             default: rdata = 16'h0000;
         endcase

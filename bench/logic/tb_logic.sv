@@ -352,6 +352,8 @@ module tb_logic;
     real   step_error, step_overshoot, ring_period_ns;
     int    step_first, wake_worst;
 
+    `include "cases_steps.svh"
+
     task automatic model_figures();
         for (int n = 12; n <= 20; n += 4)
             if (code_at(n) < 0 || code_at(n) > 1023)
@@ -401,6 +403,7 @@ module tb_logic;
         train(16, 0);
         train(20, 6);
         start(16, 1'b1);
+        repeat (700) @(posedge clk_ref);
         for (int trip = 0; trip < 10; trip++) begin
             write(NDIV, 16'd20);
             repeat (300) @(posedge clk_ref);
@@ -543,6 +546,8 @@ module tb_logic;
         check("phase within 50 ps from cycle 30 after the wake", last_unlocked < 30,
               $sformatf("last error over 50 ps at cycle %0d", last_unlocked));
         end_case();
+
+        step_cases();
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

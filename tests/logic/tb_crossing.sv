@@ -113,9 +113,12 @@ module tb_crossing;
             reset_logic();
             div_offset = 10.0 + 0.05 * step;
             write(3'd3, {10'd0, 3'd5, 3'd1});
+            start(16, 12, 300);
+
+            // Train 20 now: a table write clears the drift register, so the
+            // step loads the entry as written
             write(3'd6, 16'd8);
             write(3'd7, {1'b1, 5'd17, 10'd600});
-            start(16, 12, 300);
             @(posedge div_clk);
             #1;
             code_before = code;

@@ -47,6 +47,14 @@ module tb_two_point;
         #1 entry = rdata;
     endtask
 
+    // Decisions that change sign every cycle, as in lock
+    task automatic dither(input int cycles);
+        repeat (cycles) begin
+            @(negedge clk_ref);
+            early = ~early;
+        end
+    endtask
+
     // Just after the divided edge of the next reference edge
     task automatic reload();
         @(posedge clk_ref);
@@ -99,34 +107,39 @@ module tb_two_point;
         check("DAC fine bits at the reload", dac_fine, 600 % 64);
         check("default range", range, 1);
 
-        // Step to untrained N = 19: new ratio, code and band kept
+        // A write of untrained N = 19 is refused and changes nothing
         write(3'd1, 16'd19);
+        addr = 3'd2;
+        #1 check("err_n on untrained N = 19", rdata[4], 1);
+        addr = 3'd1;
+        #1 check("N kept after untrained N = 19", rdata, 20);
         repeat (3) reload();
-        check("P for N = 19", p_count, 9);
-        check("S for N = 19", s_count, 1);
-        check("band kept on an untrained entry", band, 17);
+        check("P kept after untrained N = 19", p_count, 10);
+        check("S kept after untrained N = 19", s_count, 0);
+        check("band kept after untrained N = 19", band, 17);
 
         // N = 21 and N = 44 are refused over the whole word
         write(3'd1, 16'd21);
         addr = 3'd2;
         #1 check("err_n on N = 21", rdata[4], 1);
         addr = 3'd1;
-        #1 check("N kept after N = 21", rdata, 19);
+        #1 check("N kept after N = 21", rdata, 20);
         write(3'd1, 16'd44);
         addr = 3'd2;
         #1 check("err_n on N = 44", rdata[4], 1);
         addr = 3'd1;
-        #1 check("N kept after N = 44", rdata, 19);
+        #1 check("N kept after N = 44", rdata, 20);
         write(3'd1, 16'h0114);
         addr = 3'd1;
-        #1 check("N kept after 0x114, whose low bits read 20", rdata, 19);
-        write(3'd1, 16'd12);
+        #1 check("N kept after 0x114, whose low bits read 20", rdata, 20);
+        write(3'd1, 16'd20);
         addr = 3'd2;
-        #1 check("err_n cleared by N = 12", rdata[4], 0);
-        write(3'd1, 16'd19);
+        #1 check("err_n cleared by trained N = 20", rdata[4], 0);
 
-        // Late decisions: the window opens with the new count, and
-        // the entry moves up one LSB on the 32nd decision in the window.
+        // Late decisions after the loop has dithered: the window opens with
+        // the new count, and the entry moves up one LSB on the 32nd
+        // decision in the window.
+        dither(40);
         early = 1'b0;
         write(3'd1, 16'd20);
         cycles = 0;
@@ -140,6 +153,7 @@ module tb_two_point;
         check("entry after late window", entry[9:0], 601);
 
         // Alternating decisions never pass the threshold
+        dither(40);
         write(3'd1, 16'd20);
         for (int i = 0; i < 300; i++) begin
             @(negedge clk_ref);
@@ -154,6 +168,12 @@ module tb_two_point;
         repeat (40) @(posedge clk_ref);
         read_entry(20, entry);
         check("entry after early window", entry[9:0], 600);
+
+        // A step while the last eight decisions agree drops its window's update
+        write(3'd1, 16'd20);
+        repeat (40) @(posedge clk_ref);
+        read_entry(20, entry);
+        check("entry after a step in a run of early decisions", entry[9:0], 600);
 
         // Accumulator: 2^-5 LSB a cycle, so 32 late cycles move the code by one
         early = 1'b0;
