@@ -12,50 +12,69 @@ module wandl_drift (
     input  logic [4:0]         load_n,
     input  logic [4:0]         load_band,
     input  logic [15:0]        acc,
+    input  logic [2:0]         ki_shift,
     input  logic               excursion,
     output logic               hold,
-    output logic signed [21:0] drift,
+    output logic signed [17:0] drift,
     input  logic [4:0]         carry_n,
-    input  logic [2:0][4:0]    carry_band,
+    input  logic [4:0]         carry_band,
     output logic [2:0][23:0]   carry_offset
 );
 
     // The drift is kept as the code offset divided by N and by the band's
     // weight w, which is the inverse of the DAC's gain in Hz per LSB. The
-    // weight follows the band capacitors: w = 1 + 0.0331 (31 - band), held
-    // as W = 1024 w. An offset then carries to any N and band as
+    // weight follows the band capacitors: w = 1 + 0.0331 (31 - band), so
+    // W = 1024 w = 1024 + 1085 (31 - band) / 32. An offset then carries to any N and band as
     // drift x N x W, and a hop or step leaves the register itself unchanged.
-    localparam logic [32*16-1:0] INVERSE_WEIGHTS = {
-        16'd32768, 16'd31718, 16'd30733, 16'd29808, 16'd28937, 16'd28115, 16'd27339, 16'd26604,
-        16'd25908, 16'd25247, 16'd24619, 16'd24022, 16'd23453, 16'd22910, 16'd22392, 16'd21896,
-        16'd21423, 16'd20969, 16'd20534, 16'd20117, 16'd19716, 16'd19331, 16'd18961, 16'd18604,
-        16'd18261, 16'd17931, 16'd17612, 16'd17304, 16'd17006, 16'd16719, 16'd16442, 16'd16173};
-    localparam logic [9*13-1:0] INVERSE_N = {
-        13'd3277, 13'd3449, 13'd3641, 13'd3855, 13'd4096, 13'd4369, 13'd4681, 13'd5041, 13'd5461};
+    localparam logic [32*13-1:0] INVERSE_WEIGHTS = {
+        13'd4096, 13'd3965, 13'd3842, 13'd3726, 13'd3617, 13'd3514, 13'd3417, 13'd3325,
+        13'd3238, 13'd3156, 13'd3077, 13'd3003, 13'd2932, 13'd2864, 13'd2799, 13'd2737,
+        13'd2678, 13'd2621, 13'd2567, 13'd2515, 13'd2465, 13'd2416, 13'd2370, 13'd2326,
+        13'd2283, 13'd2241, 13'd2201, 13'd2163, 13'd2126, 13'd2090, 13'd2055, 13'd2022};
+    localparam logic [9*11-1:0] INVERSE_N = {
+        11'd819, 11'd862, 11'd910, 11'd964, 11'd1024, 11'd1092, 11'd1170, 11'd1260, 11'd1365};
 
-    localparam int SETTLE = 256;
+    localparam int SETTLE        = 256;
+    localparam int FRACTION_BITS = 6;
 
-    function automatic logic [11:0] weight(input logic [4:0] band);
-        return 12'd1024 + 12'((17'd1085 * (5'd31 - band)) >> 5);
+    function automatic logic [10:0] inverse_n_of(input logic [4:0] n);
+        return (n >= 5'd12 && n <= 5'd20) ? INVERSE_N[(n - 5'd12) * 11 +: 11] : 11'd819;
     endfunction
 
-    // 2^31 / (N w) for the operating point the loop sits at
-    function automatic logic [27:0] scale_of(input logic [4:0] n, input logic [4:0] band);
-        logic [12:0] inverse_n;
-        inverse_n = (n >= 5'd12 && n <= 5'd20) ? INVERSE_N[(n - 5'd12) * 13 +: 13] : 13'd3277;
-        return 28'(inverse_n * INVERSE_WEIGHTS[band * 16 +: 16]);
-    endfunction
-
-    logic signed [44:0] total;
-    logic [27:0]        scale;
+    logic signed [39:0] total;
+    logic [22:0]        scale;
+    logic [10:0]        multiplier;
+    logic [22:0]        multiplicand;
+    logic               busy;
     logic [15:0]        acc_seen;
-    logic signed [7:0]  move;
-    logic signed [44:0] increment;
+    logic [2:0]         shift;
+    logic [29:0]        increment;
     logic [8:0]         settle;
 
-    // One accumulator step at most between two rising edges
-    assign move      = 8'(signed'({1'b0, acc}) - signed'({1'b0, acc_seen}));
-    assign increment = 45'(move) * 45'(signed'({1'b0, scale}));
+    // One accumulator step at most between two rising edges, of the size
+    // that ki_shift sets
+    assign shift     = (ki_shift > 3'(FRACTION_BITS)) ? 3'(FRACTION_BITS) : ki_shift;
+    assign increment = 30'(scale) << (FRACTION_BITS - shift);
+
+    // Scale 2^26 / (N w) of the new operating point, by shift and add over
+    // eleven cycles; no move is counted until it is done
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            scale        <= 23'(inverse_n_of(5'd20) * INVERSE_WEIGHTS[16 * 13 +: 13]);
+            multiplier   <= '0;
+            multiplicand <= '0;
+        end else if (step) begin
+            scale        <= '0;
+            multiplier   <= inverse_n_of(load_n);
+            multiplicand <= 23'(INVERSE_WEIGHTS[load_band * 13 +: 13]);
+        end else if (multiplier != '0) begin
+            if (multiplier[0])
+                scale <= scale + multiplicand;
+            multiplier   <= multiplier >> 1;
+            multiplicand <= multiplicand << 1;
+        end
+    end
+    assign busy = multiplier != '0;
 
     // Count the accumulator's moves outside a step's hold. After a step
     // the loop removes the entry's own error, which is not drift, so the
@@ -66,7 +85,6 @@ module wandl_drift (
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             total    <= '0;
-            scale    <= scale_of(5'd20, 5'd16);
             acc_seen <= 16'h8000;
             hold     <= 1'b0;
             settle   <= '0;
@@ -75,8 +93,10 @@ module wandl_drift (
 
             if (clear)
                 total <= '0;
-            else if (!load_acc && !hold)
-                total <= total + increment;
+            else if (!load_acc && !hold && !busy && acc > acc_seen)
+                total <= total + 40'(increment);
+            else if (!load_acc && !hold && !busy && acc < acc_seen)
+                total <= total - 40'(increment);
 
             if (!running) begin
                 hold   <= 1'b0;
@@ -91,24 +111,28 @@ module wandl_drift (
                 else
                     settle <= settle - 9'd1;
             end
-
-            if (step || load_acc)
-                scale <= scale_of(load_n, load_band);
         end
     end
 
-    assign drift = 22'(total >>> 23);
+    assign drift = 18'(total >>> 22);
 
-    // Code offset in accumulator units at N and each candidate band
-    logic signed [26:0] per_n;
+    // Code offset in accumulator units at N and each candidate band. The
+    // weight is linear in the band, so the neighbours of the main band
+    // differ from it by one band's step of weight, and only a neighbour one
+    // band away is ever used.
+    localparam int WEIGHT_STEP = 1085;
 
-    assign per_n = 27'(drift) * 27'(signed'({1'b0, carry_n}));
+    logic signed [22:0] per_n;
+    logic signed [35:0] per_band, neighbour_step;
+    logic signed [39:0] main_product;
 
-    for (genvar slot = 0; slot < 3; slot++) begin : slots
-        logic signed [39:0] product;
+    assign per_n          = drift * signed'({1'b0, carry_n});
+    assign per_band       = per_n * WEIGHT_STEP;
+    assign neighbour_step = per_band >>> 5;
+    assign main_product   = (40'(per_n) <<< 10) + ((40'(per_band) * signed'({1'b0, 5'd31 - carry_band})) >>> 5);
 
-        assign product            = 40'(per_n) * 40'(signed'({1'b0, weight(carry_band[slot])}));
-        assign carry_offset[slot] = 24'(product >>> 18);
-    end
+    assign carry_offset[0] = 24'(main_product >>> 14);
+    assign carry_offset[1] = 24'((main_product + 40'(neighbour_step)) >>> 14);
+    assign carry_offset[2] = 24'((main_product - 40'(neighbour_step)) >>> 14);
 
 endmodule

@@ -70,7 +70,7 @@ module wandl_logic (
     logic        lms_start, lms_update, lms_up;
     logic [4:0]  lms_run;
     logic        drift_hold;
-    logic signed [21:0] drift;
+    logic signed [17:0] drift;
     logic [2:0][23:0]   carry_offset;
 
     // Decode a write of N. An N whose entry is not valid is refused, as
@@ -109,11 +109,12 @@ module wandl_logic (
         .load_n       (load_step ? step_n : n_div),
         .load_band    (load_step ? step_band : band_reg),
         .acc          (acc),
+        .ki_shift     (ki_shift),
         .excursion    (lms_run >= 5'd16),
         .hold         (drift_hold),
         .drift        (drift),
         .carry_n      (step_n),
-        .carry_band   ({bands_entry[2][14:10], bands_entry[1][14:10], bands_entry[0][14:10]}),
+        .carry_band   (bands_entry[0][14:10]),
         .carry_offset (carry_offset)
     );
 

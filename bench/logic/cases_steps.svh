@@ -233,8 +233,8 @@
         $display("  end in band %0d at code %0d", band, code);
         check("one hop to the slower neighbour", hops == 1 && band == band_start - 1,
               $sformatf("%0d hops, band %0d", hops, band));
-        check("drift register carried within one accumulator step", drift_after - drift_before <= 32
-              && drift_before - drift_after <= 32, $sformatf("%0d before, %0d after", drift_before, drift_after));
+        check("drift register carried across the hop", drift_after - drift_before <= 2
+              && drift_before - drift_after <= 2, $sformatf("%0d before, %0d after", drift_before, drift_after));
         check("phase error within 50 ps through the ramp", worst <= 50.0,
               $sformatf("%.1f ps at cycle %0d", worst, worst_cycle));
         check("oe held", oe_drops == 0, $sformatf("%0d cycles low", oe_drops));
