@@ -337,7 +337,15 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - major
      - A hop lands on an entry stale by the drift that caused it. Carry the
        code offset across the hop.
-     - Pending (``logic-band-hop``).
+     - Repaired with Q1. Within the top or bottom 32 codes the logic hops
+       to the neighbouring band's entry for the same N, only if that entry
+       is valid and one band away, and loads it with the drift register's
+       carry. The logic bench's ``band_hop`` case: N = 20 learned one band
+       fast (code 189), the tail ramped 3% over 1 ms in lock, one hop at
+       code 31 to band 26, the drift register the same across the hop,
+       the phase error within 3.9 ps throughout and ``oe`` high (logic
+       bench, typical block models). Calibrating the neighbours at cold
+       start waits for the sequencer (``logic-sequencer``).
    * - P3
      - major
      - The sign-off does not fit its time. Budget each bench from its time
@@ -372,7 +380,8 @@ replica, the finer proportional steps and the random-jitter estimate answer
 (W1, W4, W15, Q2 and Q5), and those of the held standby, the divider's
 capture, the converter and the ring's ranges (W2, W3, W13, W14, W22 and
 W23). The others (W9 to W12, W16 to W19, Q1 and Q3) are repaired in later
-work and stand in ``signoff/pending`` until then.
+work and stand in ``signoff/pending`` until then, except those of the steps
+(W10, W11, W18, Q1 and Q3), which close the table below.
 
 .. list-table::
    :header-rows: 1
@@ -614,6 +623,67 @@ work and stand in ``signoff/pending`` until then.
        before). The ring's power is still above the plan's 2.7 mW and the
        ``power`` bench is not built (``ring-power``,
        ``review-w23-ring-current``).
+
+   * - W10
+     - major
+     - A step after a drift carried no offset and lost lock (0.987% at the
+       tenth cycle after a -1% drift and a step from 20 to 16). Every step
+       now carries the drift register (Q1).
+     - The logic bench's ``drift_carry_m1`` case, and its companions at
+       +1%, +3% and -3% (see Q1).
+   * - W11
+     - major
+     - A write of N whose entry was not valid changed the ratio alone. It
+       is now refused with ``err_n`` and changes nothing.
+     - The logic bench's ``invalid_entry`` case: with only N = 16 trained
+       and locked, a write of 20 sets ``err_n`` and keeps N, ratio, band,
+       code, ``oe`` and lock. ``tb_two_point`` checks the same for N = 19.
+       Holding ``oe`` low until lock waits for the lock detect
+       (``review-w11-invalid-entry``, ``logic-lock-detect``).
+   * - W18
+     - minor
+     - The LMS credited the phase left by one step to the next entry, and
+       its index switched at the write. The index now travels with the
+       step to the window's start, and a window that opens while the loop
+       is still correcting the last step is dropped (Q3).
+     - The logic bench's ``lms_window_return`` case: entry 20 six codes
+       high, back to the right entry 16 after 1 to 120 cycles. No return
+       moves entry 16, against 110 of 120 on the logic before this change
+       (the same case, logic bench, typical block models).
+   * - Q1
+     - blocker
+     - The offset carry used the gains alone and carried the entry's own
+       error as drift. A drift register, which no LMS update touches,
+       counts the accumulator's moves outside a step's settling, divided
+       by N and by the band's weight w = 1 + 0.0331 (31 - band), the
+       inverse of the DAC's gain in Hz per LSB. A step or hop loads the
+       entry plus drift x N x w, which is dc x (G_old / G_new) x (N_new /
+       N_old), and leaves the register as it is. The register holds from
+       a step until 256 cycles have passed with no run of 16 decisions of
+       one sign, so the entry's error never enters it. A table write
+       clears it.
+     - The logic bench's ``drift_carry_p1``, ``drift_carry_m1``,
+       ``drift_carry_p3`` and ``drift_carry_m3`` cases: locked at N = 20
+       with the LMS on, the frequency at a fixed code drifts +1%, -1%, +3%
+       and -3% over 40 000 cycles, then steps from 20 to 16, 16 to 20 and
+       20 to 12 land within 0.019 to 0.042% from the tenth cycle and within
+       3.6 ps 300 cycles later (the -3% case hops to band 27 during the
+       drift and steps into the faster neighbours). The weight follows the
+       typical band capacitance, so a corner whose fit differs carries
+       with a small error of scale.
+   * - Q3
+     - major
+     - A window opened at the first change of sign saw only the return.
+       The window opens at the step's first decision, with the entry's
+       index latched there, and its update is dropped when the step lands
+       within 32 cycles of a run of eight decisions of one sign, which is
+       how the logic sees that the previous step's error has not yet
+       changed sign and settled.
+     - The ``lms_window_return`` sweep (W18) and the logic bench's
+       ``lms_window_isolated`` case: from lock, steps into entries 2, 4, 6
+       and 8 codes off either way each move the entry one code toward the
+       model's. ``tb_two_point`` checks that a step in a run of early
+       decisions moves no entry.
 
 Planted faults
 --------------

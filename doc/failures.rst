@@ -750,3 +750,27 @@ at tt, 20.2 mV at ss_hot and 23.3 mV at ff_cold, against 35.0, 39.3 and
 33.0 mV with the dumped fingers (``ring_range``). Note that the cut fingers'
 gate charge still moves when they switch, so the ring comes back 2.68 codes
 off 8 ns after the return to range 1 at ss_hot, against 1.12 codes before.
+
+LMS window turned by the step's own phase kick
+----------------------------------------------
+The first version of Q3's rule dropped a window when the previous step's
+decisions had not changed sign since that step's first decision. In the
+model every step from 16 to 20 leaves the divided edge about 120 ps late
+for some 30 cycles, because the ring's half period in progress at the
+reload still runs at the old frequency. An entry six codes high therefore
+gave late decisions first and early ones later, the rule saw a change of
+sign within a few cycles, and 111 of the 120 returns of the
+``lms_window_return`` sweep still moved entry 16. The logic now reads an
+unsettled loop as a run of eight decisions of one sign within the last 32
+cycles, and no return moves the entry.
+
+Drift register fed by the pull-in
+---------------------------------
+The drift register at first held from each step for a fixed time after the
+step's error turned. After a cold enable the pull-in from a divided edge
+about 1 ns early lasts several hundred cycles, so the hold ended halfway
+through the integral path's overshoot and kept the rest as drift, and the
+returns of the W18 sweep moved entry 16 even when they came one cycle
+after the step. A release now ends any hold, so a pull-in counts in full
+and nets to the drift of the stop, and a step's hold ends only after 256
+cycles with no run of 16 decisions of one sign.

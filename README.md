@@ -126,7 +126,22 @@ Every figure comes from the transistor schematics in the sign-off run of commit 
 
 ### Logic
 
-The logic's settings cross into the divided clock as one bundle: on the falling edge of `clk_ref` the logic writes P, S, band, range, the DAC code and its thermometer units into one of eight banks, and the divided clock follows a Gray-coded pointer to the newest bank through two flops. The counters latch P and S from that bank at the same reload at which the DAC and band registers take it, three reloads after the falling edge, and the writer never overwrites a bank that the divided side may still hold. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing.
+The logic's settings cross into the divided clock as one bundle: on the falling edge of `clk_ref` the logic writes P, S, band, range, the DAC code and its thermometer units into one of eight banks, and the divided clock follows a Gray-coded pointer to the newest bank through two flops. The counters latch P and S from that bank at the same reload at which the DAC and band registers take it, three reloads after the falling edge, and the writer never overwrites a bank that the divided side may still hold. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing, and so does a write of an N whose main entry is not valid.
+
+The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift, while the pull-in after a release counts in full. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour on that side instead, and while locked the logic hops to the neighbour when the code enters those 32 codes. A neighbour is used only if it is valid and one band away, so a hop never passes band 0 or 31, and the hop carries the drift register unchanged.
+
+The LMS window opens with the step's first decision and latches the entry's index there. When the step lands within 32 cycles of a run of eight decisions of one sign, the loop is still correcting the previous step's error, and that window's update is dropped.
+
+| Address | Name | Contents |
+|---|---|---|
+| 0 | CTRL | enable (bit 0), standby (bit 1), lms_en (bit 2) |
+| 1 | NDIV | N (12 to 20), applied only if its slot-0 entry is valid; otherwise `err_n` is set and nothing changes |
+| 2 | STATUS | `err_n` (bit 4) |
+| 3 | GAIN | kp (bits 2:0), ki_shift (bits 5:3) |
+| 4 | BAND | band in use (bits 4:0) and range (bits 6:5), an override for test |
+| 5 | CODE | integral code in use; a write loads the accumulator |
+| 6 | INDEX | entry index: N - 12 (bits 3:0) and slot (bits 5:4) |
+| 7 | TABLE | entry at INDEX: valid (bit 15), band (bits 14:10), code (bits 9:0); a write clears the drift register |
 
 The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes the logic around the block models in `model/` (ring with its ranges, bands and DAC, divider, detector with its offset and resolution time, proportional path and bias), each written as its equation reads. The logic bench uses typical parameters typed in from the sign-off run before the replica's repair: range 1 at 1159 MHz in band 31 and code 512, one band adding 3.31% of band 31's capacitance, 71 kHz a code at 1000 MHz, a proportional step of 3.22 ps, and the other ranges from their measured spans. The `model` bench fits range 1, the band capacitance, the DAC gain and the proportional step at each corner from its own ring runs and runs the same step and wakes on that fit (below). The logic bench in the final sign-off run (Icarus, logic RTL around the block models with typical parameters, so model figures) gave:
 
@@ -134,7 +149,7 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 |---|---|---|
 | `lock_n20`, `lock_n16`, `lock_n12` | lock from an entry one code off, within 50 ps over cycles 700 to 800 | 3.2, 3.7, 3.8 ps |
 | `step_up`, `step_down` | 800 to 1000 MHz and back with the table trained: frequency within 0.5% from the 10th cycle, overshoot under 1%, phase within 50 ps | 0.023% and 0.026%, 4.2 and 3.6 ps |
-| `lms_learns` | an entry six codes high, ten round trips of 16 to 20 with the LMS on | 592 against the model's 591 |
+| `lms_learns` | an entry six codes high, ten round trips of 16 to 20 with the LMS on, from lock | 592 against the model's 591 |
 | `one_reload` | a step from 16 to 20 with the divided edge across the staging edge in 50 ps steps over +-1 ns | ratio, band and code on one reload at all 41 offsets |
 | `crossing_sweep` | the code moving in 437 of 600 cycles with the divided edge drifting through every phase, the ring unable to reach its target | no capture of a bank that moved within 150 ps, every applied code staged |
 | `decision_timing` | the detector resolving 1.1 ns after its clock | every falling edge moves the accumulator by that cycle's decision |
@@ -142,7 +157,19 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
 | `standby_wake` | `oe` two cycles before the clamp, codes held, phase within 50 ps by cycle 30 after the wake | fails: `oe` and the clamp drop together, and the phase error stays over 50 ps until cycle 207 (no divider preload or x4 gain yet) |
 
-The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The cold-start sequencer, lock detect, band hop and standby machine are not built yet, nor their cases (`signoff/pending`).
+The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The cold-start sequencer, lock detect and standby machine are not built yet, nor their cases (`signoff/pending`).
+
+The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of `python3 bench/logic/run.py` on commit 6bdf156 (Icarus, typical block models, so model figures), not in a sign-off run. The `lms_learns` case now starts its round trips from lock, because a window that opens during the pull-in is dropped.
+
+| Case | Checks | Result |
+|---|---|---|
+| `drift_carry_p1`, `drift_carry_m1`, `drift_carry_p3`, `drift_carry_m3` | locked at N = 20 with the LMS on, the frequency at a fixed code drifts +1%, -1%, +3% and -3% over 40 000 cycles, then steps from 20 to 16, 16 to 20 and 20 to 12: within 0.5% from the 10th cycle and within 50 ps 300 cycles later | 0.019 to 0.042%, 1.8 to 3.6 ps; the -3% case hops to band 27 during the drift |
+| `invalid_entry` | only N = 16 trained, then a write of 20 | `err_n` set, N, ratio, band, code, `oe` and lock kept |
+| `lms_window_return` | entry 20 six codes high, back to the right entry 16 after 1 to 120 cycles | no return moves entry 16 (110 of 120 on the logic of commit 01a34a8) |
+| `lms_window_isolated` | from lock, a step into entry 20 off by 2, 4, 6 and 8 codes either way | each entry moves one code toward the model's |
+| `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register unchanged, phase within 3.9 ps, `oe` high throughout |
+
+The steps' logic is larger than the rest. A generic synthesis of `wandl_logic` (Yosys with yosys-slang, no cell library, a scratch run) counted 10 040 cells against 2 996 before, of which 3 351 are the table with its neighbour entries and 3 877 the drift register with its carry.
 
 ### Model
 
