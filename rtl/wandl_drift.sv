@@ -23,9 +23,12 @@ module wandl_drift (
 
     // The drift is kept as the code offset divided by N and by the band's
     // weight w, which is the inverse of the DAC's gain in Hz per LSB. The
-    // weight follows the band capacitors: w = 1 + 0.0331 (31 - band), so
-    // W = 1024 w = 1024 + 1085 (31 - band) / 32. An offset then carries to any N and band as
-    // drift x N x W, and a hop or step leaves the register itself unchanged.
+    // weight follows the typical ring's band capacitors, w = 1 + 0.0331
+    // (31 - band), so W = 1024 w = 1024 + 1085 (31 - band) / 32. An offset
+    // then carries to any N and band as drift x N x W, and a hop or step
+    // leaves the register itself unchanged.
+
+    // 2^12 / w by band, and 2^14 / N for N = 12 to 20
     localparam logic [32*13-1:0] INVERSE_WEIGHTS = {
         13'd4096, 13'd3965, 13'd3842, 13'd3726, 13'd3617, 13'd3514, 13'd3417, 13'd3325,
         13'd3238, 13'd3156, 13'd3077, 13'd3003, 13'd2932, 13'd2864, 13'd2799, 13'd2737,

@@ -106,8 +106,8 @@ module wandl_logic (
         .step         (load_step),
         .load_acc     (load_acc),
         .running      (acc_enable),
-        .load_n       (load_step ? step_n : n_div),
-        .load_band    (load_step ? step_band : band_reg),
+        .load_n       (step_n),
+        .load_band    (step_band),
         .acc          (acc),
         .ki_shift     (ki_shift),
         .excursion    (lms_run >= 5'd16),
@@ -150,35 +150,35 @@ module wandl_logic (
             range_reg   <= RANGE_DEFAULT;
             table_index <= 6'd0;
             slot_reg    <= 2'd0;
-        end else begin
-            if (load_step) begin
-                band_reg <= step_band;
-                slot_reg <= step_slot;
-            end
-            if (we) begin
-                case (addr)
-                    CTRL: begin
-                        enable  <= wdata[0];
-                        standby <= wdata[1];
-                        lms_en  <= wdata[2];
+        end else if (we) begin
+            case (addr)
+                CTRL: begin
+                    enable  <= wdata[0];
+                    standby <= wdata[1];
+                    lms_en  <= wdata[2];
+                end
+                NDIV: begin
+                    err_n <= !step;
+                    if (step) begin
+                        n_div    <= wdata[4:0];
+                        band_reg <= step_band;
+                        slot_reg <= step_slot;
                     end
-                    NDIV: begin
-                        err_n <= !step;
-                        if (step)
-                            n_div <= wdata[4:0];
-                    end
-                    GAIN: begin
-                        kp_reg   <= wdata[2:0];
-                        ki_shift <= wdata[5:3];
-                    end
-                    BAND: begin
-                        band_reg  <= wdata[4:0];
-                        range_reg <= wdata[6:5];
-                    end
-                    INDEX: table_index <= wdata[5:0];
-                    default: ;
-                endcase
-            end
+                end
+                GAIN: begin
+                    kp_reg   <= wdata[2:0];
+                    ki_shift <= wdata[5:3];
+                end
+                BAND: begin
+                    band_reg  <= wdata[4:0];
+                    range_reg <= wdata[6:5];
+                end
+                INDEX: table_index <= wdata[5:0];
+                default: ;
+            endcase
+        end else if (hop) begin
+            band_reg <= step_band;
+            slot_reg <= step_slot;
         end
     end
 

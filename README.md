@@ -128,7 +128,7 @@ Every figure comes from the transistor schematics in the sign-off run of commit 
 
 The logic's settings cross into the divided clock as one bundle: on the falling edge of `clk_ref` the logic writes P, S, band, range, the DAC code and its thermometer units into one of eight banks, and the divided clock follows a Gray-coded pointer to the newest bank through two flops. The counters latch P and S from that bank at the same reload at which the DAC and band registers take it, three reloads after the falling edge, and the writer never overwrites a bank that the divided side may still hold. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing, and so does a write of an N whose main entry is not valid.
 
-The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift, while the pull-in after a release counts in full. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour on that side instead, and while locked the logic hops to the neighbour when the code enters those 32 codes. A neighbour is used only if it is valid and one band away, so a hop never passes band 0 or 31, and the hop carries the drift register unchanged.
+The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift, while the pull-in after a release counts in full. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour on that side instead, and while the loop runs with no step settling, the logic hops to the neighbour when the code enters those 32 codes. Lock detect is not built yet, so a hop does not wait for it. A neighbour is used only if it is valid and one band away, so a hop never passes band 0 or 31, and the hop carries the drift register unchanged.
 
 The LMS window opens with the step's first decision and latches the entry's index there. When the step lands within 32 cycles of a run of eight decisions of one sign, the loop is still correcting the previous step's error, and that window's update is dropped.
 
