@@ -670,7 +670,9 @@ work and stand in ``signoff/pending`` until then, except those of the steps
        3.6 ps 300 cycles later (the -3% case hops to band 27 during the
        drift and steps into the faster neighbours). The weight follows the
        typical band capacitance, so a corner whose fit differs carries
-       with a small error of scale.
+       with a small error of scale. The logic test ``tb_drift`` checks a step
+       each way and a hop against hand-worked carries (647, 11 and 5 690
+       units of 1/64 LSB) within 4 units and 0.1% of the offset.
    * - Q3
      - major
      - A window opened at the first change of sign saw only the return.

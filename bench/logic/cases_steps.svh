@@ -1,4 +1,4 @@
-// Steps between operating points: drift carry, invalid entries, LMS window, band hop
+// Step cases
 
     localparam int SLOT_MAIN = 0, SLOT_SLOW = 1, SLOT_FAST = 2;
     localparam real TAIL_EXPONENT = 0.6;

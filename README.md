@@ -157,7 +157,7 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
 | `standby_wake` | `oe` two cycles before the clamp, codes held, phase within 50 ps by cycle 30 after the wake | fails: `oe` and the clamp drop together, and the phase error stays over 50 ps until cycle 207 (no divider preload or x4 gain yet) |
 
-The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The cold-start sequencer, lock detect and standby machine are not built yet, nor their cases (`signoff/pending`).
+The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way and of a hop against hand-worked values within 4 units and 0.1% of the offset, and that no hop passes band 31 or takes an invalid neighbour. The cold-start sequencer, lock detect and standby machine are not built yet, nor their cases (`signoff/pending`).
 
 The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of `python3 bench/logic/run.py` on commit 553dcc6 (Icarus, typical block models, so model figures), not in a sign-off run. The `lms_learns` case now starts its round trips from lock, because a window that opens during the pull-in is dropped.
 
