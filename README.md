@@ -149,7 +149,7 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 |---|---|---|
 | `lock_n20`, `lock_n16`, `lock_n12` | lock from an entry one code off, within 50 ps over cycles 700 to 800 | 3.2, 3.7, 3.8 ps |
 | `step_up`, `step_down` | 800 to 1000 MHz and back with the table trained: frequency within 0.5% from the 10th cycle, overshoot under 1%, phase within 50 ps | 0.023% and 0.026%, 4.2 and 3.6 ps |
-| `lms_learns` | an entry six codes high, ten round trips of 16 to 20 with the LMS on, from lock | 592 against the model's 591 |
+| `lms_learns` | an entry six codes high, ten round trips of 16 to 20 with the LMS on | 592 against the model's 591 |
 | `one_reload` | a step from 16 to 20 with the divided edge across the staging edge in 50 ps steps over +-1 ns | ratio, band and code on one reload at all 41 offsets |
 | `crossing_sweep` | the code moving in 437 of 600 cycles with the divided edge drifting through every phase, the ring unable to reach its target | no capture of a bank that moved within 150 ps, every applied code staged |
 | `decision_timing` | the detector resolving 1.1 ns after its clock | every falling edge moves the accumulator by that cycle's decision |
@@ -159,15 +159,16 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way and of a hop against hand-worked values within 4 units and 0.1% of the offset, and that no hop passes band 31 or takes an invalid neighbour. The cold-start sequencer, lock detect and standby machine are not built yet, nor their cases (`signoff/pending`).
 
-The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of `python3 bench/logic/run.py` on commit 553dcc6 (Icarus, typical block models, so model figures), not in a sign-off run. The `lms_learns` case now starts its round trips from lock, because a window that opens during the pull-in is dropped.
+The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of `python3 bench/logic/run.py` on commit 553dcc6 (Icarus, typical block models, so model figures), not in a sign-off run. The `lms_learns` case now starts its round trips from lock, because a window that opens during the pull-in is dropped. With these cases the logic bench takes 60.6 CPU s (`logic_cpu_s`), against about 2 s before.
 
 | Case | Checks | Result |
 |---|---|---|
 | `drift_carry_p1`, `drift_carry_m1`, `drift_carry_p3`, `drift_carry_m3` | locked at N = 20 with the LMS on, the frequency at a fixed code drifts +1%, -1%, +3% and -3% over 40 000 cycles, then steps from 20 to 16, 16 to 20 and 20 to 12: within 0.5% from the 10th cycle and within 50 ps 300 cycles later | 0.019 to 0.042%, 1.8 to 3.6 ps; the -3% case hops to band 27 during the drift |
+| `lms_learns` | as above, with the round trips from lock | 591 against the model's 591 |
 | `invalid_entry` | only N = 16 trained, then a write of 20 | `err_n` set, N, ratio, band, code, `oe` and lock kept |
 | `lms_window_return` | entry 20 six codes high, back to the right entry 16 after 1 to 120 cycles | no return moves entry 16 (110 of 120 on the logic of commit 01a34a8) |
 | `lms_window_isolated` | from lock, a step into entry 20 off by 2, 4, 6 and 8 codes either way | each entry moves one code toward the model's |
-| `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register unchanged, phase within 3.9 ps, `oe` high throughout |
+| `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register the same within one count, phase within 3.9 ps, `oe` high throughout |
 
 The steps' logic is larger than the rest. A generic synthesis of `wandl_logic` (Yosys with yosys-slang, no cell library, a scratch run) counted 10 043 cells against 2 996 before, of which 3 356 are the table with its neighbour entries and 3 879 the drift register with its carry.
 
