@@ -53,6 +53,7 @@ module wandl_drift (
     logic [2:0]         shift;
     logic [29:0]        increment;
     logic [8:0]         settle;
+    logic               stepped;
 
     // One accumulator step at most between two rising edges, of the size
     // that ki_shift sets
@@ -83,14 +84,16 @@ module wandl_drift (
     // the loop removes the entry's own error, which is not drift, so the
     // register holds until SETTLE cycles have passed with no excursion (a
     // long run of decisions of one sign, which a drift alone never makes).
-    // A release counts every move of its pull-in: that pull-in returns to
-    // the code it left unless the part drifted while it was stopped.
+    // A release counts every move of its pull-in, which returns to the code
+    // it left unless the part drifted while it was stopped. After a step
+    // taken while stopped the release holds as a step does.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             total    <= '0;
             acc_seen <= 16'h8000;
             hold     <= 1'b0;
             settle   <= '0;
+            stepped  <= 1'b0;
         end else begin
             acc_seen <= acc;
 
@@ -102,7 +105,12 @@ module wandl_drift (
                 total <= total - 40'(increment);
 
             if (!running) begin
-                hold   <= 1'b0;
+                hold    <= 1'b0;
+                settle  <= 9'(SETTLE - 1);
+                stepped <= stepped || step;
+            end else if (stepped) begin
+                hold    <= 1'b1;
+                stepped <= 1'b0;
             end else if (step) begin
                 hold   <= 1'b1;
                 settle <= 9'(SETTLE - 1);

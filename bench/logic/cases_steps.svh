@@ -128,6 +128,34 @@
         end_case();
     endtask
 
+    // Q1: an entry's own error is not drift. Entry 20 six codes high, locked
+    // at 20 once through a release and once through a step, then a step to
+    // the right entry 16 must load that entry's code.
+    task automatic entry_error_case();
+        int    loaded_code;
+        string route;
+        begin_case("entry_error_carry");
+        for (int through_step = 0; through_step <= 1; through_step++) begin
+            reset_all();
+            train(16, 0);
+            train(20, 6);
+            start(through_step ? 16 : 20, 1'b1);
+            repeat (700) @(posedge clk_ref);
+            if (through_step) begin
+                write(NDIV, 16'd20);
+                repeat (700) @(posedge clk_ref);
+            end
+            write(NDIV, 16'd16);
+            @(negedge clk_ref);
+            #1 loaded_code = dut.acc[15:6];
+            route = through_step ? "step" : "release";
+            check($sformatf("step to 16 after lock at 20 through a %s", route),
+                  loaded_code - code_at(16) <= 1 && code_at(16) - loaded_code <= 1,
+                  $sformatf("loaded code %0d, entry %0d", loaded_code, code_at(16)));
+        end
+        end_case();
+    endtask
+
     // Lock at 16 with the LMS on, entry 20 off by some codes, then a step to 20
     task automatic lock_then_step(input int offset_20);
         reset_all();
@@ -233,8 +261,9 @@
         $display("  end in band %0d at code %0d", band, code);
         check("one hop to the slower neighbour", hops == 1 && band == band_start - 1,
               $sformatf("%0d hops, band %0d", hops, band));
-        check("drift register carried across the hop", drift_after - drift_before <= 2
-              && drift_before - drift_after <= 2, $sformatf("%0d before, %0d after", drift_before, drift_after));
+        check("drift register carried across the hop, within the one move on its edge",
+              drift_after - drift_before <= 3 && drift_before - drift_after <= 3,
+              $sformatf("%0d before, %0d after", drift_before, drift_after));
         check("phase error within 50 ps through the ramp", worst <= 50.0,
               $sformatf("%.1f ps at cycle %0d", worst, worst_cycle));
         check("oe held", oe_drops == 0, $sformatf("%0d cycles low", oe_drops));
@@ -250,6 +279,7 @@
         drift_carry_case("drift_carry_p3", 0.03);
         drift_carry_case("drift_carry_m3", -0.03);
         invalid_entry_case();
+        entry_error_case();
         lms_return_case();
         lms_isolated_case();
         band_hop_case();

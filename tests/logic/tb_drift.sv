@@ -61,7 +61,7 @@ module tb_drift;
         return (got - want <= tolerance && want - got <= tolerance) ? 1 : 0;
     endfunction
 
-    int  value, moved_at_20, start_at_16, moved_at_16;
+    int  value, start_at_20, moved_at_20, start_at_16, moved_at_16;
     real want;
 
     initial begin
@@ -75,13 +75,20 @@ module tb_drift;
         write(3'd1, 16'd20);
         write(3'd0, 16'h0001);
         wait (run);
+
+        // The step was taken while stopped, so the release holds until the
+        // loop has settled
         repeat (6) @(posedge clk_ref);
+        check("hold after a release that follows a step", dut.drift_hold, 1);
+        dither(300);
+        check("hold over after a settled stretch", dut.drift_hold, 0);
 
         // 320 late decisions at 2 units each move the code 10 LSB up; the
         // step to 16 carries that offset x (16 / 20) x (w17 / w26)
+        start_at_20 = dut.acc;
         early = 1'b0;
         repeat (320) @(posedge clk_ref);
-        moved_at_20 = dut.acc - (600 * 64 + 32);
+        moved_at_20 = dut.acc - start_at_20;
         want = 500 * 64 + 32 + moved_at_20 * 16.0 / 20.0 * weight(17) / weight(26);
         write(3'd1, 16'd16);
         loaded(value);
