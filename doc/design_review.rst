@@ -344,7 +344,7 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
        fast (code 189), the tail ramped 3% over 1 ms in lock, one hop at
        code 31 to band 26, the drift register the same across the hop,
        the phase error within 3.9 ps throughout and ``oe`` high (logic
-       bench, typical block models). Calibrating the neighbours at cold
+       bench run of 63f1f09, typical block models). Calibrating the neighbours at cold
        start waits for the sequencer (``logic-sequencer``).
    * - P3
      - major
@@ -648,8 +648,8 @@ work and stand in ``signoff/pending`` until then, except those of the steps
        is still correcting the last step is dropped (Q3).
      - The logic bench's ``lms_window_return`` case: entry 20 six codes
        high, back to the right entry 16 after 1 to 120 cycles. No return
-       moves entry 16, against 110 of 120 on the logic before this change
-       (the same case, logic bench, typical block models).
+       moves entry 16 (logic bench run of 63f1f09, typical block models),
+       against 110 of 120 for the same case on the logic of 01a34a8.
    * - Q1
      - blocker
      - The offset carry used the gains alone and carried the entry's own
@@ -660,18 +660,23 @@ work and stand in ``signoff/pending`` until then, except those of the steps
        entry plus drift x N x w, which is dc x (G_old / G_new) x (N_new /
        N_old), and leaves the register as it is. The register holds from
        a step until 256 cycles have passed with no run of 16 decisions of
-       one sign, so the entry's error never enters it. A table write
+       one sign, so the entry's error never enters it, and so does a
+       release that follows a step taken while stopped. A table write
        clears it.
      - The logic bench's ``drift_carry_p1``, ``drift_carry_m1``,
        ``drift_carry_p3`` and ``drift_carry_m3`` cases: locked at N = 20
        with the LMS on, the frequency at a fixed code drifts +1%, -1%, +3%
        and -3% over 40 000 cycles, then steps from 20 to 16, 16 to 20 and
        20 to 12 land within 0.019 to 0.042% from the tenth cycle and within
-       3.6 ps 300 cycles later (the -3% case hops to band 27 during the
-       drift and steps into the faster neighbours). The weight follows the
-       typical band capacitance, so a corner whose fit differs carries
-       with a small error of scale. The logic test ``tb_drift`` checks a step
-       each way and a hop against hand-worked carries (647, 11 and 5 690
+       3.6 ps 300 cycles later. The -3% case hops to band 27 during the
+       drift and steps into the faster neighbours. The logic bench's
+       ``entry_error_carry`` case: with entry 20 six codes high, locked at
+       20 through a release and through a step, a step to the right entry
+       16 loads its own code 654 both times. Both from the logic bench run
+       of 63f1f09 (typical block models). The weight follows the typical
+       band capacitance, so a corner whose fit differs carries with a
+       small error of scale. The logic test ``tb_drift`` checks a step
+       each way and a hop against hand-worked carries (639, 3 and 5 690
        units of 1/64 LSB) within 4 units and 0.1% of the offset.
    * - Q3
      - major

@@ -771,6 +771,8 @@ step's error turned. After a cold enable the pull-in from a divided edge
 about 1 ns early lasts several hundred cycles, so the hold ended halfway
 through the integral path's overshoot and kept the rest as drift, and the
 returns of the W18 sweep moved entry 16 even when they came one cycle
-after the step. A release now ends any hold, so a pull-in counts in full
-and nets to the drift of the stop, and a step's hold ends only after 256
-cycles with no run of 16 decisions of one sign.
+after the step. A step's hold now ends only after 256 cycles with no run
+of 16 decisions of one sign. A release counts its pull-in in full, which
+nets to the drift of the stop, unless a step was taken while the loop was
+stopped. Such a release holds as a step does, since counting it in full
+put the new entry's own error of six codes into the register.

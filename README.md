@@ -128,7 +128,7 @@ Every figure comes from the transistor schematics in the sign-off run of commit 
 
 The logic's settings cross into the divided clock as one bundle: on the falling edge of `clk_ref` the logic writes P, S, band, range, the DAC code and its thermometer units into one of eight banks, and the divided clock follows a Gray-coded pointer to the newest bank through two flops. The counters latch P and S from that bank at the same reload at which the DAC and band registers take it, three reloads after the falling edge, and the writer never overwrites a bank that the divided side may still hold. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing, and so does a write of an N whose main entry is not valid.
 
-The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift, while the pull-in after a release counts in full. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour on that side instead, and while the loop runs with no step settling, the logic hops to the neighbour when the code enters those 32 codes. Lock detect is not built yet, so a hop does not wait for it. A neighbour is used only if it is valid and one band away, so a hop never passes band 0 or 31, and the hop carries the drift register unchanged.
+The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour on that side instead, and while the loop runs with no step settling, the logic hops to the neighbour when the code enters those 32 codes. Lock detect is not built yet, so a hop does not wait for it. A neighbour is used only if it is valid and one band away, so a hop never passes band 0 or 31, and the hop carries the drift register unchanged.
 
 The LMS window opens with the step's first decision and latches the entry's index there. When the step lands within 32 cycles of a run of eight decisions of one sign, the loop is still correcting the previous step's error, and that window's update is dropped.
 
@@ -159,16 +159,17 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way and of a hop against hand-worked values within 4 units and 0.1% of the offset, and that no hop passes band 31 or takes an invalid neighbour. The cold-start sequencer, lock detect and standby machine are not built yet, nor their cases (`signoff/pending`).
 
-The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of `python3 bench/logic/run.py` on commit 553dcc6 (Icarus, typical block models, so model figures), not in a sign-off run. The `lms_learns` case now starts its round trips from lock, because a window that opens during the pull-in is dropped. With these cases the logic bench takes 60.6 CPU s (`logic_cpu_s`), against about 2 s before.
+The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of `python3 bench/logic/run.py` on commit 63f1f09 (Icarus, typical block models, so model figures), not in a sign-off run. The `lms_learns` case now starts its round trips from lock, because a window that opens during the pull-in is dropped. With these cases the logic bench takes 61.5 CPU s (`logic_cpu_s`), against about 2 s before.
 
 | Case | Checks | Result |
 |---|---|---|
-| `drift_carry_p1`, `drift_carry_m1`, `drift_carry_p3`, `drift_carry_m3` | locked at N = 20 with the LMS on, the frequency at a fixed code drifts +1%, -1%, +3% and -3% over 40 000 cycles, then steps from 20 to 16, 16 to 20 and 20 to 12: within 0.5% from the 10th cycle and within 50 ps 300 cycles later | 0.019 to 0.042%, 1.8 to 3.6 ps; the -3% case hops to band 27 during the drift |
-| `lms_learns` | as above, with the round trips from lock | 591 against the model's 591 |
+| `drift_carry_p1`, `drift_carry_m1`, `drift_carry_p3`, `drift_carry_m3` | locked at N = 20 with the LMS on, the frequency at a fixed code drifts +1%, -1%, +3% and -3% over 40 000 cycles, then steps from 20 to 16, 16 to 20 and 20 to 12: within 0.5% from the 10th cycle and within 50 ps 300 cycles later | 0.019 to 0.042%, 1.9 to 3.6 ps; the -3% case hops to band 27 during the drift |
+| `lms_learns` | as above, with the round trips from lock | 592 against the model's 591 |
 | `invalid_entry` | only N = 16 trained, then a write of 20 | `err_n` set, N, ratio, band, code, `oe` and lock kept |
+| `entry_error_carry` | entry 20 six codes high, locked at 20 through a release and through a step, then a step to the right entry 16 | code 654 loaded both times, the entry's own code |
 | `lms_window_return` | entry 20 six codes high, back to the right entry 16 after 1 to 120 cycles | no return moves entry 16 (110 of 120 on the logic of commit 01a34a8) |
 | `lms_window_isolated` | from lock, a step into entry 20 off by 2, 4, 6 and 8 codes either way | each entry moves one code toward the model's |
-| `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register the same within one count, phase within 3.9 ps, `oe` high throughout |
+| `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register the same within the one move counted on the hop's edge, phase within 3.9 ps, `oe` high throughout |
 
 The steps' logic is larger than the rest. A generic synthesis of `wandl_logic` (Yosys with yosys-slang, no cell library, a scratch run) counted 10 043 cells against 2 996 before, of which 3 356 are the table with its neighbour entries and 3 879 the drift register with its carry.
 
