@@ -159,7 +159,7 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way and of a hop against hand-worked values within 4 units and 0.1% of the offset, and that no hop passes band 31 or takes an invalid neighbour. The cold-start sequencer, lock detect and standby machine are not built yet, nor their cases (`signoff/pending`).
 
-The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of `python3 bench/logic/run.py` on commit 63f1f09 (Icarus, typical block models, so model figures), not in a sign-off run. The `lms_learns` case now starts its round trips from lock, because a window that opens during the pull-in is dropped. With these cases the logic bench takes 61.5 CPU s (`logic_cpu_s`), against about 2 s before.
+The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of `python3 bench/logic/run.py` on commit 63f1f09 (Icarus, typical block models, so model figures), not in a sign-off run. The `lms_learns` case now starts its round trips from lock, because a window that opens during the pull-in is dropped. With these cases the logic bench takes 61.5 to 62.6 CPU s (`logic_cpu_s`), against about 2 s before.
 
 | Case | Checks | Result |
 |---|---|---|
@@ -171,7 +171,7 @@ The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in
 | `lms_window_isolated` | from lock, a step into entry 20 off by 2, 4, 6 and 8 codes either way | each entry moves one code toward the model's |
 | `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register the same within the one move counted on the hop's edge, phase within 3.9 ps, `oe` high throughout |
 
-The steps' logic is larger than the rest. A generic synthesis of `wandl_logic` (Yosys with yosys-slang, no cell library, a scratch run) counted 10 043 cells against 2 996 before, of which 3 356 are the table with its neighbour entries and 3 879 the drift register with its carry.
+The steps' logic is larger than the rest. A generic synthesis of `wandl_logic` (Yosys with yosys-slang, no cell library, a scratch run) counted 10 057 cells against 2 996 before, of which 3 356 are the table with its neighbour entries and 3 893 the drift register with its carry.
 
 ### Model
 
