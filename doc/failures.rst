@@ -776,3 +776,29 @@ locked at cold start. The frequency loop now stops at one edge in 2048, the
 integral step is left alone, and an acquisition that has not locked after
 4096 cycles runs the frequency loop again from its code, up to three
 passes, before the N fails.
+
+LMS window turned by the step's own phase kick
+----------------------------------------------
+The first version of Q3's rule dropped a window when the previous step's
+decisions had not changed sign since that step's first decision. In the
+model every step from 16 to 20 leaves the divided edge about 120 ps late
+for some 30 cycles, because the ring's half period in progress at the
+reload still runs at the old frequency. An entry six codes high therefore
+gave late decisions first and early ones later, the rule saw a change of
+sign within a few cycles, and 111 of the 120 returns of the
+``lms_window_return`` sweep still moved entry 16. The logic now reads an
+unsettled loop as a run of eight decisions of one sign within the last 32
+cycles, and no return moves the entry.
+
+Drift register fed by the pull-in
+---------------------------------
+The drift register at first held from each step for a fixed time after the
+step's error turned. After a cold enable the pull-in from a divided edge
+about 1 ns early lasts several hundred cycles, so the hold ended halfway
+through the integral path's overshoot and kept the rest as drift, and the
+returns of the W18 sweep moved entry 16 even when they came one cycle
+after the step. A step's hold now ends only after 256 cycles with no run
+of 16 decisions of one sign. A release counts its pull-in in full, which
+nets to the drift of the stop, unless a step was taken while the loop was
+stopped. Such a release holds as a step does, since counting it in full
+put the new entry's own error of six codes into the register.

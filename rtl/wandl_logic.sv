@@ -52,29 +52,41 @@ module wandl_logic (
     logic [2:0]  ki_shift;
     logic [4:0]  band_reg;
     logic [1:0]  range_reg;
-    logic [3:0]  table_index;
+    logic [5:0]  table_index;
+    logic [1:0]  slot_reg;
 
-    logic        write_ndiv, n_valid, n_accepted, step;
-    logic [3:0]  step_index, read_index, lms_index;
+    logic        write_ndiv, n_valid, n_accepted, step, hop, load_step;
+    logic [3:0]  step_index, bands_index;
+    logic [5:0]  read_index, lms_index;
     logic [15:0] read_entry;
+    logic [2:0][15:0] bands_entry;
     logic        load_write, load_acc;
-    logic [15:0] load_value, load_held;
+    logic [15:0] load_value, load_held, step_value;
+    logic [1:0]  step_slot;
+    logic [4:0]  step_band, step_n;
     logic [15:0] acc, acc_next;
     logic        acc_enable;
     logic [3:0]  lms_delay;
+    logic [3:0][5:0] lms_delay_index;
     logic        lms_start, lms_update, lms_up;
+    logic [4:0]  lms_run;
+    logic        drift_hold;
+    logic signed [17:0] drift;
+    logic [2:0][23:0]   carry_offset;
+
     logic        seq_busy, seq_n_override, seq_band_set, seq_code_load, seq_integral_hold;
     logic [4:0]  seq_n, seq_band;
-    logic [1:0]  seq_range, seq_step_range, seq_table_side;
+    logic [1:0]  seq_range, seq_step_range;
     logic [9:0]  seq_code;
     logic [2:0]  seq_kp;
-    logic        seq_table_read, seq_table_write, seq_step_range_known, seq_neighbour_selected;
-    logic [3:0]  seq_table_read_index, seq_table_write_index;
-    logic [15:0] seq_table_write_entry, seq_neighbour_entry;
+    logic        seq_table_read, seq_table_write, seq_step_range_known, seq_n_deferred;
+    logic [3:0]  seq_table_read_index;
+    logic [5:0]  seq_table_write_index;
+    logic [15:0] seq_table_write_entry;
     logic [8:0]  seq_failed;
     logic        seq_locked, seq_lol, seq_cal_done, seq_cal_fail;
-    logic        code_write, table_write;
-    logic [3:0]  table_write_index;
+    logic        code_write, table_write, host_table_write;
+    logic [5:0]  table_write_index;
     logic [15:0] table_write_entry;
 
     // Standby machine and the clock gate at the root of the logic clock
@@ -94,21 +106,27 @@ module wandl_logic (
         .stby         (stby)
     );
 
-    // Decode a write of N
+    // Decode a write of N. An N whose entry is not valid is refused, as
+    // one outside 12 to 20 is.
     assign write_ndiv = we && addr == NDIV;
     assign n_valid    = wdata >= 16'(N_MIN) && wdata <= 16'(N_MAX);
     assign n_accepted = n_valid && !seq_failed[step_index];
-    assign step       = write_ndiv && n_accepted && !seq_busy;
     assign step_index = 4'(wdata[4:0] - N_MIN);
 
-    // Read the table at the new N during its write, else at the register index
-    assign read_index = seq_table_read ? seq_table_read_index : step ? step_index : table_index;
+    // Read every band of the new N during its write, else of the present N
+    assign bands_index = write_ndiv && n_valid ? step_index : 4'(n_div - N_MIN);
+    assign step_n      = write_ndiv && n_valid ? wdata[4:0] : n_div;
+
+    // Read the table for the sequencer, else at the register index
+    assign read_index = seq_table_read ? {2'd0, seq_table_read_index} : table_index;
 
     wandl_table table_inst (
         .clk         (clk_logic),
         .rst_n       (rst_n),
         .read_index  (read_index),
         .read_entry  (read_entry),
+        .bands_index (bands_index),
+        .bands_entry (bands_entry),
         .write       (table_write),
         .write_index (table_write_index),
         .write_entry (table_write_entry),
@@ -116,6 +134,44 @@ module wandl_logic (
         .nudge_up    (lms_up),
         .nudge_index (lms_index)
     );
+
+    // Carry the drift to every band of that N
+    wandl_drift drift_inst (
+        .clk_ref      (clk_logic),
+        .rst_n        (rst_n),
+        .clear        (host_table_write),
+        .step         (load_step),
+        .load_acc     (load_acc),
+        .running      (acc_enable),
+        .load_n       (step_n),
+        .load_band    (step_band),
+        .acc          (acc),
+        .ki_shift     (ki_shift),
+        .excursion    (lms_run >= 5'd16),
+        .hold         (drift_hold),
+        .drift        (drift),
+        .carry_n      (step_n),
+        .carry_band   (bands_entry[0][14:10]),
+        .carry_offset (carry_offset)
+    );
+
+    // Step to a written N, or hop to a neighbouring band near a DAC end
+    wandl_step step_inst (
+        .write_step  (write_ndiv && n_accepted && !seq_n_deferred),
+        .hop_allowed (acc_enable && !drift_hold && !we && !seq_busy),
+        .slot        (slot_reg),
+        .band_now    (band_reg),
+        .code_now    (acc[15:6]),
+        .entries     (bands_entry),
+        .offsets     (carry_offset),
+        .accept      (step),
+        .hop         (hop),
+        .load_slot   (step_slot),
+        .load_band   (step_band),
+        .load_value  (step_value)
+    );
+
+    assign load_step = step || hop;
 
     // Registers
     always_ff @(posedge clk_logic or negedge rst_n) begin
@@ -129,8 +185,8 @@ module wandl_logic (
             ki_shift    <= 3'd5;
             band_reg    <= 5'd16;
             range_reg   <= RANGE_DEFAULT;
-            table_index <= 4'd0;
-            lms_index   <= 4'd0;
+            table_index <= 6'd0;
+            slot_reg    <= 2'd0;
         end else if (we) begin
             case (addr)
                 CTRL: begin
@@ -139,15 +195,21 @@ module wandl_logic (
                     lms_en  <= wdata[2];
                 end
                 NDIV: begin
-                    err_n <= !n_accepted;
-                    if (n_accepted)
-                        n_div <= wdata[4:0];
-                    if (step) begin
-                        lms_index <= step_index;
-                        if (read_entry[15])
-                            band_reg <= read_entry[14:10];
-                        if (read_entry[15] && seq_step_range_known)
-                            range_reg <= seq_step_range;
+                    // While a calibration runs or waits for the enable, a
+                    // write of N is kept for it; else it steps to a valid entry
+                    if (seq_n_deferred) begin
+                        err_n <= !n_accepted;
+                        if (n_accepted)
+                            n_div <= wdata[4:0];
+                    end else begin
+                        err_n <= !step;
+                        if (step) begin
+                            n_div    <= wdata[4:0];
+                            band_reg <= step_band;
+                            slot_reg <= step_slot;
+                            if (seq_step_range_known)
+                                range_reg <= seq_step_range;
+                        end
                     end
                 end
                 GAIN: begin
@@ -160,21 +222,24 @@ module wandl_logic (
                         range_reg <= wdata[6:5];
                     end
                 end
-                INDEX: table_index <= wdata[3:0];
+                INDEX: table_index <= wdata[5:0];
                 default: ;
             endcase
         end else if (seq_band_set) begin
             band_reg  <= seq_band;
             range_reg <= seq_range;
+        end else if (hop) begin
+            band_reg <= step_band;
+            slot_reg <= step_slot;
         end
     end
 
     // Load the accumulator with the entry of a step, or with a written code.
     // The write is held from its rising edge to the accumulator's falling edge.
-    assign load_write = (step && read_entry[15]) || code_write || seq_code_load;
+    assign load_write = load_step || code_write || seq_code_load;
     assign load_value = seq_code_load ? {seq_code, 6'b100000}
                       : code_write    ? {wdata[9:0], 6'b100000}
-                                      : {read_entry[9:0], 6'b100000};
+                                      : step_value;
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
@@ -200,23 +265,30 @@ module wandl_logic (
     );
 
     // Open the LMS window on the first decision of the step's new count: the
-    // crossing applies a step at reload k+3, whose count ends at edge k+4
+    // crossing applies a step at reload k+3, whose count ends at edge k+4.
+    // The entry's index travels with it.
     always_ff @(posedge clk_logic or negedge rst_n) begin
-        if (!rst_n)
-            lms_delay <= '0;
-        else
-            lms_delay <= {lms_delay[2:0], step && read_entry[15]};
+        if (!rst_n) begin
+            lms_delay       <= '0;
+            lms_delay_index <= '0;
+        end else begin
+            lms_delay       <= {lms_delay[2:0], load_step};
+            lms_delay_index <= {lms_delay_index[2:0], {step_slot, 4'(step_n - N_MIN)}};
+        end
     end
     assign lms_start = lms_delay[3];
 
     wandl_lms lms_inst (
-        .clk_ref   (clk_logic),
-        .rst_n     (rst_n),
-        .enable    (lms_en && run),
-        .start     (lms_start),
-        .early     (early),
-        .update    (lms_update),
-        .update_up (lms_up)
+        .clk_ref      (clk_logic),
+        .rst_n        (rst_n),
+        .enable       (lms_en && run),
+        .start        (lms_start),
+        .start_index  (lms_delay_index[3]),
+        .early        (early),
+        .update       (lms_update),
+        .update_up    (lms_up),
+        .update_index (lms_index),
+        .run_length   (lms_run)
     );
 
     // Enable the analog blocks, then release clamp and divider together. A
@@ -276,7 +348,8 @@ module wandl_logic (
 
     // Refuse host writes of the table and code while the sequencer calibrates
     assign code_write        = we && addr == CODE && !seq_busy;
-    assign table_write       = seq_table_write || (we && addr == TABLE && !seq_busy && !seq_neighbour_selected);
+    assign host_table_write  = we && addr == TABLE && !seq_busy;
+    assign table_write       = seq_table_write || host_table_write;
     assign table_write_index = seq_table_write ? seq_table_write_index : table_index;
     assign table_write_entry = seq_table_write ? seq_table_write_entry : wdata;
 
@@ -293,7 +366,6 @@ module wandl_logic (
         .n_host             (n_div),
         .step               (step),
         .step_index         (step_index),
-        .table_index        (table_index),
         .kp_reg             (kp_reg),
         .run                (run),
         .short_active       (wake),
@@ -320,9 +392,7 @@ module wandl_logic (
         .failed             (seq_failed),
         .step_range_known   (seq_step_range_known),
         .step_range         (seq_step_range),
-        .table_side         (seq_table_side),
-        .neighbour_selected (seq_neighbour_selected),
-        .neighbour_entry    (seq_neighbour_entry),
+        .n_deferred         (seq_n_deferred),
         .locked             (seq_locked),
         .lol                (seq_lol),
         .cal_done           (seq_cal_done),
@@ -421,8 +491,8 @@ module wandl_logic (
             GAIN:    rdata = {10'd0, ki_shift, kp_reg};
             BAND:    rdata = {9'd0, shown_range, shown_band};
             CODE:    rdata = {6'd0, shown_code};
-            INDEX:   rdata = {10'd0, seq_table_side, table_index};
-            TABLE:   rdata = seq_neighbour_selected ? seq_neighbour_entry : read_entry;
+            INDEX:   rdata = {10'd0, table_index};
+            TABLE:   rdata = read_entry;
             default: rdata = 16'h0000;
         endcase
     end

@@ -17,7 +17,6 @@ module wandl_sequencer (
     input  logic [4:0]  n_host,
     input  logic        step,
     input  logic [3:0]  step_index,
-    input  logic [3:0]  table_index,
     input  logic [2:0]  kp_reg,
 
     // Loop state
@@ -43,16 +42,14 @@ module wandl_sequencer (
     output logic        table_read,
     output logic [3:0]  table_read_index,
     output logic        table_write,
-    output logic [3:0]  table_write_index,
+    output logic [5:0]  table_write_index,
     output logic [15:0] table_write_entry,
 
     // Results for each N
     output logic [8:0]  failed,
     output logic        step_range_known,
     output logic [1:0]  step_range,
-    output logic [1:0]  table_side,
-    output logic        neighbour_selected,
-    output logic [15:0] neighbour_entry,
+    output logic        n_deferred,
 
     // Status
     output logic        locked,
@@ -64,10 +61,14 @@ module wandl_sequencer (
     localparam logic [2:0] CTRL_ADDR  = 3'd0;
     localparam logic [2:0] CODE_ADDR  = 3'd5;
     localparam logic [2:0] BAND_ADDR  = 3'd4;
-    localparam logic [2:0] INDEX_ADDR = 3'd6;
     localparam logic [2:0] TABLE_ADDR = 3'd7;
 
     localparam int ENTRIES = 9;
+
+    // Table slots of one N: the band chosen, the next slower and the next faster
+    localparam logic [1:0] SLOT_MAIN  = 2'd0;
+    localparam logic [1:0] SLOT_BELOW = 2'd1;
+    localparam logic [1:0] SLOT_ABOVE = 2'd2;
     localparam logic [4:0] N_FIRST = 5'd12;
     localparam logic [4:0] N_PROBE = 5'd16;
 
@@ -151,8 +152,6 @@ module wandl_sequencer (
 
     logic [1:0]  range_of [ENTRIES];
     logic [8:0]  range_known;
-    logic [15:0] below_entry [ENTRIES];
-    logic [15:0] above_entry [ENTRIES];
 
     logic              counter_start, counter_active, counter_done;
     logic [1:0]        counter_length, measure_length;
@@ -226,20 +225,8 @@ module wandl_sequencer (
         return value < 0 ? 14'(-value) : 14'(value);
     endfunction
 
-    // Select the neighbouring entries through INDEX
     logic host_write;
     assign host_write = we && (addr == TABLE_ADDR || addr == BAND_ADDR || addr == CODE_ADDR);
-
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            table_side <= 2'd0;
-        else if (we && addr == INDEX_ADDR)
-            table_side <= wdata[5:4];
-    end
-
-    assign neighbour_selected = table_side != 2'd0;
-    assign neighbour_entry    = table_index >= 4'(ENTRIES) ? 16'h0000
-                              : table_side == 2'd1 ? below_entry[table_index] : above_entry[table_index];
     assign step_range_known   = step_index < 4'(ENTRIES) && range_known[step_index];
     assign step_range         = step_index < 4'(ENTRIES) ? range_of[step_index] : 2'd1;
 
@@ -249,6 +236,9 @@ module wandl_sequencer (
     assign busy = !(state == OFF || state == LOCKED || state == HOLD
                     || (state == ACQUIRE && (acquire_for == AFTER_APPLY || acquire_for == AFTER_MANUAL)));
     assign n_override    = busy && state != APPLY;
+
+    // Keep a write of N for the calibration that is running or will run
+    assign n_deferred    = busy || (state == OFF && cold_pending && !host_loaded);
     assign integral_hold = !(state == OFF || state == LOCKED || state == ACQUIRE);
     assign table_read_index = 4'(n_host - N_FIRST);
     assign woken            = wake_armed && run && !run_seen;
@@ -309,11 +299,8 @@ module wandl_sequencer (
                 probe_low_count[i]  <= '0;
                 probe_high_count[i] <= '0;
             end
-            for (int i = 0; i < ENTRIES; i++) begin
-                range_of[i]    <= 2'd1;
-                below_entry[i] <= 16'h0200;
-                above_entry[i] <= 16'h0200;
-            end
+            for (int i = 0; i < ENTRIES; i++)
+                range_of[i] <= 2'd1;
         end else begin
             band_set       <= 1'b0;
             code_load      <= 1'b0;
@@ -329,14 +316,6 @@ module wandl_sequencer (
             // the cold enable
             if (host_write && state == OFF && cold_pending)
                 host_loaded <= 1'b1;
-
-            // Write a neighbouring entry
-            if (we && addr == TABLE_ADDR && neighbour_selected && !busy && table_index < 4'(ENTRIES)) begin
-                if (table_side == 2'd1)
-                    below_entry[table_index] <= wdata;
-                else
-                    above_entry[table_index] <= wdata;
-            end
 
             // Arm the wake on the write that enters standby, since the
             // logic clock may stop for the rest of the standby
@@ -467,13 +446,15 @@ module wandl_sequencer (
                         end
                     end
 
-                    // Measure the bands on either side of the target
+                    // Measure the bands on either side of the target. The long
+                    // window resolves a near tie, where the two bands miss the
+                    // target at mid code by less than one edge in 512 cycles.
                     PICK: begin
                         band_value     <= (pick_second && sar_result != 5'd31) ? sar_result + 5'd1 : sar_result;
                         band_set       <= 1'b1;
                         code_value     <= 10'd512;
                         code_load      <= 1'b1;
-                        measure_length <= SEARCH_WINDOW;
+                        measure_length <= FINE_WINDOW;
                         resume         <= PICK_JUDGE;
                         timer          <= SETTLE;
                         state          <= MEASURE;
@@ -497,11 +478,15 @@ module wandl_sequencer (
                         fll_band <= fll_for == FOR_BELOW ? main_band - 5'd1
                                   : fll_for == FOR_ABOVE ? main_band + 5'd1 : main_band;
                         if (fll_for == FOR_BELOW && main_band == 5'd0) begin
-                            below_entry[cal_index] <= 16'h0200;
-                            fll_for                <= FOR_ABOVE;
+                            table_write       <= 1'b1;
+                            table_write_index <= {SLOT_BELOW, cal_index};
+                            table_write_entry <= 16'h0200;
+                            fll_for           <= FOR_ABOVE;
                         end else if (fll_for == FOR_ABOVE && main_band == 5'd31) begin
-                            above_entry[cal_index] <= 16'h0200;
-                            fll_for                <= FOR_MAIN;
+                            table_write       <= 1'b1;
+                            table_write_index <= {SLOT_ABOVE, cal_index};
+                            table_write_entry <= 16'h0200;
+                            fll_for           <= FOR_MAIN;
                         end else begin
                             fll_passes <= '0;
                             state      <= FLL_BEGIN;
@@ -549,14 +534,18 @@ module wandl_sequencer (
                     FLL_END: begin
                         case (fll_for)
                             FOR_BELOW: begin
-                                below_entry[cal_index] <= {fll_ok, fll_band, fll_code};
-                                fll_for                <= FOR_ABOVE;
-                                state                  <= PLAN;
+                                table_write       <= 1'b1;
+                                table_write_index <= {SLOT_BELOW, cal_index};
+                                table_write_entry <= {fll_ok, fll_band, fll_code};
+                                fll_for           <= FOR_ABOVE;
+                                state             <= PLAN;
                             end
                             FOR_ABOVE: begin
-                                above_entry[cal_index] <= {fll_ok, fll_band, fll_code};
-                                fll_for                <= FOR_MAIN;
-                                state                  <= PLAN;
+                                table_write       <= 1'b1;
+                                table_write_index <= {SLOT_ABOVE, cal_index};
+                                table_write_entry <= {fll_ok, fll_band, fll_code};
+                                fll_for           <= FOR_MAIN;
+                                state             <= PLAN;
                             end
                             default: begin
                                 if (fll_ok) begin
@@ -591,14 +580,14 @@ module wandl_sequencer (
                             case (acquire_for)
                                 AFTER_CAL: begin
                                     table_write       <= 1'b1;
-                                    table_write_index <= cal_index;
+                                    table_write_index <= {SLOT_MAIN, cal_index};
                                     table_write_entry <= {1'b1, band_now, code_now};
                                     failed[cal_index] <= 1'b0;
                                     state             <= N_END;
                                 end
                                 AFTER_RELOCK: begin
                                     table_write       <= 1'b1;
-                                    table_write_index <= 4'(n_cal - N_FIRST);
+                                    table_write_index <= {SLOT_MAIN, 4'(n_cal - N_FIRST)};
                                     table_write_entry <= {1'b1, band_now, code_now};
                                     state             <= n_cal == n_host ? LOCKED : APPLY;
                                     locked            <= n_cal == n_host;

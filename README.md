@@ -126,18 +126,15 @@ Every figure comes from the transistor schematics in the sign-off run of commit 
 
 ### Logic
 
-The logic's settings cross into the divided clock as one bundle with a toggle handshake. On the falling edge of `clk_ref` the logic stages P, S, band, range, the DAC code and its thermometer units in one register and toggles a request, and holds that bundle until the acknowledge has come back through two flops. The divided side follows the request through two flops and takes the bundle at its next edge, three reloads after the falling edge, and the counters copy P and S from the same bundle one prescaler cycle before that reload. A bundle crosses every five reference cycles in lock, so a code change that comes while one is in flight waits for the acknowledge (`crossing-latency` in `signoff/pending`). While the divider is held the writer takes every change and the divided side shows the newest bundle, which it takes at its first edge after the release, so writes made in standby apply from the first reload. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing.
+The logic's settings cross into the divided clock as one bundle with a toggle handshake. On the falling edge of `clk_ref` the logic stages P, S, band, range, the DAC code and its thermometer units in one register and toggles a request, and holds that bundle until the acknowledge has come back through two flops. The divided side follows the request through two flops and takes the bundle at its next edge, three reloads after the falling edge, and the counters copy P and S from the same bundle one prescaler cycle before that reload. A bundle crosses every five reference cycles in lock, so a code change that comes while one is in flight waits for the acknowledge (`crossing-latency` in `signoff/pending`). While the divider is held the writer takes every change and the divided side shows the newest bundle, which it takes at its first edge after the release, so writes made in standby apply from the first reload. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing, and so does a write of an N whose main entry is not valid.
+
+The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour on that side instead, and while the loop runs with no step settling, the logic hops to the neighbour when the code enters those 32 codes. A neighbour is used only if it is valid and one band away, so a hop never passes band 0 or 31, and the hop carries the drift register unchanged.
+
+The LMS window opens with the step's first decision and latches the entry's index there. When the step lands within 32 cycles of a run of eight decisions of one sign, the loop is still correcting the previous step's error, and that window's update is dropped.
 
 Standby passes through a two-flop synchroniser of the standby bit. The standby machine then drops `oe` and freezes the accumulator, raises `stby` a cycle later, clamps the ring and turns the analog blocks off two cycles after `oe`, and stops the logic clock at one clock gate at its root (the kit's `sky130_fd_sc_hd__dlclkp` in synthesis). A register write opens the gate for its own cycle. A wake drops `stby` on the first edge after the synchroniser, enables the analog blocks on the next and releases the clamp and the divider together one cycle later. The bias core has an enable of its own, `bias_en`, which stays high while the IP is enabled, so it runs through standby and the wake. While the ring is clamped, `out_buffer` holds its retiming flop in reset, so `clk_out` starts with a whole pulse at the second ring cycle after the release. CODE and BAND read back the crossing's copy of the bundle in use, kept in `clk_ref`.
 
-`make synth` maps the logic onto sky130_fd_sc_hd at tt with Yosys and ABC and prints its cell count, flops and area. The first row comes from the same script on commit 01a34a8, before the handshake:
-
-| Logic | Cells | Flops | Area |
-|---|---|---|---|
-| Eight-bank crossing, no standby machine | 2817 | 588 | 30262 um2 |
-| Handshake crossing and standby machine | 1769 | 347 | 17661 um2 |
-
-A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). The part keeps range 1 if that range reaches both 600 and 1000 MHz, else the first of ranges 0, 2 and 3 that does. Where no range reaches every N, each N takes the lowest range that reaches it, and a step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries are kept beside the table for the band hop. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 220 000 reference cycles (4.4 ms) in the logic bench.
+A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). The part keeps range 1 if that range reaches both 600 and 1000 MHz, else the first of ranges 0, 2 and 3 that does. Where no range reaches every N, each N takes the lowest range that reaches it, and a step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2 for the band hop. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 220 000 reference cycles (4.4 ms) in the logic bench.
 
 The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six or more edges off (1.2%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. After three such reruns the code is held with `lol` set until you write another N. The count of reruns starts again at a cold enable and at every accepted write of N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
 
@@ -148,13 +145,21 @@ If you write TABLE, BAND or CODE between reset (or a disable) and the cold enabl
 | Address | Register | Bits |
 |---|---|---|
 | 0 | CTRL | 0 enable, 1 standby, 2 lms_en |
-| 1 | NDIV | 4:0 N, 12 to 20 over the whole word, else `err_n` and no change |
+| 1 | NDIV | 4:0 N, 12 to 20 over the whole word and with a valid main entry, else `err_n` and no change |
 | 2 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 err_n |
 | 3 | GAIN | 2:0 kp, 5:3 ki_shift |
 | 4 | BAND | 4:0 band, 6:5 range |
 | 5 | CODE | 9:0 integral code |
-| 6 | INDEX | 3:0 entry (N - 12), 5:4 which entry of that N: 0 the one a step reads, 1 the band below, 2 the band above |
-| 7 | TABLE | 15 valid, 14:10 band, 9:0 code of the entry that INDEX selects |
+| 6 | INDEX | 3:0 entry (N - 12), 5:4 slot of that N: 0 the band calibration chose, 1 the next slower band, 2 the next faster band |
+| 7 | TABLE | 15 valid, 14:10 band, 9:0 code of the entry that INDEX selects; a host write clears the drift register |
+
+`make synth` maps the logic onto sky130_fd_sc_hd at tt with Yosys and ABC and prints its cell count, flops and area. The first row comes from the same script on commit 01a34a8, before the handshake, and the last from the whole logic of this release:
+
+| Logic | Cells | Flops | Area |
+|---|---|---|---|
+| Eight-bank crossing, no standby machine | 2817 | 588 | 30262 um2 |
+| Handshake crossing and standby machine | 1769 | 347 | 17661 um2 |
+| Whole logic: handshake crossing, standby machine, sequencer, table of three bands per N, drift register | 9795 | 1204 | 83012 um2 |
 
 The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes the logic around the block models in `model/` (ring with its ranges, bands and DAC, divider, detector with its offset and resolution time, proportional path and bias), each written as its equation reads. The logic bench uses typical parameters typed in from the sign-off run before the replica's repair: range 1 at 1159 MHz in band 31 and code 512, one band adding 3.31% of band 31's capacitance, 71 kHz a code at 1000 MHz, a proportional step of 3.22 ps, and the other ranges from their measured spans. The `model` bench fits range 1, the band capacitance, the DAC gain and the proportional step at each corner from its own ring runs and runs the same step and wakes on that fit (below). The logic bench in the final sign-off run (Icarus, logic RTL around the block models with typical parameters, so model figures) gave:
 
@@ -170,7 +175,7 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `decision_timing` | the detector resolving 1.1 ns after its clock | every falling edge moves the accumulator by that cycle's decision |
 | `release_keeps_codes` | DAC code and band from the enable to six reloads after the release | unchanged |
 | `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
-| `standby_wake` | `oe` two cycles before the clamp, no accumulator move after `oe` drops, CODE and BAND stable in standby, phase within 50 ps by cycle 30 after the wake | fails: the clamp comes 40 ns after `oe` and the codes and read-back hold, but the phase error stays over 50 ps until cycle 239 (no divider preload or x4 gain yet) |
+| `standby_wake` | `oe` two cycles before the clamp, no accumulator move after `oe` drops, CODE and BAND stable in standby, phase within 50 ps by cycle 30 after the wake | fails: the clamp comes 40 ns after `oe` and the codes and read-back hold, but the phase error stays over 50 ps until cycle 50 with the x4 gain (no divider preload yet) |
 | `cold_start_n12`, `cold_start_n16`, `cold_start_n20` | cold enable at each N with nothing written to the table: range and band of the model, every entry valid within four codes of the model, the neighbouring bands valid where the DAC reaches N, `oe` low until lock | locked 223 528, 222 144 and 222 665 cycles after the enable in bands 3, 17 and 26 of range 1, 3.5, 3.5 and 2.9 ps |
 | `relock_after_step` | a step onto an entry 40 codes high, continuing from `cold_start_n20` | relock 513 cycles after the step, locked 8895 cycles later with `oe` low and no `lol`, entry at the model's 654 |
 | `loss_of_lock_relock` | tail current 10% up in lock at N = 20, ring 5.9% fast | `lol` and `oe` low after 445 cycles, one rerun, locked 26 739 cycles after the loss in band 24 (the model's), 3.6 ps |
@@ -178,9 +183,20 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `writes_while_calibrating` | BAND, CODE and TABLE written during calibration, then N = 16 and N = 21 | writes of BAND, CODE and TABLE refused, N = 16 kept without `err_n` and locked at the end in band 17, N = 21 refused with `err_n` |
 | `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 in their own ranges, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
 
-The rows of `crossing_sweep`, `slow_divided_mix`, `standby_writes` and `standby_wake` come from `python3 bench/logic/run.py` on the handshake crossing and the standby machine, and the rows from `cold_start_n12` on from a logic block run with the sequencer (`signoff sim signoff/wandl.toml logic`, 173.2 CPU s, most of it in the five cold starts).
+The rows above come from a run of `python3 bench/logic/run.py` on the whole logic of this release (Icarus, typical block models, so model figures; 31 cases, 1 failed check, 312 CPU s), besides the figures of the cold starts and relocks, which come from a logic block run with the sequencer alone (`signoff sim signoff/wandl.toml logic`). The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
 
-The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The band hop is not built yet, nor its case (`signoff/pending`).
+The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way and of a hop against hand-worked values within 4 units and 0.1% of the offset, and that no hop passes band 31 or takes an invalid neighbour.
+
+| Case | Checks | Result |
+|---|---|---|
+| `drift_carry_p1`, `drift_carry_m1`, `drift_carry_p3`, `drift_carry_m3` | locked at N = 20 with the LMS on, the frequency at a fixed code drifts +1%, -1%, +3% and -3% over 40 000 cycles, then steps from 20 to 16, 16 to 20 and 20 to 12: within 0.5% from the 10th cycle and within 50 ps 300 cycles later | 0.019 to 0.042%, 1.9 to 3.6 ps; the -3% case hops to band 27 during the drift |
+| `invalid_entry` | only N = 16 trained, then a write of 20 | `err_n` set, N, ratio, band, code, `oe` and lock kept |
+| `entry_error_carry` | entry 20 six codes high, locked at 20 through a release and through a step, then a step to the right entry 16 | code 654 loaded both times, the entry's own code |
+| `lms_window_return` | entry 20 six codes high, back to the right entry 16 after 1 to 120 cycles | no return moves entry 16 (110 of 120 on the logic of commit 01a34a8) |
+| `lms_window_isolated` | from lock, a step into entry 20 off by 2, 4, 6 and 8 codes either way | each entry moves one code toward the model's |
+| `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register the same within the one move counted on the hop's edge, phase within 3.9 ps, `oe` high throughout |
+
+The table with its neighbour entries and the drift register with its carry are the largest parts of the logic (`logic-size` in `signoff/pending`).
 
 ### Model
 
