@@ -65,7 +65,7 @@ Findings of the first review
      - A calibration that cannot succeed repeats forever and can run on the
        live clock. Refuse an N whose calibration failed, hop bands near a DAC
        end, bound the reruns, enable ``clk_out`` only in lock.
-     - Fixed in the sequencer, but for the band hop (``logic-band-hop``).
+     - Fixed in the sequencer, with the band hop of P2.
        ``oe`` follows ``locked``, so ``clk_out`` is off through every
        calibration. A loss of lock reruns the calibration of that N at most
        three times, then holds the code with ``lol`` set, and a write of an
@@ -371,8 +371,9 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
        fast (code 189), the tail ramped 3% over 1 ms in lock, one hop at
        code 31 to band 26, the drift register the same across the hop,
        the phase error within 3.9 ps throughout and ``oe`` high (logic
-       bench run of 63f1f09, typical block models). Calibrating the neighbours at cold
-       start waits for the sequencer (``logic-sequencer``).
+       bench run of 63f1f09, typical block models). The sequencer
+       calibrates both neighbours of every N at a cold start into the
+       table's slots 1 and 2 (the logic bench's ``cold_start`` cases).
    * - P3
      - major
      - The sign-off does not fit its time. Budget each bench from its time
@@ -710,8 +711,8 @@ answered by the model's lags and the ``agree`` bench.
        ``oe``, no accumulator move from the fall of ``oe`` to the end of
        standby, and CODE and BAND equal to the applied code and band at
        both ends of standby. ``tb_two_point`` checks each edge of entry and
-       wake. The case's phase check after the wake still fails
-       (``divider-preload``, ``logic-kp-boost``).
+       wake. The case's phase check after the wake still fails, at cycle
+       50 with the x4 gain (``divider-preload``).
    * - W10
      - major
      - A step after a drift carried no offset and lost lock (0.987% at the
@@ -726,8 +727,8 @@ answered by the model's lags and the ``agree`` bench.
      - The logic bench's ``invalid_entry`` case: with only N = 16 trained
        and locked, a write of 20 sets ``err_n`` and keeps N, ratio, band,
        code, ``oe`` and lock. ``tb_two_point`` checks the same for N = 19.
-       Holding ``oe`` low until lock waits for the lock detect
-       (``review-w11-invalid-entry``, ``logic-lock-detect``).
+       ``oe`` follows ``locked``, and the ``cold_start`` cases check that
+       it stays low until lock.
    * - W18
      - minor
      - The LMS credited the phase left by one step to the next entry, and
