@@ -27,7 +27,7 @@ module tb_logic;
     wandl_bias_model bias_model (
         .en (analog_en), .stby (stby), .drift (drift), .ready (ready), .tail (tail));
     wandl_ring_model ring_model (
-        .run (run), .ready (ready), .range (range), .band (band), .code (code),
+        .run (run), .ready (ready), .short (wake), .range (range), .band (band), .code (code),
         .tail (tail), .fast (fast), .ring (ring));
     wandl_divider_model divider_model (
         .ring (ring), .rst (div_rst), .p (p), .s (s), .div (div_clk));
@@ -145,7 +145,11 @@ module tb_logic;
                 whole_range = 1'b0;
     endfunction
 
+    `include "model_table.svh"
+
     function automatic int range_for(input real f_mhz);
+        if (given_n(f_mhz) > 0)
+            return table_range[given_n(f_mhz)];
         if (whole_range(1))
             return 1;
         for (int r = 0; r < 4; r++)
@@ -158,10 +162,14 @@ module tb_logic;
     endfunction
 
     function automatic int band_for(input real f_mhz);
+        if (given_n(f_mhz) > 0)
+            return table_band[given_n(f_mhz)];
         return band_in(f_mhz, range_for(f_mhz));
     endfunction
 
     function automatic int code_at(input int n);
+        if (n >= 12 && n <= 20 && table_given[n])
+            return table_code[n];
         return ring_model.code_for(n * FREF_MHZ, range_for(n * FREF_MHZ), band_for(n * FREF_MHZ));
     endfunction
 

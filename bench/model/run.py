@@ -4,6 +4,7 @@
 import importlib.util
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from common.loopdeck import nodesets  # noqa: E402
 from common.spice import BenchError, environment, note, read_values, run_parallel  # noqa: E402
 import cells  # noqa: E402
+import fits  # noqa: E402
 import jitter  # noqa: E402
 
 # The logic bench's Icarus runner, which also runs the model loop
@@ -61,6 +63,34 @@ VBP_STEP_V = 0.01
 # range for the Ns that range 1 does not reach inside the DAC (N = 12 at ff_cold)
 LOW_RANGE = 0
 LOW_RANGE_BAND = 0
+
+# Curves and lags run at the loop decks' step, so that they compare with the
+# transistor loop
+CURVE_STEP_PS = 10
+CURVE_CODES = (256, 512, 768)
+CURVE_SWITCH_NS = (20.0, 32.0)
+CURVE_SETTLE_NS = 4.0
+CURVE_STOP_NS = 44.0
+# Bands of these N, and their neighbours, get measured curves
+CURVE_NS = (12, 16, 19, 20)
+TABLE_NS = (12, 16, 19, 20)
+STEP_FROM_N, STEP_TO_N = 16, 20
+
+# Band step from N = 16's band to N = 20's at code 512
+BAND_SWITCH_NS = 20.0
+BAND_STOP_NS = 60.0
+# Filter shorts open, then a DAC step of 128 codes, then early to late
+SHORT_OPEN_NS = 18.0
+CODE_SWITCH_NS = 32.0
+FAST_SWITCH_NS = 50.0
+LAG_STOP_NS = 66.0
+CODE_STEP_HALF = 64
+# Time constants a path may take in the model
+TERMS = 3
+# The ring still creeps after its start, so the level before the shorts
+# open comes from the last few periods
+SHORT_BEFORE_NS = 10.0
+SHORT_BEFORE_PERIODS = 3
 
 # Kicks: 20 in one run, alternately on op0 and on0, each settling for two
 # periods and fitted over three before and three after
@@ -193,6 +223,79 @@ class Bench:
             waves.append(wave)
         return self.write(name, title, body, "\n".join(control)), waves
 
+    def logic_steps(self, levels, changes):
+        """Logic levels that change at given times, each from a source through a kit buffer."""
+        lines = []
+        for net, level in levels.items():
+            moves = [(at, step[net]) for at, step in changes if net in step and step[net] != level]
+            if net == "run":
+                moves = [(RUN_AT_NS, 1)]
+                level = 0
+            if moves:
+                points = [f"0 {self.vdd * level:g}"]
+                for at, new in moves:
+                    points += [f"{at:g}n {self.vdd * level:g}", f"{at + 0.1:g}n {self.vdd * new:g}"]
+                    level = new
+                lines.append(f"vs_{net} s_{net} 0 pwl({' '.join(points)})")
+            else:
+                lines.append(f"vs_{net} s_{net} 0 {self.vdd * level:g}")
+            lines.append(cells.kit_buffer(f"b_{net}", f"s_{net}", net))
+        return "\n".join(lines)
+
+    def step_run(self, name, title, levels, changes, stop_ns, probes):
+        """One run from an operating point at `levels`, with `changes` as (time, levels) during it."""
+        body = self.logic_steps(levels, changes) + "\n" + self.oscillator()
+        saved = "v(op0) v(on0) " + " ".join(probes) + " "
+        saved += " ".join(f"v({node})" for node in cells.START_NODES)
+        wave = self.env["dir"] / f"{name}.txt"
+        control = [f"tran {CURVE_STEP_PS}p {stop_ns:.3f}n 0 {CURVE_STEP_PS}p", "set wr_singlescale",
+                   "set wr_vecnames", f"wrdata {wave} {saved}"]
+        return self.write(name, title, body, "\n".join(control)), wave
+
+    def curve_run(self, range_code, band):
+        """One band at each curve code in turn, the code stepped within the run."""
+        levels = self.levels(band, CURVE_CODES[0], "early", range_code)
+        changes = [(at, cells.dac_levels(code)) for at, code in zip(CURVE_SWITCH_NS, CURVE_CODES[1:])]
+        return self.step_run(f"curve_r{range_code}_b{band:02d}", "tuning curve", levels, changes,
+                             CURVE_STOP_NS, [])
+
+    def curves(self, wanted):
+        """Frequency at each curve code of every (range, band), decision early."""
+        runs = [(key, *self.curve_run(*key)) for key in wanted]
+        self.run([deck for _, deck, _ in runs])
+        found = {}
+        windows = list(zip((MEASURE_FROM_NS,) + tuple(at + CURVE_SETTLE_NS for at in CURVE_SWITCH_NS),
+                           CURVE_SWITCH_NS + (CURVE_STOP_NS,)))
+        for key, _, wave in runs:
+            time, columns = measure.read_waveform(wave)
+            check_start(wave, columns, self.vdd)
+            edges = fits.rising_edges(time, measure.pick(columns, "v(op0)", wave)
+                                      - measure.pick(columns, "v(on0)", wave))
+            found[key] = [fits.window_frequency(edges, start * 1e-9, stop * 1e-9) for start, stop in windows]
+            note(f"model: range {key[0]} band {key[1]:2d}: "
+                 + ", ".join(f"{f / 1e6:.3f} MHz at {code}" for code, f in zip(CURVE_CODES, found[key])))
+        return found
+
+    def lag_runs(self, range_code, band_from, band_to, band, code):
+        """A band step at code 512, and a run where the shorts open, the code steps and the decision turns."""
+        band_deck, band_wave = self.step_run(
+            "lag_band", "band step", self.levels(band_from, 512, "early", range_code),
+            [(BAND_SWITCH_NS, cells.band_levels(band_to, range_code))], BAND_STOP_NS,
+            [f"v(band{bit})" for bit in range(5)])
+        low = min(max(code - CODE_STEP_HALF, 0), (1 << cells.DAC_BITS) - 1 - 2 * CODE_STEP_HALF)
+        levels = self.levels(band, low, "early", range_code)
+        levels["wake"] = 1
+        changes = [(SHORT_OPEN_NS, {"wake": 0}),
+                   (CODE_SWITCH_NS, cells.dac_levels(low + 2 * CODE_STEP_HALF)),
+                   (FAST_SWITCH_NS, {"early": 0, "late": 1})]
+        probes = ["v(wake)", "v(late)", "i(vsense_itail)", "i(vsense_fast)", "v(vbp)",
+                  f"v({cells.RING_INNER['fref']})", f"v({cells.RING_INNER['nref']})"]
+        probes += [f"v({net})" for net in cells.dac_levels(0)]
+        path_deck, path_wave = self.step_run("lag_paths", "shorts, code and decision steps", levels, changes,
+                                             LAG_STOP_NS, probes)
+        self.run([band_deck, path_deck])
+        return band_wave, path_wave, (low, low + 2 * CODE_STEP_HALF)
+
     def ring_figures(self, wave):
         time, columns = measure.read_waveform(wave)
         check_start(wave, columns, self.vdd)
@@ -252,9 +355,9 @@ class Bench:
         note(f"model: band {band} chosen, code guess {code}")
         return band, code
 
-    def tuning(self, band, code):
-        """Tuning gains from six short runs: two codes and both decisions, then vbp held at
-        the upper-code run's level, raised, and with current into nref."""
+    def tuning(self, band, code, held=True):
+        """Tuning gains from three short runs, two codes and both decisions, and with
+        `held` the gains in vbp and the tail mirror from three more."""
         low, high = code - FIT_HALF_SPAN, code + FIT_HALF_SPAN
         runs = [("low", band, low, "early", cells.RANGE), ("high", band, high, "early", cells.RANGE),
                 ("late", band, high, "late", cells.RANGE)]
@@ -266,9 +369,37 @@ class Bench:
         waves = [wave for _, deck_waves in decks for wave in deck_waves]
         figures = {tag: self.ring_figures(wave) for (tag, *_), wave in zip(runs, waves)}
 
-        # vbp held at its level in the high run: raised for its own gain, and
-        # with current into nref for the tail mirror's, where the replica, which
-        # sees only itail, must stay out
+        # Only the random-jitter estimate needs the held runs
+        gain = {}
+        if held:
+            gain.update(self.held_gains(band, high, figures, stop))
+        for tag, run in figures.items():
+            note(f"model: {tag}: {run['freq'] / 1e6:.4f} MHz, itail {run['itail'] * 1e6:.3f} uA, "
+                 f"fast {run['ifast'] * 1e6:.4f} uA, vbp {run['vbp']:.5f} V")
+        gain["lsb_hz"] = (figures["high"]["freq"] - figures["low"]["freq"]) / (high - low)
+        gain["hz_per_a"] = ((figures["high"]["freq"] - figures["low"]["freq"])
+                            / (figures["high"]["itail"] - figures["low"]["itail"]))
+        gain["fast_hz_per_a"] = ((figures["late"]["freq"] - figures["high"]["freq"])
+                                 / (figures["late"]["ifast"] - figures["high"]["ifast"]))
+        step = figures["late"]["freq"] - figures["high"]["freq"]
+        if gain["lsb_hz"] <= 0 or gain["hz_per_a"] <= 0:
+            raise BenchError(f"the ring does not speed up with the DAC code ({gain['lsb_hz']:.4g} Hz a code)")
+        if step <= 0:
+            raise BenchError(f"the ring runs {-step / 1e3:.1f} kHz slower after late than after early")
+
+        # Proportional step of one decision about the middle of early and late
+        gain["beta_s"] = 0.5 * step / figures["high"]["freq"] / FREF
+        gain["code"] = high + round((TARGET_HZ - figures["high"]["freq"] - 0.5 * step) / gain["lsb_hz"])
+        gain["code"] = min(max(gain["code"], 0), (1 << cells.DAC_BITS) - 1)
+        gain["expected_hz"] = figures["high"]["freq"] + gain["lsb_hz"] * (gain["code"] - high)
+        return gain
+
+    def held_gains(self, band, high, figures, stop):
+        """Gains in vbp and in the tail mirror, with vbp held at its level in the high run.
+
+        vbp is raised for its own gain, and current goes into nref for the tail
+        mirror's, where the replica, which sees only itail, must stay out.
+        """
         held = []
         for tag, raise_v, nudge in (("held", 0.0, 0.0), ("raised", VBP_STEP_V, 0.0), ("mirror", 0.0, NUDGE_UA)):
             extra = (f"vhold_vbp vbp 0 dc {figures['high']['vbp'] + raise_v:.6f}\n"
@@ -278,24 +409,10 @@ class Bench:
         self.run([deck for _, (deck, _) in held])
         for tag, (_, (wave,)) in held:
             figures[tag] = self.ring_figures(wave)
-        for tag, run in figures.items():
-            note(f"model: {tag}: {run['freq'] / 1e6:.4f} MHz, itail {run['itail'] * 1e6:.3f} uA, "
-                 f"fast {run['ifast'] * 1e6:.4f} uA, vbp {run['vbp']:.5f} V")
-
         gain = {}
-        gain["lsb_hz"] = (figures["high"]["freq"] - figures["low"]["freq"]) / (high - low)
-        gain["hz_per_a"] = ((figures["high"]["freq"] - figures["low"]["freq"])
-                            / (figures["high"]["itail"] - figures["low"]["itail"]))
-        gain["fast_hz_per_a"] = ((figures["late"]["freq"] - figures["high"]["freq"])
-                                 / (figures["late"]["ifast"] - figures["high"]["ifast"]))
         gain["vbp_hz_per_v"] = ((figures["raised"]["freq"] - figures["held"]["freq"])
                                 / (figures["raised"]["vbp"] - figures["held"]["vbp"]))
         gain["mirror_hz_per_a"] = (figures["mirror"]["freq"] - figures["held"]["freq"]) / (NUDGE_UA * 1e-6)
-        step = figures["late"]["freq"] - figures["high"]["freq"]
-        if gain["lsb_hz"] <= 0 or gain["hz_per_a"] <= 0:
-            raise BenchError(f"the ring does not speed up with the DAC code ({gain['lsb_hz']:.4g} Hz a code)")
-        if step <= 0:
-            raise BenchError(f"the ring runs {-step / 1e3:.1f} kHz slower after late than after early")
         if abs(figures["raised"]["vbp"] - figures["held"]["vbp"] - VBP_STEP_V) > 0.01 * VBP_STEP_V:
             raise BenchError("the held vbp did not rise by its step")
         if gain["mirror_hz_per_a"] <= 0:
@@ -303,12 +420,6 @@ class Bench:
                              f"({gain['mirror_hz_per_a'] / 1e12:.4g} MHz/uA)")
         if abs(figures["mirror"]["itail"] - figures["held"]["itail"]) > 0.01 * NUDGE_UA * 1e-6:
             raise BenchError("the nref nudge moved itail, so it does not reach the tail mirror alone")
-
-        # Proportional step of one decision about the middle of early and late
-        gain["beta_s"] = 0.5 * step / figures["high"]["freq"] / FREF
-        gain["code"] = high + round((TARGET_HZ - figures["high"]["freq"] - 0.5 * step) / gain["lsb_hz"])
-        gain["code"] = min(max(gain["code"], 0), (1 << cells.DAC_BITS) - 1)
-        gain["expected_hz"] = figures["high"]["freq"] + gain["lsb_hz"] * (gain["code"] - high)
         return gain
 
     # Impulse sensitivity
@@ -708,6 +819,251 @@ def fit_ring(measured, gain, low_range_ratio=None):
     return fitted
 
 
+class SmoothRing:
+    """The ring model's bands from the search fit, as the model fills them, for the choice of range and band."""
+
+    def __init__(self, parameters):
+        self.top = {0: parameters.get("ring_f0", 794.0), 1: parameters["ring_f1"], 2: 1344.0, 3: 1658.0}
+        self.cap = parameters["ring_band_cap"]
+        self.gain = parameters["ring_dac_gain"]
+        given = {b: parameters[f"ring_b{b}"] for b in range(cells.BANDS) if f"ring_b{b}" in parameters}
+        self.band = {}
+        for b in range(cells.BANDS):
+            below = [k for k in given if k < b]
+            above = [k for k in given if k > b]
+            if b in given:
+                self.band[b] = given[b]
+            elif below and above:
+                low, high = max(below), min(above)
+                self.band[b] = 1 / (1 / given[low] + (1 / given[high] - 1 / given[low]) * (b - low) / (high - low))
+            elif below or above:
+                near = max(below) if below else min(above)
+                self.band[b] = given[near] * (1 + self.cap * (cells.BANDS - 1 - near)) / (
+                    1 + self.cap * (cells.BANDS - 1 - b))
+            else:
+                self.band[b] = self.top[1] / (1 + self.cap * (cells.BANDS - 1 - b))
+
+    def freq(self, range_code, band, code):
+        return self.band[band] * self.top[range_code] / self.top[1] * (1 + self.gain * (code - 512))
+
+    def code_for(self, f_mhz, range_code, band):
+        mid = self.freq(range_code, band, 512)
+        return 512 + int((f_mhz / mid - 1) / self.gain + (0.5 if f_mhz >= mid else -0.5))
+
+    def band_in(self, f_mhz, range_code):
+        return min(range(cells.BANDS), key=lambda b: abs(self.freq(range_code, b, 512) / f_mhz - 1))
+
+    def in_dac(self, f_mhz, range_code):
+        return 0 <= self.code_for(f_mhz, range_code, self.band_in(f_mhz, range_code)) <= 1023
+
+    def whole_range(self, range_code):
+        return all(self.in_dac(n * FREF / 1e6, range_code) for n in range(12, 21))
+
+    def range_for(self, f_mhz):
+        """Range 1 if it reaches every N inside the DAC, else the lowest range that does,
+        else the lowest range that reaches this frequency, as the logic bench picks it."""
+        for range_code in (1, 0, 2, 3):
+            if self.whole_range(range_code):
+                return range_code
+        reaching = [r for r in range(4) if self.in_dac(f_mhz, r)]
+        return reaching[0] if reaching else 1
+
+
+def curve_parameters(curves, beta):
+    """Curve points for the model, moved from the early decision to the middle of early and late."""
+    parameters = {}
+    for (range_code, band), freqs in sorted(curves.items()):
+        fits.check_curve(CURVE_CODES, freqs, f"range {range_code} band {band}")
+        for code, f in zip(CURVE_CODES, freqs):
+            parameters[f"ring_r{range_code}_b{band}_c{code}"] = f / (1 - beta) / 1e6
+    return parameters
+
+
+def nearest_band(curves, range_code, f_hz):
+    """Measured band of a range whose frequency at code 512 is nearest f."""
+    middle = CURVE_CODES.index(512)
+    bands = [band for (r, band) in curves if r == range_code]
+    if not bands:
+        raise BenchError(f"model fit: no band of range {range_code} is measured")
+    return min(bands, key=lambda band: abs(curves[(range_code, band)][middle] / f_hz - 1))
+
+
+def table_entries(curves, ranges, beta):
+    """Range, band and code of each N from the transistor curves: the measured band nearest
+    N x 50 MHz at code 512, and the code at which its curve gives N x 50 MHz."""
+    entries = {}
+    for n, range_code in sorted(ranges.items()):
+        target = n * FREF
+        band = nearest_band(curves, range_code, target)
+        freqs = [f / (1 - beta) for f in curves[(range_code, band)]]
+        code = round(fits.curve_code(CURVE_CODES, freqs, target))
+        if not 0 <= code < 1 << cells.DAC_BITS:
+            raise BenchError(f"model fit: N = {n} needs code {code} in band {band} of range {range_code}, "
+                             f"outside the DAC")
+        entries.update({f"table_range_{n}": range_code, f"table_band_{n}": band, f"table_code_{n}": code})
+    return entries
+
+
+def switch_time(time, values, vdd, after):
+    """First time after `after` at which a logic net crosses half the supply."""
+    time, values = fits.check_samples(time, values, "switch")
+    later = time > after
+    side = values[later] > vdd / 2
+    moved = np.flatnonzero(side != side[0])
+    if not moved.size:
+        raise BenchError(f"no switch after {after * 1e9:.2f} ns")
+    index = np.flatnonzero(later)[moved[0]]
+    share = (vdd / 2 - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def between(periods, start, stop):
+    """Periods that lie wholly between start and stop."""
+    keep = (periods["start"] >= start) & (periods["stop"] <= stop)
+    return {key: value[keep] for key, value in periods.items()}
+
+
+def fit_path(periods, key, switch, what, terms=TERMS):
+    try:
+        return fits.step_response(periods["start"], periods["stop"], periods[key], switch, terms=terms)
+    except fits.FitError as error:
+        raise BenchError(f"model fit: {what}: {error}") from error
+
+
+def lag_figures(band_wave, path_wave, band_bits, code_bits, vdd):
+    """Each path's step response: band, short opening, DAC code and decision."""
+    time, columns = measure.read_waveform(band_wave)
+    check_start(band_wave, columns, vdd)
+    edges = fits.rising_edges(time, measure.pick(columns, "v(op0)", band_wave)
+                              - measure.pick(columns, "v(on0)", band_wave))
+    switch = switch_time(time, measure.pick(columns, f"v({band_bits[0]})", band_wave), vdd, BAND_SWITCH_NS * 1e-9)
+    periods = between(fits.period_means(edges), MEASURE_FROM_NS * 1e-9, BAND_STOP_NS * 1e-9)
+    lags = {"band": fit_path(periods, "freq", switch, "band step")}
+
+    time, columns = measure.read_waveform(path_wave)
+    check_start(path_wave, columns, vdd)
+    edges = fits.rising_edges(time, measure.pick(columns, "v(op0)", path_wave)
+                              - measure.pick(columns, "v(on0)", path_wave))
+    opened = switch_time(time, measure.pick(columns, "v(wake)", path_wave), vdd, SHORT_OPEN_NS * 1e-9)
+    stepped = switch_time(time, measure.pick(columns, f"v({code_bits[0]})", path_wave), vdd, CODE_SWITCH_NS * 1e-9)
+    turned = switch_time(time, measure.pick(columns, "v(late)", path_wave), vdd, FAST_SWITCH_NS * 1e-9)
+    fref = measure.pick(columns, f"v({cells.RING_INNER['fref']})", path_wave)
+    itail = measure.pick(columns, "i(vsense_itail)", path_wave)
+    fast = measure.pick(columns, "i(vsense_fast)", path_wave)
+    periods = fits.period_means(edges)
+    periods["fref"] = fits.period_means(edges, time, fref)["mean"]
+    periods["itail"] = fits.period_means(edges, time, itail)["mean"]
+    periods["fast"] = fits.period_means(edges, time, fast)["mean"]
+
+    # The opening of the shorts may leave no step above the scatter, which is
+    # then taken as the mean change with no lag
+    window = between(periods, SHORT_BEFORE_NS * 1e-9, stepped)
+    try:
+        lags["short"] = fits.step_response(window["start"], window["stop"], window["freq"], opened,
+                                           before_last=SHORT_BEFORE_PERIODS, terms=TERMS)
+    except fits.FitError as error:
+        before = window["freq"][window["stop"] <= opened][-SHORT_BEFORE_PERIODS:]
+        after = window["freq"][window["start"] >= opened + 0.5 * (stepped - opened)]
+        if before.size < 3 or after.size < 3:
+            raise BenchError(f"model fit: short opening: {error}") from error
+        lags["short"] = {"before": float(np.mean(before)), "change": float(np.mean(after) - np.mean(before)),
+                         "shares": [0.0] * TERMS, "taus": [0.0] * TERMS, "rms": float(np.std(after)),
+                         "scatter": float(np.std(before))}
+        note(f"model: short opening: {error}; taken as a step of "
+             f"{lags['short']['change'] / lags['short']['before'] * 1e6:.1f} ppm with no lag")
+    window = between(periods, stepped - 0.5 * (stepped - opened), turned)
+    lags["dac"] = fit_path(window, "freq", stepped, "DAC step")
+    lags["itail"] = fit_path(window, "itail", stepped, "itail after the DAC step")
+    window = between(periods, stepped + 0.5 * (turned - stepped), time[-1])
+    lags["fast"] = fit_path(window, "fref", turned, "fref after the decision")
+    lags["fast_port"] = fit_path(window, "fast", turned, "fast port after the decision")
+    return lags
+
+
+def lag_parameters(lags):
+    """The model's lag plusargs from the fitted step responses."""
+    parameters = {}
+    for path in ("band", "dac", "fast", "short"):
+        fit = lags[path]
+        for index, (tau, share) in enumerate(zip(fit["taus"], fit["shares"])):
+            term = str(index + 1) if index else ""
+            parameters.update({f"ring_{path}_tau{term}_ns": tau * 1e9, f"ring_{path}_lag{term}": share})
+    parameters["ring_short_step"] = lags["short"]["change"] / lags["short"]["before"]
+    return parameters
+
+
+def changed_nets(before, after):
+    nets = [net for net in before if before[net] != after[net]]
+    if not nets:
+        raise BenchError("model fit: the step changes no input")
+    return nets
+
+
+def fit_models(bench):
+    """Every model parameter at the bench's corner: the search and tuning runs, the
+    curves of the bands that the table uses and each path's lag. Returns the
+    parameters (model plusargs, table entries and fit_ figures) and the tuning gains."""
+    band, code = bench.search()
+    gain = bench.tuning(band, code, held=bench.env["corner"] in ESTIMATE_CORNERS)
+    gain["band"] = band
+    note(f"model: band {band} code {gain['code']}, {gain['lsb_hz'] / 1e3:.2f} kHz a code, "
+         f"{gain['hz_per_a'] / 1e12:.4f} MHz/uA on itail, beta {gain['beta_s'] * 1e12:.3f} ps")
+    parameters = fit_ring(bench.measured, gain, bench.low_range_ratio)
+    beta = gain["beta_s"] * FREF
+
+    # Curves of each N's band and its neighbours, in the range calibration picks
+    smooth = SmoothRing(parameters)
+    ranges = {n: smooth.range_for(n * FREF / 1e6) for n in sorted(set(CURVE_NS) | set(TABLE_NS))}
+    curves = {}
+    wanted = {(ranges[n], b) for n in CURVE_NS
+              for b in range(smooth.band_in(n * FREF / 1e6, ranges[n]) - 1,
+                             smooth.band_in(n * FREF / 1e6, ranges[n]) + 2) if 0 <= b < cells.BANDS}
+    for _ in range(3):
+        curves.update(bench.curves(sorted(wanted)))
+        wanted = set()
+        for n in CURVE_NS:
+            nearest = nearest_band(curves, ranges[n], n * FREF)
+            wanted |= {(ranges[n], b) for b in (nearest - 1, nearest + 1)
+                       if 0 <= b < cells.BANDS and (ranges[n], b) not in curves}
+        if not wanted:
+            break
+    else:
+        raise BenchError("model fit: the bands nearest the targets keep moving")
+    parameters.update(curve_parameters(curves, beta))
+    entries = table_entries(curves, ranges, beta)
+    parameters.update(entries)
+
+    # Lags at the step's bands and at N = 20's setting
+    range_code = entries[f"table_range_{STEP_TO_N}"]
+    band_from, band_to = entries[f"table_band_{STEP_FROM_N}"], entries[f"table_band_{STEP_TO_N}"]
+    if entries[f"table_range_{STEP_FROM_N}"] != range_code:
+        note(f"model: N = {STEP_FROM_N} and {STEP_TO_N} lie in different ranges; the band step runs in "
+             f"range {range_code}")
+    if band_from == band_to:
+        band_from = band_to - 1 if band_to > 0 else band_to + 1
+    band_wave, path_wave, (low, high) = bench.lag_runs(range_code, band_from, band_to, band_to,
+                                                        entries[f"table_code_{STEP_TO_N}"])
+    band_bits = changed_nets(cells.band_levels(band_from, range_code), cells.band_levels(band_to, range_code))
+    code_bits = changed_nets(cells.dac_levels(low), cells.dac_levels(high))
+    lags = lag_figures(band_wave, path_wave, band_bits, code_bits, bench.vdd)
+    for path, fit in lags.items():
+        note(f"model: {path} step {fit['change'] / fit['before'] * 100:+.4f}% of {fit['before']:.6g}, "
+             f"lag shares {', '.join(f'{share:.4f}' for share in fit['shares'])}, tau "
+             f"{', '.join(f'{tau * 1e9:.4f}' for tau in fit['taus'])} ns, rms {fit['rms']:.3g} against "
+             f"{fit['scatter']:.3g} before")
+        parameters[f"fit_{path}_step_pct"] = fit["change"] / fit["before"] * 100
+    parameters["fit_itail_tau_ns"] = lags["itail"]["taus"][0] * 1e9
+    parameters["fit_fast_port_tau_ns"] = lags["fast_port"]["taus"][0] * 1e9
+    parameters.update(lag_parameters(lags))
+    return parameters, gain
+
+
+def model_plusargs(parameters):
+    """Plusargs of the model loop from the fitted parameters; fit_ figures stay out."""
+    return [f"+{key}={value:.6g}" if isinstance(value, float) else f"+{key}={value}"
+            for key, value in parameters.items() if not key.startswith("fit_")]
+
+
 def parse_model_figures(text):
     """The model loop's three figures, each printed once."""
     figures = {}
@@ -728,8 +1084,7 @@ def parse_model_figures(text):
 
 def model_loop(env, parameters):
     """The logic closed around the fitted models in Icarus: the step and the wakes."""
-    plusargs = ["+bench=model"] + [f"+{key}={value:.6g}" for key, value in parameters.items()
-                                   if not key.startswith("fit_")]
+    plusargs = ["+bench=model"] + model_plusargs(parameters)
     note("model: logic around the fitted models, " + " ".join(plusargs[1:]))
     text = logic_run.simulate("tb_model", logic_run.LOOP_SOURCES, env["dir"], plusargs)
     for line in text.splitlines():
@@ -743,16 +1098,9 @@ def main():
     bench = Bench(env)
     note(f"model: block models fitted at {env['corner']} on the schematic netlists in {env['netlist']}")
 
-    # Band, code and tuning gains near the target
-    band, code = bench.search()
-    gain = bench.tuning(band, code)
-    gain["band"] = band
-    code = gain["code"]
-    note(f"model: band {band} code {code}, {gain['lsb_hz'] / 1e3:.2f} kHz a code, "
-         f"{gain['hz_per_a'] / 1e12:.4f} MHz/uA on itail, beta {gain['beta_s'] * 1e12:.3f} ps")
-
     # Block models at this corner, then the model loop
-    parameters = fit_ring(bench.measured, gain, bench.low_range_ratio)
+    parameters, gain = fit_models(bench)
+    band, code = gain["band"], gain["code"]
     for key, value in parameters.items():
         print(f"{key} = {value:.6g}")
     figures = model_loop(env, parameters)
@@ -762,7 +1110,7 @@ def main():
 
     if env["corner"] not in ESTIMATE_CORNERS:
         note(f"model: no random-jitter estimate at {env['corner']}; its row is held at tt")
-        print(f"model_cpu_s = {bench.cpu:.1f}")
+        print(f"model_cpu_s = {cpu_seconds():.1f}")
         return
     note(f"model: random-jitter estimate at {env['corner']} from simulated sensitivities and device noise")
 
@@ -862,7 +1210,13 @@ def main():
     print(f"itail_noise_pa_1mhz = {math.sqrt(chain['itail'](1e6)) * 1e12:.2f}")
     print(f"nref_noise_pa_1mhz = {math.sqrt(chain['nref'](1e6)) * 1e12:.2f}")
     print(f"reference_detector_fs = {reference_rms * 1e15:.1f}")
-    print(f"model_cpu_s = {bench.cpu:.1f}")
+    print(f"model_cpu_s = {cpu_seconds():.1f}")
+
+
+def cpu_seconds():
+    """CPU time of every ngspice and Icarus run of the bench."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def write_plot(grid, densities, carrier, folder, picture):
