@@ -62,27 +62,22 @@ def window_frequency(edges, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def _lag_shape(start, stop, switch, tau):
-    """Mean of exp(-(t - switch) / tau) after the switch over each period, zero before it."""
-    if tau <= 0:
-        return np.zeros_like(start)
-    begin = np.maximum(start, switch)
-    return tau / (stop - start) * np.exp(-(begin - switch) / tau) * -np.expm1(-(stop - begin) / tau)
+def _solve(elapsed, phase, taus, fixed_share=False):
+    """Least-squares change and lag shares for given time constants, fitted to the phase.
 
-
-def _solve(start, stop, rise, switch, taus, fixed_share=False):
-    """Least-squares change and lagged parts for given time constants; fixed_share holds one part at the whole change."""
-    after = (stop - np.maximum(start, switch)) / (stop - start)
-    shapes = [_lag_shape(start, stop, switch, tau) for tau in taus]
+    The phase after the switch is change (t - sum share_k tau_k (1 - exp(-t / tau_k))).
+    fixed_share holds one share at 1.
+    """
+    lost = [tau * -np.expm1(-elapsed / tau) if tau > 0 else np.zeros_like(elapsed) for tau in taus]
     if fixed_share:
-        basis = after - shapes[0]
-        change = float(basis @ rise / (basis @ basis))
-        return float(np.sum((rise - change * basis) ** 2)), change, [1.0]
-    basis = np.column_stack([after] + shapes)
-    coefficients, *_ = np.linalg.lstsq(basis, rise, rcond=None)
-    residual = float(np.sum((rise - basis @ coefficients) ** 2))
+        basis = elapsed - lost[0]
+        change = float(basis @ phase / (basis @ basis))
+        return float(np.sum((phase - change * basis) ** 2)), change, [1.0]
+    basis = np.column_stack([elapsed] + [-part for part in lost])
+    coefficients, *_ = np.linalg.lstsq(basis, phase, rcond=None)
+    residual = float(np.sum((phase - basis @ coefficients) ** 2))
     change = float(coefficients[0])
-    shares = [-float(q) / change if change else 0.0 for q in coefficients[1:]]
+    shares = [float(q) / change if change else 0.0 for q in coefficients[1:]]
     return residual, change, shares
 
 
@@ -103,13 +98,17 @@ def _golden(cost, low, high, rounds=50):
 # A fit whose settled change is under this many times the scatter before the
 # switch has no step to fit
 LEAST_STEP_NOISE = 10.0
-# A further time constant is tried only where the fit leaves an rms error
-# above 0.1% of the change, and kept where it cuts the residual by a fifth
+# A further time constant is tried only where the fit leaves an rms phase
+# error above 0.1% of the change over one period, and kept where it cuts the
+# residual by a fifth
 MORE_TERMS_FLOOR = 1e-3
 MORE_TERMS_GAIN = 1.25
 MOST_TERMS = 3
 GRID = 120
 REFINED_SETS = 5
+# Further terms must settle within the run, three time constants at least,
+# since a slow pair of opposite shares would only describe its window
+SETTLED_SPANS = 3
 REFINE_ROUNDS = 5
 # A share far above the whole step only fits the shape within one period,
 # which the periods cannot show
@@ -121,13 +120,16 @@ def step_response(start, stop, values, switch, before_min=3, after_min=6, before
 
     The values are means over the periods [start, stop). The response is
     before + change (1 - sum share_k exp(-(t - switch) / tau_k)) with up to
-    `terms` terms. Time constants start at a tenth of a period, and a single
+    `terms` terms, fitted to its integral at the end of every period (the
+    phase, for a frequency), since the loop sees the phase that a lag costs
+    and not its shape within a period. Time constants start at a tenth of a period, and a single
     share is held at most 1, since a longer lag with a share above 1 fits a
     response shorter than one period equally well. Further terms keep each
-    share within SHARE_LIMIT. The period that holds the switch counts with
+    share within SHARE_LIMIT and their time constants within a third of the
+    time after the switch. The period that holds the switch counts with
     its part after the switch, so that a lag within it still shows in the
     phase. `before_last` takes the level before the switch from that many
-    periods only. The result lists the terms by time constant, padded with
+    periods only. The rms error is that of the phase. The result lists the terms by time constant, padded with
     zeros to `terms`.
     """
     start = np.asarray(start, dtype=float)
@@ -152,15 +154,22 @@ def step_response(start, stop, values, switch, before_min=3, after_min=6, before
     level = float(np.mean(before))
     start, stop, rise = start[after], stop[after], values[after] - level
     span = stop[-1] - switch
+
+    # Phase (the integral of the change) at the end of every period; the
+    # period that holds the switch adds its whole change, which the model
+    # has only from the switch on
+    elapsed = stop - switch
+    phase = np.cumsum(rise * (stop - start))
+    floor = MORE_TERMS_FLOOR * float(np.mean(stop - start))
     taus = np.geomspace(0.1 * (stop[-1] - start[-1]), 3 * span, GRID)
 
     # One term: coarse grid, then a golden-section search about the best point
     def single(fixed):
-        costs = [_solve(start, stop, rise, switch, [tau], fixed)[0] for tau in taus]
+        costs = [_solve(elapsed, phase, [tau], fixed)[0] for tau in taus]
         index = int(np.argmin(costs))
-        tau = _golden(lambda t: _solve(start, stop, rise, switch, [t], fixed)[0],
+        tau = _golden(lambda t: _solve(elapsed, phase, [t], fixed)[0],
                       taus[max(index - 1, 0)], taus[min(index + 1, GRID - 1)])
-        return (*_solve(start, stop, rise, switch, [tau], fixed), [tau], index == GRID - 1)
+        return (*_solve(elapsed, phase, [tau], fixed), [tau], index == GRID - 1)
 
     residual, change, shares, found, at_top = single(False)
     if shares[0] > 1.0:
@@ -169,14 +178,16 @@ def step_response(start, stop, values, switch, before_min=3, after_min=6, before
     # More terms: every set on a coarser grid, then each refined in turn,
     # within the share limits
     def bounded(chosen):
-        fitted = _solve(start, stop, rise, switch, chosen)
+        if max(chosen) > span / SETTLED_SPANS:
+            return math.inf
+        fitted = _solve(elapsed, phase, chosen)
         if abs(sum(fitted[2])) > SHARE_LIMIT or any(abs(share) > SHARE_LIMIT for share in fitted[2]):
             return math.inf
         return fitted[0]
 
-    coarse = taus[::6]
+    coarse = taus[taus <= span / SETTLED_SPANS][::6]
     for count in range(2, terms + 1):
-        if rise.size < 4 * count or math.sqrt(residual / rise.size) <= MORE_TERMS_FLOOR * abs(change):
+        if rise.size < 4 * count or math.sqrt(residual / rise.size) <= floor * abs(change):
             break
         sets = list(itertools.combinations(coarse, count))
         costs = [bounded(chosen) for chosen in sets]
@@ -200,9 +211,9 @@ def step_response(start, stop, values, switch, before_min=3, after_min=6, before
                 best = chosen
         chosen = best
         chosen.sort()
-        if bounded(chosen) * MORE_TERMS_GAIN >= residual or chosen[-1] >= taus[-1]:
+        if bounded(chosen) * MORE_TERMS_GAIN >= residual:
             break
-        residual, change, shares = _solve(start, stop, rise, switch, chosen)
+        residual, change, shares = _solve(elapsed, phase, chosen)
         found, at_top = chosen, False
 
     scatter = float(np.std(before))

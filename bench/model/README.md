@@ -26,6 +26,16 @@ from the switch on. The period that holds the switch counts with its part after 
 
 The ring model (`model/wandl_ring_model.sv`) applies each path's step in log frequency at once and leaves each lag share of it behind as a deficit that decays with its time constant. A half period runs at the deficits' mean over the previous half period, so a lag of a fraction of a period costs the right phase. Opening the short moves the frequency by `ring_short_step` until it closes again. Every lag plusarg defaults to zero, and zero time constants or shares are a legal setting (no lag).
 
+Besides the plusargs, the bench prints these figures of the fit:
+
+| Figure | Meaning |
+|---|---|
+| `fit_worst_pct` | largest distance of a searched band from the smooth curve |
+| `fit_<path>_step_pct` | step of each fitted response, relative to its level before the switch (`band`, `short`, `dac`, `itail`, `fast`, `fast_port`) |
+| `fit_itail_tau_ns`, `fit_fast_port_tau_ns` | first time constant of `itail` after the DAC step and of the fast port's current after the decision |
+| `step_error_pct`, `step_overshoot_pct` | largest frequency error from the 10th divided period after the step from N = 16 to 20, and its overshoot |
+| `wake_lock_cycles` | worst wake over eight release phases at N = 12 and 20: reference cycles until the phase error stays within 50 ps |
+
 ## Using the fit in another bench
 
 `fit_models(bench)` in `bench/model/run.py` runs steps 1 to 5 on a `Bench` made from the corner's environment and returns the parameters with the tuning gains. `model_plusargs(parameters)` turns the parameters into the model's plusargs (`fit_` figures stay out). Both are the whole interface, so a bench that compares the model with the transistors imports them rather than fitting again in its own way. The step-response and curve functions are in `bench/model/fits.py`.
