@@ -235,10 +235,18 @@ def test_smooth_ring_picks_range_one_when_it_reaches_every_n():
     smooth = model_run.SmoothRing({"ring_f1": 1159.0, "ring_band_cap": 0.0331, "ring_dac_gain": 7.1e-5})
     assert smooth.range_for(600.0) == 1
     assert smooth.band_in(1000.0, 1) == 26
-    # A range 1 that starts above 600 MHz and a range 0 that ends below
-    # 1000 MHz leave each N the lowest range that reaches it
+    # A range 1 that starts above 600 MHz leaves 600 MHz to range 0, and a
+    # range 0 measured at its ends decides where it stops
     narrow = model_run.SmoothRing({"ring_f1": 1400.0, "ring_f0": 840.0, "ring_band_cap": 0.0331,
                                    "ring_dac_gain": 7.1e-5})
     assert not narrow.whole_range(1) and not narrow.whole_range(0)
     assert narrow.range_for(1000.0) == 1
     assert narrow.range_for(600.0) == 0
+    measured = model_run.SmoothRing({"ring_f1": 1400.0, "ring_f0": 840.0, "ring_band_cap": 0.0331,
+                                     "ring_dac_gain": 7.1e-5}, {0: 315.0, 31: 560.0})
+    with pytest.raises(BenchError):
+        measured.range_for(600.0)
+    assert measured.band_in(500.0, 0) == 26
+    with pytest.raises(BenchError):
+        model_run.SmoothRing({"ring_f1": 1400.0, "ring_band_cap": 0.0331, "ring_dac_gain": 7.1e-5},
+                             {0: 560.0, 31: 315.0})

@@ -63,6 +63,10 @@ VBP_STEP_V = 0.01
 # range for the Ns that range 1 does not reach inside the DAC (N = 12 at ff_cold)
 LOW_RANGE = 0
 LOW_RANGE_BAND = 0
+# Range 0 does not follow range 1 scaled (its top band ran at 770 MHz at
+# ff_cold where the scaled curve put it near 1000 MHz), so its bottom and
+# top bands place its bands for the choice of range
+LOW_RANGE_BANDS = (0, 31)
 
 # Curves and lags run at the loop decks' step, so that they compare with the
 # transistor loop
@@ -74,6 +78,8 @@ CURVE_STOP_NS = 44.0
 # Bands of these N, and their neighbours, get measured curves
 CURVE_NS = (12, 16, 19, 20)
 TABLE_NS = (12, 16, 19, 20)
+# Rounds of neighbours added where the nearest measured band is at the edge
+CURVE_ROUNDS = 4
 STEP_FROM_N, STEP_TO_N = 16, 20
 
 # Band step from N = 16's band to N = 20's at code 512
@@ -326,12 +332,16 @@ class Bench:
                     note(f"model: band {band:2d} at code 512: {measured[band] / 1e6:.2f} MHz")
 
         measure_bands(list(SEARCH_BANDS))
-        deck, (wave,) = self.ring_runs("search_low_range", "lower range", [
-            (f"r{LOW_RANGE}b{LOW_RANGE_BAND:02d}", LOW_RANGE_BAND, 512, "early", LOW_RANGE)], SEARCH_STEP_PS, stop)
+        deck, waves = self.ring_runs("search_low_range", "lower range", [
+            (f"r{LOW_RANGE}b{band:02d}", band, 512, "early", LOW_RANGE) for band in LOW_RANGE_BANDS],
+            SEARCH_STEP_PS, stop)
         self.run([deck])
-        self.low_range_ratio = self.ring_figures(wave)["freq"] / measured[LOW_RANGE_BAND]
-        note(f"model: band {LOW_RANGE_BAND} at code 512 in range {LOW_RANGE}: "
-             f"{self.low_range_ratio:.4f} of range {cells.RANGE}")
+        self.low_range = {band: self.ring_figures(wave)["freq"] for band, wave in zip(LOW_RANGE_BANDS, waves)}
+        self.low_range_ratio = self.low_range[LOW_RANGE_BAND] / measured[LOW_RANGE_BAND]
+        for band, freq in self.low_range.items():
+            note(f"model: band {band} at code 512 in range {LOW_RANGE}: {freq / 1e6:.2f} MHz")
+        note(f"model: band {LOW_RANGE_BAND} of range {LOW_RANGE} runs at {self.low_range_ratio:.4f} of range "
+             f"{cells.RANGE}")
         for _ in range(3):
             below = [b for b, f in measured.items() if f <= TARGET_HZ]
             above = [b for b, f in measured.items() if f > TARGET_HZ]
@@ -822,8 +832,16 @@ def fit_ring(measured, gain, low_range_ratio=None):
 class SmoothRing:
     """The ring model's bands from the search fit, as the model fills them, for the choice of range and band."""
 
-    def __init__(self, parameters):
+    def __init__(self, parameters, low_range=None):
         self.top = {0: parameters.get("ring_f0", 794.0), 1: parameters["ring_f1"], 2: 1344.0, 3: 1658.0}
+        self.low = None
+        if low_range is not None:
+            # 1/f linear in the band through range 0's bottom and top bands, in MHz
+            if set(low_range) != {0, cells.BANDS - 1} or not 0 < low_range[0] < low_range[cells.BANDS - 1]:
+                raise BenchError("model fit: range 0 needs its bottom band below its top band")
+            top = low_range[cells.BANDS - 1]
+            cap = (top / low_range[0] - 1) / (cells.BANDS - 1)
+            self.low = {b: top / (1 + cap * (cells.BANDS - 1 - b)) for b in range(cells.BANDS)}
         self.cap = parameters["ring_band_cap"]
         self.gain = parameters["ring_dac_gain"]
         given = {b: parameters[f"ring_b{b}"] for b in range(cells.BANDS) if f"ring_b{b}" in parameters}
@@ -844,6 +862,8 @@ class SmoothRing:
                 self.band[b] = self.top[1] / (1 + self.cap * (cells.BANDS - 1 - b))
 
     def freq(self, range_code, band, code):
+        if range_code == LOW_RANGE and self.low is not None:
+            return self.low[band] * (1 + self.gain * (code - 512))
         return self.band[band] * self.top[range_code] / self.top[1] * (1 + self.gain * (code - 512))
 
     def code_for(self, f_mhz, range_code, band):
@@ -860,13 +880,14 @@ class SmoothRing:
         return all(self.in_dac(n * FREF / 1e6, range_code) for n in range(12, 21))
 
     def range_for(self, f_mhz):
-        """Range 1 if it reaches every N inside the DAC, else the lowest range that does,
-        else the lowest range that reaches this frequency, as the logic bench picks it."""
-        for range_code in (1, 0, 2, 3):
-            if self.whole_range(range_code):
-                return range_code
+        """Range 1 where it reaches the frequency inside the DAC, else the lowest range
+        that does, so that the step between N that range 1 reaches keeps its range."""
+        if self.in_dac(f_mhz, cells.RANGE):
+            return cells.RANGE
         reaching = [r for r in range(4) if self.in_dac(f_mhz, r)]
-        return reaching[0] if reaching else 1
+        if not reaching:
+            raise BenchError(f"model fit: no range reaches {f_mhz:.1f} MHz inside the DAC")
+        return reaching[0]
 
 
 def curve_parameters(curves, beta):
@@ -1012,13 +1033,13 @@ def fit_models(bench):
     beta = gain["beta_s"] * FREF
 
     # Curves of each N's band and its neighbours, in the range calibration picks
-    smooth = SmoothRing(parameters)
+    smooth = SmoothRing(parameters, {band: freq / (1 - beta) / 1e6 for band, freq in bench.low_range.items()})
     ranges = {n: smooth.range_for(n * FREF / 1e6) for n in sorted(set(CURVE_NS) | set(TABLE_NS))}
     curves = {}
     wanted = {(ranges[n], b) for n in CURVE_NS
               for b in range(smooth.band_in(n * FREF / 1e6, ranges[n]) - 1,
                              smooth.band_in(n * FREF / 1e6, ranges[n]) + 2) if 0 <= b < cells.BANDS}
-    for _ in range(3):
+    for _ in range(CURVE_ROUNDS):
         curves.update(bench.curves(sorted(wanted)))
         wanted = set()
         for n in CURVE_NS:

@@ -10,13 +10,13 @@ Every transistor run goes through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` of th
 
 The oscillator deck (below) runs with its logic levels from sources through kit buffers. A level that changes within a run steps 100 ps after its source's breakpoint.
 
-1. Search. The ring's frequency at code 512 is measured in a few bands of range 1 (20 ps step), and the band nearest 1000 MHz is chosen. One more run measures band 0 in range 0. A smooth curve through these bands, f = F / (1 + c (31 - band)), places the bands that are not measured.
+1. Search. The ring's frequency at code 512 is measured in a few bands of range 1 (20 ps step), and the band nearest 1000 MHz is chosen. One more deck measures bands 0 and 31 in range 0. A smooth curve through the bands of each range, f = F / (1 + c (31 - band)), places the bands that are not measured.
 2. Tuning gains. Short runs give the DAC step (codes 32 either side of the guess), the gain in `itail` and the proportional step β between early and late. At tt three more hold `vbp` for the noise estimate (step 5).
-3. Tuning curves. For N = 12, 16, 19 and 20 the range that calibration picks (below) and the band nearest N x 50 MHz at code 512 are found on the smooth curve. That band and both neighbours are measured at codes 256, 512 and 768 in one run each, the code stepping at 20 and 32 ns and each frequency taken over whole periods from 4 ns after its step. Where the measured band nearest the target has a neighbour not yet measured, that band is run too. The points are moved from the early decision to the middle of early and late by 1 - β fref.
+3. Tuning curves. For N = 12, 16, 19 and 20 the range (below) and the band nearest N x 50 MHz at code 512 are found on the smooth curve. That band and both neighbours are measured at codes 256, 512 and 768 in one run each, the code stepping at 20 and 32 ns and each frequency taken over whole periods from 4 ns after its step. Where the measured band nearest the target has a neighbour not yet measured, that band is run too. The points are moved from the early decision to the middle of early and late by 1 - β fref.
 4. Table. The entry of each of these N is the measured band nearest N x 50 MHz at code 512, with the code at which its measured curve gives N x 50 MHz (linear between the measured codes). The model loop trains its table with these entries, so a model curve that differs from the transistor curve shows in `step_error_pct`.
 5. Lags. Two runs at 10 ps, the loop decks' step, give each path's step response. The first steps the band from N = 16's entry to N = 20's at code 512. The second starts with the filter shorts closed (`wake` high), opens them at 18 ns, steps the code by 128 about N = 20's entry at 32 ns and turns the decision from early to late at 50 ns. The switch time is where the driving net crosses half the supply.
 
-The range that calibration picks is range 1 if it reaches every N from 12 to 20 inside the DAC, else the lowest range that does, and with no such range each N takes the lowest range that reaches it. The bench stops if an entry falls outside the DAC.
+Each N is placed in range 1 where range 1 reaches it inside the DAC, else in the lowest range that does, so that the step between Ns that range 1 reaches keeps its range (the logic's table holds no range). At ff_cold this puts N = 12 in range 0. Range 0 is placed by its own bottom and top bands, because it does not follow range 1 scaled: at ff_cold its top band runs near 770 MHz, where range 1 scaled by band 0 would put it near 1000 MHz. The bench stops if an entry falls outside the DAC.
 
 Each step response is fitted as the mean over every ring period of
 
