@@ -2,8 +2,8 @@
 
     // The model bench gives the range, band and code at which the measured
     // transistor curves put N x 50 MHz, so that a model curve that differs
-    // from them shows in the step; the logic bench computes entries from the
-    // model itself
+    // from them shows in the step. The logic bench computes its entries from
+    // the model itself.
     int  table_range [12:20];
     int  table_band  [12:20];
     int  table_code  [12:20];

@@ -155,9 +155,9 @@ def step_response(start, stop, values, switch, before_min=3, after_min=6, before
     start, stop, rise = start[after], stop[after], values[after] - level
     span = stop[-1] - switch
 
-    # Phase (the integral of the change) at the end of every period; the
+    # Phase (the integral of the change) at the end of every period. The
     # period that holds the switch adds its whole change, which the model
-    # has only from the switch on
+    # has only from the switch on.
     elapsed = stop - switch
     phase = np.cumsum(rise * (stop - start))
     floor = MORE_TERMS_FLOOR * float(np.mean(stop - start))

@@ -63,9 +63,8 @@ VBP_STEP_V = 0.01
 # range for the Ns that range 1 does not reach inside the DAC (N = 12 at ff_cold)
 LOW_RANGE = 0
 LOW_RANGE_BAND = 0
-# Range 0 does not follow range 1 scaled (its top band ran at 770 MHz at
-# ff_cold where the scaled curve put it near 1000 MHz), so its bottom and
-# top bands place its bands for the choice of range
+# Range 0 does not follow range 1 scaled, so its bottom and top bands place
+# its bands for the choice of range
 LOW_RANGE_BANDS = (0, 31)
 
 # Curves and lags run at the loop decks' step, so that they compare with the
@@ -1080,7 +1079,7 @@ def fit_models(bench):
 
 
 def model_plusargs(parameters):
-    """Plusargs of the model loop from the fitted parameters; fit_ figures stay out."""
+    """Plusargs of the model loop from the fitted parameters, without the fit_ figures."""
     return [f"+{key}={value:.6g}" if isinstance(value, float) else f"+{key}={value}"
             for key, value in parameters.items() if not key.startswith("fit_")]
 
