@@ -371,8 +371,8 @@ the closed-loop bench and its CPU time answer, and those that the quiet
 replica, the finer proportional steps and the random-jitter estimate answer
 (W1, W4, W15, Q2 and Q5), and those of the held standby, the divider's
 capture, the converter and the ring's ranges (W2, W3, W13, W14, W22 and
-W23). The others (W9 to W12, W16 to W19, Q1 and Q3) are repaired in later
-work and stand in ``signoff/pending`` until then.
+W23), and the model's lags (W9). The others (W10 to W12, W16 to W19, Q1 and
+Q3) are repaired in later work and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +435,29 @@ work and stand in ``signoff/pending`` until then.
        the start.
      - The CPU seconds that each bench prints, and the whole ``.ci/run``
        with its wall and CPU time, in the README.
+   * - W9
+     - major
+     - The model's step trained its table with the model's own code and
+       set band, range and code with no lag, so its step figures were
+       only quantisation. The ``model`` bench now measures, at its
+       corner, the tuning curves of the bands of N = 12, 16, 19 and 20
+       and their neighbours at codes 256, 512 and 768, and trains the
+       table from those transistor curves. It fits the step responses of
+       the band switch, the DAC code, the proportional path and the
+       opening of the filter shorts to the phase, with up to three time
+       constants each, and the ring model carries them. The band step
+       from N = 16's entry to N = 20's (26.35% at tt) costs most of its
+       phase within the first period, with lag shares of 2, -0.243 and
+       0.0505 at 0.256, 1.22 and 3.55 ns. The opening of the shorts moves
+       the ring by 0.0697% at tt (see the design failures).
+     - The ``model`` bench at tt, ss_hot and ff_cold (runs model_tt2 and
+       model_ff_cold3 of d3def22 and model_ss_hot2 of 537997e,
+       schematic): ``step_error_pct`` 0.0530, 0.0326 and 0.0620%,
+       ``wake_lock_cycles`` 711, 570 and 216.
+       ``tests/test_model_lags.py`` and ``tests/test_ring_model.py``
+       cover the fits and the model's lags. The ``agree`` bench, where a
+       model copy with its lags at zero must fail model_agreement, is
+       pending.
    * - W20
      - major
      - The behavioural oscillator of the settling run took phase kicks of

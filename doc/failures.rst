@@ -750,3 +750,18 @@ at tt, 20.2 mV at ss_hot and 23.3 mV at ff_cold, against 35.0, 39.3 and
 33.0 mV with the dumped fingers (``ring_range``). Note that the cut fingers'
 gate charge still moves when they switch, so the ring comes back 2.68 codes
 off 8 ns after the return to range 1 at ss_hot, against 1.12 codes before.
+
+Opening the filter shorts moves the ring
+----------------------------------------
+The logic closes the replica's and the DAC's filter shorts (``wake``) at an
+enable and a range change and opens them 128 reference cycles later. The
+opening injects charge into the filtered ``vbp``, and the ring then runs
+faster by 0.0697% at tt, 0.0416% at ss_hot and 0.0255% at ff_cold (the
+``model`` bench's fitted step of the opening, runs model_tt2 and
+model_ff_cold3 of d3def22 and model_ss_hot2 of 537997e, schematic). The
+filter returns ``vbp`` over tens of microseconds. At tt that is about 14 ps
+of phase a reference cycle against a proportional step of 1.95 ps, so after
+a wake the loop loses the phase again until the integral path has moved the
+code. The cell is not repaired yet. A charge-cancelling dummy on the
+filtered side of the short, or a slower opening edge, is the next step
+(``replica-short-kick`` in ``signoff/pending``).

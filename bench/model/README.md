@@ -8,7 +8,7 @@ Every transistor run goes through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` of th
 
 ## Fitted models
 
-The oscillator deck (below) runs with its logic levels from sources through kit buffers. A level that changes within a run steps 100 ps after its source's breakpoint.
+The oscillator deck (below) runs with its logic levels from sources through kit buffers. A level that changes within a run ramps over 100 ps at its source.
 
 1. Search. The ring's frequency at code 512 is measured in a few bands of range 1 (20 ps step), and the band nearest 1000 MHz is chosen. One more deck measures bands 0 and 31 in range 0. A smooth curve through the bands of each range, f = F / (1 + c (31 - band)), places the bands that are not measured.
 2. Tuning gains. Short runs give the DAC step (codes 32 either side of the guess), the gain in `itail` and the proportional step β between early and late. At tt three more hold `vbp` for the noise estimate (step 5).
@@ -16,13 +16,13 @@ The oscillator deck (below) runs with its logic levels from sources through kit 
 4. Table. The entry of each of these N is the measured band nearest N x 50 MHz at code 512, with the code at which its measured curve gives N x 50 MHz (linear between the measured codes). The model loop trains its table with these entries, so a model curve that differs from the transistor curve shows in `step_error_pct`.
 5. Lags. Two runs at 10 ps, the loop decks' step, give each path's step response. The first steps the band from N = 16's entry to N = 20's at code 512. The second starts with the filter shorts closed (`wake` high), opens them at 18 ns, steps the code by 128 about N = 20's entry at 32 ns and turns the decision from early to late at 50 ns. The switch time is where the driving net crosses half the supply.
 
-Each N is placed in range 1 where range 1 reaches it inside the DAC, else in the lowest range that does, so that the step between Ns that range 1 reaches keeps its range (the logic's table holds no range). At ff_cold this puts N = 12 in range 0. Range 0 is placed by its own bottom and top bands, because it does not follow range 1 scaled: at ff_cold its top band runs near 770 MHz, where range 1 scaled by band 0 would put it near 1000 MHz. The bench stops if an entry falls outside the DAC.
+Each N is placed in range 1 where range 1 reaches it inside the DAC, else in the lowest range that does, so that the step between Ns that range 1 reaches keeps its range (the logic's table holds no range). At ff_cold this puts N = 12 in range 0. Range 0 is placed by its own bottom and top bands, because it does not follow range 1 scaled: at ff_cold its band 31 runs at 766.52 MHz at code 512 (run model_ff_cold3, schematic), where range 1 scaled by their ratio at band 0 puts it near 662 MHz. The bench stops if an entry falls outside the DAC.
 
-Each step response is fitted as the mean over every ring period of
+Each step response is fitted as
 
-    before + change (1 - a1 exp(-t / tau1) - a2 exp(-t / tau2))
+    before + change (1 - a1 exp(-t / tau1) - a2 exp(-t / tau2) - a3 exp(-t / tau3))
 
-from the switch on. The period that holds the switch counts with its part after the switch, so a lag shorter than one period still shows through the phase it costs. The band, the DAC code and the short's opening are fitted on the ring's frequency, and the proportional path on `fref`, the gate of the ring's fast mirror, because β moves the frequency by only about 0.03%. A second term is kept where the first leaves an rms error above 0.1% of the change and the second cuts the residual by a fifth, with each share at most 2. Time constants start at a tenth of a period. The fit stops the bench if the change is within ten times the scatter before the switch, or if the response has not settled by the end of the run. The short's opening can be smaller than that, and it is then taken as the mean step with no lag, with a note in the log.
+from the switch on, through its integral at the end of every ring period (the phase, for the frequency), because the loop sees the phase that a lag costs and not its shape within a period. The period that holds the switch counts with its part after the switch, so a lag shorter than one period still shows. The band, the DAC code and the short's opening are fitted on the ring's frequency, and the proportional path on `fref`, the gate of the ring's fast mirror, because β moves the frequency by only about 0.03%. The fit starts with one term, whose share is held at most 1. A further term is tried where the rms phase error exceeds 0.1% of the change over one period, and it is kept where it cuts the residual by a fifth, with every share within ±2 and every time constant within a third of the time after the switch. Time constants start at a tenth of a period. The fit stops the bench if the change is within ten times the scatter before the switch, or if the response has not settled by the end of the run. The short's opening can be smaller than that, and it is then taken as the mean step with no lag, with a note in the log.
 
 The ring model (`model/wandl_ring_model.sv`) applies each path's step in log frequency at once and leaves each lag share of it behind as a deficit that decays with its time constant. A half period runs at the deficits' mean over the previous half period, so a lag of a fraction of a period costs the right phase. Opening the short moves the frequency by `ring_short_step` until it closes again. Every lag plusarg defaults to zero, and zero time constants or shares are a legal setting (no lag).
 
@@ -36,6 +36,25 @@ Besides the plusargs, the bench prints these figures of the fit:
 | `step_error_pct`, `step_overshoot_pct` | largest frequency error from the 10th divided period after the step from N = 16 to 20, and its overshoot |
 | `wake_lock_cycles` | worst wake over eight release phases at N = 12 and 20: reference cycles until the phase error stays within 50 ps |
 
+## Results
+
+The figures below come from the schematic netlists, in the runs `signoff sim signoff/wandl.toml model --corner C --out build/RUN` named in the table. Each lag is given as its shares and time constants, in the order of the time constants.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Run (commit) | model_tt2 (d3def22) | model_ss_hot2 (537997e) | model_ff_cold3 (d3def22) |
+| `step_error_pct` | 0.0530 | 0.0326 | 0.0620 |
+| `step_overshoot_pct` | 0.0530 | 0.0326 | 0.0620 |
+| `wake_lock_cycles` | 711 | 570 | 216 |
+| `rj_ps` | 4.878 | not run | not run |
+| `model_cpu_s` | 1608 | 977 | 1429 |
+| Band step from N = 16's entry to N = 20's | +26.352%: 2 at 0.256 ns, -0.243 at 1.22 ns, 0.0505 at 3.55 ns | +26.398%: 1.99 at 0.289 ns, 0.0054 at 11.2 ns | +25.017%: 2 at 0.337 ns, -1.3 at 1.22 ns, 0.389 at 3.56 ns |
+| DAC step of 128 codes | +0.862%: 1 at 1.44 ns | +0.612%: -2 at 0.0674 ns, 1.84 at 0.916 ns, -0.151 at 3.24 ns | +1.313%: -1.14 at 0.287 ns, 1.99 at 0.741 ns, 0.0578 at 5.69 ns |
+| Decision, on `fref` | +0.701%: 2 at 0.757 ns, -0.539 at 1.84 ns, 0.202 at 3.29 ns | +0.811%: 1 at 1.24 ns | +0.618%: -2 at 0.0243 ns, 1.97 at 0.543 ns, -0.0552 at 1.37 ns |
+| Opening of the shorts | +0.070%: -2.43 at 0.163 ns | +0.042%: -3.45 at 0.159 ns | +0.025%: -10.9 at 0.101 ns |
+
+Most of a band step's lag lies within its first period. The ring loses phase within the period that holds the switch and then overshoots for a period. The opening of the filter shorts speeds the ring up at once, and the model keeps that step until the shorts close again, so the integral path must take it up after every wake (see the design failures).
+
 ## Using the fit in another bench
 
 `fit_models(bench)` in `bench/model/run.py` runs steps 1 to 5 on a `Bench` made from the corner's environment and returns the parameters with the tuning gains. `model_plusargs(parameters)` turns the parameters into the model's plusargs (`fit_` figures stay out). Both are the whole interface, so a bench that compares the model with the transistors imports them rather than fitting again in its own way. The step-response and curve functions are in `bench/model/fits.py`.
@@ -45,11 +64,11 @@ Besides the plusargs, the bench prints these figures of the fit:
 | `ring_f0`, `ring_f1`, `ring_band_cap`, `ring_dac_gain`, `ring_b<band>` | smooth curve from the search, for bands without a measured curve |
 | `ring_r<range>_b<band>_c<code>` | measured curve point in MHz, at the middle of early and late |
 | `prop_beta_ps` | proportional step at kp = 0 |
-| `ring_<path>_tau_ns`, `ring_<path>_lag`, `ring_<path>_tau2_ns`, `ring_<path>_lag2` | time constants and lag shares of `band`, `dac`, `fast` and `short` |
+| `ring_<path>_tau_ns`, `ring_<path>_lag`, then `tau2_ns`, `lag2`, `tau3_ns` and `lag3` | time constants and lag shares of `band`, `dac`, `fast` and `short` |
 | `ring_short_step` | relative frequency step when the filter shorts open |
 | `table_range_<N>`, `table_band_<N>`, `table_code_<N>` | table entries from the transistor curves, N = 12, 16, 19 and 20 |
 
-The model does not carry the slow return of `vbp` through the replica's filter after the short opens (a time constant of tens of microseconds), the replica's settling at a wake, the band switch's slow tail of under 1% of its step, or a band lag that depends on which band bits switch. The detector's offset and resolution time, the bias settling and ranges 2 and 3 keep typical values.
+The model does not carry the slow return of `vbp` through the replica's filter after the short opens (a time constant of tens of microseconds), the replica's and the DAC's settling at a wake, or a band lag that depends on which band bits switch (it is fitted on the step from N = 16's band to N = 20's). The detector's offset and resolution time, the bias settling and ranges 2 and 3 keep typical values.
 
 ## Random-jitter estimate
 
