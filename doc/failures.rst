@@ -750,3 +750,14 @@ at tt, 20.2 mV at ss_hot and 23.3 mV at ff_cold, against 35.0, 39.3 and
 33.0 mV with the dumped fingers (``ring_range``). Note that the cut fingers'
 gate charge still moves when they switch, so the ring comes back 2.68 codes
 off 8 ns after the return to range 1 at ss_hot, against 1.12 codes before.
+
+Agreement bench's loop fit outside its span
+-------------------------------------------
+The first ``agree`` run at tt placed the loop deck's fit runs at the code
+that the model bench's tuning gives for 1000 MHz, and the fitted code (616)
+fell 128 codes from the middle of the fit, beyond the twice-span check. The
+loop deck's ring at band 24 ran 994.54 MHz at code 536, about 0.7% slower
+than the model bench's block deck at the same setting (1000.15 MHz at code
+512), because it drives the prescaler and ``out_buffer`` rather than kit
+buffers. The bench now measures the band at mid-code in the loop deck first
+and places the fit's codes from that run.

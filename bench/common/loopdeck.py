@@ -444,12 +444,13 @@ class RingFit:
 
 
 class LoopDeck:
-    def __init__(self, env, processes=3):
+    def __init__(self, env, processes=3, max_step_ps=MAX_STEP_PS):
         if not VVP.exists():
             raise BenchError(f"{VVP} is missing: run make first")
         self.env = env
         self.cpu = 0.0
         self.processes = processes
+        self.max_step_ps = max_step_ps
 
     def deck(self, name, title, ref_edges, stop_ns, body):
         env = self.env
@@ -567,7 +568,7 @@ class LoopDeck:
         body = nodesets("xcontrol", "xclock", self.env["vdd"])
         body += FIT.format(logic=LOGIC_PORTS, links_rest=LINKS.split(None, 2)[2], div_level=level)
         body += "cload clk_out 0 150f\n"
-        body += self.logic_body(preset, stop_ns, saved, wave, MAX_STEP_PS)
+        body += self.logic_body(preset, stop_ns, saved, wave, self.max_step_ps)
         return self.deck(name, "ring fit", self.ref_edges(stop_ns), stop_ns, body), wave
 
     def fit(self, band, codes, release_guess_ns):
@@ -618,7 +619,7 @@ class LoopDeck:
         saved = [probes.ref, probes.div, probes.out, probes.early]
         body = nodesets("xana.xcontrol", "xana.xclock", self.env["vdd"])
         body += TRANSISTORS.format(logic_rest=LOGIC_PORTS.split(None, 1)[1])
-        body += self.logic_body(plusargs, stop_ns, saved, wave, MAX_STEP_PS)
+        body += self.logic_body(plusargs, stop_ns, saved, wave, self.max_step_ps)
         path = self.deck(name, "transistor loop", self.ref_edges(stop_ns, shift_from, offset_ns),
                          stop_ns, body)
         return path, wave

@@ -1,0 +1,126 @@
+// Agreement bench: model loop from a preset
+
+`timescale 1ns/1fs
+
+module tb_agree;
+
+    localparam int  OUTPUTS = 42;
+    localparam real FIRST_REF_NS = 5.0;
+    localparam real TREF_NS = 20.0;
+
+    logic        clk_ref = 1'b0;
+    logic        div_clk;
+    logic        early;
+    logic [OUTPUTS-1:0] changes;
+    logic [OUTPUTS-1:0] levels;
+    logic [14:0] unit;
+    logic [5:0]  fine;
+    logic [4:0]  band;
+    logic [1:0]  range;
+    logic [3:0]  p;
+    logic        s;
+    logic [2:0]  kp;
+    logic        analog_en, stby, wake, run, div_rst, oe;
+    logic [9:0]  code;
+
+    // The loop deck's own logic wrapper, preset and step writes included
+    wandl_cosim logic_wrapper (
+        .clk_ref (clk_ref), .div_clk (div_clk), .early (early),
+        .unit (changes[41:27]), .fine (changes[26:21]), .band (changes[20:16]), .range (changes[15:14]),
+        .p (changes[13:10]), .s (changes[9]), .kp (changes[8:6]), .analog_en (changes[5]),
+        .stby (changes[4]), .wake (changes[3]), .run (changes[2]), .div_rst (changes[1]), .oe (changes[0]));
+
+    assign {unit, fine, band, range, p, s, kp, analog_en, stby, wake, run, div_rst, oe} = changes ^ levels;
+    assign code = 10'($countones(unit)) * 10'd64 + 10'(fine);
+
+    // Block models
+    real  tail, fast;
+    logic ready, ring;
+
+    wandl_bias_model bias_model (
+        .en (analog_en), .stby (stby), .drift (1.0), .ready (ready), .tail (tail));
+    wandl_ring_model ring_model (
+        .run (run), .ready (ready), .range (range), .band (band), .code (code),
+        .tail (tail), .fast (fast), .ring (ring));
+    wandl_divider_model divider_model (
+        .ring (ring), .rst (div_rst), .p (p), .s (s), .div (div_clk));
+    wandl_detector_model detector_model (
+        .clk_ref (clk_ref), .div (div_clk), .stby (stby), .offset_ns (0.0), .early (early));
+    wandl_prop_model prop_model (
+        .early (early), .kp (kp), .stby (stby), .fast (fast));
+
+    int    shift_from, phase_from, query_band, query_code;
+    real   shift_ns, phase_ps, stop_ns, query_mhz;
+    string events_path;
+    int    events;
+
+    // Reference edges as the loop deck places them
+    function automatic real ref_edge(input int k);
+        return FIRST_REF_NS + k * TREF_NS + (k >= shift_from ? shift_ns : 0.0)
+               + (k >= phase_from ? phase_ps / 1000.0 : 0.0);
+    endfunction
+
+    initial begin
+        real next, high;
+        if (!$value$plusargs("levels=%b", levels)) $fatal(1, "agree: no +levels");
+        if (!$value$plusargs("shift_from=%d", shift_from)) shift_from = 1 << 30;
+        if (!$value$plusargs("shift_ns=%f", shift_ns))     shift_ns = 0.0;
+        if (!$value$plusargs("phase_from=%d", phase_from)) phase_from = 1 << 30;
+        if (!$value$plusargs("phase_ps=%f", phase_ps))     phase_ps = 0.0;
+        if (!$value$plusargs("stop_ns=%f", stop_ns))       $fatal(1, "agree: no +stop_ns");
+        if (!$value$plusargs("events=%s", events_path))    $fatal(1, "agree: no +events");
+
+        // Band, code and frequency of the fitted ring model, then stop
+        if ($value$plusargs("query_mhz=%f", query_mhz)) begin
+            #0;
+            if (!$value$plusargs("query_band=%d", query_band))
+                query_band = band_nearest(query_mhz, range);
+            if (!$value$plusargs("query_code=%d", query_code))
+                query_code = ring_model.code_for(query_mhz, range, query_band);
+            $display("agree: query band %0d code %0d runs %.6f MHz", query_band, query_code,
+                     ring_model.freq_mhz(range, query_band, query_code, 1.0, 0.0));
+            $finish;
+        end
+
+        events = $fopen(events_path, "w");
+        if (events == 0) $fatal(1, "agree: cannot open %s", events_path);
+
+        // Reference clock
+        for (int k = 0; ref_edge(k) < stop_ns; k++) begin
+            next = ref_edge(k);
+            #(next - $realtime);
+            clk_ref = 1'b1;
+            $fdisplay(events, "ref %0d %.6f", k, $realtime);
+            high = (ref_edge(k + 1) - next) / 2.0;
+            #(high < TREF_NS / 2.0 ? high : TREF_NS / 2.0);
+            clk_ref = 1'b0;
+        end
+        if (stop_ns > $realtime)
+            #(stop_ns - $realtime);
+        $fdisplay(events, "end %.6f", $realtime);
+        $fclose(events);
+        $finish;
+    end
+
+    // Band whose mid-code frequency is nearest f
+    function automatic int band_nearest(input real f_mhz, input int at_range);
+        real best, here;
+        band_nearest = 0;
+        best = 1.0e9;
+        for (int b = 0; b < 32; b++) begin
+            here = ring_model.freq_mhz(at_range, b, 512, 1.0, 0.0) / f_mhz - 1.0;
+            here = here < 0 ? -here : here;
+            if (here < best) begin
+                best = here;
+                band_nearest = b;
+            end
+        end
+    endfunction
+
+    // Edges and decisions for the bench
+    always @(posedge div_clk) $fdisplay(events, "div %.6f", $realtime);
+    always @(posedge ring)    $fdisplay(events, "ring %.6f", $realtime);
+    always @(early)           $fdisplay(events, "early %0d %.6f", early, $realtime);
+    always @(code or band)    $fdisplay(events, "code %0d band %0d %.6f", code, band, $realtime);
+
+endmodule

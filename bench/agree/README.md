@@ -1,0 +1,41 @@
+# Model agreement
+
+The `agree` bench holds the real-number model of the loop against the whole transistor loop, cycle by cycle. It fits the block models at the corner with the model bench's own runs and fit, then runs the same two events on the model (the logic and the fitted block models in Icarus) and on the transistor loop (the assembly with the logic inside ngspice through `d_cosim`). The first event is a step of N from 20 to 19 with the table's entry. The second is a 150 ps phase step of the reference in lock at N = 20 (1000 MHz). The model is judged by the two rows below.
+
+| Row | Figure | Limit |
+|---|---|---|
+| model_agreement | `step_error_pct`: largest model-to-transistor difference of the per-cycle frequency over the 40 reference cycles from the step, as a share of the 50 MHz step | 20% |
+| model_agreement_phase | `phase_error_pct`: largest model-to-transistor difference of the detector phase error over the 40 reference cycles from the phase step, as a share of 150 ps | 20% |
+
+You run it at one corner with
+
+    signoff sim signoff/wandl.toml agree --corner tt --out build/agree_tt
+
+## How the runs are made
+
+1. Model fit. `Bench.search`, `Bench.tuning` and `fit_ring` of `bench/model/run.py` measure the bands near 1000 MHz at mid-code, the DAC gain and the proportional step on transistor block runs, and give the model's plusargs.
+2. Transistor preset. Three fit runs of the loop deck at the model fit's band (two codes with the detector held early, one late) give the code for 1000 MHz, and a placement run shows where the divided edge lands at the first compared reference edge. The reference is moved from that edge on so that the divided edge meets it, so the loop starts in lock. Every transistor run of the bench keeps a maximum step of 20 ps (50 points a ring period), because the ring's simulated frequency moves with the step control.
+3. Model preset. The model starts from the same band, with the code at which the fitted ring runs at 1000 MHz, and its reference is moved in the same way from the same edge. Each side therefore starts in its own lock, and the ring's frequency at the start is not part of the comparison.
+4. Entry of N = 19. The band whose fitted mid-code frequency is nearest 950 MHz, and the fitted code for 950 MHz in it, are written into the table of both loops. The log says whether the step changes band at that corner (`step_changes_band`).
+5. Compared runs. Both transistor runs go side by side, one ngspice each, from the placed preset. The logic writes N = 19 three reference cycles after the first compared edge, and the phase step delays the reference by 150 ps from the second edge after it. Both runs last 45 reference cycles from the first compared edge.
+
+The per-cycle frequency is the ring's count of periods (with fractions) between two reference edges, from `clk_out` on transistors and the ring model's output in the model. The phase error is the divided edge less the reference edge at the detector's inputs. Cycles are aligned by the index of the reference edge that the deck placed, and a missing cycle fails the bench.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `step_error_pct`, `phase_error_pct` | the two rows' figures |
+| `entry_band`, `entry_code`, `step_changes_band` | the table's entry for N = 19, and whether it is in another band |
+| `step_phase_model_ps`, `step_phase_transistor_ps` | largest phase error in the 40 cycles from the step, on each side |
+| `step_phase_difference_ps` | largest difference of the two over those cycles |
+| `compared_runs_cpu_s`, `ms_per_point` | CPU time of the two compared runs, and per time point |
+| `model_fit_cpu_s`, `transistor_cpu_s`, `agree_cpu_s` | CPU time of the model fit, of every transistor run, and of the whole bench |
+
+The cycle-by-cycle series are written to `agree_step.csv` and `agree_phase.csv` in the run folder.
+
+## Short forms
+
+`--only step` or `--only phase` runs one event alone with the same fit and preset, and `--cycles` shortens it. The benches `agree_step_check` and `agree_phase_check` run these at tt, and judge their figure against the row's limit in `signoff/wandl.limits.toml`. They serve the faults that plant a model with zero lags, with β four times too large, and with the decision's sign reversed.
+
+## Results
