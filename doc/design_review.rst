@@ -76,7 +76,16 @@ Findings of the first review
      - major
      - The step agreement cannot see loop gain or sign. A 150 ps phase step
        in lock is compared as well.
-     - Pending (``agree`` bench).
+     - ``agree`` bench (``model_agreement_phase``). The fitted model and the
+       whole transistor loop start in lock from one placed preset at N = 20,
+       the reference is delayed by 150 ps, and the detector's phase error is
+       compared cycle by cycle over 40 cycles. At tt the largest difference
+       is 2.89% of the step (``signoff sim`` run ``build/agree_tt1``,
+       schematic). The faults ``agree_beta`` (β four times too large) and
+       ``agree_sign`` (the detector model's decision reversed) plant the two
+       errors in a copy of the model, and the short form
+       ``agree_phase_check`` at tt must fail on each. ss_hot and ff_cold
+       have not been run.
    * - R8
      - major
      - The detector offset was sampled at the typical corner only. Thirty
@@ -342,8 +351,14 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
      - major
      - The sign-off does not fit its time. Budget each bench from its time
        a point.
-     - ``loop`` prints its CPU time; the rest pending (``agree``, ``osc``
-       over ranges).
+     - ``loop`` prints its CPU time, and so does ``agree``
+       (``agree_cpu_s``), whose two 40-cycle runs start in lock from the
+       preset that its own placement run measures, at 50 points a ring
+       period, side by side. At tt it took 5227 CPU s (``build/agree_tt1``,
+       schematic): 593 s for the model fit, 402 s for the loop deck's fit
+       runs, 108 s for the placement and 4124 s for the two compared runs at
+       29.0 ms a point, against the plan's 45 minutes (``agree-cpu-time``).
+       The rest pending (``osc`` over ranges).
    * - P4
      - major
      - A coarse range that only adds current cannot restore the top

@@ -15,8 +15,8 @@ You run it at one corner with
 
 1. Model fit. `Bench.search`, `Bench.tuning` and `fit_ring` of `bench/model/run.py` measure the bands near 1000 MHz at mid-code, the DAC gain and the proportional step on transistor block runs, and give the model's plusargs.
 2. Transistor preset. Three fit runs of the loop deck at the model fit's band (two codes with the detector held early, one late) give the code for 1000 MHz, and a placement run shows where the divided edge lands at the first compared reference edge. The reference is moved from that edge on so that the divided edge meets it, so the loop starts in lock. Every transistor run of the bench keeps a maximum step of 20 ps (50 points a ring period), because the ring's simulated frequency moves with the step control.
-3. Model preset. The model starts from the same band, with the code at which the fitted ring runs at 1000 MHz, and its reference is moved in the same way from the same edge. Each side therefore starts in its own lock, and the ring's frequency at the start is not part of the comparison.
-4. Entry of N = 19. The band whose fitted mid-code frequency is nearest 950 MHz, and the fitted code for 950 MHz in it, are written into the table of both loops. The log says whether the step changes band at that corner (`step_changes_band`).
+3. Model preset. The model bench's block deck drives kit buffers where the loop deck has the prescaler and `out_buffer`, so its ring runs faster at the same setting (0.70% at band 24, code 616 at tt). Every fitted ring frequency of the model is scaled by the ratio of the two at the preset (`model_scale`), and the model starts from the same band and code. Its reference is moved from the same edge until its divided edge meets it, so both loops start in lock.
+4. Entry of N = 19. The band whose scaled mid-code frequency is nearest 950 MHz, and the code for 950 MHz in it, are written into the table of both loops. The log says whether the step changes band at that corner (`step_changes_band`).
 5. Compared runs. Both transistor runs go side by side, one ngspice each, from the placed preset. The logic writes N = 19 three reference cycles after the first compared edge, and the phase step delays the reference by 150 ps from the second edge after it. Both runs last 45 reference cycles from the first compared edge.
 
 The per-cycle frequency is the ring's count of periods (with fractions) between two reference edges, from `clk_out` on transistors and the ring model's output in the model. The phase error is the divided edge less the reference edge at the detector's inputs. Cycles are aligned by the index of the reference edge that the deck placed, and a missing cycle fails the bench.
@@ -39,3 +39,21 @@ The cycle-by-cycle series are written to `agree_step.csv` and `agree_phase.csv` 
 `--only step` or `--only phase` runs one event alone with the same fit and preset, and `--cycles` shortens it. The benches `agree_step_check` and `agree_phase_check` run these at tt, and judge their figure against the row's limit in `signoff/wandl.limits.toml`. They serve the faults that plant a model with zero lags, with β four times too large, and with the decision's sign reversed.
 
 ## Results
+
+These figures come from `signoff sim signoff/wandl.toml agree --corner tt --out build/agree_tt1` on the schematic netlists, with the bench as committed in 3cf4077. The bench has not been run at ss_hot and ff_cold.
+
+| Figure | tt |
+|---|---|
+| `step_error_pct` | 14.991 |
+| `phase_error_pct` | 2.888 |
+| preset (band, code) | 24, 616 |
+| `model_scale` | 0.992976 |
+| entry of N = 19 (band, code) | 22, 596 (changes band) |
+| `step_phase_model_ps` | 27.413 |
+| `step_phase_transistor_ps` | 907.71 |
+| `agree_cpu_s` | 5227.1 |
+| `ms_per_point` | 28.957 |
+
+Both rows are met at tt. The largest frequency difference falls in the cycle where the new ratio and band take effect, whose mean is 958.90 MHz on transistors and 951.41 MHz in the model, which has no lags yet. From the next cycle on the two differ by about 1 MHz. After the step the transistor loop runs at 950.96 MHz with the entry that the fitted model gives, 0.1% high, so its phase error grows by about 20 ps a cycle to -907.7 ps at the 40th cycle. The model's own entry is exact, and its phase error stays within 27.4 ps. The phase step is followed closely: both loops slew back at about 2.7 ps a cycle, and they differ by at most 4.3 ps over the 40 cycles.
+
+The bench took 5227 CPU seconds at tt against the plan's 45 minutes, 4124 of them in the two compared runs (29.0 ms a time point).
