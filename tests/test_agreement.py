@@ -173,3 +173,27 @@ def test_bad_model_events_fail(tmp_path, text, message):
 def test_missing_model_events_fail(tmp_path):
     with pytest.raises(Exception, match="cannot read"):
         load_bench().read_events(tmp_path / "none.txt")
+
+
+# Model scale and step time
+
+def test_only_ring_frequencies_are_scaled():
+    parameters = {"ring_f1": 1244.0, "ring_b24": 1000.0, "ring_r1_b22_c512": 950.0, "ring_band_cap": 0.035,
+                  "ring_dac_gain": 6.6e-5, "prop_beta_ps": 1.95, "ring_band_tau_ns": 3.0}
+    found = load_bench().scaled(parameters, 0.5)
+    assert found["ring_f1"] == 622.0 and found["ring_b24"] == 500.0 and found["ring_r1_b22_c512"] == 475.0
+    for key in ("ring_band_cap", "ring_dac_gain", "prop_beta_ps", "ring_band_tau_ns"):
+        assert found[key] == parameters[key]
+
+
+def test_step_time_takes_the_simulation_tick():
+    bench = load_bench()
+    line = "wandl_cosim: step to N 19 written at 94300000 ps\n"
+    assert bench.written_at(line, "model", 1e-6) == pytest.approx(94.3)
+    assert bench.written_at("wandl_cosim: step to N 19 written at 94300 ps\n", "deck", 1e-3) == pytest.approx(94.3)
+
+
+@pytest.mark.parametrize("text", ["", "step to N 19 written at 1 ps\nstep to N 19 written at 2 ps\n"])
+def test_no_single_step_write_fails(text):
+    with pytest.raises(Exception, match="step writes"):
+        load_bench().written_at(text, "model", 1e-6)

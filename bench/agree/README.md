@@ -14,10 +14,10 @@ You run it at one corner with
 ## How the runs are made
 
 1. Model fit. `Bench.search`, `Bench.tuning` and `fit_ring` of `bench/model/run.py` measure the bands near 1000 MHz at mid-code, the DAC gain and the proportional step on transistor block runs, and give the model's plusargs.
-2. Transistor preset. Three fit runs of the loop deck at the model fit's band (two codes with the detector held early, one late) give the code for 1000 MHz, and a placement run shows where the divided edge lands at the first compared reference edge. The reference is moved from that edge on so that the divided edge meets it, so the loop starts in lock. Every transistor run of the bench keeps a maximum step of 20 ps (50 points a ring period), because the ring's simulated frequency moves with the step control.
+2. Transistor preset. One run of the loop deck at the model fit's band and mid-code places the codes of three fit runs (two codes with the detector held early, one late), which give the code for 1000 MHz, and a placement run shows where the divided edge lands at the first compared reference edge. The reference is moved from that edge on so that the divided edge meets it, so the loop starts in lock. Every transistor run of the bench keeps a maximum step of 20 ps (50 points a ring period), because the ring's simulated frequency moves with the step control.
 3. Model preset. The model bench's block deck drives kit buffers where the loop deck has the prescaler and `out_buffer`, so its ring runs faster at the same setting (0.70% at band 24, code 616 at tt). Every fitted ring frequency of the model is scaled by the ratio of the two at the preset (`model_scale`), and the model starts from the same band and code. Its reference is moved from the same edge until its divided edge meets it, so both loops start in lock.
 4. Entry of N = 19. The band whose scaled mid-code frequency is nearest 950 MHz, and the code for 950 MHz in it, are written into the table of both loops. The log says whether the step changes band at that corner (`step_changes_band`).
-5. Compared runs. Both transistor runs go side by side, one ngspice each, from the placed preset. The logic writes N = 19 three reference cycles after the first compared edge, and the phase step delays the reference by 150 ps from the second edge after it. Both runs last 45 reference cycles from the first compared edge.
+5. Compared runs. Both transistor runs go side by side, one ngspice each, from the placed preset. The logic writes N = 19 within the third reference cycle from the first compared edge, the step's 40 compared cycles start at the edge that ends it, and the phase step delays the reference by 150 ps from the second edge after it. Both runs last 45 reference cycles from the first compared edge.
 
 The per-cycle frequency is the ring's count of periods (with fractions) between two reference edges, from `clk_out` on transistors and the ring model's output in the model. The phase error is the divided edge less the reference edge at the detector's inputs. Cycles are aligned by the index of the reference edge that the deck placed, and a missing cycle fails the bench.
 
