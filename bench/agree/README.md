@@ -57,3 +57,5 @@ These figures come from `signoff sim signoff/wandl.toml agree --corner tt --out 
 Both rows are met at tt. The largest frequency difference falls in the cycle where the new ratio and band take effect, whose mean is 958.90 MHz on transistors and 951.41 MHz in the model, which has no lags yet. From the next cycle on the two differ by about 1 MHz. After the step the transistor loop runs at 950.96 MHz with the entry that the fitted model gives, 0.1% high, so its phase error grows by about 20 ps a cycle to -907.7 ps at the 40th cycle. The model's own entry is exact, and its phase error stays within 27.4 ps. The phase step is followed closely: both loops slew back at about 2.7 ps a cycle, and they differ by at most 4.3 ps over the 40 cycles.
 
 The bench took 5227 CPU seconds at tt against the plan's 45 minutes, 4124 of them in the two compared runs (29.0 ms a time point).
+
+On a copy of the project with the `agree_beta` patch, `signoff sim signoff/wandl.toml agree_phase_check --corner tt` printed `phase_error_pct` 47.112% over 10 cycles and exited 1 (`model_agreement_phase missed`), in 1911 CPU seconds.
