@@ -84,8 +84,9 @@ Findings of the first review
        schematic). The faults ``agree_beta`` (β four times too large) and
        ``agree_sign`` (the detector model's decision reversed) plant the two
        errors in a copy of the model, and the short form
-       ``agree_phase_check`` at tt must fail on each. ss_hot and ff_cold
-       have not been run.
+       ``agree_phase_check`` at tt must fail on each (47.11% with β × 4).
+       These runs used the model before its fitted curves and lags, and
+       ss_hot and ff_cold have not been run.
    * - R8
      - major
      - The detector offset was sampled at the typical corner only. Thirty

@@ -62,12 +62,9 @@ class AgreeDeck(LoopDeck):
 # Model
 
 def fit_model(bench):
-    """Block models fitted at the corner by the model bench's own runs."""
-    band, code = bench.search()
-    gain = bench.tuning(band, code)
-    gain["band"] = band
-    parameters = model_bench.fit_ring(bench.measured, gain, bench.low_range_ratio)
-    return parameters, gain
+    """Block models fitted at the corner by the model bench's own runs: the model
+    parameters and the tuning gains."""
+    return model_bench.fit_models(bench)
 
 
 # Fitted frequencies of the ring model, in MHz
@@ -77,11 +74,6 @@ FREQUENCY_KEY = re.compile(r"^ring_(f\d|b\d+|r\d+_b\d+_c\d+)$")
 def scaled(parameters, factor):
     """The parameters with every fitted ring frequency times factor."""
     return {key: value * factor if FREQUENCY_KEY.match(key) else value for key, value in parameters.items()}
-
-
-def model_plusargs(parameters):
-    """Plusargs of the fitted block models, as the model bench passes them."""
-    return {key: value for key, value in parameters.items() if not key.startswith("fit_")}
 
 
 class ModelLoop:
@@ -99,7 +91,7 @@ class ModelLoop:
 
     def arguments(self, plusargs):
         levels = "".join(str(level) for _, _, level in preset_outputs(plusargs))
-        items = [f"+{key}={value:.6g}" for key, value in model_plusargs(self.parameters).items()]
+        items = model_bench.model_plusargs(self.parameters)
         items += [f"+{key}={value}" for key, value in plusargs.items()]
         return items + [f"+levels={levels}", "+bias_settle_ns=0"]
 
@@ -250,7 +242,7 @@ def main(argv=None):
     with stage("agree: model fit", fitting):
         parameters, gain = fit_model(fitting)
     for key, value in parameters.items():
-        print(f"{key} = {value:.6g}")
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     model = ModelLoop(folder, parameters)
 
     # Transistor preset at the model's band, placed in lock

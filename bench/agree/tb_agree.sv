@@ -40,7 +40,7 @@ module tb_agree;
     wandl_bias_model bias_model (
         .en (analog_en), .stby (stby), .drift (1.0), .ready (ready), .tail (tail));
     wandl_ring_model ring_model (
-        .run (run), .ready (ready), .range (range), .band (band), .code (code),
+        .run (run), .ready (ready), .short (wake), .range (range), .band (band), .code (code),
         .tail (tail), .fast (fast), .ring (ring));
     wandl_divider_model divider_model (
         .ring (ring), .rst (div_rst), .p (p), .s (s), .div (div_clk));

@@ -13,7 +13,7 @@ You run it at one corner with
 
 ## How the runs are made
 
-1. Model fit. `Bench.search`, `Bench.tuning` and `fit_ring` of `bench/model/run.py` measure the bands near 1000 MHz at mid-code, the DAC gain and the proportional step on transistor block runs, and give the model's plusargs.
+1. Model fit. `fit_models` of `bench/model/run.py` measures the bands near 1000 MHz, the tuning curves of the bands that the table uses, the DAC gain, the proportional step and the lags of band, DAC, fast path and filter short on transistor block runs, and `model_plusargs` turns them into the model's plusargs.
 2. Transistor preset. One run of the loop deck at the model fit's band and mid-code places the codes of three fit runs (two codes with the detector held early, one late), which give the code for 1000 MHz, and a placement run shows where the divided edge lands at the first compared reference edge. The reference is moved from that edge on so that the divided edge meets it, so the loop starts in lock. Every transistor run of the bench keeps a maximum step of 20 ps (50 points a ring period), because the ring's simulated frequency moves with the step control.
 3. Model preset. The model bench's block deck drives kit buffers where the loop deck has the prescaler and `out_buffer`, so its ring runs faster at the same setting (0.70% at band 24, code 616 at tt). Every fitted ring frequency of the model is scaled by the ratio of the two at the preset (`model_scale`), and the model starts from the same band and code. Its reference is moved from the same edge until its divided edge meets it, so both loops start in lock.
 4. Entry of N = 19. The band whose scaled mid-code frequency is nearest 950 MHz, and the code for 950 MHz in it, are written into the table of both loops. The log says whether the step changes band at that corner (`step_changes_band`).
@@ -36,11 +36,11 @@ The cycle-by-cycle series are written to `agree_step.csv` and `agree_phase.csv` 
 
 ## Short forms
 
-`--only step` or `--only phase` runs one event alone with the same fit and preset, and `--cycles` shortens it. The benches `agree_step_check` and `agree_phase_check` run these at tt, and judge their figure against the row's limit in `signoff/wandl.limits.toml`. They serve the faults that plant a model with zero lags, with β four times too large, and with the decision's sign reversed.
+`--only step` or `--only phase` runs one event alone with the same fit and preset, and `--cycles` shortens it. The benches `agree_step_check` and `agree_phase_check` run these at tt, and judge their figure against the row's limit in `signoff/wandl.limits.toml`. They serve the faults that plant a model with β four times too large and with the detector's decision reversed (`agree_phase_check` at tt), and one with its lags dropped (`agree_step_check` at ss_hot, because at tt the model without lags already met model_agreement).
 
 ## Results
 
-These figures come from `signoff sim signoff/wandl.toml agree --corner tt --out build/agree_tt1` on the schematic netlists, with the bench as committed in 3cf4077. The bench has not been run at ss_hot and ff_cold.
+These figures come from `signoff sim signoff/wandl.toml agree --corner tt --out build/agree_tt1` on the schematic netlists, with the bench as committed in 3cf4077. That model had no lags and no measured tuning curves: it was fitted by the model bench's search, tuning and `fit_ring` alone. The bench has not been run since the fitted curves and lags came into the model, nor at ss_hot and ff_cold.
 
 | Figure | tt |
 |---|---|
