@@ -84,7 +84,7 @@ Findings of the first review
        schematic). The faults ``agree_beta`` (β four times too large) and
        ``agree_sign`` (the detector model's decision reversed) plant the two
        errors in a copy of the model, and the short form
-       ``agree_phase_check`` at tt must fail on each (47.11% with β × 4).
+       ``agree_phase_check`` at tt must fail on each (47.11% with β × 4 and 30.77% with the decision reversed).
        These runs used the model before its fitted curves and lags, and
        ss_hot and ff_cold have not been run.
    * - R8
