@@ -817,3 +817,14 @@ a wake the loop loses the phase again until the integral path has moved the
 code. The cell is not repaired yet. A charge-cancelling dummy on the
 filtered side of the short, or a slower opening edge, is the next step
 (``replica-short-kick`` in ``signoff/pending``).
+
+Agreement bench's loop fit outside its span
+-------------------------------------------
+The first ``agree`` run at tt placed the loop deck's fit runs at the code
+that the model bench's tuning gives for 1000 MHz, and the fitted code (616)
+fell 128 codes from the middle of the fit, beyond the twice-span check. The
+loop deck's ring at band 24 ran 994.54 MHz at code 536, about 0.7% slower
+than the model bench's block deck at the same setting (1000.15 MHz at code
+512), because it drives the prescaler and ``out_buffer`` rather than kit
+buffers. The bench now measures the band at mid-code in the loop deck first
+and places the fit's codes from that run.

@@ -1,0 +1,61 @@
+# Model agreement
+
+The `agree` bench holds the real-number model of the loop against the whole transistor loop, cycle by cycle. It fits the block models at the corner with the model bench's own runs and fit, then runs the same two events on the model (the logic and the fitted block models in Icarus) and on the transistor loop (the assembly with the logic inside ngspice through `d_cosim`). The first event is a step of N from 20 to 19 with the table's entry. The second is a 150 ps phase step of the reference in lock at N = 20 (1000 MHz). The model is judged by the two rows below.
+
+| Row | Figure | Limit |
+|---|---|---|
+| model_agreement | `step_error_pct`: largest model-to-transistor difference of the per-cycle frequency over the 40 reference cycles from the step, as a share of the 50 MHz step | 20% |
+| model_agreement_phase | `phase_error_pct`: largest model-to-transistor difference of the detector phase error over the 40 reference cycles from the phase step, as a share of 150 ps | 20% |
+
+You run it at one corner with
+
+    signoff sim signoff/wandl.toml agree --corner tt --out build/agree_tt
+
+## How the runs are made
+
+1. Model fit. `fit_models` of `bench/model/run.py` measures the bands near 1000 MHz, the tuning curves of the bands that the table uses, the DAC gain, the proportional step and the lags of band, DAC, fast path and filter short on transistor block runs, and `model_plusargs` turns them into the model's plusargs.
+2. Transistor preset. One run of the loop deck at the model fit's band and mid-code places the codes of three fit runs (two codes with the detector held early, one late), which give the code for 1000 MHz, and a placement run shows where the divided edge lands at the first compared reference edge. The reference is moved from that edge on so that the divided edge meets it, so the loop starts in lock. Every transistor run of the bench keeps a maximum step of 20 ps (50 points a ring period), because the ring's simulated frequency moves with the step control.
+3. Model preset. The model bench's block deck drives kit buffers where the loop deck has the prescaler and `out_buffer`, so its ring runs faster at the same setting (0.70% at band 24, code 616 at tt). Every fitted ring frequency of the model is scaled by the ratio of the two at the preset (`model_scale`), and the model starts from the same band and code. Its reference is moved from the same edge until its divided edge meets it, so both loops start in lock.
+4. Entry of N = 19. The band whose scaled mid-code frequency is nearest 950 MHz, and the code for 950 MHz in it, are written into the table of both loops. The log says whether the step changes band at that corner (`step_changes_band`).
+5. Compared runs. Both transistor runs go side by side, one ngspice each, from the placed preset. The logic writes N = 19 within the third reference cycle from the first compared edge, the step's 40 compared cycles start at the edge that ends it, and the phase step delays the reference by 150 ps from the second edge after it. Both runs last 45 reference cycles from the first compared edge.
+
+The per-cycle frequency is the ring's count of periods (with fractions) between two reference edges, from `clk_out` on transistors and the ring model's output in the model. The phase error is the divided edge less the reference edge at the detector's inputs. Cycles are aligned by the index of the reference edge that the deck placed, and a missing cycle fails the bench.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `step_error_pct`, `phase_error_pct` | the two rows' figures |
+| `entry_band`, `entry_code`, `step_changes_band` | the table's entry for N = 19, and whether it is in another band |
+| `step_phase_model_ps`, `step_phase_transistor_ps` | largest phase error in the 40 cycles from the step, on each side |
+| `step_phase_difference_ps` | largest difference of the two over those cycles |
+| `compared_runs_cpu_s`, `ms_per_point` | CPU time of the two compared runs, and per time point |
+| `model_fit_cpu_s`, `transistor_cpu_s`, `agree_cpu_s` | CPU time of the model fit, of every transistor run, and of the whole bench |
+
+The cycle-by-cycle series are written to `agree_step.csv` and `agree_phase.csv` in the run folder.
+
+## Short forms
+
+`--only step` or `--only phase` runs one event alone with the same fit and preset, and `--cycles` shortens it. The benches `agree_step_check` and `agree_phase_check` run these at tt, and judge their figure against the row's limit in `signoff/wandl.limits.toml`. They serve the faults that plant a model with β four times too large and with the detector's decision reversed (`agree_phase_check` at tt), and one with its lags dropped (`agree_step_check` at ss_hot, because at tt the model without lags already met model_agreement).
+
+## Results
+
+These figures come from `signoff sim signoff/wandl.toml agree --corner tt --out build/agree_tt1` on the schematic netlists, with the bench as committed in 3cf4077. That model had no lags and no measured tuning curves: it was fitted by the model bench's search, tuning and `fit_ring` alone. The bench has not been run since the fitted curves and lags came into the model, nor at ss_hot and ff_cold.
+
+| Figure | tt |
+|---|---|
+| `step_error_pct` | 14.991 |
+| `phase_error_pct` | 2.888 |
+| preset (band, code) | 24, 616 |
+| `model_scale` | 0.992976 |
+| entry of N = 19 (band, code) | 22, 596 (changes band) |
+| `step_phase_model_ps` | 27.413 |
+| `step_phase_transistor_ps` | 907.71 |
+| `agree_cpu_s` | 5227.1 |
+| `ms_per_point` | 28.957 |
+
+Both rows are met at tt. The largest frequency difference falls in the cycle where the new ratio and band take effect, whose mean is 958.90 MHz on transistors and 951.41 MHz in the model, which has no lags yet. From the next cycle on the two differ by about 1 MHz. After the step the transistor loop runs at 950.96 MHz with the entry that the fitted model gives, 0.1% high, so its phase error grows by about 20 ps a cycle to -907.7 ps at the 40th cycle. The model's own entry is exact, and its phase error stays within 27.4 ps. The phase step is followed closely: both loops slew back at about 2.7 ps a cycle, and they differ by at most 4.3 ps over the 40 cycles.
+
+The bench took 5227 CPU seconds at tt against the plan's 45 minutes, 4124 of them in the two compared runs (29.0 ms a time point).
+
+On copies of the project with the model before its fitted curves and lags, `signoff sim signoff/wandl.toml agree_phase_check --corner tt` printed `phase_error_pct` 47.112% over 10 cycles with the `agree_beta` patch and 30.765% with the `agree_sign` patch, and exited 1 (`model_agreement_phase missed`) each time, in 1911 and 1844 CPU seconds. The short form has not been run on a clean copy, and the `agree_lags` fault has not been run.
