@@ -98,7 +98,10 @@ Findings of the first review
        schematic). The faults ``agree_beta`` (β four times too large) and
        ``agree_sign`` (the detector model's decision reversed) plant the two
        errors in a copy of the model, and the short form
-       ``agree_phase_check`` at tt must fail on each (47.11% with β × 4 and 30.77% with the decision reversed).
+       ``agree_phase_check`` at tt must fail on each (47.11% with β × 4
+       and 30.77% with the decision reversed, in hand runs on patched
+       copies). They are not yet ``[[fault]]`` entries of the sign-off,
+       because each costs about 31 CPU minutes (``fault-agree-model``).
        These runs used the model before its fitted curves and lags, and
        ss_hot and ff_cold have not been run.
    * - R8

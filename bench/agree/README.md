@@ -58,4 +58,4 @@ Both rows are met at tt. The largest frequency difference falls in the cycle whe
 
 The bench took 5227 CPU seconds at tt against the plan's 45 minutes, 4124 of them in the two compared runs (29.0 ms a time point).
 
-On copies of the project with the model before its fitted curves and lags, `signoff sim signoff/wandl.toml agree_phase_check --corner tt` printed `phase_error_pct` 47.112% over 10 cycles with the `agree_beta` patch and 30.765% with the `agree_sign` patch, and exited 1 (`model_agreement_phase missed`) each time, in 1911 and 1844 CPU seconds. The short form has not been run on a clean copy, and the `agree_lags` fault has not been run.
+On copies of the project with the model before its fitted curves and lags, `signoff sim signoff/wandl.toml agree_phase_check --corner tt` printed `phase_error_pct` 47.112% over 10 cycles with the `agree_beta` patch and 30.765% with the `agree_sign` patch, and exited 1 (`model_agreement_phase missed`) each time, in 1911 and 1844 CPU seconds. The short form has not been run on a clean copy, and the `agree_lags` patch has not been run. The three patches are not `[[fault]]` entries of the sign-off yet, because each short form costs about 31 CPU minutes (`fault-agree-model` in `signoff/pending`).
