@@ -46,6 +46,7 @@ module wandl_ring_model (
     real tau_ns [PATHS][TERMS];
     real lag [PATHS][TERMS];
     real short_step;
+    bit  lagged;
 
     initial begin
         f_range_mhz[0] = $value$plusargs("ring_f0=%f", f_read) ? f_read : 794.0;
@@ -83,6 +84,8 @@ module wandl_ring_model (
                 lag[p][k] = $value$plusargs({lag_name, "=%f"}, f_read) ? f_read : 0.0;
                 if (tau_ns[p][k] < 0.0)
                     $fatal(1, "ring model: %s is negative", tau_name);
+                if (tau_ns[p][k] > 0.0 && lag[p][k] != 0.0)
+                    lagged = 1'b1;
             end
     endtask
 
@@ -258,17 +261,21 @@ module wandl_ring_model (
             end
             last_short = short;
 
+            // Skip the deficits of a model with no lag, which costs the logic
+            // bench's long runs half their time
             deficit_now = 0.0;
-            for (int p = 0; p < PATHS; p++)
-                for (int k = 0; k < TERMS; k++)
-                    deficit_now += deficit[p][k] * mean_decay(half_ns, tau_ns[p][k]);
+            if (lagged)
+                for (int p = 0; p < PATHS; p++)
+                    for (int k = 0; k < TERMS; k++)
+                        deficit_now += deficit[p][k] * mean_decay(half_ns, tau_ns[p][k]);
             f_now = freq_mhz(range, band, code, tail, fast) * $exp(short_offset - deficit_now);
             ring = ~ring;
             half_ns = 500.0 / f_now;
             #(half_ns);
-            for (int p = 0; p < PATHS; p++)
-                for (int k = 0; k < TERMS; k++)
-                    deficit[p][k] *= decay(half_ns, tau_ns[p][k]);
+            if (lagged)
+                for (int p = 0; p < PATHS; p++)
+                    for (int k = 0; k < TERMS; k++)
+                        deficit[p][k] *= decay(half_ns, tau_ns[p][k]);
         end
     end
 
