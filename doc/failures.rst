@@ -828,3 +828,23 @@ than the model bench's block deck at the same setting (1000.15 MHz at code
 512), because it drives the prescaler and ``out_buffer`` rather than kit
 buffers. The bench now measures the band at mid-code in the loop deck first
 and places the fit's codes from that run.
+
+Near tie in the sequencer's band pick
+-------------------------------------
+On the handshake crossing the cold start at N = 12 and 20 put the entry of
+N = 15 in band 14 at code 670, where the model's nearest band at mid code is
+band 15 (code 369). The two bands miss 750 MHz at mid code by 5.2 and 5.7
+divided edges in a 512-cycle window, and the crossing's later code updates
+moved the counting window's phase enough to swap them. The pick between
+the two bands on either side of the target now counts over 2048 cycles,
+which resolves half an edge in 512. The cold start takes about 230 000
+cycles instead of 222 000.
+
+Sequencer reading the register index
+------------------------------------
+When the table grew three slots per N, its read port was wired to the
+INDEX register alone, so the sequencer's read of the entry to apply after a
+cold start returned the entry that INDEX selected (N = 12). The cold start
+at N = 16 then locked in band 3 with ``oe`` high off frequency. The read
+port takes the sequencer's index while it reads, as before, and the logic
+bench's ``cold_start_n16`` case checks the band and the phase after lock.
