@@ -2,7 +2,7 @@
 
 WANDL is a clock generator for the per-tile clock of a many-core SoC on SKY130 at 1.8 V. It is a bang-bang digital PLL that multiplies a 50 MHz reference by an integer N from 12 to 20 (600 to 1000 MHz). A step between operating points needs no relock: the new divider ratio and a learned integral code take effect on the same divided edge (two-point injection), and a sign-sign LMS keeps the table of codes, one entry per N, matched to the ring's nonlinear tuning curve (adaptive piecewise-linear predistortion).
 
-This release repairs the analog blocks that the review of v0.1 found faulty (v0.2a) and begins the complete logic (v0.2b): the settings cross into the divided clock as one bundle, the decision is taken on the falling reference edge, and real-number models of the blocks close the logic's loops in a self-checking logic bench and in the model bench at every corner. The whole transistor loop locks in one run from a preset of the logic at tt, ss_hot and ff_cold, and both detector inputs are driven through matched stages, so the mean phase error in lock is -1.5, +4.0 and -3.1 ps at the three corners. The replica is fed from a fixed current behind a filter near 4 kHz, so `vbp` carries none of the loop's tuning, the proportional path has eight steps about 1.4 times apart, and the random-jitter estimate at tt is 4.95 ps against 12 ps. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
+This release completes the loop's logic and checks the real-number model against the transistors. A cold enable calibrates every N by a band search, a counter-based frequency loop and the bang-bang loop, with lock and loss-of-lock detect, bounded recalibration and a relock after a wake or a step. A step carries the drift that the loop has built up since the table was learned, a hop to a neighbouring band keeps the code off the DAC's ends, and the LMS learns only from a step whose own error it can see. The settings cross into the divided clock as one bundle with a toggle handshake, and standby passes through a clock gate at the root of the logic and drops `clk_out` before the ring is clamped. The ring model carries each band's measured tuning curve and the fitted lags of the band switch, the DAC, the proportional path and the filter shorts, and the `agree` bench compares it cycle by cycle with the whole transistor loop. The analog blocks are those of the repaired second release: the replica is fed from a fixed current behind a filter near 4 kHz, the proportional path has eight steps about 1.4 times apart, and both detector inputs are driven through matched stages. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
 
 ## Block diagram
 
