@@ -848,3 +848,17 @@ cold start returned the entry that INDEX selected (N = 12). The cold start
 at N = 16 then locked in band 3 with ``oe`` high off frequency. The read
 port takes the sequencer's index while it reads, as before, and the logic
 bench's ``cold_start_n16`` case checks the band and the phase after lock.
+
+Model bench waiting for a standby entry that never came
+-------------------------------------------------------
+In the sign-off run of 8b2c7f5 the ``model`` bench at tt ran out of its 60
+minutes in the Icarus loop, after its fits had finished in 18 minutes. With
+the lags fitted at tt, the loop at N = 20 had not yet been declared locked
+700 reference cycles after its start, so ``oe`` was low when the wake case
+wrote standby, and the testbench waited for a falling edge of ``oe`` that
+could not come. The wait is now bounded at 20 reference cycles and the log
+says which edge did not come. Rerun in Icarus with the plusargs that the
+sign-off run fitted at tt, the model loop ends in 61 s with a step error of
+0.0120% and a worst wake of 660 cycles. That the loop is not declared
+locked at N = 20 with the tt lags is a finding of its own
+(``lock-detect-lags`` in ``signoff/pending``).

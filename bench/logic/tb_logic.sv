@@ -301,6 +301,7 @@ module tb_logic;
     localparam int WAKE_WINDOW = 1000;
 
     real oe_fell, run_fell;
+    localparam int ENTRY_LIMIT = 20;
     int  held_before, held_after;
     logic [15:0] acc_at_oe, acc_asleep, code_read [2], band_read [2], code_asleep, band_asleep;
 
@@ -309,11 +310,27 @@ module tb_logic;
         train(n, 0);
         start(n, 1'b0);
         repeat (700) @(posedge clk_ref);
+        // Bound the wait for the entry, since oe is already low when the
+        // loop has not locked by the standby write
+        oe_fell  = -1.0;
+        run_fell = -1.0;
+        acc_at_oe = dut.acc;
         write(CTRL, 16'h0003);
-        fork
-            begin @(negedge oe);  oe_fell  = $realtime; acc_at_oe = dut.acc; end
-            begin @(negedge run); run_fell = $realtime; end
-        join
+        fork : entry
+            begin
+                fork
+                    begin @(negedge oe);  oe_fell  = $realtime; acc_at_oe = dut.acc; end
+                    begin @(negedge run); run_fell = $realtime; end
+                join
+            end
+            begin
+                repeat (ENTRY_LIMIT) @(posedge clk_ref);
+                $display("  standby entry at N = %0d: oe %0s, run %0s within %0d cycles", n,
+                         oe_fell < 0.0 ? "never fell" : "fell", run_fell < 0.0 ? "never fell" : "fell",
+                         ENTRY_LIMIT);
+            end
+        join_any
+        disable entry;
         @(negedge clk_ref);
         #1 held_before = dut.acc[15:6];
         read(CODE, code_read[0]);
@@ -566,7 +583,7 @@ module tb_logic;
         // Standby with held codes, then wake
         begin_case("standby_wake");
         standby_and_wake(20, 0.3, last_unlocked);
-        check("ring clamped two reference cycles after oe drops", run_fell - oe_fell >= 39.0,
+        check("ring clamped two reference cycles after oe drops", oe_fell >= 0.0 && run_fell - oe_fell >= 39.0,
               $sformatf("%.1f ns", run_fell - oe_fell));
         check("code held in standby", held_after == held_before,
               $sformatf("%0d against %0d", held_after, held_before));
