@@ -277,6 +277,24 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(f"{t:.4f}n {level * vdd:g}" for t, level in points) + ")"
 
 
+def first_divided_offset_ps(ref_edges, div_edges, first):
+    """Time from reference edge `first` to the first divided edge after it, in ps.
+
+    The first divided edge after the release may land more than half a
+    reference period after that edge (at ss_hot the ring starts late), so it
+    is taken as the first one from half a period before the edge on, within
+    one period after it.
+    """
+    if len(ref_edges) <= first:
+        raise BenchError(f"the placement run has {len(ref_edges)} reference edges, none at edge {first}")
+    edge = ref_edges[first]
+    period = TREF_NS * 1e-9
+    later = [time for time in div_edges if time > edge - 0.5 * period]
+    if not later or later[0] - edge >= period:
+        raise BenchError(f"no divided edge within half a period before or one period after reference edge {first}")
+    return (later[0] - edge) * 1e12
+
+
 def release_ns(log):
     """When the logic released the divider, in ns."""
     for line in Path(log).read_text(errors="replace").splitlines():
@@ -633,16 +651,14 @@ class LoopDeck:
         one code than at another.
         """
         first = int((fit.reference["release_ns"] - FIRST_REF_NS) // TREF_NS) + 2
-        stop_ns = FIRST_REF_NS + (first + 0.5) * TREF_NS
+        stop_ns = FIRST_REF_NS + (first + 1.5) * TREF_NS
         log, wave, _, _ = self.transistor_loop("place", preset, stop_ns)
         if release_edge(log) + 1 != first:
             raise BenchError(f"{log}: the divider was released at another edge than in the fit runs")
         probes = TRANSISTOR_PROBES
         import measure
-        series = measure.phase_errors(measure.load(wave, [probes.ref, probes.div]), self.env["vdd"])
-        offset_ps = series.error_at(first)
-        if offset_ps is None:
-            raise BenchError(f"{wave}: no divided edge near reference edge {first}")
+        ref_edges, div_edges = measure.edges(measure.load(wave, [probes.ref, probes.div]), self.env["vdd"])[:2]
+        offset_ps = first_divided_offset_ps(ref_edges, div_edges, first)
         shift_ns = (offset_ps - start_ps) / 1e3
         note(f"place: divided edge {offset_ps:.1f} ps from reference edge {first}, "
              f"reference moved by {shift_ns:.3f} ns from there")
