@@ -238,6 +238,8 @@ This is the third recorded attempt at the row; the records of all three are in `
 
 ### Sign-off run
 
+The last `.ci/run`, on a clean clone of 8b2c7f5 with an empty `HOME` (the whole logic, the model with its fitted curves and lags, and the `agree` bench), built and passed its tests (393 Python tests and 170, 12, 31 and 75 logic checks) but ended SIGNOFF FAIL with exit 1 after 115 minutes 11 seconds and 560 CPU minutes. 19 of the 40 rows passed and both faults were caught. Three benches gave no value at one corner or more: the `model` bench at tt ran out of its 60 minutes because the logic testbench waited for a standby entry that could not come, the `loop` bench at ss_hot stopped in its placement run because the first divided edge after the release lay more than half a reference period after the placed edge, and the `agree` bench gave no figure at any corner (`signoff/pending`). The testbench's wait and the placement are repaired since that run, and the run has not been repeated on them. From that run (schematic): `loop` at tt and ff_cold 18.3 and 10.6 ps of largest phase error with 5.3 and 9.6 ps of peak-to-peak time interval error, and the `model` step errors 0.0326 and 0.0620% with worst wakes of 503 and 145 cycles at ss_hot and ff_cold (`wake_lock` not met).
+
 The last `.ci/run`, on a clean clone of 0ed1d22, ran on the cells with the held standby, the divider's early copy, the high-threshold converter driver with `clamp_delay`, and range 0 at half of range 1. Its figures (schematic): `osc` 263.4 to 1700.4, 293.6 to 1544.1 and 291.7 to 1840.0 MHz with 59.4, 37.1 and 71.0% least overlap at tt, ss_hot and ff_cold (ranges 0 and 1 picked at ff_cold); `div` margin 65, 45 and 90%; the loop's largest phase error over the last 20 cycles 21.7 ps at tt and 26.7 ps at ss_hot, with 4.9 and 2.0 ps of peak-to-peak time interval error; `model` step errors 0.0244, 0.0186 and 0.0344%, wakes of 477, 763 and 312 cycles (not met), and `rj_ps` 4.878 ps at tt (ring thermal 3.32, tail mirror 2.73, quantisation 1.63, `itail` 1.40, filter resistor 0.59 and replica 0.45 ps; kp 0, sigma 4.89 ps, 3.03 MHz). It took 54 minutes 18 seconds and 273 CPU minutes (`time`: 271.1 user, 2.0 system), with one other simulation on the machine for most of its length, and ended SIGNOFF OPEN with exit 0: build and tests passed, 25 of the 40 rows passed, every row that failed is on `signoff/pending`, and both faults were caught. The tables above keep the figures of the run of b2a49c6 described next, except where a row names a block run.
 
 The last `.ci/run`, on a clean clone of b2a49c6 with an empty `HOME` (the cells and benches of this release; later commits change documents and the model bench's choice of range, see Model), took 74 minutes 24 seconds and 279 CPU minutes (`time`: 277.0 minutes user, 2.3 system; 4464 s by the script's own clock). It shared the eight cores with other simulations for most of its length, so its wall time says little about the plan's 45 minutes (`ci-time` in `signoff/pending`). Build and tests passed (275 and 25 Python tests, 171, 31 and 61 logic checks), and `signoff run` ended SIGNOFF OPEN with exit 0: 24 of the 40 rows passed, every row that failed is on `signoff/pending`, and both faults were caught (`lms_sign`, `integral_sign`). The `spec` check took 3622 s, its longest part the three `loop` corners in parallel (2590, 2336 and 2970 CPU s), and the faults 829 s after it.
