@@ -200,7 +200,7 @@ The table with its neighbour entries and the drift register with its carry are t
 
 ### Model
 
-The `model` bench fits the ring model at each corner from its own ring runs on the schematic netlists: the frequency of range 1 at code 512 in bands 0, 4, 12, 20 and 28 and those near 1000 MHz, range 0 at band 0, the DAC gain and the proportional step, each corrected for the detector's decision that the runs held. It then runs the logic around the fitted models in Icarus, as the logic bench does, each N trained in the range that calibration would pick, and prints the step and wake figures with the fitted parameters. The DAC, replica and ring lags are not in the model yet (the `agree` bench will measure them), so the step's error is only the logic's and the table's. The `agree` bench runs the fitted model and the whole transistor loop side by side from one placed preset, through a step of N from 20 to 19 and a 150 ps phase step in lock. At tt, with the model as it was before its fitted curves and lags, it gives 14.991% for model_agreement and 2.888% for model_agreement_phase (`signoff sim` run `build/agree_tt1`, schematic). It has not been run with the fitted lags, nor at ss_hot and ff_cold (see `bench/agree/README.md`).
+The `model` bench fits the ring model at each corner from its own ring runs on the schematic netlists: range 1's bands from a search, range 0's end bands, the tuning curves (codes 256, 512 and 768) of the bands of N = 12, 16, 19 and 20 and their neighbours, the DAC gain, the proportional step, and the step responses of the band switch, the DAC code, the proportional path and the opening of the filter shorts (up to three time constants each, fitted to the phase). The table's entries come from the transistor curves, not from the model's own code. It then runs the logic around the fitted models in Icarus, as the logic bench does, and prints the step and wake figures with every fitted parameter. `bench/model/README.md` gives the fits and their limits. The table below is from the sign-off run of b2a49c6, before the curves and lags; the sign-off run of 8b2c7f5 gave 0.0326 and 0.0620% and wakes of 503 and 145 cycles at ss_hot and ff_cold (Sign-off run, below).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
