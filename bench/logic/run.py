@@ -71,7 +71,9 @@ def simulate(name, sources, folder, plusargs=()):
     ran = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), capture_output=True, text=True)
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
-        raise BenchError(f"{name}: vvp exited with {ran.returncode}, see {log}")
+        fatal = [line for line in ran.stdout.splitlines() if "FATAL" in line or "logic bench:" in line]
+        said = f" ({fatal[-1].strip()})" if fatal else ""
+        raise BenchError(f"{name}: vvp exited with {ran.returncode}{said}, see {log}")
     return ran.stdout
 
 
@@ -79,13 +81,16 @@ def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    text = simulate("tb_logic", LOOP_SOURCES, folder)
+    alone = arguments[:1] == ["--case"] and len(arguments) == 2
+    if arguments and not alone:
+        raise BenchError(f"usage: run.py [--case NAME], not {' '.join(arguments)}")
+    text = simulate("tb_logic", LOOP_SOURCES, folder, [f"+only={arguments[1]}"] if alone else [])
     failures, cases, failed = parse_bench(text)
     for name in failed:
         note(f"logic: case {name} failed")
 
     # One case as a test of its own: exit 1 if it failed or did not run
-    if arguments[:1] == ["--case"] and len(arguments) == 2:
+    if alone:
         wanted = arguments[1]
         if not re.search(rf"^case {re.escape(wanted)}: (pass|FAIL)$", text, re.M):
             raise BenchError(f"case {wanted} did not run")
@@ -94,8 +99,6 @@ def main(arguments):
             sys.exit(1)
         print(f"case {wanted} passed")
         return
-    if arguments:
-        raise BenchError(f"usage: run.py [--case NAME], not {' '.join(arguments)}")
 
     unknowns = parse_reset(simulate("tb_reset", RTL + [BENCH / "tb_reset.sv"], folder))
 

@@ -382,7 +382,7 @@ module tb_logic;
     // period of release phase at N = 12 and 20
     localparam int WAKE_PHASES = 8;
 
-    string bench_mode;
+    string bench_mode, only_case;
     real   step_error, step_overshoot, ring_period_ns;
     int    step_first, wake_worst;
 
@@ -412,28 +412,9 @@ module tb_logic;
         $display("wake_lock_cycles = %0d", wake_worst);
     endtask
 
-    `include "cases_crossing.svh"
-
-    initial begin
-        #1 rst_n = 1'b0;
-        #40 rst_n = 1'b1;
-        if ($value$plusargs("bench=%s", bench_mode) && bench_mode == "model") begin
-            $display("model bench: wandl_logic closed around the fitted block models");
-            model_figures();
-            $finish;
-        end
-        $display("logic bench: wandl_logic closed around the block models");
-
-        // Lock at each end of the range and in the middle
-        lock_case(20);
-        lock_case(16);
-        lock_case(12);
-
-        // Steps between trained entries
-        step_case("step_up", 16, 20);
-        step_case("step_down", 20, 16);
-
-        // The LMS learns an entry that starts six codes high
+    // The LMS learns an entry that starts six codes high
+    task automatic lms_learns_case();
+        int entry;
         begin_case("lms_learns");
         reset_all();
         train(16, 0);
@@ -453,6 +434,40 @@ module tb_logic;
         check("the other entry stays", entry - code_at(16) <= 1 && code_at(16) - entry <= 1,
               $sformatf("entry %0d, model %0d", entry, code_at(16)));
         end_case();
+    endtask
+
+    `include "cases_crossing.svh"
+
+    initial begin
+        #1 rst_n = 1'b0;
+        #40 rst_n = 1'b1;
+        // One case alone, for a planted fault's short command
+        if ($value$plusargs("only=%s", only_case)) begin
+            if (only_case == "lms_learns")
+                lms_learns_case();
+            else
+                $fatal(1, "logic bench: case %s cannot run alone", only_case);
+            $display("failures = %0d", failures);
+            $display("cases = %0d", cases);
+            $finish;
+        end
+        if ($value$plusargs("bench=%s", bench_mode) && bench_mode == "model") begin
+            $display("model bench: wandl_logic closed around the fitted block models");
+            model_figures();
+            $finish;
+        end
+        $display("logic bench: wandl_logic closed around the block models");
+
+        // Lock at each end of the range and in the middle
+        lock_case(20);
+        lock_case(16);
+        lock_case(12);
+
+        // Steps between trained entries
+        step_case("step_up", 16, 20);
+        step_case("step_down", 20, 16);
+
+        lms_learns_case();
 
         // P5: a step from 16 to 20 with the divided edge across the staging
         // edge in 50 ps steps; ratio, band and code change on one reload
