@@ -2,7 +2,6 @@
 
 import os
 from contextlib import contextmanager
-import resource
 import subprocess
 import sys
 import time
@@ -64,31 +63,44 @@ def run_ngspice(deck, log):
     return run_parallel([(deck, log)])
 
 
+def reap(process, block=True):
+    """Wait for one ngspice and return its own CPU seconds, or None while it runs.
+
+    Each child is reaped by pid, so runs that other threads of the bench
+    finish meanwhile are not counted here.
+    """
+    pid, status, usage = os.wait4(process.pid, 0 if block else os.WNOHANG)
+    if pid == 0:
+        return None
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_parallel(jobs):
     """Run (deck, log) pairs side by side, one ngspice each; return their CPU seconds.
 
     Each run is bounded by its own stop time; signoff's limit on the bench
     bounds the whole.
     """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     running = []
+    cpu = 0.0
     for deck, log in jobs:
         handle = open(log, "w")
         running.append((deck, log, handle, subprocess.Popen(
             ["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=deck.parent)))
     try:
         for deck, log, handle, process in running:
-            process.wait()
+            cpu += reap(process)
             handle.close()
     finally:
         for _, _, handle, process in running:
-            if process.poll() is None:
+            if process.returncode is None:
                 process.kill()
+                reap(process)
             handle.close()
     for deck, log, _, process in running:
         check_log(deck, log, process.returncode)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return cpu
 
 
 def run_watched(deck, log, read, poll_s=2.0):
@@ -97,31 +109,30 @@ def run_watched(deck, log, read, poll_s=2.0):
     `read` raises BenchError to stop the run at once; the run is then killed
     and the error passes on. Return the CPU seconds the run took.
     """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle,
                                    stderr=subprocess.STDOUT, cwd=deck.parent)
+    cpu = None
     try:
         with open(log, errors="replace") as reader:
             pending = ""
             while True:
-                finished = process.poll() is not None
+                cpu = reap(process, block=False)
                 pending += reader.read()
                 *lines, pending = pending.split("\n")
                 for line in lines:
                     read(line)
-                if finished:
+                if cpu is not None:
                     break
                 time.sleep(poll_s)
             if pending:
                 read(pending)
     finally:
-        if process.poll() is None:
+        if process.returncode is None:
             process.kill()
-        process.wait()
+            reap(process)
     check_log(deck, log, process.returncode)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return cpu
 
 
 def read_values(log, prefix):
