@@ -17,11 +17,12 @@ class Ring(loopdeck.LoopDeck):
     def __init__(self, scale):
         self.scale = scale
         self.runs = 0
+        self.measured = {}
 
     def mid(self, band):
         return self.scale * 515e6 * 1.031 ** band * 1.0425
 
-    def band_frequencies(self, bands):
+    def measure_bands(self, bands):
         self.runs += len(bands)
         return {band: self.mid(band) for band in bands}
 
@@ -37,6 +38,18 @@ def test_search_band_takes_the_nearest_of_the_bracket(scale):
     assert (ring.mid(band) - 1000e6) * (ring.mid(other) - 1000e6) <= 0 or band in (0, 31)
     assert abs(ring.mid(band) - 1000e6) <= abs(ring.mid(other) - 1000e6)
     assert ring.runs <= 9
+
+
+def test_second_search_runs_only_new_bands():
+    ring = Ring(1.0)
+    first, _ = ring.search_band(1000e6)
+    runs = ring.runs
+    second, freq = ring.search_band(950e6)
+    print(f"bands {first} and {second}, {runs} runs, then {ring.runs - runs}")
+    assert freq == ring.mid(second)
+    assert second < first
+    assert ring.runs - runs <= 2
+    assert len(ring.measured) == ring.runs
 
 
 @pytest.mark.parametrize("scale", [0.5, 0.7, 3.0])

@@ -469,6 +469,8 @@ class LoopDeck:
         self.cpu = 0.0
         self.processes = processes
         self.max_step_ps = max_step_ps
+        self.measured = {}
+        self.release_ns = None
 
     def deck(self, name, title, ref_edges, stop_ns, body):
         env = self.env
@@ -508,6 +510,13 @@ class LoopDeck:
         return self.deck(f"search_b{band:02d}_c{code:04d}", "band search", edges, stop, body)
 
     def band_frequencies(self, bands):
+        """Mid-code frequency of each band, measured once a deck."""
+        wanted = [band for band in bands if band not in self.measured]
+        if wanted:
+            self.measured.update(self.measure_bands(wanted))
+        return {band: self.measured[band] for band in bands}
+
+    def measure_bands(self, bands):
         logs = self.run([self.search_deck(band, 512) for band in bands])
         found = {}
         for band, log in zip(bands, logs):
@@ -526,7 +535,8 @@ class LoopDeck:
         its two neighbours. The first three sit in the upper half, where the
         bench's 1000 MHz lies at every corner.
         """
-        measured = self.band_frequencies([16, 24, 30])
+        measured = dict(self.measured)
+        measured.update(self.band_frequencies([16, 24, 30]))
         for _ in range(4):
             below, above = bracket(measured, target_hz)
             if below and above and min(above) - max(below) == 1:
@@ -616,10 +626,24 @@ class LoopDeck:
         band, mid_hz = self.search_band(target_hz)
         preset = {"n": n_div, "range": DEFAULT_RANGE, "band": band, "code": 512, "kp": DEFAULT_KP, "ki": 5,
                   "lms": 0}
-        release = self.release_time(preset)
+        self.release_ns = self.release_time(preset)
+        code, fit = self.code_in(band, mid_hz, target_hz)
+        preset["code"] = code
+        return preset, fit
+
+    def setting(self, target_hz):
+        """Band and code nearest the target after preset(), as calibration would write them."""
+        if self.release_ns is None:
+            raise BenchError("setting() needs the release time of a preset")
+        band, mid_hz = self.search_band(target_hz)
+        code, fit = self.code_in(band, mid_hz, target_hz)
+        return band, code, fit
+
+    def code_in(self, band, mid_hz, target_hz):
+        """Code for the target in one band, from a fit of two codes around a guess."""
         guess = 512 + round((target_hz - mid_hz) / DAC_STEP_GUESS_HZ)
         guess = min(max(guess, FIT_HALF_SPAN), 1023 - FIT_HALF_SPAN)
-        fit = self.fit(band, (guess - FIT_HALF_SPAN, guess + FIT_HALF_SPAN), release)
+        fit = self.fit(band, (guess - FIT_HALF_SPAN, guess + FIT_HALF_SPAN), self.release_ns)
         code = round(fit.code_for(target_hz))
         note(f"fit: {fit.slope / 1e3:.2f} kHz/uA, fast-port weight {fit.fast_weight:.4f}, "
              f"{fit.code_slope * 1e3:.2f} nA/LSB, {target_hz / 1e6:.0f} MHz at code {code}")
@@ -627,8 +651,7 @@ class LoopDeck:
             raise BenchError(f"the fitted code {code} lies beyond twice the fitted span around {guess}")
         if not 0 <= code <= 1023:
             raise BenchError(f"band {band} does not reach {target_hz / 1e6:.0f} MHz within the DAC")
-        preset["code"] = code
-        return preset, fit
+        return code, fit
 
     def transistor_deck(self, name, plusargs, stop_ns, shift_from=None, offset_ns=0.0):
         """The whole transistor loop, one step control throughout."""
