@@ -200,6 +200,21 @@ module wandl_ring_model (
         return 512 + $rtoi((f_mhz / mid - 1.0) / dac_gain + (f_mhz >= mid ? 0.5 : -0.5));
     endfunction
 
+    // Band whose mid-code frequency is nearest f at one range
+    function automatic int band_nearest(input real f_mhz, input int at_range);
+        real best, here;
+        band_nearest = 0;
+        best = 1.0e9;
+        for (int b = 0; b < BANDS; b++) begin
+            here = freq_mhz(at_range, b, 512, 1.0, 0.0) / f_mhz - 1.0;
+            here = here < 0 ? -here : here;
+            if (here < best) begin
+                best = here;
+                band_nearest = b;
+            end
+        end
+    endfunction
+
     // Share of a lag left after dt, and its mean over dt
     function automatic real decay(input real dt_ns, input real tau);
         return tau > 0.0 ? $exp(-dt_ns / tau) : 0.0;

@@ -113,24 +113,9 @@ module tb_logic;
         end
     endtask
 
-    // Band whose mid-code frequency is nearest f at one range
-    function automatic int band_in(input real f_mhz, input int at_range);
-        real best, here;
-        band_in = 0;
-        best = 1.0e9;
-        for (int b = 0; b < 32; b++) begin
-            here = ring_model.freq_mhz(at_range, b, 512, 1.0, 0.0) / f_mhz - 1.0;
-            here = here < 0 ? -here : here;
-            if (here < best) begin
-                best = here;
-                band_in = b;
-            end
-        end
-    endfunction
-
     function automatic bit in_dac(input real f_mhz, input int at_range);
         int at_code;
-        at_code = ring_model.code_for(f_mhz, at_range, band_in(f_mhz, at_range));
+        at_code = ring_model.code_for(f_mhz, at_range, ring_model.band_nearest(f_mhz, at_range));
         return at_code >= 0 && at_code <= 1023;
     endfunction
 
@@ -164,7 +149,7 @@ module tb_logic;
     function automatic int band_for(input real f_mhz);
         if (given_n(f_mhz) > 0)
             return table_band[given_n(f_mhz)];
-        return band_in(f_mhz, range_for(f_mhz));
+        return ring_model.band_nearest(f_mhz, range_for(f_mhz));
     endfunction
 
     function automatic int code_at(input int n);
