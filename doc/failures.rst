@@ -862,3 +862,34 @@ sign-off run fitted at tt, the model loop ends in 61 s with a step error of
 0.0120% and a worst wake of 660 cycles. That the loop is not declared
 locked at N = 20 with the tt lags is a finding of its own
 (``lock-detect-lags`` in ``signoff/pending``).
+
+Agreement bench querying the model at an undriven range
+-------------------------------------------------------
+In the sign-off run of 8b2c7f5 the ``agree`` bench at tt found the fitted
+model running 1340.5 MHz at band 24, code 597, scaled every ring frequency
+by 0.746 and sent the step to band 9, after which the compared cycles were
+missing. The model testbench answered its frequency query at time zero from
+the range bits of the logic wrapper, which were not driven yet, so the ring
+model read a range with no fitted curve. The query now takes the preset's
+range from its plusargs. With the parameters of that run it gives
+1006.4 MHz at band 24, code 597, and band 22, code 461 for 950 MHz.
+
+Agreement bench reading the preset one bit off
+----------------------------------------------
+When ``bias_en`` became an output of the logic, the loop deck's wrapper grew
+to 43 outputs and the agreement testbench still split 42. Every code, band
+and range that the model loop saw was the wrapper's change XORed with the
+preset one bit over, so a block run at tt ran the model ring at 1436 to
+1562 MHz while the transistor loop ran 1000 and then 950 MHz. The testbench
+now splits the wrapper's 43 outputs and stops when ``+levels`` has another
+width.
+
+Agreement bench scaling the model with its filters shorted
+----------------------------------------------------------
+The model's scale came from its frequency at the preset with the filters
+shorted, but the compared runs open them at the second reference edge, as
+the fit runs that place the transistor code do. The model then ran 0.07%
+fast (the fitted ``ring_short_step`` at tt) and its phase error drifted by
+about 11 ps a cycle in lock. The query now gives the frequency with the
+filters open. On the transistor waves of the same block run, the model loop
+then gives 11.3% and 18.3% against the two rows.

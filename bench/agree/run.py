@@ -7,13 +7,14 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import (FIRST_REF_NS, FIT_HALF_SPAN, DEFAULT_KP, DEFAULT_RANGE, FREF,  # noqa: E402
+from common.loopdeck import (FIRST_REF_NS, FREF,  # noqa: E402
                              TRANSISTOR_PROBES, TREF_NS, LoopDeck, data_rows, preset_outputs,
                              release_edge)
 from common.spice import BenchError, environment, note, stage  # noqa: E402
@@ -112,7 +113,7 @@ class ModelLoop:
             if value is not None:
                 plusargs[key] = value
         text, log = self.simulate("query", plusargs)
-        found = re.search(r"^agree: query band (\d+) code (-?\d+) runs (\S+) MHz$", text, re.M)
+        found = re.search(r"^agree: query range \d+ band (\d+) code (-?\d+) runs (\S+) MHz$", text, re.M)
         if not found:
             raise BenchError(f"{log}: the model gave no setting")
         return int(found[1]), int(found[2]), float(found[3]) * 1e6
@@ -162,28 +163,6 @@ def written_at(text, what, tick_ns):
 
 # Transistors
 
-def transistor_preset(deck, band, lsb_hz):
-    """The loop deck's preset at the model bench's band, from its own runs.
-
-    The loop deck's ring, which drives the prescaler and out_buffer, runs
-    slower than the model bench's at the same code, by more than the fit's
-    span at tt, so one run of the band at mid-code places the fit's codes.
-    """
-    mid_hz = deck.band_frequencies([band])[band]
-    guess = 512 + round((START_HZ - mid_hz) / lsb_hz)
-    guess = min(max(guess, FIT_HALF_SPAN), 1023 - FIT_HALF_SPAN)
-    preset = {"n": N_START, "range": DEFAULT_RANGE, "band": band, "code": 512, "kp": DEFAULT_KP, "ki": 5,
-              "lms": 0}
-    release = deck.release_time(preset)
-    fit = deck.fit(band, (guess - FIT_HALF_SPAN, guess + FIT_HALF_SPAN), release)
-    code = round(fit.code_for(START_HZ))
-    note(f"agree: loop fit {fit.slope / 1e3:.2f} kHz/uA, {START_HZ / 1e6:.0f} MHz at code {code}")
-    if not 0 <= code <= 1023 or abs(code - guess) > 2 * FIT_HALF_SPAN:
-        raise BenchError(f"the loop's fitted code {code} lies beyond twice the fitted span around {guess}")
-    preset["code"] = code
-    return preset, fit
-
-
 def transistor_edges(deck, wave, nominal_ns):
     """Reference edges by index, divided and output edges, of one compared run."""
     probes = TRANSISTOR_PROBES
@@ -226,6 +205,32 @@ def row_max(name):
     raise BenchError(f"{LIMITS}: no row {name} with a max")
 
 
+class Background:
+    """Decks run in a thread of their own, with their stage notes and CPU seconds."""
+
+    def __init__(self, name, deck, paths):
+        self.name, self.deck, self.paths = name, deck, paths
+        self.logs, self.error, self.cpu = None, None, 0.0
+        self.thread = threading.Thread(target=self.work, daemon=True)
+        self.thread.start()
+
+    def work(self):
+        before = self.deck.cpu
+        note(f"{self.name}: started")
+        try:
+            self.logs = self.deck.run(self.paths)
+        except Exception as error:  # handed to result()
+            self.error = error
+        self.cpu = self.deck.cpu - before
+        note(f"{self.name}: {'failed after' if self.error else 'done in'} {self.cpu:.0f} CPU s")
+
+    def result(self):
+        self.thread.join()
+        if self.error:
+            raise self.error
+        return self.logs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", choices=("step", "phase"), help="one scenario, judged against its row")
@@ -237,71 +242,32 @@ def main(argv=None):
     folder = env["dir"]
     note(f"agree: model and whole transistor loop at {env['corner']}, schematic netlists in {env['netlist']}")
 
-    # Model fitted at the corner
-    fitting = model_bench.Bench(env)
-    with stage("agree: model fit", fitting):
-        parameters, gain = fit_model(fitting)
-    for key, value in parameters.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    model = ModelLoop(folder, parameters)
-
-    # Transistor preset at the model's band, placed in lock
-    deck = AgreeDeck(env, processes=2, max_step_ps=MAX_STEP_PS)
+    # Transistor preset at 1000 MHz and the entry of N = 19, as calibration
+    # would find them on this ring, then the loop placed in lock
+    deck = AgreeDeck(env, processes=3, max_step_ps=MAX_STEP_PS)
     with stage("agree: loop fit", deck):
-        preset, fit = transistor_preset(deck, gain["band"], gain["lsb_hz"])
-    with stage("agree: placement run", deck):
-        first, shift_ns = deck.place(preset, fit, 0.0)
-    # Model on the loop deck's frequency at the preset
-    # The model bench's block deck drives kit buffers where the loop deck has
-    # the prescaler and out_buffer, so the model's ring frequencies are scaled
-    # by the two decks' ratio at the preset, and both loops start from one code.
-    _, _, model_hz = model.query(preset, START_HZ, preset["band"], preset["code"])
-    ratio = START_HZ / model_hz
-    model.parameters = scaled(parameters, ratio)
-    note(f"agree: N = {N_START} at band {preset['band']} code {preset['code']}, where the fitted model runs "
-         f"{model_hz / 1e6:.3f} MHz; its ring frequencies are scaled by {ratio:.6f}")
-    print(f"model_scale = {ratio:.6f}")
-    model_preset = dict(preset)
-
-    # Entry of N = 19 from the fitted ring
-    band_19, code_19, _ = model.query(preset, N_STEP * FREF)
-    if not 0 <= code_19 <= 1023:
-        raise BenchError(f"the entry for N = {N_STEP} needs code {code_19} in band {band_19}")
+        preset, fit = deck.preset(START_HZ, N_START)
+    note(f"agree: N = {N_START} at band {preset['band']} code {preset['code']}")
+    with stage(f"agree: entry of N = {N_STEP}", deck):
+        band_19, code_19, _ = deck.setting(N_STEP * FREF)
     changes = "changes band" if band_19 != preset["band"] else "keeps the band and changes the code only"
     note(f"agree: entry of N = {N_STEP} band {band_19} code {code_19}; the step {changes}")
     print(f"entry_band = {band_19}")
     print(f"entry_code = {code_19}")
     print(f"step_changes_band = {int(band_19 != preset['band'])}")
-
-    # Model placed in lock as the transistors are
-    placing = dict(model_preset, stop_ns=f"{FIRST_REF_NS + (first + 0.5) * TREF_NS:.3f}")
-    events, text, log = model.run("model_place", placing)
-    error = agreement.edge_errors(events["ref"], events["div"], 1 / FREF).get(first)
-    if error is None:
-        raise BenchError(f"{log}: no divided edge near reference edge {first}")
-    model_shift_ns = error * 1e9
-    note(f"agree: model's divided edge {error * 1e12:.1f} ps from reference edge {first}")
+    with stage("agree: placement run", deck):
+        first, shift_ns = deck.place(preset, fit, 0.0)
 
     # Events and run lengths
     step_plusargs = {"step_at": first + LEAD - 1, "n_step": N_STEP, "band_step": band_19, "code_step": code_19}
     phase_from = first + LEAD
     stop_index = first + LEAD + args.cycles + 3
-    stop_ns = FIRST_REF_NS + stop_index * TREF_NS + max(shift_ns, model_shift_ns, 0.0) + PHASE_STEP_PS / 1e3 + 1.0
 
-    # Model runs
-    shift = {"shift_from": first, "stop_ns": f"{stop_ns:.3f}"}
-    model_runs = {}
-    if "step" in scenarios:
-        model_runs["step"] = model.run("model_step", dict(model_preset, **step_plusargs, **shift,
-                                                          shift_ns=f"{model_shift_ns:.6f}"))
-        step_ns = written_at(model_runs["step"][1], "model step", 1e-6)
-        step_index = int((step_ns - FIRST_REF_NS - model_shift_ns) // TREF_NS) + 1
-        note(f"agree: step to N = {N_STEP} written at {step_ns:.3f} ns, compared from reference edge {step_index}")
-    if "phase" in scenarios:
-        model_runs["phase"] = model.run("model_phase", dict(model_preset, **shift, shift_ns=f"{model_shift_ns:.6f}",
-                                                            phase_from=phase_from, phase_ps=PHASE_STEP_PS))
+    def stop_at(shift):
+        return FIRST_REF_NS + stop_index * TREF_NS + max(shift, 0.0) + PHASE_STEP_PS / 1e3 + 1.0
 
-    # Transistor runs side by side
+    # Transistor runs side by side, in the background while the model is fitted
+    stop_ns = stop_at(shift_ns)
     decks = {}
     if "step" in scenarios:
         deck.phase = None
@@ -312,10 +278,57 @@ def main(argv=None):
         decks["phase"] = deck.transistor_deck("agree_phase", preset, stop_ns, first, shift_ns)
         nominal_phase = deck.ref_edges(stop_ns, first, shift_ns)
         deck.phase = None
-    before = deck.cpu
-    with stage(f"agree: transistor runs ({', '.join(decks)}), {stop_ns:.0f} ns each", deck):
-        logs = dict(zip(decks, deck.run([path for path, _ in decks.values()])))
-    run_cpu = deck.cpu - before
+    deck.processes = len(decks)
+    compared = Background(f"agree: transistor runs ({', '.join(decks)}), {stop_ns:.0f} ns each", deck,
+                            [path for path, _ in decks.values()])
+
+    # Model fitted at the corner
+    fitting = model_bench.Bench(env)
+    with stage("agree: model fit", fitting):
+        parameters, _ = fit_model(fitting)
+    for key, value in parameters.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    model = ModelLoop(folder, parameters)
+
+    # Model on the loop deck's frequency at the preset
+    # The model bench's block deck drives kit buffers where the loop deck has
+    # the prescaler and out_buffer, so the model's ring frequencies are scaled
+    # by the two decks' ratio at the preset, and both loops start from one code.
+    _, _, model_hz = model.query(preset, START_HZ, preset["band"], preset["code"])
+    ratio = START_HZ / model_hz
+    model.parameters = scaled(parameters, ratio)
+    note(f"agree: N = {N_START} at band {preset['band']} code {preset['code']}, where the fitted model runs "
+         f"{model_hz / 1e6:.3f} MHz; its ring frequencies are scaled by {ratio:.6f}")
+    print(f"model_scale = {ratio:.6f}")
+    _, _, entry_hz = model.query(preset, N_STEP * FREF, band_19, code_19)
+    note(f"agree: the scaled model runs {entry_hz / 1e6:.3f} MHz at the entry of N = {N_STEP}")
+    print(f"model_entry_mhz = {entry_hz / 1e6:.4f}")
+
+    # Model placed in lock as the transistors are
+    placing = dict(preset, stop_ns=f"{FIRST_REF_NS + (first + 0.5) * TREF_NS:.3f}")
+    events, text, log = model.run("model_place", placing)
+    error = agreement.edge_errors(events["ref"], events["div"], 1 / FREF).get(first)
+    if error is None:
+        raise BenchError(f"{log}: no divided edge near reference edge {first}")
+    model_shift_ns = error * 1e9
+    note(f"agree: model's divided edge {error * 1e12:.1f} ps from reference edge {first}")
+
+    # Model runs
+    shift = {"shift_from": first, "stop_ns": f"{stop_at(model_shift_ns):.3f}"}
+    model_runs = {}
+    if "step" in scenarios:
+        model_runs["step"] = model.run("model_step", dict(preset, **step_plusargs, **shift,
+                                                          shift_ns=f"{model_shift_ns:.6f}"))
+        step_ns = written_at(model_runs["step"][1], "model step", 1e-6)
+        step_index = int((step_ns - FIRST_REF_NS - model_shift_ns) // TREF_NS) + 1
+        note(f"agree: step to N = {N_STEP} written at {step_ns:.3f} ns, compared from reference edge {step_index}")
+    if "phase" in scenarios:
+        model_runs["phase"] = model.run("model_phase", dict(preset, **shift, shift_ns=f"{model_shift_ns:.6f}",
+                                                            phase_from=phase_from, phase_ps=PHASE_STEP_PS))
+
+    # Transistor runs ended
+    logs = dict(zip(decks, compared.result()))
+    run_cpu = compared.cpu
     for name, log in logs.items():
         if release_edge(log) + 1 != first:
             raise BenchError(f"{log}: the divider was released at another edge than in the placement run")

@@ -4,7 +4,7 @@
 
 module tb_agree;
 
-    localparam int  OUTPUTS = 42;
+    localparam int  OUTPUTS = 43;
     localparam real FIRST_REF_NS = 5.0;
     localparam real TREF_NS = 20.0;
 
@@ -20,17 +20,17 @@ module tb_agree;
     logic [3:0]  p;
     logic        s;
     logic [2:0]  kp;
-    logic        analog_en, stby, wake, run, div_rst, oe;
+    logic        bias_en, analog_en, stby, wake, run, div_rst, oe;
     logic [9:0]  code;
 
     // The loop deck's own logic wrapper, preset and step writes included
     wandl_cosim logic_wrapper (
         .clk_ref (clk_ref), .div_clk (div_clk), .early (early),
-        .unit (changes[41:27]), .fine (changes[26:21]), .band (changes[20:16]), .range (changes[15:14]),
-        .p (changes[13:10]), .s (changes[9]), .kp (changes[8:6]), .analog_en (changes[5]),
+        .unit (changes[42:28]), .fine (changes[27:22]), .band (changes[21:17]), .range (changes[16:15]),
+        .p (changes[14:11]), .s (changes[10]), .kp (changes[9:7]), .bias_en (changes[6]), .analog_en (changes[5]),
         .stby (changes[4]), .wake (changes[3]), .run (changes[2]), .div_rst (changes[1]), .oe (changes[0]));
 
-    assign {unit, fine, band, range, p, s, kp, analog_en, stby, wake, run, div_rst, oe} = changes ^ levels;
+    assign {unit, fine, band, range, p, s, kp, bias_en, analog_en, stby, wake, run, div_rst, oe} = changes ^ levels;
     assign code = 10'($countones(unit)) * 10'd64 + 10'(fine);
 
     // Block models
@@ -49,9 +49,9 @@ module tb_agree;
     wandl_prop_model prop_model (
         .early (early), .kp (kp), .stby (stby), .fast (fast));
 
-    int    shift_from, phase_from, query_band, query_code;
+    int    shift_from, phase_from, query_range, query_band, query_code;
     real   shift_ns, phase_ps, stop_ns, query_mhz;
-    string events_path;
+    string events_path, levels_text;
     int    events;
 
     // Reference edges as the loop deck places them
@@ -62,7 +62,10 @@ module tb_agree;
 
     initial begin
         real next, high;
-        if (!$value$plusargs("levels=%b", levels)) $fatal(1, "agree: no +levels");
+        if (!$value$plusargs("levels=%s", levels_text)) $fatal(1, "agree: no +levels");
+        if (levels_text.len() != OUTPUTS)
+            $fatal(1, "agree: +levels has %0d bits, the wrapper %0d outputs", levels_text.len(), OUTPUTS);
+        if (!$value$plusargs("levels=%b", levels)) $fatal(1, "agree: unreadable +levels");
         if (!$value$plusargs("shift_from=%d", shift_from)) shift_from = 1 << 30;
         if (!$value$plusargs("shift_ns=%f", shift_ns))     shift_ns = 0.0;
         if (!$value$plusargs("phase_from=%d", phase_from)) phase_from = 1 << 30;
@@ -71,14 +74,21 @@ module tb_agree;
         if (!$value$plusargs("events=%s", events_path))    $fatal(1, "agree: no +events");
 
         // Band, code and frequency of the fitted ring model, then stop
+        // Setting and frequency of the ring model with its filters open, as
+        // they are from the second reference edge of every compared run on.
+        // The range is the preset's, because the logic's outputs are not
+        // driven yet at time 0.
         if ($value$plusargs("query_mhz=%f", query_mhz)) begin
             #0;
+            if (!$value$plusargs("range=%d", query_range)) $fatal(1, "agree: no +range");
             if (!$value$plusargs("query_band=%d", query_band))
-                query_band = band_nearest(query_mhz, range);
+                query_band = ring_model.band_nearest(query_mhz, query_range);
             if (!$value$plusargs("query_code=%d", query_code))
-                query_code = ring_model.code_for(query_mhz, range, query_band);
-            $display("agree: query band %0d code %0d runs %.6f MHz", query_band, query_code,
-                     ring_model.freq_mhz(range, query_band, query_code, 1.0, 0.0));
+                query_code = ring_model.code_for(query_mhz / (1.0 + ring_model.short_step), query_range,
+                                                 query_band);
+            $display("agree: query range %0d band %0d code %0d runs %.6f MHz", query_range, query_band,
+                     query_code, ring_model.freq_mhz(query_range, query_band, query_code, 1.0, 0.0)
+                                 * (1.0 + ring_model.short_step));
             $finish;
         end
 
@@ -101,21 +111,6 @@ module tb_agree;
         $fclose(events);
         $finish;
     end
-
-    // Band whose mid-code frequency is nearest f
-    function automatic int band_nearest(input real f_mhz, input int at_range);
-        real best, here;
-        band_nearest = 0;
-        best = 1.0e9;
-        for (int b = 0; b < 32; b++) begin
-            here = ring_model.freq_mhz(at_range, b, 512, 1.0, 0.0) / f_mhz - 1.0;
-            here = here < 0 ? -here : here;
-            if (here < best) begin
-                best = here;
-                band_nearest = b;
-            end
-        end
-    endfunction
 
     // Edges and decisions for the bench
     always @(posedge div_clk) $fdisplay(events, "div %.6f", $realtime);
