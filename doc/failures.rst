@@ -893,3 +893,15 @@ fast (the fitted ``ring_short_step`` at tt) and its phase error drifted by
 about 11 ps a cycle in lock. The query now gives the frequency with the
 filters open. On the transistor waves of the same block run, the model loop
 then gives 11.3% and 18.3% against the two rows.
+
+Agreement step entry taken from the model
+-----------------------------------------
+The first ``agree`` run at tt wrote the entry of N = 19 that the fitted
+model gave before its measured curves (band 22, code 596). The transistor
+ring ran 950.96 MHz there, 0.1% high, and its phase error grew by about
+20 ps a cycle to -907.7 ps, because the proportional step cannot hold that
+drift and the integral path takes about 32 cycles a code. A part's table is
+learned on its own ring, so the bench now takes the entry from the loop
+deck's search and fit at 950 MHz (band 22, code 559 at tt), and both loops
+step to it. The fitted model with its curves runs 950.035 MHz there after
+its scale.

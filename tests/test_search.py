@@ -52,6 +52,20 @@ def test_second_search_runs_only_new_bands():
     assert len(ring.measured) == ring.runs
 
 
+@pytest.mark.parametrize("scale", [0.8, 1.0, 1.2])
+def test_two_targets_share_their_rounds(scale):
+    ring = Ring(scale)
+    (high, f_high), (low, f_low) = ring.search_bands([1000e6, 950e6])
+    together = ring.runs
+    alone = Ring(scale)
+    assert alone.search_band(1000e6) == (high, f_high)
+    assert alone.search_band(950e6) == (low, f_low)
+    print(f"scale {scale}: bands {high} and {low} in {together} runs, {alone.runs} one after the other")
+    assert low < high
+    assert together <= alone.runs
+    assert together <= 10
+
+
 @pytest.mark.parametrize("scale", [0.5, 0.7, 3.0])
 def test_search_band_fails_when_no_band_reaches(scale):
     with pytest.raises(BenchError, match="reaches|adjacent"):

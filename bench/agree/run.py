@@ -245,11 +245,10 @@ def main(argv=None):
     # Transistor preset at 1000 MHz and the entry of N = 19, as calibration
     # would find them on this ring, then the loop placed in lock
     deck = AgreeDeck(env, processes=3, max_step_ps=MAX_STEP_PS)
-    with stage("agree: loop fit", deck):
-        preset, fit = deck.preset(START_HZ, N_START)
+    with stage(f"agree: loop fit at N = {N_START} and {N_STEP}", deck):
+        (preset, fit), (entry, _) = deck.presets([START_HZ, N_STEP * FREF], N_START)
+    band_19, code_19 = entry["band"], entry["code"]
     note(f"agree: N = {N_START} at band {preset['band']} code {preset['code']}")
-    with stage(f"agree: entry of N = {N_STEP}", deck):
-        band_19, code_19, _ = deck.setting(N_STEP * FREF)
     changes = "changes band" if band_19 != preset["band"] else "keeps the band and changes the code only"
     note(f"agree: entry of N = {N_STEP} band {band_19} code {code_19}; the step {changes}")
     print(f"entry_band = {band_19}")

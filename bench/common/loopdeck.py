@@ -528,34 +528,46 @@ class LoopDeck:
         return found
 
     def search_band(self, target_hz):
-        """Band whose mid-code frequency is nearest the target, bracketed by its neighbour.
+        """Band whose mid-code frequency is nearest the target, bracketed by its neighbour."""
+        return self.search_bands([target_hz])[0]
+
+    def search_bands(self, targets_hz):
+        """search_band for several targets, whose rounds share their runs.
 
         Band frequencies grow roughly geometrically with the band code, so the
         second round measures the band that three spread bands point to and
         its two neighbours. The first three sit in the upper half, where the
-        bench's 1000 MHz lies at every corner.
+        benches' targets lie at every corner.
         """
         measured = dict(self.measured)
         measured.update(self.band_frequencies([16, 24, 30]))
         for _ in range(4):
-            below, above = bracket(measured, target_hz)
-            if below and above and min(above) - max(below) == 1:
-                break
-            if below and above:
-                low, high = max(below), min(above)
-            else:
-                low, high = (max(below), max(below)) if below else (min(above), min(above))
-            if low != high:
-                ratio = (measured[high] / measured[low]) ** (1 / (high - low))
-            else:
-                ratio = BAND_RATIO
-            guess = low + round(math.log(target_hz / measured[low]) / math.log(ratio))
-            wanted = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31 and b not in measured]
+            wanted = set()
+            for target_hz in targets_hz:
+                below, above = bracket(measured, target_hz)
+                if below and above and min(above) - max(below) == 1:
+                    continue
+                if below and above:
+                    low, high = max(below), min(above)
+                else:
+                    low, high = (max(below), max(below)) if below else (min(above), min(above))
+                if low != high:
+                    ratio = (measured[high] / measured[low]) ** (1 / (high - low))
+                else:
+                    ratio = BAND_RATIO
+                guess = low + round(math.log(target_hz / measured[low]) / math.log(ratio))
+                more = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31 and b not in measured]
+                if not more:
+                    raise BenchError(f"no band reaches {target_hz / 1e6:.0f} MHz: {measured}")
+                wanted.update(more)
             if not wanted:
-                raise BenchError(f"no band reaches {target_hz / 1e6:.0f} MHz: {measured}")
-            measured.update(self.band_frequencies(wanted))
-        band = adjacent(measured, target_hz, "band search")
-        return band, measured[band]
+                break
+            measured.update(self.band_frequencies(sorted(wanted)))
+        found = []
+        for target_hz in targets_hz:
+            band = adjacent(measured, target_hz, "band search")
+            found.append((band, measured[band]))
+        return found
 
     # Closed-loop decks with the logic
 
@@ -601,16 +613,21 @@ class LoopDeck:
 
     def fit(self, band, codes, release_guess_ns):
         """Transistor runs at two codes early and one late, measured after release."""
+        return self.fits([(band, codes)], release_guess_ns)[0]
+
+    def fits(self, settings, release_guess_ns):
+        """fit() of several (band, codes), whose runs go side by side."""
         stop = release_guess_ns + FIT_FROM_NS + (FIT_PERIODS + 4) * 1.05
-        jobs = [(codes[0], "early"), (codes[1], "early"), (codes[1], "late")]
+        jobs = [job for band, codes in settings
+                for job in ((band, codes[0], "early"), (band, codes[1], "early"), (band, codes[1], "late"))]
         decks = []
-        for code, decision in jobs:
+        for band, code, decision in jobs:
             preset = {"n": 20, "range": DEFAULT_RANGE, "band": band, "code": code, "kp": DEFAULT_KP, "ki": 5,
                       "lms": 0}
             decks.append(self.fit_deck(f"fit_b{band:02d}_c{code:04d}_{decision}", preset, decision, stop))
         logs = self.run([deck for deck, _ in decks])
         runs = []
-        for (code, decision), (_, wave), log in zip(jobs, decks, logs):
+        for (band, code, decision), (_, wave), log in zip(jobs, decks, logs):
             run = fit_figures(wave, log, self.env["vdd"])
             run.update(code=code, decision=decision, log=log)
             note(f"fit: band {band} code {code} {decision}: {run['freq_hz'] / 1e6:.4f} MHz, "
@@ -619,39 +636,40 @@ class LoopDeck:
             if (run["early"] > 0.5) != (decision == "early"):
                 raise BenchError(f"fit: the detector did not hold '{decision}' in {log}")
             runs.append(run)
-        return RingFit(*runs)
+        return [RingFit(*runs[k:k + 3]) for k in range(0, len(runs), 3)]
 
     def preset(self, target_hz, n_div):
         """Band, code and ring fit for the target, from transistor runs at this corner."""
-        band, mid_hz = self.search_band(target_hz)
-        preset = {"n": n_div, "range": DEFAULT_RANGE, "band": band, "code": 512, "kp": DEFAULT_KP, "ki": 5,
-                  "lms": 0}
-        self.release_ns = self.release_time(preset)
-        code, fit = self.code_in(band, mid_hz, target_hz)
-        preset["code"] = code
+        (preset, fit), = self.presets([target_hz], n_div)
         return preset, fit
 
-    def setting(self, target_hz):
-        """Band and code nearest the target after preset(), as calibration would write them."""
-        if self.release_ns is None:
-            raise BenchError("setting() needs the release time of a preset")
-        band, mid_hz = self.search_band(target_hz)
-        code, fit = self.code_in(band, mid_hz, target_hz)
-        return band, code, fit
+    def presets(self, targets_hz, n_div):
+        """preset() for several targets, whose searches and fits share their rounds.
 
-    def code_in(self, band, mid_hz, target_hz):
-        """Code for the target in one band, from a fit of two codes around a guess."""
-        guess = 512 + round((target_hz - mid_hz) / DAC_STEP_GUESS_HZ)
-        guess = min(max(guess, FIT_HALF_SPAN), 1023 - FIT_HALF_SPAN)
-        fit = self.fit(band, (guess - FIT_HALF_SPAN, guess + FIT_HALF_SPAN), self.release_ns)
-        code = round(fit.code_for(target_hz))
-        note(f"fit: {fit.slope / 1e3:.2f} kHz/uA, fast-port weight {fit.fast_weight:.4f}, "
-             f"{fit.code_slope * 1e3:.2f} nA/LSB, {target_hz / 1e6:.0f} MHz at code {code}")
-        if abs(code - guess) > 2 * FIT_HALF_SPAN:
-            raise BenchError(f"the fitted code {code} lies beyond twice the fitted span around {guess}")
-        if not 0 <= code <= 1023:
-            raise BenchError(f"band {band} does not reach {target_hz / 1e6:.0f} MHz within the DAC")
-        return code, fit
+        Each preset takes N = n_div; a later target's preset gives the band and
+        code that calibration would write for its own N.
+        """
+        found = self.search_bands(targets_hz)
+        base = {"n": n_div, "range": DEFAULT_RANGE, "band": found[0][0], "code": 512, "kp": DEFAULT_KP, "ki": 5,
+                "lms": 0}
+        self.release_ns = self.release_time(base)
+        guesses = []
+        for target_hz, (band, mid_hz) in zip(targets_hz, found):
+            guess = 512 + round((target_hz - mid_hz) / DAC_STEP_GUESS_HZ)
+            guesses.append(min(max(guess, FIT_HALF_SPAN), 1023 - FIT_HALF_SPAN))
+        fits = self.fits([(band, (guess - FIT_HALF_SPAN, guess + FIT_HALF_SPAN))
+                          for (band, _), guess in zip(found, guesses)], self.release_ns)
+        presets = []
+        for target_hz, (band, _), guess, fit in zip(targets_hz, found, guesses, fits):
+            code = round(fit.code_for(target_hz))
+            note(f"fit: {fit.slope / 1e3:.2f} kHz/uA, fast-port weight {fit.fast_weight:.4f}, "
+                 f"{fit.code_slope * 1e3:.2f} nA/LSB, {target_hz / 1e6:.0f} MHz at code {code}")
+            if abs(code - guess) > 2 * FIT_HALF_SPAN:
+                raise BenchError(f"the fitted code {code} lies beyond twice the fitted span around {guess}")
+            if not 0 <= code <= 1023:
+                raise BenchError(f"band {band} does not reach {target_hz / 1e6:.0f} MHz within the DAC")
+            presets.append((dict(base, band=band, code=code), fit))
+        return presets
 
     def transistor_deck(self, name, plusargs, stop_ns, shift_from=None, offset_ns=0.0):
         """The whole transistor loop, one step control throughout."""

@@ -13,11 +13,11 @@ You run it at one corner with
 
 ## How the runs are made
 
-1. Model fit. `fit_models` of `bench/model/run.py` measures the bands near 1000 MHz, the tuning curves of the bands that the table uses, the DAC gain, the proportional step and the lags of band, DAC, fast path and filter short on transistor block runs, and `model_plusargs` turns them into the model's plusargs.
-2. Transistor preset. One run of the loop deck at the model fit's band and mid-code places the codes of three fit runs (two codes with the detector held early, one late), which give the code for 1000 MHz, and a placement run shows where the divided edge lands at the first compared reference edge. The reference is moved from that edge on so that the divided edge meets it, so the loop starts in lock. Every transistor run of the bench keeps a maximum step of 20 ps (50 points a ring period), because the ring's simulated frequency moves with the step control.
-3. Model preset. The model bench's block deck drives kit buffers where the loop deck has the prescaler and `out_buffer`, so its ring runs faster at the same setting (0.70% at band 24, code 616 at tt). Every fitted ring frequency of the model is scaled by the ratio of the two at the preset (`model_scale`), and the model starts from the same band and code. Its reference is moved from the same edge until its divided edge meets it, so both loops start in lock.
-4. Entry of N = 19. The band whose scaled mid-code frequency is nearest 950 MHz, and the code for 950 MHz in it, are written into the table of both loops. The log says whether the step changes band at that corner (`step_changes_band`).
-5. Compared runs. Both transistor runs go side by side, one ngspice each, from the placed preset. The logic writes N = 19 within the third reference cycle from the first compared edge, the step's 40 compared cycles start at the edge that ends it, and the phase step delays the reference by 150 ps from the second edge after it. Both runs last 45 reference cycles from the first compared edge.
+1. Transistor preset and entry. The loop deck's band search (bands 16, 24 and 30 at mid-code, then the bands they point to and their neighbours) finds the bands nearest 1000 MHz and 950 MHz in shared rounds. Three fit runs in each band (two codes with the detector held early, one late) give the code for 1000 MHz, which is the preset at N = 20, and the code for 950 MHz, which is the entry of N = 19 as calibration would write it on this ring. Both loops take this entry, and the log says whether the step changes band at that corner (`step_changes_band`). Every transistor run of the bench keeps a maximum step of 20 ps (50 points a ring period), because the ring's simulated frequency moves with the step control.
+2. Placement. A run of the preset shows where the divided edge lands at the first compared reference edge, and the reference is moved from that edge on so that the divided edge meets it, so the loop starts in lock.
+3. Compared transistor runs. Both runs go side by side, one ngspice each, from the placed preset. The logic writes N = 19 within the third reference cycle from the first compared edge, the step's 40 compared cycles start at the edge that ends it, and the phase step delays the reference by 150 ps from the second edge after it. Both runs last 45 reference cycles from the first compared edge.
+4. Model fit, while the compared runs go. `fit_models` of `bench/model/run.py` measures the bands near 1000 MHz, the tuning curves of the bands that the table uses, the DAC gain, the proportional step and the lags of band, DAC, fast path and filter short on transistor block runs, and `model_plusargs` turns them into the model's plusargs.
+5. Model preset and runs. The model bench's block deck drives kit buffers where the loop deck has the prescaler and `out_buffer`, so its ring runs faster at the same setting (0.71% at band 24, code 597 at tt). Every fitted ring frequency of the model is scaled by the ratio of the two at the preset with the filters open, as they are from the second reference edge of every compared run (`model_scale`), and the model starts from the same band and code. `model_entry_mhz` is the scaled model's frequency at the entry of N = 19. The model's reference is moved from the same edge until its divided edge meets it, so both loops start in lock, and the model runs the same two events.
 
 The per-cycle frequency is the ring's count of periods (with fractions) between two reference edges, from `clk_out` on transistors and the ring model's output in the model. The phase error is the divided edge less the reference edge at the detector's inputs. Cycles are aligned by the index of the reference edge that the deck placed, and a missing cycle fails the bench.
 
@@ -26,7 +26,8 @@ The per-cycle frequency is the ring's count of periods (with fractions) between 
 | Figure | Meaning |
 |---|---|
 | `step_error_pct`, `phase_error_pct` | the two rows' figures |
-| `entry_band`, `entry_code`, `step_changes_band` | the table's entry for N = 19, and whether it is in another band |
+| `entry_band`, `entry_code`, `step_changes_band` | the table's entry for N = 19 from the loop deck's fit, and whether it is in another band |
+| `model_scale`, `model_entry_mhz` | the model's frequency scale, and its scaled frequency at the entry of N = 19 |
 | `step_phase_model_ps`, `step_phase_transistor_ps` | largest phase error in the 40 cycles from the step, on each side |
 | `step_phase_difference_ps` | largest difference of the two over those cycles |
 | `compared_runs_cpu_s`, `ms_per_point` | CPU time of the two compared runs, and per time point |
