@@ -295,3 +295,45 @@ def test_bridges_invert_the_bits_high_in_the_preset():
     text = loopdeck.bridges([("la", "a", 1), ("lb", "b", 0), ("lc", "c", 1)])
     lines = text.splitlines()
     assert lines == ["adrive [lb]", "+ [b] drive", "adrive_inverted [la lc]", "+ [a c] drive_inverted"]
+
+
+class Deck(Ring):
+    """Ring whose fit runs give synthetic figures: bands 3.1% apart, 66 kHz a code."""
+
+    def __init__(self, scale):
+        super().__init__(scale)
+        self.decks = []
+        self.release_ns = None
+
+    def release_time(self, plusargs):
+        return 12.0
+
+    def fit_deck(self, name, preset, decision, stop_ns):
+        self.decks.append((preset["band"], preset["code"], decision))
+        return Path(name), None
+
+    def run(self, paths):
+        return [f"{path}.log" for path in paths]
+
+    def figures(self, band, code, decision):
+        fast = FAST[decision]
+        tail = 300.0 + UA_PER_CODE * (code - 512)
+        freq = self.mid(band) * (1 + 66e3 / self.mid(band) * (code - 512)) + SLOPE * WEIGHT * (fast - 10.7)
+        return {"itail_ua": tail, "ifast_ua": fast, "freq_hz": freq, "early": float(decision == "early"),
+                "first_div_ns": 12.0, "release_ns": 12.0, "ref_edges_ns": [5.0 + 20 * k for k in range(8)]}
+
+
+def test_presets_fit_both_targets_in_one_batch(monkeypatch):
+    deck = Deck(1.0)
+    monkeypatch.setattr(loopdeck, "fit_figures", lambda wave, log, vdd: deck.figures(*deck.decks[
+        [f"{name}.log" for name in (f"fit_b{b:02d}_c{c:04d}_{d}" for b, c, d in deck.decks)].index(log)]))
+    deck.env = {"vdd": 1.8}
+    (high, fit), (low, _) = deck.presets([1000e6, 950e6], 20)
+    print(f"presets {high}, {low}; fit runs {deck.decks}")
+    assert len(deck.decks) == 6
+    assert high["n"] == low["n"] == 20 and deck.release_ns == 12.0
+    for preset, target in ((high, 1000e6), (low, 950e6)):
+        frequency = deck.mid(preset["band"]) + 66e3 * (preset["code"] - 512)
+        assert abs(frequency - target) < 66e3
+    assert low["band"] < high["band"]
+    assert fit.code_for(1000e6) == pytest.approx(high["code"], abs=0.5)
