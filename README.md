@@ -238,7 +238,9 @@ This is the third recorded attempt at the row; the records of all three are in `
 
 ### Sign-off run
 
-The last `.ci/run`, on a clean clone of 8b2c7f5 with an empty `HOME` (the whole logic, the model with its fitted curves and lags, and the `agree` bench), built and passed its tests (393 Python tests and 170, 12, 31 and 75 logic checks) but ended SIGNOFF FAIL with exit 1 after 115 minutes 11 seconds and 560 CPU minutes. 19 of the 40 rows passed and both faults were caught. Three benches gave no value at one corner or more: the `model` bench at tt ran out of its 60 minutes because the logic testbench waited for a standby entry that could not come, the `loop` bench at ss_hot stopped in its placement run because the first divided edge after the release lay more than half a reference period after the placed edge, and the `agree` bench gave no figure at any corner (`signoff/pending`). The testbench's wait and the placement are repaired since that run, and the run has not been repeated on them. From that run (schematic): `loop` at tt and ff_cold 18.3 and 10.6 ps of largest phase error with 5.3 and 9.6 ps of peak-to-peak time interval error, and the `model` step errors 0.0326 and 0.0620% with worst wakes of 503 and 145 cycles at ss_hot and ff_cold (`wake_lock` not met).
+No `.ci/run` has finished within CI's 120 minutes since the `agree` bench came in (`ci-time` in `signoff/pending`). The run on a clean clone of 481a897 with an empty `HOME` built and passed its tests and was stopped in the spec check after two hours, once the `agree` bench had ended at every corner and before the faults. The whole sign-off is about 40 000 CPU seconds of ngspice as an idle machine counts it, of which the `agree` bench takes about 17 000, and on eight busy cores a time point costs 30 to 40% more. From that run (schematic): `loop` 18.3 and 30.6 ps of largest phase error with 5.3 and 3.4 ps of peak-to-peak time interval error at tt and ss_hot, and `agree` 11.285, 88.900 and 5.729% against model_agreement and 18.331, 4.720 and 9.863% against model_agreement_phase at tt, ss_hot and ff_cold (`bench/agree/README.md`).
+
+The `.ci/run` on a clean clone of 8b2c7f5 with an empty `HOME` (the whole logic, the model with its fitted curves and lags, and the `agree` bench), built and passed its tests (393 Python tests and 170, 12, 31 and 75 logic checks) but ended SIGNOFF FAIL with exit 1 after 115 minutes 11 seconds and 560 CPU minutes. 19 of the 40 rows passed and both faults were caught. Three benches gave no value at one corner or more: the `model` bench at tt ran out of its 60 minutes because the logic testbench waited for a standby entry that could not come, the `loop` bench at ss_hot stopped in its placement run because the first divided edge after the release lay more than half a reference period after the placed edge, and the `agree` bench gave no figure at any corner (`signoff/pending`). The testbench's wait and the placement are repaired since that run, and the run of 481a897 above met the loop's rows at ss_hot on them. From that run (schematic): `loop` at tt and ff_cold 18.3 and 10.6 ps of largest phase error with 5.3 and 9.6 ps of peak-to-peak time interval error, and the `model` step errors 0.0326 and 0.0620% with worst wakes of 503 and 145 cycles at ss_hot and ff_cold (`wake_lock` not met).
 
 The last `.ci/run`, on a clean clone of 0ed1d22, ran on the cells with the held standby, the divider's early copy, the high-threshold converter driver with `clamp_delay`, and range 0 at half of range 1. Its figures (schematic): `osc` 263.4 to 1700.4, 293.6 to 1544.1 and 291.7 to 1840.0 MHz with 59.4, 37.1 and 71.0% least overlap at tt, ss_hot and ff_cold (ranges 0 and 1 picked at ff_cold); `div` margin 65, 45 and 90%; the loop's largest phase error over the last 20 cycles 21.7 ps at tt and 26.7 ps at ss_hot, with 4.9 and 2.0 ps of peak-to-peak time interval error; `model` step errors 0.0244, 0.0186 and 0.0344%, wakes of 477, 763 and 312 cycles (not met), and `rj_ps` 4.878 ps at tt (ring thermal 3.32, tail mirror 2.73, quantisation 1.63, `itail` 1.40, filter resistor 0.59 and replica 0.45 ps; kp 0, sigma 4.89 ps, 3.03 MHz). It took 54 minutes 18 seconds and 273 CPU minutes (`time`: 271.1 user, 2.0 system), with one other simulation on the machine for most of its length, and ended SIGNOFF OPEN with exit 0: build and tests passed, 25 of the 40 rows passed, every row that failed is on `signoff/pending`, and both faults were caught. The tables above keep the figures of the run of b2a49c6 described next, except where a row names a block run.
 

@@ -41,22 +41,23 @@ The cycle-by-cycle series are written to `agree_step.csv` and `agree_phase.csv` 
 
 ## Results
 
-These figures come from `signoff sim signoff/wandl.toml agree --corner tt --out build/agree_tt1` on the schematic netlists, with the bench as committed in 3cf4077. That model had no lags and no measured tuning curves: it was fitted by the model bench's search, tuning and `fit_ring` alone. The bench has not been run since the fitted curves and lags came into the model, nor at ss_hot and ff_cold.
+These figures come from the `agree` bench in the `.ci/run` of 481a897 on a clean clone (schematic netlists, the model with its fitted curves and lags). That run shared the machine with up to 18 simulations and was stopped after the agree bench had ended at every corner, before the faults.
 
-| Figure | tt |
-|---|---|
-| `step_error_pct` | 14.991 |
-| `phase_error_pct` | 2.888 |
-| preset (band, code) | 24, 616 |
-| `model_scale` | 0.992976 |
-| entry of N = 19 (band, code) | 22, 596 (changes band) |
-| `step_phase_model_ps` | 27.413 |
-| `step_phase_transistor_ps` | 907.71 |
-| `agree_cpu_s` | 5227.1 |
-| `ms_per_point` | 28.957 |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `step_error_pct` (model_agreement, at most 20%) | 11.285 | 88.900 (not met) | 5.729 |
+| `phase_error_pct` (model_agreement_phase, at most 20%) | 18.331 | 4.720 | 9.863 |
+| preset at N = 20 (band, code) | 24, 597 | 24, 528 | 20, 572 |
+| entry of N = 19 (band, code) | 22, 559 | 22, 529 | 18, 508 |
+| `model_scale` | 0.992950 | 0.990581 | 0.997539 |
+| `model_entry_mhz` | 950.036 | 950.040 | 950.250 |
+| `step_phase_transistor_ps` | 180.7 | 867.1 | 132.5 |
+| `compared_runs_cpu_s` | 4833 | 4179 | 5378 |
+| `model_fit_cpu_s` | 1849 | 1548 | 1712 |
+| `agree_cpu_s` | 8436 | 7226 | 9276 |
 
-Both rows are met at tt. The largest frequency difference falls in the cycle where the new ratio and band take effect, whose mean is 958.90 MHz on transistors and 951.41 MHz in the model, which has no lags yet. From the next cycle on the two differ by about 1 MHz. After the step the transistor loop runs at 950.96 MHz with the entry that the fitted model gives, 0.1% high, so its phase error grows by about 20 ps a cycle to -907.7 ps at the 40th cycle. The model's own entry is exact, and its phase error stays within 27.4 ps. The phase step is followed closely: both loops slew back at about 2.7 ps a cycle, and they differ by at most 4.3 ps over the 40 cycles.
+Both loops step from 1000 MHz to within 0.03% of 950 MHz in the cycle after the one in which N changes, and from there on their per-cycle frequencies differ by less than 0.4 MHz at every corner. The largest difference falls in that transition cycle at every corner. At ss_hot the transistor ring averages 908.3 MHz over it, against 952.8 MHz in the model, so the transistor loop loses about 870 ps of phase at the band change from 24 to 22 and then slews it back at the proportional step. The fitted band lag of the model does not show that dip (`signoff/pending`). After the 150 ps phase step the model slews back at 2.7, 1.9 and 4.4 ps a cycle over the first nine cycles at tt, ss_hot and ff_cold, and the transistor loop at 3.4, 1.9 and 4.9 ps. The two differ by at most 27.5 ps over the 40 cycles (18.3% at tt).
 
-The bench took 5227 CPU seconds at tt against the plan's 45 minutes, 4124 of them in the two compared runs (29.0 ms a time point).
+On an idle machine the bench took 5775 CPU seconds at tt (block run of 0ca751d), 3598 of them in the two compared runs at 25.2 ms a time point. In the CI run above a time point cost 33 to 34 ms.
 
-On copies of the project with the model before its fitted curves and lags, `signoff sim signoff/wandl.toml agree_phase_check --corner tt` printed `phase_error_pct` 47.112% over 10 cycles with the `agree_beta` patch and 30.765% with the `agree_sign` patch, and exited 1 (`model_agreement_phase missed`) each time, in 1911 and 1844 CPU seconds. The short form has not been run on a clean copy, and the `agree_lags` patch has not been run. The three patches are not `[[fault]]` entries of the sign-off yet, because each short form costs about 31 CPU minutes (`fault-agree-model` in `signoff/pending`).
+On copies of the project with the model before its fitted curves and lags, `signoff sim signoff/wandl.toml agree_phase_check --corner tt` printed `phase_error_pct` 47.112% over 10 cycles with the `agree_beta` patch and 30.765% with the `agree_sign` patch, and exited 1 (`model_agreement_phase missed`) each time, in 1911 and 1844 CPU seconds. The short form has not been run on a clean copy or on the present bench, and the `agree_lags` patch has not been run. The three patches are not `[[fault]]` entries of the sign-off yet, because each short form costs about 31 CPU minutes (`fault-agree-model` in `signoff/pending`).
