@@ -871,8 +871,9 @@ by 0.746 and sent the step to band 9, after which the compared cycles were
 missing. The model testbench answered its frequency query at time zero from
 the range bits of the logic wrapper, which were not driven yet, so the ring
 model read a range with no fitted curve. The query now takes the preset's
-range from its plusargs. With the parameters of that run it gives
-1006.4 MHz at band 24, code 597, and band 22, code 461 for 950 MHz.
+range from its plusargs. With the parameters of that run and the filters
+shorted it gives 1006.4 MHz at band 24, code 597, and band 22, code 461
+for 950 MHz (Icarus queries of the model testbench).
 
 Agreement bench reading the preset one bit off
 ----------------------------------------------
@@ -891,8 +892,10 @@ shorted, but the compared runs open them at the second reference edge, as
 the fit runs that place the transistor code do. The model then ran 0.07%
 fast (the fitted ``ring_short_step`` at tt) and its phase error drifted by
 about 11 ps a cycle in lock. The query now gives the frequency with the
-filters open. On the transistor waves of the same block run, the model loop
-then gives 11.3% and 18.3% against the two rows.
+filters open. Rerun in Icarus against the transistor waves of the same
+block run, the model loop then gave 11.3% and 18.3% against the two rows,
+and the agree bench in the .ci/run of 481a897 gave 11.285% and 18.331% at
+tt.
 
 Agreement step entry taken from the model
 -----------------------------------------
