@@ -9,7 +9,7 @@ CELLS := bias idac ring_core replica_bias prop_path d2s prescaler counters bbpd 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists logic synth test test-measure test-logic test-netlists loop lock step plots div idac-dnl startup clean
+.PHONY: all netlists logic synth test test-measure test-logic test-netlists loop model-faults plots div idac-dnl startup clean
 
 all: netlists logic
 
@@ -55,15 +55,12 @@ test-netlists: netlists
 loop: all
 	$(PYTHON) bench/follow.py signoff/wandl.toml loop --corner tt
 
-# The same loop from 100 ps off for 40 cycles, typical corner
-lock: all
-	$(PYTHON) bench/follow.py signoff/wandl.toml lock --corner tt
-
-# Step of N from 20 to 19 on transistors, with the N = 19 entry from the osc bench
-step: all
-	$(PYTHON) bench/follow.py signoff/wandl.toml osc --corner tt
-	$(PYTHON) bench/follow.py signoff/wandl.toml step --corner tt
-	$(PYTHON) bench/step/plot.py $(BUILD)/signoff/wandl.sim.step/spec/step/tt/step.csv doc/step_20_19.png
+# Each planted model fault replayed against the transistor runs of one loop
+# bench run at tt; the loop bench runs first unless its state is there
+MODEL_STATE ?= $(BUILD)/model_faults/loop/spec/loop/tt/loop_state.json
+model-faults: all
+	test -f $(MODEL_STATE) || signoff sim signoff/wandl.toml loop --corner tt --out $(BUILD)/model_faults/loop
+	$(PYTHON) tools/model_faults.py $(MODEL_STATE)
 
 # Divider: every ordered pair of N at every corner (8 to 10 CPU minutes a corner)
 div: all

@@ -84,26 +84,26 @@ Findings of the first review
        falling edge of ``clk_ref`` and clocked by the divided clock at the
        reload, with P and S. The LMS sums 256 decisions and moves the entry
        only past 32.
-     - Logic test ``tb_two_point`` (staging, reload, LMS window); ``make step``
-       on transistors. The 50-step model run: pending.
+     - Logic test ``tb_two_point`` (staging, reload, LMS window); the
+       ``loop`` bench's step of N on transistors. The 50-step model run:
+       pending.
    * - R7
      - major
      - The step agreement cannot see loop gain or sign. A 150 ps phase step
        in lock is compared as well.
-     - ``agree`` bench (``model_agreement_phase``). The fitted model and the
-       whole transistor loop start in lock from one placed preset at N = 20,
-       the reference is delayed by 150 ps, and the detector's phase error is
-       compared cycle by cycle over 40 cycles. At tt the largest difference
-       is 2.89% of the step (``signoff sim`` run ``build/agree_tt1``,
-       schematic). The faults ``agree_beta`` (β four times too large) and
-       ``agree_sign`` (the detector model's decision reversed) plant the two
-       errors in a copy of the model, and the short form
-       ``agree_phase_check`` at tt must fail on each (47.11% with β × 4
-       and 30.77% with the decision reversed, in hand runs on patched
-       copies). They are not yet ``[[fault]]`` entries of the sign-off,
-       because each costs about 31 CPU minutes (``fault-agree-model``).
-       These runs used the model before its fitted curves and lags, and
-       ss_hot and ff_cold have not been run.
+     - The ``loop`` bench (``model_agreement_phase``, figure
+       ``agree_phase_pct``). The lock start, 50 ps off from a placed preset
+       at N = 20, is compared cycle by cycle with the fitted model over its
+       first 40 cycles, as a share of the 50 ps. At tt (block run,
+       schematic) 64.635%, missed, because both loops lose lock at the
+       shorts' opening and the model's step there is about 12% larger, so
+       the difference grows to 32 ps by the 40th cycle. ``make
+       model-faults`` replays ``agree_beta`` (beta four times too large) and
+       ``agree_sign`` (the detector model's decision reversed) against the
+       same transistor runs: 375.2% and 183.6%, neither counted as caught
+       while the model itself misses the row (``model-faults``). The
+       earlier form, a 150 ps phase step in the former ``agree`` bench,
+       gave 2.89% at tt.
    * - R8
      - major
      - The detector offset was sampled at the typical corner only. Thirty
@@ -270,8 +270,7 @@ P5. "Pending" names the part of ``signoff/pending`` that will cover it.
        in CI. The step run ran without signoff's settings.
      - Fixed. One step control a run (10 ps, the search's too), the ring
        fitted and the start placed in runs of the loop deck itself
-       (``loop``), and the step and the longer lock as benches run
-       through ``signoff sim`` (``make step``, ``make lock``).
+       (``loop``), whose lock start and step run through ``signoff sim``.
    * - V6
      - major
      - A DAC update injects up to 9 fC into ``itail``. Dump node at the
@@ -823,6 +822,105 @@ answered by the model's lags and the ``agree`` bench.
        model's. ``tb_two_point`` checks that a step in a run of early
        decisions moves no entry.
 
+Findings of the review of the third release
+-------------------------------------------
+
+The sign-off and the loop bench of the release in progress were read and
+run by reviewers who had no part in them. The rows below are those that
+the single loop bench, the short integral bench and the cheaper benches
+answer. The circuit's part of X2 (a large filter capacitor on ``vbp``,
+shorted and opened while the ring is clamped) is not built in this
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 44
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - X1
+     - blocker
+     - The sign-off had no room under CI's 120 minutes (6681 s). One
+       ``loop`` bench a corner searches, fits and places once, and runs the
+       lock start and the step of N side by side while the model is fitted
+       in one process; the ``agree`` bench leaves the sign-off; the
+       integral sign moves to the short ``integral`` bench; ``osc`` runs in
+       three processes; ``div`` bisects two points a step; the band search
+       runs its bands one after another in one deck a process; ``bbpd`` and
+       ``d2s`` use KLU. ``.ci/run`` runs the sign-off in five bench slots,
+       so that the benches' own parallel runs keep the ngspice processes
+       near the eight cores.
+     - The CPU seconds of every bench by corner, which every command bench
+       prints as ``bench_cpu_s`` and ``.ci/run`` prints in a table
+       (``tools/cpu_table.py``), and the wall and CPU time of the
+       clean-clone ``.ci/run`` in the README (Sign-off time).
+   * - X2
+     - blocker
+     - The loop bench hid the step that opening the filter shorts puts on
+       the ring. The lock start now begins with every short that a wake
+       opens still closed, and they open in its 14th compared cycle; the
+       fit runs hold them closed throughout.
+     - The ``loop`` bench's lock start, which prints the error through the
+       opening (``open_error_before_ps``, ``open_error_ps``,
+       ``open_step_ps_per_cycle``). At tt (block run, schematic) the
+       opening changed the error's slope by -7.1 ps a cycle and the loop
+       lost lock, the error running to -291.4 ps: a finding of the circuit,
+       listed as ``replica-short-kick`` with the lock rows it fails. The
+       circuit's repair is pending.
+   * - X7
+     - major
+     - The lock showed the proportional path alone, from the easy side.
+       The lock start goes 50 ps off against the pull-in of the preset's
+       code error, with the accumulator's fraction three units from the
+       code boundary that its decisions cross, and the bench fails unless
+       the DAC steps during the run with a ring step within 20% of the
+       fitted one.
+     - ``tests/test_lock_start.py`` (side, fraction, log, DAC step on known
+       cycles) and the ``loop`` bench at every corner. At tt (block run,
+       schematic) the start went late from code 599 against an exact
+       599.186, the DAC stepped from 599 to 600 in the 6th cycle, and the
+       ring moved +68.24 kHz against a fitted +67.17 kHz (1.016).
+   * - X11
+     - major
+     - The step's agreement was decided in one cycle and its phase not
+       judged. The bench prints the step's phase difference beside
+       ``agree_step_pct``, and the model's band lag is fitted on the step
+       that the bench runs.
+     - The ``loop`` bench's ``step_phase_difference_ps``,
+       ``step_phase_model_ps`` and ``step_phase_transistor_ps``. At tt
+       (block run, schematic) 11.179% with a phase difference of 131.3 ps
+       (the transistor loop loses 183 ps at the reload, the model 52 ps).
+       The model copy without lags, replayed by ``make model-faults``, is
+       not caught at tt (``model-faults`` in ``signoff/pending``). The
+       band switch's transient is not modelled beyond its fitted lags.
+   * - X15
+     - minor
+     - The fit and loop decks ran at different truncation tolerances.
+       Every loop deck form (search, fit, placement and compared runs)
+       sets ``trtol=1`` itself. The ``osc`` deck keeps the default, since
+       no loop deck takes its preset from it any longer.
+     - ``tests/test_search.py`` (the loop decks' common options) and a
+       one-off run of the search deck at band 24, code 512, tt, 10 ps, with
+       ``trtol=1``, with the default and with one unconnected XSPICE device
+       (see Loop deck checks in ``bench/loop/README.md``).
+   * - Z3
+     - major
+     - One preset served runs at two step controls. Every transistor run
+       of the ``loop`` bench, fit, placement and both compared runs, holds
+       one 10 ps step from time zero.
+     - The bench's log, which says so before the compared runs, and
+       ``MAX_STEP_PS`` shared by every loop deck form.
+   * - Z5
+     - major
+     - Three transistor runs a corner did not fit beside the rest. The
+       lock start is also the phase comparison, so the bench runs two
+       whole transistor loops a corner.
+     - The bench's own CPU figures (``transistor_cpu_s``,
+       ``compared_runs_cpu_s``, ``model_fit_cpu_s``, ``bench_cpu_s``) and
+       CI's table by bench and corner.
+
 Planted faults
 --------------
 
@@ -845,8 +943,10 @@ must turn the named item from passing to failing.
      - The integral path moves the accumulator up after an early decision
        and down after a late one.
      - The integral path of the loop (finding W7). Row ``integral_sign``:
-       the ``loop`` bench stops its transistor run at the first wrong move
-       and counts it.
+       the ``integral`` bench counts every decision that ``itail`` does not
+       follow; with the fault it printed 26 wrong moves of 26 judged at tt
+       (block run, schematic). The ``loop`` bench keeps its own check, which
+       stops a transistor run at the first wrong move.
 
 The faults in a circuit, in a circuit that moves a row of the model, and in
 the layout of ``ring_core`` are not built yet (``signoff/pending``).

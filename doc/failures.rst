@@ -908,3 +908,70 @@ learned on its own ring, so the bench now takes the entry from the loop
 deck's search and fit at 950 MHz (band 22, code 559 at tt), and both loops
 step to it. The fitted model with its curves runs 950.035 MHz there after
 its scale.
+
+Loop fit started with the filter shorts open
+--------------------------------------------
+The first single-bench ``loop`` run at tt fitted the ring on decks whose
+filter shorts were open from the operating point, to match a part long
+after a wake. The ring there ran 0.7% faster than on the band search deck,
+whose shorts open 20 ns after the release (band 24: 1001.4 MHz at code 512
+from the fit line against 994.4 MHz on the search), so the fitted code of
+1000 MHz (488) fell outside the span the search had pointed to and the bench
+stopped after 2287 CPU s. The fit runs now hold the shorts closed, as the
+lock start does until the shorts open inside it, and the next run fitted
+code 599 against a guess of 596. The offset of a deck started with the
+shorts open is a circuit question of its own (``replica-open-offset`` in
+``signoff/pending``).
+
+Loop correction read across the shorts' opening
+-----------------------------------------------
+In the lock start at tt every decision before the shorts opened was late
+(the pull-in) and every one after it early (the ring ran fast after the
+opening), so the ring after late decisions read 309.6 kHz slower than after
+early ones and the bench stopped with "the ring corrects the wrong way".
+The opening's step, not the proportional path, set that figure. The
+correction is now read before the opening where both decisions occur
+there, and always from the fit runs at one code (late less early, +278.6
+kHz at tt), and the bench now lists every failed check at its end instead
+of stopping at the first.
+
+Lock lost at the shorts' opening
+--------------------------------
+In the lock start at tt the loop pulled the 50 ps start in to 4.7 ps by the
+14th cycle, and the DAC stepped once with a ring step 1.016 times the
+fitted one. Opening the filter shorts there changed the error's slope by
+-7.1 ps a cycle (the ring 0.035% fast), against a proportional step of about
+2 ps and an integral path of 1/32 code a decision, so the error ran to
+-291.4 ps by the 40th cycle with every decision early. This is the step of
+design review finding X2 seen on the whole transistor loop, and it fails
+``lock_typical``, ``lock_corners``, ``bb_jitter`` and
+``model_agreement_phase``. The circuit's repair (a large filter capacitor on
+``vbp``, shorted and opened while the ring is clamped) belongs to the
+circuit work, and the bench keeps the opening inside its compared cycles.
+
+Loop bench runs over their CPU limit
+------------------------------------
+The lock start (893 ns) and the step (933 ns) at tt took 5073 CPU s
+together at 25.9 ms a point, 42 minutes each against a limit of 40, and the
+bench 8289 s against 115 minutes. The runs now end one reference period
+after their last compared cycle (853 and 897 ns), both start from one
+placement run, since the presets differ only in what acts after it, and the
+model fit measures the curves and the band lag of the step that the bench
+runs (N = 19 and 20) instead of those of N = 12 and 16.
+
+Oscillator bench at trtol=1
+---------------------------
+Setting ``trtol=1`` in the ``osc`` deck took 1831 CPU s at tt against 815 s
+before, because the truncation error then set most time steps, and read the
+top of range 3 0.13% faster. No loop deck takes its preset from ``osc`` any
+longer (the ``loop`` bench searches and fits on its own decks, and the
+``step`` bench that took its entry from ``osc`` is replaced by the loop
+bench's step run), so ``osc`` keeps ngspice's default.
+
+Integral bench read inside the integration's ringing
+----------------------------------------------------
+The first ``integral`` run at tt stopped at its own settling check (45.95 nA
+within a reading window). After each code change the trapezoidal rule rang
+on ``itail`` by about 3.3 uA from one 200 ps step to the next, until the
+breakpoint of the reference's falling edge 10 ns later, where the window
+began. The window now starts 1 ns after that edge and averages over time.

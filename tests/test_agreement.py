@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
 
 import agreement  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -18,7 +19,7 @@ NOMINAL = 5e-9 + TREF * np.arange(12)
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("agree_run", ROOT / "bench" / "agree" / "run.py")
+    spec = importlib.util.spec_from_file_location("model_loop", ROOT / "bench" / "loop" / "model_loop.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

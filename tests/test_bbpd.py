@@ -56,3 +56,11 @@ def test_decks_drive_the_pins_as_the_assembly_does():
         assert bench_line in bbpd_run.DRIVERS, f"the bench's drivers lack '{bench_line}'"
     assert "xcnt prescaled dp0 dp1 dp2 dp3 ds ddiv_rst mc div_clk vdd vss counters" in bbpd_run.DRIVERS
     assert "rref refsrc ref_clk 50" in bbpd_run.DRIVERS
+
+
+def test_transient_decks_use_klu():
+    """Both decks are transients only, so they take KLU; a .noise or .ac deck would keep Sparse."""
+    assert ".option method=trap klu" in bbpd_run.DRIVERS
+    for deck in (bbpd_run.SWEEP, bbpd_run.STANDBY):
+        lines = [line.strip().lower() for line in deck.splitlines()]
+        assert not any(line.startswith((".noise", ".ac", "noise ", "ac ")) for line in lines)

@@ -1,5 +1,6 @@
 """Range choice, overlap, coverage and supply sensitivity of the osc bench."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -191,24 +192,159 @@ def test_garbled_ring_input_fails():
         ring_frequency(time, positive, negative, 0.0, 1)
 
 
-def test_run_usage_splits_the_running_totals(tmp_path):
-    from osc.run import run_usage
+def test_run_points_splits_the_running_totals(tmp_path):
+    from osc.run import run_points
     log = tmp_path / "osc.log"
-    log.write_text("No. of Data Rows : 700\nosc_run r1_b00_c0000\nTransient analysis time = 8.25\n\n"
-                   "Transient timepoints = 684\nosc_run r1_b00_c1023\n"
-                   "Transient analysis time = 16.5\nTransient timepoints = 1445\n")
-    usage = run_usage(log)
-    assert usage["r1_b00_c0000"] == [pytest.approx(8.25), 684]
-    assert usage["r1_b00_c1023"] == [pytest.approx(8.25), 761]
+    log.write_text("No. of Data Rows : 700\nosc_run r1_b00_c0000\nTransient timepoints = 684\n\n"
+                   "osc_run r1_b00_c1023\nTransient timepoints = 1445\n")
+    print("run points: running totals of 684 and 1445 give 684 and 761")
+    assert run_points(log) == {"r1_b00_c0000": 684, "r1_b00_c1023": 761}
 
 
-def test_run_usage_that_falls_fails(tmp_path):
-    from osc.run import run_usage
+def test_run_points_that_fall_fail(tmp_path):
+    from osc.run import run_points
     log = tmp_path / "osc.log"
-    log.write_text("osc_run a\nTransient analysis time = 8\nTransient timepoints = 600\n"
-                   "osc_run b\nTransient analysis time = 5\nTransient timepoints = 900\n")
+    log.write_text("osc_run a\nTransient timepoints = 900\nosc_run b\nTransient timepoints = 600\n")
     with pytest.raises(BenchError):
-        run_usage(log)
+        run_points(log)
+
+
+def test_split_of_known_costs_is_even():
+    from osc.run import split_settings
+    costs = {name: cost for name, cost in zip("abcdef", (6, 5, 4, 3, 2, 1))}
+    shares = split_settings(costs, 3)
+    print("split: costs 6 to 1 in three decks of 7 each")
+    assert shares == [["a", "f"], ["b", "e"], ["c", "d"]]
+
+
+def test_split_takes_every_setting_once_in_sizes_within_one():
+    from osc.coverage import Setting
+    from osc.run import split_settings
+    costs = {Setting(r, band, code): 300.0 + 15 * band + (40 if code else 0) + 100 * (band % 7 == 0)
+             for r in (0, 1) for band in range(32) for code in (0, 1023)}
+    del costs[Setting(1, 5, 0)]
+    shares = split_settings(costs, 3)
+    flat = [setting for share in shares for setting in share]
+    sums = [sum(costs[setting] for setting in share) for share in shares]
+    print(f"split: {len(costs)} settings in decks of {[len(share) for share in shares]}, costs {sums}")
+    assert sorted(flat) == sorted(costs) and len(flat) == len(set(flat))
+    assert max(map(len, shares)) - min(map(len, shares)) <= 1
+    assert max(sums) - min(sums) <= max(costs.values())
+    assert all(share == sorted(share) for share in shares)
+
+
+def test_split_of_few_settings_and_bad_counts():
+    from osc.run import split_settings
+    assert split_settings({"a": 2.0, "b": 1.0}, 3) == [["a"], ["b"]]
+    assert split_settings({"a": 2.0, "b": 1.0}, 1) == [["a", "b"]]
+    assert split_settings({}, 3) == []
+    with pytest.raises(BenchError):
+        split_settings({"a": 1.0}, 0)
+
+
+def test_stat_cpu_reads_user_and_system_ticks():
+    from osc.run import stat_cpu
+    fields = ["R", "1", "2", "3", "0", "-1", "4194304", "10", "0", "0", "0", "250", "70", "900", "800"]
+    text = "4321 (ngspice (b) x) " + " ".join(fields) + " 20 0 1 0 55 1000\n"
+    print("stat: 250 user and 70 system ticks at 100 a second are 3.2 s, children left out")
+    assert stat_cpu(text, 100) == pytest.approx(3.2)
+    assert stat_cpu(text, 50) == pytest.approx(6.4)
+
+
+def test_stat_cpu_of_garbled_status_fails():
+    from osc.run import stat_cpu
+    for text in ("", "4321 ngspice R 1 2 3", "4321 (ngspice) R 1 2 3", "4321 (ngspice) R " + "x " * 20):
+        with pytest.raises(BenchError):
+            stat_cpu(text, 100)
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys
+import time
+for line in open(sys.argv[2]).read().splitlines():
+    if line.startswith("wrdata "):
+        end = time.process_time() + {burn}
+        while time.process_time() < end:
+            pass
+        open(line.split()[1], "w").write("0 0\\n")
+        time.sleep(0.4)
+    elif line.startswith("exit "):
+        sys.exit(int(line.split()[1]))
+"""
+
+
+def fake_decks(tmp_path, monkeypatch, decks, burn=0.3):
+    """Decks of wrdata lines for a stand-in ngspice on PATH; return run_decks' jobs and wave files."""
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(FAKE_NGSPICE.format(burn=burn))
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    jobs, waves = [], {}
+    for number, lines in enumerate(decks):
+        deck = tmp_path / f"osc_{number}.sp"
+        text = []
+        for line in lines:
+            if line.startswith("exit "):
+                text.append(line)
+                continue
+            waves[line] = tmp_path / f"osc_{line}.txt"
+            text.append(f"wrdata {waves[line]}")
+        deck.write_text("\n".join(text) + "\n")
+        jobs.append((deck, deck.with_suffix(".log"), [line for line in lines if not line.startswith("exit ")]))
+    return jobs, waves
+
+
+def test_run_decks_gives_each_run_its_own_cpu(tmp_path, monkeypatch):
+    from osc.run import run_decks
+    jobs, waves = fake_decks(tmp_path, monkeypatch, [["a", "b"], ["c"]])
+    print("run decks: runs of 0.3 s CPU each, read per run and per deck")
+    cpu, used = run_decks(jobs, waves)
+    print(f"  decks {cpu}, runs {used}")
+    assert sorted(used) == ["a", "b", "c"]
+    assert 0.25 < used["b"] < 0.4
+    assert 0.25 < used["a"] < 0.6 and 0.25 < used["c"] < 0.6
+    assert cpu[0] == pytest.approx(used["a"] + used["b"])
+    assert cpu[1] == pytest.approx(used["c"])
+
+
+def test_run_decks_of_a_failed_ngspice_fails(tmp_path, monkeypatch):
+    from osc.run import run_decks
+    jobs, waves = fake_decks(tmp_path, monkeypatch, [["a", "exit 1", "b"]], burn=0.01)
+    with pytest.raises(BenchError, match="exited 1"):
+        run_decks(jobs, waves)
+
+
+def test_run_decks_leaves_out_a_run_without_its_wave(tmp_path, monkeypatch):
+    from osc.run import run_decks
+    jobs, waves = fake_decks(tmp_path, monkeypatch, [["a"]], burn=0.01)
+    jobs[0][2].append("b")
+    waves["b"] = tmp_path / "osc_b.txt"
+    cpu, used = run_decks(jobs, waves)
+    assert sorted(used) == ["a"]
+
+
+def test_points_of_a_plan():
+    from osc.run import Plan, Runner
+    runner = Runner({"vdd": 1.8, "corner": "tt"})
+    print("points: 12.7 ns at 28.57 ps is 444.5 points; 19 ns at the 40 ps cap is 475")
+    assert runner.points(Plan(1.2, 8)) == pytest.approx(444.5)
+    assert runner.points(Plan(3.0, 8)) == pytest.approx(475.0)
+
+
+def test_osc_deck_keeps_the_default_trtol_and_the_batch_wiring(tmp_path):
+    from osc.coverage import Setting
+    from osc.run import Plan, Runner
+    env = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "dir": tmp_path, "vdd": 1.8,
+           "corner": "tt"}
+    setting = Setting(1, 31, 1023)
+    plans = {setting: Plan(1.0, 8)}
+    alone = Runner(env).deck_text([setting], plans)
+    batch = Runner(env).deck_text([setting], plans, [512, 1023])
+    print("osc deck: default trtol, and a share of a batch keeps the batch's code nets")
+    assert ".option method=trap rshunt=1e12 klu\n" in alone and "trtol" not in alone
+    assert "vcode1 " not in alone and "vcode1 " in batch
+    assert alone.count("tran ") == batch.count("tran ") == 1
 
 
 def test_supply_sensitivity_of_a_known_pair():

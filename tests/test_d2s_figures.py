@@ -173,3 +173,17 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("time v(out)\n0 0\n1e-9 x\n")
     with pytest.raises(figures.MeasureError):
         figures.read_waveform(str(path))
+
+
+def test_deck_is_a_klu_transient():
+    """The bench's deck runs a transient only, so it takes KLU; a .noise or .ac deck would keep Sparse."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "d2s_run", Path(__file__).resolve().parents[1] / "bench" / "d2s" / "run.py")
+    d2s_run = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(d2s_run)
+    lines = [line.strip().lower() for line in d2s_run.DECK.splitlines()]
+    assert ".option method=trap klu" in lines
+    assert any(line.startswith("tran ") for line in lines)
+    assert not any(line.startswith((".noise", ".ac", "noise ", "ac ")) for line in lines)

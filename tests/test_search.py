@@ -323,17 +323,36 @@ class Deck(Ring):
                 "first_div_ns": 12.0, "release_ns": 12.0, "ref_edges_ns": [5.0 + 20 * k for k in range(8)]}
 
 
-def test_presets_fit_both_targets_in_one_batch(monkeypatch):
+def test_presets_fit_the_first_target_and_carry_it_to_the_second(monkeypatch):
     deck = Deck(1.0)
     monkeypatch.setattr(loopdeck, "fit_figures", lambda wave, log, vdd: deck.figures(*deck.decks[
         [f"{name}.log" for name in (f"fit_b{b:02d}_c{c:04d}_{d}" for b, c, d in deck.decks)].index(log)]))
     deck.env = {"vdd": 1.8}
     (high, fit), (low, _) = deck.presets([1000e6, 950e6], 20)
     print(f"presets {high}, {low}; fit runs {deck.decks}")
-    assert len(deck.decks) == 6
+    assert len(deck.decks) == 4 and deck.decks[3][2] == "early"
     assert high["n"] == low["n"] == 20 and deck.release_ns == 12.0
     for preset, target in ((high, 1000e6), (low, 950e6)):
         frequency = deck.mid(preset["band"]) + 66e3 * (preset["code"] - 512)
         assert abs(frequency - target) < 66e3
     assert low["band"] < high["band"]
     assert fit.code_for(1000e6) == pytest.approx(high["code"], abs=0.5)
+
+
+def test_moved_fit_finds_the_code_in_a_slower_band():
+    slower = {key: value * 0.95 if key == "freq_hz" else value for key, value in synthetic(300, "early").items()}
+    moved = fit_of().moved(slower)
+    print(f"moved fit: 950 MHz at code {moved.code_for(950e6):.3f} in a band 0.95 times as fast")
+    assert moved.code_for(950e6) == pytest.approx(310, abs=0.1)
+    assert moved.slope == pytest.approx(0.95 * SLOPE, rel=0.005)
+    assert moved.fast_weight == pytest.approx(WEIGHT, rel=1e-9)
+
+
+def test_moved_fit_needs_an_early_run():
+    with pytest.raises(BenchError, match="early"):
+        fit_of().moved(synthetic(300, "late"))
+
+
+def test_every_loop_deck_form_runs_at_trtol_1():
+    print("loop decks: search, fit and transistor forms share COMMON, which sets trtol=1")
+    assert ".option method=trap rshunt=1e12 klu trtol=1\n" in loopdeck.COMMON

@@ -20,7 +20,7 @@ FIGURES = ("active_power_uw", "standby_power_uw", "standby_early_v", "standby_la
 # The loop's drivers and loads of the two detector pins, as in wandl_control
 # and wandl_clock. The logic outputs are static levels through their buf_1.
 DRIVERS = """\
-.option method=trap
+.option method=trap klu
 
 * supplies, detector on its own
 vvdd vdd 0 {vdd}

@@ -30,9 +30,13 @@ SEARCH_STEP_PS = 20
 # this long after the clock edge that the logic saw
 LOGIC_DELAY_NS = 0.4
 
-# Fit runs measure the ring once the DAC filter has opened, a cycle after
-# release. Their two codes lie far enough apart that the fitted code falls
-# between them from the band search's guess, so one fit serves
+# Fit runs hold the filter shorts closed throughout, as the loop runs hold
+# them until they open, and measure the ring a cycle after release. Their two
+# codes lie far enough apart that the fitted code falls between them from the
+# band search's guess, so one fit serves. A deck started with the shorts open
+# runs the ring about 0.6% faster than one whose shorts have just opened, so
+# the fit never mixes the two.
+SHORTS_CLOSED = 255
 FIT_FROM_NS = 25
 FIT_PERIODS = 20
 FIT_HALF_SPAN = 48
@@ -53,12 +57,15 @@ LOGIC_PORTS = ("ref_clk clk_ref_l div_clk_l early_l " + DAC_PORTS + " "
 LINKS = ("itail fast vbp dband0 dband1 dband2 dband3 dband4 drange0 drange1 drun "
          "dp0 dp1 dp2 dp3 ds ddiv_rst doe")
 
+# XSPICE lowers trtol to 1 in every deck with the logic, while a deck without
+# it keeps 7, which ran the ring 19 ppm slower. Every loop deck form sets 1
+# itself, so the search, fit and loop decks simulate one ring.
 COMMON = """\
 * WANDL {title} at {corner}
 .include {header}
 .include {netlist}
 .include {root}/analog/wandl_analog.spice
-.option method=trap rshunt=1e12 klu
+.option method=trap rshunt=1e12 klu trtol=1
 
 vdd vdd 0 {vdd}
 vref refsrc 0 {ref}
@@ -128,7 +135,8 @@ cdivload div_clk 0 12f
 
 # Static logic levels for the band search: the ring runs, the divider is held,
 # and the DAC filter opens 20 ns after the release, as the logic does. The
-# converters take about 12 ns after the release to settle.
+# converters take about 12 ns after the release to settle. One deck runs its
+# bands one after another, each from its own operating point.
 SEARCH = """\
 xana ref_clk clk_out {logic_rest} vdd 0 wandl_analog
 cload clk_out 0 150f
@@ -138,13 +146,17 @@ vrun run 0 pwl(0 0 2n 0 2.1n {vdd})
 
 .control
 set num_threads=1
-tran {max_step}p {stop}n 0 {max_step}p
+{runs}.endc
+.end
+"""
+
+SEARCH_RUN = """\
+{alters}tran {max_step}p {stop}n 0 {max_step}p
 meas tran tfirst when v(clk_out)={half} rise=1 td={measure_from}n
 meas tran tlast when v(clk_out)={half} rise={last} td={measure_from}n
 let freq = {periods} / (tlast - tfirst)
-echo "search_freq $&freq"
-.endc
-.end
+echo "search_freq {band} $&freq"
+destroy all
 """
 
 # The logic in Icarus, fed through threshold bridges
@@ -245,8 +257,9 @@ LOGIC_DAC = logic_vector("lu", UNITS) + " " + logic_vector("lf", FINE_BITS)
 def preset_outputs(preset):
     """(logic node, analog node, level) of every logic output in the preset, in the wrapper's order.
 
-    The preset is the state one edge after a wake: codes applied, the DAC's
-    filter shorted, the clamp on and the divider held.
+    The preset is the state one edge after a wake: codes applied, the
+    filters shorted, the clamp on and the divider held. With shorts_open the
+    filters are open from the operating point on, as long after a wake.
     """
     code, n = preset["code"], preset["n"]
     levels = dac_levels(code)
@@ -257,7 +270,8 @@ def preset_outputs(preset):
     outputs += [(f"lp{i}", f"p{i}", ((n >> 1) >> i) & 1) for i in reversed(range(4))]
     outputs += [("ls", "s", n & 1)]
     outputs += [(f"lk{i}", f"kp{i}", (preset["kp"] >> i) & 1) for i in reversed(range(KP_BITS))]
-    outputs += [("lbias", "bias_en", 1), ("len", "analog_en", 1), ("lstby", "stby", 0), ("lwake", "wake", 1),
+    shorts = 0 if preset.get("shorts_open") else 1
+    outputs += [("lbias", "bias_en", 1), ("len", "analog_en", 1), ("lstby", "stby", 0), ("lwake", "wake", shorts),
                 ("lrun", "run", 0), ("ldivrst", "div_rst", 1), ("loe", "oe", 0)]
     return outputs
 
@@ -425,6 +439,25 @@ class RingFit:
             raise BenchError(f"fit: the ring does not speed up with the DAC code "
                              f"({self.slope:.4g} Hz/uA, {self.code_slope:.4g} uA/LSB)")
 
+    def moved(self, run):
+        """This fit carried to another band by one early run there.
+
+        At one tail current the ring's gain in Hz/uA scales with its
+        frequency, while the DAC's current a code and the fast port's weight
+        stay as they are.
+        """
+        if run.get("decision") != "early":
+            raise BenchError("fit: a moved fit needs an early run")
+        slope = self.slope * run["freq_hz"] / self.reference["freq_hz"]
+        span = self.runs[1]["code"] - self.runs[0]["code"]
+        d_tail = self.code_slope * span
+        d_fast = self.runs[2]["ifast_ua"] - self.runs[1]["ifast_ua"]
+        high = dict(run, code=run["code"] + span, itail_ua=run["itail_ua"] + d_tail,
+                    freq_hz=run["freq_hz"] + slope * d_tail)
+        other = dict(high, decision="late", ifast_ua=high["ifast_ua"] + d_fast,
+                     freq_hz=high["freq_hz"] + slope * self.fast_weight * d_fast)
+        return RingFit(run, high, other)
+
     def control(self, run):
         return run["itail_ua"] + self.fast_weight * run["ifast_ua"]
 
@@ -492,22 +525,28 @@ class LoopDeck:
 
     # Band search on static levels
 
-    def search_deck(self, band, code, periods=BAND_PERIODS, longest_period_ns=2.3):
+    def search_deck(self, bands, code, periods=BAND_PERIODS, longest_period_ns=2.3):
+        """One deck that runs each band in turn at one code."""
         vdd = self.env["vdd"]
         levels = dac_levels(code)
-        levels.update({f"band{i}": (band >> i) & 1 for i in range(5)})
+        levels.update({f"band{i}": (bands[0] >> i) & 1 for i in range(5)})
         levels.update({f"range{i}": (DEFAULT_RANGE >> i) & 1 for i in range(2)})
         levels.update({f"kp{i}": (DEFAULT_KP >> i) & 1 for i in range(KP_BITS)})
         levels.update({"p0": 0, "p1": 1, "p2": 0, "p3": 1, "s": 0,
                        "bias_en": 1, "analog_en": 1, "stby": 0, "div_rst": 1, "oe": 1})
         sources = "\n".join(f"v{net} {net} 0 {vdd * level:g}" for net, level in levels.items())
         stop = SEARCH_FROM_NS + longest_period_ns * (periods + 2)
+        runs = ""
+        for band in bands:
+            alters = "".join(f"alter vband{i} dc={vdd * ((band >> i) & 1):g}\n" for i in range(5))
+            runs += SEARCH_RUN.format(alters=alters, max_step=SEARCH_STEP_PS, stop=f"{stop:.1f}",
+                                      measure_from=SEARCH_FROM_NS, half=vdd / 2, periods=periods,
+                                      last=periods + 1, band=band)
         body = nodesets("xana.xcontrol", "xana.xclock", vdd) + SEARCH.format(
-            logic_rest=LOGIC_PORTS.split(None, 1)[1], sources=sources, vdd=vdd, half=vdd / 2,
-            max_step=SEARCH_STEP_PS, stop=f"{stop:.1f}", measure_from=SEARCH_FROM_NS, periods=periods,
-            last=periods + 1)
+            logic_rest=LOGIC_PORTS.split(None, 1)[1], sources=sources, vdd=vdd, runs=runs)
         edges = [FIRST_REF_NS + k * TREF_NS for k in range(3)]
-        return self.deck(f"search_b{band:02d}_c{code:04d}", "band search", edges, stop, body)
+        name = "search_" + "_".join(f"b{band:02d}" for band in bands) + f"_c{code:04d}"
+        return self.deck(name, "band search", edges, stop, body)
 
     def band_frequencies(self, bands):
         """Mid-code frequency of each band, measured once a deck."""
@@ -517,14 +556,17 @@ class LoopDeck:
         return {band: self.measured[band] for band in bands}
 
     def measure_bands(self, bands):
-        logs = self.run([self.search_deck(band, 512) for band in bands])
+        """Bands shared among the processes, each deck running its share in turn."""
+        shares = [bands[k::self.processes] for k in range(min(self.processes, len(bands)))]
+        logs = self.run([self.search_deck(share, 512) for share in shares])
         found = {}
-        for band, log in zip(bands, logs):
+        for share, log in zip(shares, logs):
             values = read_values(log, "search_freq")
-            if () not in values:
-                raise BenchError(f"no frequency in {log}")
-            found[band] = values[()]
-            note(f"search: band {band:2d} at mid-code: {found[band] / 1e6:.3f} MHz")
+            for band in share:
+                if (str(band),) not in values:
+                    raise BenchError(f"no frequency of band {band} in {log}")
+                found[band] = values[(str(band),)]
+                note(f"search: band {band:2d} at mid-code: {found[band] / 1e6:.3f} MHz")
         return found
 
     def search_band(self, target_hz):
@@ -536,8 +578,8 @@ class LoopDeck:
 
         Band frequencies grow roughly geometrically with the band code, so the
         second round measures the band that three spread bands point to and
-        its two neighbours. The first three sit in the upper half, where the
-        benches' targets lie at every corner.
+        its neighbour on the target's side. The first three sit in the upper
+        half, where the benches' targets lie at every corner.
         """
         measured = dict(self.measured)
         measured.update(self.band_frequencies([16, 24, 30]))
@@ -555,8 +597,10 @@ class LoopDeck:
                     ratio = (measured[high] / measured[low]) ** (1 / (high - low))
                 else:
                     ratio = BAND_RATIO
-                guess = low + round(math.log(target_hz / measured[low]) / math.log(ratio))
-                more = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31 and b not in measured]
+                exact = low + math.log(target_hz / measured[low]) / math.log(ratio)
+                guess = round(exact)
+                side = guess + 1 if exact > guess else guess - 1
+                more = [b for b in (guess, side) if 0 <= b <= 31 and b not in measured]
                 if not more:
                     raise BenchError(f"no band reaches {target_hz / 1e6:.0f} MHz: {measured}")
                 wanted.update(more)
@@ -616,14 +660,22 @@ class LoopDeck:
         return self.fits([(band, codes)], release_guess_ns)[0]
 
     def fits(self, settings, release_guess_ns):
-        """fit() of several (band, codes), whose runs go side by side."""
+        """fit() of several (band, codes), whose runs go side by side.
+
+        A setting with one code gets one early run, returned alone for
+        RingFit.moved.
+        """
         stop = release_guess_ns + FIT_FROM_NS + (FIT_PERIODS + 4) * 1.05
-        jobs = [job for band, codes in settings
-                for job in ((band, codes[0], "early"), (band, codes[1], "early"), (band, codes[1], "late"))]
+        jobs = []
+        for band, codes in settings:
+            if len(codes) == 1:
+                jobs.append((band, codes[0], "early"))
+            else:
+                jobs += [(band, codes[0], "early"), (band, codes[1], "early"), (band, codes[1], "late")]
         decks = []
         for band, code, decision in jobs:
             preset = {"n": 20, "range": DEFAULT_RANGE, "band": band, "code": code, "kp": DEFAULT_KP, "ki": 5,
-                      "lms": 0}
+                      "lms": 0, "short_hold": SHORTS_CLOSED}
             decks.append(self.fit_deck(f"fit_b{band:02d}_c{code:04d}_{decision}", preset, decision, stop))
         logs = self.run([deck for deck, _ in decks])
         runs = []
@@ -636,7 +688,14 @@ class LoopDeck:
             if (run["early"] > 0.5) != (decision == "early"):
                 raise BenchError(f"fit: the detector did not hold '{decision}' in {log}")
             runs.append(run)
-        return [RingFit(*runs[k:k + 3]) for k in range(0, len(runs), 3)]
+        found = []
+        for _, codes in settings:
+            if len(codes) == 1:
+                found.append(runs.pop(0))
+            else:
+                found.append(RingFit(*runs[:3]))
+                del runs[:3]
+        return found
 
     def preset(self, target_hz, n_div):
         """Band, code and ring fit for the target, from transistor runs at this corner."""
@@ -657,8 +716,11 @@ class LoopDeck:
         for target_hz, (band, mid_hz) in zip(targets_hz, found):
             guess = 512 + round((target_hz - mid_hz) / DAC_STEP_GUESS_HZ)
             guesses.append(min(max(guess, FIT_HALF_SPAN), 1023 - FIT_HALF_SPAN))
-        fits = self.fits([(band, (guess - FIT_HALF_SPAN, guess + FIT_HALF_SPAN))
-                          for (band, _), guess in zip(found, guesses)], self.release_ns)
+        # Fit the first target in full; carry that fit to the others' bands by one run each
+        settings = [(found[0][0], (guesses[0] - FIT_HALF_SPAN, guesses[0] + FIT_HALF_SPAN))]
+        settings += [(band, (guess,)) for (band, _), guess in zip(found[1:], guesses[1:])]
+        fits = self.fits(settings, self.release_ns)
+        fits = fits[:1] + [fits[0].moved(run) for run in fits[1:]]
         presets = []
         for target_hz, (band, _), guess, fit in zip(targets_hz, found, guesses, fits):
             code = round(fit.code_for(target_hz))
@@ -713,6 +775,50 @@ class LoopDeck:
         cpu = run_watched(path, log, check.read)
         self.cpu += cpu
         return log, wave, cpu, check
+
+    def place_runs(self, jobs):
+        """place() of several (name, preset, start_ps), whose runs go side by side.
+
+        Returns (first, shift_ns, log) for each job.
+        """
+        first = self.first_compared()
+        stop_ns = FIRST_REF_NS + (first + 1.5) * TREF_NS
+        decks = [self.transistor_deck(name, preset, stop_ns) for name, preset, _ in jobs]
+        logs = self.run_side_by_side([path for path, _ in decks])
+        import measure
+        placed = []
+        probes = TRANSISTOR_PROBES
+        for (name, _, start_ps), (_, wave), log in zip(jobs, decks, logs):
+            if release_edge(log) + 1 != first:
+                raise BenchError(f"{log}: the divider was released at another edge than the logic alone showed")
+            ref_edges, div_edges = measure.edges(measure.load(wave, [probes.ref, probes.div]),
+                                                 self.env["vdd"])[:2]
+            offset_ps = first_divided_offset_ps(ref_edges, div_edges, first)
+            shift_ns = (offset_ps - start_ps) / 1e3
+            note(f"{name}: divided edge {offset_ps:.1f} ps from reference edge {first}, "
+                 f"reference moved by {shift_ns:.3f} ns from there")
+            placed.append((first, shift_ns, log))
+        return placed
+
+    def first_compared(self):
+        """The reference edge after the first divided edge: the first one compared."""
+        if self.release_ns is None:
+            raise BenchError("the logic's release time is not known yet")
+        return int((self.release_ns - FIRST_REF_NS) // TREF_NS) + 2
+
+    def run_side_by_side(self, paths):
+        """Run decks all at once, one ngspice each; return their logs."""
+        batch = [(path, path.with_suffix(".log")) for path in paths]
+        self.cpu += run_parallel(batch)
+        return [log for _, log in batch]
+
+
+def integral_moves(log):
+    """Judge every accumulator move of a finished run; raise at a wrong one."""
+    check = IntegralCheck(log)
+    for line in Path(log).read_text(errors="replace").splitlines():
+        check.read(line)
+    return check
 
 
 def fit_figures(wave, log, vdd):

@@ -1,6 +1,8 @@
 """Deck writing and ngspice runs shared by the project's command benches."""
 
+import atexit
 import os
+import resource
 from contextlib import contextmanager
 import subprocess
 import sys
@@ -12,12 +14,29 @@ class BenchError(RuntimeError):
     pass
 
 
+def bench_cpu_s():
+    """CPU seconds of this process and of every child it has reaped."""
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+
+
+_reporting = []
+
+
+def report_cpu():
+    """Print the bench's whole CPU time as it exits, failed or not, for CI's account by bench and corner."""
+    if not _reporting:
+        _reporting.append(True)
+        atexit.register(lambda: print(f"bench_cpu_s = {bench_cpu_s():.1f}", flush=True))
+
+
 def environment():
     """Return the corner settings that signoff passes to a command bench."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    report_cpu()
     return {
         "header": Path(os.environ["SIGNOFF_HEADER"]),
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),

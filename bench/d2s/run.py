@@ -32,7 +32,7 @@ DECK = """\
 .include {header}
 .include {netlist}
 .include {assembly}
-.option method=trap
+.option method=trap klu
 
 * supplies, d2s on its own for the current
 vdd vdd 0 {vdd}

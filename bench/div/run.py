@@ -2,7 +2,6 @@
 """Divider command bench"""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -10,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
-from common.spice import BenchError, environment, note, run_ngspice  # noqa: E402
+from common.spice import BenchError, environment, note, run_ngspice, run_parallel  # noqa: E402
 from div.counts import CountError, NoDivisionError, check, crossings, eulerian_sequence  # noqa: E402
-from div.sweep import margin_pct, next_ratio  # noqa: E402
+from div.sweep import bracket, margin_pct, search  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from osc.coverage import Setting  # noqa: E402
 from osc.run import EXTREME_SETTLE_NS, FIRST_HIGH_PERIOD_NS, Runner  # noqa: E402
@@ -46,7 +45,7 @@ SPEED_OVER_TOP = 1.10
 SPEED_RATIOS = [20, 12, 20, 13, 19, 12, 16, 20, 14, 12, 18, 15, 20]
 SPEED_STAGE_CYCLES = 3
 
-# Margin sweep: every N, a new N at every count, with the steps from 20 to 12
+# Margin points: every N, a new N at every count, with the steps from 20 to 12
 # and from 20 to 14 that once put a runt on div_clk. P and S move four ring
 # cycles and the staging delay after each divided rise, near the middle of
 # the shortest count, as the falling reference edge does in lock at N = 12.
@@ -166,7 +165,10 @@ def shift_register(stage_cycles):
 
 
 def read_waves(path):
-    data = np.loadtxt(path)
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: no waveforms to read ({error})") from None
     if data.ndim != 2 or data.shape[1] != 16:
         raise BenchError(f"{path}: expected 8 vectors, found {data.shape}")
     t = data[:, 0]
@@ -188,14 +190,13 @@ def write_times(t, div, bits, vdd):
     return delays
 
 
-def run_sequence(env, name, fin, sequence, stage_cycles, converter=D2S):
-    """One transient through a ratio sequence; return the check, write delays and CPU time."""
+def write_sequence(env, name, fin, sequence, stage_cycles, converter=D2S):
+    """Write the deck of one transient through a ratio sequence; return the deck and its log."""
     vdd = env["vdd"]
     tin_ns = 1e9 / fin
     _, last_rise = data_changes(sequence, tin_ns, stage_cycles)
     stop = last_rise + TAIL_CYCLES * tin_ns
     deck = env["dir"] / f"{name}.sp"
-    waves = env["dir"] / f"{name}_waves.txt"
     deck.write_text(DECK.format(
         corner=env["corner"], header=env["header"], netlist=env["netlist"], vdd=vdd,
         vmid=vdd - 0.3, fin=f"{fin:g}", release=RELEASE_CYCLES * tin_ns,
@@ -205,12 +206,16 @@ def run_sequence(env, name, fin, sequence, stage_cycles, converter=D2S):
                                    tin=tin_ns),
         shift=shift_register(stage_cycles), registers=registers(sequence, vdd, tin_ns, stage_cycles),
         counts=len(sequence), step=f"{1e3 * tin_ns / POINTS_PER_CYCLE:g}", stop=f"{stop:.1f}",
-        waves=waves.name))
+        waves=f"{name}_waves.txt"))
     note(f"{name}: {len(sequence)} counts at {fin / 1e6:.0f} MHz, {env['corner']}")
-    cpu = run_ngspice(deck, env["dir"] / f"{name}.log")
+    return deck, env["dir"] / f"{name}.log"
 
+
+def judge_sequence(env, name, sequence):
+    """Count the ring edges of one finished run; return the check and the write delays."""
+    vdd = env["vdd"]
     note(f"{name}: counting ring edges")
-    t, ring, div, bits = read_waves(waves)
+    t, ring, div, bits = read_waves(env["dir"] / f"{name}_waves.txt")
     result = check(t, ring, div, bits, vdd, sequence)
     for start, ratio, counted in result["wrong"]:
         note(f"  rise at {start * 1e9:8.3f} ns: N {ratio}, counted {counted}")
@@ -223,7 +228,32 @@ def run_sequence(env, name, fin, sequence, stage_cycles, converter=D2S):
     delays = write_times(t, div, bits, vdd)
     if not delays:
         raise BenchError("no ratio write seen after a divided rise")
+    return result, delays
+
+
+def run_sequence(env, name, fin, sequence, stage_cycles, converter=D2S):
+    """One transient through a ratio sequence; return the check, write delays and CPU time."""
+    deck, log = write_sequence(env, name, fin, sequence, stage_cycles, converter)
+    cpu = run_ngspice(deck, log)
+    result, delays = judge_sequence(env, name, sequence)
     return result, delays, cpu
+
+
+def run_points(env, points, sequence, stage_cycles):
+    """Run (name, fin) points side by side; return each one's outcome and their CPU time.
+
+    An outcome is (check, write delays), or the NoDivisionError of a divider
+    that stopped.
+    """
+    jobs = [write_sequence(env, name, fin, sequence, stage_cycles) for name, fin in points]
+    cpu = run_parallel(jobs)
+    outcomes = []
+    for name, _ in points:
+        try:
+            outcomes.append(judge_sequence(env, name, sequence))
+        except NoDivisionError as error:
+            outcomes.append(error)
+    return outcomes, cpu
 
 
 def ring_top(env):
@@ -257,45 +287,76 @@ def speed(env):
     print(f"speed_cpu_s = {cpu + top_cpu:.1f}")
 
 
+def judged(name, outcome):
+    """The check and write delays of one point, refused unless both are whole."""
+    try:
+        result, delays = outcome
+        errors, pairs = result["errors"], result["pairs"]
+    except (TypeError, ValueError, KeyError):
+        raise BenchError(f"{name}: no count check in {outcome!r}") from None
+    if not (isinstance(errors, int) and errors >= 0 and isinstance(pairs, int)):
+        raise BenchError(f"{name}: {errors!r} errors and {pairs!r} pairs")
+    if len(delays) == 0:
+        raise BenchError(f"{name}: no ratio write seen")
+    return result, delays
+
+
+def point_name(ratio):
+    return f"{round(1000 * ratio):04d}"
+
+
 def margin(env):
-    """Sweep the divider's input upward from the ring's top frequency to its first miscount."""
+    """Bisect the divider's clock between the ring's top frequency and its first miscount."""
     top_mhz, cpu = ring_top(env)
     print(f"top_mhz = {top_mhz:.2f}")
+    moves = []
 
-    # Run one sequence a point until a pass and a failure are close
-    results, moves = {}, []
-    while (ratio := next_ratio(results)) is not None:
-        fin = 1e6 * ratio * top_mhz
-        name = f"div_margin_{round(1000 * ratio):04d}"
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    def step(ratios):
+        nonlocal cpu
+        points = [(f"div_margin_{point_name(ratio)}", 1e6 * ratio * top_mhz) for ratio in ratios]
+        outcomes, step_cpu = run_points(env, points, MARGIN_RATIOS, MARGIN_STAGE_CYCLES)
+        cpu += step_cpu
+        if len(outcomes) != len(points):
+            raise BenchError(f"{len(outcomes)} outcomes for {len(points)} points")
+        passed = {}
+        for ratio, (name, fin), outcome in zip(ratios, points, outcomes):
 
-        # A divider that stops fails its point, with every count missing
-        try:
-            result, delays, run_cpu = run_sequence(env, name, fin, MARGIN_RATIOS, MARGIN_STAGE_CYCLES)
-        except NoDivisionError as error:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-            results[ratio] = False
-            note(f"{name}: {fin / 1e6:.1f} MHz, {error}")
-            print(f"errors_{round(1000 * ratio):04d} = {len(MARGIN_RATIOS)}")
-            continue
-        cpu += run_cpu
-        results[ratio] = result["errors"] == 0
-        cycles = [fin * d for d in delays]
-        moves += cycles
-        note(f"{name}: {fin / 1e6:.1f} MHz, {result['errors']} errors, {result['pairs']} of "
-             f"{len(MARGIN_RATIOS) - 1} steps right, P and S moved {min(cycles):.1f} to "
-             f"{max(cycles):.1f} ring cycles after a divided rise, {run_cpu:.1f} s CPU")
-        print(f"errors_{round(1000 * ratio):04d} = {result['errors']}")
+            # A divider that stops fails its point, with every count missing
+            if isinstance(outcome, NoDivisionError):
+                note(f"{name}: {fin / 1e6:.1f} MHz, {outcome}")
+                print(f"errors_{point_name(ratio)} = {len(MARGIN_RATIOS)}")
+                passed[ratio] = False
+                continue
+            result, delays = judged(name, outcome)
+            cycles = [fin * d for d in delays]
+            moves.extend(cycles)
+            note(f"{name}: {fin / 1e6:.1f} MHz, {result['errors']} errors, {result['pairs']} of "
+                 f"{len(MARGIN_RATIOS) - 1} steps right, P and S moved {min(cycles):.1f} to "
+                 f"{max(cycles):.1f} ring cycles after a divided rise")
+            print(f"errors_{point_name(ratio)} = {result['errors']}")
+            passed[ratio] = result["errors"] == 0
+        note(f"div: {', '.join(name for name, _ in points)} took {step_cpu:.1f} s CPU")
+        return passed
+
+    results = search(step)
+    good, bad = bracket(results)
+
+    # A miscount at the row's own point ends the search there
+    if good is None:
+        print(f"fail_mhz = {bad * top_mhz:.1f}")
+        print(f"fail_pct = {100.0 * (bad - 1.0):.1f}")
+        print(f"margin_points = {len(results)}")
+        print(f"div_cpu_s = {cpu:.1f}")
+        raise BenchError(f"the divider miscounts at {100.0 * (bad - 1.0):.0f}% above the ring's top "
+                         f"frequency ({bad * top_mhz:.1f} MHz), the row's own point")
 
     if not moves:
-        raise BenchError("no ratio write seen at any point of the sweep")
+        raise BenchError("no ratio write seen at any point of the search")
     print(f"write_min_cycles = {min(moves):.2f}")
     print(f"write_max_cycles = {max(moves):.2f}")
     print(f"margin_pct = {margin_pct(results):.1f}")
-    failing = min(r for r, ok in results.items() if not ok)
-    print(f"fail_mhz = {failing * top_mhz:.1f}")
-    print(f"fail_pct = {100.0 * (failing - 1.0):.1f}")
+    print(f"fail_mhz = {bad * top_mhz:.1f}")
+    print(f"fail_pct = {100.0 * (bad - 1.0):.1f}")
     print(f"margin_points = {len(results)}")
     print(f"div_cpu_s = {cpu:.1f}")
 

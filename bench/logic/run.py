@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-from common.spice import BenchError, note  # noqa: E402
+from common.spice import BenchError, note, report_cpu  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODELS = sorted((ROOT / "model").glob("*.sv"))
@@ -79,6 +79,8 @@ def simulate(name, sources, folder, plusargs=()):
 
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
+    if "SIGNOFF_DIR" in os.environ:
+        report_cpu()
     folder.mkdir(parents=True, exist_ok=True)
 
     alone = arguments[:1] == ["--case"] and len(arguments) == 2

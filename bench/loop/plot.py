@@ -1,24 +1,24 @@
 #!/usr/bin/env python3
-"""Lock transient from the loop bench: phase error per reference cycle."""
+"""Lock start from the loop bench: phase error per reference cycle."""
 
+import csv
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "bench"))
-sys.path.insert(0, str(ROOT / "tools"))
-from common.loopdeck import TRANSISTOR_PROBES, release_edge  # noqa: E402
-from common.spice import BenchError  # noqa: E402
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run import OPEN_AT  # noqa: E402
 
 
-def errors(folder, name, probes):
-    """(cycle from the first compared edge, phase error in ps) of one run."""
-    first = release_edge(folder / f"{name}.log") + 1
-    data = measure.load(folder / f"{name}.txt", [probes.ref, probes.div])
-    series = measure.phase_errors(data, 1.8)
-    points = [(index - first, series.error_at(index)) for index in range(first, series.errors_ps.size)]
-    return [(cycle, error) for cycle, error in points if error is not None]
+def read_lock(path):
+    """(cycle, model error, transistor error) rows of a loop bench's agree_lock.csv."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        edges = [int(row["edge"]) for row in rows]
+        return [(edge - edges[0], float(row["model_error_ps"]), float(row["transistor_error_ps"]))
+                for edge, row in zip(edges, rows)]
+    except (OSError, KeyError, ValueError, IndexError) as error:
+        raise ValueError(f"{path}: no lock start table ({error})") from None
 
 
 def main():
@@ -26,19 +26,23 @@ def main():
         print("usage: plot.py LOOP_RUN_FOLDER OUTPUT.png", file=sys.stderr)
         return 2
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
-    points = errors(folder, "loop", TRANSISTOR_PROBES)
+    points = read_lock(folder / "agree_lock.csv")
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # Draw both loops, the 50 ps band and the shorts' opening
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=90)
-    axes.plot([c for c, _ in points], [e for _, e in points], ".-", markersize=3)
+    axes.plot([c for c, _, _ in points], [t for _, _, t in points], ".-", markersize=3, label="transistors")
+    axes.plot([c for c, _, _ in points], [m for _, m, _ in points], "--", linewidth=1, label="model")
     axes.axhspan(-50, 50, color="grey", alpha=0.15)
+    axes.axvline(OPEN_AT, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("reference cycle from the first compared edge")
     axes.set_ylabel("phase error at the detector (ps)")
+    axes.legend(fontsize=8)
     axes.grid(True, linewidth=0.3)
-    figure.suptitle(f"Whole transistor loop at 1000 MHz ({folder.name}, schematic)", fontsize=10)
+    figure.suptitle(f"Lock start at 1000 MHz, filter shorts opening at cycle {OPEN_AT} (schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot: {output}")
@@ -48,6 +52,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ValueError) as error:
+    except ValueError as error:
         print(f"plot: {error}", file=sys.stderr)
         sys.exit(1)

@@ -48,8 +48,13 @@ module wandl_cosim (
     logic                started = 1'b0;
     logic [OUTPUTS-1:0]  levels = '0;
     logic [OUTPUTS-1:0]  logic_outputs;
+    logic [OUTPUTS-1:0]  sent;
+
+    // Bit of the filter shorts in the output vector
+    localparam int WAKE_BIT = 3;
 
     int n_preset, band_preset, range_preset, code_preset, kp_preset, ki_preset, lms_preset;
+    int fraction_preset, short_hold, shorts_open;
     int step_at, n_step, band_step, code_step;
 
     wandl_logic logic_inst (
@@ -80,8 +85,17 @@ module wandl_cosim (
 
     assign logic_outputs = {logic_unit, logic_fine, logic_band, logic_range, logic_p, logic_s, logic_kp,
                             logic_bias_en, logic_analog_en, logic_stby, logic_wake, logic_run, logic_div_rst, logic_oe};
+    // A run that starts long after a wake holds the filter shorts open from
+    // the operating point on, as they are in lock; the logic's own wake then
+    // never reaches the deck
+    always_comb begin
+        sent = logic_outputs;
+        if (shorts_open != 0)
+            sent[WAKE_BIT] = 1'b0;
+    end
+
     assign {unit, fine, band, range, p, s, kp, bias_en, analog_en, stby, wake, run, div_rst, oe} =
-        started ? logic_outputs ^ levels : '0;
+        started ? sent ^ levels : '0;
 
     // One register write a reference cycle, set up on the falling edge
     task automatic write(input logic [2:0] a, input logic [15:0] d);
@@ -94,10 +108,11 @@ module wandl_cosim (
 
     // Load the preset into the logic's own state, as the registers and the
     // standby machine hold it one edge after a wake: codes applied, the
-    // filters shorted and the clamp still on. The short hold has run out,
-    // since the deck starts from the settled operating point. The first
-    // reference edge then releases the clamp and the divider together, and
-    // the next one opens the filters. The sequencer starts in lock under
+    // filters shorted and the clamp still on. The short hold is +short_hold
+    // reference cycles (0 by default, since the deck starts from the settled
+    // operating point). The first reference edge then releases the clamp and
+    // the divider together, and the next one, or the end of the short hold,
+    // opens the filters. The sequencer starts in lock under
     // host control, so clk_out runs from the release and the run keeps the
     // running gain without the wake's x4.
     task automatic preset;
@@ -113,9 +128,9 @@ module wandl_cosim (
         logic_inst.lms_en               = 1'(lms_preset);
         logic_inst.settle               = 4'd0;
         logic_inst.analog_en            = 1'b1;
-        logic_inst.short_count          = 8'd0;
+        logic_inst.short_count          = 8'(short_hold);
         logic_inst.range_seen           = 2'(range_preset);
-        logic_inst.accumulator_inst.acc = {10'(code_preset), 6'b100000};
+        logic_inst.accumulator_inst.acc = {10'(code_preset), 6'(fraction_preset)};
         logic_inst.sequencer_inst.state        = logic_inst.sequencer_inst.LOCKED;
         logic_inst.sequencer_inst.locked       = 1'b1;
         logic_inst.sequencer_inst.manual       = 1'b1;
@@ -136,22 +151,29 @@ module wandl_cosim (
         if (!$value$plusargs("kp=%d", kp_preset))        kp_preset = 1;
         if (!$value$plusargs("ki=%d", ki_preset))        ki_preset = 5;
         if (!$value$plusargs("lms=%d", lms_preset))      lms_preset = 0;
+        if (!$value$plusargs("fraction=%d", fraction_preset)) fraction_preset = 32;
+        if (!$value$plusargs("short_hold=%d", short_hold)) short_hold = 0;
+        if (!$value$plusargs("shorts_open=%d", shorts_open)) shorts_open = 0;
+        if (fraction_preset < 0 || fraction_preset > 63)
+            $display("wandl_cosim: error: +fraction=%0d is outside 0 to 63", fraction_preset);
+        if (short_hold < 0 || short_hold > 255)
+            $display("wandl_cosim: error: +short_hold=%0d is outside 0 to 255", short_hold);
         if (!$value$plusargs("step_at=%d", step_at))     step_at = 0;
         if (!$value$plusargs("n_step=%d", n_step))       n_step = n_preset;
         if (!$value$plusargs("band_step=%d", band_step)) band_step = band_preset;
         if (!$value$plusargs("code_step=%d", code_step)) code_step = code_preset;
         if (!$value$plusargs("levels=%b", levels))
             $display("wandl_cosim: error: no +levels of the preset outputs");
-        $display("wandl_cosim: N %0d range %0d band %0d code %0d kp %0d ki %0d lms %0d",
+        $display("wandl_cosim: N %0d range %0d band %0d code %0d kp %0d ki %0d lms %0d fraction %0d short_hold %0d shorts_open %0d",
                  n_preset, range_preset, band_preset, code_preset, kp_preset, ki_preset,
-                 lms_preset);
+                 lms_preset, fraction_preset, short_hold, shorts_open);
 
         #1 rst_n = 1'b0;
         #1 rst_n = 1'b1;
         preset();
-        if (logic_outputs !== levels)
+        if (sent !== levels)
             $display("wandl_cosim: error: preset outputs %b differ from the deck's levels %b",
-                     logic_outputs, levels);
+                     sent, levels);
         started = 1'b1;
         $display("wandl_cosim: preset loaded at %0t ps", $time);
 
@@ -170,6 +192,15 @@ module wandl_cosim (
     always @(negedge logic_div_rst)
         if (started)
             $display("wandl_cosim: divider released at %0t ps", $time);
+
+    // Report the opening of the filter shorts and every DAC code sent
+    always @(negedge sent[WAKE_BIT])
+        if (started)
+            $display("wandl_cosim: filter shorts opened at %0t ps", $time);
+
+    always @(logic_code)
+        if (started)
+            $display("wandl_cosim: dac code %0d at %0t ps", logic_code, $time);
 
     // Report the accumulator with the decision it takes at this edge, so the
     // bench can check that the integral path moves the right way

@@ -137,16 +137,17 @@ set num_threads=1
 
 
 class Bench:
-    def __init__(self, env):
+    def __init__(self, env, processes=PROCESSES):
         self.env = env
         self.vdd = env["vdd"]
         self.cpu = 0.0
+        self.processes = processes
 
     def run(self, decks):
-        """Run decks at most two at a time; return their logs."""
+        """Run decks at most `processes` at a time; return their logs."""
         logs = []
-        for start in range(0, len(decks), PROCESSES):
-            batch = [(deck, deck.with_suffix(".log")) for deck in decks[start:start + PROCESSES]]
+        for start in range(0, len(decks), self.processes):
+            batch = [(deck, deck.with_suffix(".log")) for deck in decks[start:start + self.processes]]
             self.cpu += run_parallel(batch)
             logs += [log for _, log in batch]
         return logs
@@ -318,8 +319,8 @@ class Bench:
 
         def measure_bands(bands):
             decks = []
-            for part in range(PROCESSES):
-                chosen = bands[part::PROCESSES]
+            for part in range(self.processes):
+                chosen = bands[part::self.processes]
                 if chosen:
                     runs = [(f"b{band:02d}", band, 512, "early", cells.RANGE) for band in chosen]
                     decks.append((chosen, *self.ring_runs(f"search{len(measured)}_{part}", "band search", runs,
@@ -1019,10 +1020,13 @@ def changed_nets(before, after):
     return nets
 
 
-def fit_models(bench):
+def fit_models(bench, curve_ns=CURVE_NS, table_ns=TABLE_NS, step_ns=(STEP_FROM_N, STEP_TO_N)):
     """Every model parameter at the bench's corner: the search and tuning runs, the
     curves of the bands that the table uses and each path's lag. Returns the
-    parameters (model plusargs, table entries and fit_ figures) and the tuning gains."""
+    parameters (model plusargs, table entries and fit_ figures) and the tuning gains.
+
+    The band lag is fitted on the step of step_ns, from the first N's band to
+    the second's."""
     band, code = bench.search()
     gain = bench.tuning(band, code, held=bench.env["corner"] in ESTIMATE_CORNERS)
     gain["band"] = band
@@ -1033,15 +1037,15 @@ def fit_models(bench):
 
     # Curves of each N's band and its neighbours, in the range calibration picks
     smooth = SmoothRing(parameters, {band: freq / (1 - beta) / 1e6 for band, freq in bench.low_range.items()})
-    ranges = {n: smooth.range_for(n * FREF / 1e6) for n in sorted(set(CURVE_NS) | set(TABLE_NS))}
+    ranges = {n: smooth.range_for(n * FREF / 1e6) for n in sorted(set(curve_ns) | set(table_ns))}
     curves = {}
-    wanted = {(ranges[n], b) for n in CURVE_NS
+    wanted = {(ranges[n], b) for n in curve_ns
               for b in range(smooth.band_in(n * FREF / 1e6, ranges[n]) - 1,
                              smooth.band_in(n * FREF / 1e6, ranges[n]) + 2) if 0 <= b < cells.BANDS}
     for _ in range(CURVE_ROUNDS):
         curves.update(bench.curves(sorted(wanted)))
         wanted = set()
-        for n in CURVE_NS:
+        for n in curve_ns:
             nearest = nearest_band(curves, ranges[n], n * FREF)
             wanted |= {(ranges[n], b) for b in (nearest - 1, nearest + 1)
                        if 0 <= b < cells.BANDS and (ranges[n], b) not in curves}
@@ -1054,15 +1058,16 @@ def fit_models(bench):
     parameters.update(entries)
 
     # Lags at the step's bands and at N = 20's setting
-    range_code = entries[f"table_range_{STEP_TO_N}"]
-    band_from, band_to = entries[f"table_band_{STEP_FROM_N}"], entries[f"table_band_{STEP_TO_N}"]
-    if entries[f"table_range_{STEP_FROM_N}"] != range_code:
-        note(f"model: N = {STEP_FROM_N} and {STEP_TO_N} lie in different ranges; the band step runs in "
+    step_from, step_to = step_ns
+    range_code = entries[f"table_range_{step_to}"]
+    band_from, band_to = entries[f"table_band_{step_from}"], entries[f"table_band_{step_to}"]
+    if entries[f"table_range_{step_from}"] != range_code:
+        note(f"model: N = {step_from} and {step_to} lie in different ranges; the band step runs in "
              f"range {range_code}")
     if band_from == band_to:
         band_from = band_to - 1 if band_to > 0 else band_to + 1
     band_wave, path_wave, (low, high) = bench.lag_runs(range_code, band_from, band_to, band_to,
-                                                        entries[f"table_code_{STEP_TO_N}"])
+                                                        entries[f"table_code_{step_to}"])
     band_bits = changed_nets(cells.band_levels(band_from, range_code), cells.band_levels(band_to, range_code))
     code_bits = changed_nets(cells.dac_levels(low), cells.dac_levels(high))
     lags = lag_figures(band_wave, path_wave, band_bits, code_bits, bench.vdd)

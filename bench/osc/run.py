@@ -3,7 +3,10 @@
 ends in each range that calibration can pick, and the supply sensitivity at
 two settings, on the transistor netlists."""
 
+import os
+import subprocess
 import sys
+import time
 from collections import namedtuple
 from pathlib import Path
 
@@ -11,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 from common.loopdeck import DAC_PORTS, DEFAULT_RANGE, dac_levels, replica_nodesets, ring_nodesets  # noqa: E402
-from common.spice import BenchError, environment, note, run_parallel  # noqa: E402
+from common.spice import BenchError, check_log, environment, note, reap  # noqa: E402
 from measure import MeasureError, read_waveform  # noqa: E402
 from osc.coverage import (TABLE_NAME, Setting, calibration_ranges, covered_span,  # noqa: E402
                           largest_current, mean_current, overlaps, ring_frequency,
@@ -23,10 +26,13 @@ CODES = (0, 1023)
 DAC_INPUTS = 21
 RUN_AT_NS = 0.5
 
-# One ngspice at a time, so that the loop bench keeps its cores while CI runs
-# three corners of this bench beside it. Two would give the same CPU time in
-# half the wall time, which CI does not need
-PROCESSES = 1
+# Settings are dealt to three ngspice processes by their estimated time points
+PROCESSES = 3
+
+# Each setting's CPU is read from /proc when its wave file appears, so it is
+# good to about one poll of the process; the first setting of a deck also
+# carries the deck's load
+POLL_S = 0.05
 
 # The frequency is read at the ring's last stage, two periods on both edges.
 # At ss_hot it reads within 0.05% of its final value 8 ns after release, and
@@ -49,8 +55,8 @@ DRIFT_LIMIT_PCT = 0.1
 
 # Each run's time step gives at least 35 points a period of the frequency
 # that its window allows for, within these bounds. The simulated ring runs
-# about 0.25% slower at 35 points a period than at 70, so keep the rule as
-# it is, or the figures move against the earlier runs
+# about 0.25% slower at 35 points a period than at 70, so keep the rule as it
+# is, or the figures move against the earlier runs
 STEP_MIN_PS = 5
 STEP_MAX_PS = 40
 POINTS_PER_PERIOD = 35
@@ -75,6 +81,9 @@ SUPPLY_STEP = 0.05
 MID_BAND = 16
 MID_CODE = 512
 
+# Keep ngspice's default trtol. No loop deck takes its preset from this
+# bench, and trtol=1 took 2.2 times the CPU at tt with the top of range 3
+# read 0.13% faster
 DECK = """\
 * WANDL oscillator bench at {corner}
 .include {header}
@@ -157,7 +166,7 @@ alter vband4 dc = {b4}
 tran {step}p {stop}n 0 {step}p
 wrdata {wave} v(op2) v(on2) i(vring)
 echo osc_run {tag}
-rusage trantime tranpoints
+rusage tranpoints
 destroy all
 """
 
@@ -192,25 +201,103 @@ def blocks(vdd, wiring):
     return BLOCKS.format(dac_inputs=" ".join(wiring.inputs), vdd=vdd, ring_nodes=ring_nodesets("xring", vdd) + replica_nodesets("xrep", vdd))
 
 
-def run_usage(log):
-    """Transient CPU seconds and time points of each run in a deck's log, by tag."""
-    usage, tag, totals = {}, None, [0.0, 0]
+def run_points(log):
+    """Transient time points of each run in a deck's log, by tag."""
+    points, tag, total = {}, None, 0
     for line in Path(log).read_text(errors="replace").splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0] == "osc_run":
             tag = fields[1]
-        elif tag and line.startswith("Transient analysis time ="):
-            seconds = float(fields[-1])
-            if seconds < totals[0]:
-                raise BenchError(f"{log}: transient time of {tag} falls below the run before it")
-            usage[tag] = [seconds - totals[0], 0]
-            totals[0] = seconds
-        elif tag in usage and line.startswith("Transient timepoints ="):
-            points = int(fields[-1])
-            usage[tag][1] = points - totals[1]
-            totals[1] = points
+        elif tag and line.startswith("Transient timepoints ="):
+            count = int(fields[-1])
+            if count < total:
+                raise BenchError(f"{log}: time points of {tag} fall below the run before it")
+            points[tag] = count - total
+            total = count
             tag = None
-    return usage
+    return points
+
+
+def split_settings(costs, parts):
+    """Deal {setting: cost} to at most `parts` shares of near-equal cost.
+
+    Settings go out dearest first, in a snake order across the shares, so
+    share sizes differ by one at most. Each share is returned sorted.
+    """
+    if parts < 1:
+        raise BenchError(f"osc: cannot split settings into {parts} parts")
+    order = sorted(costs, key=lambda setting: (-costs[setting], setting))
+    shares = [[] for _ in range(min(parts, len(order)))]
+    for index, setting in enumerate(order):
+        lap, place = divmod(index, len(shares))
+        shares[place if lap % 2 == 0 else len(shares) - 1 - place].append(setting)
+    return [sorted(share) for share in shares]
+
+
+def stat_cpu(text, ticks):
+    """User and system CPU seconds from the text of /proc/PID/stat."""
+    try:
+        fields = text[text.rindex(")") + 2:].split()
+        return (int(fields[11]) + int(fields[12])) / ticks
+    except (ValueError, IndexError):
+        raise BenchError(f"osc: unreadable process status '{text.strip()[:80]}'") from None
+
+
+def process_cpu(pid):
+    """CPU seconds that a running or unreaped process has used so far."""
+    try:
+        text = Path(f"/proc/{pid}/stat").read_text()
+    except OSError as error:
+        raise BenchError(f"osc: cannot read the CPU time of process {pid}: {error.strerror}") from None
+    return stat_cpu(text, os.sysconf("SC_CLK_TCK"))
+
+
+def run_decks(jobs, waves):
+    """Run (deck, log, tags) side by side, one ngspice each, with {tag: wave file}.
+
+    Return each deck's CPU seconds and {tag: CPU seconds}. A run's CPU is
+    read from its process when its wave file appears, and the deck's last
+    run takes the rest of the process's own total.
+    """
+    running = []
+    for deck, log, share in jobs:
+        for tag in share:
+            waves[tag].unlink(missing_ok=True)
+        handle = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle,
+                                   stderr=subprocess.STDOUT, cwd=deck.parent)
+        running.append({"deck": deck, "log": log, "share": list(share), "handle": handle,
+                        "process": process, "done": 0, "seen": 0.0, "cpu": None})
+    used = {}
+    try:
+        while any(job["cpu"] is None for job in running):
+            time.sleep(POLL_S)
+            for number, job in enumerate(running):
+                if job["cpu"] is not None:
+                    continue
+                job["cpu"] = reap(job["process"], block=False)
+                while job["done"] < len(job["share"]) and waves[job["share"][job["done"]]].exists():
+                    tag = job["share"][job["done"]]
+                    now = job["cpu"] if job["cpu"] is not None else process_cpu(job["process"].pid)
+                    used[tag] = now - job["seen"]
+                    job["seen"] = now
+                    job["done"] += 1
+                    note(f"osc: {tag} written after {used[tag]:.1f} s CPU "
+                         f"(deck {number}, {job['done']} of {len(job['share'])})")
+
+                # The last run takes what its process used after its wave
+                if job["cpu"] is not None and job["share"] and job["done"] == len(job["share"]):
+                    used[job["share"][-1]] += job["cpu"] - job["seen"]
+                    job["seen"] = job["cpu"]
+    finally:
+        for job in running:
+            if job["process"].returncode is None:
+                job["process"].kill()
+                reap(job["process"])
+            job["handle"].close()
+    for job in running:
+        check_log(job["deck"], job["log"], job["process"].returncode)
+    return [job["cpu"] for job in running], used
 
 
 class Runner:
@@ -226,6 +313,8 @@ class Runner:
         self.suffix = "" if vdd is None else f"_{round(1e3 * vdd)}mv"
         self.where = env["corner"] if vdd is None else f"{env['corner']}, supply {vdd:.4f} V"
         self.cpu = 0.0
+        self.setting_cpu = {}
+        self.deck_cpu = []
         self.batch = 0
         self.freq = {}
         self.current = {}
@@ -245,6 +334,10 @@ class Runner:
         step = 1e3 * period_ns / WINDOW_MARGIN / POINTS_PER_PERIOD
         return min(max(step, STEP_MIN_PS), STEP_MAX_PS)
 
+    def points(self, plan):
+        """Time points that a run of this plan takes at its largest step."""
+        return 1e3 * self.window_ns(plan) / self.step_ps(plan.period)
+
     def run_text(self, setting, plan, wiring):
         vdd = self.vdd
         bits = {f"b{i}": vdd * ((setting.band >> i) & 1) for i in range(5)}
@@ -255,9 +348,9 @@ class Runner:
                           stop=f"{self.window_ns(plan):.2f}", tag=self.tag(setting),
                           wave=self.wave(setting), **bits)
 
-    def deck_text(self, settings, plans):
-        """One deck that runs these settings in turn."""
-        wiring = dac_wiring(s.code for s in settings)
+    def deck_text(self, settings, plans, codes=None):
+        """One deck that runs these settings in turn, its DAC wired for these codes (default: theirs)."""
+        wiring = dac_wiring(codes if codes is not None else (s.code for s in settings))
         sources = "\n".join(f"vcode{suffix} scode{suffix} 0 0" for suffix in wiring.nets)
         buffers = "\n".join(f"xbc{suffix} scode{suffix} 0 0 vdd vdd code{suffix} sky130_fd_sc_hd__buf_4"
                             for suffix in wiring.nets)
@@ -291,24 +384,31 @@ class Runner:
         for attempt in range(MAX_RUNS):
             if not pending:
                 return
-            jobs = []
             settings = sorted(pending)
-            for part in range(PROCESSES):
-                share = settings[part::PROCESSES]
-                if not share:
-                    continue
+
+            # Split the batch by estimated time points; every deck keeps the whole batch's DAC wiring
+            shares = split_settings({s: self.points(pending[s]) for s in settings}, PROCESSES)
+            codes = [s.code for s in settings]
+            jobs = []
+            for part, share in enumerate(shares):
                 deck = self.env["dir"] / f"osc_{self.batch}_{part}{self.suffix}.sp"
-                deck.write_text(self.deck_text(share, pending))
-                jobs.append((deck, deck.with_suffix(".log")))
+                deck.write_text(self.deck_text(share, pending, codes))
+                jobs.append((deck, deck.with_suffix(".log"), [self.tag(s) for s in share]))
             self.batch += 1
-            note(f"osc: {len(settings)} settings at {self.vdd:.4f} V, run {attempt + 1}")
-            cpu = run_parallel(jobs)
-            self.cpu += cpu
-            usage = {}
-            for deck, log in jobs:
-                usage.update(run_usage(log))
-            note(f"osc: run {attempt + 1} took {cpu:.1f} s CPU, {sum(u[0] for u in usage.values()):.1f} s "
-                 f"of it in {sum(u[1] for u in usage.values())} transient points")
+            note(f"osc: {len(settings)} settings at {self.vdd:.4f} V, run {attempt + 1}, in decks of "
+                 + ", ".join(f"{len(share)} ({sum(self.points(pending[s]) for s in share):.0f} points)"
+                             for share in shares))
+
+            # Run them, reading each run's CPU as it ends
+            cpu, used = run_decks(jobs, {self.tag(s): self.wave(s) for s in settings})
+            self.cpu += sum(cpu)
+            self.deck_cpu += [(seconds, deck.name) for (deck, _, _), seconds in zip(jobs, cpu)]
+            points = {}
+            for _, log, _ in jobs:
+                points.update(run_points(log))
+            note(f"osc: run {attempt + 1} took {sum(cpu):.1f} s CPU ("
+                 + ", ".join(f"{value:.1f}" for value in cpu)
+                 + f" s by deck) in {sum(points.values())} transient points")
 
             # Keep what was measured, widen the rest from the period seen
             again = {}
@@ -319,11 +419,12 @@ class Runner:
                 except MeasureError as error:
                     raise BenchError(str(error)) from None
                 self.current[setting] = current
-                if self.tag(setting) not in usage:
-                    raise BenchError(f"osc: no CPU time of {self.tag(setting)} in the ngspice log")
-                seconds, points = usage[self.tag(setting)]
+                tag = self.tag(setting)
+                if tag not in points or tag not in used:
+                    raise BenchError(f"osc: no time points or CPU time of {tag} from its deck")
+                self.setting_cpu.setdefault(setting, []).append(used[tag])
                 cost = (f"step {self.step_ps(plan.period):.1f} ps, stop {self.window_ns(plan):.2f} ns, "
-                        f"{points} points, {seconds:.1f} s CPU")
+                        f"{points[tag]} points, {used[tag]:.1f} s CPU")
                 if reading.frequency is not None:
                     self.freq[setting] = 1e-6 * reading.frequency
                     self.drift[setting] = reading.drift
@@ -368,7 +469,7 @@ def period_guess_ns(mhz, fallback_ns):
 
 
 def supply_runs(env, runner, r):
-    """Top and mid settings of range r at both supply ends, as (V, MHz) pairs; and their CPU seconds."""
+    """Top and mid settings of range r at both supply ends, as (V, MHz) pairs; and the runners of both supplies."""
     top = Setting(r, BANDS - 1, CODES[1])
     mid = Setting(r, MID_BAND, MID_CODE)
 
@@ -390,7 +491,7 @@ def supply_runs(env, runner, r):
                  f"{steps[1]:.1f} ps at the two supplies")
     pairs = {name: [(each.vdd, each.freq[setting]) for each in runners]
              for name, setting in (("top", top), ("mid", mid))}
-    return pairs, sum(each.cpu for each in runners)
+    return pairs, runners
 
 
 def main():
@@ -468,7 +569,8 @@ def main():
     supply_range = max(picked)
     if len(picked) > 1:
         note(f"osc: supply runs take range {supply_range}, the highest of those picked")
-    pairs, supply_cpu = supply_runs(env, runner, supply_range)
+    pairs, supply_runners = supply_runs(env, runner, supply_range)
+    supply_cpu = sum(each.cpu for each in supply_runners)
     print(f"supply_sens_range = {supply_range}")
     (low_vdd, _), (high_vdd, _) = pairs["top"]
     print(f"supply_low_v = {low_vdd:.4f}")
@@ -481,6 +583,16 @@ def main():
         print(f"supply_sens_{name}_pct_per_v = {sensitivity[name]:.3f}")
     print(f"supply_sens_max_pct_per_v = {worst_sensitivity(sensitivity.values()):.3f}")
     print(f"supply_sens_cpu_s = {supply_cpu:.1f}")
+
+    # Name the dearest single run and ngspice process
+    runners = [runner, *supply_runners]
+    runs = [(seconds, each.tag(setting)) for each in runners
+            for setting, values in each.setting_cpu.items() for seconds in values]
+    seconds, tag = max(runs)
+    note(f"osc: {len(runs)} runs, the longest {tag} at {seconds:.1f} s CPU")
+    decks = [deck for each in runners for deck in each.deck_cpu]
+    seconds, name = max(decks)
+    note(f"osc: {len(decks)} ngspice processes, the longest {name} at {seconds:.1f} s CPU")
     print(f"osc_cpu_s = {runner.cpu + supply_cpu:.1f}")
 
 

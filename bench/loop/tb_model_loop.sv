@@ -1,8 +1,8 @@
-// Agreement bench: model loop from a preset
+// Model loop from a loop-bench preset
 
 `timescale 1ns/1fs
 
-module tb_agree;
+module tb_model_loop;
 
     localparam int  OUTPUTS = 43;
     localparam real FIRST_REF_NS = 5.0;
@@ -49,7 +49,7 @@ module tb_agree;
     wandl_prop_model prop_model (
         .early (early), .kp (kp), .stby (stby), .fast (fast));
 
-    int    shift_from, phase_from, query_range, query_band, query_code;
+    int    shift_from, phase_from, query_range, query_band, query_code, query_open;
     real   shift_ns, phase_ps, stop_ns, query_mhz;
     string events_path, levels_text;
     int    events;
@@ -62,38 +62,39 @@ module tb_agree;
 
     initial begin
         real next, high;
-        if (!$value$plusargs("levels=%s", levels_text)) $fatal(1, "agree: no +levels");
+        if (!$value$plusargs("levels=%s", levels_text)) $fatal(1, "model loop: no +levels");
         if (levels_text.len() != OUTPUTS)
-            $fatal(1, "agree: +levels has %0d bits, the wrapper %0d outputs", levels_text.len(), OUTPUTS);
-        if (!$value$plusargs("levels=%b", levels)) $fatal(1, "agree: unreadable +levels");
+            $fatal(1, "model loop: +levels has %0d bits, the wrapper %0d outputs", levels_text.len(), OUTPUTS);
+        if (!$value$plusargs("levels=%b", levels)) $fatal(1, "model loop: unreadable +levels");
         if (!$value$plusargs("shift_from=%d", shift_from)) shift_from = 1 << 30;
         if (!$value$plusargs("shift_ns=%f", shift_ns))     shift_ns = 0.0;
         if (!$value$plusargs("phase_from=%d", phase_from)) phase_from = 1 << 30;
         if (!$value$plusargs("phase_ps=%f", phase_ps))     phase_ps = 0.0;
-        if (!$value$plusargs("stop_ns=%f", stop_ns))       $fatal(1, "agree: no +stop_ns");
-        if (!$value$plusargs("events=%s", events_path))    $fatal(1, "agree: no +events");
+        if (!$value$plusargs("stop_ns=%f", stop_ns))       $fatal(1, "model loop: no +stop_ns");
+        if (!$value$plusargs("events=%s", events_path))    $fatal(1, "model loop: no +events");
 
-        // Band, code and frequency of the fitted ring model, then stop
-        // Setting and frequency of the ring model with its filters open, as
-        // they are from the second reference edge of every compared run on.
+        // Band, code and frequency of the fitted ring model, then stop. The
+        // frequency is the one with the filters shorted, or with them open
+        // (+query_open=1), since the model steps by short_step when they open.
         // The range is the preset's, because the logic's outputs are not
         // driven yet at time 0.
         if ($value$plusargs("query_mhz=%f", query_mhz)) begin
+            real open_factor;
             #0;
-            if (!$value$plusargs("range=%d", query_range)) $fatal(1, "agree: no +range");
+            if (!$value$plusargs("range=%d", query_range)) $fatal(1, "model loop: no +range");
+            if (!$value$plusargs("query_open=%d", query_open)) query_open = 1;
+            open_factor = query_open != 0 ? 1.0 + ring_model.short_step : 1.0;
             if (!$value$plusargs("query_band=%d", query_band))
                 query_band = ring_model.band_nearest(query_mhz, query_range);
             if (!$value$plusargs("query_code=%d", query_code))
-                query_code = ring_model.code_for(query_mhz / (1.0 + ring_model.short_step), query_range,
-                                                 query_band);
-            $display("agree: query range %0d band %0d code %0d runs %.6f MHz", query_range, query_band,
-                     query_code, ring_model.freq_mhz(query_range, query_band, query_code, 1.0, 0.0)
-                                 * (1.0 + ring_model.short_step));
+                query_code = ring_model.code_for(query_mhz / open_factor, query_range, query_band);
+            $display("model loop: query range %0d band %0d code %0d runs %.6f MHz", query_range, query_band,
+                     query_code, ring_model.freq_mhz(query_range, query_band, query_code, 1.0, 0.0) * open_factor);
             $finish;
         end
 
         events = $fopen(events_path, "w");
-        if (events == 0) $fatal(1, "agree: cannot open %s", events_path);
+        if (events == 0) $fatal(1, "model loop: cannot open %s", events_path);
 
         // Reference clock
         for (int k = 0; ref_edge(k) < stop_ns; k++) begin

@@ -39,7 +39,7 @@ The command bench `div` finds how far above the ring's highest frequency the div
 
     signoff sim signoff/wandl.toml div --corner ss_hot
 
-Each point runs 11 counts that hold every N from 12 to 20 and a new N at every count, with the steps from 20 to 12 and from 20 to 14 (Review of the first release, V9). P and S come from kit flops (dfxtp_1), loaded once while `rst` is high and then clocked by `div` delayed by four ring cycles in an event-driven shift register, so with the staging delay they move four to five ring cycles after a divided rise, near the middle of the shortest count. The sweep starts at 1.10 times the top frequency, steps by 0.20 up to the first failure (or down to the first pass), then halves the bracket until it is 0.05 wide. The check counts ring rising edges between consecutive `div` rises and compares each count with the N read from the flops at its start. The margin assumes that every frequency below a passing point also passes. Every point is printed.
+Each point runs 11 counts that hold every N from 12 to 20 and a new N at every count, with the steps from 20 to 12 and from 20 to 14 (Review of the first release, V9). P and S come from kit flops (dfxtp_1), loaded once while `rst` is high and then clocked by `div` delayed by four ring cycles in an event-driven shift register, so with the staging delay they move four to five ring cycles after a divided rise, near the middle of the shortest count. The search starts at 1.10 times the top frequency, the row's own point, and then runs two points side by side in each step, one ngspice process each. While every point passes, a step takes the next of 2.0, 2.5 and 3.0 times the top frequency and the middle below it. Once a point fails, a step splits the bracket between the highest pass and the lowest failure in three (in two when it is 0.10 wide or less), until the two lie 0.05 apart. A miscount at 1.10 ends the search and fails the bench, which then prints `fail_mhz` and `fail_pct` but no `margin_pct`. The bench also fails if the divider still counts right at 3.0 times, or if eight steps leave no bracket of 0.05. A margin between 45 and 90% takes four steps and seven points. The check counts ring rising edges between consecutive `div` rises and compares each count with the N read from the flops at its start. The margin assumes that every frequency below a passing point also passes. Every point is printed.
 
 | Figure | Meaning |
 |---|---|
@@ -66,7 +66,15 @@ The decks in this folder run bare ngspice, without signoff's settings, and drive
 
 ## Results
 
-The `div` bench on the present cells (schematic, `signoff sim signoff/wandl.toml div --corner C`) counts every N right well above 1.1 times the ring's top frequency at every corner:
+The `div` bench on the present cells (schematic, `signoff sim signoff/wandl.toml div --corner tt`), with the ring's top frequency read at trtol=1 (the `osc` deck now keeps ngspice's default, which reads it about 0.13% lower):
+
+| Corner | Ring's top frequency | Highest passing point | First failure | `margin_pct` | Points | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 1702.60 MHz | 2809.3 MHz (1.65) | 2894.4 MHz (1.70) | 65.0 | 7 in 4 steps | 433 s |
+
+The run took 278 s of wall time while a run of the loop bench shared the machine. P and S moved 4.03 to 4.78 ring cycles after a divided rise. The points at 1.10, 1.55, 1.60 and 1.65 counted every N right, 1.70 and 1.85 gave 4 and 9 wrong counts, and at 2.00 (3405 MHz) the converter gave no divided edge. The margin is that of the sign-off run of 0ed1d22 at tt (65%).
+
+The runs below swept one point a run, up from 1.10 in steps of 0.20 and then halving the bracket, with the ring before range 0 was halved (schematic, `signoff sim signoff/wandl.toml div --corner C`). They count every N right well above 1.1 times the ring's top frequency at every corner:
 
 | Corner | Ring's top frequency | Highest passing point | First failure | `margin_pct` | Points | CPU time |
 |---|---|---|---|---|---|---|
@@ -83,7 +91,7 @@ At the four crossings (`signoff sim bench/crossings/crossings.toml div --corner 
 | tt, passives high | 1532.14 MHz | 2834.5 MHz (1.85) | 2911.1 MHz (1.90) | 85.0 | 7 | 469 s |
 | tt, passives low | 1971.15 MHz | 2759.6 MHz (1.40) | 2858.2 MHz (1.45) | 40.0 | 5 | 337 s |
 
-P and S moved 3.9 to 5.0 ring cycles after a divided rise in these runs. At 1.70 times the top frequency at ff, 1.71 V, 125 °C (3620 MHz) the converter gave no divided edge at all, which the sweep counts as a failing point. At the first failing point the count right after the release runs two ring cycles long (14 counted as 16) everywhere but at ss, 1.71 V, −40 °C, and at ss_hot, ff_cold and three of the crossings later counts split in two (a count of 16 as 6 and 10, for example). The bench takes 5 to 7 points a corner at about 55 to 65 s each, so it needs more than 5 CPU minutes where the margin is large.
+P and S moved 3.9 to 5.0 ring cycles after a divided rise in these runs. At 1.70 times the top frequency at ff, 1.71 V, 125 °C (3620 MHz) the converter gave no divided edge at all, which the sweep counts as a failing point. At the first failing point the count right after the release runs two ring cycles long (14 counted as 16) everywhere but at ss, 1.71 V, −40 °C, and at ss_hot, ff_cold and three of the crossings later counts split in two (a count of 16 as 6 and 10, for example). The one-point sweep took 5 to 7 points a corner at about 55 to 65 s each. The paired search takes seven points at 50 to 70 s of CPU each, so it needs about 7 CPU minutes a corner but only four steps of wall time.
 
 On the present cells `div_speed` counts every N right at 1.1 times the measured top frequency at tt (1903 MHz, 93 s of CPU), ss_hot (1724 MHz, 75 s) and ff_cold (2071 MHz, 93 s), at 2300 MHz at ss_hot (`DIV_SPEED_MHZ=2300`, 81 s), and at the crossing ss, 1.71 V, −40 °C at 1258 MHz (108 s), where the bench once stopped for want of a frequency.
 

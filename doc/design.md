@@ -1,0 +1,244 @@
+# WANDL design notes
+
+A cold enable calibrates every N by a band search, a counter-based frequency loop and the bang-bang loop, with lock and loss-of-lock detect, bounded recalibration and a relock after a wake or a step. A step carries the drift that the loop has built up since the table was learned, a hop to a neighbouring band keeps the code off the DAC's ends, and the LMS learns only from a step whose own error it can see. The settings cross into the divided clock as one bundle with a toggle handshake, and standby passes through a clock gate at the root of the logic and drops `clk_out` before the ring is clamped. The ring model carries each band's measured tuning curve and the fitted lags of the band switch, the DAC, the proportional path and the filter shorts, and the `loop` bench runs it beside the whole transistor loop. The analog blocks are those of the repaired second release: the replica is fed from a fixed current behind a filter near 4 kHz, the proportional path has eight steps about 1.4 times apart, and both detector inputs are driven through matched stages. Every analog block is an xschem schematic of kit devices, the assembly is a SPICE subcircuit, and the loop logic is synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Icarus. The ring's tail current has a two-bit coarse range, the DAC has fifteen thermometer units and a binary split of a copy of the unit, and the bias chain runs at 1:1 behind filters of 20 kHz or lower.
+
+Figures come from the schematic netlists (no layout is drawn yet) in ngspice 45 with the kit's models, under the simulator settings that signoff gives its benches, and each names the run that made it. A block run is `signoff sim signoff/wandl.toml BENCH --corner C` of this release's cells. A sign-off run is the whole `signoff run signoff/wandl.toml` of `.ci/run` on a clean clone, whose log holds every figure by corner. Sign-off figures come from the run of commit b2a49c6 (Changelog, b2a49c6) unless a row names another run.
+
+## Oscillator
+
+The coarse range scales the tail current by 0.5, 1.0, 1.2 and 1.6 (range 0 to 3, tail fingers of 5, 5, 2 and 4 units whose unused drains are cut), and calibration keeps the default range 1 where it spans 600 to 1000 MHz, else the lowest range that does. The `osc` bench measures the lowest and highest setting of every range, then every band at both DAC ends in the range that calibration picks.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Lowest frequency (range 0, band 0, code 0) | at most 600 MHz | 384.1 | 339.1 | 512.7 MHz |
+| Highest frequency (range 3, band 31, code 1023) | at least 1000 MHz | 1730.3 | 1567.3 | 1882.7 MHz |
+| Range 0 | | 384 to 914 | 339 to 819 | 513 to 1130 MHz |
+| Range 1 | | 554 to 1204 | 575 to 1203 | 602 to 1314 MHz |
+| Range 2 | | 678 to 1395 | 682 to 1368 | 724 to 1505 MHz |
+| Range 3 | | 917 to 1730 | 827 to 1567 | 1006 to 1883 MHz |
+| Range picked by calibration | | 1 | 1 | 0 |
+| Least overlap of adjacent bands in that range | at least 10% | 62.9 | 42.2 | 75.7% |
+| Largest band step in that range | at most 5.3% at tt (plan) | 2.92 | 3.08 | 2.96% |
+| DAC span over largest band step | at least 1.35 (plan) | 2.44 | 1.58 | 3.77 |
+| Largest drift of a reading within its window | | 0.037 | 0.034 | 0.095% |
+| Supply sensitivity in range 1, 1.71 to 1.89 V, worst of top and middle | | +24.7 | +28.5 | +21.1 %/V |
+| CPU time of the bench | at most 15 min (plan) | 815 | 696 | 1105 s |
+
+Every figure comes from the `osc` bench of the sign-off run of commit b2a49c6 (schematic), 70 settings a corner in one process, none stopped. Each setting is read at the ring's last stage (`op2` against `on2`), two periods on both edges, 8 ns after the release (12 ns for the extremes of each range), with the converters, the prescaler and the output buffer as its loads. The converter is judged by its own bench (`d2s`, below), because its AC-coupled input needs about 12 ns to settle. A reading that moves by more than 0.1% from the first half of its window to the second is run again with twice the settling. At ff_cold range 1 starts at 601.8 MHz, just above N = 12, so calibration picks range 0 for the part there. The swing's low level is a PMOS lvt diode drop below VDD, so the ring speeds up with the supply by 21 to 29 %/V in range 1 (the 0.6 VDD reference before it lost 12.6% from 1.71 to 1.89 V at ss, -40 C). The band capacitors' switched-off plates are pulled up to their band bit through poly resistors, which makes the bands binary at every corner (the first repair held them to ground and missed the overlap at ff_cold, see Design failures). Every deck starts those plates at mid-supply, because the resistor model otherwise lets the operating point hold one near 190 V at ss_hot.
+
+The ring's span at the crossings, from one `ring_span` block run (schematic) a crossing of the cells of commit 03fecd3, with range 0 at half of range 1 (`signoff sim bench/crossings/crossings.toml ring_span --corner C`, band 0 at code 0 to band 31 at code 1023):
+
+| Crossing | Lowest setting | Highest setting | Range 1 | `ring_gain` |
+|---|---|---|---|---|
+| ss, 1.71 V, -40 C, passives high | 150.68 MHz | 1128.48 MHz | 285.67 to 764.14 MHz | 7.90 |
+| ff, 1.71 V, 125 C, passives low | 539.59 MHz | 2111.54 MHz | 979.24 to 1736.80 MHz | 3.50 |
+| tt, passives high | 209.87 MHz | 1505.40 MHz | 446.83 to 1054.20 MHz | 5.73 |
+| tt, passives low | 343.03 MHz | 1941.40 MHz | 716.32 to 1393.50 MHz | 5.02 |
+
+The `osc` bench at the crossings, one block run (schematic) a crossing of the same cells (`signoff sim bench/crossings/crossings.toml osc --corner C`):
+
+| Crossing | Lowest, highest frequency | Range picked | Least overlap | Largest band step | DAC span over largest step | CPU |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, passives high | 148.99, 1131.31 MHz | 3 | -75.2% (not met) | 2.98% | 0.50 | 770 s |
+| ff, 1.71 V, 125 C, passives low | 538.96, 2103.00 MHz | 0 | 49.8% | | 1.86 | 621 s |
+| tt, passives high | 208.72, 1505.03 MHz | 1 | 60.5% | 3.23% | 2.26 | 716 s |
+| tt, passives low | 341.75, 1936.85 MHz | 0 and 1 | 57.4% | 3.30% | 1.62 | 1337 s |
+
+At ss, 1.71 V, -40 C range 1 ends at 771 MHz (1070 MHz on the cells before the fixed-current replica), so only range 3 spans 600 to 1000 MHz there, and in range 3 the DAC moves the ring by only 1.5%, half a band step, so adjacent bands leave gaps and osc_overlap is missed at that crossing (`crossing-ss-cold-overlap` in `signoff/pending`). At tt with passives low no single range spans 600 to 1000 MHz, so calibration picks the range for each N there.
+
+## Blocks
+
+| Figure | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Ring swing left 10 ns after kicks while stopped (`ring_clamp`) | at most 5 mV | 0.002 | 0.003 | 0.002 mV | sign-off run |
+| Stopped differential state (`ring_stopped_state`) | at least 300 mV | 753 | 714 | 758 mV | sign-off run |
+| Band set before and after the operating point (`band_order`) | within 1 code | 0.170 | 0.218 | 0.038 codes | sign-off run |
+| Least stage gain, every range, band 31, code 1023 (`ring_gain`) | at least 2.5 | 5.33 | 4.14 | 5.08 | sign-off run |
+| Replica settling from enable, worst of ranges 1 and 3 (`replica_settling`) | at most 5 ns | 7.69 (not met) | 9.08 (not met) | 8.90 ns (not met) | sign-off run |
+| Worst DAC DNL at any carry, 20 mismatch seeds (`make idac-dnl`) | above -0.5 LSB (plan) | -0.253 | -0.209 | -0.293 LSB | `idac` block runs (bench guide Bias and DAC benches) |
+| Charge into `itail` at a major and a minor carry, both ways (`idac_glitch`) | at most 1 fC | 0.46 | 0.61 | 0.49 fC | sign-off run |
+| DAC LSB, span and base current | | 67.6 nA, 69.1 uA, 297.3 uA | 74.1 nA, 75.8 uA, 331.2 uA | 67.4 nA, 68.9 uA, 293.6 uA | `idac` block runs (bench guide Bias and DAC benches) |
+| Noise of the DAC output with the bias and the ring's diode, 1 MHz | | 9.4 pA/rtHz (262 in v0.1) | | | `idac_noise` block run |
+| d2s duty at 1000 MHz, 0.15 and 0.6 V swing (`d2s_duty`) | 47 to 53% | 50.68 / 50.33 | 51.62 / 50.65 | 49.22 / 48.54% | `d2s` block run |
+| d2s current while stopped (`d2s_stopped_current`) | at most 0.5 uA | 0.0008 | 0.0147 | 0.0002 uA | `d2s` block run |
+| Ring edges lost by the converter after a wake (`d2s`, behavioural ring) | same at every corner (plan) | 0 | 0 | 0 | `d2s` block run |
+| DAC `itail` 20 ns after the release, against its held value, after 50 us and 1 ms of standby (`idac_standby`) | within 7.7 uA (plan) | -0.61, -0.84 | -1.20, -4.49 | -1.81, -1.99 uA | `idac_standby` block runs (ff_cold before the ring's range change) |
+| Divider margin above the ring's top frequency, every N (`div_margin`) | at least 10% | 60 | 45 | 85% | `div` block run |
+| Detector power in standby with `clk_ref` running (`bbpd_standby_power`) | at most 1 uW | 0.0083 | 0.087 | 0.0031 uW | sign-off run |
+| Detector switching skew on the loop's own drivers, no mismatch | within 5 ps (plan) | -0.35 | +4.58 | -2.97 ps | sign-off run (-14.19, -13.01 and -14.07 ps on the old drivers, `bbpd` block runs) |
+| Divided periods that miss their count, every ordered pair of N (`div_pairs`, `make div`) | none | 0 | 0 | 0 | `div_pairs` block run (479 to 573 s of CPU a corner) |
+
+The ring, DAC-glitch and detector rows above come from the sign-off run of commit b2a49c6. The converter, standby and divider rows come from block runs (`signoff sim signoff/wandl.toml BENCH --corner C`, schematic) of the cells that followed it: the converter's output driver is a high-threshold PMOS and the ring's clamp is released through `clamp_delay` 2.1 to 4.6 ns after the converters' hold, the DAC and the bias cut their branches at both ends and open their filter resistors in standby, and the counters copy P and S one prescaler cycle before the reload. The `div` bench drives the divider from a converter at every N, with the steps from 20 to 12 and 14, and sweeps its clock up from 1.1 times the ring's top frequency measured at the corner; it also meets the row at the four crossings (40 to 85%). A write of P and S must now come at least two ring cycles before the reload, which the logic's crossing, writing just after a divided rise, always does. The replica now settles in 7.3 to 9.1 ns, because its short must charge the filter's 0.6 pF and the loads through the amplifier (`replica_settling` in `signoff/pending`); before the fixed-current replica it settled in 2.47 to 3.26 ns. The `d2s` bench also ran at the four crossings, where the duty at 0.15 V stays within 47.56 to 50.73%, the stopped current within 0.356 uA and no ring edge is lost after a wake. Block runs at the four crossings (`bench/crossings/crossings.toml`; the ring, bias and detector benches on the final cells) meet `replica_settling` (2.45 to 4.47 ns), `ring_gain` (3.44 to 5.52), `ring_clamp` and `ring_stopped_state` at every one, but `band_order` misses at ss, 1.71 V, -40 C (14.2 codes) and at tt with passives high (1.41 codes), where band switching settles slowly, and `bbpd_standby_power` misses at ff, 1.71 V, 125 C (1.98 uW of leakage, on the detector before its dummy gate and behind kit buffers, not rerun since), see Design failures. The v0.1 counters fail the `div_pairs` bench at ss_hot (8 miscounted periods). The `div_pairs` and 20-seed `idac` runs take some 8 to 10 CPU minutes a corner each, so they are make targets outside CI (`make div`, `make idac-dnl`); the `div` bench of the `div_margin` row runs in CI.
+
+## Closed loop
+
+The `loop` bench runs the whole transistor loop, with the logic in Icarus, beside the real-number model fitted at the same corner (see How the loop bench runs). The lock start begins 50 ps off against the pull-in with the filter shorts closed, and they open in its 14th cycle. The step of N from 20 to 19 starts in lock with the shorts closed and loads the table's entry of N = 19.
+
+The figures below come from one block run at tt (`signoff sim signoff/wandl.toml loop --corner tt`, schematic, transistor runs of 893 and 933 ns before they were shortened to 853 and 897 ns). The README's results table gives every corner from the clean-clone `.ci/run`.
+
+| Figure | Limit | tt |
+|---|---|---|
+| Preset: band, code, exact fitted code | | 24, 599, 599.186 |
+| Start side against the pull-in, error at the first compared edge | | late, 49.8 ps |
+| Correction of the fit runs at one code, late less early | positive | +278.6 kHz |
+| DAC step of the integral path: cycle, ring step, fitted step | within 20% of the fit | 6, +68.24 kHz, +67.17 kHz (1.016) |
+| Error before the shorts' opening (cycle 14) | | 4.7 ps |
+| Change of the error's slope at the opening | | -7.1 ps a cycle |
+| Largest detector phase error, last 20 of 40 cycles (`lock_typical`, `lock_corners`) | at most 50 ps | 281.4 ps (not met) |
+| Peak-to-peak time interval error from the first change of sign (`bb_jitter`) | at most 30 ps | 269.6 ps (not met) |
+| Spur at fref (`ref_spur`), fref/2, fref/4 | at most -30 dBc | -39.6, -33.7, -27.6 dBc |
+| Model against transistors over the lock start's first 40 cycles (`model_agreement_phase`) | at most 20% of 50 ps | 64.6% (not met) |
+| Model against transistors over the step's 40 cycles (`model_agreement`) | at most 20% of 50 MHz | 11.2% |
+| Step's largest phase error: model, transistors, difference | | 59.9, 183.1, 131.3 ps |
+| Entry of N = 19: band, code; last cycle of the step | | 22, 563; 949.869 MHz |
+| Every accumulator move its decision's way, lock start and step | | 39 and 40 moves |
+| CPU: search and fit, placement, compared runs, model fit, bench | at most 115 min a corner, 40 a run (plan) | 1235, 469, 5073, 1509, 8289 s (not met) |
+
+The loop pulled the start in at about 2.5 ps a cycle, with the DAC's step in the sixth cycle. When the shorts opened, the ring ran 0.035% fast and the error grew by about 11 ps a cycle, against a proportional step of about 2 ps and an integral path of 1/32 code a decision, so every later decision was early and the lock was lost. This is the opening step of the replica's short (`replica-short-kick` in `signoff/pending`), whose repair is circuit work. The model follows the transistors within 1.0 ps up to the opening, and its step there is about 12% larger, so the difference grows with the lost lock. In the step the transistor loop lost 183 ps at the reload, in the cycle of the band switch, where the model lost 52 ps.
+
+![Lock start at tt](lock_tt.png)
+
+`doc/lock_tt.png` shows the lock start of the tt run above, both loops, drawn by `bench/loop/plot.py` from the run's `agree_lock.csv` (`make plots`).
+
+## Logic
+
+The logic's settings cross into the divided clock as one bundle with a toggle handshake. On the falling edge of `clk_ref` the logic stages P, S, band, range, the DAC code and its thermometer units in one register and toggles a request, and holds that bundle until the acknowledge has come back through two flops. The divided side follows the request through two flops and takes the bundle at its next edge, three reloads after the falling edge, and the counters copy P and S from the same bundle one prescaler cycle before that reload. A bundle crosses every five reference cycles in lock, so a code change that comes while one is in flight waits for the acknowledge (`crossing-latency` in `signoff/pending`). While the divider is held the writer takes every change and the divided side shows the newest bundle, which it takes at its first edge after the release, so writes made in standby apply from the first reload. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing, and so does a write of an N whose main entry is not valid.
+
+The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour on that side instead, and while the loop runs with no step settling, the logic hops to the neighbour when the code enters those 32 codes. A neighbour is used only if it is valid and one band away, so a hop never passes band 0 or 31, and the hop carries the drift register unchanged.
+
+The LMS window opens with the step's first decision and latches the entry's index there. When the step lands within 32 cycles of a run of eight decisions of one sign, the loop is still correcting the previous step's error, and that window's update is dropped.
+
+Standby passes through a two-flop synchroniser of the standby bit. The standby machine then drops `oe` and freezes the accumulator, raises `stby` a cycle later, clamps the ring and turns the analog blocks off two cycles after `oe`, and stops the logic clock at one clock gate at its root (the kit's `sky130_fd_sc_hd__dlclkp` in synthesis). A register write opens the gate for its own cycle. A wake drops `stby` on the first edge after the synchroniser, enables the analog blocks on the next and releases the clamp and the divider together one cycle later. The bias core has an enable of its own, `bias_en`, which stays high while the IP is enabled, so it runs through standby and the wake. While the ring is clamped, `out_buffer` holds its retiming flop in reset, so `clk_out` starts with a whole pulse at the second ring cycle after the release. CODE and BAND read back the crossing's copy of the bundle in use, kept in `clk_ref`.
+
+A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). The part keeps range 1 if that range reaches both 600 and 1000 MHz, else the first of ranges 0, 2 and 3 that does. Where no range reaches every N, each N takes the lowest range that reaches it, and a step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2 for the band hop. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 220 000 reference cycles (4.4 ms) in the logic bench.
+
+The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six or more edges off (1.2%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. After three such reruns the code is held with `lol` set until you write another N. The count of reruns starts again at a cold enable and at every accepted write of N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
+
+While the sequencer calibrates, writes of BAND, CODE and TABLE are refused and change nothing. A write of N is checked as always (`err_n`), kept in NDIV and applied when the calibration ends. Standby stops a calibration, and the wake starts it again.
+
+If you write TABLE, BAND or CODE between reset (or a disable) and the cold enable, you run the loop by hand. The enable then skips the calibration and goes straight to the bang-bang loop with the x4 gain. `locked`, `oe` and `lol` work as above, but no recalibration or relock is started. The logic bench's cases that train their entries through the register port, and the model bench, run this way, and the loop bench's wrapper presets the sequencer in lock under host control.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable, 1 standby, 2 lms_en |
+| 1 | NDIV | 4:0 N, 12 to 20 over the whole word and with a valid main entry, else `err_n` and no change |
+| 2 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 err_n |
+| 3 | GAIN | 2:0 kp, 5:3 ki_shift |
+| 4 | BAND | 4:0 band, 6:5 range |
+| 5 | CODE | 9:0 integral code |
+| 6 | INDEX | 3:0 entry (N - 12), 5:4 slot of that N: 0 the band calibration chose, 1 the next slower band, 2 the next faster band |
+| 7 | TABLE | 15 valid, 14:10 band, 9:0 code of the entry that INDEX selects; a host write clears the drift register |
+
+`make synth` maps the logic onto sky130_fd_sc_hd at tt with Yosys and ABC and prints its cell count, flops and area. The first row comes from the same script on commit 01a34a8, before the handshake, and the last from the whole logic of this release:
+
+| Logic | Cells | Flops | Area |
+|---|---|---|---|
+| Eight-bank crossing, no standby machine | 2817 | 588 | 30262 um2 |
+| Handshake crossing and standby machine | 1769 | 347 | 17661 um2 |
+| Whole logic: handshake crossing, standby machine, sequencer, table of three bands per N, drift register | 9795 | 1204 | 83012 um2 |
+
+The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes the logic around the block models in `model/` (ring with its ranges, bands and DAC, divider, detector with its offset and resolution time, proportional path and bias), each written as its equation reads. The logic bench uses typical parameters typed in from the sign-off run before the replica's repair: range 1 at 1159 MHz in band 31 and code 512, one band adding 3.31% of band 31's capacitance, 71 kHz a code at 1000 MHz, a proportional step of 3.22 ps, and the other ranges from their measured spans. The `model` bench fits range 1, the band capacitance, the DAC gain and the proportional step at each corner from its own ring runs and runs the same step and wakes on that fit (below). The logic bench in the final sign-off run (Icarus, logic RTL around the block models with typical parameters, so model figures) gave:
+
+| Case | Checks | Result |
+|---|---|---|
+| `lock_n20`, `lock_n16`, `lock_n12` | lock from an entry one code off, within 50 ps over cycles 700 to 800 | 3.2, 3.7, 3.8 ps |
+| `step_up`, `step_down` | 800 to 1000 MHz and back with the table trained: frequency within 0.5% from the 10th cycle, overshoot under 1%, phase within 50 ps | 0.023% and 0.026%, 4.2 and 3.6 ps |
+| `lms_learns` | an entry six codes high, ten round trips of 16 to 20 with the LMS on | 592 against the model's 591 |
+| `one_reload` | a step from 16 to 20 with the divided edge across the staging edge in 50 ps steps over +-1 ns | ratio, band and code on one reload at all 41 offsets |
+| `crossing_sweep` | the code moving every cycle with the divided edge drifting through every phase, the ring unable to reach its target | no capture of a bundle that moved within 150 ps, every applied bundle staged whole, 68 bundles in 600 cycles at a 51.9 ns divided period |
+| `slow_divided_mix` | a copy of the crossing with its divided clock at 51.2 ns and a new random bundle in two of three cycles for 2000 cycles, every synchroniser flop whose input moved within 2 ns of its edge resolving to the old value | 43 such flops, no mixed bundle in 219 captures, the ratio offered before each reload applied at it, a planted mix seen |
+| `standby_writes` | eight writes of N in standby ending at 16, then a wake | N = 16's ratio, band and code from the first reload |
+| `decision_timing` | the detector resolving 1.1 ns after its clock | every falling edge moves the accumulator by that cycle's decision |
+| `release_keeps_codes` | DAC code and band from the enable to six reloads after the release | unchanged |
+| `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
+| `standby_wake` | `oe` two cycles before the clamp, no accumulator move after `oe` drops, CODE and BAND stable in standby, phase within 50 ps by cycle 30 after the wake | fails: the clamp comes 40 ns after `oe` and the codes and read-back hold, but the phase error stays over 50 ps until cycle 50 with the x4 gain (no divider preload yet) |
+| `cold_start_n12`, `cold_start_n16`, `cold_start_n20` | cold enable at each N with nothing written to the table: range and band of the model, every entry valid within four codes of the model, the neighbouring bands valid where the DAC reaches N, `oe` low until lock | locked 223 528, 222 144 and 222 665 cycles after the enable in bands 3, 17 and 26 of range 1, 3.5, 3.5 and 2.9 ps |
+| `relock_after_step` | a step onto an entry 40 codes high, continuing from `cold_start_n20` | relock 513 cycles after the step, locked 8895 cycles later with `oe` low and no `lol`, entry at the model's 654 |
+| `loss_of_lock_relock` | tail current 10% up in lock at N = 20, ring 5.9% fast | `lol` and `oe` low after 445 cycles, one rerun, locked 26 739 cycles after the loss in band 24 (the model's), 3.6 ps |
+| `relock_after_wake` | ring 0.5% fast after a standby, no loss of lock | relock 514 cycles after the release, locked 8781 cycles later, entry at the model's 493, 2.7 ps |
+| `writes_while_calibrating` | BAND, CODE and TABLE written during calibration, then N = 16 and N = 21 | writes of BAND, CODE and TABLE refused, N = 16 kept without `err_n` and locked at the end in band 17, N = 21 refused with `err_n` |
+| `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 in their own ranges, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
+
+The rows above come from a run of `python3 bench/logic/run.py` on the whole logic of this release (Icarus, typical block models, so model figures; 31 cases, 1 failed check, 312 CPU s), besides the figures of the cold starts and relocks, which come from a logic block run with the sequencer alone (`signoff sim signoff/wandl.toml logic`). The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
+
+The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way and of a hop against hand-worked values within 4 units and 0.1% of the offset, and that no hop passes band 31 or takes an invalid neighbour.
+
+| Case | Checks | Result |
+|---|---|---|
+| `drift_carry_p1`, `drift_carry_m1`, `drift_carry_p3`, `drift_carry_m3` | locked at N = 20 with the LMS on, the frequency at a fixed code drifts +1%, -1%, +3% and -3% over 40 000 cycles, then steps from 20 to 16, 16 to 20 and 20 to 12: within 0.5% from the 10th cycle and within 50 ps 300 cycles later | 0.019 to 0.042%, 1.9 to 3.6 ps; the -3% case hops to band 27 during the drift |
+| `invalid_entry` | only N = 16 trained, then a write of 20 | `err_n` set, N, ratio, band, code, `oe` and lock kept |
+| `entry_error_carry` | entry 20 six codes high, locked at 20 through a release and through a step, then a step to the right entry 16 | code 654 loaded both times, the entry's own code |
+| `lms_window_return` | entry 20 six codes high, back to the right entry 16 after 1 to 120 cycles | no return moves entry 16 (110 of 120 on the logic of commit 01a34a8) |
+| `lms_window_isolated` | from lock, a step into entry 20 off by 2, 4, 6 and 8 codes either way | each entry moves one code toward the model's |
+| `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register the same within the one move counted on the hop's edge, phase within 3.9 ps, `oe` high throughout |
+
+The table with its neighbour entries and the drift register with its carry are the largest parts of the logic (`logic-size` in `signoff/pending`).
+
+## Model
+
+The `model` bench fits the ring model at each corner from its own ring runs on the schematic netlists: range 1's bands from a search, range 0's end bands, the tuning curves (codes 256, 512 and 768) of the bands of N = 12, 16, 19 and 20 and their neighbours, the DAC gain, the proportional step, and the step responses of the band switch, the DAC code, the proportional path and the opening of the filter shorts (up to three time constants each, fitted to the phase). The table's entries come from the transistor curves, not from the model's own code. It then runs the logic around the fitted models in Icarus, as the logic bench does, and prints the step and wake figures with every fitted parameter. The bench guide Model bench gives the fits and their limits. The table below is from the sign-off run of b2a49c6, before the curves and lags; the sign-off run of 8b2c7f5 gave 0.0326 and 0.0620% and wakes of 503 and 145 cycles at ss_hot and ff_cold (Changelog, 8b2c7f5).
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Largest frequency error from the 10th cycle after an 800 to 1000 MHz step, table trained (`step_settling`) | at most 0.5% | 0.0302% | 0.0202% | 0.0360% |
+| Overshoot of that step (`step_overshoot`) | under 1% | 0.0302% | 0.0202% | 0.0360% |
+| Cycles from a wake until the phase error stays within 50 ps, worst of eight release phases at N = 12 and 20 (`wake_lock`) | at most 30 | 449 (not met) | 665 (not met) | 291 (not met) |
+| Range trained | | 1 | 1 | 0 |
+| Fitted band 31 (range 1, code 512), range 0 over range 1 at band 0, DAC gain, proportional step | | 1240.7 MHz, 0.716, 7.31e-5 a code, 2.14 ps | 1244.2 MHz, 0.606, 5.13e-5 a code, 1.45 ps | 1357.0 MHz, 0.852, 1.09e-4 a code, 3.45 ps |
+| CPU of the bench | 15 min (plan) | 1076 s | 646 s | 495 s |
+
+The tt and ss_hot figures come from the `model` bench of the sign-off run of commit b2a49c6 (schematic, model loop in Icarus). At ff_cold range 1 does not reach 600 MHz inside the DAC (band 0 runs at 643 MHz at mid-code), so calibration picks range 0 for the part there, as the `osc` bench does; the ff_cold column comes from a block run of the `model` bench that trains every N in range 0 (the sign-off run trained N = 12 alone in range 0, with 0.0364% and 291 cycles). The wake misses by far because the divider preload and the x4 gain until the first change of sign are not built: the first divided edge after a wake lands up to a ring period early, and the smallest proportional step slews it at 1.5 to 3.5 ps a cycle.
+
+## Random jitter
+
+The `model` bench estimates random jitter at 1000 MHz from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of every block at the cycle's bias points, the filter resistor's thermal noise on `vbp` added from 4kT|Z|²/R (the kit's xhigh_po body is noiseless in ngspice's `.noise`), and the bang-bang loop with the detector's sigma and the bandwidth solved together, the integral path applied four cycles after its decision as the crossing gives it. It is an estimate, not a measurement of a noisy transient. The `model` bench at tt in the sign-off run of commit b2a49c6 (schematic) gives 4.951 ps against the 12 ps row (and the 9 ps stretch goal), as a block run on the cells of commit 8a0ddf2 did:
+
+| Source | Share of rj_ps at tt |
+|---|---|
+| Ring, thermal | 3.223 ps |
+| Ring, flicker | 0.359 ps |
+| Bias, DAC and the ring's input diode, at `itail` | 1.526 ps |
+| Ring tail mirror, at `nref` | 2.867 ps |
+| Proportional path and fast mirror, at `fast` | 0.338 ps |
+| Replica, on `vbp` | 0.363 ps |
+| Replica filter resistor, on `vbp` | 0.467 ps |
+| Reference and detector | 0.013 ps |
+| Bang-bang quantisation | 1.727 ps |
+| Total (root sum square) | 4.951 ps |
+
+The loop solves at the smallest proportional step, kp 0 (2.14 ps at band 24, code 589): sigma 4.96 ps and a bandwidth of 3.33 MHz, above the plan's 1.5 to 2.7 MHz (`review-q2-kp-steps` in `signoff/pending`); kp 1 gives 7.48 MHz and the larger steps no half-power point below 25 MHz. The tuning runs give 72.64 kHz a code, 1.075 MHz/uA at `itail`, 1.096 MHz/uA at the tail mirror's diode and -726 MHz/V at `vbp`, and the fitted filter resistance is 46.41 MOhm. `doc/phase_noise_tt.png` shows the phase noise by source from that run, written by the `model` bench at tt.
+
+![Phase noise at tt](phase_noise_tt.png)
+
+This is the third recorded attempt at the row; the records of all three are in `doc/attempts/`. The first two, on copies of the earlier cells, gave 30.3 ps (a larger tail mirror) and 51.8 ps (a quieter replica mirror, with proportional trims a factor of two apart that put the bandwidth far from 2 MHz). The third fed the replica from a fixed current behind a filter near 4 kHz, so that `vbp` carries no tuning and its noise stays out of the loop's band, and gave the proportional path eight steps about 1.4 times apart.
+
+## How the loop bench runs
+
+The `loop` bench runs the whole transistor loop, with the logic in Icarus through `d_cosim`, and beside it the real-number model fitted at the same corner. One run of the bench at a corner searches, fits and places once, then runs two whole transistor loops side by side while the model is fitted: the lock start and the step of N from 20 to 19.
+
+1. It searches the band whose mid-code frequency is nearest 1000 MHz, and the one nearest 950 MHz for N = 19, on static codes. Three bands spread over the upper half point to the target's band, and a second round measures it and its neighbour on the target's side. Each deck runs its bands one after another.
+2. It fits the ring in three runs of the loop deck itself, with the detector's input held so that the proportional path stays early or late: two codes 96 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The fitted code is where the line reaches 1000 MHz halfway between the two decisions. One more early run in the band of N = 19 carries the fit there, with the gain in Hz/uA scaled by the ring's frequency, and gives the table's entry for the step.
+3. Every transistor run starts from a preset of the logic. The wrapper (`bench/loop/wandl_cosim.sv`) loads N, band, range, gains and the accumulator into the logic's registers at time zero, in the state one edge after a wake. Each logic output crosses into the deck as its change from the preset level, through an inverted bridge where the preset level is high, so the operating point at time zero already holds the preset codes with the filter shorts closed and the ring clamped. The first reference edge releases the clamp and the divider together. The fit runs hold the shorts closed throughout, because a deck that starts with them open runs the ring about 0.7% faster than one whose shorts have just opened.
+4. A short run of each preset goes as far as the first compared reference edge and shows where the divided edge lands there, and the reference is moved from that edge on to place the start. The fit runs cannot tell this, because the ring's start from the clamp can take one ring period more at one code than at another. Every transistor run of the bench, fit, placement and compared runs alike, holds one 10 ps step control from time zero, 100 points a ring period at 1000 MHz.
+5. The lock start begins 50 ps off, on the side against the pull-in that the preset's rounding of the fitted code gives: a code below the fitted one runs the ring slow, so the divided edge starts late, and a code above it starts early. The accumulator's fraction starts three units from the code boundary that the start's decisions will cross, so the integral path steps the DAC at its second decision. The filter shorts stay closed until the 14th compared cycle and open inside the run, as they do 128 cycles after a wake. The run goes 42 cycles.
+6. The step run starts in lock at N = 20 with the shorts closed and writes N = 19 with the table's entry in its second compared cycle, then runs 40 cycles.
+7. The model loop (`bench/loop/model_loop.py` and `tb_model_loop.sv`) runs both events from the same preset and placement, with its ring scaled to the transistor preset's frequency.
+
+The bench fails unless every divided period holds exactly 20 ring periods, the ring runs faster after late decisions than after early ones, every accumulator move of both runs follows its decision (the run stops at the first wrong move), and the DAC steps during the lock start with a ring step within 20% of the fitted one. The step is read over whole cycles before and after the code change in which the detector gave the same decision, so the proportional path holds one state.
+
+| Figure | Meaning |
+|---|---|
+| `phase_error_ps` | largest detector phase error over the last 20 cycles of the lock start (`lock_typical`, `lock_corners`) |
+| `first_change`, `locked_cycles` | cycle of the first change of decision sign, and the cycles after it |
+| `dj_pp_ps` | peak-to-peak time interval error of `clk_out` against Tref/N from the first change of sign (`bb_jitter`) |
+| `spur_dbc`, `spur_half_dbc`, `spur_quarter_dbc` | spurs at fref, fref/2 and fref/4 over whole cycles of each tone (`ref_spur`) |
+| `dac_step_khz`, `dac_step_fitted_khz`, `dac_step_ratio` | ring step at the integral path's first DAC step, the fitted step, and their ratio |
+| `open_cycle`, `open_error_before_ps`, `open_error_ps` | compared cycle of the shorts' opening, the error there, and the largest error after it |
+| `agree_phase_pct` | largest difference of the detector phase error between model and transistors over the first 40 cycles of the lock start, as a share of its 50 ps (`model_agreement_phase`) |
+| `agree_step_pct` | largest difference of the per-cycle frequency over the 40 cycles of the step, as a share of the 50 MHz step (`model_agreement`) |
+| `step_phase_difference_ps` | largest difference of the detector phase error over the step |
+
+![Tuning curves at tt](tuning_tt.png)
+
+The tuning plot comes from the v0.1 cells' `osc` run at tt, written by `make plots` (`bench/osc/plot.py`).
+
