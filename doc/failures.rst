@@ -954,7 +954,7 @@ Loop bench runs over their CPU limit
 The lock start (893 ns) and the step (933 ns) at tt took 5073 CPU s
 together at 25.9 ms a point, 42 minutes each against a limit of 40, and the
 bench 8289 s against 115 minutes. The runs now end one reference period
-after their last compared cycle (853 and 897 ns), both start from one
+after their last compared cycle (about 853 and 917 ns), both start from one
 placement run, since the presets differ only in what acts after it, and the
 model fit measures the curves and the band lag of the step that the bench
 runs (N = 19 and 20) instead of those of N = 12 and 16.
@@ -975,3 +975,10 @@ within a reading window). After each code change the trapezoidal rule rang
 on ``itail`` by about 3.3 uA from one 200 ps step to the next, until the
 breakpoint of the reference's falling edge 10 ns later, where the window
 began. The window now starts 1 ns after that edge and averages over time.
+
+The first block runs at ss_hot and ff_cold after that change still took
+more than 40 CPU minutes a compared run (about 47 minutes at ss_hot, on a
+machine running the two corners side by side), and at ss_hot the step run
+ended one cycle short, because the write there fell in the cycle after the
+one the stop allowed for, so the bench stopped without figures. The step
+run now ends one cycle later.

@@ -88,7 +88,7 @@ def transistor_runs(env, deck):
     step_plusargs = dict(step_preset, step_at=first + STEP_LEAD - 1, n_step=N_STEP, band_step=entry["band"],
                          code_step=entry["code"])
     lock_stop = FIRST_REF_NS + (first + LOCK_CYCLES) * TREF_NS + lock_shift + 1.0
-    step_stop = FIRST_REF_NS + (first + STEP_LEAD + STEP_CYCLES) * TREF_NS + max(step_shift, 0.0) + 5.0
+    step_stop = FIRST_REF_NS + (first + STEP_LEAD + STEP_CYCLES + 1) * TREF_NS + max(step_shift, 0.0) + 5.0
     lock_deck, lock_wave = deck.transistor_deck("lock", lock_preset, lock_stop, first, lock_shift)
     step_deck, step_wave = deck.transistor_deck("step", step_plusargs, step_stop, first, step_shift)
     note(f"loop: both runs at a maximum step of {deck.max_step_ps} ps, as the fit and placement runs")

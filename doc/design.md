@@ -74,7 +74,7 @@ The ring, DAC-glitch and detector rows above come from the sign-off run of commi
 
 The `loop` bench runs the whole transistor loop, with the logic in Icarus, beside the real-number model fitted at the same corner (see How the loop bench runs). The lock start begins 50 ps off against the pull-in with the filter shorts closed, and they open in its 14th cycle. The step of N from 20 to 19 starts in lock with the shorts closed and loads the table's entry of N = 19.
 
-The figures below come from one block run at tt (`signoff sim signoff/wandl.toml loop --corner tt`, schematic, transistor runs of 893 and 933 ns before they were shortened to 853 and 897 ns). The README's results table gives every corner from the clean-clone `.ci/run`.
+The figures below come from one block run at tt (`signoff sim signoff/wandl.toml loop --corner tt`, schematic, transistor runs of 893 and 933 ns before they were shortened to about 853 and 917 ns). The README's results table gives every corner from the clean-clone `.ci/run`.
 
 | Figure | Limit | tt |
 |---|---|---|
