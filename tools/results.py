@@ -84,6 +84,8 @@ def worst(row, values):
 
 def limit_text(row):
     unit = row.get("unit", "")
+    if "min" not in row and "max" not in row:
+        return "none"
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g} {unit}".strip()
     return (f"at most {row['max']:g} {unit}" if "max" in row else f"at least {row['min']:g} {unit}").strip()
@@ -101,6 +103,8 @@ def table(rows, corners, values, pending, run):
         for corner in corners:
             if corner not in wanted:
                 cells.append("")
+            elif corner in found and "min" not in row and "max" not in row:
+                cells.append(f"{found[corner][0]:.4g}")
             elif corner in found:
                 value, margin = worst(row, found[corner])
                 cells.append(f"{value:.4g}")

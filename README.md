@@ -29,12 +29,76 @@ This release holds the whole loop logic in synthesisable SystemVerilog and a rea
 
 The table gives every row of the specification at every corner from one `.ci/run` on a clean clone (schematic netlists, ngspice 45, under signoff's settings). Margin is the worst corner's distance inside the limit in the row's unit, negative where the row is missed, and a row marked pending stands in `signoff/pending` with its reason and best figure.
 
-<!-- results table: written by tools/results.py -->
+<!-- results table: written by tools/results.py from the .ci/run of ab140a0 on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
+| Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| osc_low | at most 600 MHz | 263.4 | 293.6 | 291.7 | +306.4 MHz | `osc` | met |
+| osc_high | at least 1000 MHz | 1700 | 1544 | 1840 | +544.1 MHz | `osc` | met |
+| osc_overlap | at least 10 % | 59.34 | 37.09 | 71 | +27.09 % | `osc` | met |
+| div_margin | at least 10 % | 65 | 45 | 90 | +35 % | `div` | met |
+| pd_offset | -20 to 20 ps | none | none | none |  | `pd` | pending |
+| lock_typical | at most 50 ps | 261.7 |  |  | -211.7 ps | `loop` | pending |
+| lock_corners | at most 50 ps | 261.7 | 144.5 | 9.55 | -211.7 ps | `loop` | pending |
+| bb_jitter | at most 30 ps | none | none | none |  | `loop` | pending |
+| ref_spur | at most -30 dBc | none | none | none |  | `loop` | pending |
+| ref_spur_stretch | at most -35 dBc | none | none | none |  | `loop` | stretch |
+| power_active | at most 14 mW | none |  |  |  | `power` | pending |
+| power_standby | at most 50 uW | none |  |  |  | `power` | pending |
+| wake_frequency | at most 2 % | none | none | none |  | `wake` | pending |
+| step_settling | at most 0.5 % | 0.012 | 0.0326 | 0.062 | +0.438 % | `model` | met |
+| step_overshoot | at most 1 % | 0.012 | 0.0628 | 0.062 | +0.9372 % | `model` | met |
+| wake_lock | at most 30 | 660 | 503 | 145 | -630 | `model` | pending |
+| random_jitter | at most 12 ps | 4.878 |  |  | +7.122 ps | `model` | met |
+| random_jitter_stretch | at most 9 ps | 4.878 |  |  | +4.122 ps | `model` | stretch |
+| model_agreement | at most 20 % | 3.798 | 95.39 | 3.504 | -75.39 % | `loop` | pending |
+| model_agreement_phase | at most 20 % | 62.47 | 9.803 | 18.91 | -42.47 % | `loop` | pending |
+| logic_bench | at most 0 | 1 |  |  | -1 | `logic` | pending |
+| logic_cases | at least 8 | 31 |  |  | +23 | `logic` | met |
+| logic_reset | at most 0 | 0 |  |  | +0 | `logic` | met |
+| flow_setup_slow | at least 0 ns | none |  |  |  | `flow` | pending |
+| flow_hold_slow | at least 0 ns | none |  |  |  | `flow` | pending |
+| flow_setup_fast | at least 0 ns | none |  |  |  | `flow` | pending |
+| flow_hold_fast | at least 0 ns | none |  |  |  | `flow` | pending |
+| flow_route | at most 0 | none |  |  |  | `flow` | pending |
+| flow_antenna | at most 0 | none |  |  |  | `flow` | pending |
+| flow_area | none | none |  |  |  | `flow` | stretch |
+| d2s_duty | 47 to 53 % | 50.68 | 51.62 | 48.54 | +1.38 % | `d2s` | met |
+| d2s_stopped_current | at most 0.5 uA | 0.0008 | 0.0147 | 0.0002 | +0.4853 uA | `d2s` | met |
+| d2s_stopped_level | at most 0.1 V | 3e-06 | 7e-06 | 2e-06 | +0.09999 V | `d2s` | met |
+| bbpd_standby_power | at most 1 uW | 0.0084 | 0.0867 | 0.003 | +0.9133 uW | `bbpd` | met |
+| bbpd_standby_early | at most 0.2 V | 0 | 0 | 0 | +0.2 V | `bbpd` | met |
+| bbpd_standby_late | at least 1.5 V | 1.8 | 1.71 | 1.89 | +0.21 V | `bbpd` | met |
+| ring_clamp | at most 5 mV | 0.001 | 0.003 | 0.001 | +4.997 mV | `ring_clamp` | met |
+| ring_stopped_state | at least 300 mV | 756.3 | 708.5 | 773.3 | +408.5 mV | `ring_clamp` | met |
+| band_order | at most 1 codes | 0.071 | 0.035 | 0.073 | +0.927 codes | `band_order` | met |
+| ring_gain | at least 2.5 | 5.376 | 4.141 | 7.075 | +1.641 | `ring_gain` | met |
+| replica_settling | at most 5 ns | 7.604 | 8.737 | 9.354 | -4.354 ns | `ring_replica` | pending |
+| idac_glitch | at most 1 fC | 0.4649 | 0.6044 | 0.4919 | +0.3956 fC | `idac_glitch` | met |
+| integral_sign | at most 0 | 0 |  |  | +0 | `integral` | met |
 <!-- end of results table -->
 
 ### Sign-off time
 
-To be filled from the clean-clone run.
+The `.ci/run` of ab140a0 on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 102 minutes 45 seconds of wall time and 719 CPU minutes (42913 s user, 249 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Against the plan's 80 minutes that leaves -23 minutes for `pd`, `wake`, `power`, the flow and the remaining faults, against 100 minutes for the whole specification (`ci-time` in `signoff/pending`). CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
+
+| Check | Bench | ff_cold | ss_hot | tt | Total |
+|---|---|---|---|---|---|
+| faults | integral |  |  | 78 | 78 |
+| spec | band_order | 122 | 119 | 116 | 357 |
+| spec | bbpd | 380 | 376 | 402 | 1159 |
+| spec | d2s | 68 | 71 | 69 | 208 |
+| spec | div | 684 | 562 | 571 | 1816 |
+| spec | idac_glitch | 65 | 46 | 48 | 160 |
+| spec | integral |  |  | 97 | 97 |
+| spec | logic |  |  | 544 | 544 |
+| spec | loop | 9931 | 8444 | 9386 | 27760 |
+| spec | model | 1923 | 1752 | 2615 | 6290 |
+| spec | osc | 2396 | 846 | 1017 | 4260 |
+| spec | ring_clamp | 39 | 44 | 42 | 125 |
+| spec | ring_gain | 20 | 15 | 16 | 51 |
+| spec | ring_replica | 78 | 56 | 53 | 187 |
+
+Total: 43093 CPU s in 36 bench runs
 
 ### Model faults
 

@@ -6,6 +6,10 @@ Entries are newest first. Every figure comes from the schematic netlists in ngsp
 
 The `loop` bench runs the whole transistor loop at every corner beside the model fitted there: one band search, fit and placement, then the lock start (50 ps off against the pull-in, the integral path's DAC step, the filter shorts opening inside the run) and the step of N from 20 to 19 side by side while the model is fitted. It prints `agree_phase_pct` and `agree_step_pct`, so the `agree` bench has left the sign-off. Its planted model faults (`tests/faults/agree_*.patch`) are replayed by `make model-faults` against the transistor runs of one `loop` bench run at tt. The `integral_sign` row and fault move to the short `integral` bench. `make lock` and the `step` bench with `make step` are removed, since the loop bench runs the step. `osc` runs in three processes, `div` bisects its margin two points a step, `bbpd` and `d2s` use KLU, and every loop deck form sets `trtol=1`. Every command bench prints `bench_cpu_s`, and CI prints them by bench and corner (`tools/cpu_table.py`). The README's results table is written by `tools/results.py` from a sign-off run's `values.csv`.
 
+## ab140a0: sign-off run, OPEN
+
+The `.ci/run` on a clean clone with an empty `HOME` took 102 minutes 45 seconds and 719 CPU minutes on eight cores, with the sign-off in five bench slots. The README's results table and Sign-off time give its figures (schematic).
+
 ## 481a897: sign-off run, stopped before its verdict
 
 The `.ci/run` on a clean clone with an empty `HOME` built and passed its tests. It was stopped in the spec check after two hours, once the `agree` bench had ended at every corner and before the faults. No `.ci/run` had finished within CI's 120 minutes since the `agree` bench came in (`ci-time` in `signoff/pending`). The whole sign-off was about 40 000 CPU seconds of ngspice as an idle machine counts it, about 17 000 of them in the `agree` bench, and on eight busy cores a time point costs 30 to 40% more.
