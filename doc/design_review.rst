@@ -827,8 +827,8 @@ Findings of the review of the third release
 
 The sign-off and the loop bench of the release in progress were read and
 run by reviewers who had no part in them. The rows below are those that
-the single loop bench, the short integral bench and the cheaper benches
-answer. The circuit's part of X2 (a large filter capacitor on ``vbp``,
+the single loop bench, the short integral bench, the cheaper benches and
+the logic bench's temperature cases answer. The circuit's part of X2 (a large filter capacitor on ``vbp``,
 shorted and opened while the ring is clamped) is not built in this
 release.
 
@@ -905,6 +905,15 @@ release.
        one-off run of the search deck at band 24, code 512, tt, 10 ps, with
        ``trtol=1``, with the default and with one unconnected XSPICE device
        (see Loop deck checks in ``bench/loop/README.md``).
+   * - X19
+     - major
+     - The ring at held codes moves about 0.25% a degree, beyond the DAC
+       and one hop. Each N takes the range with most room, the band
+       tracking hops band by band with learned spacings, and a rerun that
+       locks clears the count.
+     - The logic bench's temperature cases, N = 12 and 20 with the ring
+       fitted at tt, ss_hot and ff_cold, 27 to 125 to -40 C, and
+       ``tb_drift``. ``ring_span`` at the three temperatures is pending.
    * - Z3
      - major
      - One preset served runs at two step controls. Every transistor run

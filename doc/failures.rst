@@ -982,3 +982,58 @@ machine running the two corners side by side), and at ss_hot the step run
 ended one cycle short, because the write there fell in the cycle after the
 one the stop allowed for, so the bench stopped without figures. The step
 run now ends one cycle later.
+
+Clock lost as the die warms or cools
+------------------------------------
+A part calibrated at 27 C lost its clock as the temperature moved. On the
+typical transistor ring, band 24, range 1, code 512 runs at 999.1 MHz at
+27 C and 1250.4 MHz at 125 C (osc block runs at tt, 1.8 V, schematic), and
+the lowest and highest setting of each range move by +9 to +54% at 125 C
+and -9 to -26% at -40 C. After calibration the loop could follow only the
+DAC's span and one hop to a valid neighbour entry on each side, about +-6%
+at tt and +-2% at ss_hot, where the neighbour entries are not valid. At a
+DAC end the count called a loss of lock, ``oe`` dropped and N was
+calibrated again, and every rerun, even one that locked, counted against
+the limit of three, so the fourth loss held the code with no clock. At tt
+range 1 also ends at 999.7 MHz at -40 C and starts at 768 MHz at 125 C, so
+no band of it holds N = 20 cold or N = 12 hot.
+
+The logic bench's temperature cases show it: a cold start at N = 12 and
+N = 20 with the ring fitted at tt, ss_hot and ff_cold, then 27 to 125 C and
+on to -40 C at 10 C a millisecond, each setting moving by the share of its
+range that the osc runs give. On the logic before the repair, N = 20 with the
+ring fitted at tt lost lock at 41.9 C, ran three reruns and was held with
+``lol`` at 84.9 C (six failed checks).
+
+The repair is in the logic. Each N takes the range with the most room on
+both sides of it, a rerun that locks clears the count, and the band
+tracking hops band by band for as long as the ring drifts. The first
+tracking used one spacing for every band and lost lock at the first hop
+whose step carries three or four low bits of the band (24 to 23 and 16 to
+15 at tt), where the binary band capacitors make the step up to 1.5 times
+the step of bit 0 alone; the spacing is now a base scaled by the kind of
+step. A landing off by more than about the square root of the integral
+path's slew slips cycles instead of pulling in, so the hop now moves the
+integral path a code a cycle until the sign changes and then puts the code
+back to the middle of the landing and the code reached. A boost that
+counted the run of decisions from before the hop ended at once; only a run
+that ends eight cycles after the hop now counts. Where neither neighbour
+entry of an N is valid (the DAC spans 4.3 to 5.2% at ss_hot against band
+steps of 2.2 to 3%), the base had only its default of 300 codes, so
+calibration now counts the main band 512 codes from its code and stores
+the spacing of the two bands that the search measured in the table's
+slot 3.
+
+Two faults of the simulation cost runs on the way, both in Icarus. A
+function argument named as a signal of the module (``up``) took the
+signal's value, and products computed in automatic functions that several
+continuous assignments call came out wrong: at ss_hot a hop's step read
+394 codes against the 591 that the same function gave alone, and the
+landing was 1% off. The arithmetic of the tracking is now written out on
+wires of its own. Runs made before that, at ff_cold and ss_hot, showed
+landings 0.9 to 1% off that were the simulator's.
+
+A cross-range step after a cold start then loaded an entry 25 codes off,
+because the drift register still held the pull-in of every N's acquisition
+during calibration. The register is now cleared at every write of an
+entry, by the sequencer as well as by the host.

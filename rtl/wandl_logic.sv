@@ -53,17 +53,20 @@ module wandl_logic (
     logic [4:0]  band_reg;
     logic [1:0]  range_reg;
     logic [5:0]  table_index;
-    logic [1:0]  slot_reg;
 
     logic        write_ndiv, n_valid, n_accepted, step, hop, load_step;
     logic [3:0]  step_index, bands_index;
     logic [5:0]  read_index, lms_index;
     logic [15:0] read_entry;
-    logic [2:0][15:0] bands_entry;
+    logic [3:0][15:0] bands_entry;
     logic        load_write, load_acc;
-    logic [15:0] load_value, load_held, step_value;
+    logic [15:0] load_value, load_held, step_value, hop_value;
     logic [1:0]  step_slot;
-    logic [4:0]  step_band, step_n;
+    logic [4:0]  step_band, hop_band, load_band, step_n;
+    logic [2:0][15:0] carried;
+    logic        track_boost, locked_seen, recentre;
+    logic [15:0] recentre_value;
+    logic [2:0]  ki_used;
     logic [15:0] acc, acc_next;
     logic        acc_enable;
     logic [3:0]  lms_delay;
@@ -139,14 +142,14 @@ module wandl_logic (
     wandl_drift drift_inst (
         .clk_ref      (clk_logic),
         .rst_n        (rst_n),
-        .clear        (host_table_write),
+        .clear        (table_write),
         .step         (load_step),
         .load_acc     (load_acc),
         .running      (acc_enable),
         .load_n       (step_n),
-        .load_band    (step_band),
+        .load_band    (load_band),
         .acc          (acc),
-        .ki_shift     (ki_shift),
+        .ki_shift     (ki_used),
         .excursion    (lms_run >= 5'd16),
         .hold         (drift_hold),
         .drift        (drift),
@@ -155,23 +158,53 @@ module wandl_logic (
         .carry_offset (carry_offset)
     );
 
-    // Step to a written N, or hop to a neighbouring band near a DAC end
+    // Step to a written N
     wandl_step step_inst (
         .write_step  (write_ndiv && n_accepted && !seq_n_deferred),
-        .hop_allowed (acc_enable && !drift_hold && !we && !seq_busy),
-        .slot        (slot_reg),
-        .band_now    (band_reg),
-        .code_now    (acc[15:6]),
-        .entries     (bands_entry),
+        .entries     (bands_entry[2:0]),
         .offsets     (carry_offset),
         .accept      (step),
-        .hop         (hop),
         .load_slot   (step_slot),
         .load_band   (step_band),
-        .load_value  (step_value)
+        .load_value  (step_value),
+        .carried     (carried)
     );
 
+    // Hop to the next band near a DAC end, with the spacings taken from the
+    // entries at every step and lock
+    always_ff @(posedge clk_logic or negedge rst_n) begin
+        if (!rst_n)
+            locked_seen <= 1'b0;
+        else
+            locked_seen <= seq_locked;
+    end
+
+    wandl_track track_inst (
+        .clk_ref        (clk_logic),
+        .rst_n          (rst_n),
+        .init           (step || (seq_locked && !locked_seen)),
+        .entries        (bands_entry[2:0]),
+        .measured       (bands_entry[3]),
+        .carried        (carried),
+        .allowed        (acc_enable && !drift_hold && !we && !seq_busy),
+        .settled        (!drift_hold),
+        .early          (early),
+        .band_now       (band_reg),
+        .acc            (acc),
+        .hop            (hop),
+        .hop_band       (hop_band),
+        .hop_value      (hop_value),
+        .boost          (track_boost),
+        .recentre       (recentre),
+        .recentre_value (recentre_value)
+    );
+
+
     assign load_step = step || hop;
+    assign load_band = hop ? hop_band : step_band;
+
+    // One code a cycle on the integral path while a hop's boost lasts
+    assign ki_used = track_boost ? 3'd0 : ki_shift;
 
     // Registers
     always_ff @(posedge clk_logic or negedge rst_n) begin
@@ -186,7 +219,6 @@ module wandl_logic (
             band_reg    <= 5'd16;
             range_reg   <= RANGE_DEFAULT;
             table_index <= 6'd0;
-            slot_reg    <= 2'd0;
         end else if (we) begin
             case (addr)
                 CTRL: begin
@@ -206,7 +238,6 @@ module wandl_logic (
                         if (step) begin
                             n_div    <= wdata[4:0];
                             band_reg <= step_band;
-                            slot_reg <= step_slot;
                             if (seq_step_range_known)
                                 range_reg <= seq_step_range;
                         end
@@ -229,16 +260,17 @@ module wandl_logic (
             band_reg  <= seq_band;
             range_reg <= seq_range;
         end else if (hop) begin
-            band_reg <= step_band;
-            slot_reg <= step_slot;
+            band_reg <= hop_band;
         end
     end
 
     // Load the accumulator with the entry of a step, or with a written code.
     // The write is held from its rising edge to the accumulator's falling edge.
-    assign load_write = load_step || code_write || seq_code_load;
+    assign load_write = load_step || code_write || seq_code_load || recentre;
     assign load_value = seq_code_load ? {seq_code, 6'b100000}
                       : code_write    ? {wdata[9:0], 6'b100000}
+                      : hop           ? hop_value
+                      : recentre      ? recentre_value
                                       : step_value;
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
@@ -257,7 +289,7 @@ module wandl_logic (
         .rst_n      (rst_n),
         .enable     (acc_enable),
         .early      (early),
-        .ki_shift   (ki_shift),
+        .ki_shift   (ki_used),
         .load       (load_acc),
         .load_value (load_held),
         .acc        (acc),
@@ -272,7 +304,7 @@ module wandl_logic (
             lms_delay       <= '0;
             lms_delay_index <= '0;
         end else begin
-            lms_delay       <= {lms_delay[2:0], load_step};
+            lms_delay       <= {lms_delay[2:0], step};
             lms_delay_index <= {lms_delay_index[2:0], {step_slot, 4'(step_n - N_MIN)}};
         end
     end
@@ -427,7 +459,7 @@ module wandl_logic (
 
     assign wake    = analog_en && (!run_delayed || short_count != 8'd0);
     assign div_rst = !run;
-    assign kp      = seq_kp;
+    assign kp      = !track_boost ? seq_kp : (kp_reg > 3'd3) ? 3'd7 : kp_reg + 3'd4;
 
     // Decode the upper code bits into thermometer units of 64 LSB
     function automatic logic [14:0] units(input logic [3:0] upper);

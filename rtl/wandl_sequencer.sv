@@ -69,6 +69,7 @@ module wandl_sequencer (
     localparam logic [1:0] SLOT_MAIN  = 2'd0;
     localparam logic [1:0] SLOT_BELOW = 2'd1;
     localparam logic [1:0] SLOT_ABOVE = 2'd2;
+    localparam logic [1:0] SLOT_STEP  = 2'd3;
     localparam logic [4:0] N_FIRST = 5'd12;
     localparam logic [4:0] N_PROBE = 5'd16;
 
@@ -111,6 +112,11 @@ module wandl_sequencer (
     localparam logic [4:0] COUNT        = 5'd18;
     localparam logic [4:0] LOSS         = 5'd19;
     localparam logic [4:0] PLAN         = 5'd20;
+    localparam logic [4:0] RANGE_PICK   = 5'd21;
+    localparam logic [4:0] PLAN_RANGE   = 5'd22;
+    localparam logic [4:0] GAIN         = 5'd23;
+    localparam logic [4:0] GAIN_JUDGE   = 5'd24;
+    localparam logic [4:0] DIVIDE       = 5'd25;
 
     // What a frequency loop is for, and what an acquisition ends in
     localparam logic [1:0] FOR_BELOW  = 2'd0;
@@ -140,7 +146,21 @@ module wandl_sequencer (
     logic [2:0]  sar_bit;
     logic [4:0]  main_band;
     logic        pick_second;
-    logic signed [13:0] pick_first_error;
+    logic signed [13:0] pick_first_error, pick_second_error;
+
+    // Band spacing at mid code of the two bands that the pick measured:
+    // their difference over 2048 cycles at code 512, over the change that
+    // 512 codes make in the main band, in sixteenths of a code
+    logic [23:0] dividend;
+    logic [10:0] divisor;
+    logic [11:0] remainder;
+    logic [23:0] quotient;
+    logic [4:0]  divide_steps;
+    logic signed [14:0] pick_step;
+    logic [11:0] remainder_next;
+
+    assign pick_step      = 15'(pick_second_error) - 15'(pick_first_error);
+    assign remainder_next = {remainder[10:0], dividend[23]};
 
     logic [1:0]  fll_for;
     logic [4:0]  fll_band;
@@ -181,36 +201,39 @@ module wandl_sequencer (
         .sign_changed (sign_changed)
     );
 
-    // Pick one range for the part, else one for each N. The counts are
-    // taken over 256 cycles at N = 16, so a setting reaches N x 50 MHz
-    // where its count passes 16 N.
+    // Pick for each N the range with the most room on both sides of it,
+    // where the smaller of high / target and target / low is largest. The
+    // ring moves by about a quarter of a percent a degree at held codes, so
+    // that room is what the band tracking can follow as the part warms or
+    // cools. The counts are taken over 256 cycles at N = 16, so a setting
+    // reaches N x 50 MHz where its count passes 16 N.
     function automatic logic reaches(input logic [1:0] r, input logic [4:0] n);
         return probe_low_count[r] <= {n, 4'd0} && probe_high_count[r] >= {n, 4'd0};
     endfunction
 
-    function automatic logic whole(input logic [1:0] r);
-        return reaches(r, 5'd12) && reaches(r, 5'd20);
+    function automatic logic [19:0] times(input logic [9:0] a, input logic [9:0] b);
+        return 20'(a) * 20'(b);
     endfunction
 
-    logic       range_found;
-    logic [1:0] range_chosen;
+    // The room of r is limited by its top where high x low < target^2
+    function automatic logic roomier(input logic [1:0] r, input logic [1:0] s, input logic [4:0] n);
+        logic [19:0] target_sq;
+        logic        top_r, top_s;
+        target_sq = times({1'b0, n, 4'd0}, {1'b0, n, 4'd0});
+        top_r = times(probe_high_count[r], probe_low_count[r]) < target_sq;
+        top_s = times(probe_high_count[s], probe_low_count[s]) < target_sq;
+        if (top_r && top_s)
+            return probe_high_count[r] > probe_high_count[s];
+        if (top_r)
+            return times(probe_high_count[r], probe_low_count[s]) > target_sq;
+        if (top_s)
+            return target_sq > times(probe_high_count[s], probe_low_count[r]);
+        return probe_low_count[r] < probe_low_count[s];
+    endfunction
 
-    always_comb begin
-        range_found  = 1'b1;
-        range_chosen = 2'd1;
-        if (whole(2'd1))      range_chosen = 2'd1;
-        else if (whole(2'd0)) range_chosen = 2'd0;
-        else if (whole(2'd2)) range_chosen = 2'd2;
-        else if (whole(2'd3)) range_chosen = 2'd3;
-        else begin
-            range_found = 1'b0;
-            for (int r = 3; r >= 0; r--)
-                if (reaches(2'(r), n_cal)) begin
-                    range_found  = 1'b1;
-                    range_chosen = 2'(r);
-                end
-        end
-    end
+    // The ranges are weighed one a cycle, so one comparison is built
+    logic       range_found;
+    logic [1:0] range_chosen, range_next;
 
     // Move the code by 16 codes an edge of error over 512 cycles, or 4 over
     // 2048. That is about 0.6 of the typical DAC gain, so a steeper band
@@ -260,11 +283,20 @@ module wandl_sequencer (
             probe_range       <= '0;
             probe_high        <= 1'b0;
             cal_range         <= 2'd1;
+            range_found       <= 1'b0;
+            range_chosen      <= 2'd1;
+            range_next        <= 2'd0;
             sar_result        <= '0;
             sar_bit           <= '0;
             main_band         <= '0;
             pick_second       <= 1'b0;
             pick_first_error  <= '0;
+            pick_second_error <= '0;
+            dividend          <= '0;
+            divisor           <= '0;
+            remainder         <= '0;
+            quotient          <= '0;
+            divide_steps      <= '0;
             fll_for           <= FOR_MAIN;
             fll_band          <= '0;
             fll_code          <= 10'd512;
@@ -407,6 +439,23 @@ module wandl_sequencer (
 
                     // Pick the range and start the band search
                     N_BEGIN: begin
+                        range_found  <= 1'b0;
+                        range_chosen <= 2'd1;
+                        range_next   <= 2'd0;
+                        state        <= RANGE_PICK;
+                    end
+
+                    RANGE_PICK: begin
+                        if (reaches(range_next, n_cal) && (!range_found || roomier(range_next, range_chosen, n_cal))) begin
+                            range_found  <= 1'b1;
+                            range_chosen <= range_next;
+                        end
+                        range_next <= range_next + 2'd1;
+                        if (range_next == 2'd3)
+                            state <= PLAN_RANGE;
+                    end
+
+                    PLAN_RANGE: begin
                         if (!range_found) begin
                             failed[cal_index] <= 1'b1;
                             cal_fail          <= 1'b1;
@@ -466,6 +515,7 @@ module wandl_sequencer (
                             pick_second      <= 1'b1;
                             state            <= PICK;
                         end else begin
+                            pick_second_error <= measured;
                             main_band <= magnitude(measured) < magnitude(pick_first_error) ? band_value : sar_result;
                             fll_for   <= FOR_BELOW;
                             state     <= PLAN;
@@ -548,7 +598,9 @@ module wandl_sequencer (
                                 state             <= PLAN;
                             end
                             default: begin
-                                if (fll_ok) begin
+                                if (fll_ok && fll_for == FOR_MAIN && fll_passes == 2'd0) begin
+                                    state <= GAIN;
+                                end else if (fll_ok) begin
                                     boost          <= 1'b1;
                                     detector_clear <= 1'b1;
                                     timer          <= ACQUIRE_LIMIT;
@@ -563,6 +615,52 @@ module wandl_sequencer (
                                 end
                             end
                         endcase
+                    end
+
+                    // Count the main band 512 codes from its code, toward mid code
+                    GAIN: begin
+                        code_value     <= fll_code >= 10'd512 ? fll_code - 10'd512 : fll_code + 10'd512;
+                        code_load      <= 1'b1;
+                        measure_length <= FINE_WINDOW;
+                        resume         <= GAIN_JUDGE;
+                        timer          <= SETTLE;
+                        state          <= MEASURE;
+                    end
+
+                    GAIN_JUDGE: begin
+                        divisor      <= 11'(magnitude(measured));
+                        dividend     <= pick_step > 0 && pick_step < 15'sd2048 ? {pick_step[10:0], 13'd0} : '0;
+                        remainder    <= '0;
+                        quotient     <= '0;
+                        divide_steps <= 5'd24;
+                        state        <= DIVIDE;
+                    end
+
+                    // Divide a bit a cycle, store the spacing, then lock at the code
+                    DIVIDE: begin
+                        if (divide_steps != 5'd0) begin
+                            divide_steps <= divide_steps - 5'd1;
+                            dividend     <= dividend << 1;
+                            if (remainder_next >= {1'b0, divisor}) begin
+                                remainder <= remainder_next - {1'b0, divisor};
+                                quotient  <= {quotient[22:0], 1'b1};
+                            end else begin
+                                remainder <= remainder_next;
+                                quotient  <= {quotient[22:0], 1'b0};
+                            end
+                        end else begin
+                            table_write       <= 1'b1;
+                            table_write_index <= {SLOT_STEP, cal_index};
+                            table_write_entry <= {divisor != 0 && quotient != 0 && quotient < 24'd16384,
+                                                  main_band == sar_result, quotient[13:0]};
+                            code_value        <= fll_code;
+                            code_load         <= 1'b1;
+                            boost             <= 1'b1;
+                            detector_clear    <= 1'b1;
+                            timer             <= ACQUIRE_LIMIT;
+                            acquire_for       <= AFTER_CAL;
+                            state             <= ACQUIRE;
+                        end
                     end
 
                     // Wait for phase lock
@@ -591,12 +689,15 @@ module wandl_sequencer (
                                     table_write_entry <= {1'b1, band_now, code_now};
                                     state             <= n_cal == n_host ? LOCKED : APPLY;
                                     locked            <= n_cal == n_host;
+                                    if (n_cal == n_host)
+                                        retries <= '0;
                                     lol               <= lol && n_cal != n_host;
                                 end
                                 default: begin
-                                    locked <= 1'b1;
-                                    lol    <= 1'b0;
-                                    state  <= LOCKED;
+                                    locked  <= 1'b1;
+                                    lol     <= 1'b0;
+                                    retries <= '0;
+                                    state   <= LOCKED;
                                 end
                             endcase
                         end else if (acquire_for != AFTER_MANUAL) begin
@@ -637,9 +738,10 @@ module wandl_sequencer (
                             end
                             all_n <= 1'b0;
                             if (n_cal == n_host && !failed[cal_index]) begin
-                                locked <= 1'b1;
-                                lol    <= 1'b0;
-                                state  <= LOCKED;
+                                locked  <= 1'b1;
+                                lol     <= 1'b0;
+                                retries <= '0;
+                                state   <= LOCKED;
                             end else begin
                                 state <= APPLY;
                             end
@@ -714,7 +816,8 @@ module wandl_sequencer (
                             state <= LOSS;
                     end
 
-                    // Rerun the calibration at most three times
+                    // Rerun the calibration. Three reruns in a row that end
+                    // without lock hold the code; a rerun that locks clears the count.
                     LOSS: begin
                         locked <= 1'b0;
                         lol    <= 1'b1;

@@ -1,4 +1,4 @@
-// Integral code table, three bands per N
+// Integral code table, three bands and a band spacing per N
 
 `timescale 1ns/1ps
 
@@ -8,7 +8,7 @@ module wandl_table (
     input  logic [5:0]  read_index,
     output logic [15:0] read_entry,
     input  logic [3:0]  bands_index,
-    output logic [2:0][15:0] bands_entry,
+    output logic [3:0][15:0] bands_entry,
     input  logic        write,
     input  logic [5:0]  write_index,
     input  logic [15:0] write_entry,
@@ -19,15 +19,17 @@ module wandl_table (
 
     // Entry layout: valid, band[4:0], code[9:0]. The index is {slot, N - 12},
     // where slot 0 holds the band that calibration chose for N, slot 1 the
-    // next slower band and slot 2 the next faster one, for hops.
+    // next slower band and slot 2 the next faster one. Slot 3 holds valid,
+    // whether the pair of bands measured starts at the main band, and their
+    // spacing at mid code in sixteenths of a code.
     localparam int N_COUNT = 9;
-    localparam int SLOTS   = 3;
+    localparam int SLOTS   = 4;
 
     logic [15:0] entry [SLOTS][N_COUNT];
     logic [9:0]  nudge_code;
 
     function automatic logic exists(input logic [5:0] index);
-        return index[5:4] < 2'(SLOTS) && index[3:0] < 4'(N_COUNT);
+        return 3'(index[5:4]) < 3'(SLOTS) && index[3:0] < 4'(N_COUNT);
     endfunction
 
     assign read_entry = exists(read_index) ? entry[read_index[5:4]][read_index[3:0]] : 16'h0000;

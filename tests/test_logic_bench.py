@@ -61,3 +61,47 @@ def test_reset_unknowns():
 def test_reset_log_without_one_count_fails(log):
     with pytest.raises(BenchError):
         logic_run.parse_reset(log)
+
+
+TEMPERATURE_LOG = """case temperature_tt_n20
+  FAIL oe never low from 27 C: 40 cycles low, 40 with lol
+case temperature_tt_n20: FAIL
+failures = 1
+cases = 1
+"""
+
+
+def test_merged_logs_add_their_counts():
+    merged = logic_run.merge([LOG, TEMPERATURE_LOG])
+    assert logic_run.parse_bench(merged) == (3, 4, ["step_up", "temperature_tt_n20"])
+    assert merged.count("failures =") == 1 and merged.count("cases =") == 1
+
+
+@pytest.mark.parametrize("text", [TEMPERATURE_LOG.replace("cases = 1\n", ""),
+                                  TEMPERATURE_LOG.replace("failures = 1\n", ""), ""])
+def test_a_merged_run_without_its_counts_fails(text):
+    with pytest.raises(BenchError):
+        logic_run.merge([LOG, text])
+
+
+def test_model_arguments_skip_comments(tmp_path, monkeypatch):
+    (tmp_path / "ring_tt.args").write_text("# generated\n+ring_f1=1168.1\n\n+heat_r1_low=-0.25\n")
+    monkeypatch.setattr(logic_run, "CASES", tmp_path)
+    assert logic_run.model_arguments("tt") == ["+ring_f1=1168.1", "+heat_r1_low=-0.25"]
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "+ring_f1=fast\n", "ring_f1=1168\n", "+ring_f1 1168\n"])
+def test_garbled_or_missing_model_arguments_fail(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(logic_run, "CASES", tmp_path)
+    with pytest.raises(BenchError):
+        logic_run.model_arguments("tt")
+    (tmp_path / "ring_tt.args").write_text(text)
+    with pytest.raises(BenchError):
+        logic_run.model_arguments("tt")
+
+
+def test_committed_model_arguments_read():
+    for corner in logic_run.TEMPERATURE_CORNERS:
+        arguments = logic_run.model_arguments(corner)
+        assert "+ring_f1=" in " ".join(arguments)
+        assert sum(argument.startswith(("+heat_r", "+cool_r")) for argument in arguments) == 16

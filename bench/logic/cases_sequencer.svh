@@ -10,6 +10,7 @@
             real  saved_bands [32];
             logic [15:0] status, entry_value;
             logic [4:0]  band_before;
+            logic [1:0]  range_before;
             bit   lol_seen, oe_low_in_relock;
 
             // Cold start at N = 12, 16 and 20: every entry calibrated, then
@@ -38,9 +39,9 @@
                       $sformatf("STATUS %h", status));
                 check("oe low until lock", oe_busy == 0 && oe_off == 0,
                       $sformatf("%0d cycles calibrating, %0d off frequency", oe_busy, oe_off));
-                check("range of the part", range == range_for(f_target), $sformatf("range %0d", range));
-                check("band nearest the target at mid code", band == band_for(f_target),
-                      $sformatf("band %0d, model %0d", band, band_for(f_target)));
+                check("range with the most room at N", range == cal_range(f_target), $sformatf("range %0d", range));
+                check("band nearest the target at mid code", band == cal_band(f_target),
+                      $sformatf("band %0d, model %0d", band, cal_band(f_target)));
                 worst_phase(100, worst);
                 check("phase error within 50 ps over 100 cycles after lock", worst <= 50.0,
                       $sformatf("%.1f ps", worst));
@@ -51,12 +52,12 @@
                 for (int m = 12; m <= 20; m++) begin
                     write(INDEX, 16'(m - 12));
                     read(TABLE, entry_value);
-                    expect_code = code_at(m);
-                    if (!entry_value[15] || entry_value[14:10] != band_for(m * FREF_MHZ)
+                    expect_code = cal_code(m);
+                    if (!entry_value[15] || entry_value[14:10] != cal_band(m * FREF_MHZ)
                             || entry_value[9:0] > expect_code + 4 || entry_value[9:0] + 4 < expect_code) begin
                         neighbour_bad++;
                         $display("  entry of N = %0d: %h, model band %0d code %0d", m, entry_value,
-                                 band_for(m * FREF_MHZ), expect_code);
+                                 cal_band(m * FREF_MHZ), expect_code);
                     end
                 end
                 check("every entry valid and within four codes", neighbour_bad == 0,
@@ -67,8 +68,8 @@
                 for (int side = 1; side <= 2; side++) begin
                     write(INDEX, {10'd0, 2'(side), 4'(n - 12)});
                     read(TABLE, entry_value);
-                    neighbour_band = band_for(f_target) + (side == 1 ? -1 : 1);
-                    neighbour_code = ring_model.code_for(f_target, range_for(f_target), neighbour_band);
+                    neighbour_band = cal_band(f_target) + (side == 1 ? -1 : 1);
+                    neighbour_code = ring_model.code_for(f_target, cal_range(f_target), neighbour_band);
                     $display("  neighbour band %0d: entry %h, model code %0d", neighbour_band,
                              entry_value, neighbour_code);
                     if (neighbour_code >= 16 && neighbour_code <= 1007
@@ -92,7 +93,7 @@
             // so the frequency loop runs from that code and the entry moves
             begin_case("relock_after_step");
             write(INDEX, 16'd4);
-            write(TABLE, {1'b1, 5'(band_for(16 * FREF_MHZ)), 10'(code_at(16) + 40)});
+            write(TABLE, {1'b1, 5'(cal_band(16 * FREF_MHZ)), 10'(cal_code(16) + 40)});
             write(NDIV, 16'd16);
             cycles = 0;
             while (dut.seq_locked && cycles < 2000) begin
@@ -119,8 +120,8 @@
             write(INDEX, 16'd4);
             read(TABLE, entry_value);
             check("entry updated within four codes of the model", entry_value[15]
-                  && entry_value[9:0] <= code_at(16) + 4 && entry_value[9:0] + 4 >= code_at(16),
-                  $sformatf("entry %h, model code %0d", entry_value, code_at(16)));
+                  && entry_value[9:0] <= cal_code(16) + 4 && entry_value[9:0] + 4 >= cal_code(16),
+                  $sformatf("entry %h, model code %0d", entry_value, cal_code(16)));
             write(NDIV, 16'd20);
             attempts = 0;
             repeat (1000) begin
@@ -159,7 +160,7 @@
             read(STATUS, status);
             check("locked again, lol cleared", status[3:0] == 4'b0011, $sformatf("STATUS %h", status));
             check("oe never high off frequency", oe_off == 0, $sformatf("%0d cycles", oe_off));
-            check("one rerun of the calibration", dut.sequencer_inst.retries == 1,
+            check("count of reruns cleared once the rerun locked", dut.sequencer_inst.retries == 0,
                   $sformatf("%0d", dut.sequencer_inst.retries));
             best = 1.0e9;
             for (int b = 0; b < 32; b++) begin
@@ -236,9 +237,10 @@
             write(CTRL, 16'h0001);
             repeat (20000) @(posedge clk_ref);
             check("calibrating", dut.seq_busy, $sformatf("busy %b", dut.seq_busy));
-            band_before = dut.band_reg;
-            write(BAND, {9'd0, 2'd3, 5'(band_before + 5'd1)});
-            check("BAND refused", dut.band_reg == band_before && dut.range_reg == 2'd1,
+            band_before  = dut.band_reg;
+            range_before = dut.range_reg;
+            write(BAND, {9'd0, 2'(range_before + 2'd1), 5'(band_before + 5'd1)});
+            check("BAND refused", dut.band_reg == band_before && dut.range_reg == range_before,
                   $sformatf("band %0d range %0d", dut.band_reg, dut.range_reg));
             write(CODE, 16'd100);
             @(negedge clk_ref);
@@ -262,11 +264,11 @@
             read(STATUS, status);
             check("calibration ends in lock", status[3:0] == 4'b0011, $sformatf("STATUS %h", status));
             check("locked at the N written during calibration", divider_model.ratio == 16
-                  && band == band_for(16 * FREF_MHZ), $sformatf("ratio %0d band %0d", divider_model.ratio, band));
+                  && band == cal_band(16 * FREF_MHZ), $sformatf("ratio %0d band %0d", divider_model.ratio, band));
             write(INDEX, 16'd4);
             read(TABLE, entry_value);
             check("TABLE write refused, entry calibrated", entry_value != {1'b1, 5'd3, 10'd7}
-                  && entry_value[15] && entry_value[14:10] == band_for(16 * FREF_MHZ), $sformatf("entry %h", entry_value));
+                  && entry_value[15] && entry_value[14:10] == cal_band(16 * FREF_MHZ), $sformatf("entry %h", entry_value));
             end_case();
 
             // The ring scaled to top out at 990 MHz: N = 20 fails, is rerun
@@ -304,16 +306,16 @@
             read(TABLE, entry_value);
             check("entry of N = 20 not valid", entry_value[15] == 1'b0, $sformatf("entry %h", entry_value));
 
-            // No range reaches every N, so each N has the lowest range that reaches it
+            // Each N has the range with the most room among those that reach it
             neighbour_bad = 0;
             for (int m = 12; m <= 19; m++) begin
                 write(INDEX, 16'(m - 12));
                 read(TABLE, entry_value);
-                if (!entry_value[15] || entry_value[14:10] != band_for(m * FREF_MHZ)
-                        || dut.sequencer_inst.range_of[m - 12] != range_for(m * FREF_MHZ)) begin
+                if (!entry_value[15] || entry_value[14:10] != cal_band(m * FREF_MHZ)
+                        || dut.sequencer_inst.range_of[m - 12] != cal_range(m * FREF_MHZ)) begin
                     neighbour_bad++;
                     $display("  entry of N = %0d: %h in range %0d, model band %0d in range %0d", m, entry_value,
-                             dut.sequencer_inst.range_of[m - 12], band_for(m * FREF_MHZ), range_for(m * FREF_MHZ));
+                             dut.sequencer_inst.range_of[m - 12], cal_band(m * FREF_MHZ), cal_range(m * FREF_MHZ));
                 end
             end
             check("N = 12 to 19 calibrated, each in its own range", neighbour_bad == 0,

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -19,6 +20,15 @@ LOOP_SOURCES = RTL + MODELS + [BENCH / "crossing_monitor.sv", BENCH / "tb_logic.
 
 CASE_LINE = re.compile(r"^case (\w+): (pass|FAIL)$")
 SUMMARY = re.compile(r"^(failures|cases|reset_unknowns) = (\d+)$")
+
+# Temperature cases: the ring fitted at each corner, warmed and cooled after
+# a cold start at each N
+CASES = ROOT / "tests" / "cases"
+TEMPERATURE_CORNERS = ("tt", "ss_hot", "ff_cold")
+TEMPERATURE_N = (12, 20)
+
+# Icarus runs at once: the main bench and the temperature cases
+WORKERS = 3
 
 
 def parse_bench(text):
@@ -57,24 +67,71 @@ def parse_reset(text):
     return int(found[0][2])
 
 
-def simulate(name, sources, folder, plusargs=()):
-    """Compile with Icarus and run; a failed run raises, with its log kept."""
+def compile_image(name, sources, folder):
+    """Compile with Icarus; a failure raises with the compiler's words."""
     image = folder / f"{name}.vvp"
-    log = folder / f"{name}.log"
     note(f"logic: compiling {name}")
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(BENCH), "-o", str(image)]
                               + [str(path) for path in sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"{name}: iverilog failed:\n{compiled.stderr}")
-    note(f"logic: running {name}")
+    return image
+
+
+def run_image(image, log, plusargs=()):
+    """Run a compiled bench; a failed run raises, with its log kept."""
+    note(f"logic: running {log.stem}")
     ran = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), capture_output=True, text=True)
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         fatal = [line for line in ran.stdout.splitlines() if "FATAL" in line or "logic bench:" in line]
         said = f" ({fatal[-1].strip()})" if fatal else ""
-        raise BenchError(f"{name}: vvp exited with {ran.returncode}{said}, see {log}")
+        raise BenchError(f"{log.stem}: vvp exited with {ran.returncode}{said}, see {log}")
+    note(f"logic: {log.stem} ended")
     return ran.stdout
+
+
+def simulate(name, sources, folder, plusargs=()):
+    """Compile with Icarus and run."""
+    return run_image(compile_image(name, sources, folder), folder / f"{name}.log", plusargs)
+
+
+def model_arguments(corner):
+    """Plusargs of the ring fitted at a corner, from its file in tests/cases."""
+    path = CASES / f"ring_{corner}.args"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    arguments = [line.strip() for line in lines if line.strip() and not line.startswith("#")]
+    bad = [line for line in arguments if not re.fullmatch(r"\+\w+=[-+0-9.eE]+", line)]
+    if bad or not arguments:
+        raise BenchError(f"{path}: unreadable argument '{bad[0] if bad else ''}'")
+    return arguments
+
+
+def temperature_plusargs(corner, n):
+    return ["+only=temperature", f"+temperature_n={n}", f"+model={corner}"] + model_arguments(corner)
+
+
+def merge(texts):
+    """One log of the main bench and the temperature cases, with one summary."""
+    failures = cases = 0
+    lines = []
+    for text in texts:
+        for line in text.splitlines():
+            total = SUMMARY.match(line)
+            if total and total[1] == "failures":
+                failures += int(total[2])
+            elif total and total[1] == "cases":
+                cases += int(total[2])
+            else:
+                lines.append(line)
+        for key in ("failures", "cases"):
+            if not re.search(rf"^{key} = \d+$", text, re.M):
+                raise BenchError(f"logic bench: a run's log has no '{key} =' line")
+    return "\n".join(lines + [f"failures = {failures}", f"cases = {cases}"]) + "\n"
 
 
 def main(arguments):
@@ -84,16 +141,34 @@ def main(arguments):
     folder.mkdir(parents=True, exist_ok=True)
 
     alone = arguments[:1] == ["--case"] and len(arguments) == 2
-    if arguments and not alone:
-        raise BenchError(f"usage: run.py [--case NAME], not {' '.join(arguments)}")
-    text = simulate("tb_logic", LOOP_SOURCES, folder, [f"+only={arguments[1]}"] if alone else [])
+    heated = arguments[:1] == ["--temperature"] and len(arguments) == 3
+    if arguments and not (alone or heated):
+        raise BenchError(f"usage: run.py [--case NAME | --temperature CORNER N], not {' '.join(arguments)}")
+    if heated and (arguments[1] not in TEMPERATURE_CORNERS or not arguments[2].isdigit()):
+        raise BenchError(f"--temperature wants one of {', '.join(TEMPERATURE_CORNERS)} and an N, "
+                         f"not {' '.join(arguments[1:])}")
+
+    image = compile_image("tb_logic", LOOP_SOURCES, folder)
+    if alone:
+        text = run_image(image, folder / "tb_logic.log", [f"+only={arguments[1]}"])
+    elif heated:
+        corner, n = arguments[1], int(arguments[2])
+        text = run_image(image, folder / f"temperature_{corner}_n{n}.log", temperature_plusargs(corner, n))
+    else:
+        runs = [(folder / "tb_logic.log", [])]
+        runs += [(folder / f"temperature_{corner}_n{n}.log", temperature_plusargs(corner, n))
+                 for corner in TEMPERATURE_CORNERS for n in TEMPERATURE_N]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            texts = list(pool.map(lambda run: run_image(image, *run), runs))
+        text = merge(texts)
+        (folder / "logic_bench.log").write_text(text)
     failures, cases, failed = parse_bench(text)
     for name in failed:
         note(f"logic: case {name} failed")
 
     # One case as a test of its own: exit 1 if it failed or did not run
-    if alone:
-        wanted = arguments[1]
+    if alone or heated:
+        wanted = arguments[1] if alone else f"temperature_{arguments[1]}_n{arguments[2]}"
         if not re.search(rf"^case {re.escape(wanted)}: (pass|FAIL)$", text, re.M):
             raise BenchError(f"case {wanted} did not run")
         if wanted in failed:

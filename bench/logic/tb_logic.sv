@@ -119,10 +119,11 @@ module tb_logic;
         return at_code >= 0 && at_code <= 1023;
     endfunction
 
-    // Range that calibration picks, one for the part as the osc bench has it:
-    // range 1 if it reaches every N inside the DAC, else the lowest range that
-    // does; with none, each N takes the first range that reaches it, and range
-    // 1 where none does, so that the caller reports the code
+    // Range of the cases that load their entries through the register port,
+    // where one range serves the part: range 1 if it reaches every N inside
+    // the DAC, else the lowest range that does; with none, each N takes the
+    // first range that reaches it, and range 1 where none does, so that the
+    // caller reports the code
     function automatic bit whole_range(input int at_range);
         whole_range = 1'b1;
         for (int n = 12; n <= 20; n++)
@@ -156,6 +157,33 @@ module tb_logic;
         if (n >= 12 && n <= 20 && table_given[n])
             return table_code[n];
         return ring_model.code_for(n * FREF_MHZ, range_for(n * FREF_MHZ), band_for(n * FREF_MHZ));
+    endfunction
+
+    // Range that calibration picks for each N: among the ranges whose lowest
+    // and highest settings reach it, the one where the smaller of high /
+    // target and target / low is largest
+    function automatic real range_room(input real f_mhz, input int at_range);
+        real low, high;
+        low  = ring_model.freq_mhz(at_range, 0, 0, 1.0, 0.0);
+        high = ring_model.freq_mhz(at_range, 31, 1023, 1.0, 0.0);
+        if (f_mhz < low || f_mhz > high)
+            return 0.0;
+        return high / f_mhz < f_mhz / low ? high / f_mhz : f_mhz / low;
+    endfunction
+
+    function automatic int cal_range(input real f_mhz);
+        cal_range = 1;
+        for (int r = 0; r < 4; r++)
+            if (range_room(f_mhz, r) > range_room(f_mhz, cal_range))
+                cal_range = r;
+    endfunction
+
+    function automatic int cal_band(input real f_mhz);
+        return ring_model.band_nearest(f_mhz, cal_range(f_mhz));
+    endfunction
+
+    function automatic int cal_code(input int n);
+        return ring_model.code_for(n * FREF_MHZ, cal_range(n * FREF_MHZ), cal_band(n * FREF_MHZ));
     endfunction
 
     // The entry of N, and the range that reaches it when that is not the one set
@@ -422,6 +450,10 @@ module tb_logic;
     endtask
 
     `include "cases_crossing.svh"
+    `include "cases_temperature.svh"
+
+    int    temperature_n;
+    string model_name;
 
     initial begin
         #1 rst_n = 1'b0;
@@ -430,7 +462,13 @@ module tb_logic;
         if ($value$plusargs("only=%s", only_case)) begin
             if (only_case == "lms_learns")
                 lms_learns_case();
-            else
+            else if (only_case == "temperature") begin
+                if (!$value$plusargs("temperature_n=%d", temperature_n)
+                        || !$value$plusargs("model=%s", model_name))
+                    $fatal(1, "logic bench: the temperature case needs +temperature_n and +model");
+                read_temperature();
+                temperature_case(model_name, temperature_n);
+            end else
                 $fatal(1, "logic bench: case %s cannot run alone", only_case);
             $display("failures = %0d", failures);
             $display("cases = %0d", cases);

@@ -1,4 +1,4 @@
-// Drift carry and band hop, hand-worked values
+// Drift carry and band tracking, hand-worked values
 
 `timescale 1ns/1ps
 
@@ -62,10 +62,11 @@ module tb_drift;
     endfunction
 
     int  value, start_at_20, moved_at_20, start_at_16, moved_at_16;
+    int  spacing_used, hop_acc, landed, settled_acc;
     real want;
 
     initial begin
-        $display("drift carry and band hop test");
+        $display("drift carry and band tracking test");
         #1 rst_n = 1'b0;
         #34 rst_n = 1'b1;
 
@@ -113,25 +114,71 @@ module tb_drift;
         $display("step 16 to 20 after -10 LSB at 16: loaded %0d, hand-worked %.1f", value, want);
         check("drift carried back to 20", near(value, want, moved_at_20), 1);
 
-        // Hop near the top: a table write clears the drift, a code write is
-        // not counted, and the 5 856 units from code 900.5 to 992 carry to
-        // band 27 as 5 856 x w27 / w26
-        train(20, 2, 27, 200);
+        // The base spacing from the entries at a step: band 25 at code 990
+        // below band 26 at code 600, with the drift cleared by the writes.
+        // Taken to mid code the step is 24 960 (1 - 88 / 2^14), less its
+        // square over 2^20 as a step up, and the step from band 25 to 26
+        // carries one low bit, 229 / 256 of it to the base.
+        train(20, 1, 25, 990);
+        write(3'd1, 16'd20);
         dither(300);
+        want = 24960.0 * (1.0 - 88.0 / 16384.0);
+        want = (want - want * want / 1048576.0) * 229.0 / 256.0;
+        check("base spacing from the slower entry", near(dut.track_inst.base, want, 0), 1);
+
+        // The faster entry, band 27 at code 200, is taken before the slower:
+        // 25 600 (1 - 88 / 2^14), and the step from band 26 to 27 sets bit 0
+        // alone
+        train(20, 2, 27, 200);
+        write(3'd1, 16'd20);
+        dither(300);
+        want = 25600.0 * (1.0 - 88.0 / 16384.0);
+        check("base spacing from the faster entry", near(dut.track_inst.base, want, 0), 1);
+
+        // Hop near the top: the step at code 992 is the mid-code spacing
+        // times 1 + 480 / 2^14
+        spacing_used = dut.track_inst.base;
         write(3'd5, 16'd900);
         early = 1'b0;
         while (!dut.hop)
             @(posedge clk_ref);
-        want = 200 * 64 + 32 + (dut.acc - (900 * 64 + 32)) * weight(27) / weight(26);
+        hop_acc = dut.acc;
         check("hop at the first code of the top 32", dut.acc[15:6], 992);
+        want = hop_acc - spacing_used * (1.0 + (hop_acc / 64 - 512) / 16384.0);
         loaded(value);
         $display("hop from band 26 to 27: loaded %0d, hand-worked %.1f", value, want);
-        check("drift carried across the hop", near(value, want, want - (200 * 64 + 32)), 1);
+        check("hop lands one spacing down", near(value, want, 0), 1);
         check("band after the hop", dut.band_reg, 27);
+        check("proportional step raised four steps", dut.kp, 5);
+        check("integral step at one code a cycle", dut.ki_used, 0);
 
-        // Band 31 has no faster neighbour, even with one written as band 0
+        // Late decisions move the code up a code a cycle until the sign
+        // changes, where the code goes back to the middle of the landing and
+        // the code reached, and the boost ends
+        repeat (12) @(posedge clk_ref);
+        @(negedge clk_ref);
+        early = 1'b1;
+        @(posedge clk_ref);
+        want = (value + dut.acc) / 2;
+        #1 check("recentred at the change of sign", dut.recentre_value, int'($floor(want)));
+        loaded(value);
+        check("code back to the middle", value, int'($floor(want)));
+        check("boost over after the change of sign", dut.track_boost, 0);
+        check("proportional step back", dut.kp, 1);
+
+        // The loop settles 20 codes below the landing, written while the
+        // drift register holds, so the kind's spacing is learned as the
+        // distance from the hop's code, taken to mid code
+        landed = dut.acc;
+        write(3'd5, 16'(landed / 64 - 20));
+        settled_acc = (landed / 64 - 20) * 64 + 32;
+        dither(400);
+        want = (hop_acc - settled_acc) * (1.0 - (hop_acc / 64 - 512) / 16384.0);
+        $display("learned spacing %0d, hand-worked %.1f", dut.track_inst.base, want);
+        check("spacing learned from the settled hop", near(dut.track_inst.base, want, 0), 1);
+
+        // Band 31 has no faster band
         train(16, 0, 31, 985);
-        train(16, 2, 0, 500);
         dither(300);
         write(3'd1, 16'd16);
         dither(300);
@@ -140,16 +187,36 @@ module tb_drift;
         check("no hop past band 31", dut.band_reg, 31);
         check("code past the hop point", dut.acc[15:6] > 991, 1);
 
-        // A neighbour that is not valid is never taken
+        // An N with no valid neighbour keeps the base it has, so a hop down
+        // from band 10 takes the step from band 9 to 10, which carries one
+        // low bit (143 / 128 of the base), as a step down
         train(12, 0, 10, 40);
         write(3'd6, 16'({2'd1, 4'd0}));
         write(3'd7, {1'b0, 5'd9, 10'd600});
         dither(300);
         write(3'd1, 16'd12);
         dither(300);
+        spacing_used = (dut.track_inst.base * 143) >> 7;
         early = 1'b1;
-        repeat (800) @(posedge clk_ref);
-        check("no hop to an invalid slower neighbour", dut.band_reg, 10);
+        while (!dut.hop)
+            @(posedge clk_ref);
+        hop_acc = dut.acc;
+        want = spacing_used + spacing_used * spacing_used / 1048576.0;
+        want = hop_acc + want * (1.0 + (hop_acc / 64 - 512) / 16384.0);
+        loaded(value);
+        $display("hop from band 10 to 9: loaded %0d, hand-worked %.1f", value, want);
+        check("hop down lands one spacing up", near(value, want, 0), 1);
+        check("band after the hop down", dut.band_reg, 9);
+
+        // With no valid neighbour, the spacing that calibration measured in
+        // slot 3 serves: 400 codes at mid code (6400 sixteenths) from band 31
+        // up, whose step carries every low bit, 182 / 256 of it to the base
+        write(3'd6, 16'({2'd3, 4'd4}));
+        write(3'd7, {1'b1, 1'b1, 14'd6400});
+        dither(300);
+        write(3'd1, 16'd16);
+        dither(10);
+        check("base spacing from the measured slot", near(dut.track_inst.base, 25600.0 * 182.0 / 256.0, 0), 1);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Ring model arguments for the logic bench's temperature cases, from osc bench runs."""
+
+import argparse
+import statistics
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "bench"))
+from common.spice import BenchError, note  # noqa: E402
+from osc.coverage import TABLE_HEADER, TABLE_NAME  # noqa: E402
+
+BANDS = 32
+RANGES = 4
+CODES = (0, 1023)
+MID_CODE = 512
+
+# Band 24 of range 1 at mid code carries N = 20 at 27 C and 1.8 V, where
+# the temperature factors are quoted
+QUOTED = (1, 24)
+
+TEMPERATURE_NOTE = "typical ring at 1.8 V, 27 C against 125 C and -40 C, osc block runs (schematic)"
+
+
+def read_settings(path):
+    """{(range, band, code): MHz} from an osc bench table; a missing or garbled table fails."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0].strip() != TABLE_HEADER:
+        raise BenchError(f"{path}: not an osc table (first line '{lines[0] if lines else ''}')")
+    settings = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            r, band, code, mhz = int(fields[0]), int(fields[1]), int(fields[2]), float(fields[3])
+        except (ValueError, IndexError):
+            raise BenchError(f"{path}:{number}: unreadable line '{line}'") from None
+        if len(fields) != 4 or not (0 <= r < RANGES and 0 <= band < BANDS and 0 <= code <= 1023) or mhz <= 0:
+            raise BenchError(f"{path}:{number}: setting out of range in '{line}'")
+        settings[(r, band, code)] = mhz
+    return settings
+
+
+def table_of(folder):
+    """The osc table of a signoff sim run folder, wherever the corner's folder put it."""
+    found = sorted(Path(folder).rglob(TABLE_NAME))
+    if len(found) != 1:
+        raise BenchError(f"{folder}: {len(found)} osc tables found, one expected")
+    return found[0]
+
+
+def curved_bands(settings, r):
+    """Bands of a range measured at both DAC ends."""
+    return [b for b in range(BANDS) if all((r, b, c) in settings for c in CODES)]
+
+
+def mid_mhz(settings, r, band):
+    low, high = (settings[(r, band, c)] for c in CODES)
+    return low + (high - low) * MID_CODE / CODES[1]
+
+
+def ring_arguments(settings):
+    """Ring model plusargs: range 1's measured curves, and each other range scaled to its top setting."""
+    bands = curved_bands(settings, 1)
+    if len(bands) != BANDS:
+        raise BenchError(f"range 1 has {len(bands)} bands at both DAC ends, {BANDS} needed")
+    gains = [(settings[(1, b, 1023)] - settings[(1, b, 0)]) / CODES[1] / mid_mhz(settings, 1, b) for b in bands]
+    dac_gain = statistics.mean(gains)
+
+    # Band law fitted to range 1 at mid code: 1 / f linear in the band
+    inverse = [1.0 / mid_mhz(settings, 1, b) for b in bands]
+    slope = (inverse[0] - inverse[-1]) / (BANDS - 1)
+    band_cap = slope / inverse[-1]
+    top = mid_mhz(settings, 1, BANDS - 1)
+    arguments = {"ring_f1": top, "ring_band_cap": band_cap, "ring_dac_gain": dac_gain}
+    for b in bands:
+        arguments[f"ring_b{b}"] = mid_mhz(settings, 1, b)
+
+    for r in range(RANGES):
+        measured = curved_bands(settings, r)
+        for b in measured:
+            for c in CODES:
+                arguments[f"ring_r{r}_b{b}_c{c}"] = settings[(r, b, c)]
+        if r == 1 or measured:
+            continue
+        if (r, BANDS - 1, 1023) not in settings:
+            raise BenchError(f"range {r} has neither its bands nor its top setting")
+        arguments[f"ring_f{r}"] = settings[(r, BANDS - 1, 1023)] / (1.0 + dac_gain * (1023 - MID_CODE))
+    return arguments
+
+
+def temperature_fractions(base, hot, cold):
+    """Change of each range's lowest and highest setting from 27 C to 125 C and to -40 C."""
+    fractions = {}
+    for r in range(RANGES):
+        for end, setting in (("low", (r, 0, 0)), ("high", (r, BANDS - 1, 1023))):
+            for name, other in (("heat", hot), ("cool", cold)):
+                if setting not in base or setting not in other:
+                    raise BenchError(f"range {r} {end} setting missing from an osc run")
+                fractions[f"{name}_r{r}_{end}"] = other[setting] / base[setting] - 1.0
+    r, band = QUOTED
+    quoted = None
+    if all((r, band, c) in s for s in (base, hot) for c in CODES):
+        quoted = tuple(mid_mhz(s, r, band) for s in (base, hot))
+    return fractions, quoted
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", default=[], metavar="NAME=FOLDER",
+                        help="an osc bench run folder of one corner")
+    parser.add_argument("--hot", required=True, help="osc run folder at tt, 1.8 V, 125 C")
+    parser.add_argument("--cold", required=True, help="osc run folder at tt, 1.8 V, -40 C")
+    parser.add_argument("--base", required=True, help="osc run folder at tt, 1.8 V, 27 C")
+    parser.add_argument("--out", default=str(ROOT / "tests" / "cases"))
+    options = parser.parse_args(argv)
+    if not options.corner:
+        raise BenchError("no --corner given")
+
+    base, hot, cold = (read_settings(table_of(folder)) for folder in (options.base, options.hot, options.cold))
+    fractions, quoted = temperature_fractions(base, hot, cold)
+    note("fit_ring: " + ", ".join(f"{key} {100 * value:+.2f}%" for key, value in fractions.items()))
+
+    for given in options.corner:
+        name, _, folder = given.partition("=")
+        if not folder:
+            raise BenchError(f"--corner wants NAME=FOLDER, not '{given}'")
+        arguments = ring_arguments(read_settings(table_of(folder)))
+        lines = [f"# Generated by bench/logic/fit_ring.py from the osc bench at {name} (schematic); do not edit",
+                 f"# Temperature fractions: {TEMPERATURE_NOTE}, at each range's lowest and highest setting"]
+        if quoted:
+            lines.append(f"#   range 1, band 24, code 512: {quoted[0]:.1f} MHz at 27 C, {quoted[1]:.1f} MHz at 125 C")
+        lines += [f"+{key}={value:.6g}" for key, value in arguments.items()]
+        lines += [f"+{key}={value:.5f}" for key, value in fractions.items()]
+        target = Path(options.out) / f"ring_{name}.args"
+        target.write_text("\n".join(lines) + "\n")
+        note(f"fit_ring: wrote {target} ({len(arguments)} ring arguments)")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except BenchError as error:
+        print(f"fit_ring: {error}", file=sys.stderr)
+        sys.exit(1)

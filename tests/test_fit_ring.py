@@ -1,0 +1,92 @@
+"""Ring model arguments and temperature fractions from osc bench tables."""
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+SPEC = importlib.util.spec_from_file_location("fit_ring", ROOT / "bench" / "logic" / "fit_ring.py")
+fit_ring = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(fit_ring)
+BenchError = fit_ring.BenchError
+
+TOP = 1200.0
+CAP = 0.03
+GAIN = 7e-5
+
+
+def law(band, code, scale=1.0, r=1):
+    """A ring that follows the band law exactly, range r at scale r of range 1."""
+    return scale * (1 + 0.3 * (r - 1)) * TOP / (1 + CAP * (31 - band)) * (1 + GAIN * (code - 512))
+
+
+def settings(scale=1.0, low_scale=None):
+    table = {(1, b, c): law(b, c, scale) for b in range(32) for c in (0, 1023)}
+    table[(1, 0, 0)] = law(0, 0, low_scale or scale)
+    for r in (0, 2, 3):
+        table[(r, 0, 0)] = law(0, 0, low_scale or scale, r)
+        table[(r, 31, 1023)] = law(31, 1023, scale, r)
+    return table
+
+
+def write(path, table):
+    lines = [fit_ring.TABLE_HEADER] + [f"{r} {b} {c} {mhz:.6f}" for (r, b, c), mhz in sorted(table.items())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ring_arguments_recover_the_law(tmp_path):
+    arguments = fit_ring.ring_arguments(fit_ring.read_settings(write(tmp_path / "t.txt", settings())))
+    assert arguments["ring_dac_gain"] == pytest.approx(GAIN, rel=2e-3)
+    assert arguments["ring_band_cap"] == pytest.approx(CAP, rel=1e-3)
+    assert arguments["ring_f1"] == pytest.approx(TOP, rel=1e-4)
+    assert arguments["ring_b24"] == pytest.approx(law(24, 512), rel=1e-5)
+    assert arguments["ring_r1_b3_c1023"] == pytest.approx(law(3, 1023), rel=1e-6)
+    # range 2's top setting at code 1023 gives its mid-code frequency of band 31
+    assert arguments["ring_f2"] == pytest.approx(law(31, 512, r=2), rel=1e-4)
+
+
+def test_temperature_fractions_by_range_end():
+    base = settings()
+    hot = settings(1.25, low_scale=1.40)
+    cold = settings(0.80)
+    fractions, quoted = fit_ring.temperature_fractions(base, hot, cold)
+    assert fractions["heat_r1_high"] == pytest.approx(0.25)
+    assert fractions["heat_r1_low"] == pytest.approx(0.40)
+    assert fractions["cool_r3_low"] == pytest.approx(-0.20)
+    assert quoted[1] / quoted[0] == pytest.approx(1.25)
+
+
+def test_a_range_missing_at_one_temperature_fails():
+    cold = settings(0.8)
+    del cold[(2, 31, 1023)]
+    with pytest.raises(BenchError):
+        fit_ring.temperature_fractions(settings(), settings(1.2), cold)
+
+
+def test_range_one_needs_every_band():
+    table = settings()
+    del table[(1, 7, 0)]
+    with pytest.raises(BenchError):
+        fit_ring.ring_arguments(table)
+
+
+@pytest.mark.parametrize("text", ["", "range band code\n", fit_ring.TABLE_HEADER + "\n1 2 3\n",
+                                  fit_ring.TABLE_HEADER + "\n1 2 0 fast\n", fit_ring.TABLE_HEADER + "\n5 2 0 900\n",
+                                  fit_ring.TABLE_HEADER + "\n1 2 0 -900\n"])
+def test_garbled_tables_fail(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        fit_ring.read_settings(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(BenchError):
+        fit_ring.read_settings(tmp_path / "none.txt")
+    with pytest.raises(BenchError):
+        fit_ring.table_of(tmp_path)

@@ -104,15 +104,17 @@ The loop pulled the start in at about 2.5 ps a cycle, with the DAC's step in the
 
 The logic's settings cross into the divided clock as one bundle with a toggle handshake. On the falling edge of `clk_ref` the logic stages P, S, band, range, the DAC code and its thermometer units in one register and toggles a request, and holds that bundle until the acknowledge has come back through two flops. The divided side follows the request through two flops and takes the bundle at its next edge, three reloads after the falling edge, and the counters copy P and S from the same bundle one prescaler cycle before that reload. A bundle crosses every five reference cycles in lock, so a code change that comes while one is in flight waits for the acknowledge (`crossing-latency` in `signoff/pending`). While the divider is held the writer takes every change and the divided side shows the newest bundle, which it takes at its first edge after the release, so writes made in standby apply from the first reload. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing, and so does a write of an N whose main entry is not valid.
 
-The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour on that side instead, and while the loop runs with no step settling, the logic hops to the neighbour when the code enters those 32 codes. A neighbour is used only if it is valid and one band away, so a hop never passes band 0 or 31, and the hop carries the drift register unchanged.
+The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour entry on that side instead, if it is valid and one band away.
+
+While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools: the ring at held codes moves by about a quarter of a percent a degree, several band steps over the temperature range. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 7% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
 
 The LMS window opens with the step's first decision and latches the entry's index there. When the step lands within 32 cycles of a run of eight decisions of one sign, the loop is still correcting the previous step's error, and that window's update is dropped.
 
 Standby passes through a two-flop synchroniser of the standby bit. The standby machine then drops `oe` and freezes the accumulator, raises `stby` a cycle later, clamps the ring and turns the analog blocks off two cycles after `oe`, and stops the logic clock at one clock gate at its root (the kit's `sky130_fd_sc_hd__dlclkp` in synthesis). A register write opens the gate for its own cycle. A wake drops `stby` on the first edge after the synchroniser, enables the analog blocks on the next and releases the clamp and the divider together one cycle later. The bias core has an enable of its own, `bias_en`, which stays high while the IP is enabled, so it runs through standby and the wake. While the ring is clamped, `out_buffer` holds its retiming flop in reset, so `clk_out` starts with a whole pulse at the second ring cycle after the release. CODE and BAND read back the crossing's copy of the bundle in use, kept in `clk_ref`.
 
-A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). The part keeps range 1 if that range reaches both 600 and 1000 MHz, else the first of ranges 0, 2 and 3 that does. Where no range reaches every N, each N takes the lowest range that reaches it, and a step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2 for the band hop. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 220 000 reference cycles (4.4 ms) in the logic bench.
+A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). Each N takes, among the ranges that reach it, the one with the most room on both sides: the smaller of highest / target and target / lowest is largest. That room is what the band tracking can follow as the part warms or cools. With the ring fitted at tt, ss_hot and ff_cold, N = 12 took range 0 and N = 20 range 2 (the logic bench's temperature cases). A step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2. Before the bang-bang loop takes over, the main band is counted once more over 2048 cycles 512 codes toward mid-code, and the difference of the two bands that the search measured at mid-code, over that count, gives their spacing in codes, which goes into slot 3 for the band tracking of an N whose neighbour entries are not valid. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 220 000 reference cycles (4.4 ms) in the logic bench.
 
-The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six or more edges off (1.2%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. After three such reruns the code is held with `lol` set until you write another N. The count of reruns starts again at a cold enable and at every accepted write of N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
+The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six or more edges off (1.2%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. A rerun that locks clears the count of reruns, and so do a cold enable and every accepted write of N. After three reruns in a row that end without lock, the code is held with `lol` set until you write another N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
 
 While the sequencer calibrates, writes of BAND, CODE and TABLE are refused and change nothing. A write of N is checked as always (`err_n`), kept in NDIV and applied when the calibration ends. Standby stops a calibration, and the wake starts it again.
 
@@ -126,8 +128,8 @@ If you write TABLE, BAND or CODE between reset (or a disable) and the cold enabl
 | 3 | GAIN | 2:0 kp, 5:3 ki_shift |
 | 4 | BAND | 4:0 band, 6:5 range |
 | 5 | CODE | 9:0 integral code |
-| 6 | INDEX | 3:0 entry (N - 12), 5:4 slot of that N: 0 the band calibration chose, 1 the next slower band, 2 the next faster band |
-| 7 | TABLE | 15 valid, 14:10 band, 9:0 code of the entry that INDEX selects; a host write clears the drift register |
+| 6 | INDEX | 3:0 entry (N - 12), 5:4 slot of that N: 0 the band calibration chose, 1 the next slower band, 2 the next faster band, 3 the band spacing that calibration measured |
+| 7 | TABLE | slots 0 to 2: 15 valid, 14:10 band, 9:0 code of the entry that INDEX selects; slot 3: 15 valid, 14 the pair measured starts at the main band, 13:0 its spacing at mid code in sixteenths of a code; a write clears the drift register |
 
 `make synth` maps the logic onto sky130_fd_sc_hd at tt with Yosys and ABC and prints its cell count, flops and area. The first row comes from the same script on commit 01a34a8, before the handshake, and the last from the whole logic of this release:
 
@@ -152,16 +154,17 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `release_keeps_codes` | DAC code and band from the enable to six reloads after the release | unchanged |
 | `bad_writes` | N = 21, 44, 0x114, 11 and 0xFFFF in lock | `err_n` set, N, ratio and lock kept |
 | `standby_wake` | `oe` two cycles before the clamp, no accumulator move after `oe` drops, CODE and BAND stable in standby, phase within 50 ps by cycle 30 after the wake | fails: the clamp comes 40 ns after `oe` and the codes and read-back hold, but the phase error stays over 50 ps until cycle 50 with the x4 gain (no divider preload yet) |
-| `cold_start_n12`, `cold_start_n16`, `cold_start_n20` | cold enable at each N with nothing written to the table: range and band of the model, every entry valid within four codes of the model, the neighbouring bands valid where the DAC reaches N, `oe` low until lock | locked 223 528, 222 144 and 222 665 cycles after the enable in bands 3, 17 and 26 of range 1, 3.5, 3.5 and 2.9 ps |
-| `relock_after_step` | a step onto an entry 40 codes high, continuing from `cold_start_n20` | relock 513 cycles after the step, locked 8895 cycles later with `oe` low and no `lol`, entry at the model's 654 |
-| `loss_of_lock_relock` | tail current 10% up in lock at N = 20, ring 5.9% fast | `lol` and `oe` low after 445 cycles, one rerun, locked 26 739 cycles after the loss in band 24 (the model's), 3.6 ps |
-| `relock_after_wake` | ring 0.5% fast after a standby, no loss of lock | relock 514 cycles after the release, locked 8781 cycles later, entry at the model's 493, 2.7 ps |
+| `cold_start_n12`, `cold_start_n16`, `cold_start_n20` | cold enable at each N with nothing written to the table: the range with the most room at N and the band of the model, every entry valid within four codes of the model, the neighbouring bands valid where the DAC reaches N, `oe` low until lock | locked 271 518, 269 886 and 270 027 cycles after the enable in band 21 of range 0, band 17 of range 1 and band 21 of range 2, 3.5, 3.7 and 3.6 ps |
+| `relock_after_step` | a step onto an entry 40 codes high, continuing from `cold_start_n20` | relock 513 cycles after the step, locked 7236 cycles later with `oe` low and no `lol`, entry at the model's 654, the step back to 20 in lock |
+| `loss_of_lock_relock` | tail current 10% up in lock at N = 20, ring 5.9% fast | `lol` and `oe` low after 445 cycles, one rerun, locked 33 781 cycles after the loss in band 18 (the model's), count of reruns cleared, 3.8 ps |
+| `relock_after_wake` | ring 0.5% fast after a standby, no loss of lock | relock 514 cycles after the release, locked 10 032 cycles later, entry at the model's |
 | `writes_while_calibrating` | BAND, CODE and TABLE written during calibration, then N = 16 and N = 21 | writes of BAND, CODE and TABLE refused, N = 16 kept without `err_n` and locked at the end in band 17, N = 21 refused with `err_n` |
-| `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 in their own ranges, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
+| `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 each in the range with the most room, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
+| `temperature_tt_n12`, `temperature_tt_n20`, `temperature_ss_hot_n12`, `temperature_ss_hot_n20`, `temperature_ff_cold_n12`, `temperature_ff_cold_n20` | the ring fitted at each corner (`tests/cases/ring_<corner>.args`, from `bench/logic/fit_ring.py` on osc block runs, schematic), a cold enable with the LMS on, then 27 to 125 C and on to -40 C at 1 C every 5000 cycles, each setting moving by its share of its range's change in the osc runs at tt, 1.8 V, 125 and -40 C: locked with `lol` low at both ends, `oe` never low, divided frequency within 0.1% and phase within 50 ps at both ends | every case passes; ranges 0 (N = 12) and 2 (N = 20), 9 to 17 band changes on the way up and 14 to 21 on the way down, no cycle with `oe` low; on the logic before the repair, N = 20 at tt lost lock at 41.9 C and was held with `lol` at 84.9 C after three reruns |
 
-The rows above come from a run of `python3 bench/logic/run.py` on the whole logic of this release (Icarus, typical block models, so model figures; 31 cases, 1 failed check, 312 CPU s), besides the figures of the cold starts and relocks, which come from a logic block run with the sequencer alone (`signoff sim signoff/wandl.toml logic`). The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
+The rows above come from runs of the bench's Icarus image on the whole logic of this release (typical block models and fitted rings, so model figures; 37 cases, 1 failed check): the 31 cases on the typical models in one run, the six temperature cases each in its own (`python3 bench/logic/run.py --temperature CORNER N`), 570 to 750 CPU s each with eight simulations sharing the machine. The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
 
-The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way and of a hop against hand-worked values within 4 units and 0.1% of the offset, and that no hop passes band 31 or takes an invalid neighbour.
+The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way against hand-worked values within 4 units and 0.1% of the offset, and the band tracking within 4 units: the base spacing from a slower and a faster entry, a hop up and a hop down with their boost, the move back to the middle at the change of sign, the spacing learned from a settled hop, and no hop past band 31.
 
 | Case | Checks | Result |
 |---|---|---|
@@ -170,7 +173,7 @@ The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inpu
 | `entry_error_carry` | entry 20 six codes high, locked at 20 through a release and through a step, then a step to the right entry 16 | code 654 loaded both times, the entry's own code |
 | `lms_window_return` | entry 20 six codes high, back to the right entry 16 after 1 to 120 cycles | no return moves entry 16 (110 of 120 on the logic of commit 01a34a8) |
 | `lms_window_isolated` | from lock, a step into entry 20 off by 2, 4, 6 and 8 codes either way | each entry moves one code toward the model's |
-| `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register the same within the one move counted on the hop's edge, phase within 3.9 ps, `oe` high throughout |
+| `band_hop` | N = 20 learned one band fast (code 189), the tail ramped 3% over 1 ms in lock | one hop at code 31 to band 26, drift register the same within the one move counted on the hop's edge, phase within 11.9 ps through the hop's boost, `oe` high throughout (3.9 ps before the band tracking) |
 
 The table with its neighbour entries and the drift register with its carry are the largest parts of the logic (`logic-size` in `signoff/pending`).
 
