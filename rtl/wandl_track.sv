@@ -34,7 +34,7 @@ module wandl_track (
 
     // The band capacitors are binary, so the step from band b to b + 1
     // grows with the number of low bits of b that are set: by 1.12, 1.24,
-    // 1.32 and 1.41 times the step that sets bit 0 alone, within 7% over
+    // 1.32 and 1.41 times the step that sets bit 0 alone, within 12% over
     // range 1 at tt, ss_hot and ff_cold, range 0 at ff_cold and 125 C and
     // range 2 at -40 C (osc block runs, schematic). One base spacing is
     // kept, in accumulator units at mid code for a step of bit 0 alone.

@@ -10,8 +10,8 @@
     localparam real COLD_CELSIUS = -40.0;
 
     // 1 C every 5000 reference cycles (10 C a millisecond) is slow against
-    // a calibration of one N, and moves the ring at held codes by up to
-    // about half of the integral path's slew at the default ki_shift
+    // a calibration of one N, and moves the ring at held codes by less than
+    // the integral path's slew at the default ki_shift at every corner
     localparam real CELSIUS_PER_CYCLE = 0.0002;
     localparam int  TEMPERATURE_CAL_LIMIT = 400000;
     localparam int  TEMPERATURE_HOLD = 2000;

@@ -106,13 +106,13 @@ The logic's settings cross into the divided clock as one bundle with a toggle ha
 
 The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour entry on that side instead, if it is valid and one band away.
 
-While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools: the ring at held codes moves by about a quarter of a percent a degree, several band steps over the temperature range. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 7% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
+While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools: the ring at held codes moves by about a quarter of a percent a degree, several band steps over the temperature range. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 12% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
 
 The LMS window opens with the step's first decision and latches the entry's index there. When the step lands within 32 cycles of a run of eight decisions of one sign, the loop is still correcting the previous step's error, and that window's update is dropped.
 
 Standby passes through a two-flop synchroniser of the standby bit. The standby machine then drops `oe` and freezes the accumulator, raises `stby` a cycle later, clamps the ring and turns the analog blocks off two cycles after `oe`, and stops the logic clock at one clock gate at its root (the kit's `sky130_fd_sc_hd__dlclkp` in synthesis). A register write opens the gate for its own cycle. A wake drops `stby` on the first edge after the synchroniser, enables the analog blocks on the next and releases the clamp and the divider together one cycle later. The bias core has an enable of its own, `bias_en`, which stays high while the IP is enabled, so it runs through standby and the wake. While the ring is clamped, `out_buffer` holds its retiming flop in reset, so `clk_out` starts with a whole pulse at the second ring cycle after the release. CODE and BAND read back the crossing's copy of the bundle in use, kept in `clk_ref`.
 
-A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). Each N takes, among the ranges that reach it, the one with the most room on both sides: the smaller of highest / target and target / lowest is largest. That room is what the band tracking can follow as the part warms or cools. With the ring fitted at tt, ss_hot and ff_cold, N = 12 took range 0 and N = 20 range 2 (the logic bench's temperature cases). A step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2. Before the bang-bang loop takes over, the main band is counted once more over 2048 cycles 512 codes toward mid-code, and the difference of the two bands that the search measured at mid-code, over that count, gives their spacing in codes, which goes into slot 3 for the band tracking of an N whose neighbour entries are not valid. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 220 000 reference cycles (4.4 ms) in the logic bench.
+A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). Each N takes, among the ranges that reach it, the one with the most room on both sides: the smaller of highest / target and target / lowest is largest. That room is what the band tracking can follow as the part warms or cools. With the ring fitted at tt, ss_hot and ff_cold, N = 12 took range 0 and N = 20 range 2 (the logic bench's temperature cases). A step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2. Before the bang-bang loop takes over, the main band is counted once more over 2048 cycles 512 codes toward mid-code, and the difference of the two bands that the search measured at mid-code, over that count, gives their spacing in codes, which goes into slot 3 for the band tracking of an N whose neighbour entries are not valid. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 270 000 reference cycles (5.4 ms) in the logic bench.
 
 The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six or more edges off (1.2%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. A rerun that locks clears the count of reruns, and so do a cold enable and every accepted write of N. After three reruns in a row that end without lock, the code is held with `lol` set until you write another N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
 
