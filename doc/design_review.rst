@@ -828,7 +828,8 @@ Findings of the review of the third release
 The sign-off and the loop bench of the release in progress were read and
 run by reviewers who had no part in them. The rows below are those that
 the single loop bench, the short integral bench, the cheaper benches and
-the logic bench's temperature cases answer. The circuit's part of X2 (a large filter capacitor on ``vbp``,
+the logic bench's temperature cases answer, and the last row before Z3
+is a fault of the band hop found after the review. The circuit's part of X2 (a large filter capacitor on ``vbp``,
 shorted and opened while the ring is clamped) is not built in this
 release.
 
@@ -914,6 +915,13 @@ release.
      - The logic bench's temperature cases, N = 12 and 20 with the ring
        fitted at tt, ss_hot and ff_cold, 27 to 125 to -40 C, and
        ``tb_drift``. ``ring_span`` at the three temperatures is pending.
+   * - Hop after calibration
+     - major
+     - After a calibration a hop carried a drift counted at the reset's
+       band, and after a recalibration twice. Hops take their own
+       spacing, entry writes clear the register, and its scale follows
+       the N and band in use.
+     - The logic bench's ``calibrated_drift_tt`` case and ``tb_drift``.
    * - Z3
      - major
      - One preset served runs at two step controls. Every transistor run

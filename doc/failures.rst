@@ -1037,3 +1037,45 @@ A cross-range step after a cold start then loaded an entry 25 codes off,
 because the drift register still held the pull-in of every N's acquisition
 during calibration. The register is now cleared at every write of an
 entry, by the sequencer as well as by the host.
+
+A hop after a calibration landed off, and the drift counted at a stale scale
+-----------------------------------------------------------------------------
+After a cold start with no write of N, a drift of 4% in lock at N = 20 made
+the logic hop from band 24 to 25 at a landing 0.53% off (the tt fitted ring
+in the logic bench's ``calibrated_drift_tt`` case, on the logic before the
+band tracking), against a proportional step of 0.0146%. The loop lost lock
+and ``oe`` was low for 7135 cycles while N = 20 was recalibrated; after a
+second recalibration the next drift held ``lol`` for 21 040 cycles.
+Three causes were in the logic. The hop carried the drift register, whose
+scale, 2^26 / (N w), was made only at a step or a hop, so after a
+calibration it still counted at the reset's N = 20 and band 16. The
+neighbour slot of a hop was not returned to the main slot when the
+sequencer set the band. The drift register was not cleared when the
+sequencer rewrote the entries, so a hop after a recalibration carried the
+drift twice. The band tracking now takes its landing from a spacing of its
+own and uses no slot, every write of an entry clears the register, and the
+register's scale is made again whenever the N or the band in use changes,
+so moves after a calibration count at the calibrated band. The case now
+lands its two hops 0.023% and 0.014% off, with ``oe`` high throughout, and
+``tb_drift`` checks the scale after a write of the band with no step. A
+step from 20 to 16 after the same drift, tried once on the tt fitted ring,
+came 0.54% off from the 10th cycle with the scale left stale and 0.39% off
+with it made at the calibrated band, and was still 7 ns off 300 cycles
+later, because the carry's band weights follow the typical ring
+(``step-carry-fitted`` in ``signoff/pending``).
+
+Sign-off past CI's two hours
+----------------------------
+The ``.ci/run`` of the band tracking took 104 minutes 35 seconds on an idle
+machine here and did not finish within CI's 120 minutes. The three loop
+benches' compared transistor runs, about 45 CPU minutes each, set its
+length, and they shared eight cores with 11 to 13 other ngspice and Icarus
+processes, so each of their points cost 30 to 45% more than on an idle
+core; the six temperature cases had added about 3600 CPU seconds to the
+logic bench. The loop bench now fits its model beside its search,
+fit and placement rather than beside the compared runs, the osc, model and
+logic benches run at a lower priority than the loop's transistor chain,
+and the ring model keeps the setting's frequency between the changes that
+move it, which takes about 40% off the logic bench's runs (731 against
+416 to 464 CPU s for the temperature case at tt and N = 20, with two to
+four simulations sharing the machine).

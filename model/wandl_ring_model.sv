@@ -231,6 +231,17 @@ module wandl_ring_model (
     real last_fast;
     logic last_short;
 
+    // The setting's frequency and the tail's factor are kept between the
+    // changes that move them, so a half period costs no curve look-up. A
+    // bench that rewrites band_mhz or a curve while the ring runs calls
+    // retune(), which makes the next half period look them up again.
+    real setting_now, tail_now, tail_factor;
+    bit  stale;
+
+    function automatic void retune();
+        stale = 1'b1;
+    endfunction
+
     // A step of a path in log frequency leaves its lag shares behind as deficits
     task automatic step_path(input int p, input real moved);
         for (int k = 0; k < TERMS; k++)
@@ -255,6 +266,10 @@ module wandl_ring_model (
         last_fast  = fast;
         last_short = short;
         half_ns = 500.0 / freq_mhz(range, band, code, tail, fast);
+        setting_now = setting_mhz(range, band, code);
+        tail_now    = tail;
+        tail_factor = tail ** TAIL_EXPONENT;
+        stale       = 1'b0;
         while (run && ready) begin
             if (range != last_range || band != last_band || code != last_code) begin
                 log_band_moved = $ln(setting_mhz(range, band, last_code));
@@ -263,6 +278,15 @@ module wandl_ring_model (
                 last_range = range;
                 last_band  = band;
                 last_code  = code;
+                stale      = 1'b1;
+            end
+            if (stale) begin
+                setting_now = setting_mhz(range, band, code);
+                stale       = 1'b0;
+            end
+            if (tail != tail_now) begin
+                tail_now    = tail;
+                tail_factor = tail ** TAIL_EXPONENT;
             end
             if (fast != last_fast) begin
                 step_path(FAST_PATH, $ln(1.0 + fast) - $ln(1.0 + last_fast));
@@ -283,7 +307,10 @@ module wandl_ring_model (
                 for (int p = 0; p < PATHS; p++)
                     for (int k = 0; k < TERMS; k++)
                         deficit_now += deficit[p][k] * mean_decay(half_ns, tau_ns[p][k]);
-            f_now = freq_mhz(range, band, code, tail, fast) * $exp(short_offset - deficit_now);
+            // freq_mhz() from the kept factors, in its own order of products
+            f_now = setting_now * tail_factor * (1.0 + fast);
+            if (short_offset != 0.0 || deficit_now != 0.0)
+                f_now = f_now * $exp(short_offset - deficit_now);
             ring = ~ring;
             half_ns = 500.0 / f_now;
             #(half_ns);

@@ -9,8 +9,8 @@ module wandl_drift (
     input  logic               step,
     input  logic               load_acc,
     input  logic               running,
-    input  logic [4:0]         load_n,
-    input  logic [4:0]         load_band,
+    input  logic [4:0]         n_now,
+    input  logic [4:0]         band_now,
     input  logic [15:0]        acc,
     input  logic [2:0]         ki_shift,
     input  logic               excursion,
@@ -54,23 +54,31 @@ module wandl_drift (
     logic [29:0]        increment;
     logic [8:0]         settle;
     logic               stepped;
+    logic [4:0]         scale_n, scale_band;
 
     // One accumulator step at most between two rising edges, of the size
     // that ki_shift sets
     assign shift     = (ki_shift > 3'(FRACTION_BITS)) ? 3'(FRACTION_BITS) : ki_shift;
     assign increment = 30'(scale) << (FRACTION_BITS - shift);
 
-    // Scale 2^26 / (N w) of the new operating point, by shift and add over
-    // eleven cycles; no move is counted until it is done
+    // Scale 2^26 / (N w) of the operating point in use, by shift and add
+    // over eleven cycles, worked out again whenever its N or band differs
+    // from the one the scale was made for: a step, a hop, a host write of
+    // the band and each setting of the sequencer alike. No move is counted
+    // until it is done.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             scale        <= 23'(inverse_n_of(5'd20) * INVERSE_WEIGHTS[16 * 13 +: 13]);
+            scale_n      <= 5'd20;
+            scale_band   <= 5'd16;
             multiplier   <= '0;
             multiplicand <= '0;
-        end else if (step) begin
+        end else if (!busy && (n_now != scale_n || band_now != scale_band)) begin
             scale        <= '0;
-            multiplier   <= inverse_n_of(load_n);
-            multiplicand <= 23'(INVERSE_WEIGHTS[load_band * 13 +: 13]);
+            scale_n      <= n_now;
+            scale_band   <= band_now;
+            multiplier   <= inverse_n_of(n_now);
+            multiplicand <= 23'(INVERSE_WEIGHTS[band_now * 13 +: 13]);
         end else if (multiplier != '0) begin
             if (multiplier[0])
                 scale <= scale + multiplicand;

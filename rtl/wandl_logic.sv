@@ -62,7 +62,7 @@ module wandl_logic (
     logic        load_write, load_acc;
     logic [15:0] load_value, load_held, step_value, hop_value;
     logic [1:0]  step_slot;
-    logic [4:0]  step_band, hop_band, load_band, step_n;
+    logic [4:0]  step_band, hop_band, step_n, n_applied;
     logic [2:0][15:0] carried;
     logic        track_boost, locked_seen, recentre;
     logic [15:0] recentre_value;
@@ -146,8 +146,8 @@ module wandl_logic (
         .step         (load_step),
         .load_acc     (load_acc),
         .running      (acc_enable),
-        .load_n       (step_n),
-        .load_band    (load_band),
+        .n_now        (n_applied),
+        .band_now     (band_reg),
         .acc          (acc),
         .ki_shift     (ki_used),
         .excursion    (lms_run >= 5'd16),
@@ -201,7 +201,6 @@ module wandl_logic (
 
 
     assign load_step = step || hop;
-    assign load_band = hop ? hop_band : step_band;
 
     // One code a cycle on the integral path while a hop's boost lasts
     assign ki_used = track_boost ? 3'd0 : ki_shift;
@@ -475,7 +474,6 @@ module wandl_logic (
 
     logic [BUNDLE-1:0] bundle_next, bundle_staged, bundle_shown, bundle_reload, bundle_applied;
     logic [9:0]        staged_code;
-    logic [4:0]        n_applied;
 
     assign staged_code = acc_next[15:6];
     assign n_applied   = seq_n_override ? seq_n : n_div;

@@ -105,3 +105,16 @@ def test_committed_model_arguments_read():
         arguments = logic_run.model_arguments(corner)
         assert "+ring_f1=" in " ".join(arguments)
         assert sum(argument.startswith(("+heat_r", "+cool_r")) for argument in arguments) == 16
+
+
+def test_calibrated_case_runs_on_a_fitted_ring():
+    arguments = logic_run.calibrated_plusargs("tt")
+    assert arguments[:2] == ["+only=calibrated_drift", "+model=tt"]
+    assert "+ring_f1=" in " ".join(arguments)
+
+
+@pytest.mark.parametrize("arguments", [["--calibrated", "nokit"], ["--calibrated"], ["--calibrated", "tt", "20"],
+                                       ["--temperature", "tt", "twenty"], ["--case"]])
+def test_wrong_arguments_are_refused(arguments):
+    with pytest.raises(BenchError):
+        logic_run.main(arguments)

@@ -48,7 +48,9 @@ def environment():
 
 
 def note(message):
-    print(message, file=sys.stderr, flush=True)
+    """One line on stderr, written whole so that notes of a bench's threads do not mix."""
+    sys.stderr.write(message + "\n")
+    sys.stderr.flush()
 
 
 @contextmanager
@@ -77,6 +79,19 @@ def check_log(deck, log, returncode):
             raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
 
 
+# Niceness of a side run. The loop bench's transistor chain (its search,
+# fit, placement, lock start and step) sets the length of the whole
+# sign-off, so the long benches beside it (osc, the model bench and the
+# logic bench's Icarus runs) take the cores it leaves, at a lower priority:
+# at 5 a side run weighs a third of a run at 0.
+SIDE_NICE = 5
+
+
+def simulator(command, side=False):
+    """A simulator's command line, lowered in priority for a side run."""
+    return (["nice", "-n", str(SIDE_NICE)] if side else []) + list(command)
+
+
 def run_ngspice(deck, log):
     """Run one deck in batch mode; return the CPU seconds it took."""
     return run_parallel([(deck, log)])
@@ -95,18 +110,19 @@ def reap(process, block=True):
     return usage.ru_utime + usage.ru_stime
 
 
-def run_parallel(jobs):
+def run_parallel(jobs, side=False):
     """Run (deck, log) pairs side by side, one ngspice each; return their CPU seconds.
 
     Each run is bounded by its own stop time; signoff's limit on the bench
-    bounds the whole.
+    bounds the whole. A side run goes at the lower priority of SIDE_NICE.
     """
     running = []
     cpu = 0.0
     for deck, log in jobs:
         handle = open(log, "w")
         running.append((deck, log, handle, subprocess.Popen(
-            ["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=deck.parent)))
+            simulator(["ngspice", "-b", str(deck)], side), stdout=handle, stderr=subprocess.STDOUT,
+            cwd=deck.parent)))
     try:
         for deck, log, handle, process in running:
             cpu += reap(process)

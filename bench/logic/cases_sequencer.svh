@@ -281,6 +281,7 @@
             band_scale = 990.0 / top_mhz;
             for (int b = 0; b < 32; b++)
                 ring_model.band_mhz[b] = saved_bands[b] * band_scale;
+            ring_model.retune();
             $display("  highest setting %.1f MHz", ring_model.freq_mhz(3, 31, 1023, 1.0, 0.0));
             write(NDIV, 16'd20);
             write(CTRL, 16'h0001);
@@ -362,5 +363,6 @@
             check("oe only within 1% of 950 MHz", oe && oe_off == 0, $sformatf("oe %b, %0d cycles off", oe, oe_off));
             for (int b = 0; b < 32; b++)
                 ring_model.band_mhz[b] = saved_bands[b];
+            ring_model.retune();
             end_case();
         end

@@ -38,13 +38,23 @@
         end
     endtask
 
+    // The setting's share is worked out again only when the applied setting
+    // changes, since the case asks for it every cycle
+    int  share_range = -1, share_band = -1, share_code = -1;
+    real heat, cool;
+
     function automatic real fraction_at(input real celsius);
-        real low, high, share, heat, cool;
-        low   = ring_model.setting_mhz(range, 0, 0);
-        high  = ring_model.setting_mhz(range, 31, 1023);
-        share = $ln(ring_model.setting_mhz(range, band, code) / low) / $ln(high / low);
-        heat  = heat_low[range] + share * (heat_high[range] - heat_low[range]);
-        cool  = cool_low[range] + share * (cool_high[range] - cool_low[range]);
+        real low, high, share;
+        if (range != share_range || band != share_band || code != share_code) begin
+            low   = ring_model.setting_mhz(range, 0, 0);
+            high  = ring_model.setting_mhz(range, 31, 1023);
+            share = $ln(ring_model.setting_mhz(range, band, code) / low) / $ln(high / low);
+            heat  = heat_low[range] + share * (heat_high[range] - heat_low[range]);
+            cool  = cool_low[range] + share * (cool_high[range] - cool_low[range]);
+            share_range = range;
+            share_band  = band;
+            share_code  = code;
+        end
         if (celsius >= CAL_CELSIUS)
             return heat * (celsius - CAL_CELSIUS) / (HOT_CELSIUS - CAL_CELSIUS);
         return cool * (CAL_CELSIUS - celsius) / (CAL_CELSIUS - COLD_CELSIUS);

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-from common.spice import BenchError, note, report_cpu  # noqa: E402
+from common.spice import BenchError, note, report_cpu, simulator  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODELS = sorted((ROOT / "model").glob("*.sv"))
@@ -26,6 +26,9 @@ SUMMARY = re.compile(r"^(failures|cases|reset_unknowns) = (\d+)$")
 CASES = ROOT / "tests" / "cases"
 TEMPERATURE_CORNERS = ("tt", "ss_hot", "ff_cold")
 TEMPERATURE_N = (12, 20)
+
+# Drift in lock after a cold start, around the ring fitted at these corners
+CALIBRATED_CORNERS = ("tt",)
 
 # Icarus runs at once: the main bench and the temperature cases
 WORKERS = 3
@@ -82,7 +85,8 @@ def compile_image(name, sources, folder):
 def run_image(image, log, plusargs=()):
     """Run a compiled bench; a failed run raises, with its log kept."""
     note(f"logic: running {log.stem}")
-    ran = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), capture_output=True, text=True)
+    ran = subprocess.run(simulator(["vvp", "-n", str(image)] + list(plusargs), side=True),
+                         capture_output=True, text=True)
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         fatal = [line for line in ran.stdout.splitlines() if "FATAL" in line or "logic bench:" in line]
@@ -115,6 +119,10 @@ def temperature_plusargs(corner, n):
     return ["+only=temperature", f"+temperature_n={n}", f"+model={corner}"] + model_arguments(corner)
 
 
+def calibrated_plusargs(corner):
+    return ["+only=calibrated_drift", f"+model={corner}"] + model_arguments(corner)
+
+
 def merge(texts):
     """One log of the main bench and the temperature cases, with one summary."""
     failures = cases = 0
@@ -138,26 +146,34 @@ def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     if "SIGNOFF_DIR" in os.environ:
         report_cpu()
-    folder.mkdir(parents=True, exist_ok=True)
 
     alone = arguments[:1] == ["--case"] and len(arguments) == 2
     heated = arguments[:1] == ["--temperature"] and len(arguments) == 3
-    if arguments and not (alone or heated):
-        raise BenchError(f"usage: run.py [--case NAME | --temperature CORNER N], not {' '.join(arguments)}")
+    drifted = arguments[:1] == ["--calibrated"] and len(arguments) == 2
+    if arguments and not (alone or heated or drifted):
+        raise BenchError(f"usage: run.py [--case NAME | --temperature CORNER N | --calibrated CORNER], "
+                         f"not {' '.join(arguments)}")
     if heated and (arguments[1] not in TEMPERATURE_CORNERS or not arguments[2].isdigit()):
         raise BenchError(f"--temperature wants one of {', '.join(TEMPERATURE_CORNERS)} and an N, "
                          f"not {' '.join(arguments[1:])}")
+    if drifted and arguments[1] not in CALIBRATED_CORNERS:
+        raise BenchError(f"--calibrated wants one of {', '.join(CALIBRATED_CORNERS)}, not {arguments[1]}")
 
+    folder.mkdir(parents=True, exist_ok=True)
     image = compile_image("tb_logic", LOOP_SOURCES, folder)
     if alone:
         text = run_image(image, folder / "tb_logic.log", [f"+only={arguments[1]}"])
     elif heated:
         corner, n = arguments[1], int(arguments[2])
         text = run_image(image, folder / f"temperature_{corner}_n{n}.log", temperature_plusargs(corner, n))
+    elif drifted:
+        text = run_image(image, folder / f"calibrated_drift_{arguments[1]}.log", calibrated_plusargs(arguments[1]))
     else:
         runs = [(folder / "tb_logic.log", [])]
         runs += [(folder / f"temperature_{corner}_n{n}.log", temperature_plusargs(corner, n))
                  for corner in TEMPERATURE_CORNERS for n in TEMPERATURE_N]
+        runs += [(folder / f"calibrated_drift_{corner}.log", calibrated_plusargs(corner))
+                 for corner in CALIBRATED_CORNERS]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             texts = list(pool.map(lambda run: run_image(image, *run), runs))
         text = merge(texts)
@@ -167,8 +183,9 @@ def main(arguments):
         note(f"logic: case {name} failed")
 
     # One case as a test of its own: exit 1 if it failed or did not run
-    if alone or heated:
-        wanted = arguments[1] if alone else f"temperature_{arguments[1]}_n{arguments[2]}"
+    if alone or heated or drifted:
+        wanted = (arguments[1] if alone else f"temperature_{arguments[1]}_n{arguments[2]}" if heated
+                  else f"calibrated_drift_{arguments[1]}")
         if not re.search(rf"^case {re.escape(wanted)}: (pass|FAIL)$", text, re.M):
             raise BenchError(f"case {wanted} did not run")
         if wanted in failed:

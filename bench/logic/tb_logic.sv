@@ -90,8 +90,15 @@ module tb_logic;
     real phase_error_ps = 0.0;
     int  ref_cycles = 0;
 
-    always @(posedge div_clk)
+    // Length of the last divided period, and a count of divided edges
+    real div_period_ns = 0.0;
+    int  div_edges = 0;
+
+    always @(posedge div_clk) begin
+        div_period_ns = $realtime - last_div_edge;
         last_div_edge = $realtime;
+        div_edges++;
+    end
 
     always @(posedge clk_ref) begin
         ref_cycles++;
@@ -451,6 +458,7 @@ module tb_logic;
 
     `include "cases_crossing.svh"
     `include "cases_temperature.svh"
+    `include "cases_calibrated.svh"
 
     int    temperature_n;
     string model_name;
@@ -468,6 +476,10 @@ module tb_logic;
                     $fatal(1, "logic bench: the temperature case needs +temperature_n and +model");
                 read_temperature();
                 temperature_case(model_name, temperature_n);
+            end else if (only_case == "calibrated_drift") begin
+                if (!$value$plusargs("model=%s", model_name))
+                    $fatal(1, "logic bench: the calibrated drift case needs +model");
+                calibrated_drift_case(model_name);
             end else
                 $fatal(1, "logic bench: case %s cannot run alone", only_case);
             $display("failures = %0d", failures);

@@ -165,27 +165,34 @@ def largest(values):
     return float(np.max(np.abs(values)))
 
 
-class Background:
-    """Decks run side by side in a thread of their own, with their stage notes and CPU seconds."""
+class InBackground:
+    """One call in a thread of its own, with its stage notes and the CPU seconds that counter.cpu gains."""
 
-    def __init__(self, name, deck, paths):
-        self.name, self.deck, self.paths = name, deck, paths
-        self.logs, self.error, self.cpu = None, None, 0.0
+    def __init__(self, name, counter, call):
+        self.name, self.counter, self.call = name, counter, call
+        self.value, self.error, self.cpu = None, None, 0.0
         self.thread = threading.Thread(target=self.work, daemon=True)
         self.thread.start()
 
     def work(self):
-        before = self.deck.cpu
+        before = self.counter.cpu
         note(f"{self.name}: started")
         try:
-            self.logs = self.deck.run_side_by_side(self.paths)
+            self.value = self.call()
         except Exception as error:  # handed to result()
             self.error = error
-        self.cpu = self.deck.cpu - before
+        self.cpu = self.counter.cpu - before
         note(f"{self.name}: {'failed after' if self.error else 'done in'} {self.cpu:.0f} CPU s")
 
     def result(self):
         self.thread.join()
         if self.error:
             raise self.error
-        return self.logs
+        return self.value
+
+
+class Background(InBackground):
+    """Decks run side by side in a thread of their own, with their stage notes and CPU seconds."""
+
+    def __init__(self, name, deck, paths):
+        super().__init__(name, deck, lambda: deck.run_side_by_side(paths))

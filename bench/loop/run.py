@@ -57,7 +57,17 @@ def row_max(name):
 # Transistor runs
 
 def transistor_runs(env, deck):
-    """Search, fit, placement, then the lock start and the step side by side while the model is fitted."""
+    """Search, fit and placement while the model is fitted, then the lock start and the step side by side."""
+    # Fit the model at the corner in one process beside the search, fit and
+    # placement, with the curves and the band lag of the step that the bench
+    # runs, so that the lock start and the step run on two processes alone.
+    # The fit must end before the compared runs do, so it is no side run.
+    model_bench = model_loop.model_bench()
+    bench = model_bench.Bench(env, processes=1, side=False)
+    fitting = model_loop.InBackground(
+        "loop: model fit", bench,
+        lambda: model_bench.fit_models(bench, curve_ns=(N_STEP, N_DIV), table_ns=(N_STEP, N_DIV),
+                                       step_ns=(N_DIV, N_STEP)))
     with stage(f"loop: band search and ring fit at N = {N_DIV} and {N_STEP}", deck):
         (preset, fit), (entry, _) = deck.presets([TARGET_HZ, N_STEP * FREF], N_DIV)
     exact = fit.code_for(TARGET_HZ)
@@ -94,15 +104,7 @@ def transistor_runs(env, deck):
     note(f"loop: both runs at a maximum step of {deck.max_step_ps} ps, as the fit and placement runs")
     runs = model_loop.Background(f"loop: lock start ({lock_stop:.0f} ns) and step ({step_stop:.0f} ns) on "
                                  f"transistors", deck, [lock_deck, step_deck])
-
-    # Fit the model at the corner while the transistor runs go, in one process
-    # so that the bench keeps to three ngspice at once, with the curves and
-    # the band lag of the step that the bench runs
-    model_bench = model_loop.model_bench()
-    bench = model_bench.Bench(env, processes=1)
-    with stage("loop: model fit", bench):
-        parameters, _ = model_bench.fit_models(bench, curve_ns=(N_STEP, N_DIV), table_ns=(N_STEP, N_DIV),
-                                               step_ns=(N_DIV, N_STEP))
+    parameters, _ = fitting.result()
     lock_log, step_log = runs.result()
 
     state = {

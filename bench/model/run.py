@@ -137,18 +137,19 @@ set num_threads=1
 
 
 class Bench:
-    def __init__(self, env, processes=PROCESSES):
+    def __init__(self, env, processes=PROCESSES, side=True):
         self.env = env
         self.vdd = env["vdd"]
         self.cpu = 0.0
         self.processes = processes
+        self.side = side
 
     def run(self, decks):
-        """Run decks at most `processes` at a time; return their logs."""
+        """Run decks at most `processes` at a time, as side runs unless told otherwise; return their logs."""
         logs = []
         for start in range(0, len(decks), self.processes):
             batch = [(deck, deck.with_suffix(".log")) for deck in decks[start:start + self.processes]]
-            self.cpu += run_parallel(batch)
+            self.cpu += run_parallel(batch, side=self.side)
             logs += [log for _, log in batch]
         return logs
 

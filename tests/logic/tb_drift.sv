@@ -218,6 +218,15 @@ module tb_drift;
         dither(10);
         check("base spacing from the measured slot", near(dut.track_inst.base, 25600.0 * 182.0 / 256.0, 0), 1);
 
+        // The scale follows the band in use without a step, as after a
+        // calibration: 2^26 / (N w) from the tables, 2^14 / 16 = 1024 times
+        // 2^12 / w20 = 3003 (2^26 / (16 x 1.3641) = 3 074 766 worked by hand)
+        write(3'd4, {9'd0, 2'd1, 5'd20});
+        repeat (14) @(posedge clk_ref);
+        check("scale made for the band written, with no step", dut.drift_inst.scale, 1024 * 3003);
+        check("scale made for N 16 and band 20", {dut.drift_inst.scale_n, dut.drift_inst.scale_band},
+              {5'd16, 5'd20});
+
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end

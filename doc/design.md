@@ -104,7 +104,7 @@ The loop pulled the start in at about 2.5 ps a cycle, with the DAC's step in the
 
 The logic's settings cross into the divided clock as one bundle with a toggle handshake. On the falling edge of `clk_ref` the logic stages P, S, band, range, the DAC code and its thermometer units in one register and toggles a request, and holds that bundle until the acknowledge has come back through two flops. The divided side follows the request through two flops and takes the bundle at its next edge, three reloads after the falling edge, and the counters copy P and S from the same bundle one prescaler cycle before that reload. A bundle crosses every five reference cycles in lock, so a code change that comes while one is in flight waits for the acknowledge (`crossing-latency` in `signoff/pending`). While the divider is held the writer takes every change and the divided side shows the newest bundle, which it takes at its first edge after the release, so writes made in standby apply from the first reload. The accumulator and the LMS take the detector's decision on the falling edge of `clk_ref`, half a period after the detector fires. A write of N outside 12 to 20 over the whole 16-bit word sets `err_n` and changes nothing, and so does a write of an N whose main entry is not valid.
 
-The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step or hop to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour entry on that side instead, if it is valid and one band away.
+The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. The register's scale, 2^26 / (N w), is made again whenever the N or the band in use changes, at a step, a hop, a write of BAND or a band that the sequencer sets, so the moves after a calibration count at the band that it chose. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour entry on that side instead, if it is valid and one band away.
 
 While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools: the ring at held codes moves by about a quarter of a percent a degree, several band steps over the temperature range. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 12% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
 
@@ -112,7 +112,7 @@ The LMS window opens with the step's first decision and latches the entry's inde
 
 Standby passes through a two-flop synchroniser of the standby bit. The standby machine then drops `oe` and freezes the accumulator, raises `stby` a cycle later, clamps the ring and turns the analog blocks off two cycles after `oe`, and stops the logic clock at one clock gate at its root (the kit's `sky130_fd_sc_hd__dlclkp` in synthesis). A register write opens the gate for its own cycle. A wake drops `stby` on the first edge after the synchroniser, enables the analog blocks on the next and releases the clamp and the divider together one cycle later. The bias core has an enable of its own, `bias_en`, which stays high while the IP is enabled, so it runs through standby and the wake. While the ring is clamped, `out_buffer` holds its retiming flop in reset, so `clk_out` starts with a whole pulse at the second ring cycle after the release. CODE and BAND read back the crossing's copy of the bundle in use, kept in `clk_ref`.
 
-A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). Each N takes, among the ranges that reach it, the one with the most room on both sides: the smaller of highest / target and target / lowest is largest. That room is what the band tracking can follow as the part warms or cools. With the ring fitted at tt, ss_hot and ff_cold, N = 12 took range 0 and N = 20 range 2 (the logic bench's temperature cases). A step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2. Before the bang-bang loop takes over, the main band is counted once more over 2048 cycles 512 codes toward mid-code, and the difference of the two bands that the search measured at mid-code, over that count, gives their spacing in codes, which goes into slot 3 for the band tracking of an N whose neighbour entries are not valid. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 270 000 reference cycles (5.4 ms) in the logic bench.
+A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). Each N takes, among the ranges that reach it, the one with the most room on both sides: the smaller of highest / target and target / lowest is largest. That room is what the band tracking can follow as the part warms or cools. With the ring fitted at tt, ss_hot and ff_cold, N = 12 took range 0 and N = 20 range 2 (the logic bench's temperature cases). A step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2. Before the bang-bang loop takes over, the main band is counted once more over 2048 cycles 512 codes toward mid-code, and the difference of the two bands that the search measured at mid-code, over that count, gives their spacing in codes, which goes into slot 3 for the band tracking of an N whose neighbour entries are not valid. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 270 000 reference cycles (5.4 ms) in the logic bench with its typical block models. The count depends on the frequency-loop windows that each N needs, so it varies with the part and the corner: around the rings fitted at ss_hot, tt and ff_cold it took about 315 000, 269 000 and 222 000 cycles (6.3, 5.4 and 4.4 ms; the logic bench's temperature cases, model figures).
 
 The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six or more edges off (1.2%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. A rerun that locks clears the count of reruns, and so do a cold enable and every accepted write of N. After three reruns in a row that end without lock, the code is held with `lol` set until you write another N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
 
@@ -131,13 +131,14 @@ If you write TABLE, BAND or CODE between reset (or a disable) and the cold enabl
 | 6 | INDEX | 3:0 entry (N - 12), 5:4 slot of that N: 0 the band calibration chose, 1 the next slower band, 2 the next faster band, 3 the band spacing that calibration measured |
 | 7 | TABLE | slots 0 to 2: 15 valid, 14:10 band, 9:0 code of the entry that INDEX selects; slot 3: 15 valid, 14 the pair measured starts at the main band, 13:0 its spacing at mid code in sixteenths of a code; a write clears the drift register |
 
-`make synth` maps the logic onto sky130_fd_sc_hd at tt with Yosys and ABC and prints its cell count, flops and area. The first row comes from the same script on commit 01a34a8, before the handshake, and the last from the whole logic of this release:
+`make synth` maps the logic onto sky130_fd_sc_hd at tt with Yosys and ABC and prints its cell count, flops and area. The first row comes from the same script on commit 01a34a8, before the handshake, the third from the logic of commit d94ad80, and the last from the whole logic of this release:
 
 | Logic | Cells | Flops | Area |
 |---|---|---|---|
 | Eight-bank crossing, no standby machine | 2817 | 588 | 30262 um2 |
 | Handshake crossing and standby machine | 1769 | 347 | 17661 um2 |
-| Whole logic: handshake crossing, standby machine, sequencer, table of three bands per N, drift register | 9795 | 1204 | 83012 um2 |
+| Sequencer, table of three bands per N and drift register, before the band tracking | 9795 | 1204 | 83012 um2 |
+| Whole logic: the above with the band tracking, the measured spacing of slot 3 and a range per N | 20694 | 1521 | 159339 um2 |
 
 The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes the logic around the block models in `model/` (ring with its ranges, bands and DAC, divider, detector with its offset and resolution time, proportional path and bias), each written as its equation reads. The logic bench uses typical parameters typed in from the sign-off run before the replica's repair: range 1 at 1159 MHz in band 31 and code 512, one band adding 3.31% of band 31's capacitance, 71 kHz a code at 1000 MHz, a proportional step of 3.22 ps, and the other ranges from their measured spans. The `model` bench fits range 1, the band capacitance, the DAC gain and the proportional step at each corner from its own ring runs and runs the same step and wakes on that fit (below). The logic bench in the final sign-off run (Icarus, logic RTL around the block models with typical parameters, so model figures) gave:
 
@@ -161,8 +162,9 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `writes_while_calibrating` | BAND, CODE and TABLE written during calibration, then N = 16 and N = 21 | writes of BAND, CODE and TABLE refused, N = 16 kept without `err_n` and locked at the end in band 17, N = 21 refused with `err_n` |
 | `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 each in the range with the most room, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
 | `temperature_tt_n12`, `temperature_tt_n20`, `temperature_ss_hot_n12`, `temperature_ss_hot_n20`, `temperature_ff_cold_n12`, `temperature_ff_cold_n20` | the ring fitted at each corner (`tests/cases/ring_<corner>.args`, from `bench/logic/fit_ring.py` on osc block runs, schematic), a cold enable with the LMS on, then 27 to 125 C and on to -40 C at 1 C every 5000 cycles, each setting moving by its share of its range's change in the osc runs at tt, 1.8 V, 125 and -40 C: locked with `lol` low at both ends, `oe` never low, divided frequency within 0.1% and phase within 50 ps at both ends | every case passes; ranges 0 (N = 12) and 2 (N = 20), 9 to 17 band changes on the way up and 14 to 21 on the way down, no cycle with `oe` low; on the logic before the repair, N = 20 at tt lost lock at 41.9 C and was held with `lol` at 84.9 C after three reruns |
+| `calibrated_drift_tt` | the ring fitted at tt, a cold enable at the reset N of 20 with the LMS on and no write of N; 4% at held codes over 50 000 cycles toward the nearer DAC end, a jump of 6% that loses lock and the recalibration of N = 20, then 4% more the same way: each hop's landing (the ring at the applied setting without the proportional path) within the proportional step in use, locked with `lol` low, `oe` never low and `clk_out` within 0.1% over every window of 256 cycles through each drift | passes: one hop a drift, landing 0.023% and 0.014% off against a step of 0.059%, relocked 30 855 cycles after the loss; on the logic before the band tracking (commit d94ad80) the first hop landed 0.53% off, `oe` was low for 7135 cycles while N = 20 was recalibrated, and the second drift held `lol` for 21 040 cycles without a hop (7 failed checks) |
 
-The rows above come from runs of the bench's Icarus image on the whole logic of this release (typical block models and fitted rings, so model figures; 37 cases, 1 failed check): the 31 cases on the typical models in one run, the six temperature cases each in its own (`python3 bench/logic/run.py --temperature CORNER N`), 570 to 750 CPU s each with eight simulations sharing the machine. The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
+The rows above come from runs of the bench's Icarus image on the whole logic of this release (typical block models and fitted rings, so model figures; 38 cases, 1 failed check): the 31 cases on the typical models in one run (396 CPU s), the six temperature cases each in its own (`python3 bench/logic/run.py --temperature CORNER N`, 416 to 464 CPU s at tt and N = 20), and the drift after a calibration in its own (`python3 bench/logic/run.py --calibrated tt`, 99 CPU s), with two to four simulations sharing the machine. The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way against hand-worked values within 4 units and 0.1% of the offset, and the band tracking within 4 units: the base spacing from a slower and a faster entry, a hop up and a hop down with their boost, the move back to the middle at the change of sign, the spacing learned from a settled hop, and no hop past band 31.
 
@@ -217,7 +219,7 @@ This is the third recorded attempt at the row; the records of all three are in `
 
 ## How the loop bench runs
 
-The `loop` bench runs the whole transistor loop, with the logic in Icarus through `d_cosim`, and beside it the real-number model fitted at the same corner. One run of the bench at a corner searches, fits and places once, then runs two whole transistor loops side by side while the model is fitted: the lock start and the step of N from 20 to 19.
+The `loop` bench runs the whole transistor loop, with the logic in Icarus through `d_cosim`, and beside it the real-number model fitted at the same corner. One run of the bench at a corner searches, fits and places once while the model is fitted beside it in one process, then runs two whole transistor loops side by side: the lock start and the step of N from 20 to 19. All of it runs at normal priority, while the osc, model and logic benches run as side runs at a lower one (`SIDE_NICE` in `bench/common/spice.py`), because the loop bench's chain sets the length of the sign-off.
 
 1. It searches the band whose mid-code frequency is nearest 1000 MHz, and the one nearest 950 MHz for N = 19, on static codes. Three bands spread over the upper half point to the target's band, and a second round measures it and its neighbour on the target's side. Each deck runs its bands one after another.
 2. It fits the ring in three runs of the loop deck itself, with the detector's input held so that the proportional path stays early or late: two codes 96 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The fitted code is where the line reaches 1000 MHz halfway between the two decisions. One more early run in the band of N = 19 carries the fit there, with the gain in Hz/uA scaled by the ring's frequency, and gives the table's entry for the step.
