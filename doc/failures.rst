@@ -1073,9 +1073,9 @@ length, and they shared eight cores with 11 to 13 other ngspice and Icarus
 processes, so each of their points cost 30 to 45% more than on an idle
 core; the six temperature cases had added about 3600 CPU seconds to the
 logic bench. The loop bench now fits its model beside its search,
-fit and placement rather than beside the compared runs, the model bench
-runs at a lower priority than the loop's transistor chain, the logic bench
-runs all its cases at once and starts beside the loops, and the ring model
-keeps the setting's frequency between the changes that move it, which takes about 40% off the logic bench's runs (731 against
+fit and placement rather than beside the compared runs, the osc, model and
+logic benches run at a lower priority than the loop's transistor chain,
+and the ring model keeps the setting's frequency between the changes that
+move it, which takes about 40% off the logic bench's runs (731 against
 416 to 464 CPU s for the temperature case at tt and N = 20, with two to
 four simulations sharing the machine).

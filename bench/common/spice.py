@@ -81,9 +81,9 @@ def check_log(deck, log, returncode):
 
 # Niceness of a side run. The loop bench's transistor chain (its search,
 # fit, placement, lock start and step) sets the length of the whole
-# sign-off, so the model bench, the longest bench beside its compared runs,
-# takes the cores it leaves, at a lower priority: at 5 a side run weighs a
-# third of a run at 0.
+# sign-off, so the long benches beside it (osc, the model bench and the
+# logic bench's Icarus runs) take the cores it leaves, at a lower priority:
+# at 5 a side run weighs a third of a run at 0.
 SIDE_NICE = 5
 
 

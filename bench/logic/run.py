@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-from common.spice import BenchError, note, report_cpu  # noqa: E402
+from common.spice import BenchError, note, report_cpu, simulator  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODELS = sorted((ROOT / "model").glob("*.sv"))
@@ -30,10 +30,8 @@ TEMPERATURE_N = (12, 20)
 # Drift in lock after a cold start, around the ring fitted at these corners
 CALIBRATED_CORNERS = ("tt",)
 
-# Icarus runs at once: the main bench, the temperature cases and the drift
-# after a calibration all together, so that the bench ends early in the
-# sign-off rather than after the loop benches
-WORKERS = 8
+# Icarus runs at once: the main bench and the temperature cases
+WORKERS = 3
 
 
 def parse_bench(text):
@@ -87,7 +85,8 @@ def compile_image(name, sources, folder):
 def run_image(image, log, plusargs=()):
     """Run a compiled bench; a failed run raises, with its log kept."""
     note(f"logic: running {log.stem}")
-    ran = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), capture_output=True, text=True)
+    ran = subprocess.run(simulator(["vvp", "-n", str(image)] + list(plusargs), side=True),
+                         capture_output=True, text=True)
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         fatal = [line for line in ran.stdout.splitlines() if "FATAL" in line or "logic bench:" in line]

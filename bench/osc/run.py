@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
 from common.loopdeck import DAC_PORTS, DEFAULT_RANGE, dac_levels, replica_nodesets, ring_nodesets  # noqa: E402
-from common.spice import BenchError, check_log, environment, note, reap  # noqa: E402
+from common.spice import BenchError, check_log, environment, note, reap, simulator  # noqa: E402
 from measure import MeasureError, read_waveform  # noqa: E402
 from osc.coverage import (TABLE_NAME, Setting, calibration_ranges, covered_span,  # noqa: E402
                           largest_current, mean_current, overlaps, ring_frequency,
@@ -264,7 +264,7 @@ def run_decks(jobs, waves):
         for tag in share:
             waves[tag].unlink(missing_ok=True)
         handle = open(log, "w")
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle,
+        process = subprocess.Popen(simulator(["ngspice", "-b", str(deck)], side=True), stdout=handle,
                                    stderr=subprocess.STDOUT, cwd=deck.parent)
         running.append({"deck": deck, "log": log, "share": list(share), "handle": handle,
                         "process": process, "done": 0, "seen": 0.0, "cpu": None})

@@ -219,7 +219,7 @@ This is the third recorded attempt at the row; the records of all three are in `
 
 ## How the loop bench runs
 
-The `loop` bench runs the whole transistor loop, with the logic in Icarus through `d_cosim`, and beside it the real-number model fitted at the same corner. One run of the bench at a corner searches, fits and places once while the model is fitted beside it in one process, then runs two whole transistor loops side by side: the lock start and the step of N from 20 to 19. All of it runs at normal priority, while the model bench runs as side runs at a lower one (`SIDE_NICE` in `bench/common/spice.py`), because the loop bench's chain sets the length of the sign-off.
+The `loop` bench runs the whole transistor loop, with the logic in Icarus through `d_cosim`, and beside it the real-number model fitted at the same corner. One run of the bench at a corner searches, fits and places once while the model is fitted beside it in one process, then runs two whole transistor loops side by side: the lock start and the step of N from 20 to 19. All of it runs at normal priority, while the osc, model and logic benches run as side runs at a lower one (`SIDE_NICE` in `bench/common/spice.py`), because the loop bench's chain sets the length of the sign-off.
 
 1. It searches the band whose mid-code frequency is nearest 1000 MHz, and the one nearest 950 MHz for N = 19, on static codes. Three bands spread over the upper half point to the target's band, and a second round measures it and its neighbour on the target's side. Each deck runs its bands one after another.
 2. It fits the ring in three runs of the loop deck itself, with the detector's input held so that the proportional path stays early or late: two codes 96 LSB apart give the frequency against the tail current, and the third run the weight of the `fast` port. The fitted code is where the line reaches 1000 MHz halfway between the two decisions. One more early run in the band of N = 19 carries the fit there, with the gain in Hz/uA scaled by the ring's frequency, and gives the table's entry for the step.
