@@ -29,7 +29,7 @@ This release holds the whole loop logic in synthesisable SystemVerilog and a rea
 
 The table gives every row of the specification at every corner from one `.ci/run` on a clean clone (schematic netlists, ngspice 45, under signoff's settings). Margin is the worst corner's distance inside the limit in the row's unit, negative where the row is missed, and a row marked pending stands in `signoff/pending` with its reason and best figure.
 
-<!-- results table: written by tools/results.py from the .ci/run of 959e420 on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
+<!-- results table: written by tools/results.py from the .ci/run of 0bae41c on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | osc_low | at most 600 MHz | 263.4 | 293.6 | 291.7 | +306.4 MHz | `osc` | met |
@@ -53,7 +53,7 @@ The table gives every row of the specification at every corner from one `.ci/run
 | model_agreement | at most 20 % | 3.798 | 95.39 | 3.504 | -75.39 % | `loop` | pending |
 | model_agreement_phase | at most 20 % | 62.47 | 9.803 | 18.91 | -42.47 % | `loop` | pending |
 | logic_bench | at most 0 | 1 |  |  | -1 | `logic` | pending |
-| logic_cases | at least 8 | 37 |  |  | +29 | `logic` | met |
+| logic_cases | at least 8 | 38 |  |  | +30 | `logic` | met |
 | logic_reset | at most 0 | 0 |  |  | +0 | `logic` | met |
 | flow_setup_slow | at least 0 ns | none |  |  |  | `flow` | pending |
 | flow_hold_slow | at least 0 ns | none |  |  |  | `flow` | pending |
@@ -79,26 +79,25 @@ The table gives every row of the specification at every corner from one `.ci/run
 
 ### Sign-off time
 
-The `.ci/run` of 959e420 on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 104 minutes 35 seconds of wall time and 740 CPU minutes (44173 s user, 254 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Against the plan's 80 minutes that leaves -25 minutes for `pd`, `wake`, `power`, the flow and the remaining faults, against 100 minutes for the whole specification (`ci-time` in `signoff/pending`). The logic bench's six temperature cases added about 3600 CPU s to the run of ab140a0 (102 minutes 45 seconds). CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
+The `.ci/run` of 0bae41c on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 105 minutes 48 seconds of wall time and 799 CPU minutes (47665 s user, 279 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes and close to CI's limit of 120 (`ci-time` in `signoff/pending`). The run is bound by CPU: its 799 CPU minutes on eight cores need 100 minutes at full use, and the three loop benches alone take 480 of them. The schedule of f0b52ff (osc and the logic bench at normal priority, seven bench slots) took 109 minutes 36 seconds and 785 CPU minutes, and that of 959e420 104 minutes 35 seconds and 740 CPU minutes. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
 
 | Check | Bench | ff_cold | ss_hot | tt | Total |
 |---|---|---|---|---|---|
-| faults | integral |  |  | 86 | 86 |
-| spec | band_order | 139 | 180 | 181 | 500 |
-| spec | bbpd | 425 | 339 | 361 | 1125 |
-| spec | d2s | 71 | 74 | 65 | 211 |
-| spec | div | 521 | 536 | 536 | 1593 |
-| spec | idac_glitch | 61 | 52 | 41 | 154 |
-| spec | integral |  |  | 91 | 91 |
-| spec | logic |  |  | 4144 | 4144 |
-| spec | loop | 9435 | 8109 | 8828 | 26372 |
-| spec | model | 1850 | 1645 | 2385 | 5881 |
-| spec | osc | 2069 | 815 | 959 | 3842 |
-| spec | ring_clamp | 50 | 52 | 37 | 140 |
-| spec | ring_gain | 19 | 14 | 15 | 49 |
-| spec | ring_replica | 62 | 50 | 52 | 165 |
-
-Total: 44351 CPU s in 36 bench runs
+| faults | integral |  |  | 95 | 95 |
+| spec | band_order | 153 | 168 | 162 | 483 |
+| spec | bbpd | 473 | 406 | 408 | 1288 |
+| spec | d2s | 78 | 77 | 66 | 221 |
+| spec | div | 658 | 563 | 545 | 1766 |
+| spec | idac_glitch | 61 | 63 | 70 | 194 |
+| spec | integral |  |  | 96 | 96 |
+| spec | logic |  |  | 2828 | 2828 |
+| spec | loop | 10567 | 8582 | 9636 | 28785 |
+| spec | model | 2201 | 1796 | 2710 | 6708 |
+| spec | osc | 2664 | 1050 | 1256 | 4970 |
+| spec | ring_clamp | 54 | 62 | 62 | 178 |
+| spec | ring_gain | 23 | 20 | 17 | 60 |
+| spec | ring_replica | 69 | 61 | 65 | 195 |
+Total: 47866 CPU s in 36 bench runs
 
 ### Model faults
 
