@@ -1078,4 +1078,9 @@ logic benches run at a lower priority than the loop's transistor chain,
 and the ring model keeps the setting's frequency between the changes that
 move it, which takes about 40% off the logic bench's runs (731 against
 416 to 464 CPU s for the temperature case at tt and N = 20, with two to
-four simulations sharing the machine).
+four simulations sharing the machine). This is not a repair: the
+``.ci/run`` of these changes took 105 minutes 48 seconds and 799 CPU
+minutes, and one with seven slots and only the model bench at a lower
+priority 109 minutes 36 seconds. The run is bound by its CPU time, of which
+the loop benches take 480 minutes, so it needs less simulation
+(``ci-time`` in ``signoff/pending``).
