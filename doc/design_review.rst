@@ -908,13 +908,11 @@ release.
        (see Loop deck checks in ``bench/loop/README.md``).
    * - X19
      - major
-     - The ring at held codes moves about 0.25% a degree, beyond the DAC
-       and one hop. Each N takes the range with most room, the band
-       tracking hops band by band with learned spacings, and a rerun that
-       locks clears the count.
-     - The logic bench's temperature cases, N = 12 and 20 with the ring
-       fitted at tt, ss_hot and ff_cold, 27 to 125 to -40 C, and
-       ``tb_drift``. ``ring_span`` at the three temperatures is pending.
+     - Each N takes the range with most room, the band tracking hops band
+       by band with learned spacings, and a rerun that locks clears the
+       count.
+     - ``ring_span`` at three temperatures at every process, the logic
+       bench's six temperature cases, ``tb_drift``.
    * - Hop after calibration
      - major
      - After a calibration a hop carried a drift counted at the reset's

@@ -1003,7 +1003,11 @@ N = 20 with the ring fitted at tt, ss_hot and ff_cold, then 27 to 125 C and
 on to -40 C at 10 C a millisecond, each setting moving by the share of its
 range that the osc runs give. On the logic before the repair, N = 20 with the
 ring fitted at tt lost lock at 41.9 C, ran three reruns and was held with
-``lol`` at 84.9 C (six failed checks).
+``lol`` at 84.9 C (six failed checks). Those runs moved the ring of every
+corner by the typical ring's change; the cases now take each process's own
+change from ``ring_span`` runs at 1.8 V, which at ss is larger (range 2's
+lowest setting +35% at 125 C and -29% at -40 C, against +28% and -26% at
+tt), and they pass with it on the repaired logic.
 
 The repair is in the logic. Each N takes the range with the most room on
 both sides of it, a rerun that locks clears the count, and the band

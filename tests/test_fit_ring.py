@@ -1,4 +1,4 @@
-"""Ring model arguments and temperature fractions from osc bench tables."""
+"""Ring model arguments from osc bench tables, and temperature fractions from ring_span runs."""
 
 import importlib.util
 import math
@@ -54,11 +54,11 @@ def test_temperature_fractions_by_range_end():
     base = settings()
     hot = settings(1.25, low_scale=1.40)
     cold = settings(0.80)
-    fractions, quoted = fit_ring.temperature_fractions(base, hot, cold)
+    fractions = fit_ring.temperature_fractions(base, hot, cold)
     assert fractions["heat_r1_high"] == pytest.approx(0.25)
     assert fractions["heat_r1_low"] == pytest.approx(0.40)
     assert fractions["cool_r3_low"] == pytest.approx(-0.20)
-    assert quoted[1] / quoted[0] == pytest.approx(1.25)
+    assert fractions["cool_r0_high"] == pytest.approx(-0.20)
 
 
 def test_a_range_missing_at_one_temperature_fails():
@@ -90,3 +90,63 @@ def test_missing_table_fails(tmp_path):
         fit_ring.read_settings(tmp_path / "none.txt")
     with pytest.raises(BenchError):
         fit_ring.table_of(tmp_path)
+
+
+def span_log(folder, figures, extra=""):
+    """A ring_span run folder whose command.log prints these range ends."""
+    run = folder / "spec" / "ring_span" / "tt"
+    run.mkdir(parents=True)
+    lines = ["ring: 14 settings at tt, 2 processes"]
+    for r, (low, high) in enumerate(figures):
+        lines += [f"fmin_r{r}_mhz = {low:.2f}", f"fmax_r{r}_mhz = {high:.2f}", f"swing_top_r{r}_v = 0.800"]
+    (run / "command.log").write_text("\n".join(lines) + "\n" + extra)
+    return folder
+
+
+ENDS = [(263.43, 708.82), (565.37, 1206.93), (699.17, 1379.69), (935.06, 1705.88)]
+
+
+def test_span_gives_each_range_end(tmp_path):
+    read = fit_ring.read_span(span_log(tmp_path, ENDS))
+    assert read[(1, 0, 0)] == pytest.approx(565.37)
+    assert read[(1, 31, 1023)] == pytest.approx(1206.93)
+    assert read[(3, 0, 0)] == pytest.approx(935.06)
+    assert len(read) == 8
+
+
+def test_span_fractions_follow_the_runs(tmp_path):
+    base = fit_ring.read_span(span_log(tmp_path / "base", ENDS))
+    hot = fit_ring.read_span(span_log(tmp_path / "hot", [(2 * low, 1.1 * high) for low, high in ENDS]))
+    cold = fit_ring.read_span(span_log(tmp_path / "cold", [(0.5 * low, 0.9 * high) for low, high in ENDS]))
+    fractions = fit_ring.temperature_fractions(base, hot, cold)
+    assert fractions["heat_r2_low"] == pytest.approx(1.0, rel=1e-4)
+    assert fractions["heat_r2_high"] == pytest.approx(0.1, rel=1e-4)
+    assert fractions["cool_r2_low"] == pytest.approx(-0.5, rel=1e-4)
+    assert fractions["cool_r2_high"] == pytest.approx(-0.1, rel=1e-4)
+    # the hot and cold runs swapped give the other signs
+    swapped = fit_ring.temperature_fractions(base, cold, hot)
+    assert swapped["heat_r2_low"] == pytest.approx(-0.5, rel=1e-4)
+    assert swapped["cool_r2_low"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_span_missing_a_range_fails(tmp_path):
+    with pytest.raises(BenchError):
+        fit_ring.read_span(span_log(tmp_path, ENDS[:3]))
+
+
+@pytest.mark.parametrize("extra", ["fmin_r1_mhz = fast\n", "fmax_r2_mhz = -5.00\n", "fmin_r0_mhz = 0\n"])
+def test_span_garbled_figure_fails(tmp_path, extra):
+    with pytest.raises(BenchError):
+        fit_ring.read_span(span_log(tmp_path, ENDS, extra))
+
+
+def test_span_missing_log_fails(tmp_path):
+    with pytest.raises(BenchError):
+        fit_ring.read_span(tmp_path)
+
+
+def test_a_corner_without_its_span_fails(tmp_path):
+    with pytest.raises(BenchError, match="no --span"):
+        fit_ring.main(["--corner", f"tt={tmp_path}", "--out", str(tmp_path)])
+    with pytest.raises(BenchError, match="BASE,HOT,COLD"):
+        fit_ring.main(["--corner", f"tt={tmp_path}", "--span", f"tt={tmp_path}", "--out", str(tmp_path)])

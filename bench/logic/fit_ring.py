@@ -1,7 +1,16 @@
 #!/usr/bin/env python3
-"""Ring model arguments for the logic bench's temperature cases, from osc bench runs."""
+"""Ring model arguments for the logic bench's temperature cases, from osc and ring_span bench runs.
+
+Each corner's ring comes from its osc run, and its change with temperature from
+ring_span runs of the same process and passives at 1.8 V and 27, 125 and -40 C
+(bench/logic/temperature.toml):
+
+    python3 bench/logic/fit_ring.py --corner ss_hot=OSC_FOLDER \
+        --span ss_hot=SS_27_FOLDER,SS_HOT_18_FOLDER,SS_COLD_18_FOLDER
+"""
 
 import argparse
+import re
 import statistics
 import sys
 from pathlib import Path
@@ -16,11 +25,12 @@ RANGES = 4
 CODES = (0, 1023)
 MID_CODE = 512
 
-# Band 24 of range 1 at mid code carries N = 20 at 27 C and 1.8 V, where
-# the temperature factors are quoted
-QUOTED = (1, 24)
+# The corner's process at 1.8 V, 27 C against 125 C and -40 C
+TEMPERATURE_NOTE = "{process} ring with the corner's passives at 1.8 V, 27 C against 125 C and -40 C, ring_span block runs (schematic)"
 
-TEMPERATURE_NOTE = "typical ring at 1.8 V, 27 C against 125 C and -40 C, osc block runs (schematic)"
+# One figure line of the ring_span bench's output, as signoff keeps it in command.log
+SPAN_LINE = re.compile(r"^f(min|max)_r([0-3])_mhz = (\S+)$")
+SPAN_LOG = "command.log"
 
 
 def read_settings(path):
@@ -50,6 +60,35 @@ def table_of(folder):
     if len(found) != 1:
         raise BenchError(f"{folder}: {len(found)} osc tables found, one expected")
     return found[0]
+
+
+def read_span(folder):
+    """{(range, band, code): MHz} of each range's lowest and highest setting from a ring_span run folder.
+
+    A missing log, a range left out or a figure that is not a positive number fails."""
+    found = sorted(Path(folder).rglob(SPAN_LOG))
+    if len(found) != 1:
+        raise BenchError(f"{folder}: {len(found)} ring_span logs found, one expected")
+    try:
+        lines = found[0].read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {found[0]}: {error.strerror}") from None
+    settings = {}
+    for line in lines:
+        match = SPAN_LINE.match(line.strip())
+        if not match:
+            continue
+        end, r = match.group(1), int(match.group(2))
+        try:
+            mhz = float(match.group(3))
+        except ValueError:
+            raise BenchError(f"{found[0]}: unreadable figure in '{line}'") from None
+        if not mhz > 0:
+            raise BenchError(f"{found[0]}: frequency out of range in '{line}'")
+        settings[(r, 0, 0) if end == "min" else (r, BANDS - 1, CODES[1])] = mhz
+    if len(settings) != 2 * RANGES:
+        raise BenchError(f"{found[0]}: {len(settings)} of {2 * RANGES} range ends found")
+    return settings
 
 
 def curved_bands(settings, r):
@@ -101,38 +140,48 @@ def temperature_fractions(base, hot, cold):
                 if setting not in base or setting not in other:
                     raise BenchError(f"range {r} {end} setting missing from an osc run")
                 fractions[f"{name}_r{r}_{end}"] = other[setting] / base[setting] - 1.0
-    r, band = QUOTED
-    quoted = None
-    if all((r, band, c) in s for s in (base, hot) for c in CODES):
-        quoted = tuple(mid_mhz(s, r, band) for s in (base, hot))
-    return fractions, quoted
+    return fractions
+
+
+def named(given, option):
+    """NAME and VALUE of a NAME=VALUE option."""
+    name, _, value = given.partition("=")
+    if not name or not value:
+        raise BenchError(f"{option} wants NAME=..., not '{given}'")
+    return name, value
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", default=[], metavar="NAME=FOLDER",
                         help="an osc bench run folder of one corner")
-    parser.add_argument("--hot", required=True, help="osc run folder at tt, 1.8 V, 125 C")
-    parser.add_argument("--cold", required=True, help="osc run folder at tt, 1.8 V, -40 C")
-    parser.add_argument("--base", required=True, help="osc run folder at tt, 1.8 V, 27 C")
+    parser.add_argument("--span", action="append", default=[], metavar="NAME=BASE,HOT,COLD",
+                        help="ring_span run folders of that corner's process at 1.8 V and 27, 125 and -40 C")
     parser.add_argument("--out", default=str(ROOT / "tests" / "cases"))
     options = parser.parse_args(argv)
     if not options.corner:
         raise BenchError("no --corner given")
+    spans = {}
+    for given in options.span:
+        name, value = named(given, "--span")
+        folders = value.split(",")
+        if len(folders) != 3:
+            raise BenchError(f"--span wants NAME=BASE,HOT,COLD, not '{given}'")
+        spans[name] = folders
+    corners = [named(given, "--corner") for given in options.corner]
+    missing = [name for name, _ in corners if name not in spans]
+    if missing:
+        raise BenchError(f"no --span given for {', '.join(missing)}")
 
-    base, hot, cold = (read_settings(table_of(folder)) for folder in (options.base, options.hot, options.cold))
-    fractions, quoted = temperature_fractions(base, hot, cold)
-    note("fit_ring: " + ", ".join(f"{key} {100 * value:+.2f}%" for key, value in fractions.items()))
-
-    for given in options.corner:
-        name, _, folder = given.partition("=")
-        if not folder:
-            raise BenchError(f"--corner wants NAME=FOLDER, not '{given}'")
+    for name, folder in corners:
         arguments = ring_arguments(read_settings(table_of(folder)))
+        base, hot, cold = (read_span(span) for span in spans[name])
+        fractions = temperature_fractions(base, hot, cold)
+        note(f"fit_ring: {name}: " + ", ".join(f"{key} {100 * value:+.2f}%" for key, value in fractions.items()))
+        process = name.split("_")[0]
         lines = [f"# Generated by bench/logic/fit_ring.py from the osc bench at {name} (schematic); do not edit",
-                 f"# Temperature fractions: {TEMPERATURE_NOTE}, at each range's lowest and highest setting"]
-        if quoted:
-            lines.append(f"#   range 1, band 24, code 512: {quoted[0]:.1f} MHz at 27 C, {quoted[1]:.1f} MHz at 125 C")
+                 f"# Temperature fractions: {TEMPERATURE_NOTE.format(process=process)}, "
+                 f"at each range's lowest and highest setting"]
         lines += [f"+{key}={value:.6g}" for key, value in arguments.items()]
         lines += [f"+{key}={value:.5f}" for key, value in fractions.items()]
         target = Path(options.out) / f"ring_{name}.args"

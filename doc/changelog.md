@@ -4,7 +4,7 @@ Entries are newest first. Every figure comes from the schematic netlists in ngsp
 
 ## Unreleased
 
-A calibrated part keeps its clock while the die warms or cools. The band tracking hops band by band near the DAC ends with a spacing learned from every settled hop and scaled by the kind of band step, boosts both paths after a hop and puts the code back to the middle at the first change of sign; each N takes the range with the most room on both sides; calibration stores a measured band spacing in the table's slot 3; a rerun that locks clears the count of reruns; and every entry write clears the drift register. The logic bench's six temperature cases (N = 12 and 20, the ring fitted at tt, ss_hot and ff_cold, 27 to 125 to -40 C) pass.
+A calibrated part keeps its clock while the die warms or cools. The band tracking hops band by band near the DAC ends with a spacing learned from every settled hop and scaled by the kind of band step, boosts both paths after a hop and puts the code back to the middle at the first change of sign; each N takes the range with the most room on both sides; calibration stores a measured band spacing in the table's slot 3; a rerun that locks clears the count of reruns; and every entry write clears the drift register. The logic bench's six temperature cases (N = 12 and 20, the ring fitted at tt, ss_hot and ff_cold, 27 to 125 to -40 C, each ring moving by its process's own change from `ring_span` runs at 1.8 V and -40, 27 and 125 C) pass.
 
 The drift register's scale is made again whenever the N or the band in use changes, so moves after a calibration count at the calibrated band. The logic bench's `calibrated_drift_tt` case drifts the tt fitted ring 4% in lock after a cold start with no write of N, through a hop, and again after a recalibration: both hops land within the proportional step, and `oe` stays high.
 

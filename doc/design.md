@@ -108,6 +108,20 @@ The table holds three entries for each N: the band that calibration chose (slot 
 
 While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools: the ring at held codes moves by about a quarter of a percent a degree, several band steps over the temperature range. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 12% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
 
+The ring at a fixed setting moves with temperature as below: each range's lowest setting (band 0, code 0) to its highest (band 31, code 1023) in MHz, from `ring_span` block runs at 1.8 V with each process's corner passives (`bench/logic/temperature.toml`, schematic). The logic bench's temperature cases take each range's change from these runs. At each process the range with the most room at 27 C (ranges 0 and 2 for N = 12 and 20 at tt, 1 and 3 at ss, 0 and 1 at ff) keeps 600 or 1000 MHz inside it at -40 and 125 C, by as little as 0.24% above range 1's lowest setting at ff, 125 C for N = 20 and 1.0% above it at ss, 125 C for N = 12.
+
+| Process | Temperature | Range 0 | Range 1 | Range 2 | Range 3 |
+|---|---|---|---|---|---|
+| tt | -40 C | 206.6 to 647.5 | 420.8 to 1003.5 | 516.9 to 1127.9 | 746.8 to 1438.4 |
+| tt | 27 C | 263.4 to 708.8 | 565.4 to 1206.9 | 699.2 to 1379.7 | 935.1 to 1705.9 |
+| tt | 125 C | 406.5 to 903.4 | 769.6 to 1478.1 | 897.0 to 1648.7 | 1049.8 to 1854.0 |
+| ss, passives high | -40 C | 151.7 to 536.6 | 299.0 to 799.1 | 369.1 to 899.1 | 563.5 to 1166.6 |
+| ss, passives high | 27 C | 187.0 to 570.9 | 410.8 to 972.9 | 523.4 to 1122.0 | 730.0 to 1412.8 |
+| ss, passives high | 125 C | 299.1 to 736.4 | 594.0 to 1231.5 | 707.0 to 1387.8 | 848.9 to 1586.1 |
+| ff, passives low | -40 C | 285.6 to 792.4 | 594.8 to 1281.0 | 730.6 to 1445.4 | 1008.9 to 1808.7 |
+| ff, passives low | 27 C | 377.4 to 895.9 | 777.0 to 1510.4 | 936.7 to 1712.1 | 1207.3 to 2075.6 |
+| ff, passives low | 125 C | 551.0 to 1110.7 | 997.6 to 1775.2 | 1133.0 to 1949.9 | 1300.0 to 2166.0 |
+
 The LMS window opens with the step's first decision and latches the entry's index there. When the step lands within 32 cycles of a run of eight decisions of one sign, the loop is still correcting the previous step's error, and that window's update is dropped.
 
 Standby passes through a two-flop synchroniser of the standby bit. The standby machine then drops `oe` and freezes the accumulator, raises `stby` a cycle later, clamps the ring and turns the analog blocks off two cycles after `oe`, and stops the logic clock at one clock gate at its root (the kit's `sky130_fd_sc_hd__dlclkp` in synthesis). A register write opens the gate for its own cycle. A wake drops `stby` on the first edge after the synchroniser, enables the analog blocks on the next and releases the clamp and the divider together one cycle later. The bias core has an enable of its own, `bias_en`, which stays high while the IP is enabled, so it runs through standby and the wake. While the ring is clamped, `out_buffer` holds its retiming flop in reset, so `clk_out` starts with a whole pulse at the second ring cycle after the release. CODE and BAND read back the crossing's copy of the bundle in use, kept in `clk_ref`.
@@ -161,10 +175,10 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `relock_after_wake` | ring 0.5% fast after a standby, no loss of lock | relock 514 cycles after the release, locked 10 032 cycles later, entry at the model's |
 | `writes_while_calibrating` | BAND, CODE and TABLE written during calibration, then N = 16 and N = 21 | writes of BAND, CODE and TABLE refused, N = 16 kept without `err_n` and locked at the end in band 17, N = 21 refused with `err_n` |
 | `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 each in the range with the most room, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
-| `temperature_tt_n12`, `temperature_tt_n20`, `temperature_ss_hot_n12`, `temperature_ss_hot_n20`, `temperature_ff_cold_n12`, `temperature_ff_cold_n20` | the ring fitted at each corner (`tests/cases/ring_<corner>.args`, from `bench/logic/fit_ring.py` on osc block runs, schematic), a cold enable with the LMS on, then 27 to 125 C and on to -40 C at 1 C every 5000 cycles, each setting moving by its share of its range's change in the osc runs at tt, 1.8 V, 125 and -40 C: locked with `lol` low at both ends, `oe` never low, divided frequency within 0.1% and phase within 50 ps at both ends | every case passes; ranges 0 (N = 12) and 2 (N = 20), 9 to 17 band changes on the way up and 14 to 21 on the way down, no cycle with `oe` low; on the logic before the repair, N = 20 at tt lost lock at 41.9 C and was held with `lol` at 84.9 C after three reruns |
-| `calibrated_drift_tt` | the ring fitted at tt, a cold enable at the reset N of 20 with the LMS on and no write of N; 4% at held codes over 50 000 cycles toward the nearer DAC end, a jump of 6% that loses lock and the recalibration of N = 20, then 4% more the same way: each hop's landing (the ring at the applied setting without the proportional path) within the proportional step in use, locked with `lol` low, `oe` never low and `clk_out` within 0.1% over every window of 256 cycles through each drift | passes: one hop a drift, landing 0.023% and 0.014% off against a step of 0.059%, relocked 30 855 cycles after the loss; on the logic before the band tracking (commit d94ad80) the first hop landed 0.53% off, `oe` was low for 7135 cycles while N = 20 was recalibrated, and the second drift held `lol` for 21 040 cycles without a hop (7 failed checks) |
+| `temperature_tt_n12`, `temperature_tt_n20`, `temperature_ss_hot_n12`, `temperature_ss_hot_n20`, `temperature_ff_cold_n12`, `temperature_ff_cold_n20` | the ring fitted at each corner (`tests/cases/ring_<corner>.args`, from `bench/logic/fit_ring.py` on osc block runs, schematic), a cold enable with the LMS on, then 27 to 125 C and on to -40 C at 1 C every 5000 cycles, each setting moving by its share of its range's change in the `ring_span` runs of the corner's process and passives at 1.8 V, 27, 125 and -40 C (the table above): locked with `lol` low at both ends, `oe` never low, divided frequency within 0.1% and phase within 50 ps at both ends | every case passes; ranges 0 (N = 12) and 2 (N = 20), 6 to 19 band changes on the way up and 13 to 22 on the way down, no cycle with `oe` low, phase error 3.0 ps at -40 C for N = 20 at ss_hot |
+| `calibrated_drift_tt` | the ring fitted at tt, a cold enable at the reset N of 20 with the LMS on and no write of N; 4% at held codes over 50 000 cycles toward the nearer DAC end, a jump of 6% that loses lock and the recalibration of N = 20, then 4% more the same way: each hop's landing (the ring at the applied setting without the proportional path) within the proportional step in use, locked with `lol` low, `oe` never low and `clk_out` within 0.1% over every window of 256 cycles through each drift | passes: one hop a drift, landing 0.023% and 0.014% off against a step of 0.059%, relocked 30 855 cycles after the loss |
 
-The rows above come from runs of the bench's Icarus image on the whole logic of this release (typical block models and fitted rings, so model figures; 38 cases, 1 failed check): the 31 cases on the typical models in one run (396 CPU s), the six temperature cases each in its own (`python3 bench/logic/run.py --temperature CORNER N`, 416 to 464 CPU s at tt and N = 20), and the drift after a calibration in its own (`python3 bench/logic/run.py --calibrated tt`, 99 CPU s), with two to four simulations sharing the machine. The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
+The rows above come from runs of the bench's Icarus image on the whole logic of this release (typical block models and fitted rings, so model figures; 38 cases, 1 failed check): the 31 cases on the typical models in one run (396 CPU s), the six temperature cases each in its own (`python3 bench/logic/run.py --temperature CORNER N`, 365 to 493 CPU s, the six at once), and the drift after a calibration in its own (`python3 bench/logic/run.py --calibrated tt`, 99 CPU s), with two to four simulations sharing the machine. The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way against hand-worked values within 4 units and 0.1% of the offset, and the band tracking within 4 units: the base spacing from a slower and a faster entry, a hop up and a hop down with their boost, the move back to the middle at the change of sign, the spacing learned from a settled hop, and no hop past band 31.
 

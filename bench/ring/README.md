@@ -8,11 +8,19 @@ You run a bench at a corner of the sign-off with
 signoff sim signoff/wandl.toml ring_span --corner tt
 ```
 
-and at a crossing with
+at a crossing with
 
 ```
 signoff sim bench/crossings/crossings.toml ring_span --corner ss_cold
 ```
+
+and at each process's ends of the temperature range at 1.8 V (corners `tt_hot`, `tt_cold`, `ss_27`, `ss_hot_18`, `ss_cold_18`, `ff_27`, `ff_hot_18` and `ff_cold_18`, beside `tt` of the sign-off) with
+
+```
+signoff sim bench/logic/temperature.toml ring_span --corner ss_27,ss_hot_18,ss_cold_18 -j 3
+```
+
+`bench/logic/fit_ring.py` takes each range's change from those runs for the logic bench's temperature cases.
 
 ## Benches
 
