@@ -1087,4 +1087,6 @@ four simulations sharing the machine). This is not a repair: the
 minutes, and one with seven slots and only the model bench at a lower
 priority 109 minutes 36 seconds. The run is bound by its CPU time, of which
 the loop benches take 480 minutes, so it needs less simulation
-(``ci-time`` in ``signoff/pending``).
+(``ci-time`` in ``signoff/pending``). A later ``.ci/run`` with the same loop
+and model benches took 111 minutes 4 seconds and 837 CPU minutes, the loop
+benches 512 of them, so the same run varies by about 5% on this machine.

@@ -29,7 +29,7 @@ This release holds the whole loop logic in synthesisable SystemVerilog and a rea
 
 The table gives every row of the specification at every corner from one `.ci/run` on a clean clone (schematic netlists, ngspice 45, under signoff's settings). Margin is the worst corner's distance inside the limit in the row's unit, negative where the row is missed, and a row marked pending stands in `signoff/pending` with its reason and best figure.
 
-<!-- results table: written by tools/results.py from the .ci/run of 0bae41c on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
+<!-- results table: written by tools/results.py from the .ci/run of 26758a6 on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | osc_low | at most 600 MHz | 263.4 | 293.6 | 291.7 | +306.4 MHz | `osc` | met |
@@ -79,25 +79,25 @@ The table gives every row of the specification at every corner from one `.ci/run
 
 ### Sign-off time
 
-The `.ci/run` of 0bae41c on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 105 minutes 48 seconds of wall time and 799 CPU minutes (47665 s user, 279 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes and close to CI's limit of 120 (`ci-time` in `signoff/pending`). The run is bound by CPU: its 799 CPU minutes on eight cores need 100 minutes at full use, and the three loop benches alone take 480 of them. The schedule of f0b52ff (osc and the logic bench at normal priority, seven bench slots) took 109 minutes 36 seconds and 785 CPU minutes, and that of 959e420 104 minutes 35 seconds and 740 CPU minutes. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
+The `.ci/run` of 26758a6 on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 111 minutes 4 seconds of wall time and 837 CPU minutes (49944 s user, 276 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes and close to CI's limit of 120 (`ci-time` in `signoff/pending`). The run is bound by CPU: its 837 CPU minutes on eight cores need 105 minutes at full use, and the three loop benches alone take 512 of them. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
 
 | Check | Bench | ff_cold | ss_hot | tt | Total |
 |---|---|---|---|---|---|
-| faults | integral |  |  | 95 | 95 |
-| spec | band_order | 153 | 168 | 162 | 483 |
-| spec | bbpd | 473 | 406 | 408 | 1288 |
-| spec | d2s | 78 | 77 | 66 | 221 |
-| spec | div | 658 | 563 | 545 | 1766 |
-| spec | idac_glitch | 61 | 63 | 70 | 194 |
-| spec | integral |  |  | 96 | 96 |
-| spec | logic |  |  | 2828 | 2828 |
-| spec | loop | 10567 | 8582 | 9636 | 28785 |
-| spec | model | 2201 | 1796 | 2710 | 6708 |
-| spec | osc | 2664 | 1050 | 1256 | 4970 |
-| spec | ring_clamp | 54 | 62 | 62 | 178 |
-| spec | ring_gain | 23 | 20 | 17 | 60 |
-| spec | ring_replica | 69 | 61 | 65 | 195 |
-Total: 47866 CPU s in 36 bench runs
+| faults | integral |  |  | 137 | 137 |
+| spec | band_order | 181 | 149 | 146 | 476 |
+| spec | bbpd | 480 | 392 | 433 | 1305 |
+| spec | d2s | 78 | 68 | 77 | 224 |
+| spec | div | 540 | 471 | 518 | 1529 |
+| spec | idac_glitch | 80 | 78 | 70 | 228 |
+| spec | integral |  |  | 114 | 114 |
+| spec | logic |  |  | 2951 | 2951 |
+| spec | loop | 11061 | 9320 | 10347 | 30728 |
+| spec | model | 2272 | 1940 | 2874 | 7086 |
+| spec | osc | 2784 | 976 | 1182 | 4942 |
+| spec | ring_clamp | 54 | 48 | 44 | 146 |
+| spec | ring_gain | 22 | 20 | 23 | 64 |
+| spec | ring_replica | 78 | 65 | 63 | 206 |
+Total: 50136 CPU s in 36 bench runs
 
 ### Model faults
 
