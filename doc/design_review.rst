@@ -94,13 +94,13 @@ Findings of the first review
      - The ``loop`` bench (``model_agreement_phase``, figure
        ``agree_phase_pct``). The lock start, 50 ps off from a placed preset
        at N = 20, is compared cycle by cycle with the fitted model over its
-       first 40 cycles, as a share of the 50 ps. At tt (block run,
-       schematic) 64.635%, missed, because both loops lose lock at the
-       shorts' opening and the model's step there is about 12% larger, so
-       the difference grows to 32 ps by the 40th cycle. ``make
+       first 40 cycles, as a share of the 50 ps. At tt (the ``.ci/run`` of
+       26758a6, schematic) 62.465%, missed, because both loops lose lock at
+       the shorts' opening and the model's step there is about 12% larger,
+       so the difference grows to 31 ps by the 40th cycle. ``make
        model-faults`` replays ``agree_beta`` (beta four times too large) and
        ``agree_sign`` (the detector model's decision reversed) against the
-       same transistor runs: 375.2% and 183.6%, neither counted as caught
+       same transistor runs: 379.2% and 183.9%, neither counted as caught
        while the model itself misses the row (``model-faults``). The
        earlier form, a 150 ps phase step in the former ``agree`` bench,
        gave 2.89% at tt.

@@ -134,7 +134,8 @@ def test_span_missing_a_range_fails(tmp_path):
         fit_ring.read_span(span_log(tmp_path, ENDS[:3]))
 
 
-@pytest.mark.parametrize("extra", ["fmin_r1_mhz = fast\n", "fmax_r2_mhz = -5.00\n", "fmin_r0_mhz = 0\n"])
+@pytest.mark.parametrize("extra", ["fmin_r1_mhz = fast\n", "fmax_r2_mhz = -5.00\n", "fmin_r0_mhz = 0\n",
+                                   "fmax_r3_mhz = 1800.00\n"])
 def test_span_garbled_figure_fails(tmp_path, extra):
     with pytest.raises(BenchError):
         fit_ring.read_span(span_log(tmp_path, ENDS, extra))

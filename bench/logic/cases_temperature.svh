@@ -3,8 +3,9 @@
     // The ring's frequency at held codes moves with temperature as the
     // ring_span runs of the corner's process at 1.8 V and -40, 27 and 125 C
     // show at each range's lowest and highest setting (heat_r<range>_low and
-    // so on, from the fitted model's arguments). A setting between them takes the share of its range in log
-    // frequency, and each share is linear in temperature on either side of 27 C.
+    // so on, from the fitted model's arguments). A setting between them
+    // takes the share of its range in log frequency, and each share is
+    // linear in temperature on either side of 27 C.
     localparam real CAL_CELSIUS  = 27.0;
     localparam real HOT_CELSIUS  = 125.0;
     localparam real COLD_CELSIUS = -40.0;

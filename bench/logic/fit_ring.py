@@ -65,7 +65,7 @@ def table_of(folder):
 def read_span(folder):
     """{(range, band, code): MHz} of each range's lowest and highest setting from a ring_span run folder.
 
-    A missing log, a range left out or a figure that is not a positive number fails."""
+    A missing log, a range end left out or given twice, or a figure that is not a positive number fails."""
     found = sorted(Path(folder).rglob(SPAN_LOG))
     if len(found) != 1:
         raise BenchError(f"{folder}: {len(found)} ring_span logs found, one expected")
@@ -85,7 +85,10 @@ def read_span(folder):
             raise BenchError(f"{found[0]}: unreadable figure in '{line}'") from None
         if not mhz > 0:
             raise BenchError(f"{found[0]}: frequency out of range in '{line}'")
-        settings[(r, 0, 0) if end == "min" else (r, BANDS - 1, CODES[1])] = mhz
+        setting = (r, 0, 0) if end == "min" else (r, BANDS - 1, CODES[1])
+        if setting in settings:
+            raise BenchError(f"{found[0]}: range {r}'s {end} setting given twice")
+        settings[setting] = mhz
     if len(settings) != 2 * RANGES:
         raise BenchError(f"{found[0]}: {len(settings)} of {2 * RANGES} range ends found")
     return settings
@@ -138,7 +141,7 @@ def temperature_fractions(base, hot, cold):
         for end, setting in (("low", (r, 0, 0)), ("high", (r, BANDS - 1, 1023))):
             for name, other in (("heat", hot), ("cool", cold)):
                 if setting not in base or setting not in other:
-                    raise BenchError(f"range {r} {end} setting missing from an osc run")
+                    raise BenchError(f"range {r} {end} setting missing from a run")
                 fractions[f"{name}_r{r}_{end}"] = other[setting] / base[setting] - 1.0
     return fractions
 

@@ -77,6 +77,8 @@ The table gives every row of the specification at every corner from one `.ci/run
 | integral_sign | at most 0 | 0 |  |  | +0 | `integral` | met |
 <!-- end of results table -->
 
+The `bb_jitter` and `ref_spur` rows read none because signoff records no value for a row when one corner prints none. In that run the `loop` bench printed `dj_pp_ps` 249.8 ps at tt and 11.8 ps at ff_cold, and `spur_dbc` -39.6 dBc at tt and -74.0 dBc at ff_cold; at ss_hot the decision never changed sign, so it printed neither.
+
 ### Sign-off time
 
 The `.ci/run` of 26758a6 on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 111 minutes 4 seconds of wall time and 837 CPU minutes (49944 s user, 276 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes and close to CI's limit of 120 (`ci-time` in `signoff/pending`). The run is bound by CPU: its 837 CPU minutes on eight cores need 105 minutes at full use, and the three loop benches alone take 512 of them. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
@@ -101,16 +103,16 @@ Total: 50136 CPU s in 36 bench runs
 
 ### Model faults
 
-`make model-faults` applies each planted model fault to a copy of the project and replays that copy's model against the transistor runs of one `loop` bench run. It ran once, on the `loop` block run at tt (`signoff sim signoff/wandl.toml loop --corner tt`, schematic), in 7 s:
+`make model-faults` applies each planted model fault to a copy of the project and replays that copy's model against the transistor runs of one `loop` bench run. It ran on the tt `loop` bench of the clean-clone `.ci/run` of 26758a6 (`make model-faults MODEL_STATE=` that run's `loop_state.json`, schematic), in 7 s:
 
 | Model | `agree_phase_pct` | `agree_step_pct` | Outcome |
 |---|---|---|---|
-| as it stands | 64.6 | 11.2 | misses model_agreement_phase |
-| `agree_beta` (proportional step four times too large) | 375.2 | 11.8 | not caught by a row the model meets |
-| `agree_lags` (every fitted lag at zero) | 64.1 | 13.4 | not caught by a row the model meets |
-| `agree_sign` (detector model reversed) | 183.6 | 11.2 | not caught by a row the model meets |
+| as it stands | 62.5 | 3.8 | misses model_agreement_phase |
+| `agree_beta` (proportional step four times too large) | 379.2 | 4.5 | not caught by a row the model meets |
+| `agree_lags` (every fitted lag at zero) | 62.1 | 13.4 | not caught by a row the model meets |
+| `agree_sign` (detector model reversed) | 183.9 | 3.8 | not caught by a row the model meets |
 
-The model as it stands already misses model_agreement_phase at tt, because both loops lose lock when the filter shorts open, so no fault counts as caught there (`model-faults` in `signoff/pending`). `agree_lags` stays within both rows.
+The model as it stands already misses model_agreement_phase at tt, because both loops lose lock when the filter shorts open, so no fault counts as caught there (`model-faults` in `signoff/pending`). `agree_lags` moves `agree_step_pct` from 3.8 to 13.4%, still inside model_agreement's 20%.
 
 ## Commands
 

@@ -74,7 +74,7 @@ The ring, DAC-glitch and detector rows above come from the sign-off run of commi
 
 The `loop` bench runs the whole transistor loop, with the logic in Icarus, beside the real-number model fitted at the same corner (see How the loop bench runs). The lock start begins 50 ps off against the pull-in with the filter shorts closed, and they open in its 14th cycle. The step of N from 20 to 19 starts in lock with the shorts closed and loads the table's entry of N = 19.
 
-The figures below come from one block run at tt (`signoff sim signoff/wandl.toml loop --corner tt`, schematic, transistor runs of 893 and 933 ns before they were shortened to about 853 and 917 ns). The README's results table gives every corner from the clean-clone `.ci/run`.
+The figures below come from the `loop` bench at tt in the clean-clone `.ci/run` of 26758a6 (schematic, transistor runs of 853 and 917 ns). The README's results table gives every corner from the same run.
 
 | Figure | Limit | tt |
 |---|---|---|
@@ -84,17 +84,17 @@ The figures below come from one block run at tt (`signoff sim signoff/wandl.toml
 | DAC step of the integral path: cycle, ring step, fitted step | within 20% of the fit | 6, +68.24 kHz, +67.17 kHz (1.016) |
 | Error before the shorts' opening (cycle 14) | | 4.7 ps |
 | Change of the error's slope at the opening | | -7.1 ps a cycle |
-| Largest detector phase error, last 20 of 40 cycles (`lock_typical`, `lock_corners`) | at most 50 ps | 281.4 ps (not met) |
-| Peak-to-peak time interval error from the first change of sign (`bb_jitter`) | at most 30 ps | 269.6 ps (not met) |
-| Spur at fref (`ref_spur`), fref/2, fref/4 | at most -30 dBc | -39.6, -33.7, -27.6 dBc |
-| Model against transistors over the lock start's first 40 cycles (`model_agreement_phase`) | at most 20% of 50 ps | 64.6% (not met) |
-| Model against transistors over the step's 40 cycles (`model_agreement`) | at most 20% of 50 MHz | 11.2% |
-| Step's largest phase error: model, transistors, difference | | 59.9, 183.1, 131.3 ps |
+| Largest detector phase error, last 20 of 40 cycles (`lock_typical`, `lock_corners`) | at most 50 ps | 261.7 ps (not met) |
+| Peak-to-peak time interval error from the first change of sign (`bb_jitter`) | at most 30 ps | 249.8 ps (not met) |
+| Spur at fref (`ref_spur`), fref/2, fref/4 | at most -30 dBc | -39.6, -33.6, -27.6 dBc |
+| Model against transistors over the lock start's first 40 cycles (`model_agreement_phase`) | at most 20% of 50 ps | 62.5% (not met) |
+| Model against transistors over the step's 40 cycles (`model_agreement`) | at most 20% of 50 MHz | 3.8% |
+| Step's largest phase error: model, transistors, difference | | 129.9, 183.1, 59.3 ps |
 | Entry of N = 19: band, code; last cycle of the step | | 22, 563; 949.869 MHz |
-| Every accumulator move its decision's way, lock start and step | | 39 and 40 moves |
-| CPU: search and fit, placement, compared runs, model fit, bench | at most 115 min a corner, 40 a run (plan) | 1235, 469, 5073, 1509, 8289 s (not met) |
+| Every accumulator move its decision's way, lock start and step | | 37 and 39 moves |
+| CPU: search and fit, placement, compared runs, model fit, bench | at most 115 min a corner, 40 a run (plan) | 1697, 313, 6729, 1602, 10347 s (not met) |
 
-The loop pulled the start in at about 2.5 ps a cycle, with the DAC's step in the sixth cycle. When the shorts opened, the ring ran 0.035% fast and the error grew by about 11 ps a cycle, against a proportional step of about 2 ps and an integral path of 1/32 code a decision, so every later decision was early and the lock was lost. This is the opening step of the replica's short (`replica-short-kick` in `signoff/pending`), whose repair is circuit work. The model follows the transistors within 1.0 ps up to the opening, and its step there is about 12% larger, so the difference grows with the lost lock. In the step the transistor loop lost 183 ps at the reload, in the cycle of the band switch, where the model lost 52 ps.
+The loop pulled the start in at about 2.5 ps a cycle, with the DAC's step in the sixth cycle. When the shorts opened, the error grew by about 11 ps a cycle, against a proportional step of about 2 ps and an integral path of 1/32 code a decision, so every later decision was early and the lock was lost. This is the opening step of the replica's short (`replica-short-kick` in `signoff/pending`), whose repair is circuit work. The model follows the transistors within 1.0 ps up to the opening, and its step there is about 12% larger, so the difference grows with the lost lock. In the step the transistor loop lost 184 ps at the reload, in the cycle of the band switch, where the model lost 128 ps.
 
 ![Lock start at tt](lock_tt.png)
 
@@ -178,7 +178,7 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `temperature_tt_n12`, `temperature_tt_n20`, `temperature_ss_hot_n12`, `temperature_ss_hot_n20`, `temperature_ff_cold_n12`, `temperature_ff_cold_n20` | the ring fitted at each corner (`tests/cases/ring_<corner>.args`, from `bench/logic/fit_ring.py` on osc block runs, schematic), a cold enable with the LMS on, then 27 to 125 C and on to -40 C at 1 C every 5000 cycles, each setting moving by its share of its range's change in the `ring_span` runs of the corner's process and passives at 1.8 V, 27, 125 and -40 C (the table above): locked with `lol` low at both ends, `oe` never low, divided frequency within 0.1% and phase within 50 ps at both ends | every case passes; ranges 0 (N = 12) and 2 (N = 20), 6 to 19 band changes on the way up and 13 to 22 on the way down, no cycle with `oe` low, phase error 3.0 ps at -40 C for N = 20 at ss_hot |
 | `calibrated_drift_tt` | the ring fitted at tt, a cold enable at the reset N of 20 with the LMS on and no write of N; 4% at held codes over 50 000 cycles toward the nearer DAC end, a jump of 6% that loses lock and the recalibration of N = 20, then 4% more the same way: each hop's landing (the ring at the applied setting without the proportional path) within the proportional step in use, locked with `lol` low, `oe` never low and `clk_out` within 0.1% over every window of 256 cycles through each drift | passes: one hop a drift, landing 0.023% and 0.014% off against a step of 0.059%, relocked 30 855 cycles after the loss |
 
-The rows above come from runs of the bench's Icarus image on the whole logic of this release (typical block models and fitted rings, so model figures; 38 cases, 1 failed check): the 31 cases on the typical models in one run (396 CPU s), the six temperature cases each in its own (`python3 bench/logic/run.py --temperature CORNER N`, 365 to 493 CPU s, the six at once), and the drift after a calibration in its own (`python3 bench/logic/run.py --calibrated tt`, 99 CPU s), with two to four simulations sharing the machine. The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
+The rows above come from runs of the bench's Icarus image on the whole logic of this release (typical block models and fitted rings, so model figures; 38 cases, 1 failed check): the 31 cases on the typical models in one run (396 CPU s), the six temperature cases each in its own (`python3 bench/logic/run.py --temperature CORNER N`, 365 to 493 CPU s, the six at once), and the drift after a calibration in its own (`python3 bench/logic/run.py --calibrated tt`, 99 CPU s); the typical cases and the drift after a calibration ran with two to four simulations sharing the machine. The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way against hand-worked values within 4 units and 0.1% of the offset, and the band tracking within 4 units: the base spacing from a slower and a faster entry, a hop up and a hop down with their boost, the move back to the middle at the change of sign, the spacing learned from a settled hop, and no hop past band 31.
 
