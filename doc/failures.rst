@@ -1087,6 +1087,7 @@ four simulations sharing the machine). This is not a repair: the
 minutes, and one with seven slots and only the model bench at a lower
 priority 109 minutes 36 seconds. The run is bound by its CPU time, of which
 the loop benches take 480 minutes, so it needs less simulation
-(``ci-time`` in ``signoff/pending``). A later ``.ci/run`` with the same loop
-and model benches took 111 minutes 4 seconds and 837 CPU minutes, the loop
-benches 512 of them, so the same run varies by about 5% on this machine.
+(``ci-time`` in ``signoff/pending``). Two later ``.ci/run`` runs with the same
+loop and model benches took 111 minutes 4 seconds (837 CPU minutes, the loop
+benches 512 of them) and 98 minutes 56 seconds (740, the loop benches 438),
+so the same run varies by about 13% on this machine.

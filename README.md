@@ -29,7 +29,7 @@ This release holds the whole loop logic in synthesisable SystemVerilog and a rea
 
 The table gives every row of the specification at every corner from one `.ci/run` on a clean clone (schematic netlists, ngspice 45, under signoff's settings). Margin is the worst corner's distance inside the limit in the row's unit, negative where the row is missed, and a row marked pending stands in `signoff/pending` with its reason and best figure.
 
-<!-- results table: written by tools/results.py from the .ci/run of 26758a6 on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
+<!-- results table: written by tools/results.py from the .ci/run of 09a6ea8 on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | osc_low | at most 600 MHz | 263.4 | 293.6 | 291.7 | +306.4 MHz | `osc` | met |
@@ -77,29 +77,29 @@ The table gives every row of the specification at every corner from one `.ci/run
 | integral_sign | at most 0 | 0 |  |  | +0 | `integral` | met |
 <!-- end of results table -->
 
-The `bb_jitter` and `ref_spur` rows read none because signoff records no value for a row when one corner prints none. In that run the `loop` bench printed `dj_pp_ps` 249.8 ps at tt and 11.8 ps at ff_cold, and `spur_dbc` -39.6 dBc at tt and -74.0 dBc at ff_cold; at ss_hot the decision never changed sign, so it printed neither.
+The `bb_jitter` and `ref_spur` rows read none because signoff records no value for a row when one corner prints none. In that run, as in that of 26758a6, the `loop` bench printed `dj_pp_ps` 249.8 ps at tt and 11.8 ps at ff_cold, and `spur_dbc` -39.6 dBc at tt and -74.0 dBc at ff_cold; at ss_hot the decision never changed sign, so it printed neither.
 
 ### Sign-off time
 
-The `.ci/run` of 26758a6 on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 111 minutes 4 seconds of wall time and 837 CPU minutes (49944 s user, 276 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes and close to CI's limit of 120 (`ci-time` in `signoff/pending`). The run is bound by CPU: its 837 CPU minutes on eight cores need 105 minutes at full use, and the three loop benches alone take 512 of them. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
+The `.ci/run` of 09a6ea8 on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 98 minutes 56 seconds of wall time and 740 CPU minutes (44165 s user, 263 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes (`ci-time` in `signoff/pending`). The run is bound by CPU: the three loop benches alone take 438 of its CPU minutes. The same benches took 111 minutes 4 seconds and 837 CPU minutes in the `.ci/run` of 26758a6, so one run's length varies by about 13% on this machine. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
 
 | Check | Bench | ff_cold | ss_hot | tt | Total |
 |---|---|---|---|---|---|
-| faults | integral |  |  | 137 | 137 |
-| spec | band_order | 181 | 149 | 146 | 476 |
-| spec | bbpd | 480 | 392 | 433 | 1305 |
-| spec | d2s | 78 | 68 | 77 | 224 |
-| spec | div | 540 | 471 | 518 | 1529 |
-| spec | idac_glitch | 80 | 78 | 70 | 228 |
-| spec | integral |  |  | 114 | 114 |
-| spec | logic |  |  | 2951 | 2951 |
-| spec | loop | 11061 | 9320 | 10347 | 30728 |
-| spec | model | 2272 | 1940 | 2874 | 7086 |
-| spec | osc | 2784 | 976 | 1182 | 4942 |
-| spec | ring_clamp | 54 | 48 | 44 | 146 |
-| spec | ring_gain | 22 | 20 | 23 | 64 |
-| spec | ring_replica | 78 | 65 | 63 | 206 |
-Total: 50136 CPU s in 36 bench runs
+| faults | integral |  |  | 86 | 86 |
+| spec | band_order | 154 | 137 | 145 | 436 |
+| spec | bbpd | 504 | 371 | 361 | 1236 |
+| spec | d2s | 75 | 68 | 69 | 212 |
+| spec | div | 667 | 635 | 576 | 1878 |
+| spec | idac_glitch | 58 | 50 | 54 | 161 |
+| spec | integral |  |  | 112 | 112 |
+| spec | logic |  |  | 2749 | 2749 |
+| spec | loop | 9362 | 8070 | 8818 | 26250 |
+| spec | model | 1800 | 1693 | 2347 | 5841 |
+| spec | osc | 2672 | 1054 | 1257 | 4983 |
+| spec | ring_clamp | 56 | 56 | 48 | 161 |
+| spec | ring_gain | 19 | 17 | 20 | 56 |
+| spec | ring_replica | 58 | 75 | 60 | 194 |
+Total: 44354 CPU s in 36 bench runs
 
 ### Model faults
 

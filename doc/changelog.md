@@ -10,7 +10,7 @@ The drift register's scale is made again whenever the N or the band in use chang
 
 The sign-off runs the loop bench's transistor chain ahead of the rest: the loop bench fits its model beside its search, fit and placement, the osc, model and logic benches run at a lower priority, CI runs six bench slots, and the ring model keeps the setting's frequency between the changes that move it. The `.ci/run` of the band tracking had not finished within CI's 120 minutes.
 
-The `.ci/run` of 26758a6 on a clean clone with an empty `HOME` took 111 minutes 4 seconds and 837 CPU minutes on eight cores and exited 0 with SIGNOFF OPEN; all 38 logic cases but `standby_wake` pass. The README's results table and Sign-off time give the figures (schematic).
+The `.ci/run` of 09a6ea8 on a clean clone with an empty `HOME` took 98 minutes 56 seconds and 740 CPU minutes on eight cores (that of 26758a6, with the same benches, 111 minutes 4 seconds and 837) and exited 0 with SIGNOFF OPEN; all 38 logic cases but `standby_wake` pass. The README's results table and Sign-off time give the figures (schematic).
 
 The `loop` bench runs the whole transistor loop at every corner beside the model fitted there: one band search, fit and placement, then the lock start (50 ps off against the pull-in, the integral path's DAC step, the filter shorts opening inside the run) and the step of N from 20 to 19 side by side while the model is fitted. It prints `agree_phase_pct` and `agree_step_pct`, so the `agree` bench has left the sign-off. Its planted model faults (`tests/faults/agree_*.patch`) are replayed by `make model-faults` against the transistor runs of one `loop` bench run at tt. The `integral_sign` row and fault move to the short `integral` bench. `make lock` and the `step` bench with `make step` are removed, since the loop bench runs the step. `osc` runs in three processes, `div` bisects its margin two points a step, `bbpd` and `d2s` use KLU, and every loop deck form sets `trtol=1`. Every command bench prints `bench_cpu_s`, and CI prints them by bench and corner (`tools/cpu_table.py`). The README's results table is written by `tools/results.py` from a sign-off run's `values.csv`.
 
