@@ -828,8 +828,8 @@ Findings of the review of the third release
 The sign-off and the loop bench of the release in progress were read and
 run by reviewers who had no part in them. The rows below are those that
 the single loop bench, the short integral bench, the cheaper benches and
-the logic bench's temperature cases answer, and the last row before Z3
-is a fault of the band hop found after the review. The circuit's part of X2 (a large filter capacitor on ``vbp``,
+the logic bench's temperature cases answer, and the last two rows before
+Z3 are faults found after the review, of the band hop and of the range. The circuit's part of X2 (a large filter capacitor on ``vbp``,
 shorted and opened while the ring is clamped) is not built in this
 release.
 
@@ -912,7 +912,7 @@ release.
        by band with learned spacings, and a rerun that locks clears the
        count.
      - ``ring_span`` at three temperatures at every process, the logic
-       bench's six temperature cases, ``tb_drift``.
+       bench's temperature cases, ``tb_drift``.
    * - Hop after calibration
      - major
      - After a calibration a hop carried a drift counted at the reset's
@@ -920,6 +920,11 @@ release.
        spacing, entry writes clear the register, and its scale follows
        the N and band in use.
      - The logic bench's ``calibrated_drift_tt`` case and ``tb_drift``.
+   * - Enable at an end
+     - major
+     - Calibrated at -40 or 125 C, or at ff, 1.89 V for N = 20, a part
+       loses lock across the range. Unrepaired: it needs circuit work.
+     - The logic bench's temperature cases, four failing.
    * - Z3
      - major
      - One preset served runs at two step controls. Every transistor run

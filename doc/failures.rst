@@ -1091,3 +1091,51 @@ the loop benches take 480 minutes, so it needs less simulation
 loop and model benches took 111 minutes 4 seconds (837 CPU minutes, the loop
 benches 512 of them) and 98 minutes 56 seconds (740, the loop benches 438),
 so the same run varies by about 13% on this machine.
+
+Clock lost after a calibration at an end of the temperature range
+------------------------------------------------------------------
+A part calibrated at -40 or 125 C, or at ff and 1.89 V for N = 20, loses
+its clock as the die crosses the temperature range. The sequencer picks, at
+the temperature of the calibration, the range with the most room on both
+sides of N, and the band tracking moves only inside that range. The ring at
+held settings speeds up with temperature, by 20 to 100% from -40 to 125 C at
+the ends of the ranges (``ring_span`` block runs at each process with its
+sign-off corner's supply and passives, schematic), so a part calibrated cold
+needs room below N for the rest of the range and one calibrated hot needs
+room above it, and the rule leaves neither. At ff and 1.89 V no range holds
+1000 MHz at both ends: range 1 starts at 1012.1 MHz at 125 C and range 0
+ends at 807.7 MHz at -40 C.
+
+The logic bench missed it. Its temperature cases calibrated every fitted
+ring at 27 C and moved it by the changes of ``ring_span`` runs at 1.8 V from
+27 C, also the rings fitted at 125 C (ss_hot) and -40 C (ff_cold). Each
+ring now takes its change from runs of its own process, supply and passives
+at -40, 27 and 125 C, and four cases enable it at its own end of the range.
+Around the ring of ss_hot enabled at 125 C, N = 12 (range 0) and N = 20
+(range 2) lost lock at 53.8 and -1.0 C on the way to -40 C, with ``oe`` low
+for 32 542 and 37 603 cycles while N was calibrated again. Around the ring
+of ff_cold, N = 20 lost lock at 95.9 C after an enable at -40 C (range 2,
+30 264 cycles), and after an enable at 27 C at 120.1 C in range 1 and again
+at 67.4 C on the way back down (31 229 and 28 303 cycles). The cases stay
+as failed checks of the ``logic_bench`` row.
+
+The repair is not made, and the design notes state where the band tracking
+holds. No choice of range at the calibration can make it. At ss, 1.71 V and
+125 C range 2 counts 695 to 1357 MHz, and at tt and 27 C 699 to 1380 MHz,
+so the two parts look alike to the sequencer; for N = 20 the first needs
+range 3, since range 2 ends at 872 MHz at -40 C, and the second must not
+take range 3, which starts at 1050 MHz at 125 C. A change of range in lock
+needs its landing within about 0.7%, as a band hop does, but the ratio of
+adjacent ranges at one setting moves with temperature: at tt and band 0,
+range 2 over range 1 is 1.228, 1.237 and 1.166 at -40, 27 and 125 C, and
+range 3 over range 2 is 1.445, 1.337 and 1.170. A landing from ratios
+counted at the calibration would miss by up to 6% and 23%. The remedy is
+circuit work: ranges wide enough to hold the whole change from any
+calibration temperature (the lowest setting moves up to 2.00 times from
+-40 to 125 C and the highest up to 1.56 times, so about three times from
+band 0 to band 31, against 1.7 to 3.0 now), a ring that moves much less
+with temperature at held settings, or a coarse step as fine as a band
+step, which the loop could hop in lock with a learned spacing. Both the
+tail current and the swing move: at tt, from -40 to 125 C, the tail
+current at code 0 in range 1 rises from 242 to 387 uA and the top of the
+swing falls from 0.65 to 0.48 V (the same runs).

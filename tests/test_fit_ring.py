@@ -51,21 +51,37 @@ def test_ring_arguments_recover_the_law(tmp_path):
 
 
 def test_temperature_fractions_by_range_end():
-    base = settings()
-    hot = settings(1.25, low_scale=1.40)
     cold = settings(0.80)
-    fractions = fit_ring.temperature_fractions(base, hot, cold)
-    assert fractions["heat_r1_high"] == pytest.approx(0.25)
-    assert fractions["heat_r1_low"] == pytest.approx(0.40)
-    assert fractions["cool_r3_low"] == pytest.approx(-0.20)
-    assert fractions["cool_r0_high"] == pytest.approx(-0.20)
+    room = settings()
+    hot = settings(1.25, low_scale=1.40)
+    fractions = fit_ring.temperature_fractions([cold, room, hot], 1)
+    assert fractions["hot_r1_high"] == pytest.approx(0.25)
+    assert fractions["hot_r1_low"] == pytest.approx(0.40)
+    assert fractions["cold_r3_low"] == pytest.approx(-0.20)
+    assert fractions["cold_r0_high"] == pytest.approx(-0.20)
+    assert fractions["room_r2_low"] == 0.0
+
+
+def test_temperature_fractions_from_a_fit_at_one_end():
+    cold = settings(0.80)
+    room = settings()
+    hot = settings(1.25, low_scale=1.40)
+    fractions = fit_ring.temperature_fractions([cold, room, hot], 2)
+    assert fractions["hot_r1_high"] == 0.0
+    assert fractions["room_r1_high"] == pytest.approx(1 / 1.25 - 1)
+    assert fractions["room_r1_low"] == pytest.approx(1 / 1.40 - 1)
+    assert fractions["cold_r1_high"] == pytest.approx(0.80 / 1.25 - 1)
+    # from the cold end the same runs give the changes the other way
+    upward = fit_ring.temperature_fractions([cold, room, hot], 0)
+    assert upward["hot_r1_high"] == pytest.approx(1.25 / 0.80 - 1)
+    assert upward["cold_r1_high"] == 0.0
 
 
 def test_a_range_missing_at_one_temperature_fails():
     cold = settings(0.8)
     del cold[(2, 31, 1023)]
     with pytest.raises(BenchError):
-        fit_ring.temperature_fractions(settings(), settings(1.2), cold)
+        fit_ring.temperature_fractions([cold, settings(), settings(1.2)], 1)
 
 
 def test_range_one_needs_every_band():
@@ -115,18 +131,18 @@ def test_span_gives_each_range_end(tmp_path):
 
 
 def test_span_fractions_follow_the_runs(tmp_path):
-    base = fit_ring.read_span(span_log(tmp_path / "base", ENDS))
+    room = fit_ring.read_span(span_log(tmp_path / "room", ENDS))
     hot = fit_ring.read_span(span_log(tmp_path / "hot", [(2 * low, 1.1 * high) for low, high in ENDS]))
     cold = fit_ring.read_span(span_log(tmp_path / "cold", [(0.5 * low, 0.9 * high) for low, high in ENDS]))
-    fractions = fit_ring.temperature_fractions(base, hot, cold)
-    assert fractions["heat_r2_low"] == pytest.approx(1.0, rel=1e-4)
-    assert fractions["heat_r2_high"] == pytest.approx(0.1, rel=1e-4)
-    assert fractions["cool_r2_low"] == pytest.approx(-0.5, rel=1e-4)
-    assert fractions["cool_r2_high"] == pytest.approx(-0.1, rel=1e-4)
+    fractions = fit_ring.temperature_fractions([cold, room, hot], 1)
+    assert fractions["hot_r2_low"] == pytest.approx(1.0, rel=1e-4)
+    assert fractions["hot_r2_high"] == pytest.approx(0.1, rel=1e-4)
+    assert fractions["cold_r2_low"] == pytest.approx(-0.5, rel=1e-4)
+    assert fractions["cold_r2_high"] == pytest.approx(-0.1, rel=1e-4)
     # the hot and cold runs swapped give the other signs
-    swapped = fit_ring.temperature_fractions(base, cold, hot)
-    assert swapped["heat_r2_low"] == pytest.approx(-0.5, rel=1e-4)
-    assert swapped["cool_r2_low"] == pytest.approx(1.0, rel=1e-4)
+    swapped = fit_ring.temperature_fractions([hot, room, cold], 1)
+    assert swapped["hot_r2_low"] == pytest.approx(-0.5, rel=1e-4)
+    assert swapped["cold_r2_low"] == pytest.approx(1.0, rel=1e-4)
 
 
 def test_span_missing_a_range_fails(tmp_path):
@@ -148,6 +164,31 @@ def test_span_missing_log_fails(tmp_path):
 
 def test_a_corner_without_its_span_fails(tmp_path):
     with pytest.raises(BenchError, match="no --span"):
-        fit_ring.main(["--corner", f"tt={tmp_path}", "--out", str(tmp_path)])
-    with pytest.raises(BenchError, match="BASE,HOT,COLD"):
-        fit_ring.main(["--corner", f"tt={tmp_path}", "--span", f"tt={tmp_path}", "--out", str(tmp_path)])
+        fit_ring.main(["--corner", f"tt={tmp_path},27", "--out", str(tmp_path)])
+    with pytest.raises(BenchError, match="COLD,ROOM,HOT"):
+        fit_ring.main(["--corner", f"tt={tmp_path},27", "--span", f"tt={tmp_path}", "--out", str(tmp_path)])
+
+
+@pytest.mark.parametrize("corner", ["tt={folder}", "tt={folder},30", "tt={folder},hot", "tt=,27"])
+def test_a_corner_without_its_temperature_fails(tmp_path, corner):
+    with pytest.raises(BenchError, match="CELSIUS"):
+        fit_ring.main(["--corner", corner.format(folder=tmp_path), "--span", f"tt={tmp_path},{tmp_path},{tmp_path}",
+                       "--out", str(tmp_path)])
+
+
+def test_the_fit_writes_its_temperature_and_changes(tmp_path):
+    osc = tmp_path / "osc" / "spec" / "osc" / "ss_hot"
+    osc.mkdir(parents=True)
+    write(osc / fit_ring.TABLE_NAME, settings())
+    cold = span_log(tmp_path / "cold", [(0.5 * low, 0.7 * high) for low, high in ENDS])
+    room = span_log(tmp_path / "room", [(0.8 * low, 0.9 * high) for low, high in ENDS])
+    hot = span_log(tmp_path / "hot", ENDS)
+    fit_ring.main(["--corner", f"ss_hot={tmp_path / 'osc'},125", "--span", f"ss_hot={cold},{room},{hot}",
+                   "--out", str(tmp_path)])
+    lines = (tmp_path / "ring_ss_hot.args").read_text().splitlines()
+    assert lines[0].startswith("# Generated by bench/logic/fit_ring.py")
+    values = dict(line[1:].split("=") for line in lines if line.startswith("+"))
+    assert values["fit_celsius"] == "125"
+    assert float(values["hot_r1_low"]) == 0.0
+    assert float(values["cold_r1_low"]) == pytest.approx(-0.5, abs=1e-4)
+    assert float(values["room_r3_high"]) == pytest.approx(-0.1, abs=1e-4)

@@ -85,9 +85,9 @@ def test_a_merged_run_without_its_counts_fails(text):
 
 
 def test_model_arguments_skip_comments(tmp_path, monkeypatch):
-    (tmp_path / "ring_tt.args").write_text("# generated\n+ring_f1=1168.1\n\n+heat_r1_low=-0.25\n")
+    (tmp_path / "ring_tt.args").write_text("# generated\n+ring_f1=1168.1\n\n+hot_r1_low=-0.25\n")
     monkeypatch.setattr(logic_run, "CASES", tmp_path)
-    assert logic_run.model_arguments("tt") == ["+ring_f1=1168.1", "+heat_r1_low=-0.25"]
+    assert logic_run.model_arguments("tt") == ["+ring_f1=1168.1", "+hot_r1_low=-0.25"]
 
 
 @pytest.mark.parametrize("text", ["", "# only a comment\n", "+ring_f1=fast\n", "ring_f1=1168\n", "+ring_f1 1168\n"])
@@ -104,7 +104,16 @@ def test_committed_model_arguments_read():
     for corner in logic_run.TEMPERATURE_CORNERS:
         arguments = logic_run.model_arguments(corner)
         assert "+ring_f1=" in " ".join(arguments)
-        assert sum(argument.startswith(("+heat_r", "+cool_r")) for argument in arguments) == 16
+        assert sum(argument.startswith(("+cold_r", "+room_r", "+hot_r")) for argument in arguments) == 24
+        assert sum(argument.startswith("+fit_celsius=") for argument in arguments) == 1
+
+
+def test_temperature_cases_name_their_enable():
+    assert logic_run.temperature_name("tt", 20, 27) == "temperature_tt_n20"
+    assert logic_run.temperature_name("ss_hot", 12, 125) == "temperature_ss_hot_n12_enabled_hot"
+    assert logic_run.temperature_name("ff_cold", 20, -40) == "temperature_ff_cold_n20_enabled_cold"
+    arguments = logic_run.temperature_plusargs("ss_hot", 12, 125)
+    assert arguments[:4] == ["+only=temperature", "+temperature_n=12", "+enable_celsius=125", "+model=ss_hot"]
 
 
 def test_calibrated_case_runs_on_a_fitted_ring():
@@ -114,7 +123,8 @@ def test_calibrated_case_runs_on_a_fitted_ring():
 
 
 @pytest.mark.parametrize("arguments", [["--calibrated", "nokit"], ["--calibrated"], ["--calibrated", "tt", "20"],
-                                       ["--temperature", "tt", "twenty"], ["--case"]])
+                                       ["--temperature", "tt", "twenty"], ["--temperature", "tt", "20", "30"],
+                                       ["--temperature", "tt", "20", "27", "1"], ["--case"]])
 def test_wrong_arguments_are_refused(arguments):
     with pytest.raises(BenchError):
         logic_run.main(arguments)

@@ -1,14 +1,16 @@
 // Temperature cases: the die warms and cools after a cold start
 
     // The ring's frequency at held codes moves with temperature as the
-    // ring_span runs of the corner's process at 1.8 V and -40, 27 and 125 C
-    // show at each range's lowest and highest setting (heat_r<range>_low and
-    // so on, from the fitted model's arguments). A setting between them
-    // takes the share of its range in log frequency, and each share is
-    // linear in temperature on either side of 27 C.
-    localparam real CAL_CELSIUS  = 27.0;
-    localparam real HOT_CELSIUS  = 125.0;
+    // ring_span runs of the fitted corner's process, supply and passives at
+    // -40, 27 and 125 C show at each range's lowest and highest setting
+    // (cold_r<range>_low, room_r<range>_high and so on, from the fitted
+    // model's arguments, each the change from the conditions of the fit,
+    // +fit_celsius). A setting between them takes the share of its range in
+    // log frequency, and each share is linear in temperature between those
+    // three points.
     localparam real COLD_CELSIUS = -40.0;
+    localparam real ROOM_CELSIUS = 27.0;
+    localparam real HOT_CELSIUS  = 125.0;
 
     // 1 C every 5000 reference cycles (10 C a millisecond) is slow against
     // a calibration of one N, and moves the ring at held codes by less than
@@ -18,31 +20,41 @@
     localparam int  TEMPERATURE_HOLD = 2000;
     localparam int  FREQUENCY_WINDOW = 256;
 
-    real heat_low [4], heat_high [4], cool_low [4], cool_high [4];
+    // Change of each range's ends at the three points: [point][range], with
+    // the points cold, room and hot
+    real end_low [3][4], end_high [3][4];
+    real fit_celsius;
 
     task automatic read_temperature();
         real value;
-        string names [4];
-        for (int r = 0; r < 4; r++) begin
-            names = '{$sformatf("heat_r%0d_low", r), $sformatf("heat_r%0d_high", r),
-                      $sformatf("cool_r%0d_low", r), $sformatf("cool_r%0d_high", r)};
-            for (int k = 0; k < 4; k++) begin
-                if (!$value$plusargs({names[k], "=%f"}, value))
-                    $fatal(1, "logic bench: the temperature case needs +%s", names[k]);
-                case (k)
-                    0:       heat_low[r]  = value;
-                    1:       heat_high[r] = value;
-                    2:       cool_low[r]  = value;
-                    default: cool_high[r] = value;
-                endcase
+        string points [3];
+        points = '{"cold", "room", "hot"};
+        if (!$value$plusargs("fit_celsius=%f", fit_celsius))
+            $fatal(1, "logic bench: the temperature case needs +fit_celsius");
+        if (fit_celsius != COLD_CELSIUS && fit_celsius != ROOM_CELSIUS && fit_celsius != HOT_CELSIUS)
+            $fatal(1, "logic bench: +fit_celsius=%0.1f is none of -40, 27 and 125", fit_celsius);
+        for (int k = 0; k < 3; k++)
+            for (int r = 0; r < 4; r++) begin
+                if (!$value$plusargs({$sformatf("%s_r%0d_low", points[k], r), "=%f"}, value))
+                    $fatal(1, "logic bench: the temperature case needs +%s_r%0d_low", points[k], r);
+                end_low[k][r] = value;
+                if (!$value$plusargs({$sformatf("%s_r%0d_high", points[k], r), "=%f"}, value))
+                    $fatal(1, "logic bench: the temperature case needs +%s_r%0d_high", points[k], r);
+                end_high[k][r] = value;
+                // The point of the fit is the ring itself
+                if (celsius_of(k) == fit_celsius && (end_low[k][r] != 0.0 || end_high[k][r] != 0.0))
+                    $fatal(1, "logic bench: range %0d changes at the fit's own %0.0f C", r, fit_celsius);
             end
-        end
     endtask
 
-    // The setting's share is worked out again only when the applied setting
-    // changes, since the case asks for it every cycle
+    function automatic real celsius_of(input int point);
+        return point == 0 ? COLD_CELSIUS : point == 1 ? ROOM_CELSIUS : HOT_CELSIUS;
+    endfunction
+
+    // The setting's change at each point is worked out again only when the
+    // applied setting changes, since the case asks for it every cycle
     int  share_range = -1, share_band = -1, share_code = -1;
-    real heat, cool;
+    real at_point [3];
 
     function automatic real fraction_at(input real celsius);
         real low, high, share;
@@ -50,15 +62,15 @@
             low   = ring_model.setting_mhz(range, 0, 0);
             high  = ring_model.setting_mhz(range, 31, 1023);
             share = $ln(ring_model.setting_mhz(range, band, code) / low) / $ln(high / low);
-            heat  = heat_low[range] + share * (heat_high[range] - heat_low[range]);
-            cool  = cool_low[range] + share * (cool_high[range] - cool_low[range]);
+            for (int k = 0; k < 3; k++)
+                at_point[k] = end_low[k][range] + share * (end_high[k][range] - end_low[k][range]);
             share_range = range;
             share_band  = band;
             share_code  = code;
         end
-        if (celsius >= CAL_CELSIUS)
-            return heat * (celsius - CAL_CELSIUS) / (HOT_CELSIUS - CAL_CELSIUS);
-        return cool * (CAL_CELSIUS - celsius) / (CAL_CELSIUS - COLD_CELSIUS);
+        if (celsius >= ROOM_CELSIUS)
+            return at_point[1] + (at_point[2] - at_point[1]) * (celsius - ROOM_CELSIUS) / (HOT_CELSIUS - ROOM_CELSIUS);
+        return at_point[1] + (at_point[0] - at_point[1]) * (ROOM_CELSIUS - celsius) / (ROOM_CELSIUS - COLD_CELSIUS);
     endfunction
 
     // Mean divided frequency over a window, against N x 50 MHz in percent
@@ -75,31 +87,49 @@
         error_pct = span_ns > 0.0 ? 100.0 * (counts * 1000.0 / span_ns / (n * FREF_MHZ) - 1.0) : 100.0;
     endtask
 
-    // Cold enable at N with the LMS on, then 27 to 125 C and on to -40 C.
-    // The temperature waits while oe is low, as a heating slow against a
-    // calibration would.
-    task automatic temperature_case(input string model, input int n);
-        int    cycles, oe_low, lol_set, unlocked, hops, leg_cycles;
+    // Cold enable at N with the LMS on at one temperature, then on to the
+    // other ends of the range: from 27 C to 125 C and on to -40 C, or from
+    // one end to the other. The temperature waits while oe is low, as a
+    // change slow against a calibration would.
+    task automatic temperature_case(input string model, input int n, input real enable_celsius);
+        int    cycles, oe_low, lol_set, unlocked, hops, leg_cycles, legs;
         int    band_seen, code_low, code_high;
-        real   celsius, goal, error_pct;
+        real   celsius, goal, error_pct, goals [2];
+        string end_name;
         logic [15:0] status;
-        begin_case($sformatf("temperature_%s_n%0d", model, n));
+        if (enable_celsius == ROOM_CELSIUS) begin
+            begin_case($sformatf("temperature_%s_n%0d", model, n));
+            goals = '{HOT_CELSIUS, COLD_CELSIUS};
+            legs  = 2;
+        end else if (enable_celsius == HOT_CELSIUS || enable_celsius == COLD_CELSIUS) begin
+            end_name = enable_celsius == HOT_CELSIUS ? "hot" : "cold";
+            begin_case($sformatf("temperature_%s_n%0d_enabled_%s", model, n, end_name));
+            goals = '{enable_celsius == HOT_CELSIUS ? COLD_CELSIUS : HOT_CELSIUS, 0.0};
+            legs  = 1;
+        end else
+            $fatal(1, "logic bench: an enable at %0.1f C is none of -40, 27 and 125", enable_celsius);
         reset_all();
+        celsius = enable_celsius;
+        set_frequency_drift(fraction_at(celsius));
         write(NDIV, 16'(n));
         write(CTRL, 16'h0005);
         cycles = 0;
         while (!dut.seq_locked && cycles < TEMPERATURE_CAL_LIMIT) begin
             @(posedge clk_ref);
             #1 cycles++;
+            set_frequency_drift(fraction_at(celsius));
         end
         read(STATUS, status);
-        $display("  locked %0d cycles after the enable in range %0d, band %0d, code %0d", cycles, range, band, code);
+        $display("  locked %0d cycles after the enable at %0.0f C in range %0d, band %0d, code %0d",
+                 cycles, celsius, range, band, code);
         check("cold start locked, cal_done", status[3:0] == 4'b0011, $sformatf("STATUS %h", status));
-        repeat (TEMPERATURE_HOLD) @(posedge clk_ref);
+        repeat (TEMPERATURE_HOLD) begin
+            @(posedge clk_ref);
+            #1 set_frequency_drift(fraction_at(celsius));
+        end
 
-        celsius = CAL_CELSIUS;
-        for (int leg = 0; leg < 2; leg++) begin
-            goal       = leg == 0 ? HOT_CELSIUS : COLD_CELSIUS;
+        for (int leg = 0; leg < legs; leg++) begin
+            goal       = goals[leg];
             oe_low     = 0;
             lol_set    = 0;
             unlocked   = 0;
@@ -151,7 +181,7 @@
             read(STATUS, status);
             check($sformatf("locked at %0.0f C, lol low", goal), celsius == goal && status[0] && !status[3],
                   $sformatf("STATUS %h at %0.1f C", status, celsius));
-            check($sformatf("oe never low from %0.0f C", leg == 0 ? CAL_CELSIUS : HOT_CELSIUS), oe_low == 0 && lol_set == 0,
+            check($sformatf("oe never low from %0.0f C", leg == 0 ? enable_celsius : goals[0]), oe_low == 0 && lol_set == 0,
                   $sformatf("%0d cycles low, %0d with lol", oe_low, lol_set));
             frequency_error(n, error_pct);
             check($sformatf("divided frequency within 0.1%% at %0.0f C", goal),

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Ring model arguments for the logic bench's temperature cases, from osc and ring_span bench runs.
 
-Each corner's ring comes from its osc run, and its change with temperature from
-ring_span runs of the same process and passives at 1.8 V and 27, 125 and -40 C
-(bench/logic/temperature.toml):
+Each corner's ring comes from its osc run at the corner's temperature, and its
+change with temperature from ring_span runs of the same process, supply and
+passives at -40, 27 and 125 C (bench/logic/temperature.toml), one of which is
+the osc run's own conditions:
 
-    python3 bench/logic/fit_ring.py --corner ss_hot=OSC_FOLDER \
-        --span ss_hot=SS_27_FOLDER,SS_HOT_18_FOLDER,SS_COLD_18_FOLDER
+    python3 bench/logic/fit_ring.py --corner ss_hot=OSC_FOLDER,125 \
+        --span ss_hot=SS_COLD_171_FOLDER,SS_27_171_FOLDER,SS_HOT_FOLDER
 """
 
 import argparse
@@ -25,8 +26,10 @@ RANGES = 4
 CODES = (0, 1023)
 MID_CODE = 512
 
-# The corner's process at 1.8 V, 27 C against 125 C and -40 C
-TEMPERATURE_NOTE = "{process} ring with the corner's passives at 1.8 V, 27 C against 125 C and -40 C, ring_span block runs (schematic)"
+# The points of the temperature range, each the change from the fit's own conditions
+POINTS = (("cold", -40), ("room", 27), ("hot", 125))
+TEMPERATURE_NOTE = ("{process} ring with the corner's supply and passives at -40, 27 and 125 C against its own {celsius} C, "
+                    "ring_span block runs (schematic)")
 
 # One figure line of the ring_span bench's output, as signoff keeps it in command.log
 SPAN_LINE = re.compile(r"^f(min|max)_r([0-3])_mhz = (\S+)$")
@@ -134,15 +137,17 @@ def ring_arguments(settings):
     return arguments
 
 
-def temperature_fractions(base, hot, cold):
-    """Change of each range's lowest and highest setting from 27 C to 125 C and to -40 C."""
+def temperature_fractions(runs, fit):
+    """Change of each range's lowest and highest setting from the run at the fit's temperature to each point.
+
+    runs holds the range ends at -40, 27 and 125 C in that order; fit is the index of the fit's own."""
     fractions = {}
-    for r in range(RANGES):
-        for end, setting in (("low", (r, 0, 0)), ("high", (r, BANDS - 1, 1023))):
-            for name, other in (("heat", hot), ("cool", cold)):
-                if setting not in base or setting not in other:
+    for point, (name, _) in enumerate(POINTS):
+        for r in range(RANGES):
+            for end, setting in (("low", (r, 0, 0)), ("high", (r, BANDS - 1, 1023))):
+                if setting not in runs[fit] or setting not in runs[point]:
                     raise BenchError(f"range {r} {end} setting missing from a run")
-                fractions[f"{name}_r{r}_{end}"] = other[setting] / base[setting] - 1.0
+                fractions[f"{name}_r{r}_{end}"] = runs[point][setting] / runs[fit][setting] - 1.0
     return fractions
 
 
@@ -156,10 +161,10 @@ def named(given, option):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", default=[], metavar="NAME=FOLDER",
-                        help="an osc bench run folder of one corner")
-    parser.add_argument("--span", action="append", default=[], metavar="NAME=BASE,HOT,COLD",
-                        help="ring_span run folders of that corner's process at 1.8 V and 27, 125 and -40 C")
+    parser.add_argument("--corner", action="append", default=[], metavar="NAME=FOLDER,CELSIUS",
+                        help="an osc bench run folder of one corner and that corner's temperature")
+    parser.add_argument("--span", action="append", default=[], metavar="NAME=COLD,ROOM,HOT",
+                        help="ring_span run folders of that corner's process, supply and passives at -40, 27 and 125 C")
     parser.add_argument("--out", default=str(ROOT / "tests" / "cases"))
     options = parser.parse_args(argv)
     if not options.corner:
@@ -168,24 +173,33 @@ def main(argv):
     for given in options.span:
         name, value = named(given, "--span")
         folders = value.split(",")
-        if len(folders) != 3:
-            raise BenchError(f"--span wants NAME=BASE,HOT,COLD, not '{given}'")
+        if len(folders) != len(POINTS):
+            raise BenchError(f"--span wants NAME=COLD,ROOM,HOT, not '{given}'")
         spans[name] = folders
-    corners = [named(given, "--corner") for given in options.corner]
-    missing = [name for name, _ in corners if name not in spans]
+    corners = []
+    for given in options.corner:
+        name, value = named(given, "--corner")
+        folder, _, celsius = value.rpartition(",")
+        fits = [index for index, (_, point) in enumerate(POINTS) if celsius == str(point)]
+        if not folder or len(fits) != 1:
+            raise BenchError(f"--corner wants NAME=FOLDER,CELSIUS with CELSIUS one of "
+                             f"{', '.join(str(point) for _, point in POINTS)}, not '{given}'")
+        corners.append((name, folder, fits[0]))
+    missing = [name for name, _, _ in corners if name not in spans]
     if missing:
         raise BenchError(f"no --span given for {', '.join(missing)}")
 
-    for name, folder in corners:
+    for name, folder, fit in corners:
         arguments = ring_arguments(read_settings(table_of(folder)))
-        base, hot, cold = (read_span(span) for span in spans[name])
-        fractions = temperature_fractions(base, hot, cold)
+        fractions = temperature_fractions([read_span(span) for span in spans[name]], fit)
         note(f"fit_ring: {name}: " + ", ".join(f"{key} {100 * value:+.2f}%" for key, value in fractions.items()))
         process = name.split("_")[0]
+        celsius = POINTS[fit][1]
         lines = [f"# Generated by bench/logic/fit_ring.py from the osc bench at {name} (schematic); do not edit",
-                 f"# Temperature fractions: {TEMPERATURE_NOTE.format(process=process)}, "
+                 f"# Temperature changes: {TEMPERATURE_NOTE.format(process=process, celsius=celsius)}, "
                  f"at each range's lowest and highest setting"]
         lines += [f"+{key}={value:.6g}" for key, value in arguments.items()]
+        lines += [f"+fit_celsius={celsius}"]
         lines += [f"+{key}={value:.5f}" for key, value in fractions.items()]
         target = Path(options.out) / f"ring_{name}.args"
         target.write_text("\n".join(lines) + "\n")

@@ -21,17 +21,20 @@ LOOP_SOURCES = RTL + MODELS + [BENCH / "crossing_monitor.sv", BENCH / "tb_logic.
 CASE_LINE = re.compile(r"^case (\w+): (pass|FAIL)$")
 SUMMARY = re.compile(r"^(failures|cases|reset_unknowns) = (\d+)$")
 
-# Temperature cases: the ring fitted at each corner, warmed and cooled after
-# a cold start at each N
+# Temperature cases: the ring fitted at each corner, enabled at 27 C or at
+# its own end of the temperature range, then taken to the other ends, at
+# each N
 CASES = ROOT / "tests" / "cases"
 TEMPERATURE_CORNERS = ("tt", "ss_hot", "ff_cold")
+TEMPERATURE_ENABLES = (("tt", 27), ("ss_hot", 27), ("ff_cold", 27), ("ss_hot", 125), ("ff_cold", -40))
 TEMPERATURE_N = (12, 20)
+ENABLED = {27: "", 125: "_enabled_hot", -40: "_enabled_cold"}
 
 # Drift in lock after a cold start, around the ring fitted at these corners
 CALIBRATED_CORNERS = ("tt",)
 
 # Icarus runs at once: the main bench and the temperature cases
-WORKERS = 3
+WORKERS = 4
 
 
 def parse_bench(text):
@@ -115,8 +118,13 @@ def model_arguments(corner):
     return arguments
 
 
-def temperature_plusargs(corner, n):
-    return ["+only=temperature", f"+temperature_n={n}", f"+model={corner}"] + model_arguments(corner)
+def temperature_name(corner, n, celsius):
+    return f"temperature_{corner}_n{n}{ENABLED[celsius]}"
+
+
+def temperature_plusargs(corner, n, celsius):
+    return (["+only=temperature", f"+temperature_n={n}", f"+enable_celsius={celsius}", f"+model={corner}"]
+            + model_arguments(corner))
 
 
 def calibrated_plusargs(corner):
@@ -148,13 +156,15 @@ def main(arguments):
         report_cpu()
 
     alone = arguments[:1] == ["--case"] and len(arguments) == 2
-    heated = arguments[:1] == ["--temperature"] and len(arguments) == 3
+    heated = arguments[:1] == ["--temperature"] and len(arguments) in (3, 4)
     drifted = arguments[:1] == ["--calibrated"] and len(arguments) == 2
     if arguments and not (alone or heated or drifted):
-        raise BenchError(f"usage: run.py [--case NAME | --temperature CORNER N | --calibrated CORNER], "
+        raise BenchError(f"usage: run.py [--case NAME | --temperature CORNER N [CELSIUS] | --calibrated CORNER], "
                          f"not {' '.join(arguments)}")
-    if heated and (arguments[1] not in TEMPERATURE_CORNERS or not arguments[2].isdigit()):
-        raise BenchError(f"--temperature wants one of {', '.join(TEMPERATURE_CORNERS)} and an N, "
+    if heated and (arguments[1] not in TEMPERATURE_CORNERS or not arguments[2].isdigit()
+                   or len(arguments) == 4 and arguments[3] not in [str(celsius) for celsius in ENABLED]):
+        raise BenchError(f"--temperature wants one of {', '.join(TEMPERATURE_CORNERS)}, an N and an enable at "
+                         f"{', '.join(str(celsius) for celsius in ENABLED)} C (27 unless given), "
                          f"not {' '.join(arguments[1:])}")
     if drifted and arguments[1] not in CALIBRATED_CORNERS:
         raise BenchError(f"--calibrated wants one of {', '.join(CALIBRATED_CORNERS)}, not {arguments[1]}")
@@ -165,13 +175,15 @@ def main(arguments):
         text = run_image(image, folder / "tb_logic.log", [f"+only={arguments[1]}"])
     elif heated:
         corner, n = arguments[1], int(arguments[2])
-        text = run_image(image, folder / f"temperature_{corner}_n{n}.log", temperature_plusargs(corner, n))
+        celsius = int(arguments[3]) if len(arguments) == 4 else 27
+        text = run_image(image, folder / f"{temperature_name(corner, n, celsius)}.log",
+                         temperature_plusargs(corner, n, celsius))
     elif drifted:
         text = run_image(image, folder / f"calibrated_drift_{arguments[1]}.log", calibrated_plusargs(arguments[1]))
     else:
         runs = [(folder / "tb_logic.log", [])]
-        runs += [(folder / f"temperature_{corner}_n{n}.log", temperature_plusargs(corner, n))
-                 for corner in TEMPERATURE_CORNERS for n in TEMPERATURE_N]
+        runs += [(folder / f"{temperature_name(corner, n, celsius)}.log", temperature_plusargs(corner, n, celsius))
+                 for corner, celsius in TEMPERATURE_ENABLES for n in TEMPERATURE_N]
         runs += [(folder / f"calibrated_drift_{corner}.log", calibrated_plusargs(corner))
                  for corner in CALIBRATED_CORNERS]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -184,8 +196,9 @@ def main(arguments):
 
     # One case as a test of its own: exit 1 if it failed or did not run
     if alone or heated or drifted:
-        wanted = (arguments[1] if alone else f"temperature_{arguments[1]}_n{arguments[2]}" if heated
-                  else f"calibrated_drift_{arguments[1]}")
+        wanted = (arguments[1] if alone
+                  else temperature_name(arguments[1], int(arguments[2]), int(arguments[3]) if len(arguments) == 4 else 27)
+                  if heated else f"calibrated_drift_{arguments[1]}")
         if not re.search(rf"^case {re.escape(wanted)}: (pass|FAIL)$", text, re.M):
             raise BenchError(f"case {wanted} did not run")
         if wanted in failed:

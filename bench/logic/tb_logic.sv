@@ -461,6 +461,7 @@ module tb_logic;
     `include "cases_calibrated.svh"
 
     int    temperature_n;
+    real   enable_celsius;
     string model_name;
 
     initial begin
@@ -472,10 +473,11 @@ module tb_logic;
                 lms_learns_case();
             else if (only_case == "temperature") begin
                 if (!$value$plusargs("temperature_n=%d", temperature_n)
+                        || !$value$plusargs("enable_celsius=%f", enable_celsius)
                         || !$value$plusargs("model=%s", model_name))
-                    $fatal(1, "logic bench: the temperature case needs +temperature_n and +model");
+                    $fatal(1, "logic bench: the temperature case needs +temperature_n, +enable_celsius and +model");
                 read_temperature();
-                temperature_case(model_name, temperature_n);
+                temperature_case(model_name, temperature_n, enable_celsius);
             end else if (only_case == "calibrated_drift") begin
                 if (!$value$plusargs("model=%s", model_name))
                     $fatal(1, "logic bench: the calibrated drift case needs +model");

@@ -14,13 +14,17 @@ at a crossing with
 signoff sim bench/crossings/crossings.toml ring_span --corner ss_cold
 ```
 
-and at each process's ends of the temperature range at 1.8 V (corners `tt_hot`, `tt_cold`, `ss_27`, `ss_hot_18`, `ss_cold_18`, `ff_27`, `ff_hot_18` and `ff_cold_18`, beside `tt` of the sign-off) with
+and at each process at -40, 27 and 125 C with
 
 ```
-signoff sim bench/logic/temperature.toml ring_span --corner ss_27,ss_hot_18,ss_cold_18 -j 3
+signoff sim bench/logic/temperature.toml ring_span --corner ss_cold_171,ss_27_171,ss_hot -j 3
 ```
 
-`bench/logic/fit_ring.py` takes each range's change from those runs for the logic bench's temperature cases.
+The corners of `bench/logic/temperature.toml` are `tt_cold` and `tt_hot` at 1.8 V beside `tt`; `ss_cold_171` and `ss_27_171` at 1.71 V beside `ss_hot`, and `ff_27_189` and `ff_hot_189` at 1.89 V beside `ff_cold`, each with its process's corner passives; and `ss_cold_18`, `ss_27`, `ss_hot_18`, `ff_cold_18`, `ff_27` and `ff_hot_18` at 1.8 V. `bench/logic/fit_ring.py` takes each fitted ring's change from the three runs of its own process, supply and passives for the logic bench's temperature cases:
+
+```
+python3 bench/logic/fit_ring.py --corner ss_hot=OSC_FOLDER,125 --span ss_hot=SS_COLD_171_FOLDER,SS_27_171_FOLDER,SS_HOT_FOLDER
+```
 
 ## Benches
 
