@@ -29,7 +29,7 @@ This release holds the whole loop logic in synthesisable SystemVerilog and a rea
 
 The table gives every row of the specification at every corner from one `.ci/run` on a clean clone (schematic netlists, ngspice 45, under signoff's settings). Margin is the worst corner's distance inside the limit in the row's unit, negative where the row is missed, and a row marked pending stands in `signoff/pending` with its reason and best figure.
 
-<!-- results table: written by tools/results.py from the .ci/run of 09a6ea8 on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
+<!-- results table: written by tools/results.py from the .ci/run of c66f140 on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | osc_low | at most 600 MHz | 263.4 | 293.6 | 291.7 | +306.4 MHz | `osc` | met |
@@ -52,8 +52,8 @@ The table gives every row of the specification at every corner from one `.ci/run
 | random_jitter_stretch | at most 9 ps | 4.878 |  |  | +4.122 ps | `model` | stretch |
 | model_agreement | at most 20 % | 3.798 | 95.39 | 3.504 | -75.39 % | `loop` | pending |
 | model_agreement_phase | at most 20 % | 62.47 | 9.803 | 18.91 | -42.47 % | `loop` | pending |
-| logic_bench | at most 0 | 1 |  |  | -1 | `logic` | pending |
-| logic_cases | at least 8 | 38 |  |  | +30 | `logic` | met |
+| logic_bench | at most 0 | 6 |  |  | -6 | `logic` | pending |
+| logic_cases | at least 8 | 42 |  |  | +34 | `logic` | met |
 | logic_reset | at most 0 | 0 |  |  | +0 | `logic` | met |
 | flow_setup_slow | at least 0 ns | none |  |  |  | `flow` | pending |
 | flow_hold_slow | at least 0 ns | none |  |  |  | `flow` | pending |
@@ -77,29 +77,29 @@ The table gives every row of the specification at every corner from one `.ci/run
 | integral_sign | at most 0 | 0 |  |  | +0 | `integral` | met |
 <!-- end of results table -->
 
-The `bb_jitter` and `ref_spur` rows read none because signoff records no value for a row when one corner prints none. In that run, as in that of 26758a6, the `loop` bench printed `dj_pp_ps` 249.8 ps at tt and 11.8 ps at ff_cold, and `spur_dbc` -39.6 dBc at tt and -74.0 dBc at ff_cold; at ss_hot the decision never changed sign, so it printed neither.
+The `bb_jitter` and `ref_spur` rows read none because signoff records no value for a row when one corner prints none. In that run, as in those of 09a6ea8 and 26758a6, the `loop` bench printed `dj_pp_ps` 249.8 ps at tt and 11.8 ps at ff_cold, and `spur_dbc` -39.6 dBc at tt and -74.0 dBc at ff_cold; at ss_hot the decision never changed sign, so it printed neither.
 
 ### Sign-off time
 
-The `.ci/run` of 09a6ea8 on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 98 minutes 56 seconds of wall time and 740 CPU minutes (44165 s user, 263 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes (`ci-time` in `signoff/pending`). The run is bound by CPU: the three loop benches alone take 438 of its CPU minutes. The same benches took 111 minutes 4 seconds and 837 CPU minutes in the `.ci/run` of 26758a6, so one run's length varies by about 13% on this machine. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
+The `.ci/run` of c66f140 on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 87 minutes 3 seconds of wall time and 656 CPU minutes (39112 s user, 223 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes (`ci-time` in `signoff/pending`). The run is bound by CPU: the three loop benches alone take 371 of its CPU minutes. The same loop benches took 438 and 512 CPU minutes and the runs 98 minutes 56 seconds and 111 minutes 4 seconds in the `.ci/run` of 09a6ea8 and 26758a6, so one run's length varies by up to 28% on this machine. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
 
 | Check | Bench | ff_cold | ss_hot | tt | Total |
 |---|---|---|---|---|---|
-| faults | integral |  |  | 86 | 86 |
-| spec | band_order | 154 | 137 | 145 | 436 |
-| spec | bbpd | 504 | 371 | 361 | 1236 |
-| spec | d2s | 75 | 68 | 69 | 212 |
-| spec | div | 667 | 635 | 576 | 1878 |
-| spec | idac_glitch | 58 | 50 | 54 | 161 |
-| spec | integral |  |  | 112 | 112 |
-| spec | logic |  |  | 2749 | 2749 |
-| spec | loop | 9362 | 8070 | 8818 | 26250 |
-| spec | model | 1800 | 1693 | 2347 | 5841 |
-| spec | osc | 2672 | 1054 | 1257 | 4983 |
-| spec | ring_clamp | 56 | 56 | 48 | 161 |
-| spec | ring_gain | 19 | 17 | 20 | 56 |
-| spec | ring_replica | 58 | 75 | 60 | 194 |
-Total: 44354 CPU s in 36 bench runs
+| faults | integral |  |  | 108 | 108 |
+| spec | band_order | 146 | 146 | 144 | 436 |
+| spec | bbpd | 458 | 359 | 358 | 1175 |
+| spec | d2s | 67 | 76 | 70 | 212 |
+| spec | div | 377 | 342 | 347 | 1066 |
+| spec | idac_glitch | 57 | 48 | 62 | 167 |
+| spec | integral |  |  | 84 | 84 |
+| spec | logic |  |  | 3714 | 3714 |
+| spec | loop | 8215 | 6631 | 7411 | 22257 |
+| spec | model | 2077 | 1599 | 2468 | 6145 |
+| spec | osc | 1990 | 673 | 815 | 3478 |
+| spec | ring_clamp | 54 | 47 | 52 | 152 |
+| spec | ring_gain | 24 | 17 | 16 | 56 |
+| spec | ring_replica | 67 | 82 | 72 | 222 |
+Total: 39271 CPU s in 36 bench runs
 
 ### Model faults
 
