@@ -1138,4 +1138,7 @@ with temperature at held settings, or a coarse step as fine as a band
 step, which the loop could hop in lock with a learned spacing. Both the
 tail current and the swing move: at tt, from -40 to 125 C, the tail
 current at code 0 in range 1 rises from 242 to 387 uA and the top of the
-swing falls from 0.65 to 0.48 V (the same runs).
+swing falls from 0.65 to 0.48 V (the same runs). A first attempt on a copy
+of the bias, with resistors whose resistance rises with temperature, cut
+the change to -1 to 55% but moved every range 21 to 29% faster at tt and
+was not kept (Attempts, Temperature range, attempt 1).

@@ -166,7 +166,7 @@ Every ngspice run goes through `signoff sim`, so it has the same settings as CI'
 - `doc/changelog.md` records the earlier releases and CI runs.
 - `doc/design_review.rst` holds the review findings, each with the test or run that covers it.
 - `doc/failures.rst` gives the design failures with their cause and fix.
-- `doc/attempts/` holds the records of attempts at a missed row.
+- `doc/attempts/` holds the records of attempts at a missed row or an open fault.
 
 ## Open items
 
