@@ -204,11 +204,12 @@ module wandl_sequencer (
     // Pick for each N the range with the most room on both sides of it,
     // where the smaller of high / target and target / low is largest. The
     // ring moves by 0.1 to 0.4% a degree at held codes, so that room is what
-    // the band tracking can follow as the part warms or cools. It holds N
-    // from -40 to 125 C for a part calibrated near 27 C at 1.8 V or at ss and
-    // 1.71 V, not for one calibrated at either end of that range or at ff
-    // and 1.89 V for N = 20, which loses lock on the way and is calibrated
-    // again. The counts are taken over 256 cycles at N = 16, so a setting
+    // the band tracking can follow as the part warms or cools. In the logic
+    // bench's temperature cases it holds N from -40 to 125 C for a part
+    // calibrated at 27 C at tt and 1.8 V or at ss and 1.71 V, and at ff and
+    // 1.89 V for N = 12, not for one calibrated at either end of that range
+    // or at ff and 1.89 V for N = 20, which loses lock on the way and is
+    // calibrated again. The counts are taken over 256 cycles at N = 16, so a setting
     // reaches N x 50 MHz where its count passes 16 N.
     function automatic logic reaches(input logic [1:0] r, input logic [4:0] n);
         return probe_low_count[r] <= {n, 4'd0} && probe_high_count[r] >= {n, 4'd0};

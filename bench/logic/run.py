@@ -166,6 +166,7 @@ def main(arguments):
         raise BenchError(f"--temperature wants one of {', '.join(TEMPERATURE_CORNERS)}, an N and an enable at "
                          f"{', '.join(str(celsius) for celsius in ENABLED)} C (27 unless given), "
                          f"not {' '.join(arguments[1:])}")
+    celsius = int(arguments[3]) if heated and len(arguments) == 4 else 27
     if drifted and arguments[1] not in CALIBRATED_CORNERS:
         raise BenchError(f"--calibrated wants one of {', '.join(CALIBRATED_CORNERS)}, not {arguments[1]}")
 
@@ -175,7 +176,6 @@ def main(arguments):
         text = run_image(image, folder / "tb_logic.log", [f"+only={arguments[1]}"])
     elif heated:
         corner, n = arguments[1], int(arguments[2])
-        celsius = int(arguments[3]) if len(arguments) == 4 else 27
         text = run_image(image, folder / f"{temperature_name(corner, n, celsius)}.log",
                          temperature_plusargs(corner, n, celsius))
     elif drifted:
@@ -196,9 +196,8 @@ def main(arguments):
 
     # One case as a test of its own: exit 1 if it failed or did not run
     if alone or heated or drifted:
-        wanted = (arguments[1] if alone
-                  else temperature_name(arguments[1], int(arguments[2]), int(arguments[3]) if len(arguments) == 4 else 27)
-                  if heated else f"calibrated_drift_{arguments[1]}")
+        wanted = (arguments[1] if alone else temperature_name(arguments[1], int(arguments[2]), celsius) if heated
+                  else f"calibrated_drift_{arguments[1]}")
         if not re.search(rf"^case {re.escape(wanted)}: (pass|FAIL)$", text, re.M):
             raise BenchError(f"case {wanted} did not run")
         if wanted in failed:

@@ -6,7 +6,7 @@ Entries are newest first. Every figure comes from the schematic netlists in ngsp
 
 A part calibrated at -40 or 125 C, or at ff and 1.89 V for N = 20, loses its clock as the die crosses the temperature range, and this release does not repair it (`temperature-range-hold` in `signoff/pending`). The logic bench's temperature cases take each fitted ring's change from `ring_span` runs of its own process, supply and passives at -40, 27 and 125 C, and four more cases enable the rings of ss_hot and ff_cold at their own temperatures: three of those and `temperature_ff_cold_n20` (27 C at 1.89 V) fail. The design notes say for which parts the band tracking holds N across the range. The `.ci/run` of c66f140 on a clean clone with an empty `HOME` took 87 minutes 3 seconds and 656 CPU minutes on eight cores and exited 0 with SIGNOFF OPEN; the README's results table and Sign-off time give its figures (schematic).
 
-A part calibrated near 27 C at 1.8 V keeps its clock while the die warms or cools. The band tracking hops band by band near the DAC ends with a spacing learned from every settled hop and scaled by the kind of band step, boosts both paths after a hop and puts the code back to the middle at the first change of sign; each N takes the range with the most room on both sides; calibration stores a measured band spacing in the table's slot 3; a rerun that locks clears the count of reruns; and every entry write clears the drift register. The logic bench's temperature cases at 27 C pass around the rings fitted at tt and ss_hot.
+A part calibrated at 27 C at tt and 1.8 V keeps its clock while the die warms or cools. The band tracking hops band by band near the DAC ends with a spacing learned from every settled hop and scaled by the kind of band step, boosts both paths after a hop and puts the code back to the middle at the first change of sign; each N takes the range with the most room on both sides; calibration stores a measured band spacing in the table's slot 3; a rerun that locks clears the count of reruns; and every entry write clears the drift register. The logic bench's temperature cases at 27 C pass around the rings fitted at tt and ss_hot.
 
 The drift register's scale is made again whenever the N or the band in use changes, so moves after a calibration count at the calibrated band. The logic bench's `calibrated_drift_tt` case drifts the tt fitted ring 4% in lock after a cold start with no write of N, through a hop, and again after a recalibration: both hops land within the proportional step, and `oe` stays high.
 

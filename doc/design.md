@@ -106,7 +106,7 @@ The logic's settings cross into the divided clock as one bundle with a toggle ha
 
 The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. The register's scale, 2^26 / (N w), is made again whenever the N or the band in use changes, at a step, a hop, a write of BAND or a band that the sequencer sets, so the moves after a calibration count at the band that it chose. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour entry on that side instead, if it is valid and one band away.
 
-While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools, inside the range that calibration picked: the ring at held codes moves by 0.1 to 0.4% a degree, several band steps over the temperature range. It holds for a part calibrated near 27 C at tt and 1.8 V or at ss and 1.71 V, and at ff and 1.89 V for N = 12 (the temperature cases below); at ss and ff and 1.8 V the range ends below leave N inside the range (not run in the logic). A part calibrated at -40 or 125 C, or at ff and 1.89 V for N = 20, loses lock as the die crosses the range, with `oe` low while N is calibrated again. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 12% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
+While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools, inside the range that calibration picked: the ring at held codes moves by 0.1 to 0.4% a degree, several band steps over the temperature range. It holds for a part calibrated at 27 C at tt and 1.8 V or at ss and 1.71 V, and at ff and 1.89 V for N = 12 (the temperature cases below); at ss and ff and 1.8 V the range ends below leave N inside the range (not run in the logic). A part calibrated at -40 or 125 C, or at ff and 1.89 V for N = 20, loses lock as the die crosses the range, with `oe` low while N is calibrated again. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 12% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
 
 The ring at a fixed setting moves with temperature as below: each range's lowest setting (band 0, code 0) to its highest (band 31, code 1023) in MHz, from `ring_span` block runs at each process with its corner passives, at 1.8 V and at the supply of its sign-off corner (`bench/logic/temperature.toml`, schematic). The logic bench's temperature cases take each fitted ring's change from the runs of its own process, supply and passives. For a part calibrated at 27 C, the range with the most room there keeps N inside it at -40 and 125 C at every process at 1.8 V (ranges 0 and 2 for N = 12 and 20 at tt, 1 and 3 at ss, 0 and 1 at ff), by as little as 0.24% above range 1's lowest setting at ff, 125 C for N = 20 and 1.0% above it at ss, 125 C for N = 12, and at ss and 1.71 V (ranges 1 and 3, 2.8% above range 1's lowest setting at 125 C for N = 12). At ff and 1.89 V no range holds 1000 MHz at both ends: range 1 starts at 1012.1 MHz at 125 C and range 0 ends at 807.7 MHz at -40 C. A part calibrated at an end of the temperature range needs room on one side of N that the rule does not leave: at ss, 1.71 V and 125 C, N = 20 takes range 2, which ends at 872.3 MHz at -40 C, and at tt and -40 C the rule picks range 3 for N = 20, which starts at 1049.8 MHz at 125 C (worked from these ends, not run in the logic).
 
