@@ -920,11 +920,12 @@ release.
        spacing, entry writes clear the register, and its scale follows
        the N and band in use.
      - The logic bench's ``calibrated_drift_tt`` case and ``tb_drift``.
-   * - Enable at an end
+   * - Across the range
      - major
-     - Calibrated at -40 or 125 C, or at ff, 1.89 V for N = 20, a part
-       loses lock across the range. Unrepaired: it needs circuit work.
-     - The logic bench's temperature cases, four failing.
+     - A part loses lock as the die crosses -40 to 125 C: N = 13 to 15 at
+       tt, 16 to 20 at ff, most N calibrated at an end. Unrepaired after
+       three attempts: the ring moves more than its ranges overlap.
+     - The logic bench's temperature and range-hold cases, failing.
    * - Z3
      - major
      - One preset served runs at two step controls. Every transistor run

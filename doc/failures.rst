@@ -1092,10 +1092,12 @@ loop and model benches took 111 minutes 4 seconds (837 CPU minutes, the loop
 benches 512 of them) and 98 minutes 56 seconds (740, the loop benches 438),
 so the same run varies by about 13% on this machine.
 
-Clock lost after a calibration at an end of the temperature range
-------------------------------------------------------------------
-A part calibrated at -40 or 125 C, or at ff and 1.89 V for N = 20, loses
-its clock as the die crosses the temperature range. The sequencer picks, at
+Clock lost as the die crosses the temperature range
+---------------------------------------------------
+A part loses its clock as the die crosses the temperature range: N = 13 to
+15 at tt, N = 16 to 20 at ff (which of them depends on the supply), N = 18
+at ss and 1.8 V, and most N of a part calibrated at -40 or 125 C. The
+sequencer picks, at
 the temperature of the calibration, the range with the most room on both
 sides of N, and the band tracking moves only inside that range. The ring at
 held settings speeds up with temperature, by 20 to 100% from -40 to 125 C at
@@ -1142,3 +1144,26 @@ swing falls from 0.65 to 0.48 V (the same runs). A first attempt on a copy
 of the bias, with resistors whose resistance rises with temperature, cut
 the change to -1 to 55% but moved every range 21 to 29% faster at tt and
 was not kept (Attempts, Temperature range, attempt 1).
+
+The logic bench still missed the gaps between the ranges, because its
+temperature cases used N = 12 and N = 20 alone, which at tt and 1.8 V sit
+inside ranges that hold them from -40 to 125 C. The ends of the table
+above leave no range for 648 to 769 MHz at tt, 793 to 997 MHz at ff and
+1.8 V and 808 to 1012 MHz at ff and 1.89 V. Two temperature cases at those
+N now fail: around the ring fitted at tt, N = 14 (range 1) reached code 0
+in band 0 at 92.0 C and lost lock for 32 722 cycles, and around that of
+ff_cold carried to 1.8 V, N = 18 (range 1) at 82.1 C for 30 582 cycles;
+both lost it again on the way down. The ``range_hold`` cases check the
+sequencer's pick at -40, 27 and 125 C for every N against the ``ring_span``
+ends of each process at its sign-off supply and at 1.8 V, with no
+simulation, and fail 70 of 135 checks. Attempt 2 kept the diffusion
+resistor of attempt 1 at a length that restores the tail current at 27 C:
+the ranges land on those of this release at tt and 27 C, the tail's rise
+from -40 to 125 C falls from 60 to 23%, and the range-hold check fails 25
+checks (Attempts, Temperature range, attempt 2). The fall of the load's
+swing is left, so at ff no range spans N = 17 at 1.89 V from -40 to 125 C.
+Attempt 3 kept that bias and placed the ranges again for its ends: 11
+checks fail, nine of them a calibration at -40 C that picks the higher of
+two ranges (Attempts, Temperature range, attempt 3). The fault stays open
+after three attempts; the next steps are a load whose swing holds over
+temperature, or bands that span more.

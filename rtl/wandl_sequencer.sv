@@ -203,14 +203,15 @@ module wandl_sequencer (
 
     // Pick for each N the range with the most room on both sides of it,
     // where the smaller of high / target and target / low is largest. The
-    // ring moves by 0.1 to 0.4% a degree at held codes, so that room is what
-    // the band tracking can follow as the part warms or cools. In the logic
-    // bench's temperature cases it holds N from -40 to 125 C for a part
-    // calibrated at 27 C at tt and 1.8 V or at ss and 1.71 V, and at ff and
-    // 1.89 V for N = 12, not for one calibrated at either end of that range
-    // or at ff and 1.89 V for N = 20, which loses lock on the way and is
-    // calibrated again. The counts are taken over 256 cycles at N = 16, so a setting
-    // reaches N x 50 MHz where its count passes 16 N.
+    // ring moves by 0.1 to 0.4% a degree at held codes and the band tracking
+    // follows it inside this range only, so N is kept from -40 to 125 C
+    // where the range spans it at both ends. A part calibrated at 27 C keeps
+    // N = 12 and 16 to 20 at tt and 1.8 V; N = 13 to 15 at tt, N = 16 to 20
+    // at ff (which of them depends on the supply), N = 18 at ss and 1.8 V,
+    // and most N of a part calibrated at -40 or 125 C can lose lock as the
+    // die crosses the range and are calibrated again with oe low. The counts
+    // are taken over 256 cycles at N = 16, so a setting reaches N x 50 MHz
+    // where its count passes 16 N.
     function automatic logic reaches(input logic [1:0] r, input logic [4:0] n);
         return probe_low_count[r] <= {n, 4'd0} && probe_high_count[r] >= {n, 4'd0};
     endfunction

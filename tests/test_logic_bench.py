@@ -116,6 +116,22 @@ def test_temperature_cases_name_their_enable():
     assert arguments[:4] == ["+only=temperature", "+temperature_n=12", "+enable_celsius=125", "+model=ss_hot"]
 
 
+def test_temperature_cases_cover_the_gaps_between_ranges():
+    cases = logic_run.TEMPERATURE_CASES
+    assert ("tt", 27, 14) in cases and ("ff_18", 27, 18) in cases
+    assert all((corner, celsius, n) in cases for corner, celsius in
+               (("tt", 27), ("ss_hot", 27), ("ff_cold", 27), ("ss_hot", 125), ("ff_cold", -40)) for n in (12, 20))
+    assert len(set(cases)) == len(cases) == 12
+    assert "+carried=1" in logic_run.model_arguments("ff_18")
+
+
+def test_range_hold_merges_into_the_bench_log():
+    hold = logic_run.range_hold.report(logic_run.range_hold.read_ends())
+    failures, cases, failed = logic_run.parse_bench(logic_run.merge([LOG, hold]))
+    assert cases == 3 + len(logic_run.range_hold.CONDITIONS)
+    assert failures == 2 + sum(line.startswith("  FAIL") for line in hold.splitlines())
+
+
 def test_calibrated_case_runs_on_a_fitted_ring():
     arguments = logic_run.calibrated_plusargs("tt")
     assert arguments[:2] == ["+only=calibrated_drift", "+model=tt"]

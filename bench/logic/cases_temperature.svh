@@ -5,7 +5,8 @@
     // -40, 27 and 125 C show at each range's lowest and highest setting
     // (cold_r<range>_low, room_r<range>_high and so on, from the fitted
     // model's arguments, each the change from the conditions of the fit,
-    // +fit_celsius). A setting between them takes the share of its range in
+    // +fit_celsius; a ring carried to another supply, +carried=1, has no
+    // point at the fit's conditions). A setting between them takes the share of its range in
     // log frequency, and each share is linear in temperature between those
     // three points.
     localparam real COLD_CELSIUS = -40.0;
@@ -24,11 +25,14 @@
     // the points cold, room and hot
     real end_low [3][4], end_high [3][4];
     real fit_celsius;
+    int  carried;
 
     task automatic read_temperature();
         real value;
         string points [3];
         points = '{"cold", "room", "hot"};
+        if (!$value$plusargs("carried=%d", carried))
+            carried = 0;
         if (!$value$plusargs("fit_celsius=%f", fit_celsius))
             $fatal(1, "logic bench: the temperature case needs +fit_celsius");
         if (fit_celsius != COLD_CELSIUS && fit_celsius != ROOM_CELSIUS && fit_celsius != HOT_CELSIUS)
@@ -42,7 +46,7 @@
                     $fatal(1, "logic bench: the temperature case needs +%s_r%0d_high", points[k], r);
                 end_high[k][r] = value;
                 // The point of the fit is the ring itself
-                if (celsius_of(k) == fit_celsius && (end_low[k][r] != 0.0 || end_high[k][r] != 0.0))
+                if (carried == 0 && celsius_of(k) == fit_celsius && (end_low[k][r] != 0.0 || end_high[k][r] != 0.0))
                     $fatal(1, "logic bench: range %0d changes at the fit's own %0.0f C", r, fit_celsius);
             end
     endtask

@@ -12,6 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 from common.spice import BenchError, note, report_cpu, simulator  # noqa: E402
+sys.path.insert(0, str(ROOT / "bench" / "logic"))
+import range_hold  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODELS = sorted((ROOT / "model").glob("*.sv"))
@@ -21,13 +23,14 @@ LOOP_SOURCES = RTL + MODELS + [BENCH / "crossing_monitor.sv", BENCH / "tb_logic.
 CASE_LINE = re.compile(r"^case (\w+): (pass|FAIL)$")
 SUMMARY = re.compile(r"^(failures|cases|reset_unknowns) = (\d+)$")
 
-# Temperature cases: the ring fitted at each corner, enabled at 27 C or at
-# its own end of the temperature range, then taken to the other ends, at
-# each N
+# Temperature cases: the ring fitted at each corner (ff_18 is that of
+# ff_cold carried to 1.8 V), enabled at 27 C or at its own end of the
+# temperature range, then taken to the other ends: (ring, enable, N)
 CASES = ROOT / "tests" / "cases"
-TEMPERATURE_CORNERS = ("tt", "ss_hot", "ff_cold")
-TEMPERATURE_ENABLES = (("tt", 27), ("ss_hot", 27), ("ff_cold", 27), ("ss_hot", 125), ("ff_cold", -40))
-TEMPERATURE_N = (12, 20)
+TEMPERATURE_CORNERS = ("tt", "ss_hot", "ff_cold", "ff_18")
+TEMPERATURE_CASES = tuple((corner, celsius, n) for corner, celsius in
+                          (("tt", 27), ("ss_hot", 27), ("ff_cold", 27), ("ss_hot", 125), ("ff_cold", -40))
+                          for n in (12, 20)) + (("tt", 27, 14), ("ff_18", 27, 18))
 ENABLED = {27: "", 125: "_enabled_hot", -40: "_enabled_cold"}
 
 # Drift in lock after a cold start, around the ring fitted at these corners
@@ -183,12 +186,15 @@ def main(arguments):
     else:
         runs = [(folder / "tb_logic.log", [])]
         runs += [(folder / f"{temperature_name(corner, n, celsius)}.log", temperature_plusargs(corner, n, celsius))
-                 for corner, celsius in TEMPERATURE_ENABLES for n in TEMPERATURE_N]
+                 for corner, celsius, n in TEMPERATURE_CASES]
         runs += [(folder / f"calibrated_drift_{corner}.log", calibrated_plusargs(corner))
                  for corner in CALIBRATED_CORNERS]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             texts = list(pool.map(lambda run: run_image(image, *run), runs))
-        text = merge(texts)
+        # The range that calibration picks against the ring_span ends, no simulation
+        hold = range_hold.report(range_hold.read_ends())
+        (folder / "range_hold.log").write_text(hold)
+        text = merge(texts + [hold])
         (folder / "logic_bench.log").write_text(text)
     failures, cases, failed = parse_bench(text)
     for name in failed:

@@ -106,9 +106,9 @@ The logic's settings cross into the divided clock as one bundle with a toggle ha
 
 The table holds three entries for each N: the band that calibration chose (slot 0), the next slower band (slot 1) and the next faster band (slot 2). A step loads the accumulator with the entry's code plus the drift that the loop has built up since the entries were learned. The drift register counts the accumulator's moves, divided by N and by the band's weight w = 1 + 0.0331 (31 - band), which is the inverse of the DAC's gain in Hz per LSB for the band capacitors of the typical ring. A step to N and band b adds drift x N x w to the entry, which is the present offset times (G_old / G_new) x (N_new / N_old), and leaves the register unchanged. The register's scale, 2^26 / (N w), is made again whenever the N or the band in use changes, at a step, a hop, a write of BAND or a band that the sequencer sets, so the moves after a calibration count at the band that it chose. After a step the register holds until 256 cycles have passed with no run of 16 decisions of one sign, so the loop's correction of the entry's own error never counts as drift. The pull-in after a release counts in full, because it returns to the held code unless the part drifted while stopped, but a release that follows a step taken while stopped holds as a step does. An LMS update does not touch the register, and a write to TABLE clears it. A step whose carried code would land in the top or bottom 32 codes takes the neighbour entry on that side instead, if it is valid and one band away.
 
-While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools, inside the range that calibration picked: the ring at held codes moves by 0.1 to 0.4% a degree, several band steps over the temperature range. It holds for a part calibrated at 27 C at tt and 1.8 V or at ss and 1.71 V, and at ff and 1.89 V for N = 12 (the temperature cases below); at ss and ff and 1.8 V the range ends below leave N inside the range (not run in the logic). A part calibrated at -40 or 125 C, or at ff and 1.89 V for N = 20, loses lock as the die crosses the range, with `oe` low while N is calibrated again. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 12% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
+While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools, inside the range that calibration picked: the ring at held codes moves by 0.1 to 0.4% a degree, several band steps over the temperature range. It keeps N only where that range spans N x 50 MHz at both ends of the temperature range. For a part calibrated at 27 C the `range_hold` cases below, worked from the `ring_span` ends, find it so at tt and 1.8 V for N = 12 and 16 to 20, at ss for every N at 1.71 V and every N but 18 at 1.8 V, and at ff for N = 12 to 16 at 1.89 V and N = 12 to 15 and 20 at 1.8 V; for a part calibrated at -40 or 125 C only for some N at each process (at tt, N = 18 after -40 C and N = 12 and 17 to 20 after 125 C). Everywhere else the part loses lock as the die crosses the range, with `oe` low while N is calibrated again, as the logic bench's temperature cases show for N = 14 at tt, N = 18 at ff and 1.8 V, N = 20 at ff and 1.89 V and the rings of ss_hot and ff_cold enabled at their own end of the range. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 12% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
 
-The ring at a fixed setting moves with temperature as below: each range's lowest setting (band 0, code 0) to its highest (band 31, code 1023) in MHz, from `ring_span` block runs at each process with its corner passives, at 1.8 V and at the supply of its sign-off corner (`bench/logic/temperature.toml`, schematic). The logic bench's temperature cases take each fitted ring's change from the runs of its own process, supply and passives. For a part calibrated at 27 C, the range with the most room there keeps N inside it at -40 and 125 C at every process at 1.8 V (ranges 0 and 2 for N = 12 and 20 at tt, 1 and 3 at ss, 0 and 1 at ff), by as little as 0.24% above range 1's lowest setting at ff, 125 C for N = 20 and 1.0% above it at ss, 125 C for N = 12, and at ss and 1.71 V (ranges 1 and 3, 2.8% above range 1's lowest setting at 125 C for N = 12). At ff and 1.89 V no range holds 1000 MHz at both ends: range 1 starts at 1012.1 MHz at 125 C and range 0 ends at 807.7 MHz at -40 C. A part calibrated at an end of the temperature range needs room on one side of N that the rule does not leave: at ss, 1.71 V and 125 C, N = 20 takes range 2, which ends at 872.3 MHz at -40 C, and at tt and -40 C the rule picks range 3 for N = 20, which starts at 1049.8 MHz at 125 C (worked from these ends, not run in the logic).
+The ring at a fixed setting moves with temperature as below: each range's lowest setting (band 0, code 0) to its highest (band 31, code 1023) in MHz, from `ring_span` block runs at each process with its corner passives, at 1.8 V and at the supply of its sign-off corner (`bench/logic/temperature.toml`, schematic), typed into `bench/logic/ring_span.csv`. The logic bench's temperature cases take each fitted ring's change from the runs of its own process, supply and passives. Its `range_hold` cases take from these ends alone, with no simulation, the range that the sequencer picks at -40, 27 and 125 C for each N from 12 to 20, at each process with its sign-off corner's supply and at 1.8 V, and check that the range spans N x 50 MHz at the other two temperatures. No range spans 648 to 769 MHz at tt from -40 to 125 C (range 0 ends at 647.5 MHz at -40 C and range 1 starts at 769.6 MHz at 125 C), nor 793 to 997 MHz at ff and 1.8 V, nor 808 to 1012 MHz at ff and 1.89 V. At ss every N has a range that spans it at both ends, but the range picked at an end of the temperature range is not always that range: at 1.71 V and 125 C, N = 20 takes range 2, which ends at 872.3 MHz at -40 C.
 
 | Process, supply, passives | Temperature | Range 0 | Range 1 | Range 2 | Range 3 |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The LMS window opens with the step's first decision and latches the entry's inde
 
 Standby passes through a two-flop synchroniser of the standby bit. The standby machine then drops `oe` and freezes the accumulator, raises `stby` a cycle later, clamps the ring and turns the analog blocks off two cycles after `oe`, and stops the logic clock at one clock gate at its root (the kit's `sky130_fd_sc_hd__dlclkp` in synthesis). A register write opens the gate for its own cycle. A wake drops `stby` on the first edge after the synchroniser, enables the analog blocks on the next and releases the clamp and the divider together one cycle later. The bias core has an enable of its own, `bias_en`, which stays high while the IP is enabled, so it runs through standby and the wake. While the ring is clamped, `out_buffer` holds its retiming flop in reset, so `clk_out` starts with a whole pulse at the second ring cycle after the release. CODE and BAND read back the crossing's copy of the bundle in use, kept in `clk_ref`.
 
-A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). Each N takes, among the ranges that reach it, the one with the most room on both sides: the smaller of highest / target and target / lowest is largest. That room is what the band tracking can follow as the part warms or cools, and it holds N over the whole temperature range only for the parts that the band tracking above names. In the logic bench's temperature cases N = 12 and N = 20 took ranges 0 and 2 around the ring fitted at tt, 1 and 3 around that of ss_hot carried to 27 C and 0 and 2 at its own 125 C, and 0 and 1 around that of ff_cold carried to 27 C and 0 and 2 at its own -40 C. A step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2. Before the bang-bang loop takes over, the main band is counted once more over 2048 cycles 512 codes toward mid-code, and the difference of the two bands that the search measured at mid-code, over that count, gives their spacing in codes, which goes into slot 3 for the band tracking of an N whose neighbour entries are not valid. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 270 000 reference cycles (5.4 ms) in the logic bench with its typical block models. The count depends on the frequency-loop windows that each N needs, so it varies with the part and the corner: around the rings fitted at ss_hot, tt and ff_cold it took about 315 000, 269 000 and 222 000 cycles (6.3, 5.4 and 4.4 ms; the logic bench's temperature cases, model figures).
+A cold enable starts the sequencer, which calibrates every N before the loop locks. It waits 4096 reference cycles (82 us) for the bias filter to settle, then counts divided edges against the reference over 256 cycles at N = 16 with each range at its lowest and highest setting (band 0 at code 0, band 31 at code 1023). Each N takes, among the ranges that reach it, the one with the most room on both sides: the smaller of highest / target and target / lowest is largest. That room is what the band tracking can follow as the part warms or cools, and it holds N over the whole temperature range only for the parts that the band tracking above names. In the logic bench's temperature cases N = 12, 14 and 20 took ranges 0, 1 and 2 around the ring fitted at tt, N = 18 range 1 around that of ff_cold carried to 1.8 V, 1 and 3 around that of ss_hot carried to 27 C and 0 and 2 at its own 125 C, and 0 and 1 around that of ff_cold carried to 27 C and 0 and 2 at its own -40 C. A step applies that N's range with its entry. For each N from 12 to 20 the sequencer then searches the band by successive approximation at mid-code over windows of 512 cycles, and keeps the nearer of the last band below the target and the one above it. A counter-based frequency loop moves the code from mid-code, over 512-cycle windows and then 2048-cycle windows, until the count is within one edge in 2048 (under 0.1%). The bang-bang loop then takes over with the proportional gain at x4 until the decision first changes sign, and once the phase is locked the code is written into the table with its valid bit set. The two neighbouring bands get the frequency loop alone, and their entries go into the table's slots 1 and 2. Before the bang-bang loop takes over, the main band is counted once more over 2048 cycles 512 codes toward mid-code, and the difference of the two bands that the search measured at mid-code, over that count, gives their spacing in codes, which goes into slot 3 for the band tracking of an N whose neighbour entries are not valid. An N fails, and `cal_fail` is set, when no range reaches it, when its frequency loop ends at either DAC end, or when it does not lock within 4096 cycles after each of three frequency-loop passes. The loop then locks at the N in NDIV, and STATUS shows `cal_done` and `locked`. A cold start takes about 270 000 reference cycles (5.4 ms) in the logic bench with its typical block models. The count depends on the frequency-loop windows that each N needs, so it varies with the part and the corner: around the rings fitted at ss_hot, tt and ff_cold it took about 315 000, 269 000 and 222 000 cycles (6.3, 5.4 and 4.4 ms; the logic bench's temperature cases, model figures).
 
 The loop counts as locked after 128 decisions in a row with no run of one sign longer than 16. `oe` follows `locked`, so `clk_out` runs only in lock and never during a calibration. In lock the divided edges are counted over 512-cycle windows, and a count six or more edges off (1.2%) or the code at either DAC end is a loss of lock. Then `lol` is set, `oe` drops and the calibration of that N runs again. A rerun that locks clears the count of reruns, and so do a cold enable and every accepted write of N. After three reruns in a row that end without lock, the code is held with `lol` set until you write another N. A write of an N whose calibration failed is refused with `err_n` and changes nothing. After a wake or a step the loop must lock within 512 cycles, otherwise the frequency loop runs again from the present code with `oe` low and the entry of that N is rewritten once the phase locks. A wake also sets the proportional gain to x4 until the decision first changes sign.
 
@@ -183,9 +183,11 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 each in the range with the most room, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
 | `temperature_tt_n12`, `temperature_tt_n20`, `temperature_ss_hot_n12`, `temperature_ss_hot_n20`, `temperature_ff_cold_n12`, `temperature_ff_cold_n20` | the ring fitted at each corner (`tests/cases/ring_<corner>.args`, from `bench/logic/fit_ring.py` on osc block runs, schematic), carried to 27 C, a cold enable there with the LMS on, then 27 to 125 C and on to -40 C at 1 C every 5000 cycles, each setting moving by its share of its range's change in the `ring_span` runs of the corner's process, supply and passives at -40, 27 and 125 C (the table above), linear in temperature between them, and waiting while `oe` is low: locked with `lol` low at both ends, `oe` never low, divided frequency within 0.1% and phase within 50 ps at both ends | tt and ss_hot pass in ranges 0 and 2, and 1 and 3, with 5 to 16 band changes on the way up and 13 to 22 on the way down, no cycle with `oe` low and phase errors of 2.7 to 3.7 ps; ff_cold passes at N = 12 in range 0; at N = 20 (range 1) the code reached 0 in band 0 at 120.1 C, `oe` was low for 31 229 cycles while N was calibrated again into range 0, and on the way down the code reached 1023 in band 31 at 67.4 C, with `oe` low for 28 303 cycles before lock in range 1 (2 failed checks) |
 | `temperature_ss_hot_n12_enabled_hot`, `temperature_ss_hot_n20_enabled_hot`, `temperature_ff_cold_n12_enabled_cold`, `temperature_ff_cold_n20_enabled_cold` | as above, with the cold enable at the ring's own temperature (125 C at ss_hot, -40 C at ff_cold) and one leg to the other end | `temperature_ff_cold_n12_enabled_cold` passes in range 0 (19 band changes, 4.7 ps); the other three fail one check each: at ss_hot N = 12 (range 0) and N = 20 (range 2) the code reached 1023 in band 31 at 53.8 and -1.0 C, and `oe` was low for 32 542 and 37 603 cycles before lock in ranges 1 and 3; at ff_cold N = 20 (range 2) the code reached 0 in band 0 at 95.9 C, and `oe` was low for 30 264 cycles before lock in range 0 |
+| `temperature_tt_n14`, `temperature_ff_18_n18` | as the 27 C cases above, at N = 14 around the ring fitted at tt and N = 18 around that of ff_cold carried to 1.8 V (`tests/cases/ring_ff_18.args`, `bench/logic/fit_ring.py --carry` from the `ring_span` ends) | both fail two checks: N = 14 (range 1, band 8, code 635) reached code 0 in band 0 at 92.0 C, with `oe` low for 32 722 cycles before lock in range 0, and code 1023 in band 31 at 20.0 C on the way down, 35 125 cycles before lock in range 1; N = 18 (range 1, band 5, code 586) at 82.1 C, 30 582 cycles, and at 29.7 C, 25 953 cycles |
+| `range_hold_tt_180`, `range_hold_ss_171`, `range_hold_ss_180`, `range_hold_ff_189`, `range_hold_ff_180` | `bench/logic/range_hold.py` on the `ring_span` ends of each process at its sign-off supply and at 1.8 V (the table above; no simulation): for N = 12 to 20 and a calibration at -40, 27 and 125 C, the sequencer's pick of range from its counts spans N x 50 MHz at the other two temperatures, one check each | all five fail, 70 of 135 checks: 15 at tt, 11 at ss and 1.71 V, 13 at ss and 1.8 V, 15 at ff and 1.89 V and 16 at ff and 1.8 V (the band tracking above gives the N that hold) |
 | `calibrated_drift_tt` | the ring fitted at tt, a cold enable at the reset N of 20 with the LMS on and no write of N; 4% at held codes over 50 000 cycles toward the nearer DAC end, a jump of 6% that loses lock and the recalibration of N = 20, then 4% more the same way: each hop's landing (the ring at the applied setting without the proportional path) within the proportional step in use, locked with `lol` low, `oe` never low and `clk_out` within 0.1% over every window of 256 cycles through each drift | passes: one hop a drift, landing 0.023% and 0.014% off against a step of 0.059%, relocked 30 855 cycles after the loss |
 
-The rows above come from runs of the bench's Icarus image on the whole logic of this release (typical block models and fitted rings, so model figures; 42 cases, 6 failed checks): the 31 cases on the typical models in one run (396 CPU s), the ten temperature cases each in its own (`python3 bench/logic/run.py --temperature CORNER N [CELSIUS]` or the same image's plusargs, 202 to 359 CPU s, up to six at once beside osc block runs), and the drift after a calibration in its own (`python3 bench/logic/run.py --calibrated tt`, 99 CPU s); the typical cases and the drift after a calibration ran with two to four simulations sharing the machine. The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
+The rows above come from runs of the bench's Icarus image on the whole logic of this release (typical block models and fitted rings, so model figures; 49 cases, 80 failed checks): the 31 cases on the typical models in one run (396 CPU s), the ten temperature cases at N = 12 and 20 each in its own (`python3 bench/logic/run.py --temperature CORNER N [CELSIUS]` or the same image's plusargs, 202 to 359 CPU s, up to six at once beside osc block runs), the cases at N = 14 and 18 in theirs (539 and 583 CPU s, two at once beside `ring_span` block runs), the range-hold cases in Python from the ends table, and the drift after a calibration in its own (`python3 bench/logic/run.py --calibrated tt`, 99 CPU s); the typical cases and the drift after a calibration ran with two to four simulations sharing the machine. The cases of the steps (`bench/logic/cases_steps.svh`) gave the figures below in a run of the steps' logic alone, and pass on the whole logic. The `lms_learns` case starts its round trips from lock, because a window that opens during the pull-in is dropped.
 
 The reset test (`bench/logic/tb_reset.sv`) powers the logic up with unknown inputs and finds no unknown output bit at any register address after reset. The `[[fault]]` `lms_sign` reverses the LMS's update in a copy, and the bench's `lms_learns` case then fails. The logic tests `tb_two_point` and `tb_crossing` (`make test`) check the same timing cycle by cycle with hand-worked values. The logic test `tb_drift` checks the drift carry of a step each way against hand-worked values within 4 units and 0.1% of the offset, and the band tracking within 4 units: the base spacing from a slower and a faster entry, a hop up and a hop down with their boost, the move back to the middle at the change of sign, the spacing learned from a settled hop, and no hop past band 31.
 
