@@ -36,8 +36,9 @@ ENABLED = {27: "", 125: "_enabled_hot", -40: "_enabled_cold"}
 # Drift in lock after a cold start, around the ring fitted at these corners
 CALIBRATED_CORNERS = ("tt",)
 
-# Icarus runs at once: the main bench and the temperature cases
-WORKERS = 4
+# Icarus runs at once: the main bench and the temperature cases; the bench
+# runs near the end of a sign-off, when most cores are free
+WORKERS = 6
 
 
 def parse_bench(text):

@@ -29,7 +29,7 @@ This release holds the whole loop logic in synthesisable SystemVerilog and a rea
 
 The table gives every row of the specification at every corner from one `.ci/run` on a clean clone (schematic netlists, ngspice 45, under signoff's settings). Margin is the worst corner's distance inside the limit in the row's unit, negative where the row is missed, and a row marked pending stands in `signoff/pending` with its reason and best figure.
 
-<!-- results table: written by tools/results.py from the .ci/run of c66f140 on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
+<!-- results table: written by tools/results.py from the .ci/run of 93f1cde on a clean clone, schematic; margin is the worst corner's distance inside the limit -->
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | osc_low | at most 600 MHz | 263.4 | 293.6 | 291.7 | +306.4 MHz | `osc` | met |
@@ -52,8 +52,8 @@ The table gives every row of the specification at every corner from one `.ci/run
 | random_jitter_stretch | at most 9 ps | 4.878 |  |  | +4.122 ps | `model` | stretch |
 | model_agreement | at most 20 % | 3.798 | 95.39 | 3.504 | -75.39 % | `loop` | pending |
 | model_agreement_phase | at most 20 % | 62.47 | 9.803 | 18.91 | -42.47 % | `loop` | pending |
-| logic_bench | at most 0 | 6 |  |  | -6 | `logic` | pending |
-| logic_cases | at least 8 | 42 |  |  | +34 | `logic` | met |
+| logic_bench | at most 0 | 80 |  |  | -80 | `logic` | pending |
+| logic_cases | at least 8 | 49 |  |  | +41 | `logic` | met |
 | logic_reset | at most 0 | 0 |  |  | +0 | `logic` | met |
 | flow_setup_slow | at least 0 ns | none |  |  |  | `flow` | pending |
 | flow_hold_slow | at least 0 ns | none |  |  |  | `flow` | pending |
@@ -81,25 +81,25 @@ The `bb_jitter` and `ref_spur` rows read none because signoff records no value f
 
 ### Sign-off time
 
-The `.ci/run` of c66f140 on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 87 minutes 3 seconds of wall time and 656 CPU minutes (39112 s user, 223 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes (`ci-time` in `signoff/pending`). The run is bound by CPU: the three loop benches alone take 371 of its CPU minutes. The same loop benches took 438 and 512 CPU minutes and the runs 98 minutes 56 seconds and 111 minutes 4 seconds in the `.ci/run` of 09a6ea8 and 26758a6, so one run's length varies by up to 28% on this machine. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
+The `.ci/run` of 93f1cde on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 138 minutes 2 seconds of wall time and 1050 CPU minutes (62689 s user, 338 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes and over CI's limit of 120 (`ci-time` in `signoff/pending`). The machine ran the same ngspice benches far slower than in the `.ci/run` of c66f140 (87 minutes 3 seconds, 656 CPU minutes): with unchanged analog cells and benches, `loop` took 38211 CPU s against 22257, `osc` 6887 against 3478 and `div` 3191 against 1066, and `ring_span` block runs earlier on the same day took 534 to 980 CPU s against 450 to 520. The logic bench, the only bench whose work grew (two more temperature cases and the range-hold cases), took 4175 CPU s against 3714. The loop benches take 637 of the run's CPU minutes. The `.ci/run` of 09a6ea8 and 26758a6 took 98 minutes 56 seconds and 111 minutes 4 seconds. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
 
 | Check | Bench | ff_cold | ss_hot | tt | Total |
 |---|---|---|---|---|---|
-| faults | integral |  |  | 108 | 108 |
-| spec | band_order | 146 | 146 | 144 | 436 |
-| spec | bbpd | 458 | 359 | 358 | 1175 |
-| spec | d2s | 67 | 76 | 70 | 212 |
-| spec | div | 377 | 342 | 347 | 1066 |
-| spec | idac_glitch | 57 | 48 | 62 | 167 |
-| spec | integral |  |  | 84 | 84 |
-| spec | logic |  |  | 3714 | 3714 |
-| spec | loop | 8215 | 6631 | 7411 | 22257 |
-| spec | model | 2077 | 1599 | 2468 | 6145 |
-| spec | osc | 1990 | 673 | 815 | 3478 |
-| spec | ring_clamp | 54 | 47 | 52 | 152 |
-| spec | ring_gain | 24 | 17 | 16 | 56 |
-| spec | ring_replica | 67 | 82 | 72 | 222 |
-Total: 39271 CPU s in 36 bench runs
+| faults | integral |  |  | 74 | 74 |
+| spec | band_order | 156 | 145 | 136 | 436 |
+| spec | bbpd | 419 | 338 | 358 | 1115 |
+| spec | d2s | 68 | 70 | 69 | 207 |
+| spec | div | 1103 | 1049 | 1039 | 3191 |
+| spec | idac_glitch | 52 | 54 | 58 | 164 |
+| spec | integral |  |  | 108 | 108 |
+| spec | logic |  |  | 4175 | 4175 |
+| spec | loop | 13297 | 11820 | 13093 | 38211 |
+| spec | model | 2380 | 2331 | 3243 | 7955 |
+| spec | osc | 3723 | 1452 | 1711 | 6887 |
+| spec | ring_clamp | 47 | 42 | 43 | 131 |
+| spec | ring_gain | 24 | 18 | 18 | 60 |
+| spec | ring_replica | 66 | 72 | 63 | 201 |
+Total: 62913 CPU s in 36 bench runs
 
 ### Model faults
 
