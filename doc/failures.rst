@@ -1152,7 +1152,7 @@ above leave no range for 648 to 769 MHz at tt, 793 to 997 MHz at ff and
 1.8 V and 808 to 1012 MHz at ff and 1.89 V. Two temperature cases at those
 N now fail: around the ring fitted at tt, N = 14 (range 1) reached code 0
 in band 0 at 92.0 C and lost lock for 32 722 cycles, and around that of
-ff_cold carried to 1.8 V, N = 18 (range 1) at 82.1 C for 30 582 cycles;
+ff_cold carried to 1.8 V, N = 18 (range 1) at 82.1 C for 24 162 cycles;
 both lost it again on the way down. The ``range_hold`` cases check the
 sequencer's pick at -40, 27 and 125 C for every N against the ``ring_span``
 ends of each process at its sign-off supply and at 1.8 V, with no

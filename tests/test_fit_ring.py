@@ -248,3 +248,64 @@ def test_a_garbled_or_missing_carry_source_fails(ends, tmp_path, given):
     (tmp_path / "ring_ff_cold.args").write_text(SOURCE)
     with pytest.raises(BenchError):
         fit_ring.main(["--carry", given, "--ends", str(ends), "--out", str(tmp_path)])
+
+
+CONFIG = """[[corner]]
+name = "tt_cold"
+process = "tt"
+vdd = 1.8
+temp = -40
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "tt_hot"
+process = "tt"
+vdd = 1.8
+temp = 125
+res = "high"
+"""
+
+
+def test_table_corners_read_each_configuration(tmp_path):
+    (tmp_path / "a.toml").write_text(CONFIG)
+    corners = fit_ring.table_corners([tmp_path / "a.toml"])
+    assert corners == {"tt_cold": ("tt", 1.8, "typical", -40), "tt": ("tt", 1.8, "typical", 27),
+                       "tt_hot": ("tt", 1.8, "high", 125)}
+
+
+def test_committed_configurations_name_the_fifteen_corners():
+    corners = fit_ring.table_corners()
+    assert len(corners) == 15 and corners["ss_hot"] == ("ss", 1.71, "high", 125)
+
+
+@pytest.mark.parametrize("text", ["[[corner]]\nname = \"tt\"\n", "[[corner\n", None])
+def test_garbled_or_missing_configurations_fail(tmp_path, text):
+    if text is not None:
+        (tmp_path / "a.toml").write_text(text)
+    with pytest.raises(BenchError):
+        fit_ring.table_corners([tmp_path / "a.toml"])
+
+
+def test_the_table_carries_each_run_into_its_row(tmp_path):
+    (tmp_path / "a.toml").write_text(CONFIG)
+    corners = fit_ring.table_corners([tmp_path / "a.toml"])
+    for name, scale in (("tt_cold", 0.8), ("tt", 1.0), ("tt_hot", 1.3)):
+        span_log(tmp_path / "runs" / name, [(scale * low, scale * high) for low, high in ENDS])
+    path = tmp_path / "ends.csv"
+    path.write_text(fit_ring.ends_table(tmp_path / "runs", corners))
+    ends = fit_ring.range_hold.read_ends(path)
+    assert ends[("tt", 1.8)][27][1] == (565.37, 1206.93)
+    assert ends[("tt", 1.8)][125][3] == (pytest.approx(1.3 * 935.06, abs=0.01), pytest.approx(1.3 * 1705.88, abs=0.01))
+    assert ends[("tt", 1.8)][-40][0][0] == pytest.approx(0.8 * 263.43, abs=0.01)
+
+
+def test_the_table_fails_for_a_missing_run(tmp_path):
+    (tmp_path / "a.toml").write_text(CONFIG)
+    span_log(tmp_path / "runs" / "tt", ENDS)
+    with pytest.raises(BenchError):
+        fit_ring.ends_table(tmp_path / "runs", fit_ring.table_corners([tmp_path / "a.toml"]))

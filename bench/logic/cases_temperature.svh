@@ -6,9 +6,9 @@
     // (cold_r<range>_low, room_r<range>_high and so on, from the fitted
     // model's arguments, each the change from the conditions of the fit,
     // +fit_celsius; a ring carried to another supply, +carried=1, has no
-    // point at the fit's conditions). A setting between them takes the share of its range in
-    // log frequency, and each share is linear in temperature between those
-    // three points.
+    // point at the fit's conditions). A setting between them takes the
+    // share of its range in log frequency, and each share is linear in
+    // temperature between those three points.
     localparam real COLD_CELSIUS = -40.0;
     localparam real ROOM_CELSIUS = 27.0;
     localparam real HOT_CELSIUS  = 125.0;

@@ -81,7 +81,7 @@ The `bb_jitter` and `ref_spur` rows read none because signoff records no value f
 
 ### Sign-off time
 
-The `.ci/run` of 93f1cde on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 138 minutes 2 seconds of wall time and 1050 CPU minutes (62689 s user, 338 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes and over CI's limit of 120 (`ci-time` in `signoff/pending`). The machine ran the same ngspice benches far slower than in the `.ci/run` of c66f140 (87 minutes 3 seconds, 656 CPU minutes): with unchanged analog cells and benches, `loop` took 38211 CPU s against 22257, `osc` 6887 against 3478 and `div` 3191 against 1066, and `ring_span` block runs earlier on the same day took 534 to 980 CPU s against 450 to 520. The logic bench, the only bench whose work grew (two more temperature cases and the range-hold cases), took 4175 CPU s against 3714. The loop benches take 637 of the run's CPU minutes. The `.ci/run` of 09a6ea8 and 26758a6 took 98 minutes 56 seconds and 111 minutes 4 seconds. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
+The `.ci/run` of 93f1cde on a clean clone with an empty `HOME`, on eight cores with nothing else running, took 138 minutes 2 seconds of wall time and 1050 CPU minutes (62689 s user, 338 s system, `/usr/bin/time`), and exited 0 with `SIGNOFF OPEN wandl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. That is over the plan's 80 minutes and over CI's limit of 120 (`ci-time` in `signoff/pending`). The machine ran several unchanged ngspice benches far slower than in the `.ci/run` of c66f140 (87 minutes 3 seconds, 656 CPU minutes): with unchanged analog cells and benches, `loop` took 38211 CPU s against 22257, `osc` 6887 against 3478 and `div` 3191 against 1066. The logic bench, the only bench whose work grew (two more temperature cases and the range-hold cases), took 4175 CPU s against 3714. The loop benches take 637 of the run's CPU minutes. The `.ci/run` of 09a6ea8 and 26758a6 took 98 minutes 56 seconds and 111 minutes 4 seconds. CI prints each bench's CPU seconds by corner (`tools/cpu_table.py`, from the `bench_cpu_s` that every command bench prints):
 
 | Check | Bench | ff_cold | ss_hot | tt | Total |
 |---|---|---|---|---|---|

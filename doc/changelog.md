@@ -4,7 +4,7 @@ Entries are newest first. Every figure comes from the schematic netlists in ngsp
 
 ## Unreleased
 
-A part loses its clock as the die crosses the temperature range, N = 13 to 15 at tt, N = 16 to 20 at ff (which of them depends on the supply), N = 18 at ss and 1.8 V and most N of a part calibrated at -40 or 125 C, and this release does not repair it (`temperature-range-hold` in `signoff/pending`); at tt and 1.8 V a part calibrated at 27 C keeps N = 12 and 16 to 20 across the range. The logic bench's `range_hold` cases take the range that the sequencer picks at -40, 27 and 125 C from the `ring_span` ends alone (`bench/logic/ring_span.csv`) and check that it spans each N from 12 to 20 at the other two temperatures, at each process with its sign-off corner's supply and at 1.8 V: 70 of their 135 checks fail. Two more temperature cases, N = 14 around the ring fitted at tt and N = 18 around that of ff_cold carried to 1.8 V (`bench/logic/fit_ring.py --carry`), fail two checks each. Attempts 2 and 3 at the repair, a diffusion bias resistor sized for this release's current at 27 C and then also the ring's range fingers placed again, ran on copies and are recorded under Attempts; neither is kept. The `.ci/run` of 93f1cde on a clean clone with an empty `HOME` took 138 minutes 2 seconds and 1050 CPU minutes on eight cores, on a machine that ran the unchanged ngspice benches 1.5 to 3 times slower in CPU than in that of c66f140, and exited 0 with SIGNOFF OPEN; the README's results table and Sign-off time give its figures (schematic). The logic bench, which runs at the end of a sign-off, now runs six simulations at once.
+A part loses its clock as the die crosses the temperature range, N = 13 to 15 at tt, N = 16 to 20 at ff (which of them depends on the supply), N = 18 at ss and 1.8 V and most N of a part calibrated at -40 or 125 C, and this release does not repair it (`temperature-range-hold` in `signoff/pending`); at tt and 1.8 V a part calibrated at 27 C keeps N = 12 and 16 to 20 across the range. The logic bench's `range_hold` cases take the range that the sequencer picks at -40, 27 and 125 C from the `ring_span` ends alone (`bench/logic/ring_span.csv`) and check that it spans each N from 12 to 20 at the other two temperatures, at each process with its sign-off corner's supply and at 1.8 V: 70 of their 135 checks fail. Two more temperature cases, N = 14 around the ring fitted at tt and N = 18 around that of ff_cold carried to 1.8 V (`bench/logic/fit_ring.py --carry`), fail two checks each. Attempts 2 and 3 at the repair, a diffusion bias resistor sized for this release's current at 27 C and then also the ring's range fingers placed again, ran on copies and are recorded under Attempts; neither is kept. The `.ci/run` of 93f1cde on a clean clone with an empty `HOME` took 138 minutes 2 seconds and 1050 CPU minutes on eight cores, on a machine on which the unchanged loop, osc and div benches took 1.7 to 3 times the CPU of that of c66f140, and exited 0 with SIGNOFF OPEN; the README's results table and Sign-off time give its figures (schematic). The logic bench, which runs at the end of a sign-off, now runs six simulations at once.
 
 The logic bench's temperature cases take each fitted ring's change from `ring_span` runs of its own process, supply and passives at -40, 27 and 125 C, and four more cases enable the rings of ss_hot and ff_cold at their own temperatures: three of those and `temperature_ff_cold_n20` (27 C at 1.89 V) fail. The design notes say for which parts the band tracking holds N across the range. The `.ci/run` of c66f140 on a clean clone with an empty `HOME` took 87 minutes 3 seconds and 656 CPU minutes on eight cores and exited 0 with SIGNOFF OPEN; the README's results table and Sign-off time give its figures (schematic).
 

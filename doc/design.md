@@ -108,7 +108,7 @@ The table holds three entries for each N: the band that calibration chose (slot 
 
 While the loop runs with no step settling, the band tracking (`wandl_track`) hops one band when the code enters the top or bottom 32 codes, and keeps hopping band by band as long as the ring drifts, up to band 0 or 31. This is how a calibrated part keeps its clock while the die warms or cools, inside the range that calibration picked: the ring at held codes moves by 0.1 to 0.4% a degree, several band steps over the temperature range. It keeps N only where that range spans N x 50 MHz at both ends of the temperature range. For a part calibrated at 27 C the `range_hold` cases below, worked from the `ring_span` ends, find it so at tt and 1.8 V for N = 12 and 16 to 20, at ss for every N at 1.71 V and every N but 18 at 1.8 V, and at ff for N = 12 to 16 at 1.89 V and N = 12 to 15 and 20 at 1.8 V; for a part calibrated at -40 or 125 C only for some N at each process (at tt, N = 18 after -40 C and N = 12 and 17 to 20 after 125 C). Everywhere else the part loses lock as the die crosses the range, with `oe` low while N is calibrated again, as the logic bench's temperature cases show for N = 14 at tt, N = 18 at ff and 1.8 V, N = 20 at ff and 1.89 V and the rings of ss_hot and ff_cold enabled at their own end of the range. A hop loads the code one band spacing away, held at least 64 codes inside the DAC. The band capacitors are binary, so the spacing of the step from band b to b + 1 grows with the number of low bits of b that are set, by 1.12, 1.24, 1.32 and 1.41 times the step that sets bit 0 alone (within 12% in the osc runs at every corner and at 125 and -40 C). The logic keeps one base spacing at mid code and scales it by those ratios, by 1 + (c - 512) / 2^14 for the code c that the hop leaves, and by 1 + spacing / 2^14 for a step down. At every step and lock the base is taken from the entries of the N in use, from a valid neighbour entry or else from the spacing that calibration measured (slot 3), and after every hop it is learned again from the distance between the code that the hop left and the code at which the loop has settled (the drift register's hold released). A learned spacing under half or over twice the one used is dropped. From a hop until a run of four decisions of one sign has shown and the sign has changed, the proportional step is raised four steps and the integral path moves one code a cycle. At that change of sign the code goes back to the middle of the landing and the code reached, because with a constant slew the sign changes when the code has gone twice as far as the landing's error, so the landing's error is removed in one move. A landing that shows no such run within 64 cycles ends the boost unchanged. The drift register is cleared whenever an entry is written, by the host or by the sequencer, because the new entries already hold the drift.
 
-The ring at a fixed setting moves with temperature as below: each range's lowest setting (band 0, code 0) to its highest (band 31, code 1023) in MHz, from `ring_span` block runs at each process with its corner passives, at 1.8 V and at the supply of its sign-off corner (`bench/logic/temperature.toml`, schematic), typed into `bench/logic/ring_span.csv`. The logic bench's temperature cases take each fitted ring's change from the runs of its own process, supply and passives. Its `range_hold` cases take from these ends alone, with no simulation, the range that the sequencer picks at -40, 27 and 125 C for each N from 12 to 20, at each process with its sign-off corner's supply and at 1.8 V, and check that the range spans N x 50 MHz at the other two temperatures. No range spans 648 to 769 MHz at tt from -40 to 125 C (range 0 ends at 647.5 MHz at -40 C and range 1 starts at 769.6 MHz at 125 C), nor 793 to 997 MHz at ff and 1.8 V, nor 808 to 1012 MHz at ff and 1.89 V. At ss every N has a range that spans it at both ends, but the range picked at an end of the temperature range is not always that range: at 1.71 V and 125 C, N = 20 takes range 2, which ends at 872.3 MHz at -40 C.
+The ring at a fixed setting moves with temperature as below: each range's lowest setting (band 0, code 0) to its highest (band 31, code 1023) in MHz, from `ring_span` block runs at each process with its corner passives, at 1.8 V and at the supply of its sign-off corner (`bench/logic/temperature.toml`, schematic; run again on the cells of this commit, the same to within 0.05 MHz), written into `bench/logic/ring_span.csv` by `bench/logic/fit_ring.py --table` from those runs. The logic bench's temperature cases take each fitted ring's change from the runs of its own process, supply and passives. Its `range_hold` cases take from these ends alone, with no simulation, the range that the sequencer picks at -40, 27 and 125 C for each N from 12 to 20, at each process with its sign-off corner's supply and at 1.8 V, and check that the range spans N x 50 MHz at the other two temperatures. No range spans 648 to 769 MHz at tt from -40 to 125 C (range 0 ends at 647.5 MHz at -40 C and range 1 starts at 769.6 MHz at 125 C), nor 793 to 997 MHz at ff and 1.8 V, nor 808 to 1012 MHz at ff and 1.89 V. At ss every N has a range that spans it at both ends, but the range picked at an end of the temperature range is not always that range: at 1.71 V and 125 C, N = 20 takes range 2, which ends at 872.3 MHz at -40 C.
 
 | Process, supply, passives | Temperature | Range 0 | Range 1 | Range 2 | Range 3 |
 |---|---|---|---|---|---|
@@ -183,7 +183,7 @@ The logic bench (`bench/logic/run.py`, a `signoff` bench with no corners) closes
 | `unreachable_target` | model ring scaled to top out at 990 MHz, N = 20 written before the enable | N = 20 fails with `cal_fail`, calibrated once and rerun three times, held 20 000 cycles with `lol` and `oe` low, N = 12 to 19 each in the range with the most room, 20 refused with `err_n`, N = 19 locked in range 3 with `oe` only within 1% of 950 MHz |
 | `temperature_tt_n12`, `temperature_tt_n20`, `temperature_ss_hot_n12`, `temperature_ss_hot_n20`, `temperature_ff_cold_n12`, `temperature_ff_cold_n20` | the ring fitted at each corner (`tests/cases/ring_<corner>.args`, from `bench/logic/fit_ring.py` on osc block runs, schematic), carried to 27 C, a cold enable there with the LMS on, then 27 to 125 C and on to -40 C at 1 C every 5000 cycles, each setting moving by its share of its range's change in the `ring_span` runs of the corner's process, supply and passives at -40, 27 and 125 C (the table above), linear in temperature between them, and waiting while `oe` is low: locked with `lol` low at both ends, `oe` never low, divided frequency within 0.1% and phase within 50 ps at both ends | tt and ss_hot pass in ranges 0 and 2, and 1 and 3, with 5 to 16 band changes on the way up and 13 to 22 on the way down, no cycle with `oe` low and phase errors of 2.7 to 3.7 ps; ff_cold passes at N = 12 in range 0; at N = 20 (range 1) the code reached 0 in band 0 at 120.1 C, `oe` was low for 31 229 cycles while N was calibrated again into range 0, and on the way down the code reached 1023 in band 31 at 67.4 C, with `oe` low for 28 303 cycles before lock in range 1 (2 failed checks) |
 | `temperature_ss_hot_n12_enabled_hot`, `temperature_ss_hot_n20_enabled_hot`, `temperature_ff_cold_n12_enabled_cold`, `temperature_ff_cold_n20_enabled_cold` | as above, with the cold enable at the ring's own temperature (125 C at ss_hot, -40 C at ff_cold) and one leg to the other end | `temperature_ff_cold_n12_enabled_cold` passes in range 0 (19 band changes, 4.7 ps); the other three fail one check each: at ss_hot N = 12 (range 0) and N = 20 (range 2) the code reached 1023 in band 31 at 53.8 and -1.0 C, and `oe` was low for 32 542 and 37 603 cycles before lock in ranges 1 and 3; at ff_cold N = 20 (range 2) the code reached 0 in band 0 at 95.9 C, and `oe` was low for 30 264 cycles before lock in range 0 |
-| `temperature_tt_n14`, `temperature_ff_18_n18` | as the 27 C cases above, at N = 14 around the ring fitted at tt and N = 18 around that of ff_cold carried to 1.8 V (`tests/cases/ring_ff_18.args`, `bench/logic/fit_ring.py --carry` from the `ring_span` ends) | both fail two checks: N = 14 (range 1, band 8, code 635) reached code 0 in band 0 at 92.0 C, with `oe` low for 32 722 cycles before lock in range 0, and code 1023 in band 31 at 20.0 C on the way down, 35 125 cycles before lock in range 1; N = 18 (range 1, band 5, code 586) at 82.1 C, 30 582 cycles, and at 29.7 C, 25 953 cycles |
+| `temperature_tt_n14`, `temperature_ff_18_n18` | as the 27 C cases above, at N = 14 around the ring fitted at tt and N = 18 around that of ff_cold carried to 1.8 V (`tests/cases/ring_ff_18.args`, `bench/logic/fit_ring.py --carry` from the `ring_span` ends) | both fail two checks: N = 14 (range 1, band 8, code 635) reached code 0 in band 0 at 92.0 C, with `oe` low for 32 722 cycles before lock in range 0, and code 1023 in band 31 at 20.0 C on the way down, 35 125 cycles before lock in range 1; N = 18 (range 1, band 5, code 585) at 82.1 C, 24 162 cycles, and at 29.7 C, 23 616 cycles (one run with the ring carried from the generated ends table, after the .ci/run of 93f1cde, which gave 30 582 and 25 953 cycles from the typed-in one) |
 | `range_hold_tt_180`, `range_hold_ss_171`, `range_hold_ss_180`, `range_hold_ff_189`, `range_hold_ff_180` | `bench/logic/range_hold.py` on the `ring_span` ends of each process at its sign-off supply and at 1.8 V (the table above; no simulation): for N = 12 to 20 and a calibration at -40, 27 and 125 C, the sequencer's pick of range from its counts spans N x 50 MHz at the other two temperatures, one check each | all five fail, 70 of 135 checks: 15 at tt, 11 at ss and 1.71 V, 13 at ss and 1.8 V, 15 at ff and 1.89 V and 16 at ff and 1.8 V (the band tracking above gives the N that hold) |
 | `calibrated_drift_tt` | the ring fitted at tt, a cold enable at the reset N of 20 with the LMS on and no write of N; 4% at held codes over 50 000 cycles toward the nearer DAC end, a jump of 6% that loses lock and the recalibration of N = 20, then 4% more the same way: each hop's landing (the ring at the applied setting without the proportional path) within the proportional step in use, locked with `lol` low, `oe` never low and `clk_out` within 0.1% over every window of 256 cycles through each drift | passes: one hop a drift, landing 0.023% and 0.014% off against a step of 0.059%, relocked 30 855 cycles after the loss |
 

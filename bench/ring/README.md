@@ -26,7 +26,7 @@ The corners of `bench/logic/temperature.toml` are `tt_cold` and `tt_hot` at 1.8 
 python3 bench/logic/fit_ring.py --corner ss_hot=OSC_FOLDER,125 --span ss_hot=SS_COLD_171_FOLDER,SS_27_171_FOLDER,SS_HOT_FOLDER
 ```
 
-Each range's ends from those 15 runs are typed into `bench/logic/ring_span.csv`. The logic bench's range-hold cases (`bench/logic/range_hold.py`) read it with no simulation, and a fitted ring is carried from it to another supply of its process (the ring of ff_cold to 1.8 V for the logic bench's `ff_18` ring):
+`bench/logic/fit_ring.py --table RUNS` writes each range's ends from those 15 runs (`RUNS/<corner>`, one `signoff sim ... --out RUNS/<corner>` folder a corner) into `bench/logic/ring_span.csv`. The logic bench's range-hold cases (`bench/logic/range_hold.py`) read it with no simulation, and a fitted ring is carried from it to another supply of its process (the ring of ff_cold to 1.8 V for the logic bench's `ff_18` ring):
 
 ```
 python3 bench/logic/fit_ring.py --carry ff_18=ff_cold,1.8
